@@ -1,0 +1,51 @@
+# ------------------------------------------------------------------
+# Makefile : Undac sample, tests and sign-off
+# ------------------------------------------------------------------
+JOBS    ?= 2
+BUILD   := build
+TCLSH   := tclsh
+SAMPLE  := -cells sg13g2_dfrbp_1 -corners typ_1p20V_25C -conditions {fresh aged10y}
+RUN     := make sample (scripts/characterise.tcl $(SAMPLE))
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: deps test sample liberty signoff report check clean
+
+# ------------------------------------------------------------------
+# Packages and tools
+# ------------------------------------------------------------------
+deps:
+	@dpkg -s tcllib >/dev/null 2>&1 || { apt-get update && apt-get install -y tcllib; }
+	@for tool in ngspice sta yosys signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+
+# ------------------------------------------------------------------
+# Unit tests
+# ------------------------------------------------------------------
+test: deps
+	$(TCLSH) tests/run.tcl
+
+# ------------------------------------------------------------------
+# CI sample
+# ------------------------------------------------------------------
+sample: deps
+	$(TCLSH) scripts/characterise.tcl $(SAMPLE) -root $(BUILD) -jobs $(JOBS)
+	$(MAKE) liberty report
+
+liberty:
+	$(TCLSH) scripts/liberty.tcl $(SAMPLE) -root $(BUILD) -out $(BUILD)/liberty/sample -run "$(RUN)"
+
+report:
+	$(TCLSH) scripts/report.tcl -root $(BUILD) -out $(BUILD)/reports/sample.md
+
+signoff:
+	signoff run signoff/undac.toml
+
+check: test sample signoff
+	$(MAKE) report
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,194 @@
+===================
+Undac design review
+===================
+
+The plan of Undac was reviewed before any design work, by reviewers who had
+only the requirements and the plan. They worked concrete cases through it with
+short ngspice, OpenSTA and arithmetic checks, and reported the faults that they
+could show. The fixes are part of the Undac architecture. This document keeps
+each finding with its failing case, its severity, the fix and the test or run
+that covers it. Where the part that a finding concerns does not exist yet, the
+covering column says "not built yet" and the part stands in signoff/pending.
+
+1. Findings
+===========
+
+The findings of the first review are listed below, one row each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR1
+     - CLK to Q of sg13g2_dfrbp_1 at 2.5074 ns input slew and 1 fF load.
+       A 10 ps step, taken from the input ramp alone, made the Q slew
+       2.4 ps too slow at typ_1p20V_25C and 4.6 ps too slow at
+       fast_1p65V_m40C, beyond the 2 ps bound.
+     - high
+     - The largest step is a twentieth of the faster of the input ramp and
+       the expected output edge, which a coarse first run of the same point
+       gives (``max_step`` in undac/characterise.tcl). Undac architecture,
+       section 6.
+     - Convergence test in tests/test_characterise.tcl (18.6 ps input, 1 fF
+       load, fast corner).
+   * - DR2
+     - The constraint values of sg13g2_dfrbp_1 span about 1 ns (setup from
+       -169 ps to +606 ps in the kit's tables, pulse widths up to 4.1 ns).
+       Eight halvings of a fixed bracket end 3 to 4 ps wide, and a bracket
+       that misses the answer converges to its end without an error.
+     - high
+     - Every search starts from a bracket seeded by the neighbouring point
+       (``seeded_search``) or found by a coarse scan at the first point
+       (``scan_search``). ``bisect`` fails when the two ends do not give
+       opposite results, and its iteration limit is the count that shrinks
+       the bracket to 1 ps, plus two. Undac architecture, section 6.
+     - Tests in tests/test_characterise.tcl: a search without a bracket
+       fails, an answer just past a bracket end is found, and one setup value
+       lies within 1 ps of a fine scan.
+   * - DR3
+     - With the measured step costs, one flip-flop session takes 20 to 27
+       core minutes. The planned two-cell CI sample came to about 90 core
+       minutes, or 65 to 73 minutes on two cores, over the 60-minute limit
+       of CI.
+     - high
+     - Budgets recomputed (Undac architecture, section 13.3). The CI sample
+       is sg13g2_dfrbp_1 alone, and CI must end within 45 minutes on two
+       cores.
+     - .ci/run timed under ``taskset -c 0,1``, with the time recorded in the
+       closing note of the issue.
+   * - DR4
+     - ``write_path_spice`` stops with error 1605 on the kit's cell netlist,
+       because it takes the last word of the line after each X line
+       (``m=1``, ``.ends``) as a subcircuit that the file must define. An
+       aged netlist in the kit's form fails the same way.
+     - high
+     - The netlist writer ends the line after every X line with a comment
+       that names the device subcircuit and the cell
+       (``* sg13_lv_pmos in sg13g2_dfrbp_1``). A bare ``* sg13_lv_pmos`` is
+       not enough, because OpenSTA 3.1.0 then looks for ``sg13_lv_pmos`` in
+       the file and stops with the same error. Undac architecture,
+       section 5.1.
+     - Test in tests/test_netlist.tcl that runs ``write_path_spice`` on a
+       written aged netlist and gets a deck. The kit's own netlist is the
+       negative control and must give error 1605.
+   * - DR5
+     - On a path through sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_sdfbbp_1,
+       the deck from ``write_path_spice`` tied every side input to 0 V (the
+       launching flip-flop held in reset, the clock gate closed), set no
+       starting state, used a 0.1 ps step, and had no ``.meas``, no
+       ``.temp`` and no input load of the endpoint cell.
+     - high
+     - Case analysis on resets, sets, scan enable and gate enable before the
+       deck is written, a reset pulse or ``.ic`` for the starting state, the
+       project's step rule, ``.temp`` and ``.meas`` lines, and the endpoint
+       cell instantiated. Undac architecture, section 9.
+     - Not built yet (timed-path cross-check).
+   * - DR6
+     - The path design used sg13g2_slgcp_1 and sg13g2_sdfbbp_1, which the CI
+       sample does not build, so OpenSTA could not link it in CI.
+     - high
+     - A CI path design of sample cells only, and a six-cell design for the
+       whole-library target. Undac architecture, section 9.
+     - Not built yet (timed-path cross-check).
+   * - DR7
+     - The Monte Carlo check compared the drawn spread with
+       eta*sqrt(Nmean) computed beside the sampler. A patch that writes the
+       variance into (M8) changed the drawn offsets and the reference alike
+       (0.57 mV against 0.57 mV), so the check passed.
+     - high
+     - The reference is the sigma that the model reports. (M8) is compared
+       with a hand value from the measured Vth0_min, and (M6) and (M7) with a
+       hand value at one device. Undac architecture, section 10.
+     - Not built yet (Monte Carlo check and the variance-for-sigma fault).
+   * - DR8
+     - In sg13g2_dllrq_1 with the latch open and D high, RESET_B rising
+       drives Q high. Only the clear arc was planned, so this change had no
+       arc, and sign-off of kind models only notes a missing arc.
+     - medium
+     - A RESET_B to Q preset arc (positive_unate) for sg13g2_dllrq_1, and the
+       arc set of every cell compared with the kit's Liberty, each difference
+       listed in the cell description with its reason. Undac architecture,
+       section 6.
+     - Arc-set comparison with the kit's Liberty in tests/test_liberty.tcl,
+       for sg13g2_dfrbp_1. sg13g2_dllrq_1 is not built yet.
+   * - DR9
+     - ``[[rebuilt]]`` would have compared the committed typical-corner
+       Liberty, which holds the six-cell library, with the CI build of the
+       sample.
+     - medium
+     - The CI sample Liberty is committed under liberty/sample/ and the whole
+       library under liberty/<corner>/. Undac architecture, section 13.1.
+     - ``[[rebuilt]]`` in signoff/undac.toml compares liberty/sample/ with
+       the sample built in CI. The whole-library files are not built yet.
+   * - DR10
+     - A ``[[spec]]`` row is judged at every corner, so the Monte Carlo and
+       path benches would run at both CI corners and double their cost.
+     - medium
+     - Those ``[[spec]]`` rows name their corners with a reason. Undac
+       architecture, section 13.1.
+     - Not built yet. The Monte Carlo and path rows do not exist in
+       signoff/undac.toml, and will name their corners when they are added.
+
+2. Second review of the plan
+============================
+
+A second review of the plan found the four cases below. Each row gives the
+case, its severity, how it is settled and the covering test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Disposition
+     - Covering test or run
+   * - 1
+     - Nothing holds the setup, hold, recovery and removal tables to the
+       bound between grid points. Sign-off simulates constraints at one grid
+       point only, so an error between points of the 4 by 4 index would not
+       be seen.
+     - medium
+     - Open, and listed in signoff/pending. The constraint searches exist,
+       but no bench compares constraint tables with direct runs off the
+       grid.
+     - Not built yet.
+   * - 2
+     - The constraint criterion judges the clock-to-output delay, but a
+       removal run has no output edge (the clear is released after the
+       clock, so Q must stay low). The search had nothing to judge.
+     - high
+     - For sg13g2_dfrbp_1 the removal search judges the peak of Q over the
+       whole transient, which must stay within 10% of VDD of its rail.
+       Setup, hold and recovery keep the rule of at most 10% push-out of
+       the delay on a clocked edge. The criteria of the latch and clock-gate
+       cells are not built yet, because those cells are pending.
+     - Removal search of sg13g2_dfrbp_1 in the CI sample sessions, and the
+       removal point that sign-off simulates. Latch and clock-gate criteria
+       not built yet.
+   * - 3
+     - Aged results and netlists were found by their label alone (aged10y),
+       so results made with other model parameters, another mission or other
+       probabilities would reach the Liberty without notice.
+     - high
+     - Every aged results file and aged netlist stores the model parameters,
+       the mission and the probabilities. The Liberty writer rejects results
+       whose stored settings differ from the ones in force, and a mission
+       whose years contradict the label (aged10y with 5 years) is rejected.
+     - Tests in tests/test_flow.tcl.
+   * - 4
+     - The inverse method calibrates the ground signature with uniform
+       shifts on every pMOS, while ageing shifts each pMOS by its own duty
+       and size. A signature aged by the model and inverted through a
+       uniform calibration can return a biased shift.
+     - medium
+     - Not built yet. The calibration rule is kept in the pending row of the
+       inverse method: calibrate with the model's own per-transistor shift
+       pattern, scaled to several mean shifts.
+     - Not built yet.

@@ -1,0 +1,18 @@
+===============
+Undac documents
+===============
+
+The documents of the doc folder are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Document
+     - Contents
+   * - design_review.rst
+     - Review of the plan: each finding with its failing case, severity, fix
+       and covering test or run, and the cases of the second review.
+   * - model.rst
+     - Device model and drain-current study. Not written yet; it comes with
+       the device-model issue.

@@ -1,0 +1,125 @@
+# ------------------------------------------------------------------
+# report.tcl : short report of the CI sample
+# ------------------------------------------------------------------
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require undac
+package require cmdline
+
+set options {
+    {cells.arg      sg13g2_dfrbp_1  "cells"}
+    {corner.arg     typ_1p20V_25C   "corner"}
+    {aged.arg       aged10y         "aged condition"}
+    {root.arg       build           "build folder"}
+    {signoff.arg    build/signoff/undac/report.json "sign-off report"}
+    {out.arg        build/reports/sample.md "report file"}
+    {run.arg        "make check"    "command that made the run"}
+}
+set usage "tclsh scripts/report.tcl ?options?"
+if {[catch {array set option [::cmdline::getoptions argv $options $usage]} message]} {
+    puts stderr $message
+    exit 2
+}
+
+set commit unknown
+catch {set commit [exec git -C $::undac::root rev-parse --short HEAD]}
+set lines [list "# CI sample report" "" \
+    "Run: `$option(run)` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit $commit." \
+    "Model parameters: the example file (A 800 um^-2, B 300 um^-2), which is not fitted to SG13G2 silicon." ""]
+
+# ------------------------------------------------------------------
+# Sessions
+# ------------------------------------------------------------------
+lappend lines "## 1. Sessions" "" \
+    "Each session is one ngspice process on one core, so its time is also its core time." "" \
+    "| cell | corner | condition | runs | minutes |" "|---|---|---|---|---|"
+set results [dict create]
+foreach cell $option(cells) {
+    foreach condition [list fresh $option(aged)] {
+        set data [::undac::characterise::load_results \
+                      [::undac::characterise::results_path $option(root) $option(corner) $condition $cell]]
+        dict set results $cell $condition $data
+        lappend lines [format "| %s | %s | %s | %d | %.1f |" $cell $option(corner) $condition \
+                           [dict get $data runs] [expr {[dict get $data seconds] / 60.0}]]
+    }
+}
+lappend lines ""
+
+# ------------------------------------------------------------------
+# Shifts
+# ------------------------------------------------------------------
+lappend lines "## 2. Shifts applied ($option(aged))" "" \
+    "Mean threshold shift of every pMOS, from its stress duty and (M1) to (M7)." ""
+foreach cell $option(cells) {
+    set meta [dict get $results $cell $option(aged) meta]
+    set mission [dict get $meta spec mission]
+    lappend lines [format "%s, %s years at %.2f V and %.0f C:" $cell [dict get $mission years] \
+                       [dict get $mission vdd] [dict get $mission temp]] "" \
+        "| device | duty | shift (mV) | sigma (mV) |" "|---|---|---|---|"
+    foreach device [lsort -dictionary [dict keys [dict get $meta shifts]]] {
+        set shift [dict get $meta shifts $device]
+        lappend lines [format "| %s | %.3f | %.2f | %.2f |" $device [dict get $shift duty] \
+                           [expr {[dict get $shift dvth] * 1e3}] [expr {[dict get $shift sigma] * 1e3}]]
+    }
+    lappend lines ""
+}
+
+# ------------------------------------------------------------------
+# Ageing of clock to output
+# ------------------------------------------------------------------
+lappend lines "## 3. Aged over fresh delay, CLK to Q and Q_N" "" \
+    "Rows are input slews (ns), columns output loads (pF)." ""
+set slews $::undac::characterise::slews
+set loads $::undac::characterise::loads
+set faster {}
+foreach cell $option(cells) {
+    foreach output {Q Q_N} {
+        foreach table {cell_rise cell_fall} {
+            set fresh [dict get $results $cell fresh delay [list $output CLK rising_edge] $table]
+            set aged [dict get $results $cell $option(aged) delay [list $output CLK rising_edge] $table]
+            lappend lines "$cell $output $table:" "" \
+                "| slew \\ load | [join $loads { | }] |" "|[string repeat ---| [expr {[llength $loads] + 1}]]"
+            foreach slew $slews fresh_row $fresh aged_row $aged {
+                set ratios {}
+                foreach load $loads old $fresh_row new $aged_row {
+                    set ratio [expr {$new / $old}]
+                    lappend ratios [format %.4f $ratio]
+                    if {$ratio < 1.0} {
+                        lappend faster [format "%s %s %s at %s ns, %s pF: %.4f" \
+                                            $cell $output $table $slew $load $ratio]
+                    }
+                }
+                lappend lines "| $slew | [join $ratios { | }] |"
+            }
+            lappend lines ""
+        }
+    }
+}
+if {[llength $faster]} {
+    lappend lines "Points where ageing makes the cell faster:" ""
+    foreach point $faster {
+        lappend lines "- $point"
+    }
+} else {
+    lappend lines "No CLK to output point is faster after ageing."
+}
+lappend lines ""
+
+# ------------------------------------------------------------------
+# Sign-off figures
+# ------------------------------------------------------------------
+lappend lines "## 4. Sign-off figures" ""
+if {![file exists $option(signoff)]} {
+    lappend lines "Sign-off was not run in this job, so the kit median and the arc errors are not given."
+} else {
+    package require json
+    set handle [open $option(signoff) r]
+    set report [::json::json2dict [read $handle]]
+    close $handle
+    lappend lines {*}[::undac::report::signoff_lines $report]
+}
+
+file mkdir [file dirname $option(out)]
+set handle [open $option(out) w]
+puts $handle [join $lines \n]
+close $handle
+puts "wrote $option(out)"

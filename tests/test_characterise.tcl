@@ -1,0 +1,164 @@
+# ------------------------------------------------------------------
+# test_characterise.tcl : step rule, searches and convergence
+# ------------------------------------------------------------------
+namespace eval ::test_characterise {
+    namespace import ::harness::test
+    variable calls 0
+
+    proc above {threshold x} {
+        variable calls
+        incr calls
+        return [expr {$x >= $threshold}]
+    }
+
+    # ------------------------------------------------------------------
+    # Step rule
+    # ------------------------------------------------------------------
+    test step_input_limited  {::undac::characterise::max_step {31e-12} 100e-12} -within {1.55e-12 1e-18}
+    test step_output_limited {::undac::characterise::max_step {4.179e-9} 33e-12} -within {1.65e-12 1e-18}
+    test step_fastest_input  {::undac::characterise::max_step {4e-9 40e-12}} -within {2e-12 1e-18}
+    test step_fastest_order  {::undac::characterise::max_step {40e-12 4e-9}} -within {2e-12 1e-18}
+    test step_zero_ramp      {::undac::characterise::max_step {0}} -error {*ramp or edge of 0*}
+    test ramp_of_slew        {::undac::characterise::ramp 0.6} -within {1e-9 1e-18}
+
+    # ------------------------------------------------------------------
+    # Bisection
+    # ------------------------------------------------------------------
+    set predicate [list [namespace current]::above 0.1234]
+    test bisect_finds {::undac::characterise::bisect $predicate 0.0 1.0 1e-6} -within {0.1234 1e-6}
+    test bisect_not_bracketed_low {
+        ::undac::characterise::bisect $predicate 0.2 1.0 1e-6
+    } -error {*does not bracket*}
+    test bisect_not_bracketed_high {
+        ::undac::characterise::bisect $predicate 0.0 0.1 1e-6
+    } -error {*does not bracket*}
+    test bisect_empty {::undac::characterise::bisect $predicate 0.5 0.5 1e-6} -error {*empty*}
+    test bisect_iteration_count {
+        set calls 0
+        ::undac::characterise::bisect $predicate 0.0 1.0 1e-3
+        expr {$calls <= 2 + int(ceil(log(1000) / log(2)))}
+    } -true
+
+    # A predicate that never settles (alternates) must run out of iterations
+    # or fail to bracket, never return quietly.
+    proc flicker {x} {
+        variable calls
+        incr calls
+        return [expr {$x == 1.0 ? 1 : ($x == 0.0 ? 0 : $calls % 2)}]
+    }
+    test bisect_flicker_ends {
+        set calls 0
+        set value [::undac::characterise::bisect [list [namespace current]::flicker] 0.0 1.0 1e-3]
+        expr {$value > 0.0 && $value <= 1.0 && $calls <= 2 + 10 + 2}
+    } -true
+
+    # ------------------------------------------------------------------
+    # Seeded search
+    # ------------------------------------------------------------------
+    test seeded_inside  {::undac::characterise::seeded_search $predicate 0.12 0.01 1e-6} -within {0.1234 1e-6}
+    test seeded_just_past_high {
+        ::undac::characterise::seeded_search $predicate 0.1133 0.01 1e-6
+    } -within {0.1234 1e-6}
+    test seeded_just_past_low {
+        ::undac::characterise::seeded_search $predicate 0.1335 0.01 1e-6
+    } -within {0.1234 1e-6}
+    test seeded_no_answer {
+        ::undac::characterise::seeded_search [list [namespace current]::above 100.0] 0.0 0.01 1e-6
+    } -error {*no passing point*}
+    test seeded_always_passes {
+        ::undac::characterise::seeded_search [list [namespace current]::above -100.0] 0.0 0.01 1e-6
+    } -error {*no failing point*}
+
+    # ------------------------------------------------------------------
+    # Scan
+    # ------------------------------------------------------------------
+    test scan_finds {::undac::characterise::scan_search $predicate 1.0 0.1 20 1e-6} -within {0.1234 1e-6}
+    test scan_start_fails {::undac::characterise::scan_search $predicate 0.1 0.01 5 1e-6} -error {*does not pass*}
+    test scan_runs_out {::undac::characterise::scan_search $predicate 1.0 0.1 5 1e-6} -error {*no failing point*}
+
+    # ------------------------------------------------------------------
+    # Stimulus
+    # ------------------------------------------------------------------
+    set context [dict create vdd 1.2]
+    proc rounded {values} {
+        return [lmap value $values {format %.4g $value}]
+    }
+    test stimulus_edges {
+        rounded [dict get [::undac::characterise::stimulus $context {A 0} \
+                               {A {{1e-9 2e-10 1} {3e-9 2e-10 0}}}] A]
+    } {0 0 9e-10 0 1.1e-09 1.2 2.9e-09 1.2 3.1e-09 0}
+    test stimulus_overlap {
+        ::undac::characterise::stimulus $context {A 0} {A {{1e-9 2e-10 1} {1.1e-9 2e-10 0}}}
+    } -error {*overlaps*}
+    test pulse_full {
+        rounded [::undac::spice::pulse 0 1.2 1e-9 2e-10 5e-10]
+    } {0 0 9e-10 0 1.1e-09 1.2 1.4e-09 1.2 1.6e-09 0}
+    test pulse_triangle_peak {
+        lindex [::undac::spice::pulse 0 1.2 1e-9 4e-10 2e-10] 5
+    } -within {0.9 1e-12}
+}
+
+# ------------------------------------------------------------------
+# ngspice checks
+# ------------------------------------------------------------------
+namespace eval ::test_characterise {
+    set spice [file join [::undac::kit_root] libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set root [file join $::undac::root build test characterise]
+
+    # Halving the step at the fastest point of the fast corner moves no
+    # delay or slew by more than 0.5 ps or 0.5%.
+    proc converged {first second} {
+        set worst 0.0
+        dict for {name value} $first {
+            if {![string match cell_* $name] && ![string match *_transition $name]} continue
+            set other [dict get $second $name]
+            set allowed [expr {max(0.0005, 0.005 * abs($value))}]
+            set worst [expr {max($worst, abs($other - $value) / $allowed)}]
+        }
+        return $worst
+    }
+    set fast [::undac::characterise::open_context sg13g2_dfrbp_1 fast_1p65V_m40C fresh $spice \
+                  [file join $root fast]]
+    set rule_clocked [::undac::characterise::clocked_point $fast Q 0.0186 0.001]
+    set rule_clear [::undac::characterise::async_point $fast Q 0.0186 0.001]
+    set ::undac::characterise::steps_per_edge 40
+    set half_clocked [::undac::characterise::clocked_point $fast Q 0.0186 0.001]
+    set half_clear [::undac::characterise::async_point $fast Q 0.0186 0.001]
+    set ::undac::characterise::steps_per_edge 20
+    test convergence_clocked {converged $rule_clocked $half_clocked} -within {0.5 0.5}
+    test convergence_clear {converged $rule_clear $half_clear} -within {0.5 0.5}
+    test convergence_measure {converged {cell_rise 0.1} {cell_rise 0.1006}} -within {1.2 0.0001}
+    ::undac::spice::close_session [dict get $fast id]
+
+    # One setup value against a fine scan in 1 ps steps.
+    set typical [::undac::characterise::open_context sg13g2_dfrbp_1 typ_1p20V_25C fresh $spice \
+                     [file join $root typical]]
+    set setup [::undac::characterise::constraint_point $typical setup rise 0.0186 0.0186 0.12]
+    set ramp [::undac::characterise::ramp 0.0186]
+    lassign [::undac::characterise::constraint_reference $typical setup rise $ramp $ramp] reference step
+    set first_pass ""
+    for {set offset -4} {$offset <= 4} {incr offset} {
+        set separation [expr {($setup + $offset * 0.001) * 1e-9}]
+        set pass [::undac::characterise::constraint_pass $typical setup rise $ramp $ramp \
+                      $step $reference $separation]
+        if {$pass && $first_pass eq ""} {
+            set first_pass [expr {$setup + $offset * 0.001}]
+        }
+        if {!$pass} {
+            set first_pass ""
+        }
+    }
+    test setup_against_scan {set first_pass} -within [list $setup 0.001]
+
+    # Removal has no output edge to time: Q must stay within the rail margin
+    # of 0 for the whole run. Released 1 ns after the clock nothing is
+    # captured; released 1 ns before it a 1 is captured and Q rises.
+    set removal_step [::undac::characterise::max_step [list $ramp 33e-12]]
+    test removal_late_release {
+        ::undac::characterise::constraint_pass $typical removal rise $ramp $ramp $removal_step "" 1e-9
+    } 1
+    test removal_early_release {
+        ::undac::characterise::constraint_pass $typical removal rise $ramp $ramp $removal_step "" -1e-9
+    } 0
+    ::undac::spice::close_session [dict get $typical id]
+}

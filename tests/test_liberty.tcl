@@ -1,0 +1,178 @@
+# ------------------------------------------------------------------
+# test_liberty.tcl : Liberty writer and arc set
+# ------------------------------------------------------------------
+namespace eval ::test_liberty {
+    namespace import ::harness::test
+    set root [file join $::undac::root build test liberty]
+    file delete -force $root
+    set cell sg13g2_dfrbp_1
+    set corner typ_1p20V_25C
+
+    # Results with a distinct made-up value in every entry; only the writer
+    # is under test here, not the numbers.
+    proc table {rows columns base} {
+        set table {}
+        for {set row 0} {$row < $rows} {incr row} {
+            set line {}
+            for {set column 0} {$column < $columns} {incr column} {
+                lappend line [expr {$base + 0.01 * $row + 0.001 * $column}]
+            }
+            lappend table $line
+        }
+        return $table
+    }
+    proc synthetic {cell corner condition} {
+        set delay [dict create]
+        foreach arc {{Q CLK rising_edge} {Q_N CLK rising_edge}} base {0.2 0.3} {
+            dict set delay $arc [dict create cell_rise [table 7 7 $base] rise_transition [table 7 7 0.02] \
+                cell_fall [table 7 7 $base] fall_transition [table 7 7 0.02] \
+                rise_power [table 7 7 0.03] fall_power [table 7 7 0.03]]
+        }
+        dict set delay {Q RESET_B clear} [dict create cell_fall [table 7 7 0.25] \
+            fall_transition [table 7 7 0.02] fall_power [table 7 7 0.02]]
+        dict set delay {Q_N RESET_B preset} [dict create cell_rise [table 7 7 0.22] \
+            rise_transition [table 7 7 0.02] rise_power [table 7 7 0.02]]
+        set constraint [dict create]
+        foreach arc {{D CLK setup_rising} {D CLK hold_rising}} {
+            dict set constraint $arc [dict create rise_constraint [table 4 4 0.1] fall_constraint [table 4 4 0.1]]
+        }
+        foreach arc {{RESET_B CLK recovery_rising} {RESET_B CLK removal_rising}} {
+            dict set constraint $arc [dict create rise_constraint [table 4 4 0.1]]
+        }
+        dict set constraint {CLK CLK min_pulse_width} {rise_constraint {0.1 0.2 0.3 0.4} fall_constraint {0.1 0.2 0.3 0.4}}
+        dict set constraint {RESET_B RESET_B min_pulse_width} {fall_constraint {0.1 0.2 0.3 0.4}}
+        set passive [dict create]
+        set capacitance [dict create]
+        foreach pin {CLK D RESET_B} {
+            dict set passive $pin [list rise_power [lindex [table 1 7 0.01] 0] fall_power [lindex [table 1 7 0.01] 0]]
+            dict set capacitance $pin {rise 0.002 fall 0.0021}
+        }
+        set spec [::undac::flow::condition $cell $corner $condition]
+        return [dict create delay $delay constraint $constraint passive $passive \
+                    capacitance $capacitance leakage {!CLK&!D&!RESET_B&!Q&Q_N 450 CLK&D&RESET_B&Q&!Q_N 600} \
+                    runs 1 seconds 1 meta [dict create cell $cell corner $corner condition $condition spec $spec]]
+    }
+    proc save {root cell corner condition results} {
+        set meta [dict get $results meta]
+        dict unset results meta
+        ::undac::characterise::save_results \
+            [::undac::characterise::results_path $root $corner $condition $cell] $meta $results
+    }
+    proc read_text {path} {
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        return $text
+    }
+
+    # ------------------------------------------------------------------
+    # Written file
+    # ------------------------------------------------------------------
+    set results [synthetic $cell $corner fresh]
+    save $root $cell $corner fresh $results
+    set path [file join $root out undac_${corner}_fresh.lib]
+    ::undac::liberty::write $corner fresh [list $cell] $root $path "test run"
+    set text [read_text $path]
+
+    test first_comment {
+        regexp {^/\* undac_typ_1p20V_25C_fresh.lib : written by the undac Liberty writer from test run \*/} $text
+    } -true
+    test library_name {regexp {library \(undac_typ_1p20V_25C_fresh\)} $text} -true
+    test voltage_map {regexp {voltage_map \(VDD, 1.2\d*\);} $text} -true
+    test pg_pins {expr {[regexp {pg_pin \(VDD\)} $text] && [regexp {pg_pin \(VSS\)} $text]}} -true
+    test related_power {regexp -all {related_power_pin : VDD;} $text} 5
+    test ff_group {regexp {ff \(IQ, IQN\) \{\s*clocked_on : "CLK";\s*next_state : "D";\s*clear : "!RESET_B";} $text} -true
+    test header_units {regexp {time_unit : "1ns";} $text} -true
+    test header_thresholds {regexp {slew_upper_threshold_pct_rise : 80;} $text} -true
+
+    # arc set against the kit's, every difference listed in the description
+    test arc_set_matches_kit {
+        set written [::undac::kit::liberty_arcs $cell $corner $path]
+        set kit [::undac::kit::liberty_arcs $cell $corner]
+        set listed [dict get [::undac::cell::get $cell] kit_differences]
+        set missing {}
+        foreach arc $kit {
+            if {$arc ni $written && ![dict exists $listed $arc]} {
+                lappend missing $arc
+            }
+        }
+        foreach arc $written {
+            if {$arc ni $kit && ![dict exists $listed $arc]} {
+                lappend missing $arc
+            }
+        }
+        set missing
+    } {}
+    test arc_set_description {
+        expr {[::undac::liberty::arcs $cell] eq [::undac::kit::liberty_arcs $cell $corner $path]}
+    } -true
+
+    # OpenSTA and Yosys read it without a warning
+    set script [file join $root read.tcl]
+    set handle [open $script w]
+    puts $handle "read_liberty $path"
+    puts $handle {puts "cells [llength [get_lib_cells */*]]"}
+    close $handle
+    test sta_reads {
+        set output [exec sta -no_init -exit $script 2>@1]
+        expr {[string match "*cells 1*" $output] && ![regexp -nocase {warning|error} $output]}
+    } -true
+    test yosys_reads {
+        set output [exec yosys -q -p "read_liberty -lib $path" 2>@1]
+        regexp -nocase {warning|error} $output
+    } 0
+
+    # ------------------------------------------------------------------
+    # Cells with missing results are not written
+    # ------------------------------------------------------------------
+    set broken $results
+    dict set broken delay {Q CLK rising_edge} cell_rise [lreplace [table 7 7 0.2] 3 3 {0.2 0.2 0.2 {} 0.2 0.2 0.2}]
+    save $root $cell $corner fresh $broken
+    set missing_path [file join $root out missing.lib]
+    test missing_value {::undac::liberty::write $corner fresh [list $cell] $root $missing_path run} \
+        -error {*cell_rise has a missing value*}
+    test missing_not_written {file exists $missing_path} 0
+    test missing_results_file {
+        ::undac::liberty::write $corner fresh [list $cell] [file join $root nowhere] $missing_path run
+    } -error {*results file*is missing*}
+    test garbled_results_file {
+        set garbled [::undac::characterise::results_path $root $corner fresh $cell]
+        set handle [open $garbled w]
+        puts $handle "meta \{unbalanced"
+        close $handle
+        ::undac::liberty::write $corner fresh [list $cell] $root $missing_path run
+    } -error {*garbled*}
+    test missing_section {
+        set partial $results
+        dict unset partial leakage
+        save $root $cell $corner fresh $partial
+        ::undac::liberty::write $corner fresh [list $cell] $root $missing_path run
+    } -error {*no 'leakage' section*}
+
+    # ------------------------------------------------------------------
+    # Stored settings must be the ones in force
+    # ------------------------------------------------------------------
+    set aged [synthetic $cell $corner aged10y]
+    save $root $cell $corner aged10y $aged
+    set aged_path [file join $root out aged.lib]
+    test aged_writes {file exists [::undac::liberty::write $corner aged10y [list $cell] $root $aged_path run]} 1
+    set saved [::undac::flow::parameters]
+    ::undac::flow::set_parameters [dict replace $saved B 600]
+    test changed_model_rejected {
+        ::undac::liberty::write $corner aged10y [list $cell] $root $aged_path run
+    } -error {*made with parameters*}
+    ::undac::flow::set_parameters $saved
+    ::undac::flow::set_probabilities $cell {D 0.2}
+    test changed_probabilities_rejected {
+        ::undac::liberty::write $corner aged10y [list $cell] $root $aged_path run
+    } -error {*made with probabilities*}
+    set ::undac::flow::probabilities [dict create]
+    ::undac::flow::set_mission {years 10 temp 100}
+    test changed_mission_rejected {
+        ::undac::liberty::write $corner aged10y [list $cell] $root $aged_path run
+    } -error {*made with mission*}
+    set ::undac::flow::mission ""
+    test restored_settings_write {
+        file exists [::undac::liberty::write $corner aged10y [list $cell] $root $aged_path run]
+    } 1
+}

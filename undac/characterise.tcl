@@ -1,0 +1,1157 @@
+# ------------------------------------------------------------------
+# characterise.tcl : delay, constraint and power sweeps
+# ------------------------------------------------------------------
+namespace eval ::undac::characterise {
+
+    # ------------------------------------------------------------------
+    # Grids (ns, pF)
+    # ------------------------------------------------------------------
+    variable slews       {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable loads       {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    variable constraints {0.0186 0.51636 1.263 2.5074}
+
+    # ------------------------------------------------------------------
+    # Method constants
+    # ------------------------------------------------------------------
+    # a straight ramp spans the slew over the threshold share (20-80 %: slew / 0.6),
+    # set from the corner's header when a session opens
+    variable ramp_per_slew    [expr {1.0 / 0.6}]
+    variable steps_per_edge   20
+    variable prep_ramp        31e-12
+    variable constraint_load  0.001
+    variable push_out         0.10
+    variable rail_margin      0.10
+    variable resolution       1e-12
+    variable capacitance_slew 0.0966
+}
+
+# ------------------------------------------------------------------
+# Session context
+# ------------------------------------------------------------------
+
+proc ::undac::characterise::open_context {cell corner condition netlist folder} {
+    set description [::undac::cell::get $cell]
+    set values [::undac::corner $corner]
+    set vdd [dict get $values vdd]
+    set folder [::undac::spice::run_folder $folder]
+
+    set sources {}
+    foreach pin [dict get $description inputs] {
+        lappend sources "V$pin $pin 0 PWL(0 0 1 0)"
+    }
+    set loads {}
+    foreach pin [dict get $description outputs] {
+        lappend loads "C$pin $pin 0 1f"
+    }
+    set template [read_file [file join $::undac::root decks session.sp]]
+    set deck [string map [list \
+        @CELL@         $cell \
+        @CORNER@       $corner \
+        @CONDITION@    $condition \
+        @CORNER_LINES@ [join [::undac::spice::corner_lines $corner] \n] \
+        @NETLIST@      [file normalize $netlist] \
+        @POWER@        [dict get $description power] \
+        @GROUND@       [dict get $description ground] \
+        @VDD@          $vdd \
+        @SOURCES@      [join $sources \n] \
+        @PORTS@        [dict get $description ports] \
+        @LOADS@        [join $loads \n]] $template]
+    write_file [file join $folder session.sp] $deck
+
+    # thresholds of the shipped header; a straight input ramp spans the
+    # slew divided by the share between the slew thresholds
+    set header [::undac::kit::header $corner]
+    set thresholds [dict create]
+    foreach edge {rise fall} {
+        dict set thresholds input_$edge [expr {[dict get $header input_threshold_pct_$edge] / 100.0}]
+        dict set thresholds output_$edge [expr {[dict get $header output_threshold_pct_$edge] / 100.0}]
+        dict set thresholds low_$edge [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
+        dict set thresholds high_$edge [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
+    }
+    set share [expr {[dict get $thresholds high_rise] - [dict get $thresholds low_rise]}]
+    if {$share != [dict get $thresholds high_fall] - [dict get $thresholds low_fall]} {
+        error "undac: $corner has unequal rise and fall slew thresholds"
+    }
+    variable ramp_per_slew [expr {[dict get $header slew_derate_from_library] / $share}]
+
+    set id [::undac::spice::open_session $folder session.sp]
+    return [dict create id $id cell $cell corner $corner condition $condition \
+                description $description vdd $vdd folder $folder thresholds $thresholds]
+}
+
+proc ::undac::characterise::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc ::undac::characterise::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ------------------------------------------------------------------
+# One transient
+# ------------------------------------------------------------------
+
+# LEVELS gives each input a start level in volts and a list of PWL points;
+# LOADS gives each output its capacitance in pF. MEASURES is a list of
+# {name spec optional}; a failed measurement that is not optional raises
+# an error. Returns a dict of measured values.
+proc ::undac::characterise::run {context points loads tstop tmax measures} {
+    set id [dict get $context id]
+    set description [dict get $context description]
+
+    foreach pin [dict get $description inputs] {
+        if {![dict exists $points $pin]} {
+            error "undac: run has no stimulus for input $pin"
+        }
+        # a PWL that ends inside the run can stall the step control there,
+        # so every waveform is held to well past the stop time
+        set values [dict get $points $pin]
+        lappend values [expr {2.0 * $tstop + 1e-9}] [lindex $values end]
+        set list [join [lmap value $values {format %.6g $value}]]
+        ::undac::spice::command $id "alter @v[string tolower $pin]\[pwl\] = \[ $list \]"
+    }
+    foreach pin [dict get $description outputs] {
+        set value 1e-18
+        if {[dict exists $loads $pin]} {
+            set value [expr {max(1e-18, [dict get $loads $pin] * 1e-12)}]
+        }
+        ::undac::spice::command $id [format "alter c%s = %.6g" [string tolower $pin] $value]
+    }
+
+    # A PWL corner that lands on a step boundary can stall ngspice's step
+    # control ("timestep too small"). The run is repeated once with a step
+    # 3% shorter, and a second failure is an error.
+    if {[catch {::undac::spice::tran $id $tmax $tstop $tmax} message]} {
+        if {![string match -nocase "*timestep too small*" $message]} {
+            error $message
+        }
+        ::undac::spice::command $id "destroy all" 0
+        set tmax [expr {$tmax * 0.97}]
+        ::undac::spice::tran $id $tmax $tstop $tmax
+    }
+
+    set results [dict create]
+    foreach measure $measures {
+        lassign $measure name spec optional
+        if {[catch {::undac::spice::measure $id $name $spec} value]} {
+            if {$optional ne "" && $optional} {
+                continue
+            }
+            ::undac::spice::command $id "destroy all" 0
+            error "undac: [dict get $context cell] [dict get $context corner]\
+                   [dict get $context condition]: $value ($spec)"
+        }
+        dict set results $name $value
+    }
+    ::undac::spice::command $id "destroy all" 0
+    return $results
+}
+
+# ------------------------------------------------------------------
+# Measurement specs
+# ------------------------------------------------------------------
+
+proc ::undac::characterise::level {context share} {
+    return [format %.6g [expr {[dict get $context vdd] * $share}]]
+}
+
+proc ::undac::characterise::threshold {context name} {
+    return [dict get $context thresholds $name]
+}
+
+proc ::undac::characterise::delay_spec {context from from_edge to to_edge after} {
+    set in [level $context [threshold $context input_$from_edge]]
+    set out [level $context [threshold $context output_$to_edge]]
+    return "trig v($from) val=$in $from_edge=1 td=$after targ v($to) val=$out $to_edge=1 td=$after"
+}
+
+proc ::undac::characterise::slew_spec {context pin edge after} {
+    set low [level $context [threshold $context low_$edge]]
+    set high [level $context [threshold $context high_$edge]]
+    if {$edge eq "rise"} {
+        return "trig v($pin) val=$low rise=1 td=$after targ v($pin) val=$high rise=1 td=$after"
+    }
+    return "trig v($pin) val=$high fall=1 td=$after targ v($pin) val=$low fall=1 td=$after"
+}
+
+# Supply charge between two times; energy is -vdd times this.
+proc ::undac::characterise::charge_spec {context from to} {
+    set power [string tolower [dict get $context description power]]
+    return [format "integ i(v%s) from=%.6g to=%.6g" $power $from $to]
+}
+
+proc ::undac::characterise::find_spec {pin time} {
+    return [format "find v(%s) at=%.6g" $pin $time]
+}
+
+# ------------------------------------------------------------------
+# Step rule
+# ------------------------------------------------------------------
+
+# Largest time step: a twentieth of the fastest input ramp or expected
+# output edge, whichever is shorter.
+proc ::undac::characterise::max_step {ramps {output_edge ""}} {
+    variable steps_per_edge
+    set shortest [tcl::mathfunc::min {*}$ramps]
+    if {$output_edge ne "" && $output_edge < $shortest} {
+        set shortest $output_edge
+    }
+    if {$shortest <= 0} {
+        error "undac: step rule given a ramp or edge of $shortest s"
+    }
+    return [expr {$shortest / $steps_per_edge}]
+}
+
+proc ::undac::characterise::ramp {slew_ns} {
+    variable ramp_per_slew
+    return [expr {$slew_ns * 1e-9 * $ramp_per_slew}]
+}
+
+# Time by which an output edge driving LOAD pF has settled after its
+# input edge has ended, for the first run of a point.
+proc ::undac::characterise::settle_guess {load_pf} {
+    return [expr {0.8e-9 + $load_pf * 16e-9}]
+}
+
+# ------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------
+
+# Builds PWL points for every input from a start level (0 or 1) and a list
+# of edges {time50 ramp level}; a pulse item {pulse time50 ramp width}
+# toggles the pin and returns it.
+proc ::undac::characterise::stimulus {context starts edges} {
+    set vdd [dict get $context vdd]
+    set points [dict create]
+    foreach pin [dict keys $starts] {
+        set level [dict get $starts $pin]
+        set list [list 0 [expr {$level * $vdd}]]
+        set last 0.0
+        foreach item [dict get $edges $pin] {
+            if {[lindex $item 0] eq "pulse"} {
+                lassign $item - time ramp width
+                set target [expr {1 - $level}]
+                set shape [::undac::spice::pulse [expr {$level * $vdd}] \
+                               [expr {$target * $vdd}] $time $ramp $width]
+                set first [lindex $shape 2]
+                if {$first < $last} {
+                    error "undac: $pin pulse at $time s overlaps the edge before"
+                }
+                lappend list {*}[lrange $shape 2 end]
+                set last [lindex $shape end-1]
+                continue
+            }
+            lassign $item time ramp target
+            if {$target == $level} {
+                continue
+            }
+            set begin [expr {$time - $ramp / 2.0}]
+            if {$begin < $last || $begin < 0} {
+                error "undac: $pin edge at $time s overlaps the edge before"
+            }
+            lappend list $begin [expr {$level * $vdd}] [expr {$begin + $ramp}] [expr {$target * $vdd}]
+            set level $target
+            set last [expr {$begin + $ramp}]
+        }
+        dict set points $pin $list
+    }
+    return $points
+}
+
+proc ::undac::characterise::pins {context} {
+    set sequential [dict get $context description sequential]
+    set clear [dict get $sequential clear]
+    if {![regexp {^!(\w+)$} $clear -> clear_pin]} {
+        error "undac: clear '$clear' of [dict get $context cell] is not an active-low pin"
+    }
+    return [dict create clock [dict get $sequential clocked_on] \
+                data [dict get $sequential next_state] clear $clear_pin]
+}
+
+# Sense of an output against the stored state: 1 for IQ, 0 for IQN.
+proc ::undac::characterise::follows_state {context output} {
+    set function [dict get $context description functions $output]
+    set states [dict get $context description sequential states]
+    if {$function eq [lindex $states 0]} {
+        return 1
+    }
+    if {$function eq [lindex $states 1]} {
+        return 0
+    }
+    error "undac: output $output has function $function, not a state of the ff group"
+}
+
+# ------------------------------------------------------------------
+# Clocked and asynchronous delay arcs
+# ------------------------------------------------------------------
+
+# Runs one delay point with the coarse step, then again with the step of
+# the expected output edge when that edge is faster than the input ramp.
+# BUILD is a command prefix that takes the step and the coarse values (or
+# "") and returns {points loads tstop measures info}. Returns {values info}.
+proc ::undac::characterise::stepped_point {context build ramp} {
+    variable ramp_per_slew
+    set step [max_step [list $ramp]]
+    lassign [{*}$build ""] points loads tstop measures info
+    set coarse [run $context $points $loads $tstop $step $measures]
+
+    set slews [lmap name [dict keys $coarse] {
+        if {![string match slew_* $name]} continue
+        dict get $coarse $name
+    }]
+    set edge [expr {[tcl::mathfunc::min {*}$slews] * $ramp_per_slew}]
+    if {$edge >= $ramp} {
+        return [list $coarse $info]
+    }
+    set step [max_step [list $ramp] $edge]
+    lassign [{*}$build $coarse] points loads tstop measures info
+    return [list [run $context $points $loads $tstop $step $measures] $info]
+}
+
+# CLK to OUTPUT: the first clock edge stores 1 and the second stores 0.
+proc ::undac::characterise::clocked_build {context output slew load previous} {
+    variable prep_ramp
+    set pins [pins $context]
+    set clock [dict get $pins clock]
+    set data [dict get $pins data]
+    set clear [dict get $pins clear]
+    set ramp [ramp $slew]
+
+    # clear released 0.4 ns before the first clock edge, data moved 0.4 ns
+    # before the second, both well outside the setup and recovery windows
+    set first [expr {0.5e-9 + $ramp / 2.0}]
+    set fall [expr {$first + $ramp / 2.0 + [settle_guess $load] + $prep_ramp / 2.0}]
+    set second [expr {$fall + 0.5e-9 + $ramp / 2.0}]
+    set stop [expr {$second + $ramp / 2.0 + [settle_guess $load]}]
+    if {$previous ne ""} {
+        # last measured event plus one output edge
+        set edge [expr {[dict get $previous slew_second] * $::undac::characterise::ramp_per_slew}]
+        set stop [expr {max($second + [dict get $previous delay_second] + 2.0 * $edge,
+                            $second + $ramp / 2.0)}]
+    }
+
+    set starts [dict create $clear 0 $data 1 $clock 0]
+    set edges [dict create \
+        $clear [list [list 0.1e-9 $prep_ramp 1]] \
+        $data  [list [list [expr {$fall + 0.1e-9}] $prep_ramp 0]] \
+        $clock [list [list $first $ramp 1] [list $fall $prep_ramp 0] [list $second $ramp 1]]]
+    set points [stimulus $context $starts $edges]
+
+    if {[follows_state $context $output]} {
+        set edge_first rise
+        set edge_second fall
+    } else {
+        set edge_first fall
+        set edge_second rise
+    }
+    set begin_first [expr {$first - $ramp / 2.0}]
+    set begin_second [expr {$second - $ramp / 2.0}]
+    set end_first [expr {$fall - $prep_ramp / 2.0}]
+    set measures [list \
+        [list delay_first  [delay_spec $context $clock rise $output $edge_first $begin_first]] \
+        [list slew_first   [slew_spec $context $output $edge_first $begin_first]] \
+        [list delay_second [delay_spec $context $clock rise $output $edge_second $begin_second]] \
+        [list slew_second  [slew_spec $context $output $edge_second $begin_second]] \
+        [list charge_first  [charge_spec $context $begin_first $end_first]] \
+        [list charge_second [charge_spec $context $begin_second $stop]] \
+        [list current_static [format "find i(v%s) at=%.6g" \
+            [string tolower [dict get $context description power]] $end_first]]]
+    return [list $points [dict create $output $load] $stop $measures \
+                [list $edge_first $edge_second [expr {$end_first - $begin_first}] \
+                     [expr {$stop - $begin_second}]]]
+}
+
+# Converts a run of clocked_build or async_build into the rise and fall
+# delay, slew and internal energy of the output (ns, pJ).
+proc ::undac::characterise::edge_results {context values load edges durations} {
+    set vdd [dict get $context vdd]
+    set static [dict get $values current_static]
+    set results [dict create]
+    foreach which {first second} edge $edges duration $durations {
+        if {$edge eq ""} {
+            continue
+        }
+        set delay [expr {[dict get $values delay_$which] * 1e9}]
+        set slew [expr {[dict get $values slew_$which] * 1e9}]
+        set energy [expr {-$vdd * ([dict get $values charge_$which] - $static * $duration)}]
+        if {$edge eq "rise"} {
+            # the load's own charge is switching power, not internal
+            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+            dict set results cell_rise $delay
+            dict set results rise_transition $slew
+            dict set results rise_power [expr {$energy * 1e12}]
+        } else {
+            dict set results cell_fall $delay
+            dict set results fall_transition $slew
+            dict set results fall_power [expr {$energy * 1e12}]
+        }
+    }
+    return $results
+}
+
+proc ::undac::characterise::clocked_point {context output slew load} {
+    set build [list ::undac::characterise::clocked_build $context $output $slew $load]
+    lassign [stepped_point $context $build [ramp $slew]] values info
+    lassign $info first second duration_first duration_second
+    return [edge_results $context $values $load [list $first $second] \
+                [list $duration_first $duration_second]]
+}
+
+# Clear input to OUTPUT: a 1 is stored with fast edges, then the clear is
+# asserted with the table ramp while the clock is held at SIDE.
+proc ::undac::characterise::async_build {context output side slew load previous} {
+    variable prep_ramp
+    set pins [pins $context]
+    set clock [dict get $pins clock]
+    set data [dict get $pins data]
+    set clear [dict get $pins clear]
+    set ramp [ramp $slew]
+
+    set capture 0.5e-9
+    set assert [expr {$capture + [settle_guess $load] + 0.5e-9 + $ramp / 2.0}]
+    set stop [expr {$assert + $ramp / 2.0 + [settle_guess $load]}]
+    if {$previous ne ""} {
+        set edge [expr {[dict get $previous slew_first] * $::undac::characterise::ramp_per_slew}]
+        set stop [expr {max($assert + [dict get $previous delay_first] + 2.0 * $edge,
+                            $assert + $ramp / 2.0)}]
+    }
+    set clock_edges [list [list $capture $prep_ramp 1]]
+    if {!$side} {
+        lappend clock_edges [list [expr {$assert - $ramp / 2.0 - 0.4e-9}] $prep_ramp 0]
+    }
+    set starts [dict create $clear 0 $data 1 $clock 0]
+    set edges [dict create \
+        $clear [list [list 0.1e-9 $prep_ramp 1] [list $assert $ramp 0]] \
+        $data  {} \
+        $clock $clock_edges]
+    set points [stimulus $context $starts $edges]
+
+    set edge [expr {[follows_state $context $output] ? "fall" : "rise"}]
+    set begin [expr {$assert - $ramp / 2.0}]
+    set power [string tolower [dict get $context description power]]
+    set measures [list \
+        [list delay_first  [delay_spec $context $clear fall $output $edge $begin]] \
+        [list slew_first   [slew_spec $context $output $edge $begin]] \
+        [list charge_first [charge_spec $context $begin $stop]] \
+        [list current_static [format "find i(v%s) at=%.6g" $power [expr {$begin - 1e-12}]]]]
+    return [list $points [dict create $output $load] $stop $measures \
+                [list $edge "" [expr {$stop - $begin}] 0]]
+}
+
+# The slower of the two clock levels is kept, because the arc has no when
+# condition and must hold for either. The coarse runs pick the side, and
+# both sides get the fine step when their coarse delays lie within 2%.
+proc ::undac::characterise::async_point {context output slew load} {
+    variable ramp_per_slew
+    set ramp [ramp $slew]
+    set coarse_step [max_step [list $ramp]]
+    set coarse [dict create]
+    foreach side {0 1} {
+        lassign [async_build $context $output $side $slew $load ""] points loads stop measures
+        dict set coarse $side [run $context $points $loads $stop $coarse_step $measures]
+    }
+    set delays [lmap side {0 1} {dict get $coarse $side delay_first}]
+    set sides [expr {[lindex $delays 1] > [lindex $delays 0] ? 1 : 0}]
+    if {abs([lindex $delays 1] - [lindex $delays 0]) <= 0.02 * [tcl::mathfunc::max {*}$delays]} {
+        set sides {0 1}
+    }
+
+    set kept ""
+    foreach side $sides {
+        set values [dict get $coarse $side]
+        set edge [expr {[dict get $values slew_first] * $ramp_per_slew}]
+        lassign [async_build $context $output $side $slew $load ""] - - - - info
+        if {$edge < $ramp} {
+            set step [max_step [list $ramp] $edge]
+            lassign [async_build $context $output $side $slew $load $values] points loads stop measures info
+            set values [run $context $points $loads $stop $step $measures]
+        }
+        lassign $info direction - duration
+        set results [edge_results $context $values $load [list $direction ""] [list $duration 0]]
+        set key [expr {$direction eq "rise" ? "cell_rise" : "cell_fall"}]
+        if {$kept eq "" || [dict get $results $key] > [dict get $kept $key]} {
+            set kept $results
+        }
+    }
+    return $kept
+}
+
+# ------------------------------------------------------------------
+# Bracketed searches
+# ------------------------------------------------------------------
+
+# Smallest x in [LOW, HIGH] at which PREDICATE (a command prefix taking x
+# and returning 1 for pass) passes, to within RESOLUTION. The two ends must
+# give opposite results. The iteration limit is the count that shrinks the
+# bracket to RESOLUTION, plus two.
+proc ::undac::characterise::bisect {predicate low high resolution {known {}}} {
+    if {$high <= $low} {
+        error "undac: search bracket \[$low, $high\] is empty"
+    }
+    set high_pass [expr {[dict exists $known $high] ? [dict get $known $high] : [{*}$predicate $high]}]
+    set low_pass [expr {[dict exists $known $low] ? [dict get $known $low] : [{*}$predicate $low]}]
+    if {!$high_pass || $low_pass} {
+        error "undac: search does not bracket: pass at $low is $low_pass, at $high is $high_pass"
+    }
+    set limit [expr {int(ceil(log(($high - $low) / $resolution) / log(2))) + 2}]
+    set count 0
+    while {$high - $low > $resolution} {
+        if {[incr count] > $limit} {
+            error "undac: search ran out of $limit iterations in \[$low, $high\]"
+        }
+        set middle [expr {($low + $high) / 2.0}]
+        if {[{*}$predicate $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+# Brackets the answer around SEED: each end that does not hold is moved
+# out by a doubling step, at most six times, and the search fails when no
+# bracket is found.
+proc ::undac::characterise::seeded_search {predicate seed width resolution} {
+    set known [dict create]
+    set high [expr {$seed + $width}]
+    set step $width
+    for {set tries 0} {1} {incr tries} {
+        set pass [{*}$predicate $high]
+        dict set known $high $pass
+        if {$pass} break
+        if {$tries == 6} {
+            error "undac: no passing point up to $high from seed $seed"
+        }
+        set step [expr {2.0 * $step}]
+        set high [expr {$high + $step}]
+    }
+    set low [expr {$seed - $width}]
+    set step $width
+    for {set tries 0} {1} {incr tries} {
+        set pass [{*}$predicate $low]
+        dict set known $low $pass
+        if {!$pass} break
+        if {$tries == 6} {
+            error "undac: no failing point down to $low from seed $seed"
+        }
+        set high $low
+        dict set known $high 1
+        set step [expr {2.0 * $step}]
+        set low [expr {$low - $step}]
+    }
+    return [bisect $predicate $low $high $resolution $known]
+}
+
+# Steps down from START (which must pass) by STEP until a point fails,
+# then bisects. Used for the first point of a table.
+proc ::undac::characterise::scan_search {predicate start step count resolution} {
+    set known [dict create]
+    set high $start
+    if {![{*}$predicate $high]} {
+        error "undac: scan start $start does not pass"
+    }
+    dict set known $high 1
+    for {set index 1} {$index <= $count} {incr index} {
+        set low [expr {$start - $index * $step}]
+        set pass [{*}$predicate $low]
+        dict set known $low $pass
+        if {!$pass} {
+            return [bisect $predicate $low $high $resolution $known]
+        }
+        set high $low
+    }
+    error "undac: scan from $start found no failing point in $count steps of $step"
+}
+
+# ------------------------------------------------------------------
+# Setup, hold, recovery and removal
+# ------------------------------------------------------------------
+
+# One constraint run. KIND is setup, hold, recovery or removal, EDGE the
+# direction of the constrained pin, SEPARATION the time from the earlier
+# pin's 50% point to the later one's, positive when the pins come in the
+# order the check protects. Returns {points loads stop measures output_edge
+# begin}.
+proc ::undac::characterise::constraint_build {context kind edge separation constrained_ramp clock_ramp} {
+    variable prep_ramp
+    set pins [pins $context]
+    set clock [dict get $pins clock]
+    set data [dict get $pins data]
+    set clear [dict get $pins clear]
+    set half_constrained [expr {$constrained_ramp / 2.0}]
+    set half_clock [expr {$clock_ramp / 2.0}]
+
+    set clock_edges {}
+    set data_edges {}
+    set clear_edges [list [list 0.1e-9 $prep_ramp 1]]
+    set data_start 1
+    set store_one [list [list 0.3e-9 $prep_ramp 1] [list 0.6e-9 $prep_ramp 0]]
+
+    switch -- $kind/$edge {
+        setup/rise {
+            set data_start 0
+            set constrained_time [expr {0.5e-9 + max($half_constrained, $half_clock - $separation)}]
+            set clock_time [expr {$constrained_time + $separation}]
+            lappend data_edges [list $constrained_time $constrained_ramp 1]
+            set output_edge rise
+        }
+        setup/fall {
+            set clock_edges $store_one
+            set constrained_time [expr {0.9e-9 + max($half_constrained, $half_clock - $separation)}]
+            set clock_time [expr {$constrained_time + $separation}]
+            lappend data_edges [list $constrained_time $constrained_ramp 0]
+            set output_edge fall
+        }
+        hold/rise {
+            set clock_edges $store_one
+            lappend data_edges [list 0.7e-9 $prep_ramp 0]
+            set clock_time [expr {1.0e-9 + max($half_clock, $half_constrained - $separation)}]
+            set constrained_time [expr {$clock_time + $separation}]
+            lappend data_edges [list $constrained_time $constrained_ramp 1]
+            set output_edge fall
+        }
+        hold/fall {
+            set clock_time [expr {0.5e-9 + max($half_clock, $half_constrained - $separation)}]
+            set constrained_time [expr {$clock_time + $separation}]
+            lappend data_edges [list $constrained_time $constrained_ramp 0]
+            set output_edge rise
+        }
+        recovery/rise {
+            set constrained_time [expr {0.5e-9 + max($half_constrained, $half_clock - $separation)}]
+            set clock_time [expr {$constrained_time + $separation}]
+            set clear_edges [list [list $constrained_time $constrained_ramp 1]]
+            set output_edge rise
+        }
+        removal/rise {
+            set clock_time [expr {0.5e-9 + max($half_clock, $half_constrained - $separation)}]
+            set constrained_time [expr {$clock_time + $separation}]
+            set clear_edges [list [list $constrained_time $constrained_ramp 1]]
+            set output_edge none
+        }
+        default {
+            error "undac: no constraint run for $kind with a $edge edge"
+        }
+    }
+    lappend clock_edges [list $clock_time $clock_ramp 1]
+
+    set starts [dict create $clear 0 $data $data_start $clock 0]
+    set edges [dict create $clear $clear_edges $data $data_edges $clock $clock_edges]
+    set points [stimulus $context $starts $edges]
+
+    set output [lindex [dict get $context description outputs] 0]
+    set begin [expr {$clock_time - $half_clock}]
+    set stop [expr {max($constrained_time + $half_constrained, $clock_time + $half_clock) + 0.5e-9}]
+    set measures [list [list final [find_spec $output $stop]]]
+    set stop [expr {$stop + 10e-12}]
+    if {$output_edge eq "none"} {
+        lappend measures [list peak [format "max v(%s) from=%.6g to=%.6g" $output 0 $stop]]
+    } else {
+        lappend measures \
+            [list delay [delay_spec $context $clock rise $output $output_edge $begin] 1] \
+            [list slew [slew_spec $context $output $output_edge $begin] 1]
+    }
+    return [list $points [dict create $output $::undac::characterise::constraint_load] \
+                $stop $measures $output_edge]
+}
+
+# Runs one separation and judges it: the output reaches the right level
+# and its clock-to-output delay is at most 10% above the reference, or,
+# where the output must stay still, it never leaves the rail margin.
+proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp clock_ramp step reference separation} {
+    variable push_out
+    variable rail_margin
+    lassign [constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp] \
+        points loads stop measures output_edge
+    set values [run $context $points $loads $stop $step $measures]
+    set vdd [dict get $context vdd]
+    set final [dict get $values final]
+    switch -- $output_edge {
+        none {
+            return [expr {[dict get $values peak] < $rail_margin * $vdd
+                          && $final < $rail_margin * $vdd}]
+        }
+        rise {
+            set settled [expr {$final > (1.0 - $rail_margin) * $vdd}]
+        }
+        fall {
+            set settled [expr {$final < $rail_margin * $vdd}]
+        }
+    }
+    if {!$settled || ![dict exists $values delay]} {
+        return 0
+    }
+    return [expr {[dict get $values delay] <= (1.0 + $push_out) * $reference}]
+}
+
+# Reference delay and output edge at a separation far outside the window.
+proc ::undac::characterise::constraint_reference {context kind edge constrained_ramp clock_ramp} {
+    set far [expr {($constrained_ramp + $clock_ramp) / 2.0 + 1.0e-9}]
+    set step [max_step [list $constrained_ramp $clock_ramp]]
+    lassign [constraint_build $context $kind $edge $far $constrained_ramp $clock_ramp] \
+        points loads stop measures output_edge
+    set values [run $context $points $loads $stop $step $measures]
+    if {$output_edge eq "none"} {
+        return [list "" $step $far]
+    }
+    foreach name {delay slew} {
+        if {![dict exists $values $name]} {
+            error "undac: [dict get $context cell] $kind $edge reference run has no output edge"
+        }
+    }
+    set edge_time [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
+    set step [max_step [list $constrained_ramp $clock_ramp] $edge_time]
+    set values [run $context $points $loads $stop $step $measures]
+    return [list [dict get $values delay] $step $far]
+}
+
+# Constraint value in ns for one point. SEED (ns) comes from the
+# neighbouring point; without it the first point is found by a scan.
+proc ::undac::characterise::constraint_point {context kind edge constrained_slew clock_slew seed} {
+    variable resolution
+    set constrained_ramp [ramp $constrained_slew]
+    set clock_ramp [ramp $clock_slew]
+    lassign [constraint_reference $context $kind $edge $constrained_ramp $clock_ramp] \
+        reference step far
+    if {$reference eq ""} {
+        # removal: a step fixed by the ramps and the unloaded output edge
+        set step [max_step [list $constrained_ramp $clock_ramp 33e-12]]
+    }
+    set predicate [list ::undac::characterise::constraint_pass $context $kind $edge \
+                       $constrained_ramp $clock_ramp $step $reference]
+    if {$seed eq ""} {
+        set start [expr {($constrained_ramp + $clock_ramp) / 2.0 + 0.3e-9}]
+        set span [expr {2.0 * $start + 1.0e-9}]
+        set value [scan_search $predicate $start 100e-12 [expr {int(ceil($span / 100e-12))}] $resolution]
+    } else {
+        set value [seeded_search $predicate [expr {$seed * 1e-9}] 20e-12 $resolution]
+    }
+    return [expr {$value * 1e9}]
+}
+
+# ------------------------------------------------------------------
+# Minimum pulse width
+# ------------------------------------------------------------------
+
+# One pulse run: PIN (clock or clear) gets a pulse of WIDTH between its
+# 50% points. LEVEL is the pulse level (1 high, 0 low); SIDE the clock
+# level during a clear pulse. Returns {points loads stop measures edge
+# trigger_edge}.
+proc ::undac::characterise::pulse_build {context pin level side width ramp} {
+    variable prep_ramp
+    set pins [pins $context]
+    set clock [dict get $pins clock]
+    set data [dict get $pins data]
+    set clear [dict get $pins clear]
+    set output [lindex [dict get $context description outputs] 0]
+
+    if {$pin eq $clock && $level == 1} {
+        # high pulse stores a 1
+        set time [expr {0.5e-9 + $ramp / 2.0}]
+        set starts [dict create $clear 0 $data 1 $clock 0]
+        set edges [dict create $clear [list [list 0.1e-9 $prep_ramp 1]] $data {} \
+                       $clock [list [list pulse $time $ramp $width]]]
+        set trigger $time
+        set trigger_edge rise
+        set output_edge rise
+    } elseif {$pin eq $clock} {
+        # low pulse between two rising edges; the second stores a 1
+        set time [expr {0.6e-9 + $ramp / 2.0}]
+        set starts [dict create $clear 0 $data 0 $clock 0]
+        set edges [dict create $clear [list [list 0.1e-9 $prep_ramp 1]] \
+                       $data [list [list 0.45e-9 $prep_ramp 1]] \
+                       $clock [list [list 0.3e-9 $prep_ramp 1] [list pulse $time $ramp $width]]]
+        set trigger [expr {$time + $width}]
+        set trigger_edge rise
+        set output_edge rise
+    } elseif {$pin eq $clear && $level == 0} {
+        # low pulse on the clear after a 1 was stored
+        set time [expr {1.0e-9 + $ramp / 2.0}]
+        set clock_edges [list [list 0.3e-9 $prep_ramp 1]]
+        if {!$side} {
+            lappend clock_edges [list 0.6e-9 $prep_ramp 0]
+        }
+        set starts [dict create $clear 0 $data 1 $clock 0]
+        set edges [dict create $clear [list [list 0.1e-9 $prep_ramp 1] [list pulse $time $ramp $width]] \
+                       $data {} $clock $clock_edges]
+        set trigger $time
+        set trigger_edge fall
+        set output_edge fall
+    } else {
+        error "undac: no pulse run for $pin at level $level"
+    }
+    set points [stimulus $context $starts $edges]
+    set stop [expr {$time + $width + $ramp / 2.0 + 0.5e-9}]
+    set begin [expr {$trigger - $ramp / 2.0 - 1e-12}]
+    set measures [list \
+        [list final [find_spec $output $stop]] \
+        [list delay [delay_spec $context $pin $trigger_edge $output $output_edge $begin] 1] \
+        [list slew [slew_spec $context $output $output_edge $begin] 1]]
+    return [list $points [dict create $output $::undac::characterise::constraint_load] \
+                [expr {$stop + 10e-12}] $measures $output_edge]
+}
+
+proc ::undac::characterise::pulse_pass {context pin level side ramp step reference width} {
+    variable push_out
+    variable rail_margin
+    lassign [pulse_build $context $pin $level $side $width $ramp] points loads stop measures edge
+    set values [run $context $points $loads $stop $step $measures]
+    set vdd [dict get $context vdd]
+    set final [dict get $values final]
+    if {$edge eq "rise"} {
+        set settled [expr {$final > (1.0 - $rail_margin) * $vdd}]
+    } else {
+        set settled [expr {$final < $rail_margin * $vdd}]
+    }
+    if {!$settled || ![dict exists $values delay]} {
+        return 0
+    }
+    return [expr {[dict get $values delay] <= (1.0 + $push_out) * $reference}]
+}
+
+# Smallest pulse width in ns at one slew.
+proc ::undac::characterise::pulse_point {context pin level side slew seed} {
+    variable resolution
+    set ramp [ramp $slew]
+    set wide [expr {$ramp + 1.0e-9}]
+    set step [max_step [list $ramp]]
+    lassign [pulse_build $context $pin $level $side $wide $ramp] points loads stop measures
+    set values [run $context $points $loads $stop $step $measures]
+    if {![dict exists $values slew] || ![dict exists $values delay]} {
+        error "undac: [dict get $context cell] $pin pulse reference run has no output edge"
+    }
+    set step [max_step [list $ramp] [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]]
+    set values [run $context $points $loads $stop $step $measures]
+    set reference [dict get $values delay]
+
+    set predicate [list ::undac::characterise::pulse_pass $context $pin $level $side $ramp $step $reference]
+    if {$seed eq ""} {
+        set value [scan_search $predicate [expr {$ramp + 0.3e-9}] 50e-12 \
+                       [expr {int(ceil(($ramp + 0.3e-9) / 50e-12))}] $resolution]
+    } else {
+        set value [seeded_search $predicate [expr {$seed * 1e-9}] 20e-12 $resolution]
+    }
+    return [expr {$value * 1e9}]
+}
+
+# ------------------------------------------------------------------
+# Pin capacitance and passive energy
+# ------------------------------------------------------------------
+
+# PIN rises and falls once with the table ramp while the other inputs hold
+# a state that leaves the outputs still. Returns rise and fall energy (pJ)
+# and the charge taken by the pin on each edge as capacitance (pF).
+proc ::undac::characterise::passive_point {context pin slew} {
+    variable prep_ramp
+    set pins [pins $context]
+    set clock [dict get $pins clock]
+    set data [dict get $pins data]
+    set clear [dict get $pins clear]
+    set ramp [ramp $slew]
+    set vdd [dict get $context vdd]
+
+    set rise [expr {0.5e-9 + $ramp / 2.0}]
+    set fall [expr {$rise + $ramp + 1.0e-9}]
+    set stop [expr {$fall + $ramp / 2.0 + 1.0e-9}]
+    set starts [dict create $clear 0 $data 0 $clock 0]
+    set edges [dict create $clear {} $data {} $clock {}]
+    if {$pin ne $clear} {
+        dict set edges $clear [list [list 0.1e-9 $prep_ramp 1]]
+    }
+    dict lappend edges $pin [list $rise $ramp 1] [list $fall $ramp 0]
+    set points [stimulus $context $starts $edges]
+
+    set rise_begin [expr {$rise - $ramp / 2.0}]
+    set fall_begin [expr {$fall - $ramp / 2.0}]
+    set power [string tolower [dict get $context description power]]
+    set source v[string tolower $pin]
+    set measures [list \
+        [list charge_rise [charge_spec $context $rise_begin $fall_begin]] \
+        [list charge_fall [charge_spec $context $fall_begin $stop]] \
+        [list pin_rise [format "integ i(%s) from=%.6g to=%.6g" $source $rise_begin $fall_begin]] \
+        [list pin_fall [format "integ i(%s) from=%.6g to=%.6g" $source $fall_begin $stop]] \
+        [list current_static [format "find i(v%s) at=%.6g" $power [expr {$rise_begin - 1e-12}]]]]
+    set step [max_step [list $ramp]]
+    set values [run $context $points {} [expr {$stop + 10e-12}] $step $measures]
+
+    set static [dict get $values current_static]
+    set results [dict create]
+    foreach edge {rise fall} duration [list [expr {$fall_begin - $rise_begin}] [expr {$stop - $fall_begin}]] {
+        set energy [expr {-$vdd * ([dict get $values charge_$edge] - $static * $duration)}]
+        dict set results ${edge}_power [expr {$energy * 1e12}]
+        dict set results ${edge}_capacitance [expr {abs([dict get $values pin_$edge]) / $vdd * 1e12}]
+    }
+    return $results
+}
+
+# ------------------------------------------------------------------
+# Leakage
+# ------------------------------------------------------------------
+
+# Supply leakage (pW) in every static state of inputs and stored value.
+proc ::undac::characterise::leakage_states {context} {
+    variable prep_ramp
+    set pins [pins $context]
+    set clock [dict get $pins clock]
+    set data [dict get $pins data]
+    set clear [dict get $pins clear]
+    set vdd [dict get $context vdd]
+    set power [string tolower [dict get $context description power]]
+    set outputs [dict get $context description outputs]
+
+    set results {}
+    foreach clear_level {0 1} {
+        foreach clock_level {0 1} {
+            foreach data_level {0 1} {
+                foreach stored {0 1} {
+                    if {!$clear_level && $stored} {
+                        continue
+                    }
+                    set starts [dict create $clear 0 $data $stored $clock 0]
+                    set edges [dict create $clear {} $data {} $clock {}]
+                    if {$clear_level} {
+                        dict set edges $clear [list [list 0.1e-9 $prep_ramp 1]]
+                        dict set edges $clock [list [list 0.3e-9 $prep_ramp 1]]
+                        if {!$clock_level} {
+                            dict lappend edges $clock [list 0.6e-9 $prep_ramp 0]
+                        }
+                        dict set edges $data [list [list 0.9e-9 $prep_ramp $data_level]]
+                    } else {
+                        dict set starts $data $data_level
+                        dict set starts $clock $clock_level
+                    }
+                    set points [stimulus $context $starts $edges]
+                    # averages over two windows, because the trapezoidal
+                    # rule rings around the nanoampere level step to step
+                    set measures [list \
+                        [list early [format "avg i(v%s) from=400e-9 to=450e-9" $power]] \
+                        [list late  [format "avg i(v%s) from=450e-9 to=500e-9" $power]]]
+                    set values [run $context $points {} 500.01e-9 2e-9 $measures]
+                    set early [dict get $values early]
+                    set late [dict get $values late]
+                    if {abs($late - $early) > 0.05 * abs($late) + 1e-12} {
+                        error "undac: [dict get $context cell] leakage has not settled\
+                               (clear $clear_level clock $clock_level data $data_level\
+                               stored $stored: $early A, then $late A)"
+                    }
+                    set terms [list [expr {$clock_level ? $clock : "!$clock"}] \
+                                   [expr {$data_level ? $data : "!$data"}] \
+                                   [expr {$clear_level ? $clear : "!$clear"}]]
+                    foreach output $outputs {
+                        set high [expr {[follows_state $context $output] ? $stored : !$stored}]
+                        lappend terms [expr {$high ? $output : "!$output"}]
+                    }
+                    lappend results [join $terms &] [expr {-$late * $vdd * 1e12}]
+                }
+            }
+        }
+    }
+    return $results
+}
+
+# ------------------------------------------------------------------
+# Whole session
+# ------------------------------------------------------------------
+
+proc ::undac::characterise::seed {table row column} {
+    set left [expr {$column > 0 ? [lindex $table $row $column-1] : ""}]
+    set up [expr {$row > 0 ? [lindex $table $row-1 $column] : ""}]
+    set corner [expr {$row > 0 && $column > 0 ? [lindex $table $row-1 $column-1] : ""}]
+    if {$left ne "" && $up ne "" && $corner ne ""} {
+        return [expr {$left + $up - $corner}]
+    }
+    if {$left ne ""} {
+        return $left
+    }
+    return $up
+}
+
+proc ::undac::characterise::empty_table {rows columns} {
+    return [lrepeat $rows [lrepeat $columns ""]]
+}
+
+# Runs every arc of the cell in one open session and returns the results
+# dict. PROGRESS is a command prefix called with a line of text.
+proc ::undac::characterise::cell_tables {context {progress ""}} {
+    variable slews
+    variable loads
+    variable constraints
+    variable capacitance_slew
+    set description [dict get $context description]
+    set pins [pins $context]
+    set clock [dict get $pins clock]
+    set clear [dict get $pins clear]
+    set results [dict create]
+    set started [clock seconds]
+
+    # delay arcs
+    foreach arc [dict get $description arcs] {
+        set type [dict get $arc type]
+        if {$type ni {rising_edge falling_edge clear preset}} {
+            continue
+        }
+        set pin [dict get $arc pin]
+        set related [dict get $arc related]
+        set tables [dict create]
+        foreach slew $slews row [lsearch -all $slews *] {
+            foreach load $loads column [lsearch -all $loads *] {
+                if {$type in {clear preset}} {
+                    set point [async_point $context $pin $slew $load]
+                } else {
+                    set point [clocked_point $context $pin $slew $load]
+                }
+                dict for {name value} $point {
+                    if {![dict exists $tables $name]} {
+                        dict set tables $name [empty_table [llength $slews] [llength $loads]]
+                    }
+                    set table [dict get $tables $name]
+                    lset table $row $column $value
+                    dict set tables $name $table
+                }
+            }
+        }
+        dict set results delay [list $pin $related $type] $tables
+        report $progress "$pin from $related $type: [llength $slews]x[llength $loads] points"
+    }
+
+    # constraint arcs
+    foreach arc [dict get $description arcs] {
+        set type [dict get $arc type]
+        set pin [dict get $arc pin]
+        set related [dict get $arc related]
+        switch -- $type {
+            setup_rising    { set kind setup;    set edges {rise fall} }
+            hold_rising     { set kind hold;     set edges {rise fall} }
+            recovery_rising { set kind recovery; set edges {rise} }
+            removal_rising  { set kind removal;  set edges {rise} }
+            default         { continue }
+        }
+        set tables [dict create]
+        foreach edge $edges {
+            set table [empty_table [llength $constraints] [llength $constraints]]
+            foreach constrained $constraints row [lsearch -all $constraints *] {
+                foreach related_slew $constraints column [lsearch -all $constraints *] {
+                    set value [constraint_point $context $kind $edge $constrained $related_slew \
+                                   [seed $table $row $column]]
+                    lset table $row $column $value
+                }
+            }
+            dict set tables ${edge}_constraint $table
+        }
+        dict set results constraint [list $pin $related $type] $tables
+        report $progress "$pin to $related $type: [llength $constraints]x[llength $constraints] points, $edges"
+    }
+
+    # pulse widths
+    foreach arc [dict get $description arcs] {
+        if {[dict get $arc type] ne "min_pulse_width"} {
+            continue
+        }
+        set pin [dict get $arc pin]
+        if {$pin eq $clock} {
+            set plan {rise_constraint {1 {0}} fall_constraint {0 {0}}}
+        } elseif {$pin eq $clear} {
+            set plan {fall_constraint {0 {0 1}}}
+        } else {
+            error "undac: no pulse width plan for pin $pin"
+        }
+        set tables [dict create]
+        dict for {name spec} $plan {
+            lassign $spec level sides
+            set row {}
+            foreach slew $constraints {
+                set widest ""
+                foreach side $sides {
+                    set seed [expr {[llength $row] ? [lindex $row end] : ""}]
+                    set width [pulse_point $context $pin $level $side $slew $seed]
+                    if {$widest eq "" || $width > $widest} {
+                        set widest $width
+                    }
+                }
+                lappend row $widest
+            }
+            dict set tables $name $row
+        }
+        dict set results constraint [list $pin $pin min_pulse_width] $tables
+        report $progress "$pin min_pulse_width: [dict keys $plan]"
+    }
+
+    # input pins
+    foreach pin [dict get $description inputs] {
+        set rise_power {}
+        set fall_power {}
+        foreach slew $slews {
+            set point [passive_point $context $pin $slew]
+            lappend rise_power [dict get $point rise_power]
+            lappend fall_power [dict get $point fall_power]
+            if {$slew == $capacitance_slew} {
+                dict set results capacitance $pin [list \
+                    rise [dict get $point rise_capacitance] fall [dict get $point fall_capacitance]]
+            }
+        }
+        dict set results passive $pin [list rise_power $rise_power fall_power $fall_power]
+    }
+    if {[dict size [dict get $results capacitance]] != [llength [dict get $description inputs]]} {
+        error "undac: capacitance slew $capacitance_slew is not on the slew grid"
+    }
+    report $progress "pin capacitance and passive energy"
+
+    dict set results leakage [leakage_states $context]
+    report $progress "leakage: [expr {[llength [dict get $results leakage]] / 2}] states"
+
+    dict set results runs [::undac::spice::runs [dict get $context id]]
+    dict set results seconds [expr {[clock seconds] - $started}]
+    return $results
+}
+
+proc ::undac::characterise::report {progress text} {
+    if {$progress ne ""} {
+        {*}$progress $text
+    }
+}
+
+# ------------------------------------------------------------------
+# Results files
+# ------------------------------------------------------------------
+
+proc ::undac::characterise::results_path {root corner condition cell} {
+    return [file join $root results $corner $condition $cell.tcl]
+}
+
+proc ::undac::characterise::save_results {path meta results} {
+    file mkdir [file dirname $path]
+    set text "# undac characterisation results, written by undac::characterise\n"
+    append text [list meta $meta] \n
+    dict for {key value} $results {
+        append text [list $key $value] \n
+    }
+    write_file $path.tmp $text
+    file rename -force $path.tmp $path
+    return $path
+}
+
+proc ::undac::characterise::load_results {path} {
+    if {![file exists $path]} {
+        error "undac: results file $path is missing"
+    }
+    set text [read_file $path]
+    set lines [lmap line [split $text \n] {
+        if {[regexp {^\s*#} $line]} continue
+        set line
+    }]
+    set data [join $lines \n]
+    if {[catch {dict size $data}]} {
+        error "undac: results file $path is garbled"
+    }
+    foreach key {meta delay constraint capacitance passive leakage} {
+        if {![dict exists $data $key]} {
+            error "undac: results file $path has no '$key' section"
+        }
+    }
+    return $data
+}

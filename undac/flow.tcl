@@ -1,0 +1,225 @@
+# ------------------------------------------------------------------
+# flow.tcl : conditions, aged netlists and session pool
+# ------------------------------------------------------------------
+namespace eval ::undac::flow {
+    variable parameters    ""
+    variable mission       ""
+    variable probabilities [dict create]
+    variable stress_temp   125.0
+}
+
+# ------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------
+
+# Model parameters in force. Until set_nbti_model is used they are the
+# example file's, which are not fitted to SG13G2 silicon.
+proc ::undac::flow::parameters {} {
+    variable parameters
+    if {$parameters eq ""} {
+        set parameters [::undac::model::load_parameters \
+                            [file join $::undac::root undac nbti_example.tcl]]
+    }
+    return $parameters
+}
+
+proc ::undac::flow::set_parameters {values} {
+    variable parameters
+    set parameters [::undac::model::parameters $values]
+    return $parameters
+}
+
+proc ::undac::flow::set_mission {values} {
+    variable mission
+    foreach key [dict keys $values] {
+        if {$key ni {years vdd temp}} {
+            error "undac: unknown mission key '$key'"
+        }
+    }
+    if {[dict exists $values temp]} {
+        ::undac::check_temperature "mission temp" [dict get $values temp]
+    }
+    set mission $values
+    return $mission
+}
+
+proc ::undac::flow::set_probabilities {cell values} {
+    variable probabilities
+    ::undac::duty::states $cell $values
+    dict set probabilities $cell $values
+}
+
+# ------------------------------------------------------------------
+# Conditions
+# ------------------------------------------------------------------
+
+# The definition of a condition at a corner: fresh, or agedNy (N years at
+# the corner's own supply and at 125 C, unless the mission says
+# otherwise). A mission whose years contradict the label is an error.
+proc ::undac::flow::condition {cell corner label} {
+    variable mission
+    variable stress_temp
+    variable probabilities
+    if {$label eq "fresh"} {
+        return [dict create label fresh]
+    }
+    if {![regexp {^aged(\d+(?:\.\d+)?)y$} $label -> years]} {
+        error "undac: unknown condition '$label' (fresh or agedNy)"
+    }
+    set values [::undac::corner $corner]
+    set profile [dict create years $years vdd [dict get $values vdd] temp $stress_temp]
+    if {$mission ne ""} {
+        if {[dict exists $mission years] && [dict get $mission years] != $years} {
+            error "undac: condition $label is $years years but the mission sets\
+                   [dict get $mission years] years"
+        }
+        set profile [dict merge $profile $mission]
+    }
+    set user [expr {[dict exists $probabilities $cell] ? [dict get $probabilities $cell] : {}}]
+    return [dict create label $label mission $profile parameters [parameters] \
+                probabilities [::undac::duty::probabilities $cell $user]]
+}
+
+# Name under which sign-off knows a corner and condition.
+proc ::undac::flow::view {corner label} {
+    return [expr {$label eq "fresh" ? $corner : "${corner}_$label"}]
+}
+
+# ------------------------------------------------------------------
+# Shifts and netlists
+# ------------------------------------------------------------------
+
+# Mean shift of every pMOS (volts) with its duty, for a condition.
+proc ::undac::flow::shifts {cell corner spec folder} {
+    if {[dict get $spec label] eq "fresh"} {
+        return [dict create]
+    }
+    set mission [dict get $spec mission]
+    set duties [::undac::duty::pmos_duty $cell $corner $folder \
+                    [dict get $spec probabilities] [dict get $mission vdd]]
+    set oxide [::undac::kit::pmos_oxide $corner]
+    set subckt [::undac::kit::subckt $cell]
+    set shifts [dict create]
+    foreach device [dict get $subckt devices] {
+        if {[dict get $device kind] ne "pmos"} {
+            continue
+        }
+        set name [dict get $device name]
+        set result [::undac::model::shift [dict get $duties $name] [dict get $device w] \
+                        [dict get $device l] $mission [dict get $spec parameters] $oxide]
+        dict set shifts $name $result
+    }
+    return $shifts
+}
+
+proc ::undac::flow::netlist_path {root corner label cell} {
+    return [file join $root netlist [view $corner $label] $cell.sp]
+}
+
+# Writes the netlist of a condition and returns {path shifts spec}.
+proc ::undac::flow::write_netlist {cell corner label root} {
+    set spec [condition $cell $corner $label]
+    set folder [file join $root run duty $corner $label $cell]
+    set shifts [shifts $cell $corner $spec $folder]
+    set volts [dict map {name result} $shifts {dict get $result dvth}]
+    set lines [list "condition $label at $corner"]
+    if {$label ne "fresh"} {
+        set mission [dict get $spec mission]
+        lappend lines [format "mission %s years at %.3f V and %.1f C" \
+                           [dict get $mission years] [dict get $mission vdd] [dict get $mission temp]]
+        lappend lines "model [dict get $spec parameters]"
+        lappend lines "probabilities [dict get $spec probabilities]"
+    }
+    set path [netlist_path $root $corner $label $cell]
+    file mkdir [file dirname $path]
+    ::undac::netlist::write $cell $path $volts $lines
+    return [list $path $shifts $spec]
+}
+
+# ------------------------------------------------------------------
+# Session pool
+# ------------------------------------------------------------------
+
+# Characterises every cell, corner and condition, one ngspice session
+# each, at most JOBS at once, each in its own run folder under ROOT.
+proc ::undac::flow::characterize {cells corners labels root jobs} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "undac: -jobs '$jobs' must be a whole number of at least 1"
+    }
+    set queue {}
+    foreach cell $cells {
+        foreach corner $corners {
+            foreach label $labels {
+                lassign [write_netlist $cell $corner $label $root] netlist shifts spec
+                set folder [file join $root run [view $corner $label] $cell]
+                file mkdir $folder
+                set job [dict create cell $cell corner $corner condition $label \
+                             netlist [file normalize $netlist] folder [file normalize $folder] \
+                             results [file normalize [::undac::characterise::results_path $root $corner $label $cell]] \
+                             meta [dict create cell $cell corner $corner condition $label \
+                                       spec $spec shifts $shifts netlist [file normalize $netlist]]]
+                set job_file [file join $folder job.tcl]
+                set handle [open $job_file w]
+                puts $handle $job
+                close $handle
+                lappend queue [list $cell $corner $label $job_file]
+            }
+        }
+    }
+
+    variable running [dict create]
+    variable finished 0
+    variable failures {}
+    set total [llength $queue]
+    set worker [file join $::undac::root undac worker.tcl]
+    set tclsh [info nameofexecutable]
+    if {![string match *tclsh* [file tail $tclsh]]} {
+        set tclsh [lindex [auto_execok tclsh] 0]
+    }
+
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $jobs} {
+            set queue [lassign $queue item]
+            lassign $item cell corner label job_file
+            set pipe [open "|[list $tclsh $worker $job_file] 2>@1" r]
+            fconfigure $pipe -blocking 0 -buffering line
+            dict set running $pipe [list $cell $corner $label [clock seconds] {}]
+            fileevent $pipe readable [list ::undac::flow::worker_output $pipe $total]
+        }
+        vwait ::undac::flow::finished
+    }
+    if {[llength $failures]} {
+        error "undac: [llength $failures] of $total sessions failed: [join $failures {; }]"
+    }
+    return $total
+}
+
+proc ::undac::flow::worker_output {pipe total} {
+    variable running
+    variable finished
+    variable failures
+    lassign [dict get $running $pipe] cell corner label started last
+    if {[gets $pipe line] >= 0} {
+        if {[string match "progress *" $line]} {
+            puts "  $cell $corner $label: [string range $line 9 end]"
+        } elseif {$line ne ""} {
+            dict set running $pipe [list $cell $corner $label $started $line]
+        }
+        return
+    }
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set code [catch {close $pipe} message]
+    dict unset running $pipe
+    set minutes [format %.1f [expr {([clock seconds] - $started) / 60.0}]]
+    set done [expr {$finished + 1}]
+    if {$code || ![string match "done *" $last]} {
+        lappend failures "$cell $corner $label: $last $message"
+        puts "\[$done/$total\] $cell $corner $label FAILED after $minutes min: $last"
+    } else {
+        puts "\[$done/$total\] $cell $corner $label: [string range $last 5 end], $minutes min"
+    }
+    set finished $done
+}

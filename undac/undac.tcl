@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------
+# undac.tcl : NBTI ageing of SG13G2 sequential cells
+# ------------------------------------------------------------------
+package require Tcl 8.6
+
+namespace eval ::undac {
+    variable root    [file dirname [file dirname [file normalize [info script]]]]
+    variable version 0.1
+
+    # ------------------------------------------------------------------
+    # Shipped corners
+    # ------------------------------------------------------------------
+    variable corners {
+        typ_1p20V_25C   {model mos_tt vdd 1.20 temp 25}
+        typ_1p50V_25C   {model mos_tt vdd 1.50 temp 25}
+        slow_1p08V_125C {model mos_ss vdd 1.08 temp 125}
+        slow_1p35V_125C {model mos_ss vdd 1.35 temp 125}
+        fast_1p32V_m40C {model mos_ff vdd 1.32 temp -40}
+        fast_1p65V_m40C {model mos_ff vdd 1.65 temp -40}
+    }
+
+    variable temp_min -40.0
+    variable temp_max 125.0
+}
+
+proc ::undac::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "undac: unknown corner '$name' (known: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+proc ::undac::kit_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set pdk_root $::env(PDK_ROOT)
+    } else {
+        set pdk_root /opt/pdk
+    }
+    return [file join $pdk_root ihp-sg13g2]
+}
+
+proc ::undac::check_temperature {name value} {
+    variable temp_min
+    variable temp_max
+    if {![string is double -strict $value]} {
+        error "undac: $name '$value' is not a number"
+    }
+    if {$value < $temp_min || $value > $temp_max} {
+        error "undac: $name $value C is outside $temp_min to $temp_max C"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------
+# Modules
+# ------------------------------------------------------------------
+foreach module {kit model cell duty netlist spice characterise flow liberty report sta} {
+    set path [file join $::undac::root undac $module.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+unset module path
+
+package provide undac $::undac::version

@@ -1,0 +1,28 @@
+# ------------------------------------------------------------------
+# worker.tcl : one characterisation session
+# ------------------------------------------------------------------
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require undac
+
+proc progress {text} {
+    puts "progress $text"
+    flush stdout
+}
+
+set handle [open [lindex $argv 0] r]
+set job [read $handle]
+close $handle
+
+set code [catch {
+    set context [::undac::characterise::open_context [dict get $job cell] [dict get $job corner] \
+                     [dict get $job condition] [dict get $job netlist] [dict get $job folder]]
+    set results [::undac::characterise::cell_tables $context progress]
+    ::undac::spice::close_session [dict get $context id]
+    ::undac::characterise::save_results [dict get $job results] [dict get $job meta] $results
+} message]
+if {$code} {
+    puts "error $message"
+    exit 1
+}
+puts "done [dict get $results runs] runs, [dict get $results seconds] s"
+exit 0

@@ -1,0 +1,53 @@
+# Undac
+
+Undac (Unified NBTI Delay-Ageing Calculator) is a Tcl package that ages the sequential cells of the IHP SG13G2 kit by negative bias temperature instability and writes the result as Liberty that OpenSTA and Yosys read. The device model follows the trapping and detrapping description of the paper "Extracting NBTI model parameters from the ground signature at a chip's I/Os" (section II). The stress duty of every pMOS is taken from an ngspice walk through the cell's input and stored states, and the mean threshold shift of each pMOS is applied in the cell netlist by a DC source in series with its gate. Fresh and aged netlists differ only in these sources, and both are characterised by the same ngspice sessions, one per cell, corner and condition. Every table value in the written Liberty comes from those runs. The units, thresholds and operating conditions are read from the header of the kit's own Liberty for the same corner.
+
+## 1. Fresh machine
+
+Two commands are needed on a fresh machine, run from the root of the checkout.
+
+```
+make sample
+make check
+```
+
+`make sample` characterises the CI sample, sg13g2_dfrbp_1 at typ_1p20V_25C, fresh and aged10y. The aged condition is ten years at 1.2 V and 125 C with the default signal probabilities of the cell description. It uses the example model parameters that the package loads when none are set (A = 800 um^-2, B = 300 um^-2), which are illustrative and not fitted to SG13G2 silicon. The Liberty files are written under `build/liberty/sample/` and a short report under `build/reports/`.
+
+`make check` is the test command, and `.ci/run` calls it. It runs the unit tests (`tests/run.tcl`, ending in a line `N passed, N failed`), characterises the sample afresh and then runs `signoff run signoff/undac.toml` whole. The sign-off report is written to `build/signoff/undac/report.json`.
+
+Both commands install tcllib from Debian when it is missing, and stop with a message when ngspice, `sta`, `yosys`, `signoff` or the kit is missing. The kit is read from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT=/opt/pdk` when it is unset.
+
+`signoff` is a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+## 2. Tools
+
+The tools below are used by the flow and its checks.
+
+| tool                     | use                                                                                                  |
+|--------------------------|------------------------------------------------------------------------------------------------------|
+| ngspice 45               | every simulation, with the kit's compiled PSP loaded by a copy of the kit's `.spiceinit` in each run folder |
+| OpenSTA (`sta`)          | reading the written Liberty in sign-off, and `write_path_spice` on an aged netlist in the unit tests |
+| Yosys                    | reading the written Liberty in sign-off                                                              |
+| tclsh 8.6 with tcllib    | the package, its scripts and tests (tcllib from Debian's package `tcllib`)                           |
+| signoff                  | judging the built Liberty against the kit and against its own ngspice runs                            |
+
+## 3. Repository layout
+
+The table below gives where each part lives.
+
+| path              | contents                                                                                           |
+|-------------------|----------------------------------------------------------------------------------------------------|
+| `undac/`          | the Tcl package: kit reader, device model, duty, netlist writer, ngspice sessions, characterisation, flow, Liberty writer |
+| `cells/`          | one description per cell: pins, function, sequential group, arcs with side states, state probabilities |
+| `decks/`          | SPICE deck templates                                                                               |
+| `scripts/`        | command-line scripts of the flow                                                                   |
+| `signoff/`        | sign-off configuration, the locked limits and the list of open items                               |
+| `tests/`          | unit tests, with `tests/cases/` for inputs written by the project, `tests/fixtures/` for files from elsewhere and `tests/faults/` for planted patches |
+| `liberty/sample/` | committed Liberty of the CI sample, compared with each new build by sign-off                       |
+| `reports/`        | short committed reports, each naming the run that made it                                          |
+| `doc/`            | documents, with an index                                                                           |
+| `build/`          | run folders, netlists, results and Liberty of each run (not committed)                             |
+
+## 4. Open items
+
+Every part of the plan that is not built yet stands in `signoff/pending`, one row each with its reason. The Undac design review in `doc/` keeps each finding of the review with the test or run that covers it.
