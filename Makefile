@@ -6,11 +6,13 @@ BUILD   := build
 TCLSH   := tclsh
 SAMPLE  := -cells sg13g2_dfrbp_1 -corners typ_1p20V_25C -conditions {fresh aged10y}
 RUN     := make sample (scripts/characterise.tcl $(SAMPLE))
+LIBS    := $(BUILD)/liberty/sample/undac_typ_1p20V_25C_fresh.lib \
+           $(BUILD)/liberty/sample/undac_typ_1p20V_25C_aged10y.lib
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: deps test sample liberty signoff report check clean
+.PHONY: deps test sample liberty map signoff report check clean
 
 # ------------------------------------------------------------------
 # Packages and tools
@@ -38,13 +40,16 @@ sample: deps
 liberty:
 	$(TCLSH) scripts/liberty.tcl $(SAMPLE) -root $(BUILD) -out $(BUILD)/liberty/sample -run "$(RUN)"
 
+map:
+	$(TCLSH) scripts/map.tcl $(LIBS)
+
 report:
 	$(TCLSH) scripts/report.tcl -root $(BUILD) -out $(BUILD)/reports/sample.md
 
 signoff:
 	signoff run signoff/undac.toml
 
-check: test sample signoff
+check: test sample map signoff
 	$(MAKE) report
 
 clean:

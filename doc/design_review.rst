@@ -32,10 +32,14 @@ The findings of the first review are listed below, one row each.
      - high
      - The largest step is a twentieth of the faster of the input ramp and
        the expected output edge, which a coarse first run of the same point
-       gives (``max_step`` in undac/characterise.tcl). Undac architecture,
-       section 6.
-     - Convergence test in tests/test_characterise.tcl (18.6 ps input, 1 fF
-       load, fast corner).
+       gives (``max_step`` in undac/characterise.tcl). Constraint and pulse
+       runs judge a separation to 1 ps, so there the output edge bounds the
+       step at a fifth of its length. Undac architecture, section 6.
+     - Convergence tests in tests/test_characterise.tcl: CLK to Q and clear
+       at 18.6 ps input and 1 fF at fast_1p65V_m40C (halving the step moves
+       nothing by more than 0.5 ps or 0.5%), and one setup value at
+       2.5074 ns on both pins at typ_1p20V_25C (halving the constraint step
+       moves it by no more than the 1 ps resolution).
    * - DR2
      - The constraint values of sg13g2_dfrbp_1 span about 1 ns (setup from
        -169 ps to +606 ps in the kit's tables, pulse widths up to 4.1 ns).
@@ -169,9 +173,11 @@ case, its severity, how it is settled and the covering test or run.
        Setup, hold and recovery keep the rule of at most 10% push-out of
        the delay on a clocked edge. The criteria of the latch and clock-gate
        cells are not built yet, because those cells are pending.
-     - Removal search of sg13g2_dfrbp_1 in the CI sample sessions, and the
-       removal point that sign-off simulates. Latch and clock-gate criteria
-       not built yet.
+     - Tests removal_late_release and removal_early_release in
+       tests/test_characterise.tcl (Q stays low when the clear is released
+       1 ns after the clock, and a 1 is captured when it is released 1 ns
+       before), the removal tables of the CI sample, and the removal point
+       that sign-off simulates. Latch and clock-gate criteria not built yet.
    * - 3
      - Aged results and netlists were found by their label alone (aged10y),
        so results made with other model parameters, another mission or other
@@ -181,7 +187,9 @@ case, its severity, how it is settled and the covering test or run.
        the mission and the probabilities. The Liberty writer rejects results
        whose stored settings differ from the ones in force, and a mission
        whose years contradict the label (aged10y with 5 years) is rejected.
-     - Tests in tests/test_flow.tcl.
+     - Tests in tests/test_flow.tcl (a mission that contradicts the label)
+       and tests/test_liberty.tcl (changed parameters, probabilities and
+       mission are each rejected by the writer).
    * - 4
      - The inverse method calibrates the ground signature with uniform
        shifts on every pMOS, while ageing shifts each pMOS by its own duty

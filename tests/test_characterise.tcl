@@ -18,7 +18,12 @@ namespace eval ::test_characterise {
     test step_output_limited {::undac::characterise::max_step {4.179e-9} 33e-12} -within {1.65e-12 1e-18}
     test step_fastest_input  {::undac::characterise::max_step {4e-9 40e-12}} -within {2e-12 1e-18}
     test step_fastest_order  {::undac::characterise::max_step {40e-12 4e-9}} -within {2e-12 1e-18}
-    test step_zero_ramp      {::undac::characterise::max_step {0}} -error {*ramp or edge of 0*}
+    test step_zero_ramp      {::undac::characterise::max_step {0}} -error {*ramp of 0*}
+    test step_zero_edge      {::undac::characterise::max_step {1e-9} 0} -error {*output edge of 0*}
+    test step_output_fifth   {::undac::characterise::max_step {4.179e-9} 33e-12 5} -within {6.6e-12 1e-18}
+    test step_fifth_input_limited {
+        ::undac::characterise::max_step {31e-12} 33e-12 5
+    } -within {6.2e-12 1e-18}
     test ramp_of_slew        {::undac::characterise::ramp 0.6} -within {1e-9 1e-18}
 
     # ------------------------------------------------------------------
@@ -160,5 +165,57 @@ namespace eval ::test_characterise {
     test removal_early_release {
         ::undac::characterise::constraint_pass $typical removal rise $ramp $ramp $removal_step "" -1e-9
     } 0
+
+    # Halving the step of constraint runs moves a constraint by no more
+    # than the 1 ps resolution of the search, where the output edge bounds
+    # the step (both ramps slow) and where a fast input ramp bounds it.
+    proc both_steps {context kind edge constrained related seed} {
+        set coarse [::undac::characterise::constraint_point $context $kind $edge $constrained $related $seed]
+        set ::undac::characterise::constraint_steps_per_edge 10
+        set fine [::undac::characterise::constraint_point $context $kind $edge $constrained $related $seed]
+        set ::undac::characterise::constraint_steps_per_edge 5
+        return [expr {abs($fine - $coarse)}]
+    }
+    test convergence_setup_slow {both_steps $typical setup rise 2.5074 2.5074 0.32} -within {0.0005 0.0005}
+    test convergence_hold_fast  {both_steps $typical hold rise 0.0186 2.5074 0.066} -within {0.0005 0.0005}
     ::undac::spice::close_session [dict get $typical id]
+}
+
+# ------------------------------------------------------------------
+# Interpolation and off-grid points
+# ------------------------------------------------------------------
+namespace eval ::test_characterise {
+    # A curved surface on an uneven grid, so every corner differs and a wrong
+    # cell or a swapped axis gives another value. The expected values are
+    # the bilinear blend of the four corners of the cell written out.
+    set index_1 {0.0 1.0 3.0 7.0}
+    set index_2 {0.0 2.0 3.0 10.0}
+    proc surface {x y} { expr {1.0 + $x * $x + 3.0 * $y * $y + $x * $y} }
+    set table [lmap x $index_1 {lmap y $index_2 {surface $x $y}}]
+    proc blend {x0 x1 y0 y1 x y} {
+        set u [expr {($x - $x0) / ($x1 - $x0)}]
+        set v [expr {($y - $y0) / ($y1 - $y0)}]
+        expr {(1 - $u) * (1 - $v) * [surface $x0 $y0] + (1 - $u) * $v * [surface $x0 $y1]
+              + $u * (1 - $v) * [surface $x1 $y0] + $u * $v * [surface $x1 $y1]}
+    }
+    test interpolate_on_grid   {::undac::characterise::interpolate $index_1 $index_2 $table 3.0 2.0} \
+        -within [list [surface 3.0 2.0] 1e-9]
+    test interpolate_off_both  {::undac::characterise::interpolate $index_1 $index_2 $table 0.4 2.5} \
+        -within [list [blend 0.0 1.0 2.0 3.0 0.4 2.5] 1e-9]
+    test interpolate_last_cell {::undac::characterise::interpolate $index_1 $index_2 $table 6.5 9.0} \
+        -within [list [blend 3.0 7.0 3.0 10.0 6.5 9.0] 1e-9]
+    test interpolate_swapped_axes {::undac::characterise::interpolate $index_1 $index_2 $table 2.5 0.4} \
+        -within [list [blend 1.0 3.0 0.0 2.0 2.5 0.4] 1e-9]
+    test interpolate_not_exact {
+        expr {abs([::undac::characterise::interpolate $index_1 $index_2 $table 6.5 9.0] - [surface 6.5 9.0]) > 1.0}
+    } 1
+    test interpolate_outside {::undac::characterise::interpolate $index_1 $index_2 $table 7.1 1.0} \
+        -error {*7.1 lies outside*}
+    test interpolate_ragged {::undac::characterise::interpolate $index_1 $index_2 [lrange $table 0 2] 1 1} \
+        -error {*3 rows for 4 index points*}
+    test off_grid_points {::undac::characterise::off_grid_points {0.0186 0.51636 1.263 2.5074}} \
+        {{0.26748 0.88968} {1.8852 1.8852}}
+    test row_bound_percent {lindex [::undac::characterise::row a b 0 0 0.3 0.31] 7} -within {15.0 1e-9}
+    test row_bound_floor   {lindex [::undac::characterise::row a b 0 0 -0.01 -0.009] 7} -within {2.0 1e-9}
+    test row_error_sign    {lindex [::undac::characterise::row a b 0 0 0.3 0.31] 6} -within {10.0 1e-9}
 }

@@ -1,63 +1,16 @@
 # ------------------------------------------------------------------
 # test_liberty.tcl : Liberty writer and arc set
 # ------------------------------------------------------------------
+source [file join [file dirname [info script]] synthetic.tcl]
+
 namespace eval ::test_liberty {
     namespace import ::harness::test
+    namespace import ::synthetic::*
     set root [file join $::undac::root build test liberty]
     file delete -force $root
     set cell sg13g2_dfrbp_1
     set corner typ_1p20V_25C
 
-    # Results with a distinct made-up value in every entry; only the writer
-    # is under test here, not the numbers.
-    proc table {rows columns base} {
-        set table {}
-        for {set row 0} {$row < $rows} {incr row} {
-            set line {}
-            for {set column 0} {$column < $columns} {incr column} {
-                lappend line [expr {$base + 0.01 * $row + 0.001 * $column}]
-            }
-            lappend table $line
-        }
-        return $table
-    }
-    proc synthetic {cell corner condition} {
-        set delay [dict create]
-        foreach arc {{Q CLK rising_edge} {Q_N CLK rising_edge}} base {0.2 0.3} {
-            dict set delay $arc [dict create cell_rise [table 7 7 $base] rise_transition [table 7 7 0.02] \
-                cell_fall [table 7 7 $base] fall_transition [table 7 7 0.02] \
-                rise_power [table 7 7 0.03] fall_power [table 7 7 0.03]]
-        }
-        dict set delay {Q RESET_B clear} [dict create cell_fall [table 7 7 0.25] \
-            fall_transition [table 7 7 0.02] fall_power [table 7 7 0.02]]
-        dict set delay {Q_N RESET_B preset} [dict create cell_rise [table 7 7 0.22] \
-            rise_transition [table 7 7 0.02] rise_power [table 7 7 0.02]]
-        set constraint [dict create]
-        foreach arc {{D CLK setup_rising} {D CLK hold_rising}} {
-            dict set constraint $arc [dict create rise_constraint [table 4 4 0.1] fall_constraint [table 4 4 0.1]]
-        }
-        foreach arc {{RESET_B CLK recovery_rising} {RESET_B CLK removal_rising}} {
-            dict set constraint $arc [dict create rise_constraint [table 4 4 0.1]]
-        }
-        dict set constraint {CLK CLK min_pulse_width} {rise_constraint {0.1 0.2 0.3 0.4} fall_constraint {0.1 0.2 0.3 0.4}}
-        dict set constraint {RESET_B RESET_B min_pulse_width} {fall_constraint {0.1 0.2 0.3 0.4}}
-        set passive [dict create]
-        set capacitance [dict create]
-        foreach pin {CLK D RESET_B} {
-            dict set passive $pin [list rise_power [lindex [table 1 7 0.01] 0] fall_power [lindex [table 1 7 0.01] 0]]
-            dict set capacitance $pin {rise 0.002 fall 0.0021}
-        }
-        set spec [::undac::flow::condition $cell $corner $condition]
-        return [dict create delay $delay constraint $constraint passive $passive \
-                    capacitance $capacitance leakage {!CLK&!D&!RESET_B&!Q&Q_N 450 CLK&D&RESET_B&Q&!Q_N 600} \
-                    runs 1 seconds 1 meta [dict create cell $cell corner $corner condition $condition spec $spec]]
-    }
-    proc save {root cell corner condition results} {
-        set meta [dict get $results meta]
-        dict unset results meta
-        ::undac::characterise::save_results \
-            [::undac::characterise::results_path $root $corner $condition $cell] $meta $results
-    }
     proc read_text {path} {
         set handle [open $path r]
         set text [read $handle]

@@ -17,6 +17,7 @@ namespace eval ::undac::characterise {
     # set from the corner's header when a session opens
     variable ramp_per_slew    [expr {1.0 / 0.6}]
     variable steps_per_edge   20
+    variable constraint_steps_per_edge 5
     variable prep_ramp        31e-12
     variable constraint_load  0.001
     variable push_out         0.10
@@ -194,17 +195,26 @@ proc ::undac::characterise::find_spec {pin time} {
 # ------------------------------------------------------------------
 
 # Largest time step: a twentieth of the fastest input ramp or expected
-# output edge, whichever is shorter.
-proc ::undac::characterise::max_step {ramps {output_edge ""}} {
+# output edge, whichever is shorter. Constraint and pulse runs judge a
+# separation to 1 ps and not an edge's shape, so they pass PER_EDGE 5 and
+# take a fifth; ngspice still shortens its steps at every corner of the
+# input ramps.
+proc ::undac::characterise::max_step {ramps {output_edge ""} {per_edge ""}} {
     variable steps_per_edge
+    if {$per_edge eq ""} {
+        set per_edge $steps_per_edge
+    }
     set shortest [tcl::mathfunc::min {*}$ramps]
-    if {$output_edge ne "" && $output_edge < $shortest} {
-        set shortest $output_edge
-    }
     if {$shortest <= 0} {
-        error "undac: step rule given a ramp or edge of $shortest s"
+        error "undac: step rule given a ramp of $shortest s"
     }
-    return [expr {$shortest / $steps_per_edge}]
+    if {$output_edge ne ""} {
+        if {$output_edge <= 0} {
+            error "undac: step rule given an output edge of $output_edge s"
+        }
+        set shortest [expr {min($shortest, $output_edge)}]
+    }
+    return [expr {$shortest / $per_edge}]
 }
 
 proc ::undac::characterise::ramp {slew_ns} {
@@ -691,8 +701,9 @@ proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp 
 
 # Reference delay and output edge at a separation far outside the window.
 proc ::undac::characterise::constraint_reference {context kind edge constrained_ramp clock_ramp} {
+    variable constraint_steps_per_edge
     set far [expr {($constrained_ramp + $clock_ramp) / 2.0 + 1.0e-9}]
-    set step [max_step [list $constrained_ramp $clock_ramp]]
+    set step [max_step [list $constrained_ramp $clock_ramp] "" $constraint_steps_per_edge]
     lassign [constraint_build $context $kind $edge $far $constrained_ramp $clock_ramp] \
         points loads stop measures output_edge
     set values [run $context $points $loads $stop $step $measures]
@@ -705,7 +716,7 @@ proc ::undac::characterise::constraint_reference {context kind edge constrained_
         }
     }
     set edge_time [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
-    set step [max_step [list $constrained_ramp $clock_ramp] $edge_time]
+    set step [max_step [list $constrained_ramp $clock_ramp] $edge_time $constraint_steps_per_edge]
     set values [run $context $points $loads $stop $step $measures]
     return [list [dict get $values delay] $step $far]
 }
@@ -719,8 +730,9 @@ proc ::undac::characterise::constraint_point {context kind edge constrained_slew
     lassign [constraint_reference $context $kind $edge $constrained_ramp $clock_ramp] \
         reference step far
     if {$reference eq ""} {
-        # removal: a step fixed by the ramps and the unloaded output edge
-        set step [max_step [list $constrained_ramp $clock_ramp 33e-12]]
+        # removal has no output edge of its own: the step of the matching
+        # recovery point's output edge is used
+        lassign [constraint_reference $context recovery rise $constrained_ramp $clock_ramp] - step
     }
     set predicate [list ::undac::characterise::constraint_pass $context $kind $edge \
                        $constrained_ramp $clock_ramp $step $reference]
@@ -818,14 +830,16 @@ proc ::undac::characterise::pulse_pass {context pin level side ramp step referen
 proc ::undac::characterise::pulse_point {context pin level side slew seed} {
     variable resolution
     set ramp [ramp $slew]
+    variable constraint_steps_per_edge
     set wide [expr {$ramp + 1.0e-9}]
-    set step [max_step [list $ramp]]
+    set step [max_step [list $ramp] "" $constraint_steps_per_edge]
     lassign [pulse_build $context $pin $level $side $wide $ramp] points loads stop measures
     set values [run $context $points $loads $stop $step $measures]
     if {![dict exists $values slew] || ![dict exists $values delay]} {
         error "undac: [dict get $context cell] $pin pulse reference run has no output edge"
     }
-    set step [max_step [list $ramp] [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]]
+    set step [max_step [list $ramp] [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}] \
+                  $constraint_steps_per_edge]
     set values [run $context $points $loads $stop $step $measures]
     set reference [dict get $values delay]
 
@@ -1154,4 +1168,103 @@ proc ::undac::characterise::load_results {path} {
         }
     }
     return $data
+}
+
+# ------------------------------------------------------------------
+# Constraints between grid points
+# ------------------------------------------------------------------
+
+# Bilinear interpolation of TABLE (rows on INDEX_1, columns on INDEX_2) at
+# X, Y. A point outside the index is an error, because extrapolation is
+# not what the check is about.
+proc ::undac::characterise::interpolate {index_1 index_2 table x y} {
+    if {[llength $table] != [llength $index_1]} {
+        error "undac: table has [llength $table] rows for [llength $index_1] index points"
+    }
+    set located {}
+    foreach index [list $index_1 $index_2] value [list $x $y] {
+        if {$value < [lindex $index 0] || $value > [lindex $index end]} {
+            error "undac: $value lies outside the index [lindex $index 0] to [lindex $index end]"
+        }
+        set position [expr {[llength $index] - 2}]
+        for {set at 0} {$at < [llength $index] - 1} {incr at} {
+            if {$value <= [lindex $index $at+1]} {
+                set position $at
+                break
+            }
+        }
+        set low [lindex $index $position]
+        set high [lindex $index $position+1]
+        lappend located $position [expr {($value - $low) / ($high - $low)}]
+    }
+    lassign $located row u column v
+    foreach line $table {
+        if {[llength $line] != [llength $index_2]} {
+            error "undac: table row has [llength $line] values for [llength $index_2] index points"
+        }
+    }
+    set a [lindex $table $row $column]
+    set b [lindex $table $row $column+1]
+    set c [lindex $table $row+1 $column]
+    set d [lindex $table $row+1 $column+1]
+    return [expr {(1 - $u) * (1 - $v) * $a + (1 - $u) * $v * $b + $u * (1 - $v) * $c + $u * $v * $d}]
+}
+
+# Off-grid points of a constraint table: the middle of the first interval
+# of the constrained pin against the middle of the second of the related
+# pin, and the middle of the last interval on both.
+proc ::undac::characterise::off_grid_points {index} {
+    set middle [list [expr {([lindex $index 0] + [lindex $index 1]) / 2.0}] \
+                     [expr {([lindex $index 1] + [lindex $index 2]) / 2.0}]]
+    set last [expr {([lindex $index end-1] + [lindex $index end]) / 2.0}]
+    return [list $middle [list $last $last]]
+}
+
+# Searches every constraint and pulse table of RESULTS directly at the
+# off-grid points and compares the interpolated table value. Returns a
+# list of {arc table constrained related direct interpolated error_ps
+# bound_ps}.
+proc ::undac::characterise::off_grid_check {context results} {
+    variable constraints
+    set pins [pins $context]
+    set rows {}
+    dict for {arc tables} [dict get $results constraint] {
+        lassign $arc pin related type
+        dict for {name table} $tables {
+            set edge [lindex [split $name _] 0]
+            if {$type eq "min_pulse_width"} {
+                set level [expr {$edge eq "rise" ? 1 : 0}]
+                set sides [expr {$pin eq [dict get $pins clear] ? {0 1} : {0}}]
+                set columns [lmap value $table {list $value $value}]
+                foreach point [off_grid_points $constraints] {
+                    set slew [lindex $point 0]
+                    set expected [interpolate $constraints {0 1} $columns $slew 0.5]
+                    set direct ""
+                    foreach side $sides {
+                        set width [pulse_point $context $pin $level $side $slew $expected]
+                        if {$direct eq "" || $width > $direct} {
+                            set direct $width
+                        }
+                    }
+                    lappend rows [row $arc $name $slew "" $direct $expected]
+                }
+                continue
+            }
+            set kind [dict get {setup_rising setup hold_rising hold recovery_rising recovery
+                                removal_rising removal} $type]
+            foreach point [off_grid_points $constraints] {
+                lassign $point constrained clock_slew
+                set expected [interpolate $constraints $constraints $table $constrained $clock_slew]
+                set direct [constraint_point $context $kind $edge $constrained $clock_slew $expected]
+                lappend rows [row $arc $name $constrained $clock_slew $direct $expected]
+            }
+        }
+    }
+    return $rows
+}
+
+proc ::undac::characterise::row {arc name constrained related direct expected} {
+    set error_ps [expr {($expected - $direct) * 1e3}]
+    set bound_ps [expr {max(2.0, 0.05 * abs($direct) * 1e3)}]
+    return [list $arc $name $constrained $related $direct $expected $error_ps $bound_ps]
 }

@@ -45,7 +45,7 @@ proc ::undac::spice::corner_lines {corner} {
     return [list \
         ".lib cornerMOSlv.lib [dict get $values model]" \
         ".temp [dict get $values temp]" \
-        ".option reltol=1e-4"]
+        ".option reltol=1e-4 method=gear"]
 }
 
 # ------------------------------------------------------------------

@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------
+# test_report.tcl : sign-off figures in the report
+# ------------------------------------------------------------------
+namespace eval ::test_report {
+    namespace import ::harness::test
+
+    proc item {name table low high} {
+        return [dict create name $name status pass table_ps $table ngspice_ps [list $low $high]]
+    }
+    proc report {items} {
+        return [dict create verdict PASS figures {kit_median_error_typ_1p20V_25C_plain_pct 6.5} \
+                    checks [dict create arcs [dict create items $items]]]
+    }
+
+    # errors of single items
+    proc item_error {item} {
+        lindex [::undac::report::item_error $item] 0
+    }
+    test delay_slowest  {item_error [item c/k/delay/CLK-Q/rise 210 200 205]} -within {5.0 1e-9}
+    test delay_pct      {lindex [::undac::report::item_error [item c/k/delay/CLK-Q/rise 210 200 205]] 1} \
+        -within {2.439 0.001}
+    test slew_inside    {item_error [item c/k/slew/CLK-Q/rise 30 25 35]} -within {0.0 1e-12}
+    test slew_below     {item_error [item c/k/slew/CLK-Q/rise 20 25 35]} -within {-5.0 1e-9}
+    test slew_above     {item_error [item c/k/slew/CLK-Q/rise 40 35 25]} -within {5.0 1e-9}
+    test missing_range  {::undac::report::item_error {name c/k/delay/x table_ps 1}} -error {*lacks 'ngspice_ps'*}
+    test garbled_range  {::undac::report::item_error {name c/k/delay/x table_ps 1 ngspice_ps {a b}}} \
+        -error {*unreadable*}
+
+    # the worst item, given in both orders
+    set small [item cell/typ/delay/CLK-Q/rise 201 200 200]
+    set large [item cell/typ/delay/CLK-Q/fall 215 200 200]
+    test worst_first_order  {dict get [::undac::report::worst_arcs [report [list $small $large]]] typ name} \
+        cell/typ/delay/CLK-Q/fall
+    test worst_second_order {dict get [::undac::report::worst_arcs [report [list $large $small]]] typ name} \
+        cell/typ/delay/CLK-Q/fall
+    test worst_per_corner {
+        dict keys [::undac::report::worst_arcs [report [list $small [item cell/aged/slew/CLK-Q/rise 20 21 22]]]]
+    } {typ aged}
+    test worst_none {::undac::report::worst_arcs [report {}]} -error {*no delay or slew items*}
+    test worst_no_arcs {::undac::report::worst_arcs {verdict PASS}} -error {*no arcs items*}
+    test bad_name {::undac::report::worst_arcs [report [list [item bad 1 1 1]]]} -error {*not CELL/CORNER/KIND/ARC*}
+
+    # lines
+    test lines_median {
+        string match "*kit median error, typ_1p20V_25C (plain netlist) | 6.5 %*" \
+            [join [::undac::report::signoff_lines [report [list $small]]] \n]
+    } 1
+    test lines_no_median {
+        ::undac::report::signoff_lines [dict create verdict PASS figures {} checks {}]
+    } -error {*no kit median*}
+    test lines_no_verdict {::undac::report::signoff_lines {figures {} checks {}}} -error {*no 'verdict'*}
+}
