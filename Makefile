@@ -12,7 +12,7 @@ LIBS    := $(BUILD)/liberty/sample/undac_typ_1p20V_25C_fresh.lib \
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: deps test sample liberty map signoff report check clean
+.PHONY: deps test sample liberty map offgrid signoff report check clean
 
 # ------------------------------------------------------------------
 # Packages and tools
@@ -43,13 +43,20 @@ liberty:
 map:
 	$(TCLSH) scripts/map.tcl $(LIBS)
 
+# constraints searched directly between grid points, both conditions at once
+offgrid:
+	@$(TCLSH) scripts/offgrid.tcl -condition fresh -root $(BUILD) > $(BUILD)/offgrid_fresh.txt 2>&1 & fresh=$$!; \
+	$(TCLSH) scripts/offgrid.tcl -condition aged10y -root $(BUILD) > $(BUILD)/offgrid_aged10y.txt 2>&1; aged=$$?; \
+	wait $$fresh; fresh=$$?; cat $(BUILD)/offgrid_fresh.txt $(BUILD)/offgrid_aged10y.txt; \
+	test $$fresh -eq 0 -a $$aged -eq 0
+
 report:
 	$(TCLSH) scripts/report.tcl -root $(BUILD) -out $(BUILD)/reports/sample.md
 
 signoff:
 	signoff run signoff/undac.toml
 
-check: test sample map signoff
+check: test sample map offgrid signoff
 	$(MAKE) report
 
 clean:

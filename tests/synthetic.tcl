@@ -17,29 +17,33 @@ namespace eval ::synthetic {
         return $table
     }
     proc synthetic {cell corner condition} {
+        set size [llength $::undac::characterise::constraints]
+        set widths [lindex [table 1 $size 0.1] 0]
+        set rows [llength $::undac::characterise::slews]
+        set columns [llength $::undac::characterise::loads]
         set delay [dict create]
         foreach arc {{Q CLK rising_edge} {Q_N CLK rising_edge}} base {0.2 0.3} {
-            dict set delay $arc [dict create cell_rise [table 7 7 $base] rise_transition [table 7 7 0.02] \
-                cell_fall [table 7 7 $base] fall_transition [table 7 7 0.02] \
-                rise_power [table 7 7 0.03] fall_power [table 7 7 0.03]]
+            dict set delay $arc [dict create cell_rise [table $rows $columns $base] rise_transition [table $rows $columns 0.02] \
+                cell_fall [table $rows $columns $base] fall_transition [table $rows $columns 0.02] \
+                rise_power [table $rows $columns 0.03] fall_power [table $rows $columns 0.03]]
         }
-        dict set delay {Q RESET_B clear} [dict create cell_fall [table 7 7 0.25] \
-            fall_transition [table 7 7 0.02] fall_power [table 7 7 0.02]]
-        dict set delay {Q_N RESET_B preset} [dict create cell_rise [table 7 7 0.22] \
-            rise_transition [table 7 7 0.02] rise_power [table 7 7 0.02]]
+        dict set delay {Q RESET_B clear} [dict create cell_fall [table $rows $columns 0.25] \
+            fall_transition [table $rows $columns 0.02] fall_power [table $rows $columns 0.02]]
+        dict set delay {Q_N RESET_B preset} [dict create cell_rise [table $rows $columns 0.22] \
+            rise_transition [table $rows $columns 0.02] rise_power [table $rows $columns 0.02]]
         set constraint [dict create]
         foreach arc {{D CLK setup_rising} {D CLK hold_rising}} {
-            dict set constraint $arc [dict create rise_constraint [table 4 4 0.1] fall_constraint [table 4 4 0.1]]
+            dict set constraint $arc [dict create rise_constraint [table $size $size 0.1] fall_constraint [table $size $size 0.1]]
         }
         foreach arc {{RESET_B CLK recovery_rising} {RESET_B CLK removal_rising}} {
-            dict set constraint $arc [dict create rise_constraint [table 4 4 0.1]]
+            dict set constraint $arc [dict create rise_constraint [table $size $size 0.1]]
         }
-        dict set constraint {CLK CLK min_pulse_width} {rise_constraint {0.1 0.2 0.3 0.4} fall_constraint {0.1 0.2 0.3 0.4}}
-        dict set constraint {RESET_B RESET_B min_pulse_width} {fall_constraint {0.1 0.2 0.3 0.4}}
+        dict set constraint {CLK CLK min_pulse_width} [list rise_constraint $widths fall_constraint $widths]
+        dict set constraint {RESET_B RESET_B min_pulse_width} [list fall_constraint $widths]
         set passive [dict create]
         set capacitance [dict create]
         foreach pin {CLK D RESET_B} {
-            dict set passive $pin [list rise_power [lindex [table 1 7 0.01] 0] fall_power [lindex [table 1 7 0.01] 0]]
+            dict set passive $pin [list rise_power [lindex [table 1 $rows 0.01] 0] fall_power [lindex [table 1 $rows 0.01] 0]]
             dict set capacitance $pin {rise 0.002 fall 0.0021}
         }
         set spec [::undac::flow::condition $cell $corner $condition]

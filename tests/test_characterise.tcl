@@ -172,8 +172,10 @@ namespace eval ::test_characterise {
     proc both_steps {context kind edge constrained related seed} {
         set coarse [::undac::characterise::constraint_point $context $kind $edge $constrained $related $seed]
         set ::undac::characterise::constraint_steps_per_edge 10
+        unset -nocomplain ::undac::characterise::references
         set fine [::undac::characterise::constraint_point $context $kind $edge $constrained $related $seed]
         set ::undac::characterise::constraint_steps_per_edge 5
+        unset -nocomplain ::undac::characterise::references
         return [expr {abs($fine - $coarse)}]
     }
     test convergence_setup_slow {both_steps $typical setup rise 2.5074 2.5074 0.32} -within {0.0005 0.0005}
@@ -213,8 +215,8 @@ namespace eval ::test_characterise {
         -error {*7.1 lies outside*}
     test interpolate_ragged {::undac::characterise::interpolate $index_1 $index_2 [lrange $table 0 2] 1 1} \
         -error {*3 rows for 4 index points*}
-    test off_grid_points {::undac::characterise::off_grid_points {0.0186 0.51636 1.263 2.5074}} \
-        {{0.26748 0.88968} {1.8852 1.8852}}
+    test off_grid_points {::undac::characterise::off_grid_points {0.0 1.0 3.0 7.0}} \
+        {{0.5 0.5} {2.0 2.0} {5.0 5.0} {0.5 5.0} {5.0 0.5}}
     test row_bound_percent {lindex [::undac::characterise::row a b 0 0 0.3 0.31] 7} -within {15.0 1e-9}
     test row_bound_floor   {lindex [::undac::characterise::row a b 0 0 -0.01 -0.009] 7} -within {2.0 1e-9}
     test row_error_sign    {lindex [::undac::characterise::row a b 0 0 0.3 0.31] 6} -within {10.0 1e-9}

@@ -79,12 +79,22 @@ namespace eval ::test_liberty {
     # Cells with missing results are not written
     # ------------------------------------------------------------------
     set broken $results
-    dict set broken delay {Q CLK rising_edge} cell_rise [lreplace [table 7 7 0.2] 3 3 {0.2 0.2 0.2 {} 0.2 0.2 0.2}]
+    set rows [llength $::undac::characterise::slews]
+    set columns [llength $::undac::characterise::loads]
+    set gap [table $rows $columns 0.2]
+    lset gap 3 2 {}
+    dict set broken delay {Q CLK rising_edge} cell_rise $gap
     save $root $cell $corner fresh $broken
     set missing_path [file join $root out missing.lib]
     test missing_value {::undac::liberty::write $corner fresh [list $cell] $root $missing_path run} \
         -error {*cell_rise has a missing value*}
     test missing_not_written {file exists $missing_path} 0
+    test short_table {
+        set short $results
+        dict set short delay {Q CLK rising_edge} cell_rise [table $rows [expr {$columns - 1}] 0.2]
+        save $root $cell $corner fresh $short
+        ::undac::liberty::write $corner fresh [list $cell] $root $missing_path run
+    } -error "*cell_rise has shape $rows [expr {$columns - 1}], not the grid's $rows $columns*"
     test missing_results_file {
         ::undac::liberty::write $corner fresh [list $cell] [file join $root nowhere] $missing_path run
     } -error {*results file*is missing*}

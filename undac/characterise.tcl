@@ -7,8 +7,13 @@ namespace eval ::undac::characterise {
     # Grids (ns, pF)
     # ------------------------------------------------------------------
     variable slews       {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
-    variable loads       {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
-    variable constraints {0.0186 0.51636 1.263 2.5074}
+    # Two loads are added to the kit's index in its first interval, where
+    # the Q_N edges bend too sharply for 5% between points.
+    variable loads       {0.001 0.0066 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    # Three slews are added to the kit's constraint index in its first
+    # interval, where setup and hold bend too sharply for 5% or 2 ps
+    # between points.
+    variable constraints {0.0186 0.1 0.2 0.3 0.51636 1.263 2.5074}
 
     # ------------------------------------------------------------------
     # Method constants
@@ -699,16 +704,38 @@ proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp 
     return [expr {[dict get $values delay] <= (1.0 + $push_out) * $reference}]
 }
 
-# Reference delay and output edge at a separation far outside the window.
+# Reference delay and step at a separation far outside the window. With
+# the pins 1 ns apart the clock-to-output delay and the output edge no
+# longer depend on the constrained pin's ramp, so both are kept per
+# session, kind, edge and clock ramp and are run once for each column of a
+# table. The step is taken afresh from the ramps of each point.
 proc ::undac::characterise::constraint_reference {context kind edge constrained_ramp clock_ramp} {
+    variable references
+    variable constraint_steps_per_edge
+    set key [list [dict get $context id] $kind $edge $clock_ramp]
+    set far [expr {($constrained_ramp + $clock_ramp) / 2.0 + 1.0e-9}]
+    if {![info exists references] || ![dict exists $references $key]} {
+        dict set references $key [constraint_reference_run $context $kind $edge \
+                                      $constrained_ramp $clock_ramp]
+    }
+    lassign [dict get $references $key] reference edge_time
+    set ramps [list $constrained_ramp $clock_ramp]
+    if {$edge_time eq ""} {
+        return [list "" [max_step $ramps "" $constraint_steps_per_edge] $far]
+    }
+    return [list $reference [max_step $ramps $edge_time $constraint_steps_per_edge] $far]
+}
+
+# Returns {delay output_edge}, both empty for a run whose output stays still.
+proc ::undac::characterise::constraint_reference_run {context kind edge constrained_ramp clock_ramp} {
     variable constraint_steps_per_edge
     set far [expr {($constrained_ramp + $clock_ramp) / 2.0 + 1.0e-9}]
-    set step [max_step [list $constrained_ramp $clock_ramp] "" $constraint_steps_per_edge]
+    set ramps [list $constrained_ramp $clock_ramp]
     lassign [constraint_build $context $kind $edge $far $constrained_ramp $clock_ramp] \
         points loads stop measures output_edge
-    set values [run $context $points $loads $stop $step $measures]
+    set values [run $context $points $loads $stop [max_step $ramps "" $constraint_steps_per_edge] $measures]
     if {$output_edge eq "none"} {
-        return [list "" $step $far]
+        return [list "" ""]
     }
     foreach name {delay slew} {
         if {![dict exists $values $name]} {
@@ -716,9 +743,10 @@ proc ::undac::characterise::constraint_reference {context kind edge constrained_
         }
     }
     set edge_time [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
-    set step [max_step [list $constrained_ramp $clock_ramp] $edge_time $constraint_steps_per_edge]
+    set step [max_step $ramps $edge_time $constraint_steps_per_edge]
     set values [run $context $points $loads $stop $step $measures]
-    return [list [dict get $values delay] $step $far]
+    set edge_time [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
+    return [list [dict get $values delay] $edge_time]
 }
 
 # Constraint value in ns for one point. SEED (ns) comes from the
@@ -1210,14 +1238,18 @@ proc ::undac::characterise::interpolate {index_1 index_2 table x y} {
     return [expr {(1 - $u) * (1 - $v) * $a + (1 - $u) * $v * $b + $u * (1 - $v) * $c + $u * $v * $d}]
 }
 
-# Off-grid points of a constraint table: the middle of the first interval
-# of the constrained pin against the middle of the second of the related
-# pin, and the middle of the last interval on both.
+# Off-grid points of a constraint table: the centre of every cell on the
+# diagonal, and the centres of the two far corner cells (first interval of
+# one pin against the last of the other).
 proc ::undac::characterise::off_grid_points {index} {
-    set middle [list [expr {([lindex $index 0] + [lindex $index 1]) / 2.0}] \
-                     [expr {([lindex $index 1] + [lindex $index 2]) / 2.0}]]
-    set last [expr {([lindex $index end-1] + [lindex $index end]) / 2.0}]
-    return [list $middle [list $last $last]]
+    set centres {}
+    for {set at 0} {$at < [llength $index] - 1} {incr at} {
+        lappend centres [expr {([lindex $index $at] + [lindex $index $at+1]) / 2.0}]
+    }
+    set points [lmap centre $centres {list $centre $centre}]
+    lappend points [list [lindex $centres 0] [lindex $centres end]] \
+                   [list [lindex $centres end] [lindex $centres 0]]
+    return $points
 }
 
 # Searches every constraint and pulse table of RESULTS directly at the
@@ -1236,7 +1268,7 @@ proc ::undac::characterise::off_grid_check {context results} {
                 set level [expr {$edge eq "rise" ? 1 : 0}]
                 set sides [expr {$pin eq [dict get $pins clear] ? {0 1} : {0}}]
                 set columns [lmap value $table {list $value $value}]
-                foreach point [off_grid_points $constraints] {
+                foreach point [lrange [off_grid_points $constraints] 0 end-2] {
                     set slew [lindex $point 0]
                     set expected [interpolate $constraints {0 1} $columns $slew 0.5]
                     set direct ""

@@ -3,11 +3,11 @@
 # ------------------------------------------------------------------
 namespace eval ::undac::liberty {
     variable templates {
-        delay      undac_delay_7x7
-        power      undac_power_7x7
-        constraint undac_constraint_4x4
-        pulse      undac_pulse_4
-        passive    undac_passive_7
+        delay      undac_delay
+        power      undac_power
+        constraint undac_constraint
+        pulse      undac_pulse
+        passive    undac_passive
     }
 }
 
@@ -39,12 +39,29 @@ proc ::undac::liberty::table_lines {indent name template values {index_1 ""} {in
     return $lines
 }
 
-# Every value of a results table must be a number; a cell with a missing
-# value is not written.
+# Every value of a results table must be a number and every table must
+# have the shape of its grid; a cell with a missing value is not written.
 proc ::undac::liberty::check_complete {cell results} {
+    set slews $::undac::characterise::slews
+    set loads $::undac::characterise::loads
+    set constraints $::undac::characterise::constraints
     foreach section {delay constraint} {
         dict for {arc tables} [dict get $results $section] {
             dict for {name table} $tables {
+                if {$section eq "delay"} {
+                    set shape [list [llength $slews] [llength $loads]]
+                } elseif {[lindex $arc 2] eq "min_pulse_width"} {
+                    set shape [list [llength $constraints]]
+                } else {
+                    set shape [list [llength $constraints] [llength $constraints]]
+                }
+                set found [list [llength $table]]
+                if {[llength $shape] == 2} {
+                    lappend found {*}[lsort -unique [lmap row $table {llength $row}]]
+                }
+                if {$found ne $shape} {
+                    error "undac: $cell $arc $name has shape $found, not the grid's $shape"
+                }
                 foreach value [concat {*}$table] {
                     if {![string is double -strict $value]} {
                         error "undac: $cell $arc $name has a missing value"
