@@ -50,3 +50,19 @@ namespace eval ::test_report {
     } -error {*no kit median*}
     test lines_no_verdict {::undac::report::signoff_lines {figures {} checks {}}} -error {*no 'verdict'*}
 }
+
+namespace eval ::test_report {
+    test pending_rows {::undac::report::pending_rows "# head\n\nplan:cell:x  not built yet\n"} \
+        {plan:cell:x {not built yet}}
+    test pending_garbled {::undac::report::pending_rows "plan:cell:x\n"} -error {*line 1 has a key and no reason*}
+    test accuracy_reference {::undac::report::accuracy_rows {undac:reference:typ/plain why}} undac:reference:typ/plain
+    test accuracy_arcs      {::undac::report::accuracy_rows {undac:arcs why}} undac:arcs
+    test accuracy_spec      {::undac::report::accuracy_rows {undac:spec:timed_paths why}} undac:spec:timed_paths
+    test accuracy_other_spec {::undac::report::accuracy_rows {undac:spec:area why}} {}
+    test accuracy_plan      {::undac::report::accuracy_rows {plan:check:path_crosscheck why}} {}
+    test accuracy_both_orders {
+        list [::undac::report::accuracy_rows {plan:a why undac:arcs why}] \
+             [::undac::report::accuracy_rows {undac:arcs why plan:a why}]
+    } {undac:arcs undac:arcs}
+    test accuracy_liberty   {::undac::report::accuracy_rows {undac:liberty:x why}} {}
+}

@@ -89,3 +89,45 @@ proc ::undac::report::signoff_lines {report} {
     }
     return $lines
 }
+
+# ------------------------------------------------------------------
+# Pending list
+# ------------------------------------------------------------------
+
+# Rows of the pending list as {key reason} pairs. A row with a key and no
+# reason is an error.
+proc ::undac::report::pending_rows {text} {
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "undac: pending line $number has a key and no reason: $line"
+        }
+        lappend rows $key [string trim $reason]
+    }
+    return $rows
+}
+
+# Keys of rows that name an accuracy check: the kit median (reference),
+# the delay and slew arcs, or an accuracy figure of a spec row. Such a row
+# may never stand on the list.
+proc ::undac::report::accuracy_rows {rows} {
+    set found {}
+    foreach {key reason} $rows {
+        set parts [split $key :]
+        set check [expr {[llength $parts] > 1 ? [lindex $parts 1] : ""}]
+        set item [expr {[llength $parts] > 2 ? [lindex $parts 2] : ""}]
+        if {[string match plan* [lindex $parts 0]]} {
+            continue
+        }
+        if {$check in {reference arcs}
+            || ($check eq "spec" && [regexp {timed_path|monte_carlo|unseen|off_grid} $item])} {
+            lappend found $key
+        }
+    }
+    return $found
+}

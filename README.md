@@ -13,7 +13,7 @@ make check
 
 `make sample` characterises the CI sample, sg13g2_dfrbp_1 at typ_1p20V_25C, fresh and aged10y. The aged condition is ten years at 1.2 V and 125 C with the default signal probabilities of the cell description. It uses the example model parameters that the package loads when none are set (A = 800 um^-2, B = 300 um^-2), which are illustrative and not fitted to SG13G2 silicon. The Liberty files are written under `build/liberty/sample/` and a short report under `build/reports/`.
 
-`make check` is the test command, and `.ci/run` calls it. It runs the unit tests (`tests/run.tcl`, ending in a line `N passed, N failed`), characterises the sample afresh and then runs `signoff run signoff/undac.toml` whole. The sign-off report is written to `build/signoff/undac/report.json`.
+`make check` is the test command, and `.ci/run` calls it. It runs the unit tests (`tests/run.tcl`, ending in a line `N passed, N failed`), characterises the sample afresh, maps a small design (`designs/shift4.v`) onto both written libraries with Yosys, searches every constraint table directly at off-grid slews of both conditions, and then runs `signoff run signoff/undac.toml` whole. The sign-off report is written to `build/signoff/undac/report.json`, and the short reports to `build/reports/`.
 
 Both commands install tcllib from Debian when it is missing, and stop with a message when ngspice, `sta`, `yosys`, `signoff` or the kit is missing. The kit is read from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT=/opt/pdk` when it is unset.
 
@@ -27,7 +27,7 @@ The tools below are used by the flow and its checks.
 |--------------------------|------------------------------------------------------------------------------------------------------|
 | ngspice 45               | every simulation, with the kit's compiled PSP loaded by a copy of the kit's `.spiceinit` in each run folder |
 | OpenSTA (`sta`)          | reading the written Liberty in sign-off, and `write_path_spice` on an aged netlist in the unit tests |
-| Yosys                    | reading the written Liberty in sign-off                                                              |
+| Yosys                    | reading the written Liberty in sign-off, and mapping `designs/shift4.v` onto it                     |
 | tclsh 8.6 with tcllib    | the package, its scripts and tests (tcllib from Debian's package `tcllib`)                           |
 | signoff                  | judging the built Liberty against the kit and against its own ngspice runs                            |
 
@@ -40,6 +40,7 @@ The table below gives where each part lives.
 | `undac/`          | the Tcl package: kit reader, device model, duty, netlist writer, ngspice sessions, characterisation, flow, Liberty writer |
 | `cells/`          | one description per cell: pins, function, sequential group, arcs with side states, state probabilities |
 | `decks/`          | SPICE deck templates                                                                               |
+| `designs/`        | small designs for the mapping check                                                                |
 | `scripts/`        | command-line scripts of the flow                                                                   |
 | `signoff/`        | sign-off configuration, the locked limits and the list of open items                               |
 | `tests/`          | unit tests, with `tests/cases/` for inputs written by the project, `tests/fixtures/` for files from elsewhere and `tests/faults/` for planted patches |
