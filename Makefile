@@ -4,7 +4,7 @@
 JOBS    ?= 2
 BUILD   := build
 TCLSH   := tclsh
-SAMPLE  := -cells sg13g2_dfrbp_1 -corners typ_1p20V_25C -conditions {fresh aged10y}
+SAMPLE  := -cells sg13g2_dfrbp_1 -corners typ_1p20V_25C -conditions 'fresh aged10y'
 RUN     := make sample (scripts/characterise.tcl $(SAMPLE))
 LIBS    := $(BUILD)/liberty/sample/undac_typ_1p20V_25C_fresh.lib \
            $(BUILD)/liberty/sample/undac_typ_1p20V_25C_aged10y.lib
@@ -50,14 +50,15 @@ offgrid:
 	wait $$fresh; fresh=$$?; cat $(BUILD)/offgrid_fresh.txt $(BUILD)/offgrid_aged10y.txt; \
 	test $$fresh -eq 0 -a $$aged -eq 0
 
+REPORT_RUN ?= make sample
 report:
-	$(TCLSH) scripts/report.tcl -root $(BUILD) -out $(BUILD)/reports/sample.md
+	$(TCLSH) scripts/report.tcl -root $(BUILD) -out $(BUILD)/reports/sample.md -run "$(REPORT_RUN)"
 
 signoff:
 	signoff run signoff/undac.toml
 
 check: test sample map offgrid signoff
-	$(MAKE) report
+	$(MAKE) report REPORT_RUN="make check"
 
 clean:
 	rm -rf $(BUILD)

@@ -49,7 +49,14 @@ foreach row $rows {
 set out [file join $option(root) reports offgrid_[::undac::flow::view $corner $condition].md]
 file mkdir [file dirname $out]
 set handle [open $out w]
+set commit unknown
+catch {set commit [exec git -C $::undac::root rev-parse --short HEAD]}
 puts $handle "# Constraints between grid points, $cell [::undac::flow::view $corner $condition]\n"
+puts $handle "Run: `tclsh scripts/offgrid.tcl -condition $condition` (make offgrid) on\
+              [clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit $commit.\
+              Each row is a constraint searched directly at off-grid slews and the\
+              bilinear value of the written table there. The bound is 5% of the\
+              direct value or 2 ps, whichever is larger.\n"
 puts $handle [join $lines \n]
 close $handle
 puts [join $lines \n]

@@ -108,8 +108,17 @@ lappend lines ""
 # Sign-off figures
 # ------------------------------------------------------------------
 lappend lines "## 4. Sign-off figures" ""
+set newest 0
+foreach cell $option(cells) {
+    foreach condition [list fresh $option(aged)] {
+        set path [::undac::characterise::results_path $option(root) $option(corner) $condition $cell]
+        set newest [expr {max($newest, [file mtime $path])}]
+    }
+}
 if {![file exists $option(signoff)]} {
     lappend lines "Sign-off was not run in this job, so the kit median and the arc errors are not given."
+} elseif {[file mtime $option(signoff)] < $newest} {
+    lappend lines "The sign-off report is older than these results, so its figures are not given."
 } else {
     package require json
     set handle [open $option(signoff) r]

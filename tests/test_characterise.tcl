@@ -217,6 +217,10 @@ namespace eval ::test_characterise {
         -error {*3 rows for 4 index points*}
     test off_grid_points {::undac::characterise::off_grid_points {0.0 1.0 3.0 7.0}} \
         {{0.5 0.5} {2.0 2.0} {5.0 5.0} {0.5 5.0} {5.0 0.5}}
+    test off_grid_points_unequal {::undac::characterise::off_grid_points {0.0 1.0 3.0} {0.0 2.0 4.0 8.0}} \
+        {{0.5 1.0} {2.0 6.0} {0.5 6.0} {2.0 1.0}}
+    test off_grid_points_unequal_swapped {::undac::characterise::off_grid_points {0.0 2.0 4.0 8.0} {0.0 1.0 3.0}} \
+        {{1.0 0.5} {6.0 2.0} {1.0 2.0} {6.0 0.5}}
     test row_bound_percent {lindex [::undac::characterise::row a b 0 0 0.3 0.31] 7} -within {15.0 1e-9}
     test row_bound_floor   {lindex [::undac::characterise::row a b 0 0 -0.01 -0.009] 7} -within {2.0 1e-9}
     test row_error_sign    {lindex [::undac::characterise::row a b 0 0 0.3 0.31] 6} -within {10.0 1e-9}

@@ -14,6 +14,9 @@ namespace eval ::undac::characterise {
     # interval, where setup and hold bend too sharply for 5% or 2 ps
     # between points.
     variable constraints {0.0186 0.1 0.2 0.3 0.51636 1.263 2.5074}
+    # The related (clock) pin also gets 1.885 ns in the last interval, where
+    # setup against a slow clock and a fast data edge bends too sharply.
+    variable related     {0.0186 0.1 0.2 0.3 0.51636 1.263 1.885 2.5074}
 
     # ------------------------------------------------------------------
     # Method constants
@@ -769,7 +772,7 @@ proc ::undac::characterise::constraint_point {context kind edge constrained_slew
         set span [expr {2.0 * $start + 1.0e-9}]
         set value [scan_search $predicate $start 100e-12 [expr {int(ceil($span / 100e-12))}] $resolution]
     } else {
-        set value [seeded_search $predicate [expr {$seed * 1e-9}] 20e-12 $resolution]
+        set value [seeded_search $predicate [expr {$seed * 1e-9}] 10e-12 $resolution]
     }
     return [expr {$value * 1e9}]
 }
@@ -1023,6 +1026,7 @@ proc ::undac::characterise::cell_tables {context {progress ""}} {
     variable slews
     variable loads
     variable constraints
+    variable related
     variable capacitance_slew
     set description [dict get $context description]
     set pins [pins $context]
@@ -1075,9 +1079,9 @@ proc ::undac::characterise::cell_tables {context {progress ""}} {
         }
         set tables [dict create]
         foreach edge $edges {
-            set table [empty_table [llength $constraints] [llength $constraints]]
+            set table [empty_table [llength $constraints] [llength $related]]
             foreach constrained $constraints row [lsearch -all $constraints *] {
-                foreach related_slew $constraints column [lsearch -all $constraints *] {
+                foreach related_slew $related column [lsearch -all $related *] {
                     set value [constraint_point $context $kind $edge $constrained $related_slew \
                                    [seed $table $row $column]]
                     lset table $row $column $value
@@ -1086,7 +1090,7 @@ proc ::undac::characterise::cell_tables {context {progress ""}} {
             dict set tables ${edge}_constraint $table
         }
         dict set results constraint [list $pin $related $type] $tables
-        report $progress "$pin to $related $type: [llength $constraints]x[llength $constraints] points, $edges"
+        report $progress "$pin to $related $type: [llength $constraints]x[llength $::undac::characterise::related] points, $edges"
     }
 
     # pulse widths
@@ -1238,17 +1242,27 @@ proc ::undac::characterise::interpolate {index_1 index_2 table x y} {
     return [expr {(1 - $u) * (1 - $v) * $a + (1 - $u) * $v * $b + $u * (1 - $v) * $c + $u * $v * $d}]
 }
 
-# Off-grid points of a constraint table: the centre of every cell on the
-# diagonal, and the centres of the two far corner cells (first interval of
-# one pin against the last of the other).
-proc ::undac::characterise::off_grid_points {index} {
-    set centres {}
-    for {set at 0} {$at < [llength $index] - 1} {incr at} {
-        lappend centres [expr {([lindex $index $at] + [lindex $index $at+1]) / 2.0}]
+# Off-grid points of a table on INDEX_1 by INDEX_2: the centre of every
+# cell on the diagonal (the last cell of the longer index pairs with the
+# last of the shorter), and the centres of the two far corner cells.
+proc ::undac::characterise::off_grid_points {index_1 {index_2 ""}} {
+    if {$index_2 eq ""} {
+        set index_2 $index_1
     }
-    set points [lmap centre $centres {list $centre $centre}]
-    lappend points [list [lindex $centres 0] [lindex $centres end]] \
-                   [list [lindex $centres end] [lindex $centres 0]]
+    foreach name {first second} index [list $index_1 $index_2] {
+        set $name {}
+        for {set at 0} {$at < [llength $index] - 1} {incr at} {
+            lappend $name [expr {([lindex $index $at] + [lindex $index $at+1]) / 2.0}]
+        }
+    }
+    set count [expr {min([llength $first], [llength $second])}]
+    set points {}
+    for {set at 0} {$at < $count - 1} {incr at} {
+        lappend points [list [lindex $first $at] [lindex $second $at]]
+    }
+    lappend points [list [lindex $first end] [lindex $second end]] \
+                   [list [lindex $first 0] [lindex $second end]] \
+                   [list [lindex $first end] [lindex $second 0]]
     return $points
 }
 
@@ -1258,10 +1272,11 @@ proc ::undac::characterise::off_grid_points {index} {
 # bound_ps}.
 proc ::undac::characterise::off_grid_check {context results} {
     variable constraints
+    variable related
     set pins [pins $context]
     set rows {}
     dict for {arc tables} [dict get $results constraint] {
-        lassign $arc pin related type
+        lassign $arc pin related_pin type
         dict for {name table} $tables {
             set edge [lindex [split $name _] 0]
             if {$type eq "min_pulse_width"} {
@@ -1284,9 +1299,9 @@ proc ::undac::characterise::off_grid_check {context results} {
             }
             set kind [dict get {setup_rising setup hold_rising hold recovery_rising recovery
                                 removal_rising removal} $type]
-            foreach point [off_grid_points $constraints] {
+            foreach point [off_grid_points $constraints $related] {
                 lassign $point constrained clock_slew
-                set expected [interpolate $constraints $constraints $table $constrained $clock_slew]
+                set expected [interpolate $constraints $related $table $constrained $clock_slew]
                 set direct [constraint_point $context $kind $edge $constrained $clock_slew $expected]
                 lappend rows [row $arc $name $constrained $clock_slew $direct $expected]
             }

@@ -1,0 +1,136 @@
+=====================================
+Undac characterisation of sequentials
+=====================================
+
+Each cell is characterised at one corner and one condition (fresh or aged)
+by a single ngspice process, driven through a pipe by the Tcl package. The
+session loads the corner's models (``.lib cornerMOSlv.lib mos_tt`` and its
+peers) through a copy of the kit's ``.spiceinit`` in its own run folder,
+includes the fresh or aged netlist of the cell, and runs every point as a
+transient after ``alter`` has set the input waveforms and output loads.
+Fresh and aged sessions share every deck, grid and measurement, so the only
+difference between them is the gate-series sources of the aged netlist.
+Two sessions of sg13g2_dfrbp_1 run side by side under the worker pool
+(``-jobs 2``), each on one thread.
+
+1. Grids
+========
+
+The grids start from the indexes of the kit's Liberty and gain points where
+the bound between points needs them. The table below gives the indexes in
+use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Table
+     - Index
+     - Added to the kit's index
+   * - delay, slew, internal energy
+     - input slew 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns;
+       load 0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18,
+       0.3 pF
+     - loads 0.0066 and 0.0122 pF
+   * - setup, hold, recovery, removal
+     - constrained and related pin slew 0.0186, 0.1, 0.2, 0.3, 0.51636,
+       1.263, 2.5074 ns
+     - slews 0.1, 0.2 and 0.3 ns
+   * - minimum pulse width, passive energy
+     - the constraint index, and the slew index of the delay tables
+     - as above
+
+With the kit's own load index, ``signoff run`` of the sample failed the
+arcs check between points on the aged CLK to Q_N fall slew (the table gave
+68.5 ps at 951.9 ps input slew and 12.2 fF, ngspice 74.3 ps, against a
+3.7 ps bound). With the kit's 4 by 4 constraint index, ``scripts/offgrid.tcl``
+on the same results found the constraint at the centre of the first
+interval up to 14 ps from the table (hold) and 41 ps (RESET_B pulse width).
+The added points are placed in those intervals, and section 5 gives the
+result on the indexes in use.
+
+2. Stimulus and measurement
+===========================
+
+Every input edge is a straight ramp whose 0% to 100% time is the table slew
+divided by the share between the header's slew thresholds (20% and 80%, so
+slew / 0.6). Delays run from the input's 50% point to the output's 50%
+point, and slews from 20% to 80% of the output swing, as the shipped header
+of the corner gives them. Edges that only prepare a state (releasing the
+clear, storing a 1) use the fastest ramp of the index.
+
+The table below gives what each kind of point measures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Kind
+     - Run and measurement
+   * - CLK to Q, Q_N
+     - The clear is released, a first clock edge stores 1 and a second
+       stores 0, each with the table slew. Both edges of the output are
+       measured in one run, with the load on the measured output only.
+   * - RESET_B to Q (clear), to Q_N (preset)
+     - A 1 is stored, then the clear is asserted with the table slew. The
+       arc has no ``when`` condition, so it is run with the clock low and
+       with the clock high and the slower delay is kept with its slew and
+       energy.
+   * - setup, hold, recovery
+     - The smallest separation at which the output reaches the right level
+       and its clock-to-output delay is at most 10% above the delay at a
+       separation 1 ns beyond both ramps.
+   * - removal
+     - The smallest separation at which Q stays within 10% of VDD of 0 for
+       the whole run, because a correct removal leaves no output edge to
+       time.
+   * - minimum pulse width
+     - The smallest pulse (50% to 50%) after which the output reaches the
+       right level with at most 10% push-out. A pulse narrower than its
+       ramp is a triangle that does not reach the far rail. The clear pulse
+       is run with the clock low and high and the wider result is kept.
+   * - pin capacitance
+     - Charge drawn from the pin's source over one rising and one falling
+       edge at 0.0966 ns, divided by VDD, with the outputs still.
+   * - internal energy
+     - Supply energy over the event, less leakage over the same time, and
+       less the load's C times VDD squared when the output rises.
+   * - leakage
+     - Supply current averaged over 400 ns to 450 ns and 450 ns to 500 ns
+       after the state is set, in each of the 12 states of clear, clock,
+       data and stored value. The two averages must agree within 5%.
+
+Searches are bisections to 1 ps. The bracket of the first point of a table
+comes from a scan in 100 ps steps (50 ps for pulses), and every later
+bracket is seeded from its neighbours. Both ends of a bracket are run and
+must give opposite results, and the iteration limit is the count that
+shrinks the bracket to 1 ps, plus two.
+
+3. Time step
+============
+
+The largest step of a delay point is a twentieth of the faster of its input
+ramp and its expected output edge. The output edge comes from a first run
+of the same point with the step of the input ramp, and the point is run
+again only when the output edge is the faster. Each transient ends at its
+last measured event plus one output edge. Constraint and pulse runs judge a
+separation to 1 ps and not an edge's shape, so their largest step is a fifth
+of the fastest input ramp or output edge. Every run uses
+``.option reltol=1e-4 method=gear``.
+
+The convergence tests of tests/test_characterise.tcl hold these rules:
+halving the step of CLK to Q and of the clear at 18.6 ps and 1 fF at
+fast_1p65V_m40C moves no delay or slew by more than 0.5 ps or 0.5%, and
+halving the step of constraint runs moves a setup and a hold value by no
+more than the 1 ps resolution.
+
+4. Failures
+===========
+
+A run that ngspice aborts, a measurement that fails and a search that does
+not bracket or runs out of iterations are errors that stop the session.
+Nothing is filled in for them, and the Liberty writer refuses a cell whose
+results file lacks a section or a value, or whose tables do not have the
+shape of the grid. One retry is made when ngspice stops with "timestep too
+small": a PWL corner that lands on a step boundary can stall its step
+control, so the run is repeated once with a step 3% shorter.
