@@ -33,9 +33,10 @@ use.
        0.3 pF
      - loads 0.0066 and 0.0122 pF
    * - setup, hold, recovery, removal
-     - constrained and related pin slew 0.0186, 0.1, 0.2, 0.3, 0.51636,
-       1.263, 2.5074 ns
-     - slews 0.1, 0.2 and 0.3 ns
+     - constrained pin slew 0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263,
+       2.5074 ns; related pin slew the same with 1.885 ns added
+     - slews 0.1, 0.2 and 0.3 ns on both pins, and 1.885 ns on the
+       related pin
    * - minimum pulse width, passive energy
      - the constraint index, and the slew index of the delay tables
      - as above
@@ -46,8 +47,11 @@ arcs check between points on the aged CLK to Q_N fall slew (the table gave
 3.7 ps bound). With the kit's 4 by 4 constraint index, ``scripts/offgrid.tcl``
 on the same results found the constraint at the centre of the first
 interval up to 14 ps from the table (hold) and 41 ps (RESET_B pulse width).
-The added points are placed in those intervals, and section 5 gives the
-result on the indexes in use.
+On the 7 by 7 index that followed, the same check still found setup
+against a slow clock and a fast data edge 2.5 ps and 5.0 ps from the table
+(bounds 2.0 ps and 4.3 ps), which the related pin's 1.885 ns point is
+placed for. The added points are placed in those intervals, and section 5
+gives the result on the indexes in use.
 
 2. Stimulus and measurement
 ===========================

@@ -158,11 +158,17 @@ case, its severity, how it is settled and the covering test or run.
        bound between grid points. Sign-off simulates constraints at one grid
        point only, so an error between points of the 4 by 4 index would not
        be seen.
-     - medium
-     - Open, and listed in signoff/pending. The constraint searches exist,
-       but no bench compares constraint tables with direct runs off the
-       grid.
-     - Not built yet.
+     - high
+     - Held. On the kit's 4 by 4 index the constraint searched directly at
+       the centre of the first interval was up to 14 ps from the table
+       (hold) and 41 ps from it (RESET_B pulse width). The constraint index
+       gains 0.1, 0.2 and 0.3 ns, and the related pin also 1.885 ns.
+       ``make offgrid`` searches every setup, hold, recovery, removal and
+       pulse-width table directly at off-grid slews on both axes, including
+       the last interval and the two far corner cells, fresh and aged, and
+       fails when an error exceeds 5% or 2 ps.
+     - ``make offgrid`` in CI (scripts/offgrid.tcl), with the interpolation
+       and point tests of tests/test_characterise.tcl.
    * - 2
      - The constraint criterion judges the clock-to-output delay, but a
        removal run has no output edge (the clear is released after the

@@ -33,10 +33,10 @@ namespace eval ::synthetic {
             rise_transition [table $rows $columns 0.02] rise_power [table $rows $columns 0.02]]
         set constraint [dict create]
         foreach arc {{D CLK setup_rising} {D CLK hold_rising}} {
-            dict set constraint $arc [dict create rise_constraint [table $size [llength $::undac::characterise::related] 0.1] fall_constraint [table $size [llength $::undac::characterise::related] 0.1]]
+            dict set constraint $arc [dict create rise_constraint [table $size [llength $::undac::characterise::related_slews] 0.1] fall_constraint [table $size [llength $::undac::characterise::related_slews] 0.1]]
         }
         foreach arc {{RESET_B CLK recovery_rising} {RESET_B CLK removal_rising}} {
-            dict set constraint $arc [dict create rise_constraint [table $size [llength $::undac::characterise::related] 0.1]]
+            dict set constraint $arc [dict create rise_constraint [table $size [llength $::undac::characterise::related_slews] 0.1]]
         }
         dict set constraint {CLK CLK min_pulse_width} [list rise_constraint $widths fall_constraint $widths]
         dict set constraint {RESET_B RESET_B min_pulse_width} [list fall_constraint $widths]

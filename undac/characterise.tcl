@@ -16,7 +16,7 @@ namespace eval ::undac::characterise {
     variable constraints {0.0186 0.1 0.2 0.3 0.51636 1.263 2.5074}
     # The related (clock) pin also gets 1.885 ns in the last interval, where
     # setup against a slow clock and a fast data edge bends too sharply.
-    variable related     {0.0186 0.1 0.2 0.3 0.51636 1.263 1.885 2.5074}
+    variable related_slews {0.0186 0.1 0.2 0.3 0.51636 1.263 1.885 2.5074}
 
     # ------------------------------------------------------------------
     # Method constants
@@ -1026,7 +1026,7 @@ proc ::undac::characterise::cell_tables {context {progress ""}} {
     variable slews
     variable loads
     variable constraints
-    variable related
+    variable related_slews
     variable capacitance_slew
     set description [dict get $context description]
     set pins [pins $context]
@@ -1079,9 +1079,9 @@ proc ::undac::characterise::cell_tables {context {progress ""}} {
         }
         set tables [dict create]
         foreach edge $edges {
-            set table [empty_table [llength $constraints] [llength $related]]
+            set table [empty_table [llength $constraints] [llength $related_slews]]
             foreach constrained $constraints row [lsearch -all $constraints *] {
-                foreach related_slew $related column [lsearch -all $related *] {
+                foreach related_slew $related_slews column [lsearch -all $related_slews *] {
                     set value [constraint_point $context $kind $edge $constrained $related_slew \
                                    [seed $table $row $column]]
                     lset table $row $column $value
@@ -1090,7 +1090,7 @@ proc ::undac::characterise::cell_tables {context {progress ""}} {
             dict set tables ${edge}_constraint $table
         }
         dict set results constraint [list $pin $related $type] $tables
-        report $progress "$pin to $related $type: [llength $constraints]x[llength $::undac::characterise::related] points, $edges"
+        report $progress "$pin to $related $type: [llength $constraints]x[llength $related_slews] points, $edges"
     }
 
     # pulse widths
@@ -1272,7 +1272,7 @@ proc ::undac::characterise::off_grid_points {index_1 {index_2 ""}} {
 # bound_ps}.
 proc ::undac::characterise::off_grid_check {context results} {
     variable constraints
-    variable related
+    variable related_slews
     set pins [pins $context]
     set rows {}
     dict for {arc tables} [dict get $results constraint] {
@@ -1299,9 +1299,9 @@ proc ::undac::characterise::off_grid_check {context results} {
             }
             set kind [dict get {setup_rising setup hold_rising hold recovery_rising recovery
                                 removal_rising removal} $type]
-            foreach point [off_grid_points $constraints $related] {
+            foreach point [off_grid_points $constraints $related_slews] {
                 lassign $point constrained clock_slew
-                set expected [interpolate $constraints $related $table $constrained $clock_slew]
+                set expected [interpolate $constraints $related_slews $table $constrained $clock_slew]
                 set direct [constraint_point $context $kind $edge $constrained $clock_slew $expected]
                 lappend rows [row $arc $name $constrained $clock_slew $direct $expected]
             }

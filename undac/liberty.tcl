@@ -53,7 +53,7 @@ proc ::undac::liberty::check_complete {cell results} {
                 } elseif {[lindex $arc 2] eq "min_pulse_width"} {
                     set shape [list [llength $constraints]]
                 } else {
-                    set shape [list [llength $constraints] [llength $::undac::characterise::related]]
+                    set shape [list [llength $constraints] [llength $::undac::characterise::related_slews]]
                 }
                 set found [list [llength $table]]
                 if {[llength $shape] == 2} {
@@ -188,7 +188,7 @@ proc ::undac::liberty::write {corner condition cells root path run} {
         "    variable_1 : constrained_pin_transition;" \
         "    variable_2 : related_pin_transition;" \
         "    index_1 (\"[numbers $grid_constraints]\");" \
-        "    index_2 (\"[numbers $::undac::characterise::related]\");" \
+        "    index_2 (\"[numbers $::undac::characterise::related_slews]\");" \
         "  \}" \
         "  lu_table_template ([dict get $templates pulse]) \{" \
         "    variable_1 : constrained_pin_transition;" \
