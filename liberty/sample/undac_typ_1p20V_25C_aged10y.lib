@@ -52,7 +52,7 @@ library (undac_typ_1p20V_25C_aged10y) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263, 1.885, 2.5074");
   }
   lu_table_template (undac_pulse) {
     variable_1 : constrained_pin_transition;
@@ -428,24 +428,24 @@ library (undac_typ_1p20V_25C_aged10y) {
         timing_type : setup_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "0.123969, 0.0945938, 0.0789688, 0.0689688, 0.0552188, 0.0270938, 0.00896875", \
-            "0.155844, 0.126469, 0.110219, 0.100219, 0.0858438, 0.0577188, 0.0389688", \
-            "0.192719, 0.163344, 0.146469, 0.135844, 0.120844, 0.0914688, 0.0720938", \
-            "0.226469, 0.197094, 0.178344, 0.167094, 0.150219, 0.119594, 0.0995938", \
-            "0.284594, 0.253969, 0.233344, 0.220219, 0.200844, 0.167094, 0.145219", \
-            "0.417719, 0.383969, 0.358344, 0.341469, 0.316469, 0.272094, 0.244594", \
-            "0.547094, 0.510219, 0.481469, 0.461469, 0.431469, 0.377094, 0.342719" \
+            "0.123969, 0.0945938, 0.0789688, 0.0689688, 0.0552188, 0.0270938, 0.0158438, 0.00896875", \
+            "0.155844, 0.126469, 0.110219, 0.100219, 0.0858438, 0.0577188, 0.0458438, 0.0389688", \
+            "0.192719, 0.163344, 0.146469, 0.135844, 0.120844, 0.0914688, 0.0795938, 0.0720938", \
+            "0.226469, 0.197094, 0.178344, 0.167094, 0.150219, 0.119594, 0.107094, 0.0995938", \
+            "0.284594, 0.253969, 0.233344, 0.220219, 0.200844, 0.167094, 0.153344, 0.145219", \
+            "0.417719, 0.383969, 0.358344, 0.341469, 0.316469, 0.272094, 0.254594, 0.244594", \
+            "0.547094, 0.510219, 0.481469, 0.461469, 0.431469, 0.377094, 0.355219, 0.342719" \
           );
         }
         fall_constraint (undac_constraint) {
           values ( \
-            "0.127094, 0.0902187, 0.0589687, 0.0370938, 0.00209375, -0.0685312, -0.128531", \
-            "0.163344, 0.126469, 0.0958438, 0.0739688, 0.0389688, -0.0316562, -0.0922812", \
-            "0.207094, 0.170844, 0.140219, 0.118344, 0.0827188, 0.0108438, -0.0504062", \
-            "0.247094, 0.211469, 0.180844, 0.158969, 0.122719, 0.0502188, -0.0122812", \
-            "0.322094, 0.286469, 0.256469, 0.234594, 0.198969, 0.125844, 0.0620938", \
-            "0.503969, 0.468344, 0.438969, 0.417719, 0.383969, 0.312719, 0.248344", \
-            "0.715844, 0.677094, 0.645219, 0.623969, 0.591469, 0.525219, 0.464594" \
+            "0.127094, 0.0902187, 0.0589687, 0.0370937, 0.00209375, -0.0685312, -0.103531, -0.128531", \
+            "0.163344, 0.126469, 0.0958437, 0.0739687, 0.0389687, -0.0316563, -0.0666563, -0.0922813", \
+            "0.207094, 0.170844, 0.140219, 0.118344, 0.0827187, 0.0108437, -0.0247813, -0.0504063", \
+            "0.247094, 0.211469, 0.180844, 0.158969, 0.122719, 0.0502187, 0.0139687, -0.0122813", \
+            "0.322094, 0.286469, 0.256469, 0.234594, 0.198969, 0.125844, 0.0889687, 0.0620937", \
+            "0.503969, 0.468344, 0.438969, 0.417719, 0.383969, 0.312719, 0.275844, 0.248344", \
+            "0.715844, 0.677094, 0.645219, 0.623969, 0.591469, 0.525219, 0.490844, 0.464594" \
           );
         }
       }
@@ -454,24 +454,24 @@ library (undac_typ_1p20V_25C_aged10y) {
         timing_type : hold_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "-0.0424375, -0.0280625, -0.0199375, -0.0143125, -0.0055625, 0.0113125, 0.0219375", \
-            "-0.0736875, -0.0586875, -0.0499375, -0.0443125, -0.0355625, -0.0180625, -0.0074375", \
-            "-0.104938, -0.0905625, -0.0824375, -0.0768125, -0.0680625, -0.0505625, -0.0393125", \
-            "-0.126188, -0.114313, -0.107438, -0.101813, -0.0936875, -0.0768125, -0.0655625", \
-            "-0.156813, -0.149938, -0.146813, -0.141813, -0.134313, -0.118063, -0.107438", \
-            "-0.209313, -0.209313, -0.221813, -0.223688, -0.220563, -0.206188, -0.195563", \
-            "-0.240563, -0.244938, -0.267438, -0.283063, -0.293063, -0.286188, -0.278063" \
+            "-0.0424375, -0.0280625, -0.0199375, -0.0143125, -0.0055625, 0.0113125, 0.0188125, 0.0219375", \
+            "-0.0736875, -0.0586875, -0.0499375, -0.0443125, -0.0355625, -0.0180625, -0.0111875, -0.0074375", \
+            "-0.104938, -0.0905625, -0.0824375, -0.0768125, -0.0680625, -0.0505625, -0.0430625, -0.0393125", \
+            "-0.126188, -0.114313, -0.107438, -0.101813, -0.0936875, -0.0768125, -0.0693125, -0.0655625", \
+            "-0.156813, -0.149938, -0.146813, -0.141813, -0.134313, -0.118063, -0.111188, -0.107438", \
+            "-0.209312, -0.209312, -0.221812, -0.223688, -0.220562, -0.206187, -0.199313, -0.195563", \
+            "-0.240563, -0.244938, -0.267438, -0.283063, -0.293063, -0.286188, -0.281188, -0.278063" \
           );
         }
         fall_constraint (undac_constraint) {
           values ( \
-            "-0.0229063, 0.00521875, 0.0289687, 0.0464687, 0.0745937, 0.130844, 0.180219", \
-            "-0.0597813, -0.0316563, -0.00790625, 0.0102187, 0.0383437, 0.0945937, 0.144594", \
-            "-0.0991563, -0.0716563, -0.0485313, -0.0310313, -0.00290625, 0.0539687, 0.104594", \
-            "-0.128531, -0.104156, -0.0822813, -0.0654063, -0.0379063, 0.0183437, 0.0695937", \
-            "-0.175406, -0.158531, -0.139781, -0.124156, -0.0979063, -0.0447813, 0.00584375", \
-            "-0.273531, -0.273531, -0.270406, -0.261656, -0.243531, -0.199781, -0.154156", \
-            "-0.380406, -0.392281, -0.407906, -0.410406, -0.404156, -0.379156, -0.342906" \
+            "-0.0229063, 0.00521875, 0.0289687, 0.0464687, 0.0745937, 0.130844, 0.158969, 0.180219", \
+            "-0.0597813, -0.0316563, -0.00790625, 0.0102187, 0.0383437, 0.0945937, 0.123344, 0.144594", \
+            "-0.0991563, -0.0716562, -0.0485312, -0.0310312, -0.00290625, 0.0539688, 0.0827188, 0.104594", \
+            "-0.128531, -0.104156, -0.0822813, -0.0654063, -0.0379063, 0.0183437, 0.0477188, 0.0695938", \
+            "-0.175406, -0.158531, -0.139781, -0.124156, -0.0979063, -0.0447813, -0.0160313, 0.00584375", \
+            "-0.273531, -0.273531, -0.270406, -0.261656, -0.243531, -0.199781, -0.174781, -0.154156", \
+            "-0.380406, -0.392281, -0.407906, -0.410406, -0.404156, -0.379156, -0.359781, -0.342906" \
           );
         }
       }
@@ -498,13 +498,13 @@ library (undac_typ_1p20V_25C_aged10y) {
         timing_type : recovery_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "0.133344, 0.103969, 0.0883437, 0.0783438, 0.0645938, 0.0370938, 0.0183438", \
-            "0.163344, 0.133969, 0.118344, 0.108344, 0.0939688, 0.0664688, 0.0477188", \
-            "0.197719, 0.168344, 0.152094, 0.141469, 0.127094, 0.0989688, 0.0802188", \
-            "0.229594, 0.200219, 0.182719, 0.171469, 0.156469, 0.127719, 0.108969", \
-            "0.287719, 0.257094, 0.237719, 0.225844, 0.208969, 0.178344, 0.158969", \
-            "0.434594, 0.402094, 0.379594, 0.364594, 0.343344, 0.305844, 0.282719", \
-            "0.615219, 0.580844, 0.555219, 0.538344, 0.512719, 0.468969, 0.440844" \
+            "0.133344, 0.103969, 0.0883438, 0.0783438, 0.0645938, 0.0370938, 0.0252188, 0.0183438", \
+            "0.163344, 0.133969, 0.118344, 0.108344, 0.0939688, 0.0664688, 0.0545938, 0.0477188", \
+            "0.197719, 0.168344, 0.152094, 0.141469, 0.127094, 0.0989688, 0.0870938, 0.0802188", \
+            "0.229594, 0.200219, 0.182719, 0.171469, 0.156469, 0.127719, 0.115844, 0.108969", \
+            "0.287719, 0.257094, 0.237719, 0.225844, 0.208969, 0.178344, 0.165844, 0.158969", \
+            "0.434594, 0.402094, 0.379594, 0.364594, 0.343344, 0.305844, 0.290844, 0.282719", \
+            "0.615219, 0.580844, 0.555219, 0.538344, 0.512719, 0.468969, 0.451469, 0.440844" \
           );
         }
       }
@@ -513,13 +513,13 @@ library (undac_typ_1p20V_25C_aged10y) {
         timing_type : removal_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "-0.103375, -0.082125, -0.069625, -0.0615, -0.049, -0.027125, -0.013375", \
-            "-0.134, -0.112125, -0.099, -0.090875, -0.078375, -0.0565, -0.042125", \
-            "-0.16775, -0.145875, -0.13275, -0.124, -0.1115, -0.089, -0.074625", \
-            "-0.199, -0.175875, -0.162125, -0.15275, -0.14025, -0.117125, -0.10275", \
-            "-0.253375, -0.228375, -0.213375, -0.204, -0.19025, -0.1665, -0.15275", \
-            "-0.3865, -0.36025, -0.34275, -0.332125, -0.315875, -0.289625, -0.274", \
-            "-0.545875, -0.519, -0.500875, -0.489, -0.472125, -0.444625, -0.428375" \
+            "-0.103375, -0.082125, -0.069625, -0.0615, -0.049, -0.027125, -0.01775, -0.013375", \
+            "-0.134, -0.112125, -0.099, -0.090875, -0.078375, -0.0565, -0.047125, -0.042125", \
+            "-0.16775, -0.145875, -0.13275, -0.124, -0.1115, -0.089, -0.079625, -0.074625", \
+            "-0.199, -0.175875, -0.162125, -0.15275, -0.14025, -0.117125, -0.10775, -0.10275", \
+            "-0.253375, -0.228375, -0.213375, -0.204, -0.19025, -0.1665, -0.15775, -0.15275", \
+            "-0.3865, -0.36025, -0.34275, -0.332125, -0.315875, -0.289625, -0.279625, -0.274", \
+            "-0.545875, -0.519, -0.500875, -0.489, -0.472125, -0.444625, -0.434, -0.428375" \
           );
         }
       }

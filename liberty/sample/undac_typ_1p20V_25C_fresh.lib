@@ -52,7 +52,7 @@ library (undac_typ_1p20V_25C_fresh) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263, 1.885, 2.5074");
   }
   lu_table_template (undac_pulse) {
     variable_1 : constrained_pin_transition;
@@ -428,24 +428,24 @@ library (undac_typ_1p20V_25C_fresh) {
         timing_type : setup_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "0.120063, 0.0913125, 0.0744375, 0.0638125, 0.0456875, 0.0050625, -0.0374375", \
-            "0.151938, 0.123188, 0.106313, 0.0950625, 0.0769375, 0.0350625, -0.0074375", \
-            "0.188813, 0.160688, 0.142563, 0.130688, 0.111938, 0.0694375, 0.0263125", \
-            "0.223188, 0.193813, 0.175063, 0.161938, 0.141938, 0.0975625, 0.0538125", \
-            "0.281938, 0.251938, 0.230063, 0.215688, 0.193188, 0.145688, 0.100063", \
-            "0.420063, 0.386313, 0.360688, 0.342563, 0.314438, 0.257563, 0.206313", \
-            "0.564438, 0.527563, 0.498188, 0.476938, 0.444438, 0.378188, 0.321313" \
+            "0.120063, 0.0913125, 0.0744375, 0.0638125, 0.0456875, 0.0050625, -0.0186875, -0.0374375", \
+            "0.151938, 0.123188, 0.106313, 0.0950625, 0.0769375, 0.0350625, 0.0113125, -0.0074375", \
+            "0.188813, 0.160688, 0.142563, 0.130688, 0.111938, 0.0694375, 0.0450625, 0.0263125", \
+            "0.223188, 0.193813, 0.175063, 0.161938, 0.141938, 0.0975625, 0.0731875, 0.0538125", \
+            "0.281938, 0.251938, 0.230063, 0.215688, 0.193188, 0.145688, 0.120063, 0.100063", \
+            "0.420063, 0.386313, 0.360688, 0.342563, 0.314438, 0.257563, 0.228188, 0.206313", \
+            "0.564438, 0.527563, 0.498188, 0.476938, 0.444438, 0.378188, 0.345063, 0.321313" \
           );
         }
         fall_constraint (undac_constraint) {
           values ( \
-            "0.119281, 0.0830313, 0.0517813, 0.0292813, -0.00759375, -0.0869687, -0.168219", \
-            "0.154281, 0.118031, 0.0874063, 0.0649063, 0.0280313, -0.0519687, -0.133219", \
-            "0.195531, 0.159281, 0.128656, 0.106156, 0.0686563, -0.0125937, -0.0944687", \
-            "0.232406, 0.196156, 0.166156, 0.143031, 0.105531, 0.0236563, -0.0594687", \
-            "0.298031, 0.263031, 0.232406, 0.210531, 0.173031, 0.0905313, 0.00615625", \
-            "0.453031, 0.416781, 0.386781, 0.365531, 0.329281, 0.248656, 0.164281", \
-            "0.624906, 0.586156, 0.554281, 0.531781, 0.497406, 0.421156, 0.339906" \
+            "0.119281, 0.0830313, 0.0517813, 0.0292813, -0.00759375, -0.0869687, -0.131969, -0.168219", \
+            "0.154281, 0.118031, 0.0874063, 0.0649063, 0.0280313, -0.0519687, -0.0969687, -0.133219", \
+            "0.195531, 0.159281, 0.128656, 0.106156, 0.0686563, -0.0125937, -0.0582187, -0.0944687", \
+            "0.232406, 0.196156, 0.166156, 0.143031, 0.105531, 0.0236563, -0.0225937, -0.0594687", \
+            "0.298031, 0.263031, 0.232406, 0.210531, 0.173031, 0.0905313, 0.0436563, 0.00615625", \
+            "0.453031, 0.416781, 0.386781, 0.365531, 0.329281, 0.248656, 0.201781, 0.164281", \
+            "0.624906, 0.586156, 0.554281, 0.531781, 0.497406, 0.421156, 0.376156, 0.339906" \
           );
         }
       }
@@ -454,24 +454,24 @@ library (undac_typ_1p20V_25C_fresh) {
         timing_type : hold_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "-0.040875, -0.0265, -0.01775, -0.010875, 0.001, 0.031625, 0.066625", \
-            "-0.07275, -0.057125, -0.04775, -0.040875, -0.029, 0.001625, 0.036625", \
-            "-0.10275, -0.089, -0.08025, -0.073375, -0.0615, -0.030875, 0.00475", \
-            "-0.123375, -0.112125, -0.10525, -0.099, -0.087125, -0.057125, -0.0215", \
-            "-0.154625, -0.14775, -0.14525, -0.14025, -0.129625, -0.099625, -0.064625", \
-            "-0.215875, -0.213375, -0.22525, -0.228375, -0.22275, -0.19525, -0.1615", \
-            "-0.265875, -0.268375, -0.2865, -0.300875, -0.3115, -0.293375, -0.262125" \
+            "-0.040875, -0.0265, -0.01775, -0.010875, 0.001, 0.031625, 0.050375, 0.066625", \
+            "-0.07275, -0.057125, -0.04775, -0.040875, -0.029, 0.001625, 0.021, 0.036625", \
+            "-0.10275, -0.089, -0.08025, -0.073375, -0.0615, -0.030875, -0.0115, 0.00475", \
+            "-0.123375, -0.112125, -0.10525, -0.099, -0.087125, -0.057125, -0.03775, -0.0215", \
+            "-0.154625, -0.14775, -0.14525, -0.14025, -0.129625, -0.099625, -0.080875, -0.064625", \
+            "-0.215875, -0.213375, -0.22525, -0.228375, -0.22275, -0.19525, -0.177125, -0.1615", \
+            "-0.265875, -0.268375, -0.2865, -0.300875, -0.3115, -0.293375, -0.2765, -0.262125" \
           );
         }
         fall_constraint (undac_constraint) {
           values ( \
-            "-0.0205625, 0.0069375, 0.0306875, 0.0481875, 0.0781875, 0.143187, 0.213188", \
-            "-0.0561875, -0.0280625, -0.0043125, 0.0138125, 0.0431875, 0.108187, 0.178812", \
-            "-0.0924375, -0.0655625, -0.0418125, -0.0243125, 0.0050625, 0.0706875, 0.141937", \
-            "-0.118688, -0.0936875, -0.0718125, -0.0543125, -0.0255625, 0.0388125, 0.110063", \
-            "-0.158688, -0.140563, -0.121813, -0.106188, -0.0786875, -0.0161875, 0.0544375", \
-            "-0.237438, -0.235563, -0.229313, -0.219938, -0.199938, -0.147438, -0.0811875", \
-            "-0.312438, -0.324313, -0.336188, -0.336188, -0.326813, -0.291188, -0.233688" \
+            "-0.0205625, 0.0069375, 0.0306875, 0.0481875, 0.0781875, 0.143187, 0.181312, 0.213187", \
+            "-0.0561875, -0.0280625, -0.0043125, 0.0138125, 0.0431875, 0.108187, 0.146937, 0.178812", \
+            "-0.0924375, -0.0655625, -0.0418125, -0.0243125, 0.0050625, 0.0706875, 0.109437, 0.141937", \
+            "-0.118688, -0.0936875, -0.0718125, -0.0543125, -0.0255625, 0.0388125, 0.0775625, 0.110062", \
+            "-0.158688, -0.140563, -0.121813, -0.106188, -0.0786875, -0.0161875, 0.0219375, 0.0544375", \
+            "-0.237438, -0.235563, -0.229313, -0.219938, -0.199938, -0.147438, -0.112438, -0.0811875", \
+            "-0.312438, -0.324313, -0.336188, -0.336188, -0.326813, -0.291188, -0.261813, -0.233688" \
           );
         }
       }
@@ -498,13 +498,13 @@ library (undac_typ_1p20V_25C_fresh) {
         timing_type : recovery_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "0.129438, 0.100688, 0.0838125, 0.0731875, 0.0556875, 0.0144375, -0.0274375", \
-            "0.159438, 0.130688, 0.113813, 0.102563, 0.0850625, 0.0438125, 0.0013125", \
-            "0.193813, 0.165063, 0.147563, 0.136313, 0.118188, 0.0763125, 0.0338125", \
-            "0.225688, 0.196938, 0.178188, 0.166313, 0.147563, 0.105063, 0.0619375", \
-            "0.283188, 0.253188, 0.233188, 0.220063, 0.200063, 0.155688, 0.111938", \
-            "0.429438, 0.397562, 0.373813, 0.357563, 0.333188, 0.282563, 0.235063", \
-            "0.608187, 0.574437, 0.548187, 0.530063, 0.501938, 0.444438, 0.391938" \
+            "0.129438, 0.100688, 0.0838125, 0.0731875, 0.0556875, 0.0144375, -0.0093125, -0.0274375", \
+            "0.159438, 0.130688, 0.113813, 0.102563, 0.0850625, 0.0438125, 0.0200625, 0.0013125", \
+            "0.193813, 0.165063, 0.147563, 0.136313, 0.118188, 0.0763125, 0.0525625, 0.0338125", \
+            "0.225688, 0.196938, 0.178188, 0.166313, 0.147563, 0.105063, 0.0813125, 0.0619375", \
+            "0.283188, 0.253188, 0.233188, 0.220063, 0.200063, 0.155688, 0.131313, 0.111938", \
+            "0.429438, 0.397563, 0.373813, 0.357563, 0.333188, 0.282563, 0.255688, 0.235063", \
+            "0.608188, 0.574438, 0.548188, 0.530063, 0.501938, 0.444438, 0.414438, 0.391938" \
           );
         }
       }
@@ -513,13 +513,13 @@ library (undac_typ_1p20V_25C_fresh) {
         timing_type : removal_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "-0.101813, -0.0799375, -0.0661875, -0.0568125, -0.0411875, -0.0061875, 0.0319375", \
-            "-0.131812, -0.109313, -0.0961875, -0.0861875, -0.0705625, -0.0355625, 0.0025625", \
-            "-0.165563, -0.143688, -0.129313, -0.119313, -0.103688, -0.0680625, -0.0293125", \
-            "-0.196813, -0.173687, -0.158688, -0.148688, -0.132438, -0.0961875, -0.0574375", \
-            "-0.250563, -0.226188, -0.210563, -0.199313, -0.182438, -0.145563, -0.107438", \
-            "-0.383063, -0.356812, -0.339313, -0.326813, -0.308063, -0.268063, -0.228063", \
-            "-0.539938, -0.514313, -0.495563, -0.483063, -0.463688, -0.422438, -0.381813" \
+            "-0.101813, -0.0799375, -0.0661875, -0.0568125, -0.0411875, -0.0061875, 0.0150625, 0.0319375", \
+            "-0.131813, -0.109313, -0.0961875, -0.0861875, -0.0705625, -0.0355625, -0.0143125, 0.0025625", \
+            "-0.165563, -0.143688, -0.129313, -0.119313, -0.103688, -0.0680625, -0.0468125, -0.0293125", \
+            "-0.196813, -0.173688, -0.158688, -0.148688, -0.132438, -0.0961875, -0.0749375, -0.0574375", \
+            "-0.250563, -0.226188, -0.210563, -0.199313, -0.182438, -0.145563, -0.124313, -0.107438", \
+            "-0.383063, -0.356813, -0.339313, -0.326813, -0.308063, -0.268063, -0.246188, -0.228063", \
+            "-0.539938, -0.514313, -0.495563, -0.483063, -0.463688, -0.422438, -0.399938, -0.381813" \
           );
         }
       }
