@@ -138,3 +138,51 @@ results file lacks a section or a value, or whose tables do not have the
 shape of the grid. One retry is made when ngspice stops with "timestep too
 small": a PWL corner that lands on a step boundary can stall its step
 control, so the run is repeated once with a step 3% shorter.
+
+5. Results of the CI sample
+===========================
+
+The figures below come from ``.ci/run`` on a clean clone under
+``taskset -c 0,1`` (``make check``: sessions of scripts/characterise.tcl,
+``make offgrid`` and ``signoff run signoff/undac.toml``), on the commit
+that added the committed sample Liberty. The reports of that run are in
+reports/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Value
+     - Bound
+   * - kit median error of delays and slews, typ_1p20V_25C (plain netlist)
+     - 1.8%
+     - 25%
+   * - worst sign-off delay or slew error, typ_1p20V_25C (RESET_B to Q
+       fall delay)
+     - +8.57 ps (+3.28%)
+     - 5% or 2 ps
+   * - worst sign-off delay or slew error, typ_1p20V_25C_aged10y (CLK to Q
+       rise delay)
+     - +10.50 ps (+3.73%)
+     - 5% or 2 ps
+   * - worst off-grid constraint error (hold_rising fall_constraint,
+       0.0593 ns on both pins, typ_1p20V_25C_aged10y), of 66 points at each
+       condition
+     - -1.87 ps
+     - 2.0 ps
+   * - session time, fresh and aged10y (one core each)
+     - 19.2 and 20.3 min
+     - 25 min
+   * - ``.ci/run`` on two cores
+     - 24 min
+     - 45 min
+
+After ten years at 125 C and 1.2 V on the example model parameters, CLK to
+Q and Q_N grow by up to 7.0% (Q_N cell_rise at 18.6 ps and 300 fF). At the
+two slowest input slews (1.263 ns and 2.5074 ns) 58 of the points are
+faster after ageing, down to 0.943 of the fresh delay (Q_N cell_fall at
+2.5074 ns and 1 fF). The delay is measured from the 50% point of CLK, and
+the aged pMOS of the clock inverter (XP2, 34.4 mV) lowers its switching
+point, so a slow rising clock is seen earlier. That cause is inferred from
+the circuit and was not separated by a run of its own.

@@ -13,6 +13,10 @@ The documents of the doc folder are listed below.
    * - design_review.rst
      - Review of the plan: each finding with its failing case, severity, fix
        and covering test or run, and the cases of the second review.
+   * - characterisation.rst
+     - Characterisation of the sequential cells: grids, stimulus and
+       measurement of each arc, the step rule, failure handling and the
+       results of the CI sample.
    * - model.rst
      - Device model and drain-current study. Not written yet; it comes with
        the device-model issue.

@@ -49,6 +49,10 @@ The table below gives where each part lives.
 | `doc/`            | documents, with an index                                                                           |
 | `build/`          | run folders, netlists, results and Liberty of each run (not committed)                             |
 
-## 4. Open items
+## 4. Results
+
+The CI sample signs off with `SIGNOFF PASS` on `.ci/run` (a clean clone under `taskset -c 0,1`, 24 min). Its kit median error is 1.8% at typ_1p20V_25C, its worst sign-off delay or slew error is +3.28% fresh and +3.73% aged, and its worst constraint error between grid points is 1.87 ps against 2 ps. The Undac characterisation of sequentials (doc/characterisation.rst, section 5) gives the run and the figures, and reports/ holds the reports of that run.
+
+## 5. Open items
 
 Every part of the plan that is not built yet stands in `signoff/pending`, one row each with its reason. The Undac design review in `doc/` keeps each finding of the review with the test or run that covers it.
