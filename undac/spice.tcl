@@ -195,7 +195,7 @@ proc ::undac::spice::close_session {id} {
 # Turns a start level and a list of edges {time50 ramp level} into PWL
 # points. Each edge is a straight ramp centred on time50; an edge that
 # starts before the previous one ends is an error.
-proc ::undac::spice::pwl {start edges {stop 0}} {
+proc ::undac::spice::pwl {start edges} {
     set points [list 0 $start]
     set level $start
     set last 0.0
