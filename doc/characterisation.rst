@@ -144,9 +144,9 @@ control, so the run is repeated once with a step 3% shorter.
 
 The figures below come from ``.ci/run`` on a clean clone under
 ``taskset -c 0,1`` (``make check``: sessions of scripts/characterise.tcl,
-``make offgrid`` and ``signoff run signoff/undac.toml``), on the commit
-that added the committed sample Liberty. The reports of that run are in
-reports/.
+``make offgrid`` and ``signoff run signoff/undac.toml``) at commit 3e4df5c,
+the commit that added the committed sample Liberty. The reports of that run
+are in reports/.
 
 .. list-table::
    :header-rows: 1
@@ -172,10 +172,10 @@ reports/.
      - -1.87 ps
      - 2.0 ps
    * - session time, fresh and aged10y (one core each)
-     - 19.2 and 20.3 min
+     - 20.0 and 21.5 min
      - 25 min
    * - ``.ci/run`` on two cores
-     - 24 min
+     - 26 min
      - 45 min
 
 After ten years at 125 C and 1.2 V on the example model parameters, CLK to

@@ -63,8 +63,8 @@ The findings of the first review are listed below, one row each.
      - Budgets recomputed (Undac architecture, section 13.3). The CI sample
        is sg13g2_dfrbp_1 alone, and CI must end within 45 minutes on two
        cores.
-     - .ci/run timed under ``taskset -c 0,1`` on a clean clone: 24 min,
-       with sessions of 19.2 and 20.3 min (Undac characterisation of
+     - .ci/run timed under ``taskset -c 0,1`` on a clean clone: 26 min,
+       with sessions of 20.0 and 21.5 min (Undac characterisation of
        sequentials, section 5).
    * - DR4
      - ``write_path_spice`` stops with error 1605 on the kit's cell netlist,

@@ -52,7 +52,7 @@ set handle [open $out w]
 set commit unknown
 catch {set commit [exec git -C $::undac::root rev-parse --short HEAD]}
 puts $handle "# Constraints between grid points, $cell [::undac::flow::view $corner $condition]\n"
-puts $handle "Run: `tclsh scripts/offgrid.tcl -condition $condition` (make offgrid) on\
+puts $handle "Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -condition $condition` (make offgrid) on\
               [clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit $commit.\
               Each row is a constraint searched directly at off-grid slews and the\
               bilinear value of the written table there. The bound is 5% of the\

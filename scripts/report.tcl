@@ -23,7 +23,7 @@ if {[catch {array set option [::cmdline::getoptions argv $options $usage]} messa
 set commit unknown
 catch {set commit [exec git -C $::undac::root rev-parse --short HEAD]}
 set lines [list "# CI sample report" "" \
-    "Run: `$option(run)` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit $commit." \
+    "Written by scripts/report.tcl. Run: `$option(run)` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit $commit." \
     "Model parameters: the example file (A 800 um^-2, B 300 um^-2), which is not fitted to SG13G2 silicon." ""]
 
 # ------------------------------------------------------------------

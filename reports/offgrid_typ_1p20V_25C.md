@@ -1,0 +1,72 @@
+# Constraints between grid points, sg13g2_dfrbp_1 typ_1p20V_25C
+
+Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -condition fresh` (make offgrid) on 2026-12-19, commit 3e4df5c. Each row is a constraint searched directly at off-grid slews and the bilinear value of the written table there. The bound is 5% of the direct value or 2 ps, whichever is larger.
+
+| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |
+|---|---|---|---|---|---|---|---|
+| D CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1185 | 0.1216 | +3.12 | 5.93 |
+| D CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1326 | 0.1332 | +0.62 | 6.63 |
+| D CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1526 | 0.1526 | +0.00 | 7.63 |
+| D CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.1794 | 0.1782 | -1.25 | 8.97 |
+| D CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2302 | 0.2277 | -2.50 | 11.51 |
+| D CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.2802 | 0.2752 | -5.00 | 14.01 |
+| D CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | -0.0131 | -0.0131 | +0.00 | 2.00 |
+| D CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4802 | 0.4746 | -5.63 | 24.01 |
+| D CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.1174 | 0.1187 | +1.25 | 5.87 |
+| D CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.1221 | 0.1233 | +1.25 | 6.10 |
+| D CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.1360 | 0.1360 | +0.00 | 6.80 |
+| D CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.1587 | 0.1580 | -0.63 | 7.93 |
+| D CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2141 | 0.2104 | -3.75 | 10.71 |
+| D CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.2780 | 0.2705 | -7.50 | 13.90 |
+| D CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | -0.1332 | -0.1326 | +0.62 | 6.66 |
+| D CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.5265 | 0.5202 | -6.25 | 26.32 |
+| D CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0474 | -0.0493 | -1.87 | 2.37 |
+| D CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.0698 | -0.0685 | +1.25 | 3.49 |
+| D CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.0901 | -0.0895 | +0.63 | 4.50 |
+| D CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1153 | -0.1140 | +1.25 | 5.76 |
+| D CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.1674 | -0.1618 | +5.63 | 8.37 |
+| D CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.2243 | -0.2193 | +5.00 | 11.22 |
+| D CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | 0.0437 | 0.0437 | -0.00 | 2.18 |
+| D CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.2409 | -0.2409 | +0.00 | 12.04 |
+| D CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.0232 | -0.0245 | -1.25 | 2.00 |
+| D CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.0349 | -0.0349 | +0.00 | 2.00 |
+| D CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.0487 | -0.0481 | +0.63 | 2.43 |
+| D CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.0674 | -0.0662 | +1.25 | 3.37 |
+| D CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.1156 | -0.1106 | +5.00 | 5.78 |
+| D CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.1792 | -0.1723 | +6.88 | 8.96 |
+| D CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1801 | 0.1801 | +0.00 | 9.00 |
+| D CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.2812 | -0.2774 | +3.75 | 14.06 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 0.0593 | 0.1276 | 0.1301 | +2.50 | 6.38 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.1500 | 0.15 | 0.1380 | 0.1393 | +1.25 | 6.90 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.2500 | 0.25 | 0.1571 | 0.1571 | -0.00 | 7.85 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.4082 | 0.1841 | 0.1835 | -0.63 | 9.21 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.8897 | 0.8897 | 0.2448 | 0.2429 | -1.87 | 12.24 |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 2.1962 | 0.3280 | 0.3243 | -3.75 | 16.40 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 2.1962 | -0.0038 | -0.0038 | -0.00 | 2.00 |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0593 | 0.5062 | 0.5024 | -3.75 | 25.31 |
+| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 0.0593 | -0.1038 | -0.1057 | -1.87 | 5.19 |
+| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.15 | -0.1190 | -0.1196 | -0.63 | 5.95 |
+| RESET_B CLK removal_rising | rise_constraint | 0.2500 | 0.25 | -0.1390 | -0.1390 | +0.00 | 6.95 |
+| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.4082 | -0.1663 | -0.1657 | +0.62 | 8.32 |
+| RESET_B CLK removal_rising | rise_constraint | 0.8897 | 0.8897 | -0.2285 | -0.2260 | +2.50 | 11.43 |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 2.1962 | -0.3184 | -0.3140 | +4.38 | 15.92 |
+| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 2.1962 | 0.0088 | 0.0088 | -0.00 | 2.00 |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.4523 | -0.4485 | +3.75 | 22.61 |
+| CLK CLK min_pulse_width | rise_constraint | 0.0593 | - | 0.1190 | 0.1246 | +5.62 | 5.95 |
+| CLK CLK min_pulse_width | rise_constraint | 0.1500 | - | 0.1640 | 0.1627 | -1.25 | 8.20 |
+| CLK CLK min_pulse_width | rise_constraint | 0.2500 | - | 0.2090 | 0.2083 | -0.63 | 10.45 |
+| CLK CLK min_pulse_width | rise_constraint | 0.4082 | - | 0.2665 | 0.2640 | -2.50 | 13.32 |
+| CLK CLK min_pulse_width | rise_constraint | 0.8897 | - | 0.3880 | 0.3774 | -10.63 | 19.40 |
+| CLK CLK min_pulse_width | rise_constraint | 1.8852 | - | 0.5446 | 0.5358 | -8.75 | 27.23 |
+| CLK CLK min_pulse_width | fall_constraint | 0.0593 | - | 0.1340 | 0.1396 | +5.63 | 6.70 |
+| CLK CLK min_pulse_width | fall_constraint | 0.1500 | - | 0.1652 | 0.1646 | -0.63 | 8.26 |
+| CLK CLK min_pulse_width | fall_constraint | 0.2500 | - | 0.1993 | 0.1980 | -1.25 | 9.96 |
+| CLK CLK min_pulse_width | fall_constraint | 0.4082 | - | 0.2387 | 0.2362 | -2.50 | 11.93 |
+| CLK CLK min_pulse_width | fall_constraint | 0.8897 | - | 0.3149 | 0.3074 | -7.50 | 15.75 |
+| CLK CLK min_pulse_width | fall_constraint | 1.8852 | - | 0.4052 | 0.3990 | -6.25 | 20.26 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1482 | 0.1488 | +0.62 | 7.41 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2319 | 0.2288 | -3.13 | 11.60 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.3066 | 0.3048 | -1.88 | 15.33 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3932 | 0.3888 | -4.38 | 19.66 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.8897 | - | 0.5635 | 0.5473 | -16.25 | 28.18 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.7713 | 0.7613 | -10.00 | 38.57 |

@@ -1,0 +1,72 @@
+# Constraints between grid points, sg13g2_dfrbp_1 typ_1p20V_25C_aged10y
+
+Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -condition aged10y` (make offgrid) on 2026-12-19, commit 3e4df5c. Each row is a constraint searched directly at off-grid slews and the bilinear value of the written table there. The bound is 5% of the direct value or 2 ps, whichever is larger.
+
+| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |
+|---|---|---|---|---|---|---|---|
+| D CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1221 | 0.1252 | +3.12 | 6.10 |
+| D CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1360 | 0.1366 | +0.62 | 6.80 |
+| D CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1569 | 0.1569 | +0.00 | 7.85 |
+| D CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.1852 | 0.1846 | -0.63 | 9.26 |
+| D CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2423 | 0.2391 | -3.13 | 12.11 |
+| D CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.3043 | 0.2993 | -5.00 | 15.21 |
+| D CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.0268 | 0.0274 | +0.62 | 2.00 |
+| D CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4716 | 0.4647 | -6.88 | 23.58 |
+| D CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.1255 | 0.1268 | +1.25 | 6.28 |
+| D CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.1321 | 0.1333 | +1.25 | 6.60 |
+| D CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.1490 | 0.1496 | +0.62 | 7.45 |
+| D CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.1794 | 0.1788 | -0.62 | 8.97 |
+| D CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2591 | 0.2554 | -3.75 | 12.96 |
+| D CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.3780 | 0.3699 | -8.13 | 18.90 |
+| D CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | -0.0990 | -0.0978 | +1.25 | 4.95 |
+| D CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.5982 | 0.5913 | -6.87 | 29.91 |
+| D CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0488 | -0.0507 | -1.87 | 2.44 |
+| D CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.0710 | -0.0704 | +0.63 | 3.55 |
+| D CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.0928 | -0.0921 | +0.63 | 4.64 |
+| D CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1192 | -0.1179 | +1.25 | 5.96 |
+| D CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.1754 | -0.1698 | +5.63 | 8.77 |
+| D CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.2442 | -0.2385 | +5.62 | 12.21 |
+| D CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | 0.0055 | 0.0055 | -0.00 | 2.00 |
+| D CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.2260 | -0.2260 | +0.00 | 11.30 |
+| D CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.0254 | -0.0273 | -1.87 | 2.00 |
+| D CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.0393 | -0.0399 | -0.63 | 2.00 |
+| D CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.0574 | -0.0568 | +0.63 | 2.87 |
+| D CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.0820 | -0.0813 | +0.63 | 4.10 |
+| D CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.1509 | -0.1465 | +4.38 | 7.54 |
+| D CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.2648 | -0.2579 | +6.88 | 13.24 |
+| D CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1524 | 0.1518 | -0.63 | 7.62 |
+| D CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.3331 | -0.3299 | +3.12 | 16.65 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 0.0593 | 0.1312 | 0.1337 | +2.50 | 6.56 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.1500 | 0.15 | 0.1419 | 0.1432 | +1.25 | 7.10 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.2500 | 0.25 | 0.1619 | 0.1619 | +0.00 | 8.10 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.4082 | 0.1913 | 0.1907 | -0.63 | 9.57 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.8897 | 0.8897 | 0.2610 | 0.2591 | -1.87 | 13.05 |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 2.1962 | 0.3702 | 0.3665 | -3.75 | 18.51 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 2.1962 | 0.0365 | 0.0365 | +0.00 | 2.00 |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0593 | 0.5126 | 0.5082 | -4.38 | 25.63 |
+| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 0.0593 | -0.1054 | -0.1079 | -2.50 | 5.27 |
+| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.15 | -0.1218 | -0.1224 | -0.63 | 6.09 |
+| RESET_B CLK removal_rising | rise_constraint | 0.2500 | 0.25 | -0.1429 | -0.1429 | +0.00 | 7.15 |
+| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.4082 | -0.1724 | -0.1718 | +0.63 | 8.62 |
+| RESET_B CLK removal_rising | rise_constraint | 0.8897 | 0.8897 | -0.2431 | -0.2406 | +2.50 | 12.15 |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 2.1962 | -0.3578 | -0.3540 | +3.75 | 17.89 |
+| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 2.1962 | -0.0301 | -0.0301 | +0.00 | 2.00 |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.4567 | -0.4529 | +3.75 | 22.83 |
+| CLK CLK min_pulse_width | rise_constraint | 0.0593 | - | 0.1213 | 0.1269 | +5.62 | 6.07 |
+| CLK CLK min_pulse_width | rise_constraint | 0.1500 | - | 0.1638 | 0.1626 | -1.25 | 8.19 |
+| CLK CLK min_pulse_width | rise_constraint | 0.2500 | - | 0.2079 | 0.2066 | -1.25 | 10.39 |
+| CLK CLK min_pulse_width | rise_constraint | 0.4082 | - | 0.2626 | 0.2601 | -2.50 | 13.13 |
+| CLK CLK min_pulse_width | rise_constraint | 0.8897 | - | 0.3741 | 0.3629 | -11.25 | 18.71 |
+| CLK CLK min_pulse_width | rise_constraint | 1.8852 | - | 0.5023 | 0.4929 | -9.38 | 25.11 |
+| CLK CLK min_pulse_width | fall_constraint | 0.0593 | - | 0.1410 | 0.1472 | +6.25 | 7.05 |
+| CLK CLK min_pulse_width | fall_constraint | 0.1500 | - | 0.1772 | 0.1766 | -0.63 | 8.86 |
+| CLK CLK min_pulse_width | fall_constraint | 0.2500 | - | 0.2191 | 0.2179 | -1.25 | 10.96 |
+| CLK CLK min_pulse_width | fall_constraint | 0.4082 | - | 0.2688 | 0.2669 | -1.87 | 13.44 |
+| CLK CLK min_pulse_width | fall_constraint | 0.8897 | - | 0.3741 | 0.3660 | -8.13 | 18.71 |
+| CLK CLK min_pulse_width | fall_constraint | 1.8852 | - | 0.5179 | 0.5110 | -6.88 | 25.89 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1487 | 0.1493 | +0.62 | 7.43 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2318 | 0.2287 | -3.13 | 11.59 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.3068 | 0.3043 | -2.50 | 15.34 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3927 | 0.3883 | -4.38 | 19.64 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.8897 | - | 0.5637 | 0.5468 | -16.88 | 28.18 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.7702 | 0.7602 | -10.00 | 38.51 |
