@@ -51,7 +51,7 @@ The table below gives where each part lives.
 
 ## 4. Results
 
-The CI sample signs off with `SIGNOFF PASS` on `.ci/run` (a clean clone under `taskset -c 0,1`, 26 min). Its kit median error is 1.8% at typ_1p20V_25C, its worst sign-off delay or slew error is +3.28% fresh and +3.73% aged, and its worst constraint error between grid points is 1.87 ps against 2 ps. The Undac characterisation of sequentials (doc/characterisation.rst, section 5) gives the run and the figures, and reports/ holds the reports of that run.
+The CI sample signs off with `SIGNOFF PASS` on `.ci/run` (a clean clone under `taskset -c 0,1`, 26 min). Its kit median error is 1.8% at typ_1p20V_25C, its worst sign-off delay or slew error is +3.28% fresh and +3.73% aged, and its worst constraint error between grid points is 1.87 ps against 2 ps. The Undac characterisation of sequentials, section 5, gives the run and the figures, and reports/ holds the reports of that run.
 
 ## 5. Open items
 
