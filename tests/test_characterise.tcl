@@ -95,6 +95,20 @@ namespace eval ::test_characterise {
     test stimulus_overlap {
         ::undac::characterise::stimulus $context {A 0} {A {{1e-9 2e-10 1} {1.1e-9 2e-10 0}}}
     } -error {*overlaps*}
+    test stimulus_pulse_after_edge {
+        rounded [dict get [::undac::characterise::stimulus $context {A 0} \
+                               {A {{1e-9 2e-10 1} {pulse 3e-9 2e-10 5e-10}}}] A]
+    } {0 0 9e-10 0 1.1e-09 1.2 2.9e-09 1.2 3.1e-09 0 3.4e-09 0 3.6e-09 1.2}
+    test stimulus_pulse_from_low {
+        rounded [dict get [::undac::characterise::stimulus $context {A 0} {A {{pulse 3e-9 2e-10 5e-10}}}] A]
+    } {0 0 2.9e-09 0 3.1e-09 1.2 3.4e-09 1.2 3.6e-09 0}
+    test stimulus_pulse_overlap {
+        ::undac::characterise::stimulus $context {A 0} {A {{1e-9 2e-10 1} {pulse 1.05e-9 2e-10 5e-10}}}
+    } -error {*A: pulse at*overlaps*}
+    test stimulus_before_zero {
+        ::undac::characterise::stimulus $context {A 0} {A {{0.05e-9 2e-10 1}}}
+    } -error {*A: stimulus edge*overlaps*}
+    test pwl_pulse_without_rails {::undac::spice::pwl 0 {{pulse 1e-9 2e-10 5e-10}}} -error {*no rails*}
     test pulse_full {
         rounded [::undac::spice::pulse 0 1.2 1e-9 2e-10 5e-10]
     } {0 0 9e-10 0 1.1e-09 1.2 1.4e-09 1.2 1.6e-09 0}

@@ -248,33 +248,16 @@ proc ::undac::characterise::stimulus {context starts edges} {
     set points [dict create]
     foreach pin [dict keys $starts] {
         set level [dict get $starts $pin]
-        set list [list 0 [expr {$level * $vdd}]]
-        set last 0.0
-        foreach item [dict get $edges $pin] {
+        set items [lmap item [dict get $edges $pin] {
             if {[lindex $item 0] eq "pulse"} {
-                lassign $item - time ramp width
-                set target [expr {1 - $level}]
-                set shape [::undac::spice::pulse [expr {$level * $vdd}] \
-                               [expr {$target * $vdd}] $time $ramp $width]
-                set first [lindex $shape 2]
-                if {$first < $last} {
-                    error "undac: $pin pulse at $time s overlaps the edge before"
-                }
-                lappend list {*}[lrange $shape 2 end]
-                set last [lindex $shape end-1]
-                continue
+                set item
+            } else {
+                lassign $item time ramp target
+                list $time $ramp [expr {$target * $vdd}]
             }
-            lassign $item time ramp target
-            if {$target == $level} {
-                continue
-            }
-            set begin [expr {$time - $ramp / 2.0}]
-            if {$begin < $last || $begin < 0} {
-                error "undac: $pin edge at $time s overlaps the edge before"
-            }
-            lappend list $begin [expr {$level * $vdd}] [expr {$begin + $ramp}] [expr {$target * $vdd}]
-            set level $target
-            set last [expr {$begin + $ramp}]
+        }]
+        if {[catch {::undac::spice::pwl [expr {$level * $vdd}] $items [list 0.0 $vdd]} list]} {
+            error "undac: $pin: [regsub {^undac: } $list {}]"
         }
         dict set points $pin $list
     }
@@ -857,7 +840,22 @@ proc ::undac::characterise::pulse_pass {context pin level side ramp step referen
     return [expr {[dict get $values delay] <= (1.0 + $push_out) * $reference}]
 }
 
-# Smallest pulse width in ns at one slew.
+# Pulse width of PIN in ns at one slew. A clear pulse has no when
+# condition, so it is searched with the clock low and high and the wider
+# result is kept.
+proc ::undac::characterise::pulse_width {context pin level slew seed} {
+    set sides [expr {$pin eq [dict get [pins $context] clear] ? {0 1} : {0}}]
+    set widest ""
+    foreach side $sides {
+        set width [pulse_point $context $pin $level $side $slew $seed]
+        if {$widest eq "" || $width > $widest} {
+            set widest $width
+        }
+    }
+    return $widest
+}
+
+# Smallest pulse width in ns at one slew and clock level.
 proc ::undac::characterise::pulse_point {context pin level side slew seed} {
     variable resolution
     set ramp [ramp $slew]
@@ -1100,26 +1098,18 @@ proc ::undac::characterise::cell_tables {context {progress ""}} {
         }
         set pin [dict get $arc pin]
         if {$pin eq $clock} {
-            set plan {rise_constraint {1 {0}} fall_constraint {0 {0}}}
+            set plan {rise_constraint 1 fall_constraint 0}
         } elseif {$pin eq $clear} {
-            set plan {fall_constraint {0 {0 1}}}
+            set plan {fall_constraint 0}
         } else {
             error "undac: no pulse width plan for pin $pin"
         }
         set tables [dict create]
-        dict for {name spec} $plan {
-            lassign $spec level sides
+        dict for {name level} $plan {
             set row {}
             foreach slew $constraints {
-                set widest ""
-                foreach side $sides {
-                    set seed [expr {[llength $row] ? [lindex $row end] : ""}]
-                    set width [pulse_point $context $pin $level $side $slew $seed]
-                    if {$widest eq "" || $width > $widest} {
-                        set widest $width
-                    }
-                }
-                lappend row $widest
+                set seed [expr {[llength $row] ? [lindex $row end] : ""}]
+                lappend row [pulse_width $context $pin $level $slew $seed]
             }
             dict set tables $name $row
         }
@@ -1273,7 +1263,6 @@ proc ::undac::characterise::off_grid_points {index_1 {index_2 ""}} {
 proc ::undac::characterise::off_grid_check {context results} {
     variable constraints
     variable related_slews
-    set pins [pins $context]
     set rows {}
     dict for {arc tables} [dict get $results constraint] {
         lassign $arc pin related_pin type
@@ -1281,18 +1270,11 @@ proc ::undac::characterise::off_grid_check {context results} {
             set edge [lindex [split $name _] 0]
             if {$type eq "min_pulse_width"} {
                 set level [expr {$edge eq "rise" ? 1 : 0}]
-                set sides [expr {$pin eq [dict get $pins clear] ? {0 1} : {0}}]
                 set columns [lmap value $table {list $value $value}]
                 foreach point [lrange [off_grid_points $constraints] 0 end-2] {
                     set slew [lindex $point 0]
                     set expected [interpolate $constraints {0 1} $columns $slew 0.5]
-                    set direct ""
-                    foreach side $sides {
-                        set width [pulse_point $context $pin $level $side $slew $expected]
-                        if {$direct eq "" || $width > $direct} {
-                            set direct $width
-                        }
-                    }
+                    set direct [pulse_width $context $pin $level $slew $expected]
                     lappend rows [row $arc $name $slew "" $direct $expected]
                 }
                 continue

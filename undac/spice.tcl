@@ -192,29 +192,42 @@ proc ::undac::spice::close_session {id} {
 # Piecewise-linear stimulus
 # ------------------------------------------------------------------
 
-# Turns a start level and a list of edges {time50 ramp level} into PWL
-# points. Each edge is a straight ramp centred on time50; an edge that
-# starts before the previous one ends is an error.
-proc ::undac::spice::pwl {start edges} {
+# Turns a start level and a list of items into PWL points. An edge
+# {time50 ramp level} is a straight ramp centred on time50; a pulse
+# {pulse time50 ramp width} goes from the present level towards the other
+# of the two RAILS and returns.
+# An item that starts before time 0 or before the previous one ends is an
+# error.
+proc ::undac::spice::pwl {start items {rails ""}} {
     set points [list 0 $start]
     set level $start
     set last 0.0
-    foreach edge $edges {
-        lassign $edge time ramp target
+    foreach item $items {
+        if {[lindex $item 0] eq "pulse"} {
+            lassign $item - time ramp width
+            if {[llength $rails] != 2} {
+                error "undac: pulse at $time s has no rails to swing between"
+            }
+            set far [expr {$level == [lindex $rails 0] ? [lindex $rails 1] : [lindex $rails 0]}]
+            set shape [pulse $level $far $time $ramp $width]
+            if {[lindex $shape 2] < $last} {
+                error "undac: pulse at $time s overlaps the edge before"
+            }
+            lappend points {*}[lrange $shape 2 end]
+            set last [lindex $shape end-1]
+            continue
+        }
+        lassign $item time ramp target
         if {$target == $level} {
             continue
         }
         set begin [expr {$time - $ramp / 2.0}]
-        set end   [expr {$time + $ramp / 2.0}]
-        if {$begin < $last} {
-            error "undac: stimulus edge at $time s overlaps the one before"
+        if {$begin < $last || $begin < 0} {
+            error "undac: stimulus edge at $time s overlaps the edge before"
         }
-        if {$begin > 0} {
-            lappend points $begin $level
-        }
-        lappend points $end $target
+        lappend points $begin $level [expr {$begin + $ramp}] $target
         set level $target
-        set last $end
+        set last [expr {$begin + $ramp}]
     }
     return $points
 }
