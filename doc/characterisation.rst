@@ -41,16 +41,16 @@ use.
      - the constraint index, and the slew index of the delay tables
      - as above
 
-With the kit's own load index, ``signoff run`` of the sample failed the
-arcs check between points on the aged CLK to Q_N fall slew (the table gave
-68.5 ps at 951.9 ps input slew and 12.2 fF, ngspice 74.3 ps, against a
-3.7 ps bound). With the kit's 4 by 4 constraint index, ``scripts/offgrid.tcl``
-on the same results found the constraint at the centre of the first
-interval up to 14 ps from the table (hold) and 41 ps (RESET_B pulse width).
-On the 7 by 7 index that followed, the same check still found setup
-against a slow clock and a fast data edge 2.5 ps and 5.0 ps from the table
-(bounds 2.0 ps and 4.3 ps), which the related pin's 1.885 ns point is
-placed for. The added points are placed in those intervals, and section 5
+With the kit's own load index, ``signoff run`` of the sample (sessions of
+commit 42d6f3e) failed the arcs check between points on the aged CLK to Q_N
+fall slew (the table gave 68.5 ps at 951.9 ps input slew and 12.2 fF,
+ngspice 74.3 ps, against a 3.7 ps bound). With the kit's 4 by 4 constraint
+index, ``scripts/offgrid.tcl`` of commit 8863ee1 on the same results found
+the constraint at the centre of the first interval up to 14 ps from the
+table (hold) and 41 ps (RESET_B pulse width). On the 7 by 7 index of commit
+ba3fbe2, the same check still found setup against a slow clock and a fast
+data edge 2.5 ps and 5.0 ps from the table (bounds 2.0 ps and 4.3 ps),
+which the related pin's 1.885 ns point is placed for. The added points are placed in those intervals, and section 5
 gives the result on the indexes in use.
 
 2. Stimulus and measurement

@@ -162,7 +162,8 @@ case, its severity, how it is settled and the covering test or run.
      - high
      - Held. On the kit's 4 by 4 index the constraint searched directly at
        the centre of the first interval was up to 14 ps from the table
-       (hold) and 41 ps from it (RESET_B pulse width). The constraint index
+       (hold) and 41 ps from it (RESET_B pulse width), in a run of
+       scripts/offgrid.tcl of commit 8863ee1. The constraint index
        gains 0.1, 0.2 and 0.3 ns, and the related pin also 1.885 ns.
        ``make offgrid`` searches every setup, hold, recovery, removal and
        pulse-width table directly at off-grid slews on both axes, including
