@@ -112,6 +112,44 @@ proc ::undac::flow::shifts {cell corner spec folder} {
     return $shifts
 }
 
+# One row per pMOS in netlist order: name, W and L (um), duty, trap
+# count, single-trap shift, mean shift and its sigma (M7), and the
+# initial threshold sigma (M8), shifts in volts. USER probabilities, when
+# given, replace the stored ones for this call.
+proc ::undac::flow::stress_rows {cell corner label root {user ""}} {
+    variable probabilities
+    if {$label eq "fresh"} {
+        error "undac: stress of $cell needs an aged condition, not fresh"
+    }
+    set stored $probabilities
+    if {$user ne ""} {
+        set_probabilities $cell $user
+    }
+    set code [catch {condition $cell $corner $label} spec]
+    set probabilities $stored
+    if {$code} {
+        error $spec
+    }
+
+    set folder [file join $root run duty $corner $label $cell]
+    set shifts [shifts $cell $corner $spec $folder]
+    set vth0_min [::undac::model::vth0_min $corner [file join $root run vth0 $corner]]
+    set rows {}
+    foreach device [dict get [::undac::kit::subckt $cell] devices] {
+        if {[dict get $device kind] ne "pmos"} {
+            continue
+        }
+        set name [dict get $device name]
+        set W [dict get $device w]
+        set L [dict get $device l]
+        set row [dict merge [dict create name $name W $W L $L] [dict get $shifts $name]]
+        dict set row sigma_vth0 [::undac::model::initial_sigma $W $L $vth0_min]
+        dict set row vth0_min $vth0_min
+        lappend rows $row
+    }
+    return [list $spec $rows]
+}
+
 proc ::undac::flow::netlist_path {root corner label cell} {
     return [file join $root netlist [view $corner $label] $cell.sp]
 }

@@ -35,8 +35,13 @@ namespace eval ::undac::model {
     variable panel_width 1.0
     variable panel_order 6
 
+    # minimum pMOS and the initial threshold sigma at that size
+    variable minimum_device {0.15 0.13}
+    variable initial_share  0.10
+
     variable integral_cache [dict create]
     variable legendre_rules [dict create]
+    variable thresholds     [dict create]
 }
 
 # ------------------------------------------------------------------
@@ -428,4 +433,68 @@ proc ::undac::model::shift {duty W L mission params oxide} {
         eta      $single \
         dvth     [expr {$single*$nmean}] \
         sigma    [expr {$single*sqrt($nmean)}]]
+}
+
+# ------------------------------------------------------------------
+# Initial threshold spread (M8)
+# ------------------------------------------------------------------
+# Volts. VTH0_MIN is the threshold of the minimum pMOS at the corner.
+proc ::undac::model::initial_sigma {W L vth0_min} {
+    variable minimum_device
+    variable initial_share
+    check_geometry $W $L
+    set vth0_min [real "Vth0_min" $vth0_min]
+    if {$vth0_min == 0.0} {
+        error "undac: Vth0_min 0 V gives no initial spread"
+    }
+    lassign $minimum_device W_min L_min
+    return [expr {$initial_share*abs($vth0_min)*sqrt($W_min*$L_min/($W*$L))}]
+}
+
+# Threshold of the minimum pMOS at |Vds| 0.05 V, by the constant-current
+# bench, in volts. The bench writes millivolts. Measured once per corner
+# in a process; a failed bench is an error, never a default.
+proc ::undac::model::vth0_min {corner folder} {
+    variable minimum_device
+    variable thresholds
+    ::undac::corner $corner
+    if {[dict exists $thresholds $corner]} {
+        return [dict get $thresholds $corner]
+    }
+    lassign $minimum_device W_min L_min
+    set bench [dict create name minimum w $W_min l $L_min vds 0.05]
+    set table [::undac::bench::read_thresholds \
+                   [::undac::bench::run $folder vth0_min $corner [list $bench]]]
+    set millivolts [dict get $table minimum vth_mv]
+    set volts [expr {$millivolts*1e-3}]
+    if {!($volts > 0.0 && $volts < [dict get [::undac::corner $corner] vdd])} {
+        error "undac: Vth0_min at $corner is $millivolts mV, outside 0 V to VDD"
+    }
+    dict set thresholds $corner $volts
+    return $volts
+}
+
+# ------------------------------------------------------------------
+# Equations as evaluated
+# ------------------------------------------------------------------
+# The constants of (M2) and (M8) are filled in from the ones in use.
+proc ::undac::model::equations {} {
+    variable T0
+    variable minimum_device
+    variable initial_share
+    lassign $minimum_device W_min L_min
+    return [string map [list @T0@ $T0 @SHARE@ [format %.2f $initial_share] \
+                            @W_MIN@ $W_min @L_MIN@ $L_min] {
+(M1) I(t,T) = (1/Le) * Int[ln te_min .. ln te_max] Int[ln tc_min(T) .. ln tc_max(T)]
+              te/(tc+te) * (1 - exp(-t*(1/tc + 1/te))) d(ln tc) d(ln te)
+     Le     = ln(te_max/te_min)
+(M2) tc_x(T) = tc_x(T0) * exp((Ea/k) * (1/T - 1/T0)),  T0 = @T0@ K,  T = temp + 273.15 K
+(M3) EF_eff = a*EF_s(V) + (1-a)*EF_r,  EF_s(V) = EF_s0 - beta*(V - V0)
+(M4) D(E) = exp(-E/Ew) + exp((E-Eg)/Ew)
+     G(x) = Int[x .. Eg] D(E) dE = Ew*(exp(-x/Ew) - exp(-Eg/Ew)) + Ew*(1 - exp((x-Eg)/Ew))
+     f(a,V) = (G(EF_eff) - G(EF_r)) / (G(EF_s0) - G(EF_r))
+(M5) Nmean = W*L * f * (A + B*I(t,T)),  W and L in um
+(M6) eta = q / (Cox*W*L),  Cox = eps0*epsroxo/toxo  (pMOS model card of the corner)
+(M7) dVth = eta*Nmean,  sigma_dVth = eta*sqrt(Nmean)
+(M8) sigma_Vth0 = @SHARE@ * |Vth0_min| * sqrt(W_min*L_min / (W*L)),  W_min = @W_MIN@ um, L_min = @L_MIN@ um}]
 }
