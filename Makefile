@@ -57,6 +57,15 @@ report:
 signoff:
 	signoff run signoff/undac.toml
 
+# ------------------------------------------------------------------
+# Drain-current study of the shift source
+# ------------------------------------------------------------------
+.PHONY: study
+STUDY_CORNER ?= typ_1p20V_25C
+study:
+	$(TCLSH) scripts/study.tcl -corner $(STUDY_CORNER) -root $(BUILD) \
+	    -out reports/drain_current_$(STUDY_CORNER).md -run "make study STUDY_CORNER=$(STUDY_CORNER)"
+
 check: test sample map offgrid signoff
 	$(MAKE) report REPORT_RUN="make check"
 

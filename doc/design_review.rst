@@ -109,7 +109,16 @@ The findings of the first review are listed below, one row each.
      - The reference is the sigma that the model reports. (M8) is compared
        with a hand value from the measured Vth0_min, and (M6) and (M7) with a
        hand value at one device. Undac architecture, section 10.
-     - Not built yet (Monte Carlo check and the variance-for-sigma fault).
+     - Sign-off bench ``montecarlo`` with the rows
+       ``monte_carlo_sigma``, ``monte_carlo_mean`` and
+       ``monte_carlo_fresh_sigma`` in signoff/undac.toml. The sampler draws
+       trap counts from a Poisson law with mean Nmean, never from the
+       reported sigma, and the fresh spread is compared with (M8) computed
+       in the bench from its own Vth0_min measurement. The faults
+       ``variance_for_sigma_m7`` and ``variance_for_sigma_m8`` must fail
+       those rows on value. Hand values of (M6), (M7) and (M8) in
+       tests/test_model.tcl (``eta_hand``, ``sigma_dc_hand``, ``m8_hand``,
+       ``m8_hand_measured``).
    * - DR8
      - In sg13g2_dllrq_1 with the latch open and D high, RESET_B rising
        drives Q high. Only the clear arc was planned, so this change had no
@@ -136,8 +145,9 @@ The findings of the first review are listed below, one row each.
      - medium
      - Those ``[[spec]]`` rows name their corners with a reason. Undac
        architecture, section 13.1.
-     - Not built yet. The Monte Carlo and path rows do not exist in
-       signoff/undac.toml, and will name their corners when they are added.
+     - The three Monte Carlo rows in signoff/undac.toml name the aged view
+       typ_1p20V_25C_aged10y with their reason, so the bench runs once per
+       sign-off. The path rows are not built yet.
 
 2. Second review of the plan
 ============================
@@ -208,3 +218,75 @@ case, its severity, how it is settled and the covering test or run.
        inverse method: calibrate with the model's own per-transistor shift
        pattern, scaled to several mean shifts.
      - Not built yet.
+
+3. Review of the changes after the first landing
+================================================
+
+The plan then gained search seeding, shorter run windows, up-front input
+checks, arc-by-arc resume, commands run through OpenSTA, a rule for designs
+that mix Undac and kit cells, and a typical-library sign-off in CI. A review
+of these changes found the five faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR11
+     - A run window that ends a fixed 0.25 ns after the later input edge
+       ends 0.266 ns after the clock's 50% point at an 18.6 ps clock. The
+       kit's CLK to Q of sg13g2_sdfbbp_1 is 0.303 ns at typ_1p20V_25C, and
+       the 10% push-out limit of sg13g2_dfrbp_2 is 0.268 ns, so both bracket
+       ends fail and the cell is left out.
+     - high
+     - A window ends at the later input edge plus 1.1 times the point's
+       reference delay plus one output edge. Undac architecture, section 6.
+     - Not built yet. The sessions still run fixed windows.
+   * - DR12
+     - If the aged sample session waits for the whole fresh session, the two
+       run in series and CI rises from 26 to 30 minutes to 40 to 44 minutes
+       before the typical-library sign-off is added.
+     - high
+     - An aged arc waits only for its stored fresh arc, so both sessions
+       still run side by side. Undac architecture, sections 6 and 13.3.
+     - Not built yet. Aged searches are not seeded from fresh results.
+   * - DR13
+     - An arc digest over netlist, corner, model, mission, grid and step
+       rule misses the cell description, deck templates, measurement code
+       and kit model files, so a corrected side state keeps the old stored
+       arcs, and a change that cuts every shift by 70% still passes
+       sign-off's one point per table.
+     - medium
+     - The digest covers every file the deck reads, the ngspice version, the
+       cell description, the templates and the package sources, and each
+       committed library's header carries the digest of what made it.
+       Undac architecture, sections 6 and 13.1.
+     - Not built yet (resume by arc and the library digest).
+   * - DR14
+     - ``sta -no_init -no_splash -exit script.tcl -cells ...`` prints its
+       usage and exits 1, and without ``-exit`` a script that raises an
+       error still exits 0.
+     - medium
+     - Options reach the commands through a generated Tcl file or the
+       environment, and every call is ``sta -no_init -no_splash -exit``.
+       Undac architecture, section 8.
+     - The Monte Carlo bench runs through ``sta -no_init -no_splash -exit``
+       with its options in the environment. The command tests of
+       tests/test_sta.tcl run scripts with errors through ``sta`` and expect
+       a non-zero exit. The characterisation flow still runs in tclsh, so
+       its part is not built yet.
+   * - DR15
+     - The kit's sg13g2_sdfbbp_1 has CLK to Q arcs with ``when : SCE`` and
+       non-sequential SET_B checks. An Undac file without them, read after
+       the kit into the aged corner, gave warning 1111, and those arcs were
+       timed with the kit's fresh tables.
+     - medium
+     - The written arc keys equal the kit's, ``when`` included, and the
+       mixed-design flow fails on warning 1111. Undac architecture,
+       sections 6 and 9.
+     - Not built yet. The arc-set test compares related pin, timing type
+       and sense, not ``when``.

@@ -18,5 +18,6 @@ The documents of the doc folder are listed below.
        measurement of each arc, the step rule, failure handling and the
        results of the CI sample.
    * - model.rst
-     - Device model and drain-current study. Not written yet; it comes with
-       the device-model issue.
+     - Device model: equations, parameters, entry checks, the initial
+       threshold spread with the measured Vth0_min, the gate-series source
+       and the drain-current study that chose it.

@@ -30,6 +30,24 @@ namespace eval ::test_flow {
     test mission_edge {::undac::flow::set_mission {temp 125}} {temp 125}
     set ::undac::flow::mission ""
     test mission_key {::undac::flow::set_mission {hours 5}} -error {*unknown mission key 'hours'*}
+    test mission_odd {::undac::flow::set_mission {years}} -error {*mission 'years' is not key value pairs*}
+    test mission_years_zero {::undac::flow::set_mission {years 0}} -error {*mission years 0 must be greater than zero*}
+    test mission_years_negative {::undac::flow::set_mission {years -1}} -error {*mission years -1 must be greater than zero*}
+    test mission_years_word {::undac::flow::set_mission {years ten}} -error {*mission years 'ten' is not a number*}
+    test mission_years_small {::undac::flow::set_mission {years 0.01}} {years 0.01}
+    test mission_vdd_low {::undac::flow::set_mission {vdd 1.079}} -error {*mission vdd 1.079 V is outside 1.08 to 1.65 V*}
+    test mission_vdd_high {::undac::flow::set_mission {vdd 1.651}} -error {*mission vdd 1.651 V is outside 1.08 to 1.65 V*}
+    test mission_vdd_word {::undac::flow::set_mission {vdd high}} -error {*mission vdd 'high' is not a number*}
+    test mission_vdd_edges {
+        list [::undac::flow::set_mission {vdd 1.08}] [::undac::flow::set_mission {vdd 1.65}]
+    } {{vdd 1.08} {vdd 1.65}}
+    test mission_cold_edge {::undac::flow::set_mission {temp -40}} {temp -40}
+
+    # a rejected mission leaves the one in force
+    ::undac::flow::set_mission {years 10 vdd 1.2}
+    catch {::undac::flow::set_mission {years 10 vdd 1.7}}
+    test mission_kept_after_error {set ::undac::flow::mission} {years 10 vdd 1.2}
+    set ::undac::flow::mission ""
 
     # probabilities go with the condition
     ::undac::flow::set_probabilities $cell {D 0.2}

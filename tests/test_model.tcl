@@ -204,6 +204,56 @@ test sigma_dc_hand {
     expr {[dict get $result sigma]/($hand::eta*sqrt($nmean))}
 } -within {1.0 0.001}
 
+test sigma_half_duty_volts {
+    dict get [shift_of 0.5] sigma
+} -within {0.0024007 0.000001}
+
+# ------------------------------------------------------------------
+# Initial threshold spread (M8)
+# ------------------------------------------------------------------
+test m8_hand {
+    ::undac::model::initial_sigma 0.42 0.13 0.4427
+} -within [list [expr {0.10*0.4427*sqrt(0.15*0.13/(0.42*0.13))}] 1e-12]
+
+test m8_minimum_device {
+    ::undac::model::initial_sigma 0.15 0.13 -0.4427
+} -within {0.04427 1e-12}
+
+foreach {case_name case_body case_error} {
+    W_below    {::undac::model::initial_sigma 0.149 0.13 0.44}  "*W 0.149*"
+    L_below    {::undac::model::initial_sigma 0.42 0.129 0.44}  "*L 0.129*"
+    vth0_word  {::undac::model::initial_sigma 0.42 0.13 low}    "*Vth0_min 'low'*"
+    vth0_zero  {::undac::model::initial_sigma 0.42 0.13 0}      "*Vth0_min 0 V*"
+} {
+    test m8_reject_$case_name $case_body -error $case_error
+}
+
+# The bench writes millivolts; the test reads its table and converts.
+namespace eval measured {
+    variable folder [file join $::undac::root build test model vth0]
+    file delete -force $folder
+    variable volts [::undac::model::vth0_min typ_1p20V_25C $folder]
+    variable table [::undac::bench::read_thresholds [file join $folder vth0_min.txt]]
+    variable hand  [expr {[dict get $table minimum vth_mv]/1000.0}]
+}
+
+test vth0_min_measured_volts {
+    expr {$measured::volts/$measured::hand}
+} -within {1.0 1e-9}
+
+test vth0_min_plausible {
+    expr {$measured::hand > 0.3 && $measured::hand < 0.6}
+} -result 1
+
+test m8_hand_measured {
+    set sigma [::undac::model::initial_sigma 0.42 0.13 [::undac::model::vth0_min typ_1p20V_25C $measured::folder]]
+    expr {$sigma/(0.10*$measured::hand*sqrt(0.15/0.42))}
+} -within {1.0 1e-9}
+
+test vth0_min_corner_unknown {
+    ::undac::model::vth0_min nokit_corner $measured::folder
+} -error "*unknown corner 'nokit_corner'*"
+
 test shift_keys {
     lsort [dict keys [shift_of 1.0]]
 } -result {duty dvth eta f integral nmean sigma}

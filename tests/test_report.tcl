@@ -59,6 +59,12 @@ namespace eval ::test_report {
     test accuracy_arcs      {::undac::report::accuracy_rows {undac:arcs why}} undac:arcs
     test accuracy_spec      {::undac::report::accuracy_rows {undac:spec:timed_paths why}} undac:spec:timed_paths
     test accuracy_other_spec {::undac::report::accuracy_rows {undac:spec:area why}} {}
+    test accuracy_monte_carlo {
+        ::undac::report::accuracy_rows {undac:spec:monte_carlo_fresh_sigma why}
+    } undac:spec:monte_carlo_fresh_sigma
+    test accuracy_spec_blanket   {::undac::report::accuracy_rows {undac:spec why}} undac:spec
+    test accuracy_spec_wildcard  {::undac::report::accuracy_rows {undac:spec:monte* why}} undac:spec:monte*
+    test accuracy_every_check    {::undac::report::accuracy_rows {undac:* why}} undac:*
     test accuracy_plan      {::undac::report::accuracy_rows {plan:check:path_crosscheck why}} {}
     test accuracy_both_orders {
         list [::undac::report::accuracy_rows {plan:a why undac:arcs why}] \

@@ -46,8 +46,13 @@ proc ::undac::bench::check {benches} {
             error "undac: threshold bench $name is given twice"
         }
         lappend names $name
-        ::undac::model::check_geometry [dict get $bench w] [dict get $bench l]
-        ::undac::model::check_positive "Vds of bench $name" [dict get $bench vds] V
+        if {[catch {
+            ::undac::model::check_geometry [dict get $bench w] [dict get $bench l]
+            ::undac::model::check_positive Vds [dict get $bench vds] V
+        } message]} {
+            regsub {^undac: } $message {} message
+            error "undac: threshold bench $name: $message"
+        }
         foreach key {gate delvto} {
             if {![dict exists $bench $key]} {
                 dict set bench $key 0.0
@@ -74,11 +79,15 @@ proc ::undac::bench::target_current {bench} {
 # The kit wrapper passes delvto=0 to the PSP instance and holds its model
 # card locally, so a copy that passes the parameter through is written to
 # the run folder. Every instance line of the kit wrapper must carry the
-# constant, or the copy would shift only some of its branches.
-proc ::undac::bench::write_wrapper {folder} {
+# constant, or the copy would shift only some of its branches. SOURCE
+# replaces the kit file, for tests.
+proc ::undac::bench::write_wrapper {folder {source ""}} {
     variable wrapper
     variable wrapper_copy
-    set path [::undac::kit::model_path sg13g2_moslv_mod.lib]
+    set path $source
+    if {$path eq ""} {
+        set path [::undac::kit::model_path sg13g2_moslv_mod.lib]
+    }
     set text [::undac::kit::read_text $path "pMOS model"]
     if {![regexp -line -indices "^\\.subckt\\s+$wrapper\\s" $text start]} {
         error "undac: subckt $wrapper not found in $path"
@@ -88,7 +97,6 @@ proc ::undac::bench::write_wrapper {folder} {
         error "undac: subckt $wrapper in $path has no .ends"
     }
     set body [string range $text $begin [lindex $end 1]]
-    set lines [split $body \n]
 
     set instances [regexp -all -line {^\s*N\S+\s} $body]
     set constants [regexp -all -line {^\s*\+\s*delvto\s*=\s*0\s*$} $body]
@@ -137,6 +145,7 @@ proc ::undac::bench::deck_text {title corner benches {model_lines ""} {includes 
     variable sweep_step
     variable wrapper
     variable wrapper_copy
+    set benches [check $benches]
     set vdd [dict get [::undac::corner $corner] vdd]
     if {$model_lines eq ""} {
         set model_lines [join [::undac::spice::corner_lines $corner] \n]
@@ -177,8 +186,8 @@ proc ::undac::bench::deck_text {title corner benches {model_lines ""} {includes 
 # ------------------------------------------------------------------
 
 # Runs the benches in FOLDER and writes NAME.txt, the thresholds in mV.
-# Returns the path of that table. A bench whose current never reaches the
-# threshold current within the sweep is an error.
+# Returns the path of that table. A bench whose current does not cross
+# the threshold current within the sweep is an error.
 proc ::undac::bench::run {folder name corner benches {model_lines ""}} {
     variable columns
     variable current_per_square
@@ -194,7 +203,17 @@ proc ::undac::bench::run {folder name corner benches {model_lines ""}} {
     }
     set deck [file join $folder $name.sp]
     write_atomic $deck [deck_text "$name at $corner" $corner $benches $model_lines $includes]
-    set log [::undac::spice::batch $folder $deck]
+    # A measurement that never crosses is an error line in the ngspice
+    # log, so each failed measurement is traced back to its bench.
+    if {[catch {::undac::spice::batch $folder $deck} log options]} {
+        set missed [unreached $folder $name $benches]
+        if {$missed eq ""} {
+            return -options $options $log
+        }
+        error "undac: threshold deck $name.sp: bench $missed did not cross its threshold\
+               current in the gate sweep from 0 to [format %.6g [expr {-[dict get [::undac::corner $corner] vdd]}]] V\
+               (log [file join $folder $name.log])"
+    }
 
     set found [dict create]
     foreach line [split $log \n] {
@@ -221,6 +240,26 @@ proc ::undac::bench::run {folder name corner benches {model_lines ""}} {
                           [expr {1e3 * $volts}]]
     }
     return [write_atomic [file join $folder $name.txt] "[join $rows \n]\n"]
+}
+
+# Names and currents of the benches whose measurement failed in the log.
+proc ::undac::bench::unreached {folder name benches} {
+    set path [file join $folder $name.log]
+    if {![file isfile $path]} {
+        return ""
+    }
+    set missed {}
+    foreach line [split [::undac::kit::read_text $path "ngspice log"] \n] {
+        if {[regexp -nocase {\mmeas\s+dc\s+vth(\d+)\M.*failed} $line -> index]
+            && $index >= 1 && $index <= [llength $benches]} {
+            set bench [lindex $benches [expr {$index - 1}]]
+            set text [format "%s (%.4g A)" [dict get $bench name] [target_current $bench]]
+            if {$text ni $missed} {
+                lappend missed $text
+            }
+        }
+    }
+    return [join $missed {, }]
 }
 
 # Reads a table that run wrote: bench name -> {w_um .. vth_mv ..}, with

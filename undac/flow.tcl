@@ -29,12 +29,25 @@ proc ::undac::flow::set_parameters {values} {
     return $parameters
 }
 
+# Years must be positive, the stress supply within the span of the
+# kit's corner supplies and the temperature within -40 C to 125 C.
 proc ::undac::flow::set_mission {values} {
     variable mission
+    if {[catch {dict size $values}]} {
+        error "undac: mission '$values' is not key value pairs"
+    }
     foreach key [dict keys $values] {
         if {$key ni {years vdd temp}} {
             error "undac: unknown mission key '$key'"
         }
+    }
+    if {[dict exists $values years]} {
+        ::undac::model::check_positive "mission years" [dict get $values years]
+    }
+    if {[dict exists $values vdd]} {
+        set supplies [lsort -real [lmap {name corner} $::undac::corners {dict get $corner vdd}]]
+        ::undac::model::check_range "mission vdd" [dict get $values vdd] \
+            [lindex $supplies 0] [lindex $supplies end] V
     }
     if {[dict exists $values temp]} {
         ::undac::check_temperature "mission temp" [dict get $values temp]
@@ -83,6 +96,20 @@ proc ::undac::flow::condition {cell corner label} {
 # Name under which sign-off knows a corner and condition.
 proc ::undac::flow::view {corner label} {
     return [expr {$label eq "fresh" ? $corner : "${corner}_$label"}]
+}
+
+# Corner and condition of a sign-off view name, the inverse of view.
+proc ::undac::flow::parse_view {name} {
+    variable ::undac::corners
+    if {[dict exists $corners $name]} {
+        return [list $name fresh]
+    }
+    foreach corner [dict keys $corners] {
+        if {[regexp "^${corner}_(aged\\d+(?:\\.\\d+)?y)\$" $name -> label]} {
+            return [list $corner $label]
+        }
+    }
+    error "undac: '$name' is no corner and condition (CORNER or CORNER_agedNy, corners: [join [dict keys $corners] {, }])"
 }
 
 # ------------------------------------------------------------------

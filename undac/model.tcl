@@ -377,7 +377,6 @@ proc ::undac::model::trap_count {fraction W L integral params} {
 # in volts.
 proc ::undac::model::eta {W L oxide} {
     variable charge
-    variable eps0
     check_geometry $W $L
     if {[catch {dict size $oxide}]} {
         error "undac: oxide '$oxide' is not key value pairs"
@@ -392,8 +391,13 @@ proc ::undac::model::eta {W L oxide} {
     if {$tox >= 1e-6} {
         error "undac: oxide tox $tox is too thick for metres"
     }
-    set cox [expr {$eps0*[dict get $oxide epsrox]/$tox}]
-    return [expr {$charge/($cox*$W*1e-6*$L*1e-6)}]
+    return [expr {$charge/([cox $oxide]*$W*1e-6*$L*1e-6)}]
+}
+
+# Oxide capacitance per area, F/m^2.
+proc ::undac::model::cox {oxide} {
+    variable eps0
+    return [expr {$eps0*[dict get $oxide epsrox]/[dict get $oxide tox]}]
 }
 
 # ------------------------------------------------------------------
@@ -466,10 +470,11 @@ proc ::undac::model::vth0_min {corner folder} {
     set table [::undac::bench::read_thresholds \
                    [::undac::bench::run $folder vth0_min $corner [list $bench]]]
     set millivolts [dict get $table minimum vth_mv]
-    set volts [expr {$millivolts*1e-3}]
-    if {!($volts > 0.0 && $volts < [dict get [::undac::corner $corner] vdd])} {
-        error "undac: Vth0_min at $corner is $millivolts mV, outside 0 V to VDD"
+    set vdd [dict get [::undac::corner $corner] vdd]
+    if {!($millivolts > 0.0 && $millivolts < 1e3*$vdd)} {
+        error "undac: Vth0_min at $corner is $millivolts mV, outside 0 to $vdd V"
     }
+    set volts [expr {$millivolts*1e-3}]
     dict set thresholds $corner $volts
     return $volts
 }

@@ -114,7 +114,8 @@ proc ::undac::report::pending_rows {text} {
 
 # Keys of rows that name an accuracy check: the kit median (reference),
 # the delay and slew arcs, or an accuracy figure of a spec row. Such a row
-# may never stand on the list.
+# may never stand on the list. A key without an item, or with a wildcard,
+# covers every item of its check, so it counts as one.
 proc ::undac::report::accuracy_rows {rows} {
     set found {}
     foreach {key reason} $rows {
@@ -124,8 +125,9 @@ proc ::undac::report::accuracy_rows {rows} {
         if {[string match plan* [lindex $parts 0]]} {
             continue
         }
-        if {$check in {reference arcs}
-            || ($check eq "spec" && [regexp {timed_path|monte_carlo|unseen|off_grid} $item])} {
+        set blanket [expr {$item eq "" || [string first * $item] >= 0}]
+        if {$check in {reference arcs *}
+            || ($check eq "spec" && ($blanket || [regexp {timed_path|monte_carlo|unseen|off_grid} $item]))} {
             lappend found $key
         }
     }

@@ -55,7 +55,7 @@ proc ::undac::check_temperature {name value} {
 # ------------------------------------------------------------------
 # Modules
 # ------------------------------------------------------------------
-foreach module {kit model cell duty netlist spice bench characterise flow liberty mapping report sta} {
+foreach module {kit model cell duty netlist spice bench study characterise flow montecarlo liberty mapping report sta} {
     set path [file join $::undac::root undac $module.tcl]
     if {[file exists $path]} {
         source $path

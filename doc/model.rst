@@ -1,0 +1,397 @@
+==================
+Undac device model
+==================
+
+Each pMOS of a cell is aged by the trapping and detrapping description of
+the paper "Extracting NBTI model parameters from the ground signature at a
+chip's I/Os" (section II). Its stress duty, size and mission give a mean
+trap count, and the count gives the mean threshold shift and its spread
+through the charge of one trap over the gate oxide. The model is evaluated
+in Tcl (undac/model.tcl) with no simulator work. The mean shift of each
+pMOS is then placed in the cell netlist as a DC source in series with the
+device gate, and the cell is characterised by ngspice like the fresh one.
+The paper's equations are not in the text available to the project, so the
+forms below are Undac's own (Undac architecture, section 3).
+
+1. Equations
+============
+
+The equations below are the text that ``::undac::model::equations``
+returns, with the constants in use filled in. ``report_nbti_model`` prints
+the same text.
+
+::
+
+   (M1) I(t,T) = (1/Le) * Int[ln te_min .. ln te_max] Int[ln tc_min(T) .. ln tc_max(T)]
+                 te/(tc+te) * (1 - exp(-t*(1/tc + 1/te))) d(ln tc) d(ln te)
+        Le     = ln(te_max/te_min)
+   (M2) tc_x(T) = tc_x(T0) * exp((Ea/k) * (1/T - 1/T0)),  T0 = 298.15 K,  T = temp + 273.15 K
+   (M3) EF_eff = a*EF_s(V) + (1-a)*EF_r,  EF_s(V) = EF_s0 - beta*(V - V0)
+   (M4) D(E) = exp(-E/Ew) + exp((E-Eg)/Ew)
+        G(x) = Int[x .. Eg] D(E) dE = Ew*(exp(-x/Ew) - exp(-Eg/Ew)) + Ew*(1 - exp((x-Eg)/Ew))
+        f(a,V) = (G(EF_eff) - G(EF_r)) / (G(EF_s0) - G(EF_r))
+   (M5) Nmean = W*L * f * (A + B*I(t,T)),  W and L in um
+   (M6) eta = q / (Cox*W*L),  Cox = eps0*epsroxo/toxo  (pMOS model card of the corner)
+   (M7) dVth = eta*Nmean,  sigma_dVth = eta*sqrt(Nmean)
+   (M8) sigma_Vth0 = 0.10 * |Vth0_min| * sqrt(W_min*L_min / (W*L)),  W_min = 0.15 um, L_min = 0.13 um
+
+Here ``t`` is the stress time of the mission, ``temp`` its stress
+temperature in C, ``a`` the stress duty of the device and ``V`` the stress
+supply. ``toxo`` and ``epsroxo`` are read from the kit's pMOS model card
+(``sg13g2_lv_pmos_psp``), with any factor that the card takes from the
+model corner section. A positive ``dVth`` is a growth of the threshold
+magnitude. Shifts are carried in volts inside the package, and any file
+column in millivolts says so in its header.
+
+The double integral (M1) is taken in the logarithms of the two time
+constants by Gauss-Legendre panels of order 6, one e-fold wide, with a
+panel edge at ``ln t`` on both axes, because the integrand steps within
+about one e-fold of ``tc = t``, ``te = t`` and ``tc = te``.
+
+2. Parameters
+=============
+
+The parameters are given in the table below. A and B have no default in
+the model and are set by the user with ``set_nbti_model``, either as
+values or from a parameter file of key and value pairs. Every other
+parameter can be set the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 12 18
+
+   * - Symbol
+     - Meaning
+     - Unit
+     - Default
+   * - A
+     - density of traps charged at the start of stress
+     - um^-2
+     - none (example 800)
+   * - B
+     - trap density per e-fold of capture time
+     - um^-2
+     - none (example 300)
+   * - tc_min, tc_max
+     - capture time window at T0
+     - s
+     - 1e-6, 1e12
+   * - te_min, te_max
+     - emission time window
+     - s
+     - 1e-3, 1e15
+   * - Ea
+     - capture activation energy
+     - eV
+     - 0.10
+   * - Ew
+     - width of the U-shaped density
+     - eV
+     - 0.20
+   * - Eg
+     - band gap
+     - eV
+     - 1.12
+   * - EF_s0
+     - Fermi level in stress at V0, above the valence band edge
+     - eV
+     - 0.15
+   * - EF_r
+     - Fermi level in relaxation
+     - eV
+     - 0.90
+   * - beta
+     - Fermi level shift per volt of stress supply
+     - eV/V
+     - 0.20
+   * - V0
+     - reference stress supply
+     - V
+     - 1.20
+
+The example file undac/nbti_example.tcl gives A = 800 um^-2 and
+B = 300 um^-2. These values are illustrative and are not fitted to SG13G2
+silicon. The flow uses them until ``set_nbti_model`` is given.
+
+3. Entry checks
+===============
+
+Every input is checked on entry, and a value that fails raises an error
+that names the parameter and the value before any integral is taken or
+any deck is written. The rules are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Input
+     - Rejected when
+   * - any parameter, duty, time or size
+     - not a number (NaN included), or an unknown parameter name
+   * - A, B
+     - missing, or below zero
+   * - stress duty ``a``
+     - outside 0 to 1
+   * - stress time, mission years
+     - zero or less
+   * - W, L
+     - outside the kit's range, W 0.15 to 10 um and L 0.13 to 10 um
+   * - tc_min, tc_max, te_min, te_max
+     - zero or less, or the lower end not below the upper end
+   * - temperature
+     - outside -40 C to 125 C
+   * - Ew, Eg, V0, stress supply
+     - zero or less
+   * - Ea
+     - below zero
+   * - EF_s0, EF_r
+     - outside 0 to Eg, or EF_s0 not below EF_r
+   * - oxide of (M6)
+     - ``toxo`` or ``epsroxo`` missing, zero or less, or ``toxo`` of 1e-6
+       or more (not in metres)
+   * - Vth0_min of (M8)
+     - not a number, or zero
+
+A parameter file is rejected as a whole, with its path and line, when a
+line is not key and value pairs, sets an unknown parameter, sets one twice
+or gives a value that is not a number.
+
+4. Initial threshold spread
+===========================
+
+The initial spread (M8) scales with the threshold of the minimum pMOS,
+``Vth0_min`` (W 0.15 um, L 0.13 um), at the corner in use. It is measured
+by the constant-current bench of section 6 at \|Vds\| 0.05 V, and a bench
+that fails is an error, never a default. At typ_1p20V_25C it measured
+442.7185 mV, in the run ``make study STUDY_CORNER=typ_1p20V_25C`` of
+2026-12-20 on commit 9c8498b with uncommitted changes in the working tree
+(report "Drain-current study, typ_1p20V_25C" in reports/).
+
+The initial sigma that (M8) gives from that value is listed below for the
+minimum pMOS and the sizes of section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - W (um)
+     - L (um)
+     - sigma_Vth0 (mV)
+   * - 0.15
+     - 0.13
+     - 44.27
+   * - 0.42
+     - 0.13
+     - 26.46
+   * - 0.64
+     - 0.13
+     - 21.43
+   * - 0.84
+     - 0.13
+     - 18.71
+   * - 1.00
+     - 0.13
+     - 17.15
+   * - 1.12
+     - 0.13
+     - 16.20
+   * - 2.24
+     - 0.13
+     - 11.46
+
+5. Gate-series source
+=====================
+
+The kit wrapper ``sg13_lv_pmos`` passes ``delvto=0`` to its PSP instance
+as a constant, so no instance shift can be given through it. The shift of
+each aged pMOS is therefore applied by a DC source in series with its gate
+(Undac architecture, section 5.1). The netlist writer reads the cell from
+the kit netlist and moves the gate of device ``XPn`` to a new node
+``XPn_gate``, and a source ``VAGE_XPn`` with the shift as its DC value is
+placed from that node (positive) to the original gate net. The device gate
+then sits the shift above the net, so a pMOS needs that much more gate
+drive and its threshold magnitude grows by the shift.
+
+nMOS devices, port names and port order are left as they are. The fresh
+netlist is written by the same writer with no sources, so fresh and aged
+decks differ only in the shifts. The written file names its generator and
+lists every shift in its header. A comment line naming the device
+subcircuit follows every ``X`` line, because OpenSTA's
+``write_path_spice`` takes the last word of that line as a subcircuit it
+must find and stops with error 1605 on the kit's ``m=1``.
+
+6. Drain-current study
+======================
+
+The study measures, with an Id-Vg sweep, the threshold shift that the
+gate-series source and a PSP ``delvto`` each give for an applied value
+(Undac architecture, section 5.2). ``delvto`` reaches the PSP instance
+through a copy of the kit wrapper that passes the parameter through. The
+copy is written into the run folder at run time, and the repository holds
+no copy of the wrapper. The bench is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - devices
+     - every pMOS size of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1,
+       sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_slgcp_1, read from the
+       kit netlist: W 0.42, 0.64, 0.84, 1.00, 1.12 and 2.24 um, all
+       L 0.13 um
+   * - bias
+     - source and bulk at 0 V, drain at -0.05 V and at -VDD
+   * - sweep
+     - one gate sweep from 0 V to -VDD in 1 mV steps drives every bench
+   * - threshold
+     - gate voltage magnitude at a drain current of 100 nA times W/L,
+       interpolated linearly between sweep points by ngspice
+   * - variants
+     - no shift, gate-series source of 10, 30 and 100 mV, ``delvto`` of
+       10, 30 and 100 mV
+   * - measured shift
+     - threshold of the variant less that of the unshifted device of the
+       same size and \|Vds\|
+   * - bound
+     - the gate-series source must return every applied shift within
+       0.1 mV
+   * - runs
+     - all 84 benches of a corner in one ngspice deck
+
+The measured shifts at typ_1p20V_25C are listed below, in mV, from the run
+``make study STUDY_CORNER=typ_1p20V_25C`` of 2026-12-20 on commit 9c8498b
+with uncommitted changes in the working tree (report "Drain-current study,
+typ_1p20V_25C" in reports/).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 13 13 13 13 14 14
+
+   * - W (um)
+     - \|Vds\| (V)
+     - source 10
+     - source 30
+     - source 100
+     - delvto 10
+     - delvto 30
+     - delvto 100
+   * - 0.42
+     - 0.05
+     - 10.0000
+     - 30.0000
+     - 100.0042
+     - 10.0429
+     - 30.1290
+     - 100.4374
+   * - 0.64
+     - 0.05
+     - 10.0000
+     - 30.0000
+     - 100.0000
+     - 10.0442
+     - 30.1328
+     - 100.4429
+   * - 0.84
+     - 0.05
+     - 10.0000
+     - 30.0000
+     - 100.0000
+     - 10.0447
+     - 30.1343
+     - 100.4491
+   * - 1.00
+     - 0.05
+     - 10.0000
+     - 30.0000
+     - 100.0000
+     - 10.0449
+     - 30.1350
+     - 100.4517
+   * - 1.12
+     - 0.05
+     - 10.0000
+     - 30.0000
+     - 100.0000
+     - 10.0448
+     - 30.1347
+     - 100.4522
+   * - 2.24
+     - 0.05
+     - 10.0000
+     - 30.0000
+     - 100.0000
+     - 10.0457
+     - 30.1374
+     - 100.4603
+   * - 0.42
+     - 1.20
+     - 10.0000
+     - 30.0000
+     - 100.0000
+     - 10.0410
+     - 30.1234
+     - 100.4153
+   * - 0.64
+     - 1.20
+     - 10.0000
+     - 30.0000
+     - 100.0000
+     - 10.0421
+     - 30.1267
+     - 100.4267
+   * - 0.84
+     - 1.20
+     - 10.0000
+     - 30.0000
+     - 100.0000
+     - 10.0429
+     - 30.1291
+     - 100.4332
+   * - 1.00
+     - 1.20
+     - 10.0000
+     - 30.0000
+     - 100.0000
+     - 10.0430
+     - 30.1293
+     - 100.4356
+   * - 1.12
+     - 1.20
+     - 10.0000
+     - 30.0000
+     - 100.0000
+     - 10.0433
+     - 30.1305
+     - 100.4359
+   * - 2.24
+     - 1.20
+     - 10.0000
+     - 30.0000
+     - 100.0000
+     - 10.0438
+     - 30.1318
+     - 100.4442
+
+The worst gate-series error is +0.0042 mV (W 0.42 um, \|Vds\| 0.05 V,
+100 mV applied), against the 0.1 mV bound. The applied shifts are whole
+multiples of the 1 mV sweep step, so a shifted bench is solved at the same
+device voltages as the unshifted one and the interpolation error cancels.
+The remaining error is that of the solver. ``delvto`` returns 1.0041 to
+1.0046 times the applied value, an error of +0.0410 to +0.4603 mV. At each
+size and applied value the error is larger at \|Vds\| 0.05 V than at VDD,
+and it is largest at W 2.24 um. No bound applies to ``delvto``, and these
+figures are reported as measured.
+
+The gate-series source is therefore used for every aged netlist. It
+returns the applied shift to the bound at every size and bias in the
+cells, and it works with the kit wrapper as shipped, so fresh and aged
+netlists use the same device subcircuit and differ only in the sources.
+``delvto`` would need a modified copy of the kit wrapper in every run and
+gives a shift 0.41% to 0.46% larger than the value applied.
+
+The study runs with ``make study`` (``STUDY_CORNER`` selects the corner),
+which writes its report to reports/ and fails when the gate-series source
+misses the bound at any point. tests/test_study.tcl runs it at
+typ_1p20V_25C and holds the cases of its check.

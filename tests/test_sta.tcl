@@ -1,0 +1,257 @@
+# ------------------------------------------------------------------
+# test_sta.tcl : NBTI commands inside OpenSTA
+# ------------------------------------------------------------------
+namespace eval ::test_sta {
+    namespace import ::harness::test
+    variable folder   [file join $::undac::root build test sta]
+    variable root     [file join $folder root]
+    variable cases    [file join $::undac::root tests cases]
+    variable cell     sg13g2_dfrbp_1
+    variable corner   typ_1p20V_25C
+    variable commands {set_nbti_model set_nbti_mission report_nbti_model report_stress_duty}
+    variable case_name
+    variable case_body
+    variable case_error
+    file delete -force $folder
+    file mkdir $folder
+
+    # Writes NAME.tcl with the package loaded ahead of BODY, runs it in
+    # sta and returns {exit_status output}.
+    proc run_sta {name body} {
+        variable folder
+        set script [file join $folder $name.tcl]
+        set handle [open $script w]
+        puts $handle [list lappend auto_path $::undac::root]
+        puts $handle "package require undac"
+        puts $handle $body
+        close $handle
+        set status 0
+        if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]} {
+            set status [lindex [dict get $options -errorcode] end]
+            if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+                error "sta did not run $script: $output"
+            }
+        }
+        return [list $status $output]
+    }
+
+    # An error must stop the run with a non-zero exit. Raises the
+    # output, which the test matches against the command and value.
+    proc rejected {name body} {
+        lassign [run_sta $name "$body\nputs {run went on}"] status output
+        if {$status == 0 || [string match "*run went on*" $output]} {
+            return "accepted (exit $status): $output"
+        }
+        regsub {\s*child process exited abnormally\s*$} $output {} output
+        error [string trim $output]
+    }
+
+    # Lines of one report, between two marker lines.
+    proc section {output start end} {
+        set first [string first $start $output]
+        set last [string first $end $output]
+        if {$first < 0 || $last < $first} {
+            error "no section $start in: $output"
+        }
+        return [string range $output [expr {$first + [string length $start]}] [expr {$last - 1}]]
+    }
+
+    proc stress_row {text device} {
+        if {![regexp -line "^$device\\s+(.*)$" $text -> numbers]} {
+            error "no row $device"
+        }
+        return $numbers
+    }
+}
+
+namespace eval ::test_sta {
+
+# ------------------------------------------------------------------
+# Loading
+# ------------------------------------------------------------------
+test tclsh_has_no_commands {
+    llength [concat [info commands ::sta::*nbti*] [info commands ::report_stress_duty]]
+} 0
+
+# ------------------------------------------------------------------
+# Reports, one run
+# ------------------------------------------------------------------
+set body {
+    foreach command {@COMMANDS@} {
+        puts "origin $command [namespace origin $command]"
+        help $command
+    }
+    set_nbti_model -A 800 -B 300
+    puts "== model"
+    report_nbti_model -duty 0.5 -W 0.42 -L 0.13 -root {@ROOT@}
+    puts "== low"
+    report_stress_duty -cell @CELL@ -probabilities {D 0.2} -root {@ROOT@}
+    puts "== high"
+    report_stress_duty -cell @CELL@ -corner @CORNER@ -condition aged10y \
+        -probabilities {D 0.8} -root {@ROOT@}
+    puts "== end"
+}
+lassign [run_sta reports [string map [list @COMMANDS@ $commands @ROOT@ $root \
+                                          @CELL@ $cell @CORNER@ $corner] $body]] status output
+set model [section $output "== model" "== low"]
+set low   [section $output "== low" "== high"]
+set high  [section $output "== high" "== end"]
+
+test reports_exit_zero {set status} 0
+foreach command $commands {
+    test defined_$command {
+        regexp -line "^origin $command ::sta::$command\$" $output
+    } 1
+    test help_$command {
+        regexp -line "^$command \\\[?-" $output
+    } 1
+}
+test help_lists_keys {
+    list [string match {*-EF_s0 eV*} $output] [string match {*-probabilities \{pin probability ...\}*} $output]
+} {1 1}
+
+# model report
+test equations_exact {
+    expr {[string first [string trim [::undac::model::equations] \n] $model] >= 0}
+} 1
+test parameter_status {
+    list [regexp -line {^A\s.*um\^-2\s+800\s+example} $model] \
+        [regexp -line {^Ea\s.*eV\s+0\.10\s+default$} $model]
+} {1 1}
+test mission_in_force {
+    regexp -line {^stress temperature\s+125\.0 C$} $model
+} 1
+
+# Hand value with the integral of the package and the oxide of the model
+# card: 34.4 mV.
+test worked_point_dvth {
+    set oxide [::undac::kit::pmos_oxide $corner]
+    set cox [expr {8.8541878128e-12*[dict get $oxide epsrox]/[dict get $oxide tox]}]
+    set eta [expr {1.602176634e-19/($cox*0.42e-6*0.13e-6)}]
+    set open [expr {exp(-0.525/0.2) - exp(-0.90/0.2) - exp((0.525 - 1.12)/0.2) + exp((0.90 - 1.12)/0.2)}]
+    set full [expr {exp(-0.15/0.2) - exp(-0.90/0.2) - exp((0.15 - 1.12)/0.2) + exp((0.90 - 1.12)/0.2)}]
+    set integral [::undac::model::kinetic_integral [expr {10*365.25*86400.0}] 125 \
+                      [::undac::model::parameters {A 800 B 300}]]
+    set nmean [expr {0.42*0.13*$open/$full*(800 + 300*$integral)}]
+    regexp -line {^dVth\s+(\S+)\s+mV} $model -> printed
+    list [format %.1f [expr {$eta*$nmean*1e3}]] [expr {abs($printed - $eta*$nmean*1e3) < 0.05}]
+} {34.4 1}
+test worked_point_closed_form {
+    regexp -line {^I\(t,T\)\s+(\S+)} $model -> integral
+    regexp -line {^ln\(t/tc_min\)\+0\.5772\s+(\S+)\s+closed form, I\(t,T\) differs by (\S+) %} \
+        $model -> closed difference
+    expr {abs($difference - 100.0*($integral - $closed)/$closed) < 0.01}
+} 1
+test worked_point_units {
+    list [regexp -line {^T\s+398\.15\s+K$} $model] [regexp -line {^Vth0_min\s+\S+\s+mV} $model] \
+        [regexp -line {^sigma_Vth0\s+\S+\s+mV\s+\(M8\)$} $model]
+} {1 1 1}
+
+# stress report
+test stress_title {
+    string match "*Stress of $cell at $corner aged10y, 10 years at 1.200 V and 125.0 C,\
+                  probabilities CLK 0.5 D 0.2 RESET_B 1.0*" $low
+} 1
+test stress_header_units {
+    regexp -line {^device\s+W \(um\)\s+L \(um\)\s+duty\s+Nmean\s+dVth \(mV\)\s+sigma_dVth \(mV\)\s+sigma_Vth0 \(mV\)$} $low
+} 1
+test stress_rows_in_netlist_order {
+    set expected {}
+    foreach device [dict get [::undac::kit::subckt $cell] devices] {
+        if {[dict get $device kind] eq "pmos"} {
+            lappend expected [dict get $device name]
+        }
+    }
+    set printed [lmap {line name} [regexp -all -inline -line {^(XP\d+)\s} $low] {set name}]
+    list [llength $printed] [expr {$printed eq $expected}]
+} {17 1}
+test stress_rows_high {
+    regexp -all -line {^XP\d+\s} $high
+} 17
+
+# XP1 Db D VDD VDD: stressed while D is low.
+test duty_XP1_data_low {lindex [stress_row $low XP1] 2} 0.800
+test duty_XP1_data_high {lindex [stress_row $high XP1] 2} 0.200
+
+test sigma_by_hand {
+    set oxide [::undac::kit::pmos_oxide $corner]
+    set cox [expr {8.8541878128e-12*[dict get $oxide epsrox]/[dict get $oxide tox]}]
+    set result {}
+    foreach device {XP1 XP14} {
+        lassign [stress_row $low $device] W L duty nmean dvth sigma
+        set eta [expr {1.602176634e-19/($cox*$W*1e-6*$L*1e-6)}]
+        lappend result [expr {abs($sigma - $eta*sqrt($nmean)*1e3) < 2e-4}] \
+            [expr {abs($dvth - $eta*$nmean*1e3) < 2e-3}]
+    }
+    set result
+} {1 1 1 1}
+
+# ------------------------------------------------------------------
+# Rejected input
+# ------------------------------------------------------------------
+foreach {case_name case_body case_error} {
+    model_word          {set_nbti_model -A abc}            "*set_nbti_model -A 'abc' is not a number.*"
+    model_negative      {set_nbti_model -A -1}             "*set_nbti_model: model parameter A -1 um^-2 is negative.*"
+    model_unknown_key   {set_nbti_model -Q 5}              "*set_nbti_model -Q is not a known keyword*"
+    model_no_value      {set_nbti_model -A 800 -B}         "*set_nbti_model -B missing value.*"
+    model_ambiguous     {set_nbti_model -E 0.1}            "*set_nbti_model -E is ambiguous (-Ea, -Ew, -Eg, -EF_s0, -EF_r).*"
+    model_ambiguous_fermi {set_nbti_model -EF 0.3}         "*set_nbti_model -EF is ambiguous (-EF_s0, -EF_r).*"
+    model_positional    {set_nbti_model 800}               "*set_nbti_model positional arguments*"
+    model_garbled_file  {set_nbti_model -file @CASES@/nbti_garbled.tcl}
+                        "*set_nbti_model: parameter file */nbti_garbled.tcl line 5 is not key value pairs*"
+    model_missing_file  {set_nbti_model -file @CASES@/nokit_missing.tcl}
+                        "*set_nbti_model: parameter file */nokit_missing.tcl is missing or unreadable.*"
+    mission_years_zero  {set_nbti_mission -years 0}        "*set_nbti_mission: mission years 0 must be greater than zero.*"
+    mission_years_negative {set_nbti_mission -years -1}    "*set_nbti_mission: mission years -1 must be greater than zero.*"
+    mission_years_word  {set_nbti_mission -years abc}      "*set_nbti_mission -years 'abc' is not a number.*"
+    mission_vdd_zero    {set_nbti_mission -vdd 0}          "*set_nbti_mission: mission vdd 0 V is outside 1.08 to 1.65 V.*"
+    mission_vdd_twelve  {set_nbti_mission -vdd 12}         "*set_nbti_mission: mission vdd 12 V is outside*"
+    mission_vdd_low     {set_nbti_mission -vdd 1.079}      "*set_nbti_mission: mission vdd 1.079 V is outside*"
+    mission_vdd_high    {set_nbti_mission -vdd 1.651}      "*set_nbti_mission: mission vdd 1.651 V is outside*"
+    mission_hot         {set_nbti_mission -temperature 125.1} "*set_nbti_mission: mission temp 125.1 C is outside*"
+    mission_cold        {set_nbti_mission -temperature -40.1} "*set_nbti_mission: mission temp -40.1 C is outside*"
+    stress_no_kit_cell  {report_stress_duty -cell nokit_dff}  "*report_stress_duty: no cell description for 'nokit_dff'*"
+    stress_no_cell      {report_stress_duty -corner typ_1p20V_25C} "*report_stress_duty needs -cell.*"
+    stress_above_one    {report_stress_duty -cell sg13g2_dfrbp_1 -probabilities {D 1.1}}
+                        "*report_stress_duty: cell sg13g2_dfrbp_1: probability of D 1.1 is outside 0 to 1.*"
+    stress_below_zero   {report_stress_duty -cell sg13g2_dfrbp_1 -probabilities {D -0.1}}
+                        "*report_stress_duty: cell sg13g2_dfrbp_1: probability of D -0.1 is outside 0 to 1.*"
+    stress_unknown_pin  {report_stress_duty -cell sg13g2_dfrbp_1 -probabilities {E 0.5}}
+                        "*report_stress_duty: cell sg13g2_dfrbp_1: unknown pin 'E'*"
+    stress_fresh        {report_stress_duty -cell sg13g2_dfrbp_1 -condition fresh}
+                        "*report_stress_duty: stress of sg13g2_dfrbp_1 needs an aged condition, not fresh.*"
+    stress_ambiguous    {report_stress_duty -c sg13g2_dfrbp_1}
+                        "*report_stress_duty -c is ambiguous (-cell, -corner, -condition).*"
+    worked_fresh        {report_nbti_model -condition fresh} "*report_nbti_model -condition fresh has no stress*"
+    worked_duty         {report_nbti_model -duty 1.001}    "*report_nbti_model: duty 1.001 is outside*"
+} {
+    test reject_$case_name {
+        rejected $case_name [string map [list @CASES@ $cases] $case_body]
+    } -error $case_error
+}
+
+# ------------------------------------------------------------------
+# Settings kept, limits accepted
+# ------------------------------------------------------------------
+set body {
+    set_nbti_model -Ea 0.12
+    set_nbti_model -bet 0.25
+    catch {set_nbti_model -A 900 -B -1}
+    puts "kept [dict get [::undac::flow::parameters] A] [dict get [::undac::flow::parameters] beta]"
+    set_nbti_model -file {@CASES@/nbti_partial_fit.tcl} -B 200
+    set params [::undac::flow::parameters]
+    puts "file [dict get $params A] [dict get $params B] [dict get $params Ew] [dict get $params Ea]"
+    foreach {key value} {-vdd 1.08 -vdd 1.65 -temperature 125 -temperature -40 -years 0.5} {
+        set_nbti_mission $key $value
+        puts "mission $::undac::flow::mission"
+    }
+}
+lassign [run_sta settings [string map [list @CASES@ $cases] $body]] status output
+test settings_exit_zero {set status} 0
+test model_rejected_keeps {regexp -line {^kept 800 0\.25$} $output} 1
+test model_file_then_keys {regexp -line {^file 600 200 0\.25 0\.10$} $output} 1
+test mission_limits_accepted {
+    regexp -all -inline -line {^mission .*$} $output
+} {{mission vdd 1.08} {mission vdd 1.65} {mission temp 125} {mission temp -40} {mission years 0.5}}
+
+}

@@ -1,0 +1,397 @@
+# ------------------------------------------------------------------
+# sta.tcl : NBTI model and stress commands of OpenSTA
+# ------------------------------------------------------------------
+# The commands exist only inside sta. Plain tclsh stops reading here.
+if {[info commands ::sta::define_cmd_args] eq ""} {
+    return
+}
+
+namespace eval ::undac::sta {
+    # Error ids start at 9100, above the ids of OpenSTA's own Tcl
+    # commands (up to 2518 in OpenSTA 3.1.0).
+    variable ids {
+        ambiguous   9100
+        not_number  9101
+        model       9102
+        mission     9103
+        worked      9104
+        stress      9105
+        no_cell     9106
+        no_stress   9107
+    }
+
+    variable parameter_table {
+        A       um^-2   {density of traps charged at the start of stress}
+        B       um^-2   {trap density per e-fold of capture time}
+        tc_min  s       {capture time window at T0, lower end}
+        tc_max  s       {capture time window at T0, upper end}
+        te_min  s       {emission time window, lower end}
+        te_max  s       {emission time window, upper end}
+        Ea      eV      {capture activation energy}
+        Ew      eV      {width of the U-shaped density}
+        Eg      eV      {band gap}
+        EF_s0   eV      {Fermi level in stress at V0, above the valence band edge}
+        EF_r    eV      {Fermi level in relaxation}
+        beta    eV/V    {Fermi level shift per volt of stress supply}
+        V0      V       {reference stress supply}
+    }
+    variable example_file [file join $::undac::root undac nbti_example.tcl]
+
+    # worked point and stress report defaults
+    variable defaults {
+        corner    typ_1p20V_25C
+        condition aged10y
+        duty      0.5
+        W         0.42
+        L         0.13
+        root      build
+    }
+}
+
+# ------------------------------------------------------------------
+# Argument helpers
+# ------------------------------------------------------------------
+# sta_error returns quietly for an id switched off by suppress_msg, so
+# the error is raised here as well to stop the command in that case.
+proc ::undac::sta::fail {kind message} {
+    variable ids
+    set id [dict get $ids $kind]
+    ::sta::sta_error $id $message
+    error "Error $id: $message"
+}
+
+# parse_key_args takes the first key that starts with a word it does not
+# know, so -E would set Ea silently. Each prefix is widened here to its
+# key, and a prefix of several keys is an error.
+proc ::undac::sta::whole_keys {command words keys} {
+    set result {}
+    set index 0
+    while {$index < [llength $words]} {
+        set word [lindex $words $index]
+        incr index
+        if {![::sta::is_keyword_arg $word]} {
+            lappend result $word
+            continue
+        }
+        if {$word ni $keys} {
+            set matches {}
+            foreach key $keys {
+                if {[string first $word $key] == 0} {
+                    lappend matches $key
+                }
+            }
+            if {[llength $matches] > 1} {
+                fail ambiguous "$command $word is ambiguous ([join $matches {, }])."
+            }
+            if {[llength $matches] == 0} {
+                lappend result $word
+                continue
+            }
+            set word [lindex $matches 0]
+        }
+        lappend result $word
+        if {$index < [llength $words]} {
+            lappend result [lindex $words $index]
+            incr index
+        }
+    }
+    return $result
+}
+
+proc ::undac::sta::number {command key value} {
+    if {[catch {::undac::model::real $key $value}]} {
+        fail not_number "$command $key '$value' is not a number."
+    }
+    return $value
+}
+
+# Runs SCRIPT in the caller. A package error is raised again under the
+# command's name.
+proc ::undac::sta::checked {command kind script} {
+    set code [catch {uplevel 1 $script} result options]
+    if {$code == 1 && [regsub {^undac: } $result {} message]} {
+        fail $kind "$command: [string trimright $message .]."
+    }
+    if {$code} {
+        dict incr options -level
+        return -options $options $result
+    }
+    return $result
+}
+
+proc ::undac::sta::option {keys_name key} {
+    variable defaults
+    upvar 1 $keys_name keys
+    if {[info exists keys(-$key)]} {
+        return $keys(-$key)
+    }
+    return [dict get $defaults $key]
+}
+
+proc ::undac::sta::mission_text {mission} {
+    return [format "%s years at %.3f V and %.1f C" [dict get $mission years] \
+                [dict get $mission vdd] [dict get $mission temp]]
+}
+
+# ------------------------------------------------------------------
+# Worked point
+# ------------------------------------------------------------------
+# Every value comes from the model procedures, except T and the stress
+# time, which are printed for reading and feed nothing.
+proc ::undac::sta::worked_point {spec corner duty W L root} {
+    set mission [dict get $spec mission]
+    set params  [dict get $spec parameters]
+    set temp    [dict get $mission temp]
+    set seconds [expr {[dict get $mission years]*$::undac::model::year}]
+    set oxide   [::undac::kit::pmos_oxide $corner]
+
+    # model chain, checked before the bench runs
+    set result [::undac::model::shift $duty $W $L $mission $params $oxide]
+    lassign [::undac::model::tc_at $temp $params] tc_low tc_high
+    set closed [::undac::model::kinetic_closed_form $seconds $temp $params]
+    set level  [::undac::model::fermi_level $duty [dict get $mission vdd] $params]
+    set single [::undac::model::eta $W $L $oxide]
+
+    # minimum pMOS threshold by ngspice
+    set vth0_min [::undac::model::vth0_min $corner [file join $root run vth0 $corner]]
+    set initial  [::undac::model::initial_sigma $W $L $vth0_min]
+
+    set integral [dict get $result integral]
+    set cox [::undac::model::cox $oxide]
+    return [dict create \
+        t          $seconds \
+        T          [expr {$temp + 273.15}] \
+        tc_min     $tc_low \
+        tc_max     $tc_high \
+        integral   $integral \
+        closed     $closed \
+        difference [expr {100.0*($integral - $closed)/$closed}] \
+        EF_eff     $level \
+        f          [dict get $result f] \
+        Nmean      [dict get $result nmean] \
+        tox        [dict get $oxide tox] \
+        epsrox     [dict get $oxide epsrox] \
+        Cox        $cox \
+        eta        $single \
+        dVth       [dict get $result dvth] \
+        sigma_dVth [dict get $result sigma] \
+        Vth0_min   $vth0_min \
+        sigma_Vth0 $initial]
+}
+
+# ------------------------------------------------------------------
+# Commands
+# ------------------------------------------------------------------
+namespace eval ::sta {
+
+define_cmd_args "set_nbti_model" {[-file parameter_file] [-A um^-2] [-B um^-2]\
+    [-tc_min s] [-tc_max s] [-te_min s] [-te_max s] [-Ea eV] [-Ew eV] [-Eg eV]\
+    [-EF_s0 eV] [-EF_r eV] [-beta eV/V] [-V0 V]}
+
+# A parameter file is a whole set that must give A and B, so a constant
+# it leaves out returns to its default. Keys are laid over it.
+proc set_nbti_model { args } {
+    set symbols [lmap {symbol unit meaning} $::undac::sta::parameter_table {set symbol}]
+    set names [concat -file [lmap symbol $symbols {string cat - $symbol}]]
+    set args [::undac::sta::whole_keys "set_nbti_model" $args $names]
+    parse_key_args "set_nbti_model" args keys $names flags {}
+    check_argc_eq0 "set_nbti_model" $args
+
+    set values [dict create]
+    foreach symbol $symbols {
+        if {[info exists keys(-$symbol)]} {
+            dict set values $symbol \
+                [::undac::sta::number "set_nbti_model" -$symbol $keys(-$symbol)]
+        }
+    }
+
+    ::undac::sta::checked "set_nbti_model" model {
+        set params [::undac::flow::parameters]
+        if {[info exists keys(-file)]} {
+            set params [::undac::model::load_parameters $keys(-file)]
+        }
+        ::undac::flow::set_parameters [dict merge $params $values]
+    }
+    return
+}
+
+define_cmd_args "set_nbti_mission" {[-years years] [-vdd volts] [-temperature celsius]}
+
+# Keys left out take the condition's own values: the years of its label,
+# the corner supply and 125 C.
+proc set_nbti_mission { args } {
+    set names {-years -vdd -temperature}
+    set args [::undac::sta::whole_keys "set_nbti_mission" $args $names]
+    parse_key_args "set_nbti_mission" args keys $names flags {}
+    check_argc_eq0 "set_nbti_mission" $args
+
+    set mission [dict create]
+    foreach {name key} {-years years -vdd vdd -temperature temp} {
+        if {[info exists keys($name)]} {
+            dict set mission $key [::undac::sta::number "set_nbti_mission" $name $keys($name)]
+        }
+    }
+    ::undac::sta::checked "set_nbti_mission" mission {
+        ::undac::flow::set_mission $mission
+    }
+    return
+}
+
+define_cmd_args "report_nbti_model" {[-corner corner] [-condition agedNy] [-duty duty]\
+    [-W um] [-L um] [-root folder]}
+
+proc_redirect report_nbti_model {
+    set names {-corner -condition -duty -W -L -root}
+    set args [::undac::sta::whole_keys "report_nbti_model" $args $names]
+    parse_key_args "report_nbti_model" args keys $names flags {}
+    check_argc_eq0 "report_nbti_model" $args
+
+    set corner [::undac::sta::option keys corner]
+    set label  [::undac::sta::option keys condition]
+    set root   [::undac::sta::option keys root]
+    foreach key {duty W L} {
+        set $key [::undac::sta::number "report_nbti_model" -$key \
+                      [::undac::sta::option keys $key]]
+    }
+
+    # The condition takes a cell only for its probabilities, which the
+    # worked point does not use, so any described cell will do.
+    ::undac::sta::checked "report_nbti_model" worked {
+        ::undac::corner $corner
+        set cell [lindex [::undac::cell::names] 0]
+        if {$cell eq ""} {
+            error "undac: no cell description is found under [file join $::undac::root cells]"
+        }
+        set spec [::undac::flow::condition $cell $corner $label]
+    }
+    if {![dict exists $spec mission]} {
+        ::undac::sta::fail no_stress \
+            "report_nbti_model -condition $label has no stress (give agedNy)."
+    }
+    set point [::undac::sta::checked "report_nbti_model" worked {
+        ::undac::sta::worked_point $spec $corner $duty $W $L $root
+    }]
+
+    # equations
+    report_line "NBTI model"
+    report_line ""
+    report_line "Equations"
+    report_line [string trim [::undac::model::equations] \n]
+
+    # parameters
+    set params   [dict get $spec parameters]
+    set defaults [::undac::model::defaults]
+    set example  [::undac::model::load_parameters $::undac::sta::example_file]
+    set columns  "%-7s %-56s %-6s %10s  %s"
+    report_line ""
+    report_line "Parameters"
+    report_line [format $columns symbol meaning unit value status]
+    foreach {symbol unit meaning} $::undac::sta::parameter_table {
+        set value [dict get $params $symbol]
+        if {[dict exists $defaults $symbol]} {
+            set status [expr {$value == [dict get $defaults $symbol] ? "default" : "set"}]
+        } else {
+            set status [expr {$value == [dict get $example $symbol]
+                              ? "example, not fitted to SG13G2 silicon" : "set"}]
+        }
+        report_line [format $columns $symbol $meaning $unit $value $status]
+    }
+
+    # mission in force
+    set mission $::undac::flow::mission
+    set years  [expr {[dict exists $mission years] ? [dict get $mission years] : "from the condition label"}]
+    set supply [expr {[dict exists $mission vdd] ? "[dict get $mission vdd] V" : "the corner supply"}]
+    set temp   [expr {[dict exists $mission temp] ? [dict get $mission temp] : $::undac::flow::stress_temp}]
+    report_line ""
+    report_line "Mission in force"
+    report_line [format "%-20s %s" years $years]
+    report_line [format "%-20s %s" "stress supply" $supply]
+    report_line [format "%-20s %s C" "stress temperature" $temp]
+
+    # worked point
+    set columns "%-22s %14s  %-8s %s"
+    report_line ""
+    report_line "Worked point at $corner $label\
+                 ([::undac::sta::mission_text [dict get $spec mission]])"
+    report_line [format $columns quantity value unit source]
+    set difference [format "closed form, I(t,T) differs by %+.2f %%" [dict get $point difference]]
+    set card "pMOS model card"
+    set rows [list \
+        duty                $duty                                    ""      "" \
+        W                   $W                                       um      "" \
+        L                   $L                                       um      "" \
+        t                   [dict get $point t]                      s       "" \
+        T                   [dict get $point T]                      K       "" \
+        tc_min(T)           [dict get $point tc_min]                 s       (M2) \
+        tc_max(T)           [dict get $point tc_max]                 s       (M2) \
+        I(t,T)              [dict get $point integral]               ""      (M1) \
+        ln(t/tc_min)+0.5772 [dict get $point closed]                 ""      $difference \
+        EF_eff              [dict get $point EF_eff]                 eV      (M3) \
+        f                   [dict get $point f]                      ""      (M4) \
+        Nmean               [dict get $point Nmean]                  traps   (M5) \
+        tox                 [expr {[dict get $point tox]*1e9}]        nm      $card \
+        epsrox              [dict get $point epsrox]                 ""      $card \
+        Cox                 [expr {[dict get $point Cox]*1e3}]        fF/um^2 (M6) \
+        eta                 [expr {[dict get $point eta]*1e3}]        mV      (M6) \
+        dVth                [expr {[dict get $point dVth]*1e3}]       mV      (M7) \
+        sigma_dVth          [expr {[dict get $point sigma_dVth]*1e3}] mV      (M7) \
+        Vth0_min            [expr {[dict get $point Vth0_min]*1e3}]   mV      "minimum pMOS, ngspice" \
+        sigma_Vth0          [expr {[dict get $point sigma_Vth0]*1e3}] mV      (M8)]
+    foreach {name value unit note} $rows {
+        report_line [string trimright [format $columns $name [format %.6g $value] $unit $note]]
+    }
+    return
+}
+
+define_cmd_args "report_stress_duty" {-cell cell [-corner corner] [-condition agedNy]\
+    [-probabilities {pin probability ...}] [-root folder]}
+
+proc_redirect report_stress_duty {
+    set names {-cell -corner -condition -probabilities -root}
+    set args [::undac::sta::whole_keys "report_stress_duty" $args $names]
+    parse_key_args "report_stress_duty" args keys $names flags {}
+    check_argc_eq0 "report_stress_duty" $args
+
+    if {![info exists keys(-cell)]} {
+        ::undac::sta::fail no_cell "report_stress_duty needs -cell."
+    }
+    set cell   $keys(-cell)
+    set corner [::undac::sta::option keys corner]
+    set label  [::undac::sta::option keys condition]
+    set root   [::undac::sta::option keys root]
+    set user   [expr {[info exists keys(-probabilities)] ? $keys(-probabilities) : ""}]
+
+    lassign [::undac::sta::checked "report_stress_duty" stress {
+        ::undac::corner $corner
+        ::undac::flow::stress_rows $cell $corner $label $root $user
+    }] spec rows
+
+    set columns "%-8s %8s %8s %7s %9s %10s %16s %16s"
+    report_line "Stress of $cell at $corner $label,\
+                 [::undac::sta::mission_text [dict get $spec mission]],\
+                 probabilities [dict get $spec probabilities]"
+    report_line [format $columns device {W (um)} {L (um)} duty Nmean {dVth (mV)} \
+                     {sigma_dVth (mV)} {sigma_Vth0 (mV)}]
+    foreach row $rows {
+        report_line [format $columns [dict get $row name] \
+                         [format %.3f [dict get $row W]] \
+                         [format %.3f [dict get $row L]] \
+                         [format %.3f [dict get $row duty]] \
+                         [format %.2f [dict get $row nmean]] \
+                         [format %.3f [expr {[dict get $row dvth]*1e3}]] \
+                         [format %.4f [expr {[dict get $row sigma]*1e3}]] \
+                         [format %.3f [expr {[dict get $row sigma_vth0]*1e3}]]]
+    }
+    if {[llength $rows]} {
+        report_line [format "Vth0_min %.2f mV (minimum pMOS at %s)" \
+                         [expr {[dict get [lindex $rows 0] vth0_min]*1e3}] $corner]
+    }
+    return
+}
+
+}
+
+namespace eval :: {
+    namespace import ::sta::set_nbti_model ::sta::set_nbti_mission \
+        ::sta::report_nbti_model ::sta::report_stress_duty
+}
