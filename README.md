@@ -13,11 +13,22 @@ make check
 
 `make sample` characterises the CI sample, sg13g2_dfrbp_1 at typ_1p20V_25C, fresh and aged10y. The aged condition is ten years at 1.2 V and 125 C with the default signal probabilities of the cell description. It uses the example model parameters that the package loads when none are set (A = 800 um^-2, B = 300 um^-2), which are illustrative and not fitted to SG13G2 silicon. The Liberty files are written under `build/liberty/sample/` and a short report under `build/reports/`.
 
-`make check` is the test command, and `.ci/run` calls it. It runs the unit tests (`tests/run.tcl`, ending in a line `N passed, N failed`), characterises the sample afresh, maps a small design (`designs/shift4.v`) onto both written libraries with Yosys, searches every constraint table directly at off-grid slews of both conditions, and then runs `signoff run signoff/undac.toml` whole. The sign-off report is written to `build/signoff/undac/report.json`, and the short reports to `build/reports/`.
+`make check` is the test command, and `.ci/run` calls it. It runs the unit tests (`tests/run.tcl`, ending in a line `N passed, N failed`), characterises the sample afresh, maps a small design (`designs/shift4.v`) onto both written libraries with Yosys, searches every constraint table directly at off-grid slews of both conditions, and then runs `signoff run signoff/undac.toml` whole. Sign-off also runs the Monte Carlo check of the threshold spread (100 fixed-seed decks of every pMOS of sg13g2_dfrbp_1, aged10y) and plants the model faults of `tests/faults/`. The sign-off report is written to `build/signoff/undac/report.json`, and the short reports to `build/reports/`.
 
 Both commands install tcllib from Debian when it is missing, and stop with a message when ngspice, `sta`, `yosys`, `signoff` or the kit is missing. The kit is read from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT=/opt/pdk` when it is unset.
 
 `signoff` is a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+The device model is also available as OpenSTA commands once the package is loaded in `sta` (`lappend auto_path` to the checkout, then `package require undac`). `help set_nbti_model` lists the arguments of each.
+
+| command            | does                                                                                         |
+|--------------------|----------------------------------------------------------------------------------------------|
+| set_nbti_model     | sets A, B and any model constant, or reads a parameter file                                  |
+| set_nbti_mission   | sets the years, stress supply and stress temperature                                          |
+| report_nbti_model  | prints the equations as evaluated, the parameters in force and a worked point                 |
+| report_stress_duty | prints the duty, mean shift and sigmas of every pMOS of a cell, in mV                        |
+
+`make study` runs the drain-current study of the shift source and writes its report to `reports/`.
 
 ## 2. Tools
 
@@ -26,9 +37,9 @@ The tools below are used by the flow and its checks.
 | tool                     | use                                                                                                  |
 |--------------------------|------------------------------------------------------------------------------------------------------|
 | ngspice 45               | every simulation, with the kit's compiled PSP loaded by a copy of the kit's `.spiceinit` in each run folder |
-| OpenSTA (`sta`)          | reading the written Liberty in sign-off, and `write_path_spice` on an aged netlist in the unit tests |
+| OpenSTA (`sta`)          | the model commands, the Monte Carlo bench, reading the written Liberty in sign-off, and `write_path_spice` on an aged netlist in the unit tests |
 | Yosys                    | reading the written Liberty in sign-off, and mapping `designs/shift4.v` onto it                     |
-| tclsh 8.6 with tcllib    | the package, its scripts and tests (tcllib from Debian's package `tcllib`)                           |
+| tclsh 8.6 with tcllib    | the package, its scripts and tests (tcllib from Debian's package `tcllib`, also for the Monte Carlo draws) |
 | signoff                  | judging the built Liberty against the kit and against its own ngspice runs                            |
 
 ## 3. Repository layout
