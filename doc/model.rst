@@ -164,8 +164,8 @@ The initial spread (M8) scales with the threshold of the minimum pMOS,
 by the constant-current bench of section 6 at \|Vds\| 0.05 V, and a bench
 that fails is an error, never a default. At typ_1p20V_25C it measured
 442.7185 mV, in the run ``make study STUDY_CORNER=typ_1p20V_25C`` of
-2026-12-20 on commit 9c8498b with uncommitted changes in the working tree
-(report "Drain-current study, typ_1p20V_25C" in reports/).
+2026-12-20 on commit 3ff5611 (report "Drain-current study,
+typ_1p20V_25C" in reports/).
 
 The initial sigma that (M8) gives from that value is listed below for the
 minimum pMOS and the sizes of section 6.
@@ -261,9 +261,9 @@ no copy of the wrapper. The bench is given in the table below.
      - all 84 benches of a corner in one ngspice deck
 
 The measured shifts at typ_1p20V_25C are listed below, in mV, from the run
-``make study STUDY_CORNER=typ_1p20V_25C`` of 2026-12-20 on commit 9c8498b
-with uncommitted changes in the working tree (report "Drain-current study,
-typ_1p20V_25C" in reports/).
+``make study STUDY_CORNER=typ_1p20V_25C`` of 2026-12-20 on commit 3ff5611
+(report "Drain-current study, typ_1p20V_25C" in reports/). The figures
+equal those of an earlier run on the same code.
 
 .. list-table::
    :header-rows: 1

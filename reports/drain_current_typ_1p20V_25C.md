@@ -1,6 +1,6 @@
 # Drain-current study, typ_1p20V_25C
 
-Written by scripts/study.tcl. Run: `make study STUDY_CORNER=typ_1p20V_25C` on 2026-12-20, commit 9c8498b, with uncommitted changes in the working tree.
+Written by scripts/study.tcl. Run: `make study STUDY_CORNER=typ_1p20V_25C` on 2026-12-20, commit 3ff5611.
 
 Each pMOS size of the six studied cells is swept in one ngspice deck (drain_current.sp in build/run/study/typ_1p20V_25C), gate from 0 V to -1.20 V in 1 mV steps, source and bulk at 0 V and drain at -|Vds|. The threshold is the magnitude of the gate voltage at which the drain current reaches 100 nA times W/L, interpolated linearly between sweep points. The measured shift is the threshold less that of the unshifted device of the same size and |Vds|. The gate-series source is placed in series with the gate of the kit device, and delvto is passed to the PSP instance by a copy of the kit wrapper written to the run folder.
 
