@@ -13,7 +13,7 @@ define sg13g2_dfrbp_1 {
 
     # state variables
     probabilities   {CLK 0.5 D 0.5 RESET_B 1.0}
-    stored          {Q D}
+    stored          Q
 
     # arcs: pin, related pin, timing type and sense, and the side state held
     # while the arc is measured

@@ -42,8 +42,30 @@ proc ::undac::cell::get {name} {
         if {![dict exists $cells $name]} {
             error "undac: $path does not define cell '$name'"
         }
+        if {[catch {confirm $name} message]} {
+            dict unset cells $name
+            error $message
+        }
     }
     return [dict get $cells $name]
+}
+
+# A described cell must be one of the kit's, with the same ports in its
+# netlist and a cell group in the Liberty of the typical corner.
+proc ::undac::cell::confirm {name} {
+    variable cells
+    set description [dict get $cells $name]
+    if {[catch {::undac::kit::subckt $name} subckt]} {
+        error "undac: cell description $name names no cell of the kit netlist: $subckt"
+    }
+    if {[dict get $subckt ports] ne [dict get $description ports]} {
+        error "undac: cell description $name gives ports '[dict get $description ports]',\
+               the kit netlist '[dict get $subckt ports]'"
+    }
+    if {[catch {::undac::kit::cell_in_liberty $name typ_1p20V_25C} message]} {
+        error "undac: cell description $name names no cell of the kit Liberty: $message"
+    }
+    return $name
 }
 
 proc ::undac::cell::names {} {

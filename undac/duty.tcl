@@ -25,53 +25,163 @@ namespace eval ::undac::duty {
 }
 
 # ------------------------------------------------------------------
-# States
+# Expressions
 # ------------------------------------------------------------------
 
-# Clock, next-state pin, clear and preset of a flip-flop description.
-proc ::undac::duty::sequence {cell} {
-    set description [::undac::cell::get $cell]
-    set sequential [dict get $description sequential]
-    if {[llength $sequential] % 2 != 0} {
-        error "undac: cell $cell: sequential '$sequential' is not a list of keys and values"
+# Liberty Boolean expression as a Tcl expression over pin levels: pins,
+# 0 and 1, ! for not, * or & for and, + or | for or, ^ for xor, and
+# parentheses. Returns {tcl pins}.
+proc ::undac::duty::expression {text} {
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!*&+|^()]|\S} $text]
+    set tcl ""
+    set pins {}
+    foreach token $tokens {
+        switch -regexp -- $token {
+            {^[A-Za-z_]} {
+                append tcl " \$level($token)"
+                if {$token ni $pins} {
+                    lappend pins $token
+                }
+            }
+            {^[01]$}    { append tcl " $token" }
+            {^!$}       { append tcl " !" }
+            {^[*&]$}    { append tcl " &&" }
+            {^[+|]$}    { append tcl " ||" }
+            {^\^$}      { append tcl " ^" }
+            {^[()]$}    { append tcl " $token" }
+            default {
+                error "undac: expression '$text' has '$token', which is no pin or operator"
+            }
+        }
     }
-    if {![dict exists $sequential group] || [dict get $sequential group] ne "ff"} {
-        error "undac: cell $cell: the state walk handles a flip-flop (group ff) only"
+    if {[llength $tokens] == 0} {
+        error "undac: expression '$text' is empty"
+    }
+    array set level {}
+    foreach pin $pins {
+        set level($pin) 0
+    }
+    if {[catch {expr $tcl} message]} {
+        error "undac: expression '$text' is garbled ($message)"
+    }
+    return [list $tcl $pins]
+}
+
+# Value 0 or 1 of an expression for LEVELS ({pin level ...}).
+proc ::undac::duty::evaluate {text levels} {
+    lassign [expression $text] tcl pins
+    array set level {}
+    foreach pin $pins {
+        if {![dict exists $levels $pin]} {
+            error "undac: expression '$text' needs the level of $pin"
+        }
+        set level($pin) [dict get $levels $pin]
+    }
+    # the translated text is evaluated as an expression of its own
+    return [expr "($tcl) ? 1 : 0"]
+}
+
+# Probability that an expression is 1, for independent inputs with the
+# probabilities CHANCE ({pin p ...}).
+proc ::undac::duty::chance_of {text chance} {
+    lassign [expression $text] tcl pins
+    set total 0.0
+    set count [llength $pins]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set levels [dict create]
+        set weight 1.0
+        set index 0
+        foreach pin $pins {
+            set bit [expr {($code >> $index) & 1}]
+            incr index
+            set p [dict get $chance $pin]
+            set weight [expr {$weight * ($bit ? $p : 1.0 - $p)}]
+            dict set levels $pin $bit
+        }
+        if {[evaluate $text $levels]} {
+            set total [expr {$total + $weight}]
+        }
+    }
+    return $total
+}
+
+# ------------------------------------------------------------------
+# Storage
+# ------------------------------------------------------------------
+
+# Storage element of a cell: kind (ff or latch), control {pin active}
+# (the clock edge or the enable level), data (the next_state or data_in
+# expression), clear and preset {pin asserted}, and both (the stored
+# value while clear and preset are both asserted, or ""). A description
+# whose sequential group is no ff or latch gives the element as storage.
+proc ::undac::duty::storage {cell} {
+    set description [::undac::cell::get $cell]
+    set spec [dict get $description sequential]
+    if {[dict exists $description storage]} {
+        set spec [dict get $description storage]
+    }
+    if {[catch {dict size $spec}]} {
+        error "undac: cell $cell: storage '$spec' is not a list of keys and values"
     }
     set inputs [dict get $description inputs]
-    set result [dict create]
-    foreach key {clocked_on next_state} {
-        if {![dict exists $sequential $key]} {
-            error "undac: cell $cell: sequential lacks $key"
+    set group [expr {[dict exists $spec group] ? [dict get $spec group] : ""}]
+    switch -- $group {
+        ff      { set keys {clocked_on next_state} }
+        latch   { set keys {enable data_in} }
+        default {
+            error "undac: cell $cell: the state walk needs an ff or latch storage element, not '$group'"
         }
-        set pin [dict get $sequential $key]
-        if {$pin ni $inputs} {
-            error "undac: cell $cell: $key '$pin' is not a single input pin"
-        }
-        dict set result $key $pin
     }
-
-    # clear and preset as {pin asserted_level forced_value}
-    foreach {key forced} {clear 0 preset 1} {
-        if {![dict exists $sequential $key]} {
-            continue
+    foreach key $keys {
+        if {![dict exists $spec $key]} {
+            error "undac: cell $cell: the $group group lacks $key"
         }
-        set expression [dict get $sequential $key]
-        if {[regexp {^!(\w+)$} $expression -> pin]} {
-            set asserted 0
-        } elseif {[regexp {^\w+$} $expression]} {
-            set pin $expression
-            set asserted 1
-        } else {
-            error "undac: cell $cell: $key '$expression' is not a pin or an inverted pin"
-        }
+    }
+    lassign $keys control_key data_key
+    set result [dict create kind $group both ""]
+    dict set result control [pin_level $cell $control_key [dict get $spec $control_key] $inputs]
+    set data [dict get $spec $data_key]
+    foreach pin [lindex [expression $data] 1] {
         if {$pin ni $inputs} {
-            error "undac: cell $cell: $key pin '$pin' is not an input"
+            error "undac: cell $cell: $data_key '$data' names '$pin', which is not an input"
         }
-        dict set result $key [list $pin $asserted $forced]
+    }
+    dict set result data $data
+
+    foreach key {clear preset} {
+        if {[dict exists $spec $key]} {
+            dict set result $key [pin_level $cell $key [dict get $spec $key] $inputs]
+        }
+    }
+    if {[dict exists $spec clear_preset_var1]} {
+        set value [dict get $spec clear_preset_var1]
+        if {$value ni {H L}} {
+            error "undac: cell $cell: clear_preset_var1 '$value' is not H or L"
+        }
+        dict set result both [expr {$value eq "H" ? 1 : 0}]
     }
     return $result
 }
+
+# {pin active} of an expression that is a pin or an inverted pin.
+proc ::undac::duty::pin_level {cell key text inputs} {
+    if {[regexp {^!(\w+)$} $text -> pin]} {
+        set active 0
+    } elseif {[regexp {^\w+$} $text]} {
+        set pin $text
+        set active 1
+    } else {
+        error "undac: cell $cell: $key '$text' is not a pin or an inverted pin"
+    }
+    if {$pin ni $inputs} {
+        error "undac: cell $cell: $key pin '$pin' is not an input"
+    }
+    return [list $pin $active]
+}
+
+# ------------------------------------------------------------------
+# States
+# ------------------------------------------------------------------
 
 # Default probabilities of the description with the user's values laid
 # over them. Every value is checked, the user's and the defaults.
@@ -132,17 +242,16 @@ proc ::undac::duty::levels {key} {
 }
 
 # Returns state key -> probability over every combination of input levels
-# and stored value. A combination with clear or preset asserted forces the
-# stored value, so its other value is no state.
+# and stored value. A combination whose clear, preset or open latch forces
+# the stored value has one state; any other has two, weighted by the
+# probability of the data expression.
 proc ::undac::duty::states {cell {probabilities {}}} {
     set description [::undac::cell::get $cell]
     set inputs [dict get $description inputs]
     set chance [probabilities $cell $probabilities]
-    set control [sequence $cell]
-    lassign [dict get $description stored] stored source
-    if {$source ni $inputs} {
-        error "undac: cell $cell: stored $stored takes its probability from '$source', which is not an input"
-    }
+    set element [storage $cell]
+    set stored [dict get $description stored]
+    set stored_one [chance_of [dict get $element data] $chance]
 
     set combinations {{}}
     foreach pin $inputs {
@@ -160,34 +269,124 @@ proc ::undac::duty::states {cell {probabilities {}}} {
             set p [dict get $chance $pin]
             set weight [expr {$weight * ($level ? $p : 1.0 - $p)}]
         }
-        set forced [forced_value $cell $control $combination]
+        set forced [forced_value $cell $element $combination]
         if {$forced ne ""} {
             dict set states [key [concat $combination [list $stored $forced]]] $weight
             continue
         }
-        set p [dict get $chance $source]
-        dict set states [key [concat $combination [list $stored 0]]] [expr {$weight * (1.0 - $p)}]
-        dict set states [key [concat $combination [list $stored 1]]] [expr {$weight * $p}]
+        dict set states [key [concat $combination [list $stored 0]]] [expr {$weight * (1.0 - $stored_one)}]
+        dict set states [key [concat $combination [list $stored 1]]] [expr {$weight * $stored_one}]
     }
     return $states
 }
 
-# Stored value forced by an asserted clear or preset, or "".
-proc ::undac::duty::forced_value {cell control levels} {
-    set forced ""
-    foreach key {clear preset} {
-        if {![dict exists $control $key]} {
-            continue
-        }
-        lassign [dict get $control $key] pin asserted value
-        if {[dict get $levels $pin] == $asserted} {
-            if {$forced ne ""} {
-                error "undac: cell $cell: clear and preset both asserted in [key $levels]"
+# Stored value forced by an asserted clear or preset or by an open latch,
+# or "".
+proc ::undac::duty::forced_value {cell element levels} {
+    set asserted {}
+    foreach {key value} {clear 0 preset 1} {
+        if {[dict exists $element $key]} {
+            lassign [dict get $element $key] pin active
+            if {[dict get $levels $pin] == $active} {
+                lappend asserted $key $value
             }
-            set forced $value
         }
     }
-    return $forced
+    if {[llength $asserted] == 4} {
+        if {[dict get $element both] eq ""} {
+            error "undac: cell $cell: clear and preset both asserted in [key $levels], and the description gives no clear_preset_var1"
+        }
+        return [dict get $element both]
+    }
+    if {[llength $asserted] == 2} {
+        return [lindex $asserted 1]
+    }
+    if {[dict get $element kind] eq "latch"} {
+        lassign [dict get $element control] pin active
+        if {[dict get $levels $pin] == $active} {
+            return [evaluate [dict get $element data] $levels]
+        }
+    }
+    return ""
+}
+
+# Input moves {pin level} that bring the cell from any state to LEVELS
+# with VALUE stored. The element is closed and every other input set to
+# its level. A free state then writes VALUE through the data expression,
+# flipping the fewest data inputs that make it equal VALUE: a flip-flop
+# takes a capture edge, a latch opens and closes. The flipped inputs
+# return to their levels only after the element has closed, and the
+# clock or enable goes to its own level last.
+proc ::undac::duty::moves {cell element inputs levels value forced} {
+    lassign [dict get $element control] control active
+    set asynchronous {}
+    foreach key {clear preset} {
+        if {[dict exists $element $key]} {
+            lappend asynchronous [lindex [dict get $element $key] 0]
+        }
+    }
+    set moves [list [list $control [expr {!$active}]]]
+    foreach pin $inputs {
+        if {$pin ne $control} {
+            lappend moves [list $pin [dict get $levels $pin]]
+        }
+    }
+
+    if {!$forced} {
+        set flipped [flips $cell $element $levels $value $asynchronous]
+        foreach pin $flipped {
+            lappend moves [list $pin [expr {![dict get $levels $pin]}]]
+        }
+
+        # a flip-flop goes to its clock level from the capture edge, so
+        # that a high clock gives no second edge
+        lappend moves [list $control $active]
+        if {[dict get $element kind] eq "ff"} {
+            lappend moves [list $control [dict get $levels $control]]
+        } else {
+            lappend moves [list $control [expr {!$active}]]
+        }
+        foreach pin $flipped {
+            lappend moves [list $pin [dict get $levels $pin]]
+        }
+    }
+    lappend moves [list $control [dict get $levels $control]]
+    return $moves
+}
+
+# Fewest data inputs to flip from LEVELS so that the data expression
+# gives VALUE, the first such set in input order. The clock or enable and
+# the clear and preset are never flipped.
+proc ::undac::duty::flips {cell element levels value fixed} {
+    set data [dict get $element data]
+    set candidates {}
+    foreach pin [lindex [expression $data] 1] {
+        if {$pin ne [lindex [dict get $element control] 0] && $pin ni $fixed} {
+            lappend candidates $pin
+        }
+    }
+    set count [llength $candidates]
+    for {set size 0} {$size <= $count} {incr size} {
+        for {set code 0} {$code < (1 << $count)} {incr code} {
+            set chosen {}
+            for {set bit 0} {$bit < $count} {incr bit} {
+                if {($code >> $bit) & 1} {
+                    lappend chosen [lindex $candidates $bit]
+                }
+            }
+            if {[llength $chosen] != $size} {
+                continue
+            }
+            set trial $levels
+            foreach pin $chosen {
+                dict set trial $pin [expr {![dict get $levels $pin]}]
+            }
+            if {[evaluate $data $trial] == $value} {
+                return $chosen
+            }
+        }
+    }
+    error "undac: cell $cell: no setting of the data inputs stores $value in state [key $levels]"
 }
 
 # ------------------------------------------------------------------
@@ -226,32 +425,27 @@ proc ::undac::duty::nodes {subckt} {
     return $nodes
 }
 
-# Input edges of the walk. Each state gets six steps and a hold: the
-# clock low, side inputs to their levels, data to the stored value, a
-# rising clock edge, the clock to its level, the data to its level. A
-# state with the clock high keeps it high from the capture edge, so its
-# data moves only after the master latch has closed.
+# Input edges of the walk: the moves of each state one step apart, then a
+# hold, with two samples at the end of the hold.
 proc ::undac::duty::schedule {cell states vdd} {
     variable timing
     set description [::undac::cell::get $cell]
     set inputs [dict get $description inputs]
-    set control [sequence $cell]
-    set clock [dict get $control clocked_on]
-    set data  [dict get $control next_state]
-    set step  [dict get $timing step]
-    set ramp  [dict get $timing ramp]
-    set hold  [dict get $timing hold]
-    set gap   [dict get $timing gap]
-    lassign [dict get $description stored] stored
+    set element [storage $cell]
+    set stored [dict get $description stored]
+    set step [dict get $timing step]
+    set ramp [dict get $timing ramp]
+    set hold [dict get $timing hold]
+    set gap  [dict get $timing gap]
 
-    # start with clear asserted and every other input low
+    # start with the clear asserted and every other input low
     set start [dict create]
     foreach pin $inputs {
         dict set start $pin 0
     }
-    if {[dict exists $control clear]} {
-        lassign [dict get $control clear] pin asserted
-        dict set start $pin $asserted
+    if {[dict exists $element clear]} {
+        lassign [dict get $element clear] pin active
+        dict set start $pin $active
     }
     set edges [dict create]
     foreach pin $inputs {
@@ -262,16 +456,10 @@ proc ::undac::duty::schedule {cell states vdd} {
     set time 0.0
     foreach key $states {
         set levels [levels $key]
-        set q [dict get $levels $stored]
-        set moves [list [list $clock 0]]
-        foreach pin $inputs {
-            if {$pin ne $clock && $pin ne $data} {
-                lappend moves [list $pin [dict get $levels $pin]]
-            }
-        }
-        lappend moves [list $data $q] [list $clock 1] \
-            [list $clock [dict get $levels $clock]] [list $data [dict get $levels $data]]
-
+        set value [dict get $levels $stored]
+        dict unset levels $stored
+        set forced [expr {[forced_value $cell $element $levels] ne ""}]
+        set moves [moves $cell $element $inputs $levels $value $forced]
         set number 0
         foreach move $moves {
             lassign $move pin level
@@ -289,6 +477,7 @@ proc ::undac::duty::schedule {cell states vdd} {
     }
     return [dict create stimulus $stimulus slots $slots stop [expr {$time + $step}]]
 }
+
 
 proc ::undac::duty::pwl_lines {name node points} {
     set lines [list "V$name $node 0 PWL("]
@@ -320,7 +509,7 @@ proc ::undac::duty::walk {cell corner folder {mission_vdd ""}} {
     set description [::undac::cell::get $cell]
     set power  [dict get $description power]
     set ground [dict get $description ground]
-    lassign [dict get $description stored] stored
+    set stored [dict get $description stored]
 
     set subckt [::undac::kit::subckt $cell]
     set ports [dict get $subckt ports]
