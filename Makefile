@@ -66,6 +66,14 @@ study:
 	$(TCLSH) scripts/study.tcl -corner $(STUDY_CORNER) -root $(BUILD) \
 	    -out reports/drain_current_$(STUDY_CORNER).md -run "make study STUDY_CORNER=$(STUDY_CORNER)"
 
+# ------------------------------------------------------------------
+# Stress duty of the described cells
+# ------------------------------------------------------------------
+.PHONY: duty
+duty:
+	$(TCLSH) scripts/duty_report.tcl -corner typ_1p20V_25C -condition aged10y -root $(BUILD) \
+	    -out reports/duty_typ_1p20V_25C.md -run "make duty"
+
 check: test sample map offgrid signoff
 	$(MAKE) report REPORT_RUN="make check"
 

@@ -395,3 +395,93 @@ The study runs with ``make study`` (``STUDY_CORNER`` selects the corner),
 which writes its report to reports/ and fails when the gate-series source
 misses the bound at any point. tests/test_study.tcl runs it at
 typ_1p20V_25C and holds the cases of its check.
+
+7. Stress duty
+==============
+
+A pMOS is under stress while its gate is low and its higher channel
+terminal is high, that is while the higher of its drain and source lies
+more than VDD/2 above its gate. Its stress duty is the probability of that
+condition over the input and stored states of the cell, with every input
+taken as independent and at the probability of its high level. The node
+levels of each state are found by ngspice, not by a logic model, so a
+device in a series stack or a transmission gate is judged by the levels
+that its own terminals settle at.
+
+One transient per cell and supply visits every state. Each state is
+reached from the one before by a fixed order of input moves, 0.5 ns apart:
+the storage element is closed, every other input goes to its level, the
+stored value is written through the data inputs (the fewest that make the
+data expression equal the value, in the order of the cell's inputs), a
+flip-flop takes a capture edge or a latch opens and closes, the written
+inputs return to their levels, and the clock or enable goes to its own
+level last. Each state is then held for 20 ns and every node is sampled
+0.2 ns before the end of the hold and at its end. A state whose stored
+node is more than 10% of VDD from its value, a port or gate-driving node
+more than 10% of VDD from a rail, a node that moves by more than 1 mV
+between the two samples, or a pMOS whose stress decision lies within 10%
+of VDD of VDD/2 stops the walk with an error that names the state. The
+node samples of every state are written to the run folder.
+
+The storage element of each cell and its default probabilities are given
+in the table below. A clear, a preset or an open latch forces the stored
+value, so such a combination of inputs is one state. Any other combination
+is two states, weighted by the probability that the data expression is
+high. Where clear and preset are both asserted, the stored value is that
+of ``clear_preset_var1``, and the walk checks it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 10 16 20 14 23
+
+   * - Cell
+     - Storage
+     - Clock or enable
+     - Data
+     - States
+     - Default probabilities
+   * - sg13g2_dfrbp_1, sg13g2_dfrbp_2
+     - ff
+     - CLK rising
+     - D, clear !RESET_B
+     - 12
+     - CLK 0.5, D 0.5, RESET_B 1
+   * - sg13g2_sdfbbp_1
+     - ff
+     - CLK rising
+     - (SCE*SCD)+(!SCE*D), clear !RESET_B, preset !SET_B
+     - 80
+     - CLK 0.5, D 0.5, SCD 0.5, SCE 0, RESET_B 1, SET_B 1
+   * - sg13g2_dlhq_1
+     - latch
+     - GATE high
+     - D
+     - 6
+     - D 0.5, GATE 0.5
+   * - sg13g2_dllrq_1
+     - latch
+     - GATE_N low
+     - D, clear !RESET_B
+     - 10
+     - D 0.5, GATE_N 0.5, RESET_B 1
+   * - sg13g2_slgcp_1
+     - latch on int_GATE
+     - CLK low
+     - GATE+SCE
+     - 12
+     - CLK 0.5, GATE 0.5, SCE 0
+
+The clock gate has no ``ff`` or ``latch`` group in Liberty. Its enable
+latch is open while CLK is low and drives the internal node ``int_GATE``,
+so the walk treats it as a latch on that node. The probabilities can be
+given per cell (``report_stress_duty -probabilities``), or taken inside
+OpenSTA from the propagated activity of an instance, whose duty is the
+probability of the high level (three decimals, as OpenSTA gives it). The
+cell's clock pin must then carry a clock. OpenSTA 3.1.0 leaves case
+analysis and tied inputs out of the activity, so a pin held at a logic
+level takes that level as its probability.
+
+The duty of every pMOS of the six cells at their default probabilities is
+listed in the report "Stress duty of the described cells, typ_1p20V_25C
+aged10y" in reports/, made by
+``make duty``.

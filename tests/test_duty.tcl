@@ -346,3 +346,215 @@ test duty_bad_probability {
     ::undac::duty::pmos_duty $::test_duty::cell $::test_duty::corner \
         $::test_duty::folder {D 1.1}
 } -error "*probability of D 1.1 is outside 0 to 1*"
+
+# ------------------------------------------------------------------
+# Expressions
+# ------------------------------------------------------------------
+test expression_mux_select_high {
+    ::undac::duty::evaluate {(SCE*SCD)+(!SCE*D)} {SCE 1 SCD 0 D 1}
+} 0
+
+test expression_mux_select_low {
+    ::undac::duty::evaluate {(SCE*SCD)+(!SCE*D)} {SCE 0 SCD 0 D 1}
+} 1
+
+test expression_or_words {
+    list [::undac::duty::evaluate {GATE+SCE} {GATE 0 SCE 0}] \
+        [::undac::duty::evaluate {GATE | SCE} {GATE 0 SCE 1}] \
+        [::undac::duty::evaluate {A & !B} {A 1 B 0}] \
+        [::undac::duty::evaluate {A ^ B} {A 1 B 1}]
+} {0 1 1 0}
+
+test expression_pins {
+    lindex [::undac::duty::expression {(SCE*SCD)+(!SCE*D)}] 1
+} {SCE SCD D}
+
+# hand: 0.25*0.8 + 0.75*0.2 = 0.35
+test chance_mux_hand {
+    ::undac::duty::chance_of {(SCE*SCD)+(!SCE*D)} {SCE 0.25 SCD 0.8 D 0.2}
+} -within {0.35 1e-12}
+
+# hand: 1 - 0.8*0.9 = 0.28
+test chance_or_hand {
+    ::undac::duty::chance_of {GATE+SCE} {GATE 0.2 SCE 0.1}
+} -within {0.28 1e-12}
+
+test expression_garbled {
+    ::undac::duty::expression {(D*}
+} -error "*expression '(D\\*' is garbled*"
+
+test expression_bad_token {
+    ::undac::duty::expression {D % Q}
+} -error "*expression 'D % Q' has '%'*"
+
+test expression_empty {
+    ::undac::duty::expression { }
+} -error "*expression ' ' is empty*"
+
+test expression_missing_level {
+    ::undac::duty::evaluate {SCE*SCD} {SCE 1}
+} -error "*needs the level of SCD*"
+
+# ------------------------------------------------------------------
+# Storage of each cell
+# ------------------------------------------------------------------
+test storage_scan_flop {
+    set element [::undac::duty::storage sg13g2_sdfbbp_1]
+    list [dict get $element kind] [dict get $element control] [dict get $element clear] \
+        [dict get $element preset] [dict get $element both]
+} {ff {CLK 1} {RESET_B 0} {SET_B 0} 1}
+
+test storage_latch_low_enable {
+    set element [::undac::duty::storage sg13g2_dllrq_1]
+    list [dict get $element kind] [dict get $element control] [dict get $element data] \
+        [dict get $element clear]
+} {latch {GATE_N 0} D {RESET_B 0}}
+
+test storage_clock_gate {
+    set element [::undac::duty::storage sg13g2_slgcp_1]
+    list [dict get $element kind] [dict get $element control] [dict get $element data]
+} {latch {CLK 0} GATE+SCE}
+
+# ------------------------------------------------------------------
+# States of every cell
+# ------------------------------------------------------------------
+foreach {case_name case_cell case_count} {
+    dfrbp_1 sg13g2_dfrbp_1 12  dfrbp_2 sg13g2_dfrbp_2 12  sdfbbp_1 sg13g2_sdfbbp_1 80
+    dlhq_1  sg13g2_dlhq_1  6   dllrq_1 sg13g2_dllrq_1 10  slgcp_1  sg13g2_slgcp_1 12
+} {
+    test states_count_$case_name [list dict size [list {*}[::undac::duty::states $case_cell]]] $case_count
+    test states_sum_default_$case_name [list ::test_duty::total [::undac::duty::states $case_cell]] \
+        -within {1.0 1e-12}
+    set case_user {}
+    set case_step 0.15
+    foreach case_pin [dict get [::undac::cell::get $case_cell] inputs] {
+        lappend case_user $case_pin $case_step
+        set case_step [expr {$case_step + 0.17}]
+    }
+    test states_sum_unequal_$case_name \
+        [list ::test_duty::total [::undac::duty::states $case_cell $case_user]] -within {1.0 1e-12}
+    test probability_below_zero_$case_name \
+        [list ::undac::duty::states $case_cell [list [dict get [::undac::cell::get $case_cell] clock] -0.1]] \
+        -error "*probability of [dict get [::undac::cell::get $case_cell] clock] -0.1 is outside 0 to 1*"
+    test probability_above_one_$case_name \
+        [list ::undac::duty::states $case_cell [list [lindex [dict get [::undac::cell::get $case_cell] inputs] end] 1.1]] \
+        -error "*probability of * 1.1 is outside 0 to 1*"
+    test probability_unknown_pin_$case_name \
+        [list ::undac::duty::states $case_cell {nokit_pin 0.5}] -error "*unknown pin 'nokit_pin'*"
+}
+
+# both asserted: the stored value of clear_preset_var1 (H)
+test states_clear_and_preset {
+    set states [::undac::duty::states sg13g2_sdfbbp_1 {RESET_B 0.5 SET_B 0.5}]
+    list [dict exists $states {CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 SET_B=0 Q=1}] \
+        [dict exists $states {CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 SET_B=0 Q=0}]
+} {1 0}
+
+# an open latch holds D, a closed one either value
+test states_latch_open {
+    set states [::undac::duty::states sg13g2_dlhq_1 {D 0.2 GATE 0.3}]
+    list [dict exists $states {D=1 GATE=1 Q=0}] [format %.4f [dict get $states {D=1 GATE=1 Q=1}]] \
+        [format %.4f [dict get $states {D=1 GATE=0 Q=0}]]
+} {0 0.0600 0.1120}
+
+# a description without the clock's probability
+test probability_missing_clock {
+    set saved $::undac::cell::cells
+    set description [dict get $saved sg13g2_dfrbp_1]
+    dict set ::undac::cell::cells sg13g2_dfrbp_1 probabilities {D 0.5 RESET_B 1.0}
+    set code [catch {::undac::duty::states sg13g2_dfrbp_1} message]
+    set ::undac::cell::cells $saved
+    list $code $message
+} {1 {undac: cell sg13g2_dfrbp_1: the description gives no probability for input CLK}}
+
+# ------------------------------------------------------------------
+# Moves of one state
+# ------------------------------------------------------------------
+# scan flop, SCE high: Q=1 is written through SCD, with one capture edge
+test moves_scan_write {
+    set element [::undac::duty::storage sg13g2_sdfbbp_1]
+    ::undac::duty::moves sg13g2_sdfbbp_1 $element {CLK D RESET_B SCD SCE SET_B} \
+        {CLK 1 D 1 RESET_B 1 SCD 0 SCE 1 SET_B 1} 1 0
+} {{CLK 0} {D 1} {RESET_B 1} {SCD 0} {SCE 1} {SET_B 1} {SCD 1} {CLK 1} {CLK 1} {SCD 0} {CLK 1}}
+
+# clock gate, CLK high: 0 needs both GATE and SCE low while the latch is open
+test moves_gate_two_flips {
+    set element [::undac::duty::storage sg13g2_slgcp_1]
+    ::undac::duty::moves sg13g2_slgcp_1 $element {CLK GATE SCE} {CLK 1 GATE 1 SCE 1} 0 0
+} {{CLK 1} {GATE 1} {SCE 1} {GATE 0} {SCE 0} {CLK 0} {CLK 1} {GATE 1} {SCE 1} {CLK 1}}
+
+test moves_latch_forced {
+    set element [::undac::duty::storage sg13g2_dllrq_1]
+    ::undac::duty::moves sg13g2_dllrq_1 $element {D GATE_N RESET_B} {D 1 GATE_N 0 RESET_B 1} 1 1
+} {{GATE_N 1} {D 1} {RESET_B 1} {GATE_N 0}}
+
+# ------------------------------------------------------------------
+# Hand duties of every cell
+# ------------------------------------------------------------------
+namespace eval ::test_duty {
+    proc cell_duty {cell device probabilities} {
+        variable corner
+        variable folder
+        return [dict get [::undac::duty::pmos_duty $cell $corner [file join $folder $cell] \
+                              $probabilities] $device]
+    }
+}
+
+# data pMOS XP1 (Db D VDD) is stressed while D is low
+test duty_hand_dfrbp_2 {::test_duty::cell_duty sg13g2_dfrbp_2 XP1 {D 0.2}} -within {0.8 1e-9}
+
+# Q driver XP16 is stressed while Q is high: P(D) P(RESET_B) = 0.2 * 0.9
+test duty_hand_dfrbp_2_output {
+    ::test_duty::cell_duty sg13g2_dfrbp_2 XP16 {D 0.2 RESET_B 0.9}
+} -within {0.18 1e-9}
+
+# Q driver XP23 is stressed while Q is high: 0.25*0.8 + 0.75*0.2 = 0.35
+test duty_hand_sdfbbp_1 {
+    ::test_duty::cell_duty sg13g2_sdfbbp_1 XP23 {SCE 0.25 SCD 0.8 D 0.2}
+} -within {0.35 1e-9}
+
+# scan data pMOS XP4 (net2 SCD VDD) is stressed while SCD is low
+test duty_hand_sdfbbp_1_scan {
+    ::test_duty::cell_duty sg13g2_sdfbbp_1 XP4 {SCE 0.25 SCD 0.8 D 0.2}
+} -within {0.2 1e-9}
+
+# Q driver XP8 is stressed while Q is high, which is P(D) open or closed
+test duty_hand_dlhq_1 {::test_duty::cell_duty sg13g2_dlhq_1 XP8 {D 0.2 GATE 0.3}} -within {0.2 1e-9}
+
+# clear pMOS XP8 (gate RESET_B) and Q driver XP9: 0.9 * 0.2
+test duty_hand_dllrq_1 {
+    set probabilities {D 0.2 GATE_N 0.5 RESET_B 0.9}
+    list [format %.9f [::test_duty::cell_duty sg13g2_dllrq_1 XP8 $probabilities]] \
+        [format %.9f [::test_duty::cell_duty sg13g2_dllrq_1 XP9 $probabilities]]
+} {0.100000000 0.180000000}
+
+# GCLK driver XP10 is stressed while GCLK is high: 0.5 * (1 - 0.8*0.9)
+test duty_hand_slgcp_1 {
+    ::test_duty::cell_duty sg13g2_slgcp_1 XP10 {CLK 0.5 GATE 0.2 SCE 0.1}
+} -within {0.14 1e-9}
+
+# two unequal probabilities in both orders: D drives XP2 (Db D VDD), GATE
+# drives XP0 (GATE_B GATE VDD)
+test duty_unequal_data_first {
+    set duties [::undac::duty::pmos_duty sg13g2_dlhq_1 $::test_duty::corner \
+                    [file join $::test_duty::folder sg13g2_dlhq_1] {D 0.2 GATE 0.7}]
+    format "%.4f %.4f" [dict get $duties XP2] [dict get $duties XP0]
+} {0.8000 0.3000}
+
+test duty_unequal_data_second {
+    set duties [::undac::duty::pmos_duty sg13g2_dlhq_1 $::test_duty::corner \
+                    [file join $::test_duty::folder sg13g2_dlhq_1] {D 0.7 GATE 0.2}]
+    format "%.4f %.4f" [dict get $duties XP2] [dict get $duties XP0]
+} {0.3000 0.8000}
+
+# In the clock gate's input NOR, XP3 (gate GATE) sits below XP2 (gate SCE).
+# With SCE high its source node is pulled down through it, so it is
+# stressed only while both are low: 0.8 * 0.3 in both orders.
+test duty_stack_clock_gate {
+    set first [::undac::duty::pmos_duty sg13g2_slgcp_1 $::test_duty::corner \
+                   [file join $::test_duty::folder sg13g2_slgcp_1] {GATE 0.2 SCE 0.7}]
+    set second [::undac::duty::pmos_duty sg13g2_slgcp_1 $::test_duty::corner \
+                    [file join $::test_duty::folder sg13g2_slgcp_1] {GATE 0.7 SCE 0.2}]
+    format "%.4f %.4f %.4f %.4f" [dict get $first XP3] [dict get $first XP2] \
+        [dict get $second XP3] [dict get $second XP2]
+} {0.2400 0.3000 0.2400 0.8000}

@@ -58,4 +58,8 @@ namespace eval ::test_flow {
     test probability_range {::undac::flow::set_probabilities $cell {D 1.1}} -error {*outside 0 to 1*}
 
     test jobs_checked {::undac::flow::characterize {} {} {} build/none 0} -error {*-jobs '0'*}
+    test cell_without_arcs {
+        ::undac::flow::characterize sg13g2_dlhq_1 typ_1p20V_25C fresh build/test/none 1
+    } -error {*cell sg13g2_dlhq_1 has no arcs in its description*}
+    test cell_without_arcs_writes_nothing {file exists build/test/none} 0
 }

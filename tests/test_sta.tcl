@@ -187,6 +187,147 @@ test sigma_by_hand {
 } {1 1 1 1}
 
 # ------------------------------------------------------------------
+# Instances, one run
+# ------------------------------------------------------------------
+# two_flops.sdc holds rst_n at 1 by case analysis. The last pin cases
+# call the activity reader directly with made-up values.
+set body {
+    read_liberty {@LIBERTY@}
+    read_verilog {@CASES@/two_flops.v}
+    link_design two_flops
+    read_sdc {@CASES@/two_flops.sdc}
+    set_power_activity -input_ports [get_ports d] -density 0.1 -duty 0.2
+    puts "== low"
+    report_stress_duty -instance first -root {@ROOT@}
+    puts "== cell"
+    report_stress_duty -cell sg13g2_dfrbp_1 -probabilities {CLK 0.5 D 0.2 RESET_B 1.0} -root {@ROOT@}
+    puts "== high"
+    set_power_activity -input_ports [get_ports d] -density 0.1 -duty 0.8
+    report_stress_duty -inst first -root {@ROOT@}
+    puts "== user"
+    report_stress_duty -instance first -probabilities {D 0.3} -root {@ROOT@}
+    puts "== held"
+    unset_case_analysis [get_ports rst_n]
+    set_power_activity -input_ports [get_ports rst_n] -density 0 -duty 1
+    report_stress_duty -instance first -root {@ROOT@}
+    puts "== released"
+    set_power_activity -input_ports [get_ports rst_n] -density 0.1 -duty 0.5
+    report_stress_duty -instance first -root {@ROOT@}
+    puts "== pins"
+    foreach {name pin activity level} {
+        duty_one           D        {1e8 1.0 propagated}     X
+        duty_zero          D        {1e8 0.0 user}           X
+        duty_above         D        {1e8 1.001 propagated}   X
+        duty_below         D        {1e8 -0.001 propagated}  X
+        duty_word          D        {1e8 abc propagated}     X
+        duty_nan           D        {1e8 NaN propagated}     X
+        garbled            D        {1e8 0.5}                X
+        unknown            D        {0 0 unknown}            X
+        constant_no_level  D        {0 0 constant}           X
+        constant_one       RESET_B  {0 0 constant}           1
+        case_zero          RESET_B  {1e8 0.5 propagated}     0
+        case_rising        D        {1e8 0.3 propagated}     ^
+        clock              CLK      {4e8 0.5 clock}          X
+        clock_missing      CLK      {1e8 0.5 propagated}     X
+        clock_user         CLK      {1e8 0.5 user}           X
+    } {
+        catch {::undac::sta::pin_probability report_stress_duty first $pin $activity $level CLK} result
+        puts "pin $name: $result"
+    }
+    puts "== end"
+}
+lassign [run_sta instances [string map [list @LIBERTY@ [::undac::kit::liberty_path $corner] \
+                                            @CASES@ $cases @ROOT@ $root] $body]] status output
+set instance_low      [section $output "== low" "== cell"]
+set instance_cell     [section $output "== cell" "== high"]
+set instance_high     [section $output "== high" "== user"]
+set instance_user     [section $output "== user" "== held"]
+set instance_held     [section $output "== held" "== released"]
+set instance_released [section $output "== released" "== pins"]
+set instance_pins     [section $output "== pins" "== end"]
+
+proc duties {text devices} {
+    lmap device $devices {lindex [stress_row $text $device] 2}
+}
+proc pin_case {text name} {
+    if {![regexp -line "^pin $name: (.*)$" $text -> result]} {
+        error "no pin case $name"
+    }
+    return $result
+}
+
+test instances_exit_zero {set status} 0
+test instance_title {
+    string match "*Stress of instance first ($cell) at $corner aged10y, 10 years at 1.200 V and 125.0 C,\
+                  probabilities CLK 0.5 D 0.2 RESET_B 1.0 (activity: CLK clock, D propagated;\
+                  logic constant: RESET_B; user: none)*" $instance_low
+} 1
+test instance_title_user {
+    string match "*probabilities CLK 0.5 D 0.3 RESET_B 1.0 (activity: CLK clock;\
+                  logic constant: RESET_B; user: D)*" $instance_user
+} 1
+
+# XP1 Db D VDD VDD is stressed while D is low: 1 - 0.2 and 1 - 0.8.
+test instance_XP1_data_low  {duties $instance_low XP1} 0.800
+test instance_XP1_data_high {duties $instance_high XP1} 0.200
+test instance_XP1_user      {duties $instance_user XP1} 0.700
+
+# XP0, XP7 and XP13 have RESET_B at their gates.
+test instance_clear_case     {duties $instance_low {XP0 XP7 XP13}} {0.000 0.000 0.000}
+test instance_clear_activity {duties $instance_held {XP0 XP7 XP13}} {0.000 0.000 0.000}
+test instance_clear_half     {duties $instance_released {XP0 XP7 XP13}} {0.500 0.500 0.500}
+test instance_held_from_activity {
+    string match "*RESET_B 1.0 (activity: CLK clock, D propagated, RESET_B propagated;\
+                  logic constant: none; user: none)*" $instance_held
+} 1
+
+test instance_rows_equal_cell {
+    set pattern {^(?:XP\d+\s.*|Vth0_min .*)$}
+    set rows [regexp -all -inline -line $pattern $instance_low]
+    list [llength $rows] [expr {$rows eq [regexp -all -inline -line $pattern $instance_cell]}]
+} {18 1}
+
+# activity reader
+test pin_duty_one      {pin_case $instance_pins duty_one} {1.0 propagated}
+test pin_duty_zero     {pin_case $instance_pins duty_zero} {0.0 user}
+test pin_duty_above {
+    string match "*report_stress_duty -instance first: pin D has the activity duty '1.001',\
+                  not a number within 0 to 1." \
+        [pin_case $instance_pins duty_above]
+} 1
+foreach {case_name case_duty} {duty_below -0.001 duty_word abc duty_nan NaN} {
+    test pin_$case_name {
+        string match "*pin D has the activity duty '$case_duty', not a number*" \
+            [pin_case $instance_pins $case_name]
+    } 1
+}
+test pin_garbled {
+    string match "*report_stress_duty -instance first: pin D has the activity '1e8 0.5',\
+                  not density, duty and origin." \
+        [pin_case $instance_pins garbled]
+} 1
+test pin_unknown {
+    string match "*pin D has no duty to read (activity origin unknown, logic value X).*" \
+        [pin_case $instance_pins unknown]
+} 1
+test pin_constant_no_level {
+    string match "*pin D has no duty to read (activity origin constant, logic value X).*" \
+        [pin_case $instance_pins constant_no_level]
+} 1
+test pin_constant_one  {pin_case $instance_pins constant_one} {1.0 constant}
+test pin_case_zero     {pin_case $instance_pins case_zero} {0.0 constant}
+test pin_case_rising   {pin_case $instance_pins case_rising} {0.3 propagated}
+test pin_clock         {pin_case $instance_pins clock} {0.5 clock}
+test pin_clock_missing {
+    string match "*report_stress_duty -instance first: pin CLK has no clock (activity origin propagated);\
+                  define it with create_clock." \
+        [pin_case $instance_pins clock_missing]
+} 1
+test pin_clock_user {
+    string match "*pin CLK has no clock (activity origin user)*" [pin_case $instance_pins clock_user]
+} 1
+
+# ------------------------------------------------------------------
 # Rejected input
 # ------------------------------------------------------------------
 foreach {case_name case_body case_error} {
@@ -211,7 +352,10 @@ foreach {case_name case_body case_error} {
     mission_hot         {set_nbti_mission -temperature 125.1} "*set_nbti_mission: mission temp 125.1 C is outside*"
     mission_cold        {set_nbti_mission -temperature -40.1} "*set_nbti_mission: mission temp -40.1 C is outside*"
     stress_no_kit_cell  {report_stress_duty -cell nokit_dff}  "*report_stress_duty: no cell description for 'nokit_dff'*"
-    stress_no_cell      {report_stress_duty -corner typ_1p20V_25C} "*report_stress_duty needs -cell.*"
+    stress_no_cell      {report_stress_duty -corner typ_1p20V_25C} "*report_stress_duty needs -cell or -instance.*"
+    stress_both         {report_stress_duty -cell sg13g2_dfrbp_1 -instance first}
+                        "*report_stress_duty takes -cell or -instance, not both.*"
+    instance_no_design  {report_stress_duty -instance first} "*report_stress_duty -instance first: no design is linked.*"
     stress_above_one    {report_stress_duty -cell sg13g2_dfrbp_1 -probabilities {D 1.1}}
                         "*report_stress_duty: cell sg13g2_dfrbp_1: probability of D 1.1 is outside 0 to 1.*"
     stress_below_zero   {report_stress_duty -cell sg13g2_dfrbp_1 -probabilities {D -0.1}}
@@ -227,6 +371,41 @@ foreach {case_name case_body case_error} {
 } {
     test reject_$case_name {
         rejected $case_name [string map [list @CASES@ $cases] $case_body]
+    } -error $case_error
+}
+
+# each with a linked design
+set design {
+    read_liberty {@LIBERTY@}
+    read_verilog {@CASES@/@DESIGN@.v}
+    link_design @DESIGN@
+}
+foreach {case_name case_body case_error} {
+    instance_no_clock   {two_flops {report_stress_duty -instance first}}
+                        "*report_stress_duty -instance first: pin CLK has no clock (activity origin propagated);\
+                         define it with create_clock.*"
+    instance_unknown    {two_flops {report_stress_duty -instance nokit_inst}}
+                        "*report_stress_duty -instance nokit_inst: no such instance in the linked design.*"
+    instance_several    {two_flops {report_stress_duty -instance *}}
+                        "*report_stress_duty -instance \* matches 2 instances.*"
+    instance_both       {two_flops {report_stress_duty -instance first -cell sg13g2_dfrbp_1}}
+                        "*report_stress_duty takes -cell or -instance, not both.*"
+    instance_neither    {two_flops {report_stress_duty -probabilities {D 0.2}}}
+                        "*report_stress_duty needs -cell or -instance.*"
+    instance_user_pin   {two_flops {create_clock -period 5 [get_ports clk]
+                                    report_stress_duty -instance first -probabilities {E 0.5}}}
+                        "*report_stress_duty: cell sg13g2_dfrbp_1: unknown pin 'E'*"
+    instance_user_above {two_flops {create_clock -period 5 [get_ports clk]
+                                    report_stress_duty -instance first -probabilities {D 1.1}}}
+                        "*report_stress_duty: cell sg13g2_dfrbp_1: probability of D 1.1 is outside 0 to 1.*"
+    instance_no_description {flop_inverter {create_clock -period 5 [get_ports clk]
+                                            report_stress_duty -instance invert}}
+                        "*report_stress_duty: no cell description for 'sg13g2_inv_1'*"
+} {
+    test reject_$case_name {
+        lassign $case_body case_design case_command
+        rejected $case_name "[string map [list @LIBERTY@ [::undac::kit::liberty_path $corner] \
+                                              @CASES@ $cases @DESIGN@ $case_design] $design]\n$case_command"
     } -error $case_error
 }
 

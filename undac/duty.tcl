@@ -333,7 +333,7 @@ proc ::undac::duty::moves {cell element inputs levels value forced} {
     }
 
     if {!$forced} {
-        set flipped [flips $cell $element $levels $value $asynchronous]
+        set flipped [flips $cell $element $inputs $levels $value $asynchronous]
         foreach pin $flipped {
             lappend moves [list $pin [expr {![dict get $levels $pin]}]]
         }
@@ -355,13 +355,15 @@ proc ::undac::duty::moves {cell element inputs levels value forced} {
 }
 
 # Fewest data inputs to flip from LEVELS so that the data expression
-# gives VALUE, the first such set in input order. The clock or enable and
-# the clear and preset are never flipped.
-proc ::undac::duty::flips {cell element levels value fixed} {
+# gives VALUE, the first such set in the description's input order, so a
+# scan flip-flop writes through D or SCD before it moves SCE. The clock or
+# enable and the clear and preset are never flipped.
+proc ::undac::duty::flips {cell element inputs levels value fixed} {
     set data [dict get $element data]
+    set used [lindex [expression $data] 1]
     set candidates {}
-    foreach pin [lindex [expression $data] 1] {
-        if {$pin ne [lindex [dict get $element control] 0] && $pin ni $fixed} {
+    foreach pin $inputs {
+        if {$pin in $used && $pin ne [lindex [dict get $element control] 0] && $pin ni $fixed} {
             lappend candidates $pin
         }
     }

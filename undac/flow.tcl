@@ -211,6 +211,11 @@ proc ::undac::flow::characterize {cells corners labels root jobs} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "undac: -jobs '$jobs' must be a whole number of at least 1"
     }
+    foreach cell $cells {
+        if {[llength [dict get [::undac::cell::get $cell] arcs]] == 0} {
+            error "undac: cell $cell has no arcs in its description, so it has no characterisation session yet"
+        }
+    }
     set queue {}
     foreach cell $cells {
         foreach corner $corners {

@@ -1,25 +1,10 @@
 # ------------------------------------------------------------------
 # sta.tcl : NBTI model and stress commands of OpenSTA
 # ------------------------------------------------------------------
-# The commands exist only inside sta. Plain tclsh stops reading here.
-if {[info commands ::sta::define_cmd_args] eq ""} {
-    return
-}
-
+# The parameter table and the example file are read by the report
+# scripts in plain tclsh as well. The commands exist only inside sta, so tclsh stops reading after
+# the table.
 namespace eval ::undac::sta {
-    # Error ids start at 9100, above the ids of OpenSTA's own Tcl
-    # commands (up to 2518 in OpenSTA 3.1.0).
-    variable ids {
-        ambiguous   9100
-        not_number  9101
-        model       9102
-        mission     9103
-        worked      9104
-        stress      9105
-        no_cell     9106
-        no_stress   9107
-    }
-
     variable parameter_table {
         A       um^-2   {density of traps charged at the start of stress}
         B       um^-2   {trap density per e-fold of capture time}
@@ -36,6 +21,28 @@ namespace eval ::undac::sta {
         V0      V       {reference stress supply}
     }
     variable example_file [file join $::undac::root undac nbti_example.tcl]
+}
+
+if {[info commands ::sta::define_cmd_args] eq ""} {
+    return
+}
+
+namespace eval ::undac::sta {
+    # Error ids start at 9100, above the ids of OpenSTA's own Tcl
+    # commands (up to 2518 in OpenSTA 3.1.0).
+    variable ids {
+        ambiguous   9100
+        not_number  9101
+        model       9102
+        mission     9103
+        worked      9104
+        stress      9105
+        no_cell     9106
+        no_stress   9107
+        both_cells  9108
+        instance    9109
+        activity    9110
+    }
 
     # worked point and stress report defaults
     variable defaults {
@@ -177,6 +184,91 @@ proc ::undac::sta::worked_point {spec corner duty W L root} {
         sigma_dVth [dict get $result sigma] \
         Vth0_min   $vth0_min \
         sigma_Vth0 $initial]
+}
+
+# ------------------------------------------------------------------
+# Instance activity
+# ------------------------------------------------------------------
+# Probability of one input pin from its activity {density duty origin}
+# and its simulated logic value, returned as {probability source}. A pin
+# held at 0 or 1 by case analysis or a tie takes that level, because
+# OpenSTA 3.1.0 leaves such a pin at the input default duty of 0.5 in
+# its activity.
+proc ::undac::sta::pin_probability {command instance pin activity level clock} {
+    set where "$command -instance $instance"
+    if {[llength $activity] != 3} {
+        fail activity "$where: pin $pin has the activity '$activity', not density, duty and origin."
+    }
+    lassign $activity density duty origin
+    if {$pin eq $clock && $origin ne "clock"} {
+        fail activity "$where: pin $pin has no clock (activity origin $origin);\
+                       define it with create_clock."
+    }
+    if {$level in {0 1}} {
+        return [list [expr {double($level)}] constant]
+    }
+    if {$origin in {unknown constant}} {
+        fail activity "$where: pin $pin has no duty to read (activity origin $origin,\
+                       logic value $level)."
+    }
+    if {![string is double -strict $duty] || !($duty >= 0.0 && $duty <= 1.0)} {
+        fail activity "$where: pin $pin has the activity duty '$duty', not a number within 0 to 1."
+    }
+    return [list [expr {double($duty)}] $origin]
+}
+
+# Cell of an instance of the linked design and {probability source} of
+# every input pin of its description.
+proc ::undac::sta::instance_inputs {command name} {
+    if {![::sta::network_is_linked]} {
+        fail instance "$command -instance $name: no design is linked."
+    }
+    set found [::sta::get_cells -quiet $name]
+    if {[llength $found] == 0} {
+        fail instance "$command -instance $name: no such instance in the linked design."
+    }
+    if {[llength $found] > 1} {
+        fail instance "$command -instance $name matches [llength $found] instances."
+    }
+    set instance [lindex $found 0]
+    set cell [::sta::get_property $instance ref_name]
+    set description [checked $command stress {::undac::cell::get $cell}]
+    if {![dict exists $description clock]} {
+        fail stress "$command: the description of $cell names no clock pin."
+    }
+    set clock [dict get $description clock]
+
+    set inputs [dict create]
+    foreach pin [dict get $description inputs] {
+        set object [$instance find_pin $pin]
+        if {$object eq "NULL"} {
+            fail instance "$command -instance $name: the instance has no pin $pin of $cell."
+        }
+        dict set inputs $pin [pin_probability $command $name $pin \
+                                  [::sta::get_property $object activity] \
+                                  [::sta::pin_sim_logic_value $object] $clock]
+    }
+    return [list $cell $inputs]
+}
+
+# Where each probability of an instance came from, for the title line.
+proc ::undac::sta::source_text {inputs user} {
+    set groups [dict create activity {} "logic constant" {} user {}]
+    foreach {pin entry} $inputs {
+        lassign $entry probability origin
+        if {[dict exists $user $pin]} {
+            dict lappend groups user $pin
+        } elseif {$origin eq "constant"} {
+            dict lappend groups "logic constant" $pin
+        } else {
+            dict lappend groups activity "$pin $origin"
+        }
+    }
+    set parts {}
+    foreach {group pins} $groups {
+        lappend parts "$group: [expr {[llength $pins] ? [join $pins {, }] : {none}}]"
+    }
+    return [join $parts "; "]
 }
 
 # ------------------------------------------------------------------
@@ -343,33 +435,56 @@ proc_redirect report_nbti_model {
     return
 }
 
-define_cmd_args "report_stress_duty" {-cell cell [-corner corner] [-condition agedNy]\
-    [-probabilities {pin probability ...}] [-root folder]}
+define_cmd_args "report_stress_duty" {-cell cell | -instance instance [-corner corner]\
+    [-condition agedNy] [-probabilities {pin probability ...} (with -instance, over the activity)]\
+    [-root folder]}
 
+# With -instance the probabilities are the duties of the pins' activity in
+# the linked design, and -probabilities replaces single pins.
 proc_redirect report_stress_duty {
-    set names {-cell -corner -condition -probabilities -root}
+    set names {-cell -instance -corner -condition -probabilities -root}
     set args [::undac::sta::whole_keys "report_stress_duty" $args $names]
     parse_key_args "report_stress_duty" args keys $names flags {}
     check_argc_eq0 "report_stress_duty" $args
 
-    if {![info exists keys(-cell)]} {
-        ::undac::sta::fail no_cell "report_stress_duty needs -cell."
+    set given [expr {[info exists keys(-cell)] + [info exists keys(-instance)]}]
+    if {$given == 0} {
+        ::undac::sta::fail no_cell "report_stress_duty needs -cell or -instance."
     }
-    set cell   $keys(-cell)
+    if {$given == 2} {
+        ::undac::sta::fail both_cells "report_stress_duty takes -cell or -instance, not both."
+    }
     set corner [::undac::sta::option keys corner]
     set label  [::undac::sta::option keys condition]
     set root   [::undac::sta::option keys root]
     set user   [expr {[info exists keys(-probabilities)] ? $keys(-probabilities) : ""}]
+    set probabilities $user
+    set sources ""
+
+    # probabilities of an instance
+    if {[info exists keys(-instance)]} {
+        set instance $keys(-instance)
+        lassign [::undac::sta::instance_inputs "report_stress_duty" $instance] cell inputs
+        ::undac::sta::checked "report_stress_duty" stress {
+            ::undac::duty::probabilities $cell $user
+        }
+        set probabilities [dict merge [dict map {pin entry} $inputs {lindex $entry 0}] $user]
+        set subject "instance $instance ($cell)"
+        set sources " ([::undac::sta::source_text $inputs $user])"
+    } else {
+        set cell $keys(-cell)
+        set subject $cell
+    }
 
     lassign [::undac::sta::checked "report_stress_duty" stress {
         ::undac::corner $corner
-        ::undac::flow::stress_rows $cell $corner $label $root $user
+        ::undac::flow::stress_rows $cell $corner $label $root $probabilities
     }] spec rows
 
     set columns "%-8s %8s %8s %7s %9s %10s %16s %16s"
-    report_line "Stress of $cell at $corner $label,\
+    report_line "Stress of $subject at $corner $label,\
                  [::undac::sta::mission_text [dict get $spec mission]],\
-                 probabilities [dict get $spec probabilities]"
+                 probabilities [dict get $spec probabilities]$sources"
     report_line [format $columns device {W (um)} {L (um)} duty Nmean {dVth (mV)} \
                      {sigma_dVth (mV)} {sigma_Vth0 (mV)}]
     foreach row $rows {

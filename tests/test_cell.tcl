@@ -1,0 +1,30 @@
+# ------------------------------------------------------------------
+# test_cell.tcl : cell descriptions against the kit
+# ------------------------------------------------------------------
+namespace eval ::test_cell {
+    namespace import ::harness::test
+
+    # a description laid over a known one, then the known one restored
+    proc confirm_with {name changes} {
+        set saved $::undac::cell::cells
+        set description [dict merge [::undac::cell::get sg13g2_dfrbp_1] $changes]
+        dict set ::undac::cell::cells $name $description
+        set code [catch {::undac::cell::confirm $name} message]
+        set ::undac::cell::cells $saved
+        return -code $code $message
+    }
+
+    test every_cell_described {
+        ::undac::cell::names
+    } {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1 sg13g2_slgcp_1}
+
+    test every_cell_in_kit {
+        lmap name [::undac::cell::names] {::undac::cell::get $name; ::undac::cell::confirm $name}
+    } {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1 sg13g2_slgcp_1}
+
+    test unknown_cell {::undac::cell::get nokit_dff} -error {*no cell description for 'nokit_dff'*}
+    test not_in_netlist {confirm_with nokit_dff {}} -error {*nokit_dff names no cell of the kit netlist*}
+    test ports_differ {
+        confirm_with sg13g2_dfrbp_1 {ports {Q Q_N D CLK RESET_B VDD VSS}}
+    } -error {*gives ports 'Q Q_N D CLK RESET_B VDD VSS', the kit netlist 'Q Q_N CLK D RESET_B VDD VSS'*}
+}

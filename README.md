@@ -26,9 +26,9 @@ The device model is also available as OpenSTA commands once the package is loade
 | set_nbti_model     | sets A, B and any model constant, or reads a parameter file                                  |
 | set_nbti_mission   | sets the years, stress supply and stress temperature                                          |
 | report_nbti_model  | prints the equations as evaluated, the parameters in force and a worked point                 |
-| report_stress_duty | prints the duty, mean shift and sigmas of every pMOS of a cell, in mV                        |
+| report_stress_duty | prints the duty, mean shift and sigmas of every pMOS of a cell, or of an instance with the probabilities taken from its propagated activity, in mV |
 
-`make study` runs the drain-current study of the shift source and writes its report to `reports/`.
+`make study` runs the drain-current study of the shift source, and `make duty` the stress duty of every pMOS of the six cells at their default probabilities. Both write their reports to `reports/`.
 
 ## 2. Tools
 
