@@ -1,6 +1,6 @@
 # Stress duty of the described cells, typ_1p20V_25C aged10y
 
-Written by scripts/duty_report.tcl. Run: `make duty` on 2026-12-20, commit 606b3ba, with uncommitted changes in the working tree.
+Written by scripts/duty_report.tcl. Run: `make duty` on 2026-12-20, commit 7ed78af.
 
 A pMOS is under stress while its higher channel terminal is more than VDD/2 above its gate. Its duty is the probability of that condition over the input and stored states of the cell, whose node levels come from one ngspice state walk per cell (state_walk.sp and state_walk_nodes.txt in build/run/duty/typ_1p20V_25C/aged10y/CELL). The mean threshold shift and its sigma follow from the duty by the equations (M1) to (M7) of the device model, which `report_nbti_model` prints.
 
