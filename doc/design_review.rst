@@ -118,7 +118,9 @@ The findings of the first review are listed below, one row each.
        ``variance_for_sigma_m7`` and ``variance_for_sigma_m8`` must fail
        those rows on value. Hand values of (M6), (M7) and (M8) in
        tests/test_model.tcl (``eta_hand``, ``sigma_dc_hand``, ``m8_hand``,
-       ``m8_hand_measured``).
+       ``m8_hand_measured``). In the CI run of commit 3dce672 the rows
+       passed (worst 0.308 mV, 1.77 and 2.01 standard errors) and both
+       faults failed them (Undac device model, section 8).
    * - DR8
      - In sg13g2_dllrq_1 with the latch open and D high, RESET_B rising
        drives Q high. Only the clear arc was planned, so this change had no

@@ -485,3 +485,56 @@ The duty of every pMOS of the six cells at their default probabilities is
 listed in the report "Stress duty of the described cells, typ_1p20V_25C
 aged10y" in reports/, made by
 ``make duty``.
+
+8. Monte Carlo check of the spread
+==================================
+
+The spread of the model is checked by sampling, as a sign-off bench
+(``montecarlo`` in signoff/undac.toml) on the aged view
+typ_1p20V_25C_aged10y of sg13g2_dfrbp_1. The bench takes the rows of
+``report_stress_duty`` for the cell and reads the aged netlist under
+sign-off, whose VAGE sources must carry the reported mean shifts. It then
+draws 100 samples with the fixed seeds 1 to 100. In each sample every pMOS
+draws an initial offset from a normal law with the sigma of (M8) and a
+trap count from a Poisson law with mean Nmean (tcllib's ``random-normal``
+and ``random-poisson``). One deck per sample holds a fresh copy (offset
+only) and an aged copy (offset plus eta times the count) of every pMOS as
+threshold benches of section 6 at \|Vds\| 0.05 V. A further deck measures
+the minimum pMOS, from which the bench computes (M8) with its own
+arithmetic, apart from the model code that drew the offsets.
+
+The figures are those of the worst device, and each has the bound given
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 52 20
+
+   * - Row
+     - Figure
+     - Bound
+   * - monte_carlo_sigma
+     - sample sigma of aged less fresh threshold against the sigma of (M7)
+       that the model reports
+     - 1 mV
+   * - monte_carlo_mean
+     - sample mean of aged less fresh threshold against the reported mean
+       shift, in standard errors of the sample mean
+     - 3
+   * - monte_carlo_fresh_sigma
+     - sample sigma of the fresh threshold against (M8) from the measured
+       Vth0_min, in standard errors of a sample sigma (sigma/sqrt(2(n-1)))
+     - 3
+
+In the ``.ci/run`` of a clean clone of commit 3dce672 (2026-12-20, under
+``taskset -c 0,1``) the bench measured a worst sigma error of 0.308 mV
+(XP10, 2.709 mV against 2.401 mV), a worst mean error of 1.77 standard
+errors (XP4, 21.734 mV against 22.045 mV) and a worst fresh error of
+2.01 standard errors (XP10, 22.672 mV against 26.458 mV). Vth0_min
+measured 442.727 mV with sign-off's model header. The devices of duty 0
+(XP0, XP7, XP13) showed no shift in any sample. The bench took 70 s of one
+core.
+
+Two planted faults write a variance where a sigma belongs, once in (M7)
+and once in (M8). In the same run they made the sigma error 2.70 mV and
+the fresh error 13.9 standard errors, and both rows failed.
