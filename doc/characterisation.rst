@@ -139,6 +139,25 @@ shape of the grid. One retry is made when ngspice stops with "timestep too
 small": a PWL corner that lands on a step boundary can stall its step
 control, so the run is repeated once with a step 3% shorter.
 
+Every cell, corner, condition, mission value and option of a request is
+checked before the first netlist is written and before any ngspice process
+starts. An unknown or repeated name, an empty list, a condition whose
+mission contradicts its label and a cell without arcs each stop the
+request with an error that names the value, and nothing is written.
+
+A session stores each finished unit of work in its run folder (units/),
+one file per delay arc, constraint arc and pulse width, one for the input
+pins and one for the leakage. Each file holds the unit's results with the
+digests of its inputs: the netlist, the kit's start-up file, compiled
+models and model files, the ngspice version, the cell description without
+its arcs, the session deck template, the package sources, the corner with
+its Liberty header, the model parameters, mission and probabilities, the
+grid, the step rule and the unit's own arc entry. A rerun takes every
+stored unit whose digests all match, says how many it took, and runs the
+others, naming the inputs that changed. A unit file is written under a
+temporary name and renamed when complete, so a session that is stopped
+loses at most the unit in progress.
+
 5. Results of the CI sample
 ===========================
 

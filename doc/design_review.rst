@@ -267,7 +267,16 @@ of these changes found the five faults below.
        cell description, the templates and the package sources, and each
        committed library's header carries the digest of what made it.
        Undac architecture, sections 6 and 13.1.
-     - Not built yet (resume by arc and the library digest).
+     - Each finished unit (an arc, the input pins or the leakage) is stored
+       in the run folder with the digests of the netlist, the kit's
+       model files, the ngspice version, the cell description without
+       its arcs, the deck template, the package sources, the corner and
+       its header, the model, mission and probabilities, the grid, the
+       step rule and its own arc entry. Tests in tests/test_resume.tcl: a
+       changed side state reruns that arc alone, a changed netlist reruns
+       every unit, and a session resumed after a lost unit gives results
+       equal to the whole session. The digest in the header of a committed
+       library is not built yet.
    * - DR14
      - ``sta -no_init -no_splash -exit script.tcl -cells ...`` prints its
        usage and exits 1, and without ``-exit`` a script that raises an

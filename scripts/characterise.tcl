@@ -3,22 +3,19 @@
 # ------------------------------------------------------------------
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require undac
-package require cmdline
 
-set options {
-    {cells.arg      sg13g2_dfrbp_1  "cells"}
-    {corners.arg    typ_1p20V_25C   "corners"}
-    {conditions.arg {fresh aged10y} "conditions"}
-    {root.arg       build           "build folder"}
-    {jobs.arg       2               "sessions at once"}
-}
-set usage "tclsh scripts/characterise.tcl ?options?"
-if {[catch {array set option [::cmdline::getoptions argv $options $usage]} message]} {
-    puts stderr $message
-    exit 2
-}
+set option [::undac::script_options $argv {
+    {cells      sg13g2_dfrbp_1  "cells"}
+    {corners    typ_1p20V_25C   "corners"}
+    {conditions {fresh aged10y} "conditions"}
+    {root       build           "build folder"}
+    {jobs       2               "sessions at once"}
+} scripts/characterise.tcl]
 
 set started [clock seconds]
-::undac::flow::characterize $option(cells) $option(corners) $option(conditions) \
-    $option(root) $option(jobs)
+if {[catch {::undac::flow::characterize [dict get $option cells] [dict get $option corners] \
+                [dict get $option conditions] [dict get $option root] [dict get $option jobs]} message]} {
+    puts stderr $message
+    exit 1
+}
 puts "characterised in [format %.1f [expr {([clock seconds] - $started) / 60.0}]] min"

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require undac
-package require cmdline
 
 namespace eval ::duty_report {
     variable fields  {name gate W L duty dvth sigma}
@@ -98,30 +97,22 @@ if {[file normalize $::argv0] ne [file normalize [info script]]} {
 # ------------------------------------------------------------------
 # Options
 # ------------------------------------------------------------------
-set option [dict create corner typ_1p20V_25C condition aged10y root build out "" \
-                run [join [list tclsh scripts/duty_report.tcl {*}$argv]]]
-set usage "usage: tclsh scripts/duty_report.tcl ?-corner CORNER? ?-condition agedNy?\
-           ?-root FOLDER? ?-out FILE? ?-run COMMAND?"
+set option [::undac::script_options $argv {
+    {corner    typ_1p20V_25C "corner"}
+    {condition aged10y       "aged condition"}
+    {root      build         "build folder"}
+    {out       ""            "report file, reports/duty_CORNER.md when not given"}
+    {run       ""            "command named as the run, this command line when not given"}
+} scripts/duty_report.tcl]
+if {[dict get $option run] eq ""} {
+    dict set option run [join [list tclsh scripts/duty_report.tcl {*}$argv]]
+}
 
 proc fail {message} {
     puts stderr "duty_report: $message"
     exit 2
 }
 
-set arguments $argv
-while {[set status [::cmdline::getopt arguments {corner.arg condition.arg root.arg out.arg run.arg} \
-                        key value]] > 0} {
-    if {[string trim $value] eq ""} {
-        fail "option -$key has an empty value\n$usage"
-    }
-    dict set option $key $value
-}
-if {$status < 0} {
-    fail "$value\n$usage"
-}
-if {[llength $arguments] > 0} {
-    fail "unexpected argument '[lindex $arguments 0]'\n$usage"
-}
 set corner [dict get $option corner]
 set label  [dict get $option condition]
 set root   [dict get $option root]

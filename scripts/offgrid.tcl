@@ -3,19 +3,13 @@
 # ------------------------------------------------------------------
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require undac
-package require cmdline
 
-set options {
-    {cell.arg      sg13g2_dfrbp_1 "cell"}
-    {corner.arg    typ_1p20V_25C  "corner"}
-    {condition.arg fresh          "condition"}
-    {root.arg      build          "build folder"}
-}
-set usage "tclsh scripts/offgrid.tcl ?options?"
-if {[catch {array set option [::cmdline::getoptions argv $options $usage]} message]} {
-    puts stderr $message
-    exit 2
-}
+array set option [::undac::script_options $argv {
+    {cell      sg13g2_dfrbp_1 "cell"}
+    {corner    typ_1p20V_25C  "corner"}
+    {condition fresh          "condition"}
+    {root      build          "build folder"}
+} scripts/offgrid.tcl]
 
 set cell $option(cell)
 set corner $option(corner)

@@ -3,22 +3,16 @@
 # ------------------------------------------------------------------
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require undac
-package require cmdline
 
-set options {
-    {cells.arg      sg13g2_dfrbp_1  "cells"}
-    {corner.arg     typ_1p20V_25C   "corner"}
-    {aged.arg       aged10y         "aged condition"}
-    {root.arg       build           "build folder"}
-    {signoff.arg    build/signoff/undac/report.json "sign-off report"}
-    {out.arg        build/reports/sample.md "report file"}
-    {run.arg        "make check"    "command that made the run"}
-}
-set usage "tclsh scripts/report.tcl ?options?"
-if {[catch {array set option [::cmdline::getoptions argv $options $usage]} message]} {
-    puts stderr $message
-    exit 2
-}
+array set option [::undac::script_options $argv {
+    {cells   sg13g2_dfrbp_1                  "cells"}
+    {corner  typ_1p20V_25C                   "corner"}
+    {aged    aged10y                         "aged condition"}
+    {root    build                           "build folder"}
+    {signoff build/signoff/undac/report.json "sign-off report"}
+    {out     build/reports/sample.md         "report file"}
+    {run     "make check"                    "command that made the run"}
+} scripts/report.tcl]
 
 set commit unknown
 catch {set commit [exec git -C $::undac::root rev-parse --short HEAD]}

@@ -7,30 +7,21 @@ package require undac
 # ------------------------------------------------------------------
 # Options
 # ------------------------------------------------------------------
-set option [dict create corner typ_1p20V_25C root build out "" run [join [list tclsh scripts/study.tcl {*}$argv]]]
-set usage "usage: tclsh scripts/study.tcl ?-corner CORNER? ?-root FOLDER? ?-out FILE? ?-run COMMAND?"
+set option [::undac::script_options $argv {
+    {corner typ_1p20V_25C "corner"}
+    {root   build         "build folder"}
+    {out    ""            "report file, reports/drain_current_CORNER.md under the root when not given"}
+    {run    ""            "command named as the run, this command line when not given"}
+} scripts/study.tcl]
+if {[dict get $option run] eq ""} {
+    dict set option run [join [list tclsh scripts/study.tcl {*}$argv]]
+}
 
 proc fail {message} {
     puts stderr "study: $message"
     exit 2
 }
 
-set arguments $argv
-while {[llength $arguments] > 0} {
-    set arguments [lassign $arguments name]
-    set key [string range $name 1 end]
-    if {[string index $name 0] ne "-" || ![dict exists $option $key]} {
-        fail "unknown option '$name'\n$usage"
-    }
-    if {[llength $arguments] == 0} {
-        fail "option $name needs a value\n$usage"
-    }
-    set arguments [lassign $arguments value]
-    if {[string trim $value] eq ""} {
-        fail "option $name has an empty value\n$usage"
-    }
-    dict set option $key $value
-}
 if {[catch {::undac::corner [dict get $option corner]} message]} {
     fail [regsub {^undac: } $message {}]
 }

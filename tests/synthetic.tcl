@@ -2,7 +2,7 @@
 # synthetic.tcl : made-up results for writer tests
 # ------------------------------------------------------------------
 namespace eval ::synthetic {
-    namespace export table synthetic save
+    namespace export table synthetic save netlist
     # Results with a distinct made-up value in every entry; only the writer
     # is under test here, not the numbers.
     proc table {rows columns base} {
@@ -49,11 +49,28 @@ namespace eval ::synthetic {
         set spec [::undac::flow::condition $cell $corner $condition]
         return [dict create delay $delay constraint $constraint passive $passive \
                     capacitance $capacitance leakage {!CLK&!D&!RESET_B&!Q&Q_N 450 CLK&D&RESET_B&Q&!Q_N 600} \
-                    runs 1 seconds 1 meta [dict create cell $cell corner $corner condition $condition spec $spec]]
+                    runs 1 seconds 1 meta [dict create cell $cell corner $corner condition $condition \
+                                               spec $spec grid [::undac::characterise::grid]]]
     }
+
+    # The kit netlist without shift sources at the flow's path for ROOT,
+    # written when missing; returns its digest.
+    proc netlist {root cell corner condition} {
+        set path [::undac::flow::netlist_path $root $corner $condition $cell]
+        if {![file exists $path]} {
+            ::undac::netlist::write $cell $path {} [list "condition $condition at $corner, made up for writer tests"]
+        }
+        return [::undac::digest::single $path]
+    }
+
+    # Results whose meta has no netlist digest are bound to the netlist of
+    # their own cell, corner and condition under ROOT.
     proc save {root cell corner condition results} {
         set meta [dict get $results meta]
         dict unset results meta
+        if {![dict exists $meta netlist_digest]} {
+            dict set meta netlist_digest [netlist $root $cell $corner $condition]
+        }
         ::undac::characterise::save_results \
             [::undac::characterise::results_path $root $corner $condition $cell] $meta $results
     }

@@ -79,12 +79,16 @@ proc script {args} {
                          -out $::test_duty_report::report} message]
     return [list $code [lindex [split $message \n] 0]]
 }
-test option_unknown   {script -nokit 1}            {1 {duty_report: Illegal option "-nokit"}}
+test option_unknown   {script -nokit 1}            {1 {scripts/duty_report.tcl: unknown option '-nokit'}}
 test option_corner    {script -corner nokit_1p20V_25C} \
     {1 {duty_report: unknown corner 'nokit_1p20V_25C' (known: typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C)}}
 test option_fresh     {script -condition fresh}    {1 {duty_report: condition fresh has no stress (give agedNy)}}
 test option_garbled   {script -condition aged}     {1 {duty_report: unknown condition 'aged' (fresh or agedNy)}}
-test option_extra     {script extra}               {1 {duty_report: unexpected argument 'extra'}}
+test option_extra     {script extra}               {1 {scripts/duty_report.tcl: unexpected word 'extra'}}
+test option_help      {
+    set code [catch {exec tclsh [file join $::undac::root scripts duty_report.tcl] -help} message]
+    list $code [lindex [split $message \n] 0]
+} {0 {usage: tclsh scripts/duty_report.tcl ?options?}}
 test option_no_report {file exists $report} 0
 
 }

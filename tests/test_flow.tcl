@@ -35,6 +35,9 @@ namespace eval ::test_flow {
     test mission_years_negative {::undac::flow::set_mission {years -1}} -error {*mission years -1 must be greater than zero*}
     test mission_years_word {::undac::flow::set_mission {years ten}} -error {*mission years 'ten' is not a number*}
     test mission_years_small {::undac::flow::set_mission {years 0.01}} {years 0.01}
+    test mission_years_abc {::undac::flow::set_mission {years abc}} -error {*mission years 'abc' is not a number*}
+    test mission_vdd_zero {::undac::flow::set_mission {vdd 0}} -error {*mission vdd 0 V is outside 1.08 to 1.65 V*}
+    test mission_vdd_twelve {::undac::flow::set_mission {vdd 12}} -error {*mission vdd 12 V is outside 1.08 to 1.65 V*}
     test mission_vdd_low {::undac::flow::set_mission {vdd 1.079}} -error {*mission vdd 1.079 V is outside 1.08 to 1.65 V*}
     test mission_vdd_high {::undac::flow::set_mission {vdd 1.651}} -error {*mission vdd 1.651 V is outside 1.08 to 1.65 V*}
     test mission_vdd_word {::undac::flow::set_mission {vdd high}} -error {*mission vdd 'high' is not a number*}
@@ -58,6 +61,41 @@ namespace eval ::test_flow {
     test probability_range {::undac::flow::set_probabilities $cell {D 1.1}} -error {*outside 0 to 1*}
 
     test jobs_checked {::undac::flow::characterize {} {} {} build/none 0} -error {*-jobs '0'*}
+    # every value is checked before anything is written or simulated
+    set root [file join build test flow request]
+    file delete -force $root
+    foreach {case_name case_args case_error} {
+        corner_late       {sg13g2_dfrbp_1 {typ_1p20V_25C nokit_corner} fresh}  "*unknown corner 'nokit_corner'*"
+        cell_unknown      {{sg13g2_dfrbp_1 nokit_dff} typ_1p20V_25C fresh}     "*no cell description for 'nokit_dff'*"
+        cell_not_plain    {{sg13g2_dfrbp_1 ../x} typ_1p20V_25C fresh}           "*cell name '../x' is not a plain cell name*"
+        cells_empty       {{} typ_1p20V_25C fresh}                              "*-cells '' names nothing*"
+        corners_empty     {sg13g2_dfrbp_1 {} fresh}                             "*-corners '' names nothing*"
+        conditions_empty  {sg13g2_dfrbp_1 typ_1p20V_25C {}}                     "*-conditions '' names nothing*"
+        conditions_twice  {sg13g2_dfrbp_1 typ_1p20V_25C {fresh fresh}}          "*-conditions 'fresh fresh' repeats fresh*"
+        cells_twice       {{sg13g2_dfrbp_1 sg13g2_dfrbp_1} typ_1p20V_25C fresh} "*-cells*repeats sg13g2_dfrbp_1*"
+        corners_twice     {sg13g2_dfrbp_1 {typ_1p20V_25C typ_1p20V_25C} fresh}  "*-corners*repeats typ_1p20V_25C*"
+        condition_unknown {sg13g2_dfrbp_1 typ_1p20V_25C {fresh aged}}           "*unknown condition 'aged'*"
+    } {
+        test request_$case_name [list ::undac::flow::characterize {*}$case_args $root 1] -error $case_error
+    }
+    test request_cells_garbled {
+        ::undac::flow::characterize "sg13g2_dfrbp_1 \{" typ_1p20V_25C fresh $root 1
+    } -error {*-cells 'sg13g2_dfrbp_1 \{' is not a list*}
+    test request_wrote_nothing {file exists $root} 0
+
+    ::undac::flow::set_mission {years 5}
+    test request_mission_label {
+        ::undac::flow::characterize sg13g2_dfrbp_1 typ_1p20V_25C {fresh aged10y} $root 1
+    } -error {*aged10y is 10 years but the mission sets 5 years*}
+    set ::undac::flow::mission ""
+    test request_mission_wrote_nothing {file exists $root} 0
+
+    test request_root_is_file {
+        file mkdir build/test/flow
+        close [open build/test/flow/plain w]
+        ::undac::flow::characterize sg13g2_dfrbp_1 typ_1p20V_25C fresh build/test/flow/plain 1
+    } -error {*-root build/test/flow/plain is a file, not a folder*}
+
     test cell_without_arcs {
         ::undac::flow::characterize sg13g2_dlhq_1 typ_1p20V_25C fresh build/test/none 1
     } -error {*cell sg13g2_dlhq_1 has no arcs in its description*}

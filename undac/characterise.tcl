@@ -34,6 +34,16 @@ namespace eval ::undac::characterise {
     variable capacitance_slew 0.0966
 }
 
+# Grid of the tables, as stored with the results.
+proc ::undac::characterise::grid {} {
+    variable slews
+    variable loads
+    variable constraints
+    variable related_slews
+    return [dict create slews $slews loads $loads constraints $constraints \
+                related_slews $related_slews]
+}
+
 # ------------------------------------------------------------------
 # Session context
 # ------------------------------------------------------------------
@@ -142,6 +152,9 @@ proc ::undac::characterise::run {context points loads tstop tmax measures} {
         ::undac::spice::command $id "destroy all" 0
         set tmax [expr {$tmax * 0.97}]
         ::undac::spice::tran $id $tmax $tstop $tmax
+    }
+    if {[dict exists $context tick]} {
+        {*}[dict get $context tick] $context
     }
 
     set results [dict create]
@@ -1018,131 +1031,387 @@ proc ::undac::characterise::empty_table {rows columns} {
     return [lrepeat $rows [lrepeat $columns ""]]
 }
 
-# Runs every arc of the cell in one open session and returns the results
-# dict. PROGRESS is a command prefix called with a line of text.
-proc ::undac::characterise::cell_tables {context {progress ""}} {
+# ------------------------------------------------------------------
+# Units of work
+# ------------------------------------------------------------------
+
+namespace eval ::undac::characterise {
+    # Runs per table point of each kind of unit, taken from the CI sample
+    # sessions of sg13g2_dfrbp_1 (3,664 and 3,649 runs), for the plan that
+    # progress lines count against.
+    variable runs_per_point {clocked 1.7 async 2.8 constraint 8.1 pulse 18.4 passive 1.0 leakage 1.0}
+
+    # a progress line every so many runs inside a unit
+    variable tick 100
+}
+
+# The units of a session in the order they run: every delay arc, every
+# constraint arc, every pulse width, the input pins, the leakage states.
+proc ::undac::characterise::units {description} {
+    set groups [dict create delay {} constraint {} pulse {}]
+    foreach arc [dict get $description arcs] {
+        set type [dict get $arc type]
+        set name "[dict get $arc pin] [dict get $arc related] $type"
+        if {$type in {rising_edge falling_edge clear preset}} {
+            dict lappend groups delay [dict create name $name kind delay arc $arc]
+        } elseif {$type in {setup_rising hold_rising recovery_rising removal_rising}} {
+            dict lappend groups constraint [dict create name $name kind constraint arc $arc]
+        } elseif {$type eq "min_pulse_width"} {
+            dict lappend groups pulse [dict create name $name kind pulse arc $arc]
+        } else {
+            error "undac: [dict get $description name]: no session plan for timing type $type"
+        }
+    }
+    return [concat [dict get $groups delay] [dict get $groups constraint] [dict get $groups pulse] \
+                [list [dict create name passive kind passive] [dict create name leakage kind leakage]]]
+}
+
+# Runs that a unit is planned to take.
+proc ::undac::characterise::planned_runs {description unit} {
+    variable slews
+    variable loads
+    variable constraints
+    variable related_slews
+    variable runs_per_point
+    switch -- [dict get $unit kind] {
+        delay {
+            set rate [expr {[dict get $unit arc type] in {clear preset} ? "async" : "clocked"}]
+            set points [expr {[llength $slews] * [llength $loads]}]
+        }
+        constraint {
+            set rate constraint
+            set edges [expr {[dict get $unit arc type] in {setup_rising hold_rising} ? 2 : 1}]
+            set points [expr {$edges * [llength $constraints] * [llength $related_slews]}]
+        }
+        pulse {
+            set rate pulse
+            set edges [expr {[dict get $unit arc pin] eq [dict get $description clock] ? 2 : 1}]
+            set points [expr {$edges * [llength $constraints]}]
+        }
+        passive {
+            set rate passive
+            set points [expr {[llength [dict get $description inputs]] * [llength $slews]}]
+        }
+        leakage {
+            set rate leakage
+            set points 12
+        }
+    }
+    return [expr {int(ceil($points * [dict get $runs_per_point $rate]))}]
+}
+
+# Runs one unit and returns its results as {section key value ...}.
+proc ::undac::characterise::run_unit {context unit} {
     variable slews
     variable loads
     variable constraints
     variable related_slews
     variable capacitance_slew
     set description [dict get $context description]
-    set pins [pins $context]
-    set clock [dict get $pins clock]
-    set clear [dict get $pins clear]
-    set results [dict create]
-    set started [clock seconds]
 
-    # delay arcs
-    foreach arc [dict get $description arcs] {
-        set type [dict get $arc type]
-        if {$type ni {rising_edge falling_edge clear preset}} {
-            continue
-        }
-        set pin [dict get $arc pin]
-        set related [dict get $arc related]
-        set tables [dict create]
-        foreach slew $slews row [lsearch -all $slews *] {
-            foreach load $loads column [lsearch -all $loads *] {
-                if {$type in {clear preset}} {
-                    set point [async_point $context $pin $slew $load]
-                } else {
-                    set point [clocked_point $context $pin $slew $load]
-                }
-                dict for {name value} $point {
-                    if {![dict exists $tables $name]} {
-                        dict set tables $name [empty_table [llength $slews] [llength $loads]]
+    switch -- [dict get $unit kind] {
+        delay {
+            set arc [dict get $unit arc]
+            set type [dict get $arc type]
+            set pin [dict get $arc pin]
+            set tables [dict create]
+            foreach slew $slews row [lsearch -all $slews *] {
+                foreach load $loads column [lsearch -all $loads *] {
+                    if {$type in {clear preset}} {
+                        set point [async_point $context $pin $slew $load]
+                    } else {
+                        set point [clocked_point $context $pin $slew $load]
                     }
-                    set table [dict get $tables $name]
-                    lset table $row $column $value
-                    dict set tables $name $table
+                    dict for {name value} $point {
+                        if {![dict exists $tables $name]} {
+                            dict set tables $name [empty_table [llength $slews] [llength $loads]]
+                        }
+                        set table [dict get $tables $name]
+                        lset table $row $column $value
+                        dict set tables $name $table
+                    }
                 }
             }
+            return [list delay [list $pin [dict get $arc related] $type] $tables]
         }
-        dict set results delay [list $pin $related $type] $tables
-        report $progress "$pin from $related $type: [llength $slews]x[llength $loads] points"
-    }
-
-    # constraint arcs
-    foreach arc [dict get $description arcs] {
-        set type [dict get $arc type]
-        set pin [dict get $arc pin]
-        set related [dict get $arc related]
-        switch -- $type {
-            setup_rising    { set kind setup;    set edges {rise fall} }
-            hold_rising     { set kind hold;     set edges {rise fall} }
-            recovery_rising { set kind recovery; set edges {rise} }
-            removal_rising  { set kind removal;  set edges {rise} }
-            default         { continue }
-        }
-        set tables [dict create]
-        foreach edge $edges {
-            set table [empty_table [llength $constraints] [llength $related_slews]]
-            foreach constrained $constraints row [lsearch -all $constraints *] {
-                foreach related_slew $related_slews column [lsearch -all $related_slews *] {
-                    set value [constraint_point $context $kind $edge $constrained $related_slew \
-                                   [seed $table $row $column]]
-                    lset table $row $column $value
-                }
+        constraint {
+            set arc [dict get $unit arc]
+            switch -- [dict get $arc type] {
+                setup_rising    { set kind setup;    set edges {rise fall} }
+                hold_rising     { set kind hold;     set edges {rise fall} }
+                recovery_rising { set kind recovery; set edges {rise} }
+                removal_rising  { set kind removal;  set edges {rise} }
             }
-            dict set tables ${edge}_constraint $table
+            set tables [dict create]
+            foreach edge $edges {
+                set table [empty_table [llength $constraints] [llength $related_slews]]
+                foreach constrained $constraints row [lsearch -all $constraints *] {
+                    foreach related_slew $related_slews column [lsearch -all $related_slews *] {
+                        set value [constraint_point $context $kind $edge $constrained $related_slew \
+                                       [seed $table $row $column]]
+                        lset table $row $column $value
+                    }
+                }
+                dict set tables ${edge}_constraint $table
+            }
+            return [list constraint [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]] $tables]
         }
-        dict set results constraint [list $pin $related $type] $tables
-        report $progress "$pin to $related $type: [llength $constraints]x[llength $related_slews] points, $edges"
+        pulse {
+            set pins [pins $context]
+            set pin [dict get $unit arc pin]
+            if {$pin eq [dict get $pins clock]} {
+                set plan {rise_constraint 1 fall_constraint 0}
+            } elseif {$pin eq [dict get $pins clear]} {
+                set plan {fall_constraint 0}
+            } else {
+                error "undac: no pulse width plan for pin $pin"
+            }
+            set tables [dict create]
+            dict for {name level} $plan {
+                set row {}
+                foreach slew $constraints {
+                    set seed [expr {[llength $row] ? [lindex $row end] : ""}]
+                    lappend row [pulse_width $context $pin $level $slew $seed]
+                }
+                dict set tables $name $row
+            }
+            return [list constraint [list $pin $pin min_pulse_width] $tables]
+        }
+        passive {
+            set capacitance [dict create]
+            set passive [dict create]
+            foreach pin [dict get $description inputs] {
+                set rise_power {}
+                set fall_power {}
+                foreach slew $slews {
+                    set point [passive_point $context $pin $slew]
+                    lappend rise_power [dict get $point rise_power]
+                    lappend fall_power [dict get $point fall_power]
+                    if {$slew == $capacitance_slew} {
+                        dict set capacitance $pin [list \
+                            rise [dict get $point rise_capacitance] fall [dict get $point fall_capacitance]]
+                    }
+                }
+                dict set passive $pin [list rise_power $rise_power fall_power $fall_power]
+            }
+            if {[dict size $capacitance] != [llength [dict get $description inputs]]} {
+                error "undac: capacitance slew $capacitance_slew is not on the slew grid"
+            }
+            return [list capacitance {} $capacitance passive {} $passive]
+        }
+        leakage {
+            return [list leakage {} [leakage_states $context]]
+        }
     }
+    error "undac: unit [dict get $unit name] has no kind of work"
+}
 
-    # pulse widths
-    foreach arc [dict get $description arcs] {
-        if {[dict get $arc type] ne "min_pulse_width"} {
+# ------------------------------------------------------------------
+# Unit store
+# ------------------------------------------------------------------
+
+# Digests of everything a session's decks read or are made from, by name.
+# A unit also depends on its own arc entry, so a corrected side state
+# reruns that arc alone.
+proc ::undac::characterise::session_inputs {context netlist spec} {
+    variable ramp_per_slew
+    variable steps_per_edge
+    variable constraint_steps_per_edge
+    variable prep_ramp
+    variable constraint_load
+    variable push_out
+    variable rail_margin
+    variable resolution
+    variable capacitance_slew
+    variable runs_per_point
+    set cell [dict get $context cell]
+    set corner [dict get $context corner]
+    set root $::undac::root
+    set description [dict remove [dict get $context description] arcs]
+
+    set method [list ramp_per_slew $ramp_per_slew steps_per_edge $steps_per_edge \
+                    constraint_steps_per_edge $constraint_steps_per_edge prep_ramp $prep_ramp \
+                    constraint_load $constraint_load push_out $push_out rail_margin $rail_margin \
+                    resolution $resolution capacitance_slew $capacitance_slew]
+    set header [dict remove [::undac::kit::header $corner] path]
+    return [dict create \
+        netlist     [::undac::digest::single $netlist] \
+        kit         [::undac::digest::combined [::undac::digest::kit_files]] \
+        ngspice     [::undac::digest::ngspice_version] \
+        description [::undac::digest::text $description] \
+        templates   [::undac::digest::single [file join $root decks session.sp]] \
+        sources     [::undac::digest::combined [glob -directory [file join $root undac] *.tcl]] \
+        corner      [::undac::digest::text [list $corner [::undac::corner $corner] $header]] \
+        spec        [::undac::digest::text $spec] \
+        grid        [::undac::digest::text [grid]] \
+        method      [::undac::digest::text $method]]
+}
+
+proc ::undac::characterise::unit_inputs {session unit} {
+    set entry [expr {[dict exists $unit arc] ? [dict get $unit arc] : [dict get $unit name]}]
+    return [dict merge $session [dict create arc [::undac::digest::text $entry]]]
+}
+
+proc ::undac::characterise::unit_path {store unit} {
+    return [file join $store [string map {" " _} [dict get $unit name]].tcl]
+}
+
+# A stored unit is {name inputs result runs seconds}, or "" when there is
+# none. A file that cannot be read as one is an error, because every
+# unit file is written whole.
+proc ::undac::characterise::load_unit {path} {
+    if {![file exists $path]} {
+        return ""
+    }
+    set data [read_file $path]
+    set lines [lmap line [split $data \n] {
+        if {[regexp {^\s*#} $line]} continue
+        set line
+    }]
+    set data [join $lines \n]
+    if {[catch {dict size $data}]} {
+        error "undac: stored unit $path is garbled"
+    }
+    foreach key {name inputs result runs seconds} {
+        if {![dict exists $data $key]} {
+            error "undac: stored unit $path has no '$key'"
+        }
+    }
+    return $data
+}
+
+proc ::undac::characterise::save_unit {path data} {
+    file mkdir [file dirname $path]
+    set text "# undac stored unit, written by undac::characterise\n"
+    dict for {key value} $data {
+        append text [list $key $value] \n
+    }
+    write_file $path.partial $text
+    file rename -force $path.partial $path
+    return $path
+}
+
+# Which stored units can be used again: returns {unit action reason}
+# rows, action reuse or run, with the changed inputs as the reason.
+proc ::undac::characterise::plan_units {context session store} {
+    set rows {}
+    foreach unit [units [dict get $context description]] {
+        set stored [load_unit [unit_path $store $unit]]
+        if {$stored eq ""} {
+            lappend rows [list $unit run "not stored"]
             continue
         }
-        set pin [dict get $arc pin]
-        if {$pin eq $clock} {
-            set plan {rise_constraint 1 fall_constraint 0}
-        } elseif {$pin eq $clear} {
-            set plan {fall_constraint 0}
+        set inputs [unit_inputs $session $unit]
+        set changed {}
+        dict for {name digest} $inputs {
+            if {![dict exists $stored inputs $name] || [dict get $stored inputs $name] ne $digest} {
+                lappend changed $name
+            }
+        }
+        if {[llength $changed]} {
+            lappend rows [list $unit run "[join $changed {, }] changed"]
         } else {
-            error "undac: no pulse width plan for pin $pin"
+            lappend rows [list $unit reuse $stored]
         }
-        set tables [dict create]
-        dict for {name level} $plan {
-            set row {}
-            foreach slew $constraints {
-                set seed [expr {[llength $row] ? [lindex $row end] : ""}]
-                lappend row [pulse_width $context $pin $level $slew $seed]
+    }
+    return $rows
+}
+
+# ------------------------------------------------------------------
+# Whole session
+# ------------------------------------------------------------------
+
+# Runs every unit of the cell in one open session and returns the
+# results dict. With a STORE folder, each finished unit is kept there
+# with the digests of its inputs, and a unit whose inputs are unchanged
+# is taken from it. PROGRESS is a command prefix called with a line of
+# text.
+proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {session ""}} {
+    variable tick
+    set description [dict get $context description]
+    set started [clock milliseconds]
+    set results [dict create delay {} constraint {} capacitance {} passive {} leakage {}]
+
+    if {$store ne ""} {
+        set plan [plan_units $context $session $store]
+    } else {
+        set plan [lmap unit [units $description] {list $unit run "no store"}]
+    }
+
+    # plan and reuse
+    set planned 0
+    set reused {}
+    foreach row $plan {
+        lassign $row unit action reason
+        if {$action eq "run"} {
+            incr planned [planned_runs $description $unit]
+            if {$store ne "" && $reason ne "not stored"} {
+                report $progress "rerun [dict get $unit name]: $reason"
             }
-            dict set tables $name $row
+        } else {
+            lappend reused [dict get $unit name]
         }
-        dict set results constraint [list $pin $pin min_pulse_width] $tables
-        report $progress "$pin min_pulse_width: [dict keys $plan]"
+    }
+    if {$store ne ""} {
+        report $progress "reused [llength $reused] of [llength $plan] units, [expr {[llength $plan] - [llength $reused]}] to run, about $planned runs"
     }
 
-    # input pins
-    foreach pin [dict get $description inputs] {
-        set rise_power {}
-        set fall_power {}
-        foreach slew $slews {
-            set point [passive_point $context $pin $slew]
-            lappend rise_power [dict get $point rise_power]
-            lappend fall_power [dict get $point fall_power]
-            if {$slew == $capacitance_slew} {
-                dict set results capacitance $pin [list \
-                    rise [dict get $point rise_capacitance] fall [dict get $point fall_capacitance]]
+    set id [dict get $context id]
+    set first [::undac::spice::runs $id]
+    dict set context tick [list ::undac::characterise::tick $progress $started $first $planned]
+    foreach row $plan {
+        lassign $row unit action stored
+        if {$action eq "reuse"} {
+            set pieces [dict get $stored result]
+        } else {
+            set unit_start [clock milliseconds]
+            set unit_runs [::undac::spice::runs $id]
+            dict set context unit [dict get $unit name]
+            set pieces [run_unit $context $unit]
+            if {$store ne ""} {
+                save_unit [unit_path $store $unit] [dict create \
+                    name    [dict get $unit name] \
+                    inputs  [unit_inputs $session $unit] \
+                    result  $pieces \
+                    runs    [expr {[::undac::spice::runs $id] - $unit_runs}] \
+                    seconds [expr {([clock milliseconds] - $unit_start) / 1000.0}]]
+            }
+            report $progress "[dict get $unit name] done, [status $started [expr {[::undac::spice::runs $id] - $first}] $planned]"
+        }
+        foreach {section key value} $pieces {
+            if {$key eq ""} {
+                dict set results $section [dict merge [dict get $results $section] $value]
+            } else {
+                dict set results $section $key $value
             }
         }
-        dict set results passive $pin [list rise_power $rise_power fall_power $fall_power]
     }
-    if {[dict size [dict get $results capacitance]] != [llength [dict get $description inputs]]} {
-        error "undac: capacitance slew $capacitance_slew is not on the slew grid"
-    }
-    report $progress "pin capacitance and passive energy"
 
-    dict set results leakage [leakage_states $context]
-    report $progress "leakage: [expr {[llength [dict get $results leakage]] / 2}] states"
-
-    dict set results runs [::undac::spice::runs [dict get $context id]]
-    dict set results seconds [expr {[clock seconds] - $started}]
+    dict set results runs [expr {[::undac::spice::runs $id] - $first}]
+    dict set results reused $reused
+    dict set results seconds [expr {([clock milliseconds] - $started) / 1000}]
     return $results
+}
+
+# Elapsed time, runs done over runs planned, and time left at the rate so
+# far.
+proc ::undac::characterise::status {started done planned} {
+    set elapsed [expr {([clock milliseconds] - $started) / 60000.0}]
+    set text [format "%.1f min, %d of %d runs" $elapsed $done $planned]
+    if {$done > 0 && $planned > $done} {
+        append text [format ", about %.1f min left" [expr {$elapsed / $done * ($planned - $done)}]]
+    } elseif {$done > 0} {
+        append text ", past the plan"
+    }
+    return $text
+}
+
+proc ::undac::characterise::tick {progress started first planned context} {
+    variable tick
+    set done [expr {[::undac::spice::runs [dict get $context id]] - $first}]
+    if {$done > 0 && $done % $tick == 0} {
+        report $progress "[dict get $context unit]: [status $started $done $planned]"
+    }
 }
 
 proc ::undac::characterise::report {progress text} {

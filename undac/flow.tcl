@@ -205,17 +205,57 @@ proc ::undac::flow::write_netlist {cell corner label root} {
 # Session pool
 # ------------------------------------------------------------------
 
-# Characterises every cell, corner and condition, one ngspice session
-# each, at most JOBS at once, each in its own run folder under ROOT.
-proc ::undac::flow::characterize {cells corners labels root jobs} {
+# A list of names for an option: not empty, and no name twice.
+proc ::undac::flow::check_list {option values} {
+    if {[catch {llength $values} count]} {
+        error "undac: $option '$values' is not a list: $count"
+    }
+    if {$count == 0} {
+        error "undac: $option '$values' names nothing"
+    }
+    set seen {}
+    foreach value $values {
+        if {$value in $seen} {
+            error "undac: $option '$values' repeats $value"
+        }
+        lappend seen $value
+    }
+    return $values
+}
+
+# Every cell, corner, condition, mission value and option of a request,
+# checked before anything is written or simulated.
+proc ::undac::flow::check_request {cells corners labels root jobs} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "undac: -jobs '$jobs' must be a whole number of at least 1"
     }
+    check_list -cells $cells
+    check_list -corners $corners
+    check_list -conditions $labels
+    foreach corner $corners {
+        ::undac::corner $corner
+    }
     foreach cell $cells {
+        ::undac::kit::check_name cell $cell
         if {[llength [dict get [::undac::cell::get $cell] arcs]] == 0} {
             error "undac: cell $cell has no arcs in its description, so it has no characterisation session yet"
         }
+        foreach corner $corners {
+            foreach label $labels {
+                condition $cell $corner $label
+            }
+        }
     }
+    if {[file exists $root] && ![file isdirectory $root]} {
+        error "undac: -root $root is a file, not a folder"
+    }
+    return
+}
+
+# Characterises every cell, corner and condition, one ngspice session
+# each, at most JOBS at once, each in its own run folder under ROOT.
+proc ::undac::flow::characterize {cells corners labels root jobs} {
+    check_request $cells $corners $labels $root $jobs
     set queue {}
     foreach cell $cells {
         foreach corner $corners {
@@ -227,7 +267,9 @@ proc ::undac::flow::characterize {cells corners labels root jobs} {
                              netlist [file normalize $netlist] folder [file normalize $folder] \
                              results [file normalize [::undac::characterise::results_path $root $corner $label $cell]] \
                              meta [dict create cell $cell corner $corner condition $label \
-                                       spec $spec shifts $shifts netlist [file normalize $netlist]]]
+                                       spec $spec shifts $shifts netlist [file normalize $netlist] \
+                                       netlist_digest [::undac::digest::single $netlist] \
+                                       grid [::undac::characterise::grid]]]
                 set job_file [file join $folder job.tcl]
                 set handle [open $job_file w]
                 puts $handle $job

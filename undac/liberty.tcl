@@ -39,57 +39,230 @@ proc ::undac::liberty::table_lines {indent name template values {index_1 ""} {in
     return $lines
 }
 
-# Every value of a results table must be a number and every table must
-# have the shape of its grid; a cell with a missing value is not written.
-proc ::undac::liberty::check_complete {cell results} {
-    set slews $::undac::characterise::slews
-    set loads $::undac::characterise::loads
-    set constraints $::undac::characterise::constraints
-    foreach section {delay constraint} {
-        dict for {arc tables} [dict get $results $section] {
-            dict for {name table} $tables {
-                if {$section eq "delay"} {
-                    set shape [list [llength $slews] [llength $loads]]
-                } elseif {[lindex $arc 2] eq "min_pulse_width"} {
-                    set shape [list [llength $constraints]]
-                } else {
-                    set shape [list [llength $constraints] [llength $::undac::characterise::related_slews]]
-                }
-                set found [list [llength $table]]
-                if {[llength $shape] == 2} {
-                    lappend found {*}[lsort -unique [lmap row $table {llength $row}]]
-                }
-                if {$found ne $shape} {
-                    error "undac: $cell $arc $name has shape $found, not the grid's $shape"
-                }
-                foreach value [concat {*}$table] {
-                    if {![string is double -strict $value]} {
-                        error "undac: $cell $arc $name has a missing value"
-                    }
-                }
-            }
-        }
+# ------------------------------------------------------------------
+# Requests
+# ------------------------------------------------------------------
+
+# An empty list or a repeated value is refused before any results file is
+# read. A repeated condition would otherwise write one library twice.
+proc ::undac::liberty::check_lists {cells corners conditions} {
+    foreach option {-cells -corners -conditions} values [list $cells $corners $conditions] {
+        ::undac::flow::check_list $option $values
     }
-    foreach pin [dict keys [dict get $results capacitance]] {
-        foreach edge {rise fall} {
-            if {![string is double -strict [dict get $results capacitance $pin $edge]]} {
-                error "undac: $cell capacitance of $pin is missing"
+}
+
+# ------------------------------------------------------------------
+# Results checks
+# ------------------------------------------------------------------
+
+# Tcl reads Inf, -Inf, NaN and an overflow such as 1e400 as doubles.
+# Arithmetic on NaN raises an error, which counts as not finite.
+proc ::undac::liberty::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs(double($value)) < Inf}} below]} {
+        return 0
+    }
+    return $below
+}
+
+# VALUES of a table named by WHAT must have the grid's SHAPE (rows, or
+# rows and columns) and hold finite numbers only.
+proc ::undac::liberty::check_table {what values shape} {
+    if {[catch {llength $values} rows]} {
+        error "$what is not a list: $rows"
+    }
+    set found [list $rows]
+    if {[llength $shape] == 2} {
+        set widths {}
+        foreach row $values {
+            if {[catch {llength $row} width]} {
+                error "$what is not a list: $width"
             }
+            lappend widths $width
+        }
+        lappend found {*}[lsort -unique -integer $widths]
+    }
+    if {$found ne $shape} {
+        error "$what has shape $found, not the grid's $shape"
+    }
+    if {[llength $shape] == 1} {
+        set position 0
+        foreach value $values {
+            incr position
+            check_value $what $value "position $position of $rows"
+        }
+        return
+    }
+    set columns [lindex $shape 1]
+    set row_number 0
+    foreach row $values {
+        incr row_number
+        set column_number 0
+        foreach value $row {
+            incr column_number
+            check_value $what $value "row $row_number of $rows, column $column_number of $columns"
         }
     }
 }
 
+proc ::undac::liberty::check_value {what value {where ""}} {
+    if {[string trim $value] eq ""} {
+        set problem "$what has a missing value"
+        set separator " at "
+    } elseif {![finite $value]} {
+        set problem "$what has '$value', not a finite number"
+        set separator ", at "
+    } else {
+        return
+    }
+    if {$where ne ""} {
+        append problem $separator $where
+    }
+    error $problem
+}
+
+# Every table, capacitance and leakage value that is written must be a
+# finite number, and every table must have the shape of its grid.
+proc ::undac::liberty::check_complete {path cell results} {
+    set prefix "undac: results file $path: $cell"
+    set slews [llength $::undac::characterise::slews]
+    set loads [llength $::undac::characterise::loads]
+    set constraints [llength $::undac::characterise::constraints]
+    set related [llength $::undac::characterise::related_slews]
+    set description [::undac::cell::get $cell]
+
+    foreach section {delay constraint} {
+        set arcs [dict get $results $section]
+        if {[catch {dict size $arcs}]} {
+            error "$prefix $section section is garbled"
+        }
+        dict for {arc tables} $arcs {
+            if {[catch {dict size $tables}]} {
+                error "$prefix arc '$arc' tables are garbled"
+            }
+            if {$section eq "delay"} {
+                set shape [list $slews $loads]
+            } elseif {[lindex $arc 2] eq "min_pulse_width"} {
+                set shape [list $constraints]
+            } else {
+                set shape [list $constraints $related]
+            }
+            dict for {name table} $tables {
+                check_table "$prefix arc '$arc' table $name" $table $shape
+            }
+        }
+    }
+
+    foreach pin [dict get $description inputs] {
+        foreach edge {rise fall} {
+            if {[catch {dict get $results capacitance $pin $edge} value]} {
+                error "$prefix capacitance of $pin $edge is missing"
+            }
+            check_value "$prefix capacitance of $pin $edge" $value
+        }
+        if {[catch {dict get $results passive $pin} passive]} {
+            error "$prefix has no passive power of $pin"
+        }
+        foreach name {rise_power fall_power} {
+            if {[catch {dict get $passive $name} table]} {
+                error "$prefix passive power of $pin has no $name"
+            }
+            check_table "$prefix passive power of $pin table $name" $table [list $slews]
+        }
+    }
+
+    set leakage [dict get $results leakage]
+    if {[catch {llength $leakage} count] || $count % 2} {
+        error "$prefix leakage '$leakage' is not pairs of state and value"
+    }
+    if {$count == 0} {
+        error "$prefix has no leakage states"
+    }
+    foreach {when value} $leakage {
+        check_value "$prefix leakage when '$when'" $value
+    }
+}
+
+# The meta of a results file must name the cell, corner and condition
+# being written, the grid in force and the netlist now at the flow's path
+# under ROOT, so results copied from another folder are refused.
+proc ::undac::liberty::check_binding {path root cell corner condition meta} {
+    if {[catch {dict size $meta}]} {
+        error "undac: results file $path has a garbled meta"
+    }
+    foreach field {cell corner condition grid netlist_digest spec} {
+        if {![dict exists $meta $field]} {
+            error "undac: results file $path has no '$field' in its meta"
+        }
+    }
+    foreach field {cell corner condition} expected [list $cell $corner $condition] {
+        set stored [dict get $meta $field]
+        if {$stored ne $expected} {
+            error "undac: results file $path was made for $field '$stored', not '$expected'"
+        }
+    }
+
+    set grid [::undac::characterise::grid]
+    set stored [dict get $meta grid]
+    if {[catch {dict size $stored}]} {
+        error "undac: results file $path has a garbled grid '$stored'"
+    }
+    dict for {key values} $grid {
+        if {![dict exists $stored $key]} {
+            error "undac: results file $path has no '$key' in its grid"
+        }
+        if {![same_numbers [dict get $stored $key] $values]} {
+            error "undac: results file $path was made for grid $key '[dict get $stored $key]',\
+                   not '$values'"
+        }
+    }
+    foreach key [dict keys $stored] {
+        if {![dict exists $grid $key]} {
+            error "undac: results file $path was made for grid $key '[dict get $stored $key]',\
+                   which the grid in force does not have"
+        }
+    }
+
+    set netlist [::undac::flow::netlist_path $root $corner $condition $cell]
+    if {![file isfile $netlist]} {
+        error "undac: netlist $netlist of results file $path is missing"
+    }
+    set digest [::undac::digest::single $netlist]
+    set stored [dict get $meta netlist_digest]
+    if {$stored ne $digest} {
+        error "undac: results file $path was made for netlist_digest '$stored',\
+               not '$digest' of $netlist"
+    }
+}
+
+proc ::undac::liberty::same_numbers {first second} {
+    if {[catch {llength $first} count] || $count != [llength $second]} {
+        return 0
+    }
+    foreach one $first other $second {
+        if {![finite $one] || ![finite $other] || $one != $other} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Settings stored with the results must be the ones in force, so a changed
 # model or mission is never written under an old label.
-proc ::undac::liberty::check_settings {cell corner condition meta} {
+proc ::undac::liberty::check_settings {path cell corner condition meta} {
     set expected [::undac::flow::condition $cell $corner $condition]
     set stored [dict get $meta spec]
+    if {[catch {dict size $stored}]} {
+        error "undac: results file $path has a garbled spec '$stored'"
+    }
     foreach key [dict keys $expected] {
         if {![dict exists $stored $key]} {
-            error "undac: $cell $corner $condition results lack the stored '$key'"
+            error "undac: results file $path lacks the stored '$key'"
         }
         if {![same_values [dict get $stored $key] [dict get $expected $key]]} {
-            error "undac: $cell $corner $condition results were made with $key\
+            error "undac: results file $path was made with $key\
                    '[dict get $stored $key]', not '[dict get $expected $key]' now in force"
         }
     }
@@ -118,9 +291,36 @@ proc ::undac::liberty::same_values {first second} {
 # Writes the Liberty of one corner and condition from the results files of
 # CELLS under ROOT. RUN names the run for the first comment.
 proc ::undac::liberty::write {corner condition cells root path run} {
+    check_lists $cells [list $corner] [list $condition]
+    write_files [dict create $path [text $corner $condition $cells $root $run]]
+    return $path
+}
+
+# Writes one library per corner and condition into FOLDER, all or none.
+# Returns their paths.
+proc ::undac::liberty::write_libraries {cells corners conditions root folder run} {
+    check_lists $cells $corners $conditions
+    foreach corner $corners {
+        ::undac::corner $corner
+        foreach cell $cells {
+            foreach condition $conditions {
+                ::undac::flow::condition $cell $corner $condition
+            }
+        }
+    }
+    set texts [dict create]
+    foreach corner $corners {
+        foreach condition $conditions {
+            set path [file join $folder [library_name $corner $condition].lib]
+            dict set texts $path [text $corner $condition $cells $root $run]
+        }
+    }
+    return [write_files $texts]
+}
+
+# Text of the library of one corner and condition.
+proc ::undac::liberty::text {corner condition cells root run} {
     variable templates
-    set header [::undac::kit::header $corner]
-    set values [::undac::corner $corner]
     set name [library_name $corner $condition]
     set grid_slews $::undac::characterise::slews
     set grid_loads $::undac::characterise::loads
@@ -128,12 +328,16 @@ proc ::undac::liberty::write {corner condition cells root path run} {
 
     set cell_texts {}
     foreach cell $cells {
-        set results [::undac::characterise::load_results \
-                         [::undac::characterise::results_path $root $corner $condition $cell]]
-        check_settings $cell $corner $condition [dict get $results meta]
-        check_complete $cell $results
+        set path [::undac::characterise::results_path $root $corner $condition $cell]
+        set results [::undac::characterise::load_results $path]
+        set meta [dict get $results meta]
+        check_binding $path $root $cell $corner $condition $meta
+        check_settings $path $cell $corner $condition $meta
+        check_complete $path $cell $results
         lappend cell_texts [cell_text $cell $corner $results]
     }
+    set header [::undac::kit::header $corner]
+    set values [::undac::corner $corner]
 
     set conditions [dict get $header operating_conditions]
     set lines [list \
@@ -199,12 +403,80 @@ proc ::undac::liberty::write {corner condition cells root path run} {
         "    index_1 (\"[numbers $grid_slews]\");" \
         "  \}"
     lappend lines {*}$cell_texts "\}"
+    return [join $lines \n]\n
+}
 
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+# ------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------
+
+# TEXTS maps each path to its text. Every file is written under a
+# temporary name beside its path first and moved into place only when all
+# are complete, so a failure leaves the files of an earlier call as they
+# were. Returns the paths.
+proc ::undac::liberty::write_files {texts} {
+    set suffix .[pid].tmp
+    set pairs {}
+    set code [catch {
+        dict for {path text} $texts {
+            if {[file exists $path] && ![file isfile $path]} {
+                error "undac: $path is not a file, so no library is written there"
+            }
+            file mkdir [file dirname $path]
+            set temporary $path$suffix
+            lappend pairs $temporary $path
+            set handle [open $temporary w]
+            try {
+                puts -nonewline $handle $text
+            } finally {
+                close $handle
+            }
+        }
+    } message options]
+    if {$code} {
+        foreach {temporary path} $pairs {
+            catch {file delete -force $temporary}
+        }
+        return -options $options $message
+    }
+    place $pairs
+    return [dict keys $texts]
+}
+
+# Moves each temporary file of PAIRS {temporary path ...} onto its path.
+# A file already at a path is copied aside first, and when any move fails
+# every path is put back as it was before the call.
+proc ::undac::liberty::place {pairs} {
+    set suffix .[pid].old
+    set kept {}
+    set placed {}
+    set code [catch {
+        foreach {temporary path} $pairs {
+            if {[file exists $path]} {
+                file copy -force $path $path$suffix
+                lappend kept $path
+            }
+            file rename -force $temporary $path
+            lappend placed $path
+        }
+    } message options]
+    if {$code} {
+        foreach path $placed {
+            if {$path ni $kept} {
+                catch {file delete -force $path}
+            }
+        }
+        foreach path $kept {
+            catch {file rename -force $path$suffix $path}
+        }
+        foreach {temporary path} $pairs {
+            catch {file delete -force $temporary}
+        }
+        return -options $options $message
+    }
+    foreach path $kept {
+        file delete -force $path$suffix
+    }
 }
 
 # ------------------------------------------------------------------

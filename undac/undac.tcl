@@ -53,13 +53,68 @@ proc ::undac::check_temperature {name value} {
 }
 
 # ------------------------------------------------------------------
+# Script options
+# ------------------------------------------------------------------
+
+# Options of a command-line script. SPEC holds {name default help} rows,
+# and every option takes a value that may not be empty. -help and -?
+# raise the usage with the error code {UNDAC HELP}; an unknown option, a
+# missing or empty value and a stray word raise an error that names it.
+proc ::undac::options {arguments spec script} {
+    set values [dict create]
+    set lines [list "usage: tclsh $script ?options?"]
+    foreach row $spec {
+        lassign $row name default help
+        dict set values $name $default
+        lappend lines [format "  -%-12s %s (default: %s)" $name $help \
+                           [expr {$default eq "" ? "none" : $default}]]
+    }
+    set usage [join $lines \n]
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {$word in {-help -?}} {
+            return -code error -errorcode {UNDAC HELP} $usage
+        }
+        set name [string range $word 1 end]
+        if {[string index $word 0] ne "-" || ![dict exists $values $name]} {
+            set what [expr {[string index $word 0] eq "-" ? "unknown option" : "unexpected word"}]
+            return -code error -errorcode {UNDAC USAGE} "$script: $what '$word'\n$usage"
+        }
+        if {![llength $arguments]} {
+            return -code error -errorcode {UNDAC USAGE} "$script: option $word needs a value\n$usage"
+        }
+        set arguments [lassign $arguments value]
+        if {[string trim $value] eq ""} {
+            return -code error -errorcode {UNDAC USAGE} "$script: option $word has an empty value\n$usage"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# The same for a script's own argv: -help prints the usage and exits 0,
+# a bad option prints what is wrong and exits 2.
+proc ::undac::script_options {arguments spec script} {
+    if {[catch {options $arguments $spec $script} values]} {
+        if {$::errorCode eq {UNDAC HELP}} {
+            puts $values
+            exit 0
+        }
+        puts stderr $values
+        exit 2
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------
 # Modules
 # ------------------------------------------------------------------
-foreach module {kit model cell duty netlist spice bench study characterise flow montecarlo liberty mapping report sta} {
+foreach module {kit model cell duty netlist spice digest bench study characterise flow montecarlo liberty mapping report sta} {
     set path [file join $::undac::root undac $module.tcl]
-    if {[file exists $path]} {
-        source $path
+    if {![file exists $path]} {
+        error "undac: module $module is missing ($path)"
     }
+    source $path
 }
 unset module path
 

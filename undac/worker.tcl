@@ -16,7 +16,10 @@ close $handle
 set code [catch {
     set context [::undac::characterise::open_context [dict get $job cell] [dict get $job corner] \
                      [dict get $job condition] [dict get $job netlist] [dict get $job folder]]
-    set results [::undac::characterise::cell_tables $context progress]
+    set session [::undac::characterise::session_inputs $context [dict get $job netlist] \
+                     [dict get $job meta spec]]
+    set store [file join [dict get $job folder] units]
+    set results [::undac::characterise::cell_tables $context progress $store $session]
     ::undac::spice::close_session [dict get $context id]
     ::undac::characterise::save_results [dict get $job results] [dict get $job meta] $results
 } message]
@@ -24,5 +27,5 @@ if {$code} {
     puts "error $message"
     exit 1
 }
-puts "done [dict get $results runs] runs, [dict get $results seconds] s"
+puts "done [dict get $results runs] runs, [llength [dict get $results reused]] units reused, [dict get $results seconds] s"
 exit 0

@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------
+# test_resume.tcl : stored units and resumed sessions
+# ------------------------------------------------------------------
+namespace eval ::test_resume {
+    namespace import ::harness::test
+    variable cell   sg13g2_dfrbp_1
+    variable corner typ_1p20V_25C
+    variable folder [file join $::undac::root build test resume]
+    variable lines  {}
+    file delete -force $folder
+
+    # reduced grid, restored at the end of the file
+    variable grid_in_force [::undac::characterise::grid]
+    set ::undac::characterise::slews         {0.0186 0.0966}
+    set ::undac::characterise::loads         {0.001 0.0234}
+    set ::undac::characterise::constraints   {0.0186 0.51636}
+    set ::undac::characterise::related_slews {0.0186 0.51636}
+
+    proc collect {text} {
+        variable lines
+        lappend lines $text
+    }
+
+    proc without_counts {results} {
+        return [dict remove $results runs seconds reused]
+    }
+
+    # one delay, one constraint and one pulse-width arc of the cell
+    variable arcs {}
+    foreach arc [dict get [::undac::cell::get $cell] arcs] {
+        if {[dict get $arc type] in {rising_edge setup_rising} && [dict get $arc pin] in {Q D}
+            || ([dict get $arc type] eq "min_pulse_width" && [dict get $arc pin] eq "RESET_B")} {
+            lappend arcs $arc
+        }
+    }
+
+    lassign [::undac::flow::write_netlist $cell $corner fresh [file join $folder root]] netlist shifts spec
+    variable context [::undac::characterise::open_context $cell $corner fresh $netlist \
+                          [file join $folder run]]
+    dict set context description arcs $arcs
+    variable session [::undac::characterise::session_inputs $context $netlist $spec]
+    variable store [file join $folder run units]
+}
+
+namespace eval ::test_resume {
+
+test units_in_order {
+    lmap unit [::undac::characterise::units [dict get $context description]] {dict get $unit name}
+} {{Q CLK rising_edge} {D CLK setup_rising} {RESET_B RESET_B min_pulse_width} passive leakage}
+
+test session_inputs_named {
+    lsort [dict keys $session]
+} {corner description grid kit method netlist ngspice sources spec templates}
+
+# ------------------------------------------------------------------
+# Whole session, then one unit lost
+# ------------------------------------------------------------------
+variable full [::undac::characterise::cell_tables $context ::test_resume::collect $store $session]
+
+test stored_every_unit {
+    lsort [glob -tails -directory $store *.tcl]
+} {D_CLK_setup_rising.tcl Q_CLK_rising_edge.tcl RESET_B_RESET_B_min_pulse_width.tcl leakage.tcl passive.tcl}
+
+test progress_line_form {
+    regexp {^Q CLK rising_edge done, [0-9.]+ min, [0-9]+ of [0-9]+ runs(, about [0-9.]+ min left|, past the plan)$} \
+        [lsearch -inline $lines {Q CLK rising_edge done*}]
+} 1
+
+test first_run_reuses_nothing {
+    lsearch -inline $lines {reused*}
+} {reused 0 of 5 units, 5 to run, about 127 runs}
+
+variable stored_runs 0
+foreach path [glob -directory $store *.tcl] {
+    incr stored_runs [dict get [::undac::characterise::load_unit $path] runs]
+}
+file delete [file join $store D_CLK_setup_rising.tcl]
+set lines {}
+variable resumed [::undac::characterise::cell_tables $context ::test_resume::collect $store $session]
+
+test resumed_equals_whole {
+    expr {[without_counts $resumed] eq [without_counts $full]}
+} 1
+
+test resumed_says_reused {
+    lsearch -inline $lines {reused*}
+} {reused 4 of 5 units, 1 to run, about 65 runs}
+
+test resumed_ran_one_unit {
+    list [dict get $resumed reused] [expr {[dict get $resumed runs] > 0}] \
+        [expr {[dict get $resumed runs] < [dict get $full runs]}]
+} {{{Q CLK rising_edge} {RESET_B RESET_B min_pulse_width} passive leakage} 1 1}
+
+# each session's count is the sum of what its units stored
+test runs_counted {
+    set setup [::undac::characterise::load_unit [file join $store D_CLK_setup_rising.tcl]]
+    list [expr {$stored_runs == [dict get $full runs]}] [expr {[dict get $setup runs] == [dict get $resumed runs]}]
+} {1 1}
+
+# ------------------------------------------------------------------
+# Changed inputs
+# ------------------------------------------------------------------
+proc actions {context session} {
+    variable store
+    lmap row [::undac::characterise::plan_units $context $session $store] {
+        lassign $row unit action reason
+        list [dict get $unit name] $action [expr {$action eq "run" ? $reason : ""}]
+    }
+}
+
+test unchanged_reuses_all {
+    lsort -unique [lmap row [actions $context $session] {lindex $row 1}]
+} reuse
+
+# a corrected side state reruns that arc alone
+test side_state_reruns_arc {
+    set changed $context
+    set arcs [dict get $changed description arcs]
+    lset arcs 1 [dict replace [lindex $arcs 1] side {RESET_B 1 CLK 0}]
+    dict set changed description arcs $arcs
+    actions $changed $session
+} {{{Q CLK rising_edge} reuse {}} {{D CLK setup_rising} run {arc changed}} {{RESET_B RESET_B min_pulse_width} reuse {}} {passive reuse {}} {leakage reuse {}}}
+
+test netlist_change_reruns_all {
+    set changed [dict replace $session netlist [string repeat 0 64]]
+    lsort -unique [lmap row [actions $context $changed] {lrange $row 1 2}]
+} {{run {netlist changed}}}
+
+test two_inputs_named {
+    set changed [dict replace $session grid [string repeat 1 64] sources [string repeat 2 64]]
+    lindex [actions $context $changed] 0 2
+} {sources, grid changed}
+
+test partial_file_ignored {
+    set handle [open [file join $store passive.tcl.partial] w]
+    puts -nonewline $handle "name passive inputs \{netl"
+    close $handle
+    lindex [actions $context $session] 3 1
+} reuse
+
+test garbled_unit {
+    set path [file join $store leakage.tcl]
+    file copy -force $path $path.keep
+    set handle [open $path w]
+    puts $handle "name leakage inputs \{"
+    close $handle
+    set code [catch {actions $context $session} message]
+    file rename -force $path.keep $path
+    list $code [string match "*stored unit $path is garbled*" $message]
+} {1 1}
+
+test unit_without_field {
+    set path [file join $store leakage.tcl]
+    set kept [::undac::characterise::load_unit $path]
+    ::undac::characterise::save_unit $path [dict remove $kept inputs]
+    set code [catch {actions $context $session} message]
+    ::undac::characterise::save_unit $path $kept
+    list $code [string match "*stored unit $path has no 'inputs'*" $message]
+} {1 1}
+
+# ------------------------------------------------------------------
+# Progress text
+# ------------------------------------------------------------------
+test status_left {
+    regexp {^[0-9.]+ min, 50 of 200 runs, about [0-9.]+ min left$} \
+        [::undac::characterise::status [expr {[clock milliseconds] - 60000}] 50 200]
+} 1
+
+test status_left_hand {
+    ::undac::characterise::status [expr {[clock milliseconds] - 60000}] 50 200
+} {1.0 min, 50 of 200 runs, about 3.0 min left}
+
+test status_past_plan {
+    ::undac::characterise::status [expr {[clock milliseconds] - 60000}] 210 200
+} {1.0 min, 210 of 200 runs, past the plan}
+
+test status_nothing_done {
+    ::undac::characterise::status [clock milliseconds] 0 200
+} {0.0 min, 0 of 200 runs}
+
+::undac::spice::close_session [dict get $context id]
+set ::undac::characterise::slews         [dict get $grid_in_force slews]
+set ::undac::characterise::loads         [dict get $grid_in_force loads]
+set ::undac::characterise::constraints   [dict get $grid_in_force constraints]
+set ::undac::characterise::related_slews [dict get $grid_in_force related_slews]
+}
