@@ -1,13 +1,17 @@
 # ------------------------------------------------------------------
 # Makefile : Undac sample, tests and sign-off
 # ------------------------------------------------------------------
-JOBS    ?= 2
-BUILD   := build
-TCLSH   := tclsh
-SAMPLE  := -cells sg13g2_dfrbp_1 -corners typ_1p20V_25C -conditions 'fresh aged10y'
-RUN     := make sample (scripts/characterise.tcl $(SAMPLE))
-LIBS    := $(BUILD)/liberty/sample/undac_typ_1p20V_25C_fresh.lib \
-           $(BUILD)/liberty/sample/undac_typ_1p20V_25C_aged10y.lib
+JOBS              ?= 2
+BUILD             := build
+TCLSH             := tclsh
+STA               := sta -no_init -no_splash -exit
+SAMPLE_CELLS      := sg13g2_dfrbp_1
+SAMPLE_CORNER     := typ_1p20V_25C
+SAMPLE_CONDITIONS := fresh aged10y
+SAMPLE            := -cells '$(SAMPLE_CELLS)' -corners $(SAMPLE_CORNER) -conditions '$(SAMPLE_CONDITIONS)'
+RUN               := make sample (characterize_cells $(SAMPLE))
+LIBS              := $(foreach condition,$(SAMPLE_CONDITIONS),\
+                         $(BUILD)/liberty/sample/undac_$(SAMPLE_CORNER)_$(condition).lib)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
@@ -33,12 +37,19 @@ test: deps
 # ------------------------------------------------------------------
 # CI sample
 # ------------------------------------------------------------------
+# sta takes no script arguments and exits 0 after an error without
+# -exit, so each step is written to a script in $(BUILD) and run with it.
 sample: deps
-	$(TCLSH) scripts/characterise.tcl $(SAMPLE) -root $(BUILD) -jobs $(JOBS)
+	$(TCLSH) scripts/sta_script.tcl $(BUILD)/sample.tcl \
+	    characterize_cells $(SAMPLE) -jobs $(JOBS) -root $(BUILD)
+	$(STA) $(BUILD)/sample.tcl
 	$(MAKE) liberty report
 
 liberty:
-	$(TCLSH) scripts/liberty.tcl $(SAMPLE) -root $(BUILD) -out $(BUILD)/liberty/sample -run "$(RUN)"
+	$(TCLSH) scripts/sta_script.tcl $(BUILD)/liberty.tcl \
+	    write_aged_liberty -corner $(SAMPLE_CORNER) -condition '$(SAMPLE_CONDITIONS)' -cells '$(SAMPLE_CELLS)' \
+	        -root $(BUILD) -folder $(BUILD)/liberty/sample -run "$(RUN)"
+	$(STA) $(BUILD)/liberty.tcl
 
 map:
 	$(TCLSH) scripts/map.tcl $(LIBS)

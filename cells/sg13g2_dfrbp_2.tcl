@@ -15,7 +15,21 @@ define sg13g2_dfrbp_2 {
     probabilities   {CLK 0.5 D 0.5 RESET_B 1.0}
     stored          Q
 
-    # arcs come with the cell's characterisation sessions
-    arcs            {}
+    # arcs: pin, related pin, timing type and sense, and the side state held
+    # while the arc is measured
+    arcs {
+        {pin Q       related CLK     type rising_edge     sense non_unate      side {RESET_B 1}}
+        {pin Q_N     related CLK     type rising_edge     sense non_unate      side {RESET_B 1}}
+        {pin Q       related RESET_B type clear           sense positive_unate side {CLK 0}}
+        {pin Q_N     related RESET_B type preset          sense negative_unate side {CLK 0}}
+        {pin D       related CLK     type setup_rising    sense {}             side {RESET_B 1}}
+        {pin D       related CLK     type hold_rising     sense {}             side {RESET_B 1}}
+        {pin RESET_B related CLK     type recovery_rising sense {}             side {D 1}}
+        {pin RESET_B related CLK     type removal_rising  sense {}             side {D 1}}
+        {pin CLK     related CLK     type min_pulse_width sense {}             side {RESET_B 1}}
+        {pin RESET_B related RESET_B type min_pulse_width sense {}             side {CLK 0}}
+    }
+
+    # arcs of the kit's Liberty that are not written, with the reason
     kit_differences {}
 }

@@ -28,3 +28,25 @@ namespace eval ::test_cell {
         confirm_with sg13g2_dfrbp_1 {ports {Q Q_N D CLK RESET_B VDD VSS}}
     } -error {*gives ports 'Q Q_N D CLK RESET_B VDD VSS', the kit netlist 'Q Q_N CLK D RESET_B VDD VSS'*}
 }
+
+# The described arcs of every cell that has them equal the kit's, when
+# included, unless a difference is listed with its reason.
+namespace eval ::test_cell {
+    foreach name [::undac::cell::names] {
+        set listed [dict get [::undac::cell::get $name] kit_differences]
+        if {[llength [dict get [::undac::cell::get $name] arcs]] == 0} {
+            continue
+        }
+        test arc_keys_$name {
+            set described [::undac::liberty::arcs $name]
+            set kit [::undac::kit::liberty_arcs $name typ_1p20V_25C]
+            set unlisted {}
+            foreach arc [concat $kit $described] {
+                if {($arc ni $kit || $arc ni $described) && ![dict exists $listed $arc]} {
+                    lappend unlisted $arc
+                }
+            }
+            set unlisted
+        } {}
+    }
+}

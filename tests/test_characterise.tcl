@@ -154,12 +154,14 @@ namespace eval ::test_characterise {
                      [file join $root typical]]
     set setup [::undac::characterise::constraint_point $typical setup rise 0.0186 0.0186 0.12]
     set ramp [::undac::characterise::ramp 0.0186]
-    lassign [::undac::characterise::constraint_reference $typical setup rise $ramp $ramp] reference step
+    lassign [::undac::characterise::constraint_reference $typical setup rise $ramp $ramp] \
+        reference step far edge_time
+    set tail [expr {$::undac::characterise::delay_share * $reference + $edge_time}]
     set first_pass ""
     for {set offset -4} {$offset <= 4} {incr offset} {
         set separation [expr {($setup + $offset * 0.001) * 1e-9}]
         set pass [::undac::characterise::constraint_pass $typical setup rise $ramp $ramp \
-                      $step $reference $separation]
+                      $step $reference $tail $separation]
         if {$pass && $first_pass eq ""} {
             set first_pass [expr {$setup + $offset * 0.001}]
         }
@@ -174,10 +176,10 @@ namespace eval ::test_characterise {
     # captured; released 1 ns before it a 1 is captured and Q rises.
     set removal_step [::undac::characterise::max_step [list $ramp 33e-12]]
     test removal_late_release {
-        ::undac::characterise::constraint_pass $typical removal rise $ramp $ramp $removal_step "" 1e-9
+        ::undac::characterise::constraint_pass $typical removal rise $ramp $ramp $removal_step "" "" 1e-9
     } 1
     test removal_early_release {
-        ::undac::characterise::constraint_pass $typical removal rise $ramp $ramp $removal_step "" -1e-9
+        ::undac::characterise::constraint_pass $typical removal rise $ramp $ramp $removal_step "" "" -1e-9
     } 0
 
     # Halving the step of constraint runs moves a constraint by no more

@@ -225,13 +225,18 @@ test kit.liberty.arcs_unknown_cell {
 } -error "*cell nokit_dff not found in Liberty file *"
 test kit.liberty.arcs_dfrbp_1 {
     ::undac::kit::liberty_arcs sg13g2_dfrbp_1 $typ
-} {{CLK CLK min_pulse_width {}} {D CLK hold_rising {}} {D CLK setup_rising {}} {Q CLK rising_edge non_unate} {Q RESET_B clear positive_unate} {Q_N CLK rising_edge non_unate} {Q_N RESET_B preset negative_unate} {RESET_B CLK recovery_rising {}} {RESET_B CLK removal_rising {}} {RESET_B RESET_B min_pulse_width {}}}
+} {{CLK CLK min_pulse_width {} {}} {D CLK hold_rising {} {}} {D CLK setup_rising {} {}} {Q CLK rising_edge non_unate {}} {Q RESET_B clear positive_unate {}} {Q_N CLK rising_edge non_unate {}} {Q_N RESET_B preset negative_unate {}} {RESET_B CLK recovery_rising {} {}} {RESET_B CLK removal_rising {} {}} {RESET_B RESET_B min_pulse_width {} {}}}
 test kit.liberty.arcs_defaults {
     ::undac::kit::liberty_arcs nokit_dff $typ [file join $cases header_typ.lib]
-} {{Q CK combinational {}}}
+} {{Q CK combinational {} {}}}
 test kit.liberty.arcs_unclosed_cell {
     ::undac::kit::liberty_arcs nokit_open $typ [file join $cases header_typ.lib]
 } -error "*header_typ.lib line 58: unbalanced group, cell nokit_open is never closed"
 test kit.liberty.arcs_unparsed_line {
     ::undac::kit::liberty_arcs nokit_oneline $typ [file join $cases header_typ.lib]
 } -error "*header_typ.lib line 56: unparsed group line*nokit_oneline"
+
+# when is part of an arc's key, as OpenSTA pairs arcs by it
+test kit.liberty.arcs_when {
+    lsearch -all -inline [::undac::kit::liberty_arcs sg13g2_sdfbbp_1 $typ] {Q CLK rising_edge *}
+} {{Q CLK rising_edge non_unate SCE} {Q CLK rising_edge non_unate {}}}

@@ -31,6 +31,37 @@ namespace eval ::test_liberty {
         regexp {^/\* undac_typ_1p20V_25C_fresh.lib : written by the undac Liberty writer from test run \*/} $text
     } -true
     test library_name {regexp {library \(undac_typ_1p20V_25C_fresh\)} $text} -true
+
+    # inputs digest in the header, checked against the inputs as they are
+    test inputs_in_header {
+        expr {[::undac::liberty::stored_inputs $path] eq [::undac::liberty::inputs_digest $corner fresh [list $cell] $root]}
+    } -true
+    test inputs_unchanged {
+        string length [::undac::liberty::check_inputs $path $corner fresh [list $cell] $root]
+    } 64
+    test inputs_netlist_changed {
+        set netlist [::undac::flow::netlist_path $root $corner fresh $cell]
+        file copy -force $netlist $netlist.keep
+        set handle [open $netlist a]
+        puts $handle "VAGE_XP1 XP1_gate D DC 0.034"
+        close $handle
+        set code [catch {::undac::liberty::check_inputs $path $corner fresh [list $cell] $root} message]
+        file rename -force $netlist.keep $netlist
+        list $code [string match "*$path was made from other inputs: its header holds * the netlists*" $message]
+    } {1 1}
+    test inputs_cell_added {
+        ::undac::liberty::check_inputs $path $corner fresh [list $cell sg13g2_dfrbp_2] $root
+    } -error "*sg13g2_dfrbp_2.sp of the library digest is missing*"
+    test inputs_missing_library {
+        ::undac::liberty::stored_inputs [file join $root out nokit.lib]
+    } -error "*library *nokit.lib is missing*"
+    test inputs_no_digest {
+        set plain [file join $root out plain.lib]
+        set handle [open $plain w]
+        puts $handle "library (plain) \{\n\}"
+        close $handle
+        ::undac::liberty::stored_inputs $plain
+    } -error "*plain.lib has no inputs digest in its header*"
     test voltage_map {regexp {voltage_map \(VDD, 1.2\d*\);} $text} -true
     test pg_pins {expr {[regexp {pg_pin \(VDD\)} $text] && [regexp {pg_pin \(VSS\)} $text]}} -true
     test related_power {regexp -all {related_power_pin : VDD;} $text} 5

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
-# test_sta.tcl : NBTI commands inside OpenSTA
+# test_sta.tcl : Undac commands inside OpenSTA
 # ------------------------------------------------------------------
+source [file join [file dirname [info script]] synthetic.tcl]
+
 namespace eval ::test_sta {
     namespace import ::harness::test
     variable folder   [file join $::undac::root build test sta]
@@ -8,7 +10,8 @@ namespace eval ::test_sta {
     variable cases    [file join $::undac::root tests cases]
     variable cell     sg13g2_dfrbp_1
     variable corner   typ_1p20V_25C
-    variable commands {set_nbti_model set_nbti_mission report_nbti_model report_stress_duty}
+    variable commands {set_nbti_model set_nbti_mission report_nbti_model report_stress_duty
+                       characterize_cells write_aged_liberty}
     variable case_name
     variable case_body
     variable case_error
@@ -432,5 +435,210 @@ test model_file_then_keys {regexp -line {^file 600 200 0\.25 0\.10$} $output} 1
 test mission_limits_accepted {
     regexp -all -inline -line {^mission .*$} $output
 } {{mission vdd 1.08} {mission vdd 1.65} {mission temp 125} {mission temp -40} {mission years 0.5}}
+
+}
+
+# ------------------------------------------------------------------
+# Flow commands, rejected before any session
+# ------------------------------------------------------------------
+namespace eval ::test_sta {
+
+test help_lists_flow_keys {
+    lassign [run_sta flow_help {help characterize_cells; help write_aged_liberty}] status output
+    list $status [string match {*-conditions conditions*\[-jobs count\] \[-root folder\]*} $output] \
+        [string match {*-cells cells*\[-file path | -folder folder\]*\[-run text\]*} $output]
+} {0 1 1}
+
+# Each case has its own root, which must still be missing afterwards.
+# jobs_one passes the -jobs check and stops at the cell.
+set request "-corners $corner -conditions fresh"
+foreach {case_name case_body case_error} [list \
+    no_cells          "-corners $corner -conditions fresh" \
+                      "*characterize_cells needs -cells.*" \
+    no_corners        "-cells $cell -conditions fresh" \
+                      "*characterize_cells needs -corners.*" \
+    no_conditions     "-cells $cell -corners $corner" \
+                      "*characterize_cells needs -conditions.*" \
+    unknown_cell      "-cells {$cell nokit_dff} $request" \
+                      "*characterize_cells: no cell description for 'nokit_dff'*" \
+    unknown_corner    "-cells $cell -corners {$corner nokit_corner} -conditions fresh" \
+                      "*characterize_cells: unknown corner 'nokit_corner'*" \
+    repeated_condition "-cells $cell -corners $corner -conditions {fresh aged10y fresh}" \
+                      "*characterize_cells: -conditions 'fresh aged10y fresh' repeats fresh.*" \
+    unknown_condition "-cells $cell -corners $corner -conditions {fresh aged}" \
+                      "*characterize_cells: unknown condition 'aged'*" \
+    jobs_zero         "-cells $cell $request -jobs 0" \
+                      "*characterize_cells: -jobs '0' must be a whole number of at least 1.*" \
+    jobs_word         "-cells $cell $request -jobs two" \
+                      "*characterize_cells: -jobs 'two' must be a whole number*" \
+    jobs_one          "-cells nokit_dff $request -jobs 1" \
+                      "*characterize_cells: no cell description for 'nokit_dff'*" \
+    ambiguous         "-c $cell $request" \
+                      "*characterize_cells -c is ambiguous (-cells, -corners, -conditions).*" \
+    positional        "$cell $request" \
+                      "*characterize_cells positional arguments*" \
+] {
+    set case_root [file join $folder characterize $case_name]
+    test characterize_$case_name {
+        rejected characterize_$case_name "characterize_cells $case_body -root {$case_root}"
+    } -error $case_error
+    test characterize_${case_name}_writes_nothing {file exists $case_root} 0
+}
+
+# no results under this root
+set liberty_root [file join $folder liberty_missing]
+set out [file join $folder liberty_out]
+set name undac_${corner}_fresh.lib
+foreach {case_name case_body case_error} [list \
+    no_corner         "-condition fresh -cells $cell" \
+                      "*write_aged_liberty needs -corner.*" \
+    no_condition      "-corner $corner -cells $cell" \
+                      "*write_aged_liberty needs -condition.*" \
+    no_cells          "-corner $corner -condition fresh" \
+                      "*write_aged_liberty needs -cells.*" \
+    unknown_corner    "-corner nokit_corner -condition fresh -cells $cell" \
+                      "*write_aged_liberty: unknown corner 'nokit_corner'*" \
+    two_corners       "-corner {$corner typ_1p50V_25C} -condition fresh -cells $cell" \
+                      "*write_aged_liberty -corner '$corner typ_1p50V_25C' is not a single name.*" \
+    two_conditions_file "-corner $corner -condition {fresh aged10y} -cells $cell -file {$out/$name}" \
+                      "*write_aged_liberty -file names one library, and -condition gives 2; use -folder.*" \
+    file_and_folder   "-corner $corner -condition fresh -cells $cell -file {$out/$name} -folder $out" \
+                      "*write_aged_liberty takes -file or -folder, not both.*" \
+    repeated_condition "-corner $corner -condition {fresh fresh} -cells $cell -folder $out" \
+                      "*write_aged_liberty: -conditions 'fresh fresh' repeats fresh.*" \
+    unknown_condition "-corner $corner -condition aged -cells $cell" \
+                      "*write_aged_liberty: unknown condition 'aged'*" \
+    unknown_cell      "-corner $corner -condition fresh -cells nokit_dff" \
+                      "*write_aged_liberty: no cell description for 'nokit_dff'*" \
+    repeated_cell     "-corner $corner -condition fresh -cells {$cell $cell}" \
+                      "*write_aged_liberty: -cells '$cell $cell' repeats $cell.*" \
+    cell_not_plain    "-corner $corner -condition fresh -cells ../x" \
+                      "*write_aged_liberty: cell name '../x' is not a plain cell name.*" \
+    cells_garbled     "-corner $corner -condition fresh -cells \"$cell \\\{\"" \
+                      "*write_aged_liberty: -cells '$cell \{' is not a list*" \
+    file_name         "-corner $corner -condition fresh -cells $cell -file {$out/nokit.lib}" \
+                      "*write_aged_liberty -file */nokit.lib must be named $name, the library of $corner fresh.*" \
+    file_other_condition "-corner $corner -condition aged10y -cells $cell -file {$out/$name}" \
+                      "*write_aged_liberty -file */$name must be named undac_${corner}_aged10y.lib*" \
+    missing_results   "-corner $corner -condition fresh -cells $cell -file {$out/$name}" \
+                      "*write_aged_liberty: results file */results/$corner/fresh/$cell.tcl is missing.*" \
+    missing_default   "-corner $corner -condition fresh -cells $cell" \
+                      "*write_aged_liberty: results file */results/$corner/fresh/$cell.tcl is missing.*" \
+] {
+    test liberty_$case_name {
+        rejected liberty_$case_name "write_aged_liberty $case_body -root {$liberty_root}"
+    } -error $case_error
+}
+test liberty_rejected_writes_nothing {
+    list [file exists $out] [file exists [file join $liberty_root liberty]]
+} {0 0}
+
+# ------------------------------------------------------------------
+# Flow scripts through sta
+# ------------------------------------------------------------------
+# A script from the Makefile's writer with a planted bad cell. The error
+# stops the script in both runs, but only -exit makes sta exit non-zero.
+# Without it the run ends with 0, which is why every flow call uses -exit.
+variable planted [file join $folder planted.tcl]
+variable planted_root [file join $folder planted]
+exec [info nameofexecutable] [file join $::undac::root scripts sta_script.tcl] $planted \
+    characterize_cells -cells nokit_dff -corners $corner -conditions {fresh aged10y} \
+    -jobs 1 -root $planted_root {;} puts {run went on}
+
+proc run_planted {args} {
+    variable planted
+    set code [catch {exec sta -no_init -no_splash {*}$args $planted << {} 2>@1} output options]
+    set status 0
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] end]
+    }
+    list $status [string match "*Error 9112:*characterize_cells: no cell description for 'nokit_dff'*" \
+                      $output] [string match "*run went on*" $output]
+}
+
+test planted_script_text {
+    set handle [open $planted r]
+    set text [read $handle]
+    close $handle
+    lindex [split [string trim $text] \n] 2
+} "characterize_cells -cells nokit_dff -corners $corner -conditions {fresh aged10y} -jobs 1 -root [list $planted_root]"
+test script_writer_no_command {
+    set empty [file join $folder empty.tcl]
+    set code [catch {exec [info nameofexecutable] [file join $::undac::root scripts sta_script.tcl] \
+                         $empty {;} 2>@1} output options]
+    list [lindex [dict get $options -errorcode] end] [string match "*no command for*" $output] \
+        [file exists $empty]
+} {2 1 0}
+test planted_with_exit    {run_planted -exit} {1 1 0}
+test planted_without_exit {run_planted} {0 1 0}
+test planted_writes_nothing {file exists $planted_root} 0
+
+# The Makefile's own Liberty step on a root without results must fail
+# and leave no library.
+test make_liberty_fails {
+    set build [file join $folder make_build]
+    set code [catch {exec make -s -C $::undac::root liberty BUILD=$build 2>@1} output]
+    list $code [string match "*write_aged_liberty: results file*is missing*" $output] \
+        [file exists [file join $build liberty]]
+} {1 1 0}
+test make_sample_runs_sta {
+    set output [exec make -n -C $::undac::root sample]
+    list [regexp -line {^sta -no_init -no_splash -exit build/sample\.tcl$} $output] \
+        [regexp -line {^sta -no_init -no_splash -exit build/liberty\.tcl$} $output] \
+        [string match "*characterize_cells -cells '$cell' -corners $corner -conditions 'fresh aged10y'*" $output] \
+        [string match "*scripts/characterise.tcl*" $output] [string match "*scripts/liberty.tcl*" $output]
+} {1 1 1 0 0}
+
+# ------------------------------------------------------------------
+# Library from made-up results
+# ------------------------------------------------------------------
+# Fresh goes to the default folder under the root and aged10y to a given
+# file. Both are read back in the same run.
+variable written_root [file join $folder written]
+foreach condition {fresh aged10y} {
+    ::synthetic::save $written_root $cell $corner $condition \
+        [::synthetic::synthetic $cell $corner $condition]
+}
+variable fresh_path [file join $written_root liberty $corner undac_${corner}_fresh.lib]
+variable aged_path  [file join $folder aged_out undac_${corner}_aged10y.lib]
+set body {
+    write_aged_liberty -corner @CORNER@ -condition fresh -cells @CELL@ -root {@ROOT@}
+    write_aged_liberty -corner @CORNER@ -condition aged10y -cells @CELL@ -root {@ROOT@} \
+        -file {@AGED@} -run {made-up results}
+    read_liberty {@FRESH@}
+    read_liberty {@AGED@}
+    puts "libraries [lsort [lmap library [get_libs *] {get_name $library}]]"
+    puts "cells [llength [get_lib_cells */@CELL@]]"
+}
+lassign [run_sta written [string map [list @CORNER@ $corner @CELL@ $cell @ROOT@ $written_root \
+                                          @AGED@ $aged_path @FRESH@ $fresh_path] $body]] status output
+
+test written_exit_zero {set status} 0
+test written_lines {
+    regexp -all -inline -line {^wrote .*$} $output
+} [list "wrote $fresh_path: $cell at $corner fresh from $written_root" \
+       "wrote $aged_path: $cell at $corner aged10y from $written_root"]
+test written_read_back {
+    list [regexp -line "^libraries undac_${corner}_aged10y undac_${corner}_fresh\$" $output] \
+        [regexp -line {^cells 2$} $output]
+} {1 1}
+test written_no_warning {regexp -nocase {warning|error} $output} 0
+test written_run_comment {
+    set handle [open $fresh_path r]
+    set first [gets $handle]
+    close $handle
+    string match "*written by the undac Liberty writer from characterize_cells -cells $cell\
+                  -corners $corner -conditions fresh -root $written_root \\*/" $first
+} 1
+test written_given_run {
+    set handle [open $aged_path r]
+    set first [gets $handle]
+    close $handle
+    string match "*from made-up results \\*/" $first
+} 1
+test written_no_temporary {
+    lsort [lmap path [concat [glob -directory [file dirname $fresh_path] *] \
+                             [glob -directory [file dirname $aged_path] *]] {file tail $path}]
+} [list undac_${corner}_aged10y.lib undac_${corner}_fresh.lib]
 
 }

@@ -32,6 +32,21 @@ namespace eval ::undac::characterise {
     variable rail_margin      0.10
     variable resolution       1e-12
     variable capacitance_slew 0.0966
+
+    # Run windows of constraint and pulse runs: the first edge of a point
+    # comes this far into the run, and the run ends at the later input
+    # edge plus this share of the point's reference delay plus one output
+    # edge. Reference runs keep a fixed tail.
+    variable window_start     0.3e-9
+    variable delay_share      1.1
+    variable reference_tail   0.5e-9
+
+    # Bracket half-widths of a seeded search: the first seeded point of its
+    # class in a table takes the widest, later points one and a half times
+    # the median seed error of their class so far, but no less than half
+    # the resolution.
+    variable bracket_widest   10e-12
+    variable bracket_share    1.5
 }
 
 # Grid of the tables, as stored with the results.
@@ -528,34 +543,41 @@ proc ::undac::characterise::bisect {predicate low high resolution {known {}}} {
     return $high
 }
 
-# Brackets the answer around SEED: each end that does not hold is moved
-# out by a doubling step, at most six times, and the search fails when no
-# bracket is found.
-proc ::undac::characterise::seeded_search {predicate seed width resolution} {
+# Brackets the answer around SEED, from SEED + WIDTH up and then SEED -
+# WIDTH down. An end that does not hold is moved out by a doubling step,
+# as often as it takes to reach SPAN from the seed (at least six times),
+# and the search fails when no bracket is found. A failing upper end is
+# the lower end of the bracket, so the lower one is then not run.
+proc ::undac::characterise::seeded_search {predicate seed width resolution {span 1.3e-9}} {
     set known [dict create]
+    set tries [expr {max(6, int(ceil(log($span / $width) / log(2.0))))}]
+    set failing ""
     set high [expr {$seed + $width}]
     set step $width
-    for {set tries 0} {1} {incr tries} {
+    for {set count 0} {1} {incr count} {
         set pass [{*}$predicate $high]
         dict set known $high $pass
         if {$pass} break
-        if {$tries == 6} {
+        set failing $high
+        if {$count == $tries} {
             error "undac: no passing point up to $high from seed $seed"
         }
         set step [expr {2.0 * $step}]
         set high [expr {$high + $step}]
     }
+    if {$failing ne ""} {
+        return [bisect $predicate $failing $high $resolution $known]
+    }
     set low [expr {$seed - $width}]
     set step $width
-    for {set tries 0} {1} {incr tries} {
+    for {set count 0} {1} {incr count} {
         set pass [{*}$predicate $low]
         dict set known $low $pass
         if {!$pass} break
-        if {$tries == 6} {
+        if {$count == $tries} {
             error "undac: no failing point down to $low from seed $seed"
         }
         set high $low
-        dict set known $high 1
         set step [expr {2.0 * $step}]
         set low [expr {$low - $step}]
     }
@@ -592,8 +614,13 @@ proc ::undac::characterise::scan_search {predicate start step count resolution} 
 # pin's 50% point to the later one's, positive when the pins come in the
 # order the check protects. Returns {points loads stop measures output_edge
 # begin}.
-proc ::undac::characterise::constraint_build {context kind edge separation constrained_ramp clock_ramp} {
+proc ::undac::characterise::constraint_build {context kind edge separation constrained_ramp clock_ramp {tail ""}} {
     variable prep_ramp
+    variable window_start
+    variable reference_tail
+    if {$tail eq ""} {
+        set tail $reference_tail
+    }
     set pins [pins $context]
     set clock [dict get $pins clock]
     set data [dict get $pins data]
@@ -610,7 +637,7 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
     switch -- $kind/$edge {
         setup/rise {
             set data_start 0
-            set constrained_time [expr {0.5e-9 + max($half_constrained, $half_clock - $separation)}]
+            set constrained_time [expr {$window_start + max($half_constrained, $half_clock - $separation)}]
             set clock_time [expr {$constrained_time + $separation}]
             lappend data_edges [list $constrained_time $constrained_ramp 1]
             set output_edge rise
@@ -631,19 +658,21 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
             set output_edge fall
         }
         hold/fall {
+            # The capturing edge comes 0.4 ns after the clear release, as
+            # in the first tables: 0.2 ns moved this hold by 3 ps.
             set clock_time [expr {0.5e-9 + max($half_clock, $half_constrained - $separation)}]
             set constrained_time [expr {$clock_time + $separation}]
             lappend data_edges [list $constrained_time $constrained_ramp 0]
             set output_edge rise
         }
         recovery/rise {
-            set constrained_time [expr {0.5e-9 + max($half_constrained, $half_clock - $separation)}]
+            set constrained_time [expr {$window_start + max($half_constrained, $half_clock - $separation)}]
             set clock_time [expr {$constrained_time + $separation}]
             set clear_edges [list [list $constrained_time $constrained_ramp 1]]
             set output_edge rise
         }
         removal/rise {
-            set clock_time [expr {0.5e-9 + max($half_clock, $half_constrained - $separation)}]
+            set clock_time [expr {$window_start + max($half_clock, $half_constrained - $separation)}]
             set constrained_time [expr {$clock_time + $separation}]
             set clear_edges [list [list $constrained_time $constrained_ramp 1]]
             set output_edge none
@@ -660,7 +689,7 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
 
     set output [lindex [dict get $context description outputs] 0]
     set begin [expr {$clock_time - $half_clock}]
-    set stop [expr {max($constrained_time + $half_constrained, $clock_time + $half_clock) + 0.5e-9}]
+    set stop [expr {max($constrained_time + $half_constrained, $clock_time + $half_clock) + $tail}]
     set measures [list [list final [find_spec $output $stop]]]
     set stop [expr {$stop + 10e-12}]
     if {$output_edge eq "none"} {
@@ -677,10 +706,10 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
 # Runs one separation and judges it: the output reaches the right level
 # and its clock-to-output delay is at most 10% above the reference, or,
 # where the output must stay still, it never leaves the rail margin.
-proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp clock_ramp step reference separation} {
+proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp clock_ramp step reference tail separation} {
     variable push_out
     variable rail_margin
-    lassign [constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp] \
+    lassign [constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp $tail] \
         points loads stop measures output_edge
     set values [run $context $points $loads $stop $step $measures]
     set vdd [dict get $context vdd]
@@ -720,9 +749,9 @@ proc ::undac::characterise::constraint_reference {context kind edge constrained_
     lassign [dict get $references $key] reference edge_time
     set ramps [list $constrained_ramp $clock_ramp]
     if {$edge_time eq ""} {
-        return [list "" [max_step $ramps "" $constraint_steps_per_edge] $far]
+        return [list "" [max_step $ramps "" $constraint_steps_per_edge] $far ""]
     }
-    return [list $reference [max_step $ramps $edge_time $constraint_steps_per_edge] $far]
+    return [list $reference [max_step $ramps $edge_time $constraint_steps_per_edge] $far $edge_time]
 }
 
 # Returns {delay output_edge}, both empty for a run whose output stays still.
@@ -749,26 +778,39 @@ proc ::undac::characterise::constraint_reference_run {context kind edge constrai
 }
 
 # Constraint value in ns for one point. SEED (ns) comes from the
-# neighbouring point; without it the first point is found by a scan.
-proc ::undac::characterise::constraint_point {context kind edge constrained_slew clock_slew seed} {
+# neighbouring points or the fresh table, and WIDTH (s) is the half-width
+# of its bracket; without a seed the point is found by a scan.
+proc ::undac::characterise::constraint_point {context kind edge constrained_slew clock_slew seed {width ""}} {
     variable resolution
+    variable delay_share
+    variable bracket_widest
     set constrained_ramp [ramp $constrained_slew]
     set clock_ramp [ramp $clock_slew]
     lassign [constraint_reference $context $kind $edge $constrained_ramp $clock_ramp] \
-        reference step far
+        reference step far edge_time
     if {$reference eq ""} {
         # removal has no output edge of its own: the step of the matching
         # recovery point's output edge is used
         lassign [constraint_reference $context recovery rise $constrained_ramp $clock_ramp] - step
     }
+    # A hold or removal violation can show at the output well after the
+    # clock's own delay, when the disturbed latch resolves, so those runs
+    # keep the reference tail; setup and recovery end with the edge.
+    set tail ""
+    if {$kind in {setup recovery}} {
+        set tail [expr {$delay_share * $reference + $edge_time}]
+    }
     set predicate [list ::undac::characterise::constraint_pass $context $kind $edge \
-                       $constrained_ramp $clock_ramp $step $reference]
+                       $constrained_ramp $clock_ramp $step $reference $tail]
     if {$seed eq ""} {
         set start [expr {($constrained_ramp + $clock_ramp) / 2.0 + 0.3e-9}]
         set span [expr {2.0 * $start + 1.0e-9}]
         set value [scan_search $predicate $start 100e-12 [expr {int(ceil($span / 100e-12))}] $resolution]
     } else {
-        set value [seeded_search $predicate [expr {$seed * 1e-9}] 10e-12 $resolution]
+        if {$width eq ""} {
+            set width $bracket_widest
+        }
+        set value [seeded_search $predicate [expr {$seed * 1e-9}] $width $resolution]
     }
     return [expr {$value * 1e9}]
 }
@@ -781,8 +823,12 @@ proc ::undac::characterise::constraint_point {context kind edge constrained_slew
 # 50% points. LEVEL is the pulse level (1 high, 0 low); SIDE the clock
 # level during a clear pulse. Returns {points loads stop measures edge
 # trigger_edge}.
-proc ::undac::characterise::pulse_build {context pin level side width ramp} {
+proc ::undac::characterise::pulse_build {context pin level side width ramp {tail ""}} {
     variable prep_ramp
+    variable reference_tail
+    if {$tail eq ""} {
+        set tail $reference_tail
+    }
     set pins [pins $context]
     set clock [dict get $pins clock]
     set data [dict get $pins data]
@@ -825,7 +871,7 @@ proc ::undac::characterise::pulse_build {context pin level side width ramp} {
         error "undac: no pulse run for $pin at level $level"
     }
     set points [stimulus $context $starts $edges]
-    set stop [expr {$time + $width + $ramp / 2.0 + 0.5e-9}]
+    set stop [expr {$time + $width + $ramp / 2.0 + $tail}]
     set begin [expr {$trigger - $ramp / 2.0 - 1e-12}]
     set measures [list \
         [list final [find_spec $output $stop]] \
@@ -835,10 +881,10 @@ proc ::undac::characterise::pulse_build {context pin level side width ramp} {
                 [expr {$stop + 10e-12}] $measures $output_edge]
 }
 
-proc ::undac::characterise::pulse_pass {context pin level side ramp step reference width} {
+proc ::undac::characterise::pulse_pass {context pin level side ramp step reference tail width} {
     variable push_out
     variable rail_margin
-    lassign [pulse_build $context $pin $level $side $width $ramp] points loads stop measures edge
+    lassign [pulse_build $context $pin $level $side $width $ramp $tail] points loads stop measures edge
     set values [run $context $points $loads $stop $step $measures]
     set vdd [dict get $context vdd]
     set final [dict get $values final]
@@ -855,24 +901,26 @@ proc ::undac::characterise::pulse_pass {context pin level side ramp step referen
 
 # Pulse width of PIN in ns at one slew. A clear pulse has no when
 # condition, so it is searched with the clock low and high and the wider
-# result is kept.
-proc ::undac::characterise::pulse_width {context pin level slew seed} {
+# result is kept. SEED and WIDTH are as for a constraint point.
+proc ::undac::characterise::pulse_width {context pin level slew seed {width ""}} {
     set sides [expr {$pin eq [dict get [pins $context] clear] ? {0 1} : {0}}]
     set widest ""
     foreach side $sides {
-        set width [pulse_point $context $pin $level $side $slew $seed]
-        if {$widest eq "" || $width > $widest} {
-            set widest $width
+        set value [pulse_point $context $pin $level $side $slew $seed $width]
+        if {$widest eq "" || $value > $widest} {
+            set widest $value
         }
     }
     return $widest
 }
 
 # Smallest pulse width in ns at one slew and clock level.
-proc ::undac::characterise::pulse_point {context pin level side slew seed} {
+proc ::undac::characterise::pulse_point {context pin level side slew seed {width ""}} {
     variable resolution
-    set ramp [ramp $slew]
     variable constraint_steps_per_edge
+    variable delay_share
+    variable bracket_widest
+    set ramp [ramp $slew]
     set wide [expr {$ramp + 1.0e-9}]
     set step [max_step [list $ramp] "" $constraint_steps_per_edge]
     lassign [pulse_build $context $pin $level $side $wide $ramp] points loads stop measures
@@ -884,13 +932,19 @@ proc ::undac::characterise::pulse_point {context pin level side slew seed} {
                   $constraint_steps_per_edge]
     set values [run $context $points $loads $stop $step $measures]
     set reference [dict get $values delay]
+    set edge_time [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
+    set tail [expr {$delay_share * $reference + $edge_time}]
 
-    set predicate [list ::undac::characterise::pulse_pass $context $pin $level $side $ramp $step $reference]
+    set predicate [list ::undac::characterise::pulse_pass $context $pin $level $side $ramp $step \
+                       $reference $tail]
     if {$seed eq ""} {
         set value [scan_search $predicate [expr {$ramp + 0.3e-9}] 50e-12 \
                        [expr {int(ceil(($ramp + 0.3e-9) / 50e-12))}] $resolution]
     } else {
-        set value [seeded_search $predicate [expr {$seed * 1e-9}] 20e-12 $resolution]
+        if {$width eq ""} {
+            set width $bracket_widest
+        }
+        set value [seeded_search $predicate [expr {$seed * 1e-9}] $width $resolution]
     }
     return [expr {$value * 1e9}]
 }
@@ -1031,6 +1085,74 @@ proc ::undac::characterise::empty_table {rows columns} {
     return [lrepeat $rows [lrepeat $columns ""]]
 }
 
+# Value predicted at ROW, COLUMN of TABLE from the points found so far
+# ("" where not found): left plus up less their corner inside the table;
+# along the first row or column a straight line through the two points
+# before, on the index values ROWS or COLUMNS; else the one neighbour.
+proc ::undac::characterise::extrapolate {table row column rows columns} {
+    set seed [seed $table $row $column]
+    if {$row > 0 && $column > 0 && $seed ne ""} {
+        return $seed
+    }
+    foreach {first second index position} [list \
+        [expr {$column > 1 ? [lindex $table $row $column-1] : ""}] \
+        [expr {$column > 1 ? [lindex $table $row $column-2] : ""}] $columns $column \
+        [expr {$row > 1 ? [lindex $table $row-1 $column] : ""}] \
+        [expr {$row > 1 ? [lindex $table $row-2 $column] : ""}] $rows $row] {
+        if {$first ne "" && $second ne ""} {
+            set near [lindex $index $position-1]
+            set far [lindex $index $position-2]
+            return [expr {$first + ($first - $second) * ([lindex $index $position] - $near) / ($near - $far)}]
+        }
+    }
+    return $seed
+}
+
+# Seed (ns), bracket half-width (s) and point class of ROW, COLUMN of
+# TABLE, whose found points hold values and the others "". FRESH is the
+# same table of the fresh session, or "": an aged seed is the fresh value
+# plus the aged shift that the found points predict. ERRORS holds the seed
+# errors (ns) found so far in this table by class, edge (first row or
+# column) or inner, whose errors differ by a factor of twenty.
+proc ::undac::characterise::point_seed {table row column fresh errors rows columns} {
+    variable bracket_widest
+    variable bracket_share
+    variable resolution
+    set class [expr {$row > 0 && $column > 0 ? "inner" : "edge"}]
+    if {$fresh ne ""} {
+        set shifts [lmap values $table base $fresh {
+            lmap value $values reference $base {
+                expr {$value eq "" ? "" : $value - $reference}
+            }
+        }]
+        set shift [extrapolate $shifts $row $column $rows $columns]
+        set value [expr {[lindex $fresh $row $column] + ($shift eq "" ? 0.0 : $shift)}]
+    } else {
+        set value [extrapolate $table $row $column $rows $columns]
+    }
+    set found [expr {[dict exists $errors $class] ? [dict get $errors $class] : {}}]
+    if {[llength $found] == 0} {
+        return [list $value $bracket_widest $class]
+    }
+    set sizes [lsort -real [lmap error $found {expr {abs($error)}}]]
+    set median [lindex $sizes [expr {[llength $sizes] / 2}]]
+    return [list $value [expr {max($resolution / 2.0, $bracket_share * $median * 1e-9)}] $class]
+}
+
+# Tables of the same unit in the fresh session, when the context holds
+# them, else an empty dict.
+proc ::undac::characterise::fresh_tables {context unit key} {
+    if {![dict exists $context fresh [dict get $unit name]]} {
+        return [dict create]
+    }
+    foreach {section found tables} [dict get $context fresh [dict get $unit name]] {
+        if {$section eq "constraint" && $found eq $key} {
+            return $tables
+        }
+    }
+    error "undac: the fresh unit [dict get $unit name] holds no constraint tables of [join $key { }]"
+}
+
 # ------------------------------------------------------------------
 # Units of work
 # ------------------------------------------------------------------
@@ -1142,19 +1264,29 @@ proc ::undac::characterise::run_unit {context unit} {
                 recovery_rising { set kind recovery; set edges {rise} }
                 removal_rising  { set kind removal;  set edges {rise} }
             }
+            set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]]
+            set fresh [fresh_tables $context $unit $key]
             set tables [dict create]
             foreach edge $edges {
+                set name ${edge}_constraint
                 set table [empty_table [llength $constraints] [llength $related_slews]]
+                set base [expr {[dict exists $fresh $name] ? [dict get $fresh $name] : ""}]
+                set errors [dict create]
                 foreach constrained $constraints row [lsearch -all $constraints *] {
                     foreach related_slew $related_slews column [lsearch -all $related_slews *] {
+                        lassign [point_seed $table $row $column $base $errors $constraints $related_slews] \
+                            seed width class
                         set value [constraint_point $context $kind $edge $constrained $related_slew \
-                                       [seed $table $row $column]]
+                                       $seed $width]
+                        if {$seed ne ""} {
+                            dict lappend errors $class [expr {$value - $seed}]
+                        }
                         lset table $row $column $value
                     }
                 }
-                dict set tables ${edge}_constraint $table
+                dict set tables $name $table
             }
-            return [list constraint [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]] $tables]
+            return [list constraint $key $tables]
         }
         pulse {
             set pins [pins $context]
@@ -1166,16 +1298,25 @@ proc ::undac::characterise::run_unit {context unit} {
             } else {
                 error "undac: no pulse width plan for pin $pin"
             }
+            set key [list $pin $pin min_pulse_width]
+            set fresh [fresh_tables $context $unit $key]
             set tables [dict create]
             dict for {name level} $plan {
-                set row {}
-                foreach slew $constraints {
-                    set seed [expr {[llength $row] ? [lindex $row end] : ""}]
-                    lappend row [pulse_width $context $pin $level $slew $seed]
+                set row [lrepeat [llength $constraints] ""]
+                set base [expr {[dict exists $fresh $name] ? [list [dict get $fresh $name]] : ""}]
+                set errors [dict create]
+                foreach slew $constraints column [lsearch -all $constraints *] {
+                    lassign [point_seed [list $row] 0 $column $base $errors {0} $constraints] \
+                        seed width class
+                    set value [pulse_width $context $pin $level $slew $seed $width]
+                    if {$seed ne ""} {
+                        dict lappend errors $class [expr {$value - $seed}]
+                    }
+                    lset row $column $value
                 }
                 dict set tables $name $row
             }
-            return [list constraint [list $pin $pin min_pulse_width] $tables]
+            return [list constraint $key $tables]
         }
         passive {
             set capacitance [dict create]
@@ -1247,9 +1388,63 @@ proc ::undac::characterise::session_inputs {context netlist spec} {
         method      [::undac::digest::text $method]]
 }
 
-proc ::undac::characterise::unit_inputs {session unit} {
+proc ::undac::characterise::unit_inputs {session unit {seed ""}} {
     set entry [expr {[dict exists $unit arc] ? [dict get $unit arc] : [dict get $unit name]}]
-    return [dict merge $session [dict create arc [::undac::digest::text $entry]]]
+    set inputs [dict merge $session [dict create arc [::undac::digest::text $entry]]]
+    if {$seed ne ""} {
+        dict set inputs seed $seed
+    }
+    return $inputs
+}
+
+# ------------------------------------------------------------------
+# Fresh seeds of an aged session
+# ------------------------------------------------------------------
+
+# An aged session seeds its constraint and pulse searches from the fresh
+# session of the same cell and corner. The context then holds seed_store
+# (the fresh session's unit folder), seed_end (a file that the flow writes
+# when that session has ended) and seed_wait (1 while that session runs in
+# the same request).
+proc ::undac::characterise::seeded {context unit} {
+    return [expr {[dict exists $context seed_store] && [dict get $unit kind] in {constraint pulse}}]
+}
+
+# A fresh unit is a seed only when it was made from the same inputs as
+# this session, less the netlist and the condition's settings.
+proc ::undac::characterise::same_source {stored session unit} {
+    set wanted [dict remove [unit_inputs $session $unit] netlist spec seed]
+    set found [dict remove [dict get $stored inputs] netlist spec seed]
+    if {[dict size $wanted] != [dict size $found]} {
+        return 0
+    }
+    dict for {name digest} $wanted {
+        if {![dict exists $found $name] || [dict get $found $name] ne $digest} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The fresh unit's result that seeds UNIT, or "" when there is none to
+# be had. While the fresh session runs, this waits for its unit.
+proc ::undac::characterise::seed_unit {context session unit {wait 1}} {
+    set path [unit_path [dict get $context seed_store] $unit]
+    while {1} {
+        set ended [expr {!$wait || ![dict get $context seed_wait] || [file exists [dict get $context seed_end]]}]
+        set stored [load_unit $path]
+        if {$stored ne "" && [same_source $stored $session $unit]} {
+            return [dict get $stored result]
+        }
+        if {$ended} {
+            return ""
+        }
+        after 1000
+    }
+}
+
+proc ::undac::characterise::seed_digest {pieces} {
+    return [expr {$pieces eq "" ? "none" : [::undac::digest::text $pieces]}]
 }
 
 proc ::undac::characterise::unit_path {store unit} {
@@ -1301,7 +1496,16 @@ proc ::undac::characterise::plan_units {context session store} {
             lappend rows [list $unit run "not stored"]
             continue
         }
-        set inputs [unit_inputs $session $unit]
+        set seed ""
+        if {[seeded $context $unit]} {
+            set pieces [seed_unit $context $session $unit 0]
+            if {$pieces eq "" && [dict get $context seed_wait]} {
+                lappend rows [list $unit run "fresh seed pending"]
+                continue
+            }
+            set seed [seed_digest $pieces]
+        }
+        set inputs [unit_inputs $session $unit $seed]
         set changed {}
         dict for {name digest} $inputs {
             if {![dict exists $stored inputs $name] || [dict get $stored inputs $name] ne $digest} {
@@ -1341,16 +1545,20 @@ proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {sessi
     # plan and reuse
     set planned 0
     set reused {}
+    set reasons [dict create]
     foreach row $plan {
         lassign $row unit action reason
         if {$action eq "run"} {
             incr planned [planned_runs $description $unit]
             if {$store ne "" && $reason ne "not stored"} {
-                report $progress "rerun [dict get $unit name]: $reason"
+                dict lappend reasons $reason [dict get $unit name]
             }
         } else {
             lappend reused [dict get $unit name]
         }
+    }
+    dict for {reason names} $reasons {
+        report $progress "rerun ($reason): [join $names {, }]"
     }
     if {$store ne ""} {
         report $progress "reused [llength $reused] of [llength $plan] units, [expr {[llength $plan] - [llength $reused]}] to run, about $planned runs"
@@ -1364,6 +1572,16 @@ proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {sessi
         if {$action eq "reuse"} {
             set pieces [dict get $stored result]
         } else {
+            set seed ""
+            if {[seeded $context $unit]} {
+                set fresh [seed_unit $context $session $unit]
+                set seed [seed_digest $fresh]
+                if {$fresh ne ""} {
+                    dict set context fresh [dict get $unit name] $fresh
+                } else {
+                    report $progress "[dict get $unit name]: no fresh unit of the same inputs, searched unseeded"
+                }
+            }
             set unit_start [clock milliseconds]
             set unit_runs [::undac::spice::runs $id]
             dict set context unit [dict get $unit name]
@@ -1371,7 +1589,7 @@ proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {sessi
             if {$store ne ""} {
                 save_unit [unit_path $store $unit] [dict create \
                     name    [dict get $unit name] \
-                    inputs  [unit_inputs $session $unit] \
+                    inputs  [unit_inputs $session $unit $seed] \
                     result  $pieces \
                     runs    [expr {[::undac::spice::runs $id] - $unit_runs}] \
                     seconds [expr {([clock milliseconds] - $unit_start) / 1000.0}]]

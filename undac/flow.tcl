@@ -256,13 +256,21 @@ proc ::undac::flow::check_request {cells corners labels root jobs} {
 # each, at most JOBS at once, each in its own run folder under ROOT.
 proc ::undac::flow::characterize {cells corners labels root jobs} {
     check_request $cells $corners $labels $root $jobs
+
+    # An aged session seeds its searches from the fresh session of the same
+    # cell and corner, so the fresh job is queued first and the aged one
+    # waits for its units only while it runs.
+    set ordered [lsearch -all -inline -exact $labels fresh]
+    lappend ordered {*}[lsearch -all -inline -not -exact $labels fresh]
     set queue {}
     foreach cell $cells {
         foreach corner $corners {
-            foreach label $labels {
+            set fresh_folder [file normalize [file join $root run [view $corner fresh] $cell]]
+            foreach label $ordered {
                 lassign [write_netlist $cell $corner $label $root] netlist shifts spec
                 set folder [file join $root run [view $corner $label] $cell]
                 file mkdir $folder
+                file delete [file join $folder session.end]
                 set job [dict create cell $cell corner $corner condition $label \
                              netlist [file normalize $netlist] folder [file normalize $folder] \
                              results [file normalize [::undac::characterise::results_path $root $corner $label $cell]] \
@@ -270,6 +278,11 @@ proc ::undac::flow::characterize {cells corners labels root jobs} {
                                        spec $spec shifts $shifts netlist [file normalize $netlist] \
                                        netlist_digest [::undac::digest::single $netlist] \
                                        grid [::undac::characterise::grid]]]
+                if {$label ne "fresh"} {
+                    dict set job seed_store [file join $fresh_folder units]
+                    dict set job seed_end   [file join $fresh_folder session.end]
+                    dict set job seed_wait  [expr {"fresh" in $labels}]
+                }
                 set job_file [file join $folder job.tcl]
                 set handle [open $job_file w]
                 puts $handle $job
@@ -295,7 +308,7 @@ proc ::undac::flow::characterize {cells corners labels root jobs} {
             lassign $item cell corner label job_file
             set pipe [open "|[list $tclsh $worker $job_file] 2>@1" r]
             fconfigure $pipe -blocking 0 -buffering line
-            dict set running $pipe [list $cell $corner $label [clock seconds] {}]
+            dict set running $pipe [list $cell $corner $label [clock seconds] {} [file dirname $job_file]]
             fileevent $pipe readable [list ::undac::flow::worker_output $pipe $total]
         }
         vwait ::undac::flow::finished
@@ -310,12 +323,12 @@ proc ::undac::flow::worker_output {pipe total} {
     variable running
     variable finished
     variable failures
-    lassign [dict get $running $pipe] cell corner label started last
+    lassign [dict get $running $pipe] cell corner label started last folder
     if {[gets $pipe line] >= 0} {
         if {[string match "progress *" $line]} {
             puts "  $cell $corner $label: [string range $line 9 end]"
         } elseif {$line ne ""} {
-            dict set running $pipe [list $cell $corner $label $started $line]
+            dict set running $pipe [list $cell $corner $label $started $line $folder]
         }
         return
     }
@@ -325,6 +338,10 @@ proc ::undac::flow::worker_output {pipe total} {
     fconfigure $pipe -blocking 1
     set code [catch {close $pipe} message]
     dict unset running $pipe
+
+    # the end of a session, whatever its outcome, releases the sessions
+    # that wait for its units
+    close [open [file join $folder session.end] w]
     set minutes [format %.1f [expr {([clock seconds] - $started) / 60.0}]]
     set done [expr {$finished + 1}]
     if {$code || ![string match "done *" $last]} {

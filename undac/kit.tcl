@@ -348,7 +348,7 @@ proc ::undac::kit::liberty_arcs {cell corner {path ""}} {
             }
             continue
         }
-        if {[regexp {^(related_pin|timing_type|timing_sense)\s*:(.*);$} $line -> name value]} {
+        if {[regexp {^(related_pin|timing_type|timing_sense|when)\s*:(.*);$} $line -> name value]} {
             set value [string trim $value]
             if {[llength $stack] > 0 && [dict get [lindex $stack end] group] eq "timing"} {
                 set group [lindex $stack end]
@@ -389,10 +389,14 @@ proc ::undac::kit::timing_arcs {cell path stack timing} {
     if {[dict exists $timing timing_sense]} {
         set sense [dict get $timing timing_sense]
     }
+    set when ""
+    if {[dict exists $timing when]} {
+        set when [dict get $timing when]
+    }
     set arcs {}
     foreach pin $pins {
         foreach related [dict get $timing related_pin] {
-            lappend arcs [list $pin $related $type $sense]
+            lappend arcs [list $pin $related $type $sense $when]
         }
     }
     return $arcs

@@ -342,6 +342,7 @@ proc ::undac::liberty::text {corner condition cells root run} {
     set conditions [dict get $header operating_conditions]
     set lines [list \
         "/* $name.lib : written by the undac Liberty writer from $run */" \
+        "/* inputs [inputs_digest $corner $condition $cells $root] : netlists, cell descriptions, deck template, kit model files */" \
         "library ($name) \{" \
         "  comment : \"undac $condition tables of $corner from ngspice\";" \
         "  delay_model : [dict get $header delay_model];" \
@@ -635,13 +636,66 @@ proc ::undac::liberty::arc_sense {description pin related type} {
 }
 
 # Arc set of a written cell as sorted {pin related_pin timing_type
-# timing_sense}, for comparison with the kit's.
+# timing_sense when}, for comparison with the kit's.
 proc ::undac::liberty::arcs {cell} {
     set description [::undac::cell::get $cell]
     set arcs {}
     foreach arc [dict get $description arcs] {
+        set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
         lappend arcs [list [dict get $arc pin] [dict get $arc related] \
-                          [dict get $arc type] [dict get $arc sense]]
+                          [dict get $arc type] [dict get $arc sense] $when]
     }
     return [lsort -unique $arcs]
+}
+
+# ------------------------------------------------------------------
+# Inputs digest
+# ------------------------------------------------------------------
+
+# Digest of what a library's tables were made from: the netlist of every
+# cell at the corner and condition, the cell descriptions, the session
+# deck template and the kit's model files. A committed library carries it
+# in its header, so tables that no longer match the netlists written
+# afresh are found, as sign-off simulates only a few points per table.
+proc ::undac::liberty::inputs_digest {corner condition cells root} {
+    set paths {}
+    foreach cell $cells {
+        lappend paths [::undac::flow::netlist_path $root $corner $condition $cell] \
+            [file join $::undac::root cells $cell.tcl]
+    }
+    lappend paths [file join $::undac::root decks session.sp] {*}[::undac::digest::kit_files]
+    set parts {}
+    foreach path $paths {
+        if {![file isfile $path]} {
+            error "undac: input $path of the library digest is missing"
+        }
+    }
+    dict for {path hex} [::undac::digest::files $paths] {
+        lappend parts "[file tail [file dirname $path]]/[file tail $path] $hex"
+    }
+    return [::undac::digest::text [join $parts \n]]
+}
+
+# The inputs digest and cell list of a written library.
+proc ::undac::liberty::stored_inputs {path} {
+    if {![file isfile $path]} {
+        error "undac: library $path is missing"
+    }
+    set handle [open $path r]
+    set head [read $handle 4096]
+    close $handle
+    if {![regexp {/\* inputs ([0-9a-f]{64}) : } $head -> digest]} {
+        error "undac: library $path has no inputs digest in its header"
+    }
+    return $digest
+}
+
+# A committed library must carry the digest of the inputs written afresh.
+proc ::undac::liberty::check_inputs {path corner condition cells root} {
+    set stored [stored_inputs $path]
+    set fresh [inputs_digest $corner $condition $cells $root]
+    if {$stored ne $fresh} {
+        error "undac: library $path was made from other inputs: its header holds $stored, the netlists, descriptions, deck template and kit files under $root give $fresh"
+    }
+    return $fresh
 }

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# sta.tcl : NBTI model and stress commands of OpenSTA
+# sta.tcl : NBTI model, flow and Liberty commands of OpenSTA
 # ------------------------------------------------------------------
 # The parameter table and the example file are read by the report
 # scripts in plain tclsh as well. The commands exist only inside sta, so tclsh stops reading after
@@ -31,17 +31,20 @@ namespace eval ::undac::sta {
     # Error ids start at 9100, above the ids of OpenSTA's own Tcl
     # commands (up to 2518 in OpenSTA 3.1.0).
     variable ids {
-        ambiguous   9100
-        not_number  9101
-        model       9102
-        mission     9103
-        worked      9104
-        stress      9105
-        no_cell     9106
-        no_stress   9107
-        both_cells  9108
-        instance    9109
-        activity    9110
+        ambiguous    9100
+        not_number   9101
+        model        9102
+        mission      9103
+        worked       9104
+        stress       9105
+        no_cell      9106
+        no_stress    9107
+        both_cells   9108
+        instance     9109
+        activity     9110
+        needs        9111
+        characterize 9112
+        liberty      9113
     }
 
     # worked point and stress report defaults
@@ -133,6 +136,32 @@ proc ::undac::sta::option {keys_name key} {
         return $keys(-$key)
     }
     return [dict get $defaults $key]
+}
+
+proc ::undac::sta::required {command keys_name names} {
+    upvar 1 $keys_name keys
+    foreach name $names {
+        if {![info exists keys($name)]} {
+            fail needs "$command needs $name."
+        }
+    }
+}
+
+# A value that must name exactly one corner or condition, because a
+# list would make the writer produce several libraries.
+proc ::undac::sta::single {command key value} {
+    if {[catch {llength $value} count] || $count != 1 || [lindex $value 0] ne $value} {
+        fail liberty "$command $key '$value' is not a single name."
+    }
+    return $value
+}
+
+proc ::undac::sta::core_count {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict [string trim $count]]
+        || [string trim $count] < 1} {
+        return 2
+    }
+    return [string trim $count]
 }
 
 proc ::undac::sta::mission_text {mission} {
@@ -504,9 +533,97 @@ proc_redirect report_stress_duty {
     return
 }
 
+define_cmd_args "characterize_cells" {-cells cells -corners corners -conditions conditions\
+    [-jobs count] [-root folder]}
+
+# The whole request is checked by the flow before a netlist is written or
+# a session is started.
+proc characterize_cells { args } {
+    set names {-cells -corners -conditions -jobs -root}
+    set args [::undac::sta::whole_keys "characterize_cells" $args $names]
+    parse_key_args "characterize_cells" args keys $names flags {}
+    check_argc_eq0 "characterize_cells" $args
+    ::undac::sta::required "characterize_cells" keys {-cells -corners -conditions}
+
+    set root [::undac::sta::option keys root]
+    set jobs [expr {[info exists keys(-jobs)] ? $keys(-jobs) : [::undac::sta::core_count]}]
+    set started [clock seconds]
+    set sessions [::undac::sta::checked "characterize_cells" characterize {
+        ::undac::flow::characterize $keys(-cells) $keys(-corners) $keys(-conditions) $root $jobs
+    }]
+    puts [format "characterised in %.1f min: %d %s under %s (cells %s, corners %s, conditions %s)" \
+              [expr {([clock seconds] - $started) / 60.0}] $sessions \
+              [expr {$sessions == 1 ? "session" : "sessions"}] $root \
+              $keys(-cells) $keys(-corners) $keys(-conditions)]
+    return
+}
+
+define_cmd_args "write_aged_liberty" {-corner corner -condition conditions -cells cells\
+    [-file path | -folder folder] [-root folder] [-run text]}
+
+# The libraries are written through the writer of whole sets, so no file
+# is replaced until every library of the call has been made, and a fresh
+# and aged pair written together always comes from one call. A name is
+# fixed by the corner and condition, so -file (one condition only) just
+# chooses the folder.
+proc write_aged_liberty { args } {
+    set names {-corner -condition -cells -file -folder -root -run}
+    set args [::undac::sta::whole_keys "write_aged_liberty" $args $names]
+    parse_key_args "write_aged_liberty" args keys $names flags {}
+    check_argc_eq0 "write_aged_liberty" $args
+    ::undac::sta::required "write_aged_liberty" keys {-corner -condition -cells}
+
+    set corner     [::undac::sta::single "write_aged_liberty" -corner $keys(-corner)]
+    set conditions $keys(-condition)
+    set cells      $keys(-cells)
+    set root       [::undac::sta::option keys root]
+    ::undac::sta::checked "write_aged_liberty" liberty {
+        ::undac::liberty::check_lists $cells [list $corner] $conditions
+        ::undac::corner $corner
+        foreach cell $cells {
+            ::undac::kit::check_name cell $cell
+            ::undac::cell::get $cell
+        }
+    }
+
+    if {[info exists keys(-file)] && [info exists keys(-folder)]} {
+        ::undac::sta::fail liberty "write_aged_liberty takes -file or -folder, not both."
+    }
+    if {[info exists keys(-file)]} {
+        if {[llength $conditions] != 1} {
+            ::undac::sta::fail liberty "write_aged_liberty -file names one library, and -condition gives\
+                                        [llength $conditions]; use -folder."
+        }
+        set name [::undac::liberty::library_name $corner $conditions].lib
+        if {[file tail $keys(-file)] ne $name} {
+            ::undac::sta::fail liberty "write_aged_liberty -file $keys(-file) must be named $name,\
+                                        the library of $corner $conditions."
+        }
+        set folder [file dirname $keys(-file)]
+    } elseif {[info exists keys(-folder)]} {
+        set folder $keys(-folder)
+    } else {
+        set folder [file join $root liberty $corner]
+    }
+    if {[info exists keys(-run)]} {
+        set run $keys(-run)
+    } else {
+        set run [list characterize_cells -cells $cells -corners $corner -conditions $conditions -root $root]
+    }
+
+    set paths [::undac::sta::checked "write_aged_liberty" liberty {
+        ::undac::liberty::write_libraries $cells [list $corner] $conditions $root $folder $run
+    }]
+    foreach path $paths condition $conditions {
+        puts "wrote $path: [join $cells {, }] at $corner $condition from $root"
+    }
+    return
+}
+
 }
 
 namespace eval :: {
     namespace import ::sta::set_nbti_model ::sta::set_nbti_mission \
-        ::sta::report_nbti_model ::sta::report_stress_duty
+        ::sta::report_nbti_model ::sta::report_stress_duty \
+        ::sta::characterize_cells ::sta::write_aged_liberty
 }

@@ -16,6 +16,11 @@ close $handle
 set code [catch {
     set context [::undac::characterise::open_context [dict get $job cell] [dict get $job corner] \
                      [dict get $job condition] [dict get $job netlist] [dict get $job folder]]
+    foreach key {seed_store seed_end seed_wait} {
+        if {[dict exists $job $key]} {
+            dict set context $key [dict get $job $key]
+        }
+    }
     set session [::undac::characterise::session_inputs $context [dict get $job netlist] \
                      [dict get $job meta spec]]
     set store [file join [dict get $job folder] units]
