@@ -85,7 +85,35 @@ duty:
 	$(TCLSH) scripts/duty_report.tcl -corner typ_1p20V_25C -condition aged10y -root $(BUILD) \
 	    -out reports/duty_typ_1p20V_25C.md -run "make duty"
 
-check: test sample map offgrid signoff
+# ------------------------------------------------------------------
+# Whole library of a corner
+# ------------------------------------------------------------------
+.PHONY: library library-check
+CORNER        ?= typ_1p20V_25C
+LIBRARY_CELLS  = $(shell $(TCLSH) scripts/cells.tcl)
+LIBRARY_RUN    = make library CORNER=$(CORNER)
+
+# characterised, written into liberty/CORNER, signed off and reported
+library: deps
+	$(TCLSH) scripts/sta_script.tcl $(BUILD)/library.tcl \
+	    characterize_cells -cells '$(LIBRARY_CELLS)' -corners $(CORNER) -conditions 'fresh aged10y' \
+	        -jobs $(JOBS) -root $(BUILD) ';' \
+	    write_aged_liberty -corner $(CORNER) -condition 'fresh aged10y' -cells '$(LIBRARY_CELLS)' \
+	        -root $(BUILD) -folder liberty/$(CORNER) -run "$(LIBRARY_RUN)"
+	$(STA) $(BUILD)/library.tcl
+	signoff run signoff/undac_$(CORNER).toml
+	$(TCLSH) scripts/library_report.tcl -corner $(CORNER) -cells '$(LIBRARY_CELLS)' -root $(BUILD) \
+	    -out reports/library_$(CORNER).md -run "$(LIBRARY_RUN)"
+
+# the committed library against netlists written afresh, then its sign-off
+library-check: deps
+	$(TCLSH) scripts/sta_script.tcl $(BUILD)/netlists.tcl \
+	    write_aged_netlist -cells '$(LIBRARY_CELLS)' -corners $(CORNER) -conditions 'fresh aged10y' -root $(BUILD)
+	$(STA) $(BUILD)/netlists.tcl
+	$(TCLSH) scripts/library_inputs.tcl -corner $(CORNER) -cells '$(LIBRARY_CELLS)' -root $(BUILD)
+	signoff run signoff/undac_$(CORNER).toml
+
+check: test sample map offgrid signoff library-check
 	$(MAKE) report REPORT_RUN="make check"
 
 clean:

@@ -50,3 +50,17 @@ namespace eval ::test_cell {
         } {}
     }
 }
+
+# the typical library's sign-off names exactly the cells that have arcs
+namespace eval ::test_cell {
+    test library_signoff_cells {
+        set handle [open [file join $::undac::root signoff undac_typ_1p20V_25C.toml] r]
+        set text [read $handle]
+        close $handle
+        if {![regexp -line {^cells\s*=\s*\[(.*)\]\s*$} $text -> listed]} {
+            error "no cells line in signoff/undac_typ_1p20V_25C.toml"
+        }
+        expr {[lsort [string map {\" "" , " "} $listed]] eq [lsort [::undac::cell::characterised]]}
+    } 1
+    test characterised_cells {::undac::cell::characterised} {sg13g2_dfrbp_1 sg13g2_dfrbp_2}
+}

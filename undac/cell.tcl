@@ -75,3 +75,14 @@ proc ::undac::cell::names {} {
     }
     return $names
 }
+
+# Described cells that have arcs, so that sessions can characterise them.
+proc ::undac::cell::characterised {} {
+    set names {}
+    foreach name [names] {
+        if {[llength [dict get [get $name] arcs]]} {
+            lappend names $name
+        }
+    }
+    return $names
+}

@@ -743,8 +743,17 @@ proc ::undac::characterise::constraint_reference {context kind edge constrained_
     set key [list [dict get $context id] $kind $edge $clock_ramp]
     set far [expr {($constrained_ramp + $clock_ramp) / 2.0 + 1.0e-9}]
     if {![info exists references] || ![dict exists $references $key]} {
+        # the output edge of a column already run sets the step at once
+        set hint ""
+        if {[info exists references]} {
+            dict for {other found} $references {
+                if {[lrange $other 0 2] eq [lrange $key 0 2]} {
+                    set hint [lindex $found 1]
+                }
+            }
+        }
         dict set references $key [constraint_reference_run $context $kind $edge \
-                                      $constrained_ramp $clock_ramp]
+                                      $constrained_ramp $clock_ramp $hint]
     }
     lassign [dict get $references $key] reference edge_time
     set ramps [list $constrained_ramp $clock_ramp]
@@ -754,25 +763,35 @@ proc ::undac::characterise::constraint_reference {context kind edge constrained_
     return [list $reference [max_step $ramps $edge_time $constraint_steps_per_edge] $far $edge_time]
 }
 
-# Returns {delay output_edge}, both empty for a run whose output stays still.
-proc ::undac::characterise::constraint_reference_run {context kind edge constrained_ramp clock_ramp} {
+# Returns {delay output_edge}, both empty for a run whose output stays
+# still. A first run with a step from the input ramps alone measures the
+# output edge for the step of the second, unless HINT, the output edge of
+# another column, gives it at once.
+proc ::undac::characterise::constraint_reference_run {context kind edge constrained_ramp clock_ramp {hint ""}} {
     variable constraint_steps_per_edge
     set far [expr {($constrained_ramp + $clock_ramp) / 2.0 + 1.0e-9}]
     set ramps [list $constrained_ramp $clock_ramp]
     lassign [constraint_build $context $kind $edge $far $constrained_ramp $clock_ramp] \
         points loads stop measures output_edge
-    set values [run $context $points $loads $stop [max_step $ramps "" $constraint_steps_per_edge] $measures]
     if {$output_edge eq "none"} {
         return [list "" ""]
     }
+    if {$hint eq ""} {
+        set values [run $context $points $loads $stop [max_step $ramps "" $constraint_steps_per_edge] $measures]
+        foreach name {delay slew} {
+            if {![dict exists $values $name]} {
+                error "undac: [dict get $context cell] $kind $edge reference run has no output edge"
+            }
+        }
+        set hint [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
+    }
+    set step [max_step $ramps $hint $constraint_steps_per_edge]
+    set values [run $context $points $loads $stop $step $measures]
     foreach name {delay slew} {
         if {![dict exists $values $name]} {
             error "undac: [dict get $context cell] $kind $edge reference run has no output edge"
         }
     }
-    set edge_time [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
-    set step [max_step $ramps $edge_time $constraint_steps_per_edge]
-    set values [run $context $points $loads $stop $step $measures]
     set edge_time [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
     return [list [dict get $values delay] $edge_time]
 }
@@ -793,11 +812,12 @@ proc ::undac::characterise::constraint_point {context kind edge constrained_slew
         # recovery point's output edge is used
         lassign [constraint_reference $context recovery rise $constrained_ramp $clock_ramp] - step
     }
-    # A hold or removal violation can show at the output well after the
-    # clock's own delay, when the disturbed latch resolves, so those runs
-    # keep the reference tail; setup and recovery end with the edge.
+    # Removal is judged by the peak of an output that must not move, and a
+    # late release can still flip the latch well after a clock delay, so
+    # removal runs keep the reference tail (a tail of 1.1 delays and an
+    # edge moved its table by 3 to 4 ps).
     set tail ""
-    if {$kind in {setup recovery}} {
+    if {$kind ne "removal"} {
         set tail [expr {$delay_share * $reference + $edge_time}]
     }
     set predicate [list ::undac::characterise::constraint_pass $context $kind $edge \
@@ -920,19 +940,32 @@ proc ::undac::characterise::pulse_point {context pin level side slew seed {width
     variable constraint_steps_per_edge
     variable delay_share
     variable bracket_widest
+    variable pulse_edges
     set ramp [ramp $slew]
     set wide [expr {$ramp + 1.0e-9}]
-    set step [max_step [list $ramp] "" $constraint_steps_per_edge]
     lassign [pulse_build $context $pin $level $side $wide $ramp] points loads stop measures
+
+    # reference run, its step from the output edge of the last point of
+    # the same pulse, or from a first run at the first point
+    set key [list [dict get $context id] $pin $level $side]
+    if {[info exists pulse_edges] && [dict exists $pulse_edges $key]} {
+        set hint [dict get $pulse_edges $key]
+    } else {
+        set values [run $context $points $loads $stop [max_step [list $ramp] "" $constraint_steps_per_edge] \
+                        $measures]
+        if {![dict exists $values slew] || ![dict exists $values delay]} {
+            error "undac: [dict get $context cell] $pin pulse reference run has no output edge"
+        }
+        set hint [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
+    }
+    set step [max_step [list $ramp] $hint $constraint_steps_per_edge]
     set values [run $context $points $loads $stop $step $measures]
     if {![dict exists $values slew] || ![dict exists $values delay]} {
         error "undac: [dict get $context cell] $pin pulse reference run has no output edge"
     }
-    set step [max_step [list $ramp] [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}] \
-                  $constraint_steps_per_edge]
-    set values [run $context $points $loads $stop $step $measures]
     set reference [dict get $values delay]
     set edge_time [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
+    dict set pulse_edges $key $edge_time
     set tail [expr {$delay_share * $reference + $edge_time}]
 
     set predicate [list ::undac::characterise::pulse_pass $context $pin $level $side $ramp $step \
@@ -1139,16 +1172,21 @@ proc ::undac::characterise::point_seed {table row column fresh errors rows colum
     return [list $value [expr {max($resolution / 2.0, $bracket_share * $median * 1e-9)}] $class]
 }
 
-# Tables of the same unit in the fresh session, when the context holds
-# them, else an empty dict.
-proc ::undac::characterise::fresh_tables {context unit key} {
+# Tables of SECTION of the same unit in the fresh session, when the
+# context holds them, else an empty dict. A fresh unit without its
+# constraint tables is an error; one without the pulse rows of each clock
+# level (sides) gives none.
+proc ::undac::characterise::fresh_tables {context unit key {section constraint}} {
     if {![dict exists $context fresh [dict get $unit name]]} {
         return [dict create]
     }
-    foreach {section found tables} [dict get $context fresh [dict get $unit name]] {
-        if {$section eq "constraint" && $found eq $key} {
+    foreach {found_section found tables} [dict get $context fresh [dict get $unit name]] {
+        if {$found_section eq $section && $found eq $key} {
             return $tables
         }
+    }
+    if {$section ne "constraint"} {
+        return [dict create]
     }
     error "undac: the fresh unit [dict get $unit name] holds no constraint tables of [join $key { }]"
 }
@@ -1298,25 +1336,45 @@ proc ::undac::characterise::run_unit {context unit} {
             } else {
                 error "undac: no pulse width plan for pin $pin"
             }
+            # A clear pulse is searched with the clock low and high and the
+            # wider kept. Each clock level keeps its own row, seeds and
+            # errors, and the rows are stored beside the table, so that the
+            # aged session seeds each level from its own fresh row.
             set key [list $pin $pin min_pulse_width]
             set fresh [fresh_tables $context $unit $key]
+            set fresh_sides [fresh_tables $context $unit $key sides]
+            set sides [expr {$pin eq [dict get $pins clear] ? {0 1} : {0}}]
             set tables [dict create]
+            set rows [dict create]
             dict for {name level} $plan {
-                set row [lrepeat [llength $constraints] ""]
-                set base [expr {[dict exists $fresh $name] ? [list [dict get $fresh $name]] : ""}]
-                set errors [dict create]
-                foreach slew $constraints column [lsearch -all $constraints *] {
-                    lassign [point_seed [list $row] 0 $column $base $errors {0} $constraints] \
-                        seed width class
-                    set value [pulse_width $context $pin $level $slew $seed $width]
-                    if {$seed ne ""} {
-                        dict lappend errors $class [expr {$value - $seed}]
+                set widest [lrepeat [llength $constraints] ""]
+                foreach side $sides {
+                    set row [lrepeat [llength $constraints] ""]
+                    if {[dict exists $fresh_sides $name $side]} {
+                        set base [list [dict get $fresh_sides $name $side]]
+                    } elseif {[dict exists $fresh $name]} {
+                        set base [list [dict get $fresh $name]]
+                    } else {
+                        set base ""
                     }
-                    lset row $column $value
+                    set errors [dict create]
+                    foreach slew $constraints column [lsearch -all $constraints *] {
+                        lassign [point_seed [list $row] 0 $column $base $errors {0} $constraints] \
+                            seed width class
+                        set value [pulse_point $context $pin $level $side $slew $seed $width]
+                        if {$seed ne ""} {
+                            dict lappend errors $class [expr {$value - $seed}]
+                        }
+                        lset row $column $value
+                        if {[lindex $widest $column] eq "" || $value > [lindex $widest $column]} {
+                            lset widest $column $value
+                        }
+                    }
+                    dict set rows $name $side $row
                 }
-                dict set tables $name $row
+                dict set tables $name $widest
             }
-            return [list constraint $key $tables]
+            return [list constraint $key $tables sides $key $rows]
         }
         passive {
             set capacitance [dict create]
@@ -1534,7 +1592,7 @@ proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {sessi
     variable tick
     set description [dict get $context description]
     set started [clock milliseconds]
-    set results [dict create delay {} constraint {} capacitance {} passive {} leakage {}]
+    set results [dict create delay {} constraint {} sides {} capacitance {} passive {} leakage {}]
 
     if {$store ne ""} {
         set plan [plan_units $context $session $store]

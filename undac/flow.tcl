@@ -201,6 +201,21 @@ proc ::undac::flow::write_netlist {cell corner label root} {
     return [list $path $shifts $spec]
 }
 
+# Writes the netlist of every cell, corner and condition, each checked
+# first, and returns their paths.
+proc ::undac::flow::write_netlists {cells corners labels root} {
+    check_request $cells $corners $labels $root 1 0
+    set paths {}
+    foreach cell $cells {
+        foreach corner $corners {
+            foreach label $labels {
+                lappend paths [lindex [write_netlist $cell $corner $label $root] 0]
+            }
+        }
+    }
+    return $paths
+}
+
 # ------------------------------------------------------------------
 # Session pool
 # ------------------------------------------------------------------
@@ -225,7 +240,7 @@ proc ::undac::flow::check_list {option values} {
 
 # Every cell, corner, condition, mission value and option of a request,
 # checked before anything is written or simulated.
-proc ::undac::flow::check_request {cells corners labels root jobs} {
+proc ::undac::flow::check_request {cells corners labels root jobs {sessions 1}} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "undac: -jobs '$jobs' must be a whole number of at least 1"
     }
@@ -237,7 +252,8 @@ proc ::undac::flow::check_request {cells corners labels root jobs} {
     }
     foreach cell $cells {
         ::undac::kit::check_name cell $cell
-        if {[llength [dict get [::undac::cell::get $cell] arcs]] == 0} {
+        set description [::undac::cell::get $cell]
+        if {$sessions && [llength [dict get $description arcs]] == 0} {
             error "undac: cell $cell has no arcs in its description, so it has no characterisation session yet"
         }
         foreach corner $corners {

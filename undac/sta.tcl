@@ -45,6 +45,7 @@ namespace eval ::undac::sta {
         needs        9111
         characterize 9112
         liberty      9113
+        netlist      9114
     }
 
     # worked point and stress report defaults
@@ -533,6 +534,28 @@ proc_redirect report_stress_duty {
     return
 }
 
+define_cmd_args "write_aged_netlist" {-cells cells -corners corners -conditions conditions\
+    [-root folder]}
+
+# The fresh or aged subcircuit of every cell, corner and condition, as the
+# sessions and sign-off read them under ROOT/netlist.
+proc write_aged_netlist { args } {
+    set names {-cells -corners -conditions -root}
+    set args [::undac::sta::whole_keys "write_aged_netlist" $args $names]
+    parse_key_args "write_aged_netlist" args keys $names flags {}
+    check_argc_eq0 "write_aged_netlist" $args
+    ::undac::sta::required "write_aged_netlist" keys {-cells -corners -conditions}
+
+    set root [::undac::sta::option keys root]
+    set paths [::undac::sta::checked "write_aged_netlist" netlist {
+        ::undac::flow::write_netlists $keys(-cells) $keys(-corners) $keys(-conditions) $root
+    }]
+    foreach path $paths {
+        puts "wrote $path"
+    }
+    return
+}
+
 define_cmd_args "characterize_cells" {-cells cells -corners corners -conditions conditions\
     [-jobs count] [-root folder]}
 
@@ -625,5 +648,5 @@ proc write_aged_liberty { args } {
 namespace eval :: {
     namespace import ::sta::set_nbti_model ::sta::set_nbti_mission \
         ::sta::report_nbti_model ::sta::report_stress_duty \
-        ::sta::characterize_cells ::sta::write_aged_liberty
+        ::sta::characterize_cells ::sta::write_aged_liberty ::sta::write_aged_netlist
 }

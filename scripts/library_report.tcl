@@ -1,0 +1,223 @@
+# ------------------------------------------------------------------
+# library_report.tcl : report of a corner's written library
+# ------------------------------------------------------------------
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require undac
+
+set option [::undac::script_options $argv {
+    {corner  typ_1p20V_25C "corner"}
+    {cells   ""            "cells of the library, every described cell with arcs when not given"}
+    {aged    aged10y       "aged condition"}
+    {root    build         "build folder holding the results and run folders"}
+    {signoff ""            "sign-off folder, build/signoff/undac_CORNER when not given"}
+    {out     ""            "report file, reports/library_CORNER.md when not given"}
+    {run     ""            "command that made the run, make library CORNER=CORNER when not given"}
+} scripts/library_report.tcl]
+
+set corner  [dict get $option corner]
+set aged    [dict get $option aged]
+set root    [dict get $option root]
+set cells   [dict get $option cells]
+set signoff [dict get $option signoff]
+set out     [dict get $option out]
+set run     [dict get $option run]
+if {$cells eq ""} {
+    set cells [::undac::cell::characterised]
+}
+if {$signoff eq ""} {
+    set signoff [file join build signoff undac_$corner]
+}
+if {$out eq ""} {
+    set out [file join reports library_$corner.md]
+}
+if {$run eq ""} {
+    set run "make library CORNER=$corner"
+}
+set conditions [list fresh $aged]
+
+proc fail {message} {
+    puts stderr "library report FAILED: [regsub {^undac: } $message {}]"
+    exit 1
+}
+
+# ------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------
+
+# Tree state is taken before anything is written. The files this run
+# writes (its library and this report) are left out of the list of
+# changes, because they are committed after the run.
+if {[catch {exec git -C $::undac::root rev-parse --short HEAD} commit]} {
+    fail "git rev-parse failed in $::undac::root: $commit"
+}
+if {[catch {exec git -C $::undac::root status --porcelain --untracked-files=all} status]} {
+    fail "git status failed in $::undac::root: $status"
+}
+set outputs [list liberty/$corner/ [string map [list $::undac::root/ {}] [file normalize $out]]]
+set changed {}
+foreach line [split $status \n] {
+    set path [lindex [split [string range $line 3 end] " "] end]
+    if {$path ne "" && ![string match [lindex $outputs 0]* $path] && $path ne [lindex $outputs 1]} {
+        lappend changed $path
+    }
+}
+
+if {[catch {
+    foreach cell $cells {
+        foreach condition $conditions {
+            ::undac::flow::condition $cell $corner $condition
+        }
+    }
+
+    # sign-off report and reference CSV
+    set report_path [file join $signoff report.json]
+    set report [::undac::report::read_signoff $report_path]
+    set csv_path [file join $signoff models reference.$corner.csv]
+    if {![file isfile $csv_path]} {
+        error "undac: reference CSV $csv_path is missing"
+    }
+    set handle [open $csv_path r]
+    set csv_text [read $handle]
+    close $handle
+    lassign [::undac::report::kit_median_check $csv_text $report $corner $csv_path] own_median signoff_median
+    set worst [::undac::report::cell_worst_arcs $report]
+
+    # sessions
+    set rows [dict create]
+    set specs [dict create]
+    set results_paths {}
+    foreach cell $cells {
+        foreach condition $conditions {
+            set view [::undac::flow::view $corner $condition]
+            set path [::undac::characterise::results_path $root $corner $condition $cell]
+            set results [::undac::characterise::load_results $path]
+            lappend results_paths $path
+            dict set specs $cell $condition [::undac::report::results_spec $results $path $cell $corner $condition]
+            set units [::undac::report::unit_totals [file join $root run $view $cell units]]
+            if {![dict exists $worst $cell $view]} {
+                error "undac: sign-off report $report_path has no delay or slew item of $cell at $view"
+            }
+            set median ""
+            if {$condition eq "fresh"} {
+                set median [::undac::report::cell_kit_median $csv_text $cell $csv_path]
+            }
+            dict set rows $cell $condition [dict create units $units worst [dict get $worst $cell $view] median $median]
+        }
+    }
+    ::undac::report::check_newer $report_path $results_paths
+
+    # one mission and one parameter set for every aged session
+    set first [lindex $cells 0]
+    set mission [dict get $specs $first $aged mission]
+    set params  [dict get $specs $first $aged parameters]
+    foreach cell $cells {
+        foreach key {mission parameters} {
+            set value [dict get $specs $cell $aged $key]
+            if {![::undac::liberty::same_values $value [dict get $specs $first $aged $key]]} {
+                error "undac: the $aged results of $cell were made with $key '$value',\
+                       those of $first with '[dict get $specs $first $aged $key]'"
+            }
+        }
+    }
+} message]} {
+    fail $message
+}
+
+# ------------------------------------------------------------------
+# Header
+# ------------------------------------------------------------------
+set library undac_$corner
+set values [::undac::corner $corner]
+set lines [list "# Library $library, fresh and $aged" "" \
+    "Written by scripts/library_report.tcl. Run: `$run` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1],\
+     commit $commit."]
+if {[llength $changed]} {
+    lappend lines "" "The working tree held uncommitted changes besides the files that this run writes:\
+                      [join $changed {, }]."
+}
+lappend lines "" \
+    [format "The library holds %s at %s (%.2f V, %s C), in one Liberty file for each condition.\
+             Every table value comes from the project's ngspice characterisation sessions, one session\
+             per cell and condition." \
+         [join $cells {, }] $corner [dict get $values vdd] [dict get $values temp]] ""
+
+# ------------------------------------------------------------------
+# Conditions
+# ------------------------------------------------------------------
+set example [::undac::model::load_parameters $::undac::sta::example_file]
+if {[dict get $params A] == [dict get $example A] && [dict get $params B] == [dict get $example B]} {
+    set note "A and B are the package's example values (A [dict get $example A] um^-2,\
+              B [dict get $example B] um^-2), which are illustrative and not fitted to SG13G2 silicon."
+} else {
+    set note "A and B were set for this run. The package's example values (A [dict get $example A] um^-2,\
+              B [dict get $example B] um^-2) are illustrative and not fitted to SG13G2 silicon."
+}
+lappend lines "## 1. Conditions" "" \
+    "The fresh netlists carry no threshold shift. In the $aged netlists the threshold of every pMOS\
+     is raised by its mean NBTI shift, which follows from its stress duty at the state probabilities\
+     stored with the cell's results. The mission of the $aged condition is given below." "" \
+    "| quantity | value |" "|---|---|" \
+    "| years | [dict get $mission years] |" \
+    [format "| stress supply | %.2f V |" [dict get $mission vdd]] \
+    [format "| stress temperature | %.0f C |" [dict get $mission temp]] "" \
+    "The model parameters in force for the $aged sessions are listed below. $note" "" \
+    "| symbol | unit | value | meaning |" "|---|---|---|---|"
+foreach {symbol unit meaning} $::undac::sta::parameter_table {
+    if {![dict exists $params $symbol]} {
+        fail "the $aged results of $first hold no model parameter $symbol"
+    }
+    lappend lines "| $symbol | $unit | [dict get $params $symbol] | $meaning |"
+}
+lappend lines ""
+
+# ------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------
+set config [expr {[dict exists $report name] ? [dict get $report name] : [file tail $signoff]}]
+lappend lines "## 2. Cells" "" \
+    "Each cell and condition of the library is listed below. The kit median error is the median of\
+     |own - kit| / kit over the cell's delay and slew entries (cell_rise, cell_fall, rise_transition,\
+     fall_transition) that sign-off compared with the kit's tables of the same arc. The $aged view is\
+     unlike the kit by design, because every pMOS threshold is raised, so sign-off does not compare it.\
+     The worst error is that of the delay or slew item of sign-off's arcs check which uses the largest\
+     share of its bound (5% or 2 ps, whichever is larger), given as the table value less ngspice." "" \
+    "The runs and core minutes are sums over the units stored in the session's run folder, so a resumed\
+     session counts the work of its earlier runs. A unit run again because its inputs changed counts\
+     its last run only. Each session is one ngspice process on one core, so its minutes are core\
+     minutes. The verdict is that of the whole sign-off run over both libraries." "" \
+    "| cell | condition | kit median error | worst delay or slew error | arc | ngspice runs | core minutes | sign-off |" \
+    "|---|---|---|---|---|---|---|---|"
+foreach cell $cells {
+    foreach condition $conditions {
+        set row [dict get $rows $cell $condition]
+        set worst_arc [dict get $row worst]
+        set median [expr {$condition eq "fresh" ? [format "%.2f %%" [dict get $row median]] : "not compared"}]
+        lappend lines [format "| %s | %s | %s | %+.2f ps (%+.2f %%) | %s | %d | %.1f | %s |" \
+                           $cell $condition $median [dict get $worst_arc ps] [dict get $worst_arc pct] \
+                           [join [lrange [split [dict get $worst_arc name] /] 2 end] /] \
+                           [dict get $row units runs] [expr {[dict get $row units seconds] / 60.0}] \
+                           [dict get $report verdict]]
+    }
+}
+lappend lines ""
+
+# ------------------------------------------------------------------
+# Corner median
+# ------------------------------------------------------------------
+lappend lines "## 3. Kit median of the corner" "" \
+    [format "Over the delay and slew entries of every cell, the kit median error at %s is %.2f %%, and\
+             sign-off reports %.2f %% as kit_median_error_%s_plain_pct. The first is computed by this report\
+             from the reference table that sign-off writes, the second inside sign-off, and the report is\
+             not written when they differ by more than %.2f percentage points. The sign-off figures are those of\
+             `signoff run signoff/%s.toml` in this run." \
+         $corner $own_median $signoff_median $corner $::undac::report::median_tolerance $config]
+
+# ------------------------------------------------------------------
+# Write
+# ------------------------------------------------------------------
+file mkdir [file dirname $out]
+if {[catch {::undac::bench::write_atomic $out "[join $lines \n]\n"} message]} {
+    file delete $out.partial
+    fail "cannot write $out: $message"
+}
+puts "wrote $out"

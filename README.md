@@ -11,11 +11,11 @@ make sample
 make check
 ```
 
-`make sample` characterises the CI sample, sg13g2_dfrbp_1 at typ_1p20V_25C, fresh and aged10y. The aged condition is ten years at 1.2 V and 125 C with the default signal probabilities of the cell description. It uses the example model parameters that the package loads when none are set (A = 800 um^-2, B = 300 um^-2), which are illustrative and not fitted to SG13G2 silicon. The Liberty files are written under `build/liberty/sample/` and a short report under `build/reports/`.
+`make sample` characterises the CI sample, sg13g2_dfrbp_1 at typ_1p20V_25C, fresh and aged10y, with the OpenSTA commands `characterize_cells` and `write_aged_liberty` run through `sta -no_init -no_splash -exit`. The aged condition is ten years at 1.2 V and 125 C with the default signal probabilities of the cell description. It uses the example model parameters that the package loads when none are set (A = 800 um^-2, B = 300 um^-2), which are illustrative and not fitted to SG13G2 silicon. The Liberty files are written under `build/liberty/sample/` and a short report under `build/reports/`.
 
 A session keeps every finished arc in its run folder with the digests of its inputs, so an interrupted `make sample` resumes where it stopped. A rerun takes each stored arc whose inputs are unchanged, says how many it took, and names the inputs that changed for the others. Each progress line gives the elapsed time, the runs done over the runs planned and an estimate of the time left.
 
-`make check` is the test command, and `.ci/run` calls it. It runs the unit tests (`tests/run.tcl`, ending in a line `N passed, N failed`), characterises the sample afresh, maps a small design (`designs/shift4.v`) onto both written libraries with Yosys, searches every constraint table directly at off-grid slews of both conditions, and then runs `signoff run signoff/undac.toml` whole. Sign-off also runs the Monte Carlo check of the threshold spread (100 fixed-seed decks of every pMOS of sg13g2_dfrbp_1, aged10y) and plants the model faults of `tests/faults/`. The sign-off report is written to `build/signoff/undac/report.json`, and the short reports to `build/reports/`.
+`make check` is the test command, and `.ci/run` calls it. It runs the unit tests (`tests/run.tcl`, ending in a line `N passed, N failed`), characterises the sample afresh, maps a small design (`designs/shift4.v`) onto both written libraries with Yosys, searches every constraint table directly at off-grid slews of both conditions, and then runs `signoff run signoff/undac.toml` whole. It then writes the netlists of every cell of the committed typical library afresh, checks that the digest in each library's header still matches them, and runs `signoff run signoff/undac_typ_1p20V_25C.toml` whole on that library. Sign-off of the sample also runs the Monte Carlo check of the threshold spread (100 fixed-seed decks of every pMOS of sg13g2_dfrbp_1, aged10y) and plants the model faults of `tests/faults/`. The sign-off report is written to `build/signoff/undac/report.json`, and the short reports to `build/reports/`.
 
 Both commands install tcllib from Debian when it is missing, and stop with a message when ngspice, `sta`, `yosys`, `signoff` or the kit is missing. The kit is read from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT=/opt/pdk` when it is unset.
 
@@ -29,6 +29,11 @@ The device model is also available as OpenSTA commands once the package is loade
 | set_nbti_mission   | sets the years, stress supply and stress temperature                                          |
 | report_nbti_model  | prints the equations as evaluated, the parameters in force and a worked point                 |
 | report_stress_duty | prints the duty, mean shift and sigmas of every pMOS of a cell, or of an instance with the probabilities taken from its propagated activity, in mV |
+| write_aged_netlist | writes the fresh or aged subcircuits of cells, corners and conditions                        |
+| characterize_cells | runs the sessions of cells, corners and conditions                                           |
+| write_aged_liberty | writes the Liberty of a corner and one or more conditions from the results                   |
+
+`make library CORNER=typ_1p20V_25C` characterises every described cell that has arcs, writes `liberty/typ_1p20V_25C/`, signs it off with `signoff/undac_typ_1p20V_25C.toml` and writes `reports/library_typ_1p20V_25C.md`. The library is committed, and `make library-check` (part of `make check`) holds it to the netlists written afresh.
 
 `make study` runs the drain-current study of the shift source, and `make duty` the stress duty of every pMOS of the six cells at their default probabilities. Both write their reports to `reports/`.
 
@@ -58,6 +63,7 @@ The table below gives where each part lives.
 | `signoff/`        | sign-off configuration, the locked limits and the list of open items                               |
 | `tests/`          | unit tests, with `tests/cases/` for inputs written by the project and `tests/faults/` for planted patches. Files taken from elsewhere would go in `tests/fixtures/`, which does not exist because no test needs one yet |
 | `liberty/sample/` | committed Liberty of the CI sample, compared with each new build by sign-off                       |
+| `liberty/typ_1p20V_25C/` | committed typical library of every characterised cell, signed off in CI against netlists written afresh |
 | `reports/`        | short committed reports, each naming the run that made it                                          |
 | `doc/`            | documents, with an index                                                                           |
 | `build/`          | run folders, netlists, results and Liberty of each run (not committed)                             |
