@@ -104,11 +104,45 @@ The table below gives what each kind of point measures.
        after the state is set, in each of the 12 states of clear, clock,
        data and stored value. The two averages must agree within 5%.
 
-Searches are bisections to 1 ps. The bracket of the first point of a table
-comes from a scan in 100 ps steps (50 ps for pulses), and every later
-bracket is seeded from its neighbours. Both ends of a bracket are run and
-must give opposite results, and the iteration limit is the count that
-shrinks the bracket to 1 ps, plus two.
+Searches are bisections to 1 ps. The bracket of the first point of a fresh
+table comes from a scan in 100 ps steps (50 ps for pulses). Every later
+point is seeded: inside the table by the left and upper neighbours less
+their corner, and along the first row or column by a straight line through
+the two points before, on the index values. An aged table is seeded by the
+fresh value of the same point plus the aged shift that its found
+neighbours predict in the same way, so an aged arc waits for the stored
+fresh arc of the same cell and corner, and the fresh and aged sessions
+still run side by side. A fresh arc stored from other inputs than the aged
+session's (the netlist and the condition's settings aside) is not used as
+a seed, and the aged arc is then searched unseeded.
+
+The bracket around a seed has a half-width of one and a half times the
+median seed error found so far in the table, separately for its first row
+and column and for its inner points, whose errors differ by a factor of
+about twenty (median 15.6 ps and 0.63 ps, replaying the seed rules on the
+fresh tables of the clean-clone CI run of commit 0f82052), and at least
+0.5 ps. The first seeded point of each class takes
+10 ps. The upper end is run first. An end that does not hold is moved out
+by a doubling step until the bracket holds the answer, and a failing upper
+end serves as the lower end. Both ends must give opposite results, and the
+iteration limit is the count that shrinks the bracket to 1 ps, plus two.
+The clear pulse keeps a row, a seed and an error history for each clock
+level.
+
+The reference run of a constraint column or pulse point takes its step
+from the output edge of the column or point before, so only the first
+needs a run to measure that edge. Constraint and pulse runs start their
+first edge 0.3 ns into the run and end at the later input edge's 50% point
+plus 1.1 times the point's reference delay plus one output edge, because
+the rest of a slow ramp moves nothing once the cell has switched. Reference
+runs end 0.5 ns after both ramps. Two runs keep
+longer windows, because on a grid of 2 slews by 2 loads and 2 by 2
+constraint slews the shorter ones moved tables by more than the 1 ps
+resolution against commit 0f82052. The hold run with a falling data edge
+keeps its capturing edge 0.5 ns in (0.3 ns moved the table by 3.1 ps,
+because the clear is released at 0.1 ns). Removal runs end 0.5 ns after
+both ramps (the shorter tail moved the table by 3 to 4 ps, because a late
+release can still flip the latch well after a clock delay).
 
 3. Time step
 ============

@@ -247,7 +247,13 @@ of these changes found the five faults below.
      - high
      - A window ends at the later input edge plus 1.1 times the point's
        reference delay plus one output edge. Undac architecture, section 6.
-     - Not built yet. The sessions still run fixed windows.
+     - Constraint and pulse runs end at the later input edge's 50% point
+       plus 1.1 times the point's reference delay plus one output edge
+       (``delay_share`` in undac/characterise.tcl). Removal keeps a 0.5 ns
+       tail, which a reduced-grid comparison showed to be needed (Undac
+       characterisation of sequentials, section 2). Tests ``window_*`` in
+       tests/test_seeds.tcl. The test on sg13g2_sdfbbp_1 at
+       slow_1p08V_125C is not built yet, because that cell has no sessions.
    * - DR12
      - If the aged sample session waits for the whole fresh session, the two
        run in series and CI rises from 26 to 30 minutes to 40 to 44 minutes
@@ -255,7 +261,13 @@ of these changes found the five faults below.
      - high
      - An aged arc waits only for its stored fresh arc, so both sessions
        still run side by side. Undac architecture, sections 6 and 13.3.
-     - Not built yet. Aged searches are not seeded from fresh results.
+     - An aged constraint or pulse arc waits for the stored fresh arc of
+       the same cell and corner, while that session runs, and is seeded
+       from it (``seed_unit`` in undac/characterise.tcl). The flow queues
+       the fresh job first and marks each session's end, so a failed fresh
+       session releases the aged one. Tests in tests/test_seeds.tcl, and
+       the session benchmark in the Undac characterisation of sequentials,
+       section 6.
    * - DR13
      - An arc digest over netlist, corner, model, mission, grid and step
        rule misses the cell description, deck templates, measurement code
@@ -285,11 +297,12 @@ of these changes found the five faults below.
      - Options reach the commands through a generated Tcl file or the
        environment, and every call is ``sta -no_init -no_splash -exit``.
        Undac architecture, section 8.
-     - The Monte Carlo bench runs through ``sta -no_init -no_splash -exit``
-       with its options in the environment. The command tests of
-       tests/test_sta.tcl run scripts with errors through ``sta`` and expect
-       a non-zero exit. The characterisation flow still runs in tclsh, so
-       its part is not built yet.
+     - The Makefile writes each flow step (``characterize_cells``,
+       ``write_aged_liberty``, ``write_aged_netlist``) into a Tcl file under
+       build/ and runs it with ``sta -no_init -no_splash -exit``. The Monte
+       Carlo bench runs the same way with its options in the environment.
+       Tests in tests/test_sta.tcl: a generated script with a planted error
+       exits non-zero with ``-exit`` and 0 without it.
    * - DR15
      - The kit's sg13g2_sdfbbp_1 has CLK to Q arcs with ``when : SCE`` and
        non-sequential SET_B checks. An Undac file without them, read after
@@ -299,5 +312,8 @@ of these changes found the five faults below.
      - The written arc keys equal the kit's, ``when`` included, and the
        mixed-design flow fails on warning 1111. Undac architecture,
        sections 6 and 9.
-     - Not built yet. The arc-set test compares related pin, timing type
-       and sense, not ``when``.
+     - The arc keys of the kit reader and of the written cells include
+       ``when`` (tests ``kit.liberty.arcs_when`` in tests/test_kit.tcl and
+       ``arc_keys_*`` in tests/test_cell.tcl, for every cell with arcs).
+       The mixed-design flow that fails on warning 1111 is not built yet,
+       because the timed-path cross-check is not built.

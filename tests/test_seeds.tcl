@@ -175,12 +175,20 @@ namespace eval window {
 }
 
 # setup, rise: data at 0.3 ns plus half its ramp, clock 100 ps later; the
-# run ends 250 ps after the clock ramp ends
+# run ends 250 ps after the clock's 50% point
 test window_setup_tail {
     lassign [::undac::characterise::constraint_build $window::context setup rise 100e-12 40e-12 40e-12 250e-12] \
         points loads stop
     format %.1f [expr {$stop * 1e12}]
-} [format %.1f [expr {(0.3e-9 + 20e-12 + 100e-12 + 20e-12 + 250e-12 + 10e-12) * 1e12}]]
+} [format %.1f [expr {(0.3e-9 + 20e-12 + 100e-12 + 250e-12 + 10e-12) * 1e12}]]
+
+# a slow clock: the judged run ends 250 ps after its 50% point, not after
+# the remaining 2 ns of its ramp
+test window_slow_clock {
+    lassign [::undac::characterise::constraint_build $window::context setup rise 100e-12 40e-12 4e-9 250e-12] \
+        points loads stop
+    format %.1f [expr {$stop * 1e12}]
+} [format %.1f [expr {(0.3e-9 + 2e-9 - 100e-12 + 100e-12 + 250e-12 + 10e-12) * 1e12}]]
 
 test window_reference_tail {
     lassign [::undac::characterise::constraint_build $window::context setup rise 100e-12 40e-12 40e-12] \

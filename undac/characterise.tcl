@@ -618,9 +618,6 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
     variable prep_ramp
     variable window_start
     variable reference_tail
-    if {$tail eq ""} {
-        set tail $reference_tail
-    }
     set pins [pins $context]
     set clock [dict get $pins clock]
     set data [dict get $pins data]
@@ -689,7 +686,14 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
 
     set output [lindex [dict get $context description outputs] 0]
     set begin [expr {$clock_time - $half_clock}]
-    set stop [expr {max($constrained_time + $half_constrained, $clock_time + $half_clock) + $tail}]
+    # A reference run ends its tail after both ramps; a judged run ends it
+    # after the later 50% point, because the rest of a slow ramp moves
+    # nothing once the cell has switched.
+    if {$tail eq ""} {
+        set stop [expr {max($constrained_time + $half_constrained, $clock_time + $half_clock) + $reference_tail}]
+    } else {
+        set stop [expr {max($constrained_time, $clock_time) + $tail}]
+    }
     set measures [list [list final [find_spec $output $stop]]]
     set stop [expr {$stop + 10e-12}]
     if {$output_edge eq "none"} {
@@ -846,9 +850,6 @@ proc ::undac::characterise::constraint_point {context kind edge constrained_slew
 proc ::undac::characterise::pulse_build {context pin level side width ramp {tail ""}} {
     variable prep_ramp
     variable reference_tail
-    if {$tail eq ""} {
-        set tail $reference_tail
-    }
     set pins [pins $context]
     set clock [dict get $pins clock]
     set data [dict get $pins data]
@@ -891,7 +892,11 @@ proc ::undac::characterise::pulse_build {context pin level side width ramp {tail
         error "undac: no pulse run for $pin at level $level"
     }
     set points [stimulus $context $starts $edges]
-    set stop [expr {$time + $width + $ramp / 2.0 + $tail}]
+    if {$tail eq ""} {
+        set stop [expr {$time + $width + $ramp / 2.0 + $reference_tail}]
+    } else {
+        set stop [expr {$time + $width + $tail}]
+    }
     set begin [expr {$trigger - $ramp / 2.0 - 1e-12}]
     set measures [list \
         [list final [find_spec $output $stop]] \
@@ -1196,10 +1201,14 @@ proc ::undac::characterise::fresh_tables {context unit key {section constraint}}
 # ------------------------------------------------------------------
 
 namespace eval ::undac::characterise {
-    # Runs per table point of each kind of unit, taken from the CI sample
-    # sessions of sg13g2_dfrbp_1 (3,664 and 3,649 runs), for the plan that
-    # progress lines count against.
-    variable runs_per_point {clocked 1.7 async 2.8 constraint 8.1 pulse 18.4 passive 1.0 leakage 1.0}
+    # Runs per table point of each kind of unit, taken from the benchmark
+    # sessions of sg13g2_dfrbp_1 at typ_1p20V_25C (2,750 fresh and 2,115
+    # aged runs), for the plan that progress lines count against. Seeded
+    # kinds are those of an aged session.
+    variable runs_per_point {
+        clocked 1.7 async 2.8 constraint 5.5 pulse 14.4 passive 1.0 leakage 1.0
+        constraint_seeded 4.0 pulse_seeded 8.8
+    }
 
     # a progress line every so many runs inside a unit
     variable tick 100
@@ -1227,7 +1236,7 @@ proc ::undac::characterise::units {description} {
 }
 
 # Runs that a unit is planned to take.
-proc ::undac::characterise::planned_runs {description unit} {
+proc ::undac::characterise::planned_runs {description unit {seeded 0}} {
     variable slews
     variable loads
     variable constraints
@@ -1256,6 +1265,9 @@ proc ::undac::characterise::planned_runs {description unit} {
             set rate leakage
             set points 12
         }
+    }
+    if {$seeded && [dict exists $runs_per_point ${rate}_seeded]} {
+        append rate _seeded
     }
     return [expr {int(ceil($points * [dict get $runs_per_point $rate]))}]
 }
@@ -1607,7 +1619,7 @@ proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {sessi
     foreach row $plan {
         lassign $row unit action reason
         if {$action eq "run"} {
-            incr planned [planned_runs $description $unit]
+            incr planned [planned_runs $description $unit [seeded $context $unit]]
             if {$store ne "" && $reason ne "not stored"} {
                 dict lappend reasons $reason [dict get $unit name]
             }
