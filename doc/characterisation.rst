@@ -239,3 +239,53 @@ faster after ageing, down to 0.943 of the fresh delay (Q_N cell_fall at
 the aged pMOS of the clock inverter (XP2, 34.4 mV) lowers its switching
 point, so a slow rising clock is seen earlier. That cause is inferred from
 the circuit and was not separated by a run of its own.
+
+6. Session benchmark
+====================
+
+The two CI sample sessions (sg13g2_dfrbp_1 at typ_1p20V_25C, fresh and
+aged10y) were run with the code before the search changes (commit
+0f82052) and after them (commit 651f909), side by side on the same machine
+in one run on 2026-12-20, each pair on two cores of its own
+(``scripts/characterise.tcl -conditions "fresh aged10y" -jobs 2``). The
+counts and core times are given below. The core time of a session is the
+sum of the times of its units, so the aged session's wait for the fresh
+arcs is not counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Session
+     - Runs before
+     - Runs after
+     - Core minutes before
+     - Core minutes after
+     - Wall minutes after
+   * - fresh
+     - 3664
+     - 2750
+     - 24.5
+     - 16.8
+     - 16.8
+   * - aged10y
+     - 3649
+     - 2115
+     - 25.7
+     - 14.3
+     - 18.4
+   * - both
+     - 7313
+     - 4865 (-33.5%)
+     - 50.2
+     - 31.1 (-38.0%)
+     - 18.4
+
+Every delay, slew, capacitance, leakage and energy value of the two runs
+is the same. The largest constraint difference is 0.75 ps in the fresh
+tables and 1.18 ps in the aged ones (hold, rising D, at 2.5074 ns and
+0.1 ns). At that point a search to 0.02 ps placed the pass boundary of
+the two codes 0.016 ps apart, so the difference comes from the 1 ps
+bracket of each search around a boundary that is not sharp to better than
+about 0.5 ps. The session pair of the typical library (commit 651f909)
+gave tables equal to those of the benchmark's new run.

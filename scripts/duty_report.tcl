@@ -145,15 +145,8 @@ foreach cell $cells {
     }
 }
 
-set commit unknown
-set tree ""
-if {![catch {exec git -C $::undac::root rev-parse --short HEAD} hash]} {
-    set commit $hash
-    if {[catch {exec git -C $::undac::root status --porcelain} changes]} {
-        set tree ", working tree state unknown"
-    } elseif {[string trim $changes] ne ""} {
-        set tree ", with uncommitted changes in the working tree"
-    }
+if {[catch {::undac::report::source_state [list [string map [list $::undac::root/ {}] [file normalize $out]]]} source]} {
+    fail [regsub {^undac: } $source {}]
 }
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 
@@ -184,7 +177,7 @@ set values  [::undac::corner $corner]
 set walks   [file join $root run duty $corner $label CELL]
 
 set lines [list "# Stress duty of the described cells, $corner $label" "" \
-    "Written by scripts/duty_report.tcl. Run: `[dict get $option run]` on $date, commit $commit$tree." "" \
+    "Written by scripts/duty_report.tcl. Run: `[dict get $option run]` on $date, $source." "" \
     "A pMOS is under stress while its higher channel terminal is more than VDD/2 above its gate.\
      Its duty is the probability of that condition over the input and stored states of the cell,\
      whose node levels come from one ngspice state walk per cell (state_walk.sp and\

@@ -47,19 +47,9 @@ proc fail {message} {
 # Tree state is taken before anything is written. The files this run
 # writes (its library and this report) are left out of the list of
 # changes, because they are committed after the run.
-if {[catch {exec git -C $::undac::root rev-parse --short HEAD} commit]} {
-    fail "git rev-parse failed in $::undac::root: $commit"
-}
-if {[catch {exec git -C $::undac::root status --porcelain --untracked-files=all} status]} {
-    fail "git status failed in $::undac::root: $status"
-}
-set outputs [list liberty/$corner/ [string map [list $::undac::root/ {}] [file normalize $out]]]
-set changed {}
-foreach line [split $status \n] {
-    set path [lindex [split [string range $line 3 end] " "] end]
-    if {$path ne "" && ![string match [lindex $outputs 0]* $path] && $path ne [lindex $outputs 1]} {
-        lappend changed $path
-    }
+if {[catch {::undac::report::source_state \
+               [list liberty/$corner/ [string map [list $::undac::root/ {}] [file normalize $out]]]} source]} {
+    fail [regsub {^undac: } $source {}]
 }
 
 if {[catch {
@@ -130,11 +120,7 @@ set library undac_$corner
 set values [::undac::corner $corner]
 set lines [list "# Library $library, fresh and $aged" "" \
     "Written by scripts/library_report.tcl. Run: `$run` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1],\
-     commit $commit."]
-if {[llength $changed]} {
-    lappend lines "" "The working tree held uncommitted changes besides the files that this run writes:\
-                      [join $changed {, }]."
-}
+     $source."]
 lappend lines "" \
     [format "The library holds %s at %s (%.2f V, %s C), in one Liberty file for each condition.\
              Every table value comes from the project's ngspice characterisation sessions, one session\

@@ -43,11 +43,10 @@ foreach row $rows {
 set out [file join $option(root) reports offgrid_[::undac::flow::view $corner $condition].md]
 file mkdir [file dirname $out]
 set handle [open $out w]
-set commit unknown
-catch {set commit [exec git -C $::undac::root rev-parse --short HEAD]}
+set source [::undac::report::source_state]
 puts $handle "# Constraints between grid points, $cell [::undac::flow::view $corner $condition]\n"
 puts $handle "Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -condition $condition` (make offgrid) on\
-              [clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit $commit.\
+              [clock format [clock seconds] -format %Y-%m-%d -gmt 1], $source.\
               Each row is a constraint searched directly at off-grid slews and the\
               bilinear value of the written table there. The bound is 5% of the\
               direct value or 2 ps, whichever is larger.\n"

@@ -14,10 +14,9 @@ array set option [::undac::script_options $argv {
     {run     "make check"                    "command that made the run"}
 } scripts/report.tcl]
 
-set commit unknown
-catch {set commit [exec git -C $::undac::root rev-parse --short HEAD]}
+set source [::undac::report::source_state]
 set lines [list "# CI sample report" "" \
-    "Written by scripts/report.tcl. Run: `$option(run)` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit $commit." \
+    "Written by scripts/report.tcl. Run: `$option(run)` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], $source." \
     "Model parameters: the example file (A 800 um^-2, B 300 um^-2), which is not fitted to SG13G2 silicon." ""]
 
 # ------------------------------------------------------------------

@@ -53,15 +53,8 @@ if {[catch {::undac::model::vth0_min $corner $folder} vth0_min]} {
 # ------------------------------------------------------------------
 # Run identity
 # ------------------------------------------------------------------
-set commit unknown
-set tree ""
-if {![catch {exec git -C $::undac::root rev-parse --short HEAD} hash]} {
-    set commit $hash
-    if {[catch {exec git -C $::undac::root status --porcelain} changes]} {
-        set tree ", working tree state unknown"
-    } elseif {[string trim $changes] ne ""} {
-        set tree ", with uncommitted changes in the working tree"
-    }
+if {[catch {::undac::report::source_state [list [string map [list $::undac::root/ {}] [file normalize $out]]]} source]} {
+    fail [regsub {^undac: } $source {}]
 }
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 
@@ -84,7 +77,7 @@ proc point {row} {
 set vdd [dict get [::undac::corner $corner] vdd]
 set sizes [dict get $result sizes]
 set lines [list "# Drain-current study, $corner" "" \
-    "Written by scripts/study.tcl. Run: `[dict get $option run]` on $date, commit $commit$tree." \
+    "Written by scripts/study.tcl. Run: `[dict get $option run]` on $date, $source." \
     "" \
     "Each pMOS size of the six studied cells is swept in one ngspice deck\
      ($::undac::study::deck_name.sp in $folder),\

@@ -72,3 +72,26 @@ namespace eval ::test_report {
     } {undac:arcs undac:arcs}
     test accuracy_liberty   {::undac::report::accuracy_rows {undac:liberty:x why}} {}
 }
+
+namespace eval ::test_report {
+    # the run line of a report: commit, and changes other than the run's own
+    test source_commit {regexp {^commit [0-9a-f]{7,}( |,|$)} [::undac::report::source_state]} 1
+    test source_own_outputs {
+        set checkout [file join $::undac::root build test report checkout]
+        file delete -force $checkout
+        file mkdir $checkout
+        exec git -C $checkout init -q
+        close [open [file join $checkout kept.txt] w]
+        exec git -C $checkout add kept.txt
+        exec git -C $checkout -c user.name=undac -c user.email=undac@localhost commit -q -m first
+        set clean [::undac::report::source_state {} $checkout]
+        close [open [file join $checkout written.txt] w]
+        set with [::undac::report::source_state {} $checkout]
+        set without [::undac::report::source_state {written.txt} $checkout]
+        list [string match "*with uncommitted*" $clean] [string match "*with uncommitted*" $with] \
+            [string match "*with uncommitted*" $without]
+    } {0 1 0}
+    test source_not_checkout {
+        ::undac::report::source_state {} [file join $::undac::root build test report nokit_checkout]
+    } -error {*git rev-parse failed in*nokit_checkout*}
+}

@@ -3,6 +3,37 @@
 # ------------------------------------------------------------------
 namespace eval ::undac::report {}
 
+# Commit and tree state of the checkout, for the line of a report that
+# names its run. Paths under any of OUTPUTS (relative to the checkout),
+# which the run itself writes, do not count as changes.
+proc ::undac::report::source_state {{outputs {}} {checkout ""}} {
+    if {$checkout eq ""} {
+        set checkout $::undac::root
+    }
+    if {[catch {exec git -C $checkout rev-parse --short HEAD} commit]} {
+        error "undac: git rev-parse failed in $checkout: $commit"
+    }
+    if {[catch {exec git -C $checkout status --porcelain --untracked-files=all} status]} {
+        error "undac: git status failed in $checkout: $status"
+    }
+    foreach line [split $status \n] {
+        set path [lindex [split [string range $line 3 end] " "] end]
+        if {$path eq ""} {
+            continue
+        }
+        set own 0
+        foreach output $outputs {
+            if {$path eq $output || [string match $output* $path]} {
+                set own 1
+            }
+        }
+        if {!$own} {
+            return "commit $commit, with uncommitted changes in the working tree"
+        }
+    }
+    return "commit $commit"
+}
+
 # Error of one delay or slew item of the arcs check, in ps and percent of
 # ngspice. A delay is held to the slowest side state that ngspice found;
 # a slew to the nearer end of its range, and zero inside it.

@@ -1,4 +1,5 @@
-/* undac_typ_1p20V_25C_aged10y.lib : written by the undac Liberty writer from make sample (scripts/characterise.tcl -cells sg13g2_dfrbp_1 -corners typ_1p20V_25C -conditions 'fresh aged10y') */
+/* undac_typ_1p20V_25C_aged10y.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y') */
+/* inputs b13f729844f49d5a0b135afaf20f0f3db38ed1a1f8ddc15e7cf9fe7f0585d23f : netlists, cell descriptions, deck template, kit model files */
 library (undac_typ_1p20V_25C_aged10y) {
   comment : "undac aged10y tables of typ_1p20V_25C from ngspice";
   delay_model : table_lookup;
@@ -399,10 +400,10 @@ library (undac_typ_1p20V_25C_aged10y) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (undac_pulse) {
-          values ("0.115375, 0.1385, 0.186625, 0.226625, 0.2935, 0.43225, 0.5535");
+          values ("0.115219, 0.138656, 0.186697, 0.226565, 0.293149, 0.431946, 0.553642");
         }
         fall_constraint (undac_pulse) {
-          values ("0.140375, 0.154125, 0.199125, 0.236625, 0.29725, 0.43475, 0.58725");
+          values ("0.140219, 0.154027, 0.199526, 0.236806, 0.297719, 0.43482, 0.587517");
         }
       }
       internal_power () {
@@ -428,24 +429,24 @@ library (undac_typ_1p20V_25C_aged10y) {
         timing_type : setup_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "0.123969, 0.0945938, 0.0789688, 0.0689688, 0.0552188, 0.0270938, 0.0158438, 0.00896875", \
-            "0.155844, 0.126469, 0.110219, 0.100219, 0.0858438, 0.0577188, 0.0458438, 0.0389688", \
-            "0.192719, 0.163344, 0.146469, 0.135844, 0.120844, 0.0914688, 0.0795938, 0.0720938", \
-            "0.226469, 0.197094, 0.178344, 0.167094, 0.150219, 0.119594, 0.107094, 0.0995938", \
-            "0.284594, 0.253969, 0.233344, 0.220219, 0.200844, 0.167094, 0.153344, 0.145219", \
-            "0.417719, 0.383969, 0.358344, 0.341469, 0.316469, 0.272094, 0.254594, 0.244594", \
-            "0.547094, 0.510219, 0.481469, 0.461469, 0.431469, 0.377094, 0.355219, 0.342719" \
+            "0.123813, 0.0950625, 0.0786396, 0.0689549, 0.0552275, 0.0271445, 0.0155653, 0.0090956", \
+            "0.155473, 0.126723, 0.1103, 0.100616, 0.0861382, 0.0582427, 0.0459135, 0.0388813", \
+            "0.192663, 0.163913, 0.14674, 0.136305, 0.120984, 0.0917448, 0.0794156, 0.0728834", \
+            "0.226974, 0.196724, 0.178801, 0.166773, 0.150608, 0.119869, 0.106977, 0.0998823", \
+            "0.28536, 0.254172, 0.233062, 0.220096, 0.201118, 0.166817, 0.15355, 0.145705", \
+            "0.417852, 0.384134, 0.358523, 0.34162, 0.31683, 0.272192, 0.254285, 0.244542", \
+            "0.547796, 0.510069, 0.481224, 0.46179, 0.431726, 0.377596, 0.35547, 0.342352" \
           );
         }
         fall_constraint (undac_constraint) {
           values ( \
-            "0.127094, 0.0902187, 0.0589687, 0.0370937, 0.00209375, -0.0685312, -0.103531, -0.128531", \
-            "0.163344, 0.126469, 0.0958437, 0.0739687, 0.0389687, -0.0316563, -0.0666563, -0.0922813", \
-            "0.207094, 0.170844, 0.140219, 0.118344, 0.0827187, 0.0108437, -0.0247813, -0.0504063", \
-            "0.247094, 0.211469, 0.180844, 0.158969, 0.122719, 0.0502187, 0.0139687, -0.0122813", \
-            "0.322094, 0.286469, 0.256469, 0.234594, 0.198969, 0.125844, 0.0889687, 0.0620937", \
-            "0.503969, 0.468344, 0.438969, 0.417719, 0.383969, 0.312719, 0.275844, 0.248344", \
-            "0.715844, 0.677094, 0.645219, 0.623969, 0.591469, 0.525219, 0.490844, 0.464594" \
+            "0.126781, 0.0899062, 0.0592977, 0.0369674, 0.00173898, -0.0678766, -0.103082, -0.128546", \
+            "0.163593, 0.126718, 0.0961091, 0.0737788, 0.0385505, -0.0318152, -0.066771, -0.0922349", \
+            "0.207312, 0.170937, 0.140328, 0.117998, 0.0827698, 0.0109042, -0.0248016, -0.0507656", \
+            "0.247462, 0.211087, 0.180978, 0.158648, 0.123419, 0.0500538, 0.014348, -0.011616", \
+            "0.322243, 0.286618, 0.256509, 0.234679, 0.1987, 0.125335, 0.088879, 0.062165", \
+            "0.504367, 0.468742, 0.439134, 0.418053, 0.384075, 0.312209, 0.275754, 0.24829", \
+            "0.715322, 0.677447, 0.645589, 0.624508, 0.59203, 0.525414, 0.490459, 0.464495" \
           );
         }
       }
@@ -454,24 +455,24 @@ library (undac_typ_1p20V_25C_aged10y) {
         timing_type : hold_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "-0.0424375, -0.0280625, -0.0199375, -0.0143125, -0.0055625, 0.0113125, 0.0188125, 0.0219375", \
-            "-0.0736875, -0.0586875, -0.0499375, -0.0443125, -0.0355625, -0.0180625, -0.0111875, -0.0074375", \
-            "-0.104938, -0.0905625, -0.0824375, -0.0768125, -0.0680625, -0.0505625, -0.0430625, -0.0393125", \
-            "-0.126188, -0.114313, -0.107438, -0.101813, -0.0936875, -0.0768125, -0.0693125, -0.0655625", \
-            "-0.156813, -0.149938, -0.146813, -0.141813, -0.134313, -0.118063, -0.111188, -0.107438", \
-            "-0.209312, -0.209312, -0.221812, -0.223688, -0.220562, -0.206187, -0.199313, -0.195563", \
-            "-0.240563, -0.244938, -0.267438, -0.283063, -0.293063, -0.286188, -0.281188, -0.278063" \
+            "-0.04275, -0.0276719, -0.0200175, -0.0143847, -0.00548228, 0.0114594, 0.018885, 0.0222697", \
+            "-0.0740307, -0.0583275, -0.0497357, -0.0448059, -0.0359309, -0.0184619, -0.0105362, -0.00715155", \
+            "-0.105007, -0.0908044, -0.0821715, -0.0764507, -0.0685132, -0.0506067, -0.0435131, -0.039601", \
+            "-0.12613, -0.113872, -0.107266, -0.102073, -0.0930103, -0.0769085, -0.0692875, -0.0653755", \
+            "-0.157017, -0.150196, -0.146509, -0.142288, -0.134503, -0.117463, -0.11112, -0.107208", \
+            "-0.209567, -0.20931, -0.221747, -0.223854, -0.220604, -0.206342, -0.199624, -0.195747", \
+            "-0.240832, -0.243761, -0.267695, -0.283161, -0.293288, -0.286185, -0.281185, -0.278433" \
           );
         }
         fall_constraint (undac_constraint) {
           values ( \
-            "-0.0229063, 0.00521875, 0.0289687, 0.0464687, 0.0745937, 0.130844, 0.158969, 0.180219", \
-            "-0.0597813, -0.0316563, -0.00790625, 0.0102187, 0.0383437, 0.0945937, 0.123344, 0.144594", \
-            "-0.0991563, -0.0716562, -0.0485312, -0.0310312, -0.00290625, 0.0539688, 0.0827188, 0.104594", \
-            "-0.128531, -0.104156, -0.0822813, -0.0654063, -0.0379063, 0.0183437, 0.0477188, 0.0695938", \
-            "-0.175406, -0.158531, -0.139781, -0.124156, -0.0979063, -0.0447813, -0.0160313, 0.00584375", \
-            "-0.273531, -0.273531, -0.270406, -0.261656, -0.243531, -0.199781, -0.174781, -0.154156", \
-            "-0.380406, -0.392281, -0.407906, -0.410406, -0.404156, -0.379156, -0.359781, -0.342906" \
+            "-0.0230625, 0.005375, 0.0290605, 0.0461835, 0.0747054, 0.130854, 0.159304, 0.180252", \
+            "-0.0597458, -0.0313083, -0.00762285, 0.0102033, 0.0378463, 0.0945223, 0.122973, 0.144858", \
+            "-0.0992228, -0.0717228, -0.0486818, -0.0303283, -0.0026853, 0.0541372, 0.0825875, 0.104473", \
+            "-0.12873, -0.104042, -0.0824386, -0.0653625, -0.037907, 0.0181245, 0.0478932, 0.0697784", \
+            "-0.175036, -0.158493, -0.139117, -0.12456, -0.0979482, -0.0440261, -0.015898, 0.00598724", \
+            "-0.273237, -0.273803, -0.269661, -0.261432, -0.242789, -0.199836, -0.17452, -0.154182", \
+            "-0.380384, -0.3922, -0.408308, -0.410486, -0.40464, -0.379124, -0.360171, -0.34288" \
           );
         }
       }
@@ -498,13 +499,13 @@ library (undac_typ_1p20V_25C_aged10y) {
         timing_type : recovery_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "0.133344, 0.103969, 0.0883438, 0.0783438, 0.0645938, 0.0370938, 0.0252188, 0.0183438", \
-            "0.163344, 0.133969, 0.118344, 0.108344, 0.0939688, 0.0664688, 0.0545938, 0.0477188", \
-            "0.197719, 0.168344, 0.152094, 0.141469, 0.127094, 0.0989688, 0.0870938, 0.0802188", \
-            "0.229594, 0.200219, 0.182719, 0.171469, 0.156469, 0.127719, 0.115844, 0.108969", \
-            "0.287719, 0.257094, 0.237719, 0.225844, 0.208969, 0.178344, 0.165844, 0.158969", \
-            "0.434594, 0.402094, 0.379594, 0.364594, 0.343344, 0.305844, 0.290844, 0.282719", \
-            "0.615219, 0.580844, 0.555219, 0.538344, 0.512719, 0.468969, 0.451469, 0.440844" \
+            "0.133188, 0.103734, 0.0878539, 0.0787117, 0.0648396, 0.0369165, 0.0256682, 0.0186027", \
+            "0.162929, 0.134101, 0.117783, 0.108594, 0.0941948, 0.0662716, 0.0540859, 0.047575", \
+            "0.197762, 0.168434, 0.151588, 0.141899, 0.127687, 0.0990141, 0.0868283, 0.0803175", \
+            "0.229716, 0.200388, 0.182833, 0.171603, 0.156641, 0.127968, 0.115782, 0.108522", \
+            "0.287339, 0.25776, 0.237956, 0.226476, 0.209264, 0.178341, 0.166155, 0.158894", \
+            "0.434609, 0.402031, 0.379601, 0.364518, 0.343368, 0.306486, 0.291259, 0.282539", \
+            "0.614759, 0.581056, 0.555814, 0.53848, 0.512602, 0.469533, 0.451493, 0.441086" \
           );
         }
       }
@@ -513,13 +514,13 @@ library (undac_typ_1p20V_25C_aged10y) {
         timing_type : removal_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "-0.103375, -0.082125, -0.069625, -0.0615, -0.049, -0.027125, -0.01775, -0.013375", \
-            "-0.134, -0.112125, -0.099, -0.090875, -0.078375, -0.0565, -0.047125, -0.042125", \
-            "-0.16775, -0.145875, -0.13275, -0.124, -0.1115, -0.089, -0.079625, -0.074625", \
-            "-0.199, -0.175875, -0.162125, -0.15275, -0.14025, -0.117125, -0.10775, -0.10275", \
-            "-0.253375, -0.228375, -0.213375, -0.204, -0.19025, -0.1665, -0.15775, -0.15275", \
-            "-0.3865, -0.36025, -0.34275, -0.332125, -0.315875, -0.289625, -0.279625, -0.274", \
-            "-0.545875, -0.519, -0.500875, -0.489, -0.472125, -0.444625, -0.434, -0.428375" \
+            "-0.103688, -0.0818125, -0.0696754, -0.0611124, -0.0491665, -0.0271174, -0.0179268, -0.0132704", \
+            "-0.134178, -0.111678, -0.0990412, -0.0904782, -0.0785323, -0.0564832, -0.0472926, -0.0418862", \
+            "-0.167555, -0.145305, -0.132668, -0.123605, -0.111659, -0.0886098, -0.0794192, -0.0740127", \
+            "-0.198676, -0.175676, -0.161789, -0.152726, -0.13953, -0.117231, -0.108041, -0.102634", \
+            "-0.253065, -0.228565, -0.213927, -0.204115, -0.190169, -0.16662, -0.157429, -0.152522", \
+            "-0.386685, -0.360685, -0.343048, -0.331735, -0.315789, -0.28924, -0.278799, -0.273893", \
+            "-0.545681, -0.518931, -0.501106, -0.488949, -0.472441, -0.443704, -0.434014, -0.428357" \
           );
         }
       }
@@ -527,7 +528,7 @@ library (undac_typ_1p20V_25C_aged10y) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (undac_pulse) {
-          values ("0.113031, 0.185531, 0.271781, 0.336781, 0.439906, 0.653656, 0.866781");
+          values ("0.112875, 0.185687, 0.272223, 0.337151, 0.440467, 0.653437, 0.866331");
         }
       }
       internal_power () {

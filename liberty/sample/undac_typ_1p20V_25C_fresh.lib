@@ -1,4 +1,5 @@
-/* undac_typ_1p20V_25C_fresh.lib : written by the undac Liberty writer from make sample (scripts/characterise.tcl -cells sg13g2_dfrbp_1 -corners typ_1p20V_25C -conditions 'fresh aged10y') */
+/* undac_typ_1p20V_25C_fresh.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y') */
+/* inputs 7e7e8d8699ae1e528a3c59bd870edf811f88f168e34fe3951a1a482d9a12d37b : netlists, cell descriptions, deck template, kit model files */
 library (undac_typ_1p20V_25C_fresh) {
   comment : "undac fresh tables of typ_1p20V_25C from ngspice";
   delay_model : table_lookup;
@@ -399,10 +400,10 @@ library (undac_typ_1p20V_25C_fresh) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (undac_pulse) {
-          values ("0.111469, 0.137719, 0.187719, 0.228969, 0.298969, 0.455844, 0.615844");
+          values ("0.111469, 0.137719, 0.187809, 0.22867, 0.299515, 0.456179, 0.61609");
         }
         fall_constraint (undac_pulse) {
-          values ("0.133344, 0.145844, 0.183344, 0.212719, 0.259594, 0.355219, 0.442719");
+          values ("0.133344, 0.145219, 0.183186, 0.212934, 0.259485, 0.355001, 0.443222");
         }
       }
       internal_power () {
@@ -428,24 +429,24 @@ library (undac_typ_1p20V_25C_fresh) {
         timing_type : setup_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "0.120063, 0.0913125, 0.0744375, 0.0638125, 0.0456875, 0.0050625, -0.0186875, -0.0374375", \
-            "0.151938, 0.123188, 0.106313, 0.0950625, 0.0769375, 0.0350625, 0.0113125, -0.0074375", \
-            "0.188813, 0.160688, 0.142563, 0.130688, 0.111938, 0.0694375, 0.0450625, 0.0263125", \
-            "0.223188, 0.193813, 0.175063, 0.161938, 0.141938, 0.0975625, 0.0731875, 0.0538125", \
-            "0.281938, 0.251938, 0.230063, 0.215688, 0.193188, 0.145688, 0.120063, 0.100063", \
-            "0.420063, 0.386313, 0.360688, 0.342563, 0.314438, 0.257563, 0.228188, 0.206313", \
-            "0.564438, 0.527563, 0.498188, 0.476938, 0.444438, 0.378188, 0.345063, 0.321313" \
+            "0.120063, 0.0913125, 0.0741864, 0.0637987, 0.0464406, 0.00530117, -0.0187369, -0.0376735", \
+            "0.151723, 0.122973, 0.106347, 0.0952094, 0.0771013, 0.0353994, 0.0113613, -0.00757532", \
+            "0.188913, 0.160163, 0.142787, 0.130899, 0.111947, 0.0694015, 0.0453634, 0.0264268", \
+            "0.223224, 0.194474, 0.174848, 0.162117, 0.142321, 0.0975253, 0.0729248, 0.0534256", \
+            "0.28211, 0.251672, 0.230358, 0.215939, 0.193331, 0.145723, 0.119998, 0.100499", \
+            "0.420078, 0.386265, 0.360452, 0.342095, 0.314425, 0.257324, 0.227802, 0.206404", \
+            "0.564397, 0.52742, 0.49781, 0.476922, 0.444822, 0.378229, 0.345332, 0.321403" \
           );
         }
         fall_constraint (undac_constraint) {
           values ( \
-            "0.119281, 0.0830313, 0.0517813, 0.0292813, -0.00759375, -0.0869687, -0.131969, -0.168219", \
-            "0.154281, 0.118031, 0.0874063, 0.0649063, 0.0280313, -0.0519687, -0.0969687, -0.133219", \
-            "0.195531, 0.159281, 0.128656, 0.106156, 0.0686563, -0.0125937, -0.0582187, -0.0944687", \
-            "0.232406, 0.196156, 0.166156, 0.143031, 0.105531, 0.0236563, -0.0225937, -0.0594687", \
-            "0.298031, 0.263031, 0.232406, 0.210531, 0.173031, 0.0905313, 0.0436563, 0.00615625", \
-            "0.453031, 0.416781, 0.386781, 0.365531, 0.329281, 0.248656, 0.201781, 0.164281", \
-            "0.624906, 0.586156, 0.554281, 0.531781, 0.497406, 0.421156, 0.376156, 0.339906" \
+            "0.119281, 0.0824063, 0.0517977, 0.0289674, -0.00734282, -0.0871916, -0.131672, -0.167917", \
+            "0.154405, 0.11753, 0.0874216, 0.0645913, 0.0277812, -0.0520677, -0.0970484, -0.133293", \
+            "0.195489, 0.159114, 0.129005, 0.106675, 0.0691149, -0.0122339, -0.0579647, -0.0942095", \
+            "0.23244, 0.196065, 0.165957, 0.143627, 0.105566, 0.0234676, -0.0222632, -0.059258", \
+            "0.298615, 0.26299, 0.232881, 0.210551, 0.173241, 0.0903917, 0.043911, 0.00616614", \
+            "0.452725, 0.4171, 0.386991, 0.365411, 0.329601, 0.249002, 0.201771, 0.164026", \
+            "0.624865, 0.58624, 0.553881, 0.532301, 0.497241, 0.421142, 0.376161, 0.339916" \
           );
         }
       }
@@ -454,24 +455,24 @@ library (undac_typ_1p20V_25C_fresh) {
         timing_type : hold_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "-0.040875, -0.0265, -0.01775, -0.010875, 0.001, 0.031625, 0.050375, 0.066625", \
-            "-0.07275, -0.057125, -0.04775, -0.040875, -0.029, 0.001625, 0.021, 0.036625", \
-            "-0.10275, -0.089, -0.08025, -0.073375, -0.0615, -0.030875, -0.0115, 0.00475", \
-            "-0.123375, -0.112125, -0.10525, -0.099, -0.087125, -0.057125, -0.03775, -0.0215", \
-            "-0.154625, -0.14775, -0.14525, -0.14025, -0.129625, -0.099625, -0.080875, -0.064625", \
-            "-0.215875, -0.213375, -0.22525, -0.228375, -0.22275, -0.19525, -0.177125, -0.1615", \
-            "-0.265875, -0.268375, -0.2865, -0.300875, -0.3115, -0.293375, -0.2765, -0.262125" \
+            "-0.040875, -0.0265, -0.0176001, -0.0107216, 0.000875708, 0.0318635, 0.0502874, 0.0662594", \
+            "-0.0727489, -0.0571239, -0.048224, -0.0413455, -0.0292482, 0.00173963, 0.0206635, 0.0366355", \
+            "-0.102873, -0.0887475, -0.0805976, -0.0737192, -0.0616218, -0.031134, -0.0114602, 0.00451185", \
+            "-0.123141, -0.112016, -0.105367, -0.098488, -0.0871407, -0.0574029, -0.0377291, -0.021757", \
+            "-0.154292, -0.147667, -0.145517, -0.140138, -0.129541, -0.0998033, -0.0808795, -0.0649075", \
+            "-0.216057, -0.213182, -0.225282, -0.228341, -0.222806, -0.195319, -0.176957, -0.161548", \
+            "-0.265645, -0.267833, -0.286683, -0.300992, -0.311207, -0.293844, -0.276608, -0.262323" \
           );
         }
         fall_constraint (undac_constraint) {
           values ( \
-            "-0.0205625, 0.0069375, 0.0306875, 0.0481875, 0.0781875, 0.143187, 0.181312, 0.213187", \
-            "-0.0561875, -0.0280625, -0.0043125, 0.0138125, 0.0431875, 0.108187, 0.146937, 0.178812", \
-            "-0.0924375, -0.0655625, -0.0418125, -0.0243125, 0.0050625, 0.0706875, 0.109437, 0.141937", \
-            "-0.118688, -0.0936875, -0.0718125, -0.0543125, -0.0255625, 0.0388125, 0.0775625, 0.110062", \
-            "-0.158688, -0.140563, -0.121813, -0.106188, -0.0786875, -0.0161875, 0.0219375, 0.0544375", \
-            "-0.237438, -0.235563, -0.229313, -0.219938, -0.199938, -0.147438, -0.112438, -0.0811875", \
-            "-0.312438, -0.324313, -0.336188, -0.336188, -0.326813, -0.291188, -0.261813, -0.233688" \
+            "-0.0205625, 0.0069375, 0.0304088, 0.0487238, 0.0777155, 0.142868, 0.181192, 0.212811", \
+            "-0.0564548, -0.0283298, -0.00392105, 0.0136909, 0.0432098, 0.108362, 0.146686, 0.179243", \
+            "-0.0923233, -0.0651358, -0.042309, -0.0241698, 0.00534921, 0.0714391, 0.109763, 0.142319", \
+            "-0.118222, -0.0938466, -0.0719574, -0.0543455, -0.025764, 0.0387438, 0.0775952, 0.110152", \
+            "-0.158303, -0.140491, -0.121765, -0.105736, -0.0785604, -0.0161619, 0.0219863, 0.0545427", \
+            "-0.236801, -0.23516, -0.229794, -0.220092, -0.199948, -0.147394, -0.112058, -0.081611", \
+            "-0.312296, -0.324718, -0.336227, -0.336369, -0.326772, -0.291092, -0.261557, -0.233219" \
           );
         }
       }
@@ -498,13 +499,13 @@ library (undac_typ_1p20V_25C_fresh) {
         timing_type : recovery_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "0.129438, 0.100688, 0.0838125, 0.0731875, 0.0556875, 0.0144375, -0.0093125, -0.0274375", \
-            "0.159438, 0.130688, 0.113813, 0.102563, 0.0850625, 0.0438125, 0.0200625, 0.0013125", \
-            "0.193813, 0.165063, 0.147563, 0.136313, 0.118188, 0.0763125, 0.0525625, 0.0338125", \
-            "0.225688, 0.196938, 0.178188, 0.166313, 0.147563, 0.105063, 0.0813125, 0.0619375", \
-            "0.283188, 0.253188, 0.233188, 0.220063, 0.200063, 0.155688, 0.131313, 0.111938", \
-            "0.429438, 0.397563, 0.373813, 0.357563, 0.333188, 0.282563, 0.255688, 0.235063", \
-            "0.608188, 0.574438, 0.548188, 0.530063, 0.501938, 0.444438, 0.414438, 0.391938" \
+            "0.129438, 0.100688, 0.0835614, 0.0731737, 0.0558156, 0.0146762, -0.00936189, -0.0274457", \
+            "0.159179, 0.130429, 0.113803, 0.102666, 0.0853075, 0.044168, 0.02013, 0.00154616", \
+            "0.194012, 0.164762, 0.148136, 0.136498, 0.11839, 0.0765004, 0.0524623, 0.0338785", \
+            "0.225966, 0.196716, 0.17859, 0.166202, 0.147344, 0.105454, 0.0814164, 0.0620825", \
+            "0.283589, 0.253589, 0.233213, 0.220075, 0.199717, 0.155577, 0.130789, 0.112205", \
+            "0.429672, 0.397422, 0.373671, 0.357721, 0.333425, 0.282536, 0.255498, 0.234664", \
+            "0.607845, 0.57447, 0.547906, 0.529706, 0.501473, 0.444396, 0.414545, 0.392024" \
           );
         }
       }
@@ -513,13 +514,13 @@ library (undac_typ_1p20V_25C_fresh) {
         timing_type : removal_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "-0.101813, -0.0799375, -0.0661875, -0.0568125, -0.0411875, -0.0061875, 0.0150625, 0.0319375", \
-            "-0.131813, -0.109313, -0.0961875, -0.0861875, -0.0705625, -0.0355625, -0.0143125, 0.0025625", \
-            "-0.165563, -0.143688, -0.129313, -0.119313, -0.103688, -0.0680625, -0.0468125, -0.0293125", \
-            "-0.196813, -0.173688, -0.158688, -0.148688, -0.132438, -0.0961875, -0.0749375, -0.0574375", \
-            "-0.250563, -0.226188, -0.210563, -0.199313, -0.182438, -0.145563, -0.124313, -0.107438", \
-            "-0.383063, -0.356813, -0.339313, -0.326813, -0.308063, -0.268063, -0.246188, -0.228063", \
-            "-0.539938, -0.514313, -0.495563, -0.483063, -0.463688, -0.422438, -0.399938, -0.381813" \
+            "-0.101813, -0.0799375, -0.0663941, -0.0569523, -0.0415227, -0.00639724, 0.0147416, 0.0321449", \
+            "-0.131512, -0.109637, -0.0955939, -0.0861521, -0.0702225, -0.035097, -0.0144582, 0.00294513", \
+            "-0.165499, -0.143124, -0.129081, -0.119139, -0.103209, -0.0675838, -0.046945, -0.0290417", \
+            "-0.19644, -0.173315, -0.158521, -0.14858, -0.1319, -0.0962745, -0.0748857, -0.0577324", \
+            "-0.250437, -0.225812, -0.210269, -0.199577, -0.182147, -0.145772, -0.124383, -0.10723", \
+            "-0.382708, -0.357333, -0.33879, -0.326598, -0.307668, -0.268293, -0.246154, -0.228251", \
+            "-0.540048, -0.513923, -0.495942, -0.482906, -0.463414, -0.422351, -0.400212, -0.382309" \
           );
         }
       }
@@ -527,7 +528,7 @@ library (undac_typ_1p20V_25C_fresh) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (undac_pulse) {
-          values ("0.11225, 0.185375, 0.27225, 0.33725, 0.440375, 0.654125, 0.8685");
+          values ("0.11225, 0.186, 0.272281, 0.336955, 0.440423, 0.653919, 0.868744");
         }
       }
       internal_power () {
