@@ -93,7 +93,8 @@ CORNER        ?= typ_1p20V_25C
 LIBRARY_CELLS  = $(shell $(TCLSH) scripts/cells.tcl)
 LIBRARY_RUN    = make library CORNER=$(CORNER)
 
-# characterised, written into liberty/CORNER, signed off and reported
+# characterised, written into liberty/CORNER, every constraint table
+# searched between grid points, signed off and reported
 library: deps
 	$(TCLSH) scripts/sta_script.tcl $(BUILD)/library.tcl \
 	    characterize_cells -cells '$(LIBRARY_CELLS)' -corners $(CORNER) -conditions 'fresh aged10y' \
@@ -101,6 +102,10 @@ library: deps
 	    write_aged_liberty -corner $(CORNER) -condition 'fresh aged10y' -cells '$(LIBRARY_CELLS)' \
 	        -root $(BUILD) -folder liberty/$(CORNER) -run "$(LIBRARY_RUN)"
 	$(STA) $(BUILD)/library.tcl
+	@for cell in $(LIBRARY_CELLS); do for condition in fresh aged10y; do \
+	    $(TCLSH) scripts/offgrid.tcl -cell $$cell -corner $(CORNER) -condition $$condition -root $(BUILD) || exit 1; \
+	done; done
+	cp $(foreach cell,$(LIBRARY_CELLS),$(BUILD)/reports/offgrid_$(cell)_$(CORNER)*.md) reports/
 	signoff run signoff/undac_$(CORNER).toml
 	$(TCLSH) scripts/library_report.tcl -corner $(CORNER) -cells '$(LIBRARY_CELLS)' -root $(BUILD) \
 	    -out reports/library_$(CORNER).md -run "$(LIBRARY_RUN)"

@@ -140,7 +140,9 @@ The findings of the first review are listed below, one row each.
      - The CI sample Liberty is committed under liberty/sample/ and the whole
        library under liberty/<corner>/. Undac architecture, section 13.1.
      - ``[[rebuilt]]`` in signoff/undac.toml compares liberty/sample/ with
-       the sample built in CI. The whole-library files are not built yet.
+       the sample built in CI. The typical library is committed under
+       liberty/typ_1p20V_25C/ and signed off in CI by
+       signoff/undac_typ_1p20V_25C.toml, with netlists written afresh.
    * - DR10
      - A ``[[spec]]`` row is judged at every corner, so the Monte Carlo and
        path benches would run at both CI corners and double their cost.
@@ -287,8 +289,13 @@ of these changes found the five faults below.
        step rule and its own arc entry. Tests in tests/test_resume.tcl: a
        changed side state reruns that arc alone, a changed netlist reruns
        every unit, and a session resumed after a lost unit gives results
-       equal to the whole session. The digest in the header of a committed
-       library is not built yet.
+       equal to the whole session. Each written library's header holds the
+       digest of its netlists, cell descriptions, deck template and kit
+       model files, and ``make library-check`` (part of ``make check``)
+       fails when the netlists written afresh in CI give another
+       (scripts/library_inputs.tcl). Test ``inputs_netlist_changed`` in
+       tests/test_liberty.tcl: a changed shift source in a netlist fails
+       the check.
    * - DR14
      - ``sta -no_init -no_splash -exit script.tcl -cells ...`` prints its
        usage and exits 1, and without ``-exit`` a script that raises an

@@ -40,18 +40,19 @@ foreach row $rows {
                        $constrained [expr {$related eq "" ? "-" : [format %.4f $related]}] \
                        $direct $expected $error_ps $verdict $bound_ps]
 }
-set out [file join $option(root) reports offgrid_[::undac::flow::view $corner $condition].md]
+set out [file join $option(root) reports offgrid_${cell}_[::undac::flow::view $corner $condition].md]
 file mkdir [file dirname $out]
-set handle [open $out w]
+set handle [open $out.partial w]
 set source [::undac::report::source_state]
 puts $handle "# Constraints between grid points, $cell [::undac::flow::view $corner $condition]\n"
-puts $handle "Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -condition $condition` (make offgrid) on\
+puts $handle "Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell $cell -corner $corner -condition $condition` on\
               [clock format [clock seconds] -format %Y-%m-%d -gmt 1], $source.\
               Each row is a constraint searched directly at off-grid slews and the\
               bilinear value of the written table there. The bound is 5% of the\
               direct value or 2 ps, whichever is larger.\n"
 puts $handle [join $lines \n]
 close $handle
+file rename -force $out.partial $out
 puts [join $lines \n]
 puts "off-grid constraints of $cell [::undac::flow::view $corner $condition]: [llength $rows] points, $misses beyond the bound"
 exit [expr {$misses > 0 || [llength $rows] == 0}]

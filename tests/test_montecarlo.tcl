@@ -48,7 +48,7 @@ test mean_none      {::undac::montecarlo::mean {}} -error {*mean of no values*}
 
 # Shifts {33 34 35} mV against a reported 34 mV and 2 mV: mean error 0,
 # sample sigma 1, so 1 mV sigma error. Fresh {400 420 440}: sd 20 mV.
-# (M8) by hand for W 0.42, L 0.13 at 442 mV: 0.1*442*sqrt(0.15/0.42) =
+# (M8) worked out for W 0.42, L 0.13 at 442 mV: 0.1*442*sqrt(0.15/0.42) =
 # 26.4146 mV; error (26.4146 - 20)/(26.4146/2) = 0.4857 SE.
 test figures_hand {
     set rows [list [row XP1 0.42 0.13 0.034 0.002]]
