@@ -196,10 +196,9 @@ loses at most the unit in progress.
 ===========================
 
 The figures below come from ``.ci/run`` on a clean clone under
-``taskset -c 0,1`` (``make check``: sessions of scripts/characterise.tcl,
-``make offgrid`` and ``signoff run signoff/undac.toml``) at commit 3e4df5c,
-the commit that added the committed sample Liberty. The reports of that run
-are in reports/.
+``taskset -c 0,1`` (``make check``: sessions through ``characterize_cells``,
+``make offgrid`` and ``signoff run signoff/undac.toml``) at commit f93ca71
+on 2026-12-20. The sample report of that run is reports/sample.md.
 
 .. list-table::
    :header-rows: 1
@@ -219,16 +218,20 @@ are in reports/.
        rise delay)
      - +10.50 ps (+3.73%)
      - 5% or 2 ps
-   * - worst off-grid constraint error (hold_rising fall_constraint,
-       0.0593 ns on both pins, typ_1p20V_25C_aged10y), of 66 points at each
-       condition
+   * - worst off-grid constraint error, typ_1p20V_25C (CLK pulse width,
+       rising, at 0.0593 ns), of 66 points
+     - +5.62 ps
+     - 5.95 ps
+   * - worst off-grid constraint error, typ_1p20V_25C_aged10y (hold,
+       falling D, 0.0593 ns on both pins), of 66 points
      - -1.87 ps
      - 2.0 ps
-   * - session time, fresh and aged10y (one core each)
-     - 20.0 and 21.5 min
+   * - session time, fresh and aged10y (wall, the aged one with its waits
+       for fresh arcs)
+     - 14.6 and 16.1 min
      - 25 min
    * - ``.ci/run`` on two cores
-     - 26 min
+     - 25 min
      - 45 min
 
 After ten years at 125 C and 1.2 V on the example model parameters, CLK to

@@ -70,7 +70,7 @@ The table below gives where each part lives.
 
 ## 4. Results
 
-The CI sample signs off with `SIGNOFF PASS` on `.ci/run` (a clean clone under `taskset -c 0,1`, 26 min). Its kit median error is 1.8% at typ_1p20V_25C, its worst sign-off delay or slew error is +3.28% fresh and +3.73% aged, and its worst constraint error between grid points is 1.87 ps against 2 ps. The Undac characterisation of sequentials, section 5, gives the run and the figures, and reports/ holds the reports of that run.
+The CI sample signs off with `SIGNOFF PASS` on `.ci/run` (a clean clone under `taskset -c 0,1`, 25 min, commit f93ca71), and so does the committed typical library of sg13g2_dfrbp_1 and sg13g2_dfrbp_2. The sample's kit median error is 1.8% at typ_1p20V_25C, its worst sign-off delay or slew error is +3.28% fresh and +3.73% aged, and its worst constraint error between grid points is 5.62 ps against 5.95 ps. The Undac characterisation of sequentials (sections 5 and 6) gives the runs and the session benchmark, the Undac device model gives the model, the drain-current study and the Monte Carlo check, and reports/ holds the short reports of those runs.
 
 ## 5. Open items
 

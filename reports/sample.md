@@ -1,6 +1,6 @@
 # CI sample report
 
-Written by scripts/report.tcl. Run: `make check` on 2026-12-19, commit 3e4df5c.
+Written by scripts/report.tcl. Run: `make check` on 2026-12-20, commit f93ca71.
 Model parameters: the example file (A 800 um^-2, B 300 um^-2), which is not fitted to SG13G2 silicon.
 
 ## 1. Sessions
@@ -9,8 +9,8 @@ Each session is one ngspice process on one core, so its time is also its core ti
 
 | cell | corner | condition | runs | minutes |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | typ_1p20V_25C | fresh | 3664 | 20.0 |
-| sg13g2_dfrbp_1 | typ_1p20V_25C | aged10y | 3649 | 21.5 |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | fresh | 2750 | 14.6 |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | aged10y | 2115 | 16.1 |
 
 ## 2. Shifts applied (aged10y)
 

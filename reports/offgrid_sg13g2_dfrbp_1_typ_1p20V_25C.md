@@ -1,0 +1,72 @@
+# Constraints between grid points, sg13g2_dfrbp_1 typ_1p20V_25C
+
+Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_dfrbp_1 -corner typ_1p20V_25C -condition fresh` on 2026-12-20, commit 1d8d231. Each row is a constraint searched directly at off-grid slews and the bilinear value of the written table there. The bound is 5% of the direct value or 2 ps, whichever is larger.
+
+| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |
+|---|---|---|---|---|---|---|---|
+| D CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1184 | 0.1215 | +3.12 | 5.92 |
+| D CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1324 | 0.1331 | +0.62 | 6.62 |
+| D CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1527 | 0.1527 | -0.00 | 7.63 |
+| D CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.1791 | 0.1784 | -0.62 | 8.95 |
+| D CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2302 | 0.2277 | -2.50 | 11.51 |
+| D CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.2802 | 0.2752 | -5.00 | 14.01 |
+| D CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | -0.0132 | -0.0132 | +0.00 | 2.00 |
+| D CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4802 | 0.4745 | -5.62 | 24.01 |
+| D CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.1172 | 0.1184 | +1.25 | 5.86 |
+| D CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.1220 | 0.1233 | +1.25 | 6.10 |
+| D CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.1357 | 0.1363 | +0.62 | 6.78 |
+| D CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.1589 | 0.1582 | -0.63 | 7.94 |
+| D CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2143 | 0.2106 | -3.75 | 10.72 |
+| D CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.2780 | 0.2705 | -7.50 | 13.90 |
+| D CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | -0.1331 | -0.1325 | +0.63 | 6.66 |
+| D CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.5265 | 0.5202 | -6.25 | 26.32 |
+| D CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0474 | -0.0493 | -1.87 | 2.37 |
+| D CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.0693 | -0.0687 | +0.63 | 3.46 |
+| D CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.0902 | -0.0895 | +0.63 | 4.51 |
+| D CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1151 | -0.1138 | +1.25 | 5.75 |
+| D CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.1669 | -0.1619 | +5.00 | 8.34 |
+| D CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.2244 | -0.2194 | +5.00 | 11.22 |
+| D CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | 0.0435 | 0.0435 | -0.00 | 2.17 |
+| D CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.2413 | -0.2407 | +0.63 | 12.07 |
+| D CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.0234 | -0.0246 | -1.25 | 2.00 |
+| D CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.0349 | -0.0349 | +0.00 | 2.00 |
+| D CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.0488 | -0.0482 | +0.63 | 2.44 |
+| D CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.0667 | -0.0661 | +0.63 | 3.34 |
+| D CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.1155 | -0.1105 | +5.00 | 5.78 |
+| D CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.1790 | -0.1721 | +6.88 | 8.95 |
+| D CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1800 | 0.1800 | +0.00 | 9.00 |
+| D CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.2816 | -0.2772 | +4.38 | 14.08 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 0.0593 | 0.1274 | 0.1299 | +2.50 | 6.37 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.1500 | 0.15 | 0.1380 | 0.1393 | +1.25 | 6.90 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.2500 | 0.25 | 0.1574 | 0.1574 | -0.00 | 7.87 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.4082 | 0.1840 | 0.1833 | -0.63 | 9.20 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.8897 | 0.8897 | 0.2447 | 0.2428 | -1.87 | 12.23 |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 2.1962 | 0.3279 | 0.3242 | -3.75 | 16.40 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 2.1962 | -0.0038 | -0.0038 | +0.00 | 2.00 |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0593 | 0.5061 | 0.5024 | -3.75 | 25.31 |
+| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 0.0593 | -0.1038 | -0.1057 | -1.87 | 5.19 |
+| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.15 | -0.1194 | -0.1194 | +0.00 | 5.97 |
+| RESET_B CLK removal_rising | rise_constraint | 0.2500 | 0.25 | -0.1395 | -0.1388 | +0.63 | 6.97 |
+| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.4082 | -0.1662 | -0.1656 | +0.63 | 8.31 |
+| RESET_B CLK removal_rising | rise_constraint | 0.8897 | 0.8897 | -0.2285 | -0.2260 | +2.50 | 11.42 |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 2.1962 | -0.3180 | -0.3142 | +3.75 | 15.90 |
+| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 2.1962 | 0.0082 | 0.0088 | +0.62 | 2.00 |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.4523 | -0.4485 | +3.75 | 22.61 |
+| CLK CLK min_pulse_width | rise_constraint | 0.0593 | - | 0.1190 | 0.1246 | +5.62 | 5.95 |
+| CLK CLK min_pulse_width | rise_constraint | 0.1500 | - | 0.1640 | 0.1628 | -1.25 | 8.20 |
+| CLK CLK min_pulse_width | rise_constraint | 0.2500 | - | 0.2089 | 0.2082 | -0.63 | 10.44 |
+| CLK CLK min_pulse_width | rise_constraint | 0.4082 | - | 0.2666 | 0.2641 | -2.50 | 13.33 |
+| CLK CLK min_pulse_width | rise_constraint | 0.8897 | - | 0.3885 | 0.3778 | -10.63 | 19.42 |
+| CLK CLK min_pulse_width | rise_constraint | 1.8852 | - | 0.5449 | 0.5361 | -8.75 | 27.24 |
+| CLK CLK min_pulse_width | fall_constraint | 0.0593 | - | 0.1343 | 0.1393 | +5.00 | 6.71 |
+| CLK CLK min_pulse_width | fall_constraint | 0.1500 | - | 0.1655 | 0.1642 | -1.25 | 8.27 |
+| CLK CLK min_pulse_width | fall_constraint | 0.2500 | - | 0.1993 | 0.1981 | -1.25 | 9.97 |
+| CLK CLK min_pulse_width | fall_constraint | 0.4082 | - | 0.2387 | 0.2362 | -2.50 | 11.94 |
+| CLK CLK min_pulse_width | fall_constraint | 0.8897 | - | 0.3147 | 0.3072 | -7.50 | 15.74 |
+| CLK CLK min_pulse_width | fall_constraint | 1.8852 | - | 0.4054 | 0.3991 | -6.25 | 20.27 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1485 | 0.1491 | +0.62 | 7.42 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2316 | 0.2291 | -2.50 | 11.58 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.3065 | 0.3046 | -1.88 | 15.32 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3931 | 0.3887 | -4.38 | 19.65 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.8897 | - | 0.5634 | 0.5472 | -16.25 | 28.17 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.7713 | 0.7613 | -10.00 | 38.57 |

@@ -1,0 +1,72 @@
+# Constraints between grid points, sg13g2_dfrbp_1 typ_1p20V_25C_aged10y
+
+Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_dfrbp_1 -corner typ_1p20V_25C -condition aged10y` on 2026-12-20, commit 1d8d231. Each row is a constraint searched directly at off-grid slews and the bilinear value of the written table there. The bound is 5% of the direct value or 2 ps, whichever is larger.
+
+| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |
+|---|---|---|---|---|---|---|---|
+| D CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1221 | 0.1253 | +3.13 | 6.11 |
+| D CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1357 | 0.1369 | +1.25 | 6.78 |
+| D CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1572 | 0.1572 | +0.00 | 7.86 |
+| D CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.1859 | 0.1846 | -1.25 | 9.29 |
+| D CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2424 | 0.2392 | -3.13 | 12.12 |
+| D CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.3048 | 0.2992 | -5.63 | 15.24 |
+| D CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.0267 | 0.0274 | +0.62 | 2.00 |
+| D CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4712 | 0.4650 | -6.25 | 23.56 |
+| D CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.1255 | 0.1267 | +1.25 | 6.27 |
+| D CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.1323 | 0.1335 | +1.25 | 6.61 |
+| D CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.1495 | 0.1495 | +0.00 | 7.47 |
+| D CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.1795 | 0.1789 | -0.63 | 8.97 |
+| D CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2588 | 0.2551 | -3.75 | 12.94 |
+| D CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.3779 | 0.3697 | -8.13 | 18.89 |
+| D CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | -0.0989 | -0.0977 | +1.25 | 4.95 |
+| D CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.5983 | 0.5915 | -6.88 | 29.92 |
+| D CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0488 | -0.0507 | -1.87 | 2.44 |
+| D CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.0715 | -0.0703 | +1.25 | 3.58 |
+| D CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.0926 | -0.0920 | +0.63 | 4.63 |
+| D CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1192 | -0.1180 | +1.25 | 5.96 |
+| D CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.1754 | -0.1697 | +5.63 | 8.77 |
+| D CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.2444 | -0.2387 | +5.62 | 12.22 |
+| D CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | 0.0059 | 0.0059 | -0.00 | 2.00 |
+| D CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.2259 | -0.2259 | +0.00 | 11.29 |
+| D CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.0253 | -0.0272 | -1.87 | 2.00 |
+| D CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.0392 | -0.0398 | -0.63 | 2.00 |
+| D CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.0573 | -0.0567 | +0.63 | 2.87 |
+| D CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.0821 | -0.0814 | +0.63 | 4.10 |
+| D CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.1511 | -0.1461 | +5.00 | 7.56 |
+| D CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.2648 | -0.2579 | +6.88 | 13.24 |
+| D CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1525 | 0.1518 | -0.63 | 7.62 |
+| D CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.3330 | -0.3299 | +3.12 | 16.65 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 0.0593 | 0.1310 | 0.1335 | +2.50 | 6.55 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.1500 | 0.15 | 0.1417 | 0.1430 | +1.25 | 7.09 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.2500 | 0.25 | 0.1620 | 0.1620 | -0.00 | 8.10 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.4082 | 0.1916 | 0.1910 | -0.63 | 9.58 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.8897 | 0.8897 | 0.2606 | 0.2594 | -1.25 | 13.03 |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 2.1962 | 0.3703 | 0.3666 | -3.75 | 18.52 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 2.1962 | 0.0365 | 0.0365 | +0.00 | 2.00 |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0593 | 0.5125 | 0.5081 | -4.38 | 25.62 |
+| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 0.0593 | -0.1053 | -0.1078 | -2.50 | 5.27 |
+| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.15 | -0.1215 | -0.1222 | -0.62 | 6.08 |
+| RESET_B CLK removal_rising | rise_constraint | 0.2500 | 0.25 | -0.1433 | -0.1427 | +0.63 | 7.17 |
+| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.4082 | -0.1723 | -0.1716 | +0.63 | 8.61 |
+| RESET_B CLK removal_rising | rise_constraint | 0.8897 | 0.8897 | -0.2430 | -0.2405 | +2.50 | 12.15 |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 2.1962 | -0.3575 | -0.3538 | +3.75 | 17.88 |
+| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 2.1962 | -0.0301 | -0.0301 | +0.00 | 2.00 |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.4567 | -0.4530 | +3.75 | 22.84 |
+| CLK CLK min_pulse_width | rise_constraint | 0.0593 | - | 0.1213 | 0.1269 | +5.62 | 6.07 |
+| CLK CLK min_pulse_width | rise_constraint | 0.1500 | - | 0.1639 | 0.1627 | -1.25 | 8.20 |
+| CLK CLK min_pulse_width | rise_constraint | 0.2500 | - | 0.2079 | 0.2066 | -1.25 | 10.39 |
+| CLK CLK min_pulse_width | rise_constraint | 0.4082 | - | 0.2630 | 0.2599 | -3.13 | 13.15 |
+| CLK CLK min_pulse_width | rise_constraint | 0.8897 | - | 0.3738 | 0.3625 | -11.25 | 18.69 |
+| CLK CLK min_pulse_width | rise_constraint | 1.8852 | - | 0.5028 | 0.4928 | -10.00 | 25.14 |
+| CLK CLK min_pulse_width | fall_constraint | 0.0593 | - | 0.1409 | 0.1471 | +6.25 | 7.04 |
+| CLK CLK min_pulse_width | fall_constraint | 0.1500 | - | 0.1774 | 0.1768 | -0.63 | 8.87 |
+| CLK CLK min_pulse_width | fall_constraint | 0.2500 | - | 0.2188 | 0.2182 | -0.63 | 10.94 |
+| CLK CLK min_pulse_width | fall_constraint | 0.4082 | - | 0.2691 | 0.2673 | -1.88 | 13.46 |
+| CLK CLK min_pulse_width | fall_constraint | 0.8897 | - | 0.3744 | 0.3663 | -8.13 | 18.72 |
+| CLK CLK min_pulse_width | fall_constraint | 1.8852 | - | 0.5180 | 0.5112 | -6.87 | 25.90 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1487 | 0.1493 | +0.63 | 7.43 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2321 | 0.2290 | -3.12 | 11.60 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.3066 | 0.3047 | -1.88 | 15.33 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3932 | 0.3888 | -4.38 | 19.66 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.8897 | - | 0.5638 | 0.5470 | -16.88 | 28.19 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.7705 | 0.7599 | -10.62 | 38.53 |

@@ -1,0 +1,72 @@
+# Constraints between grid points, sg13g2_dfrbp_2 typ_1p20V_25C
+
+Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_dfrbp_2 -corner typ_1p20V_25C -condition fresh` on 2026-12-20, commit 1d8d231. Each row is a constraint searched directly at off-grid slews and the bilinear value of the written table there. The bound is 5% of the direct value or 2 ps, whichever is larger.
+
+| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |
+|---|---|---|---|---|---|---|---|
+| D CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1157 | 0.1188 | +3.13 | 5.78 |
+| D CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1306 | 0.1313 | +0.62 | 6.53 |
+| D CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1513 | 0.1513 | +0.00 | 7.57 |
+| D CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.1785 | 0.1772 | -1.25 | 8.92 |
+| D CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2305 | 0.2273 | -3.13 | 11.52 |
+| D CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.2815 | 0.2765 | -5.00 | 14.07 |
+| D CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | -0.0125 | -0.0119 | +0.63 | 2.00 |
+| D CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4750 | 0.4694 | -5.63 | 23.75 |
+| D CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.1176 | 0.1188 | +1.25 | 5.88 |
+| D CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.1228 | 0.1235 | +0.63 | 6.14 |
+| D CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.1365 | 0.1365 | -0.00 | 6.82 |
+| D CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.1597 | 0.1584 | -1.25 | 7.98 |
+| D CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2147 | 0.2109 | -3.75 | 10.73 |
+| D CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.2790 | 0.2715 | -7.50 | 13.95 |
+| D CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | -0.1328 | -0.1322 | +0.63 | 6.64 |
+| D CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.5268 | 0.5206 | -6.25 | 26.34 |
+| D CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0468 | -0.0487 | -1.87 | 2.34 |
+| D CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.0680 | -0.0674 | +0.63 | 3.40 |
+| D CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.0886 | -0.0879 | +0.63 | 4.43 |
+| D CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1135 | -0.1122 | +1.25 | 5.67 |
+| D CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.1659 | -0.1603 | +5.62 | 8.30 |
+| D CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.2225 | -0.2175 | +5.00 | 11.13 |
+| D CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | 0.0450 | 0.0450 | +0.00 | 2.25 |
+| D CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.2383 | -0.2390 | -0.63 | 11.92 |
+| D CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.0246 | -0.0265 | -1.87 | 2.00 |
+| D CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.0367 | -0.0367 | +0.00 | 2.00 |
+| D CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.0503 | -0.0497 | +0.63 | 2.51 |
+| D CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.0683 | -0.0677 | +0.63 | 3.41 |
+| D CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.1164 | -0.1114 | +5.00 | 5.82 |
+| D CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.1782 | -0.1714 | +6.88 | 8.91 |
+| D CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1799 | 0.1799 | +0.00 | 8.99 |
+| D CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.2944 | -0.2900 | +4.38 | 14.72 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 0.0593 | 0.1246 | 0.1271 | +2.50 | 6.23 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.1500 | 0.15 | 0.1369 | 0.1375 | +0.62 | 6.84 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.2500 | 0.25 | 0.1560 | 0.1560 | +0.00 | 7.80 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.4082 | 0.1831 | 0.1825 | -0.63 | 9.16 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.8897 | 0.8897 | 0.2444 | 0.2425 | -1.88 | 12.22 |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 2.1962 | 0.3287 | 0.3250 | -3.75 | 16.44 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 2.1962 | -0.0027 | -0.0027 | -0.00 | 2.00 |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0593 | 0.5033 | 0.4989 | -4.38 | 25.16 |
+| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 0.0593 | -0.1048 | -0.1067 | -1.88 | 5.24 |
+| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.15 | -0.1205 | -0.1205 | +0.00 | 6.02 |
+| RESET_B CLK removal_rising | rise_constraint | 0.2500 | 0.25 | -0.1403 | -0.1403 | +0.00 | 7.01 |
+| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.4082 | -0.1675 | -0.1669 | +0.63 | 8.37 |
+| RESET_B CLK removal_rising | rise_constraint | 0.8897 | 0.8897 | -0.2302 | -0.2277 | +2.50 | 11.51 |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 2.1962 | -0.3200 | -0.3163 | +3.75 | 16.00 |
+| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 2.1962 | 0.0074 | 0.0074 | -0.00 | 2.00 |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.4550 | -0.4512 | +3.75 | 22.75 |
+| CLK CLK min_pulse_width | rise_constraint | 0.0593 | - | 0.1494 | 0.1513 | +1.88 | 7.47 |
+| CLK CLK min_pulse_width | rise_constraint | 0.1500 | - | 0.1774 | 0.1786 | +1.25 | 8.87 |
+| CLK CLK min_pulse_width | rise_constraint | 0.2500 | - | 0.2177 | 0.2171 | -0.62 | 10.89 |
+| CLK CLK min_pulse_width | rise_constraint | 0.4082 | - | 0.2729 | 0.2711 | -1.88 | 13.65 |
+| CLK CLK min_pulse_width | rise_constraint | 0.8897 | - | 0.3977 | 0.3877 | -10.00 | 19.89 |
+| CLK CLK min_pulse_width | rise_constraint | 1.8852 | - | 0.5645 | 0.5551 | -9.38 | 28.22 |
+| CLK CLK min_pulse_width | fall_constraint | 0.0593 | - | 0.1312 | 0.1374 | +6.25 | 6.56 |
+| CLK CLK min_pulse_width | fall_constraint | 0.1500 | - | 0.1645 | 0.1639 | -0.63 | 8.22 |
+| CLK CLK min_pulse_width | fall_constraint | 0.2500 | - | 0.1986 | 0.1980 | -0.63 | 9.93 |
+| CLK CLK min_pulse_width | fall_constraint | 0.4082 | - | 0.2388 | 0.2363 | -2.50 | 11.94 |
+| CLK CLK min_pulse_width | fall_constraint | 0.8897 | - | 0.3155 | 0.3080 | -7.50 | 15.78 |
+| CLK CLK min_pulse_width | fall_constraint | 1.8852 | - | 0.4062 | 0.4000 | -6.25 | 20.31 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1490 | 0.1496 | +0.62 | 7.45 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2321 | 0.2289 | -3.13 | 11.60 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.3067 | 0.3042 | -2.50 | 15.33 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3930 | 0.3887 | -4.38 | 19.65 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.8897 | - | 0.5646 | 0.5483 | -16.25 | 28.23 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.7743 | 0.7643 | -10.00 | 38.71 |

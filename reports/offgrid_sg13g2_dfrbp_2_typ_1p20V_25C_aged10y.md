@@ -1,0 +1,72 @@
+# Constraints between grid points, sg13g2_dfrbp_2 typ_1p20V_25C_aged10y
+
+Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_dfrbp_2 -corner typ_1p20V_25C -condition aged10y` on 2026-12-20, commit 1d8d231. Each row is a constraint searched directly at off-grid slews and the bilinear value of the written table there. The bound is 5% of the direct value or 2 ps, whichever is larger.
+
+| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |
+|---|---|---|---|---|---|---|---|
+| D CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1191 | 0.1222 | +3.13 | 5.96 |
+| D CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1336 | 0.1349 | +1.25 | 6.68 |
+| D CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1557 | 0.1557 | +0.00 | 7.78 |
+| D CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.1842 | 0.1836 | -0.63 | 9.21 |
+| D CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2419 | 0.2388 | -3.13 | 12.10 |
+| D CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.3052 | 0.3002 | -5.00 | 15.26 |
+| D CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.0276 | 0.0282 | +0.62 | 2.00 |
+| D CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4658 | 0.4589 | -6.88 | 23.29 |
+| D CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.1257 | 0.1269 | +1.25 | 6.28 |
+| D CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.1327 | 0.1339 | +1.25 | 6.63 |
+| D CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.1500 | 0.1500 | +0.00 | 7.50 |
+| D CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.1802 | 0.1796 | -0.63 | 9.01 |
+| D CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2596 | 0.2559 | -3.75 | 12.98 |
+| D CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.3789 | 0.3708 | -8.13 | 18.95 |
+| D CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | -0.0988 | -0.0976 | +1.25 | 4.94 |
+| D CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.5989 | 0.5920 | -6.88 | 29.94 |
+| D CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0481 | -0.0499 | -1.87 | 2.40 |
+| D CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.0700 | -0.0694 | +0.63 | 3.50 |
+| D CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.0913 | -0.0907 | +0.63 | 4.56 |
+| D CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1177 | -0.1164 | +1.25 | 5.88 |
+| D CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.1735 | -0.1678 | +5.62 | 8.67 |
+| D CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.2425 | -0.2368 | +5.63 | 12.12 |
+| D CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | 0.0071 | 0.0071 | +0.00 | 2.00 |
+| D CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.2227 | -0.2227 | +0.00 | 11.13 |
+| D CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.0275 | -0.0294 | -1.88 | 2.00 |
+| D CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.0411 | -0.0417 | -0.62 | 2.06 |
+| D CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.0590 | -0.0584 | +0.63 | 2.95 |
+| D CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.0834 | -0.0828 | +0.63 | 4.17 |
+| D CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.1522 | -0.1478 | +4.38 | 7.61 |
+| D CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.2651 | -0.2582 | +6.88 | 13.25 |
+| D CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1517 | 0.1511 | -0.63 | 7.59 |
+| D CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.3487 | -0.3444 | +4.38 | 17.44 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 0.0593 | 0.1280 | 0.1305 | +2.50 | 6.40 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.1500 | 0.15 | 0.1398 | 0.1411 | +1.25 | 6.99 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.2500 | 0.25 | 0.1605 | 0.1605 | -0.00 | 8.02 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.4082 | 0.1903 | 0.1897 | -0.63 | 9.51 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.8897 | 0.8897 | 0.2601 | 0.2588 | -1.25 | 13.00 |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 2.1962 | 0.3708 | 0.3670 | -3.75 | 18.54 |
+| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 2.1962 | 0.0372 | 0.0372 | +0.00 | 2.00 |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0593 | 0.5088 | 0.5045 | -4.38 | 25.44 |
+| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 0.0593 | -0.1067 | -0.1092 | -2.50 | 5.33 |
+| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.15 | -0.1227 | -0.1233 | -0.63 | 6.13 |
+| RESET_B CLK removal_rising | rise_constraint | 0.2500 | 0.25 | -0.1442 | -0.1442 | +0.00 | 7.21 |
+| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.4082 | -0.1742 | -0.1730 | +1.25 | 8.71 |
+| RESET_B CLK removal_rising | rise_constraint | 0.8897 | 0.8897 | -0.2447 | -0.2422 | +2.50 | 12.23 |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 2.1962 | -0.3598 | -0.3560 | +3.75 | 17.99 |
+| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 2.1962 | -0.0321 | -0.0315 | +0.63 | 2.00 |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.4595 | -0.4557 | +3.75 | 22.97 |
+| CLK CLK min_pulse_width | rise_constraint | 0.0593 | - | 0.1530 | 0.1549 | +1.87 | 7.65 |
+| CLK CLK min_pulse_width | rise_constraint | 0.1500 | - | 0.1778 | 0.1791 | +1.25 | 8.89 |
+| CLK CLK min_pulse_width | rise_constraint | 0.2500 | - | 0.2161 | 0.2154 | -0.63 | 10.80 |
+| CLK CLK min_pulse_width | rise_constraint | 0.4082 | - | 0.2687 | 0.2668 | -1.88 | 13.43 |
+| CLK CLK min_pulse_width | rise_constraint | 0.8897 | - | 0.3823 | 0.3716 | -10.63 | 19.11 |
+| CLK CLK min_pulse_width | rise_constraint | 1.8852 | - | 0.5206 | 0.5106 | -10.00 | 26.03 |
+| CLK CLK min_pulse_width | fall_constraint | 0.0593 | - | 0.1383 | 0.1445 | +6.25 | 6.91 |
+| CLK CLK min_pulse_width | fall_constraint | 0.1500 | - | 0.1771 | 0.1759 | -1.25 | 8.86 |
+| CLK CLK min_pulse_width | fall_constraint | 0.2500 | - | 0.2184 | 0.2178 | -0.63 | 10.92 |
+| CLK CLK min_pulse_width | fall_constraint | 0.4082 | - | 0.2693 | 0.2668 | -2.50 | 13.46 |
+| CLK CLK min_pulse_width | fall_constraint | 0.8897 | - | 0.3750 | 0.3663 | -8.75 | 18.75 |
+| CLK CLK min_pulse_width | fall_constraint | 1.8852 | - | 0.5187 | 0.5118 | -6.87 | 25.93 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1492 | 0.1498 | +0.62 | 7.46 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2319 | 0.2294 | -2.50 | 11.59 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.3064 | 0.3045 | -1.87 | 15.32 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3925 | 0.3888 | -3.75 | 19.63 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.8897 | - | 0.5648 | 0.5485 | -16.25 | 28.24 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.7736 | 0.7636 | -10.00 | 38.68 |
