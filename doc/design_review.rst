@@ -63,9 +63,10 @@ The findings of the first review are listed below, one row each.
      - Budgets recomputed (Undac architecture, section 13.3). The CI sample
        is sg13g2_dfrbp_1 alone, and CI must end within 45 minutes on two
        cores.
-     - .ci/run timed under ``taskset -c 0,1`` on a clean clone: 26 min,
-       with sessions of 20.0 and 21.5 min (Undac characterisation of
-       sequentials, section 5).
+     - .ci/run timed under ``taskset -c 0,1`` on a clean clone: 25 min at
+       commit f93ca71, with sample sessions of 14.6 and 16.1 min and the
+       sign-off of the committed typical library included (Undac
+       characterisation of sequentials, section 5).
    * - DR4
      - ``write_path_spice`` stops with error 1605 on the kit's cell netlist,
        because it takes the last word of the line after each X line
