@@ -1528,32 +1528,11 @@ proc ::undac::characterise::load_unit {path} {
     if {![file exists $path]} {
         return ""
     }
-    set data [read_file $path]
-    set lines [lmap line [split $data \n] {
-        if {[regexp {^\s*#} $line]} continue
-        set line
-    }]
-    set data [join $lines \n]
-    if {[catch {dict size $data}]} {
-        error "undac: stored unit $path is garbled"
-    }
-    foreach key {name inputs result runs seconds} {
-        if {![dict exists $data $key]} {
-            error "undac: stored unit $path has no '$key'"
-        }
-    }
-    return $data
+    return [read_dict $path "stored unit" {name inputs result runs seconds} ""]
 }
 
 proc ::undac::characterise::save_unit {path data} {
-    file mkdir [file dirname $path]
-    set text "# undac stored unit, written by undac::characterise\n"
-    dict for {key value} $data {
-        append text [list $key $value] \n
-    }
-    write_file $path.partial $text
-    file rename -force $path.partial $path
-    return $path
+    return [write_dict $path "undac stored unit" $data]
 }
 
 # Which stored units can be used again: returns {unit action reason}
@@ -1601,7 +1580,6 @@ proc ::undac::characterise::plan_units {context session store} {
 # is taken from it. PROGRESS is a command prefix called with a line of
 # text.
 proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {session ""}} {
-    variable tick
     set description [dict get $context description]
     set started [clock milliseconds]
     set results [dict create delay {} constraint {} sides {} capacitance {} passive {} leakage {}]
@@ -1717,33 +1695,48 @@ proc ::undac::characterise::results_path {root corner condition cell} {
 }
 
 proc ::undac::characterise::save_results {path meta results} {
-    file mkdir [file dirname $path]
-    set text "# undac characterisation results, written by undac::characterise\n"
-    append text [list meta $meta] \n
-    dict for {key value} $results {
-        append text [list $key $value] \n
-    }
-    write_file $path.tmp $text
-    file rename -force $path.tmp $path
-    return $path
+    return [write_dict $path "undac characterisation results" [dict merge [dict create meta $meta] $results]]
 }
 
 proc ::undac::characterise::load_results {path} {
     if {![file exists $path]} {
         error "undac: results file $path is missing"
     }
-    set text [read_file $path]
-    set lines [lmap line [split $text \n] {
+    return [read_dict $path "results file" {meta delay constraint capacitance passive leakage} " section"]
+}
+
+# ------------------------------------------------------------------
+# Dict files
+# ------------------------------------------------------------------
+
+# A file of key and value lines under comment lines, as the results and
+# stored units are kept. It is written under a temporary name and renamed
+# when complete.
+proc ::undac::characterise::write_dict {path title data} {
+    file mkdir [file dirname $path]
+    set text "# $title, written by undac::characterise\n"
+    dict for {key value} $data {
+        append text [list $key $value] \n
+    }
+    write_file $path.partial $text
+    file rename -force $path.partial $path
+    return $path
+}
+
+# Reads such a file; WHAT names it in errors, and every key of KEYS must
+# be present.
+proc ::undac::characterise::read_dict {path what keys suffix} {
+    set lines [lmap line [split [read_file $path] \n] {
         if {[regexp {^\s*#} $line]} continue
         set line
     }]
     set data [join $lines \n]
     if {[catch {dict size $data}]} {
-        error "undac: results file $path is garbled"
+        error "undac: $what $path is garbled"
     }
-    foreach key {meta delay constraint capacitance passive leakage} {
+    foreach key $keys {
         if {![dict exists $data $key]} {
-            error "undac: results file $path has no '$key' section"
+            error "undac: $what $path has no '$key'$suffix"
         }
     }
     return $data
