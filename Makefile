@@ -86,6 +86,14 @@ duty:
 	    -out reports/duty_typ_1p20V_25C.md -run "make duty"
 
 # ------------------------------------------------------------------
+# Side states of the delay arcs of cells with several legal ones
+# ------------------------------------------------------------------
+.PHONY: side-states
+side-states: deps
+	$(TCLSH) scripts/side_states.tcl -cells 'sg13g2_sdfbbp_1' -corner typ_1p20V_25C -root $(BUILD) \
+	    -out reports/side_states_typ_1p20V_25C.md -run "make side-states"
+
+# ------------------------------------------------------------------
 # Whole library of a corner
 # ------------------------------------------------------------------
 .PHONY: library library-check
@@ -94,7 +102,8 @@ LIBRARY_CELLS  = $(shell $(TCLSH) scripts/cells.tcl)
 LIBRARY_RUN    = make library CORNER=$(CORNER)
 
 # characterised, written into liberty/CORNER, every constraint table
-# searched between grid points, signed off and reported
+# searched between grid points (JOBS cells and conditions at once, a log
+# each in $(BUILD)/offgrid), signed off and reported
 library: deps
 	$(TCLSH) scripts/sta_script.tcl $(BUILD)/library.tcl \
 	    characterize_cells -cells '$(LIBRARY_CELLS)' -corners $(CORNER) -conditions 'fresh aged10y' \
@@ -102,9 +111,11 @@ library: deps
 	    write_aged_liberty -corner $(CORNER) -condition 'fresh aged10y' -cells '$(LIBRARY_CELLS)' \
 	        -root $(BUILD) -folder liberty/$(CORNER) -run "$(LIBRARY_RUN)"
 	$(STA) $(BUILD)/library.tcl
-	@for cell in $(LIBRARY_CELLS); do for condition in fresh aged10y; do \
-	    $(TCLSH) scripts/offgrid.tcl -cell $$cell -corner $(CORNER) -condition $$condition -root $(BUILD) || exit 1; \
-	done; done
+	@mkdir -p $(BUILD)/offgrid
+	@for cell in $(LIBRARY_CELLS); do for condition in fresh aged10y; do echo "$$cell $$condition"; done; done | \
+	    xargs -P $(JOBS) -L 1 sh -c '$(TCLSH) scripts/offgrid.tcl -cell $$0 -corner $(CORNER) -condition $$1 \
+	        -root $(BUILD) > $(BUILD)/offgrid/$$0_$$1.log 2>&1; status=$$?; tail -n 1 $(BUILD)/offgrid/$$0_$$1.log; \
+	        exit $$status'
 	cp $(foreach cell,$(LIBRARY_CELLS),$(BUILD)/reports/offgrid_$(cell)_$(CORNER)*.md) reports/
 	signoff run signoff/undac_$(CORNER).toml
 	$(TCLSH) scripts/library_report.tcl -corner $(CORNER) -cells '$(LIBRARY_CELLS)' -root $(BUILD) \

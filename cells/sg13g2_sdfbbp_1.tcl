@@ -9,6 +9,9 @@ define sg13g2_sdfbbp_1 {
     outputs         {Q Q_N}
     clock           CLK
     functions       {Q IQ Q_N IQN}
+    # clear_preset_var1 and 2 are the levels that the sequential unit of a
+    # session reads with both asserted; the writer takes them from the run
+    # and refuses results that differ from these, which the duty walk uses
     sequential      {group ff states {IQ IQN} clocked_on CLK next_state (SCE*SCD)+(!SCE*D)
                      clear !RESET_B preset !SET_B clear_preset_var1 H clear_preset_var2 L}
 
@@ -16,7 +19,41 @@ define sg13g2_sdfbbp_1 {
     probabilities   {CLK 0.5 D 0.5 RESET_B 1.0 SCD 0.5 SCE 0.0 SET_B 1.0}
     stored          Q
 
-    # arcs come with the cell's characterisation sessions
-    arcs            {}
+    # arcs: pin, related pin, timing type and sense, the when condition,
+    # the data pin that a run moves and the side state held. The data
+    # pin and side state of each delay arc are the slowest of its legal
+    # side states at one grid point (make side-states, whose report is
+    # reports/side_states_typ_1p20V_25C.md). Constraint arcs hold the mux
+    # on the pin they constrain; SCE is judged with D and SCD unequal in
+    # both orders (sides) and the larger value kept.
+    arcs {
+        {pin Q       related CLK     type rising_edge     sense non_unate      data D   side {SCE 0 SCD 0}}
+        {pin Q       related CLK     type rising_edge     sense non_unate      when SCE sdf_cond {SCE == 1'b1}
+         data SCD side {SCE 1 D 1}}
+        {pin Q_N     related CLK     type rising_edge     sense non_unate      data D   side {SCE 0 SCD 0}}
+        {pin Q_N     related CLK     type rising_edge     sense non_unate      when SCE sdf_cond {SCE == 1'b1}
+         data SCD side {SCE 1 D 1}}
+        {pin Q       related RESET_B type clear           sense positive_unate data D   side {SCE 0 SCD 0}}
+        {pin Q       related SET_B   type preset          sense negative_unate data D   side {SCE 0 SCD 0}}
+        {pin Q_N     related RESET_B type preset          sense negative_unate data D   side {SCE 0 SCD 0}}
+        {pin Q_N     related SET_B   type clear           sense positive_unate data D   side {SCE 0 SCD 0}}
+        {pin D       related CLK     type setup_rising    sense {}             side {SCE 0 SCD 0}}
+        {pin D       related CLK     type hold_rising     sense {}             side {SCE 0 SCD 0}}
+        {pin SCD     related CLK     type setup_rising    sense {}             side {SCE 1 D 0}}
+        {pin SCD     related CLK     type hold_rising     sense {}             side {SCE 1 D 0}}
+        {pin SCE     related CLK     type setup_rising    sense {}             sides {{D 0 SCD 1} {D 1 SCD 0}}}
+        {pin SCE     related CLK     type hold_rising     sense {}             sides {{D 0 SCD 1} {D 1 SCD 0}}}
+        {pin RESET_B related CLK     type recovery_rising sense {}             data D   side {SCE 0 SCD 0}}
+        {pin RESET_B related CLK     type removal_rising  sense {}             data D   side {SCE 0 SCD 0}}
+        {pin SET_B   related CLK     type recovery_rising sense {}             data D   side {SCE 0 SCD 0}}
+        {pin SET_B   related CLK     type removal_rising  sense {}             data D   side {SCE 0 SCD 0}}
+        {pin SET_B   related RESET_B type non_seq_setup_rising sense {}        data D   side {SCE 0 SCD 0}}
+        {pin SET_B   related RESET_B type non_seq_hold_rising  sense {}        data D   side {SCE 0 SCD 0}}
+        {pin CLK     related CLK     type min_pulse_width sense {}             data D   side {SCE 0 SCD 0}}
+        {pin RESET_B related RESET_B type min_pulse_width sense {}             data D   side {SCE 0 SCD 0}}
+        {pin SET_B   related SET_B   type min_pulse_width sense {}             data D   side {SCE 0 SCD 0}}
+    }
+
+    # arcs of the kit's Liberty that are not written, with the reason
     kit_differences {}
 }

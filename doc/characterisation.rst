@@ -85,9 +85,14 @@ The table below gives what each kind of point measures.
        and its clock-to-output delay is at most 10% above the delay at a
        separation 1 ns beyond both ramps.
    * - removal
-     - The smallest separation at which Q stays within 10% of VDD of 0 for
-       the whole run, because a correct removal leaves no output edge to
-       time.
+     - The smallest separation at which Q stays within 10% of VDD of the
+       level it holds (0 after a clear, VDD after a preset) for the whole
+       run, because a correct removal leaves no output edge to time.
+   * - non_seq_setup_rising, non_seq_hold_rising (SET_B against the
+       rising RESET_B)
+     - Both pins start asserted. The smallest separation at which Q and
+       Q_N end within 10% of VDD of the levels that the pin released last
+       leaves, and never leave that band once inside it (section 7).
    * - minimum pulse width
      - The smallest pulse (50% to 50%) after which the output reaches the
        right level with at most 10% push-out. A pulse narrower than its
@@ -95,14 +100,19 @@ The table below gives what each kind of point measures.
        is run with the clock low and high and the wider result is kept.
    * - pin capacitance
      - Charge drawn from the pin's source over one rising and one falling
-       edge at 0.0966 ns, divided by VDD, with the outputs still.
+       edge at 0.0966 ns, divided by VDD, with the outputs still. A data
+       input is moved with the mux selecting it (the side state of its
+       first constraint arc), and the other inputs' levels are written as
+       the ``when`` of its internal power.
    * - internal energy
      - Supply energy over the event, less leakage over the same time, and
        less the load's C times VDD squared when the output rises.
    * - leakage
      - Supply current averaged over 400 ns to 450 ns and 450 ns to 500 ns
        after the state is set, in each of the 12 states of clear, clock,
-       data and stored value. The two averages must agree within 5%.
+       data and stored value, the other inputs at the levels of the
+       clocked arc without ``when``. The two averages must agree within
+       5%.
 
 Searches are bisections to 1 ps. The bracket of the first point of a fresh
 table comes from a scan in 100 ps steps (50 ps for pulses). Every later
@@ -292,3 +302,66 @@ the two codes 0.016 ps apart, so the difference comes from the 1 ps
 bracket of each search around a boundary that is not sharp to better than
 about 0.5 ps. The session pair of the typical library (commit 651f909)
 gave tables equal to those of the benchmark's new run.
+
+7. Scan, set and clear (sg13g2_sdfbbp_1)
+=======================================
+
+Runs are written for a flip-flop in the levels of its stored state, and
+each arc's entry gives the pins their roles: the clock; the asynchronous
+pin that starts the run and the state it forces (the arc's own clear or
+preset, else the clear); the data pin that the run moves (the entry's
+``data``, else its constrained pin, else the next state when that is one
+pin); and every other input at the level of its side state. An
+asynchronous pin that the side leaves out is held inactive. Where the
+starting pin is the preset, or the data pin reaches the next state
+inverted (SCE selecting the lower of D and SCD), the data levels of the
+run are inverted and the expected output edges with them, so one set of
+runs serves the clear and the preset, and the mux in both senses.
+
+**Side states of delay arcs.** Each delay arc is run at one grid point
+(0.3294 ns, 0.0234 pF, fresh) in every legal side state: each data input
+that the next state follows, with every level of the others that keeps
+the arc's ``when`` true, and the other asynchronous pin inactive. The
+slowest (largest sum of the arc's delays) is recorded in the
+description. ``make side-states`` runs this and fails when a description
+holds another state; reports/side_states_typ_1p20V_25C.md gives every
+state's delays. The states of each sg13g2_sdfbbp_1 arc lie within 0.04 ps
+of each other there, because D, SCD and SCE reach only the mux ahead of
+the master latch.
+
+**Setup and hold of D, SCD and SCE.** D and SCD use the clocked push-out
+rule of sg13g2_dfrbp_1, each with SCE selecting it (SCE low for D, high
+for SCD) and the other data input low. SCE switches the next state from
+one data input to the other, so it is judged with D and SCD unequal in
+both orders, each order a search of its own with its own seeds, and the
+larger value of the two is written: the check must hold whichever level
+the switch stores. At 18.6 ps on both pins the two orders differ by more
+than 5 ps (tests/test_sdfbbp.tcl).
+
+**SET_B against RESET_B.** Liberty's ``non_seq_setup_rising`` of SET_B
+related to RESET_B is the least time by which SET_B must rise before the
+rising RESET_B, and ``non_seq_hold_rising`` the least time by which it
+must rise after; the kit gives only the rising SET_B (rise_constraint),
+and so do these tables. Both pins start asserted, where the cell holds Q
+high and Q_N low (clear_preset_var1 H, clear_preset_var2 L, read from a
+run of its own in each session and compared with the description by the
+writer). In the setup run SET_B is released first, so the clear alone
+must take the cell to Q low, Q_N high; in the hold run RESET_B is released
+first and the preset keeps Q high. A separation passes when both outputs
+end within 10% of VDD of those levels and never leave that band once
+inside it: an output that must move crosses the band's edge exactly once,
+one that stays never crosses it. This is the peak-excursion limit that
+removal uses, applied from the moment each output has arrived, so a
+rebound after a late release fails as a glitch does. There is no output
+delay to push out, so there is no reference delay; the runs end 0.5 ns
+after both ramps as removal's do. Between the two values lies a window in
+which the outcome is not the cell's to choose; at 18.6 ps on both pins
+tests/test_sdfbbp.tcl finds the setup and hold values, passes 1 ps inside
+each and fails 3 ps outside, and reads the final levels of direct runs
+(released together, the cell stays set; SET_B released 30 ps past the
+setup value earlier, it ends cleared).
+
+**Pulse widths, recovery and removal of SET_B** are those of RESET_B with
+the levels inverted: the cell holds 0 before SET_B is asserted, and
+removal holds Q within 10% of VDD.
+

@@ -138,11 +138,18 @@ namespace eval ::test_characterise {
     }
     set fast [::undac::characterise::open_context sg13g2_dfrbp_1 fast_1p65V_m40C fresh $spice \
                   [file join $root fast]]
-    set rule_clocked [::undac::characterise::clocked_point $fast Q 0.0186 0.001]
-    set rule_clear [::undac::characterise::async_point $fast Q 0.0186 0.001]
+    # the run context of a dfrbp_1 arc
+    proc arc_context {context key} {
+        set arc [::undac::characterise::arc_entry [dict get $context description] $key]
+        return [::undac::characterise::with_roles $context $arc]
+    }
+    set clocked [arc_context $fast {Q CLK rising_edge}]
+    set clear [arc_context $fast {Q RESET_B clear}]
+    set rule_clocked [::undac::characterise::clocked_point $clocked Q 0.0186 0.001]
+    set rule_clear [::undac::characterise::async_point $clear Q 0.0186 0.001]
     set ::undac::characterise::steps_per_edge 40
-    set half_clocked [::undac::characterise::clocked_point $fast Q 0.0186 0.001]
-    set half_clear [::undac::characterise::async_point $fast Q 0.0186 0.001]
+    set half_clocked [::undac::characterise::clocked_point $clocked Q 0.0186 0.001]
+    set half_clear [::undac::characterise::async_point $clear Q 0.0186 0.001]
     set ::undac::characterise::steps_per_edge 20
     test convergence_clocked {converged $rule_clocked $half_clocked} -within {0.5 0.5}
     test convergence_clear {converged $rule_clear $half_clear} -within {0.5 0.5}
@@ -150,8 +157,9 @@ namespace eval ::test_characterise {
     ::undac::spice::close_session [dict get $fast id]
 
     # One setup value against a fine scan in 1 ps steps.
-    set typical [::undac::characterise::open_context sg13g2_dfrbp_1 typ_1p20V_25C fresh $spice \
+    set session [::undac::characterise::open_context sg13g2_dfrbp_1 typ_1p20V_25C fresh $spice \
                      [file join $root typical]]
+    set typical [arc_context $session {D CLK setup_rising}]
     set setup [::undac::characterise::constraint_point $typical setup rise 0.0186 0.0186 0.12]
     set ramp [::undac::characterise::ramp 0.0186]
     lassign [::undac::characterise::constraint_reference $typical setup rise $ramp $ramp] \
@@ -176,10 +184,12 @@ namespace eval ::test_characterise {
     # captured; released 1 ns before it a 1 is captured and Q rises.
     set removal_step [::undac::characterise::max_step [list $ramp 33e-12]]
     test removal_late_release {
-        ::undac::characterise::constraint_pass $typical removal rise $ramp $ramp $removal_step "" "" 1e-9
+        ::undac::characterise::constraint_pass [arc_context $session {RESET_B CLK removal_rising}] \
+            removal rise $ramp $ramp $removal_step "" "" 1e-9
     } 1
     test removal_early_release {
-        ::undac::characterise::constraint_pass $typical removal rise $ramp $ramp $removal_step "" "" -1e-9
+        ::undac::characterise::constraint_pass [arc_context $session {RESET_B CLK removal_rising}] \
+            removal rise $ramp $ramp $removal_step "" "" -1e-9
     } 0
 
     # Halving the step of constraint runs moves a constraint by no more
@@ -195,7 +205,9 @@ namespace eval ::test_characterise {
         return [expr {abs($fine - $coarse)}]
     }
     test convergence_setup_slow {both_steps $typical setup rise 2.5074 2.5074 0.32} -within {0.0005 0.0005}
-    test convergence_hold_fast  {both_steps $typical hold rise 0.0186 2.5074 0.066} -within {0.0005 0.0005}
+    test convergence_hold_fast  {
+        both_steps [arc_context $session {D CLK hold_rising}] hold rise 0.0186 2.5074 0.066
+    } -within {0.0005 0.0005}
     ::undac::spice::close_session [dict get $typical id]
 }
 

@@ -430,6 +430,13 @@ namespace eval ::test_liberty {
         save $finite_root $cell $corner fresh $results
         ::undac::liberty::write $corner fresh [list $cell] $finite_root $finite_out run
     } -error "undac: results file $finite_results: $cell has no passive power of CLK"
+    test missing_arc {
+        set results $clean
+        dict unset results constraint {RESET_B CLK removal_rising}
+        save $finite_root $cell $corner fresh $results
+        ::undac::liberty::write $corner fresh [list $cell] $finite_root $finite_out run
+    } -error "undac: results file $finite_results: $cell has no tables of arc 'RESET_B CLK removal_rising'"
+    test missing_arc_not_written {file exists $finite_out} 0
     test nonfinite_capacitance {planted [list capacitance D fall] Inf} \
         -error "undac: results file $finite_results: $cell capacitance of D fall has 'Inf', not a finite number"
     test missing_capacitance {planted [list capacitance CLK] {rise 0.002}} \

@@ -98,6 +98,49 @@ test runs_counted {
 } {1 1}
 
 # ------------------------------------------------------------------
+# A session run as two parts on one store
+# ------------------------------------------------------------------
+# Two units are lost; part 0 is taken to hold the claim of the leakage
+# unit. Part 1 then runs the pulse width alone and returns no tables, and
+# part 0 runs the leakage and assembles results equal to the whole.
+variable pulse_path [file join $store RESET_B_RESET_B_min_pulse_width.tcl]
+variable leakage_path [file join $store leakage.tcl]
+file delete $pulse_path $leakage_path
+set handle [open $leakage_path.claim w]
+puts $handle 0
+close $handle
+variable part_one [::undac::characterise::cell_tables [dict replace $context part 1 parts 2] "" $store $session]
+test part_runs_unclaimed {
+    list [file exists $pulse_path] [file exists $leakage_path] [dict get $part_one constraint] \
+        [expr {[dict get $part_one runs] > 0}]
+} {1 0 {} 1}
+test part_claim_held {
+    ::undac::characterise::claim $store {name {RESET_B RESET_B min_pulse_width}} 0
+} 0
+variable part_zero [::undac::characterise::cell_tables [dict replace $context part 0 parts 2] "" $store $session]
+test parts_equal_whole {
+    expr {[without_counts $part_zero] eq [without_counts $full]}
+} 1
+test part_zero_ran_own_claim {file exists $leakage_path} 1
+
+# a unit left to a part that failed ends the wait with an error
+test part_failed_ends_wait {
+    file delete $leakage_path
+    set handle [open $leakage_path.claim w]
+    puts $handle 1
+    close $handle
+    set failed [file join $folder part.failed]
+    close [open $failed w]
+    set code [catch {
+        ::undac::characterise::cell_tables [dict replace $context part 0 parts 2 part_failed $failed] \
+            "" $store $session
+    } message]
+    file delete $leakage_path.claim $failed
+    ::undac::characterise::cell_tables $context "" $store $session
+    list $code $message
+} {1 {undac: unit leakage was left to a part of the session that failed}}
+
+# ------------------------------------------------------------------
 # Changed inputs
 # ------------------------------------------------------------------
 proc actions {context session} {

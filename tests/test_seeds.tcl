@@ -172,6 +172,8 @@ namespace eval window {
     set context [dict create cell $cell vdd 1.2 description [::undac::cell::get $cell] \
                      thresholds {input_rise 0.5 input_fall 0.5 output_rise 0.5 output_fall 0.5
                                  low_rise 0.2 low_fall 0.2 high_rise 0.8 high_fall 0.8}]
+    set context [::undac::characterise::with_roles $context \
+                     [::undac::characterise::arc_entry [dict get $context description] {D CLK setup_rising}]]
 }
 
 # setup, rise: data at 0.3 ns plus half its ramp, clock 100 ps later; the

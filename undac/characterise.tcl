@@ -292,14 +292,210 @@ proc ::undac::characterise::stimulus {context starts edges} {
     return $points
 }
 
-proc ::undac::characterise::pins {context} {
-    set sequential [dict get $context description sequential]
-    set clear [dict get $sequential clear]
-    if {![regexp {^!(\w+)$} $clear -> clear_pin]} {
-        error "undac: clear '$clear' of [dict get $context cell] is not an active-low pin"
+# ------------------------------------------------------------------
+# Pins of a run
+# ------------------------------------------------------------------
+
+# Key of an arc entry in the results and its unit name: pin, related pin,
+# timing type, and the when condition where the entry has one.
+proc ::undac::characterise::arc_key {arc} {
+    set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]]
+    if {[dict exists $arc when] && [dict get $arc when] ne ""} {
+        lappend key [dict get $arc when]
     }
-    return [dict create clock [dict get $sequential clocked_on] \
-                data [dict get $sequential next_state] clear $clear_pin]
+    return $key
+}
+
+proc ::undac::characterise::arc_name {arc} {
+    return [join [arc_key $arc] " "]
+}
+
+# The description entry of an arc key.
+proc ::undac::characterise::arc_entry {description key} {
+    foreach arc [dict get $description arcs] {
+        if {[arc_key $arc] eq $key} {
+            return $arc
+        }
+    }
+    error "undac: [dict get $description name] has no arc '[join $key { }]'"
+}
+
+# Side states of an arc entry: the list under `sides`, else its one
+# `side`.
+proc ::undac::characterise::arc_sides {arc} {
+    if {[dict exists $arc sides]} {
+        return [dict get $arc sides]
+    }
+    return [list [expr {[dict exists $arc side] ? [dict get $arc side] : {}}]]
+}
+
+# The arc whose side the passive and leakage runs hold: the first clocked
+# delay arc without a when condition.
+proc ::undac::characterise::resting_arc {description} {
+    foreach arc [dict get $description arcs] {
+        if {[dict get $arc type] in {rising_edge falling_edge}
+            && (![dict exists $arc when] || [dict get $arc when] eq "")} {
+            return $arc
+        }
+    }
+    error "undac: [dict get $description name] has no clocked arc without a when condition"
+}
+
+# The arc whose roles a passive run of PIN takes: for a data input, its
+# first constraint arc, so that the mux selects it as the cell's tables
+# are measured; else the resting arc.
+proc ::undac::characterise::passive_arc {description pin} {
+    set sequential [dict get $description sequential]
+    if {$pin ne [dict get $sequential clocked_on]
+        && ![dict exists [asynchronous $description] $pin]} {
+        foreach arc [dict get $description arcs] {
+            if {[dict get $arc pin] eq $pin && [dict get $arc type] in {setup_rising hold_rising}} {
+                return $arc
+            }
+        }
+    }
+    return [resting_arc $description]
+}
+
+# Asynchronous pins of the ff group as {pin forced ...}, forced being the
+# state that the pin sets while asserted (clear 0, preset 1). Both must be
+# active low.
+proc ::undac::characterise::asynchronous {description} {
+    set sequential [dict get $description sequential]
+    set found [dict create]
+    foreach {key forced} {clear 0 preset 1} {
+        if {![dict exists $sequential $key]} {
+            continue
+        }
+        set text [dict get $sequential $key]
+        if {![regexp {^!(\w+)$} $text -> pin]} {
+            error "undac: $key '$text' of [dict get $description name] is not an active-low pin"
+        }
+        dict set found $pin $forced
+    }
+    return $found
+}
+
+# Roles of the pins in a run of ARC, a description entry: the clock; the
+# asynchronous pin that starts the run (reset) and the state it forces;
+# the data pin that the run moves, and whether it inverts the next state;
+# and every other input held at a level. The reset is the arc's own
+# asynchronous pin, else the clear, else the preset. The data pin is the
+# entry's `data`, else its constrained pin when that is neither the clock
+# nor asynchronous, else the next state when that is one pin. Held levels
+# come from SIDE (the entry's side when not given); an asynchronous pin
+# left out is held inactive, and any other input left out is an error.
+#
+# The run builders write levels of the stored state (logical levels):
+# `physical` inverts the data pin where the state it stores is inverted,
+# and `output_edge` turns a logical output edge into the pin's own.
+proc ::undac::characterise::roles {context arc {side ""}} {
+    set description [dict get $context description]
+    set cell [dict get $context cell]
+    set sequential [dict get $description sequential]
+    set clock [dict get $sequential clocked_on]
+    set next [dict get $sequential next_state]
+    set asyncs [asynchronous $description]
+    set name [arc_name $arc]
+    if {[dict size $asyncs] == 0} {
+        error "undac: $cell has no clear or preset to start a run from"
+    }
+    if {$side eq ""} {
+        set side [lindex [arc_sides $arc] 0]
+    }
+    set reset ""
+    foreach key {related pin} {
+        if {[dict exists $asyncs [dict get $arc $key]]} {
+            set reset [dict get $arc $key]
+            break
+        }
+    }
+    if {$reset eq ""} {
+        set reset [lindex [dict keys $asyncs] 0]
+    }
+
+    set inputs [dict get $description inputs]
+    set pin [dict get $arc pin]
+    if {[dict exists $arc data]} {
+        set data [dict get $arc data]
+    } elseif {$pin in $inputs && $pin ne $clock && ![dict exists $asyncs $pin]} {
+        set data $pin
+    } elseif {[regexp {^\w+$} $next]} {
+        set data $next
+    } else {
+        error "undac: $cell arc '$name' needs a data pin, because the next state is '$next'"
+    }
+    if {$data ni $inputs || $data eq $clock || [dict exists $asyncs $data]} {
+        error "undac: $cell arc '$name' names '$data' as its data pin, which is no data input"
+    }
+
+    set held [dict create]
+    foreach input $inputs {
+        if {$input in [list $clock $reset $data]} {
+            continue
+        }
+        if {[dict exists $side $input]} {
+            dict set held $input [dict get $side $input]
+        } elseif {[dict exists $asyncs $input]} {
+            dict set held $input 1
+        } else {
+            error "undac: $cell arc '$name' gives no level of $input"
+        }
+    }
+    set low [::undac::duty::evaluate $next [dict merge $held [dict create $data 0]]]
+    set high [::undac::duty::evaluate $next [dict merge $held [dict create $data 1]]]
+    if {$low == $high} {
+        error "undac: $cell arc '$name': with $held the next state does not follow $data"
+    }
+    return [dict create pin $pin related [dict get $arc related] clock $clock reset $reset \
+                forced [dict get $asyncs $reset] data $data invert [expr {$low > $high}] held $held]
+}
+
+# The context of a run of ARC under SIDE.
+proc ::undac::characterise::with_roles {context arc {side ""}} {
+    dict set context roles [roles $context $arc $side]
+    return $context
+}
+
+# Physical starts and edges from logical ones: the data pin's levels are
+# inverted when the reset forces a 1 or the pin inverts the next state,
+# and held pins that the run does not drive keep their level.
+proc ::undac::characterise::physical {context starts edges} {
+    set roles [dict get $context roles]
+    set data [dict get $roles data]
+    if {[dict get $roles forced] ^ [dict get $roles invert]} {
+        if {[dict exists $starts $data]} {
+            dict set starts $data [expr {1 - [dict get $starts $data]}]
+        }
+        if {[dict exists $edges $data]} {
+            dict set edges $data [lmap item [dict get $edges $data] {
+                if {[lindex $item 0] ne "pulse"} {
+                    lset item 2 [expr {1 - [lindex $item 2]}]
+                }
+                set item
+            }]
+        }
+    }
+    dict for {pin level} [dict get $roles held] {
+        if {![dict exists $starts $pin]} {
+            dict set starts $pin $level
+            dict set edges $pin {}
+        }
+    }
+    return [list $starts $edges]
+}
+
+proc ::undac::characterise::physical_points {context starts edges} {
+    return [stimulus $context {*}[physical $context $starts $edges]]
+}
+
+# OUTPUT's own edge (rise, fall) or level (0, 1) for a logical one.
+proc ::undac::characterise::output_edge {context output logical} {
+    set flip [expr {[dict get $context roles forced] ^ ![follows_state $context $output]}]
+    if {!$flip} {
+        return $logical
+    }
+    return [dict get {rise fall fall rise 0 1 1 0} $logical]
 }
 
 # Sense of an output against the stored state: 1 for IQ, 0 for IQN.
@@ -345,10 +541,10 @@ proc ::undac::characterise::stepped_point {context build ramp} {
 # CLK to OUTPUT: the first clock edge stores 1 and the second stores 0.
 proc ::undac::characterise::clocked_build {context output slew load previous} {
     variable prep_ramp
-    set pins [pins $context]
-    set clock [dict get $pins clock]
-    set data [dict get $pins data]
-    set clear [dict get $pins clear]
+    set roles [dict get $context roles]
+    set clock [dict get $roles clock]
+    set data [dict get $roles data]
+    set clear [dict get $roles reset]
     set ramp [ramp $slew]
 
     # clear released 0.4 ns before the first clock edge, data moved 0.4 ns
@@ -369,15 +565,10 @@ proc ::undac::characterise::clocked_build {context output slew load previous} {
         $clear [list [list 0.1e-9 $prep_ramp 1]] \
         $data  [list [list [expr {$fall + 0.1e-9}] $prep_ramp 0]] \
         $clock [list [list $first $ramp 1] [list $fall $prep_ramp 0] [list $second $ramp 1]]]
-    set points [stimulus $context $starts $edges]
+    set points [physical_points $context $starts $edges]
 
-    if {[follows_state $context $output]} {
-        set edge_first rise
-        set edge_second fall
-    } else {
-        set edge_first fall
-        set edge_second rise
-    }
+    set edge_first [output_edge $context $output rise]
+    set edge_second [output_edge $context $output fall]
     set begin_first [expr {$first - $ramp / 2.0}]
     set begin_second [expr {$second - $ramp / 2.0}]
     set end_first [expr {$fall - $prep_ramp / 2.0}]
@@ -431,14 +622,15 @@ proc ::undac::characterise::clocked_point {context output slew load} {
                 [list $duration_first $duration_second]]
 }
 
-# Clear input to OUTPUT: a 1 is stored with fast edges, then the clear is
-# asserted with the table ramp while the clock is held at SIDE.
+# Asynchronous input to OUTPUT: the state the pin does not force is
+# stored with fast edges, then the pin is asserted with the table ramp
+# while the clock is held at SIDE.
 proc ::undac::characterise::async_build {context output side slew load previous} {
     variable prep_ramp
-    set pins [pins $context]
-    set clock [dict get $pins clock]
-    set data [dict get $pins data]
-    set clear [dict get $pins clear]
+    set roles [dict get $context roles]
+    set clock [dict get $roles clock]
+    set data [dict get $roles data]
+    set clear [dict get $roles reset]
     set ramp [ramp $slew]
 
     set capture 0.5e-9
@@ -458,9 +650,9 @@ proc ::undac::characterise::async_build {context output side slew load previous}
         $clear [list [list 0.1e-9 $prep_ramp 1] [list $assert $ramp 0]] \
         $data  {} \
         $clock $clock_edges]
-    set points [stimulus $context $starts $edges]
+    set points [physical_points $context $starts $edges]
 
-    set edge [expr {[follows_state $context $output] ? "fall" : "rise"}]
+    set edge [output_edge $context $output fall]
     set begin [expr {$assert - $ramp / 2.0}]
     set power [string tolower [dict get $context description power]]
     set measures [list \
@@ -508,6 +700,97 @@ proc ::undac::characterise::async_point {context output slew load} {
         }
     }
     return $kept
+}
+
+# ------------------------------------------------------------------
+# Side states of delay arcs
+# ------------------------------------------------------------------
+
+# Legal side states of a delay arc as {data side} pairs: every data input
+# that the run can move, with every level of the other data inputs at
+# which the next state follows it and the arc's when condition holds
+# whatever the moved pin does. Asynchronous pins other than the run's are
+# held inactive, and the clock level of an asynchronous arc is searched
+# by the arc's own runs.
+proc ::undac::characterise::side_candidates {description arc} {
+    set sequential [dict get $description sequential]
+    set clock [dict get $sequential clocked_on]
+    set next [dict get $sequential next_state]
+    set asyncs [asynchronous $description]
+    set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
+    set reset [expr {[dict exists $asyncs [dict get $arc related]] ? [dict get $arc related] : [lindex [dict keys $asyncs] 0]}]
+    set inactive [dict create]
+    dict for {pin forced} $asyncs {
+        if {$pin ne $reset} {
+            dict set inactive $pin 1
+        }
+    }
+    set free [lmap pin [dict get $description inputs] {
+        if {$pin eq $clock || [dict exists $asyncs $pin]} continue
+        set pin
+    }]
+    set candidates {}
+    foreach data $free {
+        set others [lsearch -all -inline -not -exact $free $data]
+        for {set code 0} {$code < (1 << [llength $others])} {incr code} {
+            set side $inactive
+            foreach pin $others bit [lsearch -all $others *] {
+                dict set side $pin [expr {($code >> $bit) & 1}]
+            }
+            set values {}
+            set allowed 1
+            foreach level {0 1} {
+                set levels [dict merge $side [dict create $data $level $reset 1 $clock 0]]
+                lappend values [::undac::duty::evaluate $next $levels]
+                if {$when ne "" && ![::undac::duty::evaluate $when $levels]} {
+                    set allowed 0
+                }
+            }
+            if {$allowed && [lindex $values 0] != [lindex $values 1]} {
+                lappend candidates [list $data $side]
+            }
+        }
+    }
+    return $candidates
+}
+
+# The slowest of ROWS, {candidate delay} pairs: the first of the largest
+# delay. An empty list is an error.
+proc ::undac::characterise::slowest_side {rows} {
+    if {[llength $rows] == 0} {
+        error "undac: no side state to choose from"
+    }
+    set kept [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {[lindex $row 1] > [lindex $kept 1]} {
+            set kept $row
+        }
+    }
+    return $kept
+}
+
+# Delays (ns) of every legal side state of a delay arc at one grid point,
+# as {candidate tables} pairs, tables holding cell_rise and or cell_fall.
+proc ::undac::characterise::side_delays {context arc slew load} {
+    set rows {}
+    foreach candidate [side_candidates [dict get $context description] $arc] {
+        lassign $candidate data side
+        set entry [dict replace $arc data $data side $side]
+        set run_context [with_roles $context $entry]
+        if {[dict get $arc type] in {clear preset}} {
+            set point [async_point $run_context [dict get $arc pin] $slew $load]
+        } else {
+            set point [clocked_point $run_context [dict get $arc pin] $slew $load]
+        }
+        set delays [dict create]
+        foreach name {cell_rise cell_fall} {
+            if {[dict exists $point $name]} {
+                dict set delays $name [dict get $point $name]
+            }
+        }
+        lappend rows [list $candidate $delays]
+    }
+    return $rows
 }
 
 # ------------------------------------------------------------------
@@ -609,21 +892,33 @@ proc ::undac::characterise::scan_search {predicate start step count resolution} 
 # Setup, hold, recovery and removal
 # ------------------------------------------------------------------
 
-# One constraint run. KIND is setup, hold, recovery or removal, EDGE the
-# direction of the constrained pin, SEPARATION the time from the earlier
-# pin's 50% point to the later one's, positive when the pins come in the
-# order the check protects. Returns {points loads stop measures output_edge
-# begin}.
+# One constraint run. KIND is setup, hold, recovery, removal, nonseq_setup
+# or nonseq_hold, EDGE the direction of the constrained pin, SEPARATION
+# the time from the earlier pin's 50% point to the later one's, positive
+# when the pins come in the order the check protects. Returns {points
+# loads stop measures output_edge targets}: output_edge is the edge of
+# the first output to time, 0 or 1 for a level it must keep, or band for
+# the outputs' final levels in TARGETS.
 proc ::undac::characterise::constraint_build {context kind edge separation constrained_ramp clock_ramp {tail ""}} {
     variable prep_ramp
     variable window_start
     variable reference_tail
-    set pins [pins $context]
-    set clock [dict get $pins clock]
-    set data [dict get $pins data]
-    set clear [dict get $pins clear]
+    variable rail_margin
+    if {[string match nonseq_* $kind]} {
+        return [nonseq_build $context $kind $edge $separation $constrained_ramp $clock_ramp]
+    }
+    set roles [dict get $context roles]
+    set clock [dict get $roles clock]
+    set data [dict get $roles data]
+    set clear [dict get $roles reset]
     set half_constrained [expr {$constrained_ramp / 2.0}]
     set half_clock [expr {$clock_ramp / 2.0}]
+
+    # the stored state moves as the data pin does, or against it
+    set logical $edge
+    if {$kind in {setup hold} && [dict get $roles forced] ^ [dict get $roles invert]} {
+        set logical [dict get {rise fall fall rise} $edge]
+    }
 
     set clock_edges {}
     set data_edges {}
@@ -631,7 +926,7 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
     set data_start 1
     set store_one [list [list 0.3e-9 $prep_ramp 1] [list 0.6e-9 $prep_ramp 0]]
 
-    switch -- $kind/$edge {
+    switch -- $kind/$logical {
         setup/rise {
             set data_start 0
             set constrained_time [expr {$window_start + max($half_constrained, $half_clock - $separation)}]
@@ -672,7 +967,7 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
             set clock_time [expr {$window_start + max($half_clock, $half_constrained - $separation)}]
             set constrained_time [expr {$clock_time + $separation}]
             set clear_edges [list [list $constrained_time $constrained_ramp 1]]
-            set output_edge none
+            set output_edge 0
         }
         default {
             error "undac: no constraint run for $kind with a $edge edge"
@@ -682,9 +977,10 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
 
     set starts [dict create $clear 0 $data $data_start $clock 0]
     set edges [dict create $clear $clear_edges $data $data_edges $clock $clock_edges]
-    set points [stimulus $context $starts $edges]
+    set points [physical_points $context $starts $edges]
 
     set output [lindex [dict get $context description outputs] 0]
+    set output_edge [output_edge $context $output $output_edge]
     set begin [expr {$clock_time - $half_clock}]
     # A reference run ends its tail after both ramps; a judged run ends it
     # after the later 50% point, because the rest of a slow ramp moves
@@ -696,32 +992,137 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
     }
     set measures [list [list final [find_spec $output $stop]]]
     set stop [expr {$stop + 10e-12}]
-    if {$output_edge eq "none"} {
-        lappend measures [list peak [format "max v(%s) from=%.6g to=%.6g" $output 0 $stop]]
+    if {$output_edge in {0 1}} {
+        set extreme [expr {$output_edge ? "min" : "max"}]
+        lappend measures [list peak [format "%s v(%s) from=%.6g to=%.6g" $extreme $output 0 $stop]]
     } else {
         lappend measures \
             [list delay [delay_spec $context $clock rise $output $output_edge $begin] 1] \
             [list slew [slew_spec $context $output $output_edge $begin] 1]
     }
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
-                $stop $measures $output_edge]
+                $stop $measures $output_edge {}]
+}
+
+# One run between the releases of the two asynchronous pins, both
+# asserted at the start. nonseq_setup releases the constrained pin
+# SEPARATION before the related one, nonseq_hold releases it SEPARATION
+# after. Each output must end at the level that the pin released last
+# leaves, the state its asserted partner forced in the setup run and its
+# own in the hold run, and must never leave the rail margin of that level
+# once inside it: a moving output crosses the margin's edge once, a still
+# one never.
+proc ::undac::characterise::nonseq_build {context kind edge separation constrained_ramp related_ramp} {
+    variable window_start
+    variable reference_tail
+    variable rail_margin
+    set description [dict get $context description]
+    set roles [dict get $context roles]
+    set pin [dict get $roles pin]
+    set related [dict get $roles related]
+    set asyncs [asynchronous $description]
+    if {$edge ne "rise" || ![dict exists $asyncs $pin] || ![dict exists $asyncs $related]} {
+        error "undac: no run between the releases of $pin ($edge) and $related"
+    }
+    set half_constrained [expr {$constrained_ramp / 2.0}]
+    set half_related [expr {$related_ramp / 2.0}]
+    switch -- $kind {
+        nonseq_setup {
+            set constrained_time [expr {$window_start + max($half_constrained, $half_related - $separation)}]
+            set related_time [expr {$constrained_time + $separation}]
+            set state [dict get $asyncs $related]
+        }
+        nonseq_hold {
+            set related_time [expr {$window_start + max($half_related, $half_constrained - $separation)}]
+            set constrained_time [expr {$related_time + $separation}]
+            set state [dict get $asyncs $pin]
+        }
+        default {
+            error "undac: no run between asynchronous pins for $kind"
+        }
+    }
+    set both [both_asserted $description]
+    set vdd [dict get $context vdd]
+    set stop [expr {max($constrained_time + $half_constrained, $related_time + $half_related) + $reference_tail}]
+    set measures {}
+    set targets [dict create]
+    foreach output [dict get $description outputs] {
+        set target [expr {[follows_state $context $output] ? $state : 1 - $state}]
+        set start [dict get $both $output]
+        set band [expr {($target ? 1.0 - $rail_margin : $rail_margin) * $vdd}]
+        set crossings [expr {$target == $start ? 1 : 2}]
+        dict set targets $output $target
+        lappend measures [list final_$output [find_spec $output $stop]] \
+            [list cross_$output [format "when v(%s)=%.6g cross=%d" $output $band $crossings] 1]
+    }
+    set clock [dict get $roles clock]
+    set data [dict get $roles data]
+    set starts [dict create $pin 0 $related 0 $clock 0 $data 0]
+    set edges [dict create $pin [list [list $constrained_time $constrained_ramp 1]] \
+                   $related [list [list $related_time $related_ramp 1]] $clock {} $data {}]
+    set points [physical_points $context $starts $edges]
+    set loads [dict create]
+    foreach output [dict get $description outputs] {
+        dict set loads $output $::undac::characterise::constraint_load
+    }
+    return [list $points $loads [expr {$stop + 10e-12}] $measures band $targets]
+}
+
+# Output levels of DESCRIPTION with clear and preset both asserted, from
+# its clear_preset_var1 and clear_preset_var2, which the sequential unit
+# measures and the writer compares.
+proc ::undac::characterise::both_asserted {description} {
+    set sequential [dict get $description sequential]
+    set levels [dict create]
+    foreach output [dict get $description outputs] {
+        set function [dict get $description functions $output]
+        set index [lsearch -exact [dict get $sequential states] $function]
+        set key clear_preset_var[expr {$index + 1}]
+        if {$index < 0 || ![dict exists $sequential $key]} {
+            error "undac: [dict get $description name] gives no $key for output $output"
+        }
+        set value [dict get $sequential $key]
+        if {$value ni {H L}} {
+            error "undac: [dict get $description name] $key is '$value', not H or L"
+        }
+        dict set levels $output [expr {$value eq "H" ? 1 : 0}]
+    }
+    return $levels
 }
 
 # Runs one separation and judges it: the output reaches the right level
-# and its clock-to-output delay is at most 10% above the reference, or,
-# where the output must stay still, it never leaves the rail margin.
+# and its clock-to-output delay is at most 10% above the reference; where
+# the output must keep a level, it never leaves its rail margin; in a run
+# between asynchronous releases, every output ends in the margin of its
+# level and never leaves it once inside.
 proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp clock_ramp step reference tail separation} {
     variable push_out
     variable rail_margin
     lassign [constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp $tail] \
-        points loads stop measures output_edge
+        points loads stop measures output_edge targets
     set values [run $context $points $loads $stop $step $measures]
     set vdd [dict get $context vdd]
+    if {$output_edge eq "band"} {
+        dict for {output target} $targets {
+            set final [dict get $values final_$output]
+            if {$target ? $final <= (1.0 - $rail_margin) * $vdd : $final >= $rail_margin * $vdd} {
+                return 0
+            }
+            if {[dict exists $values cross_$output]} {
+                return 0
+            }
+        }
+        return 1
+    }
     set final [dict get $values final]
     switch -- $output_edge {
-        none {
+        0 {
             return [expr {[dict get $values peak] < $rail_margin * $vdd
                           && $final < $rail_margin * $vdd}]
+        }
+        1 {
+            return [expr {[dict get $values peak] > (1.0 - $rail_margin) * $vdd
+                          && $final > (1.0 - $rail_margin) * $vdd}]
         }
         rise {
             set settled [expr {$final > (1.0 - $rail_margin) * $vdd}]
@@ -744,14 +1145,14 @@ proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp 
 proc ::undac::characterise::constraint_reference {context kind edge constrained_ramp clock_ramp} {
     variable references
     variable constraint_steps_per_edge
-    set key [list [dict get $context id] $kind $edge $clock_ramp]
+    set key [list [dict get $context id] $kind $edge [dict get $context roles] $clock_ramp]
     set far [expr {($constrained_ramp + $clock_ramp) / 2.0 + 1.0e-9}]
     if {![info exists references] || ![dict exists $references $key]} {
         # the output edge of a column already run sets the step at once
         set hint ""
         if {[info exists references]} {
             dict for {other found} $references {
-                if {[lrange $other 0 2] eq [lrange $key 0 2]} {
+                if {[lrange $other 0 3] eq [lrange $key 0 3]} {
                     set hint [lindex $found 1]
                 }
             }
@@ -767,8 +1168,8 @@ proc ::undac::characterise::constraint_reference {context kind edge constrained_
     return [list $reference [max_step $ramps $edge_time $constraint_steps_per_edge] $far $edge_time]
 }
 
-# Returns {delay output_edge}, both empty for a run whose output stays
-# still. A first run with a step from the input ramps alone measures the
+# Returns {delay output_edge}, both empty for a run whose output keeps a
+# level or that is judged by final levels alone. A first run with a step from the input ramps alone measures the
 # output edge for the step of the second, unless HINT, the output edge of
 # another column, gives it at once.
 proc ::undac::characterise::constraint_reference_run {context kind edge constrained_ramp clock_ramp {hint ""}} {
@@ -777,7 +1178,7 @@ proc ::undac::characterise::constraint_reference_run {context kind edge constrai
     set ramps [list $constrained_ramp $clock_ramp]
     lassign [constraint_build $context $kind $edge $far $constrained_ramp $clock_ramp] \
         points loads stop measures output_edge
-    if {$output_edge eq "none"} {
+    if {$output_edge in {0 1 band}} {
         return [list "" ""]
     }
     if {$hint eq ""} {
@@ -812,16 +1213,18 @@ proc ::undac::characterise::constraint_point {context kind edge constrained_slew
     lassign [constraint_reference $context $kind $edge $constrained_ramp $clock_ramp] \
         reference step far edge_time
     if {$reference eq ""} {
-        # removal has no output edge of its own: the step of the matching
-        # recovery point's output edge is used
+        # removal and the runs between asynchronous releases time no
+        # output edge of their own: the step of the matching recovery
+        # point's output edge is used
         lassign [constraint_reference $context recovery rise $constrained_ramp $clock_ramp] - step
     }
     # Removal is judged by the peak of an output that must not move, and a
     # late release can still flip the latch well after a clock delay, so
     # removal runs keep the reference tail (a tail of 1.1 delays and an
-    # edge moved its table by 3 to 4 ps).
+    # edge moved its table by 3 to 4 ps). Runs between asynchronous
+    # releases keep it too, having no delay to scale a tail by.
     set tail ""
-    if {$kind ne "removal"} {
+    if {$kind ni {removal nonseq_setup nonseq_hold}} {
         set tail [expr {$delay_share * $reference + $edge_time}]
     }
     set predicate [list ::undac::characterise::constraint_pass $context $kind $edge \
@@ -843,17 +1246,17 @@ proc ::undac::characterise::constraint_point {context kind edge constrained_slew
 # Minimum pulse width
 # ------------------------------------------------------------------
 
-# One pulse run: PIN (clock or clear) gets a pulse of WIDTH between its
-# 50% points. LEVEL is the pulse level (1 high, 0 low); SIDE the clock
-# level during a clear pulse. Returns {points loads stop measures edge
-# trigger_edge}.
+# One pulse run: PIN (the clock or the run's asynchronous pin) gets a
+# pulse of WIDTH between its 50% points. LEVEL is the pulse level (1 high,
+# 0 low); SIDE the clock level during an asynchronous pulse. Returns
+# {points loads stop measures edge}.
 proc ::undac::characterise::pulse_build {context pin level side width ramp {tail ""}} {
     variable prep_ramp
     variable reference_tail
-    set pins [pins $context]
-    set clock [dict get $pins clock]
-    set data [dict get $pins data]
-    set clear [dict get $pins clear]
+    set roles [dict get $context roles]
+    set clock [dict get $roles clock]
+    set data [dict get $roles data]
+    set clear [dict get $roles reset]
     set output [lindex [dict get $context description outputs] 0]
 
     if {$pin eq $clock && $level == 1} {
@@ -866,7 +1269,8 @@ proc ::undac::characterise::pulse_build {context pin level side width ramp {tail
         set trigger_edge rise
         set output_edge rise
     } elseif {$pin eq $clock} {
-        # low pulse between two rising edges; the second stores a 1
+        # low pulse between two rising edges; the second stores a 1 (all
+        # levels here are of the stored state)
         set time [expr {0.6e-9 + $ramp / 2.0}]
         set starts [dict create $clear 0 $data 0 $clock 0]
         set edges [dict create $clear [list [list 0.1e-9 $prep_ramp 1]] \
@@ -876,7 +1280,7 @@ proc ::undac::characterise::pulse_build {context pin level side width ramp {tail
         set trigger_edge rise
         set output_edge rise
     } elseif {$pin eq $clear && $level == 0} {
-        # low pulse on the clear after a 1 was stored
+        # low pulse on the asynchronous pin after the other state was stored
         set time [expr {1.0e-9 + $ramp / 2.0}]
         set clock_edges [list [list 0.3e-9 $prep_ramp 1]]
         if {!$side} {
@@ -891,7 +1295,8 @@ proc ::undac::characterise::pulse_build {context pin level side width ramp {tail
     } else {
         error "undac: no pulse run for $pin at level $level"
     }
-    set points [stimulus $context $starts $edges]
+    set points [physical_points $context $starts $edges]
+    set output_edge [output_edge $context $output $output_edge]
     if {$tail eq ""} {
         set stop [expr {$time + $width + $ramp / 2.0 + $reference_tail}]
     } else {
@@ -924,11 +1329,11 @@ proc ::undac::characterise::pulse_pass {context pin level side ramp step referen
     return [expr {[dict get $values delay] <= (1.0 + $push_out) * $reference}]
 }
 
-# Pulse width of PIN in ns at one slew. A clear pulse has no when
+# Pulse width of PIN in ns at one slew. An asynchronous pulse has no when
 # condition, so it is searched with the clock low and high and the wider
 # result is kept. SEED and WIDTH are as for a constraint point.
 proc ::undac::characterise::pulse_width {context pin level slew seed {width ""}} {
-    set sides [expr {$pin eq [dict get [pins $context] clear] ? {0 1} : {0}}]
+    set sides [expr {$pin eq [dict get $context roles reset] ? {0 1} : {0}}]
     set widest ""
     foreach side $sides {
         set value [pulse_point $context $pin $level $side $slew $seed $width]
@@ -952,7 +1357,7 @@ proc ::undac::characterise::pulse_point {context pin level side slew seed {width
 
     # reference run, its step from the output edge of the last point of
     # the same pulse, or from a first run at the first point
-    set key [list [dict get $context id] $pin $level $side]
+    set key [list [dict get $context id] $pin $level $side [dict get $context roles]]
     if {[info exists pulse_edges] && [dict exists $pulse_edges $key]} {
         set hint [dict get $pulse_edges $key]
     } else {
@@ -996,10 +1401,10 @@ proc ::undac::characterise::pulse_point {context pin level side slew seed {width
 # and the charge taken by the pin on each edge as capacitance (pF).
 proc ::undac::characterise::passive_point {context pin slew} {
     variable prep_ramp
-    set pins [pins $context]
-    set clock [dict get $pins clock]
-    set data [dict get $pins data]
-    set clear [dict get $pins clear]
+    set roles [dict get $context roles]
+    set clock [dict get $roles clock]
+    set data [dict get $roles data]
+    set clear [dict get $roles reset]
     set ramp [ramp $slew]
     set vdd [dict get $context vdd]
 
@@ -1011,7 +1416,11 @@ proc ::undac::characterise::passive_point {context pin slew} {
     if {$pin ne $clear} {
         dict set edges $clear [list [list 0.1e-9 $prep_ramp 1]]
     }
-    dict lappend edges $pin [list $rise $ramp 1] [list $fall $ramp 0]
+    # The pin itself starts low and rises first whatever its role; a held
+    # asynchronous pin then starts asserted, on the state it forces.
+    lassign [physical $context $starts $edges] starts edges
+    dict set starts $pin 0
+    dict set edges $pin [list [list $rise $ramp 1] [list $fall $ramp 0]]
     set points [stimulus $context $starts $edges]
 
     set rise_begin [expr {$rise - $ramp / 2.0}]
@@ -1037,17 +1446,37 @@ proc ::undac::characterise::passive_point {context pin slew} {
     return $results
 }
 
+# when condition of a passive run of PIN: the levels of the other inputs
+# while it moves (clock low, the reset released, data low, held pins).
+proc ::undac::characterise::passive_when {context pin} {
+    set roles [dict get $context roles]
+    set flip [expr {[dict get $roles forced] ^ [dict get $roles invert]}]
+    set levels [dict merge [dict get $roles held] [dict create \
+        [dict get $roles clock] 0 [dict get $roles reset] 1 [dict get $roles data] $flip]]
+    set terms {}
+    foreach input [dict get $context description inputs] {
+        if {$input eq $pin} {
+            continue
+        }
+        lappend terms [expr {[dict get $levels $input] ? $input : "!$input"}]
+    }
+    return [join $terms &]
+}
+
 # ------------------------------------------------------------------
 # Leakage
 # ------------------------------------------------------------------
 
-# Supply leakage (pW) in every static state of inputs and stored value.
+# Supply leakage (pW) in every static state of clock, data, reset and
+# stored value, with the other inputs at their held levels. Each state's
+# when condition names every input and output.
 proc ::undac::characterise::leakage_states {context} {
     variable prep_ramp
-    set pins [pins $context]
-    set clock [dict get $pins clock]
-    set data [dict get $pins data]
-    set clear [dict get $pins clear]
+    set roles [dict get $context roles]
+    set clock [dict get $roles clock]
+    set data [dict get $roles data]
+    set clear [dict get $roles reset]
+    set flip [expr {[dict get $roles forced] ^ [dict get $roles invert]}]
     set vdd [dict get $context vdd]
     set power [string tolower [dict get $context description power]]
     set outputs [dict get $context description outputs]
@@ -1073,7 +1502,7 @@ proc ::undac::characterise::leakage_states {context} {
                         dict set starts $data $data_level
                         dict set starts $clock $clock_level
                     }
-                    set points [stimulus $context $starts $edges]
+                    set points [physical_points $context $starts $edges]
                     # averages over two windows, because the trapezoidal
                     # rule rings around the nanoampere level step to step
                     set measures [list \
@@ -1087,11 +1516,16 @@ proc ::undac::characterise::leakage_states {context} {
                                (clear $clear_level clock $clock_level data $data_level\
                                stored $stored: $early A, then $late A)"
                     }
-                    set terms [list [expr {$clock_level ? $clock : "!$clock"}] \
-                                   [expr {$data_level ? $data : "!$data"}] \
-                                   [expr {$clear_level ? $clear : "!$clear"}]]
+                    set levels [dict merge [dict get $roles held] [dict create \
+                        $clock $clock_level $data [expr {$data_level ^ $flip}] $clear $clear_level]]
+                    set terms {}
+                    foreach input [dict get $context description inputs] {
+                        set high [dict get $levels $input]
+                        lappend terms [expr {$high ? $input : "!$input"}]
+                    }
+                    set state [expr {$stored ^ [dict get $roles forced]}]
                     foreach output $outputs {
-                        set high [expr {[follows_state $context $output] ? $stored : !$stored}]
+                        set high [expr {[follows_state $context $output] ? $state : !$state}]
                         lappend terms [expr {$high ? $output : "!$output"}]
                     }
                     lappend results [join $terms &] [expr {-$late * $vdd * 1e12}]
@@ -1214,16 +1648,19 @@ namespace eval ::undac::characterise {
     variable tick 100
 }
 
-# The units of a session in the order they run: every delay arc, every
-# constraint arc, every pulse width, the input pins, the leakage states.
+# The units of a session in the order they run: the levels with clear
+# and preset both asserted where the cell has both, every delay arc,
+# every constraint arc, every pulse width, the input pins, the leakage
+# states.
 proc ::undac::characterise::units {description} {
+    variable constraint_kinds
     set groups [dict create delay {} constraint {} pulse {}]
     foreach arc [dict get $description arcs] {
         set type [dict get $arc type]
-        set name "[dict get $arc pin] [dict get $arc related] $type"
+        set name [arc_name $arc]
         if {$type in {rising_edge falling_edge clear preset}} {
             dict lappend groups delay [dict create name $name kind delay arc $arc]
-        } elseif {$type in {setup_rising hold_rising recovery_rising removal_rising}} {
+        } elseif {[dict exists $constraint_kinds $type]} {
             dict lappend groups constraint [dict create name $name kind constraint arc $arc]
         } elseif {$type eq "min_pulse_width"} {
             dict lappend groups pulse [dict create name $name kind pulse arc $arc]
@@ -1231,8 +1668,24 @@ proc ::undac::characterise::units {description} {
             error "undac: [dict get $description name]: no session plan for timing type $type"
         }
     }
-    return [concat [dict get $groups delay] [dict get $groups constraint] [dict get $groups pulse] \
+    set first {}
+    if {[dict size [asynchronous $description]] == 2} {
+        set first [list [dict create name sequential kind sequential]]
+    }
+    return [concat $first [dict get $groups delay] [dict get $groups constraint] [dict get $groups pulse] \
                 [list [dict create name passive kind passive] [dict create name leakage kind leakage]]]
+}
+
+namespace eval ::undac::characterise {
+    # Search kind and constrained edges of each constraint timing type.
+    variable constraint_kinds {
+        setup_rising         {setup {rise fall}}
+        hold_rising          {hold {rise fall}}
+        recovery_rising      {recovery {rise}}
+        removal_rising       {removal {rise}}
+        non_seq_setup_rising {nonseq_setup {rise}}
+        non_seq_hold_rising  {nonseq_hold {rise}}
+    }
 }
 
 # Runs that a unit is planned to take.
@@ -1242,6 +1695,7 @@ proc ::undac::characterise::planned_runs {description unit {seeded 0}} {
     variable constraints
     variable related_slews
     variable runs_per_point
+    variable constraint_kinds
     switch -- [dict get $unit kind] {
         delay {
             set rate [expr {[dict get $unit arc type] in {clear preset} ? "async" : "clocked"}]
@@ -1249,8 +1703,9 @@ proc ::undac::characterise::planned_runs {description unit {seeded 0}} {
         }
         constraint {
             set rate constraint
-            set edges [expr {[dict get $unit arc type] in {setup_rising hold_rising} ? 2 : 1}]
-            set points [expr {$edges * [llength $constraints] * [llength $related_slews]}]
+            set edges [llength [lindex [dict get $constraint_kinds [dict get $unit arc type]] 1]]
+            set sides [llength [arc_sides [dict get $unit arc]]]
+            set points [expr {$edges * $sides * [llength $constraints] * [llength $related_slews]}]
         }
         pulse {
             set rate pulse
@@ -1265,11 +1720,64 @@ proc ::undac::characterise::planned_runs {description unit {seeded 0}} {
             set rate leakage
             set points 12
         }
+        sequential {
+            set rate leakage
+            set points 1
+        }
     }
     if {$seeded && [dict exists $runs_per_point ${rate}_seeded]} {
         append rate _seeded
     }
     return [expr {int(ceil($points * [dict get $runs_per_point $rate]))}]
+}
+
+# Levels of the outputs with clear and preset both asserted, read from one
+# run, as the ff group's clear_preset_var1 and clear_preset_var2 (H or L).
+# An output between the rail margins is an error.
+proc ::undac::characterise::clear_preset_levels {context} {
+    variable rail_margin
+    set description [dict get $context description]
+    set cell [dict get $context cell]
+    set vdd [dict get $context vdd]
+    set starts [dict create]
+    set edges [dict create]
+    foreach pin [dict get $description inputs] {
+        dict set starts $pin 0
+        dict set edges $pin {}
+    }
+    set points [stimulus $context $starts $edges]
+    set measures [lmap output [dict get $description outputs] {
+        list $output [find_spec $output 1.9e-9]
+    }]
+    set values [run $context $points {} 2e-9 10e-12 $measures]
+    set states [dict get $description sequential states]
+    set levels [dict create]
+    foreach output [dict get $description outputs] {
+        set value [dict get $values $output]
+        if {$value > (1.0 - $rail_margin) * $vdd} {
+            set level H
+        } elseif {$value < $rail_margin * $vdd} {
+            set level L
+        } else {
+            error "undac: $cell $output is at $value V with clear and preset both asserted, between the rail margins"
+        }
+        set index [lsearch -exact $states [dict get $description functions $output]]
+        if {$index < 0} {
+            error "undac: $cell output $output is not a state of the ff group"
+        }
+        dict set levels clear_preset_var[expr {$index + 1}] $level
+    }
+    return $levels
+}
+
+# Larger of two tables point by point; either may be "".
+proc ::undac::characterise::table_max {first second} {
+    if {$first eq ""} {
+        return $second
+    }
+    return [lmap one $first two $second {
+        lmap a $one b $two {expr {max($a, $b)}}
+    }]
 }
 
 # Runs one unit and returns its results as {section key value ...}.
@@ -1279,11 +1787,16 @@ proc ::undac::characterise::run_unit {context unit} {
     variable constraints
     variable related_slews
     variable capacitance_slew
+    variable constraint_kinds
     set description [dict get $context description]
 
     switch -- [dict get $unit kind] {
+        sequential {
+            return [list sequential {} [clear_preset_levels $context]]
+        }
         delay {
             set arc [dict get $unit arc]
+            set context [with_roles $context $arc]
             set type [dict get $arc type]
             set pin [dict get $arc pin]
             set tables [dict create]
@@ -1304,58 +1817,76 @@ proc ::undac::characterise::run_unit {context unit} {
                     }
                 }
             }
-            return [list delay [list $pin [dict get $arc related] $type] $tables]
+            return [list delay [arc_key $arc] $tables]
         }
         constraint {
+            # Each side state of the arc gets its own tables, seeds and
+            # errors, and the table kept is the larger value point by
+            # point. With more than one side, the tables of each are kept
+            # beside it, so that the aged session seeds each side from its
+            # own fresh tables.
             set arc [dict get $unit arc]
-            switch -- [dict get $arc type] {
-                setup_rising    { set kind setup;    set edges {rise fall} }
-                hold_rising     { set kind hold;     set edges {rise fall} }
-                recovery_rising { set kind recovery; set edges {rise} }
-                removal_rising  { set kind removal;  set edges {rise} }
-            }
-            set key [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]]
+            lassign [dict get $constraint_kinds [dict get $arc type]] kind edges
+            set key [arc_key $arc]
             set fresh [fresh_tables $context $unit $key]
+            set fresh_sides [fresh_tables $context $unit $key sides]
+            set sides [arc_sides $arc]
             set tables [dict create]
-            foreach edge $edges {
-                set name ${edge}_constraint
-                set table [empty_table [llength $constraints] [llength $related_slews]]
-                set base [expr {[dict exists $fresh $name] ? [dict get $fresh $name] : ""}]
-                set errors [dict create]
-                foreach constrained $constraints row [lsearch -all $constraints *] {
-                    foreach related_slew $related_slews column [lsearch -all $related_slews *] {
-                        lassign [point_seed $table $row $column $base $errors $constraints $related_slews] \
-                            seed width class
-                        set value [constraint_point $context $kind $edge $constrained $related_slew \
-                                       $seed $width]
-                        if {$seed ne ""} {
-                            dict lappend errors $class [expr {$value - $seed}]
-                        }
-                        lset table $row $column $value
+            set per_side [dict create]
+            foreach side $sides index [lsearch -all $sides *] {
+                set run_context [with_roles $context $arc $side]
+                foreach edge $edges {
+                    set name ${edge}_constraint
+                    set table [empty_table [llength $constraints] [llength $related_slews]]
+                    if {[dict exists $fresh_sides $index $name]} {
+                        set base [dict get $fresh_sides $index $name]
+                    } elseif {[dict exists $fresh $name]} {
+                        set base [dict get $fresh $name]
+                    } else {
+                        set base ""
                     }
+                    set errors [dict create]
+                    foreach constrained $constraints row [lsearch -all $constraints *] {
+                        foreach related_slew $related_slews column [lsearch -all $related_slews *] {
+                            lassign [point_seed $table $row $column $base $errors $constraints $related_slews] \
+                                seed width class
+                            set value [constraint_point $run_context $kind $edge $constrained $related_slew \
+                                           $seed $width]
+                            if {$seed ne ""} {
+                                dict lappend errors $class [expr {$value - $seed}]
+                            }
+                            lset table $row $column $value
+                        }
+                    }
+                    dict set per_side $index $name $table
+                    dict set tables $name [table_max [expr {[dict exists $tables $name] ? [dict get $tables $name] : ""}] $table]
                 }
-                dict set tables $name $table
+            }
+            if {[llength $sides] > 1} {
+                return [list constraint $key $tables sides $key $per_side]
             }
             return [list constraint $key $tables]
         }
         pulse {
-            set pins [pins $context]
-            set pin [dict get $unit arc pin]
-            if {$pin eq [dict get $pins clock]} {
+            set arc [dict get $unit arc]
+            set context [with_roles $context $arc]
+            set roles [dict get $context roles]
+            set pin [dict get $arc pin]
+            if {$pin eq [dict get $roles clock]} {
                 set plan {rise_constraint 1 fall_constraint 0}
-            } elseif {$pin eq [dict get $pins clear]} {
+            } elseif {$pin eq [dict get $roles reset]} {
                 set plan {fall_constraint 0}
             } else {
                 error "undac: no pulse width plan for pin $pin"
             }
-            # A clear pulse is searched with the clock low and high and the
-            # wider kept. Each clock level keeps its own row, seeds and
-            # errors, and the rows are stored beside the table, so that the
-            # aged session seeds each level from its own fresh row.
-            set key [list $pin $pin min_pulse_width]
+            # An asynchronous pulse is searched with the clock low and high
+            # and the wider kept. Each clock level keeps its own row, seeds
+            # and errors, and the rows are stored beside the table, so that
+            # the aged session seeds each level from its own fresh row.
+            set key [arc_key $arc]
             set fresh [fresh_tables $context $unit $key]
             set fresh_sides [fresh_tables $context $unit $key sides]
-            set sides [expr {$pin eq [dict get $pins clear] ? {0 1} : {0}}]
+            set sides [expr {$pin eq [dict get $roles reset] ? {0 1} : {0}}]
             set tables [dict create]
             set rows [dict create]
             dict for {name level} $plan {
@@ -1394,8 +1925,9 @@ proc ::undac::characterise::run_unit {context unit} {
             foreach pin [dict get $description inputs] {
                 set rise_power {}
                 set fall_power {}
+                set pin_context [with_roles $context [passive_arc $description $pin]]
                 foreach slew $slews {
-                    set point [passive_point $context $pin $slew]
+                    set point [passive_point $pin_context $pin $slew]
                     lappend rise_power [dict get $point rise_power]
                     lappend fall_power [dict get $point fall_power]
                     if {$slew == $capacitance_slew} {
@@ -1403,7 +1935,8 @@ proc ::undac::characterise::run_unit {context unit} {
                             rise [dict get $point rise_capacitance] fall [dict get $point fall_capacitance]]
                     }
                 }
-                dict set passive $pin [list rise_power $rise_power fall_power $fall_power]
+                dict set passive $pin [list rise_power $rise_power fall_power $fall_power \
+                                           when [passive_when $pin_context $pin]]
             }
             if {[dict size $capacitance] != [llength [dict get $description inputs]]} {
                 error "undac: capacitance slew $capacitance_slew is not on the slew grid"
@@ -1411,6 +1944,7 @@ proc ::undac::characterise::run_unit {context unit} {
             return [list capacitance {} $capacitance passive {} $passive]
         }
         leakage {
+            set context [with_roles $context [resting_arc $description]]
             return [list leakage {} [leakage_states $context]]
         }
     }
@@ -1582,7 +2116,7 @@ proc ::undac::characterise::plan_units {context session store} {
 proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {session ""}} {
     set description [dict get $context description]
     set started [clock milliseconds]
-    set results [dict create delay {} constraint {} sides {} capacitance {} passive {} leakage {}]
+    set results [dict create sequential {} delay {} constraint {} sides {} capacitance {} passive {} leakage {}]
 
     if {$store ne ""} {
         set plan [plan_units $context $session $store]
@@ -1612,6 +2146,14 @@ proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {sessi
         report $progress "reused [llength $reused] of [llength $plan] units, [expr {[llength $plan] - [llength $reused]}] to run, about $planned runs"
     }
 
+    # A session may run as several parts, each its own ngspice process on
+    # the same store: a part runs the units it claims first, and part 0
+    # waits for the others' units and alone returns the whole results.
+    set part [expr {[dict exists $context part] ? [dict get $context part] : 0}]
+    set parts [expr {[dict exists $context parts] ? [dict get $context parts] : 1}]
+    set found [dict create]
+    set deferred {}
+
     set id [dict get $context id]
     set first [::undac::spice::runs $id]
     dict set context tick [list ::undac::characterise::tick $progress $started $first $planned]
@@ -1619,6 +2161,9 @@ proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {sessi
         lassign $row unit action stored
         if {$action eq "reuse"} {
             set pieces [dict get $stored result]
+        } elseif {$parts > 1 && ![claim $store $unit $part]} {
+            lappend deferred $unit
+            continue
         } else {
             set seed ""
             if {[seeded $context $unit]} {
@@ -1644,11 +2189,22 @@ proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {sessi
             }
             report $progress "[dict get $unit name] done, [status $started [expr {[::undac::spice::runs $id] - $first}] $planned]"
         }
-        foreach {section key value} $pieces {
-            if {$key eq ""} {
-                dict set results $section [dict merge [dict get $results $section] $value]
-            } else {
-                dict set results $section $key $value
+        dict set found [dict get $unit name] $pieces
+    }
+    if {$part == 0} {
+        foreach unit $deferred {
+            report $progress "[dict get $unit name]: waiting for another part"
+            dict set found [dict get $unit name] [dict get [wait_unit $context $session $store $unit] result]
+            lappend reused [dict get $unit name]
+        }
+        # merged in the order of the plan, as one whole session would
+        foreach row $plan {
+            foreach {section key value} [dict get $found [dict get [lindex $row 0] name]] {
+                if {$key eq ""} {
+                    dict set results $section [dict merge [dict get $results $section] $value]
+                } else {
+                    dict set results $section $key $value
+                }
             }
         }
     }
@@ -1657,6 +2213,39 @@ proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {sessi
     dict set results reused $reused
     dict set results seconds [expr {([clock milliseconds] - $started) / 1000}]
     return $results
+}
+
+# Claims UNIT of STORE for PART: 1 when the claim is made (or was made by
+# this part before), 0 when another part holds it. A claim is a file
+# created only if it does not exist, so two parts never both make it.
+proc ::undac::characterise::claim {store unit part} {
+    set path [unit_path $store $unit].claim
+    file mkdir $store
+    if {![catch {open $path {WRONLY CREAT EXCL}} handle]} {
+        puts $handle $part
+        close $handle
+        return 1
+    }
+    return [expr {[string trim [read_file $path]] eq $part}]
+}
+
+# The stored unit that another part of the session runs, once it is
+# there with this session's inputs. A part of the session that failed
+# (the flow then writes the file part_failed names) ends the wait with an
+# error.
+proc ::undac::characterise::wait_unit {context session store unit} {
+    set path [unit_path $store $unit]
+    set wanted [dict remove [unit_inputs $session $unit] seed]
+    while {1} {
+        set stored [load_unit $path]
+        if {$stored ne "" && [dict remove [dict get $stored inputs] seed] eq $wanted} {
+            return $stored
+        }
+        if {[dict exists $context part_failed] && [file exists [dict get $context part_failed]]} {
+            error "undac: unit [dict get $unit name] was left to a part of the session that failed"
+        }
+        after 1000
+    }
 }
 
 # Elapsed time, runs done over runs planned, and time left at the rate so
@@ -1807,35 +2396,47 @@ proc ::undac::characterise::off_grid_points {index_1 {index_2 ""}} {
 }
 
 # Searches every constraint and pulse table of RESULTS directly at the
-# off-grid points and compares the interpolated table value. Returns a
-# list of {arc table constrained related direct interpolated error_ps
-# bound_ps}.
+# off-grid points and compares the interpolated table value; an arc of
+# several side states is searched under each and the largest kept, as its
+# table was. Returns a list of {arc table constrained related direct
+# interpolated error_ps bound_ps}.
 proc ::undac::characterise::off_grid_check {context results} {
     variable constraints
     variable related_slews
+    variable constraint_kinds
+    set description [dict get $context description]
     set rows {}
-    dict for {arc tables} [dict get $results constraint] {
-        lassign $arc pin related_pin type
+    dict for {key tables} [dict get $results constraint] {
+        set arc [arc_entry $description $key]
+        set pin [dict get $arc pin]
+        set type [dict get $arc type]
         dict for {name table} $tables {
             set edge [lindex [split $name _] 0]
             if {$type eq "min_pulse_width"} {
+                set run_context [with_roles $context $arc]
                 set level [expr {$edge eq "rise" ? 1 : 0}]
                 set columns [lmap value $table {list $value $value}]
                 foreach point [lrange [off_grid_points $constraints] 0 end-2] {
                     set slew [lindex $point 0]
                     set expected [interpolate $constraints {0 1} $columns $slew 0.5]
-                    set direct [pulse_width $context $pin $level $slew $expected]
-                    lappend rows [row $arc $name $slew "" $direct $expected]
+                    set direct [pulse_width $run_context $pin $level $slew $expected]
+                    lappend rows [row $key $name $slew "" $direct $expected]
                 }
                 continue
             }
-            set kind [dict get {setup_rising setup hold_rising hold recovery_rising recovery
-                                removal_rising removal} $type]
+            set kind [lindex [dict get $constraint_kinds $type] 0]
             foreach point [off_grid_points $constraints $related_slews] {
                 lassign $point constrained clock_slew
                 set expected [interpolate $constraints $related_slews $table $constrained $clock_slew]
-                set direct [constraint_point $context $kind $edge $constrained $clock_slew $expected]
-                lappend rows [row $arc $name $constrained $clock_slew $direct $expected]
+                set direct ""
+                foreach side [arc_sides $arc] {
+                    set value [constraint_point [with_roles $context $arc $side] $kind $edge \
+                                   $constrained $clock_slew $expected]
+                    if {$direct eq "" || $value > $direct} {
+                        set direct $value
+                    }
+                }
+                lappend rows [row $key $name $constrained $clock_slew $direct $expected]
             }
         }
     }

@@ -268,25 +268,47 @@ proc ::undac::flow::check_request {cells corners labels root jobs {sessions 1}} 
     return
 }
 
+namespace eval ::undac::flow {
+    # A session of more planned runs than this is split into parts.
+    variable runs_per_part 3000
+}
+
+# Parts of a session of CELL: one per runs_per_part planned runs of its
+# units, at least one.
+proc ::undac::flow::parts {cell} {
+    variable runs_per_part
+    set description [::undac::cell::get $cell]
+    set planned 0
+    foreach unit [::undac::characterise::units $description] {
+        incr planned [::undac::characterise::planned_runs $description $unit]
+    }
+    return [expr {max(1, int(ceil(double($planned) / $runs_per_part)))}]
+}
+
 # Characterises every cell, corner and condition, one ngspice session
-# each, at most JOBS at once, each in its own run folder under ROOT.
+# each, at most JOBS at once, each in its own run folder under ROOT. A
+# session of many planned runs runs as parts, one ngspice process each in
+# a folder of its own, which share the session's store of units.
 proc ::undac::flow::characterize {cells corners labels root jobs} {
     check_request $cells $corners $labels $root $jobs
 
     # An aged session seeds its searches from the fresh session of the same
-    # cell and corner, so the fresh job is queued first and the aged one
-    # waits for its units only while it runs.
+    # cell and corner, so every fresh job is queued first and an aged one
+    # waits for its units only while the fresh session runs.
     set ordered [lsearch -all -inline -exact $labels fresh]
     lappend ordered {*}[lsearch -all -inline -not -exact $labels fresh]
     set queue {}
-    foreach cell $cells {
-        foreach corner $corners {
-            set fresh_folder [file normalize [file join $root run [view $corner fresh] $cell]]
-            foreach label $ordered {
+    variable remaining [dict create]
+    foreach label $ordered {
+        foreach cell $cells {
+            set parts [parts $cell]
+            foreach corner $corners {
+                set fresh_folder [file normalize [file join $root run [view $corner fresh] $cell]]
                 lassign [write_netlist $cell $corner $label $root] netlist shifts spec
                 set folder [file join $root run [view $corner $label] $cell]
                 file mkdir $folder
-                file delete [file join $folder session.end]
+                file delete [file join $folder session.end] [file join $folder part.failed]
+                file delete {*}[glob -nocomplain -directory [file join $folder units] *.claim]
                 set job [dict create cell $cell corner $corner condition $label \
                              netlist [file normalize $netlist] folder [file normalize $folder] \
                              results [file normalize [::undac::characterise::results_path $root $corner $label $cell]] \
@@ -299,11 +321,22 @@ proc ::undac::flow::characterize {cells corners labels root jobs} {
                     dict set job seed_end   [file join $fresh_folder session.end]
                     dict set job seed_wait  [expr {"fresh" in $labels}]
                 }
-                set job_file [file join $folder job.tcl]
-                set handle [open $job_file w]
-                puts $handle $job
-                close $handle
-                lappend queue [list $cell $corner $label $job_file]
+                dict set remaining [file normalize $folder] $parts
+                for {set part 0} {$part < $parts} {incr part} {
+                    # one part keeps the session's own folder and job file
+                    set name [expr {$parts == 1 ? "job.tcl" : "job_$part.tcl"}]
+                    set run_folder [expr {$parts == 1 ? $folder : [file join $folder part_$part]}]
+                    dict set job part $part
+                    dict set job parts $parts
+                    dict set job run_folder [file normalize $run_folder]
+                    dict set job part_failed [file normalize [file join $folder part.failed]]
+                    set job_file [file join $folder $name]
+                    set handle [open $job_file w]
+                    puts $handle $job
+                    close $handle
+                    set title [expr {$parts == 1 ? $label : "$label part [expr {$part + 1}]/$parts"}]
+                    lappend queue [list $cell $corner $title $job_file]
+                }
             }
         }
     }
@@ -355,12 +388,22 @@ proc ::undac::flow::worker_output {pipe total} {
     set code [catch {close $pipe} message]
     dict unset running $pipe
 
-    # the end of a session, whatever its outcome, releases the sessions
-    # that wait for its units
-    close [open [file join $folder session.end] w]
+    # A failed part ends the wait of part 0 for its units, and the end of
+    # a session's last part, whatever its outcome, releases the sessions
+    # that wait for its units.
+    variable remaining
+    set failed [expr {$code || ![string match "done *" $last]}]
+    if {$failed} {
+        close [open [file join $folder part.failed] w]
+    }
+    set key [file normalize $folder]
+    dict incr remaining $key -1
+    if {[dict get $remaining $key] <= 0} {
+        close [open [file join $folder session.end] w]
+    }
     set minutes [format %.1f [expr {([clock seconds] - $started) / 60.0}]]
     set done [expr {$finished + 1}]
-    if {$code || ![string match "done *" $last]} {
+    if {$failed} {
         lappend failures "$cell $corner $label: $last $message"
         puts "\[$done/$total\] $cell $corner $label FAILED after $minutes min: $last"
     } else {

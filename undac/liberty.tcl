@@ -155,6 +155,15 @@ proc ::undac::liberty::check_complete {path cell results} {
         }
     }
 
+    # every described arc has its tables
+    foreach arc [dict get $description arcs] {
+        set key [::undac::characterise::arc_key $arc]
+        set section [expr {[dict get $arc type] in {rising_edge falling_edge clear preset} ? "delay" : "constraint"}]
+        if {![dict exists $results $section $key]} {
+            error "$prefix has no tables of arc '[join $key { }]'"
+        }
+    }
+
     foreach pin [dict get $description inputs] {
         foreach edge {rise fall} {
             if {[catch {dict get $results capacitance $pin $edge} value]} {
@@ -529,6 +538,11 @@ proc ::undac::liberty::cell_text {cell corner results} {
             lappend lines "      $attribute : \"[dict get $sequential $attribute]\";"
         }
     }
+    # levels with clear and preset both asserted, as the session's run
+    # read them
+    foreach {attribute value} [clear_preset $cell $description $results] {
+        lappend lines "      $attribute : \"$value\";"
+    }
     lappend lines "    \}"
 
     # outputs
@@ -546,11 +560,12 @@ proc ::undac::liberty::cell_text {cell corner results} {
             if {$arc_pin ne $pin} {
                 continue
             }
-            set sense [arc_sense $description $pin $related $type]
+            set entry [::undac::characterise::arc_entry $description $arc]
             lappend lines \
                 "      timing () \{" \
                 "        related_pin : \"$related\";" \
-                "        timing_sense : $sense;" \
+                {*}[condition_lines $entry] \
+                "        timing_sense : [dict get $entry sense];" \
                 "        timing_type : $type;"
             foreach table {cell_rise rise_transition cell_fall fall_transition} {
                 if {[dict exists $tables $table]} {
@@ -566,12 +581,17 @@ proc ::undac::liberty::cell_text {cell corner results} {
                                                 [dict get $tables $table]]
                 }
             }
-            lappend energies $related $power_lines
+            set when [expr {[dict exists $entry when] ? [dict get $entry when] : ""}]
+            lappend energies $related $when $power_lines
         }
-        foreach {related power_lines} $energies {
+        foreach {related when power_lines} $energies {
             lappend lines \
                 "      internal_power () \{" \
-                "        related_pin : \"$related\";" \
+                "        related_pin : \"$related\";"
+            if {$when ne ""} {
+                lappend lines "        when : \"$when\";"
+            }
+            lappend lines \
                 "        related_pg_pin : $power;" \
                 {*}$power_lines \
                 "      \}"
@@ -613,8 +633,11 @@ proc ::undac::liberty::cell_text {cell corner results} {
             lappend lines "      \}"
         }
         set passive [dict get $results passive $pin]
+        lappend lines "      internal_power () \{"
+        if {[dict exists $passive when] && [dict get $passive when] ne ""} {
+            lappend lines "        when : \"[dict get $passive when]\";"
+        }
         lappend lines \
-            "      internal_power () \{" \
             "        related_pg_pin : $power;" \
             {*}[table_lines "        " rise_power [dict get $templates passive] [dict get $passive rise_power]] \
             {*}[table_lines "        " fall_power [dict get $templates passive] [dict get $passive fall_power]] \
@@ -625,14 +648,38 @@ proc ::undac::liberty::cell_text {cell corner results} {
     return [join $lines \n]
 }
 
-proc ::undac::liberty::arc_sense {description pin related type} {
-    foreach arc [dict get $description arcs] {
-        if {[dict get $arc pin] eq $pin && [dict get $arc related] eq $related
-            && [dict get $arc type] eq $type} {
-            return [dict get $arc sense]
+# when and sdf_cond lines of an arc entry that has them.
+proc ::undac::liberty::condition_lines {entry} {
+    set lines {}
+    foreach attribute {when sdf_cond} {
+        if {[dict exists $entry $attribute] && [dict get $entry $attribute] ne ""} {
+            lappend lines "        $attribute : \"[dict get $entry $attribute]\";"
         }
     }
-    error "undac: [dict get $description name] has no arc $related to $pin $type"
+    return $lines
+}
+
+# clear_preset_var1 and 2 of a cell with clear and preset, from the
+# results' sequential section, which must agree with the description
+# (the duty walk reads the description's). Empty for other cells.
+proc ::undac::liberty::clear_preset {cell description results} {
+    set sequential [dict get $description sequential]
+    if {![dict exists $sequential clear] || ![dict exists $sequential preset]} {
+        return {}
+    }
+    set pairs {}
+    foreach attribute {clear_preset_var1 clear_preset_var2} {
+        if {![dict exists $results sequential $attribute]} {
+            error "undac: results of $cell hold no $attribute read with clear and preset both asserted"
+        }
+        set measured [dict get $results sequential $attribute]
+        if {![dict exists $sequential $attribute] || [dict get $sequential $attribute] ne $measured} {
+            error "undac: $cell $attribute read from the run is '$measured', the description gives\
+                   '[expr {[dict exists $sequential $attribute] ? [dict get $sequential $attribute] : {}}]'"
+        }
+        lappend pairs $attribute $measured
+    }
+    return $pairs
 }
 
 # Arc set of a written cell as sorted {pin related_pin timing_type

@@ -13,10 +13,14 @@ set handle [open [lindex $argv 0] r]
 set job [read $handle]
 close $handle
 
+# A part of a session runs ngspice in its own folder, on the session's
+# store of units, and only part 0 writes the results.
+set run_folder [expr {[dict exists $job run_folder] ? [dict get $job run_folder] : [dict get $job folder]}]
+set part [expr {[dict exists $job part] ? [dict get $job part] : 0}]
 set code [catch {
     set context [::undac::characterise::open_context [dict get $job cell] [dict get $job corner] \
-                     [dict get $job condition] [dict get $job netlist] [dict get $job folder]]
-    foreach key {seed_store seed_end seed_wait} {
+                     [dict get $job condition] [dict get $job netlist] $run_folder]
+    foreach key {seed_store seed_end seed_wait part parts part_failed} {
         if {[dict exists $job $key]} {
             dict set context $key [dict get $job $key]
         }
@@ -26,7 +30,9 @@ set code [catch {
     set store [file join [dict get $job folder] units]
     set results [::undac::characterise::cell_tables $context progress $store $session]
     ::undac::spice::close_session [dict get $context id]
-    ::undac::characterise::save_results [dict get $job results] [dict get $job meta] $results
+    if {$part == 0} {
+        ::undac::characterise::save_results [dict get $job results] [dict get $job meta] $results
+    }
 } message]
 if {$code} {
     puts "error $message"
