@@ -111,11 +111,18 @@ library: deps
 	    write_aged_liberty -corner $(CORNER) -condition 'fresh aged10y' -cells '$(LIBRARY_CELLS)' \
 	        -root $(BUILD) -folder liberty/$(CORNER) -run "$(LIBRARY_RUN)"
 	$(STA) $(BUILD)/library.tcl
-	@mkdir -p $(BUILD)/offgrid
-	@for cell in $(LIBRARY_CELLS); do for condition in fresh aged10y; do echo "$$cell $$condition"; done; done | \
-	    xargs -P $(JOBS) -L 1 sh -c '$(TCLSH) scripts/offgrid.tcl -cell $$0 -corner $(CORNER) -condition $$1 \
-	        -root $(BUILD) > $(BUILD)/offgrid/$$0_$$1.log 2>&1; status=$$?; tail -n 1 $(BUILD)/offgrid/$$0_$$1.log; \
-	        exit $$status'
+	@rm -rf $(BUILD)/offgrid; mkdir -p $(BUILD)/offgrid
+	@$(TCLSH) scripts/offgrid.tcl -plan '$(LIBRARY_CELLS)' | \
+	    xargs -P $(JOBS) -L 1 sh -c 'log=$(BUILD)/offgrid/$$0_$$1_$$(echo $$2 | tr / _).log; \
+	        $(TCLSH) scripts/offgrid.tcl -cell $$0 -corner $(CORNER) -condition $$1 -part $$2 \
+	        -root $(BUILD) > $$log 2>&1; status=$$?; tail -n 1 $$log; exit $$status'
+	@for cell in $(LIBRARY_CELLS); do for condition in fresh aged10y; do \
+	    if [ "$$($(TCLSH) scripts/offgrid.tcl -plan $$cell | head -n 1 | cut -d' ' -f3)" != all ]; then \
+	        $(TCLSH) scripts/offgrid.tcl -cell $$cell -corner $(CORNER) -condition $$condition -root $(BUILD) \
+	            -assemble 1 > $(BUILD)/offgrid/$${cell}_$${condition}.log 2>&1 || \
+	            { tail -n 3 $(BUILD)/offgrid/$${cell}_$${condition}.log; exit 1; }; \
+	        tail -n 1 $(BUILD)/offgrid/$${cell}_$${condition}.log; \
+	    fi; done; done
 	cp $(foreach cell,$(LIBRARY_CELLS),$(BUILD)/reports/offgrid_$(cell)_$(CORNER)*.md) reports/
 	signoff run signoff/undac_$(CORNER).toml
 	$(TCLSH) scripts/library_report.tcl -corner $(CORNER) -cells '$(LIBRARY_CELLS)' -root $(BUILD) \

@@ -56,4 +56,17 @@ define sg13g2_sdfbbp_1 {
 
     # arcs of the kit's Liberty that are not written, with the reason
     kit_differences {}
+
+    # arcs that the sessions run but the writer leaves out, because their
+    # tables miss the bound between grid points (5% or 2 ps), with the
+    # error that make library measured (sessions of commit 51c6053)
+    withheld {
+        {SET_B CLK recovery_rising} {table above the direct search by 16.88 ps against a 3.15 ps bound at
+            0.8897 ns on both pins, fresh, and 16.25 ps against 3.64 ps aged10y; also at 1.8852 ns and
+            2.1962 ns (16.88 ps against 9.69 ps fresh, 18.13 ps against 11.69 ps aged10y): the recovery
+            bends upward with the SET_B slew above 0.5 ns, more than the constrained-pin index follows}
+        {CLK CLK min_pulse_width} {rise_constraint above the direct search by 8.75 ps against a 5.17 ps
+            bound (fresh) and 5.35 ps (aged10y) at 0.0593 ns: the high pulse width dips between the first
+            two index points}
+    }
 }

@@ -255,8 +255,11 @@ of these changes found the five faults below.
        (``delay_share`` in undac/characterise.tcl). Removal keeps a 0.5 ns
        tail, which a reduced-grid comparison showed to be needed (Undac
        characterisation of sequentials, section 2). Tests ``window_*`` in
-       tests/test_seeds.tcl. The test on sg13g2_sdfbbp_1 at
-       slow_1p08V_125C is not built yet, because that cell has no sessions.
+       tests/test_seeds.tcl. On sg13g2_sdfbbp_1 at slow_1p08V_125C, tests
+       ``slow_setup_brackets`` and ``slow_reference_delay`` in
+       tests/test_sdfbbp.tcl find a D setup at 18.6 ps on both pins with
+       the window scaled by a reference delay above 0.3 ns; no session of
+       that corner has been run.
    * - DR12
      - If the aged sample session waits for the whole fresh session, the two
        run in series and CI rises from 26 to 30 minutes to 40 to 44 minutes
@@ -323,5 +326,10 @@ of these changes found the five faults below.
      - The arc keys of the kit reader and of the written cells include
        ``when`` (tests ``kit.liberty.arcs_when`` in tests/test_kit.tcl and
        ``arc_keys_*`` in tests/test_cell.tcl, for every cell with arcs).
+       sg13g2_sdfbbp_1 is written with both CLK to Q and Q_N groups, one
+       with ``when : "SCE"``, and the SET_B to RESET_B
+       ``non_seq_setup_rising`` and ``non_seq_hold_rising`` groups
+       (``arc_keys_sg13g2_sdfbbp_1``, and sign-off's liberty check of the
+       typical library).
        The mixed-design flow that fails on warning 1111 is not built yet,
        because the timed-path cross-check is not built.

@@ -40,6 +40,33 @@ proc fail {message} {
     exit 1
 }
 
+# Runs and seconds of the units that CELL's description plans, by kind of
+# unit (a delay arc, a constraint arc, a pulse width, and the rest), with
+# the costliest unit of each kind. A planned unit that is not stored is
+# an error.
+proc unit_kinds {folder cell} {
+    set kinds [dict create]
+    foreach unit [::undac::characterise::units [::undac::cell::get $cell]] {
+        set kind [dict get $unit kind]
+        if {$kind ni {delay constraint pulse}} {
+            set kind other
+        }
+        set path [::undac::characterise::unit_path $folder $unit]
+        set stored [::undac::characterise::load_unit $path]
+        if {$stored eq ""} {
+            error "undac: unit '[dict get $unit name]' of $cell is not stored in $folder"
+        }
+        foreach key {runs seconds} {
+            dict set kinds $kind $key [expr {([dict exists $kinds $kind $key] ? [dict get $kinds $kind $key] : 0)
+                                              + [dict get $stored $key]}]
+        }
+        if {![dict exists $kinds $kind top] || [dict get $stored runs] > [lindex [dict get $kinds $kind top] 1]} {
+            dict set kinds $kind top [list [dict get $unit name] [dict get $stored runs]]
+        }
+    }
+    return $kinds
+}
+
 # ------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------
@@ -74,6 +101,7 @@ if {[catch {
 
     # sessions
     set rows [dict create]
+    set kinds [dict create]
     set specs [dict create]
     set results_paths {}
     foreach cell $cells {
@@ -84,6 +112,7 @@ if {[catch {
             lappend results_paths $path
             dict set specs $cell $condition [::undac::report::results_spec $results $path $cell $corner $condition]
             set units [::undac::report::unit_totals [file join $root run $view $cell units]]
+            dict set kinds $cell $condition [unit_kinds [file join $root run $view $cell units] $cell]
             if {![dict exists $worst $cell $view]} {
                 error "undac: sign-off report $report_path has no delay or slew item of $cell at $view"
             }
@@ -185,12 +214,56 @@ foreach cell $cells {
                            [dict get $report verdict]]
     }
 }
+set withheld_lines {}
+foreach cell $cells {
+    set description [::undac::cell::get $cell]
+    if {[dict exists $description withheld]} {
+        dict for {key reason} [dict get $description withheld] {
+            lappend withheld_lines "- $cell [join $key]: [regsub -all {\s+} $reason { }]"
+        }
+    }
+}
+if {[llength $withheld_lines]} {
+    lappend lines "" "The arcs below are run in the sessions but withheld from the written library, because\
+        their tables miss a bound; each is listed with its error as its cell's description gives it." "" \
+        {*}$withheld_lines
+}
+lappend lines ""
+
+# ------------------------------------------------------------------
+# Where the runs go
+# ------------------------------------------------------------------
+lappend lines "## 3. Where the runs go" "" \
+    "The runs and core minutes of each session are split below by the kind of unit that the cell's\
+     description plans: delay arcs, constraint arcs (setup, hold, recovery, removal and the checks\
+     between asynchronous pins), pulse widths, and the rest (pin capacitance and passive energy,\
+     leakage, and the levels read at the start of a session). The costliest unit of each kind is named\
+     with its runs. Units stored in the folder that the description no longer plans are not counted\
+     here; where the totals of section 2 differ, such units are there." "" \
+    "| cell | condition | delay | constraint | pulse | other | costliest constraint unit |" \
+    "|---|---|---|---|---|---|---|"
+foreach cell $cells {
+    foreach condition $conditions {
+        set split [dict get $kinds $cell $condition]
+        set cells_text {}
+        foreach kind {delay constraint pulse other} {
+            if {[dict exists $split $kind]} {
+                lappend cells_text [format "%d runs, %.1f min" [dict get $split $kind runs] \
+                                        [expr {[dict get $split $kind seconds] / 60.0}]]
+            } else {
+                lappend cells_text "-"
+            }
+        }
+        set top [expr {[dict exists $split constraint top] ? [format "%s (%d runs)" {*}[dict get $split constraint top]] : "-"}]
+        lappend lines "| $cell | $condition | [join $cells_text { | }] | $top |"
+    }
+}
 lappend lines ""
 
 # ------------------------------------------------------------------
 # Corner median
 # ------------------------------------------------------------------
-lappend lines "## 3. Kit median of the corner" "" \
+lappend lines "## 4. Kit median of the corner" "" \
     [format "Over the delay and slew entries of every cell, the kit median error at %s is %.2f %%, and\
              sign-off reports %.2f %% as kit_median_error_%s_plain_pct. The first is computed by this report\
              from the reference table that sign-off writes, the second inside sign-off, and the report is\

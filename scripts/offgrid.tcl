@@ -1,6 +1,10 @@
 # ------------------------------------------------------------------
 # offgrid.tcl : constraints searched directly between grid points
 # ------------------------------------------------------------------
+# A cell whose session runs in parts (undac::flow::parts) is searched in
+# as many parts, each over every so-many constraint arc in one ngspice
+# process, which store their rows; -assemble then writes the report from
+# all of them. -plan prints the runs that a library needs.
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require undac
 
@@ -9,22 +13,88 @@ array set option [::undac::script_options $argv {
     {corner    typ_1p20V_25C  "corner"}
     {condition fresh          "condition"}
     {root      build          "build folder"}
+    {part      all            "part K/N of the cell's arcs, or all"}
+    {assemble  0              "1: write the report from the rows of every part"}
+    {plan      ""             "cells: print 'cell condition part' for each run they need, and stop"}
 } scripts/offgrid.tcl]
+
+if {$option(plan) ne ""} {
+    foreach cell $option(plan) {
+        set parts [::undac::flow::parts $cell]
+        foreach condition {fresh aged10y} {
+            for {set part 0} {$part < $parts} {incr part} {
+                puts "$cell $condition [expr {$parts == 1 ? "all" : "$part/$parts"}]"
+            }
+        }
+    }
+    exit 0
+}
 
 set cell $option(cell)
 set corner $option(corner)
 set condition $option(condition)
-set results [::undac::characterise::load_results \
-                 [::undac::characterise::results_path $option(root) $corner $condition $cell]]
-set netlist [::undac::flow::netlist_path $option(root) $corner $condition $cell]
-if {![file exists $netlist]} {
-    puts "off-grid check FAILED: netlist $netlist is missing"
-    exit 1
+set view [::undac::flow::view $corner $condition]
+set store [file join $option(root) offgrid $view $cell]
+proc rows_path {store part parts} {
+    return [file join $store rows_${part}_of_$parts.tcl]
 }
-set folder [file join $option(root) run offgrid [::undac::flow::view $corner $condition] $cell]
-set context [::undac::characterise::open_context $cell $corner $condition $netlist $folder]
-set rows [::undac::characterise::off_grid_check $context $results]
-::undac::spice::close_session [dict get $context id]
+
+set results_path [::undac::characterise::results_path $option(root) $corner $condition $cell]
+if {$option(assemble)} {
+    # the rows of every part, in the order of the parts, each searched on
+    # the results file as it is now
+    set parts [::undac::flow::parts $cell]
+    set digest [::undac::digest::single $results_path]
+    set rows {}
+    for {set part 0} {$part < $parts} {incr part} {
+        set path [rows_path $store $part $parts]
+        if {![file exists $path]} {
+            puts "off-grid check FAILED: part $part of $parts of $cell $view has no rows ($path)"
+            exit 1
+        }
+        set stored [::undac::characterise::read_dict $path "off-grid rows" {results rows} ""]
+        if {[dict get $stored results] ne $digest} {
+            puts "off-grid check FAILED: the rows of part $part of $parts of $cell $view were searched on other results"
+            exit 1
+        }
+        lappend rows {*}[dict get $stored rows]
+    }
+} else {
+    set results [::undac::characterise::load_results $results_path]
+    # withheld arcs are not in the written library, so not searched
+    set description [::undac::cell::get $cell]
+    dict set results constraint [dict filter [dict get $results constraint] script {key tables} {
+        expr {![::undac::liberty::withheld $description $key]}
+    }]
+    if {$option(part) ne "all"} {
+        if {![regexp {^(\d+)/(\d+)$} $option(part) -> part parts] || $part >= $parts} {
+            puts "off-grid check FAILED: -part '$option(part)' is not K/N with K below N"
+            exit 1
+        }
+        set index 0
+        dict set results constraint [dict filter [dict get $results constraint] script {key tables} {
+            expr {[incr index] % $parts == ($part + 1) % $parts}
+        }]
+    }
+    set netlist [::undac::flow::netlist_path $option(root) $corner $condition $cell]
+    if {![file exists $netlist]} {
+        puts "off-grid check FAILED: netlist $netlist is missing"
+        exit 1
+    }
+    set folder [file join $option(root) run offgrid $view $cell]
+    if {$option(part) ne "all"} {
+        set folder [file join $folder part_$part]
+    }
+    set context [::undac::characterise::open_context $cell $corner $condition $netlist $folder]
+    set rows [::undac::characterise::off_grid_check $context $results]
+    ::undac::spice::close_session [dict get $context id]
+    if {$option(part) ne "all"} {
+        ::undac::characterise::write_dict [rows_path $store $part $parts] "off-grid rows of $cell $view" \
+            [dict create results [::undac::digest::single $results_path] rows $rows]
+        puts "off-grid constraints of $cell $view, part $option(part): [llength $rows] points searched"
+        exit 0
+    }
+}
 
 set misses 0
 set lines [list "| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |" \
@@ -45,12 +115,21 @@ file mkdir [file dirname $out]
 set handle [open $out.partial w]
 set source [::undac::report::source_state]
 puts $handle "# Constraints between grid points, $cell [::undac::flow::view $corner $condition]\n"
-puts $handle "Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell $cell -corner $corner -condition $condition` on\
+set command "tclsh scripts/offgrid.tcl -cell $cell -corner $corner -condition $condition"
+if {$option(assemble)} {
+    set command "$command -part K/$parts for each K, then -assemble 1"
+}
+puts $handle "Written by scripts/offgrid.tcl. Run: `$command` on\
               [clock format [clock seconds] -format %Y-%m-%d -gmt 1], $source.\
               Each row is a constraint searched directly at off-grid slews and the\
               bilinear value of the written table there. The bound is 5% of the\
               direct value or 2 ps, whichever is larger.\n"
 puts $handle [join $lines \n]
+set description [::undac::cell::get $cell]
+if {[dict exists $description withheld] && [dict size [dict get $description withheld]]} {
+    puts $handle "\nWithheld from the written library and not searched here, with the error measured when they\
+                  were withheld (the cell description gives it in full): [join [lmap key [dict keys [dict get $description withheld]] {join $key}] {, }]."
+}
 close $handle
 file rename -force $out.partial $out
 puts [join $lines \n]

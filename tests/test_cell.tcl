@@ -34,6 +34,19 @@ namespace eval ::test_cell {
 namespace eval ::test_cell {
     foreach name [::undac::cell::names] {
         set listed [dict get [::undac::cell::get $name] kit_differences]
+        # a withheld arc is a listed difference of the written cell
+        set description [::undac::cell::get $name]
+        if {[dict exists $description withheld]} {
+            foreach kit_arc [::undac::kit::liberty_arcs $name typ_1p20V_25C] {
+                set key [lrange $kit_arc 0 2]
+                if {[lindex $kit_arc 4] ne ""} {
+                    lappend key [lindex $kit_arc 4]
+                }
+                if {[::undac::liberty::withheld $description $key]} {
+                    dict set listed $kit_arc [dict get $description withheld $key]
+                }
+            }
+        }
         if {[llength [dict get [::undac::cell::get $name] arcs]] == 0} {
             continue
         }

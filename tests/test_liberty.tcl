@@ -437,6 +437,24 @@ namespace eval ::test_liberty {
         ::undac::liberty::write $corner fresh [list $cell] $finite_root $finite_out run
     } -error "undac: results file $finite_results: $cell has no tables of arc 'RESET_B CLK removal_rising'"
     test missing_arc_not_written {file exists $finite_out} 0
+
+    # a withheld arc is run and stored but not written
+    test withheld_not_written {
+        set kept [::undac::cell::get $cell]
+        dict set ::undac::cell::cells $cell withheld {{RESET_B CLK removal_rising} {made up for the test}}
+        save $finite_root $cell $corner fresh $clean
+        set code [catch {::undac::liberty::write $corner fresh [list $cell] $finite_root $finite_out run} message]
+        set arcs [::undac::liberty::arcs $cell]
+        dict set ::undac::cell::cells $cell $kept
+        set text [read_text $finite_out]
+        file delete $finite_out
+        list $code [regexp {timing_type : removal_rising;} $text] [regexp {timing_type : recovery_rising;} $text] \
+            [lsearch -all -inline -index 2 $arcs removal_rising]
+    } {0 0 1 {}}
+    test withheld_other_arc {
+        ::undac::liberty::withheld [dict create withheld {{RESET_B CLK removal_rising} why}] {RESET_B CLK recovery_rising}
+    } 0
+    test withheld_none {::undac::liberty::withheld [::undac::cell::get $cell] {RESET_B CLK removal_rising}} 0
     test nonfinite_capacitance {planted [list capacitance D fall] Inf} \
         -error "undac: results file $finite_results: $cell capacitance of D fall has 'Inf', not a finite number"
     test missing_capacitance {planted [list capacitance CLK] {rise 0.002}} \

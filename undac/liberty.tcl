@@ -557,7 +557,7 @@ proc ::undac::liberty::cell_text {cell corner results} {
         set energies {}
         dict for {arc tables} [dict get $results delay] {
             lassign $arc arc_pin related type
-            if {$arc_pin ne $pin} {
+            if {$arc_pin ne $pin || [withheld $description $arc]} {
                 continue
             }
             set entry [::undac::characterise::arc_entry $description $arc]
@@ -616,7 +616,7 @@ proc ::undac::liberty::cell_text {cell corner results} {
             "      fall_capacitance : [format %.6g $fall];"
         dict for {arc tables} [dict get $results constraint] {
             lassign $arc arc_pin related type
-            if {$arc_pin ne $pin} {
+            if {$arc_pin ne $pin || [withheld $description $arc]} {
                 continue
             }
             set template [expr {$type eq "min_pulse_width" ? [dict get $templates pulse] \
@@ -682,12 +682,23 @@ proc ::undac::liberty::clear_preset {cell description results} {
     return $pairs
 }
 
+# Whether the arc of results key KEY is withheld from the written library:
+# the description runs it, but lists it under `withheld` with the reason,
+# because its tables miss a bound.
+proc ::undac::liberty::withheld {description key} {
+    return [expr {[dict exists $description withheld] && [dict exists [dict get $description withheld] $key]}]
+}
+
 # Arc set of a written cell as sorted {pin related_pin timing_type
-# timing_sense when}, for comparison with the kit's.
+# timing_sense when}, for comparison with the kit's. Withheld arcs are not
+# written, so they are left out.
 proc ::undac::liberty::arcs {cell} {
     set description [::undac::cell::get $cell]
     set arcs {}
     foreach arc [dict get $description arcs] {
+        if {[withheld $description [::undac::characterise::arc_key $arc]]} {
+            continue
+        }
         set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
         lappend arcs [list [dict get $arc pin] [dict get $arc related] \
                           [dict get $arc type] [dict get $arc sense] $when]

@@ -33,7 +33,9 @@ The device model is also available as OpenSTA commands once the package is loade
 | characterize_cells | runs the sessions of cells, corners and conditions                                           |
 | write_aged_liberty | writes the Liberty of a corner and one or more conditions from the results                   |
 
-`make library CORNER=typ_1p20V_25C` characterises every described cell that has arcs, writes `liberty/typ_1p20V_25C/`, signs it off with `signoff/undac_typ_1p20V_25C.toml` and writes `reports/library_typ_1p20V_25C.md`. The library is committed, and `make library-check` (part of `make check`) holds it to the netlists written afresh.
+`make library CORNER=typ_1p20V_25C` characterises every described cell that has arcs, writes `liberty/typ_1p20V_25C/`, searches every constraint table between grid points, signs it off with `signoff/undac_typ_1p20V_25C.toml` and writes `reports/library_typ_1p20V_25C.md`. A session of more than 3000 planned runs (sg13g2_sdfbbp_1) runs in parts, one ngspice process each on a shared store of finished arcs, and so does its off-grid search; `JOBS` sets how many processes run at once. The library is committed, and `make library-check` (part of `make check`) holds it to the netlists written afresh.
+
+`make side-states` runs every legal side state of the delay arcs of sg13g2_sdfbbp_1 at one grid point and fails when a description does not hold the slowest; its report is `reports/side_states_typ_1p20V_25C.md`.
 
 `make study` runs the drain-current study of the shift source, and `make duty` the stress duty of every pMOS of the six cells at their default probabilities. Both write their reports to `reports/`.
 

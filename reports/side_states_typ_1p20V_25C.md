@@ -1,6 +1,6 @@
 # Side states of the delay arcs, typ_1p20V_25C fresh
 
-Written by scripts/side_states.tcl. Run: `tclsh scripts/side_states.tcl ` on 2026-12-20, commit 4bc2ade, with uncommitted changes in the working tree. Every legal side state of each delay arc is run at one grid point, input slew 0.3294 ns and load 0.0234 pF. A state is legal when the next state follows the moved data pin, the arc's when condition holds and the other asynchronous pin is inactive; an asynchronous arc's runs search both clock levels themselves. The slowest state is that of the largest sum of the arc's delays.
+Written by scripts/side_states.tcl. Run: `make side-states` on 2026-12-20, commit 51c6053. Every legal side state of each delay arc is run at one grid point, input slew 0.3294 ns and load 0.0234 pF. A state is legal when the next state follows the moved data pin, the arc's when condition holds and the other asynchronous pin is inactive; an asynchronous arc's runs search both clock levels themselves. The slowest state is that of the largest sum of the arc's delays.
 
 ## sg13g2_sdfbbp_1
 
