@@ -365,3 +365,37 @@ setup value earlier, it ends cleared).
 the levels inverted: the cell holds 0 before SET_B is asserted, and
 removal holds Q within 10% of VDD.
 
+**Sessions in parts.** A session of more than 3000 planned runs runs as
+parts, one ngspice process each in a folder of its own. The parts share
+the session's store of units: each claims the next unit that no part has
+claimed (a claim file created only where none exists), and part 0 waits
+for the others' units and writes the results in the order of the plan. A
+part that fails ends part 0's wait with an error. The off-grid search of
+such a cell runs in as many parts, each over every third constraint arc,
+and is assembled only from rows searched on the results file as it is.
+
+**Results at typ_1p20V_25C.** ``make library`` ran the sessions of commit
+51c6053 on six cores on 2026-12-20 (sg13g2_sdfbbp_1 in three parts per
+condition, 52.4 min wall for all ten processes); the Liberty writing,
+off-grid search, sign-off and report were then run at commit db91bfe
+(reports/library_typ_1p20V_25C.md). sg13g2_sdfbbp_1 took 8119 runs and
+82.1 core minutes fresh and 6500 runs and 83.3 core minutes aged, about
+four times a sg13g2_dfrbp_1 session (2750 runs, 21.3 core minutes
+fresh): its constraint arcs take 59 of the 82 minutes (SCE setup and hold
+are searched under two side states each), and each of its runs takes
+about 1.3 times as long as one of sg13g2_dfrbp_1. Sign-off passed with
+its kit median error at 2.69% (corner 2.53%), its worst delay or slew
+error at -1.04 ps (-2.51%) fresh and +11.41 ps (+2.73%) aged. Sign-off
+does not simulate the ``non_seq`` checks (its note: entry types that are
+not simulated), so the direct runs of tests/test_sdfbbp.tcl stand in
+for them. The off-grid search found 148 points of 20 constraint and
+pulse tables within their bounds at each condition (worst 4.38 of
+6.45 ps fresh, RESET_B recovery at 1.8852 and 2.1962 ns; 3.13 of 3.80 ps
+aged, SET_B removal at 0.8897 ns on both pins). Two arcs missed in the
+first search and are withheld from the written library, with the error
+in the cell description: SET_B recovery, whose table lay 16 to 18 ps
+above the direct search at 0.8897 ns and between 1.8852 and 2.1962 ns,
+because the recovery bends upward with the SET_B slew above 0.5 ns; and
+the CLK high pulse width, 8.75 ps above at 0.0593 ns, where it dips
+between the first two index points.
+

@@ -230,9 +230,18 @@ namespace eval ::test_library_report {
             set path [::undac::characterise::results_path [file join $demo root] $view $condition $cell]
             ::undac::characterise::save_results $path $meta {delay {} constraint {} capacitance {} passive {} leakage {}}
             file mtime $path [expr {[clock seconds] - 10}]
+            # every unit that the description plans, 600 runs and 20 min in
+            # all; among the constraint units the greater comes second once
+            # (hold after setup) and first once (recovery before removal)
             set units [file join $demo root run [::undac::flow::view $view $condition] $cell units]
-            unit $units clocked_Q 120 300
-            unit $units setup_D 480 900
+            set runs {{D CLK setup_rising} 40 {D CLK hold_rising} 60
+                      {RESET_B CLK recovery_rising} 70 {RESET_B CLK removal_rising} 30}
+            foreach planned [::undac::characterise::units [::undac::cell::get $cell]] {
+                set name [dict get $planned name]
+                set count [expr {[dict exists $runs $name] ? [dict get $runs $name] : 50}]
+                ::undac::characterise::save_unit [::undac::characterise::unit_path $units $planned] \
+                    [dict create name $name inputs {} result {} runs $count seconds 100]
+            }
         }
         set rows [list [list $cell cell_rise 101 100] [list $cell cell_fall 103 100] [list $cell rise_constraint 5 10]]
         write demo/signoff/models/reference.$view.csv [csv $rows]
@@ -262,6 +271,19 @@ namespace eval ::test_library_report {
             [regexp {\| sg13g2_dfrbp_1 \| fresh \| 2.00 % \| \+5.00 ps \(\+2.50 %\) \| delay/CLK-Q/rise \| 600 \| 20.0 \| PASS \|} $text] \
             [regexp {\| sg13g2_dfrbp_1 \| aged10y \| not compared \| \+5.00 ps \(\+14.29 %\) \| slew/CLK-Q/fall \| 600 \| 20.0 \| PASS \|} $text]
     } {1 1 1}
+    test script_runs_by_kind {
+        set handle [open [file join $demo library.md]]
+        set text [read $handle]
+        close $handle
+        regexp {\| sg13g2_dfrbp_1 \| fresh \| 200 runs, 6.7 min \| 200 runs, 6.7 min \| 100 runs, 3.3 min \| 100 runs, 3.3 min \| RESET_B CLK recovery_rising \(70 runs\) \|} $text
+    } 1
+    test script_unit_missing {
+        set path [file join $demo root run typ_1p20V_25C sg13g2_dfrbp_1 units passive.tcl]
+        file rename $path $path.keep
+        set code [catch {demo_run} message]
+        file rename $path.keep $path
+        list $code [string match "*unit 'passive' of sg13g2_dfrbp_1 is not stored in*" $message]
+    } {1 1}
 
     file delete [file join $demo library.md]
     demo_inputs 2.06
