@@ -15,7 +15,17 @@ define sg13g2_dlhq_1 {
     probabilities   {D 0.5 GATE 0.5}
     stored          Q
 
-    # arcs come with the cell's characterisation sessions
-    arcs            {}
+    # arcs: pin, related pin, timing type and sense. The latch has no
+    # other input to hold, and no clear: a run stores its first state by
+    # opening the latch on data 0 at the start.
+    arcs {
+        {pin Q    related D    type combinational   sense positive_unate}
+        {pin Q    related GATE type rising_edge     sense non_unate}
+        {pin D    related GATE type setup_falling   sense {}}
+        {pin D    related GATE type hold_falling    sense {}}
+        {pin GATE related GATE type min_pulse_width sense {}}
+    }
+
+    # arcs of the kit's Liberty that are not written, with the reason
     kit_differences {}
 }

@@ -15,7 +15,22 @@ define sg13g2_dllrq_1 {
     probabilities   {D 0.5 GATE_N 0.5 RESET_B 1.0}
     stored          Q
 
-    # arcs come with the cell's characterisation sessions
-    arcs            {}
+    # arcs: pin, related pin, timing type and sense. RESET_B gives two
+    # arcs on Q: its assertion clears (clear), and its release with the
+    # latch open lets the data through (preset, as the kit names it).
+    arcs {
+        {pin Q       related D       type combinational   sense positive_unate}
+        {pin Q       related GATE_N  type falling_edge    sense non_unate}
+        {pin Q       related RESET_B type clear           sense positive_unate}
+        {pin Q       related RESET_B type preset          sense positive_unate}
+        {pin D       related GATE_N  type setup_rising    sense {}}
+        {pin D       related GATE_N  type hold_rising     sense {}}
+        {pin RESET_B related GATE_N  type recovery_rising sense {}}
+        {pin RESET_B related GATE_N  type removal_rising  sense {}}
+        {pin GATE_N  related GATE_N  type min_pulse_width sense {}}
+        {pin RESET_B related RESET_B type min_pulse_width sense {}}
+    }
+
+    # arcs of the kit's Liberty that are not written, with the reason
     kit_differences {}
 }

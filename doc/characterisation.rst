@@ -399,3 +399,52 @@ because the recovery bends upward with the SET_B slew above 0.5 ns; and
 the CLK high pulse width, 8.75 ps above at 0.0593 ns, where it dips
 between the first two index points.
 
+8. Latches (sg13g2_dlhq_1, sg13g2_dllrq_1)
+=========================================
+
+A latch's runs use the same roles with the enable in the clock's place:
+its logical level 1 is open (GATE high, GATE_N low), and a run's enable
+edges are written as opening (rise) and closing (fall) and turned into
+the pin's own edges. A latch without a clear (sg13g2_dlhq_1) stores its
+first state by starting open on data 0 and closing at 0.1 ns, and data
+that a run starts high then rises at 0.2 ns; every run moves its enable
+and data only after 0.25 ns.
+
+**Delay arcs.** The enable arc (GATE rising, GATE_N falling) is the
+clocked run of section 2: the latch opens on data that differs from the
+stored level, once to store 1 and once to store 0. The data arc
+(``combinational``) holds the latch open and moves D up and then down with
+the table slew, timing each output edge from D's 50% point. With the
+latch closed the same run has no output edge, and the measurement fails
+with an error (tests/test_latch.tcl). sg13g2_dllrq_1's RESET_B has two
+arcs on Q: the clear (asserted, Q falls) with the latch closed and open,
+the slower kept, and the ``preset`` that the kit gives the same pin, which
+is the release of the clear with the latch open on D high, so that Q
+rises.
+
+**Setup and hold** are taken against the closing edge, because a
+transparent latch has no clock-to-output edge to time. Setup is the least
+separation of D before the closing edge at which Q ends at the new level
+after the latch closes and its D to Q delay is pushed out by no more than
+10% over its value at a separation 1 ns beyond both ramps. Hold is the
+least separation of D after the closing edge at which Q keeps the level
+latched at the close, within 10% of VDD from 0.6 ns to the end of the run,
+as removal is judged. Recovery of RESET_B is the least time by which its
+release comes before the closing edge for Q to rise through the open
+latch with at most 10% push-out of the RESET_B to Q delay, and removal
+the least time after the closing edge at which Q stays within 10% of VDD
+of 0. Hold and removal have no delay of their own, so their runs take
+the step of the matching setup or recovery run and end 0.5 ns after both
+ramps.
+
+**Pulse widths.** The enable's pulse is its open pulse (high for GATE,
+``rise_constraint``; low for GATE_N, ``fall_constraint``): the least width
+after which Q reaches the new level with at most 10% push-out and keeps
+it once the latch closes. The clear's pulse is searched with the latch
+closed only, because an open latch takes its data again when the pulse
+ends.
+
+**Leakage** is read in each state of clear, enable, data and stored
+level that the latch can hold: an open latch holds its data, so those
+states with another stored level are left out (6 states for
+sg13g2_dlhq_1, 10 for sg13g2_dllrq_1, the same counts as the kit's).

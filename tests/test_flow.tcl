@@ -97,7 +97,7 @@ namespace eval ::test_flow {
     } -error {*-root build/test/flow/plain is a file, not a folder*}
 
     test cell_without_arcs {
-        ::undac::flow::characterize sg13g2_dlhq_1 typ_1p20V_25C fresh build/test/none 1
-    } -error {*cell sg13g2_dlhq_1 has no arcs in its description*}
+        ::undac::flow::characterize sg13g2_slgcp_1 typ_1p20V_25C fresh build/test/none 1
+    } -error {*cell sg13g2_slgcp_1 has no arcs in its description*}
     test cell_without_arcs_writes_nothing {file exists build/test/none} 0
 }

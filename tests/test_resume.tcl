@@ -22,7 +22,7 @@ namespace eval ::test_resume {
     }
 
     proc without_counts {results} {
-        return [dict remove $results runs seconds reused]
+        return [dict remove $results runs seconds reused from_parts]
     }
 
     # one delay, one constraint and one pulse-width arc of the cell

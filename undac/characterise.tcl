@@ -345,8 +345,7 @@ proc ::undac::characterise::resting_arc {description} {
 # first constraint arc, so that the mux selects it as the cell's tables
 # are measured; else the resting arc.
 proc ::undac::characterise::passive_arc {description pin} {
-    set sequential [dict get $description sequential]
-    if {$pin ne [dict get $sequential clocked_on]
+    if {$pin ne [dict get [element $description] clock]
         && ![dict exists [asynchronous $description] $pin]} {
         foreach arc [dict get $description arcs] {
             if {[dict get $arc pin] eq $pin && [dict get $arc type] in {setup_rising hold_rising}} {
@@ -355,6 +354,40 @@ proc ::undac::characterise::passive_arc {description pin} {
         }
     }
     return [resting_arc $description]
+}
+
+# Storage element of a description: kind (ff or latch), the clock or
+# enable pin with the level at which it acts (active: 1 for a rising
+# clock or an enable open high, 0 for an enable open low), and the next
+# state (next_state or data_in).
+proc ::undac::characterise::element {description} {
+    set sequential [dict get $description sequential]
+    set name [dict get $description name]
+    switch -- [dict get $sequential group] {
+        ff {
+            set control [dict get $sequential clocked_on]
+            set next [dict get $sequential next_state]
+        }
+        latch {
+            set control [dict get $sequential enable]
+            set next [dict get $sequential data_in]
+        }
+        default {
+            error "undac: $name: sessions run an ff or latch group, not '[dict get $sequential group]'"
+        }
+    }
+    if {[regexp {^!(\w+)$} $control -> pin]} {
+        set active 0
+    } elseif {[regexp {^\w+$} $control]} {
+        set pin $control
+        set active 1
+    } else {
+        error "undac: $name: clock or enable '$control' is not a pin or an inverted pin"
+    }
+    if {[dict get $sequential group] eq "ff" && !$active} {
+        error "undac: $name: clocked_on '$control' is not a rising clock"
+    }
+    return [dict create kind [dict get $sequential group] clock $pin active $active next $next]
 }
 
 # Asynchronous pins of the ff group as {pin forced ...}, forced being the
@@ -392,12 +425,12 @@ proc ::undac::characterise::asynchronous {description} {
 proc ::undac::characterise::roles {context arc {side ""}} {
     set description [dict get $context description]
     set cell [dict get $context cell]
-    set sequential [dict get $description sequential]
-    set clock [dict get $sequential clocked_on]
-    set next [dict get $sequential next_state]
+    set element [element $description]
+    set clock [dict get $element clock]
+    set next [dict get $element next]
     set asyncs [asynchronous $description]
     set name [arc_name $arc]
-    if {[dict size $asyncs] == 0} {
+    if {[dict size $asyncs] == 0 && [dict get $element kind] ne "latch"} {
         error "undac: $cell has no clear or preset to start a run from"
     }
     if {$side eq ""} {
@@ -410,7 +443,7 @@ proc ::undac::characterise::roles {context arc {side ""}} {
             break
         }
     }
-    if {$reset eq ""} {
+    if {$reset eq "" && [dict size $asyncs]} {
         set reset [lindex [dict keys $asyncs] 0]
     }
 
@@ -447,8 +480,16 @@ proc ::undac::characterise::roles {context arc {side ""}} {
     if {$low == $high} {
         error "undac: $cell arc '$name': with $held the next state does not follow $data"
     }
-    return [dict create pin $pin related [dict get $arc related] clock $clock reset $reset \
-                forced [dict get $asyncs $reset] data $data invert [expr {$low > $high}] held $held]
+    set forced [expr {$reset eq "" ? 0 : [dict get $asyncs $reset]}]
+    return [dict create kind [dict get $element kind] pin $pin related [dict get $arc related] \
+                clock $clock active [dict get $element active] reset $reset forced $forced \
+                data $data invert [expr {$low > $high}] held $held]
+}
+
+# Clock, data pin and starting asynchronous pin of a run's roles.
+proc ::undac::characterise::run_pins {context} {
+    set roles [dict get $context roles]
+    return [list [dict get $roles clock] [dict get $roles data] [dict get $roles reset]]
 }
 
 # The context of a run of ARC under SIDE.
@@ -461,14 +502,37 @@ proc ::undac::characterise::with_roles {context arc {side ""}} {
 # inverted when the reset forces a 1 or the pin inverts the next state,
 # and held pins that the run does not drive keep their level.
 proc ::undac::characterise::physical {context starts edges} {
+    variable prep_ramp
     set roles [dict get $context roles]
     set data [dict get $roles data]
-    if {[dict get $roles forced] ^ [dict get $roles invert]} {
-        if {[dict exists $starts $data]} {
-            dict set starts $data [expr {1 - [dict get $starts $data]}]
+    set clock [dict get $roles clock]
+
+    # A latch without a clear starts open on data 0, which stores 0, and
+    # closes at 0.1 ns; data that the run starts at 1 rises at 0.2 ns. The
+    # runs move their clock or enable and data only after 0.25 ns.
+    dict unset starts ""
+    dict unset edges ""
+    if {[dict get $roles reset] eq "" && [dict get $roles kind] eq "latch"} {
+        if {[dict exists $starts $clock] && [dict get $starts $clock] == 0} {
+            dict set starts $clock 1
+            dict set edges $clock [linsert [dict get $edges $clock] 0 [list 0.1e-9 $prep_ramp 0]]
+            if {[dict exists $starts $data] && [dict get $starts $data] == 1} {
+                dict set starts $data 0
+                dict set edges $data [linsert [dict get $edges $data] 0 [list 0.2e-9 $prep_ramp 1]]
+            }
         }
-        if {[dict exists $edges $data]} {
-            dict set edges $data [lmap item [dict get $edges $data] {
+    }
+    set flips [dict create $data [expr {[dict get $roles forced] ^ [dict get $roles invert]}] \
+                   $clock [expr {![dict get $roles active]}]]
+    dict for {pin flip} $flips {
+        if {!$flip} {
+            continue
+        }
+        if {[dict exists $starts $pin]} {
+            dict set starts $pin [expr {1 - [dict get $starts $pin]}]
+        }
+        if {[dict exists $edges $pin]} {
+            dict set edges $pin [lmap item [dict get $edges $pin] {
                 if {[lindex $item 0] ne "pulse"} {
                     lset item 2 [expr {1 - [lindex $item 2]}]
                 }
@@ -487,6 +551,15 @@ proc ::undac::characterise::physical {context starts edges} {
 
 proc ::undac::characterise::physical_points {context starts edges} {
     return [stimulus $context {*}[physical $context $starts $edges]]
+}
+
+# The clock's or enable's own edge for a logical one (rise: it acts or
+# opens).
+proc ::undac::characterise::clock_edge {context logical} {
+    if {[dict get $context roles active]} {
+        return $logical
+    }
+    return [dict get {rise fall fall rise} $logical]
 }
 
 # OUTPUT's own edge (rise, fall) or level (0, 1) for a logical one.
@@ -541,10 +614,7 @@ proc ::undac::characterise::stepped_point {context build ramp} {
 # CLK to OUTPUT: the first clock edge stores 1 and the second stores 0.
 proc ::undac::characterise::clocked_build {context output slew load previous} {
     variable prep_ramp
-    set roles [dict get $context roles]
-    set clock [dict get $roles clock]
-    set data [dict get $roles data]
-    set clear [dict get $roles reset]
+    lassign [run_pins $context] clock data clear
     set ramp [ramp $slew]
 
     # clear released 0.4 ns before the first clock edge, data moved 0.4 ns
@@ -573,9 +643,9 @@ proc ::undac::characterise::clocked_build {context output slew load previous} {
     set begin_second [expr {$second - $ramp / 2.0}]
     set end_first [expr {$fall - $prep_ramp / 2.0}]
     set measures [list \
-        [list delay_first  [delay_spec $context $clock rise $output $edge_first $begin_first]] \
+        [list delay_first  [delay_spec $context $clock [clock_edge $context rise] $output $edge_first $begin_first]] \
         [list slew_first   [slew_spec $context $output $edge_first $begin_first]] \
-        [list delay_second [delay_spec $context $clock rise $output $edge_second $begin_second]] \
+        [list delay_second [delay_spec $context $clock [clock_edge $context rise] $output $edge_second $begin_second]] \
         [list slew_second  [slew_spec $context $output $edge_second $begin_second]] \
         [list charge_first  [charge_spec $context $begin_first $end_first]] \
         [list charge_second [charge_spec $context $begin_second $stop]] \
@@ -622,16 +692,86 @@ proc ::undac::characterise::clocked_point {context output slew load} {
                 [list $duration_first $duration_second]]
 }
 
+# One point of a delay arc: clocked (the clock's or enable's edge),
+# asynchronous, or combinational through an open latch.
+proc ::undac::characterise::delay_point {context arc slew load} {
+    set pin [dict get $arc pin]
+    switch -- [dict get $arc type] {
+        clear - preset {
+            return [async_point $context $pin $slew $load [dict get $arc type]]
+        }
+        combinational {
+            return [transparent_point $context $pin $slew $load]
+        }
+        rising_edge - falling_edge {
+            return [clocked_point $context $pin $slew $load]
+        }
+    }
+    error "undac: no delay run for timing type [dict get $arc type]"
+}
+
+# Data to OUTPUT through a latch held open (or closed, with OPEN 0, where
+# no output edge comes and the measurement fails): data rises with the
+# table ramp and then falls.
+proc ::undac::characterise::transparent_build {context output slew load open previous} {
+    set roles [dict get $context roles]
+    lassign [run_pins $context] clock data clear
+    set ramp [ramp $slew]
+    if {[dict get $roles kind] ne "latch"} {
+        error "undac: [dict get $context cell]: a data to output arc needs a latch"
+    }
+    set first [expr {0.5e-9 + $ramp / 2.0}]
+    set second [expr {$first + $ramp + [settle_guess $load] + 0.2e-9}]
+    set stop [expr {$second + $ramp / 2.0 + [settle_guess $load]}]
+    if {$previous ne ""} {
+        set edge [expr {[dict get $previous slew_second] * $::undac::characterise::ramp_per_slew}]
+        set stop [expr {max($second + [dict get $previous delay_second] + 2.0 * $edge,
+                            $second + $ramp / 2.0)}]
+    }
+    set starts [dict create $clear 0 $data 0 $clock $open]
+    set edges [dict create $clear [list [list 0.1e-9 $::undac::characterise::prep_ramp 1]] \
+                   $data [list [list $first $ramp 1] [list $second $ramp 0]] $clock {}]
+    set points [physical_points $context $starts $edges]
+
+    set edge_first [output_edge $context $output rise]
+    set edge_second [output_edge $context $output fall]
+    set begin_first [expr {$first - $ramp / 2.0}]
+    set begin_second [expr {$second - $ramp / 2.0}]
+    set flip [expr {[dict get $roles forced] ^ [dict get $roles invert]}]
+    set data_first [expr {$flip ? "fall" : "rise"}]
+    set data_second [expr {$flip ? "rise" : "fall"}]
+    set power [string tolower [dict get $context description power]]
+    set measures [list \
+        [list delay_first  [delay_spec $context $data $data_first $output $edge_first $begin_first]] \
+        [list slew_first   [slew_spec $context $output $edge_first $begin_first]] \
+        [list delay_second [delay_spec $context $data $data_second $output $edge_second $begin_second]] \
+        [list slew_second  [slew_spec $context $output $edge_second $begin_second]] \
+        [list charge_first  [charge_spec $context $begin_first $begin_second]] \
+        [list charge_second [charge_spec $context $begin_second $stop]] \
+        [list current_static [format "find i(v%s) at=%.6g" $power [expr {$begin_first - 1e-12}]]]]
+    return [list $points [dict create $output $load] $stop $measures \
+                [list $edge_first $edge_second [expr {$begin_second - $begin_first}] \
+                     [expr {$stop - $begin_second}]]]
+}
+
+proc ::undac::characterise::transparent_point {context output slew load {open 1}} {
+    set build [list ::undac::characterise::transparent_build $context $output $slew $load $open]
+    lassign [stepped_point $context $build [ramp $slew]] values info
+    lassign $info first second duration_first duration_second
+    return [edge_results $context $values $load [list $first $second] \
+                [list $duration_first $duration_second]]
+}
+
 # Asynchronous input to OUTPUT: the state the pin does not force is
 # stored with fast edges, then the pin is asserted with the table ramp
 # while the clock is held at SIDE.
 proc ::undac::characterise::async_build {context output side slew load previous} {
     variable prep_ramp
-    set roles [dict get $context roles]
-    set clock [dict get $roles clock]
-    set data [dict get $roles data]
-    set clear [dict get $roles reset]
+    lassign [run_pins $context] clock data clear
     set ramp [ramp $slew]
+    if {$side eq "release"} {
+        return [release_build $context $output $slew $load $previous]
+    }
 
     set capture 0.5e-9
     set assert [expr {$capture + [settle_guess $load] + 0.5e-9 + $ramp / 2.0}]
@@ -664,22 +804,74 @@ proc ::undac::characterise::async_build {context output side slew load previous}
                 [list $edge "" [expr {$stop - $begin}] 0]]
 }
 
+# Release of a latch's clear with the enable open on data 1, which lets
+# the 1 through: the arc that Liberty gives as the clear pin's preset.
+proc ::undac::characterise::release_build {context output slew load previous} {
+    set roles [dict get $context roles]
+    lassign [run_pins $context] clock data clear
+    set ramp [ramp $slew]
+    if {[dict get $roles kind] ne "latch" || $clear eq ""} {
+        error "undac: [dict get $context cell]: a release arc needs a latch with a clear"
+    }
+    set release [expr {0.5e-9 + $ramp / 2.0}]
+    set stop [expr {$release + $ramp / 2.0 + [settle_guess $load]}]
+    if {$previous ne ""} {
+        set edge [expr {[dict get $previous slew_first] * $::undac::characterise::ramp_per_slew}]
+        set stop [expr {max($release + [dict get $previous delay_first] + 2.0 * $edge,
+                            $release + $ramp / 2.0)}]
+    }
+    set starts [dict create $clear 0 $data 1 $clock 1]
+    set edges [dict create $clear [list [list $release $ramp 1]] $data {} $clock {}]
+    set points [physical_points $context $starts $edges]
+
+    set edge [output_edge $context $output rise]
+    set begin [expr {$release - $ramp / 2.0}]
+    set power [string tolower [dict get $context description power]]
+    set measures [list \
+        [list delay_first  [delay_spec $context $clear rise $output $edge $begin]] \
+        [list slew_first   [slew_spec $context $output $edge $begin]] \
+        [list charge_first [charge_spec $context $begin $stop]] \
+        [list current_static [format "find i(v%s) at=%.6g" [string tolower [dict get $context description power]] \
+                                  [expr {$begin - 1e-12}]]]]
+    return [list $points [dict create $output $load] $stop $measures \
+                [list $edge "" [expr {$stop - $begin}] 0]]
+}
+
+# Whether an asynchronous arc of OUTPUT with timing type TYPE is timed on
+# the pin's release: its output edge is not the one that asserting the
+# pin gives (Liberty names an arc by the edge it makes: clear falls,
+# preset rises).
+proc ::undac::characterise::release_arc {context output type} {
+    set asserted [output_edge $context $output fall]
+    set named [dict get {clear fall preset rise} $type]
+    return [expr {$asserted ne $named}]
+}
+
 # The slower of the two clock levels is kept, because the arc has no when
 # condition and must hold for either. The coarse runs pick the side, and
-# both sides get the fine step when their coarse delays lie within 2%.
-proc ::undac::characterise::async_point {context output slew load} {
+# both sides get the fine step when their coarse delays lie within 2%. A
+# release arc has the one side of an open latch.
+proc ::undac::characterise::async_point {context output slew load {type ""}} {
     variable ramp_per_slew
     set ramp [ramp $slew]
     set coarse_step [max_step [list $ramp]]
     set coarse [dict create]
-    foreach side {0 1} {
+    set all {0 1}
+    if {$type ne "" && [release_arc $context $output $type]} {
+        set all {release}
+    }
+    foreach side $all {
         lassign [async_build $context $output $side $slew $load ""] points loads stop measures
         dict set coarse $side [run $context $points $loads $stop $coarse_step $measures]
     }
-    set delays [lmap side {0 1} {dict get $coarse $side delay_first}]
-    set sides [expr {[lindex $delays 1] > [lindex $delays 0] ? 1 : 0}]
-    if {abs([lindex $delays 1] - [lindex $delays 0]) <= 0.02 * [tcl::mathfunc::max {*}$delays]} {
-        set sides {0 1}
+    set delays [lmap side $all {dict get $coarse $side delay_first}]
+    if {[llength $all] == 1} {
+        set sides $all
+    } else {
+        set sides [expr {[lindex $delays 1] > [lindex $delays 0] ? 1 : 0}]
+        if {abs([lindex $delays 1] - [lindex $delays 0]) <= 0.02 * [tcl::mathfunc::max {*}$delays]} {
+            set sides {0 1}
+        }
     }
 
     set kept ""
@@ -713,9 +905,9 @@ proc ::undac::characterise::async_point {context output slew load} {
 # held inactive, and the clock level of an asynchronous arc is searched
 # by the arc's own runs.
 proc ::undac::characterise::side_candidates {description arc} {
-    set sequential [dict get $description sequential]
-    set clock [dict get $sequential clocked_on]
-    set next [dict get $sequential next_state]
+    set element [element $description]
+    set clock [dict get $element clock]
+    set next [dict get $element next]
     set asyncs [asynchronous $description]
     set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
     set reset [expr {[dict exists $asyncs [dict get $arc related]] ? [dict get $arc related] : [lindex [dict keys $asyncs] 0]}]
@@ -776,12 +968,7 @@ proc ::undac::characterise::side_delays {context arc slew load} {
     foreach candidate [side_candidates [dict get $context description] $arc] {
         lassign $candidate data side
         set entry [dict replace $arc data $data side $side]
-        set run_context [with_roles $context $entry]
-        if {[dict get $arc type] in {clear preset}} {
-            set point [async_point $run_context [dict get $arc pin] $slew $load]
-        } else {
-            set point [clocked_point $run_context [dict get $arc pin] $slew $load]
-        }
+        set point [delay_point [with_roles $context $entry] $arc $slew $load]
         set delays [dict create]
         foreach name {cell_rise cell_fall} {
             if {[dict exists $point $name]} {
@@ -907,10 +1094,11 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
     if {[string match nonseq_* $kind]} {
         return [nonseq_build $context $kind $edge $separation $constrained_ramp $clock_ramp]
     }
+    if {[dict get $context roles kind] eq "latch"} {
+        return [latch_constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp $tail]
+    }
     set roles [dict get $context roles]
-    set clock [dict get $roles clock]
-    set data [dict get $roles data]
-    set clear [dict get $roles reset]
+    lassign [run_pins $context] clock data clear
     set half_constrained [expr {$constrained_ramp / 2.0}]
     set half_clock [expr {$clock_ramp / 2.0}]
 
@@ -997,7 +1185,95 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
         lappend measures [list peak [format "%s v(%s) from=%.6g to=%.6g" $extreme $output 0 $stop]]
     } else {
         lappend measures \
-            [list delay [delay_spec $context $clock rise $output $output_edge $begin] 1] \
+            [list delay [delay_spec $context $clock [clock_edge $context rise] $output $output_edge $begin] 1] \
+            [list slew [slew_spec $context $output $output_edge $begin] 1]
+    }
+    return [list $points [dict create $output $::undac::characterise::constraint_load] \
+                $stop $measures $output_edge {}]
+}
+
+# One constraint run of a latch against the closing edge of its enable,
+# which opens at 0.3 ns. Setup moves the data (recovery releases the
+# clear) SEPARATION before the closing edge and times the output edge from
+# that move; hold moves the data (removal releases the clear) SEPARATION
+# after it, and the output must keep the level latched at the close.
+# Returns as constraint_build.
+proc ::undac::characterise::latch_constraint_build {context kind edge separation constrained_ramp clock_ramp tail} {
+    variable prep_ramp
+    variable reference_tail
+    set roles [dict get $context roles]
+    lassign [run_pins $context] clock data clear
+    set half_constrained [expr {$constrained_ramp / 2.0}]
+    set half_clock [expr {$clock_ramp / 2.0}]
+    set base 0.6e-9
+    set flip [expr {[dict get $roles forced] ^ [dict get $roles invert]}]
+    set logical $edge
+    if {$kind in {setup hold} && $flip} {
+        set logical [dict get {rise fall fall rise} $edge]
+    }
+    set clear_edges [list [list 0.1e-9 $prep_ramp 1]]
+    set data_edges {}
+    switch -- $kind/$logical {
+        setup/rise - setup/fall {
+            set data_start [expr {$logical eq "rise" ? 0 : 1}]
+            set constrained_time [expr {$base + max($half_constrained, $half_clock - $separation)}]
+            set clock_time [expr {$constrained_time + $separation}]
+            lappend data_edges [list $constrained_time $constrained_ramp [expr {1 - $data_start}]]
+            set output_edge $logical
+            set trigger $data
+            set trigger_edge $edge
+        }
+        hold/rise - hold/fall {
+            set data_start [expr {$logical eq "rise" ? 0 : 1}]
+            set clock_time [expr {$base + max($half_clock, $half_constrained - $separation)}]
+            set constrained_time [expr {$clock_time + $separation}]
+            lappend data_edges [list $constrained_time $constrained_ramp [expr {1 - $data_start}]]
+            set output_edge $data_start
+        }
+        recovery/rise {
+            set data_start 1
+            set constrained_time [expr {$base + max($half_constrained, $half_clock - $separation)}]
+            set clock_time [expr {$constrained_time + $separation}]
+            set clear_edges [list [list $constrained_time $constrained_ramp 1]]
+            set output_edge rise
+            set trigger $clear
+            set trigger_edge rise
+        }
+        removal/rise {
+            set data_start 1
+            set clock_time [expr {$base + max($half_clock, $half_constrained - $separation)}]
+            set constrained_time [expr {$clock_time + $separation}]
+            set clear_edges [list [list $constrained_time $constrained_ramp 1]]
+            set output_edge 0
+        }
+        default {
+            error "undac: no latch constraint run for $kind with a $edge edge"
+        }
+    }
+    if {$kind in {recovery removal} && $clear eq ""} {
+        error "undac: [dict get $context cell] has no clear for a $kind run"
+    }
+    set starts [dict create $clear 0 $data $data_start $clock 0]
+    set edges [dict create $clear $clear_edges $data $data_edges \
+                   $clock [list [list 0.3e-9 $prep_ramp 1] [list $clock_time $clock_ramp 0]]]
+    set points [physical_points $context $starts $edges]
+
+    set output [lindex [dict get $context description outputs] 0]
+    set output_edge [output_edge $context $output $output_edge]
+    if {$tail eq ""} {
+        set stop [expr {max($constrained_time + $half_constrained, $clock_time + $half_clock) + $reference_tail}]
+    } else {
+        set stop [expr {max($constrained_time, $clock_time) + $tail}]
+    }
+    set measures [list [list final [find_spec $output $stop]]]
+    set stop [expr {$stop + 10e-12}]
+    if {$output_edge in {0 1}} {
+        set extreme [expr {$output_edge ? "min" : "max"}]
+        lappend measures [list peak [format "%s v(%s) from=%.6g to=%.6g" $extreme $output $base $stop]]
+    } else {
+        set begin [expr {$constrained_time - $half_constrained}]
+        lappend measures \
+            [list delay [delay_spec $context $trigger $trigger_edge $output $output_edge $begin] 1] \
             [list slew [slew_spec $context $output $output_edge $begin] 1]
     }
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
@@ -1141,11 +1417,17 @@ proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp 
 # the pins 1 ns apart the clock-to-output delay and the output edge no
 # longer depend on the constrained pin's ramp, so both are kept per
 # session, kind, edge and clock ramp and are run once for each column of a
-# table. The step is taken afresh from the ramps of each point.
+# table. A latch's delay runs from the constrained pin, so there they are
+# kept per point. The step is taken afresh from the ramps of each point.
 proc ::undac::characterise::constraint_reference {context kind edge constrained_ramp clock_ramp} {
     variable references
     variable constraint_steps_per_edge
+    # A latch's setup and recovery are timed from the constrained pin, so
+    # its reference depends on that pin's ramp too.
     set key [list [dict get $context id] $kind $edge [dict get $context roles] $clock_ramp]
+    if {[dict get $context roles kind] eq "latch"} {
+        lappend key $constrained_ramp
+    }
     set far [expr {($constrained_ramp + $clock_ramp) / 2.0 + 1.0e-9}]
     if {![info exists references] || ![dict exists $references $key]} {
         # the output edge of a column already run sets the step at once
@@ -1213,18 +1495,20 @@ proc ::undac::characterise::constraint_point {context kind edge constrained_slew
     lassign [constraint_reference $context $kind $edge $constrained_ramp $clock_ramp] \
         reference step far edge_time
     if {$reference eq ""} {
-        # removal and the runs between asynchronous releases time no
-        # output edge of their own: the step of the matching recovery
-        # point's output edge is used
-        lassign [constraint_reference $context recovery rise $constrained_ramp $clock_ramp] - step
+        # removal, a latch's hold and the runs between asynchronous
+        # releases time no output edge of their own: the step of the
+        # matching recovery or setup point's output edge is used
+        set other [expr {$kind eq "hold" ? [list setup $edge] : {recovery rise}}]
+        lassign [constraint_reference $context {*}$other $constrained_ramp $clock_ramp] - step
     }
     # Removal is judged by the peak of an output that must not move, and a
     # late release can still flip the latch well after a clock delay, so
     # removal runs keep the reference tail (a tail of 1.1 delays and an
-    # edge moved its table by 3 to 4 ps). Runs between asynchronous
-    # releases keep it too, having no delay to scale a tail by.
+    # edge moved its table by 3 to 4 ps). A latch's hold and the runs
+    # between asynchronous releases keep it too, having no delay to scale
+    # a tail by.
     set tail ""
-    if {$kind ni {removal nonseq_setup nonseq_hold}} {
+    if {$reference ne ""} {
         set tail [expr {$delay_share * $reference + $edge_time}]
     }
     set predicate [list ::undac::characterise::constraint_pass $context $kind $edge \
@@ -1254,21 +1538,20 @@ proc ::undac::characterise::pulse_build {context pin level side width ramp {tail
     variable prep_ramp
     variable reference_tail
     set roles [dict get $context roles]
-    set clock [dict get $roles clock]
-    set data [dict get $roles data]
-    set clear [dict get $roles reset]
+    lassign [run_pins $context] clock data clear
     set output [lindex [dict get $context description outputs] 0]
 
     if {$pin eq $clock && $level == 1} {
-        # high pulse stores a 1
+        # acting pulse (a clock's high pulse, an enable's open one) stores
+        # a 1
         set time [expr {0.5e-9 + $ramp / 2.0}]
         set starts [dict create $clear 0 $data 1 $clock 0]
         set edges [dict create $clear [list [list 0.1e-9 $prep_ramp 1]] $data {} \
                        $clock [list [list pulse $time $ramp $width]]]
         set trigger $time
-        set trigger_edge rise
+        set trigger_edge [clock_edge $context rise]
         set output_edge rise
-    } elseif {$pin eq $clock} {
+    } elseif {$pin eq $clock && [dict get $roles kind] eq "ff"} {
         # low pulse between two rising edges; the second stores a 1 (all
         # levels here are of the stored state)
         set time [expr {0.6e-9 + $ramp / 2.0}]
@@ -1329,11 +1612,40 @@ proc ::undac::characterise::pulse_pass {context pin level side ramp step referen
     return [expr {[dict get $values delay] <= (1.0 + $push_out) * $reference}]
 }
 
+# Tables of a pulse width of PIN as {table level ...}, LEVEL 1 for the
+# pulse at which the clock acts or the enable opens: a clock has a high
+# and a low pulse, an enable its open pulse, and an asynchronous pin its
+# asserted (low) pulse.
+proc ::undac::characterise::pulse_plan {context pin} {
+    set roles [dict get $context roles]
+    if {$pin eq [dict get $roles clock]} {
+        if {[dict get $roles kind] eq "ff"} {
+            return {rise_constraint 1 fall_constraint 0}
+        }
+        return [list [expr {[dict get $roles active] ? "rise_constraint" : "fall_constraint"}] 1]
+    }
+    if {$pin eq [dict get $roles reset]} {
+        return {fall_constraint 0}
+    }
+    error "undac: no pulse width plan for pin $pin"
+}
+
+# Clock levels under which an asynchronous pulse of PIN is searched: a
+# flip-flop's clock low and high, a latch's enable closed only, because
+# an open latch takes its data again once the pulse ends.
+proc ::undac::characterise::pulse_sides {context pin} {
+    set roles [dict get $context roles]
+    if {$pin ne [dict get $roles reset]} {
+        return {0}
+    }
+    return [expr {[dict get $roles kind] eq "ff" ? {0 1} : {0}}]
+}
+
 # Pulse width of PIN in ns at one slew. An asynchronous pulse has no when
-# condition, so it is searched with the clock low and high and the wider
-# result is kept. SEED and WIDTH are as for a constraint point.
+# condition, so it is searched under each of its clock levels and the
+# wider result is kept. SEED and WIDTH are as for a constraint point.
 proc ::undac::characterise::pulse_width {context pin level slew seed {width ""}} {
-    set sides [expr {$pin eq [dict get $context roles reset] ? {0 1} : {0}}]
+    set sides [pulse_sides $context $pin]
     set widest ""
     foreach side $sides {
         set value [pulse_point $context $pin $level $side $slew $seed $width]
@@ -1401,10 +1713,7 @@ proc ::undac::characterise::pulse_point {context pin level side slew seed {width
 # and the charge taken by the pin on each edge as capacitance (pF).
 proc ::undac::characterise::passive_point {context pin slew} {
     variable prep_ramp
-    set roles [dict get $context roles]
-    set clock [dict get $roles clock]
-    set data [dict get $roles data]
-    set clear [dict get $roles reset]
+    lassign [run_pins $context] clock data clear
     set ramp [ramp $slew]
     set vdd [dict get $context vdd]
 
@@ -1419,8 +1728,18 @@ proc ::undac::characterise::passive_point {context pin slew} {
     # The pin itself starts low and rises first whatever its role; a held
     # asynchronous pin then starts asserted, on the state it forces.
     lassign [physical $context $starts $edges] starts edges
-    dict set starts $pin 0
-    dict set edges $pin [list [list $rise $ramp 1] [list $fall $ramp 0]]
+    set moves [list [list $rise $ramp 1] [list $fall $ramp 0]]
+    if {[dict exists $edges $pin] && [llength [dict get $edges $pin]]} {
+        # the enable of a latch without a clear keeps the edges that
+        # store its first state, and must have closed low
+        if {[lindex [dict get $edges $pin] end 2] != 0} {
+            error "undac: [dict get $context cell] $pin is high after the start, and its passive run rises first"
+        }
+        dict lappend edges $pin {*}$moves
+    } else {
+        dict set starts $pin 0
+        dict set edges $pin $moves
+    }
     set points [stimulus $context $starts $edges]
 
     set rise_begin [expr {$rise - $ramp / 2.0}]
@@ -1452,7 +1771,8 @@ proc ::undac::characterise::passive_when {context pin} {
     set roles [dict get $context roles]
     set flip [expr {[dict get $roles forced] ^ [dict get $roles invert]}]
     set levels [dict merge [dict get $roles held] [dict create \
-        [dict get $roles clock] 0 [dict get $roles reset] 1 [dict get $roles data] $flip]]
+        [dict get $roles clock] [expr {![dict get $roles active]}] [dict get $roles reset] 1 \
+        [dict get $roles data] $flip]]
     set terms {}
     foreach input [dict get $context description inputs] {
         if {$input eq $pin} {
@@ -1473,20 +1793,21 @@ proc ::undac::characterise::passive_when {context pin} {
 proc ::undac::characterise::leakage_states {context} {
     variable prep_ramp
     set roles [dict get $context roles]
-    set clock [dict get $roles clock]
-    set data [dict get $roles data]
-    set clear [dict get $roles reset]
+    lassign [run_pins $context] clock data clear
     set flip [expr {[dict get $roles forced] ^ [dict get $roles invert]}]
     set vdd [dict get $context vdd]
     set power [string tolower [dict get $context description power]]
     set outputs [dict get $context description outputs]
 
+    set latch [expr {[dict get $roles kind] eq "latch"}]
     set results {}
-    foreach clear_level {0 1} {
+    foreach clear_level [expr {$clear eq "" ? {1} : {0 1}}] {
         foreach clock_level {0 1} {
             foreach data_level {0 1} {
                 foreach stored {0 1} {
-                    if {!$clear_level && $stored} {
+                    # a clear holds 0, an open latch its data
+                    if {(!$clear_level && $stored)
+                        || ($latch && $clear_level && $clock_level && $stored != $data_level)} {
                         continue
                     }
                     set starts [dict create $clear 0 $data $stored $clock 0]
@@ -1517,7 +1838,8 @@ proc ::undac::characterise::leakage_states {context} {
                                stored $stored: $early A, then $late A)"
                     }
                     set levels [dict merge [dict get $roles held] [dict create \
-                        $clock $clock_level $data [expr {$data_level ^ $flip}] $clear $clear_level]]
+                        $clock [expr {$clock_level ^ ![dict get $roles active]}] \
+                        $data [expr {$data_level ^ $flip}] $clear $clear_level]]
                     set terms {}
                     foreach input [dict get $context description inputs] {
                         set high [dict get $levels $input]
@@ -1658,7 +1980,7 @@ proc ::undac::characterise::units {description} {
     foreach arc [dict get $description arcs] {
         set type [dict get $arc type]
         set name [arc_name $arc]
-        if {$type in {rising_edge falling_edge clear preset}} {
+        if {$type in {rising_edge falling_edge clear preset combinational}} {
             dict lappend groups delay [dict create name $name kind delay arc $arc]
         } elseif {[dict exists $constraint_kinds $type]} {
             dict lappend groups constraint [dict create name $name kind constraint arc $arc]
@@ -1685,6 +2007,8 @@ namespace eval ::undac::characterise {
         removal_rising       {removal {rise}}
         non_seq_setup_rising {nonseq_setup {rise}}
         non_seq_hold_rising  {nonseq_hold {rise}}
+        setup_falling        {setup {rise fall}}
+        hold_falling         {hold {rise fall}}
     }
 }
 
@@ -1709,7 +2033,9 @@ proc ::undac::characterise::planned_runs {description unit {seeded 0}} {
         }
         pulse {
             set rate pulse
-            set edges [expr {[dict get $unit arc pin] eq [dict get $description clock] ? 2 : 1}]
+            set element [element $description]
+            set edges [expr {[dict get $unit arc pin] eq [dict get $element clock]
+                             && [dict get $element kind] eq "ff" ? 2 : 1}]
             set points [expr {$edges * [llength $constraints]}]
         }
         passive {
@@ -1802,11 +2128,7 @@ proc ::undac::characterise::run_unit {context unit} {
             set tables [dict create]
             foreach slew $slews row [lsearch -all $slews *] {
                 foreach load $loads column [lsearch -all $loads *] {
-                    if {$type in {clear preset}} {
-                        set point [async_point $context $pin $slew $load]
-                    } else {
-                        set point [clocked_point $context $pin $slew $load]
-                    }
+                    set point [delay_point $context $arc $slew $load]
                     dict for {name value} $point {
                         if {![dict exists $tables $name]} {
                             dict set tables $name [empty_table [llength $slews] [llength $loads]]
@@ -1872,13 +2194,7 @@ proc ::undac::characterise::run_unit {context unit} {
             set context [with_roles $context $arc]
             set roles [dict get $context roles]
             set pin [dict get $arc pin]
-            if {$pin eq [dict get $roles clock]} {
-                set plan {rise_constraint 1 fall_constraint 0}
-            } elseif {$pin eq [dict get $roles reset]} {
-                set plan {fall_constraint 0}
-            } else {
-                error "undac: no pulse width plan for pin $pin"
-            }
+            set plan [pulse_plan $context $pin]
             # An asynchronous pulse is searched with the clock low and high
             # and the wider kept. Each clock level keeps its own row, seeds
             # and errors, and the rows are stored beside the table, so that
@@ -1886,7 +2202,7 @@ proc ::undac::characterise::run_unit {context unit} {
             set key [arc_key $arc]
             set fresh [fresh_tables $context $unit $key]
             set fresh_sides [fresh_tables $context $unit $key sides]
-            set sides [expr {$pin eq [dict get $roles reset] ? {0 1} : {0}}]
+            set sides [pulse_sides $context $pin]
             set tables [dict create]
             set rows [dict create]
             dict for {name level} $plan {
@@ -2142,17 +2458,22 @@ proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {sessi
     dict for {reason names} $reasons {
         report $progress "rerun ($reason): [join $names {, }]"
     }
-    if {$store ne ""} {
-        report $progress "reused [llength $reused] of [llength $plan] units, [expr {[llength $plan] - [llength $reused]}] to run, about $planned runs"
-    }
-
     # A session may run as several parts, each its own ngspice process on
     # the same store: a part runs the units it claims first, and part 0
     # waits for the others' units and alone returns the whole results.
+    # Each part's progress counts against its share of the planned runs.
     set part [expr {[dict exists $context part] ? [dict get $context part] : 0}]
     set parts [expr {[dict exists $context parts] ? [dict get $context parts] : 1}]
     set found [dict create]
     set deferred {}
+    if {$store ne ""} {
+        set text "reused [llength $reused] of [llength $plan] units, [expr {[llength $plan] - [llength $reused]}] to run, about $planned runs"
+        if {$parts > 1} {
+            set planned [expr {int(ceil(double($planned) / $parts))}]
+            append text " in $parts parts, about $planned in this one"
+        }
+        report $progress $text
+    }
 
     set id [dict get $context id]
     set first [::undac::spice::runs $id]
@@ -2195,7 +2516,6 @@ proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {sessi
         foreach unit $deferred {
             report $progress "[dict get $unit name]: waiting for another part"
             dict set found [dict get $unit name] [dict get [wait_unit $context $session $store $unit] result]
-            lappend reused [dict get $unit name]
         }
         # merged in the order of the plan, as one whole session would
         foreach row $plan {
@@ -2211,6 +2531,7 @@ proc ::undac::characterise::cell_tables {context {progress ""} {store ""} {sessi
 
     dict set results runs [expr {[::undac::spice::runs $id] - $first}]
     dict set results reused $reused
+    dict set results from_parts [lmap unit $deferred {dict get $unit name}]
     dict set results seconds [expr {([clock milliseconds] - $started) / 1000}]
     return $results
 }
@@ -2414,7 +2735,7 @@ proc ::undac::characterise::off_grid_check {context results} {
             set edge [lindex [split $name _] 0]
             if {$type eq "min_pulse_width"} {
                 set run_context [with_roles $context $arc]
-                set level [expr {$edge eq "rise" ? 1 : 0}]
+                set level [dict get [pulse_plan $run_context $pin] $name]
                 set columns [lmap value $table {list $value $value}]
                 foreach point [lrange [off_grid_points $constraints] 0 end-2] {
                     set slew [lindex $point 0]

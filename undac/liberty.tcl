@@ -158,7 +158,7 @@ proc ::undac::liberty::check_complete {path cell results} {
     # every described arc has its tables
     foreach arc [dict get $description arcs] {
         set key [::undac::characterise::arc_key $arc]
-        set section [expr {[dict get $arc type] in {rising_edge falling_edge clear preset} ? "delay" : "constraint"}]
+        set section [expr {[dict get $arc type] in {rising_edge falling_edge clear preset combinational} ? "delay" : "constraint"}]
         if {![dict exists $results $section $key]} {
             error "$prefix has no tables of arc '[join $key { }]'"
         }
@@ -529,21 +529,7 @@ proc ::undac::liberty::cell_text {cell corner results} {
         "      pg_type : primary_ground;" \
         "    \}"
 
-    # sequential group
-    set sequential [dict get $description sequential]
-    set group [dict get $sequential group]
-    lappend lines "    $group ([join [dict get $sequential states] {, }]) \{"
-    foreach attribute {clocked_on next_state clear preset enable data_in} {
-        if {[dict exists $sequential $attribute]} {
-            lappend lines "      $attribute : \"[dict get $sequential $attribute]\";"
-        }
-    }
-    # levels with clear and preset both asserted, as the session's run
-    # read them
-    foreach {attribute value} [clear_preset $cell $description $results] {
-        lappend lines "      $attribute : \"$value\";"
-    }
-    lappend lines "    \}"
+    lappend lines {*}[sequential_lines $cell $description $results]
 
     # outputs
     foreach pin [dict get $description outputs] {
@@ -646,6 +632,28 @@ proc ::undac::liberty::cell_text {cell corner results} {
     }
     lappend lines "  \}"
     return [join $lines \n]
+}
+
+# The ff or latch group of a cell: its clock or enable, next state or
+# data, clear and preset, and the levels with clear and preset both
+# asserted as the session's run read them.
+proc ::undac::liberty::sequential_lines {cell description results} {
+    set sequential [dict get $description sequential]
+    set group [dict get $sequential group]
+    if {$group ni {ff latch}} {
+        error "undac: $cell: the writer has no $group group"
+    }
+    set lines [list "    $group ([join [dict get $sequential states] {, }]) \{"]
+    foreach attribute {clocked_on next_state enable data_in clear preset} {
+        if {[dict exists $sequential $attribute]} {
+            lappend lines "      $attribute : \"[dict get $sequential $attribute]\";"
+        }
+    }
+    foreach {attribute value} [clear_preset $cell $description $results] {
+        lappend lines "      $attribute : \"$value\";"
+    }
+    lappend lines "    \}"
+    return $lines
 }
 
 # when and sdf_cond lines of an arc entry that has them.

@@ -38,5 +38,7 @@ if {$code} {
     puts "error $message"
     exit 1
 }
-puts "done [dict get $results runs] runs, [llength [dict get $results reused]] units reused, [dict get $results seconds] s"
+set others [llength [dict get $results from_parts]]
+puts "done [dict get $results runs] runs, [llength [dict get $results reused]] units reused,\
+      [expr {$others ? "$others units of other parts, " : ""}][dict get $results seconds] s"
 exit 0
