@@ -19,7 +19,21 @@ define sg13g2_slgcp_1 {
     probabilities   {CLK 0.5 GATE 0.5 SCE 0.0}
     stored          int_GATE
 
-    # arcs come with the cell's characterisation sessions
-    arcs            {}
+    # pin roles of the clock gate in Liberty's clock_gate attributes
+    clock_gate      {clock CLK enable GATE test SCE out GCLK}
+
+    # arcs: pin, related pin, timing type and sense, and the side state.
+    # CLK to GCLK holds the gate open through GATE; each enable is judged
+    # with the other low, so that it alone decides the pulse.
+    arcs {
+        {pin GCLK related CLK type combinational   sense positive_unate side {GATE 1 SCE 0}}
+        {pin GATE related CLK type setup_rising    sense {}             side {SCE 0}}
+        {pin GATE related CLK type hold_rising     sense {}             side {SCE 0}}
+        {pin SCE  related CLK type setup_rising    sense {}             side {GATE 0}}
+        {pin SCE  related CLK type hold_rising     sense {}             side {GATE 0}}
+        {pin CLK  related CLK type min_pulse_width sense {}             side {GATE 1 SCE 0}}
+    }
+
+    # arcs of the kit's Liberty that are not written, with the reason
     kit_differences {}
 }

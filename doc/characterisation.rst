@@ -448,3 +448,52 @@ ends.
 level that the latch can hold: an open latch holds its data, so those
 states with another stored level are left out (6 states for
 sg13g2_dlhq_1, 10 for sg13g2_dllrq_1, the same counts as the kit's).
+
+9. Clock gate (sg13g2_slgcp_1)
+==============================
+
+The clock gate passes CLK to GCLK while its latch, open while CLK is low,
+holds GATE or SCE high. Its runs take the clock and the enable that they
+move from the arc's entry, with the other enable at the level of its
+side state (low, so that the moved one alone decides the pulse).
+
+**CLK to GCLK** is run with GATE high and SCE low: CLK rises and then
+falls with the table slew, and both GCLK edges are timed from CLK's 50%
+point.
+
+**Setup and hold of GATE and SCE** are judged on GCLK over the whole run,
+because a correct GCLK may have no edge to time. CLK rises with the
+related slew and falls 0.4 ns after its ramp ends; the enable's level
+before CLK rises decides whether GCLK must pulse. A separation passes
+when GCLK shows exactly that: for a pulse, it crosses the edge of each
+rail margin (10% and 90% of VDD) exactly twice, ends low, and its rise is
+pushed out by no more than 10% over its delay at a separation 1 ns beyond
+both ramps; for no pulse, it never rises above 10% of VDD, the limit that
+removal uses. A GATE falling just before CLK rises starts a GCLK pulse
+that the latch then cuts: that runt crosses the 10% edge but not the 90%
+one, so it fails (tests/test_gate.tcl finds the first failing separation
+below the found setup in 0.5 ps steps and reads the runt in a direct
+run). Runs end 0.5 ns after the later of the CLK fall and the enable's
+ramp. Near that boundary the runt's height depends on the step: in the
+same test's runs at 18.6 ps on both pins, GATE falling 93.0 ps before CLK
+gave a GCLK peak of 0.090 V with a 1 ps step, while the criterion's step
+(a fifth of the output edge) put it above the 0.12 V margin, so the
+boundary moves by about 1 ps with the step there.
+
+**CLK pulse width** is the high pulse with the gate open, judged as a
+pulse above: the full swing and at most 10% push-out.
+
+**clock_gating_integrated_cell** is read from three short runs at the
+start of each session: GCLK must pulse while CLK is high with GATE high
+and keep the pulse when GATE falls while CLK is high (a latch on a rising
+clock, ``latch_posedge``), and SCE is run the same way: it keeps the pulse
+when it passes through the latch (``precontrol``), and cuts it when it
+acts after the latch (``postcontrol``). The writer takes the value from
+the results, writes the statetable from the description's latch (a row
+for each level of GATE and SCE while CLK is low, ``N`` while CLK is high),
+the internal pin, GCLK's ``state_function`` and the ``clock_gate_*_pin``
+attributes.
+
+**Passive energy** moves each input with the others low, so GCLK stays
+low, and **leakage** is read in every state of CLK, GATE, SCE and the
+latch that the gate can hold (12).

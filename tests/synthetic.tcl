@@ -2,7 +2,7 @@
 # synthetic.tcl : made-up results for writer tests
 # ------------------------------------------------------------------
 namespace eval ::synthetic {
-    namespace export table synthetic save netlist
+    namespace export table synthetic described save netlist
     # Results with a distinct made-up value in every entry; only the writer
     # is under test here, not the numbers.
     proc table {rows columns base} {
@@ -49,6 +49,46 @@ namespace eval ::synthetic {
         set spec [::undac::flow::condition $cell $corner $condition]
         return [dict create delay $delay constraint $constraint passive $passive \
                     capacitance $capacitance leakage {!CLK&!D&!RESET_B&!Q&Q_N 450 CLK&D&RESET_B&Q&!Q_N 600} \
+                    runs 1 seconds 1 meta [dict create cell $cell corner $corner condition $condition \
+                                               spec $spec grid [::undac::characterise::grid]]]
+    }
+
+    # Made-up results of any described cell with its arcs, from its
+    # description alone, with SEQUENTIAL as the sequential section.
+    proc described {cell corner condition sequential} {
+        set description [::undac::cell::get $cell]
+        set slews [llength $::undac::characterise::slews]
+        set loads [llength $::undac::characterise::loads]
+        set size [llength $::undac::characterise::constraints]
+        set related [llength $::undac::characterise::related_slews]
+        set delay [dict create]
+        set constraint [dict create]
+        foreach arc [dict get $description arcs] {
+            set key [::undac::characterise::arc_key $arc]
+            set type [dict get $arc type]
+            if {$type in {rising_edge falling_edge clear preset combinational}} {
+                set tables [dict create]
+                foreach name {cell_rise rise_transition rise_power cell_fall fall_transition fall_power} {
+                    dict set tables $name [table $slews $loads 0.1]
+                }
+                dict set delay $key $tables
+            } elseif {$type eq "min_pulse_width"} {
+                dict set constraint $key [list rise_constraint [lindex [table 1 $size 0.1] 0]]
+            } else {
+                dict set constraint $key [list rise_constraint [table $size $related 0.1] \
+                                              fall_constraint [table $size $related 0.1]]
+            }
+        }
+        set passive [dict create]
+        set capacitance [dict create]
+        foreach pin [dict get $description inputs] {
+            dict set passive $pin [list rise_power [lindex [table 1 $slews 0.01] 0] \
+                                       fall_power [lindex [table 1 $slews 0.01] 0]]
+            dict set capacitance $pin {rise 0.002 fall 0.0021}
+        }
+        set spec [::undac::flow::condition $cell $corner $condition]
+        return [dict create sequential $sequential delay $delay constraint $constraint passive $passive \
+                    capacitance $capacitance leakage [list [join [dict get $description inputs] &] 400] \
                     runs 1 seconds 1 meta [dict create cell $cell corner $corner condition $condition \
                                                spec $spec grid [::undac::characterise::grid]]]
     }

@@ -75,5 +75,5 @@ namespace eval ::test_cell {
         }
         expr {[lsort [string map {\" "" , " "} $listed]] eq [lsort [::undac::cell::characterised]]}
     } 1
-    test characterised_cells {::undac::cell::characterised} {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1}
+    test characterised_cells {::undac::cell::characterised} {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1 sg13g2_slgcp_1}
 }

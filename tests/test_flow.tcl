@@ -96,8 +96,13 @@ namespace eval ::test_flow {
         ::undac::flow::characterize sg13g2_dfrbp_1 typ_1p20V_25C fresh build/test/flow/plain 1
     } -error {*-root build/test/flow/plain is a file, not a folder*}
 
+    # every described cell has arcs, so one is taken without them here
     test cell_without_arcs {
-        ::undac::flow::characterize sg13g2_slgcp_1 typ_1p20V_25C fresh build/test/none 1
-    } -error {*cell sg13g2_slgcp_1 has no arcs in its description*}
+        set kept [::undac::cell::get sg13g2_slgcp_1]
+        dict set ::undac::cell::cells sg13g2_slgcp_1 arcs {}
+        set code [catch {::undac::flow::characterize sg13g2_slgcp_1 typ_1p20V_25C fresh build/test/none 1} message]
+        dict set ::undac::cell::cells sg13g2_slgcp_1 $kept
+        list $code [string match "*cell sg13g2_slgcp_1 has no arcs in its description*" $message]
+    } {1 1}
     test cell_without_arcs_writes_nothing {file exists build/test/none} 0
 }

@@ -180,6 +180,6 @@ namespace eval ::test_latch {
         join [::undac::liberty::sequential_lines sg13g2_dllrq_1 $low {sequential {}}] |
     } "    latch (IQ, IQN) \{|      enable : \"!GATE_N\";|      data_in : \"D\";|      clear : \"!RESET_B\";|    \}"
     test group_unknown {
-        ::undac::liberty::sequential_lines nokit_gate {sequential {group statetable}} {}
-    } -error {*the writer has no statetable group*}
+        ::undac::liberty::sequential_lines nokit_gate {sequential {group nokit}} {}
+    } -error {*the writer has no nokit group*}
 }

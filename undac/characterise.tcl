@@ -332,10 +332,12 @@ proc ::undac::characterise::arc_sides {arc} {
 # The arc whose side the passive and leakage runs hold: the first clocked
 # delay arc without a when condition.
 proc ::undac::characterise::resting_arc {description} {
-    foreach arc [dict get $description arcs] {
-        if {[dict get $arc type] in {rising_edge falling_edge}
-            && (![dict exists $arc when] || [dict get $arc when] eq "")} {
-            return $arc
+    foreach types {{rising_edge falling_edge} combinational} {
+        foreach arc [dict get $description arcs] {
+            if {[dict get $arc type] in $types
+                && (![dict exists $arc when] || [dict get $arc when] eq "")} {
+                return $arc
+            }
         }
     }
     error "undac: [dict get $description name] has no clocked arc without a when condition"
@@ -363,6 +365,15 @@ proc ::undac::characterise::passive_arc {description pin} {
 proc ::undac::characterise::element {description} {
     set sequential [dict get $description sequential]
     set name [dict get $description name]
+    # a clock gate: GCLK follows CLK while the latch ahead of it, open
+    # while CLK is low, holds 1
+    if {[dict get $sequential group] eq "statetable" && [dict exists $description storage]} {
+        set storage [dict get $description storage]
+        if {![regexp {^!(\w+)$} [dict get $storage enable] -> pin]} {
+            error "undac: $name: the latch of a clock gate must be open while its clock is low"
+        }
+        return [dict create kind gate clock $pin active 1 next [dict get $storage data_in]]
+    }
     switch -- [dict get $sequential group] {
         ff {
             set control [dict get $sequential clocked_on]
@@ -430,6 +441,9 @@ proc ::undac::characterise::roles {context arc {side ""}} {
     set next [dict get $element next]
     set asyncs [asynchronous $description]
     set name [arc_name $arc]
+    if {[dict get $element kind] eq "gate"} {
+        return [gate_roles $context $arc $side $element]
+    }
     if {[dict size $asyncs] == 0 && [dict get $element kind] ne "latch"} {
         error "undac: $cell has no clear or preset to start a run from"
     }
@@ -701,6 +715,9 @@ proc ::undac::characterise::delay_point {context arc slew load} {
             return [async_point $context $pin $slew $load [dict get $arc type]]
         }
         combinational {
+            if {[dict get $context roles kind] eq "gate"} {
+                return [gate_delay_point $context $pin $slew $load]
+            }
             return [transparent_point $context $pin $slew $load]
         }
         rising_edge - falling_edge {
@@ -1097,6 +1114,9 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
     if {[dict get $context roles kind] eq "latch"} {
         return [latch_constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp $tail]
     }
+    if {[dict get $context roles kind] eq "gate"} {
+        return [gate_constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp $tail]
+    }
     set roles [dict get $context roles]
     lassign [run_pins $context] clock data clear
     set half_constrained [expr {$constrained_ramp / 2.0}]
@@ -1378,6 +1398,9 @@ proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp 
         points loads stop measures output_edge targets
     set values [run $context $points $loads $stop $step $measures]
     set vdd [dict get $context vdd]
+    if {$output_edge in {pulse quiet}} {
+        return [gate_pass $context $values $output_edge $reference]
+    }
     if {$output_edge eq "band"} {
         dict for {output target} $targets {
             set final [dict get $values final_$output]
@@ -1460,7 +1483,7 @@ proc ::undac::characterise::constraint_reference_run {context kind edge constrai
     set ramps [list $constrained_ramp $clock_ramp]
     lassign [constraint_build $context $kind $edge $far $constrained_ramp $clock_ramp] \
         points loads stop measures output_edge
-    if {$output_edge in {0 1 band}} {
+    if {$output_edge in {0 1 band quiet}} {
         return [list "" ""]
     }
     if {$hint eq ""} {
@@ -1498,7 +1521,11 @@ proc ::undac::characterise::constraint_point {context kind edge constrained_slew
         # removal, a latch's hold and the runs between asynchronous
         # releases time no output edge of their own: the step of the
         # matching recovery or setup point's output edge is used
-        set other [expr {$kind eq "hold" ? [list setup $edge] : {recovery rise}}]
+        if {[dict get $context roles kind] eq "gate"} {
+            set other {setup rise}
+        } else {
+            set other [expr {$kind eq "hold" ? [list setup $edge] : {recovery rise}}]
+        }
         lassign [constraint_reference $context {*}$other $constrained_ramp $clock_ramp] - step
     }
     # Removal is judged by the peak of an output that must not move, and a
@@ -1538,7 +1565,12 @@ proc ::undac::characterise::pulse_build {context pin level side width ramp {tail
     variable prep_ramp
     variable reference_tail
     set roles [dict get $context roles]
-    lassign [run_pins $context] clock data clear
+    if {[dict get $roles kind] eq "gate"} {
+        return [gate_pulse_build $context $width $ramp $tail]
+    }
+    set clock [dict get $roles clock]
+    set data [dict get $roles data]
+    set clear [dict get $roles reset]
     set output [lindex [dict get $context description outputs] 0]
 
     if {$pin eq $clock && $level == 1} {
@@ -1600,6 +1632,9 @@ proc ::undac::characterise::pulse_pass {context pin level side ramp step referen
     lassign [pulse_build $context $pin $level $side $width $ramp $tail] points loads stop measures edge
     set values [run $context $points $loads $stop $step $measures]
     set vdd [dict get $context vdd]
+    if {$edge eq "pulse"} {
+        return [gate_pass $context $values pulse $reference]
+    }
     set final [dict get $values final]
     if {$edge eq "rise"} {
         set settled [expr {$final > (1.0 - $rail_margin) * $vdd}]
@@ -1621,6 +1656,9 @@ proc ::undac::characterise::pulse_plan {context pin} {
     if {$pin eq [dict get $roles clock]} {
         if {[dict get $roles kind] eq "ff"} {
             return {rise_constraint 1 fall_constraint 0}
+        }
+        if {[dict get $roles kind] eq "gate"} {
+            return {rise_constraint 1}
         }
         return [list [expr {[dict get $roles active] ? "rise_constraint" : "fall_constraint"}] 1]
     }
@@ -1726,8 +1764,14 @@ proc ::undac::characterise::passive_point {context pin slew} {
         dict set edges $clear [list [list 0.1e-9 $prep_ramp 1]]
     }
     # The pin itself starts low and rises first whatever its role; a held
-    # asynchronous pin then starts asserted, on the state it forces.
-    lassign [physical $context $starts $edges] starts edges
+    # asynchronous pin then starts asserted, on the state it forces. A
+    # clock gate holds every other input low.
+    if {[dict get $context roles kind] eq "gate"} {
+        set starts [gate_passive_levels $context $pin]
+        set edges [dict map {input level} $starts {list}]
+    } else {
+        lassign [physical $context $starts $edges] starts edges
+    }
     set moves [list [list $rise $ramp 1] [list $fall $ramp 0]]
     if {[dict exists $edges $pin] && [llength [dict get $edges $pin]]} {
         # the enable of a latch without a clear keeps the edges that
@@ -1769,6 +1813,11 @@ proc ::undac::characterise::passive_point {context pin slew} {
 # while it moves (clock low, the reset released, data low, held pins).
 proc ::undac::characterise::passive_when {context pin} {
     set roles [dict get $context roles]
+    if {[dict get $roles kind] eq "gate"} {
+        return [join [lmap {input level} [gate_passive_levels $context $pin] {
+            expr {$level ? $input : "!$input"}
+        }] &]
+    }
     set flip [expr {[dict get $roles forced] ^ [dict get $roles invert]}]
     set levels [dict merge [dict get $roles held] [dict create \
         [dict get $roles clock] [expr {![dict get $roles active]}] [dict get $roles reset] 1 \
@@ -1991,7 +2040,9 @@ proc ::undac::characterise::units {description} {
         }
     }
     set first {}
-    if {[dict size [asynchronous $description]] == 2} {
+    if {[dict get [element $description] kind] eq "gate"} {
+        set first [list [dict create name gating kind gating]]
+    } elseif {[dict size [asynchronous $description]] == 2} {
         set first [list [dict create name sequential kind sequential]]
     }
     return [concat $first [dict get $groups delay] [dict get $groups constraint] [dict get $groups pulse] \
@@ -2049,6 +2100,10 @@ proc ::undac::characterise::planned_runs {description unit {seeded 0}} {
         sequential {
             set rate leakage
             set points 1
+        }
+        gating {
+            set rate leakage
+            set points 3
         }
     }
     if {$seeded && [dict exists $runs_per_point ${rate}_seeded]} {
@@ -2119,6 +2174,11 @@ proc ::undac::characterise::run_unit {context unit} {
     switch -- [dict get $unit kind] {
         sequential {
             return [list sequential {} [clear_preset_levels $context]]
+        }
+        gating {
+            set pins [dict get $description clock_gate]
+            return [list sequential {} [dict create clock_gating_integrated_cell \
+                [gate_kind $context [dict get $pins enable] [dict get $pins test]]]]
         }
         delay {
             set arc [dict get $unit arc]
@@ -2261,6 +2321,9 @@ proc ::undac::characterise::run_unit {context unit} {
         }
         leakage {
             set context [with_roles $context [resting_arc $description]]
+            if {[dict get $context roles kind] eq "gate"} {
+                return [list leakage {} [gate_leakage_states $context]]
+            }
             return [list leakage {} [leakage_states $context]]
         }
     }

@@ -511,6 +511,13 @@ proc ::undac::liberty::cell_text {cell corner results} {
         "  cell ($cell) \{" \
         "    area : [format %.6g [::undac::kit::cell_area $cell]];" \
         "    cell_leakage_power : [format %.6g [expr {$total / ([llength $leakage] / 2)}]];"]
+    set gate [expr {[dict exists $description clock_gate] ? [dict get $description clock_gate] : {}}]
+    if {[dict size $gate]} {
+        if {![dict exists $results sequential clock_gating_integrated_cell]} {
+            error "undac: results of $cell hold no clock_gating_integrated_cell read from its runs"
+        }
+        lappend lines "    clock_gating_integrated_cell : \"[dict get $results sequential clock_gating_integrated_cell]\";"
+    }
     foreach {when value} $leakage {
         lappend lines \
             "    leakage_power () \{" \
@@ -533,10 +540,14 @@ proc ::undac::liberty::cell_text {cell corner results} {
 
     # outputs
     foreach pin [dict get $description outputs] {
+        # a clock gate's output follows its internal latch node
+        set function [expr {[dict size $gate] && $pin eq [dict get $gate out] ? "state_function" : "function"}]
+        lappend lines "    pin ($pin) \{" "      direction : output;"
+        if {$function eq "state_function"} {
+            lappend lines "      clock_gate_out_pin : true;"
+        }
         lappend lines \
-            "    pin ($pin) \{" \
-            "      direction : output;" \
-            "      function : \"[dict get $description functions $pin]\";" \
+            "      $function : \"[dict get $description functions $pin]\";" \
             "      related_power_pin : $power;" \
             "      related_ground_pin : $ground;" \
             "      max_capacitance : [format %.6g [lindex $loads end]];"
@@ -593,6 +604,11 @@ proc ::undac::liberty::cell_text {cell corner results} {
         if {$pin eq [dict get $description clock]} {
             lappend lines "      clock : true;"
         }
+        foreach {role attribute} {clock clock_gate_clock_pin enable clock_gate_enable_pin test clock_gate_test_pin} {
+            if {[dict exists $gate $role] && [dict get $gate $role] eq $pin} {
+                lappend lines "      $attribute : true;"
+            }
+        }
         lappend lines \
             "      related_power_pin : $power;" \
             "      related_ground_pin : $ground;" \
@@ -640,6 +656,9 @@ proc ::undac::liberty::cell_text {cell corner results} {
 proc ::undac::liberty::sequential_lines {cell description results} {
     set sequential [dict get $description sequential]
     set group [dict get $sequential group]
+    if {$group eq "statetable"} {
+        return [statetable_lines $cell $description]
+    }
     if {$group ni {ff latch}} {
         error "undac: $cell: the writer has no $group group"
     }
@@ -653,6 +672,45 @@ proc ::undac::liberty::sequential_lines {cell description results} {
         lappend lines "      $attribute : \"$value\";"
     }
     lappend lines "    \}"
+    return $lines
+}
+
+# The statetable of a clock gate and its internal pin, from the latch of
+# its storage entry (open at one level of its enable, taking data_in): a
+# row for each level of the other inputs while the latch is open, and one
+# that holds the node (N) while it is closed.
+proc ::undac::liberty::statetable_lines {cell description} {
+    set sequential [dict get $description sequential]
+    set inputs [dict get $sequential inputs]
+    set node [dict get $sequential internal]
+    set storage [dict get $description storage]
+    if {![regexp {^(!?)(\w+)$} [dict get $storage enable] -> inverted enable] || $enable ni $inputs} {
+        error "undac: $cell: the latch enable '[dict get $storage enable]' is not an input of the statetable"
+    }
+    set open [expr {$inverted eq "" ? "H" : "L"}]
+    set closed [expr {$open eq "H" ? "L" : "H"}]
+    set others [lsearch -all -inline -not -exact $inputs $enable]
+    set rows {}
+    set count [llength $others]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set levels [dict create]
+        # the first of the other inputs is the most significant
+        foreach pin $others index [lsearch -all $others *] {
+            dict set levels $pin [expr {($code >> ($count - 1 - $index)) & 1}]
+        }
+        set value [expr {[::undac::duty::evaluate [dict get $storage data_in] $levels] ? "H" : "L"}]
+        set row [lmap pin $inputs {
+            expr {$pin eq $enable ? $open : ([dict get $levels $pin] ? "H" : "L")}
+        }]
+        lappend rows "[join $row { }] : - : $value"
+    }
+    lappend rows "[join [lmap pin $inputs {expr {$pin eq $enable ? $closed : "-"}}] { }] : - : N"
+    set lines [list "    statetable (\"[join $inputs { }]\", \"$node\") \{"]
+    lappend lines "      table : \"[join $rows ",\\\n               "]\";" "    \}" \
+        "    pin ($node) \{" \
+        "      direction : internal;" \
+        "      internal_node : \"$node\";" \
+        "    \}"
     return $lines
 }
 

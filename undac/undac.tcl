@@ -109,7 +109,7 @@ proc ::undac::script_options {arguments spec script} {
 # ------------------------------------------------------------------
 # Modules
 # ------------------------------------------------------------------
-foreach module {kit model cell duty netlist spice digest bench study characterise flow montecarlo liberty mapping report sta} {
+foreach module {kit model cell duty netlist spice digest bench study characterise gate flow montecarlo liberty mapping report sta} {
     set path [file join $::undac::root undac $module.tcl]
     if {![file exists $path]} {
         error "undac: module $module is missing ($path)"
