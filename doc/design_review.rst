@@ -131,8 +131,12 @@ The findings of the first review are listed below, one row each.
        arc set of every cell compared with the kit's Liberty, each difference
        listed in the cell description with its reason. Undac architecture,
        section 6.
-     - Arc-set comparison with the kit's Liberty in tests/test_liberty.tcl,
-       for sg13g2_dfrbp_1. sg13g2_dllrq_1 is not built yet.
+     - Arc-set comparison with the kit's Liberty in tests/test_liberty.tcl
+       for sg13g2_dfrbp_1, and ``arc_keys_*`` in tests/test_cell.tcl for
+       every described cell, sg13g2_dllrq_1 with its RESET_B preset arc
+       among them. The release run itself: tests ``release_arc`` and
+       ``release_rise`` in tests/test_latch.tcl (Q rises when RESET_B is
+       released with the latch open on D high).
    * - DR9
      - ``[[rebuilt]]`` would have compared the committed typical-corner
        Liberty, which holds the six-cell library, with the CI build of the
@@ -194,13 +198,18 @@ case, its severity, how it is settled and the covering test or run.
      - For sg13g2_dfrbp_1 the removal search judges the peak of Q over the
        whole transient, which must stay within 10% of VDD of its rail.
        Setup, hold and recovery keep the rule of at most 10% push-out of
-       the delay on a clocked edge. The criteria of the latch and clock-gate
-       cells are not built yet, because those cells are pending.
+       the delay on a clocked edge. A latch's hold and removal are judged
+       the same way against its closing edge, and a clock gate's setup and
+       hold by GCLK over the whole run (Undac characterisation of
+       sequentials, sections 8 and 9).
      - Tests removal_late_release and removal_early_release in
        tests/test_characterise.tcl (Q stays low when the clear is released
        1 ns after the clock, and a 1 is captured when it is released 1 ns
        before), the removal tables of the CI sample, and the removal point
-       that sign-off simulates. Latch and clock-gate criteria not built yet.
+       that sign-off simulates. For the latches, ``hold_inside``,
+       ``hold_outside``, ``removal_inside`` and ``removal_outside`` in
+       tests/test_latch.tcl, and for the clock gate ``setup_fall_inside``,
+       ``setup_fall_outside`` and ``runt_seen`` in tests/test_gate.tcl.
    * - 3
      - Aged results and netlists were found by their label alone (aged10y),
        so results made with other model parameters, another mission or other
