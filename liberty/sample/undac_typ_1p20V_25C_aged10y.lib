@@ -407,6 +407,7 @@ library (undac_typ_1p20V_25C_aged10y) {
         }
       }
       internal_power () {
+        when : "!D&RESET_B";
         related_pg_pin : VDD;
         rise_power (undac_passive) {
           values ("0.00757108, 0.00708659, 0.00732719, 0.007392, 0.00797578, 0.00975701, 0.0136075");
@@ -477,6 +478,7 @@ library (undac_typ_1p20V_25C_aged10y) {
         }
       }
       internal_power () {
+        when : "!CLK&RESET_B";
         related_pg_pin : VDD;
         rise_power (undac_passive) {
           values ("0.00789709, 0.00781771, 0.0078357, 0.0078045, 0.00816182, 0.00839212, 0.00999464");
@@ -532,6 +534,7 @@ library (undac_typ_1p20V_25C_aged10y) {
         }
       }
       internal_power () {
+        when : "!CLK&!D";
         related_pg_pin : VDD;
         rise_power (undac_passive) {
           values ("-0.00254927, -0.00255034, -0.00255049, -0.0025497, -0.00254567, -0.00254497, -0.00254656");

@@ -407,6 +407,7 @@ library (undac_typ_1p20V_25C_fresh) {
         }
       }
       internal_power () {
+        when : "!D&RESET_B";
         related_pg_pin : VDD;
         rise_power (undac_passive) {
           values ("0.00757318, 0.00709756, 0.00744497, 0.0075853, 0.00845109, 0.0107857, 0.0163247");
@@ -477,6 +478,7 @@ library (undac_typ_1p20V_25C_fresh) {
         }
       }
       internal_power () {
+        when : "!CLK&RESET_B";
         related_pg_pin : VDD;
         rise_power (undac_passive) {
           values ("0.00794566, 0.00787168, 0.00790803, 0.00798729, 0.00843143, 0.0089317, 0.011161");
@@ -532,6 +534,7 @@ library (undac_typ_1p20V_25C_fresh) {
         }
       }
       internal_power () {
+        when : "!CLK&!D";
         related_pg_pin : VDD;
         rise_power (undac_passive) {
           values ("-0.00254928, -0.00255031, -0.00255045, -0.00254968, -0.00254565, -0.00254499, -0.00254659");
