@@ -33,4 +33,16 @@ define sg13g2_dllrq_1 {
 
     # arcs of the kit's Liberty that are not written, with the reason
     kit_differences {}
+
+    # arcs that the sessions run but the writer leaves out, because their
+    # tables miss the bound between grid points (5% or 2 ps), with the
+    # error that make library measured (sessions of commit ac3a8e6)
+    withheld {
+        {RESET_B GATE_N recovery_rising} {rise_constraint 3.75 ps (fresh) and 4.38 ps (aged10y) above the direct
+            search against a 2.00 ps bound at 0.0593 ns on both pins, and 4.38 ps against 3.48 ps (fresh) and
+            3.26 ps (aged10y) at 0.8897 ns: the first interval and the one above 0.5 ns}
+        {GATE_N GATE_N min_pulse_width} {fall_constraint 8.12 ps (fresh) and 9.37 ps (aged10y) above the direct
+            search against 5.27 ps and 5.57 ps at 0.0593 ns: the open pulse width dips between the first two
+            index points}
+    }
 }

@@ -36,4 +36,20 @@ define sg13g2_slgcp_1 {
 
     # arcs of the kit's Liberty that are not written, with the reason
     kit_differences {}
+
+    # arcs that the sessions run but the writer leaves out, because their
+    # tables miss the bound between grid points (5% or 2 ps), with the
+    # error that make library measured (sessions of commit ac3a8e6). Each
+    # misses at the same point: 0.0593 ns on the enable and 2.1962 ns on
+    # CLK, the first interval of the one index and the last of the other.
+    withheld {
+        {GATE CLK setup_rising} {fall_constraint 5.63 ps (fresh) and 6.87 ps (aged10y) above the direct search
+            against 3.96 ps and 2.00 ps at 0.0593 ns GATE slew and 2.1962 ns CLK slew}
+        {GATE CLK hold_rising} {rise_constraint 3.75 ps (fresh) and 3.13 ps (aged10y) below the direct search
+            against 2.00 ps and 2.77 ps at 0.0593 ns GATE slew and 2.1962 ns CLK slew}
+        {SCE CLK setup_rising} {fall_constraint 6.25 ps (fresh) and 5.63 ps (aged10y) above the direct search
+            against 3.55 ps and 2.00 ps at 0.0593 ns SCE slew and 2.1962 ns CLK slew}
+        {SCE CLK hold_rising} {rise_constraint 3.75 ps (fresh) and 3.12 ps (aged10y) below the direct search
+            against 2.00 ps and 3.03 ps at 0.0593 ns SCE slew and 2.1962 ns CLK slew}
+    }
 }
