@@ -44,5 +44,9 @@ define sg13g2_dllrq_1 {
         {GATE_N GATE_N min_pulse_width} {fall_constraint 8.12 ps (fresh) and 9.37 ps (aged10y) above the direct
             search against 5.27 ps and 5.57 ps at 0.0593 ns: the open pulse width dips between the first two
             index points}
+        {RESET_B GATE_N removal_rising} {sign-off's arcs check failed the aged10y table at 18.6 ps GATE_N slew
+            and 1263 ps RESET_B slew: the table gives -82.39 ps, and in sign-off's run Q still moved by its full
+            swing at -76.25 ps; the fresh table passed there. The release of a slow clear ramp is judged
+            differently by the session's run and by sign-off's, which this cell's runs do not yet explain}
     }
 }
