@@ -449,6 +449,26 @@ level that the latch can hold: an open latch holds its data, so those
 states with another stored level are left out (6 states for
 sg13g2_dlhq_1, 10 for sg13g2_dllrq_1, the same counts as the kit's).
 
+**Results at typ_1p20V_25C.** ``make library`` ran the sessions of all six
+cells on six cores (commit ac3a8e6, 66.4 min wall for the sixteen
+processes, while a CI run took the other two cores); the Liberty writing,
+off-grid search, sign-off and report ran at commit 58b6507
+(reports/library_typ_1p20V_25C.md, whose core minutes carry the slowdown
+of that shared machine: sg13g2_sdfbbp_1 took 110.9 fresh core minutes for
+the same 8119 runs that took 82.1 alone). Sign-off passed: kit median
+error 1.86% (sg13g2_dlhq_1) and 1.63% (sg13g2_dllrq_1), worst delay or
+slew error -7.65 ps (-2.49%) and -7.98 ps (-1.82%), both the D to Q fall
+between grid points. Five latch arcs are withheld, with their errors in
+the descriptions: D setup and hold of sg13g2_dlhq_1 (2.50 to 3.12 ps
+against 2.00 ps, in the last interval of both indexes), RESET_B recovery
+(3.75 to 4.38 ps against 2.00 and 3.48 ps) and the GATE_N pulse width
+(8.12 and 9.37 ps against 5.27 and 5.57 ps at 0.0593 ns) of
+sg13g2_dllrq_1, and its RESET_B removal, whose aged table sign-off's arcs
+check failed (-82.39 ps in the table, Q still moving at -76.25 ps in
+sign-off's run, at 18.6 ps GATE_N and 1263 ps RESET_B slew). The off-grid
+search then found every written table within its bound (6 points of
+sg13g2_dlhq_1, 46 of sg13g2_dllrq_1 at each condition).
+
 9. Clock gate (sg13g2_slgcp_1)
 ==============================
 
@@ -497,3 +517,14 @@ attributes.
 **Passive energy** moves each input with the others low, so GCLK stays
 low, and **leakage** is read in every state of CLK, GATE, SCE and the
 latch that the gate can hold (12).
+
+**Results at typ_1p20V_25C** (the same run as section 8). The runs read
+``latch_posedge_precontrol``, and sign-off passed with a kit median error
+of 1.19% and a worst delay or slew error of -2.93 ps (-0.73%) fresh and
+-11.06 ps (-2.28%) aged, both the CLK to GCLK fall between grid points.
+Sign-off did not simulate the CLK pulse width (its note: no allowed input
+sequence shows it), so tests/test_gate.tcl's pulse runs stand in. The
+setup and hold tables of GATE and SCE all missed the bound at one point,
+0.0593 ns enable slew and 2.1962 ns CLK slew (3.12 to 6.87 ps against
+2.00 to 3.96 ps), and are withheld with their errors; the off-grid search
+of the written pulse width found its 6 points within the bound.
