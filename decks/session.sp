@@ -1,6 +1,6 @@
 * undac characterisation session: @CELL@ @CORNER@ @CONDITION@
 @CORNER_LINES@
-.include @NETLIST@
+.include "@NETLIST@"
 
 * supplies
 VVDD @POWER@ 0 @VDD@

@@ -3,7 +3,7 @@
 * state_walk.sp : stress-state transient of one cell
 * ------------------------------------------------------------------
 @CORNER_LINES@
-.include @KIT_SPICE@
+.include "@KIT_SPICE@"
 
 * supplies
 @SUPPLIES@

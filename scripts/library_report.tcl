@@ -80,10 +80,8 @@ if {[catch {::undac::report::source_state \
 }
 
 if {[catch {
-    foreach cell $cells {
-        foreach condition $conditions {
-            ::undac::flow::condition $cell $corner $condition
-        }
+    foreach condition $conditions {
+        ::undac::flow::check_label $condition
     }
 
     # sign-off report and reference CSV
@@ -132,7 +130,7 @@ if {[catch {
     foreach cell $cells {
         foreach key {mission parameters} {
             set value [dict get $specs $cell $aged $key]
-            if {![::undac::liberty::same_values $value [dict get $specs $first $aged $key]]} {
+            if {![::undac::flow::same $value [dict get $specs $first $aged $key]]} {
                 error "undac: the $aged results of $cell were made with $key '$value',\
                        those of $first with '[dict get $specs $first $aged $key]'"
             }

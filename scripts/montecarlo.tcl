@@ -28,7 +28,7 @@ proc progress {text} {
 }
 
 set result [::undac::montecarlo::run $cell $corner $label $folder $::env(SIGNOFF_NETLIST) \
-                ".include [file normalize $::env(SIGNOFF_HEADER)]" progress]
+                ".include \"[file normalize $::env(SIGNOFF_HEADER)]\"" progress]
 
 # per-device table beside the figures
 set table [file join $folder montecarlo.txt]

@@ -104,13 +104,15 @@ namespace eval ::synthetic {
     }
 
     # Results whose meta has no netlist digest are bound to the netlist of
-    # their own cell, corner and condition under ROOT.
+    # their own cell, corner and condition under ROOT, and their condition
+    # to the settings in force.
     proc save {root cell corner condition results} {
         set meta [dict get $results meta]
         dict unset results meta
         if {![dict exists $meta netlist_digest]} {
             dict set meta netlist_digest [netlist $root $cell $corner $condition]
         }
+        ::undac::flow::bind [list $cell] [list $corner] [list $condition] $root
         ::undac::characterise::save_results \
             [::undac::characterise::results_path $root $corner $condition $cell] $meta $results
     }

@@ -83,7 +83,8 @@ test option_unknown   {script -nokit 1}            {1 {scripts/duty_report.tcl: 
 test option_corner    {script -corner nokit_1p20V_25C} \
     {1 {duty_report: unknown corner 'nokit_1p20V_25C' (known: typ_1p20V_25C, typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C, fast_1p65V_m40C)}}
 test option_fresh     {script -condition fresh}    {1 {duty_report: condition fresh has no stress (give agedNy)}}
-test option_garbled   {script -condition aged}     {1 {duty_report: unknown condition 'aged' (fresh or agedNy)}}
+test option_garbled   {script -condition Aged}     {1 {duty_report: unknown condition 'Aged' (fresh, agedNy, or a label of up to 32 lower-case letters, digits and underscores that starts with a letter)}}
+test option_no_years  {script -condition hot}      {1 {duty_report: condition hot is no agedNy label, so its years must be set (set_nbti_mission -years)}}
 test option_extra     {script extra}               {1 {scripts/duty_report.tcl: unexpected word 'extra'}}
 test option_help      {
     set code [catch {exec tclsh [file join $::undac::root scripts duty_report.tcl] -help} message]

@@ -9,21 +9,58 @@ namespace eval ::test_flow {
     test aged_mission {
         dict get [::undac::flow::condition $cell typ_1p20V_25C aged10y] mission
     } {years 10 vdd 1.20 temp 125.0}
-    test aged_own_supply {
-        dict get [::undac::flow::condition $cell slow_1p08V_125C aged5y] mission vdd
-    } 1.08
-    test unknown_label {::undac::flow::condition $cell typ_1p20V_25C oldish} -error {*unknown condition 'oldish'*}
     test view_fresh {::undac::flow::view typ_1p20V_25C fresh} typ_1p20V_25C
     test view_aged {::undac::flow::view typ_1p20V_25C aged10y} typ_1p20V_25C_aged10y
 
-    # a mission that contradicts the label
+    # agedNy is stressed at the nominal supply of the corner's domain
+    foreach {corner supply} {
+        slow_1p08V_125C 1.20  typ_1p20V_25C 1.20  fast_1p32V_m40C 1.20
+        slow_1p35V_125C 1.50  typ_1p50V_25C 1.50  fast_1p65V_m40C 1.50
+    } {
+        test domain_supply_$corner {
+            dict get [::undac::flow::condition $cell $corner aged5y] mission vdd
+        } $supply
+    }
+    test domain_tags {
+        list [::undac::flow::domain_tag slow_1p08V_125C] [::undac::flow::domain_tag fast_1p65V_m40C]
+    } {1p20V 1p50V}
+
+    # labels
+    foreach {case_name label pattern} {
+        aged_zero       aged0y     {*condition aged0y has no stress time*}
+        aged_zero_point aged0.0y   {*condition aged0.0y has no stress time*}
+        upper_case      Aged10y    {*unknown condition 'Aged10y'*}
+        spaced          {aged 1}   {*unknown condition 'aged 1'*}
+        path            ../aged    {*unknown condition '../aged'*}
+        too_long        abbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbb {*unknown condition 'ab*}
+        own_no_years    hot        {*condition hot is no agedNy label, so its years must be set*}
+    } {
+        test label_$case_name [list ::undac::flow::condition $cell typ_1p20V_25C $label] -error $pattern
+    }
+    test label_longest_accepted {::undac::flow::check_label a[string repeat b 31]} a[string repeat b 31]
+    test label_small_years {
+        dict get [::undac::flow::condition $cell typ_1p20V_25C aged0.5y] mission years
+    } 0.5
+
+    # a mission that differs from an agedNy label needs a label of its own
     ::undac::flow::set_mission {years 5}
     test mission_contradicts_label {
         ::undac::flow::condition $cell typ_1p20V_25C aged10y
-    } -error {*aged10y is 10 years but the mission sets 5 years*}
+    } -error {*condition aged10y is 10 years at 1.20 V and 125 C with the default probabilities, and the mission in force sets years 5*}
     test mission_agrees_with_label {
         dict get [::undac::flow::condition $cell typ_1p20V_25C aged5y] mission years
     } 5
+    ::undac::flow::set_mission {years 10 vdd 1.32}
+    test mission_corner_supply_refused {
+        ::undac::flow::condition $cell fast_1p32V_m40C aged10y
+    } -error {*condition aged10y is 10 years at 1.20 V*mission in force sets vdd 1.32*label of its own*}
+    test mission_own_label {
+        dict get [::undac::flow::condition $cell fast_1p32V_m40C hot_supply] mission
+    } {vdd 1.32 temp 125.0 years 10}
+    ::undac::flow::set_mission {years 10 temp 100}
+    test mission_temp_refused {
+        ::undac::flow::condition $cell typ_1p20V_25C aged10y
+    } -error {*mission in force sets temp 100*}
     set ::undac::flow::mission ""
     test mission_hot {::undac::flow::set_mission {temp 125.1}} -error {*mission temp 125.1 C is outside*}
     test mission_cold {::undac::flow::set_mission {temp -40.1}} -error {*mission temp -40.1 C is outside*}
@@ -52,11 +89,20 @@ namespace eval ::test_flow {
     test mission_kept_after_error {set ::undac::flow::mission} {years 10 vdd 1.2}
     set ::undac::flow::mission ""
 
-    # probabilities go with the condition
+    # probabilities go with an own label, and agedNy keeps the defaults
     ::undac::flow::set_probabilities $cell {D 0.2}
+    ::undac::flow::set_mission {years 10}
     test probabilities_stored {
-        dict get [::undac::flow::condition $cell typ_1p20V_25C aged10y] probabilities D
+        dict get [::undac::flow::condition $cell typ_1p20V_25C d_low] probabilities D
     } 0.2
+    test probabilities_refused_under_aged {
+        ::undac::flow::condition $cell typ_1p20V_25C aged10y
+    } -error {*condition aged10y is 10 years*and the probability of sg13g2_dfrbp_1 D is 0.2, not 0.5*label of their own*}
+    ::undac::flow::set_probabilities $cell {D 0.5}
+    test probabilities_default_value_accepted {
+        dict get [::undac::flow::condition $cell typ_1p20V_25C aged10y] probabilities D
+    } 0.5
+    set ::undac::flow::mission ""
     set ::undac::flow::probabilities [dict create]
     test probability_range {::undac::flow::set_probabilities $cell {D 1.1}} -error {*outside 0 to 1*}
 
@@ -74,7 +120,8 @@ namespace eval ::test_flow {
         conditions_twice  {sg13g2_dfrbp_1 typ_1p20V_25C {fresh fresh}}          "*-conditions 'fresh fresh' repeats fresh*"
         cells_twice       {{sg13g2_dfrbp_1 sg13g2_dfrbp_1} typ_1p20V_25C fresh} "*-cells*repeats sg13g2_dfrbp_1*"
         corners_twice     {sg13g2_dfrbp_1 {typ_1p20V_25C typ_1p20V_25C} fresh}  "*-corners*repeats typ_1p20V_25C*"
-        condition_unknown {sg13g2_dfrbp_1 typ_1p20V_25C {fresh aged}}           "*unknown condition 'aged'*"
+        condition_unknown {sg13g2_dfrbp_1 typ_1p20V_25C {fresh Aged}}           "*unknown condition 'Aged'*"
+        condition_zero    {sg13g2_dfrbp_1 typ_1p20V_25C {fresh aged0y}}         "*condition aged0y has no stress time*"
     } {
         test request_$case_name [list ::undac::flow::characterize {*}$case_args $root 1] -error $case_error
     }
@@ -86,7 +133,7 @@ namespace eval ::test_flow {
     ::undac::flow::set_mission {years 5}
     test request_mission_label {
         ::undac::flow::characterize sg13g2_dfrbp_1 typ_1p20V_25C {fresh aged10y} $root 1
-    } -error {*aged10y is 10 years but the mission sets 5 years*}
+    } -error {*aged10y is 10 years at 1.20 V and 125 C*mission in force sets years 5*}
     set ::undac::flow::mission ""
     test request_mission_wrote_nothing {file exists $root} 0
 

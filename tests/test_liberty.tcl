@@ -144,32 +144,50 @@ namespace eval ::test_liberty {
     } -error {*no 'leakage' section*}
 
     # ------------------------------------------------------------------
-    # Stored settings must be the ones in force
+    # Stored settings must be the binding of their condition
     # ------------------------------------------------------------------
     set aged [synthetic $cell $corner aged10y]
     save $root $cell $corner aged10y $aged
     set aged_path [file join $root out aged.lib]
     test aged_writes {file exists [::undac::liberty::write $corner aged10y [list $cell] $root $aged_path run]} 1
+
+    # the binding holds, whatever is in force when the library is written
     set saved [::undac::flow::parameters]
     ::undac::flow::set_parameters [dict replace $saved B 600]
-    test changed_model_rejected {
-        ::undac::liberty::write $corner aged10y [list $cell] $root $aged_path run
-    } -error {*made with parameters*}
-    ::undac::flow::set_parameters $saved
-    ::undac::flow::set_probabilities $cell {D 0.2}
-    test changed_probabilities_rejected {
-        ::undac::liberty::write $corner aged10y [list $cell] $root $aged_path run
-    } -error {*made with probabilities*}
-    set ::undac::flow::probabilities [dict create]
-    ::undac::flow::set_mission {years 10 temp 100}
-    test changed_mission_rejected {
-        ::undac::liberty::write $corner aged10y [list $cell] $root $aged_path run
-    } -error {*made with mission*}
-    set ::undac::flow::mission ""
-    test restored_settings_write {
+    test model_in_force_not_used {
         file exists [::undac::liberty::write $corner aged10y [list $cell] $root $aged_path run]
     } 1
+    ::undac::flow::set_parameters $saved
 
+    # results whose stored settings differ from the binding
+    foreach {case_name key value pattern} {
+        model         parameters    {A 800 B 600}                      {*made with*model A 800 um^-2, B 600 um^-2*bound to*B 300 um^-2*}
+        probabilities probabilities {CLK 0.5 D 0.2 RESET_B 1.0}         {*made with*probabilities CLK 0.5 D 0.2*bound to*D 0.5*}
+        mission       mission       {years 10 vdd 1.20 temp 100.0}      {*made with mission 10 years at 1.200 V and 100.0 C*bound to mission 10 years at 1.200 V and 125.0 C*}
+    } {
+        set changed $aged
+        set spec [dict get $changed meta spec]
+        if {$key eq "parameters"} {
+            set value [dict merge [dict get $spec parameters] $value]
+        }
+        dict set changed meta spec $key $value
+        set other ${root}_$case_name
+        file delete -force $other
+        save $other $cell $corner aged10y $aged
+        ::undac::characterise::save_results [::undac::characterise::results_path $other $corner aged10y $cell] \
+            [dict merge [dict get $changed meta] [dict create netlist_digest [::synthetic::netlist $other $cell $corner aged10y]]] \
+            [dict remove $changed meta]
+        test changed_${case_name}_rejected {
+            ::undac::liberty::write $corner aged10y [list $cell] $other [file join $other aged.lib] run
+        } -error $pattern
+    }
+    test unbound_rejected {
+        set other ${root}_unbound
+        file delete -force $other
+        save $other $cell $corner aged10y $aged
+        file delete -force [file join $other conditions]
+        ::undac::liberty::write $corner aged10y [list $cell] $other [file join $other aged.lib] run
+    } -error {*has no binding of condition aged10y for sg13g2_dfrbp_1*}
 
     # ------------------------------------------------------------------
     # Lists of cells, corners and conditions
@@ -199,7 +217,7 @@ namespace eval ::test_liberty {
         script_empty_conditions   {-conditions ""}                         {exit 2: *option -conditions has an empty value*}
         script_unknown_option     {-nokit 1}                               {exit 2: *unknown option '-nokit'*}
         script_unknown_corner     {-corners "typ_1p20V_25C nokit_corner"}  {exit 1: *unknown corner 'nokit_corner'*}
-        script_unknown_condition  {-conditions "fresh aged"}               {exit 1: *unknown condition 'aged'*}
+        script_unknown_condition  {-conditions "fresh Aged"}               {exit 1: *unknown condition 'Aged'*}
         script_repeated_condition {-conditions "fresh fresh"}              {exit 1: *-conditions 'fresh fresh' repeats fresh*}
         script_repeated_corner    {-corners "typ_1p20V_25C typ_1p20V_25C"} {exit 1: *-corners*repeats typ_1p20V_25C*}
     } {

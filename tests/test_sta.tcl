@@ -465,8 +465,8 @@ foreach {case_name case_body case_error} [list \
                       "*characterize_cells: unknown corner 'nokit_corner'*" \
     repeated_condition "-cells $cell -corners $corner -conditions {fresh aged10y fresh}" \
                       "*characterize_cells: -conditions 'fresh aged10y fresh' repeats fresh.*" \
-    unknown_condition "-cells $cell -corners $corner -conditions {fresh aged}" \
-                      "*characterize_cells: unknown condition 'aged'*" \
+    unknown_condition "-cells $cell -corners $corner -conditions {fresh Aged}" \
+                      "*characterize_cells: unknown condition 'Aged'*" \
     jobs_zero         "-cells $cell $request -jobs 0" \
                       "*characterize_cells: -jobs '0' must be a whole number of at least 1.*" \
     jobs_word         "-cells $cell $request -jobs two" \
@@ -506,8 +506,8 @@ foreach {case_name case_body case_error} [list \
                       "*write_aged_liberty takes -file or -folder, not both.*" \
     repeated_condition "-corner $corner -condition {fresh fresh} -cells $cell -folder $out" \
                       "*write_aged_liberty: -conditions 'fresh fresh' repeats fresh.*" \
-    unknown_condition "-corner $corner -condition aged -cells $cell" \
-                      "*write_aged_liberty: unknown condition 'aged'*" \
+    unknown_condition "-corner $corner -condition Aged -cells $cell" \
+                      "*write_aged_liberty: unknown condition 'Aged'*" \
     unknown_cell      "-corner $corner -condition fresh -cells nokit_dff" \
                       "*write_aged_liberty: no cell description for 'nokit_dff'*" \
     repeated_cell     "-corner $corner -condition fresh -cells {$cell $cell}" \
@@ -552,9 +552,16 @@ proc run_planted {args} {
     if {$code} {
         set status [lindex [dict get $options -errorcode] end]
     }
-    list $status [string match "*Error 9112:*characterize_cells: no cell description for 'nokit_dff'*" \
+    list $status [string match "*Undac 9112:*characterize_cells: no cell description for 'nokit_dff'*" \
                       $output] [string match "*run went on*" $output]
 }
+
+# The failing command's own line is named, not that of the last SDC
+# command read.
+test planted_line_named {
+    set code [catch {exec sta -no_init -no_splash -exit $planted 2>@1} output]
+    regexp -inline {Error: \S+, \d+ Undac 9112} $output
+} "{Error: [file tail $planted], 3 Undac 9112}"
 
 test planted_script_text {
     set handle [open $planted r]

@@ -174,7 +174,7 @@ proc ::undac::bench::deck_text {title corner benches {model_lines ""} {includes 
     return [string map [list \
         @TITLE@       $title \
         @MODEL_LINES@ $model_lines \
-        @INCLUDES@    [join [lmap path $includes {format ".include %s" $path}] \n] \
+        @INCLUDES@    [join [lmap path $includes {format {.include "%s"} $path}] \n] \
         @BENCHES@     [join $lines \n] \
         @STOP@        [format %.6g [expr {-$vdd}]] \
         @STEP@        [format %.6g [expr {-$sweep_step}]] \

@@ -66,9 +66,22 @@ proc ::undac::flow::set_probabilities {cell values} {
 # Conditions
 # ------------------------------------------------------------------
 
-# The definition of a condition at a corner: fresh, or agedNy (N years at
-# the corner's own supply and at 125 C, unless the mission says
-# otherwise). A mission whose years contradict the label is an error.
+# Nominal supply of the supply domain of CORNER, and its tag in folder
+# names (1.20 V gives 1p20V).
+proc ::undac::flow::domain {corner} {
+    return [dict get [::undac::corner $corner] domain]
+}
+
+proc ::undac::flow::domain_tag {corner} {
+    return [string map {. p} [format %.2f [domain $corner]]]V
+}
+
+# The definition of a condition at a corner. fresh has no stress. agedNy
+# is N years at 125 C at the nominal supply of the corner's domain, with
+# the default probabilities of the cell's description, so a mission or
+# probabilities in force that differ from these are refused under it.
+# Any other label of lower-case letters, digits and underscores takes the
+# mission and probabilities in force, its years from set_mission.
 proc ::undac::flow::condition {cell corner label} {
     variable mission
     variable stress_temp
@@ -76,21 +89,228 @@ proc ::undac::flow::condition {cell corner label} {
     if {$label eq "fresh"} {
         return [dict create label fresh]
     }
-    if {![regexp {^aged(\d+(?:\.\d+)?)y$} $label -> years]} {
-        error "undac: unknown condition '$label' (fresh or agedNy)"
-    }
-    set values [::undac::corner $corner]
-    set profile [dict create years $years vdd [dict get $values vdd] temp $stress_temp]
-    if {$mission ne ""} {
-        if {[dict exists $mission years] && [dict get $mission years] != $years} {
-            error "undac: condition $label is $years years but the mission sets\
-                   [dict get $mission years] years"
-        }
-        set profile [dict merge $profile $mission]
-    }
+    set supply [domain $corner]
     set user [expr {[dict exists $probabilities $cell] ? [dict get $probabilities $cell] : {}}]
-    return [dict create label $label mission $profile parameters [parameters] \
-                probabilities [::undac::duty::probabilities $cell $user]]
+    set chances [::undac::duty::probabilities $cell $user]
+    check_label $label
+    if {[regexp {^aged(\d+(?:\.\d+)?)y$} $label -> years]} {
+        set standard [dict create years $years vdd $supply temp $stress_temp]
+        set text [format "%s years at %.2f V and %g C with the default probabilities" \
+                      $years $supply $stress_temp]
+        if {$mission ne ""} {
+            foreach key [dict keys $mission] {
+                if {[dict get $mission $key] != [dict get $standard $key]} {
+                    error "undac: condition $label is $text, and the mission in force sets $key\
+                           [dict get $mission $key]; give that mission a label of its own (-conditions NAME)"
+                }
+            }
+        }
+        set defaults [::undac::duty::probabilities $cell]
+        dict for {pin value} $chances {
+            if {$value != [dict get $defaults $pin]} {
+                error "undac: condition $label is $text, and the probability of $cell $pin is $value,\
+                       not [dict get $defaults $pin]; give those probabilities a label of their own (-conditions NAME)"
+            }
+        }
+        set profile $standard
+    } else {
+        if {$mission eq "" || ![dict exists $mission years]} {
+            error "undac: condition $label is no agedNy label, so its years must be set\
+                   (set_nbti_mission -years)"
+        }
+        set profile [dict merge [dict create vdd $supply temp $stress_temp] $mission]
+    }
+    return [dict create label $label mission $profile parameters [parameters] probabilities $chances]
+}
+
+# A condition label alone: fresh, agedNy with N above zero, or a label of
+# its own, which names files and libraries and so takes plain characters.
+proc ::undac::flow::check_label {label} {
+    if {$label eq "fresh"} {
+        return $label
+    }
+    if {[regexp {^aged(\d+(?:\.\d+)?)y$} $label -> years]} {
+        if {!($years > 0)} {
+            error "undac: condition $label has no stress time; agedNy needs N above zero"
+        }
+        return $label
+    }
+    if {![regexp {^[a-z][a-z0-9_]{0,31}$} $label]} {
+        error "undac: unknown condition '$label' (fresh, agedNy, or a label of up to 32 lower-case\
+               letters, digits and underscores that starts with a letter)"
+    }
+    return $label
+}
+
+# ------------------------------------------------------------------
+# Condition bindings
+# ------------------------------------------------------------------
+# A label and a supply domain name one mission, one parameter set and one
+# set of probabilities per cell under a root. The first request that
+# writes a netlist or runs a session under a label binds it, in
+# ROOT/conditions/DOMAIN/LABEL.tcl, and a request with another
+# definition is refused, so two definitions never share a results
+# folder, a netlist or a library name.
+
+proc ::undac::flow::binding_path {root corner label} {
+    return [file join $root conditions [domain_tag $corner] $label.tcl]
+}
+
+# The stored binding, or an empty dict when there is none.
+proc ::undac::flow::binding {root corner label} {
+    set path [binding_path $root $corner $label]
+    if {![file exists $path]} {
+        return [dict create]
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {[catch {dict size $text}] || ![dict exists $text mission] || ![dict exists $text parameters]
+        || ![dict exists $text probabilities] || [catch {dict size [dict get $text probabilities]}]} {
+        error "undac: condition binding $path is garbled; remove it and run the condition again"
+    }
+    return $text
+}
+
+proc ::undac::flow::definition_text {mission parameters probabilities} {
+    set parts [list "mission [::undac::flow::mission_text $mission]" "model [::undac::flow::model_text $parameters]"]
+    if {$probabilities ne ""} {
+        lappend parts "probabilities $probabilities"
+    }
+    return [join $parts ", "]
+}
+
+proc ::undac::flow::mission_text {mission} {
+    return [format "%s years at %.3f V and %.1f C" [dict get $mission years] \
+                [dict get $mission vdd] [dict get $mission temp]]
+}
+
+# A and B, then every constant that differs from its default.
+proc ::undac::flow::model_text {parameters} {
+    set defaults [::undac::model::defaults]
+    set parts [list "A [dict get $parameters A] um^-2" "B [dict get $parameters B] um^-2"]
+    dict for {key value} $parameters {
+        if {[dict exists $defaults $key] && $value != [dict get $defaults $key]} {
+            lappend parts "$key $value"
+        }
+    }
+    return [join $parts ", "]
+}
+
+# Differences between a condition SPEC of CELL and a stored BINDING, as
+# {stored given} text pairs, empty when they agree or the binding does
+# not hold the cell yet.
+proc ::undac::flow::binding_differences {cell spec binding} {
+    set stored_probabilities [dict get $binding probabilities]
+    set known [dict exists $stored_probabilities $cell]
+    set differences {}
+    foreach key {mission parameters} {
+        if {![::undac::flow::same [dict get $binding $key] [dict get $spec $key]]} {
+            lappend differences $key
+        }
+    }
+    if {$known && ![::undac::flow::same [dict get $stored_probabilities $cell] [dict get $spec probabilities]]} {
+        lappend differences probabilities
+    }
+    if {![llength $differences]} {
+        return {}
+    }
+    set stored [definition_text [dict get $binding mission] [dict get $binding parameters] \
+                    [expr {$known ? [dict get $stored_probabilities $cell] : ""}]]
+    set given [definition_text [dict get $spec mission] [dict get $spec parameters] \
+                   [expr {$known ? [dict get $spec probabilities] : ""}]]
+    return [list $stored $given]
+}
+
+# Numbers compare by value, dicts key by key, anything else as text.
+proc ::undac::flow::same {first second} {
+    if {[string is double -strict $first] && [string is double -strict $second]} {
+        return [expr {$first == $second}]
+    }
+    if {[catch {dict size $first}] || [catch {dict size $second}]
+        || [dict size $first] != [dict size $second] || [llength $first] < 2} {
+        return [expr {$first eq $second}]
+    }
+    dict for {key value} $first {
+        if {![dict exists $second $key] || ![same $value [dict get $second $key]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The conditions of a request bound under ROOT: every label and domain is
+# checked against its binding first, and only then are new bindings and
+# new cells of a binding written.
+proc ::undac::flow::bind {cells corners labels root} {
+    set updates [dict create]
+    foreach label $labels {
+        if {$label eq "fresh"} {
+            continue
+        }
+        foreach corner $corners {
+            set path [binding_path $root $corner $label]
+            if {[dict exists $updates $path]} {
+                set binding [dict get $updates $path]
+            } else {
+                set binding [binding $root $corner $label]
+            }
+            foreach cell $cells {
+                set spec [condition $cell $corner $label]
+                if {![dict size $binding]} {
+                    set binding [dict create label $label domain [domain $corner] \
+                                     mission [dict get $spec mission] parameters [dict get $spec parameters] \
+                                     probabilities [dict create]]
+                }
+                set differences [binding_differences $cell $spec $binding]
+                if {[llength $differences]} {
+                    lassign $differences stored given
+                    error "undac: condition $label of the [format %.2f [domain $corner]] V domain under $root\
+                           is bound to $stored; this request gives $cell $given. Give the new definition a\
+                           label of its own (-conditions NAME), or remove $path with the results made under it"
+                }
+                if {![dict exists $binding probabilities $cell]} {
+                    dict set binding probabilities $cell [dict get $spec probabilities]
+                    dict set updates $path $binding
+                }
+            }
+        }
+    }
+    dict for {path binding} $updates {
+        file mkdir [file dirname $path]
+        set handle [open $path.tmp w]
+        puts $handle $binding
+        close $handle
+        file rename -force $path.tmp $path
+    }
+    return
+}
+
+# The stored settings of a results file of CELL must be the binding of its
+# condition under ROOT, so results of two definitions are never written
+# under one library name.
+proc ::undac::flow::check_bound {cell corner label root spec what} {
+    if {$label eq "fresh"} {
+        if {[dict get $spec label] ne "fresh" || [dict size $spec] != 1} {
+            error "undac: $what was made with the settings '$spec', not those of fresh"
+        }
+        return
+    }
+    set binding [binding $root $corner $label]
+    if {![dict size $binding] || ![dict exists $binding probabilities $cell]} {
+        error "undac: $what has no binding of condition $label for $cell under $root\
+               ([binding_path $root $corner $label]); characterize_cells or write_aged_netlist makes it"
+    }
+    foreach key {label mission parameters probabilities} {
+        if {![dict exists $spec $key]} {
+            error "undac: $what lacks the stored '$key'"
+        }
+    }
+    set differences [binding_differences $cell $spec $binding]
+    if {[llength $differences]} {
+        lassign $differences stored given
+        error "undac: $what was made with $given, but condition $label is bound to $stored under $root"
+    }
 }
 
 # Name under which sign-off knows a corner and condition.
@@ -142,20 +362,15 @@ proc ::undac::flow::shifts {cell corner spec folder} {
 # One row per pMOS in netlist order: name, W and L (um), duty, trap
 # count, single-trap shift, mean shift and its sigma (M7), and the
 # initial threshold sigma (M8), shifts in volts. USER probabilities, when
-# given, replace the stored ones for this call.
+# given, replace the condition's for this report only, so an agedNy label
+# gives its mission here and not its probabilities.
 proc ::undac::flow::stress_rows {cell corner label root {user ""}} {
-    variable probabilities
     if {$label eq "fresh"} {
         error "undac: stress of $cell needs an aged condition, not fresh"
     }
-    set stored $probabilities
+    set spec [condition $cell $corner $label]
     if {$user ne ""} {
-        set_probabilities $cell $user
-    }
-    set code [catch {condition $cell $corner $label} spec]
-    set probabilities $stored
-    if {$code} {
-        error $spec
+        dict set spec probabilities [::undac::duty::probabilities $cell $user]
     }
 
     set folder [file join $root run duty $corner $label $cell]
@@ -205,6 +420,8 @@ proc ::undac::flow::write_netlist {cell corner label root} {
 # first, and returns their paths.
 proc ::undac::flow::write_netlists {cells corners labels root} {
     check_request $cells $corners $labels $root 1 0
+    make_folder $root "-root"
+    bind $cells $corners $labels $root
     set paths {}
     foreach cell $cells {
         foreach corner $corners {
@@ -262,10 +479,87 @@ proc ::undac::flow::check_request {cells corners labels root jobs {sessions 1}} 
             }
         }
     }
+    foreach corner $corners {
+        foreach label $labels {
+            if {$label ne "fresh"} {
+                check_shift_bound $corner [condition [lindex $cells 0] $corner $label]
+            }
+        }
+    }
+    check_root $root
+    return
+}
+
+# The shift of a pMOS under DC stress bounds every shift of a condition,
+# because the trap share grows with the duty, and it does not depend on W
+# and L. It must stay below the corner's supply.
+proc ::undac::flow::check_shift_bound {corner spec} {
+    set oxide [::undac::kit::pmos_oxide $corner]
+    lassign $::undac::model::minimum_device width length
+    set result [::undac::model::shift 1.0 $width $length [dict get $spec mission] [dict get $spec parameters] $oxide]
+    set vdd [dict get [::undac::corner $corner] vdd]
+    if {!([dict get $result dvth] < $vdd)} {
+        error "undac: condition [dict get $spec label] at $corner: the model\
+               ([model_text [dict get $spec parameters]]) gives a DC-stress shift of\
+               [format %.4g [dict get $result dvth]] V, not below the $vdd V supply"
+    }
+    return [dict get $result dvth]
+}
+
+# ROOT must be a folder or a path where one can be made. The nearest
+# folder that exists is looked at without writing anything.
+proc ::undac::flow::check_root {root} {
     if {[file exists $root] && ![file isdirectory $root]} {
         error "undac: -root $root is a file, not a folder"
     }
-    return
+    set parent [file normalize $root]
+    while {![file exists $parent]} {
+        set parent [file dirname $parent]
+    }
+    if {![file isdirectory $parent]} {
+        error "undac: -root $root cannot be made, because $parent is a file, not a folder"
+    }
+    if {![file writable $parent]} {
+        error "undac: -root $root cannot be written, because $parent is not writable"
+    }
+}
+
+# Makes FOLDER for WHAT, with an error that names both and the cause.
+proc ::undac::flow::make_folder {folder what} {
+    if {[catch {file mkdir $folder} message]} {
+        regsub {^can't create directory "[^"]*": } $message {} cause
+        error "undac: cannot make the folder $folder for $what: $cause"
+    }
+    return $folder
+}
+
+# Probabilities of a request, {pin probability ...}, laid over each cell's
+# for the duration of SCRIPT. Every pin must be an input of every cell,
+# so a pair never lands on a cell it was not meant for.
+proc ::undac::flow::with_probabilities {cells user script} {
+    variable probabilities
+    if {$user eq ""} {
+        return [uplevel 1 $script]
+    }
+    if {[catch {llength $user} count] || $count % 2} {
+        error "undac: -probabilities '$user' is not pin and probability pairs"
+    }
+    set kept $probabilities
+    foreach cell $cells {
+        set inputs [dict get [::undac::cell::get $cell] inputs]
+        foreach {pin value} $user {
+            if {$pin ni $inputs} {
+                error "undac: -probabilities names $pin, which is no input of $cell (inputs: [join $inputs {, }])"
+            }
+        }
+        set merged [dict merge [expr {[dict exists $kept $cell] ? [dict get $kept $cell] : {}}] $user]
+        ::undac::duty::probabilities $cell $merged
+        dict set probabilities $cell $merged
+    }
+    set code [catch {uplevel 1 $script} result options]
+    set probabilities $kept
+    dict incr options -level
+    return -options $options $result
 }
 
 namespace eval ::undac::flow {
@@ -291,6 +585,8 @@ proc ::undac::flow::parts {cell} {
 # a folder of its own, which share the session's store of units.
 proc ::undac::flow::characterize {cells corners labels root jobs} {
     check_request $cells $corners $labels $root $jobs
+    make_folder $root "-root"
+    bind $cells $corners $labels $root
 
     # An aged session seeds its searches from the fresh session of the same
     # cell and corner, so every fresh job is queued first and an aged one

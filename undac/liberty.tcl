@@ -258,39 +258,14 @@ proc ::undac::liberty::same_numbers {first second} {
     return 1
 }
 
-# Settings stored with the results must be the ones in force, so a changed
-# model or mission is never written under an old label.
-proc ::undac::liberty::check_settings {path cell corner condition meta} {
-    set expected [::undac::flow::condition $cell $corner $condition]
+# Settings stored with the results must be the binding of their condition
+# under ROOT, so two definitions never share one library name.
+proc ::undac::liberty::check_settings {path root cell corner condition meta} {
     set stored [dict get $meta spec]
     if {[catch {dict size $stored}]} {
         error "undac: results file $path has a garbled spec '$stored'"
     }
-    foreach key [dict keys $expected] {
-        if {![dict exists $stored $key]} {
-            error "undac: results file $path lacks the stored '$key'"
-        }
-        if {![same_values [dict get $stored $key] [dict get $expected $key]]} {
-            error "undac: results file $path was made with $key\
-                   '[dict get $stored $key]', not '[dict get $expected $key]' now in force"
-        }
-    }
-}
-
-proc ::undac::liberty::same_values {first second} {
-    if {[string is double -strict $first] && [string is double -strict $second]} {
-        return [expr {$first == $second}]
-    }
-    if {[catch {dict size $first}] || [catch {dict size $second}]
-        || [dict size $first] != [dict size $second] || [llength $first] < 2} {
-        return [expr {$first eq $second}]
-    }
-    dict for {key value} $first {
-        if {![dict exists $second $key] || ![same_values $value [dict get $second $key]]} {
-            return 0
-        }
-    }
-    return 1
+    ::undac::flow::check_bound $cell $corner $condition $root $stored "results file $path"
 }
 
 # ------------------------------------------------------------------
@@ -311,10 +286,8 @@ proc ::undac::liberty::write_libraries {cells corners conditions root folder run
     check_lists $cells $corners $conditions
     foreach corner $corners {
         ::undac::corner $corner
-        foreach cell $cells {
-            foreach condition $conditions {
-                ::undac::flow::condition $cell $corner $condition
-            }
+        foreach condition $conditions {
+            ::undac::flow::check_label $condition
         }
     }
     set texts [dict create]
@@ -341,7 +314,7 @@ proc ::undac::liberty::text {corner condition cells root run} {
         set results [::undac::characterise::load_results $path]
         set meta [dict get $results meta]
         check_binding $path $root $cell $corner $condition $meta
-        check_settings $path $cell $corner $condition $meta
+        check_settings $path $root $cell $corner $condition $meta
         check_complete $path $cell $results
         lappend cell_texts [cell_text $cell $corner $results]
     }

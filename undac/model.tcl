@@ -26,6 +26,23 @@ namespace eval ::undac::model {
     }
     variable required {A B}
 
+    # Physical range of each parameter, so that a value in another unit
+    # (A in cm^-2, V0 in mV) is refused by name. EF_s0 and EF_r lie
+    # between the valence band edge and Eg.
+    variable ranges {
+        A       {0      1e5    um^-2}
+        B       {0      1e5    um^-2}
+        tc_min  {1e-12  1e20   s}
+        tc_max  {1e-12  1e20   s}
+        te_min  {1e-12  1e20   s}
+        te_max  {1e-12  1e20   s}
+        Ea      {0      1.5    eV}
+        Ew      {0.01   1.0    eV}
+        Eg      {0.5    2.0    eV}
+        beta    {0      2.0    eV/V}
+        V0      {0.5    2.0    V}
+    }
+
     # kit range of the pMOS, um
     variable width_range  {0.15 10.0}
     variable length_range {0.13 10.0}
@@ -121,22 +138,30 @@ proc ::undac::model::parameters {{user {}}} {
         }
     }
 
+    # physical ranges
+    variable ranges
+    dict for {key range} $ranges {
+        lassign $range low high unit
+        set value [set $key]
+        if {$value < $low || $value > $high} {
+            set hint ""
+            if {$unit eq "um^-2" && $value > $high} {
+                set hint " (a density per cm^2 is 1e8 times the one per um^2)"
+            } elseif {$unit eq "V" && $value > $high} {
+                set hint " (a value in mV is 1000 times the one in V)"
+            }
+            error "undac: model parameter $key $value $unit is outside $low to $high $unit$hint"
+        }
+    }
+
     # time windows
     foreach {low high} {tc_min tc_max te_min te_max} {
-        check_positive "model parameter $low" [set $low] s
-        check_positive "model parameter $high" [set $high] s
         if {[set $low] >= [set $high]} {
             error "undac: model parameter $low [set $low] s is not below $high [set $high] s"
         }
     }
 
-    # energies and supply
-    check_positive "model parameter Ew" $Ew eV
-    check_positive "model parameter Eg" $Eg eV
-    check_positive "model parameter V0" $V0 V
-    if {$Ea < 0.0} {
-        error "undac: model parameter Ea $Ea eV is negative"
-    }
+    # Fermi levels
     check_range "model parameter EF_s0" $EF_s0 0.0 $Eg eV
     check_range "model parameter EF_r" $EF_r 0.0 $Eg eV
     if {$EF_s0 >= $EF_r} {

@@ -222,7 +222,8 @@ proc ::undac::montecarlo::find_subckt {cell path} {
     }
     set text [::undac::kit::read_text $path netlist]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?} $line -> included]} {
+        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+(?:"([^"]+)"|(\S+))} $line -> quoted plain]} {
+            set included [expr {$quoted ne "" ? $quoted : $plain}]
             if {[file pathtype $included] eq "relative"} {
                 set included [file join [file dirname $path] $included]
             }

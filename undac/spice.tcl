@@ -32,10 +32,8 @@ proc ::undac::spice::executable {} {
 }
 
 proc ::undac::spice::environment {} {
+    set ::env(PDK_ROOT) [file dirname [::undac::kit_root]]
     set ::env(PDK) ihp-sg13g2
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        set ::env(PDK_ROOT) [file dirname [::undac::kit_root]]
-    }
     set ::env(OMP_NUM_THREADS) 1
 }
 

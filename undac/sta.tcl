@@ -62,13 +62,13 @@ namespace eval ::undac::sta {
 # ------------------------------------------------------------------
 # Argument helpers
 # ------------------------------------------------------------------
-# sta_error returns quietly for an id switched off by suppress_msg, so
-# the error is raised here as well to stop the command in that case.
+# The message does not start with "Error", so OpenSTA's script reader
+# puts the file and line of the failing command in front of it.
+# sta_error is not used, because it names the line of the last SDC
+# command read instead, and returns quietly for a suppressed id.
 proc ::undac::sta::fail {kind message} {
     variable ids
-    set id [dict get $ids $kind]
-    ::sta::sta_error $id $message
-    error "Error $id: $message"
+    error "Undac [dict get $ids $kind]: $message"
 }
 
 # parse_key_args takes the first key that starts with a word it does not
@@ -163,11 +163,6 @@ proc ::undac::sta::core_count {} {
         return 2
     }
     return [string trim $count]
-}
-
-proc ::undac::sta::mission_text {mission} {
-    return [format "%s years at %.3f V and %.1f C" [dict get $mission years] \
-                [dict get $mission vdd] [dict get $mission temp]]
 }
 
 # ------------------------------------------------------------------
@@ -340,7 +335,9 @@ proc set_nbti_model { args } {
 define_cmd_args "set_nbti_mission" {[-years years] [-vdd volts] [-temperature celsius]}
 
 # Keys left out take the condition's own values: the years of its label,
-# the corner supply and 125 C.
+# the nominal supply of the corner's domain and 125 C. An agedNy label
+# accepts only a mission equal to its own, so another mission needs a
+# label of its own.
 proc set_nbti_mission { args } {
     set names {-years -vdd -temperature}
     set args [::undac::sta::whole_keys "set_nbti_mission" $args $names]
@@ -422,7 +419,7 @@ proc_redirect report_nbti_model {
     # mission in force
     set mission $::undac::flow::mission
     set years  [expr {[dict exists $mission years] ? [dict get $mission years] : "from the condition label"}]
-    set supply [expr {[dict exists $mission vdd] ? "[dict get $mission vdd] V" : "the corner supply"}]
+    set supply [expr {[dict exists $mission vdd] ? "[dict get $mission vdd] V" : "the nominal supply of the corner's domain"}]
     set temp   [expr {[dict exists $mission temp] ? [dict get $mission temp] : $::undac::flow::stress_temp}]
     report_line ""
     report_line "Mission in force"
@@ -434,7 +431,7 @@ proc_redirect report_nbti_model {
     set columns "%-22s %14s  %-8s %s"
     report_line ""
     report_line "Worked point at $corner $label\
-                 ([::undac::sta::mission_text [dict get $spec mission]])"
+                 ([::undac::flow::mission_text [dict get $spec mission]])"
     report_line [format $columns quantity value unit source]
     set difference [format "closed form, I(t,T) differs by %+.2f %%" [dict get $point difference]]
     set card "pMOS model card"
@@ -513,7 +510,7 @@ proc_redirect report_stress_duty {
 
     set columns "%-8s %8s %8s %7s %9s %10s %16s %16s"
     report_line "Stress of $subject at $corner $label,\
-                 [::undac::sta::mission_text [dict get $spec mission]],\
+                 [::undac::flow::mission_text [dict get $spec mission]],\
                  probabilities [dict get $spec probabilities]$sources"
     report_line [format $columns device {W (um)} {L (um)} duty Nmean {dVth (mV)} \
                      {sigma_dVth (mV)} {sigma_Vth0 (mV)}]
@@ -535,20 +532,23 @@ proc_redirect report_stress_duty {
 }
 
 define_cmd_args "write_aged_netlist" {-cells cells -corners corners -conditions conditions\
-    [-root folder]}
+    [-probabilities {pin probability ...}] [-root folder]}
 
 # The fresh or aged subcircuit of every cell, corner and condition, as the
 # sessions and sign-off read them under ROOT/netlist.
 proc write_aged_netlist { args } {
-    set names {-cells -corners -conditions -root}
+    set names {-cells -corners -conditions -probabilities -root}
     set args [::undac::sta::whole_keys "write_aged_netlist" $args $names]
     parse_key_args "write_aged_netlist" args keys $names flags {}
     check_argc_eq0 "write_aged_netlist" $args
     ::undac::sta::required "write_aged_netlist" keys {-cells -corners -conditions}
 
     set root [::undac::sta::option keys root]
+    set user [expr {[info exists keys(-probabilities)] ? $keys(-probabilities) : ""}]
     set paths [::undac::sta::checked "write_aged_netlist" netlist {
-        ::undac::flow::write_netlists $keys(-cells) $keys(-corners) $keys(-conditions) $root
+        ::undac::flow::with_probabilities $keys(-cells) $user {
+            ::undac::flow::write_netlists $keys(-cells) $keys(-corners) $keys(-conditions) $root
+        }
     }]
     foreach path $paths {
         puts "wrote $path"
@@ -557,12 +557,13 @@ proc write_aged_netlist { args } {
 }
 
 define_cmd_args "characterize_cells" {-cells cells -corners corners -conditions conditions\
-    [-jobs count] [-root folder]}
+    [-probabilities {pin probability ...}] [-jobs count] [-root folder]}
 
 # The whole request is checked by the flow before a netlist is written or
-# a session is started.
+# a session is started. Probabilities apply to every cell of the request,
+# so each pin must be an input of each cell.
 proc characterize_cells { args } {
-    set names {-cells -corners -conditions -jobs -root}
+    set names {-cells -corners -conditions -probabilities -jobs -root}
     set args [::undac::sta::whole_keys "characterize_cells" $args $names]
     parse_key_args "characterize_cells" args keys $names flags {}
     check_argc_eq0 "characterize_cells" $args
@@ -570,9 +571,12 @@ proc characterize_cells { args } {
 
     set root [::undac::sta::option keys root]
     set jobs [expr {[info exists keys(-jobs)] ? $keys(-jobs) : [::undac::sta::core_count]}]
+    set user [expr {[info exists keys(-probabilities)] ? $keys(-probabilities) : ""}]
     set started [clock seconds]
     set sessions [::undac::sta::checked "characterize_cells" characterize {
-        ::undac::flow::characterize $keys(-cells) $keys(-corners) $keys(-conditions) $root $jobs
+        ::undac::flow::with_probabilities $keys(-cells) $user {
+            ::undac::flow::characterize $keys(-cells) $keys(-corners) $keys(-conditions) $root $jobs
+        }
     }]
     puts [format "characterised in %.1f min: %d %s under %s (cells %s, corners %s, conditions %s)" \
               [expr {([clock seconds] - $started) / 60.0}] $sessions \

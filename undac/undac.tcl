@@ -10,13 +10,15 @@ namespace eval ::undac {
     # ------------------------------------------------------------------
     # Shipped corners
     # ------------------------------------------------------------------
+    # The domain is the nominal supply of a corner's supply domain, at
+    # which an agedNy condition is stressed.
     variable corners {
-        typ_1p20V_25C   {model mos_tt vdd 1.20 temp 25}
-        typ_1p50V_25C   {model mos_tt vdd 1.50 temp 25}
-        slow_1p08V_125C {model mos_ss vdd 1.08 temp 125}
-        slow_1p35V_125C {model mos_ss vdd 1.35 temp 125}
-        fast_1p32V_m40C {model mos_ff vdd 1.32 temp -40}
-        fast_1p65V_m40C {model mos_ff vdd 1.65 temp -40}
+        typ_1p20V_25C   {model mos_tt vdd 1.20 temp 25  domain 1.20}
+        typ_1p50V_25C   {model mos_tt vdd 1.50 temp 25  domain 1.50}
+        slow_1p08V_125C {model mos_ss vdd 1.08 temp 125 domain 1.20}
+        slow_1p35V_125C {model mos_ss vdd 1.35 temp 125 domain 1.50}
+        fast_1p32V_m40C {model mos_ff vdd 1.32 temp -40 domain 1.20}
+        fast_1p65V_m40C {model mos_ff vdd 1.65 temp -40 domain 1.50}
     }
 
     variable temp_min -40.0
@@ -31,13 +33,21 @@ proc ::undac::corner {name} {
     return [dict get $corners $name]
 }
 
+# An empty PDK_ROOT is refused rather than replaced, because ngspice's
+# start-up file reads it too.
 proc ::undac::kit_root {} {
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        set pdk_root $::env(PDK_ROOT)
-    } else {
+    if {![info exists ::env(PDK_ROOT)]} {
         set pdk_root /opt/pdk
+    } elseif {[string trim $::env(PDK_ROOT)] eq ""} {
+        error "undac: PDK_ROOT is set but empty; set it to the folder that holds ihp-sg13g2, or unset it for /opt/pdk"
+    } else {
+        set pdk_root $::env(PDK_ROOT)
     }
-    return [file join $pdk_root ihp-sg13g2]
+    set kit [file join $pdk_root ihp-sg13g2]
+    if {![file isdirectory $kit]} {
+        error "undac: kit ihp-sg13g2 is not found under PDK_ROOT $pdk_root (no folder $kit)"
+    }
+    return $kit
 }
 
 proc ::undac::check_temperature {name value} {
