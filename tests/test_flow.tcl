@@ -153,3 +153,158 @@ namespace eval ::test_flow {
     } {1 1}
     test cell_without_arcs_writes_nothing {file exists build/test/none} 0
 }
+
+# ------------------------------------------------------------------
+# Condition bindings under a root
+# ------------------------------------------------------------------
+namespace eval ::test_flow {
+    set root [file join $::undac::root build test flow bindings]
+    file delete -force $root
+    set saved [::undac::flow::parameters]
+
+    test bind_first {
+        ::undac::flow::bind [list $cell] typ_1p20V_25C {fresh aged10y} $root
+        set binding [::undac::flow::binding $root typ_1p20V_25C aged10y]
+        list [file exists [file join $root conditions 1p20V aged10y.tcl]] \
+            [dict get $binding mission] [dict keys [dict get $binding probabilities]]
+    } [list 1 {years 10 vdd 1.20 temp 125.0} $cell]
+    test bind_fresh_unbound {file exists [file join $root conditions 1p20V fresh.tcl]} 0
+    test bind_same_again {
+        ::undac::flow::bind [list $cell sg13g2_dlhq_1] {typ_1p20V_25C slow_1p08V_125C} aged10y $root
+        dict keys [dict get [::undac::flow::binding $root slow_1p08V_125C aged10y] probabilities]
+    } [list $cell sg13g2_dlhq_1]
+
+    # a second parameter set under one label and domain is refused, naming both
+    ::undac::flow::set_parameters [dict replace $saved A 900]
+    test bind_second_model_refused {
+        ::undac::flow::bind [list $cell] fast_1p32V_m40C aged10y $root
+    } -error {*condition aged10y of the 1.20 V domain under * is bound to mission 10 years at 1.200 V and 125.0 C, model A 800 um^-2, B 300 um^-2*this request gives sg13g2_dfrbp_1 mission 10 years at 1.200 V and 125.0 C, model A 900 um^-2, B 300 um^-2*label of its own*}
+    test bind_other_domain_free {
+        ::undac::flow::bind [list $cell] typ_1p50V_25C aged10y $root
+        dict get [::undac::flow::binding $root typ_1p50V_25C aged10y] parameters A
+    } 900
+    ::undac::flow::set_parameters $saved
+    test bind_refused_wrote_nothing {
+        dict get [::undac::flow::binding $root typ_1p20V_25C aged10y] parameters A
+    } 800
+
+    # an own label: a second mission and second probabilities are refused
+    ::undac::flow::set_mission {years 3 temp 100}
+    ::undac::flow::set_probabilities $cell {D 0.9}
+    test bind_own_label {
+        ::undac::flow::bind [list $cell] typ_1p20V_25C warm3y $root
+        dict get [::undac::flow::binding $root typ_1p20V_25C warm3y] probabilities $cell D
+    } 0.9
+    ::undac::flow::set_probabilities $cell {D 0.1}
+    test bind_second_probabilities_refused {
+        ::undac::flow::bind [list $cell] typ_1p20V_25C warm3y $root
+    } -error {*warm3y*bound to*probabilities CLK 0.5 D 0.9 RESET_B 1.0*gives sg13g2_dfrbp_1*probabilities CLK 0.5 D 0.1 RESET_B 1.0*}
+    ::undac::flow::set_probabilities $cell {D 0.9}
+    ::undac::flow::set_mission {years 3 temp 90}
+    test bind_second_mission_refused {
+        ::undac::flow::bind [list $cell] typ_1p20V_25C warm3y $root
+    } -error {*warm3y*bound to mission 3 years at 1.200 V and 100.0 C*gives*mission 3 years at 1.200 V and 90.0 C*}
+    set ::undac::flow::mission ""
+    set ::undac::flow::probabilities [dict create]
+
+    # stored spec of a results file against the binding
+    test bound_spec_passes {
+        ::undac::flow::check_bound $cell typ_1p20V_25C aged10y $root \
+            [::undac::flow::condition $cell typ_1p20V_25C aged10y] results
+    } {}
+    test bound_spec_other_model {
+        set spec [::undac::flow::condition $cell typ_1p20V_25C aged10y]
+        dict set spec parameters B 301
+        ::undac::flow::check_bound $cell typ_1p20V_25C aged10y $root $spec results
+    } -error {*results was made with*B 301 um^-2*but condition aged10y is bound to*B 300 um^-2*}
+    test bound_cell_missing {
+        ::undac::flow::check_bound sg13g2_slgcp_1 typ_1p20V_25C aged10y $root \
+            [::undac::flow::condition sg13g2_slgcp_1 typ_1p20V_25C aged10y] results
+    } -error {*results has no binding of condition aged10y for sg13g2_slgcp_1*}
+    test bound_fresh_with_stress {
+        ::undac::flow::check_bound $cell typ_1p20V_25C fresh $root {label fresh mission {years 1}} results
+    } -error {*results was made with the settings*not those of fresh*}
+
+    # a garbled binding is an error, never an empty one
+    test binding_garbled {
+        set path [file join $root conditions 1p20V garbled.tcl]
+        set handle [open $path w]
+        puts $handle "label garbled mission \{"
+        close $handle
+        ::undac::flow::binding $root typ_1p20V_25C garbled
+    } -error {*condition binding *garbled.tcl is garbled*}
+
+    # the bindings of a request are written only when every one agrees
+    test bind_all_or_none {
+        ::undac::flow::set_parameters [dict replace $saved A 900]
+        set code [catch {::undac::flow::bind [list $cell] {typ_1p50V_25C typ_1p20V_25C} {aged20y aged10y} $root}]
+        ::undac::flow::set_parameters $saved
+        list $code [file exists [file join $root conditions 1p50V aged20y.tcl]]
+    } {1 0}
+}
+
+# ------------------------------------------------------------------
+# Shift bound, root and kit checks of a request
+# ------------------------------------------------------------------
+namespace eval ::test_flow {
+    set saved [::undac::flow::parameters]
+    set spec [::undac::flow::condition $cell typ_1p20V_25C aged10y]
+
+    # B at which the DC-stress shift reaches the supply, from one unit of B
+    ::undac::flow::set_parameters [dict merge $saved {A 0 B 1}]
+    set unit [::undac::flow::check_shift_bound typ_1p20V_25C [::undac::flow::condition $cell typ_1p20V_25C aged10y]]
+    set limit [expr {1.2 / $unit}]
+    test shift_bound_below {
+        ::undac::flow::set_parameters [dict merge $saved [list A 0 B [expr {0.99 * $limit}]]]
+        ::undac::flow::check_shift_bound typ_1p20V_25C [::undac::flow::condition $cell typ_1p20V_25C aged10y]
+    } -within {1.188 0.0001}
+    test shift_bound_above {
+        ::undac::flow::set_parameters [dict merge $saved [list A 0 B [expr {1.01 * $limit}]]]
+        ::undac::flow::check_shift_bound typ_1p20V_25C [::undac::flow::condition $cell typ_1p20V_25C aged10y]
+    } -error {*condition aged10y at typ_1p20V_25C: the model (A 0 um^-2, B * um^-2) gives a DC-stress shift of 1.212 V, not below the 1.20 V supply*}
+    test shift_bound_request {
+        ::undac::flow::set_parameters [dict merge $saved {A 1e4 B 1e4}]
+        set folder [file join $::undac::root build test flow huge]
+        file delete -force $folder
+        set code [catch {::undac::flow::write_netlists [list $cell] typ_1p20V_25C aged10y $folder} message]
+        list $code [string match "*DC-stress shift of*not below the 1.20 V supply*" $message] [file exists $folder]
+    } {1 1 0}
+    ::undac::flow::set_parameters $saved
+
+    # the example model, by hand: DC stress at 1.2 V and 125 C for ten
+    # years gives 78.9 mV (design review, checked and found sound)
+    test shift_bound_example {
+        ::undac::flow::check_shift_bound typ_1p20V_25C $spec
+    } -within {0.0789 0.0001}
+
+    # a root that cannot be made
+    test root_under_file {
+        file mkdir build/test/flow
+        close [open build/test/flow/plain w]
+        ::undac::flow::check_root build/test/flow/plain/sub
+    } -error {*-root build/test/flow/plain/sub cannot be made, because */build/test/flow/plain is a file, not a folder*}
+    test root_make_fails {
+        ::undac::flow::make_folder /proc/nokit_undac "-root"
+    } -error {*cannot make the folder /proc/nokit_undac for -root: *}
+
+    # kit root from PDK_ROOT
+    proc with_pdk_root {value} {
+        set kept [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "\0"}]
+        if {$value eq "\0"} {
+            unset -nocomplain ::env(PDK_ROOT)
+        } else {
+            set ::env(PDK_ROOT) $value
+        }
+        set code [catch {::undac::kit_root} result]
+        if {$kept eq "\0"} {
+            unset -nocomplain ::env(PDK_ROOT)
+        } else {
+            set ::env(PDK_ROOT) $kept
+        }
+        return -code $code $result
+    }
+    test kit_root_empty {with_pdk_root ""} -error {*PDK_ROOT is set but empty*}
+    test kit_root_blank {with_pdk_root "  "} -error {*PDK_ROOT is set but empty*}
+    test kit_root_missing {with_pdk_root /nokit_root} -error {*kit ihp-sg13g2 is not found under PDK_ROOT /nokit_root*}
+    test kit_root_unset {with_pdk_root "\0"} /opt/pdk/ihp-sg13g2
+}

@@ -292,6 +292,21 @@ foreach {case_name case_body case_error} {
     tc_min_zero       {shift_of 1 0.42 0.13 {} [with_user tc_min 0]}    "*tc_min 0*"
     te_max_negative   {shift_of 1 0.42 0.13 {} [with_user te_max -1]}   "*te_max -1*"
     unknown_key       {shift_of 1 0.42 0.13 {} [with_user Eb 0.3]}     "*unknown*Eb*"
+    A_per_cm2         {shift_of 1 0.42 0.13 {} [with_user A 8e10]}     "*parameter A 8e10 um^-2 is outside 0 to 1e5 um^-2 (a density per cm^2 is 1e8 times*"
+    B_per_cm2         {shift_of 1 0.42 0.13 {} [with_user B 3e10]}     "*parameter B 3e10 um^-2 is outside 0 to 1e5*"
+    A_above           {shift_of 1 0.42 0.13 {} [with_user A 100001]}   "*parameter A 100001 um^-2 is outside*"
+    V0_millivolts     {shift_of 1 0.42 0.13 {} [with_user V0 1200]}    "*parameter V0 1200 V is outside 0.5 to 2.0 V (a value in mV is 1000 times*"
+    V0_below          {shift_of 1 0.42 0.13 {} [with_user V0 0.499]}   "*parameter V0 0.499 V is outside 0.5 to 2.0 V"
+    V0_above          {shift_of 1 0.42 0.13 {} [with_user V0 2.001]}   "*parameter V0 2.001 V is outside*"
+    Ea_above          {shift_of 1 0.42 0.13 {} [with_user Ea 1.501]}   "*parameter Ea 1.501 eV is outside 0 to 1.5 eV"
+    Ew_below          {shift_of 1 0.42 0.13 {} [with_user Ew 0.0099]}  "*parameter Ew 0.0099 eV is outside 0.01 to 1.0 eV"
+    Ew_above          {shift_of 1 0.42 0.13 {} [with_user Ew 1.001]}   "*parameter Ew 1.001 eV is outside*"
+    Eg_below          {shift_of 1 0.42 0.13 {} [with_user Eg 0.499]}   "*parameter Eg 0.499 eV is outside 0.5 to 2.0 eV"
+    Eg_above          {shift_of 1 0.42 0.13 {} [with_user Eg 2.001]}   "*parameter Eg 2.001 eV is outside*"
+    beta_negative     {shift_of 1 0.42 0.13 {} [with_user beta -0.001]} "*parameter beta -0.001 eV/V is outside 0 to 2.0 eV/V"
+    beta_above        {shift_of 1 0.42 0.13 {} [with_user beta 2.001]} "*parameter beta 2.001 eV/V is outside*"
+    tc_min_below      {shift_of 1 0.42 0.13 {} [with_user tc_min 9e-13]} "*parameter tc_min 9e-13 s is outside 1e-12 to 1e20 s"
+    te_max_above      {shift_of 1 0.42 0.13 {} [with_user te_max 1.1e20]} "*parameter te_max 1.1e20 s is outside*"
     Ew_zero           {shift_of 1 0.42 0.13 {} [with_user Ew 0]}       "*Ew 0*"
     Ea_negative       {shift_of 1 0.42 0.13 {} [with_user Ea -0.01]}   "*Ea -0.01*"
     fermi_inverted    {shift_of 1 0.42 0.13 {} [with_user EF_s0 0.9]}  "*EF_s0 0.9*EF_r*"
@@ -320,6 +335,14 @@ foreach {case_name case_body} {
     W_high    {shift_of 1 10 0.13}
     L_low     {shift_of 1 0.42 0.13}
     L_high    {shift_of 1 0.42 10}
+    A_high    {shift_of 1 0.42 0.13 {} [with_user A 1e5]}
+    B_high    {shift_of 1 0.42 0.13 {} [with_user B 1e5]}
+    V0_low    {shift_of 1 0.42 0.13 {} [with_user V0 0.5]}
+    V0_high   {shift_of 1 0.42 0.13 {} [with_user V0 2.0]}
+    Ew_low    {shift_of 1 0.42 0.13 {} [with_user Ew 0.01]}
+    Eg_high   {shift_of 1 0.42 0.13 {} [with_user Eg 2.0]}
+    beta_high {shift_of 1 0.42 0.13 {} [with_user beta 2.0]}
+    Ea_high   {shift_of 1 0.42 0.13 {} [with_user Ea 1.5]}
 } {
     test accept_$case_name "expr {\[dict get \[$case_body\] dvth\] > 0.0}" -result 1
 }

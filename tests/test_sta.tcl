@@ -341,6 +341,8 @@ foreach {case_name case_body case_error} {
     model_ambiguous     {set_nbti_model -E 0.1}            "*set_nbti_model -E is ambiguous (-Ea, -Ew, -Eg, -EF_s0, -EF_r).*"
     model_ambiguous_fermi {set_nbti_model -EF 0.3}         "*set_nbti_model -EF is ambiguous (-EF_s0, -EF_r).*"
     model_positional    {set_nbti_model 800}               "*set_nbti_model positional arguments*"
+    model_V0_millivolts {set_nbti_model -V0 1200}          "*set_nbti_model: model parameter V0 1200 V is outside 0.5 to 2.0 V (a value in mV is 1000 times the one in V).*"
+    model_per_cm2       {set_nbti_model -A 8e10 -B 3e10}   "*set_nbti_model: model parameter A 8e10 um^-2 is outside 0 to 1e5 um^-2 (a density per cm^2 is 1e8 times the one per um^2).*"
     model_garbled_file  {set_nbti_model -file @CASES@/nbti_garbled.tcl}
                         "*set_nbti_model: parameter file */nbti_garbled.tcl line 5 is not key value pairs*"
     model_missing_file  {set_nbti_model -file @CASES@/nokit_missing.tcl}
@@ -475,12 +477,25 @@ foreach {case_name case_body case_error} [list \
                       "*characterize_cells: no cell description for 'nokit_dff'*" \
     ambiguous         "-c $cell $request" \
                       "*characterize_cells -c is ambiguous (-cells, -corners, -conditions).*" \
+    aged_zero         "-cells $cell -corners $corner -conditions {fresh aged0y}" \
+                      "*characterize_cells: condition aged0y has no stress time*" \
+    probability_pin   "-cells {$cell sg13g2_dlhq_1} -corners $corner -conditions fresh -probabilities {RESET_B 0.3}" \
+                      "*characterize_cells: -probabilities names RESET_B, which is no input of sg13g2_dlhq_1*" \
+    probability_high  "-cells $cell -corners $corner -conditions fresh -probabilities {D 1.01}" \
+                      "*characterize_cells: cell $cell: probability of D 1.01 is outside 0 to 1.*" \
+    probability_odd   "-cells $cell -corners $corner -conditions fresh -probabilities {D}" \
+                      "*characterize_cells: -probabilities 'D' is not pin and probability pairs.*" \
+    probability_aged  "-cells $cell -corners $corner -conditions aged10y -probabilities {D 1}" \
+                      "*characterize_cells: condition aged10y is 10 years at 1.20 V and 125 C with the default probabilities, and the probability of $cell D is 1.0, not 0.5*" \
+    model_huge        "-cells $cell -corners $corner -conditions aged10y" \
+                      "*characterize_cells: condition aged10y at $corner: the model (A 1e4 um^-2, B 1e4 um^-2) gives a DC-stress shift of 2.477 V, not below the 1.20 V supply.*" \
     positional        "$cell $request" \
                       "*characterize_cells positional arguments*" \
 ] {
     set case_root [file join $folder characterize $case_name]
+    set preamble [expr {$case_name eq "model_huge" ? "set_nbti_model -A 1e4 -B 1e4\n" : ""}]
     test characterize_$case_name {
-        rejected characterize_$case_name "characterize_cells $case_body -root {$case_root}"
+        rejected characterize_$case_name "${preamble}characterize_cells $case_body -root {$case_root}"
     } -error $case_error
     test characterize_${case_name}_writes_nothing {file exists $case_root} 0
 }
@@ -647,5 +662,55 @@ test written_no_temporary {
     lsort [lmap path [concat [glob -directory [file dirname $fresh_path] *] \
                              [glob -directory [file dirname $aged_path] *]] {file tail $path}]
 } [list undac_${corner}_aged10y.lib undac_${corner}_fresh.lib]
+
+}
+
+# ------------------------------------------------------------------
+# Probabilities of a request
+# ------------------------------------------------------------------
+namespace eval ::test_sta {
+
+# write_aged_netlist under an own label with D held high: the netlist
+# states the probabilities, and the data pMOS XP1 (gate D, stressed while
+# D is low) is shifted less than at the default 0.5.
+set probability_root [file join $folder probabilities]
+lassign [run_sta probabilities "
+set_nbti_mission -years 10
+write_aged_netlist -cells $cell -corners $corner -conditions {aged10y d_high} -probabilities {D 1} -root {$probability_root}
+"] probability_status probability_output
+test probabilities_refused_under_aged10y {
+    list $probability_status [string match "*write_aged_netlist: condition aged10y is 10 years*probability of $cell D is 1.0, not 0.5*" $probability_output] \
+        [file exists $probability_root]
+} {1 1 0}
+lassign [run_sta probabilities_own "
+set_nbti_mission -years 10
+write_aged_netlist -cells $cell -corners $corner -conditions d_high -probabilities {D 1} -root {$probability_root}
+write_aged_netlist -cells $cell -corners $corner -conditions aged10y -root {$probability_root}
+"] probability_status probability_output
+proc netlist_shift {root view device} {
+    set handle [open [file join $root netlist $view sg13g2_dfrbp_1.sp] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^VAGE_$device \\S+ \\S+ DC (\\S+)\$" $text -> volts]} {
+        error "no source of $device"
+    }
+    list [regexp -line {^\* probabilities CLK 0.5 D 1.0 RESET_B 1.0$} $text] $volts
+}
+test probabilities_written {
+    list $probability_status [lindex [netlist_shift $probability_root ${corner}_d_high XP1] 0]
+} {0 1}
+test probabilities_move_the_shift {
+    set high [lindex [netlist_shift $probability_root ${corner}_d_high XP1] 1]
+    set default [lindex [netlist_shift $probability_root ${corner}_aged10y XP1] 1]
+    list [expr {$high < $default}] [format %.4f $default]
+} {1 0.0344}
+# a second set of probabilities under the same label is refused, naming both
+lassign [run_sta probabilities_second "
+set_nbti_mission -years 10
+write_aged_netlist -cells $cell -corners $corner -conditions d_high -probabilities {D 0.9} -root {$probability_root}
+"] probability_status probability_output
+test probabilities_second_refused {
+    list $probability_status [string match "*write_aged_netlist: condition d_high of the 1.20 V domain*bound to*probabilities CLK 0.5 D 1.0 RESET_B 1.0*this request gives $cell*probabilities CLK 0.5 D 0.9 RESET_B 1.0*" $probability_output]
+} {1 1}
 
 }
