@@ -216,12 +216,17 @@ case, its severity, how it is settled and the covering test or run.
        probabilities would reach the Liberty without notice.
      - high
      - Every aged results file and aged netlist stores the model parameters,
-       the mission and the probabilities. The Liberty writer rejects results
-       whose stored settings differ from the ones in force, and a mission
-       whose years contradict the label (aged10y with 5 years) is rejected.
-     - Tests in tests/test_flow.tcl (a mission that contradicts the label)
-       and tests/test_liberty.tcl (changed parameters, probabilities and
-       mission are each rejected by the writer).
+       the mission and the probabilities. A label and a supply domain are
+       bound to one definition under a build folder by the first request
+       that writes a netlist or runs a session, a request with another
+       definition is refused, and the Liberty writer rejects results whose
+       stored settings differ from that binding. An agedNy label accepts
+       only its own mission and the default probabilities.
+     - Tests in tests/test_flow.tcl (``bind_*``, ``bound_*``, a mission or
+       probabilities that differ from an agedNy label) and
+       tests/test_liberty.tcl (``changed_model_rejected``,
+       ``changed_probabilities_rejected``, ``changed_mission_rejected``,
+       ``unbound_rejected``).
    * - 4
      - The inverse method calibrates the ground signature with uniform
        shifts on every pMOS, while ageing shifts each pMOS by its own duty
@@ -342,3 +347,87 @@ of these changes found the five faults below.
        typical library).
        The mixed-design flow that fails on warning 1111 is not built yet,
        because the timed-path cross-check is not built.
+
+4. Review of corners, per-arc indexes and path decks
+====================================================
+
+The plan then gained an index per constraint arc, a header that says how a
+library was made, condition labels bound to a mission, the completion of
+exported path decks, committed libraries at every corner held in CI by cheap
+checks, and histograms. A review of these changes found the five faults
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR16
+     - The kit's typ_1p20V_25C Liberty read into two corners and the
+       committed aged library into ``aged`` gave 13 distinct warnings 1111:
+       the eleven withheld arcs and the sg13g2_slgcp_1 CLK pulse width,
+       written with a rise constraint only. A withheld arc is not gone after
+       the kit's Liberty, because OpenSTA times it with the kit's fresh
+       table.
+     - high
+     - The written file lists every withheld arc with its reason in its
+       header, ``write_aged_liberty`` prints them, and the usage document
+       says what a withheld arc becomes in each read order. The mixed read
+       may give warning 1111 only for the arcs that the header lists.
+       Undac architecture, sections 7, 9 and 13.1.
+     - @DR16@
+   * - DR17
+     - A clock through sg13g2_slgcp_1 to two sg13g2_dfrbp_1: the exported
+       deck ties GATE and SCE of the clock gate to 0 V, so GCLK never rises
+       and every path clocked through the gate fails its edge check.
+     - high
+     - The side inputs of every clock-path cell are set by
+       ``set_case_analysis`` before the deck is written. Undac architecture,
+       section 9.
+     - Not built yet (timed-path cross-check, signoff/pending).
+   * - DR18
+     - A change to measurement code that only slow corners or latches reach
+       leaves every header digest equal, so CI and a release pass on stale
+       tables.
+     - high
+     - A second header digest over the measurement sources. CI fails unless
+       every stale corner stands in signoff/pending, and a release fails
+       while any corner is stale. Undac architecture, section 13.1.
+     - Not built yet (the issue on unit digests and stale corners).
+   * - DR19
+     - The whole target was budgeted at about 25 core hours, while one
+       typical library costs 8.4 core hours and the fastest corner about
+       1.9 times that by its output slews.
+     - medium
+     - Per-corner cost ratios from sessions timed side by side, and corners
+       grouped into issues by cost. Undac architecture, section 13.3.
+     - Fresh sg13g2_dfrbp_1 sessions timed side by side before the corner
+       issues were filed: 1.29 times the typical corner at fast_1p65V_m40C
+       and 0.88 times at slow_1p08V_125C. Each corner's issue gives its
+       core hours.
+   * - DR20
+     - ``aged10y`` meant ten years at the corner's own supply and a label
+       was bound to one mission, so the slow corner would be refused after
+       the typical one, or, read per corner, the setup-critical
+       slow_1p08V_125C would carry the least ageing (73.4 mV of DC-stress
+       shift at 1.08 V against 78.9 mV at 1.20 V).
+     - medium
+     - ``agedNy`` is N years at 125 C at the nominal supply of the corner's
+       supply domain (1.20 V for the 1.08, 1.20 and 1.32 V corners, 1.50 V
+       for the 1.35, 1.50 and 1.65 V corners), with the default
+       probabilities. A label and a domain name one mission, one parameter
+       set and one set of probabilities under a build folder, and another
+       one needs a label of its own. Undac architecture, section 2.
+     - Tests in tests/test_flow.tcl: ``domain_supply_*`` (each corner's
+       stress supply), ``mission_corner_supply_refused`` (a 1.32 V mission
+       under aged10y), ``bind_second_model_refused``,
+       ``bind_second_probabilities_refused`` and
+       ``bind_second_mission_refused`` (a second definition under one label
+       and domain is refused naming both), ``bind_other_domain_free`` and
+       ``bind_all_or_none``; in tests/test_sta.tcl
+       ``probabilities_second_refused``. The header of each written aged
+       library states the mission.

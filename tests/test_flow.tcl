@@ -308,3 +308,20 @@ namespace eval ::test_flow {
     test kit_root_missing {with_pdk_root /nokit_root} -error {*kit ihp-sg13g2 is not found under PDK_ROOT /nokit_root*}
     test kit_root_unset {with_pdk_root "\0"} /opt/pdk/ihp-sg13g2
 }
+
+# ------------------------------------------------------------------
+# Worker placement
+# ------------------------------------------------------------------
+namespace eval ::test_flow {
+    test cpus_ranges {::undac::flow::allowed_cpus "0-3,6"} {0 1 2 3 6}
+    test cpus_single {::undac::flow::allowed_cpus "5"} {5}
+    test cpus_unsorted {::undac::flow::allowed_cpus "6,0-1,1"} {0 1 6}
+    test cpus_garbled {::undac::flow::allowed_cpus "0-a"} -error {*CPU list '0-a' has the part '0-a'*}
+    test cpus_inverted {::undac::flow::allowed_cpus "3-1"} -error {*has the part '3-1'*}
+    test cpus_this_process {expr {[llength [::undac::flow::allowed_cpus]] >= 1}} 1
+    test free_cpu_first {::undac::flow::free_cpu {0 1} {}} 0
+    test free_cpu_other {::undac::flow::free_cpu {0 1} {0}} 1
+    test free_cpu_other_order {::undac::flow::free_cpu {0 1} {1}} 0
+    test free_cpu_least {::undac::flow::free_cpu {4 5} {4 5 4}} 5
+    test free_cpu_least_order {::undac::flow::free_cpu {4 5} {5 4 5}} 4
+}

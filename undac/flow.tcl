@@ -647,11 +647,29 @@ proc ::undac::flow::characterize {cells corners labels root jobs} {
         set tclsh [lindex [auto_execok tclsh] 0]
     }
 
+    # Each worker is placed on an allowed CPU of its own where taskset is
+    # there, because the scheduler was seen to keep two ngspice processes
+    # on one core of a two-core set for minutes.
+    set cpus [allowed_cpus]
+    set taskset [lindex [auto_execok taskset] 0]
+    set placed [dict create]
+
     while {[llength $queue] || [dict size $running]} {
         while {[llength $queue] && [dict size $running] < $jobs} {
             set queue [lassign $queue item]
             lassign $item cell corner label job_file
-            set pipe [open "|[list $tclsh $worker $job_file] 2>@1" r]
+            set command [list $tclsh $worker $job_file]
+            if {$taskset ne "" && [llength $cpus] > 1} {
+                set busy [lmap pipe [dict keys $placed] {
+                    expr {[dict exists $running $pipe] ? [dict get $placed $pipe] : [continue]}
+                }]
+                set cpu [free_cpu $cpus $busy]
+                set command [list $taskset -c $cpu {*}$command]
+            }
+            set pipe [open "|$command 2>@1" r]
+            if {[info exists cpu]} {
+                dict set placed $pipe $cpu
+            }
             fconfigure $pipe -blocking 0 -buffering line
             dict set running $pipe [list $cell $corner $label [clock seconds] {} [file dirname $job_file]]
             fileevent $pipe readable [list ::undac::flow::worker_output $pipe $total]
@@ -662,6 +680,49 @@ proc ::undac::flow::characterize {cells corners labels root jobs} {
         error "undac: [llength $failures] of $total sessions failed: [join $failures {; }]"
     }
     return $total
+}
+
+# CPUs this process may run on, from a list such as "0-3,6" (Linux's
+# Cpus_allowed_list), or empty where the kernel does not give one.
+proc ::undac::flow::allowed_cpus {{text ""}} {
+    if {$text eq ""} {
+        if {[catch {open /proc/self/status r} handle]} {
+            return {}
+        }
+        set status [read $handle]
+        close $handle
+        if {![regexp -line {^Cpus_allowed_list:\s*(\S+)\s*$} $status -> text]} {
+            return {}
+        }
+    }
+    set cpus {}
+    foreach part [split $text ,] {
+        if {[regexp {^(\d+)-(\d+)$} $part -> low high] && $low <= $high} {
+            for {set cpu $low} {$cpu <= $high} {incr cpu} {
+                lappend cpus $cpu
+            }
+        } elseif {[regexp {^\d+$} $part]} {
+            lappend cpus $part
+        } else {
+            error "undac: CPU list '$text' has the part '$part', which is no CPU or range"
+        }
+    }
+    return [lsort -integer -unique $cpus]
+}
+
+# The CPU of CPUS that the fewest running workers (BUSY, a CPU each) hold,
+# the first of the list on a tie.
+proc ::undac::flow::free_cpu {cpus busy} {
+    set best ""
+    set least ""
+    foreach cpu $cpus {
+        set count [llength [lsearch -all -exact $busy $cpu]]
+        if {$least eq "" || $count < $least} {
+            set best $cpu
+            set least $count
+        }
+    }
+    return $best
 }
 
 proc ::undac::flow::worker_output {pipe total} {
