@@ -240,3 +240,47 @@ test kit.liberty.arcs_unparsed_line {
 test kit.liberty.arcs_when {
     lsearch -all -inline [::undac::kit::liberty_arcs sg13g2_sdfbbp_1 $typ] {Q CLK rising_edge *}
 } {{Q CLK rising_edge non_unate SCE} {Q CLK rising_edge non_unate {}}}
+
+# ------------------------------------------------------------------
+# Liberty cell attributes
+# ------------------------------------------------------------------
+set attributes [file join $cases kit_attributes.lib]
+
+test kit.attributes.marked {
+    ::undac::kit::cell_attributes nokit_marked $typ $attributes
+} {cell_footprint marked dont_touch true dont_use true}
+test kit.attributes.none {::undac::kit::cell_attributes nokit_plain $typ $attributes} {}
+test kit.attributes.unquoted_false {
+    ::undac::kit::cell_attributes nokit_kept $typ $attributes
+} {cell_footprint kept dont_use false}
+test kit.attributes.not_boolean {
+    ::undac::kit::cell_attributes nokit_maybe $typ $attributes
+} -error "undac: *kit_attributes.lib line 30: cell nokit_maybe has dont_use 'maybe', not true or false"
+test kit.attributes.footprint_words {
+    ::undac::kit::cell_attributes nokit_footprint $typ $attributes
+} -error "undac: *kit_attributes.lib line 34: cell nokit_footprint has cell_footprint '\"two words\"', not a plain name"
+test kit.attributes.footprint_half_quoted {
+    ::undac::kit::cell_attributes nokit_half_quoted $typ $attributes
+} -error "*line 38: cell nokit_half_quoted has cell_footprint '\"marked', not a plain name"
+test kit.attributes.twice {
+    ::undac::kit::cell_attributes nokit_twice $typ $attributes
+} -error "undac: *kit_attributes.lib line 43: cell nokit_twice gives dont_touch twice"
+test kit.attributes.no_semicolon {
+    ::undac::kit::cell_attributes nokit_unended $typ $attributes
+} -error "undac: *kit_attributes.lib line 47: garbled dont_use line 'dont_use : true' in cell nokit_unended"
+test kit.attributes.unclosed_cell {
+    ::undac::kit::cell_attributes nokit_open $typ $attributes
+} -error "undac: *kit_attributes.lib line 49: unbalanced group, cell nokit_open is never closed"
+test kit.attributes.unknown_cell {
+    ::undac::kit::cell_attributes nokit_dff $typ $attributes
+} -error "undac: cell nokit_dff not found in Liberty file *kit_attributes.lib"
+test kit.attributes.missing_file {
+    ::undac::kit::cell_attributes nokit_marked $typ [file join $cases nokit_missing.lib]
+} -error "undac: Liberty file *nokit_missing.lib not found"
+
+# the six cells in the kit's typical Liberty
+test kit.attributes.six_cells {
+    lmap cell {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1 sg13g2_slgcp_1} {
+        ::undac::kit::cell_attributes $cell $typ
+    }
+} {{cell_footprint dfrbp} {cell_footprint dfrbp} {cell_footprint dlhq} {cell_footprint dllrq} {cell_footprint sdfbbp dont_touch true dont_use true} {cell_footprint slgcp dont_touch true dont_use true}}

@@ -403,6 +403,61 @@ proc ::undac::kit::timing_arcs {cell path stack timing} {
 }
 
 # ------------------------------------------------------------------
+# Liberty cell attributes
+# ------------------------------------------------------------------
+
+# dont_use, dont_touch and cell_footprint of CELL as a dict of those that
+# its cell group gives itself; attributes of groups inside it are not
+# taken. A value that is not true or false, or a footprint that is not a
+# plain name, is an error, as is one given twice.
+proc ::undac::kit::cell_attributes {cell corner {path ""}} {
+    if {$path eq ""} {
+        set path [liberty_path $corner]
+    }
+    lassign [find_liberty_cell $cell $path] text start first
+    set attributes [dict create]
+    set depth 0
+    set number [expr {$first - 1}]
+    foreach line [split [string range $text $start end] \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^\w+\s*\([^()]*\)\s*\{$} $line]} {
+            incr depth
+            continue
+        }
+        if {$line eq "\}"} {
+            incr depth -1
+            if {$depth == 0} {
+                return $attributes
+            }
+            continue
+        }
+        if {[string match "*\{*" $line] || [string match "*\}*" $line]} {
+            error "undac: $path line $number: unparsed group line '$line' in cell $cell"
+        }
+        if {$depth != 1 || ![regexp {^(dont_use|dont_touch|cell_footprint)\M} $line -> name]} {
+            continue
+        }
+        if {![regexp {^\w+\s*:(.*);$} $line -> value]} {
+            error "undac: $path line $number: garbled $name line '$line' in cell $cell"
+        }
+        set value [string trim $value]
+        if {$name eq "cell_footprint"} {
+            if {![regexp {^("?)([A-Za-z0-9_]+)\1$} $value -> quote value]} {
+                error "undac: $path line $number: cell $cell has cell_footprint '$value', not a plain name"
+            }
+        } elseif {$value ni {true false}} {
+            error "undac: $path line $number: cell $cell has $name '$value', not true or false"
+        }
+        if {[dict exists $attributes $name]} {
+            error "undac: $path line $number: cell $cell gives $name twice"
+        }
+        dict set attributes $name $value
+    }
+    error "undac: $path line $first: unbalanced group, cell $cell is never closed"
+}
+
+# ------------------------------------------------------------------
 # LEF area
 # ------------------------------------------------------------------
 proc ::undac::kit::cell_area {cell {path ""}} {
