@@ -528,3 +528,50 @@ setup and hold tables of GATE and SCE all missed the bound at one point,
 0.0593 ns enable slew and 2.1962 ns CLK slew (3.12 to 6.87 ps against
 2.00 to 3.96 ps), and are withheld with their errors; the off-grid search
 of the written pulse width found its 6 points within the bound.
+
+10. Written library
+===================
+
+A library is written from the results files of its cells at one corner
+and condition, and every cell's stored settings must be the binding of
+that condition under the root. Its first line names the run (``-run``),
+and its second holds the digest of the netlists, cell descriptions,
+session deck template and kit model files that made the tables. A ruled
+comment follows, and it is taken from the results files alone, never from
+the settings in force when the library is written. The lines of that
+comment are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Line
+     - Contents
+   * - corner
+     - corner name, kit model section, supply and temperature
+   * - condition
+     - condition label
+   * - threshold shift
+     - fresh only: none, because no stress is applied
+   * - stress years, stress supply, stress temperature
+     - the stored mission of an aged condition
+   * - model
+     - A, B and every model constant that differs from its default; when A
+       and B are the example file's, a line says that they are
+       illustrative and not fitted to SG13G2 silicon
+   * - probabilities
+     - the signal probability of each input pin, one line per cell
+   * - withheld arcs
+     - a table of cell, pin, related pin, timing type and the reason from
+       the cell description, or a line saying that no arc is withheld
+
+A withheld arc has no timing group in the file, so its check is absent
+wherever the library is read alone, and ``write_aged_liberty`` prints
+each withheld arc after the paths it wrote. The cell group carries the
+kit's ``cell_footprint``, ``dont_touch`` and ``dont_use`` as the kit's
+Liberty of the same corner gives them. sg13g2_sdfbbp_1 and sg13g2_slgcp_1
+are ``dont_use``, so Yosys ``dfflibmap`` does not map onto them.
+
+A ``-run`` text that holds ``/*``, ``*/`` or a line break is refused
+before any file is read, and so is an output folder that cannot be made,
+with the part of its path that is a file or is not writable.

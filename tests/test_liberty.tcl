@@ -556,7 +556,7 @@ namespace eval ::test_liberty {
     test files_blocked_folder {
         ::undac::liberty::write_files [dict create [file join $files_root a.lib] "new a" \
                                            [file join $blocker b.lib] "new b"]
-    } -error "*[file join $blocker]*"
+    } -error "undac: cannot make the folder $blocker for the library b.lib: *"
     test files_blocked_folder_kept {contents} {{a.lib {old a}} {b.lib {old b}} {blocker {}}}
 
     old_pair
@@ -593,4 +593,303 @@ namespace eval ::test_liberty {
                                      [file join $files_root f.lib.new] [file join $files_root b.lib]]
     } -error "*f.lib.new*"
     test place_removes_new_kept {contents} {{a.lib {old a}} {b.lib {old b}}}
+
+    # ------------------------------------------------------------------
+    # Header comment: how the library was made
+    # ------------------------------------------------------------------
+    variable about_root [file join $root about]
+    variable about_out [file join $about_root out]
+    save $about_root $cell $corner fresh [synthetic $cell $corner fresh]
+    save $about_root $cell $corner aged10y [synthetic $cell $corner aged10y]
+
+    # The header comment of a written file: the lines from the third up to
+    # the library group.
+    proc header_of {path} {
+        set lines [split [read_text $path] \n]
+        set end [lsearch -regexp $lines {^library \(}]
+        join [lrange $lines 2 [expr {$end - 1}]] \n
+    }
+
+    # One label and value line of the header block.
+    proc header_row {header label} {
+        if {![regexp -line "^   [string map {( \\( ) \\)} $label]\\s+(\\S.*)$" $header -> value]} {
+            return "no $label line"
+        }
+        return $value
+    }
+
+    # settings in force when written, other than those stored
+    set saved_parameters [::undac::flow::parameters]
+    ::undac::flow::set_parameters [dict replace $saved_parameters A 900 B 600]
+    set about_paths [::undac::liberty::write_libraries $cell $corner {fresh aged10y} $about_root $about_out "about test"]
+    ::undac::flow::set_parameters $saved_parameters
+    lassign $about_paths about_fresh about_aged
+    set fresh_header [header_of $about_fresh]
+    set aged_header [header_of $about_aged]
+
+    test about_inputs_line_kept {
+        set lines [split [read_text $about_aged] \n]
+        list [regexp {^/\* inputs [0-9a-f]{64} : netlists, cell descriptions, deck template, kit model files \*/$} \
+                  [lindex $lines 1]] \
+            [expr {[::undac::liberty::stored_inputs $about_aged]
+                   eq [::undac::liberty::inputs_digest $corner aged10y [list $cell] $about_root]}]
+    } {1 1}
+    test about_ruled_block {
+        list [regexp {^/\* -{76}\n} $aged_header] [regexp {\n   -{76} \*/$} $aged_header] \
+            [regexp -all {\*/} $aged_header] [regexp -all {/\*} $aged_header]
+    } {1 1 1 1}
+    test about_corner {header_row $aged_header corner} "$corner (mos_tt, 1.20 V, 25 C)"
+    test about_condition {list [header_row $aged_header condition] [header_row $fresh_header condition]} {aged10y fresh}
+    test about_mission {
+        lmap label {{stress years} {stress supply} {stress temperature}} {header_row $aged_header $label}
+    } {10 {1.200 V} {125.0 C}}
+    test about_model_stored {header_row $aged_header model} {A 800 um^-2, B 300 um^-2}
+    test about_example_sentence {
+        regexp -line {^\s+A and B are the example values, illustrative and not fitted to SG13G2 silicon$} $aged_header
+    } 1
+    test about_probabilities {header_row $aged_header probabilities} "$cell: CLK 0.5, D 0.5, RESET_B 1.0"
+    test about_fresh_no_shift {
+        list [header_row $fresh_header {threshold shift}] [regexp {stress years|model|probabilities|example} $fresh_header]
+    } {{none (no stress is applied)} 0}
+    test about_aged_comment_attribute {
+        regexp -line {^  comment : "undac aged10y tables of typ_1p20V_25C from ngspice, 10 years at 1.200 V and 125.0 C";$} \
+            [read_text $about_aged]
+    } 1
+    test about_fresh_comment_attribute {
+        regexp -line {^  comment : "undac fresh tables of typ_1p20V_25C from ngspice, no threshold shift";$} \
+            [read_text $about_fresh]
+    } 1
+
+    # A and B other than the example's, each one alone, and a constant
+    # that differs from its default
+    foreach {case_name changes model_line} {
+        a_differs      {A 801}          {A 801 um^-2, B 300 um^-2}
+        b_differs      {B 299}          {A 800 um^-2, B 299 um^-2}
+        constant_set   {Ea 0.12 V0 1.1} {A 800 um^-2, B 300 um^-2, Ea 0.12, V0 1.1}
+    } {
+        set other [file join $about_root $case_name]
+        ::undac::flow::set_parameters [dict merge $saved_parameters $changes]
+        save $other $cell $corner aged10y [synthetic $cell $corner aged10y]
+        ::undac::flow::set_parameters $saved_parameters
+        set header [header_of [::undac::liberty::write $corner aged10y [list $cell] $other \
+                                   [file join $other out.lib] "about test"]]
+        test about_model_$case_name {header_row $header model} $model_line
+        test about_example_$case_name {regexp {example values} $header} \
+            [expr {$case_name eq "constant_set"}]
+    }
+
+    # a label of its own, with its mission and probabilities stored, and
+    # written after both are taken back
+    set own [file join $about_root own]
+    ::undac::flow::set_mission {years 5 temp 100}
+    ::undac::flow::set_probabilities $cell {D 0.2}
+    save $own $cell $corner stress_low [synthetic $cell $corner stress_low]
+    set ::undac::flow::mission ""
+    dict unset ::undac::flow::probabilities $cell
+    set own_header [header_of [::undac::liberty::write $corner stress_low [list $cell] $own \
+                                   [file join $own out.lib] "about test"]]
+    test about_own_label {
+        lmap label {condition {stress years} {stress supply} {stress temperature} probabilities} {
+            header_row $own_header $label
+        }
+    } [list stress_low 5 {1.200 V} {100.0 C} "$cell: CLK 0.5, D 0.2, RESET_B 1.0"]
+
+    # ------------------------------------------------------------------
+    # Header comment: withheld arcs
+    # ------------------------------------------------------------------
+    variable withheld_root [file join $root withheld]
+    set latch sg13g2_dlhq_1
+    save $withheld_root $latch $corner fresh [described $latch $corner fresh {}]
+    save $withheld_root $cell $corner fresh [synthetic $cell $corner fresh]
+    set latch_path [::undac::liberty::write $corner fresh [list $cell $latch] $withheld_root \
+                        [file join $withheld_root latch.lib] "withheld test"]
+    set latch_header [header_of $latch_path]
+
+    # rows of the withheld table as {cell pin related type reason}, the
+    # reason joined from its lines
+    proc withheld_rows {header} {
+        set rows {}
+        set inside 0
+        foreach line [split $header \n] {
+            if {[regexp {^   cell\s+pin\s+related pin\s+timing type\s+reason$} $line]} {
+                set inside 1
+            } elseif {$inside && [regexp {^   (\S+)\s+(\S+)\s+(\S+)\s+(\S+(?: when \S+)?)\s+(\S.*)$} $line -> a b c d e]} {
+                lappend rows [list $a $b $c $d $e]
+            } elseif {$inside && [regexp {^\s{20,}(\S.*)$} $line -> more]} {
+                lset rows end 4 "[lindex $rows end 4] $more"
+            }
+        }
+        return $rows
+    }
+
+    test withheld_header_rows {
+        set expected {}
+        dict for {key reason} [dict get [::undac::cell::get $latch] withheld] {
+            lappend expected [list $latch {*}$key [regsub -all {\s+} [string trim $reason] " "]]
+        }
+        expr {[withheld_rows $latch_header] eq $expected && [llength $expected] == 2}
+    } 1
+    test withheld_header_none_of_flop {lsearch -index 0 [withheld_rows $latch_header] $cell} -1
+    test withheld_no_timing_group {
+        set written [::undac::kit::liberty_arcs $latch $corner $latch_path]
+        list [lsearch -all -inline -index 2 $written setup_falling] [lsearch -all -inline -index 2 $written hold_falling] \
+            [llength [lsearch -all -inline -index 2 $written setup_rising]]
+    } {{} {} 0}
+    test withheld_header_none {
+        list [regexp -line {^   No arc is withheld: every arc of the cell descriptions is written\.$} [header_of $about_fresh]] \
+            [regexp {No arc is withheld} $latch_header]
+    } {1 0}
+
+    # descriptions changed for one test each, then put back
+    proc with_withheld {name withheld script} {
+        set kept [::undac::cell::get $name]
+        dict set ::undac::cell::cells $name withheld $withheld
+        set code [catch {uplevel 1 $script} result options]
+        dict set ::undac::cell::cells $name $kept
+        return -options $options $result
+    }
+
+    test withheld_when_row {
+        with_withheld sg13g2_sdfbbp_1 {{Q CLK rising_edge SCE} {made up for the test}} {
+            lsearch -inline -all [split [join [::undac::liberty::about_lines x $corner fresh sg13g2_sdfbbp_1 \
+                {sg13g2_sdfbbp_1 {label fresh}}] \n] \n] *made*
+        }
+    } -result [list [format "   %-15s  %-3s  %-11s  %-20s  made up for the test" sg13g2_sdfbbp_1 Q CLK "rising_edge when SCE"]]
+    test withheld_arcs_order {
+        with_withheld $cell {{RESET_B CLK removal_rising} second {D CLK setup_rising} {third}} {
+            ::undac::liberty::withheld_arcs [list $latch $cell]
+        }
+    } -result [list {*}[::undac::liberty::withheld_arcs $latch] \
+                   [list $cell {RESET_B CLK removal_rising} second] [list $cell {D CLK setup_rising} third]]
+    test withheld_unknown_arc {
+        with_withheld $cell {{D CLK setup_falling} {made up}} {::undac::liberty::withheld_arcs [list $cell]}
+    } -error "undac: the description of $cell withholds arc 'D CLK setup_falling', which it does not describe"
+    test withheld_no_reason {
+        with_withheld $cell {{D CLK setup_rising} { }} {::undac::liberty::withheld_arcs [list $cell]}
+    } -error "undac: the description of $cell withholds arc 'D CLK setup_rising' without a reason"
+    test withheld_garbled {
+        with_withheld $cell "\{D CLK" {::undac::liberty::withheld_arcs [list $cell]}
+    } -error "undac: the description of $cell has a garbled withheld list"
+    test withheld_reason_comment_end {
+        set out [file join $withheld_root marked.lib]
+        with_withheld $cell {{D CLK setup_rising} {ends here */ or not}} {
+            ::undac::liberty::write $corner fresh [list $cell] $withheld_root $out run
+        }
+    } -error "undac: the header comment of undac_${corner}_fresh.lib would hold a comment mark in*ends here \\*/ or not*"
+    test withheld_reason_comment_start {
+        with_withheld $cell {{D CLK setup_rising} {see /* here}} {
+            ::undac::liberty::write $corner fresh [list $cell] $withheld_root [file join $withheld_root marked.lib] run
+        }
+    } -error "*would hold a comment mark in*see /\\* here*"
+    test withheld_reason_not_written {file exists [file join $withheld_root marked.lib]} 0
+
+    # ------------------------------------------------------------------
+    # Run text
+    # ------------------------------------------------------------------
+    variable run_out [file join $root run_text]
+    foreach {case_name text mark} {
+        comment_end   {a */ b}  */
+        comment_start {a /* b}  /*
+        bare_end      {*/}      */
+    } {
+        test run_${case_name}_libraries {
+            ::undac::liberty::write_libraries $cell $corner fresh $about_root $run_out $text
+        } -error "undac: -run '$text' holds '$mark', which would break the header comment of the Liberty file;\
+                  give a text without '/\\*' or '\\*/'"
+        test run_${case_name}_write {
+            ::undac::liberty::write $corner fresh [list $cell] $about_root [file join $run_out one.lib] $text
+        } -error "undac: -run '$text' holds '$mark'*"
+    }
+    test run_line_break {
+        ::undac::liberty::write_libraries $cell $corner fresh $about_root $run_out "first\nsecond"
+    } -error "undac: -run 'first\nsecond' holds a line break; give the run on one line"
+    # checked before the results: this root has none
+    test run_checked_first {
+        ::undac::liberty::write_libraries $cell $corner fresh [file join $root nowhere] $run_out {x */}
+    } -error "undac: -run 'x \\*/' holds*"
+    test run_nothing_written {file exists $run_out} 0
+    test run_marks_apart {
+        set path [::undac::liberty::write $corner fresh [list $cell] $about_root [file join $run_out apart.lib] {a * / b, c/ *d}]
+        string match "/\\* *.lib : written by the undac Liberty writer from a * / b, c/ *d \\*/\n*" [read_text $path]
+    } 1
+
+    # ------------------------------------------------------------------
+    # Output folder
+    # ------------------------------------------------------------------
+    variable folder_root [file join $root folder]
+    file mkdir $folder_root
+    set plain [file join $folder_root plain]
+    close [open $plain w]
+    test folder_under_file {
+        ::undac::liberty::write_libraries $cell $corner fresh $about_root [file join $plain sub] run
+    } -error "undac: cannot make the library folder [file join $plain sub], because $plain is a file, not a folder"
+    test folder_deep_under_file {
+        ::undac::liberty::write $corner fresh [list $cell] $about_root [file join $plain a b x.lib] run
+    } -error "undac: cannot make the library folder [file join $plain a b], because $plain is a file, not a folder"
+    test folder_is_file {
+        ::undac::liberty::write_libraries $cell $corner fresh $about_root $plain run
+    } -error "undac: cannot make the library folder $plain, because $plain is a file, not a folder"
+    # checked before the results: this root has none
+    test folder_checked_first {
+        ::undac::liberty::write_libraries $cell $corner fresh [file join $root nowhere] [file join $plain sub] run
+    } -error "undac: cannot make the library folder *"
+    test folder_new_made {
+        file tail [file dirname [lindex [::undac::liberty::write_libraries $cell $corner fresh $about_root \
+                                             [file join $folder_root new deeper] run] 0]]
+    } deeper
+
+    # ------------------------------------------------------------------
+    # All six cells with the kit's attributes, read back
+    # ------------------------------------------------------------------
+    variable six_root [file join $root six]
+    variable six [list sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1 sg13g2_slgcp_1]
+    foreach condition {fresh aged10y} {
+        foreach name $six {
+            set sequential [dict filter [dict get [::undac::cell::get $name] sequential] key clear_preset_var*]
+            if {$name eq "sg13g2_slgcp_1"} {
+                set sequential {clock_gating_integrated_cell latch_posedge_precontrol}
+            }
+            save $six_root $name $corner $condition [described $name $corner $condition $sequential]
+        }
+    }
+    lassign [::undac::liberty::write_libraries $six $corner {fresh aged10y} $six_root \
+                 [file join $six_root out] "six cells"] six_fresh six_aged
+
+    test kit_attributes_written {
+        lmap name $six {
+            expr {[::undac::kit::cell_attributes $name $corner $six_aged] eq [::undac::kit::cell_attributes $name $corner]}
+        }
+    } {1 1 1 1 1 1}
+    test kit_attributes_lines {
+        regexp {cell \(sg13g2_sdfbbp_1\) \{\n    area : [0-9.]+;\n    cell_footprint : "sdfbbp";\n    dont_touch : true;\n    dont_use : true;\n} \
+            [read_text $six_fresh]
+    } 1
+    test kit_attributes_dfrbp_1 {
+        ::undac::kit::cell_attributes sg13g2_dfrbp_1 $corner $six_fresh
+    } {cell_footprint dfrbp}
+    test six_withheld_listed {
+        set listed [withheld_rows [header_of $six_aged]]
+        list [llength $listed] [llength [::undac::liberty::withheld_arcs $six]]
+    } {11 11}
+
+    set script [file join $six_root read.tcl]
+    set handle [open $script w]
+    puts $handle "read_liberty $six_fresh"
+    puts $handle "read_liberty $six_aged"
+    puts $handle {foreach cell [get_lib_cells */*] {puts "dont_use [get_full_name $cell] [get_property $cell dont_use]"}}
+    close $handle
+    set sta_output [exec sta -no_init -exit $script 2>@1]
+    test six_sta_no_warning {regexp -nocase {warning|error} $sta_output} 0
+    test six_sta_dont_use {
+        lsort [regexp -all -inline -line {^dont_use undac_typ_1p20V_25C_aged10y/\S+ 1$} $sta_output]
+    } {{dont_use undac_typ_1p20V_25C_aged10y/sg13g2_sdfbbp_1 1} {dont_use undac_typ_1p20V_25C_aged10y/sg13g2_slgcp_1 1}}
+    test six_sta_all_cells {regexp -all -line {^dont_use } $sta_output} 12
+    test six_yosys_no_warning {
+        set output [exec yosys -q -p "read_liberty -lib $six_fresh; read_liberty -lib $six_aged" 2>@1]
+        regexp -nocase {warning|error} $output
+    } 0
+    # dfflibmap skips dont_use cells; the shift register takes sg13g2_dfrbp_1
+    test six_maps_shift4 {
+        ::undac::mapping::map $six_aged [file join $::undac::root designs shift4.v] shift4 [file join $six_root map]
+    } {sg13g2_dfrbp_1 4}
 }

@@ -489,6 +489,8 @@ foreach {case_name case_body case_error} [list \
 set liberty_root [file join $folder liberty_missing]
 set out [file join $folder liberty_out]
 set name undac_${corner}_fresh.lib
+set plain [file join $folder plain]
+close [open $plain w]
 foreach {case_name case_body case_error} [list \
     no_corner         "-condition fresh -cells $cell" \
                       "*write_aged_liberty needs -corner.*" \
@@ -524,6 +526,22 @@ foreach {case_name case_body case_error} [list \
                       "*write_aged_liberty: results file */results/$corner/fresh/$cell.tcl is missing.*" \
     missing_default   "-corner $corner -condition fresh -cells $cell" \
                       "*write_aged_liberty: results file */results/$corner/fresh/$cell.tcl is missing.*" \
+    run_comment_end   "-corner $corner -condition fresh -cells $cell -folder $out -run {a */ b}" \
+                      "*write_aged_liberty: -run 'a \\*/ b' holds '\\*/', which would break the header comment\
+                       of the Liberty file; give a text without '/\\*' or '\\*/'.*" \
+    run_comment_start "-corner $corner -condition fresh -cells $cell -folder $out -run {a /* b}" \
+                      "*write_aged_liberty: -run 'a /\\* b' holds '/\\*', which would break*" \
+    run_before_cells  "-corner $corner -condition fresh -cells nokit_dff -run {*/}" \
+                      "*write_aged_liberty: -run '\\*/' holds '\\*/'*" \
+    folder_under_file "-corner $corner -condition fresh -cells $cell -folder {[file join $plain sub]}" \
+                      "*write_aged_liberty: cannot make the library folder [file join $plain sub], because\
+                       $plain is a file, not a folder.*" \
+    folder_is_file    "-corner $corner -condition fresh -cells $cell -folder {$plain}" \
+                      "*write_aged_liberty: cannot make the library folder $plain, because $plain is a file,\
+                       not a folder.*" \
+    file_under_file   "-corner $corner -condition fresh -cells $cell -file {[file join $plain $name]}" \
+                      "*write_aged_liberty: cannot make the library folder $plain, because $plain is a file,\
+                       not a folder.*" \
 ] {
     test liberty_$case_name {
         rejected liberty_$case_name "write_aged_liberty $case_body -root {$liberty_root}"
@@ -643,9 +661,42 @@ test written_given_run {
     close $handle
     string match "*from made-up results \\*/" $first
 } 1
+test written_no_withheld {regexp -line {^withheld } $output} 0
 test written_no_temporary {
     lsort [lmap path [concat [glob -directory [file dirname $fresh_path] *] \
                              [glob -directory [file dirname $aged_path] *]] {file tail $path}]
 } [list undac_${corner}_aged10y.lib undac_${corner}_fresh.lib]
+
+
+# A latch with two withheld arcs: each is printed after the wrote lines
+# with its reason, and both libraries read back without a warning.
+variable latch sg13g2_dlhq_1
+variable latch_root [file join $folder latch]
+foreach condition {fresh aged10y} {
+    ::synthetic::save $latch_root $latch $corner $condition \
+        [::synthetic::described $latch $corner $condition {}]
+}
+variable latch_out [file join $folder latch_out]
+set body {
+    write_aged_liberty -corner @CORNER@ -condition {fresh aged10y} -cells @CELL@ -root {@ROOT@} -folder {@OUT@}
+    read_liberty {@OUT@/undac_@CORNER@_fresh.lib}
+    read_liberty {@OUT@/undac_@CORNER@_aged10y.lib}
+    puts "cells [llength [get_lib_cells */@CELL@]]"
+}
+lassign [run_sta latch [string map [list @CORNER@ $corner @CELL@ $latch @ROOT@ $latch_root \
+                                        @OUT@ $latch_out] $body]] status output
+
+test latch_exit_zero {set status} 0
+test latch_withheld_printed {
+    set expected [list "wrote $latch_out/undac_${corner}_fresh.lib: $latch at $corner fresh from $latch_root" \
+                      "wrote $latch_out/undac_${corner}_aged10y.lib: $latch at $corner aged10y from $latch_root"]
+    dict for {key reason} [dict get [::undac::cell::get $latch] withheld] {
+        lappend expected "withheld $latch [join $key]: [regsub -all {\s+} [string trim $reason] { }]"
+    }
+    expr {[regexp -all -inline -line {^(?:wrote|withheld) .*$} $output] eq $expected && [llength $expected] == 4}
+} 1
+test latch_read_back {
+    list [regexp -line {^cells 2$} $output] [regexp -nocase {warning|error} $output]
+} {1 0}
 
 }

@@ -51,6 +51,36 @@ proc ::undac::liberty::check_lists {cells corners conditions} {
     }
 }
 
+# The run text goes into the first comment of every library, so a comment
+# mark in it would end or nest that comment (OpenSTA then stops reading the
+# file), and a line break would move the inputs line off the second line.
+proc ::undac::liberty::check_run {run} {
+    foreach mark {*/ /*} {
+        if {[string first $mark $run] >= 0} {
+            error "undac: -run '$run' holds '$mark', which would break the header comment of the\
+                   Liberty file; give a text without '/*' or '*/'"
+        }
+    }
+    if {[regexp {[\n\r]} $run]} {
+        error "undac: -run '$run' holds a line break; give the run on one line"
+    }
+}
+
+# FOLDER must be a folder or a path where one can be made. The nearest
+# part of it that exists is looked at without writing anything.
+proc ::undac::liberty::check_folder {folder} {
+    set parent [file normalize $folder]
+    while {![file exists $parent]} {
+        set parent [file dirname $parent]
+    }
+    if {![file isdirectory $parent]} {
+        error "undac: cannot make the library folder $folder, because $parent is a file, not a folder"
+    }
+    if {![file writable $parent]} {
+        error "undac: cannot write the library folder $folder, because $parent is not writable"
+    }
+}
+
 # ------------------------------------------------------------------
 # Results checks
 # ------------------------------------------------------------------
@@ -275,7 +305,9 @@ proc ::undac::liberty::check_settings {path root cell corner condition meta} {
 # Writes the Liberty of one corner and condition from the results files of
 # CELLS under ROOT. RUN names the run for the first comment.
 proc ::undac::liberty::write {corner condition cells root path run} {
+    check_run $run
     check_lists $cells [list $corner] [list $condition]
+    check_folder [file dirname $path]
     write_files [dict create $path [text $corner $condition $cells $root $run]]
     return $path
 }
@@ -283,6 +315,7 @@ proc ::undac::liberty::write {corner condition cells root path run} {
 # Writes one library per corner and condition into FOLDER, all or none.
 # Returns their paths.
 proc ::undac::liberty::write_libraries {cells corners conditions root folder run} {
+    check_run $run
     check_lists $cells $corners $conditions
     foreach corner $corners {
         ::undac::corner $corner
@@ -290,6 +323,7 @@ proc ::undac::liberty::write_libraries {cells corners conditions root folder run
             ::undac::flow::check_label $condition
         }
     }
+    check_folder $folder
     set texts [dict create]
     foreach corner $corners {
         foreach condition $conditions {
@@ -309,6 +343,7 @@ proc ::undac::liberty::text {corner condition cells root run} {
     set grid_constraints $::undac::characterise::constraints
 
     set cell_texts {}
+    set specs [dict create]
     foreach cell $cells {
         set path [::undac::characterise::results_path $root $corner $condition $cell]
         set results [::undac::characterise::load_results $path]
@@ -316,17 +351,28 @@ proc ::undac::liberty::text {corner condition cells root run} {
         check_binding $path $root $cell $corner $condition $meta
         check_settings $path $root $cell $corner $condition $meta
         check_complete $path $cell $results
+        dict set specs $cell [dict get $meta spec]
         lappend cell_texts [cell_text $cell $corner $results]
     }
     set header [::undac::kit::header $corner]
     set values [::undac::corner $corner]
 
+    # Every cell's spec is bound to the one definition of the condition,
+    # so the first cell's mission serves the library.
+    set spec [dict get $specs [lindex $cells 0]]
+    if {$condition eq "fresh"} {
+        set summary "no threshold shift"
+    } else {
+        set summary [::undac::flow::mission_text [dict get $spec mission]]
+    }
+
     set conditions [dict get $header operating_conditions]
     set lines [list \
         "/* $name.lib : written by the undac Liberty writer from $run */" \
         "/* inputs [inputs_digest $corner $condition $cells $root] : netlists, cell descriptions, deck template, kit model files */" \
+        {*}[about_lines $name $corner $condition $cells $specs] \
         "library ($name) \{" \
-        "  comment : \"undac $condition tables of $corner from ngspice\";" \
+        "  comment : \"undac $condition tables of $corner from ngspice, $summary\";" \
         "  delay_model : [dict get $header delay_model];" \
         "  capacitive_load_unit ([join [dict get $header capacitive_load_unit] ,]);"]
     foreach unit {current_unit leakage_power_unit pulling_resistance_unit time_unit voltage_unit} {
@@ -390,6 +436,125 @@ proc ::undac::liberty::text {corner condition cells root run} {
 }
 
 # ------------------------------------------------------------------
+# Header comment
+# ------------------------------------------------------------------
+
+# The ruled comment below the inputs line: the corner, the condition as it
+# is stored with the results of every cell (SPECS, cell to spec), and the
+# withheld arcs of the cells with their reasons.
+proc ::undac::liberty::about_lines {name corner condition cells specs} {
+    set values [::undac::corner $corner]
+    set rule [string repeat - 76]
+    set rows [list \
+        corner    [format "%s (%s, %.2f V, %s C)" $corner [dict get $values model] \
+                       [dict get $values vdd] [dict get $values temp]] \
+        condition $condition]
+
+    # condition definition
+    set spec [dict get $specs [lindex $cells 0]]
+    if {$condition eq "fresh"} {
+        lappend rows "threshold shift" "none (no stress is applied)"
+    } else {
+        set mission [dict get $spec mission]
+        set parameters [dict get $spec parameters]
+        lappend rows \
+            "stress years"       [dict get $mission years] \
+            "stress supply"      [format "%.3f V" [dict get $mission vdd]] \
+            "stress temperature" [format "%.1f C" [dict get $mission temp]] \
+            model                [::undac::flow::model_text $parameters]
+        if {[example_densities $parameters]} {
+            lappend rows "" "A and B are the example values, illustrative and not fitted to SG13G2 silicon"
+        }
+        set label probabilities
+        foreach cell $cells {
+            set pairs [dict get $specs $cell probabilities]
+            lappend rows $label "$cell: [join [lmap {pin value} $pairs {string cat $pin " " $value}] {, }]"
+            set label ""
+        }
+    }
+
+    set lines [list "/* $rule"]
+    foreach {label value} $rows {
+        lappend lines [string trimright [format "   %-20s %s" $label $value]]
+    }
+    lappend lines "   $rule"
+
+    # withheld arcs
+    set withheld [withheld_arcs $cells]
+    if {![llength $withheld]} {
+        lappend lines "   No arc is withheld: every arc of the cell descriptions is written."
+    } else {
+        lappend lines "   Withheld arcs: run in the sessions, but left out of this file." ""
+        set table [list [list cell pin "related pin" "timing type" reason]]
+        foreach arc $withheld {
+            lassign $arc cell key reason
+            lassign $key pin related type when
+            if {$when ne ""} {
+                append type " when $when"
+            }
+            lappend table [list $cell $pin $related $type $reason]
+        }
+        set widths {}
+        foreach column {0 1 2 3} {
+            lappend widths [tcl::mathfunc::max {*}[lmap row $table {string length [lindex $row $column]}]]
+        }
+        set columns [format "   %%-%ds  %%-%ds  %%-%ds  %%-%ds  " {*}$widths]
+        set indent [string repeat " " [string length [format $columns "" "" "" ""]]]
+        foreach row $table {
+            set reason [wrap [lindex $row 4] 64]
+            lappend lines "[format $columns {*}[lrange $row 0 3]][lindex $reason 0]"
+            foreach part [lrange $reason 1 end] {
+                lappend lines "$indent$part"
+            }
+        }
+    }
+    lappend lines "   $rule */"
+
+    # Text from results files and descriptions goes into the comment, so a
+    # comment mark in any of it is refused.
+    foreach line [lrange $lines 1 end-1] {
+        if {[string first */ $line] >= 0 || [string first /* $line] >= 0} {
+            error "undac: the header comment of $name.lib would hold a comment mark in\
+                   '[string trim $line]'"
+        }
+    }
+    return $lines
+}
+
+# Whether A and B of PARAMETERS are those of the example file.
+proc ::undac::liberty::example_densities {parameters} {
+    set example [::undac::model::load_parameters [file join $::undac::root undac nbti_example.tcl]]
+    foreach key {A B} {
+        set value [dict get $parameters $key]
+        if {![string is double -strict $value] || $value != [dict get $example $key]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# TEXT in lines of at most WIDTH characters, broken at spaces; a longer
+# word stands on a line of its own.
+proc ::undac::liberty::wrap {text width} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line eq ""} {
+            set line $word
+        } elseif {[string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } else {
+            append line " " $word
+        }
+    }
+    if {$line ne ""} {
+        lappend lines $line
+    }
+    return $lines
+}
+
+# ------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------
 
@@ -405,7 +570,7 @@ proc ::undac::liberty::write_files {texts} {
             if {[file exists $path] && ![file isfile $path]} {
                 error "undac: $path is not a file, so no library is written there"
             }
-            file mkdir [file dirname $path]
+            ::undac::flow::make_folder [file dirname $path] "the library [file tail $path]"
             set temporary $path$suffix
             lappend pairs $temporary $path
             set handle [open $temporary w]
@@ -482,8 +647,18 @@ proc ::undac::liberty::cell_text {cell corner results} {
     }
     set lines [list \
         "  cell ($cell) \{" \
-        "    area : [format %.6g [::undac::kit::cell_area $cell]];" \
-        "    cell_leakage_power : [format %.6g [expr {$total / ([llength $leakage] / 2)}]];"]
+        "    area : [format %.6g [::undac::kit::cell_area $cell]];"]
+    set kit [::undac::kit::cell_attributes $cell $corner]
+    foreach attribute {cell_footprint dont_touch dont_use} {
+        if {[dict exists $kit $attribute]} {
+            set value [dict get $kit $attribute]
+            if {$attribute eq "cell_footprint"} {
+                set value "\"$value\""
+            }
+            lappend lines "    $attribute : $value;"
+        }
+    }
+    lappend lines "    cell_leakage_power : [format %.6g [expr {$total / ([llength $leakage] / 2)}]];"
     set gate [expr {[dict exists $description clock_gate] ? [dict get $description clock_gate] : {}}]
     if {[dict size $gate]} {
         if {![dict exists $results sequential clock_gating_integrated_cell]} {
@@ -726,6 +901,35 @@ proc ::undac::liberty::clear_preset {cell description results} {
 # because its tables miss a bound.
 proc ::undac::liberty::withheld {description key} {
     return [expr {[dict exists $description withheld] && [dict exists [dict get $description withheld] $key]}]
+}
+
+# Withheld arcs of CELLS as {cell key reason}, in the order of each
+# description, with the reason on one line. A withheld key must name a
+# described arc and give a reason.
+proc ::undac::liberty::withheld_arcs {cells} {
+    set arcs {}
+    foreach cell $cells {
+        set description [::undac::cell::get $cell]
+        if {![dict exists $description withheld]} {
+            continue
+        }
+        set withheld [dict get $description withheld]
+        if {[catch {dict size $withheld}]} {
+            error "undac: the description of $cell has a garbled withheld list"
+        }
+        set keys [lmap arc [dict get $description arcs] {::undac::characterise::arc_key $arc}]
+        dict for {key reason} $withheld {
+            if {$key ni $keys} {
+                error "undac: the description of $cell withholds arc '[join $key]', which it does not describe"
+            }
+            set reason [regsub -all {\s+} [string trim $reason] " "]
+            if {$reason eq ""} {
+                error "undac: the description of $cell withholds arc '[join $key]' without a reason"
+            }
+            lappend arcs [list $cell $key $reason]
+        }
+    }
+    return $arcs
 }
 
 # Arc set of a written cell as sorted {pin related_pin timing_type

@@ -592,7 +592,8 @@ define_cmd_args "write_aged_liberty" {-corner corner -condition conditions -cell
 # is replaced until every library of the call has been made, and a fresh
 # and aged pair written together always comes from one call. A name is
 # fixed by the corner and condition, so -file (one condition only) just
-# chooses the folder.
+# chooses the folder. The arcs that the descriptions withhold are printed
+# after the libraries, as every library of the call leaves them out.
 proc write_aged_liberty { args } {
     set names {-corner -condition -cells -file -folder -root -run}
     set args [::undac::sta::whole_keys "write_aged_liberty" $args $names]
@@ -605,6 +606,9 @@ proc write_aged_liberty { args } {
     set cells      $keys(-cells)
     set root       [::undac::sta::option keys root]
     ::undac::sta::checked "write_aged_liberty" liberty {
+        if {[info exists keys(-run)]} {
+            ::undac::liberty::check_run $keys(-run)
+        }
         ::undac::liberty::check_lists $cells [list $corner] $conditions
         ::undac::corner $corner
         foreach cell $cells {
@@ -643,6 +647,10 @@ proc write_aged_liberty { args } {
     }]
     foreach path $paths condition $conditions {
         puts "wrote $path: [join $cells {, }] at $corner $condition from $root"
+    }
+    foreach arc [::undac::liberty::withheld_arcs $cells] {
+        lassign $arc cell key reason
+        puts "withheld $cell [join $key]: $reason"
     }
     return
 }
