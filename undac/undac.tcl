@@ -119,7 +119,7 @@ proc ::undac::script_options {arguments spec script} {
 # ------------------------------------------------------------------
 # Modules
 # ------------------------------------------------------------------
-foreach module {kit model cell duty netlist spice digest bench study characterise gate flow montecarlo liberty mapping report sta} {
+foreach module {kit model cell duty netlist spice digest bench study characterise gate flow montecarlo liberty mapping report sta usage} {
     set path [file join $::undac::root undac $module.tcl]
     if {![file exists $path]} {
         error "undac: module $module is missing ($path)"
