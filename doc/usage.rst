@@ -25,7 +25,7 @@ kit's Liberty, in every corner.
 The table below gives the GATE_N fall to Q rise delay of an
 sg13g2_dllrq_1 at 0.0966 ns input slew and 0.0234 pF load, a grid point
 of both libraries, in both orders. It was measured by tests/test_usage.tcl
-with the kit's typ_1p20V_25C Liberty and the committed
+at commit fc608fc with the kit's typ_1p20V_25C Liberty and the committed
 undac_typ_1p20V_25C_aged10y library (tables of commit 58b6507).
 
 .. list-table::
@@ -115,9 +115,9 @@ both corners of the test design, but the recipe does not depend on it.
 An arc whose table missed the sign-off bound is left out of the written
 library, and the ``withheld`` entry of its cell description gives the arc
 and the error. What OpenSTA does with such an arc depends on the read, as
-the table below gives. It was measured by tests/test_usage.tcl on the
-RESET_B recovery check of sg13g2_dllrq_1, which the typ_1p20V_25C
-libraries withhold.
+the table below gives. It was measured by tests/test_usage.tcl at
+commit fc608fc on the RESET_B recovery check of sg13g2_dllrq_1, which the
+typ_1p20V_25C libraries withhold.
 
 .. list-table::
    :header-rows: 1
