@@ -95,3 +95,43 @@ namespace eval ::test_report {
         ::undac::report::source_state {} [file join $::undac::root build test report nokit_checkout]
     } -error {*git rev-parse failed in*nokit_checkout*}
 }
+
+# ------------------------------------------------------------------
+# Two conditions of one cell
+# ------------------------------------------------------------------
+namespace eval ::test_report {
+    namespace import ::harness::test
+    test changes_ends {
+        ::undac::report::table_changes t {{1.0 2.0} {3.0 4.0}} {{1.5 1.0} {3.0 4.25}}
+    } {largest {0.5 0 0 1.0 1.5} smallest {-1.0 0 1 2.0 1.0}}
+    test changes_ends_other_order {
+        ::undac::report::table_changes t {{1.5 1.0} {3.0 4.25}} {{1.0 2.0} {3.0 4.0}}
+    } {largest {1.0 0 1 1.0 2.0} smallest {-0.5 0 0 1.5 1.0}}
+    test changes_last_entry {
+        dict get [::undac::report::table_changes t {{1.0 2.0} {3.0 4.0}} {{1.0 2.0} {3.0 4.5}}] largest
+    } {0.5 1 1 4.0 4.5}
+    test changes_one_row {
+        dict get [::undac::report::table_changes t {{0.1 0.2 0.3}} {{0.1 0.1 0.3}}] smallest
+    } {-0.1 0 1 0.2 0.1}
+    test changes_rows_differ {
+        ::undac::report::table_changes t {{1 2} {3 4}} {{1 2}}
+    } -error {*t: the two tables have not the same rows*}
+    test changes_row_length {
+        ::undac::report::table_changes t {{1 2} {3 4}} {{1 2} {3}}
+    } -error {*t: row 2 has not the same length*}
+    test changes_not_number {
+        ::undac::report::table_changes t {{1 2} {3 4}} {{1 2} {3 NaN}}
+    } -error {*t: entry 'NaN' at row 2 is not a number*}
+    test changes_empty {
+        ::undac::report::table_changes t {} {}
+    } -error {*t: the two tables have not the same rows*}
+
+    # the script refuses a missing results file
+    test conditions_missing_results {
+        set code [catch {exec tclsh [file join $::undac::root scripts conditions.tcl] -cell sg13g2_dlhq_1 \
+                             -other d_high -arcs {{Q GATE rising_edge}} -root build/test/report/none \
+                             -out build/test/report/none.md -run test} message]
+        list $code [string match "*conditions: results file build/test/report/none/results/*aged10y/sg13g2_dlhq_1.tcl is missing*" $message] \
+            [file exists build/test/report/none.md]
+    } {1 1 0}
+}

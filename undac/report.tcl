@@ -403,3 +403,40 @@ proc ::undac::report::results_spec {results path cell corner condition} {
     }
     return $spec
 }
+
+# ------------------------------------------------------------------
+# Two conditions of one cell
+# ------------------------------------------------------------------
+
+# Largest and smallest difference OTHER - BASE over the entries of two
+# tables of one shape (ns), as {largest {difference row column base other}
+# smallest {...}} with rows and columns counted from 0. Tables of another
+# shape or with an entry that is not a finite number are an error.
+proc ::undac::report::table_changes {what base other} {
+    if {[catch {llength $base} rows] || [catch {llength $other} count] || $rows != $count || $rows == 0} {
+        error "undac: $what: the two tables have not the same rows"
+    }
+    set largest ""
+    set smallest ""
+    foreach base_row $base other_row $other row [lsearch -all $base *] {
+        if {[catch {llength $base_row} width] || [catch {llength $other_row} other_width]
+            || $width != $other_width} {
+            error "undac: $what: row [expr {$row + 1}] has not the same length in the two tables"
+        }
+        foreach old $base_row new $other_row column [lsearch -all $base_row *] {
+            foreach value [list $old $new] {
+                if {![::undac::liberty::finite $value]} {
+                    error "undac: $what: entry '$value' at row [expr {$row + 1}] is not a number"
+                }
+            }
+            set entry [list [expr {$new - $old}] $row $column $old $new]
+            if {$largest eq "" || [lindex $entry 0] > [lindex $largest 0]} {
+                set largest $entry
+            }
+            if {$smallest eq "" || [lindex $entry 0] < [lindex $smallest 0]} {
+                set smallest $entry
+            }
+        }
+    }
+    return [dict create largest $largest smallest $smallest]
+}
