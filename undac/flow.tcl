@@ -664,6 +664,26 @@ proc ::undac::flow::characterize {cells corners labels root jobs} {
     return $total
 }
 
+# Why a worker failed, from the status of its close and its last line
+# other than progress. A worker killed by a signal (Ctrl-C sends SIGINT
+# to the whole process group) has left its finished units in the store.
+proc ::undac::flow::failure_reason {code message error_code last} {
+    lassign $error_code kind - detail
+    if {$code && $kind eq "CHILDKILLED"} {
+        return "interrupted by $detail, a rerun resumes from its stored units"
+    }
+    if {$last ne ""} {
+        return $last
+    }
+    if {$code && $kind eq "CHILDSTATUS"} {
+        return "worker exited with status $detail and printed no reason"
+    }
+    if {$code} {
+        return "worker ended with '$message' ($error_code) and printed no reason"
+    }
+    return "worker exited with status 0 and printed no result"
+}
+
 proc ::undac::flow::worker_output {pipe total} {
     variable running
     variable finished
@@ -681,7 +701,7 @@ proc ::undac::flow::worker_output {pipe total} {
         return
     }
     fconfigure $pipe -blocking 1
-    set code [catch {close $pipe} message]
+    set code [catch {close $pipe} message options]
     dict unset running $pipe
 
     # A failed part ends the wait of part 0 for its units, and the end of
@@ -700,8 +720,10 @@ proc ::undac::flow::worker_output {pipe total} {
     set minutes [format %.1f [expr {([clock seconds] - $started) / 60.0}]]
     set done [expr {$finished + 1}]
     if {$failed} {
-        lappend failures "$cell $corner $label: $last $message"
-        puts "\[$done/$total\] $cell $corner $label FAILED after $minutes min: $last"
+        set error_code [expr {$code ? [dict get $options -errorcode] : ""}]
+        set reason [failure_reason $code $message $error_code $last]
+        lappend failures "$cell $corner $label: $reason"
+        puts "\[$done/$total\] $cell $corner $label FAILED after $minutes min: $reason"
     } else {
         puts "\[$done/$total\] $cell $corner $label: [string range $last 5 end], $minutes min"
     }
