@@ -23,7 +23,10 @@ set lines [list "# CI sample report" "" \
 # Sessions
 # ------------------------------------------------------------------
 lappend lines "## 1. Sessions" "" \
-    "Each session is one ngspice process on one core, so its time is also its core time." "" \
+    "The runs and minutes are sums over the units stored in the session's run folder, so a resumed\
+     session counts the work of its earlier runs. A unit run again because its inputs changed counts\
+     its last run only. Each session is one ngspice process on one core, so its time is also its core\
+     time." "" \
     "| cell | corner | condition | runs | minutes |" "|---|---|---|---|---|"
 set results [dict create]
 foreach cell $option(cells) {
@@ -31,8 +34,10 @@ foreach cell $option(cells) {
         set data [::undac::characterise::load_results \
                       [::undac::characterise::results_path $option(root) $option(corner) $condition $cell]]
         dict set results $cell $condition $data
+        set units [::undac::report::unit_totals \
+                       [file join $option(root) run [::undac::flow::view $option(corner) $condition] $cell units]]
         lappend lines [format "| %s | %s | %s | %d | %.1f |" $cell $option(corner) $condition \
-                           [dict get $data runs] [expr {[dict get $data seconds] / 60.0}]]
+                           [dict get $units runs] [expr {[dict get $units seconds] / 60.0}]]
     }
 }
 lappend lines ""

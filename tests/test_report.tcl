@@ -95,3 +95,79 @@ namespace eval ::test_report {
         ::undac::report::source_state {} [file join $::undac::root build test report nokit_checkout]
     } -error {*git rev-parse failed in*nokit_checkout*}
 }
+
+# ------------------------------------------------------------------
+# Sample report on a store of two runs
+# ------------------------------------------------------------------
+# The first run stored two units before it was interrupted, the rerun
+# stored the third and its results count that one alone (40 runs, 2 min).
+# The report must count the three units: 190 runs and 17.0 min.
+namespace eval ::test_report {
+    variable sample [file join $::undac::root build test report sample]
+    variable cell   sg13g2_dfrbp_1
+    variable corner typ_1p20V_25C
+    file delete -force $sample
+
+    proc sample_inputs {} {
+        variable sample
+        variable cell
+        variable corner
+        set slews [llength $::undac::characterise::slews]
+        set loads [llength $::undac::characterise::loads]
+        set table [lrepeat $slews [lrepeat $loads 0.1]]
+        set delay {}
+        foreach output {Q Q_N} {
+            dict set delay [list $output CLK rising_edge] [dict create cell_rise $table cell_fall $table]
+        }
+        foreach condition {fresh aged10y} {
+            set meta [dict create cell $cell corner $corner condition $condition \
+                          spec [::undac::flow::condition $cell $corner $condition] \
+                          shifts {XP1 {duty 0.5 dvth 0.03 sigma 0.004}}]
+            ::undac::characterise::save_results \
+                [::undac::characterise::results_path [file join $sample root] $corner $condition $cell] $meta \
+                [dict create delay $delay constraint {} capacitance {} passive {} leakage {} runs 40 seconds 120.0]
+            set units [file join $sample root run [::undac::flow::view $corner $condition] $cell units]
+            foreach {name runs seconds} {clocked_Q 100 600.0 setup_D 50 300.0 leakage 40 120.0} {
+                ::undac::characterise::save_unit [file join $units $name.tcl] \
+                    [dict create name $name inputs {} result {} runs $runs seconds $seconds]
+            }
+            # a claim and a half-written unit of the interrupted run
+            close [open [file join $units hold_D.tcl.claim] w]
+            close [open [file join $units hold_D.tcl.partial] w]
+        }
+    }
+    proc sample_run {} {
+        variable sample
+        exec [info nameofexecutable] [file join $::undac::root scripts report.tcl] \
+            -root [file join $sample root] -signoff [file join $sample none.json] \
+            -out [file join $sample sample.md] -run "made-up inputs of the tests" 2>@1
+        set handle [open [file join $sample sample.md]]
+        set text [read $handle]
+        close $handle
+        return $text
+    }
+
+    sample_inputs
+    test sample_counts_both_runs {
+        set text [sample_run]
+        list [regexp -line {^\| sg13g2_dfrbp_1 \| typ_1p20V_25C \| fresh \| 190 \| 17\.0 \|$} $text] \
+            [regexp -line {^\| sg13g2_dfrbp_1 \| typ_1p20V_25C \| aged10y \| 190 \| 17\.0 \|$} $text]
+    } {1 1}
+    test sample_units_missing {
+        set units [file join $sample root run $corner $cell units]
+        file rename $units $units.keep
+        set code [catch {sample_run} message]
+        file rename $units.keep $units
+        list $code [string match "*unit folder */run/typ_1p20V_25C/sg13g2_dfrbp_1/units is missing*" $message]
+    } {1 1}
+    test sample_unit_garbled {
+        set path [file join $sample root run ${corner}_aged10y $cell units setup_D.tcl]
+        file copy $path $path.keep
+        set handle [open $path w]
+        puts $handle "name setup_D runs \{50"
+        close $handle
+        set code [catch {sample_run} message]
+        file rename -force $path.keep $path
+        list $code [string match "*stored unit */setup_D.tcl is garbled*" $message]
+    } {1 1}
+}
