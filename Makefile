@@ -13,8 +13,23 @@ RUN               := make sample (characterize_cells $(SAMPLE))
 LIBS              := $(foreach condition,$(SAMPLE_CONDITIONS),\
                          $(BUILD)/liberty/sample/undac_$(SAMPLE_CORNER)_$(condition).lib)
 
+# The machine's environment names other kits in PDK, so a PDK from there
+# is replaced with a note, while one given on the command line stops deps.
+PDK_GIVEN       := $(PDK)
+PDK_ORIGIN      := $(origin PDK)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
+
+ifneq ($(PDK),ihp-sg13g2)
+    PDK_ERROR := PDK '$(PDK)' ($(origin PDK)) names a kit other than ihp-sg13g2, the only kit that Undac reads
+else ifeq ($(PDK_ORIGIN),environment)
+    ifneq ($(PDK_GIVEN),ihp-sg13g2)
+        PDK_NOTE := note: PDK '$(PDK_GIVEN)' from the environment is replaced by ihp-sg13g2
+    endif
+endif
+ifeq ($(strip $(PDK_ROOT)),)
+    PDK_ROOT_ERROR := PDK_ROOT is set but empty, set it to the folder that holds ihp-sg13g2 or unset it for /opt/pdk
+endif
 
 .PHONY: deps test sample liberty map offgrid signoff report check clean
 
@@ -22,11 +37,14 @@ export PDK      := ihp-sg13g2
 # Packages and tools
 # ------------------------------------------------------------------
 deps:
+	$(if $(PDK_NOTE),$(info $(PDK_NOTE)))
+	$(if $(PDK_ERROR),$(error $(PDK_ERROR)))
+	$(if $(PDK_ROOT_ERROR),$(error $(PDK_ROOT_ERROR)))
 	@dpkg -s tcllib >/dev/null 2>&1 || { apt-get update && apt-get install -y tcllib; }
 	@for tool in ngspice sta yosys signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
-	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 
 # ------------------------------------------------------------------
 # Unit tests
