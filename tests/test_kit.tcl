@@ -150,6 +150,25 @@ test kit.subckt.counts {
     set count
 } {pmos 17 nmos 17 other 0}
 
+# devices kept in the order of the kit file, read here line by line
+test kit.subckt.file_order {
+    set handle [open [::undac::kit::spice_path]]
+    set inside 0
+    set listed {}
+    foreach line [split [read $handle] \n] {
+        set first [lindex [regexp -inline {\S+} $line] 0]
+        if {[string equal -nocase $first .subckt]} {
+            set inside [expr {[lindex $line 1] eq "sg13g2_dfrbp_1"}]
+        } elseif {[string equal -nocase $first .ends]} {
+            set inside 0
+        } elseif {$inside && [string match -nocase {[XM]*} $first]} {
+            lappend listed $first
+        }
+    }
+    close $handle
+    list [llength $listed] [expr {$listed eq [lmap device $devices {dict get $device name}]}]
+} {34 1}
+
 test kit.subckt.continuation {
     set inv [::undac::kit::subckt nokit_inv [file join $cases kit_cells.spice]]
     set xp0 [device_named [dict get $inv devices] XP0]

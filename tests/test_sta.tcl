@@ -158,15 +158,31 @@ test stress_title {
 test stress_header_units {
     regexp -line {^device\s+W \(um\)\s+L \(um\)\s+duty\s+Nmean\s+dVth \(mV\)\s+sigma_dVth \(mV\)\s+sigma_Vth0 \(mV\)$} $low
 } 1
-test stress_rows_in_netlist_order {
-    set expected {}
+test stress_title_order {
+    regexp -line {^Stress of .*, devices in netlist order$} $low
+} 1
+
+# The rows follow the pMOS devices of the kit's subcircuit, whose order
+# (XP11 first, XP4 fifth) is neither string nor dictionary order.
+proc netlist_pmos {cell} {
+    set names {}
     foreach device [dict get [::undac::kit::subckt $cell] devices] {
         if {[dict get $device kind] eq "pmos"} {
-            lappend expected [dict get $device name]
+            lappend names [dict get $device name]
         }
     }
-    set printed [lmap {line name} [regexp -all -inline -line {^(XP\d+)\s} $low] {set name}]
-    list [llength $printed] [expr {$printed eq $expected}]
+    return $names
+}
+proc printed_devices {text} {
+    lmap {line name} [regexp -all -inline -line {^(XP\d+)\s} $text] {set name}
+}
+test stress_netlist_order_unsorted {
+    set expected [netlist_pmos $cell]
+    list [expr {$expected ne [lsort $expected]}] [expr {$expected ne [lsort -dictionary $expected]}]
+} {1 1}
+test stress_rows_in_netlist_order {
+    set printed [printed_devices $low]
+    list [llength $printed] [expr {$printed eq [netlist_pmos $cell]}]
 } {17 1}
 test stress_rows_high {
     regexp -all -line {^XP\d+\s} $high
@@ -282,6 +298,13 @@ test instance_clear_half     {duties $instance_released {XP0 XP7 XP13}} {0.500 0
 test instance_held_from_activity {
     string match "*RESET_B 1.0 (activity: CLK clock, D propagated, RESET_B propagated;\
                   logic constant: none; user: none)*" $instance_held
+} 1
+
+test instance_title_order {
+    regexp -line {^Stress of instance first .*\), devices in netlist order$} $instance_low
+} 1
+test instance_rows_in_netlist_order {
+    expr {[printed_devices $instance_low] eq [netlist_pmos $cell]}
 } 1
 
 test instance_rows_equal_cell {

@@ -511,7 +511,7 @@ proc_redirect report_stress_duty {
     set columns "%-8s %8s %8s %7s %9s %10s %16s %16s"
     report_line "Stress of $subject at $corner $label,\
                  [::undac::flow::mission_text [dict get $spec mission]],\
-                 probabilities [dict get $spec probabilities]$sources"
+                 probabilities [dict get $spec probabilities]$sources, devices in netlist order"
     report_line [format $columns device {W (um)} {L (um)} duty Nmean {dVth (mV)} \
                      {sigma_dVth (mV)} {sigma_Vth0 (mV)}]
     foreach row $rows {

@@ -28,7 +28,7 @@ The device model is also available as OpenSTA commands once the package is loade
 | set_nbti_model     | sets A, B and any model constant, or reads a parameter file                                  |
 | set_nbti_mission   | sets the years, stress supply and stress temperature                                          |
 | report_nbti_model  | prints the equations as evaluated, the parameters in force and a worked point                 |
-| report_stress_duty | prints the duty, mean shift and sigmas of every pMOS of a cell, or of an instance with the probabilities taken from its propagated activity, in mV |
+| report_stress_duty | prints the duty, mean shift and sigmas of every pMOS of a cell in netlist order, or of an instance with the probabilities taken from its propagated activity, in mV |
 | write_aged_netlist | writes the fresh or aged subcircuits of cells, corners and conditions                        |
 | characterize_cells | runs the sessions of cells, corners and conditions                                           |
 | write_aged_liberty | writes the Liberty of a corner and one or more conditions from the results                   |
