@@ -51,10 +51,13 @@ about one e-fold of ``tc = t``, ``te = t`` and ``tc = te``.
 2. Parameters
 =============
 
-The parameters are given in the table below. A and B have no default in
-the model and are set by the user with ``set_nbti_model``, either as
-values or from a parameter file of key and value pairs. Every other
-parameter can be set the same way.
+The parameters are given in the table below. A and B describe the traps
+of a process and must be fitted to it. Until ``set_nbti_model`` is given,
+the flow uses the example values of undac/nbti_example.tcl (A = 800 um^-2
+and B = 300 um^-2), which are illustrative and are not fitted to SG13G2
+silicon, and ``report_nbti_model`` marks them as the example. A, B and
+every other parameter are set with ``set_nbti_model``, either as values or
+from a parameter file of key and value pairs.
 
 .. list-table::
    :header-rows: 1
@@ -67,11 +70,11 @@ parameter can be set the same way.
    * - A
      - density of traps charged at the start of stress
      - um^-2
-     - none (example 800)
+     - 800, example only
    * - B
      - trap density per e-fold of capture time
      - um^-2
-     - none (example 300)
+     - 300, example only
    * - tc_min, tc_max
      - capture time window at T0
      - s
@@ -108,10 +111,6 @@ parameter can be set the same way.
      - reference stress supply
      - V
      - 1.20
-
-The example file undac/nbti_example.tcl gives A = 800 um^-2 and
-B = 300 um^-2. These values are illustrative and are not fitted to SG13G2
-silicon. The flow uses them until ``set_nbti_model`` is given.
 
 3. Entry checks
 ===============

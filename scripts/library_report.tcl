@@ -72,10 +72,11 @@ proc unit_kinds {folder cell} {
 # ------------------------------------------------------------------
 
 # Tree state is taken before anything is written. The files this run
-# writes (its library and this report) are left out of the list of
-# changes, because they are committed after the run.
-if {[catch {::undac::report::source_state \
-               [list liberty/$corner/ [string map [list $::undac::root/ {}] [file normalize $out]]]} source]} {
+# writes (its library, off-grid reports and this report) are left out of
+# the list of changes, because they are committed after the run.
+set own [::undac::report::library_outputs $corner $cells \
+             [string map [list $::undac::root/ {}] [file normalize $out]]]
+if {[catch {::undac::report::source_state $own} source]} {
     fail [regsub {^undac: } $source {}]
 }
 

@@ -91,6 +91,69 @@ namespace eval ::test_report {
         list [string match "*with uncommitted*" $clean] [string match "*with uncommitted*" $with] \
             [string match "*with uncommitted*" $without]
     } {0 1 0}
+
+    # A make library run writes its library folder, copies its off-grid
+    # reports into reports/ and writes its report; any other change counts.
+    test library_outputs {
+        ::undac::report::library_outputs typ_1p20V_25C {sg13g2_dfrbp_1 sg13g2_dlhq_1} reports/library_typ_1p20V_25C.md
+    } {liberty/typ_1p20V_25C/ reports/offgrid_sg13g2_dfrbp_1_typ_1p20V_25C*.md reports/offgrid_sg13g2_dlhq_1_typ_1p20V_25C*.md reports/library_typ_1p20V_25C.md}
+
+    variable library_checkout [file join $::undac::root build test report library_checkout]
+    proc library_tree {} {
+        variable library_checkout
+        file delete -force $library_checkout
+        file mkdir [file join $library_checkout liberty typ_1p20V_25C] [file join $library_checkout reports]
+        exec git -C $library_checkout init -q
+        foreach path {
+            liberty/typ_1p20V_25C/undac_typ_1p20V_25C_fresh.lib
+            reports/offgrid_sg13g2_dfrbp_1_typ_1p20V_25C.md
+            reports/offgrid_sg13g2_dfrbp_1_typ_1p20V_25C_aged10y.md
+            reports/offgrid_sg13g2_dfrbp_2_typ_1p20V_25C.md
+            reports/offgrid_sg13g2_dfrbp_1_slow_1p08V_125C.md
+            reports/library_typ_1p20V_25C.md
+            reports/duty_typ_1p20V_25C.md
+        } {
+            close [open [file join $library_checkout $path] w]
+        }
+        exec git -C $library_checkout add .
+        exec git -C $library_checkout -c user.name=undac -c user.email=undac@localhost commit -q -m first
+    }
+    proc changed {args} {
+        variable library_checkout
+        foreach path $args {
+            set handle [open [file join $library_checkout $path] a]
+            puts $handle changed
+            close $handle
+        }
+        string match "*with uncommitted*" [::undac::report::source_state \
+            [::undac::report::library_outputs typ_1p20V_25C sg13g2_dfrbp_1 reports/library_typ_1p20V_25C.md] \
+            $library_checkout]
+    }
+    test library_run_own_files {
+        library_tree
+        changed liberty/typ_1p20V_25C/undac_typ_1p20V_25C_fresh.lib \
+            liberty/typ_1p20V_25C/undac_typ_1p20V_25C_aged10y.lib \
+            reports/offgrid_sg13g2_dfrbp_1_typ_1p20V_25C.md \
+            reports/offgrid_sg13g2_dfrbp_1_typ_1p20V_25C_aged10y.md \
+            reports/library_typ_1p20V_25C.md
+    } 0
+    test library_run_other_report {
+        library_tree
+        changed reports/duty_typ_1p20V_25C.md
+    } 1
+    test library_run_other_cell {
+        library_tree
+        changed reports/offgrid_sg13g2_dfrbp_2_typ_1p20V_25C.md
+    } 1
+    test library_run_other_corner {
+        library_tree
+        changed reports/offgrid_sg13g2_dfrbp_1_slow_1p08V_125C.md
+    } 1
+    test library_run_other_corner_library {
+        library_tree
+        changed liberty/slow_1p08V_125C.lib
+    } 1
+
     test source_not_checkout {
         ::undac::report::source_state {} [file join $::undac::root build test report nokit_checkout]
     } -error {*git rev-parse failed in*nokit_checkout*}

@@ -34,6 +34,18 @@ proc ::undac::report::source_state {{outputs {}} {checkout ""}} {
     return "commit $commit"
 }
 
+# Paths that a make library run of CORNER and CELLS writes into the
+# checkout, as source_state patterns: its library folder, the off-grid
+# reports that it copies into reports/, and the report OUT.
+proc ::undac::report::library_outputs {corner cells out} {
+    set outputs [list liberty/$corner/]
+    foreach cell $cells {
+        lappend outputs reports/offgrid_${cell}_$corner*.md
+    }
+    lappend outputs $out
+    return $outputs
+}
+
 # Error of one delay or slew item of the arcs check, in ps and percent of
 # ngspice. A delay is held to the slowest side state that ngspice found;
 # a slew to the nearer end of its range, and zero inside it.
