@@ -91,6 +91,69 @@ namespace eval ::test_report {
         list [string match "*with uncommitted*" $clean] [string match "*with uncommitted*" $with] \
             [string match "*with uncommitted*" $without]
     } {0 1 0}
+
+    # A make library run writes its library folder, copies its off-grid
+    # reports into reports/ and writes its report; any other change counts.
+    test library_outputs {
+        ::undac::report::library_outputs typ_1p20V_25C {sg13g2_dfrbp_1 sg13g2_dlhq_1} reports/library_typ_1p20V_25C.md
+    } {liberty/typ_1p20V_25C/ reports/offgrid_sg13g2_dfrbp_1_typ_1p20V_25C*.md reports/offgrid_sg13g2_dlhq_1_typ_1p20V_25C*.md reports/library_typ_1p20V_25C.md}
+
+    variable library_checkout [file join $::undac::root build test report library_checkout]
+    proc library_tree {} {
+        variable library_checkout
+        file delete -force $library_checkout
+        file mkdir [file join $library_checkout liberty typ_1p20V_25C] [file join $library_checkout reports]
+        exec git -C $library_checkout init -q
+        foreach path {
+            liberty/typ_1p20V_25C/undac_typ_1p20V_25C_fresh.lib
+            reports/offgrid_sg13g2_dfrbp_1_typ_1p20V_25C.md
+            reports/offgrid_sg13g2_dfrbp_1_typ_1p20V_25C_aged10y.md
+            reports/offgrid_sg13g2_dfrbp_2_typ_1p20V_25C.md
+            reports/offgrid_sg13g2_dfrbp_1_slow_1p08V_125C.md
+            reports/library_typ_1p20V_25C.md
+            reports/duty_typ_1p20V_25C.md
+        } {
+            close [open [file join $library_checkout $path] w]
+        }
+        exec git -C $library_checkout add .
+        exec git -C $library_checkout -c user.name=undac -c user.email=undac@localhost commit -q -m first
+    }
+    proc changed {args} {
+        variable library_checkout
+        foreach path $args {
+            set handle [open [file join $library_checkout $path] a]
+            puts $handle changed
+            close $handle
+        }
+        string match "*with uncommitted*" [::undac::report::source_state \
+            [::undac::report::library_outputs typ_1p20V_25C sg13g2_dfrbp_1 reports/library_typ_1p20V_25C.md] \
+            $library_checkout]
+    }
+    test library_run_own_files {
+        library_tree
+        changed liberty/typ_1p20V_25C/undac_typ_1p20V_25C_fresh.lib \
+            liberty/typ_1p20V_25C/undac_typ_1p20V_25C_aged10y.lib \
+            reports/offgrid_sg13g2_dfrbp_1_typ_1p20V_25C.md \
+            reports/offgrid_sg13g2_dfrbp_1_typ_1p20V_25C_aged10y.md \
+            reports/library_typ_1p20V_25C.md
+    } 0
+    test library_run_other_report {
+        library_tree
+        changed reports/duty_typ_1p20V_25C.md
+    } 1
+    test library_run_other_cell {
+        library_tree
+        changed reports/offgrid_sg13g2_dfrbp_2_typ_1p20V_25C.md
+    } 1
+    test library_run_other_corner {
+        library_tree
+        changed reports/offgrid_sg13g2_dfrbp_1_slow_1p08V_125C.md
+    } 1
+    test library_run_other_corner_library {
+        library_tree
+        changed liberty/slow_1p08V_125C.lib
+    } 1
+
     test source_not_checkout {
         ::undac::report::source_state {} [file join $::undac::root build test report nokit_checkout]
     } -error {*git rev-parse failed in*nokit_checkout*}
@@ -134,4 +197,80 @@ namespace eval ::test_report {
         list $code [string match "*conditions: results file build/test/report/none/results/*aged10y/sg13g2_dlhq_1.tcl is missing*" $message] \
             [file exists build/test/report/none.md]
     } {1 1 0}
+}
+
+# ------------------------------------------------------------------
+# Sample report on a store of two runs
+# ------------------------------------------------------------------
+# The first run stored two units before it was interrupted, the rerun
+# stored the third and its results count that one alone (40 runs, 2 min).
+# The report must count the three units: 190 runs and 17.0 min.
+namespace eval ::test_report {
+    variable sample [file join $::undac::root build test report sample]
+    variable cell   sg13g2_dfrbp_1
+    variable corner typ_1p20V_25C
+    file delete -force $sample
+
+    proc sample_inputs {} {
+        variable sample
+        variable cell
+        variable corner
+        set slews [llength $::undac::characterise::slews]
+        set loads [llength $::undac::characterise::loads]
+        set table [lrepeat $slews [lrepeat $loads 0.1]]
+        set delay {}
+        foreach output {Q Q_N} {
+            dict set delay [list $output CLK rising_edge] [dict create cell_rise $table cell_fall $table]
+        }
+        foreach condition {fresh aged10y} {
+            set meta [dict create cell $cell corner $corner condition $condition \
+                          spec [::undac::flow::condition $cell $corner $condition] \
+                          shifts {XP1 {duty 0.5 dvth 0.03 sigma 0.004}}]
+            ::undac::characterise::save_results \
+                [::undac::characterise::results_path [file join $sample root] $corner $condition $cell] $meta \
+                [dict create delay $delay constraint {} capacitance {} passive {} leakage {} runs 40 seconds 120.0]
+            set units [file join $sample root run [::undac::flow::view $corner $condition] $cell units]
+            foreach {name runs seconds} {clocked_Q 100 600.0 setup_D 50 300.0 leakage 40 120.0} {
+                ::undac::characterise::save_unit [file join $units $name.tcl] \
+                    [dict create name $name inputs {} result {} runs $runs seconds $seconds]
+            }
+            # a claim and a half-written unit of the interrupted run
+            close [open [file join $units hold_D.tcl.claim] w]
+            close [open [file join $units hold_D.tcl.partial] w]
+        }
+    }
+    proc sample_run {} {
+        variable sample
+        exec [info nameofexecutable] [file join $::undac::root scripts report.tcl] \
+            -root [file join $sample root] -signoff [file join $sample none.json] \
+            -out [file join $sample sample.md] -run "made-up inputs of the tests" 2>@1
+        set handle [open [file join $sample sample.md]]
+        set text [read $handle]
+        close $handle
+        return $text
+    }
+
+    sample_inputs
+    test sample_counts_both_runs {
+        set text [sample_run]
+        list [regexp -line {^\| sg13g2_dfrbp_1 \| typ_1p20V_25C \| fresh \| 190 \| 17\.0 \|$} $text] \
+            [regexp -line {^\| sg13g2_dfrbp_1 \| typ_1p20V_25C \| aged10y \| 190 \| 17\.0 \|$} $text]
+    } {1 1}
+    test sample_units_missing {
+        set units [file join $sample root run $corner $cell units]
+        file rename $units $units.keep
+        set code [catch {sample_run} message]
+        file rename $units.keep $units
+        list $code [string match "*unit folder */run/typ_1p20V_25C/sg13g2_dfrbp_1/units is missing*" $message]
+    } {1 1}
+    test sample_unit_garbled {
+        set path [file join $sample root run ${corner}_aged10y $cell units setup_D.tcl]
+        file copy $path $path.keep
+        set handle [open $path w]
+        puts $handle "name setup_D runs \{50"
+        close $handle
+        set code [catch {sample_run} message]
+        file rename -force $path.keep $path
+        list $code [string match "*stored unit */setup_D.tcl is garbled*" $message]
+    } {1 1}
 }
