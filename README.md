@@ -11,7 +11,7 @@ make sample
 make check
 ```
 
-`make sample` characterises the CI sample, sg13g2_dfrbp_1 at typ_1p20V_25C, fresh and aged10y, with the OpenSTA commands `characterize_cells` and `write_aged_liberty` run through `sta -no_init -no_splash -exit`. The aged condition is ten years at 1.2 V and 125 C with the default signal probabilities of the cell description. It uses the example model parameters that the package loads when none are set (A = 800 um^-2, B = 300 um^-2), which are illustrative and not fitted to SG13G2 silicon. The Liberty files are written under `build/liberty/sample/` and a short report under `build/reports/`.
+`make sample` characterises the CI sample, sg13g2_dfrbp_1 at typ_1p20V_25C, fresh and aged10y, with the OpenSTA commands `characterize_cells` and `write_aged_liberty` run through `sta -no_init -no_splash -exit`. The aged condition `aged10y` is ten years at 125 C at the nominal supply of the corner's supply domain (1.20 V here) with the default signal probabilities of the cell descriptions. It uses the example model parameters that the package loads when none are set (A = 800 um^-2, B = 300 um^-2), which are illustrative and not fitted to SG13G2 silicon. The Liberty files are written under `build/liberty/sample/` and a short report under `build/reports/`.
 
 A session keeps every finished arc in its run folder with the digests of its inputs, so an interrupted `make sample` resumes where it stopped. A rerun takes each stored arc whose inputs are unchanged, says how many it took, and names the inputs that changed for the others. Each progress line gives the elapsed time, the runs done over the runs planned and an estimate of the time left. A session that ends without results is reported as FAILED with its reason, which for an interrupted session names the signal (SIGINT for Ctrl-C), and the sample report counts the runs and minutes of the stored arcs of every run.
 
@@ -29,9 +29,14 @@ The device model is also available as OpenSTA commands once the package is loade
 | set_nbti_mission   | sets the years, stress supply and stress temperature                                          |
 | report_nbti_model  | prints the equations as evaluated, the parameters in force and a worked point                 |
 | report_stress_duty | prints the duty, mean shift and sigmas of every pMOS of a cell in netlist order, or of an instance with the probabilities taken from its propagated activity, in mV |
-| write_aged_netlist | writes the fresh or aged subcircuits of cells, corners and conditions                        |
-| characterize_cells | runs the sessions of cells, corners and conditions                                           |
-| write_aged_liberty | writes the Liberty of a corner and one or more conditions from the results                   |
+| write_aged_netlist | writes the fresh or aged subcircuits of cells, corners and conditions, at the default or given probabilities |
+| characterize_cells | runs the sessions of cells, corners and conditions, at the default or given probabilities   |
+| write_aged_liberty | writes the Liberty of a corner and one or more conditions from the results, and prints the withheld arcs |
+| check_undac_reads  | fails where an Undac library's tables do not time its cells in a design, or parasitics miss a corner |
+
+A condition is `fresh`, `agedNy` (N years at 125 C at the nominal supply of the corner's domain, 1.20 V for the 1.08, 1.20 and 1.32 V corners and 1.50 V for the 1.35, 1.50 and 1.65 V ones, with the default probabilities), or a label of the user's own (lower-case letters, digits and underscores), which takes the mission of `set_nbti_mission` and the probabilities given with `-probabilities`. The first run under a label binds it to its mission, model parameters and probabilities in the build folder (`build/conditions/`), and a second definition under the same label and domain is refused with a message that names both. Every written library states in its header the mission, the model parameters, the probabilities of each cell and the arcs that it withholds, with their reasons. The aged tables hold at those probabilities and are not a bound for other ones.
+
+The document "Undac libraries in OpenSTA and Yosys" in `doc/` gives the order in which OpenSTA must read the kit's Liberty and an Undac library, the recipe for one corner, for fresh and aged corners with `define_corners`, and for Yosys (`dfflibmap` on the Undac library, `abc` on the kit's, because an Undac library holds no combinational cell). Read before the kit's Liberty, an Undac library names the instances while the kit's tables time them.
 
 `make library CORNER=typ_1p20V_25C` characterises every described cell that has arcs, writes `liberty/typ_1p20V_25C/`, searches every constraint table between grid points, signs it off with `signoff/undac_typ_1p20V_25C.toml` and writes `reports/library_typ_1p20V_25C.md`. A session of more than 3000 planned runs (sg13g2_sdfbbp_1) runs in parts, one ngspice process each on a shared store of finished arcs, and so does its off-grid search; `JOBS` sets how many processes run at once. The library is committed, and `make library-check` (part of `make check`) holds it to the netlists written afresh.
 
