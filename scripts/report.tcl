@@ -16,8 +16,7 @@ array set option [::undac::script_options $argv {
 
 set source [::undac::report::source_state]
 set lines [list "# CI sample report" "" \
-    "Written by scripts/report.tcl. Run: `$option(run)` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], $source." \
-    "Model parameters: the example file (A 800 um^-2, B 300 um^-2), which is not fitted to SG13G2 silicon." ""]
+    "Written by scripts/report.tcl. Run: `$option(run)` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], $source." ""]
 
 # ------------------------------------------------------------------
 # Sessions
@@ -42,18 +41,26 @@ foreach cell $option(cells) {
 }
 lappend lines ""
 
+# model of the aged results, as stored with them
+set parameters [dict get $results [lindex $option(cells) 0] $option(aged) meta spec parameters]
+set model "Model parameters of $option(aged): [::undac::flow::model_text $parameters]"
+if {[::undac::liberty::example_densities $parameters]} {
+    append model ", the example values, which are illustrative and not fitted to SG13G2 silicon"
+}
+set lines [linsert $lines 3 "$model." ""]
+
 # ------------------------------------------------------------------
 # Shifts
 # ------------------------------------------------------------------
 lappend lines "## 2. Shifts applied ($option(aged))" "" \
-    "Mean threshold shift of every pMOS, from its stress duty and (M1) to (M7)." ""
+    "Mean threshold shift of every pMOS in netlist order, from its stress duty and (M1) to (M7)." ""
 foreach cell $option(cells) {
     set meta [dict get $results $cell $option(aged) meta]
     set mission [dict get $meta spec mission]
     lappend lines [format "%s, %s years at %.2f V and %.0f C:" $cell [dict get $mission years] \
                        [dict get $mission vdd] [dict get $mission temp]] "" \
         "| device | duty | shift (mV) | sigma (mV) |" "|---|---|---|---|"
-    foreach device [lsort -dictionary [dict keys [dict get $meta shifts]]] {
+    foreach device [dict keys [dict get $meta shifts]] {
         set shift [dict get $meta shifts $device]
         lappend lines [format "| %s | %.3f | %.2f | %.2f |" $device [dict get $shift duty] \
                            [expr {[dict get $shift dvth] * 1e3}] [expr {[dict get $shift sigma] * 1e3}]]

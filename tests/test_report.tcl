@@ -256,6 +256,21 @@ namespace eval ::test_report {
         list [regexp -line {^\| sg13g2_dfrbp_1 \| typ_1p20V_25C \| fresh \| 190 \| 17\.0 \|$} $text] \
             [regexp -line {^\| sg13g2_dfrbp_1 \| typ_1p20V_25C \| aged10y \| 190 \| 17\.0 \|$} $text]
     } {1 1}
+    test sample_model_line {
+        regexp -line {^Model parameters of aged10y: A 800 um\^-2, B 300 um\^-2, the example values, which are illustrative and not fitted to SG13G2 silicon\.$} [sample_run]
+    } 1
+    test sample_model_stored {
+        set path [::undac::characterise::results_path [file join $sample root] $corner aged10y $cell]
+        file copy -force $path $path.keep
+        set results [::undac::characterise::load_results $path]
+        set meta [dict get $results meta]
+        dict set meta spec parameters A 900
+        ::undac::characterise::save_results $path $meta [dict remove $results meta]
+        set text [sample_run]
+        file rename -force $path.keep $path
+        list [regexp -line {^Model parameters of aged10y: A 900 um\^-2, B 300 um\^-2\.$} $text] \
+            [string match "*example values*" $text]
+    } {1 0}
     test sample_units_missing {
         set units [file join $sample root run $corner $cell units]
         file rename $units $units.keep
