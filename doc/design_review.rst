@@ -379,7 +379,21 @@ below.
        says what a withheld arc becomes in each read order. The mixed read
        may give warning 1111 only for the arcs that the header lists.
        Undac architecture, sections 7, 9 and 13.1.
-     - @DR16@
+     - Header lines of every written library list its withheld arcs with the
+       reasons of the cell descriptions (tests ``withheld_header_rows``,
+       ``withheld_no_timing_group`` and ``six_withheld_listed`` in
+       tests/test_liberty.tcl), and ``write_aged_liberty`` prints them
+       (``latch_withheld_printed`` in tests/test_sta.tcl). The usage
+       document gives both reads, measured by tests/test_usage.tcl:
+       ``undac_alone_unconstrained`` (the RESET_B recovery of
+       sg13g2_dllrq_1 is unconstrained with the Undac library alone) and
+       ``kit_then_undac_unpaired_are_withheld`` with
+       ``kit_then_undac_kit_recovery`` (after the kit's Liberty the
+       warnings 1111 of that cell are exactly its withheld arcs, and the
+       kit's recovery table times it). The mixed-read check of every
+       committed corner in CI, with a planted unpaired arc, and the arc-set
+       test with table groups are not built yet (the sg13g2_slgcp_1 CLK
+       pulse width is the issue that completes the typical library).
    * - DR17
      - A clock through sg13g2_slgcp_1 to two sg13g2_dfrbp_1: the exported
        deck ties GATE and SCE of the clock gate to 0 V, so GCLK never rises
