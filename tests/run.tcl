@@ -79,12 +79,13 @@ if {[lindex $argv 0] eq "-files"} {
 foreach path $paths {
     set ::harness::current_file [file tail $path]
     puts "== [file tail $path]"
-    set started [clock milliseconds]
+    set ::harness::started [clock milliseconds]
     if {[catch {source $path} message]} {
         incr ::harness::failed
         puts "FAIL $::harness::current_file did not complete: $message"
     }
-    puts [format "   %s took %.1f s" [file tail $path] [expr {([clock milliseconds] - $started) / 1000.0}]]
+    puts [format "   %s took %.1f s" $::harness::current_file \
+              [expr {([clock milliseconds] - $::harness::started) / 1000.0}]]
 }
 
 # a process of -jobs closes with a subtotal, which only the sum follows
