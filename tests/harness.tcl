@@ -59,4 +59,46 @@ proc ::harness::test {name body args} {
     }
 }
 
+# ------------------------------------------------------------------
+# Scripts run in sta
+# ------------------------------------------------------------------
+
+# Writes FOLDER/NAME.tcl with TEXT, runs it in sta and returns
+# {exit_status output}.
+proc ::harness::run_sta {folder name text} {
+    set script [file join $folder $name.tcl]
+    set handle [open $script w]
+    puts $handle $text
+    close $handle
+    set status 0
+    if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            error "sta did not run $script: $output"
+        }
+        set status [lindex [dict get $options -errorcode] end]
+    }
+    return [list $status $output]
+}
+
+# Runs TEXT and raises its output when sta stopped on an error, so a test
+# matches the message. A run that goes on returns what it printed.
+proc ::harness::rejected {folder name text} {
+    lassign [run_sta $folder $name "$text\nputs {run went on}"] status output
+    if {$status == 0 || [string match "*run went on*" $output]} {
+        return "accepted (exit $status): $output"
+    }
+    regsub {\s*child process exited abnormally\s*$} $output {} output
+    error [string trim $output]
+}
+
+# Lines of one report, between two marker lines.
+proc ::harness::section {output start end} {
+    set first [string first $start $output]
+    set last [string first $end $output]
+    if {$first < 0 || $last < $first} {
+        error "no section $start in: $output"
+    }
+    return [string range $output [expr {$first + [string length $start]}] [expr {$last - 1}]]
+}
+
 namespace eval ::harness { namespace export test }

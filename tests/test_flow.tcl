@@ -271,8 +271,8 @@ namespace eval ::test_flow {
     } {1 1 0}
     ::undac::flow::set_parameters $saved
 
-    # the example model, by hand: DC stress at 1.2 V and 125 C for ten
-    # years gives 78.9 mV (design review, checked and found sound)
+    # the example model under ten years of DC stress at 1.2 V and 125 C
+    # gives 78.9 mV, the design review's figure
     test shift_bound_example {
         ::undac::flow::check_shift_bound typ_1p20V_25C $spec
     } -within {0.0789 0.0001}
@@ -282,7 +282,7 @@ namespace eval ::test_flow {
         file mkdir build/test/flow
         close [open build/test/flow/plain w]
         ::undac::flow::check_root build/test/flow/plain/sub
-    } -error {*-root build/test/flow/plain/sub cannot be made, because */build/test/flow/plain is a file, not a folder*}
+    } -error {*cannot make the folder build/test/flow/plain/sub for -root, because */build/test/flow/plain is a file, not a folder*}
     test root_make_fails {
         ::undac::flow::make_folder /proc/nokit_undac "-root"
     } -error {*cannot make the folder /proc/nokit_undac for -root: *}

@@ -822,17 +822,17 @@ namespace eval ::test_liberty {
     close [open $plain w]
     test folder_under_file {
         ::undac::liberty::write_libraries $cell $corner fresh $about_root [file join $plain sub] run
-    } -error "undac: cannot make the library folder [file join $plain sub], because $plain is a file, not a folder"
+    } -error "undac: cannot make the folder [file join $plain sub] for the library, because $plain is a file, not a folder"
     test folder_deep_under_file {
         ::undac::liberty::write $corner fresh [list $cell] $about_root [file join $plain a b x.lib] run
-    } -error "undac: cannot make the library folder [file join $plain a b], because $plain is a file, not a folder"
+    } -error "undac: cannot make the folder [file join $plain a b] for the library, because $plain is a file, not a folder"
     test folder_is_file {
         ::undac::liberty::write_libraries $cell $corner fresh $about_root $plain run
-    } -error "undac: cannot make the library folder $plain, because $plain is a file, not a folder"
+    } -error "undac: cannot make the folder $plain for the library, because $plain is a file, not a folder"
     # checked before the results: this root has none
     test folder_checked_first {
         ::undac::liberty::write_libraries $cell $corner fresh [file join $root nowhere] [file join $plain sub] run
-    } -error "undac: cannot make the library folder *"
+    } -error "undac: cannot make the folder * for the library*"
     test folder_new_made {
         file tail [file dirname [lindex [::undac::liberty::write_libraries $cell $corner fresh $about_root \
                                              [file join $folder_root new deeper] run] 0]]

@@ -18,45 +18,17 @@ namespace eval ::test_sta {
     file delete -force $folder
     file mkdir $folder
 
-    # Writes NAME.tcl with the package loaded ahead of BODY, runs it in
-    # sta and returns {exit_status output}.
+    # The package is loaded ahead of BODY.
     proc run_sta {name body} {
         variable folder
-        set script [file join $folder $name.tcl]
-        set handle [open $script w]
-        puts $handle [list lappend auto_path $::undac::root]
-        puts $handle "package require undac"
-        puts $handle $body
-        close $handle
-        set status 0
-        if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]} {
-            set status [lindex [dict get $options -errorcode] end]
-            if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-                error "sta did not run $script: $output"
-            }
-        }
-        return [list $status $output]
+        ::harness::run_sta $folder $name "[list lappend auto_path $::undac::root]\npackage require undac\n$body"
     }
-
-    # An error must stop the run with a non-zero exit. Raises the
-    # output, which the test matches against the command and value.
     proc rejected {name body} {
-        lassign [run_sta $name "$body\nputs {run went on}"] status output
-        if {$status == 0 || [string match "*run went on*" $output]} {
-            return "accepted (exit $status): $output"
-        }
-        regsub {\s*child process exited abnormally\s*$} $output {} output
-        error [string trim $output]
+        variable folder
+        ::harness::rejected $folder $name "[list lappend auto_path $::undac::root]\npackage require undac\n$body"
     }
-
-    # Lines of one report, between two marker lines.
     proc section {output start end} {
-        set first [string first $start $output]
-        set last [string first $end $output]
-        if {$first < 0 || $last < $first} {
-            error "no section $start in: $output"
-        }
-        return [string range $output [expr {$first + [string length $start]}] [expr {$last - 1}]]
+        ::harness::section $output $start $end
     }
 
     proc stress_row {text device} {
@@ -572,13 +544,13 @@ foreach {case_name case_body case_error} [list \
     run_before_cells  "-corner $corner -condition fresh -cells nokit_dff -run {*/}" \
                       "*write_aged_liberty: -run '\\*/' holds '\\*/'*" \
     folder_under_file "-corner $corner -condition fresh -cells $cell -folder {[file join $plain sub]}" \
-                      "*write_aged_liberty: cannot make the library folder [file join $plain sub], because\
+                      "*write_aged_liberty: cannot make the folder [file join $plain sub] for the library, because\
                        $plain is a file, not a folder.*" \
     folder_is_file    "-corner $corner -condition fresh -cells $cell -folder {$plain}" \
-                      "*write_aged_liberty: cannot make the library folder $plain, because $plain is a file,\
+                      "*write_aged_liberty: cannot make the folder $plain for the library, because $plain is a file,\
                        not a folder.*" \
     file_under_file   "-corner $corner -condition fresh -cells $cell -file {[file join $plain $name]}" \
-                      "*write_aged_liberty: cannot make the library folder $plain, because $plain is a file,\
+                      "*write_aged_liberty: cannot make the folder $plain for the library, because $plain is a file,\
                        not a folder.*" \
 ] {
     test liberty_$case_name {

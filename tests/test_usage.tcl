@@ -13,21 +13,9 @@ namespace eval ::test_usage {
     file delete -force $folder
     file mkdir $folder
 
-    # Writes NAME.tcl, runs it in sta and returns {exit_status output}.
     proc run_sta {name body} {
         variable folder
-        set script [file join $folder $name.tcl]
-        set handle [open $script w]
-        puts $handle $body
-        close $handle
-        set status 0
-        if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]} {
-            if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-                error "sta did not run $script: $output"
-            }
-            set status [lindex [dict get $options -errorcode] end]
-        }
-        return [list $status $output]
+        ::harness::run_sta $folder $name $body
     }
 
     # The package and the kit's Liberty ahead of BODY.
@@ -35,24 +23,12 @@ namespace eval ::test_usage {
         return "[list lappend auto_path $::undac::root]\npackage require undac\n"
     }
 
-    # Runs BODY and raises its output when sta stopped on an error, so the
-    # test matches the message.
     proc rejected {name body} {
-        lassign [run_sta $name "$body\nputs {run went on}"] status output
-        if {$status == 0 || [string match "*run went on*" $output]} {
-            return "accepted (exit $status): $output"
-        }
-        error [string trim $output]
+        variable folder
+        ::harness::rejected $folder $name $body
     }
-
-    # Lines of one report, between two marker lines.
     proc section {output start end} {
-        set first [string first $start $output]
-        set last [string first $end $output]
-        if {$first < 0 || $last < $first} {
-            error "no section $start in: $output"
-        }
-        return [string range $output [expr {$first + [string length $start]}] [expr {$last - 1}]]
+        ::harness::section $output $start $end
     }
 
     # ------------------------------------------------------------------

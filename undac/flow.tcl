@@ -506,21 +506,26 @@ proc ::undac::flow::check_shift_bound {corner spec} {
     return [dict get $result dvth]
 }
 
-# ROOT must be a folder or a path where one can be made. The nearest
-# folder that exists is looked at without writing anything.
+# ROOT must be a folder or a path where one can be made.
 proc ::undac::flow::check_root {root} {
     if {[file exists $root] && ![file isdirectory $root]} {
         error "undac: -root $root is a file, not a folder"
     }
-    set parent [file normalize $root]
+    check_folder $root "-root"
+}
+
+# FOLDER must be a folder or a path where one can be made for WHAT. The
+# nearest part of it that exists is looked at without writing anything.
+proc ::undac::flow::check_folder {folder what} {
+    set parent [file normalize $folder]
     while {![file exists $parent]} {
         set parent [file dirname $parent]
     }
     if {![file isdirectory $parent]} {
-        error "undac: -root $root cannot be made, because $parent is a file, not a folder"
+        error "undac: cannot make the folder $folder for $what, because $parent is a file, not a folder"
     }
     if {![file writable $parent]} {
-        error "undac: -root $root cannot be written, because $parent is not writable"
+        error "undac: cannot make the folder $folder for $what, because $parent is not writable"
     }
 }
 

@@ -66,21 +66,6 @@ proc ::undac::liberty::check_run {run} {
     }
 }
 
-# FOLDER must be a folder or a path where one can be made. The nearest
-# part of it that exists is looked at without writing anything.
-proc ::undac::liberty::check_folder {folder} {
-    set parent [file normalize $folder]
-    while {![file exists $parent]} {
-        set parent [file dirname $parent]
-    }
-    if {![file isdirectory $parent]} {
-        error "undac: cannot make the library folder $folder, because $parent is a file, not a folder"
-    }
-    if {![file writable $parent]} {
-        error "undac: cannot write the library folder $folder, because $parent is not writable"
-    }
-}
-
 # ------------------------------------------------------------------
 # Results checks
 # ------------------------------------------------------------------
@@ -307,7 +292,7 @@ proc ::undac::liberty::check_settings {path root cell corner condition meta} {
 proc ::undac::liberty::write {corner condition cells root path run} {
     check_run $run
     check_lists $cells [list $corner] [list $condition]
-    check_folder [file dirname $path]
+    ::undac::flow::check_folder [file dirname $path] "the library"
     write_files [dict create $path [text $corner $condition $cells $root $run]]
     return $path
 }
@@ -323,7 +308,7 @@ proc ::undac::liberty::write_libraries {cells corners conditions root folder run
             ::undac::flow::check_label $condition
         }
     }
-    check_folder $folder
+    ::undac::flow::check_folder $folder "the library"
     set texts [dict create]
     foreach corner $corners {
         foreach condition $conditions {

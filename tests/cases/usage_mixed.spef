@@ -2,7 +2,7 @@
 *DESIGN "usage_mixed"
 *DATE "none"
 *VENDOR "undac tests"
-*PROGRAM "written by hand"
+*PROGRAM "undac usage test case"
 *VERSION "1"
 *DESIGN_FLOW "NETLIST_TYPE_VERILOG"
 *DIVIDER /
