@@ -128,7 +128,8 @@ any deck is written. The rules are given in the table below.
    * - any parameter, duty, time or size
      - not a number (NaN included), or an unknown parameter name
    * - A, B
-     - missing, or below zero
+     - missing, below zero, or above 1e5 um^-2 (a density per cm^2, such
+       as 8e10, is 1e8 times the one per um^2)
    * - stress duty ``a``
      - outside 0 to 1
    * - stress time, mission years
@@ -136,15 +137,28 @@ any deck is written. The rules are given in the table below.
    * - W, L
      - outside the kit's range, W 0.15 to 10 um and L 0.13 to 10 um
    * - tc_min, tc_max, te_min, te_max
-     - zero or less, or the lower end not below the upper end
+     - outside 1e-12 to 1e20 s, or the lower end not below the upper end
    * - temperature
      - outside -40 C to 125 C
-   * - Ew, Eg, V0, stress supply
-     - zero or less
    * - Ea
-     - below zero
+     - outside 0 to 1.5 eV
+   * - Ew
+     - outside 0.01 to 1.0 eV
+   * - Eg
+     - outside 0.5 to 2.0 eV
+   * - beta
+     - outside 0 to 2.0 eV/V
+   * - V0
+     - outside 0.5 to 2.0 V (a value in mV, such as 1200, is refused)
+   * - stress supply
+     - outside 1.08 to 1.65 V, the span of the kit's corner supplies
    * - EF_s0, EF_r
      - outside 0 to Eg, or EF_s0 not below EF_r
+   * - model and mission of a request
+     - the shift under DC stress (duty 1) not below the supply of the
+       corner, which bounds every shift of the condition because the trap
+       share grows with the duty and (M5) times (M6) does not depend on W
+       and L
    * - oxide of (M6)
      - ``toxo`` or ``epsroxo`` missing, zero or less, or ``toxo`` of 1e-6
        or more (not in metres)
