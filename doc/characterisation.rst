@@ -304,7 +304,7 @@ about 0.5 ps. The session pair of the typical library (commit 651f909)
 gave tables equal to those of the benchmark's new run.
 
 7. Scan, set and clear (sg13g2_sdfbbp_1)
-=======================================
+========================================
 
 Runs are written for a flip-flop in the levels of its stored state, and
 each arc's entry gives the pins their roles: the clock; the asynchronous
@@ -400,7 +400,7 @@ the CLK high pulse width, 8.75 ps above at 0.0593 ns, where it dips
 between the first two index points.
 
 8. Latches (sg13g2_dlhq_1, sg13g2_dllrq_1)
-=========================================
+==========================================
 
 A latch's runs use the same roles with the enable in the clock's place:
 its logical level 1 is open (GATE high, GATE_N low), and a run's enable
@@ -575,3 +575,75 @@ are ``dont_use``, so Yosys ``dfflibmap`` does not map onto them.
 A ``-run`` text that holds ``/*``, ``*/`` or a line break is refused
 before any file is read, and so is an output folder that cannot be made,
 with the part of its path that is a file or is not writable.
+
+11. Conditions and signal probabilities
+=======================================
+
+An aged library is made at the signal probabilities that its header
+states, and its tables hold at those probabilities only. They are not a
+bound: a pMOS that a design stresses longer than the description's
+default ages more, and one that it stresses less ages less, so the tables
+of the same arc can move either way. ``agedNy`` always uses the default
+probabilities of the cell descriptions (0.5 for clocks, data and enables,
+0 for scan enable, 1 for active-low clears and presets). A design whose
+instances see other probabilities is characterised under a label of its
+own, with ``set_nbti_mission -years`` and ``characterize_cells
+-probabilities``, and the first such run binds the label to its mission,
+model and probabilities under the build folder, so a second definition
+under the same label and supply domain is refused.
+
+sg13g2_dlhq_1 with D held high (probability 1) was characterised that
+way as ``d_high`` at typ_1p20V_25C (``characterize_cells -cells
+sg13g2_dlhq_1 -corners typ_1p20V_25C -conditions d_high -probabilities
+{D 1}`` after ``set_nbti_mission -years 10``, commit 893b045, 1271 runs
+in 8.5 core minutes), and compared with the aged10y session of the
+``make library`` run of the same commit. D held high leaves XP3, XP5 and
+XP8 under DC stress (78.9 mV against 34.4 mV at the default), while XP2
+and XP7, which D low stresses, are relieved (0 against 34.4 mV), as
+``report_stress_duty -cell sg13g2_dlhq_1 -probabilities {D 1}`` gives. The table below gives the
+values at 0.0966 ns input slew and 0.0066 pF load for GATE to Q, and at
+0.1 ns on both pins for the D setup.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Arc and table
+     - fresh (ns)
+     - aged10y (ns)
+     - d_high (ns)
+     - d_high minus aged10y (ps)
+   * - GATE to Q, cell_rise
+     - 0.1947
+     - 0.2009
+     - 0.2089
+     - +8.0
+   * - GATE to Q, cell_fall
+     - 0.1990
+     - 0.2043
+     - 0.2007
+     - -3.6
+   * - D setup_falling, rise_constraint
+     - 0.1147
+     - 0.1166
+     - 0.1229
+     - +6.3
+   * - D setup_falling, fall_constraint
+     - 0.0397
+     - 0.0411
+     - 0.0347
+     - -6.4
+
+Over the whole tables the GATE to Q rise lies 6.2 to 104.9 ps above the
+aged10y table (the largest at 2.5074 ns and 0.3 pF) and the fall 3.3 to
+6.9 ps below it, and the setup rise constraint 3.1 to 54.5 ps above it
+and the fall constraint 1.4 to 81.5 ps below it (reports/conditions_sg13g2_dlhq_1_typ_1p20V_25C.md, written by
+scripts/conditions.tcl).
+The GATE to Q rise therefore ages by 14.2 ps from fresh at the
+reference point where the default library gives 6.2 ps. The d_high
+library of sg13g2_dlhq_1 was signed off by sign-off's liberty and arcs
+checks on its own (a configuration under build/, not committed, run with
+``--only arcs,liberty``): 25 of 25 items passed, the largest difference
+being the GATE to Q rise slew at a grid point, 1413.66 ps in the table
+against 1420.73 ps from ngspice (-0.50%). Its D setup and hold stay
+withheld, as in the aged10y library.
