@@ -1,7 +1,19 @@
 /* undac_typ_1p20V_25C_aged10y.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y') */
-/* inputs b13f729844f49d5a0b135afaf20f0f3db38ed1a1f8ddc15e7cf9fe7f0585d23f : netlists, cell descriptions, deck template, kit model files */
+/* inputs f584dedc7bb76904d00f118f550959f70ad05e9fd3f597f1baa2455c25f4e214 : netlists, cell descriptions, deck template, kit model files */
+/* ----------------------------------------------------------------------------
+   corner               typ_1p20V_25C (mos_tt, 1.20 V, 25 C)
+   condition            aged10y
+   stress years         10
+   stress supply        1.200 V
+   stress temperature   125.0 C
+   model                A 800 um^-2, B 300 um^-2
+                        A and B are the example values, illustrative and not fitted to SG13G2 silicon
+   probabilities        sg13g2_dfrbp_1: CLK 0.5, D 0.5, RESET_B 1.0
+   ----------------------------------------------------------------------------
+   No arc is withheld: every arc of the cell descriptions is written.
+   ---------------------------------------------------------------------------- */
 library (undac_typ_1p20V_25C_aged10y) {
-  comment : "undac aged10y tables of typ_1p20V_25C from ngspice";
+  comment : "undac aged10y tables of typ_1p20V_25C from ngspice, 10 years at 1.200 V and 125.0 C";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -65,6 +77,7 @@ library (undac_typ_1p20V_25C_aged10y) {
   }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
+    cell_footprint : "dfrbp";
     cell_leakage_power : 400.121;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q&Q_N";

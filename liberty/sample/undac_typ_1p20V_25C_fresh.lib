@@ -1,7 +1,14 @@
 /* undac_typ_1p20V_25C_fresh.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y') */
-/* inputs 7e7e8d8699ae1e528a3c59bd870edf811f88f168e34fe3951a1a482d9a12d37b : netlists, cell descriptions, deck template, kit model files */
+/* inputs 7d2ab041f2e41c2af12700f0ad9c182e13fb8643045e797200100ca88fb1b868 : netlists, cell descriptions, deck template, kit model files */
+/* ----------------------------------------------------------------------------
+   corner               typ_1p20V_25C (mos_tt, 1.20 V, 25 C)
+   condition            fresh
+   threshold shift      none (no stress is applied)
+   ----------------------------------------------------------------------------
+   No arc is withheld: every arc of the cell descriptions is written.
+   ---------------------------------------------------------------------------- */
 library (undac_typ_1p20V_25C_fresh) {
-  comment : "undac fresh tables of typ_1p20V_25C from ngspice";
+  comment : "undac fresh tables of typ_1p20V_25C from ngspice, no threshold shift";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -65,6 +72,7 @@ library (undac_typ_1p20V_25C_fresh) {
   }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
+    cell_footprint : "dfrbp";
     cell_leakage_power : 519.9;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q&Q_N";
