@@ -113,7 +113,9 @@ foreach row $rows {
 set out [file join $option(root) reports offgrid_${cell}_[::undac::flow::view $corner $condition].md]
 file mkdir [file dirname $out]
 set handle [open $out.partial w]
-set source [::undac::report::source_state]
+# the library that make library writes ahead of this search, and the
+# off-grid reports that it copies, are the run's own outputs
+set source [::undac::report::source_state [list liberty/$corner/ reports/offgrid_${cell}_$corner*.md]]
 puts $handle "# Constraints between grid points, $cell [::undac::flow::view $corner $condition]\n"
 set command "tclsh scripts/offgrid.tcl -cell $cell -corner $corner -condition $condition"
 if {$option(assemble)} {
