@@ -576,6 +576,17 @@ A ``-run`` text that holds ``/*``, ``*/`` or a line break is refused
 before any file is read, and so is an output folder that cannot be made,
 with the part of its path that is a file or is not writable.
 
+The committed typical library was characterised again for this header
+(``make library CORNER=typ_1p20V_25C`` at commit 893b045 on five cores
+beside other runs: the sixteen session processes in 85.2 min of wall
+time, the whole target in 105 min).
+Every table of both files came out equal to the last character to those
+of the sessions of commit ac3a8e6, and so did every off-grid search
+result. The files were then written with the present header at commit
+96020c6 and signed off with netlists written afresh (``make
+library-check``: ``SIGNOFF PASS``, liberty 44 of 44, logic 18 of 18, arcs
+528 of 528, kit median error 2.22%; reports/library_typ_1p20V_25C.md).
+
 11. Conditions and signal probabilities
 =======================================
 

@@ -79,7 +79,7 @@ The table below gives where each part lives.
 
 The CI sample signs off with `SIGNOFF PASS` on `.ci/run` (a clean clone under `taskset -c 0,1`, 25 min, commit f93ca71). Its kit median error is 1.8% at typ_1p20V_25C, its worst sign-off delay or slew error is +3.28% fresh and +3.73% aged, and its worst constraint error between grid points is 5.62 ps against 5.95 ps.
 
-The committed typical library holds all six cells, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1, fresh and aged10y, and signs off with `SIGNOFF PASS` (`make library`, sessions of commit ac3a8e6, written and signed off at commit 58b6507; reports/library_typ_1p20V_25C.md): kit median error 2.22% over the six cells, every written constraint within its bound between grid points. Eleven arcs are withheld from it because their tables missed a bound (two of sg13g2_sdfbbp_1, two of sg13g2_dlhq_1, three of sg13g2_dllrq_1, four of sg13g2_slgcp_1); they stand in `signoff/pending` with their errors.
+The committed typical library holds all six cells, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1, fresh and aged10y, and signs off with `SIGNOFF PASS` (`make library`, sessions and off-grid search of commit 893b045, written with its present header and signed off with netlists written afresh at commit 96020c6; reports/library_typ_1p20V_25C.md): kit median error 2.22% over the six cells, every written constraint within its bound between grid points. The sessions of commit 893b045 gave tables equal to the last character to those of the previous build of commit ac3a8e6. Eleven arcs are withheld from it because their tables missed a bound (two of sg13g2_sdfbbp_1, two of sg13g2_dlhq_1, three of sg13g2_dllrq_1, four of sg13g2_slgcp_1); they stand in `signoff/pending` with their errors.
 
 The Undac characterisation of sequentials (sections 5 to 9) gives the runs and the session benchmark, the Undac device model gives the model, the drain-current study and the Monte Carlo check, and reports/ holds the short reports of those runs.
 

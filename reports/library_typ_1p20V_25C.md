@@ -1,6 +1,6 @@
 # Library undac_typ_1p20V_25C, fresh and aged10y
 
-Written by scripts/library_report.tcl. Run: `make library CORNER=typ_1p20V_25C: sessions of commit ac3a8e6, written, searched off-grid and signed off at commit 58b6507` on 2026-12-20, commit 58b6507, with uncommitted changes in the working tree.
+Written by scripts/library_report.tcl. Run: `make library CORNER=typ_1p20V_25C (sessions and off-grid search at commit 893b045; library written and signed off with netlists written afresh at commit 96020c6)` on 2026-12-20, commit 96020c6.
 
 The library holds sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, sg13g2_slgcp_1 at typ_1p20V_25C (1.20 V, 25 C), in one Liberty file for each condition. Every table value comes from the project's ngspice characterisation sessions, one session per cell and condition.
 
@@ -40,18 +40,18 @@ The runs and core minutes are sums over the units stored in the session's run fo
 
 | cell | condition | kit median error | worst delay or slew error | arc | ngspice runs | core minutes | sign-off |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | fresh | 1.80 % | +8.57 ps (+3.28 %) | delay/RESET_B-Q/fall | 2750 | 28.7 | PASS |
-| sg13g2_dfrbp_1 | aged10y | not compared | +10.50 ps (+3.73 %) | delay/CLK-Q/rise | 2115 | 19.3 | PASS |
-| sg13g2_dfrbp_2 | fresh | 2.94 % | +11.93 ps (+3.91 %) | delay/CLK-Q/fall | 2764 | 26.0 | PASS |
-| sg13g2_dfrbp_2 | aged10y | not compared | +22.32 ps (+4.70 %) | delay/CLK-Q/rise | 2141 | 18.1 | PASS |
-| sg13g2_dlhq_1 | fresh | 1.86 % | -7.65 ps (-2.49 %) | delay/D-Q/fall/between | 1589 | 10.2 | PASS |
-| sg13g2_dlhq_1 | aged10y | not compared | -4.32 ps (-1.09 %) | delay/D-Q/fall | 1260 | 6.3 | PASS |
-| sg13g2_dllrq_1 | fresh | 1.63 % | -7.98 ps (-1.82 %) | delay/D-Q/fall/between | 2552 | 16.4 | PASS |
-| sg13g2_dllrq_1 | aged10y | not compared | -5.43 ps (-1.76 %) | delay/D-Q/fall/between | 2131 | 11.1 | PASS |
-| sg13g2_sdfbbp_1 | fresh | 2.69 % | -1.04 ps (-2.51 %) | slew/CLK-Q_N@SCE/fall/between | 8119 | 110.9 | PASS |
-| sg13g2_sdfbbp_1 | aged10y | not compared | +11.41 ps (+2.73 %) | delay/CLK-Q@SCE/rise | 6500 | 81.5 | PASS |
-| sg13g2_slgcp_1 | fresh | 1.19 % | -2.93 ps (-0.73 %) | delay/CLK-GCLK/fall/between | 2615 | 14.8 | PASS |
-| sg13g2_slgcp_1 | aged10y | not compared | -11.06 ps (-2.28 %) | delay/CLK-GCLK/fall/between | 2058 | 9.4 | PASS |
+| sg13g2_dfrbp_1 | fresh | 1.80 % | +8.57 ps (+3.28 %) | delay/RESET_B-Q/fall | 2750 | 27.7 | PASS |
+| sg13g2_dfrbp_1 | aged10y | not compared | +10.50 ps (+3.73 %) | delay/CLK-Q/rise | 2115 | 23.7 | PASS |
+| sg13g2_dfrbp_2 | fresh | 2.94 % | +11.93 ps (+3.91 %) | delay/CLK-Q/fall | 2764 | 28.2 | PASS |
+| sg13g2_dfrbp_2 | aged10y | not compared | +22.32 ps (+4.70 %) | delay/CLK-Q/rise | 2141 | 22.4 | PASS |
+| sg13g2_dlhq_1 | fresh | 1.86 % | -7.65 ps (-2.49 %) | delay/D-Q/fall/between | 1589 | 9.2 | PASS |
+| sg13g2_dlhq_1 | aged10y | not compared | -4.32 ps (-1.09 %) | delay/D-Q/fall | 1260 | 7.7 | PASS |
+| sg13g2_dllrq_1 | fresh | 1.63 % | -7.98 ps (-1.82 %) | delay/D-Q/fall/between | 2552 | 13.8 | PASS |
+| sg13g2_dllrq_1 | aged10y | not compared | -5.43 ps (-1.76 %) | delay/D-Q/fall/between | 2131 | 12.2 | PASS |
+| sg13g2_sdfbbp_1 | fresh | 2.69 % | -1.04 ps (-2.51 %) | slew/CLK-Q_N@SCE/fall/between | 8119 | 110.0 | PASS |
+| sg13g2_sdfbbp_1 | aged10y | not compared | +11.41 ps (+2.73 %) | delay/CLK-Q@SCE/rise | 6500 | 103.7 | PASS |
+| sg13g2_slgcp_1 | fresh | 1.19 % | -2.93 ps (-0.73 %) | delay/CLK-GCLK/fall/between | 2615 | 13.3 | PASS |
+| sg13g2_slgcp_1 | aged10y | not compared | -11.06 ps (-2.28 %) | delay/CLK-GCLK/fall/between | 2058 | 11.9 | PASS |
 
 The arcs below are run in the sessions but withheld from the written library, because their tables miss a bound; each is listed with its error as its cell's description gives it.
 
@@ -73,18 +73,18 @@ The runs and core minutes of each session are split below by the kind of unit th
 
 | cell | condition | delay | constraint | pulse | other | costliest constraint unit |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | fresh | 555 runs, 10.9 min | 1860 runs, 14.7 min | 302 runs, 2.9 min | 33 runs, 0.2 min | D CLK hold_rising (679 runs) |
-| sg13g2_dfrbp_1 | aged10y | 562 runs, 8.4 min | 1336 runs, 9.7 min | 184 runs, 1.2 min | 33 runs, 0.1 min | D CLK hold_rising (498 runs) |
-| sg13g2_dfrbp_2 | fresh | 576 runs, 8.1 min | 1859 runs, 15.1 min | 296 runs, 2.6 min | 33 runs, 0.2 min | D CLK hold_rising (684 runs) |
-| sg13g2_dfrbp_2 | aged10y | 580 runs, 7.5 min | 1346 runs, 9.2 min | 182 runs, 1.2 min | 33 runs, 0.2 min | D CLK hold_rising (457 runs) |
-| sg13g2_dlhq_1 | fresh | 212 runs, 4.0 min | 1282 runs, 6.0 min | 75 runs, 0.2 min | 20 runs, 0.1 min | D GATE setup_falling (783 runs) |
-| sg13g2_dlhq_1 | aged10y | 213 runs, 1.7 min | 979 runs, 4.4 min | 48 runs, 0.1 min | 20 runs, 0.1 min | D GATE setup_falling (553 runs) |
-| sg13g2_dllrq_1 | fresh | 513 runs, 6.6 min | 1861 runs, 9.3 min | 147 runs, 0.4 min | 31 runs, 0.1 min | D GATE_N setup_rising (757 runs) |
-| sg13g2_dllrq_1 | aged10y | 510 runs, 3.8 min | 1493 runs, 6.8 min | 97 runs, 0.3 min | 31 runs, 0.1 min | D GATE_N setup_rising (584 runs) |
-| sg13g2_sdfbbp_1 | fresh | 1223 runs, 31.7 min | 6386 runs, 73.2 min | 455 runs, 5.5 min | 55 runs, 0.5 min | SCE CLK setup_rising (1104 runs) |
-| sg13g2_sdfbbp_1 | aged10y | 1228 runs, 25.8 min | 4949 runs, 52.8 min | 268 runs, 2.5 min | 55 runs, 0.4 min | SCE CLK setup_rising (932 runs) |
-| sg13g2_slgcp_1 | fresh | 105 runs, 1.4 min | 2397 runs, 13.1 min | 77 runs, 0.3 min | 36 runs, 0.2 min | GATE CLK setup_rising (612 runs) |
-| sg13g2_slgcp_1 | aged10y | 105 runs, 0.8 min | 1870 runs, 8.3 min | 47 runs, 0.2 min | 36 runs, 0.1 min | SCE CLK hold_rising (477 runs) |
+| sg13g2_dfrbp_1 | fresh | 555 runs, 8.5 min | 1860 runs, 16.1 min | 302 runs, 2.9 min | 33 runs, 0.2 min | D CLK hold_rising (679 runs) |
+| sg13g2_dfrbp_1 | aged10y | 562 runs, 9.4 min | 1336 runs, 12.5 min | 184 runs, 1.6 min | 33 runs, 0.3 min | D CLK hold_rising (498 runs) |
+| sg13g2_dfrbp_2 | fresh | 576 runs, 9.5 min | 1859 runs, 15.8 min | 296 runs, 2.7 min | 33 runs, 0.3 min | D CLK hold_rising (684 runs) |
+| sg13g2_dfrbp_2 | aged10y | 580 runs, 9.5 min | 1346 runs, 11.1 min | 182 runs, 1.5 min | 33 runs, 0.3 min | D CLK hold_rising (457 runs) |
+| sg13g2_dlhq_1 | fresh | 212 runs, 2.0 min | 1282 runs, 6.7 min | 75 runs, 0.3 min | 20 runs, 0.1 min | D GATE setup_falling (783 runs) |
+| sg13g2_dlhq_1 | aged10y | 213 runs, 1.9 min | 979 runs, 5.5 min | 48 runs, 0.2 min | 20 runs, 0.1 min | D GATE setup_falling (553 runs) |
+| sg13g2_dllrq_1 | fresh | 513 runs, 3.8 min | 1861 runs, 9.3 min | 147 runs, 0.6 min | 31 runs, 0.1 min | D GATE_N setup_rising (757 runs) |
+| sg13g2_dllrq_1 | aged10y | 510 runs, 3.9 min | 1493 runs, 7.8 min | 97 runs, 0.4 min | 31 runs, 0.1 min | D GATE_N setup_rising (584 runs) |
+| sg13g2_sdfbbp_1 | fresh | 1223 runs, 25.8 min | 6386 runs, 78.1 min | 455 runs, 5.6 min | 55 runs, 0.5 min | SCE CLK setup_rising (1104 runs) |
+| sg13g2_sdfbbp_1 | aged10y | 1228 runs, 26.7 min | 4949 runs, 71.9 min | 268 runs, 4.3 min | 55 runs, 0.7 min | SCE CLK setup_rising (932 runs) |
+| sg13g2_slgcp_1 | fresh | 105 runs, 0.8 min | 2397 runs, 12.0 min | 77 runs, 0.3 min | 36 runs, 0.2 min | GATE CLK setup_rising (612 runs) |
+| sg13g2_slgcp_1 | aged10y | 105 runs, 0.8 min | 1870 runs, 10.5 min | 47 runs, 0.3 min | 36 runs, 0.2 min | SCE CLK hold_rising (477 runs) |
 
 ## 4. Kit median of the corner
 
