@@ -25,9 +25,10 @@ kit's Liberty, in every corner.
 The table below gives the GATE_N fall to Q rise delay of an
 sg13g2_dllrq_1 at 0.0966 ns input slew and 0.0234 pF load, a grid point
 of both libraries, in both orders. It was measured by tests/test_usage.tcl
-at commit fc608fc with the kit's typ_1p20V_25C Liberty and the committed
-undac_typ_1p20V_25C_aged10y library (tables of the sessions of commit
-893b045, equal to those of commit ac3a8e6).
+at commit fc608fc with the kit's typ_1p20V_25C Liberty and the
+undac_typ_1p20V_25C_aged10y library committed then, whose tables the
+sessions of commit 893b045 reproduced to the last character for the
+present file.
 
 .. list-table::
    :header-rows: 1
