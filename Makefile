@@ -154,7 +154,17 @@ library-check: deps
 	$(TCLSH) scripts/library_inputs.tcl -corner $(CORNER) -cells '$(LIBRARY_CELLS)' -root $(BUILD)
 	signoff run signoff/undac_$(CORNER).toml
 
-check: test sample map offgrid signoff library-check
+# The unit tests run beside the sample sessions at the lowest priority,
+# because the aged session waits for the arcs of the fresh one and leaves
+# its core idle for minutes. Their output follows the sessions' whole.
+check: deps
+	@mkdir -p $(BUILD)
+	@nice -n 19 $(TCLSH) tests/run.tcl -jobs $(JOBS) > $(BUILD)/unit_tests.txt 2>&1 & tests=$$!; \
+	$(MAKE) sample; sample=$$?; \
+	wait $$tests; status=$$?; \
+	cat $(BUILD)/unit_tests.txt; \
+	test $$status -eq 0 -a $$sample -eq 0
+	$(MAKE) map offgrid signoff library-check
 	$(MAKE) report REPORT_RUN="make check"
 
 clean:
