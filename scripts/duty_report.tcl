@@ -188,11 +188,9 @@ lappend lines "## 1. Condition" "" "The corner and mission of the run are given 
     "| quantity | value |" "|---|---|" \
     "| corner | $corner ([format %.2f [dict get $values vdd]] V, [dict get $values temp] C) |" \
     "| condition | $label |" \
-    "| mission | [format {%s years at %.3f V and %.1f C} [dict get $mission years] \
-                      [dict get $mission vdd] [dict get $mission temp]] |" ""
+    "| mission | [::undac::flow::mission_text $mission] |" ""
 
-set example [::undac::model::load_parameters $::undac::sta::example_file]
-if {[dict get $params A] == [dict get $example A] && [dict get $params B] == [dict get $example B]} {
+if {[::undac::liberty::example_densities $params]} {
     set note "A and B are the package's example values (A [dict get $params A] um^-2,\
               B [dict get $params B] um^-2), which are illustrative and not fitted to SG13G2 silicon."
 } else {

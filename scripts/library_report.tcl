@@ -159,7 +159,7 @@ lappend lines "" \
 # Conditions
 # ------------------------------------------------------------------
 set example [::undac::model::load_parameters $::undac::sta::example_file]
-if {[dict get $params A] == [dict get $example A] && [dict get $params B] == [dict get $example B]} {
+if {[::undac::liberty::example_densities $params]} {
     set note "A and B are the package's example values (A [dict get $example A] um^-2,\
               B [dict get $example B] um^-2), which are illustrative and not fitted to SG13G2 silicon."
 } else {

@@ -405,8 +405,7 @@ proc ::undac::flow::write_netlist {cell corner label root} {
     set lines [list "condition $label at $corner"]
     if {$label ne "fresh"} {
         set mission [dict get $spec mission]
-        lappend lines [format "mission %s years at %.3f V and %.1f C" \
-                           [dict get $mission years] [dict get $mission vdd] [dict get $mission temp]]
+        lappend lines "mission [mission_text $mission]"
         lappend lines "model [dict get $spec parameters]"
         lappend lines "probabilities [dict get $spec probabilities]"
     }

@@ -508,7 +508,7 @@ proc ::undac::liberty::about_lines {name corner condition cells specs} {
 
 # Whether A and B of PARAMETERS are those of the example file.
 proc ::undac::liberty::example_densities {parameters} {
-    set example [::undac::model::load_parameters [file join $::undac::root undac nbti_example.tcl]]
+    set example [::undac::model::load_parameters $::undac::sta::example_file]
     foreach key {A B} {
         set value [dict get $parameters $key]
         if {![string is double -strict $value] || $value != [dict get $example $key]} {
