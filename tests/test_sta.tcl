@@ -205,24 +205,35 @@ set body {
     set_power_activity -input_ports [get_ports rst_n] -density 0.1 -duty 0.5
     report_stress_duty -instance first -root {@ROOT@}
     puts "== pins"
-    foreach {name pin activity level} {
-        duty_one           D        {1e8 1.0 propagated}     X
-        duty_zero          D        {1e8 0.0 user}           X
-        duty_above         D        {1e8 1.001 propagated}   X
-        duty_below         D        {1e8 -0.001 propagated}  X
-        duty_word          D        {1e8 abc propagated}     X
-        duty_nan           D        {1e8 NaN propagated}     X
-        garbled            D        {1e8 0.5}                X
-        unknown            D        {0 0 unknown}            X
-        constant_no_level  D        {0 0 constant}           X
-        constant_one       RESET_B  {0 0 constant}           1
-        case_zero          RESET_B  {1e8 0.5 propagated}     0
-        case_rising        D        {1e8 0.3 propagated}     ^
-        clock              CLK      {4e8 0.5 clock}          X
-        clock_missing      CLK      {1e8 0.5 propagated}     X
-        clock_user         CLK      {1e8 0.5 user}           X
+    foreach {name pin activity level clocks} {
+        duty_one           D        {1e8 1.0 propagated}     X  {}
+        duty_zero          D        {1e8 0.0 user}           X  {}
+        duty_above         D        {1e8 1.001 propagated}   X  {}
+        duty_below         D        {1e8 -0.001 propagated}  X  {}
+        duty_word          D        {1e8 abc propagated}     X  {}
+        duty_nan           D        {1e8 NaN propagated}     X  {}
+        garbled            D        {1e8 0.5}                X  {}
+        unknown            D        {0 0 unknown}            X  {}
+        constant_no_level  D        {0 0 constant}           X  {}
+        constant_one       RESET_B  {0 0 constant}           1  {}
+        case_zero          RESET_B  {1e8 0.5 propagated}     0  {}
+        case_rising        D        {1e8 0.3 propagated}     ^  {}
+        clock              CLK      {4e8 0.5 clock}          X  clk
+        clock_missing      CLK      {1e8 0.5 propagated}     X  {}
+        clock_user         CLK      {1e8 0.5 user}           X  {}
+        clock_origin_only  CLK      {4e8 0.5 clock}          X  {}
+        clock_gated        CLK      {2.1e8 0.25 propagated}  X  clk
+        clock_gated_two    CLK      {2.1e8 0.25 propagated}  X  {clk fast}
+        clock_user_reached CLK      {1e8 0.7 user}           X  clk
+        clock_gated_above  CLK      {2.1e8 1.001 propagated} X  clk
+        clock_gated_word   CLK      {2.1e8 abc propagated}   X  clk
+        clock_gated_off    CLK      {2.1e8 0.25 propagated}  0  {}
+        clock_held_high    CLK      {0 0 constant}           1  {}
+        clock_no_level     CLK      {0 0 constant}           X  {}
+        clock_unknown      CLK      {0 0 unknown}            X  clk
+        data_reached       D        {1e8 0.3 propagated}     X  clk
     } {
-        catch {::undac::sta::pin_probability report_stress_duty first $pin $activity $level CLK} result
+        catch {::undac::sta::pin_probability report_stress_duty first $pin $activity $level CLK $clocks} result
         puts "pin $name: $result"
     }
     puts "== end"
@@ -324,6 +335,206 @@ test pin_clock_missing {
 test pin_clock_user {
     string match "*pin CLK has no clock (activity origin user)*" [pin_case $instance_pins clock_user]
 } 1
+test pin_clock_origin_only {pin_case $instance_pins clock_origin_only} {0.5 clock}
+test pin_clock_gated       {pin_case $instance_pins clock_gated} {0.25 {propagated (clock clk)}}
+test pin_clock_gated_two   {pin_case $instance_pins clock_gated_two} {0.25 {propagated (clocks clk fast)}}
+test pin_clock_user_reached {pin_case $instance_pins clock_user_reached} {0.7 {user (clock clk)}}
+test pin_clock_gated_above {
+    string match "*pin CLK has the activity duty '1.001', not a number within 0 to 1." \
+        [pin_case $instance_pins clock_gated_above]
+} 1
+test pin_clock_gated_word {
+    string match "*pin CLK has the activity duty 'abc', not a number*" \
+        [pin_case $instance_pins clock_gated_word]
+} 1
+test pin_clock_gated_off   {pin_case $instance_pins clock_gated_off} {0.0 constant}
+test pin_clock_held_high   {pin_case $instance_pins clock_held_high} {1.0 constant}
+test pin_clock_no_level {
+    string match "*pin CLK has no clock (activity origin constant);*" \
+        [pin_case $instance_pins clock_no_level]
+} 1
+test pin_clock_unknown {
+    string match "*pin CLK has no duty to read (activity origin unknown, logic value X).*" \
+        [pin_case $instance_pins clock_unknown]
+} 1
+test pin_data_reached      {pin_case $instance_pins data_reached} {0.3 propagated}
+
+# ------------------------------------------------------------------
+# Clock gate, one run
+# ------------------------------------------------------------------
+# gated is clocked through the sg13g2_slgcp_1 gate, direct by clk,
+# buffered through a buffer, and no clock reaches stray. Each refused
+# call has a root of its own, which must still be missing afterwards.
+set refused [file join $folder refused]
+set body {
+    read_liberty {@LIBERTY@}
+    read_verilog {@CASES@/clock_gate.v}
+    link_design clock_gate
+    read_sdc {@CASES@/clock_gate.sdc}
+    set_power_activity -input_ports [get_ports en] -density 0.1 -duty 0.8
+    set pin [get_pins gated/CLK]
+    puts "gated CLK activity [get_property $pin activity]\
+          clocks [lmap clock [get_property $pin clocks] {get_property $clock name}]"
+    puts "== gated"
+    report_stress_duty -instance gated -root {@ROOT@}
+    puts "== cell"
+    report_stress_duty -cell sg13g2_dfrbp_1 -probabilities {CLK 0.4 D 0.5 RESET_B 1.0} -root {@ROOT@}
+    puts "== user"
+    report_stress_duty -instance gated -probabilities {CLK 0.3} -root {@ROOT@}
+    puts "== direct"
+    report_stress_duty -instance direct -root {@ROOT@}
+    puts "== buffered"
+    report_stress_duty -instance buffered -root {@ROOT@}
+    puts "== stray"
+    report_stress_duty -instance stray -probabilities {CLK 0.3} -root {@ROOT@}
+    puts "== before"
+    report_stress_duty -cell sg13g2_dfrbp_1 -root {@ROOT@}
+    puts "== refused"
+    foreach {name options} {@REFUSALS@} {
+        set code [catch {report_stress_duty {*}$options -root [file join {@REFUSED@} $name]} message]
+        puts "refused $name $code: $message"
+    }
+    puts "== after"
+    report_stress_duty -cell sg13g2_dfrbp_1 -root {@ROOT@}
+    puts "== again"
+    report_stress_duty -instance gated -root {@ROOT@}
+    puts "== off"
+    set_case_analysis 0 [get_ports en]
+    report_stress_duty -instance gated -root {@ROOT@}
+    puts "== scan"
+    unset_case_analysis [get_ports en]
+    set_case_analysis 1 [get_ports scan_en]
+    puts "scan CLK activity [get_property $pin activity]"
+    report_stress_duty -instance gated -root {@ROOT@}
+    puts "== end"
+}
+set refusals {
+    stray_no_clock    {-instance stray}
+    stray_above       {-instance stray -probabilities {D 1.5}}
+    stray_unknown_pin {-instance stray -probabilities {E 0.5}}
+    stray_odd         {-instance stray -probabilities {D 0.5 CLK}}
+    stray_garbled     {-instance stray -probabilities {D "0.5}}
+    gated_above       {-instance gated -probabilities {CLK 1.5}}
+    gated_word        {-instance gated -probabilities {CLK high}}
+    cell_unknown_pin  {-cell sg13g2_dfrbp_1 -probabilities {CLK 0.2 E 0.5}}
+    cell_fresh        {-cell sg13g2_dfrbp_1 -condition fresh -probabilities {CLK 0.2}}
+    cell_corner       {-cell sg13g2_dfrbp_1 -corner nokit -probabilities {CLK 0.2}}
+}
+lassign [run_sta clock_gate [string map [list @LIBERTY@ [::undac::kit::liberty_path $corner] \
+                                              @CASES@ $cases @ROOT@ $root @REFUSED@ $refused \
+                                              @REFUSALS@ $refusals] $body]] status output
+set gate_gated    [section $output "== gated" "== cell"]
+set gate_cell     [section $output "== cell" "== user"]
+set gate_user     [section $output "== user" "== direct"]
+set gate_direct   [section $output "== direct" "== buffered"]
+set gate_buffered [section $output "== buffered" "== stray"]
+set gate_stray    [section $output "== stray" "== before"]
+set gate_before   [section $output "== before" "== refused"]
+set gate_refused  [section $output "== refused" "== after"]
+set gate_after    [section $output "== after" "== again"]
+set gate_again    [section $output "== again" "== off"]
+set gate_off      [section $output "== off" "== scan"]
+set gate_scan     [section $output "== scan" "== end"]
+
+proc report_rows {text} {
+    regexp -all -inline -line {^(?:Stress of .*|XP\d+\s.*|Vth0_min .*)$} $text
+}
+proc refusal {text name} {
+    if {![regexp -line "^refused $name (\\d+): (.*)$" $text -> code message]} {
+        error "no refusal $name"
+    }
+    return [list $code $message]
+}
+
+test gate_exit_zero {set status} 0
+
+# OpenSTA propagates the clock's duty times the enable's, 0.5 x 0.8.
+test gate_activity_propagated {
+    regexp -line {^gated CLK activity 3\.70000e\+08 0\.400 propagated clocks clk$} $output
+} 1
+test gate_title {
+    string match "*Stress of instance gated ($cell) at $corner aged10y, 10 years at 1.200 V and 125.0 C,\
+                  probabilities CLK 0.4 D 0.5 RESET_B 1.0 (activity: CLK propagated (clock clk),\
+                  D propagated; logic constant: RESET_B; user: none), devices in netlist order*" $gate_gated
+} 1
+
+# XP2 has CLK at its gate and XP3 the inverted clock.
+test gate_clock_duties {duties $gate_gated {XP2 XP3}} {0.600 0.400}
+test gate_rows_equal_cell {
+    set pattern {^(?:XP\d+\s.*|Vth0_min .*)$}
+    set rows [regexp -all -inline -line $pattern $gate_gated]
+    list [llength $rows] [expr {$rows eq [regexp -all -inline -line $pattern $gate_cell]}]
+} {18 1}
+test gate_user_title {
+    string match "*probabilities CLK 0.3 D 0.5 RESET_B 1.0 (activity: D propagated;\
+                  logic constant: RESET_B; user: CLK)*" $gate_user
+} 1
+test gate_user_duties {duties $gate_user {XP2 XP3}} {0.700 0.300}
+test gate_direct_title {
+    string match "*probabilities CLK 0.5 D 0.5 RESET_B 1.0 (activity: CLK clock, D propagated;\
+                  logic constant: RESET_B; user: none)*" $gate_direct
+} 1
+test gate_buffered_title {
+    string match "*probabilities CLK 0.5 D 0.5 RESET_B 1.0 (activity: CLK clock, D propagated;\
+                  logic constant: RESET_B; user: none)*" $gate_buffered
+} 1
+test gate_stray_user_clock {
+    string match "*Stress of instance stray ($cell) *probabilities CLK 0.3 D 0.5 RESET_B 1.0\
+                  (activity: D propagated; logic constant: RESET_B; user: CLK)*" $gate_stray
+} 1
+test gate_off_constant {
+    string match "*probabilities CLK 0.0 D 0.5 RESET_B 1.0 (activity: D propagated;\
+                  logic constant: CLK, RESET_B; user: none)*" $gate_off
+} 1
+test gate_off_duties {duties $gate_off {XP2 XP3}} {1.000 0.000}
+
+# With SCE held high the gate passes every clock pulse, yet OpenSTA keeps
+# the product of the clock and GATE duties.
+test gate_scan_enable_left_out {
+    list [regexp -line {^scan CLK activity \S+ 0\.400 propagated$} $gate_scan] \
+        [string match "*probabilities CLK 0.4 D 0.5 RESET_B 1.0 (activity: CLK propagated (clock clk),*" \
+             $gate_scan]
+} {1 1}
+
+# Refused calls. The probabilities are checked ahead of the clock, and
+# the wording after the cell comes from the probabilities parser.
+foreach {case_name case_error} {
+    stray_no_clock    "Undac 9110: report_stress_duty -instance stray: pin CLK has no clock\
+                       (activity origin propagated); define it with create_clock."
+    stray_above       "Undac 9105: report_stress_duty: cell sg13g2_dfrbp_1: probability of D 1.5*"
+    stray_unknown_pin "Undac 9105: report_stress_duty: cell sg13g2_dfrbp_1: unknown pin 'E'*"
+    stray_odd         "Undac 9105: report_stress_duty: cell sg13g2_dfrbp_1: *'D 0.5 CLK'*pairs*"
+    stray_garbled     "Undac 9105: report_stress_duty -probabilities 'D \"0.5' is not a list\
+                       of pin and probability pairs."
+    gated_above       "Undac 9105: report_stress_duty: cell sg13g2_dfrbp_1: probability of CLK 1.5*"
+    gated_word        "Undac 9105: report_stress_duty: cell sg13g2_dfrbp_1: probability of CLK 'high'*"
+    cell_unknown_pin  "Undac 9105: report_stress_duty: cell sg13g2_dfrbp_1: unknown pin 'E'*"
+    cell_fresh        "Undac 9105: report_stress_duty: stress of sg13g2_dfrbp_1 needs an aged condition,\
+                       not fresh."
+    cell_corner       "Undac 9105: report_stress_duty: *nokit*"
+} {
+    test gate_refused_$case_name {
+        lassign [refusal $gate_refused $case_name] code message
+        list $code [string match $case_error $message]
+    } {1 1}
+}
+test gate_refused_roots_missing {
+    lmap {case_name options} $refusals {file exists [file join $refused $case_name]}
+} {0 0 0 0 0 0 0 0 0 0}
+
+# the same rows before and after the refusals
+test gate_default_title {
+    string match "*Stress of $cell at $corner aged10y, 10 years at 1.200 V and 125.0 C,\
+                  probabilities CLK 0.5 D 0.5 RESET_B 1.0, devices*" $gate_after
+} 1
+test gate_default_after_refused {
+    set rows [report_rows $gate_after]
+    list [llength $rows] [expr {$rows eq [report_rows $gate_before]}]
+} {19 1}
+test gate_instance_after_refused {
+    set rows [report_rows $gate_again]
+    list [llength $rows] [expr {$rows eq [report_rows $gate_gated]}]
+} {19 1}
 
 # ------------------------------------------------------------------
 # Rejected input
@@ -398,6 +609,8 @@ foreach {case_name case_body case_error} {
     instance_user_above {two_flops {create_clock -period 5 [get_ports clk]
                                     report_stress_duty -instance first -probabilities {D 1.1}}}
                         "*report_stress_duty: cell sg13g2_dfrbp_1: probability of D 1.1 is outside 0 to 1.*"
+    instance_user_before_clock {two_flops {report_stress_duty -instance first -probabilities {D 1.5}}}
+                        "*report_stress_duty: cell sg13g2_dfrbp_1: probability of D 1.5*"
     instance_no_description {flop_inverter {create_clock -period 5 [get_ports clk]
                                             report_stress_duty -instance invert}}
                         "*report_stress_duty: no cell description for 'sg13g2_inv_1'*"

@@ -214,23 +214,25 @@ proc ::undac::sta::worked_point {spec corner duty W L root} {
 # ------------------------------------------------------------------
 # Instance activity
 # ------------------------------------------------------------------
-# Probability of one input pin from its activity {density duty origin}
-# and its simulated logic value, returned as {probability source}. A pin
-# held at 0 or 1 by case analysis or a tie takes that level, because
-# OpenSTA 3.1.0 leaves such a pin at the input default duty of 0.5 in
-# its activity.
-proc ::undac::sta::pin_probability {command instance pin activity level clock} {
+# Probability of one input pin from its activity {density duty origin},
+# its simulated logic value and the names of the clocks that reach it,
+# returned as {probability source}. A pin held at 0 or 1 by case analysis
+# or a tie takes that level, because OpenSTA 3.1.0 leaves such a pin at
+# the input default duty of 0.5 in its activity. A clock pin behind a
+# clock gate has the origin propagated, so the clocks that reach it decide
+# whether it is clocked, and its duty is the propagated one.
+proc ::undac::sta::pin_probability {command instance pin activity level clock clocks} {
     set where "$command -instance $instance"
     if {[llength $activity] != 3} {
         fail activity "$where: pin $pin has the activity '$activity', not density, duty and origin."
     }
     lassign $activity density duty origin
-    if {$pin eq $clock && $origin ne "clock"} {
-        fail activity "$where: pin $pin has no clock (activity origin $origin);\
-                       define it with create_clock."
-    }
     if {$level in {0 1}} {
         return [list [expr {double($level)}] constant]
+    }
+    if {$pin eq $clock && $origin ne "clock" && [llength $clocks] == 0} {
+        fail activity "$where: pin $pin has no clock (activity origin $origin);\
+                       define it with create_clock."
     }
     if {$origin in {unknown constant}} {
         fail activity "$where: pin $pin has no duty to read (activity origin $origin,\
@@ -239,12 +241,16 @@ proc ::undac::sta::pin_probability {command instance pin activity level clock} {
     if {![string is double -strict $duty] || !($duty >= 0.0 && $duty <= 1.0)} {
         fail activity "$where: pin $pin has the activity duty '$duty', not a number within 0 to 1."
     }
+    if {$pin eq $clock && $origin ne "clock"} {
+        set origin "$origin ([expr {[llength $clocks] == 1 ? "clock" : "clocks"}] [join $clocks])"
+    }
     return [list [expr {double($duty)}] $origin]
 }
 
 # Cell of an instance of the linked design and {probability source} of
-# every input pin of its description.
-proc ::undac::sta::instance_inputs {command name} {
+# every input pin of its description. The pins of USER take the user's
+# value, and their activity is not read.
+proc ::undac::sta::instance_inputs {command name user} {
     if {![::sta::network_is_linked]} {
         fail instance "$command -instance $name: no design is linked."
     }
@@ -263,15 +269,25 @@ proc ::undac::sta::instance_inputs {command name} {
     }
     set clock [dict get $description clock]
 
+    # user probabilities, before any activity
+    set chances [checked $command stress {::undac::duty::probabilities $cell $user}]
+
     set inputs [dict create]
     foreach pin [dict get $description inputs] {
         set object [$instance find_pin $pin]
         if {$object eq "NULL"} {
             fail instance "$command -instance $name: the instance has no pin $pin of $cell."
         }
+        if {[dict exists $user $pin]} {
+            dict set inputs $pin [list [dict get $chances $pin] user]
+            continue
+        }
+        set clocks [lmap source [::sta::get_property $object clocks] {
+            ::sta::get_property $source name
+        }]
         dict set inputs $pin [pin_probability $command $name $pin \
                                   [::sta::get_property $object activity] \
-                                  [::sta::pin_sim_logic_value $object] $clock]
+                                  [::sta::pin_sim_logic_value $object] $clock $clocks]
     }
     return [list $cell $inputs]
 }
@@ -485,17 +501,18 @@ proc_redirect report_stress_duty {
     set label  [::undac::sta::option keys condition]
     set root   [::undac::sta::option keys root]
     set user   [expr {[info exists keys(-probabilities)] ? $keys(-probabilities) : ""}]
+    if {[catch {llength $user}]} {
+        ::undac::sta::fail stress "report_stress_duty -probabilities '$user' is not a list\
+                                   of pin and probability pairs."
+    }
     set probabilities $user
     set sources ""
 
     # probabilities of an instance
     if {[info exists keys(-instance)]} {
         set instance $keys(-instance)
-        lassign [::undac::sta::instance_inputs "report_stress_duty" $instance] cell inputs
-        ::undac::sta::checked "report_stress_duty" stress {
-            ::undac::duty::probabilities $cell $user
-        }
-        set probabilities [dict merge [dict map {pin entry} $inputs {lindex $entry 0}] $user]
+        lassign [::undac::sta::instance_inputs "report_stress_duty" $instance $user] cell inputs
+        set probabilities [dict map {pin entry} $inputs {lindex $entry 0}]
         set subject "instance $instance ($cell)"
         set sources " ([::undac::sta::source_text $inputs $user])"
     } else {
