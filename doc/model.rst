@@ -489,10 +489,20 @@ latch is open while CLK is low and drives the internal node ``int_GATE``,
 so the walk treats it as a latch on that node. The probabilities can be
 given per cell (``report_stress_duty -probabilities``), or taken inside
 OpenSTA from the propagated activity of an instance, whose duty is the
-probability of the high level (three decimals, as OpenSTA gives it). The
-cell's clock pin must then carry a clock. OpenSTA 3.1.0 leaves case
+probability of the high level (three decimals, as OpenSTA gives it). A
+clock must then reach the cell's clock pin, directly, through buffers or
+through a clock gate. Behind a clock gate the pin's activity is
+propagated, not of a clock, and its duty is the product of the clock's
+duty and the enable's, as OpenSTA 3.1.0 gives it (0.400 for a clock of
+duty 0.5 and an enable of 0.8). The test enable SCE does not enter that
+product, so a gate whose SCE is active needs the clock pin's probability
+given in ``-probabilities``. A pin named in ``-probabilities`` takes the
+given value, and its activity is not read, so a clock pin named there
+needs no clock. The given probabilities are checked against the
+instance's cell before any activity is read. OpenSTA 3.1.0 leaves case
 analysis and tied inputs out of the activity, so a pin held at a logic
-level takes that level as its probability.
+level takes that level as its probability, the clock pin of a clock gate
+held off included.
 
 The duty of every pMOS of the six cells at their default probabilities is
 listed in the report "Stress duty of the described cells, typ_1p20V_25C
