@@ -288,14 +288,14 @@ namespace eval ::test_flow {
     } -error {*cannot make the folder /proc/nokit_undac for -root: *}
 
     # kit root from PDK_ROOT
-    proc with_pdk_root {value} {
+    proc with_pdk_root {value {script ::undac::kit_root}} {
         set kept [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "\0"}]
         if {$value eq "\0"} {
             unset -nocomplain ::env(PDK_ROOT)
         } else {
             set ::env(PDK_ROOT) $value
         }
-        set code [catch {::undac::kit_root} result]
+        set code [catch {uplevel 1 $script} result]
         if {$kept eq "\0"} {
             unset -nocomplain ::env(PDK_ROOT)
         } else {
@@ -307,6 +307,72 @@ namespace eval ::test_flow {
     test kit_root_blank {with_pdk_root "  "} -error {*PDK_ROOT is set but empty*}
     test kit_root_missing {with_pdk_root /nokit_root} -error {*kit ihp-sg13g2 is not found under PDK_ROOT /nokit_root*}
     test kit_root_unset {with_pdk_root "\0"} /opt/pdk/ihp-sg13g2
+
+    # A kit fault reaches the user alone, not inside the message of a
+    # cell description. The description is read afresh, because one read
+    # before is kept.
+    proc fresh_cell {cell} {
+        set kept $::undac::cell::cells
+        dict unset ::undac::cell::cells $cell
+        try {
+            ::undac::cell::get $cell
+        } finally {
+            set ::undac::cell::cells $kept
+        }
+    }
+    set kitless [file join $::undac::root build test flow kitless]
+    file delete -force $kitless
+    file mkdir [file join $kitless ihp-sg13g2]
+    test cell_root_empty {
+        with_pdk_root "" {fresh_cell sg13g2_dlhq_1}
+    } -error {undac: PDK_ROOT is set but empty; set it to the folder that holds ihp-sg13g2, or unset it for /opt/pdk}
+    test cell_root_missing {
+        with_pdk_root /nonexistent/nokit {fresh_cell sg13g2_dlhq_1}
+    } -error {undac: kit ihp-sg13g2 is not found under PDK_ROOT /nonexistent/nokit (no folder /nonexistent/nokit/ihp-sg13g2)}
+    test cell_kit_without_netlist {
+        with_pdk_root $kitless {fresh_cell sg13g2_dlhq_1}
+    } -error "undac: the kit netlist $kitless/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice is missing"
+    test cell_kit_without_liberty {
+        set spice [file join $kitless ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+        file mkdir [file dirname $spice]
+        file link -symbolic $spice [::undac::kit::spice_path]
+        try {
+            with_pdk_root $kitless {fresh_cell sg13g2_dlhq_1}
+        } finally {
+            file delete $spice
+        }
+    } -error "undac: the kit Liberty $kitless/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib is missing"
+    test cell_after_kit_fault {dict get [fresh_cell sg13g2_dlhq_1] name} sg13g2_dlhq_1
+    test cell_kept_after_kit_fault {
+        catch {with_pdk_root "" {::undac::cell::get sg13g2_dfrbp_1}}
+        dict get [with_pdk_root "" {::undac::cell::get sg13g2_dfrbp_1}] name
+    } sg13g2_dfrbp_1
+
+    # the same through the commands in sta, which name themselves first;
+    # none makes its -root
+    set sta_folder [file join $::undac::root build test flow kit_sta]
+    file delete -force $sta_folder
+    file mkdir $sta_folder
+    foreach {name root command} {
+        netlist_root_empty   ""                 {write_aged_netlist -cells sg13g2_dlhq_1 -corners typ_1p20V_25C -conditions fresh}
+        netlist_root_missing /nonexistent/nokit {write_aged_netlist -cells sg13g2_dlhq_1 -corners typ_1p20V_25C -conditions fresh}
+        session_root_empty   ""                 {characterize_cells -cells sg13g2_dlhq_1 -corners typ_1p20V_25C -conditions fresh}
+        session_root_missing /nonexistent/nokit {characterize_cells -cells sg13g2_dfrbp_1 -corners typ_1p20V_25C -conditions aged10y}
+        duty_root_empty      ""                 {report_stress_duty -cell sg13g2_dlhq_1 -corner typ_1p20V_25C -condition aged10y}
+        duty_root_missing    /nonexistent/nokit {report_stress_duty -cell sg13g2_dlhq_1 -corner typ_1p20V_25C -condition aged10y}
+    } {
+        set cause [expr {$root eq "" ? "PDK_ROOT is set but empty; set it to the folder that holds ihp-sg13g2"
+                                     : "kit ihp-sg13g2 is not found under PDK_ROOT $root"}]
+        test sta_$name {
+            set text "lappend auto_path [list $::undac::root]\npackage require undac\n$command"
+            if {[lindex $command 0] ne "report_stress_duty"} {
+                append text " -root [list [file join $sta_folder $name]]"
+            }
+            lassign [with_pdk_root $root {::harness::run_sta $sta_folder $name $text}] status output
+            list $status [string match "Error: $name.tcl, 3 Undac 91*: [lindex $command 0]: $cause*" $output] \
+                [string first "cell description" $output] [file exists [file join $sta_folder $name]]
+        } {1 1 -1 0}
+    }
 }
 
 # ------------------------------------------------------------------

@@ -55,6 +55,16 @@ proc ::undac::cell::get {name} {
 proc ::undac::cell::confirm {name} {
     variable cells
     set description [dict get $cells $name]
+
+    # A fault of the kit is raised alone, because inside the message of
+    # the description it reads as a fault of the description.
+    foreach {what path} [list netlist [::undac::kit::spice_path] \
+                             Liberty [::undac::kit::liberty_path typ_1p20V_25C]] {
+        if {![file isfile $path]} {
+            error "undac: the kit $what $path is missing"
+        }
+    }
+
     if {[catch {::undac::kit::subckt $name} subckt]} {
         error "undac: cell description $name names no cell of the kit netlist: $subckt"
     }
