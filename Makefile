@@ -10,11 +10,12 @@ SAMPLE_CORNER     := typ_1p20V_25C
 SAMPLE_CONDITIONS := fresh aged10y
 SAMPLE            := -cells '$(SAMPLE_CELLS)' -corners $(SAMPLE_CORNER) -conditions '$(SAMPLE_CONDITIONS)'
 RUN               := make sample (characterize_cells $(SAMPLE))
+MAKE_SAMPLE       := make sample$(if $(filter-out build,$(BUILD)), BUILD=$(BUILD))
 LIBS              := $(foreach condition,$(SAMPLE_CONDITIONS),\
                          $(BUILD)/liberty/sample/undac_$(SAMPLE_CORNER)_$(condition).lib)
 
 # The machine's environment names other kits in PDK, so a PDK from there
-# is replaced with a note, while one given on the command line stops deps.
+# is replaced with a note, while one given on the command line stops make.
 PDK_GIVEN       := $(PDK)
 PDK_ORIGIN      := $(origin PDK)
 export PDK_ROOT ?= /opt/pdk
@@ -31,20 +32,35 @@ ifeq ($(strip $(PDK_ROOT)),)
     PDK_ROOT_ERROR := PDK_ROOT is set but empty, set it to the folder that holds ihp-sg13g2 or unset it for /opt/pdk
 endif
 
+# ------------------------------------------------------------------
+# Kit settings
+# ------------------------------------------------------------------
+# Every goal but clean runs a tool on the kit, so the settings are
+# checked while the Makefile is read. A wrong kit then stops make before
+# any recipe has written a file.
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),deps)),)
+    $(if $(PDK_NOTE),$(info $(PDK_NOTE)))
+    ifneq ($(PDK_ERROR),)
+        $(error $(PDK_ERROR))
+    endif
+    ifneq ($(PDK_ROOT_ERROR),)
+        $(error $(PDK_ROOT_ERROR))
+    endif
+    ifneq ($(shell test -d "$(PDK_ROOT)/ihp-sg13g2" && echo found),found)
+        $(error missing kit: $(PDK_ROOT)/ihp-sg13g2)
+    endif
+endif
+
 .PHONY: deps test sample liberty map offgrid signoff report check clean
 
 # ------------------------------------------------------------------
 # Packages and tools
 # ------------------------------------------------------------------
 deps:
-	$(if $(PDK_NOTE),$(info $(PDK_NOTE)))
-	$(if $(PDK_ERROR),$(error $(PDK_ERROR)))
-	$(if $(PDK_ROOT_ERROR),$(error $(PDK_ROOT_ERROR)))
 	@dpkg -s tcllib >/dev/null 2>&1 || { apt-get update && apt-get install -y tcllib; }
 	@for tool in ngspice sta yosys signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
-	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 
 # ------------------------------------------------------------------
 # Unit tests
@@ -70,10 +86,11 @@ liberty:
 	$(STA) $(BUILD)/liberty.tcl
 
 map:
-	$(TCLSH) scripts/map.tcl $(LIBS)
+	$(TCLSH) scripts/map.tcl -made "$(MAKE_SAMPLE)" $(LIBS)
 
 # constraints searched directly between grid points, both conditions at once
 offgrid:
+	@mkdir -p $(BUILD)
 	@$(TCLSH) scripts/offgrid.tcl -condition fresh -root $(BUILD) > $(BUILD)/offgrid_fresh.txt 2>&1 & fresh=$$!; \
 	$(TCLSH) scripts/offgrid.tcl -condition aged10y -root $(BUILD) > $(BUILD)/offgrid_aged10y.txt 2>&1; aged=$$?; \
 	wait $$fresh; fresh=$$?; cat $(BUILD)/offgrid_fresh.txt $(BUILD)/offgrid_aged10y.txt; \

@@ -35,6 +35,8 @@ if {[catch {
     foreach condition [list $option(base) $option(other)] {
         ::undac::flow::check_label $condition
         set path [::undac::characterise::results_path $option(root) $option(corner) $condition $option(cell)]
+        ::undac::need file "results file" $path [::undac::results_command [list $option(cell)] $option(corner) \
+                                                      [list $condition] $option(root)]
         set data [::undac::characterise::load_results $path]
         dict set results $condition $data
         dict set specs $condition [::undac::report::results_spec $data $path $option(cell) $option(corner) $condition]

@@ -86,12 +86,10 @@ if {[catch {
     }
 
     # sign-off report and reference CSV
-    set report_path [file join $signoff report.json]
+    set made_by "make library CORNER=$corner"
+    set report_path [::undac::need file "sign-off report" [file join $signoff report.json] $made_by]
     set report [::undac::report::read_signoff $report_path]
-    set csv_path [file join $signoff models reference.$corner.csv]
-    if {![file isfile $csv_path]} {
-        error "undac: reference CSV $csv_path is missing"
-    }
+    set csv_path [::undac::need file "reference CSV" [file join $signoff models reference.$corner.csv] $made_by]
     set handle [open $csv_path r]
     set csv_text [read $handle]
     close $handle
@@ -99,6 +97,7 @@ if {[catch {
     set worst [::undac::report::cell_worst_arcs $report]
 
     # sessions
+    set results_made_by [::undac::results_command $cells $corner $conditions $root]
     set rows [dict create]
     set kinds [dict create]
     set specs [dict create]
@@ -107,6 +106,8 @@ if {[catch {
         foreach condition $conditions {
             set view [::undac::flow::view $corner $condition]
             set path [::undac::characterise::results_path $root $corner $condition $cell]
+            ::undac::need file "results file" $path $results_made_by
+            ::undac::need folder "unit folder" [file join $root run $view $cell units] $results_made_by
             set results [::undac::characterise::load_results $path]
             lappend results_paths $path
             dict set specs $cell $condition [::undac::report::results_spec $results $path $cell $corner $condition]

@@ -18,84 +18,126 @@ array set option [::undac::script_options $argv {
     {plan      ""             "cells: print 'cell condition part' for each run they need, and stop"}
 } scripts/offgrid.tcl]
 
+proc fail {message} {
+    puts "off-grid check FAILED: [regsub {^undac: } $message {}]"
+    exit 1
+}
+
 if {$option(plan) ne ""} {
-    foreach cell $option(plan) {
-        set parts [::undac::flow::parts $cell]
-        foreach condition {fresh aged10y} {
-            for {set part 0} {$part < $parts} {incr part} {
-                puts "$cell $condition [expr {$parts == 1 ? "all" : "$part/$parts"}]"
+    if {[catch {
+        set lines {}
+        foreach cell $option(plan) {
+            set parts [::undac::flow::parts $cell]
+            foreach condition {fresh aged10y} {
+                for {set part 0} {$part < $parts} {incr part} {
+                    lappend lines "$cell $condition [expr {$parts == 1 ? "all" : "$part/$parts"}]"
+                }
             }
         }
+    } message]} {
+        # stderr, because make library reads the plan from stdout
+        puts stderr "off-grid plan FAILED: [regsub {^undac: } $message {}]"
+        exit 1
     }
+    puts [join $lines \n]
     exit 0
 }
 
+# ------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------
 set cell $option(cell)
 set corner $option(corner)
 set condition $option(condition)
-set view [::undac::flow::view $corner $condition]
-set store [file join $option(root) offgrid $view $cell]
 proc rows_path {store part parts} {
     return [file join $store rows_${part}_of_$parts.tcl]
 }
+if {$option(part) ne "all"
+    && (![regexp {^(\d+)/(\d+)$} $option(part) -> part parts] || $part >= $parts)} {
+    fail "-part '$option(part)' is not K/N with K below N"
+}
+if {$option(assemble) ni {0 1}} {
+    fail "-assemble '$option(assemble)' is not 0 or 1"
+}
+set made_by [::undac::results_command [list $cell] $corner [list $condition] $option(root)]
+if {[catch {
+    ::undac::flow::check_label $condition
+    set view [::undac::flow::view $corner $condition]
+    set description [::undac::cell::get $cell]
+    set results_path [::undac::characterise::results_path $option(root) $corner $condition $cell]
+    ::undac::need file "results file" $results_path $made_by
+    set netlist [::undac::flow::netlist_path $option(root) $corner $condition $cell]
+    if {!$option(assemble)} {
+        ::undac::need file netlist $netlist $made_by
+    }
+} message]} {
+    fail $message
+}
+set store [file join $option(root) offgrid $view $cell]
 
-set results_path [::undac::characterise::results_path $option(root) $corner $condition $cell]
+# ------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------
 if {$option(assemble)} {
     # the rows of every part, in the order of the parts, each searched on
     # the results file as it is now
-    set parts [::undac::flow::parts $cell]
-    set digest [::undac::digest::single $results_path]
+    if {[catch {
+        set parts [::undac::flow::parts $cell]
+        set digest [::undac::digest::single $results_path]
+    } message]} {
+        fail $message
+    }
     set rows {}
     for {set part 0} {$part < $parts} {incr part} {
         set path [rows_path $store $part $parts]
         if {![file exists $path]} {
-            puts "off-grid check FAILED: part $part of $parts of $cell $view has no rows ($path)"
-            exit 1
+            fail "part $part of $parts of $cell $view has no rows ($path)"
         }
-        set stored [::undac::characterise::read_dict $path "off-grid rows" {results rows} ""]
+        if {[catch {::undac::characterise::read_dict $path "off-grid rows" {results rows} ""} stored]} {
+            fail $stored
+        }
         if {[dict get $stored results] ne $digest} {
-            puts "off-grid check FAILED: the rows of part $part of $parts of $cell $view were searched on other results"
-            exit 1
+            fail "the rows of part $part of $parts of $cell $view were searched on other results"
         }
         lappend rows {*}[dict get $stored rows]
     }
 } else {
-    set results [::undac::characterise::load_results $results_path]
-    # withheld arcs are not in the written library, so not searched
-    set description [::undac::cell::get $cell]
-    dict set results constraint [dict filter [dict get $results constraint] script {key tables} {
-        expr {![::undac::liberty::withheld $description $key]}
-    }]
-    if {$option(part) ne "all"} {
-        if {![regexp {^(\d+)/(\d+)$} $option(part) -> part parts] || $part >= $parts} {
-            puts "off-grid check FAILED: -part '$option(part)' is not K/N with K below N"
-            exit 1
-        }
-        set index 0
+    if {[catch {
+        set results [::undac::characterise::load_results $results_path]
+
+        # withheld arcs are not in the written library, so not searched
         dict set results constraint [dict filter [dict get $results constraint] script {key tables} {
-            expr {[incr index] % $parts == ($part + 1) % $parts}
+            expr {![::undac::liberty::withheld $description $key]}
         }]
+        if {$option(part) ne "all"} {
+            set index 0
+            dict set results constraint [dict filter [dict get $results constraint] script {key tables} {
+                expr {[incr index] % $parts == ($part + 1) % $parts}
+            }]
+        }
+        set folder [file join $option(root) run offgrid $view $cell]
+        if {$option(part) ne "all"} {
+            set folder [file join $folder part_$part]
+        }
+        set context [::undac::characterise::open_context $cell $corner $condition $netlist $folder]
+        set rows [::undac::characterise::off_grid_check $context $results]
+        ::undac::spice::close_session [dict get $context id]
+        if {$option(part) ne "all"} {
+            ::undac::characterise::write_dict [rows_path $store $part $parts] "off-grid rows of $cell $view" \
+                [dict create results [::undac::digest::single $results_path] rows $rows]
+        }
+    } message]} {
+        fail $message
     }
-    set netlist [::undac::flow::netlist_path $option(root) $corner $condition $cell]
-    if {![file exists $netlist]} {
-        puts "off-grid check FAILED: netlist $netlist is missing"
-        exit 1
-    }
-    set folder [file join $option(root) run offgrid $view $cell]
     if {$option(part) ne "all"} {
-        set folder [file join $folder part_$part]
-    }
-    set context [::undac::characterise::open_context $cell $corner $condition $netlist $folder]
-    set rows [::undac::characterise::off_grid_check $context $results]
-    ::undac::spice::close_session [dict get $context id]
-    if {$option(part) ne "all"} {
-        ::undac::characterise::write_dict [rows_path $store $part $parts] "off-grid rows of $cell $view" \
-            [dict create results [::undac::digest::single $results_path] rows $rows]
         puts "off-grid constraints of $cell $view, part $option(part): [llength $rows] points searched"
         exit 0
     }
 }
 
+# ------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------
 set misses 0
 set lines [list "| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |" \
                "|---|---|---|---|---|---|---|---|"]
@@ -110,13 +152,15 @@ foreach row $rows {
                        $constrained [expr {$related eq "" ? "-" : [format %.4f $related]}] \
                        $direct $expected $error_ps $verdict $bound_ps]
 }
-set out [file join $option(root) reports offgrid_${cell}_[::undac::flow::view $corner $condition].md]
-file mkdir [file dirname $out]
-set handle [open $out.partial w]
 # the library that make library writes ahead of this search, and the
 # off-grid reports that it copies, are the run's own outputs
-set source [::undac::report::source_state [list liberty/$corner/ reports/offgrid_${cell}_$corner*.md]]
-puts $handle "# Constraints between grid points, $cell [::undac::flow::view $corner $condition]\n"
+if {[catch {::undac::report::source_state [list liberty/$corner/ reports/offgrid_${cell}_$corner*.md]} source]} {
+    fail $source
+}
+set out [file join $option(root) reports offgrid_${cell}_$view.md]
+file mkdir [file dirname $out]
+set handle [open $out.partial w]
+puts $handle "# Constraints between grid points, $cell $view\n"
 set command "tclsh scripts/offgrid.tcl -cell $cell -corner $corner -condition $condition"
 if {$option(assemble)} {
     set command "$command -part K/$parts for each K, then -assemble 1"
@@ -127,7 +171,6 @@ puts $handle "Written by scripts/offgrid.tcl. Run: `$command` on\
               bilinear value of the written table there. The bound is 5% of the\
               direct value or 2 ps, whichever is larger.\n"
 puts $handle [join $lines \n]
-set description [::undac::cell::get $cell]
 if {[dict exists $description withheld] && [dict size [dict get $description withheld]]} {
     puts $handle "\nWithheld from the written library and not searched here, with the error measured when they\
                   were withheld (the cell description gives it in full): [join [lmap key [dict keys [dict get $description withheld]] {join $key}] {, }]."
@@ -135,5 +178,5 @@ if {[dict exists $description withheld] && [dict size [dict get $description wit
 close $handle
 file rename -force $out.partial $out
 puts [join $lines \n]
-puts "off-grid constraints of $cell [::undac::flow::view $corner $condition]: [llength $rows] points, $misses beyond the bound"
+puts "off-grid constraints of $cell $view: [llength $rows] points, $misses beyond the bound"
 exit [expr {$misses > 0 || [llength $rows] == 0}]

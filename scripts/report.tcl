@@ -14,7 +14,33 @@ array set option [::undac::script_options $argv {
     {run     "make check"                    "command that made the run"}
 } scripts/report.tcl]
 
-set source [::undac::report::source_state]
+proc fail {message} {
+    puts stderr "report FAILED: [regsub {^undac: } $message {}]"
+    exit 1
+}
+
+# ------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------
+set made_by [::undac::results_command $option(cells) $option(corner) [list fresh $option(aged)] $option(root)]
+set results [dict create]
+set units [dict create]
+if {[catch {
+    ::undac::flow::check_label $option(aged)
+    foreach cell $option(cells) {
+        foreach condition [list fresh $option(aged)] {
+            set path [::undac::characterise::results_path $option(root) $option(corner) $condition $cell]
+            ::undac::need file "results file" $path $made_by
+            dict set results $cell $condition [::undac::characterise::load_results $path]
+            set folder [file join $option(root) run [::undac::flow::view $option(corner) $condition] $cell units]
+            ::undac::need folder "unit folder" $folder $made_by
+            dict set units $cell $condition [::undac::report::unit_totals $folder]
+        }
+    }
+    set source [::undac::report::source_state]
+} message]} {
+    fail $message
+}
 set lines [list "# CI sample report" "" \
     "Written by scripts/report.tcl. Run: `$option(run)` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], $source." ""]
 
@@ -27,16 +53,11 @@ lappend lines "## 1. Sessions" "" \
      its last run only. Each session is one ngspice process on one core, so its time is also its core\
      time." "" \
     "| cell | corner | condition | runs | minutes |" "|---|---|---|---|---|"
-set results [dict create]
 foreach cell $option(cells) {
     foreach condition [list fresh $option(aged)] {
-        set data [::undac::characterise::load_results \
-                      [::undac::characterise::results_path $option(root) $option(corner) $condition $cell]]
-        dict set results $cell $condition $data
-        set units [::undac::report::unit_totals \
-                       [file join $option(root) run [::undac::flow::view $option(corner) $condition] $cell units]]
+        set totals [dict get $units $cell $condition]
         lappend lines [format "| %s | %s | %s | %d | %.1f |" $cell $option(corner) $condition \
-                           [dict get $units runs] [expr {[dict get $units seconds] / 60.0}]]
+                           [dict get $totals runs] [expr {[dict get $totals seconds] / 60.0}]]
     }
 }
 lappend lines ""
@@ -125,15 +146,19 @@ if {![file exists $option(signoff)]} {
 } elseif {[file mtime $option(signoff)] < $newest} {
     lappend lines "The sign-off report is older than these results, so its figures are not given."
 } else {
-    package require json
-    set handle [open $option(signoff) r]
-    set report [::json::json2dict [read $handle]]
-    close $handle
-    lappend lines {*}[::undac::report::signoff_lines $report]
+    if {[catch {
+        package require json
+        set handle [open $option(signoff) r]
+        set report [::json::json2dict [read $handle]]
+        close $handle
+        lappend lines {*}[::undac::report::signoff_lines $report]
+    } message]} {
+        fail "sign-off report $option(signoff): $message"
+    }
 }
 
 file mkdir [file dirname $option(out)]
-set handle [open $option(out) w]
-puts $handle [join $lines \n]
-close $handle
+if {[catch {::undac::bench::write_atomic $option(out) "[join $lines \n]\n"} message]} {
+    fail "cannot write $option(out): $message"
+}
 puts "wrote $option(out)"

@@ -117,6 +117,46 @@ proc ::undac::script_options {arguments spec script} {
 }
 
 # ------------------------------------------------------------------
+# Script inputs
+# ------------------------------------------------------------------
+
+# The command that makes the results of CELLS at CORNER and CONDITIONS
+# under ROOT: make sample or make library where that target makes them,
+# otherwise characterize_cells in sta.
+proc ::undac::results_command {cells corner conditions root} {
+    set build [expr {$root eq "build" ? "" : " BUILD=$root"}]
+    set standard 1
+    foreach condition $conditions {
+        if {$condition ni {fresh aged10y}} {
+            set standard 0
+        }
+    }
+    foreach cell $cells {
+        if {![file isfile [file join $::undac::root cells $cell.tcl]]} {
+            set standard 0
+        }
+    }
+    if {$standard && $cells eq "sg13g2_dfrbp_1" && $corner eq "typ_1p20V_25C"} {
+        return "make sample$build"
+    }
+    if {$standard && [llength $cells] && [dict exists $::undac::corners $corner]} {
+        return "make library CORNER=$corner$build"
+    }
+    return "characterize_cells -cells [list $cells] -corners [list $corner] -conditions [list $conditions]\
+            -root [list $root] (in sta)"
+}
+
+# Raises an error naming WHAT at PATH and the COMMAND that makes it
+# when PATH is no file (KIND file) or no folder (KIND folder).
+proc ::undac::need {kind what path command} {
+    set found [expr {$kind eq "folder" ? [file isdirectory $path] : [file isfile $path]}]
+    if {!$found} {
+        error "undac: $what $path is missing, made by `$command`"
+    }
+    return $path
+}
+
+# ------------------------------------------------------------------
 # Modules
 # ------------------------------------------------------------------
 foreach module {kit model cell duty netlist spice digest bench study characterise gate flow montecarlo liberty mapping report sta usage} {

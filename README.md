@@ -17,7 +17,7 @@ A session keeps every finished arc in its run folder with the digests of its inp
 
 `make check` is the test command, and `.ci/run` calls it. It runs the unit tests (`tests/run.tcl`, ending in a line `N passed, N failed`) beside the sample sessions at the lowest priority, because the aged session leaves its core idle while it waits for the arcs of the fresh one, characterises the sample, maps a small design (`designs/shift4.v`) onto both written libraries with Yosys, searches every constraint table directly at off-grid slews of both conditions, and then runs `signoff run signoff/undac.toml` whole. It then writes the netlists of every cell of the committed typical library afresh, checks that the digest in each library's header still matches them, and runs `signoff run signoff/undac_typ_1p20V_25C.toml` whole on that library. Sign-off of the sample also runs the Monte Carlo check of the threshold spread (100 fixed-seed decks of every pMOS of sg13g2_dfrbp_1, aged10y) and plants the model faults of `tests/faults/`. The sign-off report is written to `build/signoff/undac/report.json`, and the short reports to `build/reports/`. In a clean clone, as in CI, the sample is characterised afresh. In an existing build folder the sessions take every stored unit whose inputs are unchanged, and `make clean` beforehand gives a characterisation afresh.
 
-Both commands install tcllib from Debian when it is missing, and stop with a message when ngspice, `sta`, `yosys`, `signoff` or the kit is missing. The kit is read from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT=/opt/pdk` when it is unset, and an empty `PDK_ROOT` is refused. A `PDK` from the environment is replaced by ihp-sg13g2 with a note, while a `PDK` other than ihp-sg13g2 given on the make command line stops the run.
+Both commands install tcllib from Debian when it is missing, and stop with a message when ngspice, `sta`, `yosys` or `signoff` is missing. The kit is read from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT=/opt/pdk` when it is unset. A `PDK` from the environment is replaced by ihp-sg13g2 with a note. Every make target except `make clean` checks the kit settings while make reads the Makefile, before any recipe runs, and stops with exit status 2 and a message when `PDK` is given on the make command line with a value other than ihp-sg13g2, when `PDK_ROOT` is set but empty, or when `$PDK_ROOT/ihp-sg13g2` is no folder. A stopped target writes no file. A target or script that lacks its input (the results of `make report` and `make offgrid`, the libraries of `make map`) names the missing file and the command that makes it, usually `make sample`.
 
 `signoff` is a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
