@@ -75,6 +75,35 @@ namespace eval ::test_usage {
             design.spef                   [file join $cases $design.spef]] [recipe $name]
     }
 
+    # Reads of one corner as a script, the libraries in the order given.
+    proc reads {paths {design usage_mixed}} {
+        variable cases
+        set text [package_lines]
+        foreach path $paths {
+            append text "read_liberty {$path}\n"
+        }
+        append text "read_verilog {$cases/$design.v}\nlink_design $design\ncheck_undac_reads\n"
+    }
+
+    # A copy of the Liberty file PATH as NAME in the test folder, with the
+    # pairs of MAP replaced. A text that does not occur is an error.
+    proc edited {path name map} {
+        variable folder
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        foreach {from to} $map {
+            if {[string first $from $text] < 0} {
+                error "$path holds no '$from'"
+            }
+        }
+        set copy [file join $folder $name]
+        set handle [open $copy w]
+        puts -nonewline $handle [string map $map $text]
+        close $handle
+        return $copy
+    }
+
     # ------------------------------------------------------------------
     # Liberty tables and report_dcalc
     # ------------------------------------------------------------------
@@ -232,6 +261,9 @@ test one_corner_check_passes {
         [regexp -line {^Instances of Undac cells checked: 2$} $output] \
         [regexp -line {^Parasitics: one corner, nothing to compare$} $output]
 } {1 1 1}
+test one_corner_names_library {
+    regexp -line {^Corner default: sg13g2_dfrbp_1, sg13g2_dllrq_1 timed with undac_typ_1p20V_25C_aged10y beside sg13g2_stdcell_typ_1p20V_25C$} $output
+} 1
 test one_corner_grid_point {
     lrange $right_dcalc(rise) 1 2
 } {0.096600 0.023400}
@@ -327,6 +359,20 @@ test kit_after_undac_one_corner_fails {
           undac_typ_1p20V_25C_aged10y: corner default takes them from sg13g2_stdcell_typ_1p20V_25C,\
           read after it.*"
 
+# Without the kit's Liberty the kit gates are linked as black boxes.
+test kit_not_read_fails {
+    rejected kit_not_read [reads [list $aged]]
+} -error "*Undac 9127: check_undac_reads found 2 problems:\n  cell sg13g2_nand2_1 is defined by no\
+          library read, so its instance (gate) is a black box without timing; read the Liberty that\
+          defines sg13g2_nand2_1, the kit's for a kit cell.\n  cell sg13g2_xor2_1 *(mix) is a black box*"
+test black_boxes_counted {
+    rejected black_boxes [reads [list $kit $aged] usage_black_boxes]
+} -error "*Undac 9127: check_undac_reads found 1 problem:\n  cell usage_box is defined by no library\
+          read, so its 4 instances (box1, box2, box3 and 1 more) are black boxes without timing;*"
+test black_boxes_without_undac_cells_fail {
+    rejected gates_unread [reads [list $aged] usage_gates]
+} -error "*Undac 9127: check_undac_reads found 2 problems:*sg13g2_nand2_1*sg13g2_xor2_1*"
+
 # ------------------------------------------------------------------
 # Two corners
 # ------------------------------------------------------------------
@@ -347,6 +393,10 @@ test two_corners_check_passes {
         [regexp -line {^Parasitics: the same drivers annotated in every corner$} $output] \
         [regexp -line {^Instances of Undac cells checked: 2$} $output]
 } {1 1 1}
+test two_corners_name_libraries {
+    list [regexp -line {^Corner fresh: sg13g2_dfrbp_1, sg13g2_dllrq_1 timed with undac_typ_1p20V_25C_fresh beside sg13g2_stdcell_typ_1p20V_25C$} $output] \
+        [regexp -line {^Corner aged: sg13g2_dfrbp_1, sg13g2_dllrq_1 timed with undac_typ_1p20V_25C_aged10y beside sg13g2_stdcell_typ_1p20V_25C$} $output]
+} {1 1}
 test two_corners_fresh_value {
     lindex [dcalc [section $output "== fresh" "== aged"] "GATE_N v -> Q ^"] 0
 } [format %.6f $fresh_entry]
@@ -356,13 +406,13 @@ test two_corners_aged_value {
 test fresh_and_aged_entries_differ {expr {$fresh_entry != $undac_entry(rise)}} 1
 
 # A corner's reads as a script, each {library corner}.
-proc corner_reads {reads spef} {
+proc corner_reads {reads spef {design usage_mixed}} {
     variable cases
     set text "[package_lines]define_corners fresh aged\n"
     foreach {path corner} $reads {
         append text "read_liberty -corner $corner {$path}\n"
     }
-    append text "read_verilog {$cases/usage_mixed.v}\nlink_design usage_mixed\nread_sdc {$cases/usage_mixed.sdc}\n"
+    append text "read_verilog {$cases/$design.v}\nlink_design $design\nread_sdc {$cases/$design.sdc}\n"
     foreach corner $spef {
         append text "read_spef -corner $corner {$cases/usage_mixed.spef}\n"
     }
@@ -394,6 +444,60 @@ test both_undac_in_aged_fails {
 } -error "*Undac 9122:*numbers of undac_typ_1p20V_25C_aged10y: corner fresh takes them from\
           sg13g2_stdcell_typ_1p20V_25C; corner aged takes them from undac_typ_1p20V_25C_fresh.*"
 
+# ------------------------------------------------------------------
+# One library read into several corners
+# ------------------------------------------------------------------
+# OpenSTA 3.1.0 keeps a library object for every read of a file, each
+# with the library name and the file name of the file.
+lassign [run_sta read_twice "define_corners fresh aged
+    read_liberty -corner fresh {$aged}
+    read_liberty -corner aged {$aged}
+    set iterator \[sta::liberty_library_iterator\]
+    while {\[\$iterator has_next\]} {
+        set library \[\$iterator next\]
+        puts \"library \$library \[\$library name\] \[sta::get_property \$library filename\]\"
+    }"] status output
+set objects [regexp -all -inline -line {^library \S+ \S+ \S+$} $output]
+test read_twice_two_objects {
+    list $status [llength $objects] [llength [lsort -unique [lmap line $objects {lindex $line 1}]]] \
+        [lsort -unique [lmap line $objects {lrange $line 2 end}]]
+} [list 0 2 2 [list [list undac_typ_1p20V_25C_aged10y $aged]]]
+
+test aged_in_both_corners_after_kit_passes {
+    lassign [run_sta aged_both_after_kit [corner_reads [list $kit fresh $kit aged $aged fresh $aged aged] \
+                                              {fresh aged}]] status output
+    list $status [regexp -line {^Undac libraries: undac_typ_1p20V_25C_aged10y$} $output] \
+        [regexp -line {^Corner fresh: sg13g2_dfrbp_1, sg13g2_dllrq_1 timed with undac_typ_1p20V_25C_aged10y beside sg13g2_stdcell_typ_1p20V_25C$} $output] \
+        [regexp -line {^Corner aged: sg13g2_dfrbp_1, sg13g2_dllrq_1 timed with undac_typ_1p20V_25C_aged10y beside sg13g2_stdcell_typ_1p20V_25C$} $output]
+} {0 1 1 1}
+test aged_in_both_corners_alone_passes {
+    lassign [run_sta aged_both_alone [corner_reads [list $aged fresh $aged aged] {} usage_latch]] status output
+    list $status [regexp -line {^Instances of Undac cells checked: 1$} $output] \
+        [regexp -line {^Corner fresh: sg13g2_dllrq_1 timed with undac_typ_1p20V_25C_aged10y, beside no kit library$} $output] \
+        [regexp -line {^Corner aged: sg13g2_dllrq_1 timed with undac_typ_1p20V_25C_aged10y, beside no kit library$} $output]
+} {0 1 1 1}
+test kit_read_again_reported_once {
+    rejected kit_read_again [corner_reads [list $kit fresh $kit aged $aged fresh $aged aged $kit fresh $kit aged] \
+                                 {fresh aged}]
+} -error "*Undac 9122: check_undac_reads found 2 problems:\n  instance flop (sg13g2_dfrbp_1) is timed with\
+          none of the numbers of undac_typ_1p20V_25C_aged10y: corner fresh takes them from\
+          sg13g2_stdcell_typ_1p20V_25C; corner aged takes them from sg13g2_stdcell_typ_1p20V_25C.\n  instance\
+          latch (sg13g2_dllrq_1) is timed with none of the numbers of undac_typ_1p20V_25C_aged10y:*"
+
+# An Undac library in one corner of two is named in the report.
+test aged_in_one_corner_named {
+    lassign [run_sta aged_one_corner [corner_reads [list $kit fresh $kit aged $aged aged] {fresh aged}]] status output
+    list $status \
+        [regexp -line {^Corner fresh: sg13g2_dfrbp_1, sg13g2_dllrq_1 timed with sg13g2_stdcell_typ_1p20V_25C, no Undac library$} $output] \
+        [regexp -line {^Corner aged: sg13g2_dfrbp_1, sg13g2_dllrq_1 timed with undac_typ_1p20V_25C_aged10y beside sg13g2_stdcell_typ_1p20V_25C$} $output]
+} {0 1 1}
+test fresh_in_one_corner_named {
+    lassign [run_sta fresh_one_corner [corner_reads [list $kit fresh $fresh fresh $kit aged] {fresh aged}]] status output
+    list $status \
+        [regexp -line {^Corner fresh: sg13g2_dfrbp_1, sg13g2_dllrq_1 timed with undac_typ_1p20V_25C_fresh beside sg13g2_stdcell_typ_1p20V_25C$} $output] \
+        [regexp -line {^Corner aged: sg13g2_dfrbp_1, sg13g2_dllrq_1 timed with sg13g2_stdcell_typ_1p20V_25C, no Undac library$} $output]
+} {0 1 1}
+
 # A copy of the aged file under another library name has the same
 # capacitances, so the check cannot tell which one times the aged corner.
 set handle [open $aged]
@@ -401,12 +505,19 @@ set text [read $handle]
 close $handle
 set copy [file join $folder undac_copy.lib]
 set handle [open $copy w]
-puts -nonewline $handle [string map {undac_typ_1p20V_25C_aged10y undac_copy} $text]
+puts -nonewline $handle [string map {undac_typ_1p20V_25C_aged10y undac_typ_1p20V_25C_copy} $text]
 close $handle
 test equal_capacitances_fail {
     rejected equal_capacitances [corner_reads [list $kit fresh $kit aged $copy fresh $aged aged] {fresh aged}]
-} -error "*Undac 9123:*instance latch (sg13g2_dllrq_1): the input capacitances of undac_copy equal\
-          those of undac_typ_1p20V_25C_aged10y, so the corner that times it with undac_copy cannot be told.*"
+} -error "*Undac 9123: check_undac_reads found 2 problems:*instance latch (sg13g2_dllrq_1): the input\
+          capacitances of undac_typ_1p20V_25C_copy equal those of undac_typ_1p20V_25C_aged10y, so the corner\
+          that times it with undac_typ_1p20V_25C_copy cannot be told."
+test equal_capacitances_both_corners_once {
+    rejected equal_both_corners [corner_reads [list $kit fresh $kit aged $copy fresh $copy aged \
+                                                    $aged fresh $aged aged] {fresh aged}]
+} -error "*Undac 9123: check_undac_reads found 2 problems:\n  instance flop (sg13g2_dfrbp_1): the input\
+          capacitances of undac_typ_1p20V_25C_copy equal those of undac_typ_1p20V_25C_aged10y,*\n  instance\
+          latch (sg13g2_dllrq_1): the input capacitances of undac_typ_1p20V_25C_copy equal*"
 
 # parasitics
 test spef_fresh_only_fails {
@@ -473,19 +584,141 @@ test parser_one_part {string match "Undac 9125:*lacks a section*" [parsed $outpu
 test parser_empty    {string match "Undac 9125:*lacks a section*" [parsed $output empty]} 1
 
 # ------------------------------------------------------------------
+# Corner of the Undac library
+# ------------------------------------------------------------------
+set slow [::undac::kit::liberty_path slow_1p08V_125C]
+set typical_aged "undac_typ_1p20V_25C_aged10y (typ_1p20V_25C: process 1, 1.2 V, 25 C)"
+set typical_fresh "undac_typ_1p20V_25C_fresh (typ_1p20V_25C: process 1, 1.2 V, 25 C)"
+set slow_kit "sg13g2_stdcell_slow_1p08V_125C (slow_1p08V_125C: process 1, 1.08 V, 125 C)"
+
+# one corner, both orders
+test slow_kit_then_typical_fails {
+    rejected slow_then_typical [reads [list $slow $aged]]
+} -error "*Undac 9126: check_undac_reads found 1 problem:\n  corner default: $typical_aged is read\
+          beside $slow_kit; read the Undac library of the kit's corner."
+test typical_then_slow_kit_fails {
+    rejected typical_then_slow [reads [list $aged $slow]]
+} -error "*Undac 9121: check_undac_reads found 3 problems:\n  instance flop (sg13g2_dfrbp_1) is named by\
+          undac_typ_1p20V_25C_aged10y, which is read before sg13g2_stdcell_slow_1p08V_125C;*\n  corner\
+          default: $typical_aged is read beside $slow_kit; read the Undac library of the kit's corner."
+
+# two corners, the slow kit in either, read first or last
+test slow_kit_in_aged_fails {
+    rejected slow_in_aged [corner_reads [list $kit fresh $fresh fresh $slow aged $aged aged] {fresh aged}]
+} -error "*Undac 9126: check_undac_reads found 1 problem:\n  corner aged: $typical_aged is read beside\
+          $slow_kit; read the Undac library of the kit's corner."
+test slow_kit_in_aged_read_first_fails {
+    rejected slow_in_aged_first [corner_reads [list $slow aged $aged aged $kit fresh $fresh fresh] {fresh aged}]
+} -error "*Undac 9126: check_undac_reads found 1 problem:\n  corner aged: $typical_aged is read beside\
+          $slow_kit; read the Undac library of the kit's corner."
+test slow_kit_in_fresh_fails {
+    rejected slow_in_fresh [corner_reads [list $slow fresh $fresh fresh $kit aged $aged aged] {fresh aged}]
+} -error "*Undac 9126: check_undac_reads found 1 problem:\n  corner fresh: $typical_fresh is read beside\
+          $slow_kit; read the Undac library of the kit's corner."
+test slow_kit_in_both_fails {
+    rejected slow_in_both [corner_reads [list $slow fresh $slow aged $aged fresh $aged aged] {fresh aged}]
+} -error "*Undac 9126: check_undac_reads found 1 problem:\n  corners fresh, aged: $typical_aged is read\
+          beside $slow_kit; read the Undac library of the kit's corner."
+
+# Without another kit cell in the design the kit library of a corner is
+# not seen. Kit libraries of one corner pass, of two corners fail.
+test kit_unseen_one_corner_passes {
+    lassign [run_sta unseen_typical [corner_reads [list $kit fresh $fresh fresh $kit aged $aged aged] {} \
+                                         usage_latch]] status output
+    list $status [regexp -line {^Corner aged: sg13g2_dllrq_1 timed with undac_typ_1p20V_25C_aged10y, the kit library of the corner not seen$} $output]
+} {0 1}
+test kit_unseen_two_corners_fails {
+    rejected unseen_slow [corner_reads [list $kit fresh $fresh fresh $slow aged $aged aged] {} usage_latch]
+} -error "*Undac 9126: check_undac_reads found 2 problems:\n  corner fresh: $typical_fresh times its\
+          cells, and $slow_kit defines them too. The design has no instance of a kit cell that the check\
+          can follow, so it cannot tell which kit library is read into the corner.\n  corner aged:\
+          $typical_aged times its cells, and $slow_kit defines them too.*"
+
+# Kit cells whose libraries have equal capacitances do not show the
+# kit library of a corner.
+set kit_copy [edited $kit kit_copy.lib {sg13g2_stdcell_typ_1p20V_25C sg13g2_copy_typ_1p20V_25C}]
+test kit_copies_not_told_apart {
+    lassign [run_sta kit_copies [corner_reads [list $kit fresh $fresh fresh $kit_copy aged $aged aged] \
+                                     {fresh aged}]] status output
+    list $status [regexp -line {^Corner aged: sg13g2_dfrbp_1, sg13g2_dllrq_1 timed with undac_typ_1p20V_25C_aged10y, the kit library of the corner not seen$} $output]
+} {0 1}
+
+# operating conditions of the Undac library
+set undac_no_default [edited $aged undac_no_default.lib \
+                          [list "  default_operating_conditions : undac_typ_1p20V_25C_aged10y;\n" ""]]
+test undac_without_conditions_fails {
+    rejected undac_no_default [reads [list $kit $undac_no_default]]
+} -error "*Undac 9126: check_undac_reads found 1 problem:\n  undac_typ_1p20V_25C_aged10y has no default\
+          operating_conditions, so its corner cannot be compared with the kit's."
+set undac_garbled [edited $aged undac_garbled.lib {"    voltage : 1.2;" "    voltage : 1.2x;"}]
+test undac_garbled_voltage_fails {
+    rejected undac_garbled [reads [list $kit $undac_garbled]]
+} -error "*Undac 9126: check_undac_reads found 1 problem:\n  the default operating_conditions of\
+          undac_typ_1p20V_25C_aged10y (typ_1p20V_25C: process 1, 0 V, 25 C) do not match the corner of its\
+          name (1.2 V, 25 C)."
+set undac_within [edited $aged undac_within.lib {"    voltage : 1.2;" "    voltage : 1.2009;"}]
+test undac_voltage_within_limit_passes {
+    lindex [run_sta undac_within [reads [list $kit $undac_within]]] 0
+} 0
+set undac_past [edited $aged undac_past.lib {"    voltage : 1.2;" "    voltage : 1.2011;"}]
+test undac_voltage_past_limit_fails {
+    rejected undac_past [reads [list $kit $undac_past]]
+} -error "*Undac 9126:*of undac_typ_1p20V_25C_aged10y (typ_1p20V_25C: process 1, 1.2011 V, 25 C) do not\
+          match the corner of its name (1.2 V, 25 C)."
+set nameless [edited $aged undac_mine.lib {undac_typ_1p20V_25C_aged10y undac_mine_aged10y}]
+test undac_name_without_corner_fails {
+    rejected undac_nameless [reads [list $kit $nameless]]
+} -error "*Undac 9126: check_undac_reads found 1 problem:\n  the name of undac_mine_aged10y holds none of\
+          the kit's corners (typ_1p20V_25C, *), so its corner cannot be compared with the kit's."
+
+# operating conditions of the kit's Liberty
+set kit_no_default [edited $kit kit_no_default.lib \
+                        [list "  default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;\n" ""]]
+test kit_without_conditions_fails {
+    rejected kit_no_default [reads [list $kit_no_default $aged]]
+} -error "*Undac 9126: check_undac_reads found 1 problem:\n  corner default: sg13g2_stdcell_typ_1p20V_25C\
+          has no default operating_conditions, so the corner of undac_typ_1p20V_25C_aged10y read beside it\
+          cannot be compared."
+foreach {name from to} {
+    temperature "    temperature : 25;" 25.009
+    process     "    process : 1;"      1.0009
+} {
+    set within [edited $kit kit_${name}_within.lib [list $from "[lindex $from 0] : $to;"]]
+    test kit_${name}_within_limit_passes {
+        lindex [run_sta kit_${name}_within [reads [list $within $aged]]] 0
+    } 0
+}
+set past [edited $kit kit_temperature_past.lib {"    temperature : 25;" "    temperature : 25.011;"}]
+test kit_temperature_past_limit_fails {
+    rejected kit_temperature_past [reads [list $past $aged]]
+} -error "*Undac 9126:*corner default: $typical_aged is read beside sg13g2_stdcell_typ_1p20V_25C\
+          (typ_1p20V_25C: process 1, 1.2 V, 25.011 C);*"
+set past [edited $kit kit_process_past.lib {"    process : 1;" "    process : 1.0011;"}]
+test kit_process_past_limit_fails {
+    rejected kit_process_past [reads [list $past $aged]]
+} -error "*Undac 9126:*corner default: $typical_aged is read beside sg13g2_stdcell_typ_1p20V_25C\
+          (typ_1p20V_25C: process 1.0011, 1.2 V, 25 C);*"
+
+# A second file under the kit's library name is named with its file.
+test same_name_named_with_file {
+    rejected same_name [reads [list $kit $past $aged]]
+} -error "*Undac 9126: check_undac_reads found 1 problem:\n  corner default: $typical_aged is read beside\
+          sg13g2_stdcell_typ_1p20V_25C ($past) (typ_1p20V_25C: process 1.0011, 1.2 V, 25 C);*"
+
+# ------------------------------------------------------------------
 # Withheld arcs
 # ------------------------------------------------------------------
 # The RESET_B recovery of sg13g2_dllrq_1 is withheld from the typical
 # libraries. Alone, the Undac library leaves the path unconstrained;
 # after the kit's Liberty, the kit's table times it.
-proc recovery {name reads} {
+proc recovery {name reads {options -unconstrained}} {
     variable cases
     set text ""
     foreach path $reads {
         append text "read_liberty {$path}\n"
     }
     append text "read_verilog {$cases/usage_latch.v}\nlink_design usage_latch\nread_sdc {$cases/usage_latch.sdc}\n"
-    append text "report_checks -to latch/RESET_B -unconstrained -digits 6\n"
+    append text "report_checks -to latch/RESET_B $options -digits 6\n"
     run_sta $name $text
 }
 set withheld [lmap entry [dict keys [dict get [::undac::cell::get sg13g2_dllrq_1] withheld]] {
@@ -493,6 +726,7 @@ set withheld [lmap entry [dict keys [dict get [::undac::cell::get sg13g2_dllrq_1
     list $related $pin [dict get {recovery_rising recovery removal_rising removal min_pulse_width width} $type]
 }]
 lassign [recovery undac_alone [list $aged]] alone_status alone
+lassign [recovery undac_alone_plain [list $aged] {}] plain_status plain
 lassign [recovery kit_then_undac [list $kit $aged]] mixed_status mixed
 lassign [recovery kit_alone [list $kit]] kit_status kit_only
 
@@ -502,6 +736,9 @@ test withheld_recovery_listed {
 test undac_alone_unconstrained {
     list $alone_status [string match "*(Path is unconstrained)*" $alone] [string match "*recovery*" $alone]
 } {0 1 0}
+test undac_alone_plain_no_paths {
+    list $plain_status [string trim $plain] [string match "*recovery*" $plain]
+} {0 {No paths found.} 0}
 test kit_then_undac_unpaired_are_withheld {
     list $mixed_status [unpaired $mixed sg13g2_dllrq_1]
 } [list 0 [lsort -unique $withheld]]
