@@ -128,9 +128,11 @@ typ_1p20V_25C libraries withhold.
    * - Read
      - Withheld arc
    * - Undac Liberty alone
-     - The arc does not exist, so its check is gone. ``report_checks``
-       reports the path to the pin as "(Path is unconstrained)", and no
-       check is reported as violated.
+     - The arc does not exist, so its check is gone and no check is
+       reported as violated. ``report_checks -to latch/RESET_B`` prints
+       "No paths found.", and ``report_checks -to latch/RESET_B
+       -unconstrained`` reports the path to the pin as "(Path is
+       unconstrained)".
    * - kit's Liberty, then Undac
      - Warning 1111 names the arc ("timing group recovery not found"),
        and the check is timed with the kit's fresh table (0.020103 ns
@@ -150,14 +152,20 @@ also warns the other way (design review finding DR16).
 ``check_undac_reads`` takes no arguments. After the libraries are read
 and the design is linked, it fails for every instance of a cell that an
 Undac library (name starting with ``undac_``) defines and whose tables
-would come from another library, and for parasitics read into one corner
-and not another. The Tcl commands of OpenSTA 3.1.0 give no list of the
-libraries read into a corner (a corner is only a name in Tcl), so the
-check cannot see which library was read into which corner. It works from the read order of all
-libraries (``sta::liberty_library_iterator``) and from the input pin
-capacitances that OpenSTA gives for the linked cell in each corner,
-which come from the cell that times the corner. The rules are given in
-the table below.
+would come from another library, for an Undac library of another corner
+than the kit's Liberty beside it, for an instance without a Liberty
+cell, and for parasitics read into one corner and not another.
+
+The Tcl commands of OpenSTA 3.1.0 give no list of the libraries read
+into a corner (a corner is only a name in Tcl), so the check cannot see
+which library was read into which corner. It works from the read order
+of all libraries (``sta::liberty_library_iterator``) and from the input
+pin capacitances that OpenSTA gives for the linked cell in each corner,
+which come from the cell that times the corner. OpenSTA keeps a library
+object for every read of a file, with the same library name and file
+name, so a file read into several corners is taken as one library, the
+first read standing for the others. The rules are given in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -179,16 +187,85 @@ the table below.
    * - 9123
      - Where they do, no other library that defines the cell may have the
        same capacitances, because the check could not tell the two apart.
+       Two such libraries are reported once for each instance.
    * - 9124
      - With two or more corners, ``report_parasitic_annotation`` must
        report the same drivers without parasitics in every corner.
    * - 9125
      - The report of ``report_parasitic_annotation`` must be read in full.
+   * - 9126
+     - Every Undac library that defines a cell of the design must have
+       default operating conditions that match the corner in its name, and
+       the corner of every kit library read beside it (section 5.1).
+   * - 9127
+     - Every instance must have a Liberty cell. A cell that no library
+       defines is linked as a black box, which OpenSTA times as nothing.
+
+The problems of 9121 to 9123 are given once for each instance, those of
+9126 once for each pair of libraries with the corners where they meet,
+and those of 9127 once for each cell with its first three instances.
+The error number is that of the first problem.
+
+5.1 Corner rule
+---------------
+
+The corner of a library is taken from two places. The first is its
+default ``operating_conditions`` as OpenSTA gives them (process, voltage
+and temperature). The second is the name of one of the six corners of
+the kit (typ_1p20V_25C, for example) where the library name holds one.
+An Undac library must hold a corner in its name, and its voltage and
+temperature must match that corner. A kit library read beside it must
+have the same process, voltage and temperature, and the same corner in
+its name where the name holds one. Values agree within the limits of the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Largest difference
+   * - process
+     - 0.001
+   * - voltage
+     - 0.001 V
+   * - temperature
+     - 0.01 C
+
+A kit library is read beside an Undac library when it defines the same
+cell and is read into the corner where the Undac library times the
+cell. With one corner every library is read into it, so every kit
+library that defines the cell is compared, in either read order. With
+two or more corners, the kit library of a corner is the one whose
+capacitances OpenSTA gives in that corner for the instances of kit cells
+that no Undac library defines. When the design has no such instance, or
+their libraries have equal capacitances, every kit library that defines
+the cell is taken, and the check fails where one of them is of another
+corner, because it cannot tell which is read into the corner.
+
+5.2 Report
+----------
 
 When it passes, the check prints the Undac libraries, the number of
-instances of their cells and the corners. It passes a design without
-Undac cells and a run without an Undac library, and says so. Its limits
-follow from the signals it has:
+instances of their cells and the corners. For every corner it then names
+the library that times the Undac cells of the design, and the kit
+libraries beside it. The example below is the report of the recipe of
+section 3 without its read of the fresh library.
+
+.. code-block:: text
+
+   Corner fresh: sg13g2_dfrbp_1, sg13g2_dllrq_1 timed with sg13g2_stdcell_typ_1p20V_25C, no Undac library
+   Corner aged: sg13g2_dfrbp_1, sg13g2_dllrq_1 timed with undac_typ_1p20V_25C_aged10y beside sg13g2_stdcell_typ_1p20V_25C
+
+An Undac library read into one corner of two passes and is named this
+way, because a fresh corner timed with the kit's Liberty against an aged
+corner is a read that the user can mean. The check passes a design
+without Undac cells and a run without an Undac library, and says so.
+
+5.3 Limits
+----------
+
+The limits of the check follow from the signals it has:
 
 - An Undac library read into several corners passes when it times the
   cell in one of them.
@@ -199,6 +276,17 @@ follow from the signals it has:
 - With two or more corners and without the kit's Liberty, an Undac
   library read first is not checked against the other Undac libraries
   that define its cells.
+- The corner rule reads no ``nom_process``, ``nom_voltage`` or
+  ``nom_temperature`` and no header comment, because OpenSTA gives them
+  no Tcl access. The kit's process is 1 in every corner, so the process
+  corner is told by the voltage, the temperature and the name.
+- OpenSTA reads a missing or unparsed operating condition as 0 without a
+  message. Such a value fails only where it differs from the corner of
+  the name or from the other library.
+- With two or more corners, a kit library read into a corner but hidden
+  there by a later kit library of the same cells is not compared.
+- A black box fails whatever its cell, also a macro whose Liberty is not
+  read.
 - Withheld arcs are not checked. Warning 1111 is the sign of them.
 - Parasitics are compared by which drivers are annotated, not by value.
 

@@ -32,7 +32,7 @@ The device model is also available as OpenSTA commands once the package is loade
 | write_aged_netlist | writes the fresh or aged subcircuits of cells, corners and conditions, at the default or given probabilities |
 | characterize_cells | runs the sessions of cells, corners and conditions, at the default or given probabilities   |
 | write_aged_liberty | writes the Liberty of a corner and one or more conditions from the results, and prints the withheld arcs |
-| check_undac_reads  | fails where an Undac library's tables do not time its cells in a design, or parasitics miss a corner |
+| check_undac_reads  | fails where an Undac library's tables do not time its cells in a design or are of another corner than the kit's, where an instance has no Liberty cell, or where parasitics miss a corner |
 
 A condition is `fresh`, `agedNy` (N years at 125 C at the nominal supply of the corner's domain, 1.20 V for the 1.08, 1.20 and 1.32 V corners and 1.50 V for the 1.35, 1.50 and 1.65 V ones, with the default probabilities), or a label of the user's own (lower-case letters, digits and underscores), which takes the mission of `set_nbti_mission` and the probabilities given with `-probabilities`. The first run under a label binds it to its mission, model parameters and probabilities in the build folder (`build/conditions/`), and a second definition under the same label and domain is refused with a message that names both. Every written library states in its header the mission, the model parameters, the probabilities of each cell and the arcs that it withholds, with their reasons. The aged tables hold at those probabilities and are not a bound for other ones.
 
