@@ -534,9 +534,14 @@ of the written pulse width found its 6 points within the bound.
 
 A library is written from the results files of its cells at one corner
 and condition, and every cell's stored settings must be the binding of
-that condition under the root. Its first line names the run (``-run``),
-and its second holds the digest of the netlists, cell descriptions,
-session deck template and kit model files that made the tables. A ruled
+that condition under the root. Its first line names the run. That is
+the ``-run`` text when one is given, and otherwise the commands that made
+the results, built from the settings stored with them: ``set_nbti_model``
+and ``set_nbti_mission`` where those settings differ from a new
+session's, then ``characterize_cells`` with ``-probabilities`` for the
+pins whose probability differs from the description's default. The
+second line holds the digest of the netlists, cell descriptions, session
+deck template and kit model files that made the tables. A ruled
 comment follows, and it is taken from the results files alone, never from
 the settings in force when the library is written. The lines of that
 comment are given below.
@@ -556,14 +561,17 @@ comment are given below.
    * - stress years, stress supply, stress temperature
      - the stored mission of an aged condition
    * - model
-     - A, B and every model constant that differs from its default; when A
-       and B are the example file's, a line says that they are
-       illustrative and not fitted to SG13G2 silicon
+     - A, B and every model constant that differs from its default, each
+       with its unit; when A and B are the example file's, a line says
+       that they are illustrative and not fitted to SG13G2 silicon
    * - probabilities
      - the signal probability of each input pin, one line per cell
    * - withheld arcs
      - a table of cell, pin, related pin, timing type and the reason from
-       the cell description, or a line saying that no arc is withheld
+       the cell description, or a line saying that no arc is withheld.
+       The reasons were measured on fresh and aged10y at typ_1p20V_25C
+       with the example model, so a library of any other corner,
+       condition or model says so above the table
 
 A withheld arc has no timing group in the file, so its check is absent
 wherever the library is read alone, and ``write_aged_liberty`` prints

@@ -665,7 +665,7 @@ namespace eval ::test_liberty {
     foreach {case_name changes model_line} {
         a_differs      {A 801}          {A 801 um^-2, B 300 um^-2}
         b_differs      {B 299}          {A 800 um^-2, B 299 um^-2}
-        constant_set   {Ea 0.12 V0 1.1} {A 800 um^-2, B 300 um^-2, Ea 0.12, V0 1.1}
+        constant_set   {Ea 0.12 V0 1.1} {A 800 um^-2, B 300 um^-2, Ea 0.12 eV, V0 1.1 V}
     } {
         set other [file join $about_root $case_name]
         ::undac::flow::set_parameters [dict merge $saved_parameters $changes]
@@ -784,6 +784,335 @@ namespace eval ::test_liberty {
     test withheld_reason_not_written {file exists [file join $withheld_root marked.lib]} 0
 
     # ------------------------------------------------------------------
+    # Model units
+    # ------------------------------------------------------------------
+    set changed_constants {tc_min 2e-6 tc_max 2e12 te_min 2e-3 te_max 2e15 Ea 0.12 Ew 0.25 Eg 1.1
+                           EF_s0 0.2 EF_r 0.8 beta 0.3 V0 1.1}
+    test model_units_every_constant {
+        ::undac::flow::model_text [::undac::model::parameters [dict merge {A 800 B 300} $changed_constants]]
+    } {A 800 um^-2, B 300 um^-2, tc_min 2e-6 s, tc_max 2e12 s, te_min 2e-3 s, te_max 2e15 s, Ea 0.12 eV,\
+       Ew 0.25 eV, Eg 1.1 eV, EF_s0 0.2 eV, EF_r 0.8 eV, beta 0.3 eV/V, V0 1.1 V}
+    test model_units_default_spelt {
+        ::undac::flow::model_text [::undac::model::parameters {A 800 B 300 Ea 0.100 V0 1.2}]
+    } {A 800 um^-2, B 300 um^-2}
+    test model_units_just_past_default {
+        ::undac::flow::model_text [::undac::model::parameters {A 800 B 300 Ea 0.1000001}]
+    } {A 800 um^-2, B 300 um^-2, Ea 0.1000001 eV}
+    test model_units_no_A {
+        ::undac::flow::model_text [dict remove [::undac::model::parameters {A 800 B 300}] A]
+    } -error "undac: model parameters '*' have no A"
+    test model_units_garbled {::undac::flow::model_text "A \{800"} \
+        -error "undac: model parameters 'A \{800' are not key value pairs"
+    test model_units_table_without_unit {
+        set kept $::undac::sta::parameter_table
+        set ::undac::sta::parameter_table {}
+        foreach {symbol unit meaning} $kept {
+            if {$symbol ne "Ea"} {
+                lappend ::undac::sta::parameter_table $symbol $unit $meaning
+            }
+        }
+        set code [catch {::undac::flow::model_text [::undac::model::parameters {A 800 B 300 Ea 0.12}]} message]
+        set ::undac::sta::parameter_table $kept
+        list $code $message
+    } {1 {undac: model parameter Ea has no unit in the parameter table}}
+
+    # ------------------------------------------------------------------
+    # Header comment: where the withheld reasons were measured
+    # ------------------------------------------------------------------
+    # Results of the latch, and of the flip-flop without withheld arcs,
+    # saved under settings in force only for the save: model constants
+    # laid over the example, a mission, and probabilities of the cell.
+    proc saved_under {root name corner condition changes mission chances} {
+        set kept [::undac::flow::parameters]
+        ::undac::flow::set_parameters [dict merge $kept $changes]
+        ::undac::flow::set_mission $mission
+        if {$chances ne ""} {
+            ::undac::flow::set_probabilities $name $chances
+        }
+        set code [catch {
+            if {$name eq "sg13g2_dfrbp_1"} {
+                set results [synthetic $name $corner $condition]
+            } else {
+                set results [described $name $corner $condition {}]
+            }
+            save $root $name $corner $condition $results
+        } message options]
+        ::undac::flow::set_parameters $kept
+        set ::undac::flow::mission ""
+        dict unset ::undac::flow::probabilities $name
+        return -options $options $message
+    }
+
+    # Lines between the withheld line and the table, and their sentence.
+    proc sentence_lines {header} {
+        set lines [split $header \n]
+        set first [lsearch -exact $lines "   Withheld arcs: run in the sessions, but left out of this file."]
+        if {$first < 0} {
+            return [list "no withheld line"]
+        }
+        set last [lsearch -exact -start $first $lines ""]
+        lrange $lines [expr {$first + 1}] [expr {$last - 1}]
+    }
+
+    proc searched_sentence {header} {
+        string trim [regsub -all {\s+} [join [sentence_lines $header] " "] " "]
+    }
+
+    variable searched_root [file join $root searched]
+    set searched_out [file join $searched_root out]
+    foreach {case_name case_corner condition changes mission chances} {
+        typ_fresh     typ_1p20V_25C fresh   {}       {}         {}
+        typ_aged      typ_1p20V_25C aged10y {}       {}         {}
+        own_label     typ_1p20V_25C d_high  {Ea 0.12} {years 10} {D 1}
+        other_corner  typ_1p50V_25C fresh   {}       {}         {}
+        other_aged    typ_1p20V_25C aged5y  {}       {}         {}
+        other_a       typ_1p20V_25C aged10y {A 900}  {}         {}
+        other_ea      typ_1p20V_25C aged10y {Ea 0.11} {}        {}
+    } {
+        set case_root [file join $searched_root $case_name]
+        saved_under $case_root $latch $case_corner $condition $changes $mission $chances
+        set searched_header($case_name) [header_of [::undac::liberty::write $case_corner $condition [list $latch] \
+            $case_root [file join $case_root undac_${case_corner}_$condition.lib] "searched test"]]
+    }
+    set sentence "The reasons give the errors measured on fresh and aged10y at typ_1p20V_25C with the example\
+                  model. The tables of this file (%s) were not checked for them, and the same arcs are left\
+                  out of it."
+    foreach {case_name expected} [list \
+        typ_fresh    "" \
+        typ_aged     "" \
+        own_label    [format $sentence "d_high at typ_1p20V_25C"] \
+        other_corner [format $sentence "fresh at typ_1p50V_25C"] \
+        other_aged   [format $sentence "aged5y at typ_1p20V_25C"] \
+        other_a      [format $sentence "aged10y at typ_1p20V_25C under the model above"] \
+        other_ea     [format $sentence "aged10y at typ_1p20V_25C under the model above"]] {
+        test searched_$case_name {searched_sentence $searched_header($case_name)} $expected
+    }
+    test searched_own_label_rows {
+        list [header_row $searched_header(own_label) model] [header_row $searched_header(own_label) probabilities] \
+            [llength [withheld_rows $searched_header(own_label)]]
+    } [list {A 800 um^-2, B 300 um^-2, Ea 0.12 eV} "$latch: D 1.0, GATE 0.5" 2]
+    test searched_typ_rows_kept {
+        expr {[withheld_rows $searched_header(typ_aged)] eq [withheld_rows $latch_header]}
+    } 1
+    test searched_lines_width {
+        set lines [sentence_lines $searched_header(other_a)]
+        expr {[llength $lines] >= 2 && [tcl::mathfunc::max {*}[lmap line $lines {string length $line}]] <= 76}
+    } 1
+    test searched_no_withheld {
+        set case_root [file join $searched_root flop]
+        saved_under $case_root $cell $corner d_high {Ea 0.12} {years 10} {D 1}
+        set header [header_of [::undac::liberty::write $corner d_high [list $cell] $case_root \
+                                   [file join $case_root out.lib] "searched test"]]
+        list [regexp {were not checked} $header] [regexp {No arc is withheld} $header]
+    } {0 1}
+
+    # ------------------------------------------------------------------
+    # First comment: the commands that made the results
+    # ------------------------------------------------------------------
+    # The latch fresh, aged10y, d_high (Ea 0.12, D held high) and d_same
+    # (the same settings), and the flip-flop at d_high with its default
+    # probabilities.
+    variable made_root [file join $root made]
+    saved_under $made_root $latch $corner fresh {} {} {}
+    saved_under $made_root $latch $corner aged10y {} {} {}
+    saved_under $made_root $latch $corner d_high {Ea 0.12} {years 10} {D 1}
+    saved_under $made_root $latch $corner d_same {Ea 0.12} {years 10} {D 1}
+    saved_under $made_root $cell $corner fresh {} {} {}
+    saved_under $made_root $cell $corner d_high {Ea 0.12} {years 10} {}
+
+    proc made {cells conditions} {
+        variable corner
+        variable made_root
+        ::undac::liberty::run_text $cells $corner $conditions $made_root
+    }
+
+    set own_settings "set_nbti_model -A 800 -B 300 -Ea 0.12; set_nbti_mission -years 10 -vdd 1.20 -temperature 125.0"
+    set example_settings "set_nbti_model -A 800 -B 300 -Ea 0.10; set_nbti_mission"
+    set at "-corners $corner"
+    set under "-root $made_root"
+    foreach {case_name cells conditions expected} [list \
+        pair          $latch           {fresh aged10y} "characterize_cells -cells $latch $at -conditions {fresh aged10y} $under" \
+        fresh_alone   $latch           fresh           "characterize_cells -cells $latch $at -conditions fresh $under" \
+        own_label     $latch           d_high          "$own_settings; characterize_cells -cells $latch $at -conditions d_high\
+                                                        -probabilities {D 1.0} $under" \
+        own_then_aged $latch           {d_high aged10y} "$own_settings; characterize_cells -cells $latch $at -conditions d_high\
+                                                        -probabilities {D 1.0} $under; $example_settings;\
+                                                        characterize_cells -cells $latch $at -conditions aged10y $under" \
+        aged_then_own $latch           {aged10y d_high} "characterize_cells -cells $latch $at -conditions aged10y $under;\
+                                                        $own_settings; characterize_cells -cells $latch $at\
+                                                        -conditions d_high -probabilities {D 1.0} $under" \
+        fresh_own     $latch           {fresh d_high}  "characterize_cells -cells $latch $at -conditions fresh $under;\
+                                                        $own_settings; characterize_cells -cells $latch $at\
+                                                        -conditions d_high -probabilities {D 1.0} $under" \
+        own_fresh     $latch           {d_high fresh}  "characterize_cells -cells $latch $at -conditions fresh $under;\
+                                                        $own_settings; characterize_cells -cells $latch $at\
+                                                        -conditions d_high -probabilities {D 1.0} $under" \
+        fresh_last    $latch           {d_high aged10y fresh} "$own_settings; characterize_cells -cells $latch $at\
+                                                        -conditions d_high -probabilities {D 1.0} $under;\
+                                                        $example_settings; characterize_cells -cells $latch $at\
+                                                        -conditions {aged10y fresh} $under" \
+        same_settings $latch           {d_high d_same} "$own_settings; characterize_cells -cells $latch $at\
+                                                        -conditions {d_high d_same} -probabilities {D 1.0} $under" \
+        latch_flop    [list $latch $cell] d_high       "$own_settings; characterize_cells -cells $latch $at\
+                                                        -conditions d_high -probabilities {D 1.0} $under;\
+                                                        characterize_cells -cells $cell $at -conditions d_high $under" \
+        flop_latch    [list $cell $latch] d_high       "$own_settings; characterize_cells -cells $cell $at\
+                                                        -conditions d_high $under; characterize_cells -cells $latch\
+                                                        $at -conditions d_high -probabilities {D 1.0} $under" \
+        flop_latch_fresh [list $cell $latch] {fresh d_high} "characterize_cells -cells {$cell $latch} $at -conditions fresh\
+                                                        $under; $own_settings; characterize_cells -cells $cell $at\
+                                                        -conditions d_high $under; characterize_cells -cells $latch\
+                                                        $at -conditions d_high -probabilities {D 1.0} $under"] {
+        test made_$case_name {made $cells $conditions} $expected
+    }
+    # names are checked before any results file is read
+    test made_unknown_label {made $latch {fresh Aged}} -error "undac: unknown condition 'Aged'*"
+    test made_repeated_label {made $latch {fresh fresh}} -error "undac: -conditions 'fresh fresh' repeats fresh"
+    test made_unknown_corner {
+        ::undac::liberty::run_text $latch nokit_corner fresh $made_root
+    } -error "undac: unknown corner 'nokit_corner'*"
+    test made_missing {made $latch {fresh d_other}} \
+        -error "undac: results file [::undac::characterise::results_path $made_root $corner d_other $latch] is missing"
+    test made_garbled_spec {
+        set path [::undac::characterise::results_path $made_root $corner d_same $latch]
+        file copy -force $path $path.keep
+        set results [::undac::characterise::load_results $path]
+        set meta [dict get $results meta]
+        dict set meta spec "\{label"
+        ::undac::characterise::save_results $path $meta [dict remove $results meta]
+        set code [catch {made $latch d_same} message]
+        file rename -force $path.keep $path
+        list $code $message
+    } [list 1 "undac: results file [::undac::characterise::results_path $made_root $corner d_same $latch] has a garbled\
+               spec '\{label'"]
+
+    # The text is run with stand-ins of the three commands, which call the
+    # flow procedures as the commands in undac/sta.tcl do, from the settings
+    # of a new session. Each condition and cell must come out with the
+    # settings stored with its results.
+    proc stand_in_model {args} {
+        set symbols [lmap {symbol unit meaning} $::undac::sta::parameter_table {set symbol}]
+        set values [dict create]
+        foreach {key value} $args {
+            if {[string range $key 1 end] ni $symbols} {
+                error "set_nbti_model: unknown option '$key'"
+            }
+            dict set values [string range $key 1 end] $value
+        }
+        ::undac::flow::set_parameters [dict merge [::undac::flow::parameters] $values]
+    }
+    proc stand_in_mission {args} {
+        set names {-years years -vdd vdd -temperature temp}
+        set mission [dict create]
+        foreach {key value} $args {
+            if {![dict exists $names $key]} {
+                error "set_nbti_mission: unknown option '$key'"
+            }
+            dict set mission [dict get $names $key] $value
+        }
+        ::undac::flow::set_mission $mission
+    }
+    proc stand_in_characterize {args} {
+        variable replayed
+        if {[llength $args] % 2} {
+            error "characterize_cells: options '$args' are not pairs"
+        }
+        set options [dict create -probabilities ""]
+        foreach {key value} $args {
+            if {$key ni {-cells -corners -conditions -probabilities -root}} {
+                error "characterize_cells: unknown option '$key'"
+            }
+            dict set options $key $value
+        }
+        foreach key {-cells -corners -conditions -root} {
+            if {![dict exists $options $key]} {
+                error "characterize_cells needs $key"
+            }
+        }
+        dict with options {}
+        ::undac::flow::with_probabilities ${-cells} ${-probabilities} {
+            foreach label ${-conditions} {
+                foreach one_corner ${-corners} {
+                    foreach one_cell ${-cells} {
+                        dict set replayed ${-root} $one_corner $label $one_cell \
+                            [::undac::flow::condition $one_cell $one_corner $label]
+                    }
+                }
+            }
+        }
+    }
+    proc replayed {text} {
+        variable replayed [dict create]
+        set kept [list $::undac::flow::parameters $::undac::flow::mission $::undac::flow::probabilities]
+        set ::undac::flow::parameters ""
+        set ::undac::flow::mission ""
+        set ::undac::flow::probabilities [dict create]
+        set replay [interp create]
+        foreach {command stand_in} {set_nbti_model stand_in_model set_nbti_mission stand_in_mission
+                                    characterize_cells stand_in_characterize} {
+            interp alias $replay $command {} [namespace current]::$stand_in
+        }
+        set code [catch {$replay eval $text} message options]
+        interp delete $replay
+        lassign $kept ::undac::flow::parameters ::undac::flow::mission ::undac::flow::probabilities
+        if {$code} {
+            return -options $options $message
+        }
+        return $replayed
+    }
+
+    # Condition and cell pairs whose replayed spec differs from the stored
+    # one, with CHANGES mapped into the text first.
+    proc replay_differences {cells conditions {changes {}}} {
+        variable corner
+        variable made_root
+        set replayed [replayed [string map $changes [made $cells $conditions]]]
+        set differences {}
+        foreach condition $conditions {
+            foreach name $cells {
+                set path [::undac::characterise::results_path $made_root $corner $condition $name]
+                set stored [dict get [::undac::characterise::load_results $path] meta spec]
+                if {![dict exists $replayed $made_root $corner $condition $name]
+                    || ![::undac::flow::same [dict get $replayed $made_root $corner $condition $name] $stored]} {
+                    lappend differences [list $condition $name]
+                }
+            }
+        }
+        return $differences
+    }
+    test made_replayed_latch {replay_differences $latch {fresh d_high aged10y d_same}} {}
+    test made_replayed_two_cells {replay_differences [list $cell $latch] {d_high fresh}} {}
+    test made_replayed_settings_back {
+        list [::undac::flow::same [::undac::flow::parameters] $saved_parameters] $::undac::flow::mission \
+            [dict exists $::undac::flow::probabilities $latch]
+    } {1 {} 0}
+    # a text that is not the commands fails
+    test made_replay_wrong_option {replayed "characterize_cells -cells $latch -conditions fresh -nokit 1"} \
+        -error "characterize_cells: unknown option '-nokit'"
+    test made_replay_needs_root {replayed "characterize_cells -cells $latch -corners $corner -conditions fresh"} \
+        -error "characterize_cells needs -root"
+    test made_replay_other_model {replay_differences $latch {fresh d_high} {{-Ea 0.12} {-Ea 0.13}}} \
+        [list [list d_high $latch]]
+    test made_replay_no_probabilities {
+        replay_differences [list $cell $latch] {d_high fresh} {{ -probabilities {D 1.0}} {}}
+    } [list [list d_high $latch]]
+    test made_replay_no_mission {
+        replay_differences $latch {aged10y d_high} {{set_nbti_mission -years 10 -vdd 1.20 -temperature 125.0; } {}}
+    } -error "*condition d_high is no agedNy label, so its years must be set*"
+
+    # write_aged_liberty without -run gives the same text
+    test made_sta_first_line {
+        set out [file join $made_root out]
+        lassign [::harness::run_sta $made_root made "[list lappend auto_path $::undac::root]\npackage require undac\n\
+                     write_aged_liberty -corner $corner -condition d_high -cells $latch -root {$made_root}\
+                     -folder {$out}"] status output
+        set handle [open [file join $out undac_${corner}_d_high.lib]]
+        set first [gets $handle]
+        close $handle
+        list $status $first
+    } [list 0 "/* undac_${corner}_d_high.lib : written by the undac Liberty writer from [made $latch d_high] */"]
+
+    # ------------------------------------------------------------------
     # Run text
     # ------------------------------------------------------------------
     variable run_out [file join $root run_text]
@@ -867,6 +1196,17 @@ namespace eval ::test_liberty {
     test kit_attributes_dfrbp_1 {
         ::undac::kit::cell_attributes sg13g2_dfrbp_1 $corner $six_fresh
     } {cell_footprint dfrbp}
+    # the committed libraries hold the same header comment
+    test committed_typ_headers {
+        lmap path [list $six_fresh $six_aged] {
+            expr {[header_of $path] eq [header_of [file join $::undac::root liberty $corner [file tail $path]]]}
+        }
+    } {1 1}
+    test committed_sample_headers {
+        lmap path [list $about_fresh $about_aged] {
+            expr {[header_of $path] eq [header_of [file join $::undac::root liberty sample [file tail $path]]]}
+        }
+    } {1 1}
     test six_withheld_listed {
         set listed [withheld_rows [header_of $six_aged]]
         list [llength $listed] [llength [::undac::liberty::withheld_arcs $six]]

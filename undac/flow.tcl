@@ -185,14 +185,32 @@ proc ::undac::flow::mission_text {mission} {
                 [dict get $mission vdd] [dict get $mission temp]]
 }
 
-# A and B, then every constant that differs from its default.
+# A and B, then every constant that differs from its default, each with
+# the unit of the parameter table.
 proc ::undac::flow::model_text {parameters} {
     set defaults [::undac::model::defaults]
-    set parts [list "A [dict get $parameters A] um^-2" "B [dict get $parameters B] um^-2"]
+    set units [dict create]
+    foreach {symbol unit meaning} $::undac::sta::parameter_table {
+        dict set units $symbol $unit
+    }
+    if {[catch {dict size $parameters}]} {
+        error "undac: model parameters '$parameters' are not key value pairs"
+    }
+    set keys {A B}
     dict for {key value} $parameters {
         if {[dict exists $defaults $key] && $value != [dict get $defaults $key]} {
-            lappend parts "$key $value"
+            lappend keys $key
         }
+    }
+    set parts {}
+    foreach key $keys {
+        if {![dict exists $parameters $key]} {
+            error "undac: model parameters '$parameters' have no $key"
+        }
+        if {![dict exists $units $key]} {
+            error "undac: model parameter $key has no unit in the parameter table"
+        }
+        lappend parts "$key [dict get $parameters $key] [dict get $units $key]"
     }
     return [join $parts ", "]
 }

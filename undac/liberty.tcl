@@ -9,6 +9,14 @@ namespace eval ::undac::liberty {
         pulse      undac_pulse
         passive    undac_passive
     }
+
+    # The errors in the withheld entries of the cell descriptions were
+    # measured by make library at this corner, on these conditions under
+    # the example model.
+    variable searched {
+        corner     typ_1p20V_25C
+        conditions {fresh aged10y}
+    }
 }
 
 proc ::undac::liberty::library_name {corner condition} {
@@ -64,6 +72,155 @@ proc ::undac::liberty::check_run {run} {
     if {[regexp {[\n\r]} $run]} {
         error "undac: -run '$run' holds a line break; give the run on one line"
     }
+}
+
+# ------------------------------------------------------------------
+# Run text
+# ------------------------------------------------------------------
+
+# The commands that made the results of CELLS at CORNER under ROOT, for
+# the first comment of libraries written without -run. Every results file
+# is checked as the writer checks it, and its stored settings are used.
+proc ::undac::liberty::run_text {cells corner conditions root} {
+    check_lists $cells [list $corner] $conditions
+    ::undac::corner $corner
+    foreach condition $conditions {
+        ::undac::flow::check_label $condition
+    }
+    set specs [dict create]
+    foreach condition $conditions {
+        foreach cell $cells {
+            set path [::undac::characterise::results_path $root $corner $condition $cell]
+            set meta [dict get [::undac::characterise::load_results $path] meta]
+            check_binding $path $root $cell $corner $condition $meta
+            check_settings $path $root $cell $corner $condition $meta
+            dict set specs $condition $cell [dict get $meta spec]
+        }
+    }
+    return [run_commands $cells $corner $conditions $root $specs]
+}
+
+# Commands from SPECS, condition to cell to stored spec. A new session
+# has the example model and no mission, so set_nbti_model and
+# set_nbti_mission are given only where the results need other settings,
+# and -probabilities only for pins away from the description's default.
+# Cells and conditions of equal settings share one characterize_cells.
+proc ::undac::liberty::run_commands {cells corner conditions root specs} {
+    set cells [lrange $cells 0 end]
+
+    # aged results by settings {parameters mission probabilities}
+    set groups {}
+    foreach condition $conditions {
+        if {$condition eq "fresh"} {
+            continue
+        }
+        foreach cell $cells {
+            set spec [dict get $specs $condition $cell]
+            set mission [expr {[regexp {^aged\d+(?:\.\d+)?y$} $condition] ? {} : [dict get $spec mission]}]
+            set defaults [::undac::duty::probabilities $cell]
+            set chosen {}
+            dict for {pin value} [dict get $spec probabilities] {
+                if {$value != [dict get $defaults $pin]} {
+                    lappend chosen $pin $value
+                }
+            }
+            set settings [list [dict get $spec parameters] $mission $chosen]
+            set index -1
+            for {set position 0} {$position < [llength $groups]} {incr position} {
+                if {[same_settings [lindex $groups $position 0] $settings]} {
+                    set index $position
+                    break
+                }
+            }
+            if {$index < 0} {
+                lappend groups [list $settings {}]
+                set index end
+            }
+            set members [lindex $groups $index 1]
+            dict lappend members $condition $cell
+            lset groups $index 1 $members
+        }
+    }
+
+    # Conditions of one group with the same cells share a call. fresh
+    # needs no settings, so it joins the first call of every cell without
+    # probabilities, or runs in a call of its own ahead of the others.
+    set fresh_placed [expr {"fresh" ni $conditions}]
+    set planned {}
+    foreach group $groups {
+        lassign $group settings members
+        set calls [dict create]
+        dict for {condition members_cells} $members {
+            dict lappend calls $members_cells $condition
+        }
+        set call_list {}
+        dict for {call_cells labels} $calls {
+            if {!$fresh_placed && $call_cells eq $cells && [lindex $settings 2] eq ""} {
+                set labels [lmap label $conditions {
+                    expr {$label eq "fresh" || $label in $labels ? $label : [continue]}
+                }]
+                set fresh_placed 1
+            }
+            lappend call_list [list $call_cells $labels]
+        }
+        lappend planned [list $settings $call_list]
+    }
+    if {!$fresh_placed} {
+        set planned [linsert $planned 0 [list {} [list [list $cells fresh]]]]
+    }
+
+    # model and mission ahead of each group's calls
+    set parameters [::undac::model::load_parameters $::undac::sta::example_file]
+    set mission {}
+    set defaults [::undac::model::defaults]
+    set commands {}
+    foreach plan $planned {
+        lassign $plan settings call_list
+        if {[llength $settings]} {
+            lassign $settings wanted_parameters wanted_mission chosen
+            if {![::undac::flow::same $wanted_parameters $parameters]} {
+                set command set_nbti_model
+                foreach {symbol unit meaning} $::undac::sta::parameter_table {
+                    set value [dict get $wanted_parameters $symbol]
+                    if {$symbol in {A B} || $value != [dict get $defaults $symbol]
+                        || $value != [dict get $parameters $symbol]} {
+                        lappend command -$symbol $value
+                    }
+                }
+                lappend commands $command
+                set parameters $wanted_parameters
+            }
+            if {![::undac::flow::same $wanted_mission $mission]} {
+                set command set_nbti_mission
+                if {[dict size $wanted_mission]} {
+                    lappend command -years [dict get $wanted_mission years] -vdd [dict get $wanted_mission vdd] \
+                        -temperature [dict get $wanted_mission temp]
+                }
+                lappend commands $command
+                set mission $wanted_mission
+            }
+        } else {
+            set chosen {}
+        }
+        foreach call $call_list {
+            lassign $call call_cells labels
+            set command [list characterize_cells -cells $call_cells -corners $corner -conditions $labels]
+            if {[llength $chosen]} {
+                lappend command -probabilities $chosen
+            }
+            lappend commands [list {*}$command -root $root]
+        }
+    }
+    return [join $commands "; "]
+}
+
+proc ::undac::liberty::same_settings {first second} {
+    foreach one $first other $second {
+        if {![::undac::flow::same $one $other]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # ------------------------------------------------------------------
@@ -469,7 +626,11 @@ proc ::undac::liberty::about_lines {name corner condition cells specs} {
     if {![llength $withheld]} {
         lappend lines "   No arc is withheld: every arc of the cell descriptions is written."
     } else {
-        lappend lines "   Withheld arcs: run in the sessions, but left out of this file." ""
+        lappend lines "   Withheld arcs: run in the sessions, but left out of this file."
+        foreach part [wrap [searched_text $corner $condition $spec] 73] {
+            lappend lines "   $part"
+        }
+        lappend lines ""
         set table [list [list cell pin "related pin" "timing type" reason]]
         foreach arc $withheld {
             lassign $arc cell key reason
@@ -504,6 +665,30 @@ proc ::undac::liberty::about_lines {name corner condition cells specs} {
         }
     }
     return $lines
+}
+
+# Where the withheld reasons come from, for a library of another corner
+# or condition than the searched ones, or of aged10y under another model.
+# Empty for the searched libraries, whose reasons name their condition.
+proc ::undac::liberty::searched_text {corner condition spec} {
+    variable searched
+    set searched_corner [dict get $searched corner]
+    set labels [dict get $searched conditions]
+    set differs ""
+    if {$corner ne $searched_corner || $condition ni $labels} {
+        set differs "$condition at $corner"
+    } elseif {$condition ne "fresh"} {
+        set example [::undac::model::load_parameters $::undac::sta::example_file]
+        if {![::undac::flow::same [dict get $spec parameters] $example]} {
+            set differs "$condition at $corner under the model above"
+        }
+    }
+    if {$differs eq ""} {
+        return ""
+    }
+    return "The reasons give the errors measured on [join $labels { and }] at $searched_corner with\
+            the example model. The tables of this file ($differs) were not checked for them, and\
+            the same arcs are left out of it."
 }
 
 # Whether A and B of PARAMETERS are those of the example file.

@@ -592,8 +592,10 @@ define_cmd_args "write_aged_liberty" {-corner corner -condition conditions -cell
 # is replaced until every library of the call has been made, and a fresh
 # and aged pair written together always comes from one call. A name is
 # fixed by the corner and condition, so -file (one condition only) just
-# chooses the folder. The arcs that the descriptions withhold are printed
-# after the libraries, as every library of the call leaves them out.
+# chooses the folder. Without -run the first comment gives the commands
+# that made the results, from the settings stored with them. The arcs
+# that the descriptions withhold are printed after the libraries, as
+# every library of the call leaves them out.
 proc write_aged_liberty { args } {
     set names {-corner -condition -cells -file -folder -root -run}
     set args [::undac::sta::whole_keys "write_aged_liberty" $args $names]
@@ -639,7 +641,13 @@ proc write_aged_liberty { args } {
     if {[info exists keys(-run)]} {
         set run $keys(-run)
     } else {
-        set run [list characterize_cells -cells $cells -corners $corner -conditions $conditions -root $root]
+        set run [::undac::sta::checked "write_aged_liberty" liberty {
+            foreach condition $conditions {
+                ::undac::flow::check_label $condition
+            }
+            ::undac::flow::check_folder $folder "the library"
+            ::undac::liberty::run_text $cells $corner $conditions $root
+        }]
     }
 
     set paths [::undac::sta::checked "write_aged_liberty" liberty {
