@@ -582,7 +582,8 @@ are ``dont_use``, so Yosys ``dfflibmap`` does not map onto them.
 
 A ``-run`` text that holds ``/*``, ``*/`` or a line break is refused
 before any file is read, and so is an output folder that cannot be made,
-with the part of its path that is a file or is not writable.
+with the part of its path that is a file, is not writable or cannot be
+entered.
 
 The committed typical library was characterised again for this header
 (``make library CORNER=typ_1p20V_25C`` at commit 893b045 on five cores

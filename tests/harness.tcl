@@ -101,4 +101,84 @@ proc ::harness::section {output start end} {
     return [string range $output [expr {$first + [string length $start]}] [expr {$last - 1}]]
 }
 
+# ------------------------------------------------------------------
+# Scripts run as user nobody
+# ------------------------------------------------------------------
+# Root passes every permission check, so a check of a folder that may
+# not be written runs as nobody. The checkout may lie under a folder
+# that only root can enter, so the scripts load a copy of the package
+# from a scratch folder under TMPDIR.
+
+proc ::harness::nobody_folder {name} {
+    set base /tmp
+    if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
+        set base $::env(TMPDIR)
+    }
+    set folder [file join $base undac_nobody_[pid]_$name]
+    file delete -force $folder
+    file mkdir [file join $folder package]
+    foreach part {undac cells} {
+        file copy [file join $::undac::root $part] [file join $folder package $part]
+    }
+    exec chmod -R a+rX $folder
+    return $folder
+}
+
+# Runs TEXT after loading the package copy in FOLDER as user nobody,
+# with setpriv or else runuser, and returns {exit_status output}. The
+# script prints the user id first, so a runner that did not switch to
+# nobody is an error and never a pass.
+proc ::harness::run_as_nobody {folder name text} {
+    set script [file join $folder $name.tcl]
+    set handle [open $script w]
+    puts $handle "puts \"uid \[exec id -u\]\""
+    puts $handle [list lappend auto_path [file join $folder package]]
+    puts $handle "package require undac"
+    puts $handle $text
+    close $handle
+    file attributes $script -permissions 0644
+
+    set runners {}
+    if {[auto_execok setpriv] ne ""} {
+        lappend runners {setpriv --reuid=65534 --regid=65534 --clear-groups}
+    }
+    if {[auto_execok runuser] ne ""} {
+        lappend runners {runuser -u nobody --}
+    }
+    if {![llength $runners]} {
+        error "neither setpriv nor runuser is found, so no script can run as user nobody"
+    }
+    set failures {}
+    foreach runner $runners {
+        set status 0
+        if {[catch {exec {*}$runner [info nameofexecutable] $script 2>@1} output options]} {
+            if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+                lappend failures "[lindex $runner 0]: $output"
+                continue
+            }
+            set status [lindex [dict get $options -errorcode] end]
+        }
+        regsub {\s*child process exited abnormally\s*$} $output {} output
+        set lines [split $output \n]
+        if {[lindex $lines 0] ne "uid 65534"} {
+            lappend failures "[lindex $runner 0]: $output"
+            continue
+        }
+        return [list $status [join [lrange $lines 1 end] \n]]
+    }
+    error "no runner ran $script as user nobody ([join $failures {; }])"
+}
+
+# Result of COMMAND run as nobody, or its error raised again.
+proc ::harness::nobody_eval {folder name command} {
+    set text "set code \[catch [list $command] result\]\nputs \[list @@ \$code \$result\]"
+    lassign [run_as_nobody $folder $name $text] status output
+    set start [string first "@@ " $output]
+    if {$status != 0 || $start < 0 || [catch {llength [string range $output $start end]} count] || $count != 3} {
+        error "the script $name did not finish as user nobody (exit $status): $output"
+    }
+    lassign [string range $output $start end] mark code result
+    return -code [expr {$code == 1 ? "error" : "ok"}] $result
+}
+
 namespace eval ::harness { namespace export test }

@@ -325,3 +325,63 @@ namespace eval ::test_flow {
     test free_cpu_least {::undac::flow::free_cpu {4 5} {4 5 4}} 5
     test free_cpu_least_order {::undac::flow::free_cpu {4 5} {5 4 5}} 4
 }
+
+# ------------------------------------------------------------------
+# Folder checks
+# ------------------------------------------------------------------
+# Root may write into any folder, so the checks of a folder that may not
+# be written run as user nobody: locked may be entered but not written,
+# blind may be written but not entered, open allows both.
+namespace eval ::test_flow {
+    variable scratch [::harness::nobody_folder flow]
+    foreach {name mode} {locked 0555 blind 0666 open 0777} {
+        file mkdir [file join $scratch $name]
+        file attributes [file join $scratch $name] -permissions $mode
+    }
+    close [open [file join $scratch plain] w]
+
+    proc nobody {name command} {
+        variable scratch
+        ::harness::nobody_eval $scratch $name $command
+    }
+
+    test folder_as_nobody {nobody uid {exec id -u}} 65534
+    test folder_locked_below {
+        nobody locked_below [list ::undac::flow::check_folder [file join $scratch locked sub] "-root"]
+    } -error "undac: cannot make the folder [file join $scratch locked sub] for -root, because\
+              [file join $scratch locked] is not writable"
+    test folder_locked_deep {
+        nobody locked_deep [list ::undac::flow::check_folder [file join $scratch locked a b] "-root"]
+    } -error "*folder [file join $scratch locked a b] for -root, because [file join $scratch locked] is not writable"
+    test folder_locked_itself {
+        nobody locked_itself [list ::undac::flow::check_folder [file join $scratch locked] "-root"]
+    } -error "undac: cannot make the folder [file join $scratch locked] for -root, because\
+              [file join $scratch locked] is not writable"
+    test folder_blind_below {
+        nobody blind_below [list ::undac::flow::check_folder [file join $scratch blind sub] "-root"]
+    } -error "undac: cannot make the folder [file join $scratch blind sub] for -root, because\
+              [file join $scratch blind] cannot be entered"
+    test folder_open_below {
+        nobody open_below [list ::undac::flow::check_folder [file join $scratch open sub] "-root"]
+    } {}
+    test folder_locked_as_root {::undac::flow::check_folder [file join $scratch locked sub] "-root"} {}
+
+    # a request is refused before anything is written
+    test folder_locked_request {
+        nobody locked_request [list ::undac::flow::write_netlists $cell typ_1p20V_25C fresh \
+                                   [file join $scratch locked root]]
+    } -error "*cannot make the folder [file join $scratch locked root] for -root, because\
+              [file join $scratch locked] is not writable"
+    test folder_locked_request_nothing {glob -nocomplain -directory [file join $scratch locked] *} {}
+
+    # a file in the way
+    test folder_file_below {
+        ::undac::flow::check_folder [file join $scratch plain sub] "-root"
+    } -error "undac: cannot make the folder [file join $scratch plain sub] for -root, because\
+              [file join $scratch plain] is a file, not a folder"
+    test folder_file_itself {
+        ::undac::flow::check_folder [file join $scratch plain] "-root"
+    } -error "*folder [file join $scratch plain] for -root, because [file join $scratch plain] is a file, not a folder"
+
+    file delete -force $scratch
+}

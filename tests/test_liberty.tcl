@@ -1167,6 +1167,51 @@ namespace eval ::test_liberty {
                                              [file join $folder_root new deeper] run] 0]]
     } deeper
 
+    # Folders that user nobody may enter but not write (locked), write but
+    # not enter (blind), or both (open). The root holds no results, so a
+    # folder that passes the check stops at the first results file.
+    variable scratch [::harness::nobody_folder liberty]
+    foreach {name mode} {locked 0555 blind 0666 open 0777} {
+        file mkdir [file join $scratch $name]
+        file attributes [file join $scratch $name] -permissions $mode
+    }
+    set none [file join $scratch none]
+
+    proc nobody {name command} {
+        variable scratch
+        ::harness::nobody_eval $scratch $name $command
+    }
+
+    test folder_as_nobody {nobody uid {exec id -u}} 65534
+    test folder_locked_libraries {
+        nobody locked_libraries [list ::undac::liberty::write_libraries $cell $corner fresh $none \
+                                     [file join $scratch locked out] run]
+    } -error "undac: cannot make the folder [file join $scratch locked out] for the library, because\
+              [file join $scratch locked] is not writable"
+    test folder_locked_itself {
+        nobody locked_itself [list ::undac::liberty::write_libraries $cell $corner fresh $none \
+                                  [file join $scratch locked] run]
+    } -error "undac: cannot make the folder [file join $scratch locked] for the library, because\
+              [file join $scratch locked] is not writable"
+    test folder_locked_file {
+        nobody locked_file [list ::undac::liberty::write $corner fresh [list $cell] $none \
+                                [file join $scratch locked x.lib] run]
+    } -error "undac: cannot make the folder [file join $scratch locked] for the library, because\
+              [file join $scratch locked] is not writable"
+    test folder_blind_libraries {
+        nobody blind_libraries [list ::undac::liberty::write_libraries $cell $corner fresh $none \
+                                    [file join $scratch blind out] run]
+    } -error "undac: cannot make the folder [file join $scratch blind out] for the library, because\
+              [file join $scratch blind] cannot be entered"
+    test folder_open_libraries {
+        nobody open_libraries [list ::undac::liberty::write_libraries $cell $corner fresh $none \
+                                   [file join $scratch open out] run]
+    } -error "undac: results file [::undac::characterise::results_path $none $corner fresh $cell] is missing"
+    test folder_nobody_nothing_written {
+        lmap name {locked blind open} {glob -nocomplain -directory [file join $scratch $name] *}
+    } {{} {} {}}
+    file delete -force $scratch
+
     # ------------------------------------------------------------------
     # All six cells with the kit's attributes, read back
     # ------------------------------------------------------------------

@@ -544,6 +544,12 @@ proc ::undac::flow::check_folder {folder what} {
     if {![file writable $parent]} {
         error "undac: cannot make the folder $folder for $what, because $parent is not writable"
     }
+
+    # A folder that may be written but not searched (no x) passes the
+    # write test, and still nothing can be made in it.
+    if {![file executable $parent]} {
+        error "undac: cannot make the folder $folder for $what, because $parent cannot be entered"
+    }
 }
 
 # Makes FOLDER for WHAT, with an error that names both and the cause.
