@@ -154,6 +154,86 @@ namespace eval ::test_report {
         changed liberty/slow_1p08V_125C.lib
     } 1
 
+    # Paths holding spaces, an arrow and a quote, read from git status -z.
+    # Names sort as given, so the run's own file comes first in one case
+    # and last in the other.
+    variable spaced_checkout [file join $::undac::root build test report spaced_checkout]
+    proc spaced_tree {} {
+        variable spaced_checkout
+        file delete -force $spaced_checkout
+        file mkdir [file join $spaced_checkout "out dir"]
+        exec git -C $spaced_checkout init -q
+        foreach path {kept.txt {two words.txt} {a -> b.txt} {say "x".txt}} {
+            close [open [file join $spaced_checkout $path] w]
+        }
+        exec git -C $spaced_checkout add .
+        exec git -C $spaced_checkout -c user.name=undac -c user.email=undac@localhost commit -q -m first
+    }
+    proc spaced_state {outputs args} {
+        variable spaced_checkout
+        foreach path $args {
+            set handle [open [file join $spaced_checkout $path] a]
+            puts $handle changed
+            close $handle
+        }
+        string match "*with uncommitted*" [::undac::report::source_state $outputs $spaced_checkout]
+    }
+    test source_space_own {
+        spaced_tree
+        spaced_state {{two words.txt}} {two words.txt}
+    } 0
+    test source_space_other {
+        spaced_tree
+        spaced_state {words.txt} {two words.txt}
+    } 1
+    test source_space_untracked_own {
+        spaced_tree
+        spaced_state {{new file.txt} {out dir/}} {new file.txt} {out dir/made one.txt}
+    } 0
+    test source_space_untracked_other {
+        spaced_tree
+        spaced_state {{out dir/}} {new file.txt}
+    } 1
+    test source_arrow_own {
+        spaced_tree
+        spaced_state {{a -> b.txt}} {a -> b.txt}
+    } 0
+    test source_arrow_other {
+        spaced_tree
+        spaced_state {b.txt} {a -> b.txt}
+    } 1
+    test source_quote_own {
+        spaced_tree
+        spaced_state {{say "x".txt}} {say "x".txt}
+    } 0
+    test source_own_first {
+        spaced_tree
+        spaced_state {{a own.txt}} {a own.txt} {b other.txt}
+    } 1
+    test source_own_last {
+        spaced_tree
+        spaced_state {{b own.txt}} {a other.txt} {b own.txt}
+    } 1
+    test source_both_own {
+        spaced_tree
+        spaced_state {{a own.txt} {b own.txt}} {a own.txt} {b own.txt}
+    } 0
+
+    # a rename changes its source as well as its new path
+    test source_rename_both {
+        spaced_tree
+        exec git -C $spaced_checkout mv {two words.txt} {out dir/moved name.txt}
+        list [spaced_state {{out dir/}}] [spaced_state {{out dir/} {two words.txt}}]
+    } {1 0}
+    test status_paths_rename {
+        ::undac::report::status_paths "R  new name.txt\0old name.txt\0?? x y\0"
+    } {{new name.txt} {old name.txt} {x y}}
+    test status_paths_empty {::undac::report::status_paths ""} {}
+    test status_paths_garbled {::undac::report::status_paths "changed.txt\0"} \
+        -error "undac: git status entry 'changed.txt' is not two status letters and a path"
+    test status_paths_rename_no_source {::undac::report::status_paths "R  new.txt\0"} \
+        -error "undac: git status entry 'R  new.txt' has no source path"
+
     test source_not_checkout {
         ::undac::report::source_state {} [file join $::undac::root build test report nokit_checkout]
     } -error {*git rev-parse failed in*nokit_checkout*}

@@ -13,14 +13,10 @@ proc ::undac::report::source_state {{outputs {}} {checkout ""}} {
     if {[catch {exec git -C $checkout rev-parse --short HEAD} commit]} {
         error "undac: git rev-parse failed in $checkout: $commit"
     }
-    if {[catch {exec git -C $checkout status --porcelain --untracked-files=all} status]} {
+    if {[catch {exec git -C $checkout status --porcelain -z --untracked-files=all} status]} {
         error "undac: git status failed in $checkout: $status"
     }
-    foreach line [split $status \n] {
-        set path [lindex [split [string range $line 3 end] " "] end]
-        if {$path eq ""} {
-            continue
-        }
+    foreach path [status_paths $status] {
         set own 0
         foreach output $outputs {
             if {$path eq $output || [string match $output* $path]} {
@@ -32,6 +28,30 @@ proc ::undac::report::source_state {{outputs {}} {checkout ""}} {
         }
     }
     return "commit $commit"
+}
+
+# Paths of the output of git status --porcelain -z: NUL-ended entries of
+# two status letters, a space and the path, unquoted. A rename or copy
+# is followed by an entry holding its source path alone, which is a
+# change as well.
+proc ::undac::report::status_paths {status} {
+    set entries [split [string trimright $status \0] \0]
+    set paths {}
+    for {set index 0} {$index < [llength $entries]} {incr index} {
+        set entry [lindex $entries $index]
+        if {![regexp {^([ MTADRCU?!])([ MTADRCU?!]) (.+)$} $entry -> staged unstaged path]} {
+            error "undac: git status entry '$entry' is not two status letters and a path"
+        }
+        lappend paths $path
+        if {$staged in {R C} || $unstaged in {R C}} {
+            incr index
+            if {$index >= [llength $entries]} {
+                error "undac: git status entry '$entry' has no source path"
+            }
+            lappend paths [lindex $entries $index]
+        }
+    }
+    return $paths
 }
 
 # Paths that a make library run of CORNER and CELLS writes into the
