@@ -147,12 +147,12 @@ library: deps
 	        -root $(BUILD) -folder liberty/$(CORNER) -run "$(LIBRARY_RUN)"
 	$(STA) $(BUILD)/library.tcl
 	@rm -rf $(BUILD)/offgrid; mkdir -p $(BUILD)/offgrid
-	@$(TCLSH) scripts/offgrid.tcl -plan '$(LIBRARY_CELLS)' | \
-	    xargs -P $(JOBS) -L 1 sh -c 'log=$(BUILD)/offgrid/$$0_$$1_$$(echo $$2 | tr / _).log; \
+	@$(TCLSH) scripts/offgrid.tcl -plan '$(LIBRARY_CELLS)' > $(BUILD)/offgrid/plan.txt
+	@xargs -P $(JOBS) -L 1 < $(BUILD)/offgrid/plan.txt sh -c 'log=$(BUILD)/offgrid/$$0_$$1_$$(echo $$2 | tr / _).log; \
 	        $(TCLSH) scripts/offgrid.tcl -cell $$0 -corner $(CORNER) -condition $$1 -part $$2 \
 	        -root $(BUILD) > $$log 2>&1; status=$$?; tail -n 1 $$log; exit $$status'
 	@for cell in $(LIBRARY_CELLS); do for condition in fresh aged10y; do \
-	    if [ "$$($(TCLSH) scripts/offgrid.tcl -plan $$cell | head -n 1 | cut -d' ' -f3)" != all ]; then \
+	    if ! grep -qx "$$cell $$condition all" $(BUILD)/offgrid/plan.txt; then \
 	        $(TCLSH) scripts/offgrid.tcl -cell $$cell -corner $(CORNER) -condition $$condition -root $(BUILD) \
 	            -assemble 1 > $(BUILD)/offgrid/$${cell}_$${condition}.log 2>&1 || \
 	            { tail -n 3 $(BUILD)/offgrid/$${cell}_$${condition}.log; exit 1; }; \

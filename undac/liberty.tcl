@@ -78,6 +78,21 @@ proc ::undac::liberty::check_run {run} {
 # Run text
 # ------------------------------------------------------------------
 
+# Results of CELL at a corner and condition under ROOT, made under the
+# binding of the condition and with the settings of this checkout.
+proc ::undac::liberty::stored_results {root corner condition cell} {
+    set path [::undac::characterise::results_path $root $corner $condition $cell]
+    if {![file exists $path]} {
+        error "undac: results file $path is missing; characterize_cells -cells $cell -corners $corner\
+               -conditions $condition -root $root makes it"
+    }
+    set results [::undac::characterise::load_results $path]
+    set meta [dict get $results meta]
+    check_binding $path $root $cell $corner $condition $meta
+    check_settings $path $root $cell $corner $condition $meta
+    return $results
+}
+
 # The commands that made the results of CELLS at CORNER under ROOT, for
 # the first comment of libraries written without -run. Every results file
 # is checked as the writer checks it, and its stored settings are used.
@@ -90,10 +105,7 @@ proc ::undac::liberty::run_text {cells corner conditions root} {
     set specs [dict create]
     foreach condition $conditions {
         foreach cell $cells {
-            set path [::undac::characterise::results_path $root $corner $condition $cell]
-            set meta [dict get [::undac::characterise::load_results $path] meta]
-            check_binding $path $root $cell $corner $condition $meta
-            check_settings $path $root $cell $corner $condition $meta
+            set meta [dict get [stored_results $root $corner $condition $cell] meta]
             dict set specs $condition $cell [dict get $meta spec]
         }
     }
@@ -488,10 +500,8 @@ proc ::undac::liberty::text {corner condition cells root run} {
     set specs [dict create]
     foreach cell $cells {
         set path [::undac::characterise::results_path $root $corner $condition $cell]
-        set results [::undac::characterise::load_results $path]
+        set results [stored_results $root $corner $condition $cell]
         set meta [dict get $results meta]
-        check_binding $path $root $cell $corner $condition $meta
-        check_settings $path $root $cell $corner $condition $meta
         check_complete $path $cell $results
         dict set specs $cell [dict get $meta spec]
         lappend cell_texts [cell_text $cell $corner $results]
