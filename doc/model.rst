@@ -126,14 +126,22 @@ any deck is written. The rules are given in the table below.
    * - Input
      - Rejected when
    * - any parameter, duty, time or size
-     - not a number (NaN included), or an unknown parameter name
+     - not a decimal number, with or without an exponent (0.5 and 5e-1 are
+       taken, while NaN, Inf, 0x1 and a leading zero such as 010 are
+       refused), or an unknown parameter name
    * - A, B
      - missing, below zero, or above 1e5 um^-2 (a density per cm^2, such
        as 8e10, is 1e8 times the one per um^2)
    * - stress duty ``a``
      - outside 0 to 1
-   * - stress time, mission years
+   * - stress time
      - zero or less
+   * - mission years, and N of a condition ``agedNy``
+     - zero or less, or above 100 years, the lifetime of a chip
+   * - signal probabilities of a request
+     - not a decimal number, outside 0 to 1, a pin named twice or one
+       that is no input of every cell, or given where every condition is
+       fresh
    * - W, L
      - outside the kit's range, W 0.15 to 10 um and L 0.13 to 10 um
    * - tc_min, tc_max, te_min, te_max

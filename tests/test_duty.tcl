@@ -99,6 +99,37 @@ test probability_nan {
     ::undac::duty::states sg13g2_dfrbp_1 {D NaN}
 } -error "*probability of D*"
 
+# a pin named twice, whether its values differ or not
+test probability_pin_twice {
+    ::undac::duty::probabilities sg13g2_dfrbp_1 {D 0.5 D 0.7}
+} -error "*cell sg13g2_dfrbp_1: probabilities 'D 0.5 D 0.7' name D twice*"
+test probability_pin_twice_same {
+    ::undac::duty::probabilities sg13g2_dfrbp_1 {D 0.7 CLK 0.5 D 0.7}
+} -error "*name D twice*"
+
+# only a plain decimal, with an exponent or not
+foreach {case_name case_value} {
+    hex      0x1
+    binary   0b1
+    octal    0o1
+    leading  01
+    infinite Inf
+    nan      NaN
+    spaced   { 0.5}
+    junk     0.5x
+    comma    0,5
+} {
+    test probability_form_$case_name [list ::undac::duty::probabilities sg13g2_dfrbp_1 [list D $case_value]] \
+        -error "*probability of D '$case_value' is not a number (a decimal such as 0.5 or 5e-1)*"
+}
+test probability_exponent_values {
+    set chances [::undac::duty::probabilities sg13g2_dfrbp_1 {D 5e-1 CLK 1E0 RESET_B .25}]
+    list [dict get $chances D] [dict get $chances CLK] [dict get $chances RESET_B]
+} {0.5 1.0 0.25}
+test probability_garbled_list {
+    ::undac::duty::probabilities sg13g2_dfrbp_1 "D \{0.5"
+} -error "*probabilities 'D \{0.5' are not pin and value pairs*"
+
 test probability_unknown_pin {
     ::undac::duty::states sg13g2_dfrbp_1 {nokit_pin 0.5}
 } -error "*unknown pin 'nokit_pin'*"

@@ -34,10 +34,18 @@ namespace eval ::test_flow {
         path            ../aged    {*unknown condition '../aged'*}
         too_long        abbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbb {*unknown condition 'ab*}
         own_no_years    hot        {*condition hot is no agedNy label, so its years must be set*}
+        aged_zero_range aged0y     {*condition aged0y has no stress time; agedNy needs N greater than zero and at most 100 years*}
+        aged_past_top   aged100.0001y {*condition aged100.0001y is 100.0001 years; agedNy needs N greater than zero and at most 100 years*}
+        aged_million    aged1000000y  {*condition aged1000000y is 1000000 years; agedNy needs N greater than zero and at most 100 years*}
+        aged_leading    aged010y   {*condition aged010y writes N with a leading zero; write aged10y*}
+        aged_leading_point aged00.5y {*condition aged00.5y writes N with a leading zero; write aged0.5y*}
     } {
         test label_$case_name [list ::undac::flow::condition $cell typ_1p20V_25C $label] -error $pattern
     }
     test label_longest_accepted {::undac::flow::check_label a[string repeat b 31]} a[string repeat b 31]
+    test label_top_years {
+        dict get [::undac::flow::condition $cell typ_1p20V_25C aged100y] mission years
+    } 100
     test label_small_years {
         dict get [::undac::flow::condition $cell typ_1p20V_25C aged0.5y] mission years
     } 0.5
@@ -83,6 +91,25 @@ namespace eval ::test_flow {
     } {{vdd 1.08} {vdd 1.65}}
     test mission_cold_edge {::undac::flow::set_mission {temp -40}} {temp -40}
 
+    # years above 0 and at most 100, decimal numbers only
+    test mission_years_top {::undac::flow::set_mission {years 100}} {years 100}
+    test mission_years_top_exponent {::undac::flow::set_mission {years 1e2}} {years 1e2}
+    test mission_years_past_top {
+        ::undac::flow::set_mission {years 100.0001}
+    } -error {*mission years 100.0001 must be greater than zero and at most 100 years*}
+    test mission_years_million {
+        ::undac::flow::set_mission {years 1e6}
+    } -error {*mission years 1e6 must be greater than zero and at most 100 years*}
+    test mission_years_zero_range {
+        ::undac::flow::set_mission {years 0}
+    } -error {*mission years 0 must be greater than zero and at most 100 years*}
+    test mission_years_hex {::undac::flow::set_mission {years 0x1}} -error {*mission years '0x1' is not a number*}
+    test mission_vdd_hex {::undac::flow::set_mission {vdd 0x1}} -error {*mission vdd '0x1' is not a number*}
+    test mission_temp_hex {::undac::flow::set_mission {temp 0x1}} -error {*mission temp '0x1' is not a number*}
+    test mission_temp_octal {::undac::flow::set_mission {temp 010}} -error {*mission temp '010' is not a number*}
+    test mission_kept_after_range {set ::undac::flow::mission} {years 1e2}
+    set ::undac::flow::mission ""
+
     # a rejected mission leaves the one in force
     ::undac::flow::set_mission {years 10 vdd 1.2}
     catch {::undac::flow::set_mission {years 10 vdd 1.7}}
@@ -122,6 +149,7 @@ namespace eval ::test_flow {
         corners_twice     {sg13g2_dfrbp_1 {typ_1p20V_25C typ_1p20V_25C} fresh}  "*-corners*repeats typ_1p20V_25C*"
         condition_unknown {sg13g2_dfrbp_1 typ_1p20V_25C {fresh Aged}}           "*unknown condition 'Aged'*"
         condition_zero    {sg13g2_dfrbp_1 typ_1p20V_25C {fresh aged0y}}         "*condition aged0y has no stress time*"
+        condition_million {sg13g2_dfrbp_1 typ_1p20V_25C {fresh aged1000000y}}   "*condition aged1000000y is 1000000 years; agedNy needs N greater than zero and at most 100 years*"
     } {
         test request_$case_name [list ::undac::flow::characterize {*}$case_args $root 1] -error $case_error
     }
@@ -324,4 +352,159 @@ namespace eval ::test_flow {
     test free_cpu_other_order {::undac::flow::free_cpu {0 1} {1}} 0
     test free_cpu_least {::undac::flow::free_cpu {4 5} {4 5 4}} 5
     test free_cpu_least_order {::undac::flow::free_cpu {4 5} {5 4 5}} 4
+}
+
+# ------------------------------------------------------------------
+# Jobs and CPUs
+# ------------------------------------------------------------------
+namespace eval ::test_flow {
+    test cpu_count_given {::undac::flow::cpu_count "0-1"} 2
+    test cpu_count_gaps {::undac::flow::cpu_count "0,2-3"} 3
+    test cpu_count_garbled {::undac::flow::cpu_count "0-"} -error {*CPU list '0-' has the part '0-'*}
+    test cpu_count_this_process {
+        expr {[::undac::flow::cpu_count] == [llength [::undac::flow::allowed_cpus]]}
+    } 1
+
+    # The count of a process placed on one allowed CPU, as CI places make
+    # on two, and not the count of the machine.
+    test cpu_count_under_taskset {
+        set script [file join $::undac::root build test flow cpus.tcl]
+        file mkdir [file dirname $script]
+        set handle [open $script w]
+        puts $handle "[list lappend auto_path $::undac::root]\npackage require undac\nputs \[::undac::flow::cpu_count\]"
+        close $handle
+        exec taskset -c [lindex [::undac::flow::allowed_cpus] 0] [info nameofexecutable] $script
+    } 1
+
+    test jobs_at_count {::undac::flow::check_jobs 2 "0-1"} 2
+    test jobs_past_count {
+        ::undac::flow::check_jobs 3 "0-1"
+    } -error {*-jobs 3 is above the number of CPUs that this process may use, 2*}
+    test jobs_one_cpu {::undac::flow::check_jobs 1 "5"} 1
+    test jobs_past_one_cpu {
+        ::undac::flow::check_jobs 2 "5"
+    } -error {*-jobs 2 is above the number of CPUs that this process may use, 1*}
+    foreach {case_name case_value} {zero 0 hex 0x2 leading 02 spaced { 2} fraction 1.0 word two negative -1} {
+        test jobs_$case_name [list ::undac::flow::check_jobs $case_value "0-3"] \
+            -error "*-jobs '$case_value' must be a whole number of at least 1*"
+    }
+
+    # the request of this process: its count taken, one more refused
+    # before anything is written
+    set root [file join $::undac::root build test flow jobs]
+    file delete -force $root
+    set count [::undac::flow::cpu_count]
+    test request_jobs_at_count {
+        ::undac::flow::check_request [list $cell] typ_1p20V_25C fresh $root $count
+    } {}
+    test request_jobs_past_count {
+        ::undac::flow::characterize [list $cell] typ_1p20V_25C fresh $root [expr {$count + 1}]
+    } -error "*-jobs [expr {$count + 1}] is above the number of CPUs that this process may use, $count*"
+    test request_jobs_wrote_nothing {file exists $root} 0
+}
+
+# ------------------------------------------------------------------
+# Probabilities of a request
+# ------------------------------------------------------------------
+namespace eval ::test_flow {
+    set ::undac::flow::probabilities [dict create]
+    set ::undac::flow::mission ""
+
+    proc laid {cells labels user} {
+        ::undac::flow::with_probabilities $cells $labels $user {set ::undac::flow::probabilities}
+    }
+
+    # Every file under FOLDER with its size and time, to show that a
+    # refused request changed nothing.
+    proc listing {folder} {
+        set rows {}
+        foreach path [glob -nocomplain -directory $folder *] {
+            if {[file isdirectory $path]} {
+                lappend rows [list $path folder] {*}[listing $path]
+            } else {
+                lappend rows [list $path [file size $path] [file mtime $path]]
+            }
+        }
+        return [lsort $rows]
+    }
+
+    test request_laid {laid $cell d_high {D 0.9}} {sg13g2_dfrbp_1 {D 0.9}}
+    test request_put_back {set ::undac::flow::probabilities} {}
+
+    # a pin of the first cell that the second lacks changes nothing
+    test request_second_cell_refused {
+        laid [list $cell sg13g2_dlhq_1] aged10y {CLK 0.2}
+    } -error "*-probabilities names CLK, which is no input of sg13g2_dlhq_1*"
+    test request_second_cell_nothing_laid {set ::undac::flow::probabilities} {}
+    test request_default_after_refusal {
+        dict get [::undac::flow::condition $cell typ_1p20V_25C aged10y] probabilities CLK
+    } 0.5
+    test request_first_cell_refused {
+        laid [list sg13g2_dlhq_1 $cell] aged10y {CLK 0.2}
+    } -error "*-probabilities names CLK, which is no input of sg13g2_dlhq_1*"
+    test request_first_cell_nothing_laid {set ::undac::flow::probabilities} {}
+
+    # probabilities set before stay as they were
+    ::undac::flow::set_probabilities $cell {D 0.2}
+    test request_refused_keeps_set {
+        catch {laid [list $cell sg13g2_dlhq_1] d_low {CLK 0.2}}
+        set ::undac::flow::probabilities
+    } {sg13g2_dfrbp_1 {D 0.2}}
+    test request_laid_over_set {laid $cell d_low {CLK 0.2}} {sg13g2_dfrbp_1 {D 0.2 CLK 0.2}}
+    test request_set_put_back {set ::undac::flow::probabilities} {sg13g2_dfrbp_1 {D 0.2}}
+    set ::undac::flow::probabilities [dict create]
+
+    test request_script_error {
+        list [catch {::undac::flow::with_probabilities $cell d_high {D 0.9} {error "undac: planted"}} message] \
+            $message $::undac::flow::probabilities
+    } {1 {undac: planted} {}}
+
+    # a pin twice and a number that is not decimal
+    test request_pin_twice {laid $cell d_high {D 0.5 D 0.7}} -error "*probabilities 'D 0.5 D 0.7' name D twice*"
+    test request_hex {laid $cell d_high {D 0x1}} -error "*probability of D '0x1' is not a number*"
+    test request_exponent {laid $cell d_high {D 5e-1}} {sg13g2_dfrbp_1 {D 5e-1}}
+    test request_garbled {laid $cell d_high "D \{"} -error "*-probabilities 'D \{' is not pin and probability pairs*"
+
+    # probabilities that no condition takes
+    test request_fresh_only {
+        laid $cell fresh {D 1}
+    } -error "*-probabilities 'D 1' would be used by no condition of -conditions 'fresh', because fresh has no stress*"
+    test request_fresh_pin_first {laid $cell fresh {E 1}} -error "*names E, which is no input of $cell*"
+    test request_fresh_and_own {laid $cell {fresh d_high} {D 1}} {sg13g2_dfrbp_1 {D 1}}
+    test request_fresh_and_aged {laid $cell {aged10y fresh} {D 0.5}} {sg13g2_dfrbp_1 {D 0.5}}
+    test request_fresh_nothing_laid {set ::undac::flow::probabilities} {}
+
+    # A new label given no probabilities after a refused request binds the
+    # defaults of the description, and no refusal writes under the root.
+    set root [file join $::undac::root build test flow refused]
+    file delete -force $root
+    ::undac::flow::set_mission {years 10}
+    test refused_binds_nothing {
+        catch {::undac::flow::with_probabilities [list sg13g2_dlhq_1 $cell] mine {GATE 0.9} {
+            ::undac::flow::bind [list sg13g2_dlhq_1 $cell] typ_1p20V_25C mine $root
+        }}
+        file exists $root
+    } 0
+    test label_after_refusal_defaults {
+        ::undac::flow::bind sg13g2_dlhq_1 typ_1p20V_25C mine $root
+        dict get [::undac::flow::binding $root typ_1p20V_25C mine] probabilities
+    } {sg13g2_dlhq_1 {D 0.5 GATE 0.5}}
+    test refused_requests_change_no_file {
+        set before [listing $root]
+        set matched {}
+        foreach {cells labels user pattern} [list \
+            [list sg13g2_dlhq_1 $cell] mine    {GATE 0.9}         "*names GATE, which is no input of $cell*" \
+            sg13g2_dlhq_1              fresh   {GATE 0.9}         "*would be used by no condition*" \
+            sg13g2_dlhq_1              mine    {GATE 0.9}         "*condition mine * is bound to*GATE 0.5;*" \
+            sg13g2_dlhq_1              mine    {GATE 0.5 GATE 0.5} "*name GATE twice*" \
+            sg13g2_dlhq_1              aged1000000y {}            "*aged1000000y is 1000000 years*" \
+        ] {
+            set code [catch {::undac::flow::with_probabilities $cells $labels $user {
+                ::undac::flow::write_netlists $cells typ_1p20V_25C $labels $root
+            }} message]
+            lappend matched [expr {$code == 1 && [string match $pattern $message]}]
+        }
+        list $matched [expr {[listing $root] eq $before}] [llength $before] $::undac::flow::probabilities
+} {{1 1 1 1 1} 1 3 {}}
+    set ::undac::flow::mission ""
 }

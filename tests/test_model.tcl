@@ -74,6 +74,29 @@ test parameters_nan {
     ::undac::model::parameters {A NaN B 300}
 } -error "*parameter A 'NaN'*not a number*"
 
+# Tcl reads all of these as numbers, so each is refused by form
+foreach {case_name case_value} {
+    hex       0x1
+    binary    0b1
+    octal     0o7
+    leading   010
+    infinite  Inf
+    spaced    { 800}
+    trailing  800x
+    bare_e    8e
+} {
+    test real_refuses_$case_name [list ::undac::model::real A $case_value] -error "*A '$case_value' is not a number*"
+}
+test parameters_hex {
+    ::undac::model::parameters {A 0x320 B 300}
+} -error "*parameter A '0x320'*not a number*"
+test real_exponent_taken {::undac::model::real A 8e2} 800.0
+test real_forms_taken {
+    list [::undac::model::real x .5] [::undac::model::real x 5.] [::undac::model::real x -0.5] \
+        [::undac::model::real x +5E-1] [::undac::model::real x 0]
+} {0.5 5.0 -0.5 0.5 0.0}
+test real_overflow {::undac::model::real A 1e999} -error "*A '1e999' is not a number*"
+
 # ------------------------------------------------------------------
 # Capture window (M2)
 # ------------------------------------------------------------------

@@ -342,8 +342,8 @@ foreach {case_name case_body case_error} {
                         "*set_nbti_model: parameter file */nbti_garbled.tcl line 5 is not key value pairs*"
     model_missing_file  {set_nbti_model -file @CASES@/nokit_missing.tcl}
                         "*set_nbti_model: parameter file */nokit_missing.tcl is missing or unreadable.*"
-    mission_years_zero  {set_nbti_mission -years 0}        "*set_nbti_mission: mission years 0 must be greater than zero.*"
-    mission_years_negative {set_nbti_mission -years -1}    "*set_nbti_mission: mission years -1 must be greater than zero.*"
+    mission_years_zero  {set_nbti_mission -years 0}        "*set_nbti_mission: mission years 0 must be greater than zero and at most 100 years.*"
+    mission_years_negative {set_nbti_mission -years -1}    "*set_nbti_mission: mission years -1 must be greater than zero and at most 100 years.*"
     mission_years_word  {set_nbti_mission -years abc}      "*set_nbti_mission -years 'abc' is not a number.*"
     mission_vdd_zero    {set_nbti_mission -vdd 0}          "*set_nbti_mission: mission vdd 0 V is outside 1.08 to 1.65 V.*"
     mission_vdd_twelve  {set_nbti_mission -vdd 12}         "*set_nbti_mission: mission vdd 12 V is outside*"
@@ -368,6 +368,25 @@ foreach {case_name case_body case_error} {
                         "*report_stress_duty -c is ambiguous (-cell, -corner, -condition).*"
     worked_fresh        {report_nbti_model -condition fresh} "*report_nbti_model -condition fresh has no stress*"
     worked_duty         {report_nbti_model -duty 1.001}    "*report_nbti_model: duty 1.001 is outside*"
+    model_hex           {set_nbti_model -A 0x320}          "*set_nbti_model -A '0x320' is not a number.*"
+    model_octal         {set_nbti_model -B 0300}           "*set_nbti_model -B '0300' is not a number.*"
+    mission_years_hex   {set_nbti_mission -years 0x1}      "*set_nbti_mission -years '0x1' is not a number.*"
+    mission_temp_hex    {set_nbti_mission -temperature 0x19} "*set_nbti_mission -temperature '0x19' is not a number.*"
+    mission_vdd_hex     {set_nbti_mission -vdd 0x1}        "*set_nbti_mission -vdd '0x1' is not a number.*"
+    mission_years_million {set_nbti_mission -years 1e6}    "*set_nbti_mission: mission years 1e6 must be greater than zero and at most 100 years.*"
+    mission_years_past_top {set_nbti_mission -years 100.0001}
+                        "*set_nbti_mission: mission years 100.0001 must be greater than zero and at most 100 years.*"
+    worked_duty_hex     {report_nbti_model -duty 0x1}      "*report_nbti_model -duty '0x1' is not a number.*"
+    worked_million      {report_nbti_model -condition aged1000000y}
+                        "*report_nbti_model: condition aged1000000y is 1000000 years; agedNy needs N greater than zero and at most 100 years.*"
+    stress_pin_twice    {report_stress_duty -cell sg13g2_dfrbp_1 -probabilities {D 0.5 D 0.7}}
+                        "*report_stress_duty: cell sg13g2_dfrbp_1: probabilities 'D 0.5 D 0.7' name D twice.*"
+    stress_hex          {report_stress_duty -cell sg13g2_dfrbp_1 -probabilities {D 0x1}}
+                        "*report_stress_duty: cell sg13g2_dfrbp_1: probability of D '0x1' is not a number (a decimal such as 0.5 or 5e-1).*"
+    stress_infinite     {report_stress_duty -cell sg13g2_dfrbp_1 -probabilities {D Inf}}
+                        "*probability of D 'Inf' is not a number*"
+    stress_million      {report_stress_duty -cell sg13g2_dfrbp_1 -condition aged1000000y}
+                        "*report_stress_duty: condition aged1000000y is 1000000 years; agedNy needs N greater than zero and at most 100 years.*"
 } {
     test reject_$case_name {
         rejected $case_name [string map [list @CASES@ $cases] $case_body]
@@ -398,6 +417,12 @@ foreach {case_name case_body case_error} {
     instance_user_above {two_flops {create_clock -period 5 [get_ports clk]
                                     report_stress_duty -instance first -probabilities {D 1.1}}}
                         "*report_stress_duty: cell sg13g2_dfrbp_1: probability of D 1.1 is outside 0 to 1.*"
+    instance_user_twice {two_flops {create_clock -period 5 [get_ports clk]
+                                    report_stress_duty -instance first -probabilities {D 0.2 D 0.3}}}
+                        "*report_stress_duty: cell sg13g2_dfrbp_1: probabilities 'D 0.2 D 0.3' name D twice.*"
+    instance_user_hex   {two_flops {create_clock -period 5 [get_ports clk]
+                                    report_stress_duty -instance first -probabilities {D 0x1}}}
+                        "*report_stress_duty: cell sg13g2_dfrbp_1: probability of D '0x1' is not a number*"
     instance_no_description {flop_inverter {create_clock -period 5 [get_ports clk]
                                             report_stress_duty -instance invert}}
                         "*report_stress_duty: no cell description for 'sg13g2_inv_1'*"
@@ -420,7 +445,7 @@ set body {
     set_nbti_model -file {@CASES@/nbti_partial_fit.tcl} -B 200
     set params [::undac::flow::parameters]
     puts "file [dict get $params A] [dict get $params B] [dict get $params Ew] [dict get $params Ea]"
-    foreach {key value} {-vdd 1.08 -vdd 1.65 -temperature 125 -temperature -40 -years 0.5} {
+    foreach {key value} {-vdd 1.08 -vdd 1.65 -temperature 125 -temperature -40 -years 0.5 -years 100 -years 5e-1} {
         set_nbti_mission $key $value
         puts "mission $::undac::flow::mission"
     }
@@ -431,7 +456,8 @@ test model_rejected_keeps {regexp -line {^kept 800 0\.25$} $output} 1
 test model_file_then_keys {regexp -line {^file 600 200 0\.25 0\.10$} $output} 1
 test mission_limits_accepted {
     regexp -all -inline -line {^mission .*$} $output
-} {{mission vdd 1.08} {mission vdd 1.65} {mission temp 125} {mission temp -40} {mission years 0.5}}
+} {{mission vdd 1.08} {mission vdd 1.65} {mission temp 125} {mission temp -40} {mission years 0.5}\
+     {mission years 100} {mission years 5e-1}}
 
 }
 
@@ -482,6 +508,23 @@ foreach {case_name case_body case_error} [list \
                       "*characterize_cells: -probabilities 'D' is not pin and probability pairs.*" \
     probability_aged  "-cells $cell -corners $corner -conditions aged10y -probabilities {D 1}" \
                       "*characterize_cells: condition aged10y is 10 years at 1.20 V and 125 C with the default probabilities, and the probability of $cell D is 1.0, not 0.5*" \
+    probability_fresh "-cells $cell -corners $corner -conditions fresh -probabilities {D 1}" \
+                      "*characterize_cells: -probabilities 'D 1' would be used by no condition of -conditions 'fresh',\
+                       because fresh has no stress; give them with an aged condition or leave them out.*" \
+    probability_twice "-cells $cell -corners $corner -conditions fresh -probabilities {D 0.5 D 0.7}" \
+                      "*characterize_cells: cell $cell: probabilities 'D 0.5 D 0.7' name D twice.*" \
+    probability_hex   "-cells $cell -corners $corner -conditions aged10y -probabilities {D 0x1}" \
+                      "*characterize_cells: cell $cell: probability of D '0x1' is not a number*" \
+    probability_octal "-cells $cell -corners $corner -conditions aged10y -probabilities {D 01}" \
+                      "*characterize_cells: cell $cell: probability of D '01' is not a number*" \
+    jobs_hex          "-cells $cell $request -jobs 0x1" \
+                      "*characterize_cells: -jobs '0x1' must be a whole number of at least 1.*" \
+    jobs_past_count   "-cells $cell $request -jobs [expr {[::undac::flow::cpu_count] + 1}]" \
+                      "*characterize_cells: -jobs [expr {[::undac::flow::cpu_count] + 1}] is above the number of CPUs\
+                       that this process may use, [::undac::flow::cpu_count].*" \
+    aged_million      "-cells $cell -corners $corner -conditions {fresh aged1000000y}" \
+                      "*characterize_cells: condition aged1000000y is 1000000 years; agedNy needs N greater than zero\
+                       and at most 100 years.*" \
     model_huge        "-cells $cell -corners $corner -conditions aged10y" \
                       "*characterize_cells: condition aged10y at $corner: the model (A 1e4 um^-2, B 1e4 um^-2) gives a DC-stress shift of 2.477 V, not below the 1.20 V supply.*" \
     positional        "$cell $request" \
@@ -758,5 +801,144 @@ write_aged_netlist -cells $cell -corners $corner -conditions d_high -probabiliti
 test probabilities_second_refused {
     list $probability_status [string match "*write_aged_netlist: condition d_high of the 1.20 V domain*bound to*probabilities CLK 0.5 D 1.0 RESET_B 1.0*this request gives $cell*probabilities CLK 0.5 D 0.9 RESET_B 1.0*" $probability_output]
 } {1 1}
+
+}
+
+# ------------------------------------------------------------------
+# Refused commands change nothing
+# ------------------------------------------------------------------
+namespace eval ::test_sta {
+
+# write_aged_netlist, each case on a root of its own that must still be
+# missing afterwards
+foreach {case_name case_body case_error} [list \
+    second_cell       "-cells {$cell sg13g2_dlhq_1} -corners $corner -conditions aged10y -probabilities {CLK 0.2}" \
+                      "*write_aged_netlist: -probabilities names CLK, which is no input of sg13g2_dlhq_1*" \
+    fresh_only        "-cells $cell -corners $corner -conditions fresh -probabilities {D 1}" \
+                      "*write_aged_netlist: -probabilities 'D 1' would be used by no condition of -conditions 'fresh',\
+                       because fresh has no stress*" \
+    pin_twice         "-cells $cell -corners $corner -conditions aged10y -probabilities {D 0.5 D 0.7}" \
+                      "*write_aged_netlist: cell $cell: probabilities 'D 0.5 D 0.7' name D twice.*" \
+    hex               "-cells $cell -corners $corner -conditions aged10y -probabilities {D 0x1}" \
+                      "*write_aged_netlist: cell $cell: probability of D '0x1' is not a number*" \
+    million           "-cells $cell -corners $corner -conditions aged1000000y" \
+                      "*write_aged_netlist: condition aged1000000y is 1000000 years; agedNy needs N greater than zero\
+                       and at most 100 years.*" \
+] {
+    set case_root [file join $folder netlist_refused $case_name]
+    test netlist_$case_name {
+        rejected netlist_$case_name "write_aged_netlist $case_body -root {$case_root}"
+    } -error $case_error
+    test netlist_${case_name}_writes_nothing {file exists $case_root} 0
+}
+
+# One session: refused calls of every command that takes probabilities,
+# a model or a mission, on a root that holds a fresh netlist, then the
+# default calls. The default characterize_cells is not run here, as it
+# would start the sessions; its own request check is called instead.
+variable refused_root [file join $folder refused]
+set body {
+    proc listing {folder} {
+        set rows {}
+        foreach path [glob -nocomplain -directory $folder *] {
+            if {[file isdirectory $path]} {
+                lappend rows [list $path folder] {*}[listing $path]
+            } else {
+                lappend rows [list $path [file size $path] [file mtime $path]]
+            }
+        }
+        return [lsort $rows]
+    }
+    write_aged_netlist -cells @CELL@ -corners @CORNER@ -conditions fresh -root {@ROOT@}
+    set before [listing {@ROOT@}]
+    set refused 0
+    foreach call {
+        {write_aged_netlist -cells {@CELL@ sg13g2_dlhq_1} -corners @CORNER@ -conditions aged10y -probabilities {CLK 0.2} -root {@ROOT@}}
+        {characterize_cells -cells {@CELL@ sg13g2_dlhq_1} -corners @CORNER@ -conditions aged10y -probabilities {CLK 0.2} -jobs 1 -root {@ROOT@}}
+        {write_aged_netlist -cells {sg13g2_dlhq_1 @CELL@} -corners @CORNER@ -conditions mine -probabilities {GATE 0.9} -root {@ROOT@}}
+        {characterize_cells -cells {sg13g2_dlhq_1 @CELL@} -corners @CORNER@ -conditions mine -probabilities {GATE 0.9} -jobs 1 -root {@ROOT@}}
+        {write_aged_netlist -cells @CELL@ -corners @CORNER@ -conditions fresh -probabilities {D 1} -root {@ROOT@}}
+        {characterize_cells -cells @CELL@ -corners @CORNER@ -conditions fresh -probabilities {D 1} -jobs 1 -root {@ROOT@}}
+        {characterize_cells -cells @CELL@ -corners @CORNER@ -conditions aged10y -jobs @PAST@ -root {@ROOT@}}
+        {report_stress_duty -cell @CELL@ -probabilities {D 0.5 D 0.7} -root {@ROOT@}}
+        {set_nbti_model -A 0x320}
+        {set_nbti_model -A 900 -B -1}
+        {set_nbti_model -file {@CASES@/nbti_garbled.tcl}}
+        {set_nbti_mission -years 1e6}
+        {set_nbti_mission -years 5 -vdd 1.7}
+    } {
+        if {[catch $call message]} {
+            incr refused
+        } else {
+            puts "taken: $call"
+        }
+    }
+    puts "refused $refused"
+    puts "probabilities [list $::undac::flow::probabilities]"
+    puts "mission [list $::undac::flow::mission]"
+    puts "model [dict get [::undac::flow::parameters] A] [dict get [::undac::flow::parameters] B]"
+    puts "unchanged [expr {[listing {@ROOT@}] eq $before}]"
+    puts "check [list [::undac::flow::check_request {@CELL@} @CORNER@ aged10y {@ROOT@} 1]]"
+    puts "== stress"
+    report_stress_duty -cell @CELL@ -root {@ROOT@}
+    puts "== netlist"
+    write_aged_netlist -cells @CELL@ -corners @CORNER@ -conditions aged10y -root {@ROOT@}
+    set_nbti_mission -years 10
+    write_aged_netlist -cells sg13g2_dlhq_1 -corners @CORNER@ -conditions mine -root {@ROOT@}
+    puts "bound [list [dict get [::undac::flow::binding {@ROOT@} @CORNER@ mine] probabilities]]"
+    puts "== end"
+}
+lassign [run_sta refused [string map [list @CELL@ $cell @CORNER@ $corner @ROOT@ $refused_root @CASES@ $cases \
+                                          @PAST@ [expr {[::undac::flow::cpu_count] + 1}]] $body]] status output
+
+test refused_exit_zero {set status} 0
+test refused_every_call {
+    list [regexp -line {^refused 13$} $output] [regexp -line {^taken: } $output]
+} {1 0}
+test refused_session_kept {
+    list [regexp -line {^probabilities \{\}$} $output] [regexp -line {^mission \{\}$} $output] \
+        [regexp -line {^model 800 300$} $output]
+} {1 1 1}
+test refused_root_unchanged {regexp -line {^unchanged 1$} $output} 1
+test refused_then_request_check {regexp -line {^check \{\}$} $output} 1
+test refused_then_stress_default {
+    string match "*Stress of $cell at $corner aged10y, 10 years at 1.200 V and 125.0 C,\
+                  probabilities CLK 0.5 D 0.5 RESET_B 1.0, devices in netlist order*" \
+        [section $output "== stress" "== netlist"]
+} 1
+
+# The aged10y netlist equals the one written in a session of its own
+# under the probabilities root.
+test refused_then_netlist_default {
+    set texts {}
+    foreach root [list $refused_root $probability_root] {
+        set handle [open [file join $root netlist ${corner}_aged10y $cell.sp] r]
+        lappend texts [read $handle]
+        close $handle
+    }
+    list [expr {[lindex $texts 0] eq [lindex $texts 1]}] \
+        [regexp -line {^\* probabilities CLK 0.5 D 0.5 RESET_B 1.0$} [lindex $texts 0]]
+} {1 1}
+test refused_then_label_defaults {
+    regexp -line {^bound \{sg13g2_dlhq_1 \{D 0.5 GATE 0.5\}\}$} $output
+} 1
+
+# A session on one allowed CPU takes -jobs 1 and refuses 2 by that count,
+# as make under taskset -c 0,1 is refused 3.
+test jobs_under_taskset {
+    set cpu [lindex [::undac::flow::allowed_cpus] 0]
+    set root [file join $folder taskset]
+    set script [file join $folder taskset.tcl]
+    set handle [open $script w]
+    puts $handle "[list lappend auto_path $::undac::root]\npackage require undac"
+    puts $handle "puts \"count \[::undac::flow::cpu_count\]\""
+    puts $handle "puts \"one \[list \[::undac::flow::check_request $cell $corner fresh [list $root] 1\]\]\""
+    puts $handle "characterize_cells -cells $cell -corners $corner -conditions fresh -jobs 2 -root [list $root]"
+    close $handle
+    catch {exec taskset -c $cpu sta -no_init -no_splash -exit $script 2>@1} output
+    list [regexp -line {^count 1$} $output] [regexp -line {^one \{\}$} $output] \
+        [string match "*characterize_cells: -jobs 2 is above the number of CPUs that this process may use, 1.*" $output] \
+        [file exists $root]
+} {1 1 1 0}
 
 }

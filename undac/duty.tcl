@@ -184,13 +184,22 @@ proc ::undac::duty::pin_level {cell key text inputs} {
 # ------------------------------------------------------------------
 
 # Default probabilities of the description with the user's values laid
-# over them. Every value is checked, the user's and the defaults.
+# over them. Every value is checked, the user's and the defaults. A pin
+# given twice is refused, because a dict would keep the last value
+# without a word.
 proc ::undac::duty::probabilities {cell {user {}}} {
     set description [::undac::cell::get $cell]
     set inputs [dict get $description inputs]
     set defaults [dict get $description probabilities]
-    if {[llength $user] % 2 != 0} {
+    if {[catch {llength $user} count] || $count % 2 != 0} {
         error "undac: cell $cell: probabilities '$user' are not pin and value pairs"
+    }
+    set named {}
+    foreach {pin value} $user {
+        if {$pin in $named} {
+            error "undac: cell $cell: probabilities '$user' name $pin twice"
+        }
+        lappend named $pin
     }
     foreach pin $inputs {
         if {![dict exists $defaults $pin]} {
@@ -209,8 +218,9 @@ proc ::undac::duty::probabilities {cell {user {}}} {
             if {$pin ni $inputs} {
                 error "undac: cell $cell: unknown pin '$pin' in the probabilities (inputs: [join $inputs {, }])"
             }
-            if {![string is double -strict $value]} {
-                error "undac: cell $cell: probability of $pin '$value' is not a number"
+            if {![::undac::model::decimal $value]} {
+                error "undac: cell $cell: probability of $pin '$value' is not a number\
+                       (a decimal such as 0.5 or 5e-1)"
             }
             if {!($value >= 0.0 && $value <= 1.0)} {
                 error "undac: cell $cell: probability of $pin $value is outside 0 to 1"

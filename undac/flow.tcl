@@ -6,6 +6,9 @@ namespace eval ::undac::flow {
     variable mission       ""
     variable probabilities [dict create]
     variable stress_temp   125.0
+
+    # most years of a mission or an agedNy label, a chip's lifetime
+    variable years_max     100
 }
 
 # ------------------------------------------------------------------
@@ -29,8 +32,9 @@ proc ::undac::flow::set_parameters {values} {
     return $parameters
 }
 
-# Years must be positive, the stress supply within the span of the
-# kit's corner supplies and the temperature within -40 C to 125 C.
+# Years must be above zero and at most years_max, the stress supply
+# within the span of the kit's corner supplies and the temperature within
+# -40 C to 125 C.
 proc ::undac::flow::set_mission {values} {
     variable mission
     if {[catch {dict size $values}]} {
@@ -42,7 +46,7 @@ proc ::undac::flow::set_mission {values} {
         }
     }
     if {[dict exists $values years]} {
-        ::undac::model::check_positive "mission years" [dict get $values years]
+        check_years "mission years" [dict get $values years]
     }
     if {[dict exists $values vdd]} {
         set supplies [lsort -real [lmap {name corner} $::undac::corners {dict get $corner vdd}]]
@@ -50,10 +54,20 @@ proc ::undac::flow::set_mission {values} {
             [lindex $supplies 0] [lindex $supplies end] V
     }
     if {[dict exists $values temp]} {
+        ::undac::model::real "mission temp" [dict get $values temp]
         ::undac::check_temperature "mission temp" [dict get $values temp]
     }
     set mission $values
     return $mission
+}
+
+proc ::undac::flow::check_years {name value} {
+    variable years_max
+    set number [::undac::model::real $name $value]
+    if {!($number > 0.0 && $number <= $years_max)} {
+        error "undac: $name $value must be greater than zero and at most $years_max years"
+    }
+    return $number
 }
 
 proc ::undac::flow::set_probabilities {cell values} {
@@ -123,15 +137,25 @@ proc ::undac::flow::condition {cell corner label} {
     return [dict create label $label mission $profile parameters [parameters] probabilities $chances]
 }
 
-# A condition label alone: fresh, agedNy with N above zero, or a label of
-# its own, which names files and libraries and so takes plain characters.
+# A condition label alone: fresh, agedNy with N above zero and at most
+# years_max, or a label of its own, which names files and libraries and so
+# takes plain characters. N with a leading zero is refused, because Tcl
+# 8.6 reads 010 as octal 8.
 proc ::undac::flow::check_label {label} {
+    variable years_max
     if {$label eq "fresh"} {
         return $label
     }
     if {[regexp {^aged(\d+(?:\.\d+)?)y$} $label -> years]} {
+        set range "agedNy needs N greater than zero and at most $years_max years"
+        if {[regexp {^0\d} $years]} {
+            error "undac: condition $label writes N with a leading zero; write aged[regsub {^0+(?=\d)} $years {}]y"
+        }
         if {!($years > 0)} {
-            error "undac: condition $label has no stress time; agedNy needs N above zero"
+            error "undac: condition $label has no stress time; $range"
+        }
+        if {$years > $years_max} {
+            error "undac: condition $label is $years years; $range"
         }
         return $label
     }
@@ -457,9 +481,7 @@ proc ::undac::flow::check_list {option values} {
 # Every cell, corner, condition, mission value and option of a request,
 # checked before anything is written or simulated.
 proc ::undac::flow::check_request {cells corners labels root jobs {sessions 1}} {
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "undac: -jobs '$jobs' must be a whole number of at least 1"
-    }
+    check_jobs $jobs
     check_list -cells $cells
     check_list -corners $corners
     check_list -conditions $labels
@@ -539,8 +561,11 @@ proc ::undac::flow::make_folder {folder what} {
 
 # Probabilities of a request, {pin probability ...}, laid over each cell's
 # for the duration of SCRIPT. Every pin must be an input of every cell,
-# so a pair never lands on a cell it was not meant for.
-proc ::undac::flow::with_probabilities {cells user script} {
+# so a pair never lands on a cell it was not meant for, and some
+# condition of LABELS must be aged, because fresh takes no probabilities.
+# All of it is checked before the probabilities in force are touched,
+# and they are put back however SCRIPT ends.
+proc ::undac::flow::with_probabilities {cells labels user script} {
     variable probabilities
     if {$user eq ""} {
         return [uplevel 1 $script]
@@ -548,7 +573,11 @@ proc ::undac::flow::with_probabilities {cells user script} {
     if {[catch {llength $user} count] || $count % 2} {
         error "undac: -probabilities '$user' is not pin and probability pairs"
     }
+    check_list -cells $cells
+
+    # every cell first
     set kept $probabilities
+    set laid $probabilities
     foreach cell $cells {
         set inputs [dict get [::undac::cell::get $cell] inputs]
         foreach {pin value} $user {
@@ -556,10 +585,19 @@ proc ::undac::flow::with_probabilities {cells user script} {
                 error "undac: -probabilities names $pin, which is no input of $cell (inputs: [join $inputs {, }])"
             }
         }
+        ::undac::duty::probabilities $cell $user
         set merged [dict merge [expr {[dict exists $kept $cell] ? [dict get $kept $cell] : {}}] $user]
         ::undac::duty::probabilities $cell $merged
-        dict set probabilities $cell $merged
+        dict set laid $cell $merged
     }
+
+    # a condition that takes them
+    if {![catch {llength $labels} count] && $count && [lsearch -exact -not $labels fresh] < 0} {
+        error "undac: -probabilities '$user' would be used by no condition of -conditions '$labels',\
+               because fresh has no stress; give them with an aged condition or leave them out"
+    }
+
+    set probabilities $laid
     set code [catch {uplevel 1 $script} result options]
     set probabilities $kept
     dict incr options -level
@@ -712,6 +750,34 @@ proc ::undac::flow::allowed_cpus {{text ""}} {
         }
     }
     return [lsort -integer -unique $cpus]
+}
+
+# CPUs this process may use, from a list as for allowed_cpus, or from
+# nproc where the kernel gives none. nproc counts the same affinity mask
+# (taskset -c 0,1 gives 2).
+proc ::undac::flow::cpu_count {{text ""}} {
+    set cpus [allowed_cpus $text]
+    if {[llength $cpus]} {
+        return [llength $cpus]
+    }
+    if {[catch {exec nproc} count] || ![regexp {^[1-9][0-9]*$} [string trim $count]]} {
+        error "undac: the CPUs this process may use are unknown (no Cpus_allowed_list, and nproc gave '$count')"
+    }
+    return [string trim $count]
+}
+
+# -jobs is a whole decimal number from 1 to the CPUs this process may use.
+# More sessions than CPUs only share them, and the workers are placed one
+# per CPU.
+proc ::undac::flow::check_jobs {jobs {cpus ""}} {
+    if {![regexp {^[1-9][0-9]*$} $jobs]} {
+        error "undac: -jobs '$jobs' must be a whole number of at least 1"
+    }
+    set count [cpu_count $cpus]
+    if {$jobs > $count} {
+        error "undac: -jobs $jobs is above the number of CPUs that this process may use, $count"
+    }
+    return $jobs
 }
 
 # The CPU of CPUS that the fewest running workers (BUSY, a CPU each) hold,

@@ -64,8 +64,15 @@ namespace eval ::undac::model {
 # ------------------------------------------------------------------
 # Input checks
 # ------------------------------------------------------------------
+# A plain decimal, with an exponent or not (0.5, 5e-1). Tcl also reads
+# 0x1, 0b1, 010 (octal 8 in Tcl 8.6), Inf and padded text as numbers, so
+# these are refused here before expr sees them.
+proc ::undac::model::decimal {value} {
+    return [regexp {^[+-]?(?:(?:0|[1-9][0-9]*)(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $value]
+}
+
 proc ::undac::model::real {name value} {
-    if {![string is double -strict $value]
+    if {![decimal $value]
         || [catch {expr {double($value)}} number]
         || [catch {expr {$number*0.0}}]} {
         error "undac: $name '$value' is not a number"

@@ -139,6 +139,17 @@ proc ::undac::sta::option {keys_name key} {
     return [dict get $defaults $key]
 }
 
+# The value of KEY as given, or FALLBACK. A value passed through expr
+# would lose its form (expr turns 0x1 into 1 and 010 into 8), so the
+# checks would never see it.
+proc ::undac::sta::given {keys_name key fallback} {
+    upvar 1 $keys_name keys
+    if {[info exists keys($key)]} {
+        return $keys($key)
+    }
+    return $fallback
+}
+
 proc ::undac::sta::required {command keys_name names} {
     upvar 1 $keys_name keys
     foreach name $names {
@@ -155,14 +166,6 @@ proc ::undac::sta::single {command key value} {
         fail liberty "$command $key '$value' is not a single name."
     }
     return $value
-}
-
-proc ::undac::sta::core_count {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict [string trim $count]]
-        || [string trim $count] < 1} {
-        return 2
-    }
-    return [string trim $count]
 }
 
 # ------------------------------------------------------------------
@@ -544,9 +547,9 @@ proc write_aged_netlist { args } {
     ::undac::sta::required "write_aged_netlist" keys {-cells -corners -conditions}
 
     set root [::undac::sta::option keys root]
-    set user [expr {[info exists keys(-probabilities)] ? $keys(-probabilities) : ""}]
+    set user [::undac::sta::given keys -probabilities ""]
     set paths [::undac::sta::checked "write_aged_netlist" netlist {
-        ::undac::flow::with_probabilities $keys(-cells) $user {
+        ::undac::flow::with_probabilities $keys(-cells) $keys(-conditions) $user {
             ::undac::flow::write_netlists $keys(-cells) $keys(-corners) $keys(-conditions) $root
         }
     }]
@@ -561,7 +564,8 @@ define_cmd_args "characterize_cells" {-cells cells -corners corners -conditions 
 
 # The whole request is checked by the flow before a netlist is written or
 # a session is started. Probabilities apply to every cell of the request,
-# so each pin must be an input of each cell.
+# so each pin must be an input of each cell. -jobs is at most, and by
+# default, the number of CPUs that the process may use.
 proc characterize_cells { args } {
     set names {-cells -corners -conditions -probabilities -jobs -root}
     set args [::undac::sta::whole_keys "characterize_cells" $args $names]
@@ -570,11 +574,11 @@ proc characterize_cells { args } {
     ::undac::sta::required "characterize_cells" keys {-cells -corners -conditions}
 
     set root [::undac::sta::option keys root]
-    set jobs [expr {[info exists keys(-jobs)] ? $keys(-jobs) : [::undac::sta::core_count]}]
-    set user [expr {[info exists keys(-probabilities)] ? $keys(-probabilities) : ""}]
+    set user [::undac::sta::given keys -probabilities ""]
     set started [clock seconds]
     set sessions [::undac::sta::checked "characterize_cells" characterize {
-        ::undac::flow::with_probabilities $keys(-cells) $user {
+        set jobs [::undac::sta::given keys -jobs [::undac::flow::cpu_count]]
+        ::undac::flow::with_probabilities $keys(-cells) $keys(-conditions) $user {
             ::undac::flow::characterize $keys(-cells) $keys(-corners) $keys(-conditions) $root $jobs
         }
     }]
