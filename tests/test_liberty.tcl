@@ -1030,7 +1030,7 @@ namespace eval ::test_liberty {
             }
         }
         dict with options {}
-        ::undac::flow::with_probabilities ${-cells} ${-probabilities} {
+        ::undac::flow::with_probabilities ${-cells} ${-conditions} ${-probabilities} {
             foreach label ${-conditions} {
                 foreach one_corner ${-corners} {
                     foreach one_cell ${-cells} {
