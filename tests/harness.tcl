@@ -91,6 +91,32 @@ proc ::harness::rejected {folder name text} {
     error [string trim $output]
 }
 
+# Relative path, size and time of every file and folder under FOLDER,
+# to show that a refused request changed nothing. The body stands alone,
+# so an sta script can define the same procedure from it.
+proc ::harness::listing {folder} {
+    set rows {}
+    set pending [list [list $folder ""]]
+    while {[llength $pending]} {
+        set pending [lassign $pending entry]
+        lassign $entry path prefix
+        foreach child [glob -nocomplain -directory $path * .*] {
+            set tail [file tail $child]
+            if {$tail in {. ..}} {
+                continue
+            }
+            set name [expr {$prefix eq "" ? $tail : "$prefix/$tail"}]
+            if {[file isdirectory $child]} {
+                lappend rows [list $name folder]
+                lappend pending [list $child $name]
+            } else {
+                lappend rows [list $name [file size $child] [file mtime $child]]
+            }
+        }
+    }
+    return [lsort $rows]
+}
+
 # Lines of one report, between two marker lines.
 proc ::harness::section {output start end} {
     set first [string first $start $output]

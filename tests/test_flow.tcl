@@ -540,20 +540,6 @@ namespace eval ::test_flow {
         ::undac::flow::with_probabilities $cells $labels $user {set ::undac::flow::probabilities}
     }
 
-    # Every file under FOLDER with its size and time, to show that a
-    # refused request changed nothing.
-    proc listing {folder} {
-        set rows {}
-        foreach path [glob -nocomplain -directory $folder *] {
-            if {[file isdirectory $path]} {
-                lappend rows [list $path folder] {*}[listing $path]
-            } else {
-                lappend rows [list $path [file size $path] [file mtime $path]]
-            }
-        }
-        return [lsort $rows]
-    }
-
     test request_laid {laid $cell d_high {D 0.9}} {sg13g2_dfrbp_1 {D 0.9}}
     test request_put_back {set ::undac::flow::probabilities} {}
 
@@ -616,7 +602,7 @@ namespace eval ::test_flow {
         dict get [::undac::flow::binding $root typ_1p20V_25C mine] probabilities
     } {sg13g2_dlhq_1 {D 0.5 GATE 0.5}}
     test refused_requests_change_no_file {
-        set before [listing $root]
+        set before [::harness::listing $root]
         set matched {}
         foreach {cells labels user pattern} [list \
             [list sg13g2_dlhq_1 $cell] mine    {GATE 0.9}         "*names GATE, which is no input of $cell*" \
@@ -630,7 +616,7 @@ namespace eval ::test_flow {
             }} message]
             lappend matched [expr {$code == 1 && [string match $pattern $message]}]
         }
-        list $matched [expr {[listing $root] eq $before}] [llength $before] $::undac::flow::probabilities
+        list $matched [expr {[::harness::listing $root] eq $before}] [llength $before] $::undac::flow::probabilities
 } {{1 1 1 1 1} 1 3 {}}
     set ::undac::flow::mission ""
 }

@@ -72,32 +72,14 @@ namespace eval ::test_make {
         }
     }
 
-    # Relative path, size and time of every file and folder under FOLDER.
-    proc listing {folder {prefix ""}} {
-        set rows {}
-        foreach path [lsort [glob -nocomplain -directory $folder * .*]] {
-            set name [file join $prefix [file tail $path]]
-            if {[file tail $path] in {. ..}} {
-                continue
-            }
-            if {[file isdirectory $path]} {
-                lappend rows [list $name folder]
-                lappend rows {*}[listing $path $name]
-            } else {
-                lappend rows [list $name [file size $path] [file mtime $path]]
-            }
-        }
-        return $rows
-    }
-
     # Runs make with ARGS in the copy and returns {exit_status matched
     # written}: whether the output matches PATTERN, and "nothing" or the
     # first entries that make added or changed.
     proc copy_make {settings pattern args} {
         variable checkout
-        set before [listing $checkout]
+        set before [::harness::listing $checkout]
         lassign [run_make $checkout $settings {*}$args] status output
-        set after [listing $checkout]
+        set after [::harness::listing $checkout]
         set written [lmap row $after {expr {$row in $before ? [continue] : [lindex $row 0]}}]
         set removed [lmap row $before {expr {$row in $after ? [continue] : [lindex $row 0]}}]
         set change [expr {[llength $written] || [llength $removed]
@@ -252,7 +234,7 @@ test sample_pdk_on_command_line {
     list $status [regexp -all {note: PDK} $output] [string match "*scripts/report.tcl*" $output]
 } {0 0 1}
 test copy_left_as_made {
-    set changed [lmap row [listing $checkout] {
+    set changed [lmap row [::harness::listing $checkout] {
         expr {[lindex $row 1] eq "folder" || [lindex $row 2] == 946684800 ? [continue] : [lindex $row 0]}
     }]
     list [file exists [file join $checkout build]] $changed

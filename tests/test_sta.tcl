@@ -1051,17 +1051,7 @@ foreach {case_name case_body case_error} [list \
 # would start the sessions; its own request check is called instead.
 variable refused_root [file join $folder refused]
 set body {
-    proc listing {folder} {
-        set rows {}
-        foreach path [glob -nocomplain -directory $folder *] {
-            if {[file isdirectory $path]} {
-                lappend rows [list $path folder] {*}[listing $path]
-            } else {
-                lappend rows [list $path [file size $path] [file mtime $path]]
-            }
-        }
-        return [lsort $rows]
-    }
+    proc listing {folder} {@LISTING@}
     write_aged_netlist -cells @CELL@ -corners @CORNER@ -conditions fresh -root {@ROOT@}
     set before [listing {@ROOT@}]
     set refused 0
@@ -1101,7 +1091,7 @@ set body {
     puts "bound [list [dict get [::undac::flow::binding {@ROOT@} @CORNER@ mine] probabilities]]"
     puts "== end"
 }
-lassign [run_sta refused [string map [list @CELL@ $cell @CORNER@ $corner @ROOT@ $refused_root @CASES@ $cases \
+lassign [run_sta refused [string map [list @LISTING@ [info body ::harness::listing] @CELL@ $cell @CORNER@ $corner @ROOT@ $refused_root @CASES@ $cases \
                                           @PAST@ [expr {[::undac::flow::cpu_count] + 1}]] $body]] status output
 
 test refused_exit_zero {set status} 0
