@@ -38,7 +38,7 @@ A condition is `fresh`, `agedNy` (N years at 125 C at the nominal supply of the 
 
 The document "Undac libraries in OpenSTA and Yosys" in `doc/` gives the order in which OpenSTA must read the kit's Liberty and an Undac library, the recipe for one corner, for fresh and aged corners with `define_corners`, and for Yosys (`dfflibmap` on the Undac library, `abc` on the kit's, because an Undac library holds no combinational cell). Read before the kit's Liberty, an Undac library names the instances while the kit's tables time them.
 
-`make library CORNER=typ_1p20V_25C` characterises every described cell that has arcs, writes `liberty/typ_1p20V_25C/`, searches every constraint table between grid points, signs it off with `signoff/undac_typ_1p20V_25C.toml` and writes `reports/library_typ_1p20V_25C.md`. A session of more than 3000 planned runs (sg13g2_sdfbbp_1) runs in parts, one ngspice process each on a shared store of finished arcs, and so does its off-grid search; `JOBS` sets how many processes run at once. The library is committed, and `make library-check` (part of `make check`) holds it to the netlists written afresh.
+`make library CORNER=typ_1p20V_25C` characterises every described cell that has arcs, writes `liberty/typ_1p20V_25C/`, searches every constraint table between grid points, signs it off with `signoff/undac_typ_1p20V_25C.toml` and writes `reports/library_typ_1p20V_25C.md`. A session of more than 3000 planned runs (sg13g2_sdfbbp_1) runs in parts, one ngspice process each on a shared store of finished arcs, and so does its off-grid search; `JOBS` sets how many processes run at once (2 by default), and a value above the number of CPUs that the process may use (2 under `taskset -c 0,1`) is refused before any run. The library is committed, and `make library-check` (part of `make check`) holds it to the netlists written afresh.
 
 `make side-states` runs every legal side state of the delay arcs of sg13g2_sdfbbp_1 at one grid point and fails when a description does not hold the slowest; its report is `reports/side_states_typ_1p20V_25C.md`.
 
