@@ -445,3 +445,38 @@ below.
        ``bind_all_or_none``; in tests/test_sta.tcl
        ``probabilities_second_refused``. The header of each written aged
        library states the mission.
+
+5. Scan of the constraint tables between grid points
+====================================================
+
+After the repair of the first user trial, the constraint tables of the
+committed sample were searched directly at the centre of every cell of
+their grids with the project's own search, beside the off-grid check,
+which visits the diagonal cells and the two far corner cells (8 of the 42
+cells of a 7 by 8 table). The fault below was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR21
+     - sg13g2_dfrbp_1 at typ_1p20V_25C, fresh and aged10y: 17 of 504 cell
+       centres of the setup, hold, recovery and removal tables lay beyond
+       the bound, 12 of them at clock slews of 0.516 to 1.263 ns. The worst,
+       the D CLK hold_rising fall_constraint at 0.8897 ns data and
+       2.1962 ns clock slew, was 6.88 ps off against 2.00 ps. The off-grid
+       check passed, and sign-off compares constraints only roughly.
+     - high
+     - The off-grid check visits every cell of every constraint table at
+       the point where the table's own second differences put the largest
+       interpolation error, and decides each cell by two runs at the table
+       value plus and minus the bound. A cell that fails is searched in
+       full, and an arc gains an index point where a cell fails. Undac
+       architecture, section 6.
+     - Not built yet (the repair issue of the off-grid check,
+       signoff/pending).
