@@ -513,7 +513,7 @@ namespace eval ::test_liberty {
     set aged_results [::undac::characterise::results_path $pair_root $corner aged10y $cell]
     file delete $aged_results
     test pair_second_fails {run_script -root $pair_root -out $pair_out -run second} \
-        -error "exit 1: undac: results file $aged_results is missing; characterize_cells -cells $cell -corners $corner -conditions aged10y -root $pair_root makes it"
+        -error "exit 1: undac: results file $aged_results is missing, made by `[::undac::results_command [list $cell] $corner aged10y $pair_root]`"
     test pair_first_kept {expr {[read_text $fresh_lib] eq $fresh_text}} 1
     test pair_second_kept {expr {[read_text $aged_lib] eq $aged_text}} 1
     test pair_no_temporary {written $pair_out} [lsort [list [file tail $aged_lib] [file tail $fresh_lib]]]
@@ -972,7 +972,7 @@ namespace eval ::test_liberty {
         ::undac::liberty::run_text $latch nokit_corner fresh $made_root
     } -error "undac: unknown corner 'nokit_corner'*"
     test made_missing {made $latch {fresh d_other}} \
-        -error "undac: results file [::undac::characterise::results_path $made_root $corner d_other $latch] is missing; characterize_cells -cells $latch -corners $corner -conditions d_other -root $made_root makes it"
+        -error "undac: results file [::undac::characterise::results_path $made_root $corner d_other $latch] is missing, made by `[::undac::results_command [list $latch] $corner d_other $made_root]`"
     test made_garbled_spec {
         set path [::undac::characterise::results_path $made_root $corner d_same $latch]
         file copy -force $path $path.keep
@@ -1206,7 +1206,7 @@ namespace eval ::test_liberty {
     test folder_open_libraries {
         nobody open_libraries [list ::undac::liberty::write_libraries $cell $corner fresh $none \
                                    [file join $scratch open out] run]
-    } -error "undac: results file [::undac::characterise::results_path $none $corner fresh $cell] is missing; characterize_cells -cells $cell -corners $corner -conditions fresh -root $none makes it"
+    } -error "undac: results file [::undac::characterise::results_path $none $corner fresh $cell] is missing, made by `[::undac::results_command [list $cell] $corner fresh $none]`"
     test folder_nobody_nothing_written {
         lmap name {locked blind open} {glob -nocomplain -directory [file join $scratch $name] *}
     } {{} {} {}}

@@ -789,9 +789,9 @@ foreach {case_name case_body case_error} [list \
     file_other_condition "-corner $corner -condition aged10y -cells $cell -file {$out/$name}" \
                       "*write_aged_liberty -file */$name must be named undac_${corner}_aged10y.lib*" \
     missing_results   "-corner $corner -condition fresh -cells $cell -file {$out/$name}" \
-                      "*write_aged_liberty: results file */results/$corner/fresh/$cell.tcl is missing; characterize_cells -cells $cell -corners $corner -conditions fresh -root * makes it.*" \
+                      "*write_aged_liberty: results file */results/$corner/fresh/$cell.tcl is missing, made by `make sample BUILD=*`.*" \
     missing_default   "-corner $corner -condition fresh -cells $cell" \
-                      "*write_aged_liberty: results file */results/$corner/fresh/$cell.tcl is missing; characterize_cells -cells $cell -corners $corner -conditions fresh -root * makes it.*" \
+                      "*write_aged_liberty: results file */results/$corner/fresh/$cell.tcl is missing, made by `make sample BUILD=*`.*" \
     run_comment_end   "-corner $corner -condition fresh -cells $cell -folder $out -run {a */ b}" \
                       "*write_aged_liberty: -run 'a \\*/ b' holds '\\*/', which would break the header comment\
                        of the Liberty file; give a text without '/\\*' or '\\*/'.*" \

@@ -82,10 +82,8 @@ proc ::undac::liberty::check_run {run} {
 # binding of the condition and with the settings of this checkout.
 proc ::undac::liberty::stored_results {root corner condition cell} {
     set path [::undac::characterise::results_path $root $corner $condition $cell]
-    if {![file exists $path]} {
-        error "undac: results file $path is missing; characterize_cells -cells $cell -corners $corner\
-               -conditions $condition -root $root makes it"
-    }
+    ::undac::need file "results file" $path \
+        [::undac::results_command [list $cell] $corner [list $condition] $root]
     set results [::undac::characterise::load_results $path]
     set meta [dict get $results meta]
     check_binding $path $root $cell $corner $condition $meta
