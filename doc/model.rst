@@ -502,7 +502,8 @@ clock must then reach the cell's clock pin, directly, through buffers or
 through a clock gate. Behind a clock gate the pin's activity is
 propagated, not of a clock, and its duty is the product of the clock's
 duty and the enable's, as OpenSTA 3.1.0 gives it (0.400 for a clock of
-duty 0.5 and an enable of 0.8). The test enable SCE does not enter that
+duty 0.5 and an enable of 0.8, measured by tests/test_sta.tcl on the
+design tests/cases/clock_gate.v at commit 78004ed). The test enable SCE does not enter that
 product, so a gate whose SCE is active needs the clock pin's probability
 given in ``-probabilities``. A pin named in ``-probabilities`` takes the
 given value, and its activity is not read, so a clock pin named there
