@@ -88,22 +88,30 @@ if {$option(assemble)} {
         fail $message
     }
     set rows {}
+    set runs 0
+    set minutes 0.0
     for {set part 0} {$part < $parts} {incr part} {
         set path [rows_path $store $part $parts]
         if {![file exists $path]} {
             fail "part $part of $parts of $cell $view has no rows ($path)"
         }
-        if {[catch {::undac::characterise::read_dict $path "off-grid rows" {results rows} ""} stored]} {
+        if {[catch {::undac::characterise::read_dict $path "off-grid rows" {results rows runs minutes} ""} stored]} {
             fail $stored
         }
         if {[dict get $stored results] ne $digest} {
             fail "the rows of part $part of $parts of $cell $view were searched on other results"
         }
         lappend rows {*}[dict get $stored rows]
+        set runs [expr {$runs + [dict get $stored runs]}]
+        set minutes [expr {$minutes + [dict get $stored minutes]}]
     }
 } else {
     if {[catch {
         set results [::undac::characterise::load_results $results_path]
+        # the tables are interpolated on the grid in force, so results made
+        # on another grid, cell or netlist are refused before any run
+        ::undac::liberty::check_binding $results_path $option(root) $cell $corner $condition \
+            [dict get $results meta]
 
         # withheld arcs are not in the written library, so not searched
         dict set results constraint [dict filter [dict get $results constraint] script {key tables} {
@@ -120,17 +128,26 @@ if {$option(assemble)} {
             set folder [file join $folder part_$part]
         }
         set context [::undac::characterise::open_context $cell $corner $condition $netlist $folder]
-        set rows [::undac::characterise::off_grid_check $context $results]
+        # each arc's rows are kept under the session's inputs, so that an
+        # interrupted or repeated check searches only the arcs not yet done
+        set inputs [::undac::characterise::session_inputs $context $netlist ""]
+        set checked [::undac::characterise::off_grid_check $context $results \
+                         [file join $option(root) run offgrid $view $cell arcs] $inputs]
+        set rows [dict get $checked rows]
+        set runs [dict get $checked runs]
+        set minutes [expr {[dict get $checked seconds] / 60.0}]
         ::undac::spice::close_session [dict get $context id]
         if {$option(part) ne "all"} {
             ::undac::characterise::write_dict [rows_path $store $part $parts] "off-grid rows of $cell $view" \
-                [dict create results [::undac::digest::single $results_path] rows $rows]
+                [dict create results [::undac::digest::single $results_path] rows $rows \
+                     runs $runs minutes $minutes]
         }
     } message]} {
         fail $message
     }
     if {$option(part) ne "all"} {
-        puts "off-grid constraints of $cell $view, part $option(part): [llength $rows] points searched"
+        puts "off-grid constraints of $cell $view, part $option(part): [llength $rows] cells and intervals\
+              checked in $runs runs, [format %.1f $minutes] min"
         exit 0
     }
 }
@@ -138,19 +155,36 @@ if {$option(assemble)} {
 # ------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------
+if {[catch {::undac::characterise::off_grid_summary $rows} summary]} {
+    fail $summary
+}
 set misses 0
-set lines [list "| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |" \
-               "|---|---|---|---|---|---|---|---|"]
+set checked 0
+set searched 0
+set table_lines [list "| arc | table | cells checked | searched in full | worst error (ps) | bound there (ps) | beyond the bound |" \
+                     "|---|---|---|---|---|---|---|"]
+foreach entry $summary {
+    lassign $entry arc table cells full worst bound missed
+    incr misses $missed
+    incr checked $cells
+    incr searched $full
+    lappend table_lines [format "| %s | %s | %d | %d | %s | %s | %d |" [join $arc] $table $cells $full \
+                             [expr {$worst eq "" ? "-" : [format %+.2f $worst]}] \
+                             [expr {$bound eq "" ? "-" : [format %.2f $bound]}] $missed]
+}
+set lines [list "| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) | search |" \
+               "|---|---|---|---|---|---|---|---|---|"]
 foreach row $rows {
-    lassign $row arc table constrained related direct expected error_ps bound_ps
+    lassign $row arc table constrained related direct expected error_ps bound_ps method
+    if {$method eq "bracket"} continue
     set verdict ""
     if {abs($error_ps) > $bound_ps} {
-        incr misses
         set verdict " MISS"
     }
-    lappend lines [format "| %s | %s | %.4f | %s | %.4f | %.4f | %+.2f%s | %.2f |" [join $arc] $table \
+    lappend lines [format "| %s | %s | %.4f | %s | %.4f | %.4f | %+.2f%s | %.2f | %s |" [join $arc] $table \
                        $constrained [expr {$related eq "" ? "-" : [format %.4f $related]}] \
-                       $direct $expected $error_ps $verdict $bound_ps]
+                       $direct $expected $error_ps $verdict $bound_ps \
+                       [expr {$method eq "searched" ? "after a failed bracket" : "full"}]]
 }
 # the library that make library writes ahead of this search, and the
 # off-grid reports that it copies, are the run's own outputs
@@ -167,9 +201,21 @@ if {$option(assemble)} {
 }
 puts $handle "Written by scripts/offgrid.tcl. Run: `$command` on\
               [clock format [clock seconds] -format %Y-%m-%d -gmt 1], $source.\
-              Each row is a constraint searched directly at off-grid slews and the\
-              bilinear value of the written table there. The bound is 5% of the\
-              direct value or 2 ps, whichever is larger.\n"
+              Every cell of each setup, hold, recovery and removal table is checked at the point where\
+              the table's own second differences put the largest bilinear error: the centre when both\
+              axes bend the same way, otherwise the middle of the edge across the axis that bends more.\
+              Two runs at the ends of the bound around the table value decide whether the direct value\
+              lies within it, under every side state of the arc. The diagonal cells and the two far\
+              corner cells, and every cell whose two runs fail, are searched in full; each interval of\
+              a pulse-width table is searched in full at its centre. The bound is 5% of the direct\
+              value or 2 ps, whichever is larger.\n"
+puts $handle "## Tables\n"
+puts $handle [join $table_lines \n]
+puts $handle "\n$checked cells and intervals checked, $searched of them searched in full, $misses beyond the bound,\
+              in $runs ngspice runs and [format %.1f $minutes] core minutes (one ngspice process per part,\
+              its wall time counted; an arc taken from the store of an earlier check counts the runs\
+              and time it took then).\n"
+puts $handle "## Points searched in full\n"
 puts $handle [join $lines \n]
 if {[dict exists $description withheld] && [dict size [dict get $description withheld]]} {
     puts $handle "\nWithheld from the written library and not searched here, with the error measured when they\
@@ -177,6 +223,8 @@ if {[dict exists $description withheld] && [dict size [dict get $description wit
 }
 close $handle
 file rename -force $out.partial $out
+puts [join $table_lines \n]
+puts ""
 puts [join $lines \n]
-puts "off-grid constraints of $cell $view: [llength $rows] points, $misses beyond the bound"
+puts "off-grid constraints of $cell $view: $checked cells and intervals checked, $searched searched in full, $misses beyond the bound, $runs runs, [format %.1f $minutes] core min"
 exit [expr {$misses > 0 || [llength $rows] == 0}]

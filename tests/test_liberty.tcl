@@ -432,10 +432,16 @@ namespace eval ::test_liberty {
                 has a missing value at row 7 of 7, column 9 of 9"
     test nonfinite_first_entry {planted_cell [list delay {Q_N CLK rising_edge} fall_power] 0 0 -inf} \
         -error "*arc 'Q_N CLK rising_edge' table fall_power has '-inf', not a finite number, at row 1 of 7, column 1 of 9"
-    test nonfinite_constraint {planted_cell [list constraint {D CLK setup_rising} fall_constraint] 2 7 NaN} \
-        -error "*arc 'D CLK setup_rising' table fall_constraint has 'NaN', not a finite number, at row 3 of 7, column 8 of 8"
+    # the last column of the constraint index, and a position of the pulse
+    # index, counted on the grid in force
+    set rows [llength $::undac::characterise::constraints]
+    set columns [llength $::undac::characterise::related_slews]
+    test nonfinite_constraint {
+        planted_cell [list constraint {D CLK setup_rising} fall_constraint] 2 [expr {$columns - 1}] NaN
+    } -error "*arc 'D CLK setup_rising' table fall_constraint has 'NaN', not a finite number,\
+              at row 3 of $rows, column $columns of $columns"
     test nonfinite_pulse {planted_cell [list constraint {CLK CLK min_pulse_width} rise_constraint] 4 "" Inf} \
-        -error "*arc 'CLK CLK min_pulse_width' table rise_constraint has 'Inf', not a finite number, at position 5 of 7"
+        -error "*arc 'CLK CLK min_pulse_width' table rise_constraint has 'Inf', not a finite number, at position 5 of $rows"
     test nonfinite_passive {planted_cell [list passive RESET_B fall_power] 6 "" nan} \
         -error "undac: results file $finite_results: $cell passive power of RESET_B table fall_power\
                 has 'nan', not a finite number, at position 7 of 7"

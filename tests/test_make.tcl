@@ -302,6 +302,25 @@ test script_offgrid_own_label {
                        is missing, made by `characterize_cells -cells sg13g2_dfrbp_1 -corners typ_1p20V_25C\
                        -conditions hot -root $empty (in sta)`" -condition hot -root $empty
 } {1 1 {no trace}}
+# results made on the constraint index before 0.8897 ns was added are
+# refused before any run, naming the grid
+test script_offgrid_other_grid {
+    set root [file join $::undac::root build test make other_grid]
+    file delete -force $root
+    set results [file join $root results typ_1p20V_25C fresh sg13g2_dfrbp_1.tcl]
+    set netlist [::undac::flow::netlist_path $root typ_1p20V_25C fresh sg13g2_dfrbp_1]
+    file mkdir [file dirname $results] [file dirname $netlist]
+    set handle [open $netlist w]
+    puts $handle "* placeholder netlist"
+    close $handle
+    set grid [dict replace [::undac::characterise::grid] constraints {0.0186 0.1 0.2 0.3 0.51636 1.263 2.5074}]
+    ::undac::characterise::write_dict $results "results" [dict create \
+        meta [dict create cell sg13g2_dfrbp_1 corner typ_1p20V_25C condition fresh spec {label fresh} \
+                  netlist $netlist netlist_digest [::undac::digest::single $netlist] grid $grid] \
+        delay {} constraint {} capacitance {} passive {} leakage {}]
+    script {} offgrid "off-grid check FAILED: results file $results was made for grid constraints\
+                       '0.0186 0.1 0.2 0.3 0.51636 1.263 2.5074', not '*'" -root $root
+} {1 1 {no trace}}
 test script_offgrid_part_garbled {
     script {} offgrid "off-grid check FAILED: -part '3/3' is not K/N with K below N" -part 3/3 -root $empty
 } {1 1 {no trace}}

@@ -52,6 +52,20 @@ test session_inputs_named {
     lsort [dict keys $session]
 } {corner description grid kit method netlist ngspice sources spec templates}
 
+# the withheld list names what the Liberty writer leaves out, so a change
+# to it reruns no unit; a change to another entry does
+test session_inputs_without_withheld {
+    set withheld $context
+    dict set withheld description withheld {{D CLK setup_rising} {a reason}}
+    expr {[::undac::characterise::session_inputs $withheld $netlist $spec] eq $session}
+} 1
+test session_inputs_other_entry {
+    set other $context
+    dict set other description power VDDX
+    expr {[dict get [::undac::characterise::session_inputs $other $netlist $spec] description]
+          ne [dict get $session description]}
+} 1
+
 # ------------------------------------------------------------------
 # Whole session, then one unit lost
 # ------------------------------------------------------------------
@@ -220,6 +234,43 @@ test status_past_plan {
 test status_nothing_done {
     ::undac::characterise::status [clock milliseconds] 0 200
 } {0.0 min, 0 of 200 runs}
+
+# ------------------------------------------------------------------
+# Off-grid check resumed arc by arc
+# ------------------------------------------------------------------
+# The setup arc alone, on the reduced grid (one cell per table, searched
+# in full): a second check on the same store runs nothing and returns
+# the same rows, counts and time; a changed table value searches again.
+variable offgrid_store [file join $folder offgrid arcs]
+variable setup_only [dict create constraint [dict create {D CLK setup_rising} \
+    [dict get $full constraint {D CLK setup_rising}]]]
+variable first_check [::undac::characterise::off_grid_check $context $setup_only $offgrid_store $session]
+variable runs_now [::undac::spice::runs [dict get $context id]]
+variable second_check [::undac::characterise::off_grid_check $context $setup_only $offgrid_store $session]
+test offgrid_first_searched {
+    list [llength [dict get $first_check rows]] [expr {[dict get $first_check runs] > 0}]
+} {2 1}
+test offgrid_resumed_runs_nothing {
+    list [expr {[::undac::spice::runs [dict get $context id]] - $runs_now}] \
+        [expr {$second_check eq $first_check}]
+} {0 1}
+test offgrid_changed_table_searched {
+    set changed $setup_only
+    set table [dict get $changed constraint {D CLK setup_rising} rise_constraint]
+    lset table 0 0 [expr {[lindex $table 0 0] + 0.004}]
+    dict set changed constraint {D CLK setup_rising} rise_constraint $table
+    set before [::undac::spice::runs [dict get $context id]]
+    ::undac::characterise::off_grid_check $context $changed $offgrid_store $session
+    expr {[::undac::spice::runs [dict get $context id]] > $before}
+} 1
+test offgrid_stored_garbled {
+    set path [file join $offgrid_store D_CLK_setup_rising.tcl]
+    set handle [open $path w]
+    puts $handle "digest \{unclosed"
+    close $handle
+    list [catch {::undac::characterise::off_grid_check $context $setup_only $offgrid_store $session} message] \
+        [string match "*off-grid arc $path is garbled*" $message]
+} {1 1}
 
 ::undac::spice::close_session [dict get $context id]
 set ::undac::characterise::slews         [dict get $grid_in_force slews]

@@ -12,11 +12,18 @@ namespace eval ::undac::characterise {
     variable loads       {0.001 0.0066 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
     # Three slews are added to the kit's constraint index in its first
     # interval, where setup and hold bend too sharply for 5% or 2 ps
-    # between points.
-    variable constraints {0.0186 0.1 0.2 0.3 0.51636 1.263 2.5074}
+    # between points, and 0.8897 ns between 0.51636 and 1.263 ns, where
+    # the off-grid check of every cell found the setup and hold
+    # fall_constraint of sg13g2_dfrbp_1 up to 8.75 ps off (design review
+    # DR21).
+    variable constraints {0.0186 0.1 0.2 0.3 0.51636 0.8897 1.263 2.5074}
     # The related (clock) pin also gets 1.885 ns in the last interval, where
-    # setup against a slow clock and a fast data edge bends too sharply.
-    variable related_slews {0.0186 0.1 0.2 0.3 0.51636 1.263 1.885 2.5074}
+    # setup against a slow clock and a fast data edge bends too sharply,
+    # and, after the same check, 0.8897 ns (setup, hold, recovery and
+    # removal up to 6.25 ps off between 0.51636 and 1.263 ns) and
+    # 0.0593 ns (the aged hold rise_constraint 2.50 ps off against 2 ps
+    # between 0.0186 and 0.1 ns).
+    variable related_slews {0.0186 0.0593 0.1 0.2 0.3 0.51636 0.8897 1.263 1.885 2.5074}
 
     # ------------------------------------------------------------------
     # Method constants
@@ -1506,13 +1513,11 @@ proc ::undac::characterise::constraint_reference_run {context kind edge constrai
     return [list [dict get $values delay] $edge_time]
 }
 
-# Constraint value in ns for one point. SEED (ns) comes from the
-# neighbouring points or the fresh table, and WIDTH (s) is the half-width
-# of its bracket; without a seed the point is found by a scan.
-proc ::undac::characterise::constraint_point {context kind edge constrained_slew clock_slew seed {width ""}} {
-    variable resolution
+# Predicate of one constraint point: a command prefix that takes a
+# separation in seconds and returns 1 where the run passes, with the
+# reference run and step of the point already taken.
+proc ::undac::characterise::constraint_predicate {context kind edge constrained_slew clock_slew} {
     variable delay_share
-    variable bracket_widest
     set constrained_ramp [ramp $constrained_slew]
     set clock_ramp [ramp $clock_slew]
     lassign [constraint_reference $context $kind $edge $constrained_ramp $clock_ramp] \
@@ -1538,9 +1543,20 @@ proc ::undac::characterise::constraint_point {context kind edge constrained_slew
     if {$reference ne ""} {
         set tail [expr {$delay_share * $reference + $edge_time}]
     }
-    set predicate [list ::undac::characterise::constraint_pass $context $kind $edge \
-                       $constrained_ramp $clock_ramp $step $reference $tail]
+    return [list ::undac::characterise::constraint_pass $context $kind $edge \
+                $constrained_ramp $clock_ramp $step $reference $tail]
+}
+
+# Constraint value in ns for one point. SEED (ns) comes from the
+# neighbouring points or the fresh table, and WIDTH (s) is the half-width
+# of its bracket; without a seed the point is found by a scan.
+proc ::undac::characterise::constraint_point {context kind edge constrained_slew clock_slew seed {width ""}} {
+    variable resolution
+    variable bracket_widest
+    set predicate [constraint_predicate $context $kind $edge $constrained_slew $clock_slew]
     if {$seed eq ""} {
+        set constrained_ramp [ramp $constrained_slew]
+        set clock_ramp [ramp $clock_slew]
         set start [expr {($constrained_ramp + $clock_ramp) / 2.0 + 0.3e-9}]
         set span [expr {2.0 * $start + 1.0e-9}]
         set value [scan_search $predicate $start 100e-12 [expr {int(ceil($span / 100e-12))}] $resolution]
@@ -1679,27 +1695,12 @@ proc ::undac::characterise::pulse_sides {context pin} {
     return [expr {[dict get $roles kind] eq "ff" ? {0 1} : {0}}]
 }
 
-# Pulse width of PIN in ns at one slew. An asynchronous pulse has no when
-# condition, so it is searched under each of its clock levels and the
-# wider result is kept. SEED and WIDTH are as for a constraint point.
-proc ::undac::characterise::pulse_width {context pin level slew seed {width ""}} {
-    set sides [pulse_sides $context $pin]
-    set widest ""
-    foreach side $sides {
-        set value [pulse_point $context $pin $level $side $slew $seed $width]
-        if {$widest eq "" || $value > $widest} {
-            set widest $value
-        }
-    }
-    return $widest
-}
-
-# Smallest pulse width in ns at one slew and clock level.
-proc ::undac::characterise::pulse_point {context pin level side slew seed {width ""}} {
-    variable resolution
+# Predicate of one pulse point: a command prefix that takes a width in
+# seconds and returns 1 where the run passes, after the reference run of
+# the point.
+proc ::undac::characterise::pulse_predicate {context pin level side slew} {
     variable constraint_steps_per_edge
     variable delay_share
-    variable bracket_widest
     variable pulse_edges
     set ramp [ramp $slew]
     set wide [expr {$ramp + 1.0e-9}]
@@ -1727,9 +1728,16 @@ proc ::undac::characterise::pulse_point {context pin level side slew seed {width
     set edge_time [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
     dict set pulse_edges $key $edge_time
     set tail [expr {$delay_share * $reference + $edge_time}]
+    return [list ::undac::characterise::pulse_pass $context $pin $level $side $ramp $step \
+                $reference $tail]
+}
 
-    set predicate [list ::undac::characterise::pulse_pass $context $pin $level $side $ramp $step \
-                       $reference $tail]
+# Smallest pulse width in ns at one slew and clock level.
+proc ::undac::characterise::pulse_point {context pin level side slew seed {width ""}} {
+    variable resolution
+    variable bracket_widest
+    set ramp [ramp $slew]
+    set predicate [pulse_predicate $context $pin $level $side $slew]
     if {$seed eq ""} {
         set value [scan_search $predicate [expr {$ramp + 0.3e-9}] 50e-12 \
                        [expr {int(ceil(($ramp + 0.3e-9) / 50e-12))}] $resolution]
@@ -2351,7 +2359,9 @@ proc ::undac::characterise::session_inputs {context netlist spec} {
     set cell [dict get $context cell]
     set corner [dict get $context corner]
     set root $::undac::root
-    set description [dict remove [dict get $context description] arcs]
+    # The withheld list names the arcs that the Liberty writer leaves out,
+    # not what a session runs, so a change to it reruns no unit.
+    set description [dict remove [dict get $context description] arcs withheld]
 
     set method [list ramp_per_slew $ramp_per_slew steps_per_edge $steps_per_edge \
                     constraint_steps_per_edge $constraint_steps_per_edge prep_ramp $prep_ramp \
@@ -2755,42 +2765,258 @@ proc ::undac::characterise::interpolate {index_1 index_2 table x y} {
     return [expr {(1 - $u) * (1 - $v) * $a + (1 - $u) * $v * $b + $u * (1 - $v) * $c + $u * $v * $d}]
 }
 
-# Off-grid points of a table on INDEX_1 by INDEX_2: the centre of every
-# cell on the diagonal (the last cell of the longer index pairs with the
-# last of the shorter), and the centres of the two far corner cells.
-proc ::undac::characterise::off_grid_points {index_1 {index_2 ""}} {
-    if {$index_2 eq ""} {
-        set index_2 $index_1
+# ------------------------------------------------------------------
+# Where a cell's interpolation errs most
+# ------------------------------------------------------------------
+
+# Second difference of VALUES on INDEX at interior node AT: the second
+# derivative of the parabola through the node and its two neighbours.
+proc ::undac::characterise::second_difference {index values at} {
+    if {$at < 1 || $at > [llength $index] - 2} {
+        error "undac: node $at of an index of [llength $index] points has no second difference"
     }
-    foreach name {first second} index [list $index_1 $index_2] {
-        set $name {}
-        for {set at 0} {$at < [llength $index] - 1} {incr at} {
-            lappend $name [expr {([lindex $index $at] + [lindex $index $at+1]) / 2.0}]
-        }
-    }
-    set count [expr {min([llength $first], [llength $second])}]
-    set points {}
-    for {set at 0} {$at < $count - 1} {incr at} {
-        lappend points [list [lindex $first $at] [lindex $second $at]]
-    }
-    lappend points [list [lindex $first end] [lindex $second end]] \
-                   [list [lindex $first 0] [lindex $second end]] \
-                   [list [lindex $first end] [lindex $second 0]]
-    return $points
+    lassign [lrange $index $at-1 $at+1] x0 x1 x2
+    lassign [lrange $values $at-1 $at+1] f0 f1 f2
+    return [expr {2.0 * (($f2 - $f1) / ($x2 - $x1) - ($f1 - $f0) / ($x1 - $x0)) / ($x2 - $x0)}]
 }
 
-# Searches every constraint and pulse table of RESULTS directly at the
-# off-grid points and compares the interpolated table value; an arc of
-# several side states is searched under each and the largest kept, as its
-# table was. Returns a list of {arc table constrained related direct
-# interpolated error_ps bound_ps}.
-proc ::undac::characterise::off_grid_check {context results} {
+# Bend of VALUES over interval AT of INDEX: the mean of the second
+# differences at its two ends where the end is an interior node, so that
+# at the first and last interval the neighbouring interval's stands in.
+# An index of two points has no bend.
+proc ::undac::characterise::interval_bend {index values at} {
+    set found {}
+    foreach node [list $at [expr {$at + 1}]] {
+        if {$node >= 1 && $node <= [llength $index] - 2} {
+            lappend found [second_difference $index $values $node]
+        }
+    }
+    if {![llength $found]} {
+        return 0.0
+    }
+    return [expr {[tcl::mathop::+ {*}$found] / double([llength $found])}]
+}
+
+# The point of cell ROW, COLUMN of TABLE (rows on INDEX_1, columns on
+# INDEX_2) where bilinear interpolation errs most if the table bends as
+# its second differences say. Near a quadratic the error is a u(1-u) +
+# b v(1-v) over the cell's unit square, with a and b from the bends of the
+# two axes times the squared interval: when they have the same sign it is
+# largest at the centre, otherwise at the middle of the edge across the
+# axis whose term is larger, on the side (row or column) where that axis
+# bends more. Returns {x y}.
+proc ::undac::characterise::cell_point {index_1 index_2 table row column} {
+    if {[llength $table] != [llength $index_1]} {
+        error "undac: table has [llength $table] rows for [llength $index_1] index points"
+    }
+    foreach line $table {
+        if {[llength $line] != [llength $index_2]} {
+            error "undac: table row has [llength $line] values for [llength $index_2] index points"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "undac: table value '$value' is not a number"
+            }
+        }
+    }
+    if {$row < 0 || $row > [llength $index_1] - 2 || $column < 0 || $column > [llength $index_2] - 2} {
+        error "undac: cell $row $column lies outside a table of [llength $index_1] by [llength $index_2] points"
+    }
+    set x_low [lindex $index_1 $row]
+    set x_high [lindex $index_1 $row+1]
+    set y_low [lindex $index_2 $column]
+    set y_high [lindex $index_2 $column+1]
+    set centre [list [expr {($x_low + $x_high) / 2.0}] [expr {($y_low + $y_high) / 2.0}]]
+    # bends along the first axis at the cell's two columns, along the
+    # second at its two rows
+    set along_1 [lmap at [list $column [expr {$column + 1}]] {
+        interval_bend $index_1 [lmap line $table {lindex $line $at}] $row
+    }]
+    set along_2 [lmap at [list $row [expr {$row + 1}]] {
+        interval_bend $index_2 [lindex $table $at] $column
+    }]
+    set a [expr {([lindex $along_1 0] + [lindex $along_1 1]) / 2.0 * ($x_high - $x_low) ** 2}]
+    set b [expr {([lindex $along_2 0] + [lindex $along_2 1]) / 2.0 * ($y_high - $y_low) ** 2}]
+    if {$a * $b >= 0.0} {
+        return $centre
+    }
+    if {abs($a) >= abs($b)} {
+        set y [expr {abs([lindex $along_1 1]) > abs([lindex $along_1 0]) ? $y_high : $y_low}]
+        return [list [lindex $centre 0] $y]
+    }
+    set x [expr {abs([lindex $along_2 1]) > abs([lindex $along_2 0]) ? $x_high : $x_low}]
+    return [list $x [lindex $centre 1]]
+}
+
+# Cells {row column} of a ROWS by COLUMNS table that are searched in full
+# for the error histogram: every cell on the diagonal (the last cell of
+# the longer side pairs with the last of the shorter), and the two far
+# corner cells.
+proc ::undac::characterise::full_cells {rows columns} {
+    set count [expr {min($rows, $columns)}]
+    if {$count < 1} {
+        error "undac: a table of $rows by $columns cells has no cell"
+    }
+    set cells {}
+    for {set at 0} {$at < $count - 1} {incr at} {
+        lappend cells [list $at $at]
+    }
+    foreach cell [list [list [expr {$rows - 1}] [expr {$columns - 1}]] \
+                      [list 0 [expr {$columns - 1}]] [list [expr {$rows - 1}] 0]] {
+        if {$cell ni $cells} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}
+
+# ------------------------------------------------------------------
+# Two runs for a cell
+# ------------------------------------------------------------------
+
+# Direct values (ns) that lie within the bound of TABLE_VALUE (ns): 5% of
+# the direct value or 2 ps, whichever is larger, as row reports it. The
+# 5% part holds for d where |t - d| <= 0.05 |d|, which is t/1.05 to t/0.95
+# for a positive t. Returns {low high}.
+proc ::undac::characterise::bound_interval {table_value} {
+    set floor 0.002
+    set t $table_value
+    if {$t > 0} {
+        set low [expr {min($t - $floor, $t / 1.05)}]
+        set high [expr {max($t + $floor, $t / 0.95)}]
+    } else {
+        set low [expr {min($t - $floor, $t / 0.95)}]
+        set high [expr {max($t + $floor, $t / 1.05)}]
+    }
+    return [list $low $high]
+}
+
+# Whether the value of a table made as the largest over side states lies
+# within LOW to HIGH (ns): every side passes at HIGH, and some side fails
+# at LOW. PREDICATES holds one command prefix per side, each taking a
+# separation or width in seconds and returning 1 for a pass. Returns
+# {within runs}; the first side that decides ends the runs.
+proc ::undac::characterise::bracket_within {predicates low high} {
+    if {![llength $predicates]} {
+        error "undac: a bracket decision needs at least one side state"
+    }
+    if {![string is double -strict $low] || ![string is double -strict $high] || $high <= $low} {
+        error "undac: bracket \[$low, $high\] is no interval"
+    }
+    set runs 0
+    foreach predicate $predicates {
+        incr runs
+        if {![{*}$predicate [expr {$high * 1e-9}]]} {
+            return [list 0 $runs]
+        }
+    }
+    foreach predicate $predicates {
+        incr runs
+        if {![{*}$predicate [expr {$low * 1e-9}]]} {
+            return [list 1 $runs]
+        }
+    }
+    return [list 0 $runs]
+}
+
+# The largest over side states of the smallest passing value (ns), each
+# side searched afresh from SEED (ns) with the widest bracket, as a
+# session searches a point.
+proc ::undac::characterise::sides_search {predicates seed} {
+    variable bracket_widest
+    variable resolution
+    set direct ""
+    foreach predicate $predicates {
+        set value [expr {[seeded_search $predicate [expr {$seed * 1e-9}] $bracket_widest $resolution] * 1e9}]
+        if {$direct eq "" || $value > $direct} {
+            set direct $value
+        }
+    }
+    return $direct
+}
+
+# The largest over side states of the smallest passing value (ns),
+# searched in full from the bound around TABLE_VALUE: each side runs at the
+# upper end, then at the lower end, and each side that passes above and
+# fails below is bisected between them to the resolution without running
+# the two ends again. Where a side fails at the upper end, or no side
+# fails at the lower end, the value lies outside the bound and every side
+# is searched afresh (sides_search). Returns {direct within}, within as
+# the two end runs decided it.
+proc ::undac::characterise::bounded_search {predicates table_value} {
+    variable resolution
+    if {![llength $predicates]} {
+        error "undac: a search needs at least one side state"
+    }
+    lassign [bound_interval $table_value] low high
+    foreach predicate $predicates {
+        if {![{*}$predicate [expr {$high * 1e-9}]]} {
+            return [list [sides_search $predicates $table_value] 0]
+        }
+    }
+    set failing {}
+    foreach predicate $predicates {
+        if {![{*}$predicate [expr {$low * 1e-9}]]} {
+            lappend failing $predicate
+        }
+    }
+    if {![llength $failing]} {
+        return [list [sides_search $predicates $table_value] 0]
+    }
+    set direct ""
+    foreach predicate $failing {
+        set known [dict create [expr {$high * 1e-9}] 1 [expr {$low * 1e-9}] 0]
+        set value [expr {[bisect $predicate [expr {$low * 1e-9}] [expr {$high * 1e-9}] $resolution $known] * 1e9}]
+        if {$direct eq "" || $value > $direct} {
+            set direct $value
+        }
+    }
+    return [list $direct 1]
+}
+
+# Searches every cell of every constraint table of RESULTS between grid
+# points and every interval of every pulse table. A constraint cell is
+# decided at cell_point by two runs at the ends of the bound around the
+# table value, under every side state of the arc as the table was made;
+# a cell that fails is searched in full (sides_search), and the cells of
+# full_cells are searched in full from those two runs (bounded_search),
+# the largest over the side states kept as the table was. Pulse tables
+# are searched in full at the centre of each interval, under each clock
+# level of the pulse, as bounded_search does. Returns a dict of rows (a
+# list of {arc table constrained related direct interpolated error_ps
+# bound_ps method}, where method is full, bracket (direct and error empty)
+# or searched, after a failed bracket), runs and seconds. With STORE, the rows of each arc are kept
+# there under a digest of INPUTS (the session's inputs) and the arc's
+# tables, and an arc whose digest is unchanged is not searched again, so
+# an interrupted check resumes arc by arc, and its runs and seconds count
+# as they were stored.
+proc ::undac::characterise::off_grid_check {context results {store ""} {inputs ""}} {
     variable constraints
     variable related_slews
     variable constraint_kinds
     set description [dict get $context description]
     set rows {}
+    set runs 0
+    set seconds 0.0
     dict for {key tables} [dict get $results constraint] {
+        # an arc checked before on the same tables and inputs is taken
+        # from the store, with the runs and time it took then
+        if {$store ne ""} {
+            set digest [::undac::digest::text [list inputs $inputs arc $key tables $tables]]
+            set path [file join $store [string map {" " _} $key].tcl]
+            if {[file exists $path]} {
+                set stored [read_dict $path "off-grid arc" {digest rows runs seconds} ""]
+                if {[dict get $stored digest] eq $digest} {
+                    lappend rows {*}[dict get $stored rows]
+                    incr runs [dict get $stored runs]
+                    set seconds [expr {$seconds + [dict get $stored seconds]}]
+                    continue
+                }
+            }
+        }
+        set first [llength $rows]
+        set runs_before [::undac::spice::runs [dict get $context id]]
+        set began [clock milliseconds]
         set arc [arc_entry $description $key]
         set pin [dict get $arc pin]
         set type [dict get $arc type]
@@ -2800,35 +3026,107 @@ proc ::undac::characterise::off_grid_check {context results} {
                 set run_context [with_roles $context $arc]
                 set level [dict get [pulse_plan $run_context $pin] $name]
                 set columns [lmap value $table {list $value $value}]
-                foreach point [lrange [off_grid_points $constraints] 0 end-2] {
-                    set slew [lindex $point 0]
+                for {set at 0} {$at < [llength $constraints] - 1} {incr at} {
+                    set slew [expr {([lindex $constraints $at] + [lindex $constraints $at+1]) / 2.0}]
                     set expected [interpolate $constraints {0 1} $columns $slew 0.5]
-                    set direct [pulse_width $run_context $pin $level $slew $expected]
-                    lappend rows [row $key $name $slew "" $direct $expected]
+                    set predicates [lmap side [pulse_sides $run_context $pin] {
+                        pulse_predicate $run_context $pin $level $side $slew
+                    }]
+                    lassign [bounded_search $predicates $expected] direct
+                    lappend rows [row $key $name $slew "" $direct $expected full]
                 }
                 continue
             }
             set kind [lindex [dict get $constraint_kinds $type] 0]
-            foreach point [off_grid_points $constraints $related_slews] {
-                lassign $point constrained clock_slew
-                set expected [interpolate $constraints $related_slews $table $constrained $clock_slew]
-                set direct ""
-                foreach side [arc_sides $arc] {
-                    set value [constraint_point [with_roles $context $arc $side] $kind $edge \
-                                   $constrained $clock_slew $expected]
-                    if {$direct eq "" || $value > $direct} {
-                        set direct $value
+            set contexts [lmap side [arc_sides $arc] {with_roles $context $arc $side}]
+            set full [full_cells [expr {[llength $constraints] - 1}] [expr {[llength $related_slews] - 1}]]
+            for {set row 0} {$row < [llength $constraints] - 1} {incr row} {
+                for {set column 0} {$column < [llength $related_slews] - 1} {incr column} {
+                    lassign [cell_point $constraints $related_slews $table $row $column] constrained clock_slew
+                    set expected [interpolate $constraints $related_slews $table $constrained $clock_slew]
+                    set predicates [lmap run_context $contexts {
+                        constraint_predicate $run_context $kind $edge $constrained $clock_slew
+                    }]
+                    if {[list $row $column] in $full} {
+                        lassign [bounded_search $predicates $expected] direct
+                        lappend rows [row $key $name $constrained $clock_slew $direct $expected full]
+                        continue
                     }
+                    lassign [bracket_within $predicates {*}[bound_interval $expected]] within
+                    if {$within} {
+                        lappend rows [row $key $name $constrained $clock_slew "" $expected bracket]
+                        continue
+                    }
+                    set direct [sides_search $predicates $expected]
+                    lappend rows [row $key $name $constrained $clock_slew $direct $expected searched]
                 }
-                lappend rows [row $key $name $constrained $clock_slew $direct $expected]
+            }
+        }
+        set arc_runs [expr {[::undac::spice::runs [dict get $context id]] - $runs_before}]
+        set arc_seconds [expr {([clock milliseconds] - $began) / 1000.0}]
+        incr runs $arc_runs
+        set seconds [expr {$seconds + $arc_seconds}]
+        if {$store ne ""} {
+            write_dict $path "off-grid rows of [join $key]" \
+                [dict create digest $digest rows [lrange $rows $first end] runs $arc_runs seconds $arc_seconds]
+        }
+    }
+    return [dict create rows $rows runs $runs seconds $seconds]
+}
+
+# A row of the off-grid report. DIRECT is empty for a cell that two runs
+# put within the bound; its bound is then the one at the table value.
+proc ::undac::characterise::row {arc name constrained related direct expected {method full}} {
+    if {$method ni {full bracket searched}} {
+        error "undac: off-grid method '$method' is not full, bracket or searched"
+    }
+    if {$direct eq ""} {
+        if {$method ne "bracket"} {
+            error "undac: a $method row needs a direct value"
+        }
+        set bound_ps [expr {max(2.0, 0.05 * abs($expected) * 1e3)}]
+        return [list $arc $name $constrained $related "" $expected "" $bound_ps $method]
+    }
+    set error_ps [expr {($expected - $direct) * 1e3}]
+    set bound_ps [expr {max(2.0, 0.05 * abs($direct) * 1e3)}]
+    return [list $arc $name $constrained $related $direct $expected $error_ps $bound_ps $method]
+}
+
+# Per table of ROWS (as off_grid_check returns them): {arc table cells
+# full worst_ps bound_ps misses}, in the order of first appearance, where
+# full counts the cells searched in full and worst is the error of a full
+# search that uses the largest share of its bound (empty if none).
+proc ::undac::characterise::off_grid_summary {rows} {
+    set tables [dict create]
+    foreach row $rows {
+        if {[llength $row] != 9} {
+            error "undac: off-grid row '$row' does not have 9 fields"
+        }
+        lassign $row arc name - - direct - error_ps bound_ps method
+        set key [list $arc $name]
+        if {![dict exists $tables $key]} {
+            dict set tables $key [dict create cells 0 full 0 worst "" share -1.0 bound "" misses 0]
+        }
+        dict with tables $key {
+            incr cells
+            if {$method ne "bracket"} {
+                incr full
+                set used [expr {abs($error_ps) / $bound_ps}]
+                if {$used > $share} {
+                    set share $used
+                    set worst $error_ps
+                    set bound $bound_ps
+                }
+                if {abs($error_ps) > $bound_ps} {
+                    incr misses
+                }
             }
         }
     }
-    return $rows
-}
-
-proc ::undac::characterise::row {arc name constrained related direct expected} {
-    set error_ps [expr {($expected - $direct) * 1e3}]
-    set bound_ps [expr {max(2.0, 0.05 * abs($direct) * 1e3)}]
-    return [list $arc $name $constrained $related $direct $expected $error_ps $bound_ps]
+    set summary {}
+    dict for {key entry} $tables {
+        lappend summary [list {*}$key [dict get $entry cells] [dict get $entry full] \
+                             [dict get $entry worst] [dict get $entry bound] [dict get $entry misses]]
+    }
+    return $summary
 }
