@@ -33,10 +33,10 @@ use.
        0.3 pF
      - loads 0.0066 and 0.0122 pF
    * - setup, hold, recovery, removal
-     - constrained pin slew 0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263,
-       2.5074 ns; related pin slew the same with 1.885 ns added
-     - slews 0.1, 0.2 and 0.3 ns on both pins, and 1.885 ns on the
-       related pin
+     - constrained pin slew 0.0186, 0.1, 0.2, 0.3, 0.51636, 0.8897, 1.263,
+       2.5074 ns; related pin slew the same with 0.0593 and 1.885 ns added
+     - slews 0.1, 0.2, 0.3 and 0.8897 ns on both pins, and 0.0593 and
+       1.885 ns on the related pin
    * - minimum pulse width, passive energy
      - the constraint index, and the slew index of the delay tables
      - as above
@@ -50,8 +50,41 @@ the constraint at the centre of the first interval up to 14 ps from the
 table (hold) and 41 ps (RESET_B pulse width). On the 7 by 7 index of commit
 ba3fbe2, the same check still found setup against a slow clock and a fast
 data edge 2.5 ps and 5.0 ps from the table (bounds 2.0 ps and 4.3 ps),
-which the related pin's 1.885 ns point is placed for. The added points are placed in those intervals, and section 5
-gives the result on the indexes in use.
+which the related pin's 1.885 ns point is placed for. On that index the
+off-grid check visited the diagonal cells and the two far corner cells
+only. Run at every cell of the sample's tables (the check of commit
+e7cf2b5 in a working-tree version whose full searches started from the
+table value rather than from the two runs, on the results of ``make
+sample`` at commit f46aeee), it found 11 cells of the fresh and 10 of the
+aged10y tables beyond the bound: the setup and hold fall_constraint between
+0.51636 and 1.263 ns of either pin (up to 8.75 ps against 6.58 ps, and
+6.25 ps against 2.00 ps), the recovery and removal there on the related
+pin (2.50 ps against 2.00 ps), and the aged hold rise_constraint between
+0.0186 and 0.1 ns of the related pin (2.50 ps against 2.00 ps). The
+constraint index therefore gains 0.8897 ns, and the related pin 0.0593 and
+0.8897 ns (design review DR21). The added points are placed in those
+intervals, and section 5 gives the result on the indexes in use.
+
+The off-grid check (``make offgrid`` for the sample, and the off-grid step
+of ``make library``) visits every cell of every setup, hold, recovery and
+removal table. In each cell it takes the point where the table's own
+second differences put the largest bilinear error: near a quadratic the
+error over the cell's unit square is a u(1-u) + b v(1-v), where a and b are
+the second differences of the two axes times the squared interval, so it
+is largest at the centre when a and b have the same sign, and otherwise at
+the middle of the edge across the axis with the larger term, on the side
+where that axis bends more. At the first and last interval of an axis the
+second difference of the neighbouring interval stands in. Two runs, at the
+table value plus and minus the bound (the direct values d with
+\|t - d\| within 5% of d or 2 ps), decide whether the direct value lies
+within the bound, under every side state of the arc: every side must pass
+at the upper end and some side must fail at the lower end. A cell whose
+two runs fail is searched in full, and so are the diagonal cells and the
+two far corner cells, whose searches start from the same two runs and
+bisect between them. Each interval of a pulse-width table is searched in
+full at its centre. The rows of each arc are stored under a digest of the
+session's inputs and the arc's tables, so an interrupted check resumes
+arc by arc.
 
 2. Stimulus and measurement
 ===========================

@@ -187,7 +187,8 @@ case, its severity, how it is settled and the covering test or run.
        ``make offgrid`` searches every setup, hold, recovery, removal and
        pulse-width table directly at off-grid slews on both axes, including
        the last interval and the two far corner cells, fresh and aged, and
-       fails when an error exceeds 5% or 2 ps.
+       fails when an error exceeds 5% or 2 ps. Since DR21 it visits every
+       cell of every table.
      - ``make offgrid`` in CI (scripts/offgrid.tcl), with the interpolation
        and point tests of tests/test_characterise.tcl.
    * - 2
@@ -452,8 +453,8 @@ below.
 After the repair of the first user trial, the constraint tables of the
 committed sample were searched directly at the centre of every cell of
 their grids with the project's own search, beside the off-grid check,
-which visits the diagonal cells and the two far corner cells (8 of the 42
-cells of a 7 by 8 table). The fault below was found.
+which then visited the diagonal cells and the two far corner cells (8 of
+the 42 cells of a 7 by 8 table). The fault below was found.
 
 .. list-table::
    :header-rows: 1
@@ -472,11 +473,35 @@ cells of a 7 by 8 table). The fault below was found.
        2.1962 ns clock slew, was 6.88 ps off against 2.00 ps. The off-grid
        check passed, and sign-off compares constraints only roughly.
      - high
-     - The off-grid check visits every cell of every constraint table at
-       the point where the table's own second differences put the largest
-       interpolation error, and decides each cell by two runs at the table
-       value plus and minus the bound. A cell that fails is searched in
-       full, and an arc gains an index point where a cell fails. Undac
-       architecture, section 6.
-     - Not built yet (the repair issue of the off-grid check,
-       signoff/pending).
+     - Built. The off-grid check visits every cell of every constraint
+       table at the point where the table's own second differences put the
+       largest interpolation error (``cell_point``), and decides each cell
+       by two runs at the ends of the bound around the table value under
+       every side state (``bound_interval``, ``bracket_within``). A cell
+       that fails is searched in full, the diagonal and the two far corner
+       cells are searched in full from the same two runs
+       (``bounded_search``), and the report gives each table's cells
+       checked, cells searched in full and worst error. Run at every cell,
+       the sample's tables missed between 0.51636 and 1.263 ns of both
+       pins and between 0.0186 and 0.1 ns of the related pin, so the
+       constraint index gains 0.8897 ns and the related pin 0.0593 and
+       0.8897 ns. Undac architecture, section 6.
+     - tests/test_offgrid.tcl: ``bracket_above_inside``,
+       ``bracket_above_outside``, ``bracket_below_inside``,
+       ``bracket_below_outside`` and the ``row_`` cases of the same values
+       (a direct value just inside and just outside the bound on each
+       side), ``bracket_sides_failing_first`` and
+       ``bracket_sides_failing_last`` (side states in both orders),
+       ``cell_point_same_sign``, ``cell_point_first_axis``,
+       ``cell_point_second_axis``, ``cell_point_mirrored`` and
+       ``cell_point_border`` (a table whose corners all differ),
+       ``cell_point_ragged``, ``cell_point_garbled`` and
+       ``summary_garbled`` (a garbled table or row fails); in
+       tests/test_characterise.tcl ``bracket_against_search_inside`` and
+       ``bracket_against_search_outside`` (one bracket decision against a
+       full search of ngspice runs at the same point); in
+       tests/test_resume.tcl the ``offgrid_`` tests (the check resumed arc
+       by arc); the planted faults ``bracket_low_end`` and
+       ``bend_sign_reversed`` of signoff/undac.toml; ``make offgrid`` in CI
+       on the sample, and the off-grid step of ``make library`` on the
+       typical library.

@@ -99,6 +99,7 @@ if {[catch {
     # sessions
     set results_made_by [::undac::results_command $cells $corner $conditions $root]
     set rows [dict create]
+    set offgrid [dict create]
     set kinds [dict create]
     set specs [dict create]
     set results_paths {}
@@ -121,6 +122,11 @@ if {[catch {
                 set median [::undac::report::cell_kit_median $csv_text $cell $csv_path]
             }
             dict set rows $cell $condition [dict create units $units worst [dict get $worst $cell $view] median $median]
+            # the off-grid check of the same results
+            set summary_path [::undac::need file "off-grid summary" \
+                                  [file join $root offgrid $view $cell summary.tcl] "make library CORNER=$corner"]
+            dict set offgrid $cell $condition [::undac::characterise::read_dict $summary_path "off-grid summary" \
+                                                   {checked full misses runs minutes worst} ""]
         }
     }
     ::undac::report::check_newer $report_path $results_paths
@@ -261,9 +267,39 @@ foreach cell $cells {
 lappend lines ""
 
 # ------------------------------------------------------------------
+# Between grid points
+# ------------------------------------------------------------------
+lappend lines "## 4. Between grid points" "" \
+    "Every cell of each setup, hold, recovery and removal table, and every interval of each pulse-width\
+     table, is checked directly between grid points by scripts/offgrid.tcl on the results of this run:\
+     two runs at the ends of the bound around the table value decide a cell, and the diagonal cells,\
+     the two far corner cells, each pulse interval and each cell whose two runs fail are searched in\
+     full. Withheld arcs are not checked. The worst is the full search that uses the largest share of\
+     its bound (5% of the direct value or 2 ps), as table less direct value. The runs and core minutes\
+     are those of the check's own ngspice processes. reports/offgrid_CELL_VIEW.md gives each table." "" \
+    "| cell | condition | cells checked | searched in full | beyond the bound | worst error | table | runs | core minutes |" \
+    "|---|---|---|---|---|---|---|---|---|"
+foreach cell $cells {
+    foreach condition $conditions {
+        set entry [dict get $offgrid $cell $condition]
+        set worst_text "-"
+        set table_text "-"
+        if {[llength [dict get $entry worst]] == 4} {
+            lassign [dict get $entry worst] arc table error_ps bound_ps
+            set worst_text [format "%+.2f ps against %.2f ps" $error_ps $bound_ps]
+            set table_text "[join $arc] $table"
+        }
+        lappend lines [format "| %s | %s | %d | %d | %d | %s | %s | %d | %.1f |" $cell $condition \
+                           [dict get $entry checked] [dict get $entry full] [dict get $entry misses] \
+                           $worst_text $table_text [dict get $entry runs] [dict get $entry minutes]]
+    }
+}
+lappend lines ""
+
+# ------------------------------------------------------------------
 # Corner median
 # ------------------------------------------------------------------
-lappend lines "## 4. Kit median of the corner" "" \
+lappend lines "## 5. Kit median of the corner" "" \
     [format "Over the delay and slew entries of every cell, the kit median error at %s is %.2f %%, and\
              sign-off reports %.2f %% as kit_median_error_%s_plain_pct. The first is computed by this report\
              from the reference table that sign-off writes, the second inside sign-off, and the report is\

@@ -242,6 +242,11 @@ namespace eval ::test_library_report {
                 ::undac::characterise::save_unit [::undac::characterise::unit_path $units $planned] \
                     [dict create name $name inputs {} result {} runs $count seconds 100]
             }
+            # the off-grid check's figures, as scripts/offgrid.tcl writes them
+            ::undac::characterise::write_dict \
+                [file join $demo root offgrid [::undac::flow::view $view $condition] $cell summary.tcl] "summary" \
+                [dict create checked 270 full 60 misses 0 runs 900 minutes 7.5 \
+                     worst {{D CLK hold_rising} fall_constraint -1.88 2.0}]
         }
         set rows [list [list $cell cell_rise 101 100] [list $cell cell_fall 103 100] [list $cell rise_constraint 5 10]]
         write demo/signoff/models/reference.$view.csv [csv $rows]
@@ -277,6 +282,19 @@ namespace eval ::test_library_report {
         close $handle
         regexp {\| sg13g2_dfrbp_1 \| fresh \| 200 runs, 6.7 min \| 200 runs, 6.7 min \| 100 runs, 3.3 min \| 100 runs, 3.3 min \| RESET_B CLK recovery_rising \(70 runs\) \|} $text
     } 1
+    test script_offgrid_figures {
+        set handle [open [file join $demo library.md]]
+        set text [read $handle]
+        close $handle
+        regexp {\| sg13g2_dfrbp_1 \| aged10y \| 270 \| 60 \| 0 \| -1.88 ps against 2.00 ps \| D CLK hold_rising fall_constraint \| 900 \| 7.5 \|} $text
+    } 1
+    test script_offgrid_missing {
+        set path [file join $demo root offgrid typ_1p20V_25C_aged10y sg13g2_dfrbp_1 summary.tcl]
+        file rename $path $path.keep
+        set code [catch {demo_run} message]
+        file rename $path.keep $path
+        list $code [string match "*off-grid summary $path is missing, made by `make library CORNER=typ_1p20V_25C`*" $message]
+    } {1 1}
     test script_unit_missing {
         set path [file join $demo root run typ_1p20V_25C sg13g2_dfrbp_1 units passive.tcl]
         file rename $path $path.keep
