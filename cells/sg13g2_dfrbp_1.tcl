@@ -34,14 +34,13 @@ define sg13g2_dfrbp_1 {
     kit_differences {}
 
     # arcs run in the sessions but left out of the written library, with
-    # the error of the off-grid check of every cell
+    # the worst error of the off-grid check of every cell in each condition
     withheld {
-        {D CLK setup_rising} {fall_constraint 2.50 ps above the direct search against a 2.17 ps bound at
-            0.2 ns D slew and 0.703 ns CLK slew (fresh), between the CLK index points 0.51636 and 0.8897 ns;
-            every other cell of both tables, fresh and aged10y, within the bound}
-        {D CLK hold_rising} {fall_constraint 2.50 ps above the direct search against a 2.00 ps bound at
-            0.703 ns D slew and 1.885 ns CLK slew (fresh), and at 0.4082 ns D and 1.885 ns CLK and at
-            0.703 ns D and 2.5074 ns CLK (aged10y, against 2.00 ps and 2.04 ps): the D index between 0.3 and
-            0.8897 ns}
+        {D CLK hold_rising} {fall_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.703 ns D slew and 1.885
+            ns CLK slew (fresh, 2 of 126 cells beyond it); fall_constraint 2.50 ps above the direct search
+            against a 2.00 ps bound at 0.4082 ns D slew and 1.885 ns CLK slew (aged10y, 2 of 126 cells beyond
+            it)}
+        {D CLK setup_rising} {fall_constraint 2.50 ps above the direct search against a 2.17 ps bound at 0.2 ns D slew and 0.703
+            ns CLK slew (fresh, 1 of 126 cells beyond it); within the bound at every cell (aged10y)}
     }
 }

@@ -32,4 +32,11 @@ define sg13g2_dfrbp_2 {
 
     # arcs of the kit's Liberty that are not written, with the reason
     kit_differences {}
+
+    # arcs run in the sessions but left out of the written library, with
+    # the worst error of the off-grid check of every cell in each condition
+    withheld {
+        {D CLK hold_rising} {fall_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.703 ns D slew and 1.885
+            ns CLK slew (fresh, 1 of 126 cells beyond it); within the bound at every cell (aged10y)}
+    }
 }

@@ -29,14 +29,16 @@ define sg13g2_dlhq_1 {
     # arcs of the kit's Liberty that are not written, with the reason
     kit_differences {}
 
-    # arcs that the sessions run but the writer leaves out, because their
-    # tables miss the bound between grid points (5% or 2 ps), with the
-    # error that make library measured (sessions of commit ac3a8e6)
+    # arcs run in the sessions but left out of the written library, with
+    # the worst error of the off-grid check of every cell in each condition
     withheld {
-        {D GATE setup_falling} {fall_constraint 2.50 ps below the direct search against a 2.00 ps bound at
-            1.8852 ns D slew and 2.1962 ns GATE slew, fresh and aged10y: the last interval of both indexes}
-        {D GATE hold_falling} {fall_constraint 2.50 ps (fresh) and 3.12 ps (aged10y) above the direct search
-            against a 2.00 ps bound at 1.8852 ns D slew and 2.1962 ns GATE slew: the last interval of both
-            indexes}
+        {D GATE hold_falling} {fall_constraint 3.75 ps above the direct search against a 2.00 ps bound at 1.8852 ns D slew and
+            1.263 ns GATE slew (fresh, 3 of 126 cells beyond it); fall_constraint 3.75 ps above the direct
+            search against a 2.00 ps bound at 1.8852 ns D slew and 1.885 ns GATE slew (aged10y, 3 of 126 cells
+            beyond it)}
+        {D GATE setup_falling} {fall_constraint 3.12 ps below the direct search against a 2.00 ps bound at 1.8852 ns D slew and
+            1.885 ns GATE slew (fresh, 2 of 126 cells beyond it); fall_constraint 3.12 ps below the direct
+            search against a 2.68 ps bound at 1.8852 ns D slew and 2.5074 ns GATE slew (aged10y, 5 of 126 cells
+            beyond it)}
     }
 }

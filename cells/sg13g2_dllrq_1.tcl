@@ -34,19 +34,25 @@ define sg13g2_dllrq_1 {
     # arcs of the kit's Liberty that are not written, with the reason
     kit_differences {}
 
-    # arcs that the sessions run but the writer leaves out, because their
-    # tables miss the bound between grid points (5% or 2 ps), with the
-    # error that make library measured (sessions of commit ac3a8e6)
+    # arcs run in the sessions but left out of the written library, with
+    # the worst error of the off-grid check of every cell in each condition
     withheld {
-        {RESET_B GATE_N recovery_rising} {rise_constraint 3.75 ps (fresh) and 4.38 ps (aged10y) above the direct
-            search against a 2.00 ps bound at 0.0593 ns on both pins, and 4.38 ps against 3.48 ps (fresh) and
-            3.26 ps (aged10y) at 0.8897 ns: the first interval and the one above 0.5 ns}
-        {GATE_N GATE_N min_pulse_width} {fall_constraint 8.12 ps (fresh) and 9.37 ps (aged10y) above the direct
-            search against 5.27 ps and 5.57 ps at 0.0593 ns: the open pulse width dips between the first two
-            index points}
-        {RESET_B GATE_N removal_rising} {sign-off's arcs check failed the aged10y table at 18.6 ps GATE_N slew
-            and 1263 ps RESET_B slew: the table gives -82.39 ps, and in sign-off's run Q still moved by its full
-            swing at -76.25 ps; the fresh table passed there. The release of a slow clear ramp is judged
-            differently by the session's run and by sign-off's, which this cell's runs do not yet explain}
+        {D GATE_N setup_rising} {rise_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.1 ns D slew and 0.703
+            ns GATE_N slew (fresh, 1 of 126 cells beyond it); rise_constraint 2.50 ps above the direct search
+            against a 2.00 ps bound at 0.1 ns D slew and 0.703 ns GATE_N slew (aged10y, 3 of 126 cells beyond
+            it)}
+        {GATE_N GATE_N min_pulse_width} {fall_constraint 8.12 ps above the direct search against a 5.27 ps bound at 0.0593 ns (fresh, 1 of 7
+            cells beyond it); fall_constraint 9.37 ps above the direct search against a 5.57 ps bound at 0.0593
+            ns (aged10y, 1 of 7 cells beyond it)}
+        {RESET_B GATE_N recovery_rising} {rise_constraint 3.13 ps above the direct search against a 2.00 ps bound at 0.0593 ns RESET_B slew
+            and 0.0389 ns GATE_N slew (fresh, 2 of 63 cells beyond it); rise_constraint 3.75 ps above the direct
+            search against a 2.00 ps bound at 0.0593 ns RESET_B slew and 0.0389 ns GATE_N slew (aged10y, 1 of 63
+            cells beyond it)}
+        {RESET_B GATE_N removal_rising} {rise_constraint 3.13 ps above the direct search against a 2.00 ps bound at 1.8852 ns RESET_B slew
+            and 0.5164 ns GATE_N slew (fresh, 4 of 63 cells beyond it); rise_constraint 2.50 ps above the direct
+            search against a 2.00 ps bound at 0.0593 ns RESET_B slew and 0.0186 ns GATE_N slew (aged10y, 1 of 63
+            cells beyond it) Sign-off's arcs check also failed this arc's aged10y table on the index before this
+            one, with Q still moving its full swing in sign-off's run at 18.6 ps GATE_N and 1263 ps RESET_B
+            slew, which was not run again on this index}
     }
 }

@@ -57,16 +57,36 @@ define sg13g2_sdfbbp_1 {
     # arcs of the kit's Liberty that are not written, with the reason
     kit_differences {}
 
-    # arcs that the sessions run but the writer leaves out, because their
-    # tables miss the bound between grid points (5% or 2 ps), with the
-    # error that make library measured (sessions of commit 51c6053)
+    # arcs run in the sessions but left out of the written library, with
+    # the worst error of the off-grid check of every cell in each condition
     withheld {
-        {SET_B CLK recovery_rising} {table above the direct search by 16.88 ps against a 3.15 ps bound at
-            0.8897 ns on both pins, fresh, and 16.25 ps against 3.64 ps aged10y; also at 1.8852 ns and
-            2.1962 ns (16.88 ps against 9.69 ps fresh, 18.13 ps against 11.69 ps aged10y): the recovery
-            bends upward with the SET_B slew above 0.5 ns, more than the constrained-pin index follows}
-        {CLK CLK min_pulse_width} {rise_constraint above the direct search by 8.75 ps against a 5.17 ps
-            bound (fresh) and 5.35 ps (aged10y) at 0.0593 ns: the high pulse width dips between the first
-            two index points}
+        {CLK CLK min_pulse_width} {rise_constraint 8.75 ps above the direct search against a 5.17 ps bound at 0.0593 ns (fresh, 1 of 14
+            cells beyond it); rise_constraint 8.75 ps above the direct search against a 5.35 ps bound at 0.0593
+            ns (aged10y, 1 of 14 cells beyond it)}
+        {D CLK setup_rising} {fall_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.0593 ns D slew and
+            0.703 ns CLK slew (fresh, 1 of 126 cells beyond it); fall_constraint 2.50 ps above the direct search
+            against a 2.00 ps bound at 0.0593 ns D slew and 1.574 ns CLK slew (aged10y, 3 of 126 cells beyond
+            it)}
+        {RESET_B CLK recovery_rising} {rise_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.1 ns RESET_B slew and
+            0.703 ns CLK slew (fresh, 1 of 63 cells beyond it); within the bound at every cell (aged10y)}
+        {RESET_B CLK removal_rising} {rise_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.703 ns RESET_B slew and
+            1.263 ns CLK slew (fresh, 3 of 63 cells beyond it); rise_constraint 2.50 ps above the direct search
+            against a 2.00 ps bound at 0.703 ns RESET_B slew and 2.5074 ns CLK slew (aged10y, 1 of 63 cells
+            beyond it)}
+        {SCD CLK setup_rising} {within the bound at every cell (fresh); fall_constraint 2.50 ps above the direct search against a
+            2.00 ps bound at 0.0186 ns SCD slew and 1.574 ns CLK slew (aged10y, 2 of 126 cells beyond it)}
+        {SCE CLK hold_rising} {fall_constraint 16.87 ps above the direct search against a 12.26 ps bound at 1.8852 ns SCE slew and
+            0.8897 ns CLK slew (fresh, 3 of 126 cells beyond it); rise_constraint 4.37 ps above the direct
+            search against a 3.50 ps bound at 1.8852 ns SCE slew and 2.5074 ns CLK slew (aged10y, 3 of 126 cells
+            beyond it)}
+        {SCE CLK setup_rising} {rise_constraint 7.50 ps above the direct search against a 2.62 ps bound at 0.0186 ns SCE slew and
+            0.703 ns CLK slew (fresh, 1 of 126 cells beyond it); rise_constraint 7.50 ps above the direct search
+            against a 4.79 ps bound at 0.1 ns SCE slew and 0.703 ns CLK slew (aged10y, 1 of 126 cells beyond it)}
+        {SET_B CLK recovery_rising} {rise_constraint 21.25 ps above the direct search against a 9.46 ps bound at 1.8852 ns SET_B slew and
+            2.1962 ns CLK slew (fresh, 6 of 63 cells beyond it); rise_constraint 23.12 ps above the direct
+            search against a 11.43 ps bound at 1.8852 ns SET_B slew and 2.1962 ns CLK slew (aged10y, 7 of 63
+            cells beyond it)}
+        {SET_B CLK removal_rising} {rise_constraint 2.50 ps above the direct search against a 2.00 ps bound at 1.8852 ns SET_B slew and
+            0.8897 ns CLK slew (fresh, 3 of 63 cells beyond it); within the bound at every cell (aged10y)}
     }
 }

@@ -37,19 +37,18 @@ define sg13g2_slgcp_1 {
     # arcs of the kit's Liberty that are not written, with the reason
     kit_differences {}
 
-    # arcs that the sessions run but the writer leaves out, because their
-    # tables miss the bound between grid points (5% or 2 ps), with the
-    # error that make library measured (sessions of commit ac3a8e6). Each
-    # misses at the same point: 0.0593 ns on the enable and 2.1962 ns on
-    # CLK, the first interval of the one index and the last of the other.
+    # arcs run in the sessions but left out of the written library, with
+    # the worst error of the off-grid check of every cell in each condition
     withheld {
-        {GATE CLK setup_rising} {fall_constraint 5.63 ps (fresh) and 6.87 ps (aged10y) above the direct search
-            against 3.96 ps and 2.00 ps at 0.0593 ns GATE slew and 2.1962 ns CLK slew}
-        {GATE CLK hold_rising} {rise_constraint 3.75 ps (fresh) and 3.13 ps (aged10y) below the direct search
-            against 2.00 ps and 2.77 ps at 0.0593 ns GATE slew and 2.1962 ns CLK slew}
-        {SCE CLK setup_rising} {fall_constraint 6.25 ps (fresh) and 5.63 ps (aged10y) above the direct search
-            against 3.55 ps and 2.00 ps at 0.0593 ns SCE slew and 2.1962 ns CLK slew}
-        {SCE CLK hold_rising} {rise_constraint 3.75 ps (fresh) and 3.12 ps (aged10y) below the direct search
-            against 2.00 ps and 3.03 ps at 0.0593 ns SCE slew and 2.1962 ns CLK slew}
+        {GATE CLK hold_rising} {rise_constraint 3.12 ps below the direct search against a 2.00 ps bound at 0.0593 ns GATE slew and
+            1.885 ns CLK slew (fresh, 1 of 126 cells beyond it); within the bound at every cell (aged10y)}
+        {GATE CLK setup_rising} {fall_constraint 6.25 ps above the direct search against a 2.57 ps bound at 0.0593 ns GATE slew and
+            1.574 ns CLK slew (fresh, 5 of 126 cells beyond it); fall_constraint 7.50 ps above the direct search
+            against a 2.00 ps bound at 0.0593 ns GATE slew and 2.1962 ns CLK slew (aged10y, 5 of 126 cells
+            beyond it)}
+        {SCE CLK setup_rising} {fall_constraint 5.62 ps above the direct search against a 2.10 ps bound at 0.0593 ns SCE slew and
+            1.574 ns CLK slew (fresh, 3 of 126 cells beyond it); fall_constraint 6.25 ps above the direct search
+            against a 2.00 ps bound at 0.0593 ns SCE slew and 2.1962 ns CLK slew (aged10y, 5 of 126 cells beyond
+            it)}
     }
 }

@@ -16,6 +16,7 @@ array set option [::undac::script_options $argv {
     {part      all            "part K/N of the cell's arcs, or all"}
     {assemble  0              "1: write the report from the rows of every part"}
     {plan      ""             "cells: print 'cell condition part' for each run they need, and stop"}
+    {withheld  skip           "skip: leave the withheld arcs out; only: search them alone, to measure them"}
 } scripts/offgrid.tcl]
 
 proc fail {message} {
@@ -58,6 +59,14 @@ if {$option(part) ne "all"
 }
 if {$option(assemble) ni {0 1}} {
     fail "-assemble '$option(assemble)' is not 0 or 1"
+}
+if {$option(withheld) ni {skip only}} {
+    fail "-withheld '$option(withheld)' is not skip or only"
+}
+# withheld arcs are measured in one process, and reported apart
+set measuring [expr {$option(withheld) eq "only"}]
+if {$measuring && ($option(part) ne "all" || $option(assemble))} {
+    fail "-withheld only searches every withheld arc in one run, without -part or -assemble"
 }
 set made_by [::undac::results_command [list $cell] $corner [list $condition] $option(root)]
 if {[catch {
@@ -113,10 +122,14 @@ if {$option(assemble)} {
         ::undac::liberty::check_binding $results_path $option(root) $cell $corner $condition \
             [dict get $results meta]
 
-        # withheld arcs are not in the written library, so not searched
+        # withheld arcs are not in the written library, so not searched,
+        # unless they are measured alone
         dict set results constraint [dict filter [dict get $results constraint] script {key tables} {
-            expr {![::undac::liberty::withheld $description $key]}
+            expr {[::undac::liberty::withheld $description $key] == $measuring}
         }]
+        if {$measuring && ![dict size [dict get $results constraint]]} {
+            error "undac: $cell withholds no constraint or pulse-width arc to measure"
+        }
         if {$option(part) ne "all"} {
             set index 0
             dict set results constraint [dict filter [dict get $results constraint] script {key tables} {
@@ -192,10 +205,16 @@ if {[catch {::undac::report::source_state [list liberty/$corner/ reports/offgrid
     fail $source
 }
 set out [file join $option(root) reports offgrid_${cell}_$view.md]
+if {$measuring} {
+    set out [file join $option(root) reports offgrid_withheld_${cell}_$view.md]
+}
 file mkdir [file dirname $out]
 set handle [open $out.partial w]
-puts $handle "# Constraints between grid points, $cell $view\n"
+puts $handle "# Constraints between grid points, $cell $view[expr {$measuring ? ", withheld arcs" : ""}]\n"
 set command "tclsh scripts/offgrid.tcl -cell $cell -corner $corner -condition $condition"
+if {$measuring} {
+    set command "$command -withheld only"
+}
 if {$option(assemble)} {
     set command "$command -part K/$parts for each K, then -assemble 1"
 }
@@ -217,7 +236,10 @@ puts $handle "\n$checked cells and intervals checked, $searched of them searched
               and time it took then).\n"
 puts $handle "## Points searched in full\n"
 puts $handle [join $lines \n]
-if {[dict exists $description withheld] && [dict size [dict get $description withheld]]} {
+if {$measuring} {
+    puts $handle "\nThese arcs are withheld from the written library, and are searched here to measure them on\
+                  the index in force. A miss among them fails nothing."
+} elseif {[dict exists $description withheld] && [dict size [dict get $description withheld]]} {
     puts $handle "\nWithheld from the written library and not searched here, with the error measured when they\
                   were withheld (the cell description gives it in full): [join [lmap key [dict keys [dict get $description withheld]] {join $key}] {, }]."
 }
@@ -235,11 +257,15 @@ foreach entry $summary {
         set worst [list $arc $table $error_ps $bound_ps]
     }
 }
-::undac::characterise::write_dict [file join $option(root) offgrid $view $cell summary.tcl] \
+::undac::characterise::write_dict [file join $option(root) offgrid $view $cell \
+                                       [expr {$measuring ? "withheld.tcl" : "summary.tcl"}]] \
     "off-grid summary of $cell $view" \
     [dict create checked $checked full $searched misses $misses runs $runs minutes $minutes worst $worst]
 puts [join $table_lines \n]
 puts ""
 puts [join $lines \n]
 puts "off-grid constraints of $cell $view: $checked cells and intervals checked, $searched searched in full, $misses beyond the bound, $runs runs, [format %.1f $minutes] core min"
+if {$measuring} {
+    exit [expr {[llength $rows] == 0}]
+}
 exit [expr {$misses > 0 || [llength $rows] == 0}]

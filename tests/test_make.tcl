@@ -321,6 +321,13 @@ test script_offgrid_other_grid {
     script {} offgrid "off-grid check FAILED: results file $results was made for grid constraints\
                        '0.0186 0.1 0.2 0.3 0.51636 1.263 2.5074', not '*'" -root $root
 } {1 1 {no trace}}
+test script_offgrid_withheld_garbled {
+    script {} offgrid "off-grid check FAILED: -withheld 'all' is not skip or only" -withheld all -root $empty
+} {1 1 {no trace}}
+test script_offgrid_withheld_part {
+    script {} offgrid "off-grid check FAILED: -withheld only searches every withheld arc in one run,\
+                       without -part or -assemble" -withheld only -part 0/2 -root $empty
+} {1 1 {no trace}}
 test script_offgrid_part_garbled {
     script {} offgrid "off-grid check FAILED: -part '3/3' is not K/N with K below N" -part 3/3 -root $empty
 } {1 1 {no trace}}
