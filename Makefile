@@ -9,7 +9,7 @@ SAMPLE_CELLS      := sg13g2_dfrbp_1
 SAMPLE_CORNER     := typ_1p20V_25C
 SAMPLE_CONDITIONS := fresh aged10y
 SAMPLE            := -cells '$(SAMPLE_CELLS)' -corners $(SAMPLE_CORNER) -conditions '$(SAMPLE_CONDITIONS)'
-RUN               := make sample (characterize_cells $(SAMPLE))
+RUN               := make sample (characterize_cells $(SAMPLE) -withheld skip)
 MAKE_SAMPLE       := make sample$(if $(filter-out build,$(BUILD)), BUILD=$(BUILD))
 LIBS              := $(foreach condition,$(SAMPLE_CONDITIONS),\
                          $(BUILD)/liberty/sample/undac_$(SAMPLE_CORNER)_$(condition).lib)
@@ -73,9 +73,10 @@ test: deps
 # ------------------------------------------------------------------
 # sta takes no script arguments and exits 0 after an error without
 # -exit, so each step is written to a script in $(BUILD) and run with it.
+# The sample's withheld arcs are not written, so its sessions skip them.
 sample: deps
 	$(TCLSH) scripts/sta_script.tcl $(BUILD)/sample.tcl \
-	    characterize_cells $(SAMPLE) -jobs $(JOBS) -root $(BUILD)
+	    characterize_cells $(SAMPLE) -withheld skip -jobs $(JOBS) -root $(BUILD)
 	$(STA) $(BUILD)/sample.tcl
 	$(MAKE) liberty report
 

@@ -620,3 +620,31 @@ namespace eval ::test_flow {
 } {{1 1 1 1 1} 1 3 {}}
     set ::undac::flow::mission ""
 }
+
+# ------------------------------------------------------------------
+# Sessions that leave the withheld arcs out
+# ------------------------------------------------------------------
+namespace eval ::test_flow {
+    # sg13g2_dfrbp_1 withholds its D setup and hold: skip leaves exactly
+    # those out of the session, run keeps every arc, and the other
+    # entries of the description are the same
+    variable flop [::undac::cell::get sg13g2_dfrbp_1]
+    variable kept_arcs [dict get [::undac::flow::session_description $flop skip] arcs]
+    test skip_leaves_withheld_out {
+        lmap arc [dict get $flop arcs] {
+            expr {$arc in $kept_arcs ? [continue] : [::undac::characterise::arc_key $arc]}
+        }
+    } [dict keys [dict get $flop withheld]]
+    test skip_keeps_the_rest {
+        expr {[dict remove [::undac::flow::session_description $flop skip] arcs] eq [dict remove $flop arcs]}
+    } 1
+    test run_keeps_every_arc {::undac::flow::session_description $flop run} $flop
+    test skip_without_withheld {
+        ::undac::flow::session_description [dict remove $flop withheld] skip
+    } [dict remove $flop withheld]
+    test withheld_garbled {::undac::flow::session_description $flop all} -error "*-withheld 'all' is not run or skip*"
+    # fewer planned runs, so no more parts than a session of every arc
+    test skip_parts {
+        expr {[::undac::flow::parts sg13g2_dfrbp_1 skip] < [::undac::flow::parts sg13g2_dfrbp_1 run]}
+    } 1
+}

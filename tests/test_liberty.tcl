@@ -69,14 +69,20 @@ namespace eval ::test_liberty {
     test header_units {regexp {time_unit : "1ns";} $text} -true
     test header_thresholds {regexp {slew_upper_threshold_pct_rise : 80;} $text} -true
 
-    # arc set against the kit's, every difference listed in the description
+    # arc set against the kit's: a difference is listed in the description,
+    # or the arc is withheld, which its own list gives with the reason
     test arc_set_matches_kit {
         set written [::undac::kit::liberty_arcs $cell $corner $path]
         set kit [::undac::kit::liberty_arcs $cell $corner]
-        set listed [dict get [::undac::cell::get $cell] kit_differences]
+        set description [::undac::cell::get $cell]
+        set listed [dict get $description kit_differences]
+        dict unset ::undac::cell::cells $cell withheld
+        set described [::undac::liberty::arcs $cell]
+        dict set ::undac::cell::cells $cell $description
+        set withheld [lmap arc $described {expr {$arc in [::undac::liberty::arcs $cell] ? [continue] : $arc}}]
         set missing {}
         foreach arc $kit {
-            if {$arc ni $written && ![dict exists $listed $arc]} {
+            if {$arc ni $written && ![dict exists $listed $arc] && $arc ni $withheld} {
                 lappend missing $arc
             }
         }
@@ -462,6 +468,39 @@ namespace eval ::test_liberty {
     } -error "undac: results file $finite_results: $cell has no tables of arc 'RESET_B CLK removal_rising'"
     test missing_arc_not_written {file exists $finite_out} 0
 
+    # a session that left the withheld arcs out (characterize_cells
+    # -withheld skip) writes the same arcs, and the header says so; a
+    # results file with some of them but not all is refused
+    proc withheld_as {name withheld script} {
+        set kept [::undac::cell::get $name]
+        dict set ::undac::cell::cells $name withheld $withheld
+        set code [catch {uplevel 1 $script} result options]
+        dict set ::undac::cell::cells $name $kept
+        return -options $options $result
+    }
+    test withheld_skipped_written {
+        set results $clean
+        dict unset results constraint {RESET_B CLK removal_rising}
+        dict unset results constraint {RESET_B CLK recovery_rising}
+        save $finite_root $cell $corner fresh $results
+        withheld_as $cell \
+            {{RESET_B CLK removal_rising} {made up} {RESET_B CLK recovery_rising} {made up too}} {
+            ::undac::liberty::write $corner fresh [list $cell] $finite_root $finite_out run
+        }
+        set text [regsub -all {\s+} [read_text $finite_out] " "]
+        list [regexp {The sessions of sg13g2_dfrbp_1 did not run them \(characterize_cells -withheld skip\)} $text] \
+            [regexp {timing_type : removal_rising} $text]
+    } {1 0}
+    test withheld_partly_stored {
+        set results $clean
+        dict unset results constraint {RESET_B CLK removal_rising}
+        save $finite_root $cell $corner fresh $results
+        withheld_as $cell \
+            {{RESET_B CLK removal_rising} {made up} {RESET_B CLK recovery_rising} {made up too}} {
+            ::undac::liberty::write $corner fresh [list $cell] $finite_root $finite_out run
+        }
+    } -error "*the results of $cell hold 1 of its 2 withheld arcs"
+
     # a withheld arc is run and stored but not written
     test withheld_not_written {
         set kept [::undac::cell::get $cell]
@@ -605,8 +644,17 @@ namespace eval ::test_liberty {
     # ------------------------------------------------------------------
     variable about_root [file join $root about]
     variable about_out [file join $about_root out]
-    save $about_root $cell $corner fresh [synthetic $cell $corner fresh]
-    save $about_root $cell $corner aged10y [synthetic $cell $corner aged10y]
+    # the flip-flop as the CI sample writes it: its withheld arcs left out
+    # of the sessions (make sample), so the header matches the committed one
+    foreach condition {fresh aged10y} {
+        set results [synthetic $cell $corner $condition]
+        if {[dict exists [::undac::cell::get $cell] withheld]} {
+            foreach key [dict keys [dict get [::undac::cell::get $cell] withheld]] {
+                dict unset results constraint $key
+            }
+        }
+        save $about_root $cell $corner $condition $results
+    }
 
     # The header comment of a written file: the lines from the third up to
     # the library group.
@@ -728,21 +776,39 @@ namespace eval ::test_liberty {
         return $rows
     }
 
+    # the rows of both cells, each from its own description, in the order
+    # of the cells
+    # the description of NAME with nothing withheld, for one script
+    proc with_withheld_none {name script} {
+        set kept [::undac::cell::get $name]
+        dict unset ::undac::cell::cells $name withheld
+        set code [catch {uplevel 1 $script} result options]
+        dict set ::undac::cell::cells $name $kept
+        return -options $options $result
+    }
+
     test withheld_header_rows {
         set expected {}
-        dict for {key reason} [dict get [::undac::cell::get $latch] withheld] {
-            lappend expected [list $latch {*}$key [regsub -all {\s+} [string trim $reason] " "]]
+        foreach name [list $cell $latch] {
+            dict for {key reason} [dict get [::undac::cell::get $name] withheld] {
+                lappend expected [list $name {*}$key [regsub -all {\s+} [string trim $reason] " "]]
+            }
         }
-        expr {[withheld_rows $latch_header] eq $expected && [llength $expected] == 2}
+        expr {[withheld_rows $latch_header] eq $expected && [llength $expected] > 2}
     } 1
-    test withheld_header_none_of_flop {lsearch -index 0 [withheld_rows $latch_header] $cell} -1
+    test withheld_header_flop_rows {
+        llength [lsearch -all -index 0 [withheld_rows $latch_header] $cell]
+    } [dict size [dict get [::undac::cell::get $cell] withheld]]
     test withheld_no_timing_group {
         set written [::undac::kit::liberty_arcs $latch $corner $latch_path]
         list [lsearch -all -inline -index 2 $written setup_falling] [lsearch -all -inline -index 2 $written hold_falling] \
             [llength [lsearch -all -inline -index 2 $written setup_rising]]
     } {{} {} 0}
     test withheld_header_none {
-        list [regexp -line {^   No arc is withheld: every arc of the cell descriptions is written\.$} [header_of $about_fresh]] \
+        set lines [with_withheld_none $cell {
+            join [::undac::liberty::about_lines x $corner fresh [list $cell] [list $cell {label fresh}]] \n
+        }]
+        list [regexp -line {^   No arc is withheld: every arc of the cell descriptions is written\.$} $lines] \
             [regexp {No arc is withheld} $latch_header]
     } {1 0}
 
@@ -898,7 +964,7 @@ namespace eval ::test_liberty {
             [llength [withheld_rows $searched_header(own_label)]]
     } [list {A 800 um^-2, B 300 um^-2, Ea 0.12 eV} "$latch: D 1.0, GATE 0.5" 2]
     test searched_typ_rows_kept {
-        expr {[withheld_rows $searched_header(typ_aged)] eq [withheld_rows $latch_header]}
+        expr {[withheld_rows $searched_header(typ_aged)] eq [lsearch -all -inline -index 0 [withheld_rows $latch_header] $latch]}
     } 1
     test searched_lines_width {
         set lines [sentence_lines $searched_header(other_a)]
@@ -907,8 +973,10 @@ namespace eval ::test_liberty {
     test searched_no_withheld {
         set case_root [file join $searched_root flop]
         saved_under $case_root $cell $corner d_high {Ea 0.12} {years 10} {D 1}
-        set header [header_of [::undac::liberty::write $corner d_high [list $cell] $case_root \
-                                   [file join $case_root out.lib] "searched test"]]
+        set header [with_withheld_none $cell {
+            header_of [::undac::liberty::write $corner d_high [list $cell] $case_root \
+                           [file join $case_root out.lib] "searched test"]
+        }]
         list [regexp {were not checked} $header] [regexp {No arc is withheld} $header]
     } {0 1}
 
@@ -1260,8 +1328,9 @@ namespace eval ::test_liberty {
     } {1 1}
     test six_withheld_listed {
         set listed [withheld_rows [header_of $six_aged]]
-        list [llength $listed] [llength [::undac::liberty::withheld_arcs $six]]
-    } {11 11}
+        set described [llength [::undac::liberty::withheld_arcs $six]]
+        list [expr {[llength $listed] == $described}] [expr {$described > 0}]
+    } {1 1}
 
     set script [file join $six_root read.tcl]
     set handle [open $script w]

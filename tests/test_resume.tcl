@@ -59,6 +59,13 @@ test session_inputs_without_withheld {
     dict set withheld description withheld {{D CLK setup_rising} {a reason}}
     expr {[::undac::characterise::session_inputs $withheld $netlist $spec] eq $session}
 } 1
+# a session that leaves the withheld arcs out has the same inputs, so its
+# units serve a session of every arc and the other way round
+test session_inputs_skip {
+    set skipped $context
+    dict set skipped description [::undac::flow::session_description [dict get $context description] skip]
+    expr {[::undac::characterise::session_inputs $skipped $netlist $spec] eq $session}
+} 1
 test session_inputs_other_entry {
     set other $context
     dict set other description power VDDX

@@ -730,6 +730,8 @@ foreach {case_name case_body case_error} [list \
                       "*characterize_cells: cell $cell: probability of D '0x1' is not a number*" \
     probability_octal "-cells $cell -corners $corner -conditions aged10y -probabilities {D 01}" \
                       "*characterize_cells: cell $cell: probability of D '01' is not a number*" \
+    withheld_garbled  "-cells $cell $request -withheld none" \
+                      "*characterize_cells: -withheld 'none' is not run or skip*" \
     jobs_hex          "-cells $cell $request -jobs 0x1" \
                       "*characterize_cells: -jobs '0x1' must be a whole number of at least 1.*" \
     jobs_past_count   "-cells $cell $request -jobs [expr {[::undac::flow::cpu_count] + 1}]" \
@@ -927,7 +929,9 @@ test written_given_run {
     close $handle
     string match "*from made-up results \\*/" $first
 } 1
-test written_no_withheld {regexp -line {^withheld } $output} 0
+# each withheld arc of the description is printed once for each library
+test written_withheld_lines {regexp -all -line {^withheld } $output} \
+    [expr {2 * [dict size [dict get [::undac::cell::get $cell] withheld]]}]
 test written_no_temporary {
     lsort [lmap path [concat [glob -directory [file dirname $fresh_path] *] \
                              [glob -directory [file dirname $aged_path] *]] {file tail $path}]

@@ -635,9 +635,9 @@ namespace eval ::undac::flow {
 
 # Parts of a session of CELL: one per runs_per_part planned runs of its
 # units, at least one.
-proc ::undac::flow::parts {cell} {
+proc ::undac::flow::parts {cell {withheld run}} {
     variable runs_per_part
-    set description [::undac::cell::get $cell]
+    set description [session_description [::undac::cell::get $cell] $withheld]
     set planned 0
     foreach unit [::undac::characterise::units $description] {
         incr planned [::undac::characterise::planned_runs $description $unit]
@@ -645,12 +645,37 @@ proc ::undac::flow::parts {cell} {
     return [expr {max(1, int(ceil(double($planned) / $runs_per_part)))}]
 }
 
+# Whether the sessions run the withheld arcs (run) or leave them out
+# (skip). The written library is the same either way, because a withheld
+# arc is never written.
+proc ::undac::flow::check_withheld {withheld} {
+    if {$withheld ni {run skip}} {
+        error "undac: -withheld '$withheld' is not run or skip"
+    }
+}
+
+# DESCRIPTION as a session runs it: with skip, the withheld arcs are left
+# out of its arcs, so no unit is planned for them. The other units and
+# their digests are those of a session that runs every arc.
+proc ::undac::flow::session_description {description withheld} {
+    check_withheld $withheld
+    if {$withheld eq "run" || ![dict exists $description withheld]} {
+        return $description
+    }
+    dict set description arcs [lmap arc [dict get $description arcs] {
+        if {[::undac::liberty::withheld $description [::undac::characterise::arc_key $arc]]} continue
+        set arc
+    }]
+    return $description
+}
+
 # Characterises every cell, corner and condition, one ngspice session
 # each, at most JOBS at once, each in its own run folder under ROOT. A
 # session of many planned runs runs as parts, one ngspice process each in
 # a folder of its own, which share the session's store of units.
-proc ::undac::flow::characterize {cells corners labels root jobs} {
+proc ::undac::flow::characterize {cells corners labels root jobs {withheld run}} {
     check_request $cells $corners $labels $root $jobs
+    check_withheld $withheld
     make_folder $root "-root"
     bind $cells $corners $labels $root
 
@@ -663,7 +688,7 @@ proc ::undac::flow::characterize {cells corners labels root jobs} {
     variable remaining [dict create]
     foreach label $ordered {
         foreach cell $cells {
-            set parts [parts $cell]
+            set parts [parts $cell $withheld]
             foreach corner $corners {
                 set fresh_folder [file normalize [file join $root run [view $corner fresh] $cell]]
                 lassign [write_netlist $cell $corner $label $root] netlist shifts spec
@@ -678,6 +703,7 @@ proc ::undac::flow::characterize {cells corners labels root jobs} {
                                        spec $spec shifts $shifts netlist [file normalize $netlist] \
                                        netlist_digest [::undac::digest::single $netlist] \
                                        grid [::undac::characterise::grid]]]
+                dict set job withheld $withheld
                 if {$label ne "fresh"} {
                     dict set job seed_store [file join $fresh_folder units]
                     dict set job seed_end   [file join $fresh_folder session.end]

@@ -337,9 +337,13 @@ proc ::undac::liberty::check_complete {path cell results} {
         }
     }
 
-    # every described arc has its tables
+    # every written arc has its tables; a withheld arc is not written, and
+    # a session may leave it out (characterize_cells -withheld skip)
     foreach arc [dict get $description arcs] {
         set key [::undac::characterise::arc_key $arc]
+        if {[withheld $description $key]} {
+            continue
+        }
         set section [expr {[dict get $arc type] in {rising_edge falling_edge clear preset combinational} ? "delay" : "constraint"}]
         if {![dict exists $results $section $key]} {
             error "$prefix has no tables of arc '[join $key { }]'"
@@ -502,6 +506,7 @@ proc ::undac::liberty::text {corner condition cells root run} {
         set meta [dict get $results meta]
         check_complete $path $cell $results
         dict set specs $cell [dict get $meta spec]
+        dict set ran $cell [withheld_run $cell $results]
         lappend cell_texts [cell_text $cell $corner $results]
     }
     set header [::undac::kit::header $corner]
@@ -520,7 +525,7 @@ proc ::undac::liberty::text {corner condition cells root run} {
     set lines [list \
         "/* $name.lib : written by the undac Liberty writer from $run */" \
         "/* inputs [inputs_digest $corner $condition $cells $root] : netlists, cell descriptions, deck template, kit model files */" \
-        {*}[about_lines $name $corner $condition $cells $specs] \
+        {*}[about_lines $name $corner $condition $cells $specs $ran] \
         "library ($name) \{" \
         "  comment : \"undac $condition tables of $corner from ngspice, $summary\";" \
         "  delay_model : [dict get $header delay_model];" \
@@ -589,10 +594,31 @@ proc ::undac::liberty::text {corner condition cells root run} {
 # Header comment
 # ------------------------------------------------------------------
 
+# Whether the results of CELL hold the tables of every arc that its
+# description withholds (1), of none (0); some but not all is an error.
+proc ::undac::liberty::withheld_run {cell results} {
+    set description [::undac::cell::get $cell]
+    if {![dict exists $description withheld]} {
+        return 1
+    }
+    set found 0
+    set keys [dict keys [dict get $description withheld]]
+    foreach key $keys {
+        if {[dict exists $results constraint $key] || [dict exists $results delay $key]} {
+            incr found
+        }
+    }
+    if {$found && $found < [llength $keys]} {
+        error "undac: the results of $cell hold $found of its [llength $keys] withheld arcs"
+    }
+    return [expr {$found > 0 || ![llength $keys]}]
+}
+
 # The ruled comment below the inputs line: the corner, the condition as it
 # is stored with the results of every cell (SPECS, cell to spec), and the
-# withheld arcs of the cells with their reasons.
-proc ::undac::liberty::about_lines {name corner condition cells specs} {
+# withheld arcs of the cells with their reasons. RAN gives each cell 1
+# where its sessions ran the withheld arcs, 0 where they left them out.
+proc ::undac::liberty::about_lines {name corner condition cells specs {ran ""}} {
     set values [::undac::corner $corner]
     set rule [string repeat - 76]
     set rows [list \
@@ -634,7 +660,17 @@ proc ::undac::liberty::about_lines {name corner condition cells specs} {
     if {![llength $withheld]} {
         lappend lines "   No arc is withheld: every arc of the cell descriptions is written."
     } else {
-        lappend lines "   Withheld arcs: run in the sessions, but left out of this file."
+        set skipped [lmap cell $cells {
+            expr {$ran ne "" && [dict exists $ran $cell] && ![dict get $ran $cell] ? $cell : [continue]}
+        }]
+        if {![llength $skipped]} {
+            lappend lines "   Withheld arcs: run in the sessions, but left out of this file."
+        } else {
+            foreach part [wrap "Withheld arcs: left out of this file. The sessions of [join $skipped {, }]\
+                                did not run them (characterize_cells -withheld skip)." 73] {
+                lappend lines "   $part"
+            }
+        }
         foreach part [wrap [searched_text $corner $condition $spec] 73] {
             lappend lines "   $part"
         }

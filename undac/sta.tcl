@@ -577,14 +577,15 @@ proc write_aged_netlist { args } {
 }
 
 define_cmd_args "characterize_cells" {-cells cells -corners corners -conditions conditions\
-    [-probabilities {pin probability ...}] [-jobs count] [-root folder]}
+    [-probabilities {pin probability ...}] [-jobs count] [-root folder] [-withheld run|skip]}
 
 # The whole request is checked by the flow before a netlist is written or
 # a session is started. Probabilities apply to every cell of the request,
 # so each pin must be an input of each cell. -jobs is at most, and by
-# default, the number of CPUs that the process may use.
+# default, the number of CPUs that the process may use. -withheld skip
+# leaves the arcs that the descriptions withhold out of the sessions.
 proc characterize_cells { args } {
-    set names {-cells -corners -conditions -probabilities -jobs -root}
+    set names {-cells -corners -conditions -probabilities -jobs -root -withheld}
     set args [::undac::sta::whole_keys "characterize_cells" $args $names]
     parse_key_args "characterize_cells" args keys $names flags {}
     check_argc_eq0 "characterize_cells" $args
@@ -595,8 +596,10 @@ proc characterize_cells { args } {
     set started [clock seconds]
     set sessions [::undac::sta::checked "characterize_cells" characterize {
         set jobs [::undac::sta::given keys -jobs [::undac::flow::cpu_count]]
+        set withheld [::undac::sta::given keys -withheld run]
+        ::undac::flow::check_withheld $withheld
         ::undac::flow::with_probabilities $keys(-cells) $keys(-conditions) $user {
-            ::undac::flow::characterize $keys(-cells) $keys(-corners) $keys(-conditions) $root $jobs
+            ::undac::flow::characterize $keys(-cells) $keys(-corners) $keys(-conditions) $root $jobs $withheld
         }
     }]
     puts [format "characterised in %.1f min: %d %s under %s (cells %s, corners %s, conditions %s)" \

@@ -25,6 +25,10 @@ set code [catch {
             dict set context $key [dict get $job $key]
         }
     }
+    if {[dict exists $job withheld]} {
+        dict set context description [::undac::flow::session_description [dict get $context description] \
+                                          [dict get $job withheld]]
+    }
     set session [::undac::characterise::session_inputs $context [dict get $job netlist] \
                      [dict get $job meta spec]]
     set store [file join [dict get $job folder] units]
