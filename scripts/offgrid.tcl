@@ -248,15 +248,7 @@ file rename -force $out.partial $out
 
 # the figures of the whole check, for the library report: the worst full
 # search is the one that uses the largest share of its bound
-set worst {}
-set share -1.0
-foreach entry $summary {
-    lassign $entry arc table - - error_ps bound_ps
-    if {$error_ps ne "" && abs($error_ps) / $bound_ps > $share} {
-        set share [expr {abs($error_ps) / $bound_ps}]
-        set worst [list $arc $table $error_ps $bound_ps]
-    }
-}
+set worst [::undac::characterise::off_grid_worst $summary]
 ::undac::characterise::write_dict [file join $option(root) offgrid $view $cell \
                                        [expr {$measuring ? "withheld.tcl" : "summary.tcl"}]] \
     "off-grid summary of $cell $view" \

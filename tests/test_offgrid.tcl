@@ -246,4 +246,18 @@ namespace eval ::test_offgrid {
         set value [::undac::characterise::sides_search [list [from 0.030] [from 0.034]] 0.032]
         expr {$value >= 0.034 && $value <= 0.035}
     } 1
+
+    # the worst over tables is the larger share of its bound, in both
+    # orders; a table of bracket decisions alone has no worst
+    set wide [list {D CLK setup_rising} rise_constraint 42 9 -5.0 10.0 0]
+    set narrow [list {D CLK hold_rising} fall_constraint 42 9 1.5 2.0 0]
+    set none [list {RESET_B CLK removal_rising} rise_constraint 42 0 {} {} 0]
+    test worst_narrow_last {
+        ::undac::characterise::off_grid_worst [list $wide $none $narrow]
+    } {{D CLK hold_rising} fall_constraint 1.5 2.0}
+    test worst_narrow_first {
+        ::undac::characterise::off_grid_worst [list $narrow $wide $none]
+    } {{D CLK hold_rising} fall_constraint 1.5 2.0}
+    test worst_none {::undac::characterise::off_grid_worst [list $none]} {}
+    test worst_garbled {::undac::characterise::off_grid_worst [list {a b}]} -error {*does not have 7 fields*}
 }

@@ -3130,3 +3130,26 @@ proc ::undac::characterise::off_grid_summary {rows} {
     }
     return $summary
 }
+
+# The worst of SUMMARY (as off_grid_summary returns it): {arc table
+# error_ps bound_ps} of the table whose worst full search uses the largest
+# share of its bound, or empty when no table was searched in full.
+proc ::undac::characterise::off_grid_worst {summary} {
+    set worst {}
+    set share -1.0
+    foreach entry $summary {
+        if {[llength $entry] != 7} {
+            error "undac: off-grid summary entry '$entry' does not have 7 fields"
+        }
+        lassign $entry arc table - - error_ps bound_ps
+        if {$error_ps eq ""} {
+            continue
+        }
+        set used [expr {abs($error_ps) / $bound_ps}]
+        if {$used > $share} {
+            set share $used
+            set worst [list $arc $table $error_ps $bound_ps]
+        }
+    }
+    return $worst
+}
