@@ -618,16 +618,12 @@ before any file is read, and so is an output folder that cannot be made,
 with the part of its path that is a file, is not writable or cannot be
 entered.
 
-The committed typical library was characterised again for this header
-(``make library CORNER=typ_1p20V_25C`` at commit 893b045 on five cores
-beside other runs: the sixteen session processes in 85.2 min of wall
-time, the whole target in 105 min).
-Every table of both files came out equal to the last character to those
-of the sessions of commit ac3a8e6, and so did every off-grid search
-result. The files were then written with the present header at commit
-96020c6 and signed off with netlists written afresh (``make
-library-check``: ``SIGNOFF PASS``, liberty 44 of 44, logic 18 of 18, arcs
-528 of 528, kit median error 2.22%; reports/library_typ_1p20V_25C.md).
+The committed typical library was characterised on the index of
+section 1 and checked at every cell by ``make library
+CORNER=typ_1p20V_25C``: sessions of commit e7cf2b5 on eight cores, then
+the same target at commit dbeb4f1, which took every stored unit and every
+stored off-grid arc, wrote both files with the withheld arcs of that
+commit's descriptions, checked them and signed them off (section 12).
 
 11. Conditions and signal probabilities
 =======================================
@@ -700,3 +696,68 @@ checks on its own (a configuration under build/, not committed, run with
 being the GATE to Q rise slew at a grid point, 1413.66 ps in the table
 against 1420.73 ps from ngspice (-0.50%). Its D setup and hold stay
 withheld, as in the aged10y library.
+
+12. Check of every cell
+=======================
+
+Sections 7 to 9 give the arcs that were withheld on the earlier index,
+whose check visited the diagonal cells only. The off-grid check of every
+cell (section 1) was run on the typical library of commit e7cf2b5's
+sessions. The table below gives, per cell,
+the timing groups written against the kit's, the arcs withheld, and the
+figures of the check of the written arcs (reports/library_typ_1p20V_25C.md,
+section 4). A check of the withheld arcs alone (``scripts/offgrid.tcl
+-withheld only``, reports/offgrid_withheld_CELL_VIEW.md) measured the
+errors that their descriptions give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 50
+
+   * - Cell
+     - Timing groups written (kit)
+     - Arcs withheld
+     - Worst written table between grid points, fresh and aged10y
+   * - sg13g2_dfrbp_1
+     - 8 (10)
+     - 2
+     - CLK pulse width, +5.15 ps of 5.97 ps and +6.08 ps of 7.05 ps
+   * - sg13g2_dfrbp_2
+     - 9 (10)
+     - 1
+     - D setup fall_constraint, +1.88 ps and +1.87 ps of 2.00 ps
+   * - sg13g2_dlhq_1
+     - 3 (5)
+     - 2
+     - GATE pulse width, +3.96 ps of 4.59 ps and +4.37 ps of 4.64 ps
+   * - sg13g2_dllrq_1
+     - 6 (10)
+     - 4
+     - D hold rise_constraint, +3.38 ps of 5.16 ps and +1.88 ps of
+       2.00 ps
+   * - sg13g2_sdfbbp_1
+     - 14 (23)
+     - 9
+     - D hold fall_constraint +2.50 ps of 2.52 ps, SCD hold
+       fall_constraint +1.88 ps of 2.00 ps
+   * - sg13g2_slgcp_1
+     - 3 (6)
+     - 3
+     - SCE hold, +1.87 ps of 2.00 ps and +6.99 ps of 16.75 ps
+
+43 of the kit's 64 timing groups of the six cells are written, against
+53 in the library before the check of every cell, whose tables had been
+checked on the diagonal cells only. The check of the written arcs took
+7572 runs and 79.6 core minutes, and that of the withheld arcs 14,488
+runs and 153.8 core minutes, both on a machine that ran other sessions
+beside them. Sign-off passed (``SIGNOFF PASS``, liberty 44 of 44, logic
+18 of 18, arcs 494 of 494, kit median error 2.22%).
+
+Of the 21 withheld arcs, 15 miss by 2.5 ps or less, at one to seven of 63
+or 126 cells, and mostly between the index points that the check added
+(0.51636 and 0.8897 ns) or in the first interval of the constrained
+pin. The D setup of sg13g2_dfrbp_2 passes while that of sg13g2_dfrbp_1
+misses at one cell by 2.50 ps against 2.17 ps. A further shared point
+would cost every arc of every cell again, so the remaining points belong
+in the index of each arc (architecture, section 6), where an arc that
+needs none does not pay for them.

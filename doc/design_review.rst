@@ -504,4 +504,7 @@ the 42 cells of a 7 by 8 table). The fault below was found.
        by arc); the planted faults ``bracket_low_end`` and
        ``bend_sign_reversed`` of signoff/undac.toml; ``make offgrid`` in CI
        on the sample, and the off-grid step of ``make library`` on the
-       typical library.
+       typical library (sessions of commit e7cf2b5, checked and signed off
+       at commit dbeb4f1: every written cell within its bound, 21 arcs
+       withheld with their errors, reports/library_typ_1p20V_25C.md and
+       Undac characterisation of sequentials, section 12).

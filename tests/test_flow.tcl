@@ -631,10 +631,10 @@ namespace eval ::test_flow {
     variable flop [::undac::cell::get sg13g2_dfrbp_1]
     variable kept_arcs [dict get [::undac::flow::session_description $flop skip] arcs]
     test skip_leaves_withheld_out {
-        lmap arc [dict get $flop arcs] {
+        lsort [lmap arc [dict get $flop arcs] {
             expr {$arc in $kept_arcs ? [continue] : [::undac::characterise::arc_key $arc]}
-        }
-    } [dict keys [dict get $flop withheld]]
+        }]
+    } [lsort [dict keys [dict get $flop withheld]]]
     test skip_keeps_the_rest {
         expr {[dict remove [::undac::flow::session_description $flop skip] arcs] eq [dict remove $flop arcs]}
     } 1

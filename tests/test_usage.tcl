@@ -723,7 +723,8 @@ proc recovery {name reads {options -unconstrained}} {
 }
 set withheld [lmap entry [dict keys [dict get [::undac::cell::get sg13g2_dllrq_1] withheld]] {
     lassign $entry pin related type
-    list $related $pin [dict get {recovery_rising recovery removal_rising removal min_pulse_width width} $type]
+    list $related $pin [dict get {recovery_rising recovery removal_rising removal min_pulse_width width
+                                  setup_rising setup hold_rising hold} $type]
 }]
 lassign [recovery undac_alone [list $aged]] alone_status alone
 lassign [recovery undac_alone_plain [list $aged] {}] plain_status plain

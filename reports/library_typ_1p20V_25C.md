@@ -1,6 +1,6 @@
 # Library undac_typ_1p20V_25C, fresh and aged10y
 
-Written by scripts/library_report.tcl. Run: `make library CORNER=typ_1p20V_25C (sessions and off-grid search at commit 893b045; library written and signed off with netlists written afresh at commit 96020c6)` on 2026-12-20, commit 96020c6.
+Written by scripts/library_report.tcl. Run: `make library CORNER=typ_1p20V_25C` on 2026-12-21, commit dbeb4f1.
 
 The library holds sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, sg13g2_slgcp_1 at typ_1p20V_25C (1.20 V, 25 C), in one Liberty file for each condition. Every table value comes from the project's ngspice characterisation sessions, one session per cell and condition.
 
@@ -40,32 +40,42 @@ The runs and core minutes are sums over the units stored in the session's run fo
 
 | cell | condition | kit median error | worst delay or slew error | arc | ngspice runs | core minutes | sign-off |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | fresh | 1.80 % | +8.57 ps (+3.28 %) | delay/RESET_B-Q/fall | 2750 | 27.7 | PASS |
-| sg13g2_dfrbp_1 | aged10y | not compared | +10.50 ps (+3.73 %) | delay/CLK-Q/rise | 2115 | 23.7 | PASS |
-| sg13g2_dfrbp_2 | fresh | 2.94 % | +11.93 ps (+3.91 %) | delay/CLK-Q/fall | 2764 | 28.2 | PASS |
-| sg13g2_dfrbp_2 | aged10y | not compared | +22.32 ps (+4.70 %) | delay/CLK-Q/rise | 2141 | 22.4 | PASS |
-| sg13g2_dlhq_1 | fresh | 1.86 % | -7.65 ps (-2.49 %) | delay/D-Q/fall/between | 1589 | 9.2 | PASS |
-| sg13g2_dlhq_1 | aged10y | not compared | -4.32 ps (-1.09 %) | delay/D-Q/fall | 1260 | 7.7 | PASS |
-| sg13g2_dllrq_1 | fresh | 1.63 % | -7.98 ps (-1.82 %) | delay/D-Q/fall/between | 2552 | 13.8 | PASS |
-| sg13g2_dllrq_1 | aged10y | not compared | -5.43 ps (-1.76 %) | delay/D-Q/fall/between | 2131 | 12.2 | PASS |
-| sg13g2_sdfbbp_1 | fresh | 2.69 % | -1.04 ps (-2.51 %) | slew/CLK-Q_N@SCE/fall/between | 8119 | 110.0 | PASS |
-| sg13g2_sdfbbp_1 | aged10y | not compared | +11.41 ps (+2.73 %) | delay/CLK-Q@SCE/rise | 6500 | 103.7 | PASS |
-| sg13g2_slgcp_1 | fresh | 1.19 % | -2.93 ps (-0.73 %) | delay/CLK-GCLK/fall/between | 2615 | 13.3 | PASS |
-| sg13g2_slgcp_1 | aged10y | not compared | -11.06 ps (-2.28 %) | delay/CLK-GCLK/fall/between | 2058 | 11.9 | PASS |
+| sg13g2_dfrbp_1 | fresh | 1.80 % | +8.57 ps (+3.28 %) | delay/RESET_B-Q/fall | 3304 | 31.0 | PASS |
+| sg13g2_dfrbp_1 | aged10y | not compared | +10.50 ps (+3.73 %) | delay/CLK-Q/rise | 2612 | 29.5 | PASS |
+| sg13g2_dfrbp_2 | fresh | 2.94 % | +11.93 ps (+3.91 %) | delay/CLK-Q/fall | 3307 | 31.4 | PASS |
+| sg13g2_dfrbp_2 | aged10y | not compared | +22.32 ps (+4.70 %) | delay/CLK-Q/rise | 2637 | 26.5 | PASS |
+| sg13g2_dlhq_1 | fresh | 1.86 % | -7.65 ps (-2.49 %) | delay/D-Q/fall/between | 1967 | 10.5 | PASS |
+| sg13g2_dlhq_1 | aged10y | not compared | -4.32 ps (-1.09 %) | delay/D-Q/fall | 1601 | 8.9 | PASS |
+| sg13g2_dllrq_1 | fresh | 1.63 % | -7.98 ps (-1.82 %) | delay/D-Q/fall/between | 3426 | 17.5 | PASS |
+| sg13g2_dllrq_1 | aged10y | not compared | -5.43 ps (-1.76 %) | delay/D-Q/fall/between | 2821 | 14.9 | PASS |
+| sg13g2_sdfbbp_1 | fresh | 2.69 % | -1.04 ps (-2.51 %) | slew/CLK-Q_N@SCE/fall/between | 9995 | 129.9 | PASS |
+| sg13g2_sdfbbp_1 | aged10y | not compared | +11.41 ps (+2.73 %) | delay/CLK-Q@SCE/rise | 8281 | 114.2 | PASS |
+| sg13g2_slgcp_1 | fresh | 1.19 % | -2.93 ps (-0.73 %) | delay/CLK-GCLK/fall/between | 3317 | 16.6 | PASS |
+| sg13g2_slgcp_1 | aged10y | not compared | -11.06 ps (-2.28 %) | delay/CLK-GCLK/fall/between | 2674 | 12.5 | PASS |
 
 The arcs below are run in the sessions but withheld from the written library, because their tables miss a bound; each is listed with its error as its cell's description gives it.
 
-- sg13g2_dlhq_1 D GATE setup_falling: fall_constraint 2.50 ps below the direct search against a 2.00 ps bound at 1.8852 ns D slew and 2.1962 ns GATE slew, fresh and aged10y: the last interval of both indexes
-- sg13g2_dlhq_1 D GATE hold_falling: fall_constraint 2.50 ps (fresh) and 3.12 ps (aged10y) above the direct search against a 2.00 ps bound at 1.8852 ns D slew and 2.1962 ns GATE slew: the last interval of both indexes
-- sg13g2_dllrq_1 RESET_B GATE_N recovery_rising: rise_constraint 3.75 ps (fresh) and 4.38 ps (aged10y) above the direct search against a 2.00 ps bound at 0.0593 ns on both pins, and 4.38 ps against 3.48 ps (fresh) and 3.26 ps (aged10y) at 0.8897 ns: the first interval and the one above 0.5 ns
-- sg13g2_dllrq_1 GATE_N GATE_N min_pulse_width: fall_constraint 8.12 ps (fresh) and 9.37 ps (aged10y) above the direct search against 5.27 ps and 5.57 ps at 0.0593 ns: the open pulse width dips between the first two index points
-- sg13g2_dllrq_1 RESET_B GATE_N removal_rising: sign-off's arcs check failed the aged10y table at 18.6 ps GATE_N slew and 1263 ps RESET_B slew: the table gives -82.39 ps, and in sign-off's run Q still moved by its full swing at -76.25 ps; the fresh table passed there. The release of a slow clear ramp is judged differently by the session's run and by sign-off's, which this cell's runs do not yet explain
-- sg13g2_sdfbbp_1 SET_B CLK recovery_rising: table above the direct search by 16.88 ps against a 3.15 ps bound at 0.8897 ns on both pins, fresh, and 16.25 ps against 3.64 ps aged10y; also at 1.8852 ns and 2.1962 ns (16.88 ps against 9.69 ps fresh, 18.13 ps against 11.69 ps aged10y): the recovery bends upward with the SET_B slew above 0.5 ns, more than the constrained-pin index follows
-- sg13g2_sdfbbp_1 CLK CLK min_pulse_width: rise_constraint above the direct search by 8.75 ps against a 5.17 ps bound (fresh) and 5.35 ps (aged10y) at 0.0593 ns: the high pulse width dips between the first two index points
-- sg13g2_slgcp_1 GATE CLK setup_rising: fall_constraint 5.63 ps (fresh) and 6.87 ps (aged10y) above the direct search against 3.96 ps and 2.00 ps at 0.0593 ns GATE slew and 2.1962 ns CLK slew
-- sg13g2_slgcp_1 GATE CLK hold_rising: rise_constraint 3.75 ps (fresh) and 3.13 ps (aged10y) below the direct search against 2.00 ps and 2.77 ps at 0.0593 ns GATE slew and 2.1962 ns CLK slew
-- sg13g2_slgcp_1 SCE CLK setup_rising: fall_constraint 6.25 ps (fresh) and 5.63 ps (aged10y) above the direct search against 3.55 ps and 2.00 ps at 0.0593 ns SCE slew and 2.1962 ns CLK slew
-- sg13g2_slgcp_1 SCE CLK hold_rising: rise_constraint 3.75 ps (fresh) and 3.12 ps (aged10y) below the direct search against 2.00 ps and 3.03 ps at 0.0593 ns SCE slew and 2.1962 ns CLK slew
+- sg13g2_dfrbp_1 D CLK hold_rising: fall_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.703 ns D slew and 1.885 ns CLK slew (fresh, 2 of 126 cells beyond it); fall_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.4082 ns D slew and 1.885 ns CLK slew (aged10y, 2 of 126 cells beyond it)
+- sg13g2_dfrbp_1 D CLK setup_rising: fall_constraint 2.50 ps above the direct search against a 2.17 ps bound at 0.2 ns D slew and 0.703 ns CLK slew (fresh, 1 of 126 cells beyond it); within the bound at every cell (aged10y)
+- sg13g2_dfrbp_2 D CLK hold_rising: fall_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.703 ns D slew and 1.885 ns CLK slew (fresh, 1 of 126 cells beyond it); within the bound at every cell (aged10y)
+- sg13g2_dlhq_1 D GATE hold_falling: fall_constraint 3.75 ps above the direct search against a 2.00 ps bound at 1.8852 ns D slew and 1.263 ns GATE slew (fresh, 3 of 126 cells beyond it); fall_constraint 3.75 ps above the direct search against a 2.00 ps bound at 1.8852 ns D slew and 1.885 ns GATE slew (aged10y, 3 of 126 cells beyond it)
+- sg13g2_dlhq_1 D GATE setup_falling: fall_constraint 3.12 ps below the direct search against a 2.00 ps bound at 1.8852 ns D slew and 1.885 ns GATE slew (fresh, 2 of 126 cells beyond it); fall_constraint 3.12 ps below the direct search against a 2.68 ps bound at 1.8852 ns D slew and 2.5074 ns GATE slew (aged10y, 5 of 126 cells beyond it)
+- sg13g2_dllrq_1 D GATE_N setup_rising: rise_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.1 ns D slew and 0.703 ns GATE_N slew (fresh, 1 of 126 cells beyond it); rise_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.1 ns D slew and 0.703 ns GATE_N slew (aged10y, 3 of 126 cells beyond it)
+- sg13g2_dllrq_1 GATE_N GATE_N min_pulse_width: fall_constraint 8.12 ps above the direct search against a 5.27 ps bound at 0.0593 ns (fresh, 1 of 7 cells beyond it); fall_constraint 9.37 ps above the direct search against a 5.57 ps bound at 0.0593 ns (aged10y, 1 of 7 cells beyond it)
+- sg13g2_dllrq_1 RESET_B GATE_N recovery_rising: rise_constraint 3.13 ps above the direct search against a 2.00 ps bound at 0.0593 ns RESET_B slew and 0.0389 ns GATE_N slew (fresh, 2 of 63 cells beyond it); rise_constraint 3.75 ps above the direct search against a 2.00 ps bound at 0.0593 ns RESET_B slew and 0.0389 ns GATE_N slew (aged10y, 1 of 63 cells beyond it)
+- sg13g2_dllrq_1 RESET_B GATE_N removal_rising: rise_constraint 3.13 ps above the direct search against a 2.00 ps bound at 1.8852 ns RESET_B slew and 0.5164 ns GATE_N slew (fresh, 4 of 63 cells beyond it); rise_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.0593 ns RESET_B slew and 0.0186 ns GATE_N slew (aged10y, 1 of 63 cells beyond it) Sign-off's arcs check also failed this arc's aged10y table on the index before this one, with Q still moving its full swing in sign-off's run at 18.6 ps GATE_N and 1263 ps RESET_B slew, which was not run again on this index
+- sg13g2_sdfbbp_1 CLK CLK min_pulse_width: rise_constraint 8.75 ps above the direct search against a 5.17 ps bound at 0.0593 ns (fresh, 1 of 14 cells beyond it); rise_constraint 8.75 ps above the direct search against a 5.35 ps bound at 0.0593 ns (aged10y, 1 of 14 cells beyond it)
+- sg13g2_sdfbbp_1 D CLK setup_rising: fall_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.0593 ns D slew and 0.703 ns CLK slew (fresh, 1 of 126 cells beyond it); fall_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.0593 ns D slew and 1.574 ns CLK slew (aged10y, 3 of 126 cells beyond it)
+- sg13g2_sdfbbp_1 RESET_B CLK recovery_rising: rise_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.1 ns RESET_B slew and 0.703 ns CLK slew (fresh, 1 of 63 cells beyond it); within the bound at every cell (aged10y)
+- sg13g2_sdfbbp_1 RESET_B CLK removal_rising: rise_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.703 ns RESET_B slew and 1.263 ns CLK slew (fresh, 3 of 63 cells beyond it); rise_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.703 ns RESET_B slew and 2.5074 ns CLK slew (aged10y, 1 of 63 cells beyond it)
+- sg13g2_sdfbbp_1 SCD CLK setup_rising: within the bound at every cell (fresh); fall_constraint 2.50 ps above the direct search against a 2.00 ps bound at 0.0186 ns SCD slew and 1.574 ns CLK slew (aged10y, 2 of 126 cells beyond it)
+- sg13g2_sdfbbp_1 SCE CLK hold_rising: fall_constraint 16.87 ps above the direct search against a 12.26 ps bound at 1.8852 ns SCE slew and 0.8897 ns CLK slew (fresh, 3 of 126 cells beyond it); rise_constraint 4.37 ps above the direct search against a 3.50 ps bound at 1.8852 ns SCE slew and 2.5074 ns CLK slew (aged10y, 3 of 126 cells beyond it)
+- sg13g2_sdfbbp_1 SCE CLK setup_rising: rise_constraint 7.50 ps above the direct search against a 2.62 ps bound at 0.0186 ns SCE slew and 0.703 ns CLK slew (fresh, 1 of 126 cells beyond it); rise_constraint 7.50 ps above the direct search against a 4.79 ps bound at 0.1 ns SCE slew and 0.703 ns CLK slew (aged10y, 1 of 126 cells beyond it)
+- sg13g2_sdfbbp_1 SET_B CLK recovery_rising: rise_constraint 21.25 ps above the direct search against a 9.46 ps bound at 1.8852 ns SET_B slew and 2.1962 ns CLK slew (fresh, 6 of 63 cells beyond it); rise_constraint 23.12 ps above the direct search against a 11.43 ps bound at 1.8852 ns SET_B slew and 2.1962 ns CLK slew (aged10y, 7 of 63 cells beyond it)
+- sg13g2_sdfbbp_1 SET_B CLK removal_rising: rise_constraint 2.50 ps above the direct search against a 2.00 ps bound at 1.8852 ns SET_B slew and 0.8897 ns CLK slew (fresh, 3 of 63 cells beyond it); within the bound at every cell (aged10y)
+- sg13g2_slgcp_1 GATE CLK hold_rising: rise_constraint 3.12 ps below the direct search against a 2.00 ps bound at 0.0593 ns GATE slew and 1.885 ns CLK slew (fresh, 1 of 126 cells beyond it); within the bound at every cell (aged10y)
+- sg13g2_slgcp_1 GATE CLK setup_rising: fall_constraint 6.25 ps above the direct search against a 2.57 ps bound at 0.0593 ns GATE slew and 1.574 ns CLK slew (fresh, 5 of 126 cells beyond it); fall_constraint 7.50 ps above the direct search against a 2.00 ps bound at 0.0593 ns GATE slew and 2.1962 ns CLK slew (aged10y, 5 of 126 cells beyond it)
+- sg13g2_slgcp_1 SCE CLK setup_rising: fall_constraint 5.62 ps above the direct search against a 2.10 ps bound at 0.0593 ns SCE slew and 1.574 ns CLK slew (fresh, 3 of 126 cells beyond it); fall_constraint 6.25 ps above the direct search against a 2.00 ps bound at 0.0593 ns SCE slew and 2.1962 ns CLK slew (aged10y, 5 of 126 cells beyond it)
 
 ## 3. Where the runs go
 
@@ -73,19 +83,38 @@ The runs and core minutes of each session are split below by the kind of unit th
 
 | cell | condition | delay | constraint | pulse | other | costliest constraint unit |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | fresh | 555 runs, 8.5 min | 1860 runs, 16.1 min | 302 runs, 2.9 min | 33 runs, 0.2 min | D CLK hold_rising (679 runs) |
-| sg13g2_dfrbp_1 | aged10y | 562 runs, 9.4 min | 1336 runs, 12.5 min | 184 runs, 1.6 min | 33 runs, 0.3 min | D CLK hold_rising (498 runs) |
-| sg13g2_dfrbp_2 | fresh | 576 runs, 9.5 min | 1859 runs, 15.8 min | 296 runs, 2.7 min | 33 runs, 0.3 min | D CLK hold_rising (684 runs) |
-| sg13g2_dfrbp_2 | aged10y | 580 runs, 9.5 min | 1346 runs, 11.1 min | 182 runs, 1.5 min | 33 runs, 0.3 min | D CLK hold_rising (457 runs) |
-| sg13g2_dlhq_1 | fresh | 212 runs, 2.0 min | 1282 runs, 6.7 min | 75 runs, 0.3 min | 20 runs, 0.1 min | D GATE setup_falling (783 runs) |
-| sg13g2_dlhq_1 | aged10y | 213 runs, 1.9 min | 979 runs, 5.5 min | 48 runs, 0.2 min | 20 runs, 0.1 min | D GATE setup_falling (553 runs) |
-| sg13g2_dllrq_1 | fresh | 513 runs, 3.8 min | 1861 runs, 9.3 min | 147 runs, 0.6 min | 31 runs, 0.1 min | D GATE_N setup_rising (757 runs) |
-| sg13g2_dllrq_1 | aged10y | 510 runs, 3.9 min | 1493 runs, 7.8 min | 97 runs, 0.4 min | 31 runs, 0.1 min | D GATE_N setup_rising (584 runs) |
-| sg13g2_sdfbbp_1 | fresh | 1223 runs, 25.8 min | 6386 runs, 78.1 min | 455 runs, 5.6 min | 55 runs, 0.5 min | SCE CLK setup_rising (1104 runs) |
-| sg13g2_sdfbbp_1 | aged10y | 1228 runs, 26.7 min | 4949 runs, 71.9 min | 268 runs, 4.3 min | 55 runs, 0.7 min | SCE CLK setup_rising (932 runs) |
-| sg13g2_slgcp_1 | fresh | 105 runs, 0.8 min | 2397 runs, 12.0 min | 77 runs, 0.3 min | 36 runs, 0.2 min | GATE CLK setup_rising (612 runs) |
-| sg13g2_slgcp_1 | aged10y | 105 runs, 0.8 min | 1870 runs, 10.5 min | 47 runs, 0.3 min | 36 runs, 0.2 min | SCE CLK hold_rising (477 runs) |
+| sg13g2_dfrbp_1 | fresh | 555 runs, 7.2 min | 2382 runs, 20.9 min | 334 runs, 2.7 min | 33 runs, 0.2 min | D CLK hold_rising (865 runs) |
+| sg13g2_dfrbp_1 | aged10y | 562 runs, 9.3 min | 1813 runs, 17.8 min | 204 runs, 2.2 min | 33 runs, 0.3 min | D CLK setup_rising (619 runs) |
+| sg13g2_dfrbp_2 | fresh | 576 runs, 8.3 min | 2372 runs, 20.5 min | 326 runs, 2.3 min | 33 runs, 0.2 min | D CLK hold_rising (860 runs) |
+| sg13g2_dfrbp_2 | aged10y | 580 runs, 10.0 min | 1826 runs, 14.6 min | 198 runs, 1.7 min | 33 runs, 0.2 min | D CLK hold_rising (616 runs) |
+| sg13g2_dlhq_1 | fresh | 212 runs, 1.5 min | 1651 runs, 8.6 min | 84 runs, 0.3 min | 20 runs, 0.1 min | D GATE setup_falling (1022 runs) |
+| sg13g2_dlhq_1 | aged10y | 213 runs, 1.6 min | 1316 runs, 7.0 min | 52 runs, 0.2 min | 20 runs, 0.1 min | D GATE setup_falling (752 runs) |
+| sg13g2_dllrq_1 | fresh | 513 runs, 3.3 min | 2720 runs, 13.4 min | 162 runs, 0.7 min | 31 runs, 0.1 min | D GATE_N setup_rising (1012 runs) |
+| sg13g2_dllrq_1 | aged10y | 510 runs, 3.6 min | 2173 runs, 10.8 min | 107 runs, 0.4 min | 31 runs, 0.1 min | D GATE_N setup_rising (776 runs) |
+| sg13g2_sdfbbp_1 | fresh | 1223 runs, 24.6 min | 8216 runs, 99.5 min | 501 runs, 5.3 min | 55 runs, 0.6 min | SCE CLK setup_rising (1443 runs) |
+| sg13g2_sdfbbp_1 | aged10y | 1228 runs, 25.2 min | 6706 runs, 83.7 min | 292 runs, 4.8 min | 55 runs, 0.5 min | SCE CLK setup_rising (1262 runs) |
+| sg13g2_slgcp_1 | fresh | 105 runs, 0.7 min | 3091 runs, 15.3 min | 85 runs, 0.3 min | 36 runs, 0.2 min | GATE CLK setup_rising (789 runs) |
+| sg13g2_slgcp_1 | aged10y | 105 runs, 0.9 min | 2482 runs, 11.3 min | 51 runs, 0.2 min | 36 runs, 0.1 min | SCE CLK setup_rising (636 runs) |
 
-## 4. Kit median of the corner
+## 4. Between grid points
+
+Every cell of each setup, hold, recovery and removal table, and every interval of each pulse-width table, is checked directly between grid points by scripts/offgrid.tcl on the results of this run: two runs at the ends of the bound around the table value decide a cell, and the diagonal cells, the two far corner cells, each pulse interval and each cell whose two runs fail are searched in full. Withheld arcs are not checked. The worst is the full search that uses the largest share of its bound (5% of the direct value or 2 ps), as table less direct value. The runs and core minutes are those of the check's own ngspice processes. reports/offgrid_CELL_VIEW.md gives each table.
+
+| cell | condition | cells checked | searched in full | beyond the bound | worst error | table | runs | core minutes |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | fresh | 147 | 39 | 0 | +5.15 ps against 5.97 ps | CLK CLK min_pulse_width rise_constraint | 555 | 4.1 |
+| sg13g2_dfrbp_1 | aged10y | 147 | 39 | 0 | +6.08 ps against 7.05 ps | CLK CLK min_pulse_width fall_constraint | 558 | 4.3 |
+| sg13g2_dfrbp_2 | fresh | 273 | 62 | 0 | +1.88 ps against 2.00 ps | D CLK setup_rising fall_constraint | 966 | 7.8 |
+| sg13g2_dfrbp_2 | aged10y | 273 | 60 | 0 | +1.87 ps against 2.00 ps | D CLK setup_rising fall_constraint | 960 | 7.6 |
+| sg13g2_dlhq_1 | fresh | 7 | 7 | 0 | +3.96 ps against 4.59 ps | GATE GATE min_pulse_width rise_constraint | 57 | 0.2 |
+| sg13g2_dlhq_1 | aged10y | 7 | 7 | 0 | +4.37 ps against 4.64 ps | GATE GATE min_pulse_width rise_constraint | 60 | 0.2 |
+| sg13g2_dllrq_1 | fresh | 133 | 25 | 0 | +3.38 ps against 5.16 ps | D GATE_N hold_rising rise_constraint | 420 | 2.1 |
+| sg13g2_dllrq_1 | aged10y | 133 | 26 | 0 | +1.88 ps against 2.00 ps | D GATE_N hold_rising rise_constraint | 438 | 2.2 |
+| sg13g2_sdfbbp_1 | fresh | 392 | 71 | 0 | +2.50 ps against 2.52 ps | D CLK hold_rising fall_constraint | 1367 | 23.6 |
+| sg13g2_sdfbbp_1 | aged10y | 392 | 70 | 0 | +1.88 ps against 2.00 ps | SCD CLK hold_rising fall_constraint | 1364 | 23.4 |
+| sg13g2_slgcp_1 | fresh | 133 | 26 | 0 | +1.87 ps against 2.00 ps | SCE CLK hold_rising fall_constraint | 415 | 2.1 |
+| sg13g2_slgcp_1 | aged10y | 133 | 25 | 0 | +6.99 ps against 16.75 ps | SCE CLK hold_rising rise_constraint | 412 | 2.0 |
+
+## 5. Kit median of the corner
 
 Over the delay and slew entries of every cell, the kit median error at typ_1p20V_25C is 2.22 %, and sign-off reports 2.22 % as kit_median_error_typ_1p20V_25C_plain_pct. The first is computed by this report from the reference table that sign-off writes, the second inside sign-off, and the report is not written when they differ by more than 0.05 percentage points. The sign-off figures are those of `signoff run signoff/undac_typ_1p20V_25C.toml` in this run.

@@ -1,72 +1,61 @@
 # Constraints between grid points, sg13g2_dfrbp_1 typ_1p20V_25C
 
-Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_dfrbp_1 -corner typ_1p20V_25C -condition fresh` on 2026-12-20, commit 893b045, with uncommitted changes in the working tree. Each row is a constraint searched directly at off-grid slews and the bilinear value of the written table there. The bound is 5% of the direct value or 2 ps, whichever is larger.
+Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_dfrbp_1 -corner typ_1p20V_25C -condition fresh -part K/2 for each K, then -assemble 1` on 2026-12-21, commit dbeb4f1. Every cell of each setup, hold, recovery and removal table is checked at the point where the table's own second differences put the largest bilinear error: the centre when both axes bend the same way, otherwise the middle of the edge across the axis that bends more. Two runs at the ends of the bound around the table value decide whether the direct value lies within it, under every side state of the arc. The diagonal cells and the two far corner cells, and every cell whose two runs fail, are searched in full; each interval of a pulse-width table is searched in full at its centre. The bound is 5% of the direct value or 2 ps, whichever is larger.
 
-| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |
-|---|---|---|---|---|---|---|---|
-| D CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1184 | 0.1215 | +3.12 | 5.92 |
-| D CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1324 | 0.1331 | +0.62 | 6.62 |
-| D CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1527 | 0.1527 | -0.00 | 7.63 |
-| D CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.1791 | 0.1784 | -0.62 | 8.95 |
-| D CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2302 | 0.2277 | -2.50 | 11.51 |
-| D CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.2802 | 0.2752 | -5.00 | 14.01 |
-| D CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | -0.0132 | -0.0132 | +0.00 | 2.00 |
-| D CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4802 | 0.4745 | -5.62 | 24.01 |
-| D CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.1172 | 0.1184 | +1.25 | 5.86 |
-| D CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.1220 | 0.1233 | +1.25 | 6.10 |
-| D CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.1357 | 0.1363 | +0.62 | 6.78 |
-| D CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.1589 | 0.1582 | -0.63 | 7.94 |
-| D CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2143 | 0.2106 | -3.75 | 10.72 |
-| D CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.2780 | 0.2705 | -7.50 | 13.90 |
-| D CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | -0.1331 | -0.1325 | +0.63 | 6.66 |
-| D CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.5265 | 0.5202 | -6.25 | 26.32 |
-| D CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0474 | -0.0493 | -1.87 | 2.37 |
-| D CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.0693 | -0.0687 | +0.63 | 3.46 |
-| D CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.0902 | -0.0895 | +0.63 | 4.51 |
-| D CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1151 | -0.1138 | +1.25 | 5.75 |
-| D CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.1669 | -0.1619 | +5.00 | 8.34 |
-| D CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.2244 | -0.2194 | +5.00 | 11.22 |
-| D CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | 0.0435 | 0.0435 | -0.00 | 2.17 |
-| D CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.2413 | -0.2407 | +0.63 | 12.07 |
-| D CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.0234 | -0.0246 | -1.25 | 2.00 |
-| D CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.0349 | -0.0349 | +0.00 | 2.00 |
-| D CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.0488 | -0.0482 | +0.63 | 2.44 |
-| D CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.0667 | -0.0661 | +0.63 | 3.34 |
-| D CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.1155 | -0.1105 | +5.00 | 5.78 |
-| D CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.1790 | -0.1721 | +6.88 | 8.95 |
-| D CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1800 | 0.1800 | +0.00 | 9.00 |
-| D CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.2816 | -0.2772 | +4.38 | 14.08 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 0.0593 | 0.1274 | 0.1299 | +2.50 | 6.37 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.1500 | 0.15 | 0.1380 | 0.1393 | +1.25 | 6.90 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.2500 | 0.25 | 0.1574 | 0.1574 | -0.00 | 7.87 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.4082 | 0.1840 | 0.1833 | -0.63 | 9.20 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.8897 | 0.8897 | 0.2447 | 0.2428 | -1.87 | 12.23 |
-| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 2.1962 | 0.3279 | 0.3242 | -3.75 | 16.40 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 2.1962 | -0.0038 | -0.0038 | +0.00 | 2.00 |
-| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0593 | 0.5061 | 0.5024 | -3.75 | 25.31 |
-| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 0.0593 | -0.1038 | -0.1057 | -1.87 | 5.19 |
-| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.15 | -0.1194 | -0.1194 | +0.00 | 5.97 |
-| RESET_B CLK removal_rising | rise_constraint | 0.2500 | 0.25 | -0.1395 | -0.1388 | +0.63 | 6.97 |
-| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.4082 | -0.1662 | -0.1656 | +0.63 | 8.31 |
-| RESET_B CLK removal_rising | rise_constraint | 0.8897 | 0.8897 | -0.2285 | -0.2260 | +2.50 | 11.42 |
-| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 2.1962 | -0.3180 | -0.3142 | +3.75 | 15.90 |
-| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 2.1962 | 0.0082 | 0.0088 | +0.62 | 2.00 |
-| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.4523 | -0.4485 | +3.75 | 22.61 |
-| CLK CLK min_pulse_width | rise_constraint | 0.0593 | - | 0.1190 | 0.1246 | +5.62 | 5.95 |
-| CLK CLK min_pulse_width | rise_constraint | 0.1500 | - | 0.1640 | 0.1628 | -1.25 | 8.20 |
-| CLK CLK min_pulse_width | rise_constraint | 0.2500 | - | 0.2089 | 0.2082 | -0.63 | 10.44 |
-| CLK CLK min_pulse_width | rise_constraint | 0.4082 | - | 0.2666 | 0.2641 | -2.50 | 13.33 |
-| CLK CLK min_pulse_width | rise_constraint | 0.8897 | - | 0.3885 | 0.3778 | -10.63 | 19.42 |
-| CLK CLK min_pulse_width | rise_constraint | 1.8852 | - | 0.5449 | 0.5361 | -8.75 | 27.24 |
-| CLK CLK min_pulse_width | fall_constraint | 0.0593 | - | 0.1343 | 0.1393 | +5.00 | 6.71 |
-| CLK CLK min_pulse_width | fall_constraint | 0.1500 | - | 0.1655 | 0.1642 | -1.25 | 8.27 |
-| CLK CLK min_pulse_width | fall_constraint | 0.2500 | - | 0.1993 | 0.1981 | -1.25 | 9.97 |
-| CLK CLK min_pulse_width | fall_constraint | 0.4082 | - | 0.2387 | 0.2362 | -2.50 | 11.94 |
-| CLK CLK min_pulse_width | fall_constraint | 0.8897 | - | 0.3147 | 0.3072 | -7.50 | 15.74 |
-| CLK CLK min_pulse_width | fall_constraint | 1.8852 | - | 0.4054 | 0.3991 | -6.25 | 20.27 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1485 | 0.1491 | +0.62 | 7.42 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2316 | 0.2291 | -2.50 | 11.58 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.3065 | 0.3046 | -1.88 | 15.32 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3931 | 0.3887 | -4.38 | 19.65 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.8897 | - | 0.5634 | 0.5472 | -16.25 | 28.17 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.7713 | 0.7613 | -10.00 | 38.57 |
+## Tables
+
+| arc | table | cells checked | searched in full | worst error (ps) | bound there (ps) | beyond the bound |
+|---|---|---|---|---|---|---|
+| RESET_B CLK recovery_rising | rise_constraint | 63 | 9 | -3.99 | 16.95 | 0 |
+| CLK CLK min_pulse_width | rise_constraint | 7 | 7 | 5.15 | 5.97 | 0 |
+| CLK CLK min_pulse_width | fall_constraint | 7 | 7 | 4.89 | 6.72 | 0 |
+| RESET_B CLK removal_rising | rise_constraint | 63 | 9 | -1.55 | 4.67 | 0 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 7 | 7 | -10.25 | 38.57 | 0 |
+
+147 cells and intervals checked, 39 of them searched in full, 0 beyond the bound, in 555 ngspice runs and 4.1 core minutes (one ngspice process per part, its wall time counted; an arc taken from the store of an earlier check counts the runs and time it took then).
+
+## Points searched in full
+
+| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) | search |
+|---|---|---|---|---|---|---|---|---|
+| RESET_B CLK recovery_rising | rise_constraint | 0.0186 | 0.0389 | 0.1195 | 0.1207 | +1.21 | 5.97 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.0186 | 2.1962 | -0.0184 | -0.0184 | +0.00 | 2.00 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.1000 | 0.0796 | 0.1357 | 0.1362 | +0.51 | 6.78 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.3000 | 0.15 | 0.1863 | 0.1876 | +1.29 | 9.32 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.2 | 0.2075 | 0.2063 | -1.16 | 10.37 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.7030 | 0.5164 | 0.2380 | 0.2359 | -2.07 | 11.90 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 1.2630 | 0.703 | 0.3177 | 0.3189 | +1.20 | 15.89 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0186 | 0.5249 | 0.5187 | -6.18 | 26.24 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 1.885 | 0.3390 | 0.3351 | -3.99 | 16.95 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.0593 | - | 0.1194 | 0.1246 | +5.15 | 5.97 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.1500 | - | 0.1637 | 0.1628 | -0.92 | 8.18 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.2500 | - | 0.2094 | 0.2082 | -1.17 | 10.47 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.4082 | - | 0.2664 | 0.2641 | -2.32 | 13.32 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.7030 | - | 0.3469 | 0.3439 | -3.02 | 17.35 | full |
+| CLK CLK min_pulse_width | rise_constraint | 1.0763 | - | 0.4240 | 0.4222 | -1.72 | 21.20 | full |
+| CLK CLK min_pulse_width | rise_constraint | 1.8852 | - | 0.5454 | 0.5365 | -8.91 | 27.27 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.0593 | - | 0.1344 | 0.1393 | +4.89 | 6.72 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.1500 | - | 0.1651 | 0.1642 | -0.93 | 8.26 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.2500 | - | 0.1992 | 0.1981 | -1.12 | 9.96 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.4082 | - | 0.2383 | 0.2362 | -2.07 | 11.91 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.7030 | - | 0.2896 | 0.2871 | -2.52 | 14.48 | full |
+| CLK CLK min_pulse_width | fall_constraint | 1.0763 | - | 0.3362 | 0.3349 | -1.36 | 16.81 | full |
+| CLK CLK min_pulse_width | fall_constraint | 1.8852 | - | 0.4051 | 0.3991 | -6.00 | 20.26 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.0186 | 0.0389 | -0.0934 | -0.0949 | -1.55 | 4.67 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.1000 | 2.1962 | -0.0056 | -0.0056 | +0.00 | 2.00 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.1 | -0.1268 | -0.1265 | +0.32 | 6.34 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.3000 | 0.15 | -0.1654 | -0.1661 | -0.62 | 8.27 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.3 | -0.1752 | -0.1737 | +1.52 | 8.76 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.7030 | 0.3 | -0.2361 | -0.2340 | +2.05 | 11.81 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.8897 | 0.703 | -0.2386 | -0.2395 | -0.90 | 11.93 | full |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0186 | -0.4675 | -0.4613 | +6.21 | 23.37 | full |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 2.5074 | -0.3090 | -0.3053 | +3.63 | 15.45 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1486 | 0.1491 | +0.56 | 7.43 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2319 | 0.2291 | -2.73 | 11.59 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.3073 | 0.3046 | -2.67 | 15.36 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3933 | 0.3887 | -4.63 | 19.67 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.7030 | - | 0.5079 | 0.5019 | -5.98 | 25.39 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.0763 | - | 0.6121 | 0.6087 | -3.43 | 30.61 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.7715 | 0.7612 | -10.25 | 38.57 | full |
+
+Withheld from the written library and not searched here, with the error measured when they were withheld (the cell description gives it in full): D CLK hold_rising, D CLK setup_rising.

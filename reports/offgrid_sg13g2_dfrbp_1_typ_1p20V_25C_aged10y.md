@@ -1,72 +1,61 @@
 # Constraints between grid points, sg13g2_dfrbp_1 typ_1p20V_25C_aged10y
 
-Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_dfrbp_1 -corner typ_1p20V_25C -condition aged10y` on 2026-12-20, commit 893b045, with uncommitted changes in the working tree. Each row is a constraint searched directly at off-grid slews and the bilinear value of the written table there. The bound is 5% of the direct value or 2 ps, whichever is larger.
+Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_dfrbp_1 -corner typ_1p20V_25C -condition aged10y -part K/2 for each K, then -assemble 1` on 2026-12-21, commit dbeb4f1. Every cell of each setup, hold, recovery and removal table is checked at the point where the table's own second differences put the largest bilinear error: the centre when both axes bend the same way, otherwise the middle of the edge across the axis that bends more. Two runs at the ends of the bound around the table value decide whether the direct value lies within it, under every side state of the arc. The diagonal cells and the two far corner cells, and every cell whose two runs fail, are searched in full; each interval of a pulse-width table is searched in full at its centre. The bound is 5% of the direct value or 2 ps, whichever is larger.
 
-| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |
-|---|---|---|---|---|---|---|---|
-| D CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1221 | 0.1253 | +3.13 | 6.11 |
-| D CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1357 | 0.1369 | +1.25 | 6.78 |
-| D CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1572 | 0.1572 | +0.00 | 7.86 |
-| D CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.1859 | 0.1846 | -1.25 | 9.29 |
-| D CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2424 | 0.2392 | -3.13 | 12.12 |
-| D CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.3048 | 0.2992 | -5.63 | 15.24 |
-| D CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.0267 | 0.0274 | +0.62 | 2.00 |
-| D CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4712 | 0.4650 | -6.25 | 23.56 |
-| D CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.1255 | 0.1267 | +1.25 | 6.27 |
-| D CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.1323 | 0.1335 | +1.25 | 6.61 |
-| D CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.1495 | 0.1495 | +0.00 | 7.47 |
-| D CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.1795 | 0.1789 | -0.63 | 8.97 |
-| D CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2588 | 0.2551 | -3.75 | 12.94 |
-| D CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.3779 | 0.3697 | -8.13 | 18.89 |
-| D CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | -0.0989 | -0.0977 | +1.25 | 4.95 |
-| D CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.5983 | 0.5915 | -6.88 | 29.92 |
-| D CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0488 | -0.0507 | -1.87 | 2.44 |
-| D CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.0715 | -0.0703 | +1.25 | 3.58 |
-| D CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.0926 | -0.0920 | +0.63 | 4.63 |
-| D CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1192 | -0.1180 | +1.25 | 5.96 |
-| D CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.1754 | -0.1697 | +5.63 | 8.77 |
-| D CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.2444 | -0.2387 | +5.62 | 12.22 |
-| D CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | 0.0059 | 0.0059 | -0.00 | 2.00 |
-| D CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.2259 | -0.2259 | +0.00 | 11.29 |
-| D CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.0253 | -0.0272 | -1.87 | 2.00 |
-| D CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.0392 | -0.0398 | -0.63 | 2.00 |
-| D CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.0573 | -0.0567 | +0.63 | 2.87 |
-| D CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.0821 | -0.0814 | +0.63 | 4.10 |
-| D CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.1511 | -0.1461 | +5.00 | 7.56 |
-| D CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.2648 | -0.2579 | +6.88 | 13.24 |
-| D CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1525 | 0.1518 | -0.63 | 7.62 |
-| D CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.3330 | -0.3299 | +3.12 | 16.65 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 0.0593 | 0.1310 | 0.1335 | +2.50 | 6.55 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.1500 | 0.15 | 0.1417 | 0.1430 | +1.25 | 7.09 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.2500 | 0.25 | 0.1620 | 0.1620 | -0.00 | 8.10 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.4082 | 0.1916 | 0.1910 | -0.63 | 9.58 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.8897 | 0.8897 | 0.2606 | 0.2594 | -1.25 | 13.03 |
-| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 2.1962 | 0.3703 | 0.3666 | -3.75 | 18.52 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 2.1962 | 0.0365 | 0.0365 | +0.00 | 2.00 |
-| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0593 | 0.5125 | 0.5081 | -4.38 | 25.62 |
-| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 0.0593 | -0.1053 | -0.1078 | -2.50 | 5.27 |
-| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.15 | -0.1215 | -0.1222 | -0.62 | 6.08 |
-| RESET_B CLK removal_rising | rise_constraint | 0.2500 | 0.25 | -0.1433 | -0.1427 | +0.63 | 7.17 |
-| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.4082 | -0.1723 | -0.1716 | +0.63 | 8.61 |
-| RESET_B CLK removal_rising | rise_constraint | 0.8897 | 0.8897 | -0.2430 | -0.2405 | +2.50 | 12.15 |
-| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 2.1962 | -0.3575 | -0.3538 | +3.75 | 17.88 |
-| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 2.1962 | -0.0301 | -0.0301 | +0.00 | 2.00 |
-| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.4567 | -0.4530 | +3.75 | 22.84 |
-| CLK CLK min_pulse_width | rise_constraint | 0.0593 | - | 0.1213 | 0.1269 | +5.62 | 6.07 |
-| CLK CLK min_pulse_width | rise_constraint | 0.1500 | - | 0.1639 | 0.1627 | -1.25 | 8.20 |
-| CLK CLK min_pulse_width | rise_constraint | 0.2500 | - | 0.2079 | 0.2066 | -1.25 | 10.39 |
-| CLK CLK min_pulse_width | rise_constraint | 0.4082 | - | 0.2630 | 0.2599 | -3.13 | 13.15 |
-| CLK CLK min_pulse_width | rise_constraint | 0.8897 | - | 0.3738 | 0.3625 | -11.25 | 18.69 |
-| CLK CLK min_pulse_width | rise_constraint | 1.8852 | - | 0.5028 | 0.4928 | -10.00 | 25.14 |
-| CLK CLK min_pulse_width | fall_constraint | 0.0593 | - | 0.1409 | 0.1471 | +6.25 | 7.04 |
-| CLK CLK min_pulse_width | fall_constraint | 0.1500 | - | 0.1774 | 0.1768 | -0.63 | 8.87 |
-| CLK CLK min_pulse_width | fall_constraint | 0.2500 | - | 0.2188 | 0.2182 | -0.63 | 10.94 |
-| CLK CLK min_pulse_width | fall_constraint | 0.4082 | - | 0.2691 | 0.2673 | -1.88 | 13.46 |
-| CLK CLK min_pulse_width | fall_constraint | 0.8897 | - | 0.3744 | 0.3663 | -8.13 | 18.72 |
-| CLK CLK min_pulse_width | fall_constraint | 1.8852 | - | 0.5180 | 0.5112 | -6.87 | 25.90 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1487 | 0.1493 | +0.63 | 7.43 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2321 | 0.2290 | -3.12 | 11.60 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.3066 | 0.3047 | -1.88 | 15.33 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3932 | 0.3888 | -4.38 | 19.66 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.8897 | - | 0.5638 | 0.5470 | -16.88 | 28.19 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.7705 | 0.7599 | -10.62 | 38.53 |
+## Tables
+
+| arc | table | cells checked | searched in full | worst error (ps) | bound there (ps) | beyond the bound |
+|---|---|---|---|---|---|---|
+| RESET_B CLK recovery_rising | rise_constraint | 63 | 9 | -6.24 | 26.54 | 0 |
+| CLK CLK min_pulse_width | rise_constraint | 7 | 7 | 5.25 | 6.08 | 0 |
+| CLK CLK min_pulse_width | fall_constraint | 7 | 7 | 6.08 | 7.05 | 0 |
+| RESET_B CLK removal_rising | rise_constraint | 63 | 9 | -1.0 | 2.0 | 0 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 7 | 7 | -10.24 | 38.53 | 0 |
+
+147 cells and intervals checked, 39 of them searched in full, 0 beyond the bound, in 558 ngspice runs and 4.3 core minutes (one ngspice process per part, its wall time counted; an arc taken from the store of an earlier check counts the runs and time it took then).
+
+## Points searched in full
+
+| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) | search |
+|---|---|---|---|---|---|---|---|---|
+| RESET_B CLK recovery_rising | rise_constraint | 0.0186 | 0.0389 | 0.1232 | 0.1244 | +1.25 | 6.16 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.1000 | 2.1962 | 0.0505 | 0.0510 | +0.51 | 2.52 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.1000 | 0.0796 | 0.1393 | 0.1399 | +0.53 | 6.97 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.2000 | 0.15 | 0.1584 | 0.1600 | +1.60 | 7.92 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.2 | 0.2117 | 0.2105 | -1.19 | 10.58 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.7030 | 0.3 | 0.2650 | 0.2636 | -1.49 | 13.25 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 1.2630 | 0.703 | 0.3305 | 0.3317 | +1.25 | 16.52 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0186 | 0.5308 | 0.5246 | -6.24 | 26.54 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 1.885 | 0.3752 | 0.3714 | -3.84 | 18.76 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.0593 | - | 0.1217 | 0.1269 | +5.25 | 6.08 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.1500 | - | 0.1636 | 0.1627 | -0.92 | 8.18 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.2500 | - | 0.2078 | 0.2066 | -1.17 | 10.39 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.4082 | - | 0.2630 | 0.2599 | -3.09 | 13.15 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.7030 | - | 0.3374 | 0.3335 | -3.97 | 16.87 | full |
+| CLK CLK min_pulse_width | rise_constraint | 1.0763 | - | 0.4051 | 0.4029 | -2.27 | 20.26 | full |
+| CLK CLK min_pulse_width | rise_constraint | 1.8852 | - | 0.5025 | 0.4928 | -9.73 | 25.13 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.0593 | - | 0.1410 | 0.1471 | +6.08 | 7.05 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.1500 | - | 0.1778 | 0.1768 | -1.00 | 8.89 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.2500 | - | 0.2187 | 0.2182 | -0.55 | 10.94 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.4082 | - | 0.2696 | 0.2673 | -2.34 | 13.48 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.7030 | - | 0.3384 | 0.3359 | -2.42 | 16.92 | full |
+| CLK CLK min_pulse_width | fall_constraint | 1.0763 | - | 0.4062 | 0.4045 | -1.65 | 20.31 | full |
+| CLK CLK min_pulse_width | fall_constraint | 1.8852 | - | 0.5178 | 0.5109 | -6.88 | 25.89 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.0186 | 0.0389 | -0.0958 | -0.0968 | -0.97 | 4.79 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.0186 | 2.1962 | -0.0148 | -0.0158 | -1.00 | 2.00 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.1 | -0.1292 | -0.1289 | +0.32 | 6.46 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.2000 | 0.15 | -0.1386 | -0.1391 | -0.52 | 6.93 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.2 | -0.1894 | -0.1877 | +1.65 | 9.47 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.7030 | 0.3 | -0.2406 | -0.2385 | +2.09 | 12.03 | full |
+| RESET_B CLK removal_rising | rise_constraint | 1.2630 | 0.703 | -0.3065 | -0.3076 | -1.16 | 15.32 | full |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0186 | -0.4715 | -0.4660 | +5.55 | 23.58 | full |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 2.5074 | -0.3555 | -0.3508 | +4.73 | 17.78 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1487 | 0.1493 | +0.56 | 7.44 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2317 | 0.2290 | -2.73 | 11.58 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.3064 | 0.3047 | -1.72 | 15.32 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3928 | 0.3888 | -4.02 | 19.64 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.7030 | - | 0.5081 | 0.5021 | -5.98 | 25.40 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.0763 | - | 0.6113 | 0.6088 | -2.48 | 30.57 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.7706 | 0.7603 | -10.24 | 38.53 | full |
+
+Withheld from the written library and not searched here, with the error measured when they were withheld (the cell description gives it in full): D CLK hold_rising, D CLK setup_rising.

@@ -1,72 +1,86 @@
 # Constraints between grid points, sg13g2_dfrbp_2 typ_1p20V_25C
 
-Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_dfrbp_2 -corner typ_1p20V_25C -condition fresh` on 2026-12-20, commit 893b045, with uncommitted changes in the working tree. Each row is a constraint searched directly at off-grid slews and the bilinear value of the written table there. The bound is 5% of the direct value or 2 ps, whichever is larger.
+Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_dfrbp_2 -corner typ_1p20V_25C -condition fresh -part K/2 for each K, then -assemble 1` on 2026-12-21, commit dbeb4f1. Every cell of each setup, hold, recovery and removal table is checked at the point where the table's own second differences put the largest bilinear error: the centre when both axes bend the same way, otherwise the middle of the edge across the axis that bends more. Two runs at the ends of the bound around the table value decide whether the direct value lies within it, under every side state of the arc. The diagonal cells and the two far corner cells, and every cell whose two runs fail, are searched in full; each interval of a pulse-width table is searched in full at its centre. The bound is 5% of the direct value or 2 ps, whichever is larger.
 
-| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |
-|---|---|---|---|---|---|---|---|
-| D CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1157 | 0.1188 | +3.13 | 5.78 |
-| D CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1306 | 0.1313 | +0.62 | 6.53 |
-| D CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1513 | 0.1513 | +0.00 | 7.57 |
-| D CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.1785 | 0.1772 | -1.25 | 8.92 |
-| D CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2305 | 0.2273 | -3.13 | 11.52 |
-| D CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.2815 | 0.2765 | -5.00 | 14.07 |
-| D CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | -0.0125 | -0.0119 | +0.63 | 2.00 |
-| D CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4750 | 0.4694 | -5.63 | 23.75 |
-| D CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.1176 | 0.1188 | +1.25 | 5.88 |
-| D CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.1228 | 0.1235 | +0.63 | 6.14 |
-| D CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.1365 | 0.1365 | -0.00 | 6.82 |
-| D CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.1597 | 0.1584 | -1.25 | 7.98 |
-| D CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2147 | 0.2109 | -3.75 | 10.73 |
-| D CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.2790 | 0.2715 | -7.50 | 13.95 |
-| D CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | -0.1328 | -0.1322 | +0.63 | 6.64 |
-| D CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.5268 | 0.5206 | -6.25 | 26.34 |
-| D CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0468 | -0.0487 | -1.87 | 2.34 |
-| D CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.0680 | -0.0674 | +0.63 | 3.40 |
-| D CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.0886 | -0.0879 | +0.63 | 4.43 |
-| D CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1135 | -0.1122 | +1.25 | 5.67 |
-| D CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.1659 | -0.1603 | +5.62 | 8.30 |
-| D CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.2225 | -0.2175 | +5.00 | 11.13 |
-| D CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | 0.0450 | 0.0450 | +0.00 | 2.25 |
-| D CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.2383 | -0.2390 | -0.63 | 11.92 |
-| D CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.0246 | -0.0265 | -1.87 | 2.00 |
-| D CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.0367 | -0.0367 | +0.00 | 2.00 |
-| D CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.0503 | -0.0497 | +0.63 | 2.51 |
-| D CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.0683 | -0.0677 | +0.63 | 3.41 |
-| D CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.1164 | -0.1114 | +5.00 | 5.82 |
-| D CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.1782 | -0.1714 | +6.88 | 8.91 |
-| D CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1799 | 0.1799 | +0.00 | 8.99 |
-| D CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.2944 | -0.2900 | +4.38 | 14.72 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 0.0593 | 0.1246 | 0.1271 | +2.50 | 6.23 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.1500 | 0.15 | 0.1369 | 0.1375 | +0.62 | 6.84 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.2500 | 0.25 | 0.1560 | 0.1560 | +0.00 | 7.80 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.4082 | 0.1831 | 0.1825 | -0.63 | 9.16 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.8897 | 0.8897 | 0.2444 | 0.2425 | -1.88 | 12.22 |
-| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 2.1962 | 0.3287 | 0.3250 | -3.75 | 16.44 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 2.1962 | -0.0027 | -0.0027 | -0.00 | 2.00 |
-| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0593 | 0.5033 | 0.4989 | -4.38 | 25.16 |
-| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 0.0593 | -0.1048 | -0.1067 | -1.88 | 5.24 |
-| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.15 | -0.1205 | -0.1205 | +0.00 | 6.02 |
-| RESET_B CLK removal_rising | rise_constraint | 0.2500 | 0.25 | -0.1403 | -0.1403 | +0.00 | 7.01 |
-| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.4082 | -0.1675 | -0.1669 | +0.63 | 8.37 |
-| RESET_B CLK removal_rising | rise_constraint | 0.8897 | 0.8897 | -0.2302 | -0.2277 | +2.50 | 11.51 |
-| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 2.1962 | -0.3200 | -0.3163 | +3.75 | 16.00 |
-| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 2.1962 | 0.0074 | 0.0074 | -0.00 | 2.00 |
-| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.4550 | -0.4512 | +3.75 | 22.75 |
-| CLK CLK min_pulse_width | rise_constraint | 0.0593 | - | 0.1494 | 0.1513 | +1.88 | 7.47 |
-| CLK CLK min_pulse_width | rise_constraint | 0.1500 | - | 0.1774 | 0.1786 | +1.25 | 8.87 |
-| CLK CLK min_pulse_width | rise_constraint | 0.2500 | - | 0.2177 | 0.2171 | -0.62 | 10.89 |
-| CLK CLK min_pulse_width | rise_constraint | 0.4082 | - | 0.2729 | 0.2711 | -1.88 | 13.65 |
-| CLK CLK min_pulse_width | rise_constraint | 0.8897 | - | 0.3977 | 0.3877 | -10.00 | 19.89 |
-| CLK CLK min_pulse_width | rise_constraint | 1.8852 | - | 0.5645 | 0.5551 | -9.38 | 28.22 |
-| CLK CLK min_pulse_width | fall_constraint | 0.0593 | - | 0.1312 | 0.1374 | +6.25 | 6.56 |
-| CLK CLK min_pulse_width | fall_constraint | 0.1500 | - | 0.1645 | 0.1639 | -0.63 | 8.22 |
-| CLK CLK min_pulse_width | fall_constraint | 0.2500 | - | 0.1986 | 0.1980 | -0.63 | 9.93 |
-| CLK CLK min_pulse_width | fall_constraint | 0.4082 | - | 0.2388 | 0.2363 | -2.50 | 11.94 |
-| CLK CLK min_pulse_width | fall_constraint | 0.8897 | - | 0.3155 | 0.3080 | -7.50 | 15.78 |
-| CLK CLK min_pulse_width | fall_constraint | 1.8852 | - | 0.4062 | 0.4000 | -6.25 | 20.31 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1490 | 0.1496 | +0.62 | 7.45 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2321 | 0.2289 | -3.13 | 11.60 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.3067 | 0.3042 | -2.50 | 15.33 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3930 | 0.3887 | -4.38 | 19.65 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.8897 | - | 0.5646 | 0.5483 | -16.25 | 28.23 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.7743 | 0.7643 | -10.00 | 38.71 |
+## Tables
+
+| arc | table | cells checked | searched in full | worst error (ps) | bound there (ps) | beyond the bound |
+|---|---|---|---|---|---|---|
+| D CLK setup_rising | rise_constraint | 63 | 9 | -6.13 | 14.69 | 0 |
+| D CLK setup_rising | fall_constraint | 63 | 14 | 1.88 | 2.0 | 0 |
+| RESET_B CLK removal_rising | rise_constraint | 63 | 9 | 4.38 | 16.49 | 0 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 7 | 7 | -3.44 | 11.62 | 0 |
+| RESET_B CLK recovery_rising | rise_constraint | 63 | 9 | -4.52 | 17.0 | 0 |
+| CLK CLK min_pulse_width | rise_constraint | 7 | 7 | -9.21 | 28.21 | 0 |
+| CLK CLK min_pulse_width | fall_constraint | 7 | 7 | 5.68 | 6.59 | 0 |
+
+273 cells and intervals checked, 62 of them searched in full, 0 beyond the bound, in 966 ngspice runs and 7.8 core minutes (one ngspice process per part, its wall time counted; an arc taken from the store of an earlier check counts the runs and time it took then).
+
+## Points searched in full
+
+| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) | search |
+|---|---|---|---|---|---|---|---|---|
+| D CLK setup_rising | rise_constraint | 0.1000 | 0.0389 | 0.1394 | 0.1399 | +0.53 | 6.97 | full |
+| D CLK setup_rising | rise_constraint | 0.1000 | 2.1962 | 0.0028 | 0.0028 | +0.00 | 2.00 | full |
+| D CLK setup_rising | rise_constraint | 0.1000 | 0.0796 | 0.1260 | 0.1265 | +0.48 | 6.30 | full |
+| D CLK setup_rising | rise_constraint | 0.2000 | 0.15 | 0.1484 | 0.1499 | +1.50 | 7.42 | full |
+| D CLK setup_rising | rise_constraint | 0.4082 | 0.2 | 0.2021 | 0.2009 | -1.13 | 10.10 | full |
+| D CLK setup_rising | rise_constraint | 0.7030 | 0.3 | 0.2518 | 0.2496 | -2.19 | 12.59 | full |
+| D CLK setup_rising | rise_constraint | 1.2630 | 0.703 | 0.2954 | 0.2974 | +2.05 | 14.77 | full |
+| D CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4749 | 0.4672 | -7.76 | 23.75 | full |
+| D CLK setup_rising | rise_constraint | 1.8852 | 1.885 | 0.2938 | 0.2877 | -6.13 | 14.69 | full |
+| D CLK setup_rising | fall_constraint | 0.1000 | 0.0389 | 0.1452 | 0.1448 | -0.36 | 7.26 | full |
+| D CLK setup_rising | fall_constraint | 0.0186 | 0.4082 | 0.0093 | 0.0111 | +1.88 | 2.00 | after a failed bracket |
+| D CLK setup_rising | fall_constraint | 0.0186 | 0.703 | -0.0319 | -0.0300 | +1.87 | 2.00 | after a failed bracket |
+| D CLK setup_rising | fall_constraint | 0.1000 | 2.1962 | -0.1157 | -0.1147 | +1.01 | 5.79 | full |
+| D CLK setup_rising | fall_constraint | 0.1500 | 0.1 | 0.1391 | 0.1387 | -0.35 | 6.95 | full |
+| D CLK setup_rising | fall_constraint | 0.1000 | 0.703 | 0.0033 | 0.0052 | +1.88 | 2.00 | after a failed bracket |
+| D CLK setup_rising | fall_constraint | 0.2000 | 1.574 | -0.0367 | -0.0348 | +1.87 | 2.00 | after a failed bracket |
+| D CLK setup_rising | fall_constraint | 0.3000 | 0.15 | 0.1800 | 0.1813 | +1.25 | 9.00 | full |
+| D CLK setup_rising | fall_constraint | 0.2000 | 0.703 | 0.0440 | 0.0458 | +1.87 | 2.20 | after a failed bracket |
+| D CLK setup_rising | fall_constraint | 0.4082 | 0.2 | 0.2020 | 0.1997 | -2.38 | 10.10 | full |
+| D CLK setup_rising | fall_constraint | 0.7030 | 0.3 | 0.2573 | 0.2543 | -3.03 | 12.87 | full |
+| D CLK setup_rising | fall_constraint | 1.2630 | 0.703 | 0.3060 | 0.3071 | +1.15 | 15.30 | full |
+| D CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.5273 | 0.5195 | -7.81 | 26.36 | full |
+| D CLK setup_rising | fall_constraint | 1.8852 | 1.885 | 0.2982 | 0.2902 | -8.00 | 14.91 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.0186 | 0.0389 | -0.0948 | -0.0957 | -0.96 | 4.74 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.0186 | 2.1962 | 0.0221 | 0.0221 | -0.00 | 2.00 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.1 | -0.1282 | -0.1279 | +0.32 | 6.41 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.3000 | 0.15 | -0.1667 | -0.1674 | -0.63 | 8.34 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.2 | -0.1872 | -0.1861 | +1.05 | 9.36 | full |
+| RESET_B CLK removal_rising | rise_constraint | 0.7030 | 0.3 | -0.2378 | -0.2358 | +2.07 | 11.89 | full |
+| RESET_B CLK removal_rising | rise_constraint | 1.2630 | 0.703 | -0.2975 | -0.2986 | -1.12 | 14.88 | full |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.4554 | -0.4493 | +6.05 | 22.77 | full |
+| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 1.885 | -0.3297 | -0.3253 | +4.38 | 16.49 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1490 | 0.1496 | +0.56 | 7.45 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2324 | 0.2289 | -3.44 | 11.62 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.3069 | 0.3042 | -2.67 | 15.34 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3927 | 0.3887 | -4.02 | 19.63 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.7030 | - | 0.5089 | 0.5029 | -5.99 | 25.44 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.0763 | - | 0.6131 | 0.6106 | -2.49 | 30.65 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.7746 | 0.7643 | -10.30 | 38.73 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.1000 | 0.0389 | 0.1469 | 0.1475 | +0.55 | 7.35 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.1000 | 2.1962 | 0.0117 | 0.0117 | +0.00 | 2.00 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.1000 | 0.0796 | 0.1335 | 0.1340 | +0.50 | 6.68 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.3000 | 0.15 | 0.1841 | 0.1859 | +1.86 | 9.20 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.3 | 0.1939 | 0.1922 | -1.69 | 9.70 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 0.7030 | 0.3 | 0.2586 | 0.2563 | -2.25 | 12.93 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 1.2630 | 0.703 | 0.3170 | 0.3182 | +1.20 | 15.85 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0593 | 0.5029 | 0.4970 | -5.92 | 25.15 | full |
+| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 1.885 | 0.3400 | 0.3354 | -4.52 | 17.00 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.0593 | - | 0.1498 | 0.1513 | +1.52 | 7.49 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.1500 | - | 0.1774 | 0.1786 | +1.23 | 8.87 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.2500 | - | 0.2177 | 0.2171 | -0.54 | 10.88 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.4082 | - | 0.2734 | 0.2711 | -2.38 | 13.67 | full |
+| CLK CLK min_pulse_width | rise_constraint | 0.7030 | - | 0.3547 | 0.3516 | -3.08 | 17.74 | full |
+| CLK CLK min_pulse_width | rise_constraint | 1.0763 | - | 0.4351 | 0.4333 | -1.76 | 21.76 | full |
+| CLK CLK min_pulse_width | rise_constraint | 1.8852 | - | 0.5642 | 0.5550 | -9.21 | 28.21 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.0593 | - | 0.1317 | 0.1374 | +5.68 | 6.59 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.1500 | - | 0.1648 | 0.1639 | -0.92 | 8.24 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.2500 | - | 0.1991 | 0.1980 | -1.12 | 9.96 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.4082 | - | 0.2384 | 0.2363 | -2.07 | 11.92 | full |
+| CLK CLK min_pulse_width | fall_constraint | 0.7030 | - | 0.2903 | 0.2878 | -2.52 | 14.51 | full |
+| CLK CLK min_pulse_width | fall_constraint | 1.0763 | - | 0.3370 | 0.3361 | -0.84 | 16.85 | full |
+| CLK CLK min_pulse_width | fall_constraint | 1.8852 | - | 0.4062 | 0.4001 | -6.02 | 20.31 | full |
+
+Withheld from the written library and not searched here, with the error measured when they were withheld (the cell description gives it in full): D CLK hold_rising.

@@ -1,156 +1,96 @@
 # Constraints between grid points, sg13g2_sdfbbp_1 typ_1p20V_25C
 
-Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_sdfbbp_1 -corner typ_1p20V_25C -condition fresh -part K/3 for each K, then -assemble 1` on 2026-12-20, commit 893b045, with uncommitted changes in the working tree. Each row is a constraint searched directly at off-grid slews and the bilinear value of the written table there. The bound is 5% of the direct value or 2 ps, whichever is larger.
+Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_sdfbbp_1 -corner typ_1p20V_25C -condition fresh -part K/4 for each K, then -assemble 1` on 2026-12-21, commit dbeb4f1. Every cell of each setup, hold, recovery and removal table is checked at the point where the table's own second differences put the largest bilinear error: the centre when both axes bend the same way, otherwise the middle of the edge across the axis that bends more. Two runs at the ends of the bound around the table value decide whether the direct value lies within it, under every side state of the arc. The diagonal cells and the two far corner cells, and every cell whose two runs fail, are searched in full; each interval of a pulse-width table is searched in full at its centre. The bound is 5% of the direct value or 2 ps, whichever is larger.
 
-| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |
-|---|---|---|---|---|---|---|---|
-| D CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1258 | 0.1283 | +2.50 | 6.29 |
-| D CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1369 | 0.1381 | +1.25 | 6.84 |
-| D CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1579 | 0.1579 | -0.00 | 7.89 |
-| D CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.1870 | 0.1864 | -0.63 | 9.35 |
-| D CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2511 | 0.2473 | -3.75 | 12.55 |
-| D CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.3318 | 0.3261 | -5.62 | 16.59 |
-| D CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.0011 | 0.0017 | +0.62 | 2.00 |
-| D CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4834 | 0.4778 | -5.62 | 24.17 |
-| D CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.1690 | 0.1702 | +1.25 | 8.45 |
-| D CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.1657 | 0.1676 | +1.87 | 8.29 |
-| D CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.1737 | 0.1737 | -0.00 | 8.68 |
-| D CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.1873 | 0.1867 | -0.62 | 9.36 |
-| D CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2191 | 0.2172 | -1.88 | 10.95 |
-| D CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.2493 | 0.2431 | -6.25 | 12.47 |
-| D CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | -0.0883 | -0.0877 | +0.63 | 4.41 |
-| D CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.5079 | 0.5023 | -5.62 | 25.39 |
-| SCD CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.1125 | -0.1137 | -1.25 | 5.62 |
-| SCD CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.1351 | -0.1351 | +0.00 | 6.76 |
-| SCD CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.1607 | -0.1607 | +0.00 | 8.04 |
-| SCD CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1972 | -0.1960 | +1.25 | 9.86 |
-| SCD CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.2798 | -0.2742 | +5.62 | 13.99 |
-| SCD CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.3908 | -0.3839 | +6.88 | 19.54 |
-| SCD CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | -0.0142 | -0.0135 | +0.63 | 2.00 |
-| SCD CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.4961 | -0.4905 | +5.63 | 24.81 |
-| SCD CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.1322 | -0.1322 | +0.00 | 6.61 |
-| SCD CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.1320 | -0.1327 | -0.62 | 6.60 |
-| SCD CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.1389 | -0.1389 | +0.00 | 6.95 |
-| SCD CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.1543 | -0.1537 | +0.62 | 7.72 |
-| SCD CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.1927 | -0.1896 | +3.12 | 9.64 |
-| SCD CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.2320 | -0.2252 | +6.88 | 11.60 |
-| SCD CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1011 | 0.1018 | +0.63 | 5.06 |
-| SCD CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.4514 | -0.4451 | +6.25 | 22.57 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 0.0593 | 0.0722 | 0.0735 | +1.25 | 3.61 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.1500 | 0.15 | 0.0779 | 0.0779 | +0.00 | 3.90 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.2500 | 0.25 | 0.0858 | 0.0858 | +0.00 | 4.29 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.4082 | 0.0958 | 0.0958 | +0.00 | 4.79 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.8897 | 0.8897 | 0.1184 | 0.1171 | -1.25 | 5.92 |
-| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 2.1962 | 0.1291 | 0.1247 | -4.38 | 6.45 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 2.1962 | -0.1580 | -0.1580 | +0.00 | 7.90 |
-| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0593 | 0.3792 | 0.3748 | -4.38 | 18.96 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1107 | 0.1132 | +2.50 | 5.54 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1317 | 0.1323 | +0.62 | 6.59 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1546 | 0.1552 | +0.62 | 7.73 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.1843 | 0.1843 | -0.00 | 9.21 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2459 | 0.2453 | -0.62 | 12.30 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.3277 | 0.3258 | -1.87 | 16.38 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.1335 | 0.1310 | -2.50 | 6.67 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4431 | 0.4388 | -4.38 | 22.16 |
-| SET_B SET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1220 | 0.1258 | +3.75 | 6.10 |
-| SET_B SET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2021 | 0.1977 | -4.38 | 10.10 |
-| SET_B SET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.2611 | 0.2592 | -1.87 | 13.05 |
-| SET_B SET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3248 | 0.3216 | -3.13 | 16.24 |
-| SET_B SET_B min_pulse_width | fall_constraint | 0.8897 | - | 0.4483 | 0.4364 | -11.87 | 22.41 |
-| SET_B SET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.5967 | 0.5880 | -8.75 | 29.84 |
-| D CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0915 | -0.0934 | -1.88 | 4.57 |
-| D CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.1129 | -0.1129 | +0.00 | 5.65 |
-| D CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.1368 | -0.1361 | +0.63 | 6.84 |
-| D CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1667 | -0.1654 | +1.25 | 8.33 |
-| D CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.2312 | -0.2269 | +4.38 | 11.56 |
-| D CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.3134 | -0.3078 | +5.63 | 15.67 |
-| D CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | 0.0132 | 0.0132 | -0.00 | 2.00 |
-| D CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.4214 | -0.4170 | +4.38 | 21.07 |
-| D CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.0963 | -0.0982 | -1.88 | 4.81 |
-| D CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.0994 | -0.1000 | -0.62 | 4.97 |
-| D CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.1104 | -0.1104 | +0.00 | 5.52 |
-| D CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.1268 | -0.1262 | +0.62 | 6.34 |
-| D CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.1623 | -0.1585 | +3.75 | 8.11 |
-| D CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.1888 | -0.1826 | +6.25 | 9.44 |
-| D CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1412 | 0.1399 | -1.25 | 7.06 |
-| D CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.4172 | -0.4110 | +6.25 | 20.86 |
-| SCE CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.2116 | 0.2110 | -0.63 | 10.58 |
-| SCE CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.2032 | 0.2044 | +1.25 | 10.16 |
-| SCE CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1971 | 0.1971 | +0.00 | 9.86 |
-| SCE CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.2036 | 0.2061 | +2.50 | 10.18 |
-| SCE CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2788 | 0.2738 | -5.00 | 13.94 |
-| SCE CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.3745 | 0.3682 | -6.25 | 18.72 |
-| SCE CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.0112 | 0.0118 | +0.62 | 2.00 |
-| SCE CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.5242 | 0.5185 | -5.62 | 26.21 |
-| SCE CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.1729 | 0.1729 | +0.00 | 8.64 |
-| SCE CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.1662 | 0.1700 | +3.75 | 8.31 |
-| SCE CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.1726 | 0.1745 | +1.87 | 8.63 |
-| SCE CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.1834 | 0.1865 | +3.12 | 9.17 |
-| SCE CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2046 | 0.2127 | +8.12 | 10.23 |
-| SCE CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.2205 | 0.2249 | +4.37 | 11.03 |
-| SCE CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | 0.0356 | 0.0349 | -0.63 | 2.00 |
-| SCE CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.4685 | 0.4635 | -5.00 | 23.42 |
-| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 0.0593 | -0.0431 | -0.0444 | -1.25 | 2.16 |
-| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.15 | -0.0520 | -0.0520 | +0.00 | 2.60 |
-| RESET_B CLK removal_rising | rise_constraint | 0.2500 | 0.25 | -0.0611 | -0.0605 | +0.63 | 3.05 |
-| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.4082 | -0.0717 | -0.0711 | +0.63 | 3.59 |
-| RESET_B CLK removal_rising | rise_constraint | 0.8897 | 0.8897 | -0.0938 | -0.0919 | +1.88 | 4.69 |
-| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 2.1962 | -0.1032 | -0.0988 | +4.38 | 5.16 |
-| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 2.1962 | 0.1767 | 0.1767 | -0.00 | 8.84 |
-| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.3331 | -0.3288 | +4.38 | 16.66 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0616 | -0.0622 | -0.63 | 3.08 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.1500 | 0.15 | -0.0825 | -0.0825 | +0.00 | 4.12 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.2500 | 0.25 | -0.0986 | -0.0986 | +0.00 | 4.93 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1172 | -0.1172 | +0.00 | 5.86 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.1538 | -0.1551 | -1.25 | 7.69 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.2052 | -0.2046 | +0.62 | 10.26 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.0593 | 2.1962 | -0.0684 | -0.0659 | +2.50 | 3.42 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.3003 | -0.2978 | +2.50 | 15.02 |
-| SCD CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1544 | 0.1563 | +1.88 | 7.72 |
-| SCD CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1637 | 0.1650 | +1.25 | 8.19 |
-| SCD CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1853 | 0.1853 | +0.00 | 9.27 |
-| SCD CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.2191 | 0.2184 | -0.63 | 10.95 |
-| SCD CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.3003 | 0.2953 | -5.00 | 15.02 |
-| SCD CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.4085 | 0.4022 | -6.25 | 20.42 |
-| SCD CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.0297 | 0.0297 | +0.00 | 2.00 |
-| SCD CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.5502 | 0.5439 | -6.25 | 27.51 |
-| SCD CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.2073 | 0.2073 | +0.00 | 10.37 |
-| SCD CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.2003 | 0.2021 | +1.87 | 10.01 |
-| SCD CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.2034 | 0.2040 | +0.62 | 10.17 |
-| SCD CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.2144 | 0.2144 | -0.00 | 10.72 |
-| SCD CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2470 | 0.2458 | -1.25 | 12.35 |
-| SCD CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.2853 | 0.2791 | -6.25 | 14.27 |
-| SCD CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | -0.0498 | -0.0498 | +0.00 | 2.49 |
-| SCD CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.5427 | 0.5370 | -5.62 | 27.13 |
-| SCE CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0932 | -0.0951 | -1.88 | 4.66 |
-| SCE CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.1145 | -0.1151 | -0.62 | 5.72 |
-| SCE CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.1328 | -0.1310 | +1.88 | 6.64 |
-| SCE CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1292 | -0.1292 | +0.00 | 6.46 |
-| SCE CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.1255 | -0.1267 | -1.25 | 6.27 |
-| SCE CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.1117 | -0.1092 | +2.50 | 5.58 |
-| SCE CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | 0.0982 | 0.0988 | +0.62 | 4.91 |
-| SCE CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.3476 | -0.3457 | +1.87 | 17.38 |
-| SCE CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.1004 | -0.1004 | +0.00 | 5.02 |
-| SCE CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.0991 | -0.0998 | -0.62 | 4.96 |
-| SCE CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.1044 | -0.1044 | +0.00 | 5.22 |
-| SCE CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.1141 | -0.1141 | +0.00 | 5.70 |
-| SCE CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.1371 | -0.1352 | +1.88 | 6.85 |
-| SCE CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.1515 | -0.1458 | +5.63 | 7.57 |
-| SCE CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1369 | 0.1369 | +0.00 | 6.85 |
-| SCE CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.3086 | -0.3067 | +1.87 | 15.43 |
-| SET_B CLK removal_rising | rise_constraint | 0.0593 | 0.0593 | 0.0318 | 0.0324 | +0.63 | 2.00 |
-| SET_B CLK removal_rising | rise_constraint | 0.1500 | 0.15 | 0.0416 | 0.0416 | +0.00 | 2.08 |
-| SET_B CLK removal_rising | rise_constraint | 0.2500 | 0.25 | 0.0498 | 0.0498 | +0.00 | 2.49 |
-| SET_B CLK removal_rising | rise_constraint | 0.4082 | 0.4082 | 0.0594 | 0.0588 | -0.63 | 2.97 |
-| SET_B CLK removal_rising | rise_constraint | 0.8897 | 0.8897 | 0.0789 | 0.0764 | -2.50 | 3.94 |
-| SET_B CLK removal_rising | rise_constraint | 1.8852 | 2.1962 | 0.1135 | 0.1148 | +1.25 | 5.68 |
-| SET_B CLK removal_rising | rise_constraint | 0.0593 | 2.1962 | 0.2945 | 0.2951 | +0.62 | 14.72 |
-| SET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.1431 | -0.1419 | +1.25 | 7.16 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1474 | 0.1518 | +4.38 | 7.37 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.1915 | 0.1915 | +0.00 | 9.57 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.2430 | 0.2418 | -1.25 | 12.15 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3054 | 0.3023 | -3.12 | 15.27 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.8897 | - | 0.4317 | 0.4192 | -12.50 | 21.59 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.5815 | 0.5709 | -10.62 | 29.08 |
+## Tables
 
-Withheld from the written library and not searched here, with the error measured when they were withheld (the cell description gives it in full): SET_B CLK recovery_rising, CLK CLK min_pulse_width.
+| arc | table | cells checked | searched in full | worst error (ps) | bound there (ps) | beyond the bound |
+|---|---|---|---|---|---|---|
+| D CLK hold_rising | rise_constraint | 63 | 9 | 5.44 | 15.23 | 0 |
+| D CLK hold_rising | fall_constraint | 63 | 12 | 2.5 | 2.52 | 0 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 7 | 7 | 4.37 | 7.37 | 0 |
+| SCD CLK hold_rising | rise_constraint | 63 | 9 | 7.13 | 19.98 | 0 |
+| SCD CLK hold_rising | fall_constraint | 63 | 9 | 7.45 | 12.51 | 0 |
+| SET_B SET_B min_pulse_width | fall_constraint | 7 | 7 | 3.62 | 6.11 | 0 |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 63 | 9 | -2.79 | 6.69 | 0 |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 63 | 9 | 2.59 | 3.36 | 0 |
+
+392 cells and intervals checked, 71 of them searched in full, 0 beyond the bound, in 1367 ngspice runs and 23.6 core minutes (one ngspice process per part, its wall time counted; an arc taken from the store of an earlier check counts the runs and time it took then).
+
+## Points searched in full
+
+| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) | search |
+|---|---|---|---|---|---|---|---|---|
+| D CLK hold_rising | rise_constraint | 0.0186 | 0.0389 | -0.0794 | -0.0803 | -0.80 | 3.97 | full |
+| D CLK hold_rising | rise_constraint | 0.1000 | 2.1962 | -0.0021 | -0.0021 | +0.00 | 2.00 | full |
+| D CLK hold_rising | rise_constraint | 0.1500 | 0.0593 | -0.1275 | -0.1272 | +0.32 | 6.38 | full |
+| D CLK hold_rising | rise_constraint | 0.2000 | 0.15 | -0.1312 | -0.1317 | -0.50 | 6.56 | full |
+| D CLK hold_rising | rise_constraint | 0.4082 | 0.2 | -0.1850 | -0.1829 | +2.18 | 9.25 | full |
+| D CLK hold_rising | rise_constraint | 0.7030 | 0.3 | -0.2363 | -0.2335 | +2.78 | 11.81 | full |
+| D CLK hold_rising | rise_constraint | 1.0763 | 0.5164 | -0.2793 | -0.2786 | +0.70 | 13.96 | full |
+| D CLK hold_rising | rise_constraint | 1.8852 | 0.0186 | -0.4347 | -0.4276 | +7.10 | 21.73 | full |
+| D CLK hold_rising | rise_constraint | 1.8852 | 2.5074 | -0.3046 | -0.2992 | +5.44 | 15.23 | full |
+| D CLK hold_rising | fall_constraint | 0.0593 | 0.0389 | -0.1051 | -0.1055 | -0.40 | 5.26 | full |
+| D CLK hold_rising | fall_constraint | 0.0186 | 2.1962 | 0.1553 | 0.1549 | -0.39 | 7.76 | full |
+| D CLK hold_rising | fall_constraint | 0.2000 | 0.0796 | -0.1400 | -0.1396 | +0.35 | 7.00 | full |
+| D CLK hold_rising | fall_constraint | 0.3000 | 0.15 | -0.1509 | -0.1514 | -0.57 | 7.54 | full |
+| D CLK hold_rising | fall_constraint | 0.4082 | 0.3 | -0.1460 | -0.1439 | +2.16 | 7.30 | full |
+| D CLK hold_rising | fall_constraint | 0.4082 | 1.263 | -0.0325 | -0.0306 | +1.88 | 2.00 | after a failed bracket |
+| D CLK hold_rising | fall_constraint | 0.4082 | 1.885 | 0.0121 | 0.0139 | +1.88 | 2.00 | after a failed bracket |
+| D CLK hold_rising | fall_constraint | 0.7030 | 0.5164 | -0.1743 | -0.1712 | +3.11 | 8.72 | full |
+| D CLK hold_rising | fall_constraint | 0.7030 | 1.885 | -0.0505 | -0.0480 | +2.50 | 2.52 | after a failed bracket |
+| D CLK hold_rising | fall_constraint | 0.8897 | 0.703 | -0.1822 | -0.1840 | -1.84 | 9.11 | full |
+| D CLK hold_rising | fall_constraint | 1.8852 | 0.0186 | -0.4323 | -0.4253 | +7.06 | 21.62 | full |
+| D CLK hold_rising | fall_constraint | 1.8852 | 2.5074 | -0.1719 | -0.1648 | +7.13 | 8.60 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1474 | 0.1518 | +4.37 | 7.37 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.1914 | 0.1915 | +0.12 | 9.57 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.2431 | 0.2418 | -1.36 | 12.16 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3059 | 0.3023 | -3.60 | 15.30 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.7030 | - | 0.3901 | 0.3861 | -3.99 | 19.50 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.0763 | - | 0.4678 | 0.4651 | -2.62 | 23.39 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.5813 | 0.5709 | -10.37 | 29.06 | full |
+| SCD CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.1124 | -0.1115 | +0.98 | 5.62 | full |
+| SCD CLK hold_rising | rise_constraint | 0.0186 | 2.1962 | 0.0021 | 0.0021 | +0.00 | 2.00 | full |
+| SCD CLK hold_rising | rise_constraint | 0.1500 | 0.1 | -0.1419 | -0.1415 | +0.35 | 7.09 | full |
+| SCD CLK hold_rising | rise_constraint | 0.3000 | 0.15 | -0.1884 | -0.1891 | -0.71 | 9.42 | full |
+| SCD CLK hold_rising | rise_constraint | 0.4082 | 0.2 | -0.2146 | -0.2128 | +1.87 | 10.73 | full |
+| SCD CLK hold_rising | rise_constraint | 0.7030 | 0.3 | -0.2764 | -0.2740 | +2.40 | 13.82 | full |
+| SCD CLK hold_rising | rise_constraint | 1.0763 | 0.5164 | -0.3332 | -0.3318 | +1.35 | 16.66 | full |
+| SCD CLK hold_rising | rise_constraint | 1.8852 | 0.0186 | -0.5087 | -0.5011 | +7.54 | 25.43 | full |
+| SCD CLK hold_rising | rise_constraint | 1.8852 | 1.885 | -0.3996 | -0.3924 | +7.13 | 19.98 | full |
+| SCD CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.1320 | -0.1308 | +1.15 | 6.60 | full |
+| SCD CLK hold_rising | fall_constraint | 0.1000 | 2.1962 | 0.0873 | 0.0871 | -0.22 | 4.36 | full |
+| SCD CLK hold_rising | fall_constraint | 0.1500 | 0.1 | -0.1466 | -0.1462 | +0.37 | 7.33 | full |
+| SCD CLK hold_rising | fall_constraint | 0.3000 | 0.15 | -0.1769 | -0.1776 | -0.67 | 8.85 | full |
+| SCD CLK hold_rising | fall_constraint | 0.4082 | 0.3 | -0.1730 | -0.1709 | +2.04 | 8.65 | full |
+| SCD CLK hold_rising | fall_constraint | 0.7030 | 0.5164 | -0.2018 | -0.1994 | +2.37 | 10.09 | full |
+| SCD CLK hold_rising | fall_constraint | 0.8897 | 0.703 | -0.2123 | -0.2137 | -1.47 | 10.61 | full |
+| SCD CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.4508 | -0.4441 | +6.68 | 22.54 | full |
+| SCD CLK hold_rising | fall_constraint | 1.8852 | 1.885 | -0.2501 | -0.2427 | +7.45 | 12.51 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1221 | 0.1258 | +3.62 | 6.11 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2019 | 0.1977 | -4.21 | 10.10 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.2615 | 0.2592 | -2.27 | 13.07 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3245 | 0.3216 | -2.82 | 16.22 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 0.7030 | - | 0.4079 | 0.4037 | -4.17 | 20.40 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 1.0763 | - | 0.4830 | 0.4810 | -1.96 | 24.15 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.5971 | 0.5882 | -8.85 | 29.85 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.0186 | 0.0389 | 0.1003 | 0.1013 | +1.02 | 5.01 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.1339 | 0.1311 | -2.79 | 6.69 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.1000 | 0.0796 | 0.1212 | 0.1216 | +0.46 | 6.06 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.3000 | 0.15 | 0.1730 | 0.1742 | +1.20 | 8.65 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.4082 | 0.2 | 0.1943 | 0.1932 | -1.09 | 9.72 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.7030 | 0.3 | 0.2424 | 0.2403 | -2.11 | 12.12 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 1.2630 | 0.703 | 0.2979 | 0.2990 | +1.12 | 14.89 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 1.8852 | 0.0186 | 0.4593 | 0.4532 | -6.11 | 22.97 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 1.8852 | 1.885 | 0.3320 | 0.3296 | -2.37 | 16.60 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.1000 | 0.0389 | -0.0751 | -0.0759 | -0.76 | 3.76 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.0593 | 1.885 | -0.0673 | -0.0647 | +2.59 | 3.36 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.1500 | 0.1 | -0.0841 | -0.0839 | +0.21 | 4.20 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.3000 | 0.15 | -0.1124 | -0.1128 | -0.42 | 5.62 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.4082 | 0.2 | -0.1266 | -0.1255 | +1.10 | 6.33 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.7030 | 0.3 | -0.1584 | -0.1570 | +1.38 | 7.92 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.8897 | 0.703 | -0.1585 | -0.1596 | -1.10 | 7.93 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 1.8852 | 0.0186 | -0.3129 | -0.3092 | +3.68 | 15.65 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.2051 | -0.2046 | +0.51 | 10.26 | full |
+
+Withheld from the written library and not searched here, with the error measured when they were withheld (the cell description gives it in full): CLK CLK min_pulse_width, D CLK setup_rising, RESET_B CLK recovery_rising, RESET_B CLK removal_rising, SCD CLK setup_rising, SCE CLK hold_rising, SCE CLK setup_rising, SET_B CLK recovery_rising, SET_B CLK removal_rising.

@@ -1,156 +1,95 @@
 # Constraints between grid points, sg13g2_sdfbbp_1 typ_1p20V_25C_aged10y
 
-Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_sdfbbp_1 -corner typ_1p20V_25C -condition aged10y -part K/3 for each K, then -assemble 1` on 2026-12-20, commit 893b045, with uncommitted changes in the working tree. Each row is a constraint searched directly at off-grid slews and the bilinear value of the written table there. The bound is 5% of the direct value or 2 ps, whichever is larger.
+Written by scripts/offgrid.tcl. Run: `tclsh scripts/offgrid.tcl -cell sg13g2_sdfbbp_1 -corner typ_1p20V_25C -condition aged10y -part K/4 for each K, then -assemble 1` on 2026-12-21, commit dbeb4f1. Every cell of each setup, hold, recovery and removal table is checked at the point where the table's own second differences put the largest bilinear error: the centre when both axes bend the same way, otherwise the middle of the edge across the axis that bends more. Two runs at the ends of the bound around the table value decide whether the direct value lies within it, under every side state of the arc. The diagonal cells and the two far corner cells, and every cell whose two runs fail, are searched in full; each interval of a pulse-width table is searched in full at its centre. The bound is 5% of the direct value or 2 ps, whichever is larger.
 
-| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) |
-|---|---|---|---|---|---|---|---|
-| D CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1315 | 0.1340 | +2.50 | 6.57 |
-| D CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1419 | 0.1431 | +1.25 | 7.09 |
-| D CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1629 | 0.1629 | +0.00 | 8.14 |
-| D CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.1932 | 0.1926 | -0.63 | 9.66 |
-| D CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2611 | 0.2573 | -3.75 | 13.05 |
-| D CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.3528 | 0.3472 | -5.62 | 17.64 |
-| D CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.0409 | 0.0415 | +0.62 | 2.04 |
-| D CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4743 | 0.4680 | -6.25 | 23.71 |
-| D CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.1857 | 0.1869 | +1.25 | 9.28 |
-| D CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.1839 | 0.1858 | +1.87 | 9.19 |
-| D CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.1941 | 0.1948 | +0.62 | 9.71 |
-| D CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.2160 | 0.2153 | -0.63 | 10.80 |
-| D CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2728 | 0.2710 | -1.87 | 13.64 |
-| D CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.3627 | 0.3558 | -6.88 | 18.14 |
-| D CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | -0.0358 | -0.0352 | +0.63 | 2.00 |
-| D CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.5861 | 0.5799 | -6.25 | 29.31 |
-| SCD CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.1124 | -0.1137 | -1.25 | 5.62 |
-| SCD CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.1360 | -0.1360 | +0.00 | 6.80 |
-| SCD CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.1630 | -0.1630 | +0.00 | 8.15 |
-| SCD CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.2014 | -0.2001 | +1.25 | 10.07 |
-| SCD CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.2892 | -0.2836 | +5.62 | 14.46 |
-| SCD CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.4149 | -0.4074 | +7.50 | 20.75 |
-| SCD CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | -0.0514 | -0.0514 | +0.00 | 2.57 |
-| SCD CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.4848 | -0.4791 | +5.63 | 24.24 |
-| SCD CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.1369 | -0.1375 | -0.62 | 6.84 |
-| SCD CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.1404 | -0.1410 | -0.62 | 7.02 |
-| SCD CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.1517 | -0.1517 | +0.00 | 7.59 |
-| SCD CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.1743 | -0.1737 | +0.63 | 8.72 |
-| SCD CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.2381 | -0.2343 | +3.75 | 11.90 |
-| SCD CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.3313 | -0.3238 | +7.50 | 16.56 |
-| SCD CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.0692 | 0.0699 | +0.63 | 3.46 |
-| SCD CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.5221 | -0.5159 | +6.25 | 26.11 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 0.0593 | 0.0812 | 0.0825 | +1.25 | 4.06 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.1500 | 0.15 | 0.0872 | 0.0878 | +0.62 | 4.36 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.2500 | 0.25 | 0.0968 | 0.0968 | +0.00 | 4.84 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.4082 | 0.4082 | 0.1099 | 0.1099 | -0.00 | 5.50 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.8897 | 0.8897 | 0.1431 | 0.1425 | -0.62 | 7.16 |
-| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 2.1962 | 0.1848 | 0.1804 | -4.38 | 9.24 |
-| RESET_B CLK recovery_rising | rise_constraint | 0.0593 | 2.1962 | -0.1185 | -0.1179 | +0.62 | 5.92 |
-| RESET_B CLK recovery_rising | rise_constraint | 1.8852 | 0.0593 | 0.4025 | 0.3981 | -4.38 | 20.13 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1120 | 0.1145 | +2.50 | 5.60 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1325 | 0.1332 | +0.63 | 6.63 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1554 | 0.1560 | +0.62 | 7.77 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.1853 | 0.1853 | +0.00 | 9.26 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2472 | 0.2465 | -0.63 | 12.36 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.3280 | 0.3261 | -1.88 | 16.40 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.1334 | 0.1309 | -2.50 | 6.67 |
-| SET_B RESET_B non_seq_setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4460 | 0.4416 | -4.38 | 22.30 |
-| SET_B SET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1220 | 0.1257 | +3.75 | 6.10 |
-| SET_B SET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2025 | 0.1981 | -4.38 | 10.13 |
-| SET_B SET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.2618 | 0.2599 | -1.87 | 13.09 |
-| SET_B SET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3259 | 0.3221 | -3.75 | 16.29 |
-| SET_B SET_B min_pulse_width | fall_constraint | 0.8897 | - | 0.4481 | 0.4356 | -12.50 | 22.40 |
-| SET_B SET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.5948 | 0.5861 | -8.75 | 29.74 |
-| D CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0918 | -0.0936 | -1.88 | 4.59 |
-| D CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.1141 | -0.1141 | +0.00 | 5.71 |
-| D CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.1392 | -0.1386 | +0.63 | 6.96 |
-| D CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1703 | -0.1690 | +1.25 | 8.51 |
-| D CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.2388 | -0.2338 | +5.00 | 11.94 |
-| D CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.3325 | -0.3262 | +6.25 | 16.62 |
-| D CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | -0.0245 | -0.0251 | -0.63 | 2.00 |
-| D CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.4067 | -0.4017 | +5.00 | 20.33 |
-| D CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.1088 | -0.1107 | -1.88 | 5.44 |
-| D CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.1125 | -0.1138 | -1.25 | 5.63 |
-| D CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.1272 | -0.1272 | +0.00 | 6.36 |
-| D CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.1514 | -0.1502 | +1.25 | 7.57 |
-| D CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.2096 | -0.2059 | +3.75 | 10.48 |
-| D CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.2879 | -0.2810 | +6.88 | 14.40 |
-| D CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1036 | 0.1024 | -1.25 | 5.18 |
-| D CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.4890 | -0.4828 | +6.25 | 24.45 |
-| SCE CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.2177 | 0.2171 | -0.63 | 10.88 |
-| SCE CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.2088 | 0.2095 | +0.62 | 10.44 |
-| SCE CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.2014 | 0.2014 | -0.00 | 10.07 |
-| SCE CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.2088 | 0.2106 | +1.88 | 10.44 |
-| SCE CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.2831 | 0.2781 | -5.00 | 14.16 |
-| SCE CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.3766 | 0.3691 | -7.50 | 18.83 |
-| SCE CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.0506 | 0.0512 | +0.62 | 2.53 |
-| SCE CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.4966 | 0.4891 | -7.50 | 24.83 |
-| SCE CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.1936 | 0.1936 | -0.00 | 9.68 |
-| SCE CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.1931 | 0.1950 | +1.87 | 9.66 |
-| SCE CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.2042 | 0.2073 | +3.12 | 10.21 |
-| SCE CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.2298 | 0.2348 | +5.00 | 11.49 |
-| SCE CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2990 | 0.3109 | +11.87 | 14.95 |
-| SCE CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.4207 | 0.4238 | +3.12 | 21.03 |
-| SCE CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | 0.0831 | 0.0825 | -0.63 | 4.16 |
-| SCE CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.6455 | 0.6386 | -6.88 | 32.27 |
-| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 0.0593 | -0.0498 | -0.0511 | -1.25 | 2.49 |
-| RESET_B CLK removal_rising | rise_constraint | 0.1500 | 0.15 | -0.0589 | -0.0595 | -0.62 | 2.94 |
-| RESET_B CLK removal_rising | rise_constraint | 0.2500 | 0.25 | -0.0701 | -0.0701 | +0.00 | 3.50 |
-| RESET_B CLK removal_rising | rise_constraint | 0.4082 | 0.4082 | -0.0844 | -0.0837 | +0.63 | 4.22 |
-| RESET_B CLK removal_rising | rise_constraint | 0.8897 | 0.8897 | -0.1180 | -0.1161 | +1.88 | 5.90 |
-| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 2.1962 | -0.1582 | -0.1538 | +4.37 | 7.91 |
-| RESET_B CLK removal_rising | rise_constraint | 0.0593 | 2.1962 | 0.1388 | 0.1388 | -0.00 | 6.94 |
-| RESET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.3564 | -0.3520 | +4.38 | 17.82 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0626 | -0.0632 | -0.62 | 3.13 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.1500 | 0.15 | -0.0832 | -0.0832 | +0.00 | 4.16 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.2500 | 0.25 | -0.0998 | -0.0998 | +0.00 | 4.99 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1185 | -0.1185 | +0.00 | 5.92 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.1545 | -0.1564 | -1.87 | 7.73 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.2052 | -0.2046 | +0.63 | 10.26 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.0593 | 2.1962 | -0.0666 | -0.0641 | +2.50 | 3.33 |
-| SET_B RESET_B non_seq_hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.3045 | -0.3020 | +2.50 | 15.22 |
-| SCD CLK setup_rising | rise_constraint | 0.0593 | 0.0593 | 0.1595 | 0.1614 | +1.88 | 7.97 |
-| SCD CLK setup_rising | rise_constraint | 0.1500 | 0.15 | 0.1682 | 0.1701 | +1.87 | 8.41 |
-| SCD CLK setup_rising | rise_constraint | 0.2500 | 0.25 | 0.1901 | 0.1901 | -0.00 | 9.50 |
-| SCD CLK setup_rising | rise_constraint | 0.4082 | 0.4082 | 0.2253 | 0.2247 | -0.63 | 11.27 |
-| SCD CLK setup_rising | rise_constraint | 0.8897 | 0.8897 | 0.3120 | 0.3070 | -5.00 | 15.60 |
-| SCD CLK setup_rising | rise_constraint | 1.8852 | 2.1962 | 0.4351 | 0.4282 | -6.88 | 21.76 |
-| SCD CLK setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.0692 | 0.0692 | +0.00 | 3.46 |
-| SCD CLK setup_rising | rise_constraint | 1.8852 | 0.0593 | 0.5447 | 0.5385 | -6.25 | 27.24 |
-| SCD CLK setup_rising | fall_constraint | 0.0593 | 0.0593 | 0.2162 | 0.2162 | +0.00 | 10.81 |
-| SCD CLK setup_rising | fall_constraint | 0.1500 | 0.15 | 0.2126 | 0.2145 | +1.87 | 10.63 |
-| SCD CLK setup_rising | fall_constraint | 0.2500 | 0.25 | 0.2196 | 0.2202 | +0.62 | 10.98 |
-| SCD CLK setup_rising | fall_constraint | 0.4082 | 0.4082 | 0.2386 | 0.2386 | +0.00 | 11.93 |
-| SCD CLK setup_rising | fall_constraint | 0.8897 | 0.8897 | 0.2978 | 0.2965 | -1.25 | 14.89 |
-| SCD CLK setup_rising | fall_constraint | 1.8852 | 2.1962 | 0.3965 | 0.3903 | -6.25 | 19.83 |
-| SCD CLK setup_rising | fall_constraint | 0.0593 | 2.1962 | -0.0040 | -0.0046 | -0.62 | 2.00 |
-| SCD CLK setup_rising | fall_constraint | 1.8852 | 0.0593 | 0.6194 | 0.6131 | -6.25 | 30.97 |
-| SCE CLK hold_rising | rise_constraint | 0.0593 | 0.0593 | -0.0933 | -0.0952 | -1.88 | 4.67 |
-| SCE CLK hold_rising | rise_constraint | 0.1500 | 0.15 | -0.1157 | -0.1157 | +0.00 | 5.78 |
-| SCE CLK hold_rising | rise_constraint | 0.2500 | 0.25 | -0.1337 | -0.1318 | +1.88 | 6.68 |
-| SCE CLK hold_rising | rise_constraint | 0.4082 | 0.4082 | -0.1276 | -0.1276 | +0.00 | 6.38 |
-| SCE CLK hold_rising | rise_constraint | 0.8897 | 0.8897 | -0.1134 | -0.1147 | -1.25 | 5.67 |
-| SCE CLK hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.0810 | -0.0773 | +3.75 | 4.05 |
-| SCE CLK hold_rising | rise_constraint | 0.0593 | 2.1962 | 0.0692 | 0.0698 | +0.62 | 3.46 |
-| SCE CLK hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.2897 | -0.2872 | +2.50 | 14.49 |
-| SCE CLK hold_rising | fall_constraint | 0.0593 | 0.0593 | -0.1166 | -0.1173 | -0.62 | 5.83 |
-| SCE CLK hold_rising | fall_constraint | 0.1500 | 0.15 | -0.1218 | -0.1231 | -1.25 | 6.09 |
-| SCE CLK hold_rising | fall_constraint | 0.2500 | 0.25 | -0.1364 | -0.1364 | +0.00 | 6.82 |
-| SCE CLK hold_rising | fall_constraint | 0.4082 | 0.4082 | -0.1632 | -0.1626 | +0.62 | 8.16 |
-| SCE CLK hold_rising | fall_constraint | 0.8897 | 0.8897 | -0.2363 | -0.2295 | +6.88 | 11.82 |
-| SCE CLK hold_rising | fall_constraint | 1.8852 | 2.1962 | -0.3495 | -0.3401 | +9.38 | 17.47 |
-| SCE CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.0952 | 0.0952 | -0.00 | 4.76 |
-| SCE CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.4526 | -0.4501 | +2.50 | 22.63 |
-| SET_B CLK removal_rising | rise_constraint | 0.0593 | 0.0593 | 0.0336 | 0.0343 | +0.62 | 2.00 |
-| SET_B CLK removal_rising | rise_constraint | 0.1500 | 0.15 | 0.0431 | 0.0431 | -0.00 | 2.16 |
-| SET_B CLK removal_rising | rise_constraint | 0.2500 | 0.25 | 0.0513 | 0.0513 | -0.00 | 2.56 |
-| SET_B CLK removal_rising | rise_constraint | 0.4082 | 0.4082 | 0.0602 | 0.0602 | +0.00 | 3.01 |
-| SET_B CLK removal_rising | rise_constraint | 0.8897 | 0.8897 | 0.0760 | 0.0729 | -3.13 | 3.80 |
-| SET_B CLK removal_rising | rise_constraint | 1.8852 | 2.1962 | 0.0913 | 0.0926 | +1.25 | 4.57 |
-| SET_B CLK removal_rising | rise_constraint | 0.0593 | 2.1962 | 0.2727 | 0.2734 | +0.63 | 13.64 |
-| SET_B CLK removal_rising | rise_constraint | 1.8852 | 0.0593 | -0.1415 | -0.1402 | +1.25 | 7.07 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1462 | 0.1505 | +4.37 | 7.31 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.1909 | 0.1902 | -0.62 | 9.54 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.2418 | 0.2405 | -1.25 | 12.09 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3038 | 0.3007 | -3.13 | 15.19 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 0.8897 | - | 0.4294 | 0.4169 | -12.50 | 21.47 |
-| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.5783 | 0.5677 | -10.62 | 28.91 |
+## Tables
 
-Withheld from the written library and not searched here, with the error measured when they were withheld (the cell description gives it in full): SET_B CLK recovery_rising, CLK CLK min_pulse_width.
+| arc | table | cells checked | searched in full | worst error (ps) | bound there (ps) | beyond the bound |
+|---|---|---|---|---|---|---|
+| D CLK hold_rising | rise_constraint | 63 | 9 | 6.49 | 16.77 | 0 |
+| D CLK hold_rising | fall_constraint | 63 | 10 | 1.88 | 2.0 | 0 |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 7 | 7 | 4.34 | 7.31 | 0 |
+| SCD CLK hold_rising | rise_constraint | 63 | 9 | 7.45 | 20.86 | 0 |
+| SCD CLK hold_rising | fall_constraint | 63 | 10 | 1.88 | 2.0 | 0 |
+| SET_B SET_B min_pulse_width | fall_constraint | 7 | 7 | 3.62 | 6.1 | 0 |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 63 | 9 | -2.79 | 6.68 | 0 |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 63 | 9 | 2.55 | 3.31 | 0 |
+
+392 cells and intervals checked, 70 of them searched in full, 0 beyond the bound, in 1364 ngspice runs and 23.4 core minutes (one ngspice process per part, its wall time counted; an arc taken from the store of an earlier check counts the runs and time it took then).
+
+## Points searched in full
+
+| arc | table | constrained (ns) | related (ns) | direct (ns) | table (ns) | error (ps) | bound (ps) | search |
+|---|---|---|---|---|---|---|---|---|
+| D CLK hold_rising | rise_constraint | 0.0186 | 0.0389 | -0.0792 | -0.0800 | -0.80 | 3.96 | full |
+| D CLK hold_rising | rise_constraint | 0.0186 | 2.1962 | -0.0093 | -0.0093 | +0.00 | 2.00 | full |
+| D CLK hold_rising | rise_constraint | 0.1500 | 0.0593 | -0.1282 | -0.1279 | +0.32 | 6.41 | full |
+| D CLK hold_rising | rise_constraint | 0.3000 | 0.15 | -0.1639 | -0.1650 | -1.14 | 8.19 | full |
+| D CLK hold_rising | rise_constraint | 0.4082 | 0.2 | -0.1861 | -0.1845 | +1.62 | 9.31 | full |
+| D CLK hold_rising | rise_constraint | 0.7030 | 0.3 | -0.2365 | -0.2337 | +2.78 | 11.82 | full |
+| D CLK hold_rising | rise_constraint | 1.0763 | 0.5164 | -0.2790 | -0.2775 | +1.56 | 13.95 | full |
+| D CLK hold_rising | rise_constraint | 1.8852 | 0.0186 | -0.4200 | -0.4125 | +7.50 | 21.00 | full |
+| D CLK hold_rising | rise_constraint | 1.8852 | 1.885 | -0.3353 | -0.3288 | +6.49 | 16.77 | full |
+| D CLK hold_rising | fall_constraint | 0.0593 | 0.0389 | -0.1176 | -0.1181 | -0.44 | 5.88 | full |
+| D CLK hold_rising | fall_constraint | 0.0593 | 2.1962 | 0.1033 | 0.1024 | -0.90 | 5.16 | full |
+| D CLK hold_rising | fall_constraint | 0.1500 | 0.0796 | -0.1347 | -0.1352 | -0.51 | 6.73 | full |
+| D CLK hold_rising | fall_constraint | 0.3000 | 0.15 | -0.1689 | -0.1695 | -0.64 | 8.44 | full |
+| D CLK hold_rising | fall_constraint | 0.4082 | 0.2 | -0.1905 | -0.1877 | +2.82 | 9.53 | full |
+| D CLK hold_rising | fall_constraint | 0.4082 | 2.5074 | -0.0059 | -0.0040 | +1.88 | 2.00 | after a failed bracket |
+| D CLK hold_rising | fall_constraint | 0.7030 | 0.5164 | -0.2107 | -0.2076 | +3.12 | 10.53 | full |
+| D CLK hold_rising | fall_constraint | 1.2630 | 0.703 | -0.2929 | -0.2949 | -2.03 | 14.64 | full |
+| D CLK hold_rising | fall_constraint | 1.8852 | 0.0593 | -0.4886 | -0.4813 | +7.24 | 24.43 | full |
+| D CLK hold_rising | fall_constraint | 1.8852 | 1.885 | -0.3015 | -0.2943 | +7.19 | 15.07 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1462 | 0.1505 | +4.34 | 7.31 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.1913 | 0.1902 | -1.07 | 9.57 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.2419 | 0.2405 | -1.36 | 12.09 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3043 | 0.3007 | -3.58 | 15.22 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 0.7030 | - | 0.3877 | 0.3838 | -3.97 | 19.39 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.0763 | - | 0.4650 | 0.4624 | -2.61 | 23.25 | full |
+| RESET_B RESET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.5782 | 0.5679 | -10.32 | 28.91 | full |
+| SCD CLK hold_rising | rise_constraint | 0.0593 | 0.0186 | -0.1247 | -0.1236 | +1.08 | 6.23 | full |
+| SCD CLK hold_rising | rise_constraint | 0.1000 | 2.1962 | -0.0661 | -0.0668 | -0.67 | 3.31 | full |
+| SCD CLK hold_rising | rise_constraint | 0.1500 | 0.0593 | -0.1499 | -0.1495 | +0.37 | 7.49 | full |
+| SCD CLK hold_rising | rise_constraint | 0.2000 | 0.15 | -0.1549 | -0.1554 | -0.58 | 7.74 | full |
+| SCD CLK hold_rising | rise_constraint | 0.4082 | 0.3 | -0.2077 | -0.2059 | +1.81 | 10.39 | full |
+| SCD CLK hold_rising | rise_constraint | 0.7030 | 0.3 | -0.2783 | -0.2751 | +3.27 | 13.92 | full |
+| SCD CLK hold_rising | rise_constraint | 1.0763 | 0.8897 | -0.3218 | -0.3205 | +1.31 | 16.09 | full |
+| SCD CLK hold_rising | rise_constraint | 1.8852 | 0.0186 | -0.4979 | -0.4897 | +8.13 | 24.89 | full |
+| SCD CLK hold_rising | rise_constraint | 1.8852 | 1.885 | -0.4172 | -0.4098 | +7.45 | 20.86 | full |
+| SCD CLK hold_rising | fall_constraint | 0.1000 | 0.0389 | -0.1604 | -0.1605 | -0.10 | 8.02 | full |
+| SCD CLK hold_rising | fall_constraint | 0.1000 | 2.1962 | 0.0545 | 0.0537 | -0.81 | 2.72 | full |
+| SCD CLK hold_rising | fall_constraint | 0.1500 | 0.1 | -0.1552 | -0.1548 | +0.39 | 7.76 | full |
+| SCD CLK hold_rising | fall_constraint | 0.3000 | 0.15 | -0.1913 | -0.1920 | -0.72 | 9.57 | full |
+| SCD CLK hold_rising | fall_constraint | 0.4082 | 0.3 | -0.1917 | -0.1901 | +1.67 | 9.59 | full |
+| SCD CLK hold_rising | fall_constraint | 0.4082 | 2.5074 | -0.0362 | -0.0343 | +1.88 | 2.00 | after a failed bracket |
+| SCD CLK hold_rising | fall_constraint | 0.7030 | 0.3 | -0.2677 | -0.2646 | +3.15 | 13.39 | full |
+| SCD CLK hold_rising | fall_constraint | 1.2630 | 0.703 | -0.3244 | -0.3256 | -1.22 | 16.22 | full |
+| SCD CLK hold_rising | fall_constraint | 1.8852 | 0.0186 | -0.5381 | -0.5309 | +7.15 | 26.90 | full |
+| SCD CLK hold_rising | fall_constraint | 1.8852 | 1.885 | -0.3439 | -0.3357 | +8.20 | 17.19 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 0.0593 | - | 0.1221 | 0.1257 | +3.62 | 6.10 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 0.1500 | - | 0.2024 | 0.1981 | -4.22 | 10.12 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 0.2500 | - | 0.2622 | 0.2599 | -2.28 | 13.11 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 0.4082 | - | 0.3254 | 0.3221 | -3.33 | 16.27 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 0.7030 | - | 0.4077 | 0.4036 | -4.17 | 20.39 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 1.0763 | - | 0.4823 | 0.4803 | -1.96 | 24.11 | full |
+| SET_B SET_B min_pulse_width | fall_constraint | 1.8852 | - | 0.5951 | 0.5863 | -8.82 | 29.76 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.0186 | 0.0389 | 0.1015 | 0.1026 | +1.03 | 5.08 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.0593 | 2.1962 | 0.1337 | 0.1309 | -2.79 | 6.68 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.1000 | 0.0796 | 0.1214 | 0.1226 | +1.23 | 6.07 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.3000 | 0.15 | 0.1740 | 0.1752 | +1.21 | 8.70 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.4082 | 0.2 | 0.1954 | 0.1943 | -1.10 | 9.77 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 0.7030 | 0.3 | 0.2437 | 0.2416 | -2.12 | 12.19 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 1.2630 | 0.703 | 0.2990 | 0.3001 | +1.13 | 14.95 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 1.8852 | 0.0186 | 0.4624 | 0.4562 | -6.15 | 23.12 | full |
+| SET_B RESET_B non_seq_setup_rising | rise_constraint | 1.8852 | 1.885 | 0.3330 | 0.3306 | -2.38 | 16.65 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.1000 | 0.0389 | -0.0762 | -0.0770 | -0.77 | 3.81 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.0593 | 1.885 | -0.0661 | -0.0636 | +2.55 | 3.31 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.1500 | 0.0593 | -0.0885 | -0.0877 | +0.77 | 4.42 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.3000 | 0.15 | -0.1137 | -0.1142 | -0.43 | 5.69 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.4082 | 0.2 | -0.1281 | -0.1270 | +1.11 | 6.40 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 0.7030 | 0.3 | -0.1603 | -0.1589 | +1.39 | 8.02 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 1.2630 | 0.703 | -0.1933 | -0.1941 | -0.73 | 9.67 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 1.8852 | 0.0593 | -0.3044 | -0.2999 | +4.51 | 15.22 | full |
+| SET_B RESET_B non_seq_hold_rising | rise_constraint | 1.8852 | 2.1962 | -0.2051 | -0.2046 | +0.51 | 10.25 | full |
+
+Withheld from the written library and not searched here, with the error measured when they were withheld (the cell description gives it in full): CLK CLK min_pulse_width, D CLK setup_rising, RESET_B CLK recovery_rising, RESET_B CLK removal_rising, SCD CLK setup_rising, SCE CLK hold_rising, SCE CLK setup_rising, SET_B CLK recovery_rising, SET_B CLK removal_rising.
