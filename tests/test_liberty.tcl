@@ -471,7 +471,8 @@ namespace eval ::test_liberty {
     # a session that left the withheld arcs out (characterize_cells
     # -withheld skip) writes the same arcs, and the header says so; a
     # results file with some of them but not all is refused
-    proc withheld_as {name withheld script} {
+    # descriptions changed for one test each, then put back
+    proc with_withheld {name withheld script} {
         set kept [::undac::cell::get $name]
         dict set ::undac::cell::cells $name withheld $withheld
         set code [catch {uplevel 1 $script} result options]
@@ -483,7 +484,7 @@ namespace eval ::test_liberty {
         dict unset results constraint {RESET_B CLK removal_rising}
         dict unset results constraint {RESET_B CLK recovery_rising}
         save $finite_root $cell $corner fresh $results
-        withheld_as $cell \
+        with_withheld $cell \
             {{RESET_B CLK removal_rising} {made up} {RESET_B CLK recovery_rising} {made up too}} {
             ::undac::liberty::write $corner fresh [list $cell] $finite_root $finite_out run
         }
@@ -495,7 +496,7 @@ namespace eval ::test_liberty {
         set results $clean
         dict unset results constraint {RESET_B CLK removal_rising}
         save $finite_root $cell $corner fresh $results
-        withheld_as $cell \
+        with_withheld $cell \
             {{RESET_B CLK removal_rising} {made up} {RESET_B CLK recovery_rising} {made up too}} {
             ::undac::liberty::write $corner fresh [list $cell] $finite_root $finite_out run
         }
@@ -778,15 +779,6 @@ namespace eval ::test_liberty {
 
     # the rows of both cells, each from its own description, in the order
     # of the cells
-    # the description of NAME with nothing withheld, for one script
-    proc with_withheld_none {name script} {
-        set kept [::undac::cell::get $name]
-        dict unset ::undac::cell::cells $name withheld
-        set code [catch {uplevel 1 $script} result options]
-        dict set ::undac::cell::cells $name $kept
-        return -options $options $result
-    }
-
     test withheld_header_rows {
         set expected {}
         foreach name [list $cell $latch] {
@@ -805,21 +797,13 @@ namespace eval ::test_liberty {
             [llength [lsearch -all -inline -index 2 $written setup_rising]]
     } {{} {} 0}
     test withheld_header_none {
-        set lines [with_withheld_none $cell {
+        set lines [with_withheld $cell {} {
             join [::undac::liberty::about_lines x $corner fresh [list $cell] [list $cell {label fresh}]] \n
         }]
         list [regexp -line {^   No arc is withheld: every arc of the cell descriptions is written\.$} $lines] \
             [regexp {No arc is withheld} $latch_header]
     } {1 0}
 
-    # descriptions changed for one test each, then put back
-    proc with_withheld {name withheld script} {
-        set kept [::undac::cell::get $name]
-        dict set ::undac::cell::cells $name withheld $withheld
-        set code [catch {uplevel 1 $script} result options]
-        dict set ::undac::cell::cells $name $kept
-        return -options $options $result
-    }
 
     test withheld_when_row {
         with_withheld sg13g2_sdfbbp_1 {{Q CLK rising_edge SCE} {made up for the test}} {
@@ -973,7 +957,7 @@ namespace eval ::test_liberty {
     test searched_no_withheld {
         set case_root [file join $searched_root flop]
         saved_under $case_root $cell $corner d_high {Ea 0.12} {years 10} {D 1}
-        set header [with_withheld_none $cell {
+        set header [with_withheld $cell {} {
             header_of [::undac::liberty::write $corner d_high [list $cell] $case_root \
                            [file join $case_root out.lib] "searched test"]
         }]
