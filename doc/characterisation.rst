@@ -238,10 +238,14 @@ loses at most the unit in progress.
 5. Results of the CI sample
 ===========================
 
-The figures below come from ``.ci/run`` on a clean clone under
-``taskset -c 0,1`` (``make check``: sessions through ``characterize_cells``,
-``make offgrid`` and ``signoff run signoff/undac.toml``) at commit f93ca71
-on 2026-12-20. The sample report of that run is reports/sample.md.
+The figures below come from ``make sample`` at commit d2a5986 under
+``taskset -c 0,1`` (sessions through ``characterize_cells -withheld
+skip``, the D setup and hold of sg13g2_dfrbp_1 being withheld) and from
+the typical library of section 12, whose sg13g2_dfrbp_1 cell groups are
+equal to the sample's, character for character, in both files. The
+sample's off-grid and kit figures are therefore those of that library's
+sg13g2_dfrbp_1 (reports/library_typ_1p20V_25C.md and
+reports/offgrid_sg13g2_dfrbp_1_typ_1p20V_25C*.md).
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +255,7 @@ on 2026-12-20. The sample report of that run is reports/sample.md.
      - Value
      - Bound
    * - kit median error of delays and slews, typ_1p20V_25C (plain netlist)
-     - 1.8%
+     - 1.80%
      - 25%
    * - worst sign-off delay or slew error, typ_1p20V_25C (RESET_B to Q
        fall delay)
@@ -261,21 +265,20 @@ on 2026-12-20. The sample report of that run is reports/sample.md.
        rise delay)
      - +10.50 ps (+3.73%)
      - 5% or 2 ps
-   * - worst off-grid constraint error, typ_1p20V_25C (CLK pulse width,
-       rising, at 0.0593 ns), of 66 points
-     - +5.62 ps
-     - 5.95 ps
-   * - worst off-grid constraint error, typ_1p20V_25C_aged10y (hold,
-       falling D, 0.0593 ns on both pins), of 66 points
-     - -1.87 ps
-     - 2.0 ps
-   * - session time, fresh and aged10y (wall, the aged one with its waits
-       for fresh arcs)
-     - 14.6 and 16.1 min
-     - 25 min
-   * - ``.ci/run`` on two cores
-     - 25 min
-     - 45 min
+   * - worst off-grid error, typ_1p20V_25C (CLK pulse width, rising, at
+       0.0593 ns), of 147 cells and intervals, 39 searched in full
+     - +5.15 ps
+     - 5.97 ps
+   * - worst off-grid error, typ_1p20V_25C_aged10y (CLK pulse width,
+       falling, at 0.0593 ns), of 147 cells and intervals
+     - +6.08 ps
+     - 7.05 ps
+   * - sessions, fresh and aged10y (runs, core minutes)
+     - 1644 and 1366 runs, 15.3 and 14.8 min
+     - 
+   * - ``make sample`` sessions on two cores (wall)
+     - 16.9 min
+     - 
 
 After ten years at 125 C and 1.2 V on the example model parameters, CLK to
 Q and Q_N grow by up to 7.0% (Q_N cell_rise at 18.6 ps and 300 fF). At the

@@ -1,5 +1,5 @@
-/* undac_typ_1p20V_25C_aged10y.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y') */
-/* inputs f584dedc7bb76904d00f118f550959f70ad05e9fd3f597f1baa2455c25f4e214 : netlists, cell descriptions, deck template, kit model files */
+/* undac_typ_1p20V_25C_aged10y.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y' -withheld skip) */
+/* inputs 538b357284df530ee5702ab8c0668f952dae15ebf47f5564fe8322e315535ba2 : netlists, cell descriptions, deck template, kit model files */
 /* ----------------------------------------------------------------------------
    corner               typ_1p20V_25C (mos_tt, 1.20 V, 25 C)
    condition            aged10y
@@ -10,7 +10,18 @@
                         A and B are the example values, illustrative and not fitted to SG13G2 silicon
    probabilities        sg13g2_dfrbp_1: CLK 0.5, D 0.5, RESET_B 1.0
    ----------------------------------------------------------------------------
-   No arc is withheld: every arc of the cell descriptions is written.
+   Withheld arcs: left out of this file. The sessions of sg13g2_dfrbp_1 did
+   not run them (characterize_cells -withheld skip).
+
+   cell            pin  related pin  timing type   reason
+   sg13g2_dfrbp_1  D    CLK          hold_rising   fall_constraint 2.50 ps above the direct search against a 2.00
+                                                   ps bound at 0.703 ns D slew and 1.885 ns CLK slew (fresh, 2 of
+                                                   126 cells beyond it); fall_constraint 2.50 ps above the direct
+                                                   search against a 2.00 ps bound at 0.4082 ns D slew and 1.885 ns
+                                                   CLK slew (aged10y, 2 of 126 cells beyond it)
+   sg13g2_dfrbp_1  D    CLK          setup_rising  fall_constraint 2.50 ps above the direct search against a 2.17
+                                                   ps bound at 0.2 ns D slew and 0.703 ns CLK slew (fresh, 1 of 126
+                                                   cells beyond it); within the bound at every cell (aged10y)
    ---------------------------------------------------------------------------- */
 library (undac_typ_1p20V_25C_aged10y) {
   comment : "undac aged10y tables of typ_1p20V_25C from ngspice, 10 years at 1.200 V and 125.0 C";
@@ -64,12 +75,12 @@ library (undac_typ_1p20V_25C_aged10y) {
   lu_table_template (undac_constraint) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263, 1.885, 2.5074");
+    index_1 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 0.8897, 1.263, 2.5074");
+    index_2 ("0.0186, 0.0593, 0.1, 0.2, 0.3, 0.51636, 0.8897, 1.263, 1.885, 2.5074");
   }
   lu_table_template (undac_pulse) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263, 2.5074");
+    index_1 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 0.8897, 1.263, 2.5074");
   }
   power_lut_template (undac_passive) {
     variable_1 : input_transition_time;
@@ -413,10 +424,10 @@ library (undac_typ_1p20V_25C_aged10y) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (undac_pulse) {
-          values ("0.115219, 0.138656, 0.186697, 0.226565, 0.293149, 0.431946, 0.553642");
+          values ("0.115219, 0.138656, 0.186697, 0.226565, 0.293149, 0.373799, 0.43195, 0.553607");
         }
         fall_constraint (undac_pulse) {
-          values ("0.140219, 0.154027, 0.199526, 0.236806, 0.297719, 0.43482, 0.587517");
+          values ("0.140219, 0.154027, 0.199526, 0.236806, 0.297719, 0.374152, 0.434869, 0.586994");
         }
       }
       internal_power () {
@@ -438,58 +449,6 @@ library (undac_typ_1p20V_25C_aged10y) {
       capacitance : 0.00170467;
       rise_capacitance : 0.00170455;
       fall_capacitance : 0.00170479;
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (undac_constraint) {
-          values ( \
-            "0.123813, 0.0950625, 0.0786396, 0.0689549, 0.0552275, 0.0271445, 0.0155653, 0.0090956", \
-            "0.155473, 0.126723, 0.1103, 0.100616, 0.0861382, 0.0582427, 0.0459135, 0.0388813", \
-            "0.192663, 0.163913, 0.14674, 0.136305, 0.120984, 0.0917448, 0.0794156, 0.0728834", \
-            "0.226974, 0.196724, 0.178801, 0.166773, 0.150608, 0.119869, 0.106977, 0.0998823", \
-            "0.28536, 0.254172, 0.233062, 0.220096, 0.201118, 0.166817, 0.15355, 0.145705", \
-            "0.417852, 0.384134, 0.358523, 0.34162, 0.31683, 0.272192, 0.254285, 0.244542", \
-            "0.547796, 0.510069, 0.481224, 0.46179, 0.431726, 0.377596, 0.35547, 0.342352" \
-          );
-        }
-        fall_constraint (undac_constraint) {
-          values ( \
-            "0.126781, 0.0899062, 0.0592977, 0.0369674, 0.00173898, -0.0678766, -0.103082, -0.128546", \
-            "0.163593, 0.126718, 0.0961091, 0.0737788, 0.0385505, -0.0318152, -0.066771, -0.0922349", \
-            "0.207312, 0.170937, 0.140328, 0.117998, 0.0827698, 0.0109042, -0.0248016, -0.0507656", \
-            "0.247462, 0.211087, 0.180978, 0.158648, 0.123419, 0.0500538, 0.014348, -0.011616", \
-            "0.322243, 0.286618, 0.256509, 0.234679, 0.1987, 0.125335, 0.088879, 0.062165", \
-            "0.504367, 0.468742, 0.439134, 0.418053, 0.384075, 0.312209, 0.275754, 0.24829", \
-            "0.715322, 0.677447, 0.645589, 0.624508, 0.59203, 0.525414, 0.490459, 0.464495" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (undac_constraint) {
-          values ( \
-            "-0.04275, -0.0276719, -0.0200175, -0.0143847, -0.00548228, 0.0114594, 0.018885, 0.0222697", \
-            "-0.0740307, -0.0583275, -0.0497357, -0.0448059, -0.0359309, -0.0184619, -0.0105362, -0.00715155", \
-            "-0.105007, -0.0908044, -0.0821715, -0.0764507, -0.0685132, -0.0506067, -0.0435131, -0.039601", \
-            "-0.12613, -0.113872, -0.107266, -0.102073, -0.0930103, -0.0769085, -0.0692875, -0.0653755", \
-            "-0.157017, -0.150196, -0.146509, -0.142288, -0.134503, -0.117463, -0.11112, -0.107208", \
-            "-0.209567, -0.20931, -0.221747, -0.223854, -0.220604, -0.206342, -0.199624, -0.195747", \
-            "-0.240832, -0.243761, -0.267695, -0.283161, -0.293288, -0.286185, -0.281185, -0.278433" \
-          );
-        }
-        fall_constraint (undac_constraint) {
-          values ( \
-            "-0.0230625, 0.005375, 0.0290605, 0.0461835, 0.0747054, 0.130854, 0.159304, 0.180252", \
-            "-0.0597458, -0.0313083, -0.00762285, 0.0102033, 0.0378463, 0.0945223, 0.122973, 0.144858", \
-            "-0.0992228, -0.0717228, -0.0486818, -0.0303283, -0.0026853, 0.0541372, 0.0825875, 0.104473", \
-            "-0.12873, -0.104042, -0.0824386, -0.0653625, -0.037907, 0.0181245, 0.0478932, 0.0697784", \
-            "-0.175036, -0.158493, -0.139117, -0.12456, -0.0979482, -0.0440261, -0.015898, 0.00598724", \
-            "-0.273237, -0.273803, -0.269661, -0.261432, -0.242789, -0.199836, -0.17452, -0.154182", \
-            "-0.380384, -0.3922, -0.408308, -0.410486, -0.40464, -0.379124, -0.360171, -0.34288" \
-          );
-        }
-      }
       internal_power () {
         when : "!CLK&RESET_B";
         related_pg_pin : VDD;
@@ -514,13 +473,14 @@ library (undac_typ_1p20V_25C_aged10y) {
         timing_type : recovery_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "0.133188, 0.103734, 0.0878539, 0.0787117, 0.0648396, 0.0369165, 0.0256682, 0.0186027", \
-            "0.162929, 0.134101, 0.117783, 0.108594, 0.0941948, 0.0662716, 0.0540859, 0.047575", \
-            "0.197762, 0.168434, 0.151588, 0.141899, 0.127687, 0.0990141, 0.0868283, 0.0803175", \
-            "0.229716, 0.200388, 0.182833, 0.171603, 0.156641, 0.127968, 0.115782, 0.108522", \
-            "0.287339, 0.25776, 0.237956, 0.226476, 0.209264, 0.178341, 0.166155, 0.158894", \
-            "0.434609, 0.402031, 0.379601, 0.364518, 0.343368, 0.306486, 0.291259, 0.282539", \
-            "0.614759, 0.581056, 0.555814, 0.53848, 0.512602, 0.469533, 0.451493, 0.441086" \
+            "0.133188, 0.115688, 0.104047, 0.0879263, 0.0782657, 0.0644831, 0.0480395, 0.0368601, 0.0254631, 0.0186194", \
+            "0.16318, 0.14568, 0.13404, 0.117919, 0.108258, 0.0939133, 0.0775634, 0.066384, 0.0541432, 0.0478621", \
+            "0.197604, 0.180104, 0.168463, 0.151593, 0.141932, 0.126837, 0.110487, 0.0988075, 0.0873168, 0.0800356", \
+            "0.22972, 0.21222, 0.20058, 0.182959, 0.172048, 0.156203, 0.139603, 0.127924, 0.116183, 0.108996", \
+            "0.287762, 0.270262, 0.257122, 0.238001, 0.226153, 0.208714, 0.190427, 0.178654, 0.166163, 0.158975", \
+            "0.367639, 0.350139, 0.336061, 0.314503, 0.300967, 0.281278, 0.260741, 0.247093, 0.233477, 0.226102", \
+            "0.434261, 0.416199, 0.402308, 0.379063, 0.364215, 0.342838, 0.320613, 0.306028, 0.291287, 0.282599", \
+            "0.614853, 0.596416, 0.581212, 0.555154, 0.538056, 0.512742, 0.486393, 0.468994, 0.451441, 0.441066" \
           );
         }
       }
@@ -529,13 +489,14 @@ library (undac_typ_1p20V_25C_aged10y) {
         timing_type : removal_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "-0.103688, -0.0818125, -0.0696754, -0.0611124, -0.0491665, -0.0271174, -0.0179268, -0.0132704", \
-            "-0.134178, -0.111678, -0.0990412, -0.0904782, -0.0785323, -0.0564832, -0.0472926, -0.0418862", \
-            "-0.167555, -0.145305, -0.132668, -0.123605, -0.111659, -0.0886098, -0.0794192, -0.0740127", \
-            "-0.198676, -0.175676, -0.161789, -0.152726, -0.13953, -0.117231, -0.108041, -0.102634", \
-            "-0.253065, -0.228565, -0.213927, -0.204115, -0.190169, -0.16662, -0.157429, -0.152522", \
-            "-0.386685, -0.360685, -0.343048, -0.331735, -0.315789, -0.28924, -0.278799, -0.273893", \
-            "-0.545681, -0.518931, -0.501106, -0.488949, -0.472441, -0.443704, -0.434014, -0.428357" \
+            "-0.103688, -0.0899375, -0.0820469, -0.0693393, -0.0610482, -0.0490422, -0.0355927, -0.0270391, -0.0182141, -0.0133385", \
+            "-0.133647, -0.119897, -0.112007, -0.099299, -0.0910079, -0.0782519, -0.0650524, -0.0564988, -0.0474238, -0.0419857", \
+            "-0.167464, -0.154464, -0.145824, -0.132366, -0.124075, -0.111319, -0.0973697, -0.0883161, -0.0792411, -0.074803", \
+            "-0.199122, -0.184622, -0.175981, -0.161774, -0.152733, -0.139977, -0.126027, -0.116973, -0.107898, -0.10271", \
+            "-0.253323, -0.238323, -0.228932, -0.213725, -0.203934, -0.189928, -0.175978, -0.166925, -0.15785, -0.152162", \
+            "-0.32627, -0.31127, -0.300379, -0.284422, -0.273131, -0.258375, -0.242925, -0.232934, -0.223859, -0.218171", \
+            "-0.386641, -0.371141, -0.36025, -0.342793, -0.332064, -0.315808, -0.299421, -0.28943, -0.279417, -0.273729", \
+            "-0.545349, -0.530786, -0.519458, -0.5005, -0.489022, -0.472578, -0.454691, -0.444325, -0.433563, -0.427874" \
           );
         }
       }
@@ -543,7 +504,7 @@ library (undac_typ_1p20V_25C_aged10y) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (undac_pulse) {
-          values ("0.112875, 0.185687, 0.272223, 0.337151, 0.440467, 0.653437, 0.866331");
+          values ("0.112875, 0.185687, 0.272223, 0.337151, 0.440467, 0.563726, 0.65397, 0.8667");
         }
       }
       internal_power () {

@@ -1,11 +1,22 @@
-/* undac_typ_1p20V_25C_fresh.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y') */
-/* inputs 7d2ab041f2e41c2af12700f0ad9c182e13fb8643045e797200100ca88fb1b868 : netlists, cell descriptions, deck template, kit model files */
+/* undac_typ_1p20V_25C_fresh.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y' -withheld skip) */
+/* inputs deb9dc5f7681f42e0e9ecf440582b0434ffdc304d2e5daf35b695a31c1649f85 : netlists, cell descriptions, deck template, kit model files */
 /* ----------------------------------------------------------------------------
    corner               typ_1p20V_25C (mos_tt, 1.20 V, 25 C)
    condition            fresh
    threshold shift      none (no stress is applied)
    ----------------------------------------------------------------------------
-   No arc is withheld: every arc of the cell descriptions is written.
+   Withheld arcs: left out of this file. The sessions of sg13g2_dfrbp_1 did
+   not run them (characterize_cells -withheld skip).
+
+   cell            pin  related pin  timing type   reason
+   sg13g2_dfrbp_1  D    CLK          hold_rising   fall_constraint 2.50 ps above the direct search against a 2.00
+                                                   ps bound at 0.703 ns D slew and 1.885 ns CLK slew (fresh, 2 of
+                                                   126 cells beyond it); fall_constraint 2.50 ps above the direct
+                                                   search against a 2.00 ps bound at 0.4082 ns D slew and 1.885 ns
+                                                   CLK slew (aged10y, 2 of 126 cells beyond it)
+   sg13g2_dfrbp_1  D    CLK          setup_rising  fall_constraint 2.50 ps above the direct search against a 2.17
+                                                   ps bound at 0.2 ns D slew and 0.703 ns CLK slew (fresh, 1 of 126
+                                                   cells beyond it); within the bound at every cell (aged10y)
    ---------------------------------------------------------------------------- */
 library (undac_typ_1p20V_25C_fresh) {
   comment : "undac fresh tables of typ_1p20V_25C from ngspice, no threshold shift";
@@ -59,12 +70,12 @@ library (undac_typ_1p20V_25C_fresh) {
   lu_table_template (undac_constraint) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263, 1.885, 2.5074");
+    index_1 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 0.8897, 1.263, 2.5074");
+    index_2 ("0.0186, 0.0593, 0.1, 0.2, 0.3, 0.51636, 0.8897, 1.263, 1.885, 2.5074");
   }
   lu_table_template (undac_pulse) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 1.263, 2.5074");
+    index_1 ("0.0186, 0.1, 0.2, 0.3, 0.51636, 0.8897, 1.263, 2.5074");
   }
   power_lut_template (undac_passive) {
     variable_1 : input_transition_time;
@@ -408,10 +419,10 @@ library (undac_typ_1p20V_25C_fresh) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (undac_pulse) {
-          values ("0.111469, 0.137719, 0.187809, 0.22867, 0.299515, 0.456179, 0.61609");
+          values ("0.111469, 0.137719, 0.187809, 0.22867, 0.299515, 0.388308, 0.456183, 0.61678");
         }
         fall_constraint (undac_pulse) {
-          values ("0.133344, 0.145219, 0.183186, 0.212934, 0.259485, 0.355001, 0.443222");
+          values ("0.133344, 0.145219, 0.183186, 0.212934, 0.259485, 0.314762, 0.355003, 0.443226");
         }
       }
       internal_power () {
@@ -433,58 +444,6 @@ library (undac_typ_1p20V_25C_fresh) {
       capacitance : 0.00171104;
       rise_capacitance : 0.00171227;
       fall_capacitance : 0.00170982;
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (undac_constraint) {
-          values ( \
-            "0.120063, 0.0913125, 0.0741864, 0.0637987, 0.0464406, 0.00530117, -0.0187369, -0.0376735", \
-            "0.151723, 0.122973, 0.106347, 0.0952094, 0.0771013, 0.0353994, 0.0113613, -0.00757532", \
-            "0.188913, 0.160163, 0.142787, 0.130899, 0.111947, 0.0694015, 0.0453634, 0.0264268", \
-            "0.223224, 0.194474, 0.174848, 0.162117, 0.142321, 0.0975253, 0.0729248, 0.0534256", \
-            "0.28211, 0.251672, 0.230358, 0.215939, 0.193331, 0.145723, 0.119998, 0.100499", \
-            "0.420078, 0.386265, 0.360452, 0.342095, 0.314425, 0.257324, 0.227802, 0.206404", \
-            "0.564397, 0.52742, 0.49781, 0.476922, 0.444822, 0.378229, 0.345332, 0.321403" \
-          );
-        }
-        fall_constraint (undac_constraint) {
-          values ( \
-            "0.119281, 0.0824063, 0.0517977, 0.0289674, -0.00734282, -0.0871916, -0.131672, -0.167917", \
-            "0.154405, 0.11753, 0.0874216, 0.0645913, 0.0277812, -0.0520677, -0.0970484, -0.133293", \
-            "0.195489, 0.159114, 0.129005, 0.106675, 0.0691149, -0.0122339, -0.0579647, -0.0942095", \
-            "0.23244, 0.196065, 0.165957, 0.143627, 0.105566, 0.0234676, -0.0222632, -0.059258", \
-            "0.298615, 0.26299, 0.232881, 0.210551, 0.173241, 0.0903917, 0.043911, 0.00616614", \
-            "0.452725, 0.4171, 0.386991, 0.365411, 0.329601, 0.249002, 0.201771, 0.164026", \
-            "0.624865, 0.58624, 0.553881, 0.532301, 0.497241, 0.421142, 0.376161, 0.339916" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (undac_constraint) {
-          values ( \
-            "-0.040875, -0.0265, -0.0176001, -0.0107216, 0.000875708, 0.0318635, 0.0502874, 0.0662594", \
-            "-0.0727489, -0.0571239, -0.048224, -0.0413455, -0.0292482, 0.00173963, 0.0206635, 0.0366355", \
-            "-0.102873, -0.0887475, -0.0805976, -0.0737192, -0.0616218, -0.031134, -0.0114602, 0.00451185", \
-            "-0.123141, -0.112016, -0.105367, -0.098488, -0.0871407, -0.0574029, -0.0377291, -0.021757", \
-            "-0.154292, -0.147667, -0.145517, -0.140138, -0.129541, -0.0998033, -0.0808795, -0.0649075", \
-            "-0.216057, -0.213182, -0.225282, -0.228341, -0.222806, -0.195319, -0.176957, -0.161548", \
-            "-0.265645, -0.267833, -0.286683, -0.300992, -0.311207, -0.293844, -0.276608, -0.262323" \
-          );
-        }
-        fall_constraint (undac_constraint) {
-          values ( \
-            "-0.0205625, 0.0069375, 0.0304088, 0.0487238, 0.0777155, 0.142868, 0.181192, 0.212811", \
-            "-0.0564548, -0.0283298, -0.00392105, 0.0136909, 0.0432098, 0.108362, 0.146686, 0.179243", \
-            "-0.0923233, -0.0651358, -0.042309, -0.0241698, 0.00534921, 0.0714391, 0.109763, 0.142319", \
-            "-0.118222, -0.0938466, -0.0719574, -0.0543455, -0.025764, 0.0387438, 0.0775952, 0.110152", \
-            "-0.158303, -0.140491, -0.121765, -0.105736, -0.0785604, -0.0161619, 0.0219863, 0.0545427", \
-            "-0.236801, -0.23516, -0.229794, -0.220092, -0.199948, -0.147394, -0.112058, -0.081611", \
-            "-0.312296, -0.324718, -0.336227, -0.336369, -0.326772, -0.291092, -0.261557, -0.233219" \
-          );
-        }
-      }
       internal_power () {
         when : "!CLK&RESET_B";
         related_pg_pin : VDD;
@@ -509,13 +468,14 @@ library (undac_typ_1p20V_25C_fresh) {
         timing_type : recovery_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "0.129438, 0.100688, 0.0835614, 0.0731737, 0.0558156, 0.0146762, -0.00936189, -0.0274457", \
-            "0.159179, 0.130429, 0.113803, 0.102666, 0.0853075, 0.044168, 0.02013, 0.00154616", \
-            "0.194012, 0.164762, 0.148136, 0.136498, 0.11839, 0.0765004, 0.0524623, 0.0338785", \
-            "0.225966, 0.196716, 0.17859, 0.166202, 0.147344, 0.105454, 0.0814164, 0.0620825", \
-            "0.283589, 0.253589, 0.233213, 0.220075, 0.199717, 0.155577, 0.130789, 0.112205", \
-            "0.429672, 0.397422, 0.373671, 0.357721, 0.333425, 0.282536, 0.255498, 0.234664", \
-            "0.607845, 0.57447, 0.547906, 0.529706, 0.501473, 0.444396, 0.414545, 0.392024" \
+            "0.129438, 0.111938, 0.101, 0.0839703, 0.0734005, 0.0560689, 0.0323147, 0.0147154, -0.00915838, -0.0275969", \
+            "0.15943, 0.14193, 0.130493, 0.114213, 0.102893, 0.0849991, 0.0620886, 0.0439268, 0.020053, 0.00161453", \
+            "0.193854, 0.176354, 0.164916, 0.147887, 0.136567, 0.117923, 0.0950122, 0.0768504, 0.0529766, 0.0335381", \
+            "0.22597, 0.20847, 0.196533, 0.178753, 0.166683, 0.147289, 0.123629, 0.105467, 0.080843, 0.0622483", \
+            "0.283345, 0.265845, 0.253907, 0.233878, 0.22012, 0.199882, 0.174535, 0.155529, 0.130905, 0.11231", \
+            "0.362737, 0.345237, 0.331612, 0.309895, 0.29445, 0.271962, 0.244364, 0.224234, 0.198485, 0.178203", \
+            "0.429403, 0.41134, 0.397153, 0.373748, 0.357741, 0.333565, 0.30428, 0.282462, 0.255588, 0.234743", \
+            "0.608029, 0.588842, 0.574092, 0.547874, 0.529617, 0.501504, 0.468844, 0.444213, 0.414527, 0.391995" \
           );
         }
       }
@@ -524,13 +484,14 @@ library (undac_typ_1p20V_25C_fresh) {
         timing_type : removal_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "-0.101813, -0.0799375, -0.0663941, -0.0569523, -0.0415227, -0.00639724, 0.0147416, 0.0321449", \
-            "-0.131512, -0.109637, -0.0955939, -0.0861521, -0.0702225, -0.035097, -0.0144582, 0.00294513", \
-            "-0.165499, -0.143124, -0.129081, -0.119139, -0.103209, -0.0675838, -0.046945, -0.0290417", \
-            "-0.19644, -0.173315, -0.158521, -0.14858, -0.1319, -0.0962745, -0.0748857, -0.0577324", \
-            "-0.250437, -0.225812, -0.210269, -0.199577, -0.182147, -0.145772, -0.124383, -0.10723", \
-            "-0.382708, -0.357333, -0.33879, -0.326598, -0.307668, -0.268293, -0.246154, -0.228251", \
-            "-0.540048, -0.513923, -0.495942, -0.482906, -0.463414, -0.422351, -0.400212, -0.382309" \
+            "-0.101813, -0.0880625, -0.0794688, -0.0660883, -0.0563333, -0.0417532, -0.021489, -0.00612143, 0.0146504, 0.0325352", \
+            "-0.131179, -0.118054, -0.10946, -0.0960797, -0.0858247, -0.0704947, -0.0509805, -0.0356129, -0.0140911, 0.00285624", \
+            "-0.165322, -0.152197, -0.143603, -0.129473, -0.119218, -0.103888, -0.0836236, -0.068256, -0.0467342, -0.0292869", \
+            "-0.196712, -0.182837, -0.173493, -0.158613, -0.148358, -0.132278, -0.112014, -0.096646, -0.0751242, -0.0576769", \
+            "-0.250862, -0.236487, -0.226393, -0.210013, -0.199008, -0.182178, -0.161164, -0.145796, -0.124274, -0.106827", \
+            "-0.323193, -0.308068, -0.297975, -0.280844, -0.269089, -0.250759, -0.228245, -0.21194, -0.190418, -0.172971", \
+            "-0.382949, -0.367824, -0.35698, -0.339099, -0.326407, -0.308077, -0.284625, -0.26832, -0.245861, -0.228413", \
+            "-0.539604, -0.525417, -0.513635, -0.495755, -0.483062, -0.463795, -0.440343, -0.422163, -0.399704, -0.382256" \
           );
         }
       }
@@ -538,7 +499,7 @@ library (undac_typ_1p20V_25C_fresh) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (undac_pulse) {
-          values ("0.11225, 0.186, 0.272281, 0.336955, 0.440423, 0.653919, 0.868744");
+          values ("0.11225, 0.186, 0.272281, 0.336955, 0.440423, 0.563417, 0.653925, 0.868469");
         }
       }
       internal_power () {
