@@ -128,6 +128,11 @@ if {$option(assemble)} {
             expr {[::undac::liberty::withheld $description $key] == $measuring}
         }]
         if {$measuring && ![dict size [dict get $results constraint]]} {
+            if {[llength [::undac::liberty::withheld_arcs [list $cell]]]} {
+                error "undac: results file $results_path holds none of the arcs that $cell withholds,\
+                       because its sessions left them out (characterize_cells -withheld skip, as make\
+                       sample does); characterize_cells without -withheld skip, or make library, runs them"
+            }
             error "undac: $cell withholds no constraint or pulse-width arc to measure"
         }
         if {$option(part) ne "all"} {
@@ -144,11 +149,11 @@ if {$option(assemble)} {
         # each arc's rows are kept under the session's inputs, so that an
         # interrupted or repeated check searches only the arcs not yet done
         set inputs [::undac::characterise::session_inputs $context $netlist ""]
-        set checked [::undac::characterise::off_grid_check $context $results \
-                         [file join $option(root) run offgrid $view $cell arcs] $inputs]
-        set rows [dict get $checked rows]
-        set runs [dict get $checked runs]
-        set minutes [expr {[dict get $checked seconds] / 60.0}]
+        set search [::undac::characterise::off_grid_check $context $results \
+                        [file join $option(root) run offgrid $view $cell arcs] $inputs]
+        set rows [dict get $search rows]
+        set runs [dict get $search runs]
+        set minutes [expr {[dict get $search seconds] / 60.0}]
         ::undac::spice::close_session [dict get $context id]
         if {$option(part) ne "all"} {
             ::undac::characterise::write_dict [rows_path $store $part $parts] "off-grid rows of $cell $view" \

@@ -321,6 +321,27 @@ test script_offgrid_other_grid {
     script {} offgrid "off-grid check FAILED: results file $results was made for grid constraints\
                        '0.0186 0.1 0.2 0.3 0.51636 1.263 2.5074', not '*'" -root $root
 } {1 1 {no trace}}
+# results of a session that skipped the withheld arcs hold nothing to
+# measure, and the message says why
+test script_offgrid_withheld_skipped {
+    set root [file join $::undac::root build test make withheld_skipped]
+    file delete -force $root
+    set results [file join $root results typ_1p20V_25C fresh sg13g2_dfrbp_1.tcl]
+    set netlist [::undac::flow::netlist_path $root typ_1p20V_25C fresh sg13g2_dfrbp_1]
+    file mkdir [file dirname $results] [file dirname $netlist]
+    set handle [open $netlist w]
+    puts $handle "* placeholder netlist"
+    close $handle
+    ::undac::characterise::write_dict $results "results" [dict create \
+        meta [dict create cell sg13g2_dfrbp_1 corner typ_1p20V_25C condition fresh spec {label fresh} \
+                  netlist $netlist netlist_digest [::undac::digest::single $netlist] \
+                  grid [::undac::characterise::grid]] \
+        delay {} constraint {} capacitance {} passive {} leakage {}]
+    script {} offgrid "off-grid check FAILED: results file $results holds none of the arcs that sg13g2_dfrbp_1\
+                       withholds, because its sessions left them out (characterize_cells -withheld skip, as make\
+                       sample does); characterize_cells without -withheld skip, or make library, runs them"\
+        -withheld only -root $root
+} {1 1 {no trace}}
 test script_offgrid_withheld_garbled {
     script {} offgrid "off-grid check FAILED: -withheld 'all' is not skip or only" -withheld all -root $empty
 } {1 1 {no trace}}
