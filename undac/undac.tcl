@@ -159,7 +159,11 @@ proc ::undac::need {kind what path command} {
 # ------------------------------------------------------------------
 # Modules
 # ------------------------------------------------------------------
-foreach module {kit model cell duty netlist spice digest bench study characterise gate flow montecarlo liberty mapping report sta usage} {
+# The session's runs come as one file per kind of run (characterise.tcl
+# holds what every kind shares, session.tcl the units and their store).
+foreach module {kit model cell duty netlist spice digest bench study
+                characterise session delay latch search constraint nonseq pulse passive leakage gate offgrid
+                flow montecarlo liberty mapping report sta usage} {
     set path [file join $::undac::root undac $module.tcl]
     if {![file exists $path]} {
         error "undac: module $module is missing ($path)"

@@ -1,0 +1,314 @@
+# ------------------------------------------------------------------
+# constraint.tcl : setup, hold, recovery and removal
+# ------------------------------------------------------------------
+namespace eval ::undac::characterise {}
+
+# ------------------------------------------------------------------
+# Setup, hold, recovery and removal
+# ------------------------------------------------------------------
+
+# One constraint run. KIND is setup, hold, recovery, removal, nonseq_setup
+# or nonseq_hold, EDGE the direction of the constrained pin, SEPARATION
+# the time from the earlier pin's 50% point to the later one's, positive
+# when the pins come in the order the check protects. Returns {points
+# loads stop measures output_edge targets}: output_edge is the edge of
+# the first output to time, 0 or 1 for a level it must keep, or band for
+# the outputs' final levels in TARGETS.
+proc ::undac::characterise::constraint_build {context kind edge separation constrained_ramp clock_ramp {tail ""}} {
+    variable prep_ramp
+    variable window_start
+    variable reference_tail
+    variable rail_margin
+    if {[string match nonseq_* $kind]} {
+        return [nonseq_build $context $kind $edge $separation $constrained_ramp $clock_ramp]
+    }
+    if {[dict get $context roles kind] eq "latch"} {
+        return [latch_constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp $tail]
+    }
+    if {[dict get $context roles kind] eq "gate"} {
+        return [gate_constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp $tail]
+    }
+    set roles [dict get $context roles]
+    lassign [run_pins $context] clock data clear
+    set half_constrained [expr {$constrained_ramp / 2.0}]
+    set half_clock [expr {$clock_ramp / 2.0}]
+
+    # the stored state moves as the data pin does, or against it
+    set logical $edge
+    if {$kind in {setup hold} && [dict get $roles forced] ^ [dict get $roles invert]} {
+        set logical [dict get {rise fall fall rise} $edge]
+    }
+
+    set clock_edges {}
+    set data_edges {}
+    set clear_edges [list [list 0.1e-9 $prep_ramp 1]]
+    set data_start 1
+    set store_one [list [list 0.3e-9 $prep_ramp 1] [list 0.6e-9 $prep_ramp 0]]
+
+    switch -- $kind/$logical {
+        setup/rise {
+            set data_start 0
+            set constrained_time [expr {$window_start + max($half_constrained, $half_clock - $separation)}]
+            set clock_time [expr {$constrained_time + $separation}]
+            lappend data_edges [list $constrained_time $constrained_ramp 1]
+            set output_edge rise
+        }
+        setup/fall {
+            set clock_edges $store_one
+            set constrained_time [expr {0.9e-9 + max($half_constrained, $half_clock - $separation)}]
+            set clock_time [expr {$constrained_time + $separation}]
+            lappend data_edges [list $constrained_time $constrained_ramp 0]
+            set output_edge fall
+        }
+        hold/rise {
+            set clock_edges $store_one
+            lappend data_edges [list 0.7e-9 $prep_ramp 0]
+            set clock_time [expr {1.0e-9 + max($half_clock, $half_constrained - $separation)}]
+            set constrained_time [expr {$clock_time + $separation}]
+            lappend data_edges [list $constrained_time $constrained_ramp 1]
+            set output_edge fall
+        }
+        hold/fall {
+            # The capturing edge comes 0.4 ns after the clear release, as
+            # in the first tables: 0.2 ns moved this hold by 3 ps.
+            set clock_time [expr {0.5e-9 + max($half_clock, $half_constrained - $separation)}]
+            set constrained_time [expr {$clock_time + $separation}]
+            lappend data_edges [list $constrained_time $constrained_ramp 0]
+            set output_edge rise
+        }
+        recovery/rise {
+            set constrained_time [expr {$window_start + max($half_constrained, $half_clock - $separation)}]
+            set clock_time [expr {$constrained_time + $separation}]
+            set clear_edges [list [list $constrained_time $constrained_ramp 1]]
+            set output_edge rise
+        }
+        removal/rise {
+            set clock_time [expr {$window_start + max($half_clock, $half_constrained - $separation)}]
+            set constrained_time [expr {$clock_time + $separation}]
+            set clear_edges [list [list $constrained_time $constrained_ramp 1]]
+            set output_edge 0
+        }
+        default {
+            error "undac: no constraint run for $kind with a $edge edge"
+        }
+    }
+    lappend clock_edges [list $clock_time $clock_ramp 1]
+
+    set starts [dict create $clear 0 $data $data_start $clock 0]
+    set edges [dict create $clear $clear_edges $data $data_edges $clock $clock_edges]
+    set points [physical_points $context $starts $edges]
+
+    set output [lindex [dict get $context description outputs] 0]
+    set output_edge [output_edge $context $output $output_edge]
+    set begin [expr {$clock_time - $half_clock}]
+    # A reference run ends its tail after both ramps; a judged run ends it
+    # after the later 50% point, because the rest of a slow ramp moves
+    # nothing once the cell has switched.
+    if {$tail eq ""} {
+        set stop [expr {max($constrained_time + $half_constrained, $clock_time + $half_clock) + $reference_tail}]
+    } else {
+        set stop [expr {max($constrained_time, $clock_time) + $tail}]
+    }
+    set measures [list [list final [find_spec $output $stop]]]
+    set stop [expr {$stop + 10e-12}]
+    if {$output_edge in {0 1}} {
+        set extreme [expr {$output_edge ? "min" : "max"}]
+        lappend measures [list peak [format "%s v(%s) from=%.6g to=%.6g" $extreme $output 0 $stop]]
+    } else {
+        lappend measures \
+            [list delay [delay_spec $context $clock [clock_edge $context rise] $output $output_edge $begin] 1] \
+            [list slew [slew_spec $context $output $output_edge $begin] 1]
+    }
+    return [list $points [dict create $output $::undac::characterise::constraint_load] \
+                $stop $measures $output_edge {}]
+}
+
+# Runs one separation and judges it: the output reaches the right level
+# and its clock-to-output delay is at most 10% above the reference; where
+# the output must keep a level, it never leaves its rail margin; in a run
+# between asynchronous releases, every output ends in the margin of its
+# level and never leaves it once inside.
+proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp clock_ramp step reference tail separation} {
+    variable push_out
+    variable rail_margin
+    lassign [constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp $tail] \
+        points loads stop measures output_edge targets
+    set values [run $context $points $loads $stop $step $measures]
+    set vdd [dict get $context vdd]
+    if {$output_edge in {pulse quiet}} {
+        return [gate_pass $context $values $output_edge $reference]
+    }
+    if {$output_edge eq "band"} {
+        dict for {output target} $targets {
+            set final [dict get $values final_$output]
+            if {$target ? $final <= (1.0 - $rail_margin) * $vdd : $final >= $rail_margin * $vdd} {
+                return 0
+            }
+            if {[dict exists $values cross_$output]} {
+                return 0
+            }
+        }
+        return 1
+    }
+    set final [dict get $values final]
+    switch -- $output_edge {
+        0 {
+            return [expr {[dict get $values peak] < $rail_margin * $vdd
+                          && $final < $rail_margin * $vdd}]
+        }
+        1 {
+            return [expr {[dict get $values peak] > (1.0 - $rail_margin) * $vdd
+                          && $final > (1.0 - $rail_margin) * $vdd}]
+        }
+        rise {
+            set settled [expr {$final > (1.0 - $rail_margin) * $vdd}]
+        }
+        fall {
+            set settled [expr {$final < $rail_margin * $vdd}]
+        }
+    }
+    if {!$settled || ![dict exists $values delay]} {
+        return 0
+    }
+    return [expr {[dict get $values delay] <= (1.0 + $push_out) * $reference}]
+}
+
+# Reference delay and step at a separation far outside the window. With
+# the pins 1 ns apart the clock-to-output delay and the output edge no
+# longer depend on the constrained pin's ramp, so both are kept per
+# session, kind, edge and clock ramp and are run once for each column of a
+# table. A latch's delay runs from the constrained pin, so there they are
+# kept per point. The step is taken afresh from the ramps of each point.
+proc ::undac::characterise::constraint_reference {context kind edge constrained_ramp clock_ramp} {
+    variable references
+    variable constraint_steps_per_edge
+    # A latch's setup and recovery are timed from the constrained pin, so
+    # its reference depends on that pin's ramp too.
+    set key [list [dict get $context id] $kind $edge [dict get $context roles] $clock_ramp]
+    if {[dict get $context roles kind] eq "latch"} {
+        lappend key $constrained_ramp
+    }
+    set far [expr {($constrained_ramp + $clock_ramp) / 2.0 + 1.0e-9}]
+    if {![info exists references] || ![dict exists $references $key]} {
+        # the output edge of a column already run sets the step at once
+        set hint ""
+        if {[info exists references]} {
+            dict for {other found} $references {
+                if {[lrange $other 0 3] eq [lrange $key 0 3]} {
+                    set hint [lindex $found 1]
+                }
+            }
+        }
+        dict set references $key [constraint_reference_run $context $kind $edge \
+                                      $constrained_ramp $clock_ramp $hint]
+    }
+    lassign [dict get $references $key] reference edge_time
+    set ramps [list $constrained_ramp $clock_ramp]
+    if {$edge_time eq ""} {
+        return [list "" [max_step $ramps "" $constraint_steps_per_edge] $far ""]
+    }
+    return [list $reference [max_step $ramps $edge_time $constraint_steps_per_edge] $far $edge_time]
+}
+
+# Returns {delay output_edge}, both empty for a run whose output keeps a
+# level or that is judged by final levels alone. A first run with a step from the input ramps alone measures the
+# output edge for the step of the second, unless HINT, the output edge of
+# another column, gives it at once.
+proc ::undac::characterise::constraint_reference_run {context kind edge constrained_ramp clock_ramp {hint ""}} {
+    variable constraint_steps_per_edge
+    set far [expr {($constrained_ramp + $clock_ramp) / 2.0 + 1.0e-9}]
+    set ramps [list $constrained_ramp $clock_ramp]
+    lassign [constraint_build $context $kind $edge $far $constrained_ramp $clock_ramp] \
+        points loads stop measures output_edge
+    if {$output_edge in {0 1 band quiet}} {
+        return [list "" ""]
+    }
+    if {$hint eq ""} {
+        set values [run $context $points $loads $stop [max_step $ramps "" $constraint_steps_per_edge] $measures]
+        foreach name {delay slew} {
+            if {![dict exists $values $name]} {
+                error "undac: [dict get $context cell] $kind $edge reference run has no output edge"
+            }
+        }
+        set hint [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
+    }
+    set step [max_step $ramps $hint $constraint_steps_per_edge]
+    set values [run $context $points $loads $stop $step $measures]
+    foreach name {delay slew} {
+        if {![dict exists $values $name]} {
+            error "undac: [dict get $context cell] $kind $edge reference run has no output edge"
+        }
+    }
+    set edge_time [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
+    return [list [dict get $values delay] $edge_time]
+}
+
+# Predicate of one constraint point: a command prefix that takes a
+# separation in seconds and returns 1 where the run passes, with the
+# reference run and step of the point already taken.
+proc ::undac::characterise::constraint_predicate {context kind edge constrained_slew clock_slew} {
+    variable delay_share
+    set constrained_ramp [ramp $constrained_slew]
+    set clock_ramp [ramp $clock_slew]
+    lassign [constraint_reference $context $kind $edge $constrained_ramp $clock_ramp] \
+        reference step far edge_time
+    if {$reference eq ""} {
+        # removal, a latch's hold and the runs between asynchronous
+        # releases time no output edge of their own: the step of the
+        # matching recovery or setup point's output edge is used
+        if {[dict get $context roles kind] eq "gate"} {
+            set other {setup rise}
+        } else {
+            set other [expr {$kind eq "hold" ? [list setup $edge] : {recovery rise}}]
+        }
+        lassign [constraint_reference $context {*}$other $constrained_ramp $clock_ramp] - step
+    }
+    # Removal is judged by the peak of an output that must not move, and a
+    # late release can still flip the latch well after a clock delay, so
+    # removal runs keep the reference tail (a tail of 1.1 delays and an
+    # edge moved its table by 3 to 4 ps). A latch's hold and the runs
+    # between asynchronous releases keep it too, having no delay to scale
+    # a tail by.
+    set tail ""
+    if {$reference ne ""} {
+        set tail [expr {$delay_share * $reference + $edge_time}]
+    }
+    return [list ::undac::characterise::constraint_pass $context $kind $edge \
+                $constrained_ramp $clock_ramp $step $reference $tail]
+}
+
+# Constraint value in ns for one point. SEED (ns) comes from the
+# neighbouring points or the fresh table, and WIDTH (s) is the half-width
+# of its bracket; without a seed the point is found by a scan.
+proc ::undac::characterise::constraint_point {context kind edge constrained_slew clock_slew seed {width ""}} {
+    variable resolution
+    variable bracket_widest
+    set predicate [constraint_predicate $context $kind $edge $constrained_slew $clock_slew]
+    if {$seed eq ""} {
+        set constrained_ramp [ramp $constrained_slew]
+        set clock_ramp [ramp $clock_slew]
+        set start [expr {($constrained_ramp + $clock_ramp) / 2.0 + 0.3e-9}]
+        set span [expr {2.0 * $start + 1.0e-9}]
+        set value [scan_search $predicate $start 100e-12 [expr {int(ceil($span / 100e-12))}] $resolution]
+    } else {
+        if {$width eq ""} {
+            set width $bracket_widest
+        }
+        set value [seeded_search $predicate [expr {$seed * 1e-9}] $width $resolution]
+    }
+    return [expr {$value * 1e9}]
+}
+
+# ------------------------------------------------------------------
+# Units of work
+# ------------------------------------------------------------------
+
+# Larger of two tables point by point; either may be "".
+proc ::undac::characterise::table_max {first second} {
+    if {$first eq ""} {
+        return $second
+    }
+    return [lmap one $first two $second {
+        lmap a $one b $two {expr {max($a, $b)}}
+    }]
+}

@@ -1,0 +1,318 @@
+# ------------------------------------------------------------------
+# delay.tcl : delay, slew and internal energy of clocked and asynchronous arcs
+# ------------------------------------------------------------------
+namespace eval ::undac::characterise {}
+
+# ------------------------------------------------------------------
+# Clocked and asynchronous delay arcs
+# ------------------------------------------------------------------
+
+# Runs one delay point with the coarse step, then again with the step of
+# the expected output edge when that edge is faster than the input ramp.
+# BUILD is a command prefix that takes the step and the coarse values (or
+# "") and returns {points loads tstop measures info}. Returns {values info}.
+proc ::undac::characterise::stepped_point {context build ramp} {
+    variable ramp_per_slew
+    set step [max_step [list $ramp]]
+    lassign [{*}$build ""] points loads tstop measures info
+    set coarse [run $context $points $loads $tstop $step $measures]
+
+    set slews [lmap name [dict keys $coarse] {
+        if {![string match slew_* $name]} continue
+        dict get $coarse $name
+    }]
+    set edge [expr {[tcl::mathfunc::min {*}$slews] * $ramp_per_slew}]
+    if {$edge >= $ramp} {
+        return [list $coarse $info]
+    }
+    set step [max_step [list $ramp] $edge]
+    lassign [{*}$build $coarse] points loads tstop measures info
+    return [list [run $context $points $loads $tstop $step $measures] $info]
+}
+
+# CLK to OUTPUT: the first clock edge stores 1 and the second stores 0.
+proc ::undac::characterise::clocked_build {context output slew load previous} {
+    variable prep_ramp
+    lassign [run_pins $context] clock data clear
+    set ramp [ramp $slew]
+
+    # clear released 0.4 ns before the first clock edge, data moved 0.4 ns
+    # before the second, both well outside the setup and recovery windows
+    set first [expr {0.5e-9 + $ramp / 2.0}]
+    set fall [expr {$first + $ramp / 2.0 + [settle_guess $load] + $prep_ramp / 2.0}]
+    set second [expr {$fall + 0.5e-9 + $ramp / 2.0}]
+    set stop [expr {$second + $ramp / 2.0 + [settle_guess $load]}]
+    if {$previous ne ""} {
+        # last measured event plus one output edge
+        set edge [expr {[dict get $previous slew_second] * $::undac::characterise::ramp_per_slew}]
+        set stop [expr {max($second + [dict get $previous delay_second] + 2.0 * $edge,
+                            $second + $ramp / 2.0)}]
+    }
+
+    set starts [dict create $clear 0 $data 1 $clock 0]
+    set edges [dict create \
+        $clear [list [list 0.1e-9 $prep_ramp 1]] \
+        $data  [list [list [expr {$fall + 0.1e-9}] $prep_ramp 0]] \
+        $clock [list [list $first $ramp 1] [list $fall $prep_ramp 0] [list $second $ramp 1]]]
+    set points [physical_points $context $starts $edges]
+
+    set edge_first [output_edge $context $output rise]
+    set edge_second [output_edge $context $output fall]
+    set begin_first [expr {$first - $ramp / 2.0}]
+    set begin_second [expr {$second - $ramp / 2.0}]
+    set end_first [expr {$fall - $prep_ramp / 2.0}]
+    set measures [list \
+        [list delay_first  [delay_spec $context $clock [clock_edge $context rise] $output $edge_first $begin_first]] \
+        [list slew_first   [slew_spec $context $output $edge_first $begin_first]] \
+        [list delay_second [delay_spec $context $clock [clock_edge $context rise] $output $edge_second $begin_second]] \
+        [list slew_second  [slew_spec $context $output $edge_second $begin_second]] \
+        [list charge_first  [charge_spec $context $begin_first $end_first]] \
+        [list charge_second [charge_spec $context $begin_second $stop]] \
+        [list current_static [format "find i(v%s) at=%.6g" \
+            [string tolower [dict get $context description power]] $end_first]]]
+    return [list $points [dict create $output $load] $stop $measures \
+                [list $edge_first $edge_second [expr {$end_first - $begin_first}] \
+                     [expr {$stop - $begin_second}]]]
+}
+
+# Converts a run of clocked_build or async_build into the rise and fall
+# delay, slew and internal energy of the output (ns, pJ).
+proc ::undac::characterise::edge_results {context values load edges durations} {
+    set vdd [dict get $context vdd]
+    set static [dict get $values current_static]
+    set results [dict create]
+    foreach which {first second} edge $edges duration $durations {
+        if {$edge eq ""} {
+            continue
+        }
+        set delay [expr {[dict get $values delay_$which] * 1e9}]
+        set slew [expr {[dict get $values slew_$which] * 1e9}]
+        set energy [expr {-$vdd * ([dict get $values charge_$which] - $static * $duration)}]
+        if {$edge eq "rise"} {
+            # the load's own charge is switching power, not internal
+            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+            dict set results cell_rise $delay
+            dict set results rise_transition $slew
+            dict set results rise_power [expr {$energy * 1e12}]
+        } else {
+            dict set results cell_fall $delay
+            dict set results fall_transition $slew
+            dict set results fall_power [expr {$energy * 1e12}]
+        }
+    }
+    return $results
+}
+
+proc ::undac::characterise::clocked_point {context output slew load} {
+    set build [list ::undac::characterise::clocked_build $context $output $slew $load]
+    lassign [stepped_point $context $build [ramp $slew]] values info
+    lassign $info first second duration_first duration_second
+    return [edge_results $context $values $load [list $first $second] \
+                [list $duration_first $duration_second]]
+}
+
+# One point of a delay arc: clocked (the clock's or enable's edge),
+# asynchronous, or combinational through an open latch.
+proc ::undac::characterise::delay_point {context arc slew load} {
+    set pin [dict get $arc pin]
+    switch -- [dict get $arc type] {
+        clear - preset {
+            return [async_point $context $pin $slew $load [dict get $arc type]]
+        }
+        combinational {
+            if {[dict get $context roles kind] eq "gate"} {
+                return [gate_delay_point $context $pin $slew $load]
+            }
+            return [transparent_point $context $pin $slew $load]
+        }
+        rising_edge - falling_edge {
+            return [clocked_point $context $pin $slew $load]
+        }
+    }
+    error "undac: no delay run for timing type [dict get $arc type]"
+}
+
+# Asynchronous input to OUTPUT: the state the pin does not force is
+# stored with fast edges, then the pin is asserted with the table ramp
+# while the clock is held at SIDE.
+proc ::undac::characterise::async_build {context output side slew load previous} {
+    variable prep_ramp
+    lassign [run_pins $context] clock data clear
+    set ramp [ramp $slew]
+    if {$side eq "release"} {
+        return [release_build $context $output $slew $load $previous]
+    }
+
+    set capture 0.5e-9
+    set assert [expr {$capture + [settle_guess $load] + 0.5e-9 + $ramp / 2.0}]
+    set stop [expr {$assert + $ramp / 2.0 + [settle_guess $load]}]
+    if {$previous ne ""} {
+        set edge [expr {[dict get $previous slew_first] * $::undac::characterise::ramp_per_slew}]
+        set stop [expr {max($assert + [dict get $previous delay_first] + 2.0 * $edge,
+                            $assert + $ramp / 2.0)}]
+    }
+    set clock_edges [list [list $capture $prep_ramp 1]]
+    if {!$side} {
+        lappend clock_edges [list [expr {$assert - $ramp / 2.0 - 0.4e-9}] $prep_ramp 0]
+    }
+    set starts [dict create $clear 0 $data 1 $clock 0]
+    set edges [dict create \
+        $clear [list [list 0.1e-9 $prep_ramp 1] [list $assert $ramp 0]] \
+        $data  {} \
+        $clock $clock_edges]
+    set points [physical_points $context $starts $edges]
+
+    set edge [output_edge $context $output fall]
+    set begin [expr {$assert - $ramp / 2.0}]
+    set power [string tolower [dict get $context description power]]
+    set measures [list \
+        [list delay_first  [delay_spec $context $clear fall $output $edge $begin]] \
+        [list slew_first   [slew_spec $context $output $edge $begin]] \
+        [list charge_first [charge_spec $context $begin $stop]] \
+        [list current_static [format "find i(v%s) at=%.6g" $power [expr {$begin - 1e-12}]]]]
+    return [list $points [dict create $output $load] $stop $measures \
+                [list $edge "" [expr {$stop - $begin}] 0]]
+}
+
+# Whether an asynchronous arc of OUTPUT with timing type TYPE is timed on
+# the pin's release: its output edge is not the one that asserting the
+# pin gives (Liberty names an arc by the edge it makes: clear falls,
+# preset rises).
+proc ::undac::characterise::release_arc {context output type} {
+    set asserted [output_edge $context $output fall]
+    set named [dict get {clear fall preset rise} $type]
+    return [expr {$asserted ne $named}]
+}
+
+# The slower of the two clock levels is kept, because the arc has no when
+# condition and must hold for either. The coarse runs pick the side, and
+# both sides get the fine step when their coarse delays lie within 2%. A
+# release arc has the one side of an open latch.
+proc ::undac::characterise::async_point {context output slew load {type ""}} {
+    variable ramp_per_slew
+    set ramp [ramp $slew]
+    set coarse_step [max_step [list $ramp]]
+    set coarse [dict create]
+    set all {0 1}
+    if {$type ne "" && [release_arc $context $output $type]} {
+        set all {release}
+    }
+    foreach side $all {
+        lassign [async_build $context $output $side $slew $load ""] points loads stop measures
+        dict set coarse $side [run $context $points $loads $stop $coarse_step $measures]
+    }
+    set delays [lmap side $all {dict get $coarse $side delay_first}]
+    if {[llength $all] == 1} {
+        set sides $all
+    } else {
+        set sides [expr {[lindex $delays 1] > [lindex $delays 0] ? 1 : 0}]
+        if {abs([lindex $delays 1] - [lindex $delays 0]) <= 0.02 * [tcl::mathfunc::max {*}$delays]} {
+            set sides {0 1}
+        }
+    }
+
+    set kept ""
+    foreach side $sides {
+        set values [dict get $coarse $side]
+        set edge [expr {[dict get $values slew_first] * $ramp_per_slew}]
+        lassign [async_build $context $output $side $slew $load ""] - - - - info
+        if {$edge < $ramp} {
+            set step [max_step [list $ramp] $edge]
+            lassign [async_build $context $output $side $slew $load $values] points loads stop measures info
+            set values [run $context $points $loads $stop $step $measures]
+        }
+        lassign $info direction - duration
+        set results [edge_results $context $values $load [list $direction ""] [list $duration 0]]
+        set key [expr {$direction eq "rise" ? "cell_rise" : "cell_fall"}]
+        if {$kept eq "" || [dict get $results $key] > [dict get $kept $key]} {
+            set kept $results
+        }
+    }
+    return $kept
+}
+
+# ------------------------------------------------------------------
+# Side states of delay arcs
+# ------------------------------------------------------------------
+
+# Legal side states of a delay arc as {data side} pairs: every data input
+# that the run can move, with every level of the other data inputs at
+# which the next state follows it and the arc's when condition holds
+# whatever the moved pin does. Asynchronous pins other than the run's are
+# held inactive, and the clock level of an asynchronous arc is searched
+# by the arc's own runs.
+proc ::undac::characterise::side_candidates {description arc} {
+    set element [element $description]
+    set clock [dict get $element clock]
+    set next [dict get $element next]
+    set asyncs [asynchronous $description]
+    set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
+    set reset [expr {[dict exists $asyncs [dict get $arc related]] ? [dict get $arc related] : [lindex [dict keys $asyncs] 0]}]
+    set inactive [dict create]
+    dict for {pin forced} $asyncs {
+        if {$pin ne $reset} {
+            dict set inactive $pin 1
+        }
+    }
+    set free [lmap pin [dict get $description inputs] {
+        if {$pin eq $clock || [dict exists $asyncs $pin]} continue
+        set pin
+    }]
+    set candidates {}
+    foreach data $free {
+        set others [lsearch -all -inline -not -exact $free $data]
+        for {set code 0} {$code < (1 << [llength $others])} {incr code} {
+            set side $inactive
+            foreach pin $others bit [lsearch -all $others *] {
+                dict set side $pin [expr {($code >> $bit) & 1}]
+            }
+            set values {}
+            set allowed 1
+            foreach level {0 1} {
+                set levels [dict merge $side [dict create $data $level $reset 1 $clock 0]]
+                lappend values [::undac::duty::evaluate $next $levels]
+                if {$when ne "" && ![::undac::duty::evaluate $when $levels]} {
+                    set allowed 0
+                }
+            }
+            if {$allowed && [lindex $values 0] != [lindex $values 1]} {
+                lappend candidates [list $data $side]
+            }
+        }
+    }
+    return $candidates
+}
+
+# The slowest of ROWS, {candidate delay} pairs: the first of the largest
+# delay. An empty list is an error.
+proc ::undac::characterise::slowest_side {rows} {
+    if {[llength $rows] == 0} {
+        error "undac: no side state to choose from"
+    }
+    set kept [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {[lindex $row 1] > [lindex $kept 1]} {
+            set kept $row
+        }
+    }
+    return $kept
+}
+
+# Delays (ns) of every legal side state of a delay arc at one grid point,
+# as {candidate tables} pairs, tables holding cell_rise and or cell_fall.
+proc ::undac::characterise::side_delays {context arc slew load} {
+    set rows {}
+    foreach candidate [side_candidates [dict get $context description] $arc] {
+        lassign $candidate data side
+        set entry [dict replace $arc data $data side $side]
+        set point [delay_point [with_roles $context $entry] $arc $slew $load]
+        set delays [dict create]
+        foreach name {cell_rise cell_fall} {
+            if {[dict exists $point $name]} {
+                dict set delays $name [dict get $point $name]
+            }
+        }
+        lappend rows [list $candidate $delays]
+    }
+    return $rows
+}
