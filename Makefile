@@ -51,7 +51,7 @@ ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),deps)),)
     endif
 endif
 
-.PHONY: deps test sample liberty map offgrid signoff report check clean
+.PHONY: deps test sample liberty map offgrid signoff report stale check clean
 
 # ------------------------------------------------------------------
 # Packages and tools
@@ -103,6 +103,12 @@ report:
 
 signoff:
 	signoff run signoff/undac.toml
+
+# every committed library against the checkout's measurement code: a
+# corner whose sources digest differs must stand in signoff/pending as
+# stale:CORNER
+stale:
+	$(TCLSH) scripts/stale.tcl -folder liberty -pending signoff/pending
 
 # ------------------------------------------------------------------
 # Drain-current study of the shift source
@@ -182,7 +188,7 @@ check: deps
 	wait $$tests; status=$$?; \
 	cat $(BUILD)/unit_tests.txt; \
 	test $$status -eq 0 -a $$sample -eq 0
-	$(MAKE) map offgrid signoff library-check
+	$(MAKE) map offgrid signoff library-check stale
 	$(MAKE) report REPORT_RUN="make check"
 
 clean:

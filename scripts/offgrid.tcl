@@ -146,7 +146,7 @@ if {$option(assemble)} {
             set folder [file join $folder part_$part]
         }
         set context [::undac::characterise::open_context $cell $corner $condition $netlist $folder]
-        # each arc's rows are kept under the session's inputs, so that an
+        # each arc's rows are kept under the inputs of its unit, so that an
         # interrupted or repeated check searches only the arcs not yet done
         set inputs [::undac::characterise::session_inputs $context $netlist ""]
         set search [::undac::characterise::off_grid_check $context $results \

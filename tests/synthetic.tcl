@@ -50,7 +50,9 @@ namespace eval ::synthetic {
         return [dict create delay $delay constraint $constraint passive $passive \
                     capacitance $capacitance leakage {!CLK&!D&!RESET_B&!Q&Q_N 450 CLK&D&RESET_B&Q&!Q_N 600} \
                     runs 1 seconds 1 meta [dict create cell $cell corner $corner condition $condition \
-                                               spec $spec grid [::undac::characterise::grid]]]
+                                               spec $spec grid [::undac::characterise::grid] \
+                                               sources [::undac::characterise::measurement_sources \
+                                                            [::undac::cell::get $cell]]]]
     }
 
     # Made-up results of any described cell with its arcs, from its
@@ -90,7 +92,9 @@ namespace eval ::synthetic {
         return [dict create sequential $sequential delay $delay constraint $constraint passive $passive \
                     capacitance $capacitance leakage [list [join [dict get $description inputs] &] 400] \
                     runs 1 seconds 1 meta [dict create cell $cell corner $corner condition $condition \
-                                               spec $spec grid [::undac::characterise::grid]]]
+                                               spec $spec grid [::undac::characterise::grid] \
+                                               sources [::undac::characterise::measurement_sources \
+                                                            [::undac::cell::get $cell]]]]
     }
 
     # The kit netlist without shift sources at the flow's path for ROOT,

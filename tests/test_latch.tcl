@@ -32,7 +32,7 @@ namespace eval ::test_latch {
     } -error {*sessions run an ff or latch group, not 'statetable'*}
     test element_enable_expression {
         ::undac::characterise::element [dict create name nokit_latch \
-            sequential {group latch enable GATE*SCE data_in D}]
+            inputs {D GATE SCE} sequential {group latch enable GATE*SCE data_in D}]
     } -error {*enable 'GATE\*SCE' is not a pin or an inverted pin*}
     test units_latch {
         lmap unit [::undac::characterise::units $low] {dict get $unit name}

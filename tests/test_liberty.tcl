@@ -372,12 +372,23 @@ namespace eval ::test_liberty {
         write_bound $corner fresh
     } -error "undac: results file $fresh_results has a garbled meta"
 
-    foreach field {cell corner condition grid netlist_digest spec} {
+    foreach field {cell corner condition grid netlist_digest spec sources} {
         file copy -force $saved $fresh_results
         test missing_meta_$field {
             rebind fresh $field
             write_bound $corner fresh
         } -error "undac: results file $fresh_results has no '$field' in its meta"
+    }
+    # sources that are no list of package files and digests
+    foreach {case_name sources message} [list \
+        sources_odd      "\{delay.tcl"                    "garbled sources '\{delay.tcl'" \
+        sources_no_file  "delay [string repeat a 64]"     "garbled sources: 'delay [string repeat a 64]' is no package file and digest" \
+        sources_short    "delay.tcl [string repeat a 63]" "garbled sources: 'delay.tcl [string repeat a 63]' is no package file and digest"] {
+        file copy -force $saved $fresh_results
+        test meta_$case_name {
+            rebind fresh sources $sources
+            write_bound $corner fresh
+        } -error "undac: results file $fresh_results has $message"
     }
     file copy -force $saved $fresh_results
 
@@ -659,10 +670,16 @@ namespace eval ::test_liberty {
 
     # The header comment of a written file: the lines from the third up to
     # the library group.
+    # The ruled block of a header, below the one-line comments (run,
+    # inputs and, where there is one, sources).
     proc header_of {path} {
         set lines [split [read_text $path] \n]
         set end [lsearch -regexp $lines {^library \(}]
-        join [lrange $lines 2 [expr {$end - 1}]] \n
+        set start 0
+        while {[regexp {^/\* .* \*/$} [lindex $lines $start]]} {
+            incr start
+        }
+        join [lrange $lines $start [expr {$end - 1}]] \n
     }
 
     # One label and value line of the header block.
@@ -682,6 +699,14 @@ namespace eval ::test_liberty {
     set fresh_header [header_of $about_fresh]
     set aged_header [header_of $about_aged]
 
+    # the third line: one digest over the package files that the cell's
+    # units read, as the checkout gives it, and their names
+    test about_sources_line {
+        set line [lindex [split [read_text $about_aged] \n] 2]
+        set files [::undac::characterise::measurement_files [::undac::cell::get $cell]]
+        list [expr {[::undac::liberty::stored_sources $about_aged] eq [::undac::liberty::checkout_sources [list $cell]]}] \
+            [string match "* : measurement code [join [lmap name $files {set name undac/$name}] {, }] \*/" $line]
+    } {1 1}
     test about_inputs_line_kept {
         set lines [split [read_text $about_aged] \n]
         list [regexp {^/\* inputs [0-9a-f]{64} : netlists, cell descriptions, deck template, kit model files \*/$} \

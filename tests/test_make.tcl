@@ -316,7 +316,8 @@ test script_offgrid_other_grid {
     set grid [dict replace [::undac::characterise::grid] constraints {0.0186 0.1 0.2 0.3 0.51636 1.263 2.5074}]
     ::undac::characterise::write_dict $results "results" [dict create \
         meta [dict create cell sg13g2_dfrbp_1 corner typ_1p20V_25C condition fresh spec {label fresh} \
-                  netlist $netlist netlist_digest [::undac::digest::single $netlist] grid $grid] \
+                  netlist $netlist netlist_digest [::undac::digest::single $netlist] grid $grid \
+                  sources [::undac::characterise::measurement_sources [::undac::cell::get sg13g2_dfrbp_1]]] \
         delay {} constraint {} capacitance {} passive {} leakage {}]
     script {} offgrid "off-grid check FAILED: results file $results was made for grid constraints\
                        '0.0186 0.1 0.2 0.3 0.51636 1.263 2.5074', not '*'" -root $root
@@ -335,7 +336,8 @@ test script_offgrid_withheld_skipped {
     ::undac::characterise::write_dict $results "results" [dict create \
         meta [dict create cell sg13g2_dfrbp_1 corner typ_1p20V_25C condition fresh spec {label fresh} \
                   netlist $netlist netlist_digest [::undac::digest::single $netlist] \
-                  grid [::undac::characterise::grid]] \
+                  grid [::undac::characterise::grid] \
+                  sources [::undac::characterise::measurement_sources [::undac::cell::get sg13g2_dfrbp_1]]] \
         delay {} constraint {} capacitance {} passive {} leakage {}]
     script {} offgrid "off-grid check FAILED: results file $results holds none of the arcs that sg13g2_dfrbp_1\
                        withholds, because its sessions left them out (characterize_cells -withheld skip, as make\

@@ -50,7 +50,7 @@ test units_in_order {
 
 test session_inputs_named {
     lsort [dict keys $session]
-} {corner description grid kit method netlist ngspice sources spec templates}
+} {code corner description grid kit method netlist ngspice spec templates}
 
 # the withheld list names what the Liberty writer leaves out, so a change
 # to it reruns no unit; a change to another entry does
@@ -191,9 +191,62 @@ test netlist_change_reruns_all {
 } {{run {netlist changed}}}
 
 test two_inputs_named {
-    set changed [dict replace $session grid [string repeat 1 64] sources [string repeat 2 64]]
+    set changed [dict replace $session grid [string repeat 1 64] \
+                     code [dict replace [dict get $session code] delay.tcl [string repeat 2 64]]]
     lindex [actions $context $changed] 0 2
-} {sources, grid changed}
+} {grid, sources changed}
+
+# A copy of the package files with one file changed: a comment line
+# appended to it.
+proc changed_code {name} {
+    variable folder
+    set copy [file join $folder code_$name]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $::undac::root undac] [file join $copy undac]
+    set handle [open [file join $copy undac $name] a]
+    puts $handle "# a line appended by test_resume"
+    close $handle
+    return [::undac::characterise::source_digests $copy]
+}
+
+# a change to the Liberty writer, a report or a command reruns no unit
+foreach name {liberty.tcl report.tcl sta.tcl flow.tcl offgrid.tcl} {
+    test code_${name}_reruns_none {
+        lsort -unique [lmap row [actions $context [dict replace $session code [changed_code $name]]] {
+            lindex $row 1
+        }]
+    } reuse
+}
+# a change to the search of constraints and pulse widths reruns both and
+# no delay unit; a change to the runs of one kind reruns that kind
+foreach {name reruns} {
+    search.tcl     {{D CLK setup_rising} {RESET_B RESET_B min_pulse_width}}
+    constraint.tcl {{D CLK setup_rising}}
+    pulse.tcl      {{RESET_B RESET_B min_pulse_width}}
+    delay.tcl      {{Q CLK rising_edge}}
+    passive.tcl    passive
+    leakage.tcl    leakage
+    latch.tcl      {}
+    gate.tcl       {}
+    nonseq.tcl     {}
+} {
+    test code_${name}_reruns_kind {
+        lmap row [actions $context [dict replace $session code [changed_code $name]]] {
+            lassign $row unit action reason
+            if {$action eq "reuse"} continue
+            list $unit $reason
+        }
+    } [lmap unit $reruns {list $unit {sources changed}}]
+}
+# shared run code and the session rerun every unit
+foreach name {characterise.tcl session.tcl spice.tcl netlist.tcl model.tcl duty.tcl} {
+    test code_${name}_reruns_all {
+        lsort -unique [lmap row [actions $context [dict replace $session code [changed_code $name]]] {
+            lrange $row 1 2
+        }]
+    } {{run {sources changed}}}
+}
 
 test partial_file_ignored {
     set handle [open [file join $store passive.tcl.partial] w]

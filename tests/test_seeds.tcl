@@ -15,10 +15,12 @@ namespace eval ::test_seeds {
     }
 
     # a made-up session, unit and store
-    variable session {netlist n1 kit k1 ngspice v1 description d1 templates t1 sources s1
+    variable session {netlist n1 kit k1 ngspice v1 description d1 templates t1
+                      code {constraint.tcl c1 search.tcl s1 liberty.tcl l1}
                       corner c1 spec p1 grid g1 method m1}
     variable unit [dict create name {D CLK setup_rising} kind constraint \
-                       arc {pin D related CLK type setup_rising sense {} side {RESET_B 1}}]
+                       arc {pin D related CLK type setup_rising sense {} side {RESET_B 1}} \
+                       files {constraint.tcl search.tcl}]
     variable pieces {constraint {D CLK setup_rising} {rise_constraint {{0.1 0.20} {0.3 0.40}}}}
     variable store [file join $folder fresh units]
     variable context [dict create seed_store $store seed_end [file join $folder fresh session.end] \

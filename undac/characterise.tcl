@@ -1,5 +1,11 @@
 # ------------------------------------------------------------------
-# characterise.tcl : runs of a session: grid, deck, transient, measures, step rule, stimulus and pin roles
+# characterise.tcl : what the runs of every kind share: grid, deck,
+# transient, measures, step rule, stimulus and the roles of the pins.
+# Each kind of run has its own file: delay.tcl, constraint.tcl, pulse.tcl,
+# passive.tcl, leakage.tcl, with latch.tcl, gate.tcl and nonseq.tcl for
+# the runs of one kind of cell, search.tcl for the searches, session.tcl
+# for the units and their store, offgrid.tcl for the check between grid
+# points.
 # ------------------------------------------------------------------
 namespace eval ::undac::characterise {
 
@@ -57,7 +63,7 @@ namespace eval ::undac::characterise {
 }
 
 # ------------------------------------------------------------------
-# characterise.tcl : delay, constraint and power sweeps
+# Grid
 # ------------------------------------------------------------------
 
 # Grid of the tables, as stored with the results.
@@ -237,6 +243,28 @@ proc ::undac::characterise::find_spec {pin time} {
     return [format "find v(%s) at=%.6g" $pin $time]
 }
 
+# Measures of a delay run of OUTPUT. Each of EDGES is {which from
+# from_edge to_edge begin end}: the delay from the FROM_EDGE of pin FROM
+# to the TO_EDGE of OUTPUT and that edge's slew, both after BEGIN, and the
+# supply charge from BEGIN to END, as delay_WHICH, slew_WHICH and
+# charge_WHICH. The supply current at time STATIC, where the cell rests,
+# is current_static.
+proc ::undac::characterise::delay_measures {context output edges static} {
+    set measures {}
+    foreach edge $edges {
+        lassign $edge which from from_edge to_edge begin
+        lappend measures [list delay_$which [delay_spec $context $from $from_edge $output $to_edge $begin]] \
+            [list slew_$which [slew_spec $context $output $to_edge $begin]]
+    }
+    foreach edge $edges {
+        lassign $edge which - - - begin end
+        lappend measures [list charge_$which [charge_spec $context $begin $end]]
+    }
+    set power [string tolower [dict get $context description power]]
+    lappend measures [list current_static [format "find i(v%s) at=%.6g" $power $static]]
+    return $measures
+}
+
 # ------------------------------------------------------------------
 # Step rule
 # ------------------------------------------------------------------
@@ -380,32 +408,28 @@ proc ::undac::characterise::element {description} {
     # while CLK is low, holds 1
     if {[dict get $sequential group] eq "statetable" && [dict exists $description storage]} {
         set storage [dict get $description storage]
-        if {![regexp {^!(\w+)$} [dict get $storage enable] -> pin]} {
+        lassign [::undac::duty::pin_level $name enable [dict get $storage enable] \
+                     [dict get $description inputs]] pin open
+        if {$open} {
             error "undac: $name: the latch of a clock gate must be open while its clock is low"
         }
         return [dict create kind gate clock $pin active 1 next [dict get $storage data_in]]
     }
     switch -- [dict get $sequential group] {
         ff {
-            set control [dict get $sequential clocked_on]
+            set key clocked_on
             set next [dict get $sequential next_state]
         }
         latch {
-            set control [dict get $sequential enable]
+            set key enable
             set next [dict get $sequential data_in]
         }
         default {
             error "undac: $name: sessions run an ff or latch group, not '[dict get $sequential group]'"
         }
     }
-    if {[regexp {^!(\w+)$} $control -> pin]} {
-        set active 0
-    } elseif {[regexp {^\w+$} $control]} {
-        set pin $control
-        set active 1
-    } else {
-        error "undac: $name: clock or enable '$control' is not a pin or an inverted pin"
-    }
+    set control [dict get $sequential $key]
+    lassign [::undac::duty::pin_level $name $key $control [dict get $description inputs]] pin active
     if {[dict get $sequential group] eq "ff" && !$active} {
         error "undac: $name: clocked_on '$control' is not a rising clock"
     }
@@ -423,7 +447,9 @@ proc ::undac::characterise::asynchronous {description} {
             continue
         }
         set text [dict get $sequential $key]
-        if {![regexp {^!(\w+)$} $text -> pin]} {
+        lassign [::undac::duty::pin_level [dict get $description name] $key $text \
+                     [dict get $description inputs]] pin active
+        if {$active} {
             error "undac: $key '$text' of [dict get $description name] is not an active-low pin"
         }
         dict set found $pin $forced
@@ -610,9 +636,10 @@ proc ::undac::characterise::follows_state {context output} {
 }
 
 # ------------------------------------------------------------------
-# Whole session
+# Tables
 # ------------------------------------------------------------------
 
+# A table of ROWS by COLUMNS points, none found yet.
 proc ::undac::characterise::empty_table {rows columns} {
     return [lrepeat $rows [lrepeat $columns ""]]
 }

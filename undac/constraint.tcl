@@ -300,7 +300,7 @@ proc ::undac::characterise::constraint_point {context kind edge constrained_slew
 }
 
 # ------------------------------------------------------------------
-# Units of work
+# Tables
 # ------------------------------------------------------------------
 
 # Larger of two tables point by point; either may be "".
@@ -311,4 +311,62 @@ proc ::undac::characterise::table_max {first second} {
     return [lmap one $first two $second {
         lmap a $one b $two {expr {max($a, $b)}}
     }]
+}
+
+# ------------------------------------------------------------------
+# Unit
+# ------------------------------------------------------------------
+
+# Tables of a setup, hold, recovery, removal or non-sequential arc, each
+# point searched from the seed of its neighbours or of the fresh table.
+proc ::undac::characterise::constraint_unit {context unit} {
+    variable constraints
+    variable related_slews
+    variable constraint_kinds
+    # Each side state of the arc gets its own tables, seeds and
+    # errors, and the table kept is the larger value point by
+    # point. With more than one side, the tables of each are kept
+    # beside it, so that the aged session seeds each side from its
+    # own fresh tables.
+    set arc [dict get $unit arc]
+    lassign [dict get $constraint_kinds [dict get $arc type]] kind edges
+    set key [arc_key $arc]
+    set fresh [fresh_tables $context $unit $key]
+    set fresh_sides [fresh_tables $context $unit $key sides]
+    set sides [arc_sides $arc]
+    set tables [dict create]
+    set per_side [dict create]
+    foreach side $sides index [lsearch -all $sides *] {
+        set run_context [with_roles $context $arc $side]
+        foreach edge $edges {
+            set name ${edge}_constraint
+            set table [empty_table [llength $constraints] [llength $related_slews]]
+            if {[dict exists $fresh_sides $index $name]} {
+                set base [dict get $fresh_sides $index $name]
+            } elseif {[dict exists $fresh $name]} {
+                set base [dict get $fresh $name]
+            } else {
+                set base ""
+            }
+            set errors [dict create]
+            foreach constrained $constraints row [lsearch -all $constraints *] {
+                foreach related_slew $related_slews column [lsearch -all $related_slews *] {
+                    lassign [point_seed $table $row $column $base $errors $constraints $related_slews] \
+                        seed width class
+                    set value [constraint_point $run_context $kind $edge $constrained $related_slew \
+                                   $seed $width]
+                    if {$seed ne ""} {
+                        dict lappend errors $class [expr {$value - $seed}]
+                    }
+                    lset table $row $column $value
+                }
+            }
+            dict set per_side $index $name $table
+            dict set tables $name [table_max [expr {[dict exists $tables $name] ? [dict get $tables $name] : ""}] $table]
+        }
+    }
+    if {[llength $sides] > 1} {
+        return [list constraint $key $tables sides $key $per_side]
+    }
+    return [list constraint $key $tables]
 }

@@ -61,15 +61,10 @@ proc ::undac::characterise::clocked_build {context output slew load previous} {
     set begin_first [expr {$first - $ramp / 2.0}]
     set begin_second [expr {$second - $ramp / 2.0}]
     set end_first [expr {$fall - $prep_ramp / 2.0}]
-    set measures [list \
-        [list delay_first  [delay_spec $context $clock [clock_edge $context rise] $output $edge_first $begin_first]] \
-        [list slew_first   [slew_spec $context $output $edge_first $begin_first]] \
-        [list delay_second [delay_spec $context $clock [clock_edge $context rise] $output $edge_second $begin_second]] \
-        [list slew_second  [slew_spec $context $output $edge_second $begin_second]] \
-        [list charge_first  [charge_spec $context $begin_first $end_first]] \
-        [list charge_second [charge_spec $context $begin_second $stop]] \
-        [list current_static [format "find i(v%s) at=%.6g" \
-            [string tolower [dict get $context description power]] $end_first]]]
+    set acting [clock_edge $context rise]
+    set measures [delay_measures $context $output [list \
+        [list first  $clock $acting $edge_first  $begin_first  $end_first] \
+        [list second $clock $acting $edge_second $begin_second $stop]] $end_first]
     return [list $points [dict create $output $load] $stop $measures \
                 [list $edge_first $edge_second [expr {$end_first - $begin_first}] \
                      [expr {$stop - $begin_second}]]]
@@ -164,12 +159,8 @@ proc ::undac::characterise::async_build {context output side slew load previous}
 
     set edge [output_edge $context $output fall]
     set begin [expr {$assert - $ramp / 2.0}]
-    set power [string tolower [dict get $context description power]]
-    set measures [list \
-        [list delay_first  [delay_spec $context $clear fall $output $edge $begin]] \
-        [list slew_first   [slew_spec $context $output $edge $begin]] \
-        [list charge_first [charge_spec $context $begin $stop]] \
-        [list current_static [format "find i(v%s) at=%.6g" $power [expr {$begin - 1e-12}]]]]
+    set measures [delay_measures $context $output [list [list first $clear fall $edge $begin $stop]] \
+                      [expr {$begin - 1e-12}]]
     return [list $points [dict create $output $load] $stop $measures \
                 [list $edge "" [expr {$stop - $begin}] 0]]
 }
@@ -315,4 +306,31 @@ proc ::undac::characterise::side_delays {context arc slew load} {
         lappend rows [list $candidate $delays]
     }
     return $rows
+}
+
+# ------------------------------------------------------------------
+# Unit
+# ------------------------------------------------------------------
+
+# Tables of a delay arc (a description entry): delay, slew and internal
+# energy at every slew and load of the grid.
+proc ::undac::characterise::delay_unit {context arc} {
+    variable slews
+    variable loads
+    set context [with_roles $context $arc]
+    set tables [dict create]
+    foreach slew $slews row [lsearch -all $slews *] {
+        foreach load $loads column [lsearch -all $loads *] {
+            set point [delay_point $context $arc $slew $load]
+            dict for {name value} $point {
+                if {![dict exists $tables $name]} {
+                    dict set tables $name [empty_table [llength $slews] [llength $loads]]
+                }
+                set table [dict get $tables $name]
+                lset table $row $column $value
+                dict set tables $name $table
+            }
+        }
+    }
+    return [list delay [arc_key $arc] $tables]
 }

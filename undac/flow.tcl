@@ -689,6 +689,8 @@ proc ::undac::flow::characterize {cells corners labels root jobs {withheld run}}
     foreach label $ordered {
         foreach cell $cells {
             set parts [parts $cell $withheld]
+            # the package files that the cell's units read, with every arc
+            set sources [::undac::characterise::measurement_sources [::undac::cell::get $cell]]
             foreach corner $corners {
                 set fresh_folder [file normalize [file join $root run [view $corner fresh] $cell]]
                 lassign [write_netlist $cell $corner $label $root] netlist shifts spec
@@ -702,7 +704,8 @@ proc ::undac::flow::characterize {cells corners labels root jobs {withheld run}}
                              meta [dict create cell $cell corner $corner condition $label \
                                        spec $spec shifts $shifts netlist [file normalize $netlist] \
                                        netlist_digest [::undac::digest::single $netlist] \
-                                       grid [::undac::characterise::grid]]]
+                                       grid [::undac::characterise::grid] \
+                                       sources $sources]]
                 dict set job withheld $withheld
                 if {$label ne "fresh"} {
                     dict set job seed_store [file join $fresh_folder units]

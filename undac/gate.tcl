@@ -117,15 +117,9 @@ proc ::undac::characterise::gate_delay_build {context output slew load previous}
                     [dict create $clock [list [list $first $ramp 1] [list $second $ramp 0]]]]
     set begin_first [expr {$first - $ramp / 2.0}]
     set begin_second [expr {$second - $ramp / 2.0}]
-    set power [string tolower [dict get $context description power]]
-    set measures [list \
-        [list delay_first  [delay_spec $context $clock rise $output rise $begin_first]] \
-        [list slew_first   [slew_spec $context $output rise $begin_first]] \
-        [list delay_second [delay_spec $context $clock fall $output fall $begin_second]] \
-        [list slew_second  [slew_spec $context $output fall $begin_second]] \
-        [list charge_first  [charge_spec $context $begin_first $begin_second]] \
-        [list charge_second [charge_spec $context $begin_second $stop]] \
-        [list current_static [format "find i(v%s) at=%.6g" $power [expr {$begin_first - 1e-12}]]]]
+    set measures [delay_measures $context $output [list \
+        [list first  $clock rise rise $begin_first  $begin_second] \
+        [list second $clock fall fall $begin_second $stop]] [expr {$begin_first - 1e-12}]]
     return [list $points [dict create $output $load] $stop $measures \
                 [list rise fall [expr {$begin_second - $begin_first}] [expr {$stop - $begin_second}]]]
 }
@@ -240,7 +234,6 @@ proc ::undac::characterise::gate_leakage_states {context} {
             lappend enables $pin
         }
     }
-    set power [string tolower [dict get $description power]]
     set vdd [dict get $context vdd]
     set output [lindex [dict get $description outputs] 0]
     set count [llength $enables]
@@ -268,17 +261,8 @@ proc ::undac::characterise::gate_leakage_states {context} {
                 if {$clock_level} {
                     dict set edges $clock [list [list 0.3e-9 $prep_ramp 1]]
                 }
-                set points [stimulus $context $starts $edges]
-                set measures [list \
-                    [list early [format "avg i(v%s) from=400e-9 to=450e-9" $power]] \
-                    [list late  [format "avg i(v%s) from=450e-9 to=500e-9" $power]]]
-                set values [run $context $points {} 500.01e-9 2e-9 $measures]
-                set early [dict get $values early]
-                set late [dict get $values late]
-                if {abs($late - $early) > 0.05 * abs($late) + 1e-12} {
-                    error "undac: [dict get $context cell] leakage has not settled\
-                           (CLK $clock_level, [join $levels { }], latch $held: $early A, then $late A)"
-                }
+                set late [settled_current $context [stimulus $context $starts $edges] \
+                              "CLK $clock_level, [join $levels { }], latch $held"]
                 set terms [list [expr {$clock_level ? $clock : "!$clock"}]]
                 foreach pin $enables {
                     lappend terms [expr {[dict get $levels $pin] ? $pin : "!$pin"}]

@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------
-# latch.tcl : runs of a latch: data through the open latch, release of its clear, constraints against its closing edge
+# latch.tcl : runs of a latch: data through the open latch, release of
+# its clear, constraints against its closing edge
 # ------------------------------------------------------------------
 namespace eval ::undac::characterise {}
 
 # ------------------------------------------------------------------
-# Clocked and asynchronous delay arcs
+# Data through the open latch and release of its clear
 # ------------------------------------------------------------------
 
 # Data to OUTPUT through a latch held open (or closed, with OPEN 0, where
@@ -37,15 +38,9 @@ proc ::undac::characterise::transparent_build {context output slew load open pre
     set flip [expr {[dict get $roles forced] ^ [dict get $roles invert]}]
     set data_first [expr {$flip ? "fall" : "rise"}]
     set data_second [expr {$flip ? "rise" : "fall"}]
-    set power [string tolower [dict get $context description power]]
-    set measures [list \
-        [list delay_first  [delay_spec $context $data $data_first $output $edge_first $begin_first]] \
-        [list slew_first   [slew_spec $context $output $edge_first $begin_first]] \
-        [list delay_second [delay_spec $context $data $data_second $output $edge_second $begin_second]] \
-        [list slew_second  [slew_spec $context $output $edge_second $begin_second]] \
-        [list charge_first  [charge_spec $context $begin_first $begin_second]] \
-        [list charge_second [charge_spec $context $begin_second $stop]] \
-        [list current_static [format "find i(v%s) at=%.6g" $power [expr {$begin_first - 1e-12}]]]]
+    set measures [delay_measures $context $output [list \
+        [list first  $data $data_first  $edge_first  $begin_first  $begin_second] \
+        [list second $data $data_second $edge_second $begin_second $stop]] [expr {$begin_first - 1e-12}]]
     return [list $points [dict create $output $load] $stop $measures \
                 [list $edge_first $edge_second [expr {$begin_second - $begin_first}] \
                      [expr {$stop - $begin_second}]]]
@@ -81,19 +76,14 @@ proc ::undac::characterise::release_build {context output slew load previous} {
 
     set edge [output_edge $context $output rise]
     set begin [expr {$release - $ramp / 2.0}]
-    set power [string tolower [dict get $context description power]]
-    set measures [list \
-        [list delay_first  [delay_spec $context $clear rise $output $edge $begin]] \
-        [list slew_first   [slew_spec $context $output $edge $begin]] \
-        [list charge_first [charge_spec $context $begin $stop]] \
-        [list current_static [format "find i(v%s) at=%.6g" [string tolower [dict get $context description power]] \
-                                  [expr {$begin - 1e-12}]]]]
+    set measures [delay_measures $context $output [list [list first $clear rise $edge $begin $stop]] \
+                      [expr {$begin - 1e-12}]]
     return [list $points [dict create $output $load] $stop $measures \
                 [list $edge "" [expr {$stop - $begin}] 0]]
 }
 
 # ------------------------------------------------------------------
-# Setup, hold, recovery and removal
+# Constraints against the closing edge
 # ------------------------------------------------------------------
 
 # One constraint run of a latch against the closing edge of its enable,

@@ -387,9 +387,18 @@ proc ::undac::liberty::check_binding {path root cell corner condition meta} {
     if {[catch {dict size $meta}]} {
         error "undac: results file $path has a garbled meta"
     }
-    foreach field {cell corner condition grid netlist_digest spec} {
+    foreach field {cell corner condition grid netlist_digest spec sources} {
         if {![dict exists $meta $field]} {
             error "undac: results file $path has no '$field' in its meta"
+        }
+    }
+    set sources [dict get $meta sources]
+    if {[catch {dict size $sources} count] || $count == 0} {
+        error "undac: results file $path has garbled sources '$sources'"
+    }
+    dict for {name hex} $sources {
+        if {![regexp {^\w+\.tcl$} $name] || ![regexp {^[0-9a-f]{64}$} $hex]} {
+            error "undac: results file $path has garbled sources: '$name $hex' is no package file and digest"
         }
     }
     foreach field {cell corner condition} expected [list $cell $corner $condition] {
@@ -500,12 +509,14 @@ proc ::undac::liberty::text {corner condition cells root run} {
 
     set cell_texts {}
     set specs [dict create]
+    set sources [dict create]
     foreach cell $cells {
         set path [::undac::characterise::results_path $root $corner $condition $cell]
         set results [stored_results $root $corner $condition $cell]
         set meta [dict get $results meta]
         check_complete $path $cell $results
         dict set specs $cell [dict get $meta spec]
+        dict set sources $cell [dict get $meta sources]
         dict set ran $cell [withheld_run $cell $results]
         lappend cell_texts [cell_text $cell $corner $results]
     }
@@ -525,6 +536,7 @@ proc ::undac::liberty::text {corner condition cells root run} {
     set lines [list \
         "/* $name.lib : written by the undac Liberty writer from $run */" \
         "/* inputs [inputs_digest $corner $condition $cells $root] : netlists, cell descriptions, deck template, kit model files */" \
+        [sources_line [merged_sources $sources]] \
         {*}[about_lines $name $corner $condition $cells $specs $ran] \
         "library ($name) \{" \
         "  comment : \"undac $condition tables of $corner from ngspice, $summary\";" \
@@ -1189,6 +1201,149 @@ proc ::undac::liberty::inputs_digest {corner condition cells root} {
         lappend parts "[file tail [file dirname $path]]/[file tail $path] $hex"
     }
     return [::undac::digest::text [join $parts \n]]
+}
+
+# ------------------------------------------------------------------
+# Measurement sources
+# ------------------------------------------------------------------
+
+# The package files that the results of every cell were measured by, as
+# one dict of name and digest, from SOURCES (cell to the sources of its
+# results' meta). Two cells measured by two versions of one file are an
+# error, because one library cannot name both.
+proc ::undac::liberty::merged_sources {sources} {
+    set merged [dict create]
+    set first [dict create]
+    dict for {cell files} $sources {
+        dict for {name hex} $files {
+            if {[dict exists $merged $name] && [dict get $merged $name] ne $hex} {
+                error "undac: the results of [dict get $first $name] and $cell were measured by two versions\
+                       of undac/$name; run characterize_cells for both again"
+            }
+            dict set merged $name $hex
+            if {![dict exists $first $name]} {
+                dict set first $name $cell
+            }
+        }
+    }
+    return $merged
+}
+
+# The header line of the measurement sources: one digest over the package
+# files that the tables were measured by, and their names.
+proc ::undac::liberty::sources_line {sources} {
+    set names [lsort [dict keys $sources]]
+    return "/* sources [::undac::characterise::files_digest $sources $names] : measurement code\
+            [join [lmap name $names {set name undac/$name}] {, }] */"
+}
+
+# The sources digest that the checkout gives for a library of CELLS: the
+# package files under ROOT (the checkout when not given) that the units
+# of the cells' descriptions read.
+proc ::undac::liberty::checkout_sources {cells {root ""}} {
+    set digests [::undac::characterise::source_digests $root]
+    set files {}
+    foreach cell $cells {
+        lappend files {*}[::undac::characterise::measurement_files [::undac::cell::get $cell]]
+    }
+    return [::undac::characterise::files_digest $digests $files]
+}
+
+# The sources digest in the header of a written library, or "" for a
+# library written before its header held one. A sources line that does
+# not hold a digest is an error.
+proc ::undac::liberty::stored_sources {path} {
+    if {![file isfile $path]} {
+        error "undac: library $path is missing"
+    }
+    set handle [open $path r]
+    set head [read $handle 4096]
+    close $handle
+    if {![regexp {/\* sources ([^\n]*)} $head -> line]} {
+        return ""
+    }
+    if {![regexp {^([0-9a-f]{64}) : measurement code } $line -> digest]} {
+        error "undac: library $path has a garbled sources line '/* sources $line'"
+    }
+    return $digest
+}
+
+# Cells of a written library, in the order of the file. A library without
+# a cell group is an error.
+proc ::undac::liberty::library_cells {path} {
+    if {![file isfile $path]} {
+        error "undac: library $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set cells [lmap {- name} [regexp -all -inline -line {^\s*cell\s*\(\s*"?(\w+)"?\s*\)\s*\{} $text] {
+        set name
+    }]
+    if {![llength $cells]} {
+        error "undac: library $path holds no cell group"
+    }
+    return $cells
+}
+
+# Committed libraries under FOLDER (one folder per corner, or sample),
+# each as {corner path stored current}: the sources digest of its header
+# ("" where it has none) and the one that the checkout under ROOT gives
+# for its cells. A corner folder without a library is an error, and so is
+# a FOLDER without a corner.
+proc ::undac::liberty::committed_sources {folder {root ""}} {
+    set corners [lsort [glob -nocomplain -types d -directory $folder *]]
+    if {![llength $corners]} {
+        error "undac: no corner folder of committed libraries under $folder"
+    }
+    set rows {}
+    foreach corner $corners {
+        set paths [lsort [glob -nocomplain -directory $corner *.lib]]
+        if {![llength $paths]} {
+            error "undac: corner folder $corner holds no library"
+        }
+        foreach path $paths {
+            lappend rows [list [file tail $corner] $path [stored_sources $path] \
+                              [checkout_sources [library_cells $path] $root]]
+        }
+    }
+    return $rows
+}
+
+# What is wrong with ROWS (as committed_sources gives them) against the
+# pending rows PENDING (key and reason): every stale corner, one whose
+# library's sources digest differs from the checkout's, must stand as
+# stale:CORNER, and a stale:CORNER row of a corner that is not stale must
+# go. Returns {stale problems}: the stale corners and a line per problem.
+proc ::undac::liberty::stale_verdict {rows pending} {
+    set stale {}
+    foreach row $rows {
+        lassign $row corner path stored current
+        if {$stored ne $current && $corner ni $stale} {
+            lappend stale $corner
+        }
+    }
+    set listed {}
+    foreach {key reason} $pending {
+        if {[regexp {^stale:(.+)$} $key -> corner]} {
+            lappend listed $corner
+        }
+    }
+    set problems {}
+    foreach corner $stale {
+        if {$corner ni $listed} {
+            lappend problems "corner $corner is stale and has no stale:$corner row in the pending list"
+        }
+    }
+    set corners [lsort -unique [lmap row $rows {lindex $row 0}]]
+    foreach corner $listed {
+        if {$corner ni $corners} {
+            lappend problems "row stale:$corner names no committed corner"
+        } elseif {$corner ni $stale} {
+            lappend problems "row stale:$corner stands, but every library of $corner matches the checkout's measurement code; remove the row"
+        }
+    }
+    return [list $stale $problems]
 }
 
 # The inputs digest and cell list of a written library.

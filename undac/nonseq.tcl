@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------
-# nonseq.tcl : runs between the releases of clear and preset, and their levels while both are asserted
+# nonseq.tcl : runs between the releases of clear and preset, and the
+# output levels while both are asserted
 # ------------------------------------------------------------------
 namespace eval ::undac::characterise {}
 
 # ------------------------------------------------------------------
-# Setup, hold, recovery and removal
+# Between the releases of clear and preset
 # ------------------------------------------------------------------
 
 # One run between the releases of the two asynchronous pins, both
@@ -94,7 +95,7 @@ proc ::undac::characterise::both_asserted {description} {
 }
 
 # ------------------------------------------------------------------
-# Units of work
+# Levels with both asserted
 # ------------------------------------------------------------------
 
 # Levels of the outputs with clear and preset both asserted, read from one

@@ -1,5 +1,6 @@
 # ------------------------------------------------------------------
-# offgrid.tcl : constraint and pulse-width tables checked between grid points
+# offgrid.tcl : constraint and pulse-width tables checked between grid
+# points
 # ------------------------------------------------------------------
 namespace eval ::undac::characterise {}
 
@@ -264,11 +265,12 @@ proc ::undac::characterise::bounded_search {predicates table_value} {
 # list of {arc table constrained related direct interpolated error_ps
 # bound_ps method}, where method is full, bracket (direct and error empty)
 # or searched, after a failed bracket), runs and seconds. With STORE, the rows of each arc are kept
-# there under a digest of INPUTS (the session's inputs) and the arc's
+# there under a digest of the inputs of the arc's unit (unit_inputs of
+# SESSION, the session's inputs), this file's own digest and the arc's
 # tables, and an arc whose digest is unchanged is not searched again, so
 # an interrupted check resumes arc by arc, and its runs and seconds count
 # as they were stored.
-proc ::undac::characterise::off_grid_check {context results {store ""} {inputs ""}} {
+proc ::undac::characterise::off_grid_check {context results {store ""} {session ""}} {
     variable constraints
     variable related_slews
     variable constraint_kinds
@@ -280,7 +282,9 @@ proc ::undac::characterise::off_grid_check {context results {store ""} {inputs "
         # an arc checked before on the same tables and inputs is taken
         # from the store, with the runs and time it took then
         if {$store ne ""} {
-            set digest [::undac::digest::text [list inputs $inputs arc $key tables $tables]]
+            set inputs [unit_inputs $session [arc_unit $description $key]]
+            set own [dict get $session code offgrid.tcl]
+            set digest [::undac::digest::text [list inputs $inputs offgrid $own arc $key tables $tables]]
             set path [file join $store [string map {" " _} $key].tcl]
             if {[file exists $path]} {
                 set stored [read_dict $path "off-grid arc" {digest rows runs seconds} ""]

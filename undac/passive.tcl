@@ -92,3 +92,37 @@ proc ::undac::characterise::passive_when {context pin} {
     }
     return [join $terms &]
 }
+
+# ------------------------------------------------------------------
+# Unit
+# ------------------------------------------------------------------
+
+# Pin capacitance at the capacitance slew and passive energy at every
+# slew of the grid, for each input pin.
+proc ::undac::characterise::passive_unit {context} {
+    variable slews
+    variable capacitance_slew
+    set description [dict get $context description]
+    set capacitance [dict create]
+    set passive [dict create]
+    foreach pin [dict get $description inputs] {
+        set rise_power {}
+        set fall_power {}
+        set pin_context [with_roles $context [passive_arc $description $pin]]
+        foreach slew $slews {
+            set point [passive_point $pin_context $pin $slew]
+            lappend rise_power [dict get $point rise_power]
+            lappend fall_power [dict get $point fall_power]
+            if {$slew == $capacitance_slew} {
+                dict set capacitance $pin [list \
+                    rise [dict get $point rise_capacitance] fall [dict get $point fall_capacitance]]
+            }
+        }
+        dict set passive $pin [list rise_power $rise_power fall_power $fall_power \
+                                   when [passive_when $pin_context $pin]]
+    }
+    if {[dict size $capacitance] != [llength [dict get $description inputs]]} {
+        error "undac: capacitance slew $capacitance_slew is not on the slew grid"
+    }
+    return [list capacitance {} $capacitance passive {} $passive]
+}

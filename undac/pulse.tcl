@@ -183,3 +183,56 @@ proc ::undac::characterise::pulse_point {context pin level side slew seed {width
     }
     return [expr {$value * 1e9}]
 }
+
+# ------------------------------------------------------------------
+# Unit
+# ------------------------------------------------------------------
+
+# Rows of a pulse-width arc, one point per slew of the constraint index.
+proc ::undac::characterise::pulse_unit {context unit} {
+    variable constraints
+    set arc [dict get $unit arc]
+    set context [with_roles $context $arc]
+    set roles [dict get $context roles]
+    set pin [dict get $arc pin]
+    set plan [pulse_plan $context $pin]
+    # An asynchronous pulse is searched with the clock low and high
+    # and the wider kept. Each clock level keeps its own row, seeds
+    # and errors, and the rows are stored beside the table, so that
+    # the aged session seeds each level from its own fresh row.
+    set key [arc_key $arc]
+    set fresh [fresh_tables $context $unit $key]
+    set fresh_sides [fresh_tables $context $unit $key sides]
+    set sides [pulse_sides $context $pin]
+    set tables [dict create]
+    set rows [dict create]
+    dict for {name level} $plan {
+        set widest [lrepeat [llength $constraints] ""]
+        foreach side $sides {
+            set row [lrepeat [llength $constraints] ""]
+            if {[dict exists $fresh_sides $name $side]} {
+                set base [list [dict get $fresh_sides $name $side]]
+            } elseif {[dict exists $fresh $name]} {
+                set base [list [dict get $fresh $name]]
+            } else {
+                set base ""
+            }
+            set errors [dict create]
+            foreach slew $constraints column [lsearch -all $constraints *] {
+                lassign [point_seed [list $row] 0 $column $base $errors {0} $constraints] \
+                    seed width class
+                set value [pulse_point $context $pin $level $side $slew $seed $width]
+                if {$seed ne ""} {
+                    dict lappend errors $class [expr {$value - $seed}]
+                }
+                lset row $column $value
+                if {[lindex $widest $column] eq "" || $value > [lindex $widest $column]} {
+                    lset widest $column $value
+                }
+            }
+            dict set rows $name $side $row
+        }
+        dict set tables $name $widest
+    }
+    return [list constraint $key $tables sides $key $rows]
+}

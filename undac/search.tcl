@@ -1,5 +1,6 @@
 # ------------------------------------------------------------------
-# search.tcl : bracketed searches and their seeds, shared by constraint and pulse-width runs
+# search.tcl : bracketed searches and their seeds, shared by constraint
+# and pulse-width runs
 # ------------------------------------------------------------------
 namespace eval ::undac::characterise {}
 
@@ -99,9 +100,11 @@ proc ::undac::characterise::scan_search {predicate start step count resolution} 
 }
 
 # ------------------------------------------------------------------
-# Whole session
+# Seeds
 # ------------------------------------------------------------------
 
+# Seed of ROW, COLUMN of TABLE from its found neighbours: left plus up
+# less their corner inside the table, else the left or the upper one.
 proc ::undac::characterise::seed {table row column} {
     set left [expr {$column > 0 ? [lindex $table $row $column-1] : ""}]
     set up [expr {$row > 0 ? [lindex $table $row-1 $column] : ""}]

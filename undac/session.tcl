@@ -47,8 +47,122 @@ proc ::undac::characterise::units {description} {
     } elseif {[dict size [asynchronous $description]] == 2} {
         set first [list [dict create name sequential kind sequential]]
     }
-    return [concat $first [dict get $groups delay] [dict get $groups constraint] [dict get $groups pulse] \
-                [list [dict create name passive kind passive] [dict create name leakage kind leakage]]]
+    set units [concat $first [dict get $groups delay] [dict get $groups constraint] [dict get $groups pulse] \
+                   [list [dict create name passive kind passive] [dict create name leakage kind leakage]]]
+    return [lmap unit $units {
+        dict set unit files [unit_files $description [dict get $unit kind]]
+    }]
+}
+
+# The unit of DESCRIPTION that runs the arc of KEY.
+proc ::undac::characterise::arc_unit {description key} {
+    foreach unit [units $description] {
+        if {[dict exists $unit arc] && [arc_key [dict get $unit arc]] eq $key} {
+            return $unit
+        }
+    }
+    error "undac: [dict get $description name] has no unit for arc '[join $key { }]'"
+}
+
+# ------------------------------------------------------------------
+# Package files that a unit's runs read
+# ------------------------------------------------------------------
+
+namespace eval ::undac::characterise {
+    # Read by the runs of every unit: the shared run code and the session,
+    # the ngspice session, the kit's header and the cell description, and
+    # the netlist writer, the model and the duty walk that make the aged
+    # netlist (whose own digest is an input as well).
+    variable common_files {characterise.tcl session.tcl spice.tcl kit.tcl cell.tcl netlist.tcl model.tcl duty.tcl}
+    # Read by the runs of one kind of unit.
+    variable kind_files {
+        sequential {nonseq.tcl}
+        gating     {gate.tcl}
+        delay      {delay.tcl}
+        constraint {search.tcl constraint.tcl}
+        pulse      {search.tcl pulse.tcl}
+        passive    {passive.tcl}
+        leakage    {leakage.tcl}
+    }
+    # Read by every unit of a cell whose storage element is of this kind,
+    # because the runs of each kind of unit turn to them there.
+    variable element_files {
+        ff    {}
+        latch {latch.tcl}
+        gate  {gate.tcl}
+    }
+}
+
+# Files of undac/ (names without the folder) that the runs of a unit of
+# KIND read for DESCRIPTION. A cell with both a clear and a preset also
+# reads the runs between their releases in every unit.
+proc ::undac::characterise::unit_files {description kind} {
+    variable common_files
+    variable kind_files
+    variable element_files
+    if {![dict exists $kind_files $kind]} {
+        error "undac: no package files are listed for a unit of kind '$kind'"
+    }
+    set files [concat $common_files [dict get $kind_files $kind] \
+                   [dict get $element_files [dict get [element $description] kind]]]
+    if {[dict size [asynchronous $description]] == 2} {
+        lappend files nonseq.tcl
+    }
+    return [lsort -unique $files]
+}
+
+# Files of undac/ that any unit of DESCRIPTION reads: those that a
+# library's tables of the cell were measured by.
+proc ::undac::characterise::measurement_files {description} {
+    set files {}
+    foreach unit [units $description] {
+        lappend files {*}[dict get $unit files]
+    }
+    return [lsort -unique $files]
+}
+
+# Digests of the package files of measurement_files, by name: what the
+# results of a session of DESCRIPTION were measured by.
+proc ::undac::characterise::measurement_sources {description {root ""}} {
+    set digests [source_digests $root]
+    set found [dict create]
+    foreach name [measurement_files $description] {
+        if {![dict exists $digests $name]} {
+            error "undac: package file undac/$name is missing"
+        }
+        dict set found $name [dict get $digests $name]
+    }
+    return $found
+}
+
+# Digests of the package files under ROOT (the checkout when not given),
+# by name without the folder.
+proc ::undac::characterise::source_digests {{root ""}} {
+    if {$root eq ""} {
+        set root $::undac::root
+    }
+    set paths [lsort [glob -nocomplain -directory [file join $root undac] *.tcl]]
+    if {![llength $paths]} {
+        error "undac: no package files under [file join $root undac]"
+    }
+    set digests [dict create]
+    dict for {path hex} [::undac::digest::files $paths] {
+        dict set digests [file tail $path] $hex
+    }
+    return $digests
+}
+
+# One digest over FILES, names of undac/, from DIGESTS (as source_digests
+# gives them); a file that DIGESTS lacks is an error.
+proc ::undac::characterise::files_digest {digests files} {
+    set lines {}
+    foreach name [lsort -unique $files] {
+        if {![dict exists $digests $name]} {
+            error "undac: package file undac/$name has no digest"
+        }
+        lappend lines "undac/$name [dict get $digests $name]"
+    }
+    return [::undac::digest::text [join $lines \n]]
 }
 
 namespace eval ::undac::characterise {
@@ -116,14 +230,7 @@ proc ::undac::characterise::planned_runs {description unit {seeded 0}} {
 
 # Runs one unit and returns its results as {section key value ...}.
 proc ::undac::characterise::run_unit {context unit} {
-    variable slews
-    variable loads
-    variable constraints
-    variable related_slews
-    variable capacitance_slew
-    variable constraint_kinds
     set description [dict get $context description]
-
     switch -- [dict get $unit kind] {
         sequential {
             return [list sequential {} [clear_preset_levels $context]]
@@ -133,152 +240,11 @@ proc ::undac::characterise::run_unit {context unit} {
             return [list sequential {} [dict create clock_gating_integrated_cell \
                 [gate_kind $context [dict get $pins enable] [dict get $pins test]]]]
         }
-        delay {
-            set arc [dict get $unit arc]
-            set context [with_roles $context $arc]
-            set type [dict get $arc type]
-            set pin [dict get $arc pin]
-            set tables [dict create]
-            foreach slew $slews row [lsearch -all $slews *] {
-                foreach load $loads column [lsearch -all $loads *] {
-                    set point [delay_point $context $arc $slew $load]
-                    dict for {name value} $point {
-                        if {![dict exists $tables $name]} {
-                            dict set tables $name [empty_table [llength $slews] [llength $loads]]
-                        }
-                        set table [dict get $tables $name]
-                        lset table $row $column $value
-                        dict set tables $name $table
-                    }
-                }
-            }
-            return [list delay [arc_key $arc] $tables]
-        }
-        constraint {
-            # Each side state of the arc gets its own tables, seeds and
-            # errors, and the table kept is the larger value point by
-            # point. With more than one side, the tables of each are kept
-            # beside it, so that the aged session seeds each side from its
-            # own fresh tables.
-            set arc [dict get $unit arc]
-            lassign [dict get $constraint_kinds [dict get $arc type]] kind edges
-            set key [arc_key $arc]
-            set fresh [fresh_tables $context $unit $key]
-            set fresh_sides [fresh_tables $context $unit $key sides]
-            set sides [arc_sides $arc]
-            set tables [dict create]
-            set per_side [dict create]
-            foreach side $sides index [lsearch -all $sides *] {
-                set run_context [with_roles $context $arc $side]
-                foreach edge $edges {
-                    set name ${edge}_constraint
-                    set table [empty_table [llength $constraints] [llength $related_slews]]
-                    if {[dict exists $fresh_sides $index $name]} {
-                        set base [dict get $fresh_sides $index $name]
-                    } elseif {[dict exists $fresh $name]} {
-                        set base [dict get $fresh $name]
-                    } else {
-                        set base ""
-                    }
-                    set errors [dict create]
-                    foreach constrained $constraints row [lsearch -all $constraints *] {
-                        foreach related_slew $related_slews column [lsearch -all $related_slews *] {
-                            lassign [point_seed $table $row $column $base $errors $constraints $related_slews] \
-                                seed width class
-                            set value [constraint_point $run_context $kind $edge $constrained $related_slew \
-                                           $seed $width]
-                            if {$seed ne ""} {
-                                dict lappend errors $class [expr {$value - $seed}]
-                            }
-                            lset table $row $column $value
-                        }
-                    }
-                    dict set per_side $index $name $table
-                    dict set tables $name [table_max [expr {[dict exists $tables $name] ? [dict get $tables $name] : ""}] $table]
-                }
-            }
-            if {[llength $sides] > 1} {
-                return [list constraint $key $tables sides $key $per_side]
-            }
-            return [list constraint $key $tables]
-        }
-        pulse {
-            set arc [dict get $unit arc]
-            set context [with_roles $context $arc]
-            set roles [dict get $context roles]
-            set pin [dict get $arc pin]
-            set plan [pulse_plan $context $pin]
-            # An asynchronous pulse is searched with the clock low and high
-            # and the wider kept. Each clock level keeps its own row, seeds
-            # and errors, and the rows are stored beside the table, so that
-            # the aged session seeds each level from its own fresh row.
-            set key [arc_key $arc]
-            set fresh [fresh_tables $context $unit $key]
-            set fresh_sides [fresh_tables $context $unit $key sides]
-            set sides [pulse_sides $context $pin]
-            set tables [dict create]
-            set rows [dict create]
-            dict for {name level} $plan {
-                set widest [lrepeat [llength $constraints] ""]
-                foreach side $sides {
-                    set row [lrepeat [llength $constraints] ""]
-                    if {[dict exists $fresh_sides $name $side]} {
-                        set base [list [dict get $fresh_sides $name $side]]
-                    } elseif {[dict exists $fresh $name]} {
-                        set base [list [dict get $fresh $name]]
-                    } else {
-                        set base ""
-                    }
-                    set errors [dict create]
-                    foreach slew $constraints column [lsearch -all $constraints *] {
-                        lassign [point_seed [list $row] 0 $column $base $errors {0} $constraints] \
-                            seed width class
-                        set value [pulse_point $context $pin $level $side $slew $seed $width]
-                        if {$seed ne ""} {
-                            dict lappend errors $class [expr {$value - $seed}]
-                        }
-                        lset row $column $value
-                        if {[lindex $widest $column] eq "" || $value > [lindex $widest $column]} {
-                            lset widest $column $value
-                        }
-                    }
-                    dict set rows $name $side $row
-                }
-                dict set tables $name $widest
-            }
-            return [list constraint $key $tables sides $key $rows]
-        }
-        passive {
-            set capacitance [dict create]
-            set passive [dict create]
-            foreach pin [dict get $description inputs] {
-                set rise_power {}
-                set fall_power {}
-                set pin_context [with_roles $context [passive_arc $description $pin]]
-                foreach slew $slews {
-                    set point [passive_point $pin_context $pin $slew]
-                    lappend rise_power [dict get $point rise_power]
-                    lappend fall_power [dict get $point fall_power]
-                    if {$slew == $capacitance_slew} {
-                        dict set capacitance $pin [list \
-                            rise [dict get $point rise_capacitance] fall [dict get $point fall_capacitance]]
-                    }
-                }
-                dict set passive $pin [list rise_power $rise_power fall_power $fall_power \
-                                           when [passive_when $pin_context $pin]]
-            }
-            if {[dict size $capacitance] != [llength [dict get $description inputs]]} {
-                error "undac: capacitance slew $capacitance_slew is not on the slew grid"
-            }
-            return [list capacitance {} $capacitance passive {} $passive]
-        }
-        leakage {
-            set context [with_roles $context [resting_arc $description]]
-            if {[dict get $context roles kind] eq "gate"} {
-                return [list leakage {} [gate_leakage_states $context]]
-            }
-            return [list leakage {} [leakage_states $context]]
-        }
+        delay      { return [delay_unit $context [dict get $unit arc]] }
+        constraint { return [constraint_unit $context $unit] }
+        pulse      { return [pulse_unit $context $unit] }
+        passive    { return [passive_unit $context] }
+        leakage    { return [leakage_unit $context] }
     }
     error "undac: unit [dict get $unit name] has no kind of work"
 }
@@ -287,9 +253,13 @@ proc ::undac::characterise::run_unit {context unit} {
 # Unit store
 # ------------------------------------------------------------------
 
-# Digests of everything a session's decks read or are made from, by name.
-# A unit also depends on its own arc entry, so a corrected side state
-# reruns that arc alone.
+# Digests of everything a session's decks read or are made from, by name,
+# with the digest of every package file under `code`. A unit's inputs
+# (unit_inputs) take one digest over the package files that its runs read
+# (unit_files) as `sources`, so a change to the Liberty writer, a report
+# or a command reruns no unit, and a change to the runs of one kind reruns
+# the units of that kind. A unit also depends on its own arc entry, so a
+# corrected side state reruns that arc alone.
 proc ::undac::characterise::session_inputs {context netlist spec} {
     variable ramp_per_slew
     variable steps_per_edge
@@ -319,7 +289,7 @@ proc ::undac::characterise::session_inputs {context netlist spec} {
         ngspice     [::undac::digest::ngspice_version] \
         description [::undac::digest::text $description] \
         templates   [::undac::digest::single [file join $root decks session.sp]] \
-        sources     [::undac::digest::combined [glob -directory [file join $root undac] *.tcl]] \
+        code        [source_digests $root] \
         corner      [::undac::digest::text [list $corner [::undac::corner $corner] $header]] \
         spec        [::undac::digest::text $spec] \
         grid        [::undac::digest::text [grid]] \
@@ -328,7 +298,9 @@ proc ::undac::characterise::session_inputs {context netlist spec} {
 
 proc ::undac::characterise::unit_inputs {session unit {seed ""}} {
     set entry [expr {[dict exists $unit arc] ? [dict get $unit arc] : [dict get $unit name]}]
-    set inputs [dict merge $session [dict create arc [::undac::digest::text $entry]]]
+    set inputs [dict remove $session code]
+    dict set inputs sources [files_digest [dict get $session code] [dict get $unit files]]
+    dict set inputs arc [::undac::digest::text $entry]
     if {$seed ne ""} {
         dict set inputs seed $seed
     }
