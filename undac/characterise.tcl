@@ -1,11 +1,5 @@
 # ------------------------------------------------------------------
-# characterise.tcl : what the runs of every kind share: grid, deck,
-# transient, measures, step rule, stimulus and the roles of the pins.
-# Each kind of run has its own file: delay.tcl, constraint.tcl, pulse.tcl,
-# passive.tcl, leakage.tcl, with latch.tcl, gate.tcl and nonseq.tcl for
-# the runs of one kind of cell, search.tcl for the searches, session.tcl
-# for the units and their store, offgrid.tcl for the check between grid
-# points.
+# characterise.tcl : runs shared by every kind of unit
 # ------------------------------------------------------------------
 namespace eval ::undac::characterise {
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# delay.tcl : delay, slew and internal energy of clocked and asynchronous arcs
+# delay.tcl : delay arcs of clocked and asynchronous pins
 # ------------------------------------------------------------------
 namespace eval ::undac::characterise {}
 

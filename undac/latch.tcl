@@ -1,6 +1,5 @@
 # ------------------------------------------------------------------
-# latch.tcl : runs of a latch: data through the open latch, release of
-# its clear, constraints against its closing edge
+# latch.tcl : transparent, release and constraint runs of a latch
 # ------------------------------------------------------------------
 namespace eval ::undac::characterise {}
 

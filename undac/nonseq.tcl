@@ -1,6 +1,5 @@
 # ------------------------------------------------------------------
-# nonseq.tcl : runs between the releases of clear and preset, and the
-# output levels while both are asserted
+# nonseq.tcl : runs between clear and preset releases
 # ------------------------------------------------------------------
 namespace eval ::undac::characterise {}
 

@@ -1,6 +1,5 @@
 # ------------------------------------------------------------------
-# offgrid.tcl : constraint and pulse-width tables checked between grid
-# points
+# offgrid.tcl : constraint tables checked between grid points
 # ------------------------------------------------------------------
 namespace eval ::undac::characterise {}
 

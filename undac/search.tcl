@@ -1,6 +1,5 @@
 # ------------------------------------------------------------------
-# search.tcl : bracketed searches and their seeds, shared by constraint
-# and pulse-width runs
+# search.tcl : bracketed searches and their seeds
 # ------------------------------------------------------------------
 namespace eval ::undac::characterise {}
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# session.tcl : units of a session, their store, and the whole session
+# session.tcl : units of a session and their store
 # ------------------------------------------------------------------
 namespace eval ::undac::characterise {}
 
