@@ -2,7 +2,7 @@
 # synthetic.tcl : made-up results for writer tests
 # ------------------------------------------------------------------
 namespace eval ::synthetic {
-    namespace export table synthetic described save netlist
+    namespace export table synthetic described save netlist read_back
     # Results with a distinct made-up value in every entry; only the writer
     # is under test here, not the numbers.
     proc table {rows columns base} {
@@ -119,5 +119,22 @@ namespace eval ::synthetic {
         ::undac::flow::bind [list $cell] [list $corner] [list $condition] $root
         ::undac::characterise::save_results \
             [::undac::characterise::results_path $root $corner $condition $cell] $meta $results
+    }
+
+    # OpenSTA's and Yosys's reading of the library at PATH, with a script
+    # for OpenSTA in FOLDER: {cells sta yosys}, the cell count that
+    # OpenSTA gives and whether each printed a warning or an error.
+    proc read_back {path folder} {
+        set script [file join $folder read.tcl]
+        file mkdir $folder
+        set handle [open $script w]
+        puts $handle "read_liberty $path"
+        puts $handle {puts "cells [llength [get_lib_cells */*]]"}
+        close $handle
+        set output [exec sta -no_init -exit $script 2>@1]
+        set cells [expr {[regexp -line {^cells (\d+)$} $output -> count] ? $count : "none"}]
+        set sta [regexp -nocase {warning|error} $output]
+        set yosys [regexp -nocase {warning|error} [exec yosys -q -p "read_liberty -lib $path" 2>@1]]
+        return [list $cells $sta $yosys]
     }
 }

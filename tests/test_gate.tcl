@@ -144,17 +144,6 @@ namespace eval ::test_gate {
         ::undac::liberty::write $corner fresh [list $cell] $root [file join $root out none.lib] "test run"
     } -error {*results of sg13g2_slgcp_1 hold no clock_gating_integrated_cell read from its runs*}
 
-    variable script [file join $root read.tcl]
-    set handle [open $script w]
-    puts $handle "read_liberty $path"
-    puts $handle {puts "cells [llength [get_lib_cells */*]]"}
-    close $handle
-    test sta_reads {
-        set output [exec sta -no_init -exit $script 2>@1]
-        expr {[string match "*cells 1*" $output] && ![regexp -nocase {warning|error} $output]}
-    } -true
-    test yosys_reads {
-        set output [exec yosys -q -p "read_liberty -lib $path" 2>@1]
-        regexp -nocase {warning|error} $output
-    } 0
+    # OpenSTA and Yosys read it without a warning
+    test read_back {read_back $path $root} {1 0 0}
 }

@@ -98,19 +98,7 @@ namespace eval ::test_liberty {
     } -true
 
     # OpenSTA and Yosys read it without a warning
-    set script [file join $root read.tcl]
-    set handle [open $script w]
-    puts $handle "read_liberty $path"
-    puts $handle {puts "cells [llength [get_lib_cells */*]]"}
-    close $handle
-    test sta_reads {
-        set output [exec sta -no_init -exit $script 2>@1]
-        expr {[string match "*cells 1*" $output] && ![regexp -nocase {warning|error} $output]}
-    } -true
-    test yosys_reads {
-        set output [exec yosys -q -p "read_liberty -lib $path" 2>@1]
-        regexp -nocase {warning|error} $output
-    } 0
+    test read_back {read_back $path $root} {1 0 0}
 
     # ------------------------------------------------------------------
     # Cells with missing results are not written
