@@ -110,6 +110,16 @@ signoff:
 stale:
 	$(TCLSH) scripts/stale.tcl -folder liberty -pending signoff/pending
 
+# the bars of a release: no stale corner and nothing open in the sign-off
+# of the sample or of any committed corner
+.PHONY: release-check
+release-check: deps
+	$(TCLSH) scripts/stale.tcl -folder liberty -pending signoff/pending -release 1
+	signoff run signoff/undac.toml --release
+	for corner in $(notdir $(wildcard liberty/*_*)); do \
+	    signoff run signoff/undac_$$corner.toml --release || exit 1; \
+	done
+
 # ------------------------------------------------------------------
 # Drain-current study of the shift source
 # ------------------------------------------------------------------

@@ -83,8 +83,8 @@ two runs fail is searched in full, and so are the diagonal cells and the
 two far corner cells, whose searches start from the same two runs and
 bisect between them. Each interval of a pulse-width table is searched in
 full at its centre. The rows of each arc are stored under a digest of the
-session's inputs and the arc's tables, so an interrupted check resumes
-arc by arc.
+inputs of the arc's unit (section 4), the check's own code and the arc's
+tables, so an interrupted check resumes arc by arc.
 
 2. Stimulus and measurement
 ===========================
@@ -227,13 +227,61 @@ one file per delay arc, constraint arc and pulse width, one for the input
 pins and one for the leakage. Each file holds the unit's results with the
 digests of its inputs: the netlist, the kit's start-up file, compiled
 models and model files, the ngspice version, the cell description without
-its arcs, the session deck template, the package sources, the corner with
-its Liberty header, the model parameters, mission and probabilities, the
-grid, the step rule and the unit's own arc entry. A rerun takes every
-stored unit whose digests all match, says how many it took, and runs the
-others, naming the inputs that changed. A unit file is written under a
-temporary name and renamed when complete, so a session that is stopped
-loses at most the unit in progress.
+its arcs, the session deck template, the package files that the unit's
+runs read, the corner with its Liberty header, the model parameters,
+mission and probabilities, the grid, the step rule and the unit's own arc
+entry. A rerun takes every stored unit whose digests all match, says how
+many it took, and runs the others, naming the inputs that changed. A unit
+file is written under a temporary name and renamed when complete, so a
+session that is stopped loses at most the unit in progress.
+
+The runs of each kind have a file of their own under undac/, and a unit's
+digest covers only the files that its runs read. A change to the Liberty
+writer, a report, a command or the off-grid check therefore reruns no
+unit, and a change to the runs of one kind reruns the units of that kind.
+The files of each kind of unit are listed below. Every unit also reads the
+shared run code and the session (characterise.tcl, session.tcl), the
+ngspice session (spice.tcl), the kit header and the cell description
+(kit.tcl, cell.tcl) and the netlist writer, model and duty walk
+(netlist.tcl, model.tcl, duty.tcl). A latch's units add latch.tcl, a clock
+gate's add gate.tcl, and a cell with both a clear and a preset adds
+nonseq.tcl, because the runs of every kind turn to those files for such a
+cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Unit
+     - Files of its kind
+     - Runs
+   * - delay arc
+     - delay.tcl
+     - clocked and asynchronous delay, slew and internal energy
+   * - constraint arc
+     - constraint.tcl, search.tcl
+     - setup, hold, recovery, removal and the non-sequential checks
+   * - pulse width
+     - pulse.tcl, search.tcl
+     - minimum pulse width of a clock or asynchronous pin
+   * - passive
+     - passive.tcl
+     - pin capacitance and passive energy
+   * - leakage
+     - leakage.tcl
+     - leakage in every static state
+   * - sequential
+     - nonseq.tcl
+     - output levels with clear and preset both asserted
+   * - gating
+     - gate.tcl
+     - the kind of clock gate (``clock_gating_integrated_cell``)
+
+A unit test (tests/test_sources.tcl) reads the calls of every procedure
+from the package files and fails when a kind of unit reaches a procedure
+outside the files above. Another (tests/test_resume.tcl) changes one file
+at a time in a copy of the package and checks which stored units of a
+sg13g2_dfrbp_1 session run again.
 
 5. Results of the CI sample
 ===========================
@@ -338,6 +386,35 @@ the two codes 0.016 ps apart, so the difference comes from the 1 ps
 bracket of each search around a boundary that is not sharp to better than
 about 0.5 ps. The session pair of the typical library (commit 651f909)
 gave tables equal to those of the benchmark's new run.
+
+The cost of a session changes with the corner, because the step rule
+follows the fastest output edge while the run windows shrink with the
+delays. Fresh sg13g2_dfrbp_1 sessions were timed side by side on a quiet
+machine before the issues of the other corners were filed (Undac design
+review, DR19); the times below are from that run, which this project has
+not repeated. The slew of the kit's Q fall at 1 fF alone would put
+fast_1p65V_m40C at 1.9 times the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Runs
+     - Seconds
+     - Time against typ_1p20V_25C
+   * - typ_1p20V_25C
+     - 2750
+     - 1008
+     - 1.00
+   * - fast_1p65V_m40C
+     - 2607
+     - 1305
+     - 1.29
+   * - slow_1p08V_125C
+     - 2832
+     - 882
+     - 0.88
 
 7. Scan, set and clear (sg13g2_sdfbbp_1)
 ========================================
@@ -577,7 +654,11 @@ and ``set_nbti_mission`` where those settings differ from a new
 session's, then ``characterize_cells`` with ``-probabilities`` for the
 pins whose probability differs from the description's default. The
 second line holds the digest of the netlists, cell descriptions, session
-deck template and kit model files that made the tables. A ruled
+deck template and kit model files that made the tables. The third holds
+one digest over the package files that the tables were measured by (the
+files of every unit of the library's cells, section 4), taken from the
+results files, and names those files. A library whose results were
+measured by two versions of one file is refused. A ruled
 comment follows, and it is taken from the results files alone, never from
 the settings in force when the library is written. The lines of that
 comment are given below.
@@ -621,12 +702,24 @@ before any file is read, and so is an output folder that cannot be made,
 with the part of its path that is a file, is not writable or cannot be
 entered.
 
+``make stale`` (part of ``make check``) compares the third line of every
+committed library under liberty/ with the digest that the checkout gives
+for the library's cells. A corner with a library that differs, or that
+has no such line, is stale, and the check fails unless the corner stands
+in signoff/pending as ``stale:CORNER``; a ``stale:`` row of a corner that
+matches fails as well. ``make release-check`` fails on any stale corner,
+whatever the pending list holds, and runs the release sign-off of the
+sample and of every committed corner.
+
 The committed typical library was characterised on the index of
 section 1 and checked at every cell by ``make library
 CORNER=typ_1p20V_25C``: sessions of commit e7cf2b5 on eight cores, then
 the same target at commit dbeb4f1, which took every stored unit and every
 stored off-grid arc, wrote both files with the withheld arcs of that
 commit's descriptions, checked them and signed them off (section 12).
+Its header holds no sources line, because it was written before the
+measurement code was split by kind of run, so it stands in signoff/pending
+as stale until it is made again.
 
 11. Conditions and signal probabilities
 =======================================

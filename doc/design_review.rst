@@ -284,7 +284,7 @@ of these changes found the five faults below.
        still run side by side. Undac architecture, sections 6 and 13.3.
      - An aged constraint or pulse arc waits for the stored fresh arc of
        the same cell and corner, while that session runs, and is seeded
-       from it (``seed_unit`` in undac/characterise.tcl). The flow queues
+       from it (``seed_unit`` in undac/session.tcl). The flow queues
        the fresh job first and marks each session's end, so a failed fresh
        session releases the aged one. Tests in tests/test_seeds.tcl, and
        the session benchmark in the Undac characterisation of sequentials,
@@ -412,7 +412,18 @@ below.
      - A second header digest over the measurement sources. CI fails unless
        every stale corner stands in signoff/pending, and a release fails
        while any corner is stale. Undac architecture, section 13.1.
-     - Not built yet (the issue on unit digests and stale corners).
+     - Built. Each library's third line holds the digest of the package
+       files that its units read, and ``make stale`` runs in ``make
+       check``. tests/test_sources.tcl: ``copy_*`` append a line to
+       undac/constraint.tcl in a copy of the project, and the check fails
+       until both committed corners stand as ``stale:``, passes then, and
+       fails on the sample's row once the file is restored;
+       ``copy_release_fails`` for ``make release-check``; ``verdict_*``
+       with the stale library first and last. tests/test_resume.tcl
+       ``code_*``: a changed Liberty writer, report, command or off-grid
+       file reruns no unit, and a changed search reruns the constraint and
+       pulse units only. The committed typical library stands as stale
+       until it is made again.
    * - DR19
      - The whole target was budgeted at about 25 core hours, while one
        typical library costs 8.4 core hours and the fastest corner about
@@ -422,8 +433,9 @@ below.
        grouped into issues by cost. Undac architecture, section 13.3.
      - Fresh sg13g2_dfrbp_1 sessions timed side by side before the corner
        issues were filed: 1.29 times the typical corner at fast_1p65V_m40C
-       and 0.88 times at slow_1p08V_125C. Each corner's issue gives its
-       core hours.
+       and 0.88 times at slow_1p08V_125C, given with their runs and times
+       in the characterisation document, section 6. No test covers a
+       cost. Each corner's issue gives its core hours.
    * - DR20
      - ``aged10y`` meant ten years at the corner's own supply and a label
        was bound to one mission, so the slow corner would be refused after

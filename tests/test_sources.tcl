@@ -266,10 +266,10 @@ variable typ_row "stale:typ_1p20V_25C   measured before the split of the measure
 variable sample_row "stale:sample          measured before a line was appended to constraint.tcl"
 write_text [file join $copy pending] "plan:x   y\n$typ_row\n"
 
-proc stale_run {} {
+proc stale_run {args} {
     variable copy
     set code [catch {exec [info nameofexecutable] [file join $copy scripts stale.tcl] \
-                         -folder [file join $copy liberty] -pending [file join $copy pending]} output]
+                         -folder [file join $copy liberty] -pending [file join $copy pending] {*}$args} output]
     return [list $code [lsort [regexp -all -inline -line {^stale corners.*$} $output]]]
 }
 
@@ -286,6 +286,13 @@ test copy_listed_passes {
     write_text [file join $copy pending] "plan:x   y\n$typ_row\n$sample_row\n"
     stale_run
 } {0 {{stale corners: sample, typ_1p20V_25C}}}
+# a release counts no row: every stale corner fails
+test copy_release_fails {
+    stale_run -release 1
+} {1 {{stale corners FAILED: corner sample is stale and has no stale:sample row in the pending list} {stale corners FAILED: corner typ_1p20V_25C is stale and has no stale:typ_1p20V_25C row in the pending list} {stale corners: sample, typ_1p20V_25C}}}
+test copy_release_garbled {
+    stale_run -release yes
+} {1 {{stale corners FAILED: -release 'yes' is not 0 or 1}}}
 # a change that no unit reads leaves the sample as it was
 test copy_writer_change_not_stale {
     file copy -force [file join $::undac::root undac constraint.tcl] [file join $copy undac constraint.tcl]
