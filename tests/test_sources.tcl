@@ -143,7 +143,7 @@ test reached_session {
 # the reading of calls, on a procedure whose calls are known
 test callees_known {
     callees ::undac::characterise::clocked_point
-} {::undac::characterise::clocked_build ::undac::characterise::edge_results ::undac::characterise::ramp ::undac::characterise::stepped_point}
+} {::undac::characterise::clocked_build ::undac::characterise::edge_point}
 
 # ------------------------------------------------------------------
 # Digests of the files

@@ -17,7 +17,6 @@ namespace eval ::undac::characterise {}
 proc ::undac::characterise::constraint_build {context kind edge separation constrained_ramp clock_ramp {tail ""}} {
     variable prep_ramp
     variable window_start
-    variable reference_tail
     variable rail_margin
     if {[string match nonseq_* $kind]} {
         return [nonseq_build $context $kind $edge $separation $constrained_ramp $clock_ramp]
@@ -100,27 +99,41 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
 
     set output [lindex [dict get $context description outputs] 0]
     set output_edge [output_edge $context $output $output_edge]
-    set begin [expr {$clock_time - $half_clock}]
-    # A reference run ends its tail after both ramps; a judged run ends it
-    # after the later 50% point, because the rest of a slow ramp moves
-    # nothing once the cell has switched.
+    set timing [list $clock [clock_edge $context rise] [expr {$clock_time - $half_clock}]]
+    lassign [constraint_measures $context $output $output_edge $tail 0 $timing \
+                 [list $constrained_time $half_constrained] [list $clock_time $half_clock]] stop measures
+    return [list $points [dict create $output $::undac::characterise::constraint_load] \
+                $stop $measures $output_edge {}]
+}
+
+# Stop time and measures of a constraint run of OUTPUT between two input
+# edges, each {time half_ramp}. A reference run (TAIL "") ends the
+# reference tail after both ramps; a judged run ends TAIL after the later
+# 50% point, because the rest of a slow ramp moves nothing once the cell
+# has switched. OUTPUT_EDGE 0 or 1 is a level that the output must keep
+# from KEEP on, so its extreme is measured; an edge is timed from TIMING,
+# {pin edge begin}.
+proc ::undac::characterise::constraint_measures {context output output_edge tail keep timing first second} {
+    variable reference_tail
+    lassign $first first_time first_half
+    lassign $second second_time second_half
     if {$tail eq ""} {
-        set stop [expr {max($constrained_time + $half_constrained, $clock_time + $half_clock) + $reference_tail}]
+        set stop [expr {max($first_time + $first_half, $second_time + $second_half) + $reference_tail}]
     } else {
-        set stop [expr {max($constrained_time, $clock_time) + $tail}]
+        set stop [expr {max($first_time, $second_time) + $tail}]
     }
     set measures [list [list final [find_spec $output $stop]]]
     set stop [expr {$stop + 10e-12}]
     if {$output_edge in {0 1}} {
         set extreme [expr {$output_edge ? "min" : "max"}]
-        lappend measures [list peak [format "%s v(%s) from=%.6g to=%.6g" $extreme $output 0 $stop]]
+        lappend measures [list peak [format "%s v(%s) from=%.6g to=%.6g" $extreme $output $keep $stop]]
     } else {
+        lassign $timing pin edge begin
         lappend measures \
-            [list delay [delay_spec $context $clock [clock_edge $context rise] $output $output_edge $begin] 1] \
+            [list delay [delay_spec $context $pin $edge $output $output_edge $begin] 1] \
             [list slew [slew_spec $context $output $output_edge $begin] 1]
     }
-    return [list $points [dict create $output $::undac::characterise::constraint_load] \
-                $stop $measures $output_edge {}]
+    return [list $stop $measures]
 }
 
 # Runs one separation and judges it: the output reaches the right level
@@ -281,22 +294,10 @@ proc ::undac::characterise::constraint_predicate {context kind edge constrained_
 # neighbouring points or the fresh table, and WIDTH (s) is the half-width
 # of its bracket; without a seed the point is found by a scan.
 proc ::undac::characterise::constraint_point {context kind edge constrained_slew clock_slew seed {width ""}} {
-    variable resolution
-    variable bracket_widest
     set predicate [constraint_predicate $context $kind $edge $constrained_slew $clock_slew]
-    if {$seed eq ""} {
-        set constrained_ramp [ramp $constrained_slew]
-        set clock_ramp [ramp $clock_slew]
-        set start [expr {($constrained_ramp + $clock_ramp) / 2.0 + 0.3e-9}]
-        set span [expr {2.0 * $start + 1.0e-9}]
-        set value [scan_search $predicate $start 100e-12 [expr {int(ceil($span / 100e-12))}] $resolution]
-    } else {
-        if {$width eq ""} {
-            set width $bracket_widest
-        }
-        set value [seeded_search $predicate [expr {$seed * 1e-9}] $width $resolution]
-    }
-    return [expr {$value * 1e9}]
+    set start [expr {([ramp $constrained_slew] + [ramp $clock_slew]) / 2.0 + 0.3e-9}]
+    set span [expr {2.0 * $start + 1.0e-9}]
+    return [point_search $predicate $seed $width [list $start 100e-12 [expr {int(ceil($span / 100e-12))}]]]
 }
 
 # ------------------------------------------------------------------

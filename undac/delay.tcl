@@ -30,6 +30,15 @@ proc ::undac::characterise::stepped_point {context build ramp} {
     return [list [run $context $points $loads $tstop $step $measures] $info]
 }
 
+# End of the fine run of a delay point whose input edge WHICH (first or
+# second) comes at AT: the coarse run's delay of that edge plus two output
+# edges, and no sooner than the end of the input ramp.
+proc ::undac::characterise::fine_stop {previous which at ramp} {
+    variable ramp_per_slew
+    set edge [expr {[dict get $previous slew_$which] * $ramp_per_slew}]
+    return [expr {max($at + [dict get $previous delay_$which] + 2.0 * $edge, $at + $ramp / 2.0)}]
+}
+
 # CLK to OUTPUT: the first clock edge stores 1 and the second stores 0.
 proc ::undac::characterise::clocked_build {context output slew load previous} {
     variable prep_ramp
@@ -43,10 +52,7 @@ proc ::undac::characterise::clocked_build {context output slew load previous} {
     set second [expr {$fall + 0.5e-9 + $ramp / 2.0}]
     set stop [expr {$second + $ramp / 2.0 + [settle_guess $load]}]
     if {$previous ne ""} {
-        # last measured event plus one output edge
-        set edge [expr {[dict get $previous slew_second] * $::undac::characterise::ramp_per_slew}]
-        set stop [expr {max($second + [dict get $previous delay_second] + 2.0 * $edge,
-                            $second + $ramp / 2.0)}]
+        set stop [fine_stop $previous second $second $ramp]
     }
 
     set starts [dict create $clear 0 $data 1 $clock 0]
@@ -98,12 +104,18 @@ proc ::undac::characterise::edge_results {context values load edges durations} {
     return $results
 }
 
-proc ::undac::characterise::clocked_point {context output slew load} {
-    set build [list ::undac::characterise::clocked_build $context $output $slew $load]
+# Delay, slew and energy of both output edges of a point whose runs BUILD
+# makes, as stepped_point runs it.
+proc ::undac::characterise::edge_point {context build slew load} {
     lassign [stepped_point $context $build [ramp $slew]] values info
     lassign $info first second duration_first duration_second
     return [edge_results $context $values $load [list $first $second] \
                 [list $duration_first $duration_second]]
+}
+
+proc ::undac::characterise::clocked_point {context output slew load} {
+    set build [list ::undac::characterise::clocked_build $context $output $slew $load]
+    return [edge_point $context $build $slew $load]
 }
 
 # One point of a delay arc: clocked (the clock's or enable's edge),
@@ -142,9 +154,7 @@ proc ::undac::characterise::async_build {context output side slew load previous}
     set assert [expr {$capture + [settle_guess $load] + 0.5e-9 + $ramp / 2.0}]
     set stop [expr {$assert + $ramp / 2.0 + [settle_guess $load]}]
     if {$previous ne ""} {
-        set edge [expr {[dict get $previous slew_first] * $::undac::characterise::ramp_per_slew}]
-        set stop [expr {max($assert + [dict get $previous delay_first] + 2.0 * $edge,
-                            $assert + $ramp / 2.0)}]
+        set stop [fine_stop $previous first $assert $ramp]
     }
     set clock_edges [list [list $capture $prep_ramp 1]]
     if {!$side} {

@@ -109,9 +109,7 @@ proc ::undac::characterise::gate_delay_build {context output slew load previous}
     set second [expr {$first + $ramp + [settle_guess $load] + 0.2e-9}]
     set stop [expr {$second + $ramp / 2.0 + [settle_guess $load]}]
     if {$previous ne ""} {
-        set edge [expr {[dict get $previous slew_second] * $::undac::characterise::ramp_per_slew}]
-        set stop [expr {max($second + [dict get $previous delay_second] + 2.0 * $edge,
-                            $second + $ramp / 2.0)}]
+        set stop [fine_stop $previous second $second $ramp]
     }
     set points [physical_points $context [dict create $clock 0] \
                     [dict create $clock [list [list $first $ramp 1] [list $second $ramp 0]]]]
@@ -126,10 +124,7 @@ proc ::undac::characterise::gate_delay_build {context output slew load previous}
 
 proc ::undac::characterise::gate_delay_point {context output slew load} {
     set build [list ::undac::characterise::gate_delay_build $context $output $slew $load]
-    lassign [stepped_point $context $build [ramp $slew]] values info
-    lassign $info first second duration_first duration_second
-    return [edge_results $context $values $load [list $first $second] \
-                [list $duration_first $duration_second]]
+    return [edge_point $context $build $slew $load]
 }
 
 # ------------------------------------------------------------------

@@ -21,9 +21,7 @@ proc ::undac::characterise::transparent_build {context output slew load open pre
     set second [expr {$first + $ramp + [settle_guess $load] + 0.2e-9}]
     set stop [expr {$second + $ramp / 2.0 + [settle_guess $load]}]
     if {$previous ne ""} {
-        set edge [expr {[dict get $previous slew_second] * $::undac::characterise::ramp_per_slew}]
-        set stop [expr {max($second + [dict get $previous delay_second] + 2.0 * $edge,
-                            $second + $ramp / 2.0)}]
+        set stop [fine_stop $previous second $second $ramp]
     }
     set starts [dict create $clear 0 $data 0 $clock $open]
     set edges [dict create $clear [list [list 0.1e-9 $::undac::characterise::prep_ramp 1]] \
@@ -47,10 +45,7 @@ proc ::undac::characterise::transparent_build {context output slew load open pre
 
 proc ::undac::characterise::transparent_point {context output slew load {open 1}} {
     set build [list ::undac::characterise::transparent_build $context $output $slew $load $open]
-    lassign [stepped_point $context $build [ramp $slew]] values info
-    lassign $info first second duration_first duration_second
-    return [edge_results $context $values $load [list $first $second] \
-                [list $duration_first $duration_second]]
+    return [edge_point $context $build $slew $load]
 }
 
 # Release of a latch's clear with the enable open on data 1, which lets
@@ -65,9 +60,7 @@ proc ::undac::characterise::release_build {context output slew load previous} {
     set release [expr {0.5e-9 + $ramp / 2.0}]
     set stop [expr {$release + $ramp / 2.0 + [settle_guess $load]}]
     if {$previous ne ""} {
-        set edge [expr {[dict get $previous slew_first] * $::undac::characterise::ramp_per_slew}]
-        set stop [expr {max($release + [dict get $previous delay_first] + 2.0 * $edge,
-                            $release + $ramp / 2.0)}]
+        set stop [fine_stop $previous first $release $ramp]
     }
     set starts [dict create $clear 0 $data 1 $clock 1]
     set edges [dict create $clear [list [list $release $ramp 1]] $data {} $clock {}]
@@ -93,7 +86,6 @@ proc ::undac::characterise::release_build {context output slew load previous} {
 # Returns as constraint_build.
 proc ::undac::characterise::latch_constraint_build {context kind edge separation constrained_ramp clock_ramp tail} {
     variable prep_ramp
-    variable reference_tail
     set roles [dict get $context roles]
     lassign [run_pins $context] clock data clear
     set half_constrained [expr {$constrained_ramp / 2.0}]
@@ -153,22 +145,12 @@ proc ::undac::characterise::latch_constraint_build {context kind edge separation
 
     set output [lindex [dict get $context description outputs] 0]
     set output_edge [output_edge $context $output $output_edge]
-    if {$tail eq ""} {
-        set stop [expr {max($constrained_time + $half_constrained, $clock_time + $half_clock) + $reference_tail}]
-    } else {
-        set stop [expr {max($constrained_time, $clock_time) + $tail}]
+    set timing {}
+    if {$output_edge ni {0 1}} {
+        set timing [list $trigger $trigger_edge [expr {$constrained_time - $half_constrained}]]
     }
-    set measures [list [list final [find_spec $output $stop]]]
-    set stop [expr {$stop + 10e-12}]
-    if {$output_edge in {0 1}} {
-        set extreme [expr {$output_edge ? "min" : "max"}]
-        lappend measures [list peak [format "%s v(%s) from=%.6g to=%.6g" $extreme $output $base $stop]]
-    } else {
-        set begin [expr {$constrained_time - $half_constrained}]
-        lappend measures \
-            [list delay [delay_spec $context $trigger $trigger_edge $output $output_edge $begin] 1] \
-            [list slew [slew_spec $context $output $output_edge $begin] 1]
-    }
+    lassign [constraint_measures $context $output $output_edge $tail $base $timing \
+                 [list $constrained_time $half_constrained] [list $clock_time $half_clock]] stop measures
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
                 $stop $measures $output_edge {}]
 }

@@ -168,20 +168,9 @@ proc ::undac::characterise::pulse_predicate {context pin level side slew} {
 
 # Smallest pulse width in ns at one slew and clock level.
 proc ::undac::characterise::pulse_point {context pin level side slew seed {width ""}} {
-    variable resolution
-    variable bracket_widest
-    set ramp [ramp $slew]
+    set start [expr {[ramp $slew] + 0.3e-9}]
     set predicate [pulse_predicate $context $pin $level $side $slew]
-    if {$seed eq ""} {
-        set value [scan_search $predicate [expr {$ramp + 0.3e-9}] 50e-12 \
-                       [expr {int(ceil(($ramp + 0.3e-9) / 50e-12))}] $resolution]
-    } else {
-        if {$width eq ""} {
-            set width $bracket_widest
-        }
-        set value [seeded_search $predicate [expr {$seed * 1e-9}] $width $resolution]
-    }
-    return [expr {$value * 1e9}]
+    return [point_search $predicate $seed $width [list $start 50e-12 [expr {int(ceil($start / 50e-12))}]]]
 }
 
 # ------------------------------------------------------------------

@@ -77,6 +77,24 @@ proc ::undac::characterise::seeded_search {predicate seed width resolution {span
     return [bisect $predicate $low $high $resolution $known]
 }
 
+# Smallest passing value in ns of PREDICATE: searched around SEED (ns)
+# within the bracket half-width WIDTH (s, the widest when empty), or
+# without a seed by a scan of SCAN, {start step count}.
+proc ::undac::characterise::point_search {predicate seed width scan} {
+    variable resolution
+    variable bracket_widest
+    if {$seed eq ""} {
+        lassign $scan start step count
+        set value [scan_search $predicate $start $step $count $resolution]
+    } else {
+        if {$width eq ""} {
+            set width $bracket_widest
+        }
+        set value [seeded_search $predicate [expr {$seed * 1e-9}] $width $resolution]
+    }
+    return [expr {$value * 1e9}]
+}
+
 # Steps down from START (which must pass) by STEP until a point fails,
 # then bisects. Used for the first point of a table.
 proc ::undac::characterise::scan_search {predicate start step count resolution} {
