@@ -719,7 +719,11 @@ stored off-grid arc, wrote both files with the withheld arcs of that
 commit's descriptions, checked them and signed them off (section 12).
 Its header holds no sources line, because it was written before the
 measurement code was split by kind of run, so it stands in signoff/pending
-as stale until it is made again.
+as stale until it is made again. After the split (commit 37a7c2c), fresh
+and aged10y sessions of sg13g2_dlhq_1 and sg13g2_slgcp_1 (9,537 runs,
+61.8 core minutes) and ``make sample`` wrote cell groups equal, line for
+line, to those of the committed typical library and the committed sample;
+the sample's files differ from the ones before only in the sources line.
 
 11. Conditions and signal probabilities
 =======================================
