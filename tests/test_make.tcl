@@ -302,10 +302,9 @@ test script_offgrid_own_label {
                        is missing, made by `characterize_cells -cells sg13g2_dfrbp_1 -corners typ_1p20V_25C\
                        -conditions hot -root $empty (in sta)`" -condition hot -root $empty
 } {1 1 {no trace}}
-# results made on the constraint index before 0.8897 ns was added are
-# refused before any run, naming the grid
-test script_offgrid_other_grid {
-    set root [file join $::undac::root build test make other_grid]
+# Fresh results of sg13g2_dfrbp_1 without tables under a new ROOT, on
+# GRID, with a placeholder netlist; returns the results file.
+proc empty_results {root grid} {
     file delete -force $root
     set results [file join $root results typ_1p20V_25C fresh sg13g2_dfrbp_1.tcl]
     set netlist [::undac::flow::netlist_path $root typ_1p20V_25C fresh sg13g2_dfrbp_1]
@@ -313,12 +312,20 @@ test script_offgrid_other_grid {
     set handle [open $netlist w]
     puts $handle "* placeholder netlist"
     close $handle
-    set grid [dict replace [::undac::characterise::grid] constraints {0.0186 0.1 0.2 0.3 0.51636 1.263 2.5074}]
     ::undac::characterise::write_dict $results "results" [dict create \
         meta [dict create cell sg13g2_dfrbp_1 corner typ_1p20V_25C condition fresh spec {label fresh} \
                   netlist $netlist netlist_digest [::undac::digest::single $netlist] grid $grid \
                   sources [::undac::characterise::measurement_sources [::undac::cell::get sg13g2_dfrbp_1]]] \
         delay {} constraint {} capacitance {} passive {} leakage {}]
+    return $results
+}
+
+# results made on the constraint index before 0.8897 ns was added are
+# refused before any run, naming the grid
+test script_offgrid_other_grid {
+    set root [file join $::undac::root build test make other_grid]
+    set results [empty_results $root [dict replace [::undac::characterise::grid] \
+                                         constraints {0.0186 0.1 0.2 0.3 0.51636 1.263 2.5074}]]
     script {} offgrid "off-grid check FAILED: results file $results was made for grid constraints\
                        '0.0186 0.1 0.2 0.3 0.51636 1.263 2.5074', not '*'" -root $root
 } {1 1 {no trace}}
@@ -326,19 +333,7 @@ test script_offgrid_other_grid {
 # measure, and the message says why
 test script_offgrid_withheld_skipped {
     set root [file join $::undac::root build test make withheld_skipped]
-    file delete -force $root
-    set results [file join $root results typ_1p20V_25C fresh sg13g2_dfrbp_1.tcl]
-    set netlist [::undac::flow::netlist_path $root typ_1p20V_25C fresh sg13g2_dfrbp_1]
-    file mkdir [file dirname $results] [file dirname $netlist]
-    set handle [open $netlist w]
-    puts $handle "* placeholder netlist"
-    close $handle
-    ::undac::characterise::write_dict $results "results" [dict create \
-        meta [dict create cell sg13g2_dfrbp_1 corner typ_1p20V_25C condition fresh spec {label fresh} \
-                  netlist $netlist netlist_digest [::undac::digest::single $netlist] \
-                  grid [::undac::characterise::grid] \
-                  sources [::undac::characterise::measurement_sources [::undac::cell::get sg13g2_dfrbp_1]]] \
-        delay {} constraint {} capacitance {} passive {} leakage {}]
+    set results [empty_results $root [::undac::characterise::grid]]
     script {} offgrid "off-grid check FAILED: results file $results holds none of the arcs that sg13g2_dfrbp_1\
                        withholds, because its sessions left them out (characterize_cells -withheld skip, as make\
                        sample does); characterize_cells without -withheld skip, or make library, runs them"\

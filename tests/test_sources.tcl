@@ -160,7 +160,8 @@ test files_digest_content {
     expr {[::undac::characterise::files_digest {a.tcl 1 b.tcl 2} {a.tcl b.tcl}]
           eq [::undac::characterise::files_digest {a.tcl 1 b.tcl 3} {a.tcl b.tcl}]}
 } 0
-# by hand: sha256 of the two lines "undac/a.tcl 1" and "undac/b.tcl 2"
+# the same value from sha256sum given the two lines "undac/a.tcl 1" and
+# "undac/b.tcl 2" directly
 test files_digest_hand {
     ::undac::characterise::files_digest {b.tcl 2 a.tcl 1} {a.tcl b.tcl}
 } [lindex [exec sha256sum << "undac/a.tcl 1\nundac/b.tcl 2"] 0]
