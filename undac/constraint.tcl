@@ -17,7 +17,6 @@ namespace eval ::undac::characterise {}
 proc ::undac::characterise::constraint_build {context kind edge separation constrained_ramp clock_ramp {tail ""}} {
     variable prep_ramp
     variable window_start
-    variable rail_margin
     if {[string match nonseq_* $kind]} {
         return [nonseq_build $context $kind $edge $separation $constrained_ramp $clock_ramp]
     }

@@ -39,6 +39,29 @@ proc ::undac::characterise::fine_stop {previous which at ramp} {
     return [expr {max($at + [dict get $previous delay_$which] + 2.0 * $edge, $at + $ramp / 2.0)}]
 }
 
+# Times of an input that rises with RAMP and falls once the output has
+# settled, and the end of the run: {first second stop}.
+proc ::undac::characterise::rise_fall_window {ramp load previous} {
+    set first [expr {0.5e-9 + $ramp / 2.0}]
+    set second [expr {$first + $ramp + [settle_guess $load] + 0.2e-9}]
+    set stop [expr {$second + $ramp / 2.0 + [settle_guess $load]}]
+    if {$previous ne ""} {
+        set stop [fine_stop $previous second $second $ramp]
+    }
+    return [list $first $second $stop]
+}
+
+# The build of a run of one output edge of OUTPUT, logical LOGICAL, made
+# by the FROM_EDGE of pin FROM whose RAMP is centred at AT.
+proc ::undac::characterise::one_edge_build {context points output from from_edge logical at ramp load stop} {
+    set edge [output_edge $context $output $logical]
+    set begin [expr {$at - $ramp / 2.0}]
+    set measures [delay_measures $context $output [list [list first $from $from_edge $edge $begin $stop]] \
+                      [expr {$begin - 1e-12}]]
+    return [list $points [dict create $output $load] $stop $measures \
+                [list $edge "" [expr {$stop - $begin}] 0]]
+}
+
 # CLK to OUTPUT: the first clock edge stores 1 and the second stores 0.
 proc ::undac::characterise::clocked_build {context output slew load previous} {
     variable prep_ramp
@@ -167,12 +190,7 @@ proc ::undac::characterise::async_build {context output side slew load previous}
         $clock $clock_edges]
     set points [physical_points $context $starts $edges]
 
-    set edge [output_edge $context $output fall]
-    set begin [expr {$assert - $ramp / 2.0}]
-    set measures [delay_measures $context $output [list [list first $clear fall $edge $begin $stop]] \
-                      [expr {$begin - 1e-12}]]
-    return [list $points [dict create $output $load] $stop $measures \
-                [list $edge "" [expr {$stop - $begin}] 0]]
+    return [one_edge_build $context $points $output $clear fall fall $assert $ramp $load $stop]
 }
 
 # Whether an asynchronous arc of OUTPUT with timing type TYPE is timed on

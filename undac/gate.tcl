@@ -105,12 +105,7 @@ proc ::undac::characterise::gate_delay_build {context output slew load previous}
     if {![gate_enabled $context 0]} {
         error "undac: [dict get $context cell]: the side state [dict get $roles held] closes the gate"
     }
-    set first [expr {0.5e-9 + $ramp / 2.0}]
-    set second [expr {$first + $ramp + [settle_guess $load] + 0.2e-9}]
-    set stop [expr {$second + $ramp / 2.0 + [settle_guess $load]}]
-    if {$previous ne ""} {
-        set stop [fine_stop $previous second $second $ramp]
-    }
+    lassign [rise_fall_window $ramp $load $previous] first second stop
     set points [physical_points $context [dict create $clock 0] \
                     [dict create $clock [list [list $first $ramp 1] [list $second $ramp 0]]]]
     set begin_first [expr {$first - $ramp / 2.0}]

@@ -17,12 +17,7 @@ proc ::undac::characterise::transparent_build {context output slew load open pre
     if {[dict get $roles kind] ne "latch"} {
         error "undac: [dict get $context cell]: a data to output arc needs a latch"
     }
-    set first [expr {0.5e-9 + $ramp / 2.0}]
-    set second [expr {$first + $ramp + [settle_guess $load] + 0.2e-9}]
-    set stop [expr {$second + $ramp / 2.0 + [settle_guess $load]}]
-    if {$previous ne ""} {
-        set stop [fine_stop $previous second $second $ramp]
-    }
+    lassign [rise_fall_window $ramp $load $previous] first second stop
     set starts [dict create $clear 0 $data 0 $clock $open]
     set edges [dict create $clear [list [list 0.1e-9 $::undac::characterise::prep_ramp 1]] \
                    $data [list [list $first $ramp 1] [list $second $ramp 0]] $clock {}]
@@ -66,12 +61,7 @@ proc ::undac::characterise::release_build {context output slew load previous} {
     set edges [dict create $clear [list [list $release $ramp 1]] $data {} $clock {}]
     set points [physical_points $context $starts $edges]
 
-    set edge [output_edge $context $output rise]
-    set begin [expr {$release - $ramp / 2.0}]
-    set measures [delay_measures $context $output [list [list first $clear rise $edge $begin $stop]] \
-                      [expr {$begin - 1e-12}]]
-    return [list $points [dict create $output $load] $stop $measures \
-                [list $edge "" [expr {$stop - $begin}] 0]]
+    return [one_edge_build $context $points $output $clear rise rise $release $ramp $load $stop]
 }
 
 # ------------------------------------------------------------------

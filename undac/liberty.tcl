@@ -1253,12 +1253,7 @@ proc ::undac::liberty::checkout_sources {cells {root ""}} {
 # library written before its header held one. A sources line that does
 # not hold a digest is an error.
 proc ::undac::liberty::stored_sources {path} {
-    if {![file isfile $path]} {
-        error "undac: library $path is missing"
-    }
-    set handle [open $path r]
-    set head [read $handle 4096]
-    close $handle
+    set head [library_head $path]
     if {![regexp {/\* sources ([^\n]*)} $head -> line]} {
         return ""
     }
@@ -1346,14 +1341,20 @@ proc ::undac::liberty::stale_verdict {rows pending} {
     return [list $stale $problems]
 }
 
-# The inputs digest and cell list of a written library.
-proc ::undac::liberty::stored_inputs {path} {
+# The first 4 kB of a written library, which hold its header lines.
+proc ::undac::liberty::library_head {path} {
     if {![file isfile $path]} {
         error "undac: library $path is missing"
     }
     set handle [open $path r]
     set head [read $handle 4096]
     close $handle
+    return $head
+}
+
+# The inputs digest of a written library.
+proc ::undac::liberty::stored_inputs {path} {
+    set head [library_head $path]
     if {![regexp {/\* inputs ([0-9a-f]{64}) : } $head -> digest]} {
         error "undac: library $path has no inputs digest in its header"
     }

@@ -182,7 +182,6 @@ proc ::undac::characterise::pulse_unit {context unit} {
     variable constraints
     set arc [dict get $unit arc]
     set context [with_roles $context $arc]
-    set roles [dict get $context roles]
     set pin [dict get $arc pin]
     set plan [pulse_plan $context $pin]
     # An asynchronous pulse is searched with the clock low and high
