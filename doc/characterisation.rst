@@ -722,8 +722,13 @@ measurement code was split by kind of run, so it stands in signoff/pending
 as stale until it is made again. After the split (commit 37a7c2c), fresh
 and aged10y sessions of sg13g2_dlhq_1 and sg13g2_slgcp_1 (9,537 runs,
 61.8 core minutes) and ``make sample`` wrote cell groups equal, line for
-line, to those of the committed typical library and the committed sample;
-the sample's files differ from the ones before only in the sources line.
+line, to those of the committed typical library and the committed sample.
+Commit b655802 then shared two run windows of the delay builders; their
+stimuli and measures were compared with those of 37a7c2c for a clocked,
+an asynchronous, a release, two transparent and a clock-gate arc at three
+slews and loads, and were equal. ``make sample`` at b655802 wrote the
+committed sample, whose files differ from the ones before the split only
+in the sources line.
 
 11. Conditions and signal probabilities
 =======================================

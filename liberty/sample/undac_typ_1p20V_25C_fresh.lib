@@ -1,6 +1,6 @@
 /* undac_typ_1p20V_25C_fresh.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y' -withheld skip) */
 /* inputs deb9dc5f7681f42e0e9ecf440582b0434ffdc304d2e5daf35b695a31c1649f85 : netlists, cell descriptions, deck template, kit model files */
-/* sources 4272abad24223b2d052387fb849ac3e95eab72a89df37fef3189f8ecf652423f : measurement code undac/cell.tcl, undac/characterise.tcl, undac/constraint.tcl, undac/delay.tcl, undac/duty.tcl, undac/kit.tcl, undac/leakage.tcl, undac/model.tcl, undac/netlist.tcl, undac/passive.tcl, undac/pulse.tcl, undac/search.tcl, undac/session.tcl, undac/spice.tcl */
+/* sources 5549efaa977161c76da79a29be9c6a088af2c2c11fa465bfa709873bb4a8cceb : measurement code undac/cell.tcl, undac/characterise.tcl, undac/constraint.tcl, undac/delay.tcl, undac/duty.tcl, undac/kit.tcl, undac/leakage.tcl, undac/model.tcl, undac/netlist.tcl, undac/passive.tcl, undac/pulse.tcl, undac/search.tcl, undac/session.tcl, undac/spice.tcl */
 /* ----------------------------------------------------------------------------
    corner               typ_1p20V_25C (mos_tt, 1.20 V, 25 C)
    condition            fresh
