@@ -3,18 +3,20 @@
 # ------------------------------------------------------------------
 # -point N searches one point of the study at every setting in its own
 # run folder and stores the values; -assemble writes the report from the
-# stored points. -list prints the point numbers.
+# stored points and fails when a value moves by the limit or more. -list
+# prints the point numbers.
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require undac
 
 set option [::undac::script_options $argv {
-    {point       ""              "number of the point to search"}
-    {list        0               "1: print the point numbers and stop"}
-    {assemble    0               "1: write the report from the stored points"}
-    {steps       {5 10 20}       "steps per edge of the constraint runs, each searched at the finest resolution"}
-    {resolutions {1 0.1 0.02}    "search resolutions (ps), each searched at the first step"}
-    {root        build           "build folder"}
-    {out         ""              "report file"}
+    {point       ""                 "number of the point to search"}
+    {list        0                  "1: print the point numbers and stop"}
+    {assemble    0                  "1: write the report from the stored points"}
+    {factors     {1 2}              "step factors (1: the step rule, 2: half its steps), each at the finest resolution"}
+    {resolutions {0.05 0.025}       "search resolutions (ps), each at the step rule"}
+    {limit       0.1                "largest move (ps) of a value that the report passes, exclusive"}
+    {root        build              "build folder"}
+    {out         ""                 "report file"}
     {run         "make convergence" "command named in the report"}
 } scripts/convergence.tcl]
 
@@ -22,7 +24,7 @@ set option [::undac::script_options $argv {
 # Points of the study
 # ------------------------------------------------------------------
 # cell, arc, table, constrained or pulse slew (ns), related slew (ns, ""
-# for a pulse width), and why the point is in the study
+# for a pulse width), and the kind of check
 set points {
     {sg13g2_dfrbp_1  {D CLK hold_rising}                  fall_constraint 0.703  1.885  "DR22 miss"}
     {sg13g2_sdfbbp_1 {D CLK setup_rising}                 fall_constraint 0.0593 0.703  "DR22 miss"}
@@ -56,61 +58,18 @@ if {[dict get $option list]} {
     exit 0
 }
 
+set factors [dict get $option factors]
+set resolutions [dict get $option resolutions]
+foreach value [concat $factors $resolutions [dict get $option limit]] {
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "setting '$value' is not a positive number"
+    }
+}
+set finest [lindex [lsort -real $resolutions] 0]
 set root [dict get $option root]
 set store [file join $root convergence $corner]
 proc point_path {store number} {
     return [file join $store point_$number.tcl]
-}
-
-# ------------------------------------------------------------------
-# One search
-# ------------------------------------------------------------------
-
-# Value (ns) and runs of POINT at PER_EDGE steps per edge and RESOLUTION
-# (s), searched from SEED (ns, "" for a scan) in a session of its own,
-# so that no reference run is shared between settings.
-proc search {point netlist folder per_edge resolution seed} {
-    lassign $point cell key table constrained related
-    set context [::undac::characterise::open_context $cell $::corner $::condition $netlist $folder]
-    set saved [list $::undac::characterise::constraint_steps_per_edge $::undac::characterise::resolution]
-    set ::undac::characterise::constraint_steps_per_edge $per_edge
-    set ::undac::characterise::resolution $resolution
-    set code [catch {
-        set arc [::undac::characterise::arc_entry [dict get $context description] $key]
-        set edge [lindex [split $table _] 0]
-        set type [dict get $arc type]
-        if {$type eq "min_pulse_width"} {
-            set run_context [::undac::characterise::with_roles $context $arc]
-            set pin [dict get $arc pin]
-            set level [dict get [::undac::characterise::pulse_plan $run_context $pin] $table]
-            set value ""
-            foreach side [::undac::characterise::pulse_sides $run_context $pin] {
-                set found [::undac::characterise::pulse_point $run_context $pin $level $side \
-                               $constrained $seed 2e-12]
-                if {$value eq "" || $found > $value} {
-                    set value $found
-                }
-            }
-        } else {
-            set kind [lindex [dict get $::undac::characterise::constraint_kinds $type] 0]
-            set value ""
-            foreach side [::undac::characterise::arc_sides $arc] {
-                set run_context [::undac::characterise::with_roles $context $arc $side]
-                set found [::undac::characterise::constraint_point $run_context $kind $edge \
-                               $constrained $related $seed 2e-12]
-                if {$value eq "" || $found > $value} {
-                    set value $found
-                }
-            }
-        }
-        set runs [::undac::spice::runs [dict get $context id]]
-    } message options]
-    lassign $saved ::undac::characterise::constraint_steps_per_edge ::undac::characterise::resolution
-    ::undac::spice::close_session [dict get $context id]
-    if {$code} {
-        return -options $options $message
-    }
-    return [list $value $runs]
 }
 
 # ------------------------------------------------------------------
@@ -121,34 +80,27 @@ if {$number ne ""} {
     if {![string is integer -strict $number] || $number < 0 || $number >= [llength $points]} {
         fail "-point '$number' is not a point number (0 to [expr {[llength $points] - 1}])"
     }
-    set steps [dict get $option steps]
-    set resolutions [dict get $option resolutions]
-    foreach value [concat $steps $resolutions] {
-        if {![string is double -strict $value] || $value <= 0} {
-            fail "setting '$value' is not a positive number"
-        }
-    }
     set point [lindex $points $number]
     if {[catch {
-        set cell [lindex $point 0]
-        set netlist [lindex [::undac::flow::write_netlist $cell $corner $condition \
+        set netlist [lindex [::undac::flow::write_netlist [lindex $point 0] $corner $condition \
                                  [file join $root convergence netlist_$number]] 0]
         set folder [file join $root run convergence $corner point_$number]
+        set search [list ::undac::characterise::point_value [lrange $point 0 4] $corner $condition $netlist]
 
-        # a first search at the coarsest setting seeds the others
-        set first_step [lindex $steps 0]
-        lassign [search $point $netlist $folder/seed $first_step 1e-12 ""] seed
+        # a first search at the rule and 1 ps seeds the others
+        lassign [{*}$search $folder/seed 1 1e-12 ""] seed
         set values {}
-        foreach per_edge $steps {
-            set resolution [expr {[lindex [lsort -real $resolutions] 0] * 1e-12}]
-            lassign [search $point $netlist $folder/step_$per_edge $per_edge $resolution $seed] value runs
-            lappend values [list $per_edge [lindex [lsort -real $resolutions] 0] $value $runs]
-            puts "point $number: $per_edge steps per edge: [format %.4f [expr {$value * 1e3}]] ps in $runs runs"
+        foreach factor $factors {
+            lassign [{*}$search $folder/factor_$factor $factor [expr {$finest * 1e-12}] $seed] value runs
+            lappend values [list $factor $finest $value $runs]
+            puts "point $number: steps times $factor, $finest ps: [format %.4f [expr {$value * 1e3}]] ps in $runs runs"
         }
         foreach resolution $resolutions {
-            lassign [search $point $netlist $folder/resolution_$resolution $first_step \
-                         [expr {$resolution * 1e-12}] $seed] value runs
-            lappend values [list $first_step $resolution $value $runs]
+            if {$resolution == $finest} {
+                continue
+            }
+            lassign [{*}$search $folder/resolution_$resolution 1 [expr {$resolution * 1e-12}] $seed] value runs
+            lappend values [list 1 $resolution $value $runs]
             puts "point $number: $resolution ps: [format %.4f [expr {$value * 1e3}]] ps in $runs runs"
         }
         ::undac::characterise::write_dict [point_path $store $number] "convergence point $number" \
@@ -169,23 +121,9 @@ set out [dict get $option out]
 if {$out eq ""} {
     fail "-assemble needs -out"
 }
-
-# value (ps) at STEP and RESOLUTION of a stored point
-proc stored {values per_edge resolution} {
-    foreach entry $values {
-        lassign $entry found_step found_resolution value
-        if {$found_step == $per_edge && $found_resolution == $resolution} {
-            return [expr {$value * 1e3}]
-        }
-    }
-    error "undac: no value at $per_edge steps per edge and $resolution ps"
-}
-
-set steps [dict get $option steps]
-set resolutions [dict get $option resolutions]
-set finest [lindex [lsort -real $resolutions] 0]
-set first_step [lindex $steps 0]
+set rule_resolution [lindex [lsort -real -decreasing $resolutions] 0]
 set lines {}
+set worst {}
 if {[catch {
     foreach point $points number [lsearch -all $points *] {
         set path [point_path $store $number]
@@ -195,58 +133,64 @@ if {[catch {
             error "undac: $path holds another point than number $number"
         }
         set values [dict get $data values]
-        lassign $point cell key table constrained related why
+        lassign $point cell key table constrained related kind
         set where [expr {$related eq "" ? $constrained : "$constrained / $related"}]
-        set row [list $cell [join $key] $table $where $why]
-        foreach per_edge $steps {
-            lappend row [format %.3f [stored $values $per_edge $finest]]
+        set row [list $cell [join $key] $table $where $kind]
+        foreach factor $factors {
+            lappend row [format %.3f [expr {1e3 * [::undac::characterise::stored_value $values $factor $finest]}]]
         }
-        foreach resolution $resolutions {
+        foreach resolution [lsort -real -decreasing $resolutions] {
             if {$resolution != $finest} {
-                lappend row [format %.3f [stored $values $first_step $resolution]]
+                lappend row [format %.3f [expr {1e3 * [::undac::characterise::stored_value $values 1 $resolution]}]]
             }
         }
-        set moves {}
-        foreach coarse [lrange $steps 0 end-1] fine [lrange $steps 1 end] {
-            lappend moves [expr {[stored $values $fine $finest] - [stored $values $coarse $finest]}]
-        }
-        set ordered [lsort -real -decreasing $resolutions]
-        foreach coarse [lrange $ordered 0 end-1] fine [lrange $ordered 1 end] {
-            lappend moves [expr {[stored $values $first_step $fine] - [stored $values $first_step $coarse]}]
-        }
+        set moves [::undac::characterise::setting_moves $values $factors $resolutions]
         foreach move $moves {
             lappend row [format %+.3f $move]
         }
+        lappend row [lindex [::undac::characterise::stored_entry $values 1 $rule_resolution] 3]
         lappend lines "| [join $row { | }] |"
+        lappend worst [list "$cell [join $key] $table at $where" [::undac::characterise::largest_move $moves]]
     }
 } message]} {
     fail $message
 }
 
 set header [list cell arc table "slews (ns)" kind]
-foreach per_edge $steps {
-    lappend header "$per_edge per edge, $finest ps"
+foreach factor $factors {
+    lappend header [expr {$factor == 1 ? "rule, $finest ps" : "steps times $factor, $finest ps"}]
 }
-foreach resolution $resolutions {
+foreach resolution [lsort -real -decreasing $resolutions] {
     if {$resolution != $finest} {
-        lappend header "$first_step per edge, $resolution ps"
+        lappend header "rule, $resolution ps"
     }
 }
-foreach coarse [lrange $steps 0 end-1] fine [lrange $steps 1 end] {
-    lappend header "step $coarse to $fine"
+foreach coarse [lrange $factors 0 end-1] fine [lrange $factors 1 end] {
+    lappend header "steps times $coarse to $fine"
 }
 set ordered [lsort -real -decreasing $resolutions]
 foreach coarse [lrange $ordered 0 end-1] fine [lrange $ordered 1 end] {
     lappend header "$coarse to $fine ps"
 }
+lappend header "runs at the rule, $rule_resolution ps"
+lassign [::undac::characterise::worst_point $worst] where largest
+set limit [dict get $option limit]
 set text "# Constraint values against time step and resolution, $corner $condition\n\n"
 append text "Written by scripts/convergence.tcl from the run `[dict get $option run]`\
-             ([clock format [clock seconds] -format %Y-%m-%d -gmt 1], [::undac::report::source_state [list $out]]).\
-             Each value (ps) was searched in a session of its own, from a seed found at\
-             $first_step steps per edge and 1 ps. The moves are the later value less the earlier one.\n\n"
+             ([clock format [clock seconds] -format %Y-%m-%d -gmt 1],\
+             [::undac::report::source_state [list $out]]). Each value (ps) was searched\
+             in a session of its own, from a seed found at the step rule and 1 ps. The\
+             step rule takes a fifth of the fastest input ramp or output edge outside a\
+             run's window and a tenth inside it (a twentieth for a run judged by a level),\
+             and a factor of 2 halves both. The moves are the later value less the earlier\
+             one, and the runs include the reference runs of the point.\n\n"
 append text "| [join $header { | }] |\n"
 append text "|[string repeat ---| [llength $header]]\n"
-append text [join $lines \n] \n
+append text [join $lines \n] \n\n
+append text [format "Largest move: %.3f ps, %s, against a limit of %s ps.\n" $largest $where $limit]
 ::undac::characterise::write_file $out.partial $text
 file rename -force $out.partial $out
 puts "wrote $out"
+if {$largest >= $limit} {
+    fail [format "%s moves by %.3f ps, not less than %s ps" $where $largest $limit]
+}

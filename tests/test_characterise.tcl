@@ -24,23 +24,22 @@ namespace eval ::test_characterise {
     test step_fifth_input_limited {
         ::undac::characterise::max_step {31e-12} 33e-12 5
     } -within {6.2e-12 1e-18}
+    test run_steps_coarse_fine {
+        lmap step [::undac::characterise::run_steps {4.179e-9 1.17e-9} 33e-12] {format %.3g $step}
+    } {6.6e-12 3.3e-12}
+    test run_steps_input_limited {
+        lmap step [::undac::characterise::run_steps {31e-12 4e-9} 33e-12] {format %.3g $step}
+    } {6.2e-12 3.1e-12}
     test ramp_of_slew        {::undac::characterise::ramp 0.6} -within {1e-9 1e-18}
 
     # ------------------------------------------------------------------
-    # Bisection
+    # Halving (tests/test_search.tcl holds the regula falsi cases)
     # ------------------------------------------------------------------
     set predicate [list [namespace current]::above 0.1234]
-    test bisect_finds {::undac::characterise::bisect $predicate 0.0 1.0 1e-6} -within {0.1234 1e-6}
-    test bisect_not_bracketed_low {
-        ::undac::characterise::bisect $predicate 0.2 1.0 1e-6
-    } -error {*does not bracket*}
-    test bisect_not_bracketed_high {
-        ::undac::characterise::bisect $predicate 0.0 0.1 1e-6
-    } -error {*does not bracket*}
-    test bisect_empty {::undac::characterise::bisect $predicate 0.5 0.5 1e-6} -error {*empty*}
-    test bisect_iteration_count {
+    test halving_finds {::undac::characterise::refine $predicate 0.0 1.0 1e-6} -within {0.1234 1e-6}
+    test halving_iteration_count {
         set calls 0
-        ::undac::characterise::bisect $predicate 0.0 1.0 1e-3
+        ::undac::characterise::refine $predicate 0.0 1.0 1e-3
         expr {$calls <= 2 + int(ceil(log(1000) / log(2)))}
     } -true
 
@@ -51,9 +50,9 @@ namespace eval ::test_characterise {
         incr calls
         return [expr {$x == 1.0 ? 1 : ($x == 0.0 ? 0 : $calls % 2)}]
     }
-    test bisect_flicker_ends {
+    test halving_flicker_ends {
         set calls 0
-        set value [::undac::characterise::bisect [list [namespace current]::flicker] 0.0 1.0 1e-3]
+        set value [::undac::characterise::refine [list [namespace current]::flicker] 0.0 1.0 1e-3]
         expr {$value > 0.0 && $value <= 1.0 && $calls <= 2 + 10 + 2}
     } -true
 
@@ -156,7 +155,9 @@ namespace eval ::test_characterise {
     test convergence_measure {converged {cell_rise 0.1} {cell_rise 0.1006}} -within {1.2 0.0001}
     ::undac::spice::close_session [dict get $fast id]
 
-    # One setup value against a fine scan in 1 ps steps.
+    # One setup value against a scan in 0.1 ps steps: every run 0.1 ps or
+    # more above the value passes and every run 0.1 ps or more below it
+    # fails, and the measure changes sign between the two runs nearest it.
     set session [::undac::characterise::open_context sg13g2_dfrbp_1 typ_1p20V_25C fresh $spice \
                      [file join $root typical]]
     set typical [arc_context $session {D CLK setup_rising}]
@@ -165,19 +166,13 @@ namespace eval ::test_characterise {
     lassign [::undac::characterise::constraint_reference $typical setup rise $ramp $ramp] \
         reference step far edge_time
     set tail [expr {$::undac::characterise::delay_share * $reference + $edge_time}]
-    set first_pass ""
-    for {set offset -4} {$offset <= 4} {incr offset} {
+    set scanned {}
+    foreach offset {-0.3 -0.2 -0.1 0.1 0.2 0.3} {
         set separation [expr {($setup + $offset * 0.001) * 1e-9}]
-        set pass [::undac::characterise::constraint_pass $typical setup rise $ramp $ramp \
-                      $step $reference $tail $separation]
-        if {$pass && $first_pass eq ""} {
-            set first_pass [expr {$setup + $offset * 0.001}]
-        }
-        if {!$pass} {
-            set first_pass ""
-        }
+        lappend scanned [::undac::characterise::constraint_pass $typical setup rise $ramp $ramp \
+                             $step $reference $tail $separation]
     }
-    test setup_against_scan {set first_pass} -within [list $setup 0.001]
+    test setup_against_scan {set scanned} {0 0 0 1 1 1}
 
     # A bracket decision against the full search at the same point: a
     # table value 3% above the searched setup puts it within the bound,
@@ -198,7 +193,7 @@ namespace eval ::test_characterise {
     # Removal has no output edge to time: Q must stay within the rail margin
     # of 0 for the whole run. Released 1 ns after the clock nothing is
     # captured; released 1 ns before it a 1 is captured and Q rises.
-    set removal_step [::undac::characterise::max_step [list $ramp 33e-12]]
+    set removal_step [::undac::characterise::run_steps [list $ramp] 33e-12]
     test removal_late_release {
         ::undac::characterise::constraint_pass [arc_context $session {RESET_B CLK removal_rising}] \
             removal rise $ramp $ramp $removal_step "" "" 1e-9
@@ -208,22 +203,6 @@ namespace eval ::test_characterise {
             removal rise $ramp $ramp $removal_step "" "" -1e-9
     } 0
 
-    # Halving the step of constraint runs moves a constraint by no more
-    # than the 1 ps resolution of the search, where the output edge bounds
-    # the step (both ramps slow) and where a fast input ramp bounds it.
-    proc both_steps {context kind edge constrained related seed} {
-        set coarse [::undac::characterise::constraint_point $context $kind $edge $constrained $related $seed]
-        set ::undac::characterise::constraint_steps_per_edge 10
-        unset -nocomplain ::undac::characterise::references
-        set fine [::undac::characterise::constraint_point $context $kind $edge $constrained $related $seed]
-        set ::undac::characterise::constraint_steps_per_edge 5
-        unset -nocomplain ::undac::characterise::references
-        return [expr {abs($fine - $coarse)}]
-    }
-    test convergence_setup_slow {both_steps $typical setup rise 2.5074 2.5074 0.32} -within {0.0005 0.0005}
-    test convergence_hold_fast  {
-        both_steps [arc_context $session {D CLK hold_rising}] hold rise 0.0186 2.5074 0.066
-    } -within {0.0005 0.0005}
     ::undac::spice::close_session [dict get $typical id]
 }
 

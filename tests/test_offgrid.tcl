@@ -208,43 +208,51 @@ namespace eval ::test_offgrid {
     test row_bound_floor   {lindex [::undac::characterise::row a b 0 0 -0.01 -0.009] 7} -within {2.0 1e-9}
     test row_error_sign    {lindex [::undac::characterise::row a b 0 0 0.3 0.31] 6} -within {10.0 1e-9}
 
-    # A side within the bound is bisected between its two end runs, to
-    # the 1 ps resolution: the passing end lies at most 1 ps above it.
+    # A side within the bound is halved between its two end runs, to the
+    # 0.05 ps resolution: the value is the middle of the last bracket, at
+    # most 0.025 ps from the threshold.
     proc searched {predicates table_value} {
         variable calls
         set calls 0
         lassign [::undac::characterise::bounded_search $predicates $table_value] direct within
-        return [list [format %.4f $direct] $within $calls]
+        return [list [format %.6f $direct] $within $calls]
     }
-    # table 0.1 ns, bound 0.0952 to 0.1053 ns: about 10 ps, four halvings
+    proc found {direct threshold} {
+        return [expr {abs($direct - $threshold) <= 0.0000251}]
+    }
+    # table 0.1 ns, bound 0.0952 to 0.1053 ns: about 10 ps, eight halvings
     test bounded_within {
         lassign [searched [list [from 0.1003]] 0.1] direct within calls
-        list [expr {$direct >= 0.1003 && $direct <= 0.1013}] $within $calls
-    } {1 1 6}
+        list [found $direct 0.1003] $within $calls
+    } {1 1 10}
     # the larger side decides, in both orders; a side that passes at the
-    # lower end is not bisected
+    # lower end is not refined
     test bounded_sides {
         lassign [searched [list [from 0.0990] [from 0.0600]] 0.1] direct within
-        list [expr {$direct >= 0.0990 && $direct <= 0.1000}] $within
+        list [found $direct 0.0990] $within
     } {1 1}
     test bounded_sides_swapped {
         lassign [searched [list [from 0.0600] [from 0.0990]] 0.1] direct within
-        list [expr {$direct >= 0.0990 && $direct <= 0.1000}] $within
+        list [found $direct 0.0990] $within
     } {1 1}
     # beyond the bound above and below: each side is searched afresh from
     # the table value, and the value is still found
     test bounded_above {
         lassign [searched [list [from 0.1000] [from 0.1150]] 0.1] direct within
-        list [expr {$direct >= 0.1150 && $direct <= 0.1160}] $within
+        list [found $direct 0.1150] $within
     } {1 0}
     test bounded_below {
         lassign [searched [list [from 0.0850] [from 0.0800]] 0.1] direct within
-        list [expr {$direct >= 0.0850 && $direct <= 0.0860}] $within
+        list [found $direct 0.0850] $within
     } {1 0}
     test bounded_no_side {::undac::characterise::bounded_search {} 0.1} -error {*at least one side state*}
     test sides_search_largest {
         set value [::undac::characterise::sides_search [list [from 0.030] [from 0.034]] 0.032]
-        expr {$value >= 0.034 && $value <= 0.035}
+        found $value 0.034
+    } 1
+    test sides_search_largest_swapped {
+        set value [::undac::characterise::sides_search [list [from 0.034] [from 0.030]] 0.032]
+        found $value 0.034
     } 1
 
     # the worst over tables is the larger share of its bound, in both

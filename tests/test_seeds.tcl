@@ -63,9 +63,13 @@ test width_inner_class {seed_of {{0.1 0.1} {0.1 ""}} 1 1 "" {edge {0.02} inner {
 test width_edge_class  {seed_of {{0.1 ""}} 0 1 "" {edge {0.02} inner {0.001}}} {0.1000 30.00}
 test width_first_of_class {seed_of {{0.1 0.1} {0.1 ""}} 1 1 "" {edge {0.002}}} {0.1000 10.00}
 
-# no narrower than half the 1 ps resolution
-test width_floor_inside  {seed_of {{0.1 ""}} 0 1 "" {edge {0.00033}}} {0.1000 0.50}
-test width_floor_past    {seed_of {{0.1 ""}} 0 1 "" {edge {0.00034}}} {0.1000 0.51}
+# no narrower than half the 0.05 ps resolution
+test width_floor_inside {
+    lindex [::undac::characterise::point_seed {{0.1 ""}} 0 1 "" {edge {0.000016}} {0 1 2} {0 1 2}] 1
+} -within {0.025e-12 1e-18}
+test width_floor_just_past {
+    lindex [::undac::characterise::point_seed {{0.1 ""}} 0 1 "" {edge {0.000017}} {0 1 2} {0 1 2}] 1
+} -within {0.0255e-12 1e-18}
 
 # ------------------------------------------------------------------
 # Seeds of an aged table from the fresh one
@@ -94,12 +98,13 @@ namespace eval search {
     }
 }
 
-# a seed within half a step: the two ends alone give the answer
+# a seed within half a step: the two ends alone give the answer, the
+# middle of a bracket no wider than the resolution
 test search_two_runs {
     set search::calls 0
     set value [::undac::characterise::seeded_search [list ::test_seeds::search::above 100.3e-12] 100e-12 0.5e-12 1e-12]
     list [format %.1f [expr {$value * 1e12}]] $search::calls
-} {100.5 2}
+} {100.0 2}
 
 # the upper end fails, so it is the lower end and the lower one is not run:
 # 101, 103 and 107 fail, 115 passes, then three halvings of 8 ps
@@ -107,7 +112,7 @@ test search_upper_end_reused {
     set search::calls 0
     set value [::undac::characterise::seeded_search [list ::test_seeds::search::above 110.2e-12] 100e-12 1e-12 1e-12]
     list [format %.1f [expr {$value * 1e12}]] $search::calls
-} {111.0 7}
+} {110.5 7}
 
 # a narrow bracket still reaches as far as the old one (1.27 ns)
 test search_reach {

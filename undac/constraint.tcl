@@ -11,9 +11,11 @@ namespace eval ::undac::characterise {}
 # or nonseq_hold, EDGE the direction of the constrained pin, SEPARATION
 # the time from the earlier pin's 50% point to the later one's, positive
 # when the pins come in the order the check protects. Returns {points
-# loads stop measures output_edge targets}: output_edge is the edge of
-# the first output to time, 0 or 1 for a level it must keep, or band for
-# the outputs' final levels in TARGETS.
+# loads stop measures output_edge targets fine_from}: output_edge is the
+# edge of the first output to time, 0 or 1 for a level it must keep, or
+# band for the outputs' final levels in TARGETS, and fine_from is the 50%
+# point of the earlier of the two edges, from which the run takes its
+# fine step.
 proc ::undac::characterise::constraint_build {context kind edge separation constrained_ramp clock_ramp {tail ""}} {
     variable prep_ramp
     variable window_start
@@ -102,7 +104,7 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
     lassign [constraint_measures $context $output $output_edge $tail 0 $timing \
                  [list $constrained_time $half_constrained] [list $clock_time $half_clock]] stop measures
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
-                $stop $measures $output_edge {}]
+                $stop $measures $output_edge {} [expr {min($constrained_time, $clock_time)}]]
 }
 
 # Stop time and measures of a constraint run of OUTPUT between two input
@@ -139,38 +141,39 @@ proc ::undac::characterise::constraint_measures {context output output_edge tail
 # and its clock-to-output delay is at most 10% above the reference; where
 # the output must keep a level, it never leaves its rail margin; in a run
 # between asynchronous releases, every output ends in the margin of its
-# level and never leaves it once inside.
-proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp clock_ramp step reference tail separation} {
-    variable push_out
+# level and never leaves it once inside. Returns {pass measure}, the
+# measure being the delay over its push-out limit less one where the
+# output made its edge, else empty.
+proc ::undac::characterise::constraint_measure {context kind edge constrained_ramp clock_ramp step reference tail separation} {
     variable rail_margin
     lassign [constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp $tail] \
-        points loads stop measures output_edge targets
-    set values [run $context $points $loads $stop $step $measures]
+        points loads stop measures output_edge targets fine_from
+    set values [run $context $points $loads $stop [list {*}$step $fine_from] $measures]
     set vdd [dict get $context vdd]
     if {$output_edge in {pulse quiet}} {
-        return [gate_pass $context $values $output_edge $reference]
+        return [gate_measure $context $values $output_edge $reference]
     }
     if {$output_edge eq "band"} {
         dict for {output target} $targets {
             set final [dict get $values final_$output]
             if {$target ? $final <= (1.0 - $rail_margin) * $vdd : $final >= $rail_margin * $vdd} {
-                return 0
+                return {0 {}}
             }
             if {[dict exists $values cross_$output]} {
-                return 0
+                return {0 {}}
             }
         }
-        return 1
+        return {1 {}}
     }
     set final [dict get $values final]
     switch -- $output_edge {
         0 {
-            return [expr {[dict get $values peak] < $rail_margin * $vdd
-                          && $final < $rail_margin * $vdd}]
+            return [list [expr {[dict get $values peak] < $rail_margin * $vdd
+                                && $final < $rail_margin * $vdd}] {}]
         }
         1 {
-            return [expr {[dict get $values peak] > (1.0 - $rail_margin) * $vdd
-                          && $final > (1.0 - $rail_margin) * $vdd}]
+            return [list [expr {[dict get $values peak] > (1.0 - $rail_margin) * $vdd
+                                && $final > (1.0 - $rail_margin) * $vdd}] {}]
         }
         rise {
             set settled [expr {$final > (1.0 - $rail_margin) * $vdd}]
@@ -180,20 +183,38 @@ proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp 
         }
     }
     if {!$settled || ![dict exists $values delay]} {
-        return 0
+        return {0 {}}
     }
-    return [expr {[dict get $values delay] <= (1.0 + $push_out) * $reference}]
+    return [push_out_measure [dict get $values delay] $reference]
 }
 
-# Reference delay and step at a separation far outside the window. With
-# the pins 1 ns apart the clock-to-output delay and the output edge no
-# longer depend on the constrained pin's ramp, so both are kept per
-# session, kind, edge and clock ramp and are run once for each column of a
-# table. A latch's delay runs from the constrained pin, so there they are
-# kept per point. The step is taken afresh from the ramps of each point.
+# Pass flag of one separation, as constraint_measure judges it.
+proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp clock_ramp step reference tail separation} {
+    return [lindex [constraint_measure $context $kind $edge $constrained_ramp $clock_ramp $step \
+                        $reference $tail $separation] 0]
+}
+
+# {pass measure} of an output edge timed at DELAY against REFERENCE: it
+# passes at most 10% above the reference, and the measure is the delay
+# over that limit, less one.
+proc ::undac::characterise::push_out_measure {delay reference} {
+    variable push_out
+    if {![string is double -strict $reference] || $reference <= 0} {
+        error "undac: push-out reference '$reference' is no positive delay"
+    }
+    set measure [expr {$delay / ((1.0 + $push_out) * $reference) - 1.0}]
+    return [list [expr {$measure <= 0.0}] $measure]
+}
+
+# Reference delay and steps ({coarse fine}, run_steps) at a separation
+# far outside the window. With the pins 1 ns apart the clock-to-output
+# delay and the output edge no longer depend on the constrained pin's
+# ramp, so both are kept per session, kind, edge and clock ramp and are
+# run once for each column of a table. A latch's delay runs from the
+# constrained pin, so there they are kept per point. The steps are taken
+# afresh from the ramps of each point.
 proc ::undac::characterise::constraint_reference {context kind edge constrained_ramp clock_ramp} {
     variable references
-    variable constraint_steps_per_edge
     # A latch's setup and recovery are timed from the constrained pin, so
     # its reference depends on that pin's ramp too.
     set key [list [dict get $context id] $kind $edge [dict get $context roles] $clock_ramp]
@@ -217,21 +238,22 @@ proc ::undac::characterise::constraint_reference {context kind edge constrained_
     lassign [dict get $references $key] reference edge_time
     set ramps [list $constrained_ramp $clock_ramp]
     if {$edge_time eq ""} {
-        return [list "" [max_step $ramps "" $constraint_steps_per_edge] $far ""]
+        return [list "" [run_steps $ramps ""] $far ""]
     }
-    return [list $reference [max_step $ramps $edge_time $constraint_steps_per_edge] $far $edge_time]
+    return [list $reference [run_steps $ramps $edge_time] $far $edge_time]
 }
 
 # Returns {delay output_edge}, both empty for a run whose output keeps a
-# level or that is judged by final levels alone. A first run with a step from the input ramps alone measures the
-# output edge for the step of the second, unless HINT, the output edge of
-# another column, gives it at once.
+# level or that is judged by final levels alone. A first run with a step
+# from the input ramps alone measures the output edge for the steps of the
+# second, unless HINT, the output edge of another column, gives it at
+# once.
 proc ::undac::characterise::constraint_reference_run {context kind edge constrained_ramp clock_ramp {hint ""}} {
     variable constraint_steps_per_edge
     set far [expr {($constrained_ramp + $clock_ramp) / 2.0 + 1.0e-9}]
     set ramps [list $constrained_ramp $clock_ramp]
     lassign [constraint_build $context $kind $edge $far $constrained_ramp $clock_ramp] \
-        points loads stop measures output_edge
+        points loads stop measures output_edge - fine_from
     if {$output_edge in {0 1 band quiet}} {
         return [list "" ""]
     }
@@ -244,8 +266,7 @@ proc ::undac::characterise::constraint_reference_run {context kind edge constrai
         }
         set hint [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
     }
-    set step [max_step $ramps $hint $constraint_steps_per_edge]
-    set values [run $context $points $loads $stop $step $measures]
+    set values [run $context $points $loads $stop [list {*}[run_steps $ramps $hint] $fine_from] $measures]
     foreach name {delay slew} {
         if {![dict exists $values $name]} {
             error "undac: [dict get $context cell] $kind $edge reference run has no output edge"
@@ -256,8 +277,8 @@ proc ::undac::characterise::constraint_reference_run {context kind edge constrai
 }
 
 # Predicate of one constraint point: a command prefix that takes a
-# separation in seconds and returns 1 where the run passes, with the
-# reference run and step of the point already taken.
+# separation in seconds and returns {pass measure} (constraint_measure),
+# with the reference run and steps of the point already taken.
 proc ::undac::characterise::constraint_predicate {context kind edge constrained_slew clock_slew} {
     variable delay_share
     set constrained_ramp [ramp $constrained_slew]
@@ -265,15 +286,17 @@ proc ::undac::characterise::constraint_predicate {context kind edge constrained_
     lassign [constraint_reference $context $kind $edge $constrained_ramp $clock_ramp] \
         reference step far edge_time
     if {$reference eq ""} {
-        # removal, a latch's hold and the runs between asynchronous
-        # releases time no output edge of their own: the step of the
-        # matching recovery or setup point's output edge is used
+        # removal, a latch's hold, a clock gate's closed enable and the
+        # runs between asynchronous releases time no output edge of their
+        # own: the output edge of the matching recovery or setup point
+        # sets their steps, with the finer step of level runs
         if {[dict get $context roles kind] eq "gate"} {
             set other {setup rise}
         } else {
             set other [expr {$kind eq "hold" ? [list setup $edge] : {recovery rise}}]
         }
-        lassign [constraint_reference $context {*}$other $constrained_ramp $clock_ramp] - step
+        lassign [constraint_reference $context {*}$other $constrained_ramp $clock_ramp] - - - edge_time
+        set step [run_steps [list $constrained_ramp $clock_ramp] $edge_time 1]
     }
     # Removal is judged by the peak of an output that must not move, and a
     # late release can still flip the latch well after a clock delay, so
@@ -285,7 +308,7 @@ proc ::undac::characterise::constraint_predicate {context kind edge constrained_
     if {$reference ne ""} {
         set tail [expr {$delay_share * $reference + $edge_time}]
     }
-    return [list ::undac::characterise::constraint_pass $context $kind $edge \
+    return [list ::undac::characterise::constraint_measure $context $kind $edge \
                 $constrained_ramp $clock_ramp $step $reference $tail]
 }
 

@@ -62,34 +62,35 @@ proc ::undac::characterise::gate_measures {context output stop} {
 # Whether VALUES show what EXPECTED calls for: pulse (full swing, two
 # crossings of each margin's edge and no more, ending low, and a CLK to
 # GCLK rise at most 10% over REFERENCE when one is given) or quiet (never
-# above the lower margin).
-proc ::undac::characterise::gate_pass {context values expected reference} {
-    variable push_out
+# above the lower margin). Returns {pass measure}, the measure being that
+# of push_out_measure for a full pulse timed against a reference, else
+# empty.
+proc ::undac::characterise::gate_measure {context values expected reference} {
     variable rail_margin
     set vdd [dict get $context vdd]
     if {[dict get $values final] >= $rail_margin * $vdd} {
-        return 0
+        return {0 {}}
     }
     if {$expected eq "quiet"} {
-        return [expr {![dict exists $values low_1]}]
+        return [list [expr {![dict exists $values low_1]}] {}]
     }
     foreach name {low_2 high_2} {
         if {![dict exists $values $name]} {
-            return 0
+            return {0 {}}
         }
     }
     foreach name {low_3 high_3} {
         if {[dict exists $values $name]} {
-            return 0
+            return {0 {}}
         }
     }
     if {$reference ne ""} {
         if {![dict exists $values delay]} {
-            return 0
+            return {0 {}}
         }
-        return [expr {[dict get $values delay] <= (1.0 + $push_out) * $reference}]
+        return [push_out_measure [dict get $values delay] $reference]
     }
-    return 1
+    return {1 {}}
 }
 
 # ------------------------------------------------------------------
@@ -171,7 +172,7 @@ proc ::undac::characterise::gate_constraint_build {context kind edge separation 
     lappend measures [list delay [delay_spec $context $clock rise $output rise $begin] 1] \
         [list slew [slew_spec $context $output rise $begin] 1]
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
-                [expr {$stop + 10e-12}] $measures $expected {}]
+                [expr {$stop + 10e-12}] $measures $expected {} [expr {min($constrained_time, $clock_time)}]]
 }
 
 # A high CLK pulse of WIDTH with the gate open: GCLK must give the full
@@ -193,7 +194,7 @@ proc ::undac::characterise::gate_pulse_build {context width ramp tail} {
     lappend measures [list delay [delay_spec $context $clock rise $output rise $begin] 1] \
         [list slew [slew_spec $context $output rise $begin] 1]
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
-                [expr {$stop + 10e-12}] $measures pulse]
+                [expr {$stop + 10e-12}] $measures pulse $time]
 }
 
 # ------------------------------------------------------------------

@@ -172,8 +172,9 @@ proc ::undac::characterise::bound_interval {table_value} {
 # Whether the value of a table made as the largest over side states lies
 # within LOW to HIGH (ns): every side passes at HIGH, and some side fails
 # at LOW. PREDICATES holds one command prefix per side, each taking a
-# separation or width in seconds and returning 1 for a pass. Returns
-# {within runs}; the first side that decides ends the runs.
+# separation or width in seconds and returning a pass flag, or {pass
+# measure} (outcome). Returns {within runs}; the first side that decides
+# ends the runs.
 proc ::undac::characterise::bracket_within {predicates low high} {
     if {![llength $predicates]} {
         error "undac: a bracket decision needs at least one side state"
@@ -184,13 +185,13 @@ proc ::undac::characterise::bracket_within {predicates low high} {
     set runs 0
     foreach predicate $predicates {
         incr runs
-        if {![{*}$predicate [expr {$high * 1e-9}]]} {
+        if {![lindex [outcome [{*}$predicate [expr {$high * 1e-9}]]] 0]} {
             return [list 0 $runs]
         }
     }
     foreach predicate $predicates {
         incr runs
-        if {![{*}$predicate [expr {$low * 1e-9}]]} {
+        if {![lindex [outcome [{*}$predicate [expr {$low * 1e-9}]]] 0]} {
             return [list 1 $runs]
         }
     }
@@ -216,7 +217,7 @@ proc ::undac::characterise::sides_search {predicates seed} {
 # The largest over side states of the smallest passing value (ns),
 # searched in full from the bound around TABLE_VALUE: each side runs at the
 # upper end, then at the lower end, and each side that passes above and
-# fails below is bisected between them to the resolution without running
+# fails below is refined between them to the resolution without running
 # the two ends again. Where a side fails at the upper end, or no side
 # fails at the lower end, the value lies outside the bound and every side
 # is searched afresh (sides_search). Returns {direct within}, within as
@@ -227,24 +228,28 @@ proc ::undac::characterise::bounded_search {predicates table_value} {
         error "undac: a search needs at least one side state"
     }
     lassign [bound_interval $table_value] low high
+    set above [dict create]
     foreach predicate $predicates {
-        if {![{*}$predicate [expr {$high * 1e-9}]]} {
+        set result [{*}$predicate [expr {$high * 1e-9}]]
+        if {![lindex [outcome $result] 0]} {
             return [list [sides_search $predicates $table_value] 0]
         }
+        dict set above $predicate $result
     }
-    set failing {}
+    set failing [dict create]
     foreach predicate $predicates {
-        if {![{*}$predicate [expr {$low * 1e-9}]]} {
-            lappend failing $predicate
+        set result [{*}$predicate [expr {$low * 1e-9}]]
+        if {![lindex [outcome $result] 0]} {
+            dict set failing $predicate $result
         }
     }
-    if {![llength $failing]} {
+    if {![dict size $failing]} {
         return [list [sides_search $predicates $table_value] 0]
     }
     set direct ""
-    foreach predicate $failing {
-        set known [dict create [expr {$high * 1e-9}] 1 [expr {$low * 1e-9}] 0]
-        set value [expr {[bisect $predicate [expr {$low * 1e-9}] [expr {$high * 1e-9}] $resolution $known] * 1e9}]
+    dict for {predicate below} $failing {
+        set known [dict create [expr {$high * 1e-9}] [dict get $above $predicate] [expr {$low * 1e-9}] $below]
+        set value [expr {[refine $predicate [expr {$low * 1e-9}] [expr {$high * 1e-9}] $resolution $known] * 1e9}]
         if {$direct eq "" || $value > $direct} {
             set direct $value
         }

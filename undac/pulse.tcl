@@ -10,7 +10,9 @@ namespace eval ::undac::characterise {}
 # One pulse run: PIN (the clock or the run's asynchronous pin) gets a
 # pulse of WIDTH between its 50% points. LEVEL is the pulse level (1 high,
 # 0 low); SIDE the clock level during an asynchronous pulse. Returns
-# {points loads stop measures edge}.
+# {points loads stop measures edge fine_from}, fine_from being the 50%
+# point of the pulse's first edge, from which the run takes its fine
+# step.
 proc ::undac::characterise::pulse_build {context pin level side width ramp {tail ""}} {
     variable prep_ramp
     variable reference_tail
@@ -73,17 +75,21 @@ proc ::undac::characterise::pulse_build {context pin level side width ramp {tail
         [list delay [delay_spec $context $pin $trigger_edge $output $output_edge $begin] 1] \
         [list slew [slew_spec $context $output $output_edge $begin] 1]]
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
-                [expr {$stop + 10e-12}] $measures $output_edge]
+                [expr {$stop + 10e-12}] $measures $output_edge $time]
 }
 
+# Whether a pulse of WIDTH passes: the output reaches the right level with
+# at most 10% push-out. STEP is {coarse fine} (run_steps). A pulse-width
+# search halves its bracket, so only the pass flag is returned.
 proc ::undac::characterise::pulse_pass {context pin level side ramp step reference tail width} {
     variable push_out
     variable rail_margin
-    lassign [pulse_build $context $pin $level $side $width $ramp $tail] points loads stop measures edge
-    set values [run $context $points $loads $stop $step $measures]
+    lassign [pulse_build $context $pin $level $side $width $ramp $tail] \
+        points loads stop measures edge fine_from
+    set values [run $context $points $loads $stop [list {*}$step $fine_from] $measures]
     set vdd [dict get $context vdd]
     if {$edge eq "pulse"} {
-        return [gate_pass $context $values pulse $reference]
+        return [lindex [gate_measure $context $values pulse $reference] 0]
     }
     set final [dict get $values final]
     if {$edge eq "rise"} {
@@ -138,9 +144,9 @@ proc ::undac::characterise::pulse_predicate {context pin level side slew} {
     variable pulse_edges
     set ramp [ramp $slew]
     set wide [expr {$ramp + 1.0e-9}]
-    lassign [pulse_build $context $pin $level $side $wide $ramp] points loads stop measures
+    lassign [pulse_build $context $pin $level $side $wide $ramp] points loads stop measures - fine_from
 
-    # reference run, its step from the output edge of the last point of
+    # reference run, its steps from the output edge of the last point of
     # the same pulse, or from a first run at the first point
     set key [list [dict get $context id] $pin $level $side [dict get $context roles]]
     if {[info exists pulse_edges] && [dict exists $pulse_edges $key]} {
@@ -153,8 +159,8 @@ proc ::undac::characterise::pulse_predicate {context pin level side slew} {
         }
         set hint [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
     }
-    set step [max_step [list $ramp] $hint $constraint_steps_per_edge]
-    set values [run $context $points $loads $stop $step $measures]
+    set step [run_steps [list $ramp] $hint]
+    set values [run $context $points $loads $stop [list {*}$step $fine_from] $measures]
     if {![dict exists $values slew] || ![dict exists $values delay]} {
         error "undac: [dict get $context cell] $pin pulse reference run has no output edge"
     }

@@ -7,40 +7,105 @@ namespace eval ::undac::characterise {}
 # Bracketed searches
 # ------------------------------------------------------------------
 
-# Smallest x in [LOW, HIGH] at which PREDICATE (a command prefix taking x
-# and returning 1 for pass) passes, to within RESOLUTION. The two ends must
-# give opposite results. The iteration limit is the count that shrinks the
-# bracket to RESOLUTION, plus two.
-proc ::undac::characterise::bisect {predicate low high resolution {known {}}} {
+# Pass flag and measure of a predicate's result. A predicate returns 1 or
+# 0, or {pass measure}, where the measure is the output delay over its
+# push-out limit, less one: below zero where the run passes, above where
+# it fails late, and empty where the run made no output edge to time.
+proc ::undac::characterise::outcome {result} {
+    lassign $result pass measure
+    if {$pass ni {0 1}} {
+        error "undac: search run gave '$result', not a pass flag and a measure"
+    }
+    if {$measure ne "" && ![string is double -strict $measure]} {
+        error "undac: search run gave the measure '$measure', which is no number"
+    }
+    return [list $pass $measure]
+}
+
+# Smallest x in [LOW, HIGH] at which PREDICATE (a command prefix taking x)
+# passes, to within RESOLUTION. The two ends must give opposite results;
+# KNOWN holds results already run, by x. While both ends of the bracket
+# carry a measure on either side of zero, the next x is where the line
+# through them crosses zero (regula falsi, Illinois variant: an end kept
+# twice in a row has its measure halved), at least half the resolution
+# inside the bracket; otherwise the bracket is halved, as it is after
+# three secant steps in a row that each left more than half of it. The
+# search fails after LIMIT runs, by default four times the halvings that
+# shrink the bracket to RESOLUTION, plus two. Returns the zero of the
+# line through the last ends where both carry a measure, else the middle
+# of the last bracket.
+proc ::undac::characterise::refine {predicate low high resolution {known {}} {limit ""}} {
     if {$high <= $low} {
         error "undac: search bracket \[$low, $high\] is empty"
     }
-    set high_pass [expr {[dict exists $known $high] ? [dict get $known $high] : [{*}$predicate $high]}]
-    set low_pass [expr {[dict exists $known $low] ? [dict get $known $low] : [{*}$predicate $low]}]
+    foreach end {high low} {
+        set x [set $end]
+        set result [expr {[dict exists $known $x] ? [dict get $known $x] : [{*}$predicate $x]}]
+        lassign [outcome $result] ${end}_pass ${end}_measure
+    }
     if {!$high_pass || $low_pass} {
         error "undac: search does not bracket: pass at $low is $low_pass, at $high is $high_pass"
     }
-    set limit [expr {int(ceil(log(($high - $low) / $resolution) / log(2))) + 2}]
+    if {$limit eq ""} {
+        set halvings [expr {max(0, int(ceil(log(($high - $low) / $resolution) / log(2))))}]
+        set limit [expr {4 * $halvings + 2}]
+    }
+
+    # measures as run, and as weighted for the next secant
+    set low_raw $low_measure
+    set high_raw $high_measure
     set count 0
+    set kept ""
+    set slow 0
     while {$high - $low > $resolution} {
         if {[incr count] > $limit} {
-            error "undac: search ran out of $limit iterations in \[$low, $high\]"
+            error "undac: search ran out of $limit runs in \[$low, $high\]"
         }
-        set middle [expr {($low + $high) / 2.0}]
-        if {[{*}$predicate $middle]} {
-            set high $middle
+        set width [expr {$high - $low}]
+        set secant [expr {$slow < 3 && $low_measure ne "" && $high_measure ne ""
+                          && $low_measure > 0 && $high_measure <= 0}]
+        if {$secant} {
+            set x [expr {$high - $high_measure * $width / ($high_measure - $low_measure)}]
+            set margin [expr {$resolution / 2.0}]
+            set x [expr {min(max($x, $low + $margin), $high - $margin)}]
         } else {
-            set low $middle
+            set x [expr {($low + $high) / 2.0}]
+            set slow 0
+        }
+        lassign [outcome [{*}$predicate $x]] pass measure
+        if {$pass} {
+            set high $x
+            set high_measure $measure
+            set high_raw $measure
+            if {$kept eq "low" && $low_measure ne ""} {
+                set low_measure [expr {$low_measure / 2.0}]
+            }
+            set kept low
+        } else {
+            set low $x
+            set low_measure $measure
+            set low_raw $measure
+            if {$kept eq "high" && $high_measure ne ""} {
+                set high_measure [expr {$high_measure / 2.0}]
+            }
+            set kept high
+        }
+        if {$secant} {
+            set slow [expr {$high - $low > $width / 2.0 ? $slow + 1 : 0}]
         }
     }
-    return $high
+    if {$low_raw ne "" && $high_raw ne "" && $low_raw > 0 && $high_raw <= 0} {
+        return [expr {$high - $high_raw * ($high - $low) / ($high_raw - $low_raw)}]
+    }
+    return [expr {($low + $high) / 2.0}]
 }
 
 # Brackets the answer around SEED, from SEED + WIDTH up and then SEED -
-# WIDTH down. An end that does not hold is moved out by a doubling step,
-# as often as it takes to reach SPAN from the seed (at least six times),
-# and the search fails when no bracket is found. A failing upper end is
-# the lower end of the bracket, so the lower one is then not run.
+# WIDTH down, and refines it. An end that does not hold is moved out by a
+# doubling step, as often as it takes to reach SPAN from the seed (at
+# least six times), and the search fails when no bracket is found. A
+# failing upper end is the lower end of the bracket, so the lower one is
+# then not run.
 proc ::undac::characterise::seeded_search {predicate seed width resolution {span 1.3e-9}} {
     set known [dict create]
     set tries [expr {max(6, int(ceil(log($span / $width) / log(2.0))))}]
@@ -48,9 +113,9 @@ proc ::undac::characterise::seeded_search {predicate seed width resolution {span
     set high [expr {$seed + $width}]
     set step $width
     for {set count 0} {1} {incr count} {
-        set pass [{*}$predicate $high]
-        dict set known $high $pass
-        if {$pass} break
+        set result [{*}$predicate $high]
+        dict set known $high $result
+        if {[lindex [outcome $result] 0]} break
         set failing $high
         if {$count == $tries} {
             error "undac: no passing point up to $high from seed $seed"
@@ -59,14 +124,14 @@ proc ::undac::characterise::seeded_search {predicate seed width resolution {span
         set high [expr {$high + $step}]
     }
     if {$failing ne ""} {
-        return [bisect $predicate $failing $high $resolution $known]
+        return [refine $predicate $failing $high $resolution $known]
     }
     set low [expr {$seed - $width}]
     set step $width
     for {set count 0} {1} {incr count} {
-        set pass [{*}$predicate $low]
-        dict set known $low $pass
-        if {!$pass} break
+        set result [{*}$predicate $low]
+        dict set known $low $result
+        if {![lindex [outcome $result] 0]} break
         if {$count == $tries} {
             error "undac: no failing point down to $low from seed $seed"
         }
@@ -74,7 +139,7 @@ proc ::undac::characterise::seeded_search {predicate seed width resolution {span
         set step [expr {2.0 * $step}]
         set low [expr {$low - $step}]
     }
-    return [bisect $predicate $low $high $resolution $known]
+    return [refine $predicate $low $high $resolution $known]
 }
 
 # Smallest passing value in ns of PREDICATE: searched around SEED (ns)
@@ -96,20 +161,21 @@ proc ::undac::characterise::point_search {predicate seed width scan} {
 }
 
 # Steps down from START (which must pass) by STEP until a point fails,
-# then bisects. Used for the first point of a table.
+# then refines. Used for the first point of a table.
 proc ::undac::characterise::scan_search {predicate start step count resolution} {
     set known [dict create]
     set high $start
-    if {![{*}$predicate $high]} {
+    set result [{*}$predicate $high]
+    if {![lindex [outcome $result] 0]} {
         error "undac: scan start $start does not pass"
     }
-    dict set known $high 1
+    dict set known $high $result
     for {set index 1} {$index <= $count} {incr index} {
         set low [expr {$start - $index * $step}]
-        set pass [{*}$predicate $low]
-        dict set known $low $pass
-        if {!$pass} {
-            return [bisect $predicate $low $high $resolution $known]
+        set result [{*}$predicate $low]
+        dict set known $low $result
+        if {![lindex [outcome $result] 0]} {
+            return [refine $predicate $low $high $resolution $known]
         }
         set high $low
     }

@@ -163,6 +163,7 @@ proc ::undac::need {kind what path command} {
 # holds what every kind shares, session.tcl the units and their store).
 foreach module {kit model cell duty netlist spice digest bench study
                 characterise session delay latch search constraint nonseq pulse passive leakage gate offgrid
+                convergence
                 flow montecarlo liberty mapping report sta usage} {
     set path [file join $::undac::root undac $module.tcl]
     if {![file exists $path]} {
