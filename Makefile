@@ -121,6 +121,21 @@ release-check: deps
 	done
 
 # ------------------------------------------------------------------
+# Constraint values against time step and resolution
+# ------------------------------------------------------------------
+# every point of the study at the step rule, at half its steps and at
+# half its resolution, JOBS points at once; fails when a value moves by
+# 0.1 ps or more
+.PHONY: convergence
+convergence: deps
+	@mkdir -p $(BUILD)/convergence
+	@$(TCLSH) scripts/convergence.tcl -list 1 | xargs -P $(JOBS) -I{} sh -c \
+	    'log=$(BUILD)/convergence/point_{}.log; $(TCLSH) scripts/convergence.tcl -point {} -root $(BUILD) > $$log 2>&1 \
+	     || { tail -n 3 $$log; exit 255; }; tail -n 1 $$log'
+	$(TCLSH) scripts/convergence.tcl -assemble 1 -root $(BUILD) -out reports/convergence_typ_1p20V_25C.md \
+	    -run "make convergence"
+
+# ------------------------------------------------------------------
 # Drain-current study of the shift source
 # ------------------------------------------------------------------
 .PHONY: study

@@ -147,8 +147,25 @@ The table below gives what each kind of point measures.
        clocked arc without ``when``. The two averages must agree within
        5%.
 
-Searches are bisections to 1 ps. The bracket of the first point of a fresh
-table comes from a scan in 100 ps steps (50 ps for pulses). Every later
+Each search narrows a bracket between a failing and a passing separation
+(or pulse width) until it is no wider than 0.05 ps. Wherever the output
+makes its edge, a run also gives its push-out measure, the
+clock-to-output delay over 1.1 times the reference delay, less one,
+which falls through zero at the constraint. While both ends of the
+bracket carry this measure, the next run is placed where the straight
+line through them crosses zero (regula falsi in its Illinois variant,
+which halves the measure of an end kept twice in a row), at least
+0.025 ps inside the bracket. Where a run makes no edge to time (removal,
+the hold of a latch, a clock gate's closed enable, the runs between
+asynchronous releases) and in every pulse-width search, the bracket is
+halved, as it is after three secant steps in a row that each left more
+than half of it. The value is the zero of the line through the last two
+ends where both carry the measure, and the middle of the last bracket
+otherwise, so a halved value lies within 0.025 ps of the boundary that
+the runs give. A search fails after four times the halvings that would
+shrink its first bracket to 0.05 ps, plus two runs. The bracket of the
+first point of a fresh table comes from a scan in 100 ps steps (50 ps
+for pulses). Every later
 point is seeded: inside the table by the left and upper neighbours less
 their corner, and along the first row or column by a straight line through
 the two points before, on the index values. An aged table is seeded by the
@@ -164,15 +181,14 @@ median seed error found so far in the table, separately for its first row
 and column and for its inner points, whose errors differ by a factor of
 about twenty (median 15.6 ps and 0.63 ps, replaying the seed rules on the
 fresh tables of the clean-clone CI run of commit 0f82052), and at least
-0.5 ps. The first seeded point of each class takes
-10 ps. The upper end is run first. An end that does not hold is moved out
-by a doubling step until the bracket holds the answer, and a failing upper
-end serves as the lower end. Both ends must give opposite results, and the
-iteration limit is the count that shrinks the bracket to 1 ps, plus two.
+0.025 ps. The first seeded point of each class takes 10 ps. The upper
+end is run first. An end that does not hold is moved out by a doubling
+step until the bracket holds the answer, and a failing upper end serves
+as the lower end. Both ends must give opposite results.
 The clear pulse keeps a row, a seed and an error history for each clock
 level.
 
-The reference run of a constraint column or pulse point takes its step
+The reference run of a constraint column or pulse point takes its steps
 from the output edge of the column or point before, so only the first
 needs a run to measure that edge. Constraint and pulse runs start their
 first edge 0.3 ns into the run and end at the later input edge's 50% point
@@ -181,7 +197,7 @@ the rest of a slow ramp moves nothing once the cell has switched. Reference
 runs end 0.5 ns after both ramps. Two runs keep
 longer windows, because on a grid of 2 slews by 2 loads and 2 by 2
 constraint slews the shorter ones moved tables by more than the 1 ps
-resolution against commit 0f82052. The hold run with a falling data edge
+resolution of that time against commit 0f82052. The hold run with a falling data edge
 keeps its capturing edge 0.5 ns in (0.3 ns moved the table by 3.1 ps,
 because the clear is released at 0.1 ns). Removal runs end 0.5 ns after
 both ramps (the shorter tail moved the table by 3 to 4 ps, because a late
@@ -194,16 +210,68 @@ The largest step of a delay point is a twentieth of the faster of its input
 ramp and its expected output edge. The output edge comes from a first run
 of the same point with the step of the input ramp, and the point is run
 again only when the output edge is the faster. Each transient ends at its
-last measured event plus one output edge. Constraint and pulse runs judge a
-separation to 1 ps and not an edge's shape, so their largest step is a fifth
-of the fastest input ramp or output edge. Every run uses
+last measured event plus one output edge. Every run uses
 ``.option reltol=1e-4 method=gear``.
 
-The convergence tests of tests/test_characterise.tcl hold these rules:
+A constraint or pulse run has a window, which starts at the 50% point of
+the earlier of the two input edges of the check (the constrained edge and
+the clock, enable or related edge; the first edge of a pulse) and ends
+with the run. The cell decides inside the window, and its output moves
+there. The steps of each kind of run are given below as fractions of the
+fastest input ramp or expected output edge of the point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Run
+     - Largest step before the window
+     - Largest step inside the window
+   * - setup, hold and recovery with an output edge, a clock gate's
+       enable that opens, pulse width
+     - a fifth
+     - a tenth
+   * - removal, a latch's hold, a clock gate's enable that closes, runs
+       between asynchronous releases
+     - a fifth
+     - a twentieth
+
+A run of the second kind is judged by an output that must keep its
+level, whose peak is read at the computed time points, while an output
+edge's crossing is interpolated between them. At 18.6 ps on both pins the
+RESET_B removal of sg13g2_dfrbp_1 moved by 0.078 ps on halving with a
+tenth inside the window, and by 0.008 ps with a twentieth.
+
+ngspice takes one largest step for a whole transient, so the finer step
+inside the window is held by a guard in the session deck. Two 1 pF
+capacitors are driven by a sine and a cosine of one rate, both switched
+on at the start of the window, and the truncation error of their charge
+keeps ngspice to about 0.3 radians of the sine per step. The rate is
+therefore 0.3 divided by the fine step. The cosine is needed because the
+error of a sine alone vanishes at its crests, where ngspice then takes
+the coarse step. A train of breakpoints through the window cost as much
+as a tenth of the output edge everywhere in an exploratory run at the
+hold point below, which the project does not keep, because ngspice cuts
+the step to a tenth and the integration order to one after each
+breakpoint. The guard nodes are isolated from the cell and carry nothing
+while no window is open.
+
+Before the window a step of a fifth is enough. A step of a fifth
+everywhere moved the hold fall_constraint of sg13g2_dfrbp_1 at 0.703 ns D
+slew and 1.885 ns CLK slew by 0.33 ps on halving, and a step of a tenth
+everywhere moved the clock-gate values at 2.5074 ns by 0.16 ps (section
+13). In an exploratory run that the project does not keep, a step taken
+from the input ramps alone before the window (234 ps at that hold point)
+moved the value by 0.6 ps, so the state from which the window starts
+needs the output-edge rule too.
+
+The convergence tests hold these rules. In tests/test_characterise.tcl,
 halving the step of CLK to Q and of the clear at 18.6 ps and 1 fF at
-fast_1p65V_m40C moves no delay or slew by more than 0.5 ps or 0.5%, and
-halving the step of constraint runs moves a setup and a hold value by no
-more than the 1 ps resolution.
+fast_1p65V_m40C moves no delay or slew by more than 0.5 ps or 0.5%. In
+tests/test_convergence.tcl, the largest step inside a hold run's window
+is at most its fine step, and one point of each kind of constraint and
+pulse width moves by less than 0.1 ps when the steps are halved inside
+and outside the window, and when the resolution is halved (section 13).
 
 4. Failures
 ===========
@@ -609,9 +677,10 @@ below the found setup in 0.5 ps steps and reads the runt in a direct
 run). Runs end 0.5 ns after the later of the CLK fall and the enable's
 ramp. Near that boundary the runt's height depends on the step: in the
 same test's runs at 18.6 ps on both pins, GATE falling 93.0 ps before CLK
-gave a GCLK peak of 0.090 V with a 1 ps step, while the criterion's step
-(a fifth of the output edge) put it above the 0.12 V margin, so the
-boundary moves by about 1 ps with the step there.
+gave a GCLK peak of 0.090 V with a 1 ps step, while a step of a fifth of
+the output edge put it above the 0.12 V margin, so the boundary moved by
+about 1 ps with the step there. A run whose GCLK must stay low therefore
+takes a twentieth of the output edge inside its window (section 3).
 
 **CLK pulse width** is the high pulse with the gate open, judged as a
 pulse above: the full swing and at most 10% push-out.

@@ -33,13 +33,13 @@ The findings of the first review are listed below, one row each.
      - The largest step is a twentieth of the faster of the input ramp and
        the expected output edge, which a coarse first run of the same point
        gives (``max_step`` in undac/characterise.tcl). Constraint and pulse
-       runs judge a separation to 1 ps, so there the output edge bounds the
-       step at a fifth of its length. Undac architecture, section 6.
+       runs take a fifth of it before their window and a tenth or a
+       twentieth inside it (``run_steps``, DR23). Undac architecture,
+       section 6.
      - Convergence tests in tests/test_characterise.tcl: CLK to Q and clear
        at 18.6 ps input and 1 fF at fast_1p65V_m40C (halving the step moves
-       nothing by more than 0.5 ps or 0.5%), and one setup value at
-       2.5074 ns on both pins at typ_1p20V_25C (halving the constraint step
-       moves it by no more than the 1 ps resolution).
+       nothing by more than 0.5 ps or 0.5%). The constraint and pulse steps
+       are held by the tests of DR23.
    * - DR2
      - The constraint values of sg13g2_dfrbp_1 span about 1 ns (setup from
        -169 ps to +606 ps in the kit's tables, pulse widths up to 4.1 ns).
@@ -48,12 +48,14 @@ The findings of the first review are listed below, one row each.
      - high
      - Every search starts from a bracket seeded by the neighbouring point
        (``seeded_search``) or found by a coarse scan at the first point
-       (``scan_search``). ``bisect`` fails when the two ends do not give
-       opposite results, and its iteration limit is the count that shrinks
-       the bracket to 1 ps, plus two. Undac architecture, section 6.
-     - Tests in tests/test_characterise.tcl: a search without a bracket
-       fails, an answer just past a bracket end is found, and one setup value
-       lies within 1 ps of a fine scan.
+       (``scan_search``). ``refine`` fails when the two ends do not give
+       opposite results and when it runs out of its count limit (DR22).
+       Undac architecture, section 6.
+     - Tests in tests/test_search.tcl: ends that do not bracket fail, a
+       count limit one run short fails. In tests/test_characterise.tcl an
+       answer just past a bracket end is found (``seeded_just_past_*``),
+       and one setup value is checked against runs 0.1 to 0.3 ps on each
+       side of it (``setup_against_scan``).
    * - DR3
      - With the measured step costs, one flip-flop session takes 20 to 27
        core minutes. The planned two-cell CI sample came to about 90 core
@@ -520,3 +522,133 @@ the 42 cells of a 7 by 8 table). The fault below was found.
        at commit dbeb4f1: every written cell within its bound, 21 arcs
        withheld with their errors, reports/library_typ_1p20V_25C.md and
        Undac characterisation of sequentials, section 12).
+
+6. Search resolution against the bound
+======================================
+
+After the check of every cell withheld 21 arcs of the typical library,
+four of its misses were searched again with the project's own search at
+0.05 ps instead of 1 ps, at the miss and at the grid points around it.
+The fault below was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR22
+     - A searched value was the passing end of its last bracket, so at
+       1 ps a table value lay up to 1 ps above the true one, half of the
+       2 ps floor of the bound, and an error reported by a full search
+       carried up to 1 ps of either sign. Four misses that the check
+       reported as 2.50 ps measured 2.47 ps (sg13g2_dfrbp_1 D hold fall,
+       0.703 / 1.885 ns), 2.42 ps (sg13g2_sdfbbp_1 D setup fall, 0.0593 /
+       0.703 ns) and 2.20 ps (sg13g2_dllrq_1 D setup rise, 0.1 / 0.703 ns),
+       beyond 2.00 ps, and 1.92 ps (sg13g2_dfrbp_1 D setup fall, 0.2 /
+       0.703 ns), within its 2.17 ps.
+     - high
+     - Built. Every constraint and pulse-width search, in the sessions and
+       in the full searches of the off-grid check, ends at a bracket of
+       0.05 ps (``refine`` in undac/search.tcl). Where both ends carry the
+       push-out measure (the clock-to-output delay over 1.1 times its
+       reference, less one), the next run is the regula falsi point of the
+       Illinois variant and the value is the zero of the line through the
+       last ends; elsewhere the bracket is halved and the value is its
+       middle. Characterisation of sequentials, sections 2 and 13.
+     - tests/test_search.tcl: the root of a linear, a convex, a concave
+       and a steep measure within 0.1 ps inside the count limit, a failing
+       end without an edge (halving), ends that do not bracket, a count
+       limit one run short, a bracket just inside and just outside the
+       resolution, a missing or garbled result. tests/test_convergence.tcl:
+       halving the resolution moves one point of each kind by less than
+       0.1 ps, and a setup and a hold of sg13g2_dfrbp_1 agree within
+       0.1 ps with a halving to 0.01 ps at a twentieth of the output edge
+       everywhere. ``make convergence`` at the four points above and the
+       slowest-ramp corner of every kind (reports/convergence_typ_1p20V_25C.md).
+       The four points in the off-grid report of a rebuilt typical library
+       are not run yet, because that library is not rebuilt in this issue
+       (signoff/pending, ``stale:typ_1p20V_25C``).
+
+7. Fourth review: converged values, an index per arc and the order of the library work
+======================================================================================
+
+The plan then gained the 0.05 ps search (DR22), an index per arc, and an
+order of work. One reviewer who had no part in these changes read them
+against the requirements and the whole plan, with short ngspice runs of
+the project's own search. The faults below were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR23
+     - sg13g2_dfrbp_1 D CLK hold_rising fall_constraint at 0.703 / 1.885 ns,
+       fresh, searched to 0.02 ps moved by 0.33 ps from 5 to 10 steps per
+       output edge and by a further 0.09 ps from 10 to 20, while the DR22
+       verdicts are decided by margins of 0.20 to 0.47 ps. A tenth
+       everywhere costs about 1.8 times the constraint runs.
+     - high
+     - Built. Constraint and pulse runs take a fifth of the fastest input
+       ramp or output edge before their window, which starts at the 50%
+       point of the earlier input edge of the check, and a tenth inside it
+       (a twentieth in runs judged by a level), held by a sine and cosine
+       guard in the session deck (``run_steps`` and ``run`` in
+       undac/characterise.tcl). Characterisation of sequentials, sections
+       3 and 13.
+     - tests/test_convergence.tcl: halving the steps moves one point of each
+       kind by less than 0.1 ps, among them the point above; the largest
+       step inside a window is at most its fine step. The planted fault
+       ``window_step_coarse`` of signoff/undac.toml (the coarse step inside
+       the window) must fail them. ``make convergence``
+       (reports/convergence_typ_1p20V_25C.md) and the session benchmark of
+       Characterisation of sequentials, section 6, with the runs and core
+       minutes before and after.
+   * - DR24
+     - With the D setup and hold of sg13g2_dfrbp_1 written into the CI
+       sample again, its sessions take 3304 and 2612 runs against 1644 and
+       1366 (about 15.5 minutes more on two cores), and the off-grid check
+       of those two arcs alone 772 runs and 10.3 core minutes a condition,
+       so CI rises from about 35 to about 60 minutes.
+     - high
+     - The sample runs a list of arcs of its own (``characterize_cells
+       -withheld skip`` leaves the D setup and hold of sg13g2_dfrbp_1 out),
+       and a timed ``.ci/run`` on two cores comes before the sample gains
+       an arc. Undac architecture, section 13.3.
+     - The timed clean-clone ``.ci/run`` in the closing note of each issue
+       that changes the sample. This issue adds no arc to the sample.
+   * - DR25
+     - A typical library costs 443 core minutes of sessions and 80 of the
+       off-grid check, 4.4 hours on two cores from an empty store, so an
+       issue that rebuilds it twice, or builds two corners, cannot fit.
+     - medium
+     - An issue that builds a library is planned for eight cores and builds
+       one corner; flow time is planned from core minutes over cores, and on
+       a smaller machine the sessions resume from the run store. Undac
+       architecture, section 13.3.
+     - The closing note of each library issue, with its core minutes and
+       wall time. No test covers a cost.
+   * - DR26
+     - The withheld arcs live in the cell descriptions, which every corner's
+       header digest covers, and the writer leaves the same arcs out at
+       every corner. An arc that misses at slow_1p08V_125C but passes at
+       typ_1p20V_25C either fails the typical library's digest in CI or is
+       written at the slow corner beyond its bound; an index of each arc
+       kept the same way has the same fault.
+     - high
+     - Not built yet. Each corner's arc indexes and withheld arcs go into
+       a committed file of that corner, a library's inputs digest covers
+       its own corner's entries only, and an arc's unit digest covers its
+       index. Undac architecture, section 6.
+     - Not built yet (signoff/pending, ``plan:check:corner_index``): a test
+       that editing one corner's entries changes no other corner's digest,
+       and a resume test in which a changed index reruns that arc alone.
+

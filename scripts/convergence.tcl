@@ -2,9 +2,10 @@
 # convergence.tcl : constraint values against time step and resolution
 # ------------------------------------------------------------------
 # -point N searches one point of the study at every setting in its own
-# run folder and stores the values; -assemble writes the report from the
-# stored points and fails when a value moves by the limit or more. -list
-# prints the point numbers.
+# run folder and stores the values, unless they are stored already from
+# the same settings and measurement code; -assemble writes the report
+# from the stored points and fails when a value moves by the limit or
+# more. -list prints the point numbers.
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require undac
 
@@ -81,6 +82,18 @@ if {$number ne ""} {
         fail "-point '$number' is not a point number (0 to [expr {[llength $points] - 1}])"
     }
     set point [lindex $points $number]
+    set cell [lindex $point 0]
+    set path [point_path $store $number]
+    set sources [::undac::characterise::files_digest [::undac::characterise::source_digests] \
+                     [::undac::characterise::measurement_files [::undac::cell::get $cell]]]
+    set settings [list $factors $resolutions]
+    if {[file exists $path] && ![catch {::undac::characterise::read_dict $path "convergence point" \
+                                             {point settings sources values} ""} stored]
+        && [dict get $stored point] eq $point && [dict get $stored settings] eq $settings
+        && [dict get $stored sources] eq $sources} {
+        puts "point $number: stored from the same settings and measurement code"
+        exit 0
+    }
     if {[catch {
         set netlist [lindex [::undac::flow::write_netlist [lindex $point 0] $corner $condition \
                                  [file join $root convergence netlist_$number]] 0]
@@ -103,8 +116,8 @@ if {$number ne ""} {
             lappend values [list 1 $resolution $value $runs]
             puts "point $number: $resolution ps: [format %.4f [expr {$value * 1e3}]] ps in $runs runs"
         }
-        ::undac::characterise::write_dict [point_path $store $number] "convergence point $number" \
-            [dict create point $point values $values]
+        ::undac::characterise::write_dict $path "convergence point $number" \
+            [dict create point $point settings $settings sources $sources values $values]
     } message]} {
         fail "point $number: $message"
     }
@@ -128,9 +141,12 @@ if {[catch {
     foreach point $points number [lsearch -all $points *] {
         set path [point_path $store $number]
         ::undac::need file "convergence point" $path "make convergence"
-        set data [::undac::characterise::read_dict $path "convergence point" {point values} ""]
+        set data [::undac::characterise::read_dict $path "convergence point" {point settings values} ""]
         if {[dict get $data point] ne $point} {
             error "undac: $path holds another point than number $number"
+        }
+        if {[dict get $data settings] ne [list $factors $resolutions]} {
+            error "undac: $path was searched at other settings ([dict get $data settings])"
         }
         set values [dict get $data values]
         lassign $point cell key table constrained related kind

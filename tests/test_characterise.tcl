@@ -240,3 +240,29 @@ namespace eval ::test_characterise {
         -error {*3 rows for 4 index points*}
 }
 
+
+# ------------------------------------------------------------------
+# Run windows
+# ------------------------------------------------------------------
+namespace eval ::test_characterise {
+    # the window opens at the earlier 50% point, in both orders, and
+    # closes at the stop or one span after the later point
+    test window_to_stop {
+        ::undac::characterise::window_step {6e-12 3e-12} {2e-9 1e-9} 3e-9
+    } {6e-12 3e-12 1e-9 3e-9}
+    test window_to_stop_swapped {
+        ::undac::characterise::window_step {6e-12 3e-12} {1e-9 2e-9} 3e-9
+    } {6e-12 3e-12 1e-9 3e-9}
+    test window_span {
+        lmap value [::undac::characterise::window_step {6e-12 3e-12 0.4e-9} {1e-9 2e-9} 3e-9] {format %.3g $value}
+    } {6e-12 3e-12 1e-09 2.4e-09}
+    test window_span_past_stop {
+        ::undac::characterise::window_step {6e-12 3e-12 2e-9} {1e-9 2e-9} 3e-9
+    } {6e-12 3e-12 1e-9 3e-9}
+    test run_step_garbled {
+        ::undac::characterise::run {id x description {inputs {} outputs {}}} {} {} 1e-9 {6e-12 3e-12 x 2e-9} {}
+    } -error {*is not {coarse fine from until}*}
+    test run_step_empty_window {
+        ::undac::characterise::run {id x description {inputs {} outputs {}}} {} {} 1e-9 {6e-12 3e-12 2e-9 1e-9} {}
+    } -error {*empty window*}
+}

@@ -25,13 +25,11 @@ namespace eval ::test_convergence {
         return [list [expr {($step - $rule) * 1e3}] [expr {($fine - $rule) * 1e3}] $rule]
     }
 
-    # One point of each kind: the fastest slews of the index, and the
-    # flip-flop hold at the point where a fifth of the output edge
-    # everywhere moved the value by 0.33 ps on halving (design review
-    # DR23).
+    # One point of each kind at the fastest slews of the index.
+    # tests/test_window.tcl holds the flip-flop hold at a slow point.
     set points {
         ff_setup     {sg13g2_dfrbp_1  {D CLK setup_rising}                  rise_constraint 0.0186 0.0186}
-        ff_hold      {sg13g2_dfrbp_1  {D CLK hold_rising}                   fall_constraint 0.703  1.885}
+        ff_hold      {sg13g2_dfrbp_1  {D CLK hold_rising}                   fall_constraint 0.0186 0.0186}
         recovery     {sg13g2_dfrbp_1  {RESET_B CLK recovery_rising}         rise_constraint 0.0186 0.0186}
         removal      {sg13g2_dfrbp_1  {RESET_B CLK removal_rising}          rise_constraint 0.0186 0.0186}
         nonseq_setup {sg13g2_sdfbbp_1 {SET_B RESET_B non_seq_setup_rising}  rise_constraint 0.0186 0.0186}
@@ -89,14 +87,10 @@ namespace eval ::test_convergence {
         }
         return [expr {$value * 1e12}]
     }
-    set hold {sg13g2_dfrbp_1 {D CLK hold_rising} fall_constraint 0.0186 0.0186}
-    set hold_rule [lindex [::undac::characterise::point_value $hold $corner fresh $spice \
-                               [file join $root hold_rule] 1 $resolution 0.02] 0]
-    test against_halving_ff_setup {
-        set rule [lindex [dict get $found ff_setup] 2]
-        expr {[halved ff_setup [dict get $points ff_setup] $rule] - $rule * 1e3}
-    } -within {0.0 0.0999}
-    test against_halving_ff_hold {
-        expr {[halved ff_hold $hold $hold_rule] - $hold_rule * 1e3}
-    } -within {0.0 0.0999}
+    foreach name {ff_setup ff_hold} {
+        test against_halving_$name {
+            set rule [lindex [dict get $found $name] 2]
+            expr {[halved $name [dict get $points $name] $rule] - $rule * 1e3}
+        } -within {0.0 0.0999}
+    }
 }

@@ -60,8 +60,9 @@ namespace eval ::test_gate {
         variable ramp
         variable step
         lassign [::undac::characterise::constraint_build $context $kind $edge $separation $ramp $ramp ""] \
-            points loads stop - - - fine_from
-        set values [::undac::characterise::run $context $points $loads $stop [list {*}$step $fine_from] [list \
+            points loads stop - - - edges
+        set values [::undac::characterise::run $context $points $loads $stop \
+                        [::undac::characterise::window_step $step $edges $stop] [list \
             [list peak [format "max v(GCLK) from=0 to=%.6g" [expr {$stop - 10e-12}]]] \
             [list final [::undac::characterise::find_spec GCLK [expr {$stop - 10e-12}]]]]]
         return [list [dict get $values peak] [dict get $values final]]

@@ -161,8 +161,8 @@ proc ::undac::characterise::write_file {path text} {
 
 # LEVELS gives each input a start level in volts and a list of PWL points;
 # LOADS gives each output its capacitance in pF. STEP is the largest time
-# step, or {coarse fine from} for a run whose step is held to FINE from
-# time FROM on. MEASURES is a list of {name spec optional}; a failed
+# step, or {coarse fine from until} for a run whose step is held to FINE
+# from time FROM to time UNTIL. MEASURES is a list of {name spec optional}; a failed
 # measurement that is not optional raises an error. Returns a dict of
 # measured values.
 proc ::undac::characterise::run {context points loads tstop step measures} {
@@ -189,15 +189,25 @@ proc ::undac::characterise::run {context points loads tstop step measures} {
         ::undac::spice::command $id [format "alter c%s = %.6g" [string tolower $pin] $value]
     }
 
-    lassign $step tmax fine from
+    lassign $step tmax fine from until
     set window {0 0 1 0}
     set rate 0
     if {$fine ne ""} {
-        if {![string is double -strict $fine] || $fine <= 0 || ![string is double -strict $from]} {
-            error "undac: run step '$step' is not {coarse fine from}"
+        foreach value [list $fine $from $until] {
+            if {![string is double -strict $value]} {
+                error "undac: run step '$step' is not {coarse fine from until}"
+            }
+        }
+        if {$fine <= 0 || $until <= $from} {
+            error "undac: run step '$step' has no fine step or an empty window"
         }
         if {$from < $tstop} {
-            set window [list 0 0 $from 0 [expr {$from + 1e-12}] 1 [expr {2.0 * $tstop + 1e-9}] 1]
+            set window [list 0 0 $from 0 [expr {$from + 1e-12}] 1]
+            if {$until < $tstop} {
+                lappend window $until 1 [expr {$until + 1e-12}] 0 [expr {2.0 * $tstop + 1e-9}] 0
+            } else {
+                lappend window [expr {2.0 * $tstop + 1e-9}] 1
+            }
             set rate [expr {$guard_radians / $fine}]
         }
     }
@@ -320,13 +330,13 @@ proc ::undac::characterise::max_step {ramps {output_edge ""} {per_edge ""}} {
 }
 
 # Steps of a constraint or pulse run, {coarse fine}: a fifth of the
-# fastest input ramp or output edge before the run's window and a tenth
+# fastest input ramp or output edge outside the run's window and a tenth
 # inside it. The window starts at the 50% point of the earlier input edge
 # of the check, and a value found with a step of a fifth everywhere moved
 # by 0.33 ps when the step was halved. A run judged by an output that
 # must keep its level (LEVEL 1) takes a twentieth inside the window,
 # because its peak is read at the time points, where an edge's crossing
-# is interpolated between them.
+# is interpolated between them; its window closes early (window_step).
 proc ::undac::characterise::run_steps {ramps output_edge {level 0}} {
     variable constraint_steps_per_edge
     variable window_steps_per_edge
@@ -334,6 +344,18 @@ proc ::undac::characterise::run_steps {ramps output_edge {level 0}} {
     set per_edge [expr {$level ? $level_steps_per_edge : $window_steps_per_edge}]
     return [list [max_step $ramps $output_edge $constraint_steps_per_edge] \
                 [max_step $ramps $output_edge $per_edge]]
+}
+
+# Step of one constraint or pulse run, {coarse fine from until}, from
+# STEPS ({coarse fine}, or {coarse fine span}) and EDGES, the 50% points
+# of the two input edges of the check: the window opens at the earlier
+# edge and closes SPAN after the later one, or at STOP without a span.
+proc ::undac::characterise::window_step {steps edges stop} {
+    lassign $steps coarse fine span
+    set first [tcl::mathfunc::min {*}$edges]
+    set last [tcl::mathfunc::max {*}$edges]
+    set until [expr {$span eq "" ? $stop : min($stop, $last + $span)}]
+    return [list $coarse $fine $first $until]
 }
 
 proc ::undac::characterise::ramp {slew_ns} {

@@ -11,11 +11,11 @@ namespace eval ::undac::characterise {}
 # or nonseq_hold, EDGE the direction of the constrained pin, SEPARATION
 # the time from the earlier pin's 50% point to the later one's, positive
 # when the pins come in the order the check protects. Returns {points
-# loads stop measures output_edge targets fine_from}: output_edge is the
+# loads stop measures output_edge targets edges}: output_edge is the
 # edge of the first output to time, 0 or 1 for a level it must keep, or
-# band for the outputs' final levels in TARGETS, and fine_from is the 50%
-# point of the earlier of the two edges, from which the run takes its
-# fine step.
+# band for the outputs' final levels in TARGETS, and edges holds the 50%
+# points of the two input edges of the check, which bound the run's
+# window (window_step).
 proc ::undac::characterise::constraint_build {context kind edge separation constrained_ramp clock_ramp {tail ""}} {
     variable prep_ramp
     variable window_start
@@ -104,7 +104,7 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
     lassign [constraint_measures $context $output $output_edge $tail 0 $timing \
                  [list $constrained_time $half_constrained] [list $clock_time $half_clock]] stop measures
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
-                $stop $measures $output_edge {} [expr {min($constrained_time, $clock_time)}]]
+                $stop $measures $output_edge {} [list $constrained_time $clock_time]]
 }
 
 # Stop time and measures of a constraint run of OUTPUT between two input
@@ -147,8 +147,8 @@ proc ::undac::characterise::constraint_measures {context output output_edge tail
 proc ::undac::characterise::constraint_measure {context kind edge constrained_ramp clock_ramp step reference tail separation} {
     variable rail_margin
     lassign [constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp $tail] \
-        points loads stop measures output_edge targets fine_from
-    set values [run $context $points $loads $stop [list {*}$step $fine_from] $measures]
+        points loads stop measures output_edge targets edges
+    set values [run $context $points $loads $stop [window_step $step $edges $stop] $measures]
     set vdd [dict get $context vdd]
     if {$output_edge in {pulse quiet}} {
         return [gate_measure $context $values $output_edge $reference]
@@ -192,18 +192,6 @@ proc ::undac::characterise::constraint_measure {context kind edge constrained_ra
 proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp clock_ramp step reference tail separation} {
     return [lindex [constraint_measure $context $kind $edge $constrained_ramp $clock_ramp $step \
                         $reference $tail $separation] 0]
-}
-
-# {pass measure} of an output edge timed at DELAY against REFERENCE: it
-# passes at most 10% above the reference, and the measure is the delay
-# over that limit, less one.
-proc ::undac::characterise::push_out_measure {delay reference} {
-    variable push_out
-    if {![string is double -strict $reference] || $reference <= 0} {
-        error "undac: push-out reference '$reference' is no positive delay"
-    }
-    set measure [expr {$delay / ((1.0 + $push_out) * $reference) - 1.0}]
-    return [list [expr {$measure <= 0.0}] $measure]
 }
 
 # Reference delay and steps ({coarse fine}, run_steps) at a separation
@@ -253,7 +241,7 @@ proc ::undac::characterise::constraint_reference_run {context kind edge constrai
     set far [expr {($constrained_ramp + $clock_ramp) / 2.0 + 1.0e-9}]
     set ramps [list $constrained_ramp $clock_ramp]
     lassign [constraint_build $context $kind $edge $far $constrained_ramp $clock_ramp] \
-        points loads stop measures output_edge - fine_from
+        points loads stop measures output_edge - edges
     if {$output_edge in {0 1 band quiet}} {
         return [list "" ""]
     }
@@ -266,7 +254,7 @@ proc ::undac::characterise::constraint_reference_run {context kind edge constrai
         }
         set hint [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
     }
-    set values [run $context $points $loads $stop [list {*}[run_steps $ramps $hint] $fine_from] $measures]
+    set values [run $context $points $loads $stop [window_step [run_steps $ramps $hint] $edges $stop] $measures]
     foreach name {delay slew} {
         if {![dict exists $values $name]} {
             error "undac: [dict get $context cell] $kind $edge reference run has no output edge"
@@ -295,8 +283,12 @@ proc ::undac::characterise::constraint_predicate {context kind edge constrained_
         } else {
             set other [expr {$kind eq "hold" ? [list setup $edge] : {recovery rise}}]
         }
-        lassign [constraint_reference $context {*}$other $constrained_ramp $clock_ramp] - - - edge_time
+        lassign [constraint_reference $context {*}$other $constrained_ramp $clock_ramp] \
+            other_reference - - edge_time
         set step [run_steps [list $constrained_ramp $clock_ramp] $edge_time 1]
+        if {$other_reference ne ""} {
+            lappend step [expr {$delay_share * $other_reference + $edge_time}]
+        }
     }
     # Removal is judged by the peak of an output that must not move, and a
     # late release can still flip the latch well after a clock delay, so

@@ -69,7 +69,7 @@ proc ::undac::characterise::nonseq_build {context kind edge separation constrain
         dict set loads $output $::undac::characterise::constraint_load
     }
     return [list $points $loads [expr {$stop + 10e-12}] $measures band $targets \
-                [expr {min($constrained_time, $related_time)}]]
+                [list $constrained_time $related_time]]
 }
 
 # Output levels of DESCRIPTION with clear and preset both asserted, from

@@ -10,9 +10,8 @@ namespace eval ::undac::characterise {}
 # One pulse run: PIN (the clock or the run's asynchronous pin) gets a
 # pulse of WIDTH between its 50% points. LEVEL is the pulse level (1 high,
 # 0 low); SIDE the clock level during an asynchronous pulse. Returns
-# {points loads stop measures edge fine_from}, fine_from being the 50%
-# point of the pulse's first edge, from which the run takes its fine
-# step.
+# {points loads stop measures edge edges}, edges holding the 50% points
+# of the pulse's two edges (window_step).
 proc ::undac::characterise::pulse_build {context pin level side width ramp {tail ""}} {
     variable prep_ramp
     variable reference_tail
@@ -75,7 +74,7 @@ proc ::undac::characterise::pulse_build {context pin level side width ramp {tail
         [list delay [delay_spec $context $pin $trigger_edge $output $output_edge $begin] 1] \
         [list slew [slew_spec $context $output $output_edge $begin] 1]]
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
-                [expr {$stop + 10e-12}] $measures $output_edge $time]
+                [expr {$stop + 10e-12}] $measures $output_edge [list $time [expr {$time + $width}]]]
 }
 
 # Whether a pulse of WIDTH passes: the output reaches the right level with
@@ -85,8 +84,8 @@ proc ::undac::characterise::pulse_pass {context pin level side ramp step referen
     variable push_out
     variable rail_margin
     lassign [pulse_build $context $pin $level $side $width $ramp $tail] \
-        points loads stop measures edge fine_from
-    set values [run $context $points $loads $stop [list {*}$step $fine_from] $measures]
+        points loads stop measures edge edges
+    set values [run $context $points $loads $stop [window_step $step $edges $stop] $measures]
     set vdd [dict get $context vdd]
     if {$edge eq "pulse"} {
         return [lindex [gate_measure $context $values pulse $reference] 0]
@@ -144,7 +143,7 @@ proc ::undac::characterise::pulse_predicate {context pin level side slew} {
     variable pulse_edges
     set ramp [ramp $slew]
     set wide [expr {$ramp + 1.0e-9}]
-    lassign [pulse_build $context $pin $level $side $wide $ramp] points loads stop measures - fine_from
+    lassign [pulse_build $context $pin $level $side $wide $ramp] points loads stop measures - edges
 
     # reference run, its steps from the output edge of the last point of
     # the same pulse, or from a first run at the first point
@@ -160,7 +159,7 @@ proc ::undac::characterise::pulse_predicate {context pin level side slew} {
         set hint [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
     }
     set step [run_steps [list $ramp] $hint]
-    set values [run $context $points $loads $stop [list {*}$step $fine_from] $measures]
+    set values [run $context $points $loads $stop [window_step $step $edges $stop] $measures]
     if {![dict exists $values slew] || ![dict exists $values delay]} {
         error "undac: [dict get $context cell] $pin pulse reference run has no output edge"
     }

@@ -22,6 +22,18 @@ proc ::undac::characterise::outcome {result} {
     return [list $pass $measure]
 }
 
+# {pass measure} of an output edge timed at DELAY against REFERENCE: it
+# passes at most 10% above the reference, and the measure is the delay
+# over that limit, less one.
+proc ::undac::characterise::push_out_measure {delay reference} {
+    variable push_out
+    if {![string is double -strict $reference] || $reference <= 0} {
+        error "undac: push-out reference '$reference' is no positive delay"
+    }
+    set measure [expr {$delay / ((1.0 + $push_out) * $reference) - 1.0}]
+    return [list [expr {$measure <= 0.0}] $measure]
+}
+
 # Smallest x in [LOW, HIGH] at which PREDICATE (a command prefix taking x)
 # passes, to within RESOLUTION. The two ends must give opposite results;
 # KNOWN holds results already run, by x. While both ends of the bracket

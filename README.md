@@ -42,6 +42,8 @@ The document "Undac libraries in OpenSTA and Yosys" in `doc/` gives the order in
 
 `make side-states` runs every legal side state of the delay arcs of sg13g2_sdfbbp_1 at one grid point and fails when a description does not hold the slowest; its report is `reports/side_states_typ_1p20V_25C.md`.
 
+`make convergence` searches every point of the convergence study of constraint values (the four points of design review DR22 and the slowest-ramp corner of every kind of check, at typ_1p20V_25C, fresh) at the step rule, with half its steps and at half its resolution, and fails when a value moves by 0.1 ps or more; its report is `reports/convergence_typ_1p20V_25C.md`. A point already stored from the same settings and measurement code is not searched again.
+
 `make study` runs the drain-current study of the shift source, and `make duty` the stress duty of every pMOS of the six cells at their default probabilities. Both write their reports to `reports/`.
 
 ## 2. Tools
