@@ -155,11 +155,14 @@ which falls through zero at the constraint. While both ends of the
 bracket carry this measure, the next run is placed where the straight
 line through them crosses zero (regula falsi in its Illinois variant,
 which halves the measure of an end kept twice in a row), at least
-0.025 ps inside the bracket. Where a run makes no edge to time (removal,
-the hold of a latch, a clock gate's closed enable, the runs between
-asynchronous releases) and in every pulse-width search, the bracket is
-halved, as it is after three secant steps in a row that each left more
-than half of it. The value is the zero of the line through the last two
+0.025 ps inside the bracket. A run whose output must keep its level
+(removal, the hold of a latch) gives the output's farthest excursion
+from that level over the 10% rail margin, less one, as its measure, which
+also falls through zero at the value. Where a run gives no measure (a
+clock gate's closed enable, the runs between asynchronous releases, a run
+that makes no output edge) and in every pulse-width search, the bracket
+is halved, as it is after three secant steps in a row that each left
+more than half of it. The value is the zero of the line through the last two
 ends where both carry the measure, and the middle of the last bracket
 otherwise, so a halved value lies within 0.025 ps of the boundary that
 the runs give. A search fails after four times the halvings that would
@@ -210,68 +213,45 @@ The largest step of a delay point is a twentieth of the faster of its input
 ramp and its expected output edge. The output edge comes from a first run
 of the same point with the step of the input ramp, and the point is run
 again only when the output edge is the faster. Each transient ends at its
-last measured event plus one output edge. Every run uses
-``.option reltol=1e-4 method=gear``.
+last measured event plus one output edge. Delay points use the Gear rule
+and every run uses ``.option reltol=1e-4 method=gear`` from the deck.
 
-A constraint or pulse run has a window, which starts at the 50% point of
-the earlier of the two input edges of the check (the constrained edge and
-the clock, enable or related edge; the first edge of a pulse) and ends
-with the run. The cell decides inside the window, and its output moves
-there. The steps of each kind of run are given below as fractions of the
-fastest input ramp or expected output edge of the point.
+Constraint and pulse runs take a tenth of the fastest input ramp or
+expected output edge of the point and the trapezoidal rule, which each run
+sets before its transient. A constraint decided by 10% push-out is far
+more sensitive to the step than a delay: at the push-out limit the
+clock-to-Q delay of sg13g2_dfrbp_1 changes by about 0.8% per picosecond
+of separation, so an error of 0.25 ps in a 300 ps delay moves the value
+by 0.1 ps. With the Gear rule and a fifth of the output edge, halving the
+step moved the hold fall_constraint of sg13g2_dfrbp_1 at 0.703 ns D slew
+and 1.885 ns CLK slew by 0.33 ps, and with a tenth it still moved the
+clock-gate values at 2.5074 ns by 0.16 ps (section 13). The trapezoidal
+rule at a tenth moves every value of the study by less than 0.1 ps on
+halving (section 13).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 27 27
-
-   * - Run
-     - Largest step before the window
-     - Largest step inside the window
-   * - setup, hold and recovery with an output edge, a clock gate's
-       enable that opens, pulse width
-     - a fifth
-     - a tenth
-   * - removal, a latch's hold, a clock gate's enable that closes, runs
-       between asynchronous releases
-     - a fifth
-     - a twentieth
-
-A run of the second kind is judged by an output that must keep its
-level, whose peak is read at the computed time points, while an output
-edge's crossing is interpolated between them. At 18.6 ps on both pins the
-RESET_B removal of sg13g2_dfrbp_1 moved by 0.078 ps on halving with a
-tenth inside the window, and by 0.008 ps with a twentieth.
-
-ngspice takes one largest step for a whole transient, so the finer step
-inside the window is held by a guard in the session deck. Two 1 pF
-capacitors are driven by a sine and a cosine of one rate, both switched
-on at the start of the window, and the truncation error of their charge
-keeps ngspice to about 0.3 radians of the sine per step. The rate is
-therefore 0.3 divided by the fine step. The cosine is needed because the
-error of a sine alone vanishes at its crests, where ngspice then takes
-the coarse step. A train of breakpoints through the window cost as much
-as a tenth of the output edge everywhere in an exploratory run at the
-hold point below, which the project does not keep, because ngspice cuts
+A finer step only inside a window around the two input edges of the
+check, coarse before it, was built and measured first. ngspice takes one
+largest step for a whole transient, so the window's step was held by the
+truncation error of a sine and a cosine on two 1 pF guard nodes. That
+rule converged too, but cost more than a uniform step: the guard's steps
+varied with the phase of the sine, ngspice rejected about a fifth of its
+time points. One point's search of the clock-gate hold at 2.5074 ns took
+5.0 s at the guarded rule of commit b1d6b44 against 3.9 s at the
+trapezoidal tenth, and one of the RESET_B removal at 18.6 ps 6.6 s
+against 3.8 s, run side by side by an exploratory script that the
+project does not keep. A train of breakpoints through the window, tried
+the same way, cost as much as a tenth everywhere, because ngspice cuts
 the step to a tenth and the integration order to one after each
-breakpoint. The guard nodes are isolated from the cell and carry nothing
-while no window is open.
-
-Before the window a step of a fifth is enough. A step of a fifth
-everywhere moved the hold fall_constraint of sg13g2_dfrbp_1 at 0.703 ns D
-slew and 1.885 ns CLK slew by 0.33 ps on halving, and a step of a tenth
-everywhere moved the clock-gate values at 2.5074 ns by 0.16 ps (section
-13). In an exploratory run that the project does not keep, a step taken
-from the input ramps alone before the window (234 ps at that hold point)
-moved the value by 0.6 ps, so the state from which the window starts
-needs the output-edge rule too.
+breakpoint.
 
 The convergence tests hold these rules. In tests/test_characterise.tcl,
 halving the step of CLK to Q and of the clear at 18.6 ps and 1 fF at
 fast_1p65V_m40C moves no delay or slew by more than 0.5 ps or 0.5%. In
-tests/test_convergence.tcl, the largest step inside a hold run's window
-is at most its fine step, and one point of each kind of constraint and
-pulse width moves by less than 0.1 ps when the steps are halved inside
-and outside the window, and when the resolution is halved (section 13).
+tests/test_convergence.tcl and tests/test_step.tcl, one point of each
+kind of constraint and pulse width moves by less than 0.1 ps when the
+step is halved and when the resolution is halved, and tests/test_step.tcl
+checks that a constraint run takes the trapezoidal rule and a delay point
+the Gear rule.
 
 4. Failures
 ===========
@@ -679,8 +659,8 @@ ramp. Near that boundary the runt's height depends on the step: in the
 same test's runs at 18.6 ps on both pins, GATE falling 93.0 ps before CLK
 gave a GCLK peak of 0.090 V with a 1 ps step, while a step of a fifth of
 the output edge put it above the 0.12 V margin, so the boundary moved by
-about 1 ps with the step there. A run whose GCLK must stay low therefore
-takes a twentieth of the output edge inside its window (section 3).
+about 1 ps with the step there (section 3 gives the step of today's
+runs).
 
 **CLK pulse width** is the high pulse with the gate open, judged as a
 pulse above: the full swing and at most 10% push-out.

@@ -33,9 +33,8 @@ The findings of the first review are listed below, one row each.
      - The largest step is a twentieth of the faster of the input ramp and
        the expected output edge, which a coarse first run of the same point
        gives (``max_step`` in undac/characterise.tcl). Constraint and pulse
-       runs take a fifth of it before their window and a tenth or a
-       twentieth inside it (``run_steps``, DR23). Undac architecture,
-       section 6.
+       runs take a tenth of it with the trapezoidal rule (DR23). Undac
+       architecture, section 6.
      - Convergence tests in tests/test_characterise.tcl: CLK to Q and clear
        at 18.6 ps input and 1 fF at fast_1p65V_m40C (halving the step moves
        nothing by more than 0.5 ps or 0.5%). The constraint and pulse steps
@@ -553,12 +552,13 @@ The fault below was found.
      - high
      - Built. Every constraint and pulse-width search, in the sessions and
        in the full searches of the off-grid check, ends at a bracket of
-       0.05 ps (``refine`` in undac/search.tcl). Where both ends carry the
-       push-out measure (the clock-to-output delay over 1.1 times its
-       reference, less one), the next run is the regula falsi point of the
-       Illinois variant and the value is the zero of the line through the
-       last ends; elsewhere the bracket is halved and the value is its
-       middle. Characterisation of sequentials, sections 2 and 13.
+       0.05 ps (``refine`` in undac/search.tcl). Where both ends carry a
+       measure (the clock-to-output delay over 1.1 times its reference,
+       less one, or the excursion of an output that must keep its level
+       over the rail margin, less one), the next run is the regula falsi
+       point of the Illinois variant and the value is the zero of the
+       line through the last ends; elsewhere the bracket is halved and the
+       value is its middle. Characterisation of sequentials, sections 2 and 13.
      - tests/test_search.tcl: the root of a linear, a convex, a concave
        and a steep measure within 0.1 ps inside the count limit, a failing
        end without an edge (halving), ends that do not bracket, a count
@@ -597,18 +597,21 @@ the project's own search. The faults below were shown.
        verdicts are decided by margins of 0.20 to 0.47 ps. A tenth
        everywhere costs about 1.8 times the constraint runs.
      - high
-     - Built. Constraint and pulse runs take a fifth of the fastest input
-       ramp or output edge before their window, which starts at the 50%
-       point of the earlier input edge of the check, and a tenth inside it
-       (a twentieth in runs judged by a level), held by a sine and cosine
-       guard in the session deck (``run_steps`` and ``run`` in
-       undac/characterise.tcl). Characterisation of sequentials, sections
-       3 and 13.
-     - tests/test_convergence.tcl: halving the steps moves one point of each
-       kind by less than 0.1 ps, among them the point above; the largest
-       step inside a window is at most its fine step. The planted fault
-       ``window_step_coarse`` of signoff/undac.toml (the coarse step inside
-       the window) must fail them. ``make convergence``
+     - Built, differently from the plan. Constraint and pulse runs take a
+       tenth of the fastest input ramp or output edge and the trapezoidal
+       rule (``constraint_steps_per_edge`` and ``constraint_method`` in
+       undac/characterise.tcl). The plan's finer step around the two input
+       edges only, coarse elsewhere, was built with a step guard and
+       converged, but cost more than the uniform step, because ngspice has
+       one largest step per transient and rejected about a fifth of the
+       guarded time points; breakpoints cost more still. Characterisation
+       of sequentials, sections 3 and 13.
+     - tests/test_step.tcl: halving the step or the resolution moves the
+       point above by less than 0.1 ps, a constraint run takes the
+       trapezoidal rule and a delay point the Gear rule; the planted fault
+       ``constraint_step_fifth`` of signoff/undac.toml (a fifth of the
+       edge) must fail on that value. tests/test_convergence.tcl: one point
+       of each kind at 18.6 ps. ``make convergence``
        (reports/convergence_typ_1p20V_25C.md) and the session benchmark of
        Characterisation of sequentials, section 6, with the runs and core
        minutes before and after.

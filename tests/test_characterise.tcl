@@ -24,12 +24,12 @@ namespace eval ::test_characterise {
     test step_fifth_input_limited {
         ::undac::characterise::max_step {31e-12} 33e-12 5
     } -within {6.2e-12 1e-18}
-    test step_tenth_output_limited {
-        ::undac::characterise::max_step {4.179e-9 1.17e-9} 33e-12 $::undac::characterise::constraint_steps_per_edge
-    } -within {3.3e-12 1e-18}
-    test run_method_garbled {
-        ::undac::characterise::run {id x description {inputs {} outputs {}}} {} {} 1e-9 1e-12 {} euler
-    } -error {*'euler' is not gear or trap*}
+    test run_steps_coarse_fine {
+        lmap step [::undac::characterise::run_steps {4.179e-9 1.17e-9} 33e-12] {format %.3g $step}
+    } {6.6e-12 3.3e-12}
+    test run_steps_input_limited {
+        lmap step [::undac::characterise::run_steps {31e-12 4e-9} 33e-12] {format %.3g $step}
+    } {6.2e-12 3.1e-12}
     test ramp_of_slew        {::undac::characterise::ramp 0.6} -within {1e-9 1e-18}
 
     # ------------------------------------------------------------------
@@ -193,8 +193,7 @@ namespace eval ::test_characterise {
     # Removal has no output edge to time: Q must stay within the rail margin
     # of 0 for the whole run. Released 1 ns after the clock nothing is
     # captured; released 1 ns before it a 1 is captured and Q rises.
-    set removal_step [::undac::characterise::max_step [list $ramp] 33e-12 \
-                          $::undac::characterise::constraint_steps_per_edge]
+    set removal_step [::undac::characterise::run_steps [list $ramp] 33e-12]
     test removal_late_release {
         ::undac::characterise::constraint_pass [arc_context $session {RESET_B CLK removal_rising}] \
             removal rise $ramp $ramp $removal_step "" "" 1e-9
@@ -239,4 +238,31 @@ namespace eval ::test_characterise {
         -error {*7.1 lies outside*}
     test interpolate_ragged {::undac::characterise::interpolate $index_1 $index_2 [lrange $table 0 2] 1 1} \
         -error {*3 rows for 4 index points*}
+}
+
+
+# ------------------------------------------------------------------
+# Run windows
+# ------------------------------------------------------------------
+namespace eval ::test_characterise {
+    # the window opens at the earlier 50% point, in both orders, and
+    # closes at the stop or one span after the later point
+    test window_to_stop {
+        ::undac::characterise::window_step {6e-12 3e-12} {2e-9 1e-9} 3e-9
+    } {6e-12 3e-12 1e-9 3e-9}
+    test window_to_stop_swapped {
+        ::undac::characterise::window_step {6e-12 3e-12} {1e-9 2e-9} 3e-9
+    } {6e-12 3e-12 1e-9 3e-9}
+    test window_span {
+        lmap value [::undac::characterise::window_step {6e-12 3e-12 0.4e-9} {1e-9 2e-9} 3e-9] {format %.3g $value}
+    } {6e-12 3e-12 1e-09 2.4e-09}
+    test window_span_past_stop {
+        ::undac::characterise::window_step {6e-12 3e-12 2e-9} {1e-9 2e-9} 3e-9
+    } {6e-12 3e-12 1e-9 3e-9}
+    test run_step_garbled {
+        ::undac::characterise::run {id x description {inputs {} outputs {}}} {} {} 1e-9 {6e-12 3e-12 x 2e-9} {}
+    } -error {*is not {coarse fine from until}*}
+    test run_step_empty_window {
+        ::undac::characterise::run {id x description {inputs {} outputs {}}} {} {} 1e-9 {6e-12 3e-12 2e-9 1e-9} {}
+    } -error {*empty window*}
 }

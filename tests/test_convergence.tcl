@@ -8,9 +8,9 @@ namespace eval ::test_convergence {
     set corner typ_1p20V_25C
     set resolution $::undac::characterise::resolution
 
-    # Moves (ps) of one point's value when the step is halved and when the
-    # resolution is halved, each from a seed that a scan at 1 ps gives,
-    # and the value (ns).
+    # Moves (ps) of one point's value when the steps are halved inside and
+    # outside the run window, and when the resolution is halved, each
+    # from a seed that a scan at 1 ps gives, and the value (ns).
     proc moves {name point} {
         variable spice
         variable root
@@ -26,7 +26,7 @@ namespace eval ::test_convergence {
     }
 
     # One point of each kind at the fastest slews of the index.
-    # tests/test_step.tcl holds the flip-flop hold at a slow point.
+    # tests/test_window.tcl holds the flip-flop hold at a slow point.
     set points {
         ff_setup     {sg13g2_dfrbp_1  {D CLK setup_rising}                  rise_constraint 0.0186 0.0186}
         ff_hold      {sg13g2_dfrbp_1  {D CLK hold_rising}                   fall_constraint 0.0186 0.0186}
@@ -55,8 +55,7 @@ namespace eval ::test_convergence {
     # ------------------------------------------------------------------
     # A setup and a hold of sg13g2_dfrbp_1 by the session's search and
     # step rule, beside a halving to 0.01 ps with a twentieth of the output
-    # edge and the Gear rule, whose runs are judged by their pass flag
-    # alone.
+    # edge everywhere, whose runs are judged by their pass flag alone.
     proc flag {predicate x} {
         return [lindex [{*}$predicate $x] 0]
     }
@@ -67,9 +66,10 @@ namespace eval ::test_convergence {
         lassign $point cell key table constrained related
         set context [::undac::characterise::open_context $cell $corner fresh $spice [file join $root halved_$name]]
         set saved [list $::undac::characterise::constraint_steps_per_edge \
-                       $::undac::characterise::constraint_method]
+                       $::undac::characterise::window_steps_per_edge $::undac::characterise::level_steps_per_edge]
         set ::undac::characterise::constraint_steps_per_edge 20
-        set ::undac::characterise::constraint_method gear
+        set ::undac::characterise::window_steps_per_edge 20
+        set ::undac::characterise::level_steps_per_edge 20
         set code [catch {
             set arc [::undac::characterise::arc_entry [dict get $context description] $key]
             set run_context [::undac::characterise::with_roles $context $arc]
@@ -79,7 +79,8 @@ namespace eval ::test_convergence {
             ::undac::characterise::seeded_search [list [namespace current]::flag $predicate] \
                 [expr {$seed * 1e-9}] 2e-12 0.01e-12
         } value]
-        lassign $saved ::undac::characterise::constraint_steps_per_edge ::undac::characterise::constraint_method
+        lassign $saved ::undac::characterise::constraint_steps_per_edge \
+            ::undac::characterise::window_steps_per_edge ::undac::characterise::level_steps_per_edge
         ::undac::spice::close_session [dict get $context id]
         if {$code} {
             error $value

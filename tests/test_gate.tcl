@@ -60,8 +60,9 @@ namespace eval ::test_gate {
         variable ramp
         variable step
         lassign [::undac::characterise::constraint_build $context $kind $edge $separation $ramp $ramp ""] \
-            points loads stop
-        set values [::undac::characterise::run $context $points $loads $stop $step [list \
+            points loads stop - - - edges
+        set values [::undac::characterise::run $context $points $loads $stop \
+                        [::undac::characterise::window_step $step $edges $stop] [list \
             [list peak [format "max v(GCLK) from=0 to=%.6g" [expr {$stop - 10e-12}]]] \
             [list final [::undac::characterise::find_spec GCLK [expr {$stop - 10e-12}]]]]]
         return [list [dict get $values peak] [dict get $values final]]
@@ -115,10 +116,10 @@ namespace eval ::test_gate {
     # passes
     set context [::undac::characterise::with_roles $session [entry {CLK CLK min_pulse_width}]]
     test pulse_narrow {
-        ::undac::characterise::pulse_pass $context CLK 1 0 $ramp 1e-12 "" "" 20e-12
+        ::undac::characterise::pulse_pass $context CLK 1 0 $ramp {1e-12 1e-12} "" "" 20e-12
     } 0
     test pulse_wide {
-        ::undac::characterise::pulse_pass $context CLK 1 0 $ramp 1e-12 "" "" 500e-12
+        ::undac::characterise::pulse_pass $context CLK 1 0 $ramp {1e-12 1e-12} "" "" 500e-12
     } 1
     ::undac::spice::close_session [dict get $session id]
 }

@@ -32,18 +32,22 @@ namespace eval ::undac::characterise {
     # set from the corner's header when a session opens
     variable ramp_per_slew    [expr {1.0 / 0.6}]
     variable steps_per_edge   20
-    # Constraint and pulse runs take a tenth of the fastest input ramp or
-    # output edge and the trapezoidal rule, under which halving that step
-    # moves a constraint by less than 0.1 ps (a fifth with the Gear rule
-    # moved one by 0.33 ps).
-    variable constraint_steps_per_edge 10
-    variable constraint_method trap
+    variable constraint_steps_per_edge 5
+    variable window_steps_per_edge 10
+    variable level_steps_per_edge 20
     variable prep_ramp        31e-12
     variable constraint_load  0.001
     variable push_out         0.10
     variable rail_margin      0.10
     variable resolution       0.05e-12
     variable capacitance_slew 0.0966
+
+    # The fine step of a constraint or pulse run is held by the truncation
+    # error of a sine on a 1 pF guard node, switched on from the start of
+    # the window: ngspice then takes about this many radians of the sine
+    # per step. A train of breakpoints would cost more, because ngspice
+    # cuts the step to a tenth after every breakpoint.
+    variable guard_radians    0.3
 
     # Run windows of constraint and pulse runs: the first edge of a point
     # comes this far into the run, and the run ends at the later input
@@ -94,6 +98,14 @@ proc ::undac::characterise::open_context {cell corner condition netlist folder} 
         lappend loads "C$pin $pin 0 1f"
     }
 
+    # step guard, off until a run opens its window
+    lappend sources \
+        "VUNDAC_WINDOW undac_window 0 PWL(0 0 1 0)" \
+        "VUNDAC_RATE undac_rate 0 DC 0" \
+        "BUNDAC_SINE undac_sine 0 V = v(undac_window) * sin(v(undac_rate) * time)" \
+        "CUNDAC_SINE undac_sine 0 1p" \
+        "BUNDAC_COSINE undac_cosine 0 V = v(undac_window) * cos(v(undac_rate) * time)" \
+        "CUNDAC_COSINE undac_cosine 0 1p"
     set template [read_file [file join $::undac::root decks session.sp]]
     set deck [string map [list \
         @CELL@         $cell \
@@ -148,16 +160,15 @@ proc ::undac::characterise::write_file {path text} {
 # ------------------------------------------------------------------
 
 # LEVELS gives each input a start level in volts and a list of PWL points;
-# LOADS gives each output its capacitance in pF. TMAX is the largest time
-# step and METHOD the integration rule (gear or trap). MEASURES is a list
-# of {name spec optional}; a failed measurement that is not optional
-# raises an error. Returns a dict of measured values.
-proc ::undac::characterise::run {context points loads tstop tmax measures {method gear}} {
+# LOADS gives each output its capacitance in pF. STEP is the largest time
+# step, or {coarse fine from until} for a run whose step is held to FINE
+# from time FROM to time UNTIL. MEASURES is a list of {name spec optional}; a failed
+# measurement that is not optional raises an error. Returns a dict of
+# measured values.
+proc ::undac::characterise::run {context points loads tstop step measures} {
+    variable guard_radians
     set id [dict get $context id]
     set description [dict get $context description]
-    if {$method ni {gear trap}} {
-        error "undac: integration method '$method' is not gear or trap"
-    }
 
     foreach pin [dict get $description inputs] {
         if {![dict exists $points $pin]} {
@@ -178,7 +189,30 @@ proc ::undac::characterise::run {context points loads tstop tmax measures {metho
         ::undac::spice::command $id [format "alter c%s = %.6g" [string tolower $pin] $value]
     }
 
-    ::undac::spice::command $id "option method=$method"
+    lassign $step tmax fine from until
+    set window {0 0 1 0}
+    set rate 0
+    if {$fine ne ""} {
+        foreach value [list $fine $from $until] {
+            if {![string is double -strict $value]} {
+                error "undac: run step '$step' is not {coarse fine from until}"
+            }
+        }
+        if {$fine <= 0 || $until <= $from} {
+            error "undac: run step '$step' has no fine step or an empty window"
+        }
+        if {$from < $tstop} {
+            set window [list 0 0 $from 0 [expr {$from + 1e-12}] 1]
+            if {$until < $tstop} {
+                lappend window $until 1 [expr {$until + 1e-12}] 0 [expr {2.0 * $tstop + 1e-9}] 0
+            } else {
+                lappend window [expr {2.0 * $tstop + 1e-9}] 1
+            }
+            set rate [expr {$guard_radians / $fine}]
+        }
+    }
+    ::undac::spice::command $id "alter @vundac_window\[pwl\] = \[ [join [lmap value $window {format %.6g $value}]] \]"
+    ::undac::spice::command $id [format "alter vundac_rate dc = %.6g" $rate]
 
     # A PWL corner that lands on a step boundary can stall ngspice's step
     # control ("timestep too small"). The run is repeated once with a step
@@ -276,8 +310,7 @@ proc ::undac::characterise::delay_measures {context output edges static} {
 # ------------------------------------------------------------------
 
 # Largest time step: a twentieth of the fastest input ramp or expected
-# output edge, whichever is shorter, or a PER_EDGE-th. ngspice still
-# shortens its steps at every corner of the input ramps.
+# output edge, whichever is shorter, or a PER_EDGE-th.
 proc ::undac::characterise::max_step {ramps {output_edge ""} {per_edge ""}} {
     variable steps_per_edge
     if {$per_edge eq ""} {
@@ -294,6 +327,35 @@ proc ::undac::characterise::max_step {ramps {output_edge ""} {per_edge ""}} {
         set shortest [expr {min($shortest, $output_edge)}]
     }
     return [expr {$shortest / $per_edge}]
+}
+
+# Steps of a constraint or pulse run, {coarse fine}: a fifth of the
+# fastest input ramp or output edge outside the run's window and a tenth
+# inside it. The window starts at the 50% point of the earlier input edge
+# of the check, and a value found with a step of a fifth everywhere moved
+# by 0.33 ps when the step was halved. A run judged by an output that
+# must keep its level (LEVEL 1) takes a twentieth inside the window,
+# because its peak is read at the time points, where an edge's crossing
+# is interpolated between them; its window closes early (window_step).
+proc ::undac::characterise::run_steps {ramps output_edge {level 0}} {
+    variable constraint_steps_per_edge
+    variable window_steps_per_edge
+    variable level_steps_per_edge
+    set per_edge [expr {$level ? $level_steps_per_edge : $window_steps_per_edge}]
+    return [list [max_step $ramps $output_edge $constraint_steps_per_edge] \
+                [max_step $ramps $output_edge $per_edge]]
+}
+
+# Step of one constraint or pulse run, {coarse fine from until}, from
+# STEPS ({coarse fine}, or {coarse fine span}) and EDGES, the 50% points
+# of the two input edges of the check: the window opens at the earlier
+# edge and closes SPAN after the later one, or at STOP without a span.
+proc ::undac::characterise::window_step {steps edges stop} {
+    lassign $steps coarse fine span
+    set first [tcl::mathfunc::min {*}$edges]
+    set last [tcl::mathfunc::max {*}$edges]
+    set until [expr {$span eq "" ? $stop : min($stop, $last + $span)}]
+    return [list $coarse $fine $first $until]
 }
 
 proc ::undac::characterise::ramp {slew_ns} {

@@ -11,9 +11,11 @@ namespace eval ::undac::characterise {}
 # or nonseq_hold, EDGE the direction of the constrained pin, SEPARATION
 # the time from the earlier pin's 50% point to the later one's, positive
 # when the pins come in the order the check protects. Returns {points
-# loads stop measures output_edge targets}: output_edge is the edge of
-# the first output to time, 0 or 1 for a level it must keep, or band for
-# the outputs' final levels in TARGETS.
+# loads stop measures output_edge targets edges}: output_edge is the
+# edge of the first output to time, 0 or 1 for a level it must keep, or
+# band for the outputs' final levels in TARGETS, and edges holds the 50%
+# points of the two input edges of the check, which bound the run's
+# window (window_step).
 proc ::undac::characterise::constraint_build {context kind edge separation constrained_ramp clock_ramp {tail ""}} {
     variable prep_ramp
     variable window_start
@@ -102,7 +104,7 @@ proc ::undac::characterise::constraint_build {context kind edge separation const
     lassign [constraint_measures $context $output $output_edge $tail 0 $timing \
                  [list $constrained_time $half_constrained] [list $clock_time $half_clock]] stop measures
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
-                $stop $measures $output_edge {}]
+                $stop $measures $output_edge {} [list $constrained_time $clock_time]]
 }
 
 # Stop time and measures of a constraint run of OUTPUT between two input
@@ -145,10 +147,9 @@ proc ::undac::characterise::constraint_measures {context output output_edge tail
 # one; else empty.
 proc ::undac::characterise::constraint_measure {context kind edge constrained_ramp clock_ramp step reference tail separation} {
     variable rail_margin
-    variable constraint_method
     lassign [constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp $tail] \
-        points loads stop measures output_edge targets
-    set values [run $context $points $loads $stop $step $measures $constraint_method]
+        points loads stop measures output_edge targets edges
+    set values [run $context $points $loads $stop [window_step $step $edges $stop] $measures]
     set vdd [dict get $context vdd]
     if {$output_edge in {pulse quiet}} {
         return [gate_measure $context $values $output_edge $reference]
@@ -196,15 +197,15 @@ proc ::undac::characterise::constraint_pass {context kind edge constrained_ramp 
                         $reference $tail $separation] 0]
 }
 
-# Reference delay and step at a separation far outside the window. With
-# the pins 1 ns apart the clock-to-output delay and the output edge no
-# longer depend on the constrained pin's ramp, so both are kept per
-# session, kind, edge and clock ramp and are run once for each column of a
-# table. A latch's delay runs from the constrained pin, so there they are
-# kept per point. The step is taken afresh from the ramps of each point.
+# Reference delay and steps ({coarse fine}, run_steps) at a separation
+# far outside the window. With the pins 1 ns apart the clock-to-output
+# delay and the output edge no longer depend on the constrained pin's
+# ramp, so both are kept per session, kind, edge and clock ramp and are
+# run once for each column of a table. A latch's delay runs from the
+# constrained pin, so there they are kept per point. The steps are taken
+# afresh from the ramps of each point.
 proc ::undac::characterise::constraint_reference {context kind edge constrained_ramp clock_ramp} {
     variable references
-    variable constraint_steps_per_edge
     # A latch's setup and recovery are timed from the constrained pin, so
     # its reference depends on that pin's ramp too.
     set key [list [dict get $context id] $kind $edge [dict get $context roles] $clock_ramp]
@@ -228,29 +229,27 @@ proc ::undac::characterise::constraint_reference {context kind edge constrained_
     lassign [dict get $references $key] reference edge_time
     set ramps [list $constrained_ramp $clock_ramp]
     if {$edge_time eq ""} {
-        return [list "" [max_step $ramps "" $constraint_steps_per_edge] $far ""]
+        return [list "" [run_steps $ramps ""] $far ""]
     }
-    return [list $reference [max_step $ramps $edge_time $constraint_steps_per_edge] $far $edge_time]
+    return [list $reference [run_steps $ramps $edge_time] $far $edge_time]
 }
 
 # Returns {delay output_edge}, both empty for a run whose output keeps a
 # level or that is judged by final levels alone. A first run with a step
-# from the input ramps alone measures the output edge for the step of the
+# from the input ramps alone measures the output edge for the steps of the
 # second, unless HINT, the output edge of another column, gives it at
 # once.
 proc ::undac::characterise::constraint_reference_run {context kind edge constrained_ramp clock_ramp {hint ""}} {
     variable constraint_steps_per_edge
-    variable constraint_method
     set far [expr {($constrained_ramp + $clock_ramp) / 2.0 + 1.0e-9}]
     set ramps [list $constrained_ramp $clock_ramp]
     lassign [constraint_build $context $kind $edge $far $constrained_ramp $clock_ramp] \
-        points loads stop measures output_edge
+        points loads stop measures output_edge - edges
     if {$output_edge in {0 1 band quiet}} {
         return [list "" ""]
     }
     if {$hint eq ""} {
-        set values [run $context $points $loads $stop [max_step $ramps "" $constraint_steps_per_edge] \
-                        $measures $constraint_method]
+        set values [run $context $points $loads $stop [max_step $ramps "" $constraint_steps_per_edge] $measures]
         foreach name {delay slew} {
             if {![dict exists $values $name]} {
                 error "undac: [dict get $context cell] $kind $edge reference run has no output edge"
@@ -258,8 +257,7 @@ proc ::undac::characterise::constraint_reference_run {context kind edge constrai
         }
         set hint [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
     }
-    set step [max_step $ramps $hint $constraint_steps_per_edge]
-    set values [run $context $points $loads $stop $step $measures $constraint_method]
+    set values [run $context $points $loads $stop [window_step [run_steps $ramps $hint] $edges $stop] $measures]
     foreach name {delay slew} {
         if {![dict exists $values $name]} {
             error "undac: [dict get $context cell] $kind $edge reference run has no output edge"
@@ -271,7 +269,7 @@ proc ::undac::characterise::constraint_reference_run {context kind edge constrai
 
 # Predicate of one constraint point: a command prefix that takes a
 # separation in seconds and returns {pass measure} (constraint_measure),
-# with the reference run and step of the point already taken.
+# with the reference run and steps of the point already taken.
 proc ::undac::characterise::constraint_predicate {context kind edge constrained_slew clock_slew} {
     variable delay_share
     set constrained_ramp [ramp $constrained_slew]
@@ -281,14 +279,19 @@ proc ::undac::characterise::constraint_predicate {context kind edge constrained_
     if {$reference eq ""} {
         # removal, a latch's hold, a clock gate's closed enable and the
         # runs between asynchronous releases time no output edge of their
-        # own: the step of the matching recovery or setup point's output
-        # edge is used
+        # own: the output edge of the matching recovery or setup point
+        # sets their steps, with the finer step of level runs
         if {[dict get $context roles kind] eq "gate"} {
             set other {setup rise}
         } else {
             set other [expr {$kind eq "hold" ? [list setup $edge] : {recovery rise}}]
         }
-        lassign [constraint_reference $context {*}$other $constrained_ramp $clock_ramp] - step
+        lassign [constraint_reference $context {*}$other $constrained_ramp $clock_ramp] \
+            other_reference - - edge_time
+        set step [run_steps [list $constrained_ramp $clock_ramp] $edge_time 1]
+        if {$other_reference ne ""} {
+            lappend step [expr {$delay_share * $other_reference + $edge_time}]
+        }
     }
     # Removal is judged by the peak of an output that must not move, and a
     # late release can still flip the latch well after a clock delay, so
@@ -343,6 +346,7 @@ proc ::undac::characterise::constraint_unit {context unit} {
     # point. With more than one side, the tables of each are kept
     # beside it, so that the aged session seeds each side from its
     # own fresh tables.
+    forget_references
     set arc [dict get $unit arc]
     lassign [dict get $constraint_kinds [dict get $arc type]] kind edges
     set key [arc_key $arc]

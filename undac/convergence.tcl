@@ -6,14 +6,16 @@ namespace eval ::undac::characterise {}
 # Value (ns) and runs of POINT, {cell arc table constrained related} with
 # the slews in ns (related empty for a pulse width), of CORNER and
 # CONDITION on NETLIST. Its constraint and pulse runs take FACTOR times
-# the steps per edge of the step rule, and its search ends at
-# SEARCH_RESOLUTION (s). The search starts from
+# the steps per edge of the step rule, inside and outside their window,
+# and its search ends at SEARCH_RESOLUTION (s). The search starts from
 # SEED (ns, a scan when empty) with a bracket half-width of WIDTH (s), in
 # a session of its own in FOLDER, so that no reference run is shared with
 # another setting. A table made as the largest over side states or clock
 # levels gives that largest value.
 proc ::undac::characterise::point_value {point corner condition netlist folder factor search_resolution seed {width 2e-12}} {
     variable constraint_steps_per_edge
+    variable window_steps_per_edge
+    variable level_steps_per_edge
     variable constraint_kinds
     variable resolution
     lassign $point cell key table constrained related
@@ -23,8 +25,10 @@ proc ::undac::characterise::point_value {point corner condition netlist folder f
         }
     }
     set context [open_context $cell $corner $condition $netlist $folder]
-    set saved [list $constraint_steps_per_edge $resolution]
+    set saved [list $constraint_steps_per_edge $window_steps_per_edge $level_steps_per_edge $resolution]
     set constraint_steps_per_edge [expr {$constraint_steps_per_edge * $factor}]
+    set window_steps_per_edge [expr {$window_steps_per_edge * $factor}]
+    set level_steps_per_edge [expr {$level_steps_per_edge * $factor}]
     set resolution $search_resolution
     set code [catch {
         set arc [arc_entry [dict get $context description] $key]
@@ -53,7 +57,7 @@ proc ::undac::characterise::point_value {point corner condition netlist folder f
         }
         set runs [::undac::spice::runs [dict get $context id]]
     } message options]
-    lassign $saved constraint_steps_per_edge resolution
+    lassign $saved constraint_steps_per_edge window_steps_per_edge level_steps_per_edge resolution
     ::undac::spice::close_session [dict get $context id]
     if {$code} {
         return -options $options $message

@@ -172,7 +172,7 @@ proc ::undac::characterise::gate_constraint_build {context kind edge separation 
     lappend measures [list delay [delay_spec $context $clock rise $output rise $begin] 1] \
         [list slew [slew_spec $context $output rise $begin] 1]
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
-                [expr {$stop + 10e-12}] $measures $expected {}]
+                [expr {$stop + 10e-12}] $measures $expected {} [list $constrained_time $clock_time]]
 }
 
 # A high CLK pulse of WIDTH with the gate open: GCLK must give the full
@@ -194,7 +194,7 @@ proc ::undac::characterise::gate_pulse_build {context width ramp tail} {
     lappend measures [list delay [delay_spec $context $clock rise $output rise $begin] 1] \
         [list slew [slew_spec $context $output rise $begin] 1]
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
-                [expr {$stop + 10e-12}] $measures pulse]
+                [expr {$stop + 10e-12}] $measures pulse [list $time [expr {$time + $width}]]]
 }
 
 # ------------------------------------------------------------------

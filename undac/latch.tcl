@@ -142,5 +142,5 @@ proc ::undac::characterise::latch_constraint_build {context kind edge separation
     lassign [constraint_measures $context $output $output_edge $tail $base $timing \
                  [list $constrained_time $half_constrained] [list $clock_time $half_clock]] stop measures
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
-                $stop $measures $output_edge {}]
+                $stop $measures $output_edge {} [list $constrained_time $clock_time]]
 }

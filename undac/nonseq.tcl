@@ -68,7 +68,8 @@ proc ::undac::characterise::nonseq_build {context kind edge separation constrain
     foreach output [dict get $description outputs] {
         dict set loads $output $::undac::characterise::constraint_load
     }
-    return [list $points $loads [expr {$stop + 10e-12}] $measures band $targets]
+    return [list $points $loads [expr {$stop + 10e-12}] $measures band $targets \
+                [list $constrained_time $related_time]]
 }
 
 # Output levels of DESCRIPTION with clear and preset both asserted, from

@@ -300,6 +300,7 @@ proc ::undac::characterise::off_grid_check {context results {store ""} {session 
                 }
             }
         }
+        forget_references
         set first [llength $rows]
         set runs_before [::undac::spice::runs [dict get $context id]]
         set began [clock milliseconds]

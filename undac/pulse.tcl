@@ -10,7 +10,8 @@ namespace eval ::undac::characterise {}
 # One pulse run: PIN (the clock or the run's asynchronous pin) gets a
 # pulse of WIDTH between its 50% points. LEVEL is the pulse level (1 high,
 # 0 low); SIDE the clock level during an asynchronous pulse. Returns
-# {points loads stop measures edge}.
+# {points loads stop measures edge edges}, edges holding the 50% points
+# of the pulse's two edges (window_step).
 proc ::undac::characterise::pulse_build {context pin level side width ramp {tail ""}} {
     variable prep_ramp
     variable reference_tail
@@ -73,18 +74,18 @@ proc ::undac::characterise::pulse_build {context pin level side width ramp {tail
         [list delay [delay_spec $context $pin $trigger_edge $output $output_edge $begin] 1] \
         [list slew [slew_spec $context $output $output_edge $begin] 1]]
     return [list $points [dict create $output $::undac::characterise::constraint_load] \
-                [expr {$stop + 10e-12}] $measures $output_edge]
+                [expr {$stop + 10e-12}] $measures $output_edge [list $time [expr {$time + $width}]]]
 }
 
 # Whether a pulse of WIDTH passes: the output reaches the right level with
-# at most 10% push-out. A pulse-width search halves its bracket, so only
-# the pass flag is returned.
+# at most 10% push-out. STEP is {coarse fine} (run_steps). A pulse-width
+# search halves its bracket, so only the pass flag is returned.
 proc ::undac::characterise::pulse_pass {context pin level side ramp step reference tail width} {
     variable push_out
     variable rail_margin
-    variable constraint_method
-    lassign [pulse_build $context $pin $level $side $width $ramp $tail] points loads stop measures edge
-    set values [run $context $points $loads $stop $step $measures $constraint_method]
+    lassign [pulse_build $context $pin $level $side $width $ramp $tail] \
+        points loads stop measures edge edges
+    set values [run $context $points $loads $stop [window_step $step $edges $stop] $measures]
     set vdd [dict get $context vdd]
     if {$edge eq "pulse"} {
         return [lindex [gate_measure $context $values pulse $reference] 0]
@@ -138,28 +139,27 @@ proc ::undac::characterise::pulse_sides {context pin} {
 # the point.
 proc ::undac::characterise::pulse_predicate {context pin level side slew} {
     variable constraint_steps_per_edge
-    variable constraint_method
     variable delay_share
     variable pulse_edges
     set ramp [ramp $slew]
     set wide [expr {$ramp + 1.0e-9}]
-    lassign [pulse_build $context $pin $level $side $wide $ramp] points loads stop measures
+    lassign [pulse_build $context $pin $level $side $wide $ramp] points loads stop measures - edges
 
-    # reference run, its step from the output edge of the last point of
+    # reference run, its steps from the output edge of the last point of
     # the same pulse, or from a first run at the first point
     set key [list [dict get $context id] $pin $level $side [dict get $context roles]]
     if {[info exists pulse_edges] && [dict exists $pulse_edges $key]} {
         set hint [dict get $pulse_edges $key]
     } else {
         set values [run $context $points $loads $stop [max_step [list $ramp] "" $constraint_steps_per_edge] \
-                        $measures $constraint_method]
+                        $measures]
         if {![dict exists $values slew] || ![dict exists $values delay]} {
             error "undac: [dict get $context cell] $pin pulse reference run has no output edge"
         }
         set hint [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
     }
-    set step [max_step [list $ramp] $hint $constraint_steps_per_edge]
-    set values [run $context $points $loads $stop $step $measures $constraint_method]
+    set step [run_steps [list $ramp] $hint]
+    set values [run $context $points $loads $stop [window_step $step $edges $stop] $measures]
     if {![dict exists $values slew] || ![dict exists $values delay]} {
         error "undac: [dict get $context cell] $pin pulse reference run has no output edge"
     }
@@ -185,6 +185,7 @@ proc ::undac::characterise::pulse_point {context pin level side slew seed {width
 # Rows of a pulse-width arc, one point per slew of the constraint index.
 proc ::undac::characterise::pulse_unit {context unit} {
     variable constraints
+    forget_references
     set arc [dict get $unit arc]
     set context [with_roles $context $arc]
     set pin [dict get $arc pin]

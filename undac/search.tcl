@@ -194,6 +194,17 @@ proc ::undac::characterise::scan_search {predicate start step count resolution} 
     error "undac: scan from $start found no failing point in $count steps of $step"
 }
 
+# Forgets the reference runs and output edges kept for the columns and
+# points of a table, so that a unit or an off-grid arc gives the same
+# values whatever ran before it in the session: the output edge kept
+# from another arc sets the step of a reference run, and a value found to
+# 0.05 ps follows that step.
+proc ::undac::characterise::forget_references {} {
+    variable references
+    variable pulse_edges
+    unset -nocomplain references pulse_edges
+}
+
 # ------------------------------------------------------------------
 # Seeds
 # ------------------------------------------------------------------

@@ -264,7 +264,9 @@ proc ::undac::characterise::session_inputs {context netlist spec} {
     variable ramp_per_slew
     variable steps_per_edge
     variable constraint_steps_per_edge
-    variable constraint_method
+    variable window_steps_per_edge
+    variable level_steps_per_edge
+    variable guard_radians
     variable prep_ramp
     variable constraint_load
     variable push_out
@@ -281,7 +283,8 @@ proc ::undac::characterise::session_inputs {context netlist spec} {
 
     set method [list ramp_per_slew $ramp_per_slew steps_per_edge $steps_per_edge \
                     constraint_steps_per_edge $constraint_steps_per_edge \
-                    constraint_method $constraint_method prep_ramp $prep_ramp \
+                    window_steps_per_edge $window_steps_per_edge level_steps_per_edge $level_steps_per_edge \
+                    guard_radians $guard_radians prep_ramp $prep_ramp \
                     constraint_load $constraint_load push_out $push_out rail_margin $rail_margin \
                     resolution $resolution capacitance_slew $capacitance_slew]
     set header [dict remove [::undac::kit::header $corner] path]
