@@ -213,45 +213,84 @@ The largest step of a delay point is a twentieth of the faster of its input
 ramp and its expected output edge. The output edge comes from a first run
 of the same point with the step of the input ramp, and the point is run
 again only when the output edge is the faster. Each transient ends at its
-last measured event plus one output edge. Delay points use the Gear rule
-and every run uses ``.option reltol=1e-4 method=gear`` from the deck.
+last measured event plus one output edge. Every run uses
+``.option reltol=1e-4 method=gear``.
 
-Constraint and pulse runs take a tenth of the fastest input ramp or
-expected output edge of the point and the trapezoidal rule, which each run
-sets before its transient. A constraint decided by 10% push-out is far
-more sensitive to the step than a delay: at the push-out limit the
-clock-to-Q delay of sg13g2_dfrbp_1 changes by about 0.8% per picosecond
-of separation, so an error of 0.25 ps in a 300 ps delay moves the value
-by 0.1 ps. With the Gear rule and a fifth of the output edge, halving the
-step moved the hold fall_constraint of sg13g2_dfrbp_1 at 0.703 ns D slew
-and 1.885 ns CLK slew by 0.33 ps, and with a tenth it still moved the
-clock-gate values at 2.5074 ns by 0.16 ps (section 13). The trapezoidal
-rule at a tenth moves every value of the study by less than 0.1 ps on
-halving (section 13).
+A constraint or pulse run has a window, which opens at the 50% point of
+the earlier of the two input edges of the check (the constrained edge and
+the clock, enable or related edge; the first edge of a pulse). It closes
+with the run, except in a run judged by an output that must keep its
+level, where it closes 1.1 times the matching point's reference delay plus
+one output edge after the later edge, because the rest of such a run only
+waits for a late flip. The largest steps of each kind of run are given
+below as fractions of the fastest input ramp or expected output edge of
+the point.
 
-A finer step only inside a window around the two input edges of the
-check, coarse before it, was built and measured first. ngspice takes one
-largest step for a whole transient, so the window's step was held by the
-truncation error of a sine and a cosine on two 1 pF guard nodes. That
-rule converged too, but cost more than a uniform step: the guard's steps
-varied with the phase of the sine, ngspice rejected about a fifth of its
-time points. One point's search of the clock-gate hold at 2.5074 ns took
-5.0 s at the guarded rule of commit b1d6b44 against 3.9 s at the
-trapezoidal tenth, and one of the RESET_B removal at 18.6 ps 6.6 s
-against 3.8 s, run side by side by an exploratory script that the
-project does not keep. A train of breakpoints through the window, tried
-the same way, cost as much as a tenth everywhere, because ngspice cuts
-the step to a tenth and the integration order to one after each
-breakpoint.
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Run
+     - Largest step outside the window
+     - Largest step inside the window
+   * - setup, hold and recovery with an output edge, a clock gate's
+       enable that opens, pulse width
+     - a fifth
+     - a tenth
+   * - removal, a latch's hold, a clock gate's enable that closes, runs
+       between asynchronous releases
+     - a fifth
+     - a twentieth
+
+A constraint decided by 10% push-out is far more sensitive to the step
+than a delay: at the push-out limit the clock-to-Q delay of
+sg13g2_dfrbp_1 changes by about 0.8% per picosecond of separation, so an
+error of 0.25 ps in a 300 ps delay moves the value by 0.1 ps. With a
+fifth of the output edge everywhere, halving the step moved the hold
+fall_constraint of sg13g2_dfrbp_1 at 0.703 ns D slew and 1.885 ns CLK slew
+by 0.33 ps, and with a tenth everywhere it still moved the clock-gate
+values at 2.5074 ns by 0.16 ps (section 13). A run judged by a level reads
+its output's peak at the computed time points, while an output edge's
+crossing is interpolated between them; at 18.6 ps on both pins the
+RESET_B removal of sg13g2_dfrbp_1 moved by 0.08 ps on halving with a tenth
+inside the window and by 0.01 ps with a twentieth, in an exploratory run
+that the project does not keep.
+
+ngspice takes one largest step for a whole transient, so the finer step
+inside the window is held by a guard in the session deck. Two 1 pF
+capacitors are driven by a sine and a cosine of one rate, switched on at
+the window's start and off at its end, and the truncation error of their
+charge keeps ngspice to about 0.3 radians of the sine per step. The rate
+is therefore 0.3 divided by the fine step. The cosine is needed because
+the error of a sine alone vanishes at its crests, where ngspice then takes
+the coarse step. The guard's steps vary with the phase of the sine: the
+largest step inside a window is 0.86 to 0.90 of the fine step and the
+mean about 0.6 of it, and ngspice rejects about a fifth of the guarded
+time points. One recovery run of sg13g2_dfrbp_1 at 2.5074 ns on both pins
+took 2997 Newton iterations guarded against 1403 at a fifth of the edge
+everywhere, in an exploratory run. The guard nodes are isolated from
+the cell and carry nothing while no window is open.
+
+Two cheaper rules were measured and dropped. A train of breakpoints
+through the window cost as much as a tenth of the output edge everywhere,
+because ngspice cuts the step to a tenth and the integration order to one
+after each breakpoint (an exploratory run that the project does not
+keep). The trapezoidal rule at a tenth of the edge everywhere, without a
+window, took about two thirds of the guarded rule's time and converged at
+the four points of DR22, but halving its step moved the clock-gate setup
+rise_constraint at 2.5074 ns on both pins by 1.69 ps, and the flip-flop
+setup fall_constraint and hold rise_constraint there by 0.28 ps and
+0.19 ps (``make convergence`` at commit 819ba65).
 
 The convergence tests hold these rules. In tests/test_characterise.tcl,
 halving the step of CLK to Q and of the clear at 18.6 ps and 1 fF at
 fast_1p65V_m40C moves no delay or slew by more than 0.5 ps or 0.5%. In
-tests/test_convergence.tcl and tests/test_step.tcl, one point of each
-kind of constraint and pulse width moves by less than 0.1 ps when the
-step is halved and when the resolution is halved, and tests/test_step.tcl
-checks that a constraint run takes the trapezoidal rule and a delay point
-the Gear rule.
+tests/test_window.tcl, the largest step inside a hold run's window is at
+most its fine step and larger steps are taken before it, and the hold
+above moves by less than 0.1 ps when the steps are halved inside and
+outside the window and when the resolution is halved.
+tests/test_convergence.tcl does the same at one point of each kind of
+constraint and pulse width at 18.6 ps (section 13).
 
 4. Failures
 ===========
@@ -659,8 +698,8 @@ ramp. Near that boundary the runt's height depends on the step: in the
 same test's runs at 18.6 ps on both pins, GATE falling 93.0 ps before CLK
 gave a GCLK peak of 0.090 V with a 1 ps step, while a step of a fifth of
 the output edge put it above the 0.12 V margin, so the boundary moved by
-about 1 ps with the step there (section 3 gives the step of today's
-runs).
+about 1 ps with the step there. A run whose GCLK must stay low therefore
+takes a twentieth of the output edge inside its window (section 3).
 
 **CLK pulse width** is the high pulse with the gate open, judged as a
 pulse above: the full swing and at most 10% push-out.
@@ -915,3 +954,41 @@ misses at one cell by 2.50 ps against 2.17 ps. A further shared point
 would cost every arc of every cell again, so the remaining points belong
 in the index of each arc (architecture, section 6), where an arc that
 needs none does not pay for them.
+
+13. Convergence of constraint values
+====================================
+
+A constraint or pulse-width value carries two errors besides
+interpolation: the time step of its runs and the resolution of its
+search. Both were measured at the four points of design review DR22 and at
+the slowest-ramp corner (2.5074 ns on both pins) of every kind of check,
+fresh, at typ_1p20V_25C, each value searched in a session of its own from
+a seed, with scripts/convergence.tcl.
+
+The table below gives the values of the earlier method: a fifth of the
+fastest input ramp or output edge everywhere (5 steps per edge), the Gear
+rule and a bisection that returned the passing end of its last bracket,
+each searched to 0.02 ps at 5, 10 and 20 steps per edge, and at 5 steps
+per edge to 1 ps. The values are in ps, and the moves are the later value
+less the earlier one (reports/convergence_old_rule_typ_1p20V_25C.md,
+scripts/convergence.tcl of commit bcaf555 on the package of commit
+24686eb).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 9 9 8
+
+Halving the step from 5 to 10 steps per edge moved values by up to
+0.95 ps, and from 10 to 20 by up to 0.17 ps (the clock gate). Narrowing
+the search from 1 ps to 0.1 ps moved them by up to 0.75 ps, because a
+value was the passing end of its last bracket.
+
+The step rule of section 3 and the search of section 2 give the values
+below: at the rule and with half its steps inside and outside the window,
+both searched to 0.025 ps, and at the rule searched to 0.05 ps. The runs
+are those of the search at the rule and 0.05 ps from a seed 2 ps away,
+with the point's reference runs (@AFTER_RUN@).
+
+@AFTER_TABLE@
+
+@AFTER_SUMMARY@

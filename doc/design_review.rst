@@ -33,8 +33,9 @@ The findings of the first review are listed below, one row each.
      - The largest step is a twentieth of the faster of the input ramp and
        the expected output edge, which a coarse first run of the same point
        gives (``max_step`` in undac/characterise.tcl). Constraint and pulse
-       runs take a tenth of it with the trapezoidal rule (DR23). Undac
-       architecture, section 6.
+       runs take a fifth of it before their window and a tenth or a
+       twentieth inside it (``run_steps``, DR23). Undac architecture,
+       section 6.
      - Convergence tests in tests/test_characterise.tcl: CLK to Q and clear
        at 18.6 ps input and 1 fF at fast_1p65V_m40C (halving the step moves
        nothing by more than 0.5 ps or 0.5%). The constraint and pulse steps
@@ -597,24 +598,25 @@ the project's own search. The faults below were shown.
        verdicts are decided by margins of 0.20 to 0.47 ps. A tenth
        everywhere costs about 1.8 times the constraint runs.
      - high
-     - Built, differently from the plan. Constraint and pulse runs take a
-       tenth of the fastest input ramp or output edge and the trapezoidal
-       rule (``constraint_steps_per_edge`` and ``constraint_method`` in
-       undac/characterise.tcl). The plan's finer step around the two input
-       edges only, coarse elsewhere, was built with a step guard and
-       converged, but cost more than the uniform step, because ngspice has
-       one largest step per transient and rejected about a fifth of the
-       guarded time points; breakpoints cost more still. Characterisation
-       of sequentials, sections 3 and 13.
-     - tests/test_step.tcl: halving the step or the resolution moves the
-       point above by less than 0.1 ps, a constraint run takes the
-       trapezoidal rule and a delay point the Gear rule; the planted fault
-       ``constraint_step_fifth`` of signoff/undac.toml (a fifth of the
-       edge) must fail on that value. tests/test_convergence.tcl: one point
-       of each kind at 18.6 ps. ``make convergence``
-       (reports/convergence_typ_1p20V_25C.md) and the session benchmark of
-       Characterisation of sequentials, section 6, with the runs and core
-       minutes before and after.
+     - Built. Constraint and pulse runs take a fifth of the fastest input
+       ramp or output edge outside their window, which opens at the 50%
+       point of the earlier input edge of the check, and a tenth inside it
+       (a twentieth in runs judged by a level, whose window closes one
+       matching delay after the later edge). ngspice has one largest step
+       per transient, so the finer step is held by a sine and cosine guard
+       in the session deck (``run_steps``, ``window_step`` and ``run`` in
+       undac/characterise.tcl); breakpoints cost more. The trapezoidal rule
+       at a tenth everywhere was cheaper but moved slow-ramp values by up
+       to 1.69 ps on halving. Characterisation of sequentials, sections 3
+       and 13.
+     - tests/test_window.tcl: halving the steps or the resolution moves the
+       point above by less than 0.1 ps; the largest step inside a window
+       is at most its fine step. The planted fault ``window_step_coarse``
+       of signoff/undac.toml (the coarse step inside the window) must fail
+       on that value. tests/test_convergence.tcl: one point of each kind at
+       18.6 ps. ``make convergence`` (reports/convergence_typ_1p20V_25C.md)
+       and the session benchmark of Characterisation of sequentials,
+       section 6, with the runs and core minutes before and after.
    * - DR24
      - With the D setup and hold of sg13g2_dfrbp_1 written into the CI
        sample again, its sessions take 3304 and 2612 runs against 1644 and

@@ -141,10 +141,9 @@ proc ::undac::characterise::constraint_measures {context output output_edge tail
 # and its clock-to-output delay is at most 10% above the reference; where
 # the output must keep a level, it never leaves its rail margin; in a run
 # between asynchronous releases, every output ends in the margin of its
-# level and never leaves it once inside. Returns {pass measure}: where the
-# output made its edge, the delay over its push-out limit less one; where
-# it must keep a level, its farthest excursion over the rail margin less
-# one; else empty.
+# level and never leaves it once inside. Returns {pass measure}, the
+# measure being the delay over its push-out limit less one where the
+# output made its edge, else empty.
 proc ::undac::characterise::constraint_measure {context kind edge constrained_ramp clock_ramp step reference tail separation} {
     variable rail_margin
     lassign [constraint_build $context $kind $edge $separation $constrained_ramp $clock_ramp $tail] \
@@ -169,14 +168,12 @@ proc ::undac::characterise::constraint_measure {context kind edge constrained_ra
     set final [dict get $values final]
     switch -- $output_edge {
         0 {
-            set excursion [expr {max([dict get $values peak], $final)}]
-            set measure [expr {$excursion / ($rail_margin * $vdd) - 1.0}]
-            return [list [expr {$measure < 0.0}] $measure]
+            return [list [expr {[dict get $values peak] < $rail_margin * $vdd
+                                && $final < $rail_margin * $vdd}] {}]
         }
         1 {
-            set excursion [expr {$vdd - min([dict get $values peak], $final)}]
-            set measure [expr {$excursion / ($rail_margin * $vdd) - 1.0}]
-            return [list [expr {$measure < 0.0}] $measure]
+            return [list [expr {[dict get $values peak] > (1.0 - $rail_margin) * $vdd
+                                && $final > (1.0 - $rail_margin) * $vdd}] {}]
         }
         rise {
             set settled [expr {$final > (1.0 - $rail_margin) * $vdd}]
