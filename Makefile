@@ -9,7 +9,11 @@ SAMPLE_CELLS      := sg13g2_dfrbp_1
 SAMPLE_CORNER     := typ_1p20V_25C
 SAMPLE_CONDITIONS := fresh aged10y
 SAMPLE            := -cells '$(SAMPLE_CELLS)' -corners $(SAMPLE_CORNER) -conditions '$(SAMPLE_CONDITIONS)'
-RUN               := make sample (characterize_cells $(SAMPLE) -withheld skip)
+# Arcs that the sample's sessions leave out besides the withheld ones, so
+# that CI ends within 45 minutes on two cores: searched to 0.05 ps with
+# their finer steps, they took most of the sessions' time.
+SAMPLE_LEAVE      := {RESET_B CLK removal_rising} {RESET_B RESET_B min_pulse_width}
+RUN               := make sample (characterize_cells $(SAMPLE) -withheld skip -leave '$(SAMPLE_LEAVE)')
 MAKE_SAMPLE       := make sample$(if $(filter-out build,$(BUILD)), BUILD=$(BUILD))
 LIBS              := $(foreach condition,$(SAMPLE_CONDITIONS),\
                          $(BUILD)/liberty/sample/undac_$(SAMPLE_CORNER)_$(condition).lib)
@@ -76,14 +80,14 @@ test: deps
 # The sample's withheld arcs are not written, so its sessions skip them.
 sample: deps
 	$(TCLSH) scripts/sta_script.tcl $(BUILD)/sample.tcl \
-	    characterize_cells $(SAMPLE) -withheld skip -jobs $(JOBS) -root $(BUILD)
+	    characterize_cells $(SAMPLE) -withheld skip -leave '$(SAMPLE_LEAVE)' -jobs $(JOBS) -root $(BUILD)
 	$(STA) $(BUILD)/sample.tcl
 	$(MAKE) liberty report
 
 liberty:
 	$(TCLSH) scripts/sta_script.tcl $(BUILD)/liberty.tcl \
 	    write_aged_liberty -corner $(SAMPLE_CORNER) -condition '$(SAMPLE_CONDITIONS)' -cells '$(SAMPLE_CELLS)' \
-	        -root $(BUILD) -folder $(BUILD)/liberty/sample -run "$(RUN)"
+	        -root $(BUILD) -folder $(BUILD)/liberty/sample -leave '$(SAMPLE_LEAVE)' -run "$(RUN)"
 	$(STA) $(BUILD)/liberty.tcl
 
 map:

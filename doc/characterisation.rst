@@ -149,23 +149,24 @@ The table below gives what each kind of point measures.
 
 Each search narrows a bracket between a failing and a passing separation
 (or pulse width) until it is no wider than 0.05 ps. Wherever the output
-makes its edge, a run also gives its push-out measure, the
-clock-to-output delay over 1.1 times the reference delay, less one,
-which falls through zero at the constraint. While both ends of the
-bracket carry this measure, the next run is placed where the straight
-line through them crosses zero (regula falsi in its Illinois variant,
-which halves the measure of an end kept twice in a row), at least
-0.025 ps inside the bracket. A run whose output must keep its level
-(removal, the hold of a latch) gives the output's farthest excursion
-from that level over the 10% rail margin, less one, as its measure, which
-also falls through zero at the value. Where a run gives no measure (a
-clock gate's closed enable, the runs between asynchronous releases, a run
-that makes no output edge) and in every pulse-width search, the bracket
-is halved, as it is after three secant steps in a row that each left
-more than half of it. The value is the zero of the line through the last two
-ends where both carry the measure, and the middle of the last bracket
-otherwise, so a halved value lies within 0.025 ps of the boundary that
-the runs give. A search fails after four times the halvings that would
+makes its edge, in constraint and in pulse runs alike, a run also gives
+its push-out measure, the output delay over 1.1 times the reference
+delay, less one, which falls through zero at the value. While both ends
+of the bracket carry this measure, the next run is placed where the
+straight line through them crosses zero (regula falsi in its Illinois
+variant, which halves the measure of an end kept twice in a row), at
+least 0.025 ps inside the bracket. Where a run gives no measure (removal,
+the hold of a latch, a clock gate's closed enable, the runs between
+asynchronous releases, a run that makes no output edge), the bracket is
+halved, as it is after three secant steps in a row that each left more
+than half of it. The farthest excursion of an output that must keep its
+level was tried as a measure and found no use: at the removal of
+sg13g2_dfrbp_1 it jumped from inside the rail margin to the far rail at
+the boundary, and the fresh removal table took 786 runs against 601 by
+halving (the sessions of commit c1f0cd0). The value is the zero of the
+line through the last two ends where both carry the measure, and the
+middle of the last bracket otherwise, so a halved value lies within
+0.025 ps of the boundary that the runs give. A search fails after four times the halvings that would
 shrink its first bracket to 0.05 ps, plus two runs. The bracket of the
 first point of a fresh table comes from a scan in 100 ps steps (50 ps
 for pulses). Every later
@@ -234,11 +235,11 @@ the point.
      - Largest step outside the window
      - Largest step inside the window
    * - setup, hold and recovery with an output edge, a clock gate's
-       enable that opens, pulse width
+       enable that opens
      - a fifth
      - a tenth
    * - removal, a latch's hold, a clock gate's enable that closes, runs
-       between asynchronous releases
+       between asynchronous releases, pulse width
      - a fifth
      - a twentieth
 
@@ -254,7 +255,9 @@ its output's peak at the computed time points, while an output edge's
 crossing is interpolated between them; at 18.6 ps on both pins the
 RESET_B removal of sg13g2_dfrbp_1 moved by 0.08 ps on halving with a tenth
 inside the window and by 0.01 ps with a twentieth, in an exploratory run
-that the project does not keep.
+that the project does not keep. The RESET_B pulse width at 18.6 ps moved
+by 0.11 ps with a tenth and by 0.03 ps with a twentieth, so pulse runs
+take a twentieth too (the same kind of run).
 
 ngspice takes one largest step for a whole transient, so the finer step
 inside the window is held by a guard in the session deck. Two 1 pF

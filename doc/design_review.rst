@@ -553,13 +553,12 @@ The fault below was found.
      - high
      - Built. Every constraint and pulse-width search, in the sessions and
        in the full searches of the off-grid check, ends at a bracket of
-       0.05 ps (``refine`` in undac/search.tcl). Where both ends carry a
-       measure (the clock-to-output delay over 1.1 times its reference,
-       less one, or the excursion of an output that must keep its level
-       over the rail margin, less one), the next run is the regula falsi
-       point of the Illinois variant and the value is the zero of the
-       line through the last ends; elsewhere the bracket is halved and the
-       value is its middle. Characterisation of sequentials, sections 2 and 13.
+       0.05 ps (``refine`` in undac/search.tcl). Where both ends carry the
+       push-out measure (the output delay over 1.1 times its reference,
+       less one), in constraint and pulse runs, the next run is the regula
+       falsi point of the Illinois variant and the value is the zero of
+       the line through the last ends; elsewhere the bracket is halved and
+       the value is its middle. Characterisation of sequentials, sections 2 and 13.
      - tests/test_search.tcl: the root of a linear, a convex, a concave
        and a steep measure within 0.1 ps inside the count limit, a failing
        end without an edge (halving), ends that do not bracket, a count

@@ -39,6 +39,7 @@ namespace eval ::test_convergence {
         gate_setup   {sg13g2_slgcp_1  {GATE CLK setup_rising}               rise_constraint 0.0186 0.0186}
         gate_hold    {sg13g2_slgcp_1  {GATE CLK hold_rising}                rise_constraint 0.0186 0.0186}
         pulse_width  {sg13g2_dfrbp_1  {CLK CLK min_pulse_width}             rise_constraint 0.0186 {}}
+        clear_pulse  {sg13g2_dfrbp_1  {RESET_B RESET_B min_pulse_width}     fall_constraint 0.0186 {}}
     }
     variable found [dict create]
     dict for {name point} $points {

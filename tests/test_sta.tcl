@@ -732,6 +732,10 @@ foreach {case_name case_body case_error} [list \
                       "*characterize_cells: cell $cell: probability of D '01' is not a number*" \
     withheld_garbled  "-cells $cell $request -withheld none" \
                       "*characterize_cells: -withheld 'none' is not run or skip*" \
+    leave_unknown_arc "-cells $cell $request -withheld skip -leave {{D CLK nokit_rising}}" \
+                      "*characterize_cells: $cell has no arc 'D CLK nokit_rising' to leave out*" \
+    leave_run         "-cells $cell $request -leave {{RESET_B CLK removal_rising}}" \
+                      "*characterize_cells: -leave needs -withheld skip*" \
     jobs_hex          "-cells $cell $request -jobs 0x1" \
                       "*characterize_cells: -jobs '0x1' must be a whole number of at least 1.*" \
     jobs_past_count   "-cells $cell $request -jobs [expr {[::undac::flow::cpu_count] + 1}]" \

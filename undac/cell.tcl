@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 namespace eval ::undac::cell {
     variable cells [dict create]
+    variable left  [dict create]
     variable required {ports power ground inputs outputs functions sequential
                        probabilities stored arcs kit_differences}
 }
@@ -30,8 +31,50 @@ proc ::undac::cell::define {name text} {
     return $name
 }
 
-# Loads cells/NAME.tcl once and returns the description.
+# Loads cells/NAME.tcl once and returns the description, with the arcs
+# that a request leaves out (leave) added to its withheld arcs.
 proc ::undac::cell::get {name} {
+    variable left
+    set description [described $name]
+    if {[dict exists $left $name]} {
+        dict for {key reason} [dict get $left $name] {
+            if {![dict exists $description withheld] || ![dict exists [dict get $description withheld] $key]} {
+                dict set description withheld $key $reason
+            }
+        }
+    }
+    return $description
+}
+
+# Arcs KEYS of cell NAME that a request leaves out of its sessions and
+# libraries besides those that its description withholds, each with
+# REASON. An empty list leaves none out; a key that names no arc of the
+# cell is an error.
+proc ::undac::cell::leave {name keys reason} {
+    variable left
+    if {[string trim $reason] eq "" && [llength $keys]} {
+        error "undac: arcs of $name are left out without a reason"
+    }
+    set described [lmap arc [dict get [described $name] arcs] {::undac::characterise::arc_key $arc}]
+    set entries [dict create]
+    foreach key $keys {
+        if {$key ni $described} {
+            error "undac: $name has no arc '[join $key]' to leave out"
+        }
+        dict set entries $key $reason
+    }
+    dict set left $name $entries
+    return [dict keys $entries]
+}
+
+# The arcs that a request leaves out of NAME, as {key reason ...}.
+proc ::undac::cell::left {name} {
+    variable left
+    return [expr {[dict exists $left $name] ? [dict get $left $name] : {}}]
+}
+
+# The description as cells/NAME.tcl gives it, loaded once.
+proc ::undac::cell::described {name} {
     variable cells
     if {![dict exists $cells $name]} {
         set path [file join $::undac::root cells $name.tcl]

@@ -334,9 +334,10 @@ proc ::undac::characterise::max_step {ramps {output_edge ""} {per_edge ""}} {
 # inside it. The window starts at the 50% point of the earlier input edge
 # of the check, and a value found with a step of a fifth everywhere moved
 # by 0.33 ps when the step was halved. A run judged by an output that
-# must keep its level (LEVEL 1) takes a twentieth inside the window,
-# because its peak is read at the time points, where an edge's crossing
-# is interpolated between them; its window closes early (window_step).
+# must keep its level and a pulse run (LEVEL 1) take a twentieth inside
+# the window: a peak is read at the time points, where an edge's crossing
+# is interpolated between them, and a pulse moved by 0.11 ps on halving a
+# tenth. A level run's window closes early (window_step).
 proc ::undac::characterise::run_steps {ramps output_edge {level 0}} {
     variable constraint_steps_per_edge
     variable window_steps_per_edge

@@ -631,6 +631,24 @@ proc ::undac::flow::with_probabilities {cells labels user script} {
 namespace eval ::undac::flow {
     # A session of more planned runs than this is split into parts.
     variable runs_per_part 3000
+
+    # Reason that a library gives for an arc left out by -leave.
+    variable left_reason "not run in these sessions, which leave it out\
+        (characterize_cells -leave) to keep their time in bounds; a library of the corner made\
+        without -leave measures it"
+}
+
+# Registers KEYS, arcs of every one of CELLS, as left out of a request's
+# sessions and libraries (undac::cell::leave). Leaving arcs out needs
+# -withheld skip, because a left-out arc is withheld.
+proc ::undac::flow::leave {cells keys withheld} {
+    variable left_reason
+    if {[llength $keys] && $withheld ne "skip"} {
+        error "undac: -leave needs -withheld skip, because the arcs left out are withheld"
+    }
+    foreach cell $cells {
+        ::undac::cell::leave $cell $keys $left_reason
+    }
 }
 
 # Parts of a session of CELL: one per runs_per_part planned runs of its
@@ -707,6 +725,7 @@ proc ::undac::flow::characterize {cells corners labels root jobs {withheld run}}
                                        grid [::undac::characterise::grid] \
                                        sources $sources]]
                 dict set job withheld $withheld
+                dict set job left [::undac::cell::left $cell]
                 if {$label ne "fresh"} {
                     dict set job seed_store [file join $fresh_folder units]
                     dict set job seed_end   [file join $fresh_folder session.end]

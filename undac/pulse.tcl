@@ -77,18 +77,18 @@ proc ::undac::characterise::pulse_build {context pin level side width ramp {tail
                 [expr {$stop + 10e-12}] $measures $output_edge [list $time [expr {$time + $width}]]]
 }
 
-# Whether a pulse of WIDTH passes: the output reaches the right level with
-# at most 10% push-out. STEP is {coarse fine} (run_steps). A pulse-width
-# search halves its bracket, so only the pass flag is returned.
-proc ::undac::characterise::pulse_pass {context pin level side ramp step reference tail width} {
-    variable push_out
+# Runs one pulse of WIDTH and judges it: the output reaches the right
+# level with at most 10% push-out. STEP is {coarse fine} (run_steps).
+# Returns {pass measure}, the measure being the delay over its push-out
+# limit less one where the output made its edge, else empty.
+proc ::undac::characterise::pulse_measure {context pin level side ramp step reference tail width} {
     variable rail_margin
     lassign [pulse_build $context $pin $level $side $width $ramp $tail] \
         points loads stop measures edge edges
     set values [run $context $points $loads $stop [window_step $step $edges $stop] $measures]
     set vdd [dict get $context vdd]
     if {$edge eq "pulse"} {
-        return [lindex [gate_measure $context $values pulse $reference] 0]
+        return [gate_measure $context $values pulse $reference]
     }
     set final [dict get $values final]
     if {$edge eq "rise"} {
@@ -97,9 +97,14 @@ proc ::undac::characterise::pulse_pass {context pin level side ramp step referen
         set settled [expr {$final < $rail_margin * $vdd}]
     }
     if {!$settled || ![dict exists $values delay]} {
-        return 0
+        return {0 {}}
     }
-    return [expr {[dict get $values delay] <= (1.0 + $push_out) * $reference}]
+    return [push_out_measure [dict get $values delay] $reference]
+}
+
+# Pass flag of one pulse, as pulse_measure judges it.
+proc ::undac::characterise::pulse_pass {context pin level side ramp step reference tail width} {
+    return [lindex [pulse_measure $context $pin $level $side $ramp $step $reference $tail $width] 0]
 }
 
 # Tables of a pulse width of PIN as {table level ...}, LEVEL 1 for the
@@ -135,8 +140,8 @@ proc ::undac::characterise::pulse_sides {context pin} {
 }
 
 # Predicate of one pulse point: a command prefix that takes a width in
-# seconds and returns 1 where the run passes, after the reference run of
-# the point.
+# seconds and returns {pass measure} (pulse_measure), after the reference
+# run of the point.
 proc ::undac::characterise::pulse_predicate {context pin level side slew} {
     variable constraint_steps_per_edge
     variable delay_share
@@ -158,7 +163,9 @@ proc ::undac::characterise::pulse_predicate {context pin level side slew} {
         }
         set hint [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
     }
-    set step [run_steps [list $ramp] $hint]
+    # the finer step of level runs: a tenth moved the clear pulse width
+    # at 18.6 ps by 0.11 ps on halving
+    set step [run_steps [list $ramp] $hint 1]
     set values [run $context $points $loads $stop [window_step $step $edges $stop] $measures]
     if {![dict exists $values slew] || ![dict exists $values delay]} {
         error "undac: [dict get $context cell] $pin pulse reference run has no output edge"
@@ -167,7 +174,7 @@ proc ::undac::characterise::pulse_predicate {context pin level side slew} {
     set edge_time [expr {[dict get $values slew] * $::undac::characterise::ramp_per_slew}]
     dict set pulse_edges $key $edge_time
     set tail [expr {$delay_share * $reference + $edge_time}]
-    return [list ::undac::characterise::pulse_pass $context $pin $level $side $ramp $step \
+    return [list ::undac::characterise::pulse_measure $context $pin $level $side $ramp $step \
                 $reference $tail]
 }
 

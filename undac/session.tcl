@@ -8,13 +8,16 @@ namespace eval ::undac::characterise {}
 # ------------------------------------------------------------------
 
 namespace eval ::undac::characterise {
-    # Runs per table point of each kind of unit, taken from the benchmark
-    # sessions of sg13g2_dfrbp_1 at typ_1p20V_25C (2,750 fresh and 2,115
-    # aged runs), for the plan that progress lines count against. Seeded
-    # kinds are those of an aged session.
+    # Runs per table point of each kind of unit, for the plan that
+    # progress lines count against: the delay, passive and leakage kinds
+    # from the benchmark sessions of sg13g2_dfrbp_1 at typ_1p20V_25C
+    # (2,750 fresh and 2,115 aged runs), the constraint kinds from its
+    # fresh recovery and removal (463 and 601 runs) and aged recovery (325
+    # runs) searched to 0.05 ps, of 80 points each. Seeded kinds are those
+    # of an aged session.
     variable runs_per_point {
-        clocked 1.7 async 2.8 constraint 5.5 pulse 14.4 passive 1.0 leakage 1.0
-        constraint_seeded 4.0 pulse_seeded 8.8
+        clocked 1.7 async 2.8 constraint 6.6 pulse 14.4 passive 1.0 leakage 1.0
+        constraint_seeded 4.1 pulse_seeded 8.8
     }
 
     # a progress line every so many runs inside a unit

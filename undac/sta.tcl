@@ -577,15 +577,18 @@ proc write_aged_netlist { args } {
 }
 
 define_cmd_args "characterize_cells" {-cells cells -corners corners -conditions conditions\
-    [-probabilities {pin probability ...}] [-jobs count] [-root folder] [-withheld run|skip]}
+    [-probabilities {pin probability ...}] [-jobs count] [-root folder] [-withheld run|skip]\
+    [-leave {arc ...}]}
 
 # The whole request is checked by the flow before a netlist is written or
 # a session is started. Probabilities apply to every cell of the request,
 # so each pin must be an input of each cell. -jobs is at most, and by
 # default, the number of CPUs that the process may use. -withheld skip
-# leaves the arcs that the descriptions withhold out of the sessions.
+# leaves the arcs that the descriptions withhold out of the sessions, and
+# -leave, with it, the arcs it names (each {pin related_pin timing_type},
+# an arc of every cell), which the libraries then withhold.
 proc characterize_cells { args } {
-    set names {-cells -corners -conditions -probabilities -jobs -root -withheld}
+    set names {-cells -corners -conditions -probabilities -jobs -root -withheld -leave}
     set args [::undac::sta::whole_keys "characterize_cells" $args $names]
     parse_key_args "characterize_cells" args keys $names flags {}
     check_argc_eq0 "characterize_cells" $args
@@ -598,6 +601,7 @@ proc characterize_cells { args } {
         set jobs [::undac::sta::given keys -jobs [::undac::flow::cpu_count]]
         set withheld [::undac::sta::given keys -withheld run]
         ::undac::flow::check_withheld $withheld
+        ::undac::flow::leave $keys(-cells) [::undac::sta::given keys -leave {}] $withheld
         ::undac::flow::with_probabilities $keys(-cells) $keys(-conditions) $user {
             ::undac::flow::characterize $keys(-cells) $keys(-corners) $keys(-conditions) $root $jobs $withheld
         }
@@ -610,7 +614,7 @@ proc characterize_cells { args } {
 }
 
 define_cmd_args "write_aged_liberty" {-corner corner -condition conditions -cells cells\
-    [-file path | -folder folder] [-root folder] [-run text]}
+    [-file path | -folder folder] [-root folder] [-run text] [-leave {arc ...}]}
 
 # The libraries are written through the writer of whole sets, so no file
 # is replaced until every library of the call has been made, and a fresh
@@ -619,9 +623,10 @@ define_cmd_args "write_aged_liberty" {-corner corner -condition conditions -cell
 # chooses the folder. Without -run the first comment gives the commands
 # that made the results, from the settings stored with them. The arcs
 # that the descriptions withhold are printed after the libraries, as
-# every library of the call leaves them out.
+# every library of the call leaves them out. -leave names the arcs that
+# the sessions left out (characterize_cells -leave), which are withheld.
 proc write_aged_liberty { args } {
-    set names {-corner -condition -cells -file -folder -root -run}
+    set names {-corner -condition -cells -file -folder -root -run -leave}
     set args [::undac::sta::whole_keys "write_aged_liberty" $args $names]
     parse_key_args "write_aged_liberty" args keys $names flags {}
     check_argc_eq0 "write_aged_liberty" $args
@@ -641,6 +646,7 @@ proc write_aged_liberty { args } {
             ::undac::kit::check_name cell $cell
             ::undac::cell::get $cell
         }
+        ::undac::flow::leave $cells [::undac::sta::given keys -leave {}] skip
     }
 
     if {[info exists keys(-file)] && [info exists keys(-folder)]} {

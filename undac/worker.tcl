@@ -18,6 +18,12 @@ close $handle
 set run_folder [expr {[dict exists $job run_folder] ? [dict get $job run_folder] : [dict get $job folder]}]
 set part [expr {[dict exists $job part] ? [dict get $job part] : 0}]
 set code [catch {
+    if {[dict exists $job left]} {
+        set left [dict get $job left]
+        if {[dict size $left]} {
+            ::undac::cell::leave [dict get $job cell] [dict keys $left] [lindex [dict values $left] 0]
+        }
+    }
     set context [::undac::characterise::open_context [dict get $job cell] [dict get $job corner] \
                      [dict get $job condition] [dict get $job netlist] $run_folder]
     foreach key {seed_store seed_end seed_wait part parts part_failed} {

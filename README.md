@@ -11,7 +11,7 @@ make sample
 make check
 ```
 
-`make sample` characterises the CI sample, sg13g2_dfrbp_1 at typ_1p20V_25C, fresh and aged10y, with the OpenSTA commands `characterize_cells` and `write_aged_liberty` run through `sta -no_init -no_splash -exit`. The aged condition `aged10y` is ten years at 125 C at the nominal supply of the corner's supply domain (1.20 V here) with the default signal probabilities of the cell descriptions. It uses the example model parameters that the package loads when none are set (A = 800 um^-2, B = 300 um^-2), which are illustrative and not fitted to SG13G2 silicon. The Liberty files are written under `build/liberty/sample/` and a short report under `build/reports/`.
+`make sample` characterises the CI sample, sg13g2_dfrbp_1 at typ_1p20V_25C, fresh and aged10y, with the OpenSTA commands `characterize_cells` and `write_aged_liberty` run through `sta -no_init -no_splash -exit`. The aged condition `aged10y` is ten years at 125 C at the nominal supply of the corner's supply domain (1.20 V here) with the default signal probabilities of the cell descriptions. It uses the example model parameters that the package loads when none are set (A = 800 um^-2, B = 300 um^-2), which are illustrative and not fitted to SG13G2 silicon. The sample runs a list of arcs of its own: besides the arcs that the description withholds (the D setup and hold), its sessions leave out the RESET_B removal and the RESET_B pulse width (`characterize_cells -leave`, `SAMPLE_LEAVE` in the Makefile), because with constraint values searched to 0.05 ps at the finer steps of their runs those two took more than half of the sessions' time and CI would pass 45 minutes on two cores. The written sample then withholds them too, and says why in its header; `make library` and `make convergence` run them. The Liberty files are written under `build/liberty/sample/` and a short report under `build/reports/`.
 
 A session keeps every finished arc in its run folder with the digests of its inputs, so an interrupted `make sample` resumes where it stopped. A rerun takes each stored arc whose inputs are unchanged, says how many it took, and names the inputs that changed for the others. Each progress line gives the elapsed time, the runs done over the runs planned and an estimate of the time left. A session that ends without results is reported as FAILED with its reason, which for an interrupted session names the signal (SIGINT for Ctrl-C), and the sample report counts the runs and minutes of the stored arcs of every run.
 
@@ -30,7 +30,7 @@ The device model is also available as OpenSTA commands once the package is loade
 | report_nbti_model  | prints the equations as evaluated, the parameters in force and a worked point                 |
 | report_stress_duty | prints the duty, mean shift and sigmas of every pMOS of a cell in netlist order, or of an instance with the probabilities taken from its propagated activity, in mV |
 | write_aged_netlist | writes the fresh or aged subcircuits of cells, corners and conditions, at the default or given probabilities |
-| characterize_cells | runs the sessions of cells, corners and conditions, at the default or given probabilities; `-withheld skip` leaves the withheld arcs out |
+| characterize_cells | runs the sessions of cells, corners and conditions, at the default or given probabilities; `-withheld skip` leaves the withheld arcs out, and `-leave` further arcs that the libraries then withhold |
 | write_aged_liberty | writes the Liberty of a corner and one or more conditions from the results, and prints the withheld arcs |
 | check_undac_reads  | fails where an Undac library's tables do not time its cells in a design or are of another corner than the kit's, where an instance has no Liberty cell, or where parasitics miss a corner |
 
