@@ -981,6 +981,159 @@ scripts/convergence.tcl of commit bcaf555 on the package of commit
    :header-rows: 1
    :widths: 34 10 10 10 10 9 9 8
 
+   * - Point (slews in ns)
+     - 5 per edge, 0.02 ps
+     - 10 per edge, 0.02 ps
+     - 20 per edge, 0.02 ps
+     - 5 per edge, 1 ps
+     - Step 5 to 10
+     - Step 10 to 20
+     - 1 to 0.1 ps
+   * - sg13g2_dfrbp_1, D CLK hold_rising, fall_constraint, 0.703 / 1.885
+     - -17.990
+     - -17.661
+     - -17.568
+     - -17.552
+     - +0.328
+     - +0.094
+     - -0.438
+   * - sg13g2_sdfbbp_1, D CLK setup_rising, fall_constraint, 0.0593 / 0.703
+     - 27.047
+     - 27.187
+     - 27.219
+     - 27.437
+     - +0.141
+     - +0.031
+     - -0.375
+   * - sg13g2_dllrq_1, D GATE_N setup_rising, rise_constraint, 0.1 / 0.703
+     - -17.521
+     - -17.865
+     - -17.974
+     - -16.771
+     - -0.344
+     - -0.109
+     - -0.750
+   * - sg13g2_dfrbp_1, D CLK setup_rising, fall_constraint, 0.2 / 0.703
+     - 43.359
+     - 43.297
+     - 43.297
+     - 43.406
+     - -0.062
+     - +0.000
+     - +0.000
+   * - sg13g2_dfrbp_1, D CLK setup_rising, rise_constraint, 2.5074 / 2.5074
+     - 320.828
+     - 320.984
+     - 321.016
+     - 321.187
+     - +0.156
+     - +0.031
+     - -0.312
+   * - sg13g2_dfrbp_1, D CLK setup_rising, fall_constraint, 2.5074 / 2.5074
+     - 339.406
+     - 339.484
+     - 339.516
+     - 339.937
+     - +0.078
+     - +0.031
+     - -0.500
+   * - sg13g2_dfrbp_1, D CLK hold_rising, rise_constraint, 2.5074 / 2.5074
+     - -262.406
+     - -262.109
+     - -262.031
+     - -262.406
+     - +0.297
+     - +0.078
+     - +0.000
+   * - sg13g2_dfrbp_1, D CLK hold_rising, fall_constraint, 2.5074 / 2.5074
+     - -233.734
+     - -233.187
+     - -233.094
+     - -233.500
+     - +0.547
+     - +0.094
+     - -0.188
+   * - sg13g2_dfrbp_1, RESET_B CLK recovery_rising, rise_constraint, 2.5074 / 2.5074
+     - 391.750
+     - 391.859
+     - 391.875
+     - 392.281
+     - +0.109
+     - +0.016
+     - -0.500
+   * - sg13g2_dfrbp_1, RESET_B CLK removal_rising, rise_constraint, 2.5074 / 2.5074
+     - -382.375
+     - -382.375
+     - -382.391
+     - -381.938
+     - +0.000
+     - -0.016
+     - -0.437
+   * - sg13g2_sdfbbp_1, SET_B RESET_B non_seq_setup_rising, rise_constraint, 2.5074 / 2.5074
+     - 377.594
+     - 377.531
+     - 377.516
+     - 378.219
+     - -0.062
+     - -0.016
+     - -0.625
+   * - sg13g2_sdfbbp_1, SET_B RESET_B non_seq_hold_rising, rise_constraint, 2.5074 / 2.5074
+     - -241.859
+     - -241.609
+     - -241.547
+     - -241.312
+     - +0.250
+     - +0.063
+     - -0.500
+   * - sg13g2_dlhq_1, D GATE setup_falling, fall_constraint, 2.5074 / 2.5074
+     - -22.750
+     - -22.844
+     - -22.859
+     - -22.562
+     - -0.094
+     - -0.016
+     - -0.188
+   * - sg13g2_dlhq_1, D GATE hold_falling, fall_constraint, 2.5074 / 2.5074
+     - 27.375
+     - 27.469
+     - 27.500
+     - 27.437
+     - +0.094
+     - +0.031
+     - -0.062
+   * - sg13g2_slgcp_1, GATE CLK setup_rising, rise_constraint, 2.5074 / 2.5074
+     - 431.016
+     - 430.187
+     - 430.016
+     - 431.344
+     - -0.828
+     - -0.172
+     - -0.312
+   * - sg13g2_slgcp_1, GATE CLK hold_rising, rise_constraint, 2.5074 / 2.5074
+     - -339.000
+     - -338.047
+     - -337.891
+     - -338.969
+     - +0.953
+     - +0.156
+     - +0.000
+   * - sg13g2_dfrbp_1, CLK CLK min_pulse_width, rise_constraint, 2.5074
+     - 615.734
+     - 615.953
+     - 616.000
+     - 616.500
+     - +0.219
+     - +0.047
+     - -0.750
+   * - sg13g2_dfrbp_1, RESET_B RESET_B min_pulse_width, fall_constraint, 2.5074
+     - 868.250
+     - 868.609
+     - 868.656
+     - 868.844
+     - +0.359
+     - +0.047
+     - -0.562
+
 Halving the step from 5 to 10 steps per edge moved values by up to
 0.95 ps, and from 10 to 20 by up to 0.17 ps (the clock gate). Narrowing
 the search from 1 ps to 0.1 ps moved them by up to 0.75 ps, because a
@@ -990,8 +1143,161 @@ The step rule of section 3 and the search of section 2 give the values
 below: at the rule and with half its steps inside and outside the window,
 both searched to 0.025 ps, and at the rule searched to 0.05 ps. The runs
 are those of the search at the rule and 0.05 ps from a seed 2 ps away,
-with the point's reference runs (@AFTER_RUN@).
+with the point's reference runs (``make convergence``, the points
+searched at commit 0349f30 three at once,
+reports/convergence_typ_1p20V_25C.md).
 
-@AFTER_TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 36 11 11 11 10 11 10
 
-@AFTER_SUMMARY@
+   * - Point (slews in ns)
+     - Rule, 0.025 ps
+     - Half step, 0.025 ps
+     - Rule, 0.05 ps
+     - Step halved
+     - Resolution halved
+     - Runs
+   * - sg13g2_dfrbp_1, D CLK hold_rising, fall_constraint, 0.703 / 1.885
+     - -17.627
+     - -17.570
+     - -17.629
+     - +0.057
+     - +0.001
+     - 7
+   * - sg13g2_sdfbbp_1, D CLK setup_rising, fall_constraint, 0.0593 / 0.703
+     - 27.130
+     - 27.193
+     - 27.132
+     - +0.062
+     - -0.002
+     - 7
+   * - sg13g2_dllrq_1, D GATE_N setup_rising, rise_constraint, 0.1 / 0.703
+     - -17.971
+     - -18.014
+     - -17.971
+     - -0.043
+     - +0.000
+     - 8
+   * - sg13g2_dfrbp_1, D CLK setup_rising, fall_constraint, 0.2 / 0.703
+     - 43.282
+     - 43.291
+     - 43.281
+     - +0.009
+     - +0.000
+     - 7
+   * - sg13g2_dfrbp_1, D CLK setup_rising, rise_constraint, 2.5074 / 2.5074
+     - 321.009
+     - 321.025
+     - 321.009
+     - +0.017
+     - -0.000
+     - 9
+   * - sg13g2_dfrbp_1, D CLK setup_rising, fall_constraint, 2.5074 / 2.5074
+     - 339.487
+     - 339.512
+     - 339.486
+     - +0.024
+     - +0.001
+     - 7
+   * - sg13g2_dfrbp_1, D CLK hold_rising, rise_constraint, 2.5074 / 2.5074
+     - -262.071
+     - -262.035
+     - -262.069
+     - +0.035
+     - -0.001
+     - 7
+   * - sg13g2_dfrbp_1, D CLK hold_rising, fall_constraint, 2.5074 / 2.5074
+     - -233.147
+     - -233.079
+     - -233.149
+     - +0.068
+     - +0.002
+     - 7
+   * - sg13g2_dfrbp_1, RESET_B CLK recovery_rising, rise_constraint, 2.5074 / 2.5074
+     - 391.864
+     - 391.876
+     - 391.863
+     - +0.012
+     - +0.000
+     - 9
+   * - sg13g2_dfrbp_1, RESET_B CLK removal_rising, rise_constraint, 2.5074 / 2.5074
+     - -382.398
+     - -382.398
+     - -382.406
+     - +0.000
+     - +0.008
+     - 11
+   * - sg13g2_sdfbbp_1, SET_B RESET_B non_seq_setup_rising, rise_constraint, 2.5074 / 2.5074
+     - 377.508
+     - 377.508
+     - 377.500
+     - +0.000
+     - +0.008
+     - 11
+   * - sg13g2_sdfbbp_1, SET_B RESET_B non_seq_hold_rising, rise_constraint, 2.5074 / 2.5074
+     - -241.539
+     - -241.539
+     - -241.531
+     - +0.000
+     - -0.008
+     - 11
+   * - sg13g2_dlhq_1, D GATE setup_falling, fall_constraint, 2.5074 / 2.5074
+     - -22.874
+     - -22.874
+     - -22.872
+     - -0.001
+     - -0.002
+     - 7
+   * - sg13g2_dlhq_1, D GATE hold_falling, fall_constraint, 2.5074 / 2.5074
+     - 27.508
+     - 27.508
+     - 27.500
+     - +0.000
+     - +0.008
+     - 11
+   * - sg13g2_slgcp_1, GATE CLK setup_rising, rise_constraint, 2.5074 / 2.5074
+     - 429.953
+     - 429.957
+     - 429.954
+     - +0.004
+     - -0.001
+     - 6
+   * - sg13g2_slgcp_1, GATE CLK hold_rising, rise_constraint, 2.5074 / 2.5074
+     - -337.805
+     - -337.836
+     - -337.813
+     - -0.031
+     - +0.008
+     - 11
+   * - sg13g2_dfrbp_1, CLK CLK min_pulse_width, rise_constraint, 2.5074
+     - 616.014
+     - 616.026
+     - 616.014
+     - +0.012
+     - -0.000
+     - 7
+   * - sg13g2_dfrbp_1, RESET_B RESET_B min_pulse_width, fall_constraint, 2.5074
+     - 868.663
+     - 868.678
+     - 868.664
+     - +0.015
+     - -0.001
+     - 22
+
+Halving the step moves no value of the study by 0.1 ps or more (the
+largest move is 0.068 ps, the flip-flop hold fall_constraint at
+2.5074 ns), and halving the resolution moves none by more than 0.008 ps.
+Against the earlier method at 5 steps per edge and 1 ps, the values moved
+by up to 1.39 ps (the clock-gate setup), which is what a library made
+with the earlier method carries. A search without a measure (removal,
+the latch hold, the runs between asynchronous releases) halves and takes
+about half as many runs again as one with it, and the clear pulse is
+searched at both levels of the clock.
+
+The convergence tests in CI hold one point of each kind at 18.6 ps on
+both pins (tests/test_convergence.tcl) and the hold point of DR23
+(tests/test_window.tcl): halving the step or the resolution must move
+each by less than 0.1 ps. A setup and a hold of sg13g2_dfrbp_1 at
+18.6 ps agree within 0.1 ps with a halving to 0.01 ps at a twentieth of
+the output edge everywhere.

@@ -624,11 +624,15 @@ the project's own search. The faults below were shown.
        so CI rises from about 35 to about 60 minutes.
      - high
      - The sample runs a list of arcs of its own (``characterize_cells
-       -withheld skip`` leaves the D setup and hold of sg13g2_dfrbp_1 out),
-       and a timed ``.ci/run`` on two cores comes before the sample gains
-       an arc. Undac architecture, section 13.3.
+       -withheld skip`` leaves the D setup and hold of sg13g2_dfrbp_1 out,
+       and ``-leave`` the RESET_B removal and pulse width, whose converged
+       searches (DR22, DR23) took more than half of the sessions), and a
+       timed ``.ci/run`` on two cores comes before the sample gains an
+       arc. Undac architecture, section 13.3.
      - The timed clean-clone ``.ci/run`` in the closing note of each issue
-       that changes the sample. This issue adds no arc to the sample.
+       that changes the sample; tests/test_leave.tcl and the ``leave_``
+       cases of tests/test_sta.tcl for ``-leave``. The sample's left-out
+       arcs stand in signoff/pending (``plan:sample:left_arcs``).
    * - DR25
      - A typical library costs 443 core minutes of sessions and 80 of the
        off-grid check, 4.4 hours on two cores from an empty store, so an

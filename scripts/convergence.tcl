@@ -197,8 +197,8 @@ append text "Written by scripts/convergence.tcl from the run `[dict get $option 
              [::undac::report::source_state [list $out]]). Each value (ps) was searched\
              in a session of its own, from a seed found at the step rule and 1 ps. The\
              step rule takes a fifth of the fastest input ramp or output edge outside a\
-             run's window and a tenth inside it (a twentieth for a run judged by a level),\
-             and a factor of 2 halves both. The moves are the later value less the earlier\
+             run's window and a tenth inside it (a twentieth for a run judged by a level and\
+             for a pulse), and a factor of 2 halves both. The moves are the later value less the earlier\
              one, and the runs include the reference runs of the point.\n\n"
 append text "| [join $header { | }] |\n"
 append text "|[string repeat ---| [llength $header]]\n"

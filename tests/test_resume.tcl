@@ -89,7 +89,7 @@ test progress_line_form {
 
 test first_run_reuses_nothing {
     lsearch -inline $lines {reused*}
-} {reused 0 of 5 units, 5 to run, about 98 runs}
+} {reused 0 of 5 units, 5 to run, about 107 runs}
 
 variable stored_runs 0
 foreach path [glob -directory $store *.tcl] {
@@ -105,7 +105,7 @@ test resumed_equals_whole {
 
 test resumed_says_reused {
     lsearch -inline $lines {reused*}
-} {reused 4 of 5 units, 1 to run, about 44 runs}
+} {reused 4 of 5 units, 1 to run, about 53 runs}
 
 test resumed_ran_one_unit {
     list [dict get $resumed reused] [expr {[dict get $resumed runs] > 0}] \

@@ -1,6 +1,6 @@
-/* undac_typ_1p20V_25C_aged10y.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y' -withheld skip) */
+/* undac_typ_1p20V_25C_aged10y.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y' -withheld skip -leave '{RESET_B CLK removal_rising} {RESET_B RESET_B min_pulse_width}') */
 /* inputs 538b357284df530ee5702ab8c0668f952dae15ebf47f5564fe8322e315535ba2 : netlists, cell descriptions, deck template, kit model files */
-/* sources 5549efaa977161c76da79a29be9c6a088af2c2c11fa465bfa709873bb4a8cceb : measurement code undac/cell.tcl, undac/characterise.tcl, undac/constraint.tcl, undac/delay.tcl, undac/duty.tcl, undac/kit.tcl, undac/leakage.tcl, undac/model.tcl, undac/netlist.tcl, undac/passive.tcl, undac/pulse.tcl, undac/search.tcl, undac/session.tcl, undac/spice.tcl */
+/* sources 40b220f692c8fa117077904f48c9eb80e2fde0682cabdc9f4a28b996b59d1d89 : measurement code undac/cell.tcl, undac/characterise.tcl, undac/constraint.tcl, undac/delay.tcl, undac/duty.tcl, undac/kit.tcl, undac/leakage.tcl, undac/model.tcl, undac/netlist.tcl, undac/passive.tcl, undac/pulse.tcl, undac/search.tcl, undac/session.tcl, undac/spice.tcl */
 /* ----------------------------------------------------------------------------
    corner               typ_1p20V_25C (mos_tt, 1.20 V, 25 C)
    condition            aged10y
@@ -14,15 +14,21 @@
    Withheld arcs: left out of this file. The sessions of sg13g2_dfrbp_1 did
    not run them (characterize_cells -withheld skip).
 
-   cell            pin  related pin  timing type   reason
-   sg13g2_dfrbp_1  D    CLK          hold_rising   fall_constraint 2.50 ps above the direct search against a 2.00
-                                                   ps bound at 0.703 ns D slew and 1.885 ns CLK slew (fresh, 2 of
-                                                   126 cells beyond it); fall_constraint 2.50 ps above the direct
-                                                   search against a 2.00 ps bound at 0.4082 ns D slew and 1.885 ns
-                                                   CLK slew (aged10y, 2 of 126 cells beyond it)
-   sg13g2_dfrbp_1  D    CLK          setup_rising  fall_constraint 2.50 ps above the direct search against a 2.17
-                                                   ps bound at 0.2 ns D slew and 0.703 ns CLK slew (fresh, 1 of 126
-                                                   cells beyond it); within the bound at every cell (aged10y)
+   cell            pin      related pin  timing type      reason
+   sg13g2_dfrbp_1  D        CLK          hold_rising      fall_constraint 2.50 ps above the direct search against a 2.00
+                                                          ps bound at 0.703 ns D slew and 1.885 ns CLK slew (fresh, 2 of
+                                                          126 cells beyond it); fall_constraint 2.50 ps above the direct
+                                                          search against a 2.00 ps bound at 0.4082 ns D slew and 1.885 ns
+                                                          CLK slew (aged10y, 2 of 126 cells beyond it)
+   sg13g2_dfrbp_1  D        CLK          setup_rising     fall_constraint 2.50 ps above the direct search against a 2.17
+                                                          ps bound at 0.2 ns D slew and 0.703 ns CLK slew (fresh, 1 of 126
+                                                          cells beyond it); within the bound at every cell (aged10y)
+   sg13g2_dfrbp_1  RESET_B  CLK          removal_rising   not run in these sessions, which leave it out
+                                                          (characterize_cells -leave) to keep their time in bounds; a
+                                                          library of the corner made without -leave measures it
+   sg13g2_dfrbp_1  RESET_B  RESET_B      min_pulse_width  not run in these sessions, which leave it out
+                                                          (characterize_cells -leave) to keep their time in bounds; a
+                                                          library of the corner made without -leave measures it
    ---------------------------------------------------------------------------- */
 library (undac_typ_1p20V_25C_aged10y) {
   comment : "undac aged10y tables of typ_1p20V_25C from ngspice, 10 years at 1.200 V and 125.0 C";
@@ -425,10 +431,10 @@ library (undac_typ_1p20V_25C_aged10y) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (undac_pulse) {
-          values ("0.115219, 0.138656, 0.186697, 0.226565, 0.293149, 0.373799, 0.43195, 0.553607");
+          values ("0.114227, 0.138242, 0.186723, 0.226747, 0.293387, 0.374126, 0.432239, 0.553743");
         }
         fall_constraint (undac_pulse) {
-          values ("0.140219, 0.154027, 0.199526, 0.236806, 0.297719, 0.374152, 0.434869, 0.586994");
+          values ("0.140208, 0.153664, 0.199356, 0.23624, 0.296956, 0.374029, 0.434822, 0.587003");
         }
       }
       internal_power () {
@@ -474,38 +480,15 @@ library (undac_typ_1p20V_25C_aged10y) {
         timing_type : recovery_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "0.133188, 0.115688, 0.104047, 0.0879263, 0.0782657, 0.0644831, 0.0480395, 0.0368601, 0.0254631, 0.0186194", \
-            "0.16318, 0.14568, 0.13404, 0.117919, 0.108258, 0.0939133, 0.0775634, 0.066384, 0.0541432, 0.0478621", \
-            "0.197604, 0.180104, 0.168463, 0.151593, 0.141932, 0.126837, 0.110487, 0.0988075, 0.0873168, 0.0800356", \
-            "0.22972, 0.21222, 0.20058, 0.182959, 0.172048, 0.156203, 0.139603, 0.127924, 0.116183, 0.108996", \
-            "0.287762, 0.270262, 0.257122, 0.238001, 0.226153, 0.208714, 0.190427, 0.178654, 0.166163, 0.158975", \
-            "0.367639, 0.350139, 0.336061, 0.314503, 0.300967, 0.281278, 0.260741, 0.247093, 0.233477, 0.226102", \
-            "0.434261, 0.416199, 0.402308, 0.379063, 0.364215, 0.342838, 0.320613, 0.306028, 0.291287, 0.282599", \
-            "0.614853, 0.596416, 0.581212, 0.555154, 0.538056, 0.512742, 0.486393, 0.468994, 0.451441, 0.441066" \
+            "0.133121, 0.115354, 0.104008, 0.0883124, 0.0788574, 0.0648716, 0.0485816, 0.037353, 0.025592, 0.0191444", \
+            "0.162605, 0.144846, 0.13351, 0.117693, 0.108079, 0.0938947, 0.0775067, 0.0662582, 0.0543883, 0.0478355", \
+            "0.196937, 0.179203, 0.167761, 0.151472, 0.14144, 0.126791, 0.110143, 0.0988036, 0.0867891, 0.0800734", \
+            "0.228799, 0.211157, 0.199345, 0.182146, 0.171487, 0.156115, 0.138999, 0.127492, 0.115348, 0.108552", \
+            "0.287004, 0.269136, 0.256581, 0.237536, 0.225605, 0.208616, 0.190184, 0.178108, 0.165588, 0.158628", \
+            "0.367019, 0.348819, 0.335463, 0.314257, 0.300643, 0.281254, 0.26057, 0.247111, 0.23325, 0.225669", \
+            "0.434112, 0.41549, 0.40173, 0.379083, 0.364198, 0.342936, 0.320439, 0.305836, 0.290709, 0.282393", \
+            "0.614654, 0.595197, 0.580507, 0.555275, 0.53812, 0.512826, 0.486128, 0.469046, 0.451067, 0.440961" \
           );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : removal_rising;
-        rise_constraint (undac_constraint) {
-          values ( \
-            "-0.103688, -0.0899375, -0.0820469, -0.0693393, -0.0610482, -0.0490422, -0.0355927, -0.0270391, -0.0182141, -0.0133385", \
-            "-0.133647, -0.119897, -0.112007, -0.099299, -0.0910079, -0.0782519, -0.0650524, -0.0564988, -0.0474238, -0.0419857", \
-            "-0.167464, -0.154464, -0.145824, -0.132366, -0.124075, -0.111319, -0.0973697, -0.0883161, -0.0792411, -0.074803", \
-            "-0.199122, -0.184622, -0.175981, -0.161774, -0.152733, -0.139977, -0.126027, -0.116973, -0.107898, -0.10271", \
-            "-0.253323, -0.238323, -0.228932, -0.213725, -0.203934, -0.189928, -0.175978, -0.166925, -0.15785, -0.152162", \
-            "-0.32627, -0.31127, -0.300379, -0.284422, -0.273131, -0.258375, -0.242925, -0.232934, -0.223859, -0.218171", \
-            "-0.386641, -0.371141, -0.36025, -0.342793, -0.332064, -0.315808, -0.299421, -0.28943, -0.279417, -0.273729", \
-            "-0.545349, -0.530786, -0.519458, -0.5005, -0.489022, -0.472578, -0.454691, -0.444325, -0.433563, -0.427874" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "RESET_B";
-        timing_type : min_pulse_width;
-        fall_constraint (undac_pulse) {
-          values ("0.112875, 0.185687, 0.272223, 0.337151, 0.440467, 0.563726, 0.65397, 0.8667");
         }
       }
       internal_power () {

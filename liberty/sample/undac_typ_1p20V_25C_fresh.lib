@@ -1,6 +1,6 @@
-/* undac_typ_1p20V_25C_fresh.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y' -withheld skip) */
+/* undac_typ_1p20V_25C_fresh.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y' -withheld skip -leave '{RESET_B CLK removal_rising} {RESET_B RESET_B min_pulse_width}') */
 /* inputs deb9dc5f7681f42e0e9ecf440582b0434ffdc304d2e5daf35b695a31c1649f85 : netlists, cell descriptions, deck template, kit model files */
-/* sources 5549efaa977161c76da79a29be9c6a088af2c2c11fa465bfa709873bb4a8cceb : measurement code undac/cell.tcl, undac/characterise.tcl, undac/constraint.tcl, undac/delay.tcl, undac/duty.tcl, undac/kit.tcl, undac/leakage.tcl, undac/model.tcl, undac/netlist.tcl, undac/passive.tcl, undac/pulse.tcl, undac/search.tcl, undac/session.tcl, undac/spice.tcl */
+/* sources 40b220f692c8fa117077904f48c9eb80e2fde0682cabdc9f4a28b996b59d1d89 : measurement code undac/cell.tcl, undac/characterise.tcl, undac/constraint.tcl, undac/delay.tcl, undac/duty.tcl, undac/kit.tcl, undac/leakage.tcl, undac/model.tcl, undac/netlist.tcl, undac/passive.tcl, undac/pulse.tcl, undac/search.tcl, undac/session.tcl, undac/spice.tcl */
 /* ----------------------------------------------------------------------------
    corner               typ_1p20V_25C (mos_tt, 1.20 V, 25 C)
    condition            fresh
@@ -9,15 +9,21 @@
    Withheld arcs: left out of this file. The sessions of sg13g2_dfrbp_1 did
    not run them (characterize_cells -withheld skip).
 
-   cell            pin  related pin  timing type   reason
-   sg13g2_dfrbp_1  D    CLK          hold_rising   fall_constraint 2.50 ps above the direct search against a 2.00
-                                                   ps bound at 0.703 ns D slew and 1.885 ns CLK slew (fresh, 2 of
-                                                   126 cells beyond it); fall_constraint 2.50 ps above the direct
-                                                   search against a 2.00 ps bound at 0.4082 ns D slew and 1.885 ns
-                                                   CLK slew (aged10y, 2 of 126 cells beyond it)
-   sg13g2_dfrbp_1  D    CLK          setup_rising  fall_constraint 2.50 ps above the direct search against a 2.17
-                                                   ps bound at 0.2 ns D slew and 0.703 ns CLK slew (fresh, 1 of 126
-                                                   cells beyond it); within the bound at every cell (aged10y)
+   cell            pin      related pin  timing type      reason
+   sg13g2_dfrbp_1  D        CLK          hold_rising      fall_constraint 2.50 ps above the direct search against a 2.00
+                                                          ps bound at 0.703 ns D slew and 1.885 ns CLK slew (fresh, 2 of
+                                                          126 cells beyond it); fall_constraint 2.50 ps above the direct
+                                                          search against a 2.00 ps bound at 0.4082 ns D slew and 1.885 ns
+                                                          CLK slew (aged10y, 2 of 126 cells beyond it)
+   sg13g2_dfrbp_1  D        CLK          setup_rising     fall_constraint 2.50 ps above the direct search against a 2.17
+                                                          ps bound at 0.2 ns D slew and 0.703 ns CLK slew (fresh, 1 of 126
+                                                          cells beyond it); within the bound at every cell (aged10y)
+   sg13g2_dfrbp_1  RESET_B  CLK          removal_rising   not run in these sessions, which leave it out
+                                                          (characterize_cells -leave) to keep their time in bounds; a
+                                                          library of the corner made without -leave measures it
+   sg13g2_dfrbp_1  RESET_B  RESET_B      min_pulse_width  not run in these sessions, which leave it out
+                                                          (characterize_cells -leave) to keep their time in bounds; a
+                                                          library of the corner made without -leave measures it
    ---------------------------------------------------------------------------- */
 library (undac_typ_1p20V_25C_fresh) {
   comment : "undac fresh tables of typ_1p20V_25C from ngspice, no threshold shift";
@@ -420,10 +426,10 @@ library (undac_typ_1p20V_25C_fresh) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (undac_pulse) {
-          values ("0.111469, 0.137719, 0.187809, 0.22867, 0.299515, 0.388308, 0.456183, 0.61678");
+          values ("0.11081, 0.137414, 0.187411, 0.228735, 0.299028, 0.38814, 0.456114, 0.616025");
         }
         fall_constraint (undac_pulse) {
-          values ("0.133344, 0.145219, 0.183186, 0.212934, 0.259485, 0.314762, 0.355003, 0.443226");
+          values ("0.133472, 0.145155, 0.183161, 0.212813, 0.259449, 0.314719, 0.355056, 0.44266");
         }
       }
       internal_power () {
@@ -469,38 +475,15 @@ library (undac_typ_1p20V_25C_fresh) {
         timing_type : recovery_rising;
         rise_constraint (undac_constraint) {
           values ( \
-            "0.129438, 0.111938, 0.101, 0.0839703, 0.0734005, 0.0560689, 0.0323147, 0.0147154, -0.00915838, -0.0275969", \
-            "0.15943, 0.14193, 0.130493, 0.114213, 0.102893, 0.0849991, 0.0620886, 0.0439268, 0.020053, 0.00161453", \
-            "0.193854, 0.176354, 0.164916, 0.147887, 0.136567, 0.117923, 0.0950122, 0.0768504, 0.0529766, 0.0335381", \
-            "0.22597, 0.20847, 0.196533, 0.178753, 0.166683, 0.147289, 0.123629, 0.105467, 0.080843, 0.0622483", \
-            "0.283345, 0.265845, 0.253907, 0.233878, 0.22012, 0.199882, 0.174535, 0.155529, 0.130905, 0.11231", \
-            "0.362737, 0.345237, 0.331612, 0.309895, 0.29445, 0.271962, 0.244364, 0.224234, 0.198485, 0.178203", \
-            "0.429403, 0.41134, 0.397153, 0.373748, 0.357741, 0.333565, 0.30428, 0.282462, 0.255588, 0.234743", \
-            "0.608029, 0.588842, 0.574092, 0.547874, 0.529617, 0.501504, 0.468844, 0.444213, 0.414527, 0.391995" \
+            "0.129275, 0.111738, 0.100539, 0.0840963, 0.0733175, 0.0558567, 0.03296, 0.0148934, -0.00872116, -0.0273418", \
+            "0.158786, 0.141222, 0.130074, 0.113515, 0.102572, 0.084877, 0.0618721, 0.0437702, 0.0201269, 0.00140854", \
+            "0.193156, 0.175671, 0.164376, 0.147378, 0.136016, 0.117823, 0.0944833, 0.0762442, 0.0524405, 0.0335479", \
+            "0.225005, 0.207575, 0.195891, 0.178012, 0.16606, 0.147145, 0.123281, 0.104839, 0.0808885, 0.0619064", \
+            "0.282878, 0.265179, 0.252774, 0.233149, 0.220019, 0.199531, 0.174294, 0.155198, 0.130802, 0.111643", \
+            "0.362342, 0.344295, 0.331111, 0.30937, 0.294661, 0.271903, 0.244436, 0.223889, 0.198068, 0.178239", \
+            "0.428852, 0.410464, 0.396815, 0.373661, 0.357778, 0.333248, 0.304024, 0.282308, 0.255187, 0.23464", \
+            "0.607667, 0.588465, 0.57378, 0.548043, 0.529977, 0.501715, 0.468541, 0.444306, 0.414207, 0.3919" \
           );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : removal_rising;
-        rise_constraint (undac_constraint) {
-          values ( \
-            "-0.101813, -0.0880625, -0.0794688, -0.0660883, -0.0563333, -0.0417532, -0.021489, -0.00612143, 0.0146504, 0.0325352", \
-            "-0.131179, -0.118054, -0.10946, -0.0960797, -0.0858247, -0.0704947, -0.0509805, -0.0356129, -0.0140911, 0.00285624", \
-            "-0.165322, -0.152197, -0.143603, -0.129473, -0.119218, -0.103888, -0.0836236, -0.068256, -0.0467342, -0.0292869", \
-            "-0.196712, -0.182837, -0.173493, -0.158613, -0.148358, -0.132278, -0.112014, -0.096646, -0.0751242, -0.0576769", \
-            "-0.250862, -0.236487, -0.226393, -0.210013, -0.199008, -0.182178, -0.161164, -0.145796, -0.124274, -0.106827", \
-            "-0.323193, -0.308068, -0.297975, -0.280844, -0.269089, -0.250759, -0.228245, -0.21194, -0.190418, -0.172971", \
-            "-0.382949, -0.367824, -0.35698, -0.339099, -0.326407, -0.308077, -0.284625, -0.26832, -0.245861, -0.228413", \
-            "-0.539604, -0.525417, -0.513635, -0.495755, -0.483062, -0.463795, -0.440343, -0.422163, -0.399704, -0.382256" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "RESET_B";
-        timing_type : min_pulse_width;
-        fall_constraint (undac_pulse) {
-          values ("0.11225, 0.186, 0.272281, 0.336955, 0.440423, 0.563417, 0.653925, 0.868469");
         }
       }
       internal_power () {

@@ -1,42 +1,43 @@
 # CI sample report
 
-Written by scripts/report.tcl. Run: `make check` on 2026-12-20, commit f93ca71.
-Model parameters: the example file (A 800 um^-2, B 300 um^-2), which is not fitted to SG13G2 silicon.
+Written by scripts/report.tcl. Run: `make sample` on 2026-12-21, commit 0349f30, with uncommitted changes in the working tree.
+Model parameters of aged10y: A 800 um^-2, B 300 um^-2, the example values, which are illustrative and not fitted to SG13G2 silicon.
+
 
 ## 1. Sessions
 
-Each session is one ngspice process on one core, so its time is also its core time.
+The runs and minutes are sums over the units stored in the session's run folder, so a resumed session counts the work of its earlier runs. A unit run again because its inputs changed counts its last run only. Each session is one ngspice process on one core, so its time is also its core time.
 
 | cell | corner | condition | runs | minutes |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | typ_1p20V_25C | fresh | 2750 | 14.6 |
-| sg13g2_dfrbp_1 | typ_1p20V_25C | aged10y | 2115 | 16.1 |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | fresh | 1222 | 16.9 |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | aged10y | 1051 | 15.9 |
 
 ## 2. Shifts applied (aged10y)
 
-Mean threshold shift of every pMOS, from its stress duty and (M1) to (M7).
+Mean threshold shift of every pMOS in netlist order, from its stress duty and (M1) to (M7).
 
 sg13g2_dfrbp_1, 10 years at 1.20 V and 125 C:
 
 | device | duty | shift (mV) | sigma (mV) |
 |---|---|---|---|
-| XP0 | 0.000 | 0.00 | 0.00 |
-| XP1 | 0.500 | 34.42 | 2.40 |
-| XP2 | 0.500 | 34.42 | 1.47 |
-| XP3 | 0.500 | 34.42 | 1.47 |
-| XP4 | 0.250 | 22.04 | 1.92 |
-| XP5 | 0.500 | 34.42 | 2.40 |
-| XP6 | 0.250 | 22.04 | 1.92 |
-| XP7 | 0.000 | 0.00 | 0.00 |
-| XP8 | 0.500 | 34.42 | 1.56 |
-| XP9 | 0.250 | 22.04 | 1.25 |
-| XP10 | 0.500 | 34.42 | 2.40 |
 | XP11 | 0.250 | 22.04 | 1.92 |
 | XP12 | 0.500 | 34.42 | 2.40 |
 | XP13 | 0.000 | 0.00 | 0.00 |
 | XP14 | 0.500 | 34.42 | 1.47 |
-| XP15 | 0.500 | 34.42 | 1.47 |
+| XP4 | 0.250 | 22.04 | 1.92 |
+| XP0 | 0.000 | 0.00 | 0.00 |
+| XP1 | 0.500 | 34.42 | 2.40 |
+| XP5 | 0.500 | 34.42 | 2.40 |
+| XP6 | 0.250 | 22.04 | 1.92 |
+| XP7 | 0.000 | 0.00 | 0.00 |
+| XP2 | 0.500 | 34.42 | 1.47 |
+| XP3 | 0.500 | 34.42 | 1.47 |
+| XP8 | 0.500 | 34.42 | 1.56 |
+| XP9 | 0.250 | 22.04 | 1.25 |
 | XP16 | 0.500 | 34.42 | 1.47 |
+| XP10 | 0.500 | 34.42 | 2.40 |
+| XP15 | 0.500 | 34.42 | 1.47 |
 
 ## 3. Aged over fresh delay, CLK to Q and Q_N
 
@@ -153,10 +154,4 @@ Points where ageing makes the cell faster:
 
 ## 4. Sign-off figures
 
-Sign-off verdict: PASS.
-
-| figure | value |
-|---|---|
-| kit median error, typ_1p20V_25C (plain netlist) | 1.8 % |
-| worst delay or slew error, typ_1p20V_25C | +8.57 ps (+3.28 %), sg13g2_dfrbp_1/typ_1p20V_25C/delay/RESET_B-Q/fall |
-| worst delay or slew error, typ_1p20V_25C_aged10y | +10.50 ps (+3.73 %), sg13g2_dfrbp_1/typ_1p20V_25C_aged10y/delay/CLK-Q/rise |
+Sign-off was not run in this job, so the kit median and the arc errors are not given.
