@@ -376,14 +376,17 @@ sg13g2_dfrbp_1 session run again.
 5. Results of the CI sample
 ===========================
 
-The figures below come from ``make sample`` at commit d2a5986 under
-``taskset -c 0,1`` (sessions through ``characterize_cells -withheld
-skip``, the D setup and hold of sg13g2_dfrbp_1 being withheld) and from
-the typical library of section 12, whose sg13g2_dfrbp_1 cell groups are
-equal to the sample's, character for character, in both files. The
-sample's off-grid and kit figures are therefore those of that library's
-sg13g2_dfrbp_1 (reports/library_typ_1p20V_25C.md and
-reports/offgrid_sg13g2_dfrbp_1_typ_1p20V_25C*.md).
+The figures below come from ``make sample``, ``make offgrid`` and
+``signoff run signoff/undac.toml`` at commit 0349f30 under ``taskset -c
+0,1`` in a clean clone (reports/sample.md). The sessions run
+``characterize_cells -withheld skip -leave``: the D setup and hold of
+sg13g2_dfrbp_1 are withheld by its description, and the RESET_B removal
+and the RESET_B pulse width are left out of the sample, because with the
+converged searches of section 13 they took more than half of the
+sessions and CI would pass 45 minutes on two cores. The written sample
+withholds all four and says why in its header. The typical library of
+section 12 still holds the RESET_B removal and pulse width, from the
+earlier method, and stands as stale.
 
 .. list-table::
    :header-rows: 1
@@ -404,18 +407,19 @@ reports/offgrid_sg13g2_dfrbp_1_typ_1p20V_25C*.md).
      - +10.50 ps (+3.73%)
      - 5% or 2 ps
    * - worst off-grid error, typ_1p20V_25C (CLK pulse width, rising, at
-       0.0593 ns), of 147 cells and intervals, 39 searched in full
-     - +5.15 ps
-     - 5.97 ps
+       0.0593 ns), of 77 cells and intervals, 23 searched in full
+     - +5.82 ps
+     - 5.91 ps
    * - worst off-grid error, typ_1p20V_25C_aged10y (CLK pulse width,
-       falling, at 0.0593 ns), of 147 cells and intervals
-     - +6.08 ps
-     - 7.05 ps
-   * - sessions, fresh and aged10y (runs, core minutes)
-     - 1644 and 1366 runs, 15.3 and 14.8 min
+       rising, at 0.0593 ns), of 77 cells and intervals
+     - +5.65 ps
+     - 6.03 ps
+   * - sessions, fresh and aged10y (runs, core minutes, beside the
+       sessions of commit 24686eb and the convergence study)
+     - 1222 and 1051 runs, 16.9 and 15.9 min
      - 
    * - ``make sample`` sessions on two cores (wall)
-     - 16.9 min
+     - 20.4 min
      - 
 
 After ten years at 125 C and 1.2 V on the example model parameters, CLK to
@@ -505,6 +509,71 @@ fast_1p65V_m40C at 1.9 times the typical corner.
      - 2832
      - 882
      - 0.88
+
+The converged constraint values of section 13 cost more runs and far
+more time a run. The CI sample sessions of commit 24686eb and of commit
+0349f30 were run side by side on 2026-12-21 (``make sample`` in clean
+clones, each pair on two cores of its own, ``taskset -c 2,3`` and
+``taskset -c 0,1``, with the convergence study on three more cores of the
+machine). The sample of commit 0349f30 leaves out the RESET_B removal and
+pulse width (section 5), so the table below gives the whole sessions and
+then the arcs that both ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Session or unit
+     - Runs before
+     - Runs after
+     - Core minutes before
+     - Core minutes after
+   * - fresh session
+     - 1644
+     - 1222
+     - 14.5
+     - 16.9
+   * - aged10y session
+     - 1366
+     - 1051
+     - 14.5
+     - 15.9
+   * - RESET_B recovery, fresh
+     - 405
+     - 463
+     - 1.86
+     - 5.19
+   * - RESET_B recovery, aged10y
+     - 293
+     - 325
+     - 1.89
+     - 4.37
+   * - CLK pulse width, fresh
+     - 158
+     - 171
+     - 1.00
+     - 4.12
+   * - CLK pulse width, aged10y
+     - 116
+     - 131
+     - 0.87
+     - 3.21
+
+The sessions took 13% more core minutes and ``make sample`` 27% more
+wall time (1227 s against 963 s), within the quarter that was aimed at
+only because two arcs are left out. Arc by arc the cost is 2.3 to 4.1
+times the earlier one. Most of it is the time a run: a guarded window
+takes about twice the Newton iterations of the coarse step (section 3),
+and pulse runs take a twentieth of the output edge in theirs. The runs a
+point grew less (5.8 against 5.1 for the fresh recovery), because the
+secant needs about two runs inside a seeded bracket where halving to
+0.05 ps would need five. In the earlier run of the same day the two arcs
+now left out took 601 runs and 735.6 s (removal, commit b1d6b44, against
+317 runs and 120.6 s) and 246 runs and 317.6 s (RESET_B pulse width,
+halved, commit c1f0cd0, against 176 runs and 101.1 s) in the fresh
+session. The off-grid check of the sample took 312 and 317 runs and 5.5
+and 6.3 core minutes fresh and aged10y for its 77 cells and intervals,
+against 555 and 558 runs and 3.6 and 3.8 core minutes for 147.
 
 7. Scan, set and clear (sg13g2_sdfbbp_1)
 ========================================

@@ -1,6 +1,6 @@
 # CI sample report
 
-Written by scripts/report.tcl. Run: `make sample` on 2026-12-21, commit 0349f30, with uncommitted changes in the working tree.
+Written by scripts/report.tcl. Run: `make sample` on 2026-12-21, commit 0349f30.
 Model parameters of aged10y: A 800 um^-2, B 300 um^-2, the example values, which are illustrative and not fitted to SG13G2 silicon.
 
 
@@ -154,4 +154,10 @@ Points where ageing makes the cell faster:
 
 ## 4. Sign-off figures
 
-Sign-off was not run in this job, so the kit median and the arc errors are not given.
+Sign-off verdict: FAIL.
+
+| figure | value |
+|---|---|
+| kit median error, typ_1p20V_25C (plain netlist) | 1.8 % |
+| worst delay or slew error, typ_1p20V_25C | +8.57 ps (+3.28 %), sg13g2_dfrbp_1/typ_1p20V_25C/delay/RESET_B-Q/fall |
+| worst delay or slew error, typ_1p20V_25C_aged10y | +10.50 ps (+3.73 %), sg13g2_dfrbp_1/typ_1p20V_25C_aged10y/delay/CLK-Q/rise |
