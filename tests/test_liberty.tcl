@@ -645,7 +645,14 @@ namespace eval ::test_liberty {
     variable about_root [file join $root about]
     variable about_out [file join $about_root out]
     # the flip-flop as the CI sample writes it: its withheld arcs left out
-    # of the sessions (make sample), so the header matches the committed one
+    # of the sessions, and under sample_root the arcs of the Makefile's
+    # SAMPLE_LEAVE too (make sample), so the header matches the committed
+    # one
+    variable sample_root [file join $root about_sample]
+    set makefile [read_text [file join $::undac::root Makefile]]
+    if {![regexp -line {^SAMPLE_LEAVE\s*:=\s*(.*)$} $makefile -> sample_leave]} {
+        set sample_leave "no SAMPLE_LEAVE in the Makefile"
+    }
     foreach condition {fresh aged10y} {
         set results [synthetic $cell $corner $condition]
         if {[dict exists [::undac::cell::get $cell] withheld]} {
@@ -654,6 +661,10 @@ namespace eval ::test_liberty {
             }
         }
         save $about_root $cell $corner $condition $results
+        foreach key $sample_leave {
+            dict unset results constraint $key
+        }
+        save $sample_root $cell $corner $condition $results
     }
 
     # The header comment of a written file: the lines from the third up to
@@ -681,7 +692,9 @@ namespace eval ::test_liberty {
     # settings in force when written, other than those stored
     set saved_parameters [::undac::flow::parameters]
     ::undac::flow::set_parameters [dict replace $saved_parameters A 900 B 600]
-    set about_paths [::undac::liberty::write_libraries $cell $corner {fresh aged10y} $about_root $about_out "about test"]
+    ::undac::flow::leave $cell $sample_leave skip
+    set about_paths [::undac::liberty::write_libraries $cell $corner {fresh aged10y} $sample_root $about_out "about test"]
+    ::undac::flow::leave $cell {} skip
     ::undac::flow::set_parameters $saved_parameters
     lassign $about_paths about_fresh about_aged
     set fresh_header [header_of $about_fresh]

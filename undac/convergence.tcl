@@ -125,16 +125,10 @@ proc ::undac::characterise::largest_move {moves} {
 }
 
 # {where move} of the entry of POINTS, each {where move}, with the largest
-# move; the first of equal ones.
+# move; the first of equal ones, as slowest_side picks a side.
 proc ::undac::characterise::worst_point {points} {
     if {![llength $points]} {
         error "undac: no points to judge"
     }
-    set worst [lindex $points 0]
-    foreach entry [lrange $points 1 end] {
-        if {[lindex $entry 1] > [lindex $worst 1]} {
-            set worst $entry
-        }
-    }
-    return $worst
+    return [slowest_side $points]
 }
