@@ -1,0 +1,177 @@
+# ------------------------------------------------------------------
+# test_async.tcl : when-less asynchronous arcs at both clock levels
+# ------------------------------------------------------------------
+namespace eval ::test_async {
+    namespace import ::harness::test
+    variable spice [file join [::undac::kit_root] libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    variable root [file join $::undac::root build test async]
+    variable library [file join $::undac::root liberty sample undac_typ_1p20V_25C_fresh.lib]
+
+    # ------------------------------------------------------------------
+    # Merge of the clock levels
+    # ------------------------------------------------------------------
+    proc merged {args} {
+        return [::undac::characterise::larger_each $args]
+    }
+    set low  {cell_rise 0.19215 rise_transition 0.03552 rise_power 0.020}
+    set high {cell_rise 0.19227 rise_transition 0.02480 rise_power 0.031}
+    test larger_each_low_first  {merged $low $high} {cell_rise 0.19227 rise_transition 0.03552 rise_power 0.031}
+    test larger_each_high_first {merged $high $low} {cell_rise 0.19227 rise_transition 0.03552 rise_power 0.031}
+    test larger_each_negative_energy {
+        merged {cell_fall 0.2 fall_power -0.004} {cell_fall 0.1 fall_power -0.002}
+    } {cell_fall 0.2 fall_power -0.002}
+    test larger_each_one_level {merged $low} $low
+    test larger_each_none {merged} -error {*no clock level to merge*}
+    test larger_each_keys_differ {
+        merged $low {cell_fall 0.2 fall_transition 0.03 fall_power 0.01}
+    } -error {*clock levels measured different values*}
+    test larger_each_key_missing {
+        merged $low {cell_rise 0.2 rise_transition 0.03}
+    } -error {*clock levels measured different values*}
+
+    # ------------------------------------------------------------------
+    # Written tables
+    # ------------------------------------------------------------------
+
+    # Text of the group that opens at OPEN, the index of its brace.
+    proc group_body {text open} {
+        set depth 0
+        for {set at $open} {$at < [string length $text]} {incr at} {
+            switch -- [string index $text $at] {
+                "\{" { incr depth }
+                "\}" {
+                    incr depth -1
+                    if {$depth == 0} {
+                        return [string range $text $open+1 $at-1]
+                    }
+                }
+            }
+        }
+        error "group at $open is not closed"
+    }
+
+    # {index_1 index_2 values} of table NAME of the timing group of CELL's
+    # pin PIN with RELATED and TYPE, the index taken from its template.
+    proc written_table {path cell pin related type name} {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {![regexp -indices "cell \\($cell\\) \\\{" $text place]} {
+            error "no cell $cell in $path"
+        }
+        set cell_text [group_body $text [lindex $place 1]]
+        if {![regexp -indices "pin \\($pin\\) \\\{" $cell_text place]} {
+            error "no pin $pin in cell $cell"
+        }
+        set pin_text [group_body $cell_text [lindex $place 1]]
+        set found ""
+        foreach place [regexp -all -inline -indices {timing \(\) \{} $pin_text] {
+            set timing [group_body $pin_text [lindex $place 1]]
+            if {[string match "*related_pin : \"$related\";*" $timing]
+                && [string match "*timing_type : $type;*" $timing]} {
+                set found $timing
+            }
+        }
+        if {$found eq ""} {
+            error "no $type timing of $pin from $related in cell $cell"
+        }
+        if {![regexp "$name \\((\\w+)\\) \\\{\\s*values \\(((?:\[^)\])*)\\);" $found -> template values]} {
+            error "no $name table in the $type timing of $pin"
+        }
+        if {![regexp "lu_table_template \\($template\\) \\\{(\[^\}\]*)\\\}" $text -> head]
+            || ![regexp {index_1 \("([^"]*)"\)} $head -> index_1]
+            || ![regexp {index_2 \("([^"]*)"\)} $head -> index_2]} {
+            error "no index of template $template in $path"
+        }
+        set rows [lmap row [regexp -all -inline {"[^"]*"} $values] {
+            string map {, ""} [string trim $row \"]
+        }]
+        return [list [string map {, ""} $index_1] [string map {, ""} $index_2] $rows]
+    }
+
+    test written_table_preset_slew {
+        lassign [written_table $library sg13g2_dfrbp_1 Q_N RESET_B preset rise_transition] index_1 index_2 rows
+        list [llength $index_1] [llength $index_2] [llength $rows] [llength [lindex $rows end]]
+    } {7 9 7 9}
+    test written_table_missing_timing {
+        written_table $library sg13g2_dfrbp_1 Q_N RESET_B clear rise_transition
+    } -error {*no clear timing of Q_N from RESET_B*}
+    test written_table_missing_cell {
+        written_table $library nokit_dff Q RESET_B clear fall_transition
+    } -error {*no cell nokit_dff*}
+
+    # ------------------------------------------------------------------
+    # Direct runs at both clock levels
+    # ------------------------------------------------------------------
+
+    # Delay and slew (ps) of OUTPUT at one clock level SIDE (0 low, 1 high)
+    # and one point, with a fortieth of the output edge as the step.
+    proc level_point {context output side slew load} {
+        set ramp [::undac::characterise::ramp $slew]
+        set build [list ::undac::characterise::async_build $context $output $side $slew $load]
+        lassign [{*}$build ""] points loads stop measures
+        set coarse [::undac::characterise::run $context $points $loads $stop \
+                        [::undac::characterise::max_step [list $ramp]] $measures]
+        set edge [expr {[dict get $coarse slew_first] * $::undac::characterise::ramp_per_slew}]
+        lassign [{*}$build $coarse] points loads stop measures
+        set values [::undac::characterise::run $context $points $loads $stop \
+                        [::undac::characterise::max_step [list $ramp] $edge 40] $measures]
+        return [list [expr {[dict get $values delay_first] * 1e12}] [expr {[dict get $values slew_first] * 1e12}]]
+    }
+
+    # Share of the bound (5% of the direct value or 2 ps) by which TABLE
+    # (ps) lies from the larger direct value of the two clock levels.
+    proc bound_share {table direct} {
+        set larger [tcl::mathfunc::max {*}$direct]
+        return [expr {abs($table - $larger) / max(2.0, 0.05 * $larger)}]
+    }
+
+    # Share of the bound of the written delay and slew of OUTPUT's TYPE
+    # arc from RESET_B at SLEW and LOAD (ns, pF), against both levels.
+    variable session [::undac::characterise::open_context sg13g2_dfrbp_1 typ_1p20V_25C fresh $spice \
+                          [file join $root typical]]
+    proc shares {output type edge slew load} {
+        variable session
+        variable library
+        set arc [::undac::characterise::arc_entry [dict get $session description] [list $output RESET_B $type]]
+        set context [::undac::characterise::with_roles $session $arc]
+        set delays {}
+        set slews {}
+        foreach side {0 1} {
+            lassign [level_point $context $output $side $slew $load] delay transition
+            lappend delays $delay
+            lappend slews $transition
+        }
+        set found {}
+        foreach name [list cell_$edge ${edge}_transition] direct [list $delays $slews] {
+            lassign [written_table $library sg13g2_dfrbp_1 $output RESET_B $type $name] index_1 index_2 rows
+            set table [expr {1e3 * [::undac::characterise::interpolate $index_1 $index_2 $rows $slew $load]}]
+            lappend found [bound_share $table $direct]
+        }
+        return $found
+    }
+
+    # The preset slew on the grid, where the slower level has the faster
+    # edge, and between grid points, where the levels' slews differ by a
+    # third, with the other centres of the first three slews and four
+    # loads; the clear slew where the clock-high level is the slower by
+    # 137 ps and has the faster edge.
+    set points {
+        preset_grid              {Q_N preset rise 0.0186 0.001}
+        preset_between           {Q_N preset rise 0.0576 0.0038}
+        preset_centre_57p6_9p4   {Q_N preset rise 0.0576 0.0094}
+        preset_centre_57p6_17p8  {Q_N preset rise 0.0576 0.0178}
+        preset_centre_135p3_3p8  {Q_N preset rise 0.1353 0.0038}
+        preset_centre_135p3_9p4  {Q_N preset rise 0.1353 0.0094}
+        preset_centre_135p3_17p8 {Q_N preset rise 0.1353 0.0178}
+        clear_slow               {Q   clear  fall 2.5074 0.001}
+    }
+    dict for {name point} $points {
+        if {[catch {shares {*}$point} found]} {
+            set found [list error $found]
+        }
+        test ${name}_delay_both_levels {lindex $found 0} -within {0.5 0.5}
+        test ${name}_slew_both_levels  {lindex $found 1} -within {0.5 0.5}
+    }
+    ::undac::spice::close_session [dict get $session id]
+}
