@@ -15,7 +15,7 @@ make check
 
 A session keeps every finished arc in its run folder with the digests of its inputs, so an interrupted `make sample` resumes where it stopped. A rerun takes each stored arc whose inputs are unchanged, says how many it took, and names the inputs that changed for the others. Each progress line gives the elapsed time, the runs done over the runs planned and an estimate of the time left. A session that ends without results is reported as FAILED with its reason, which for an interrupted session names the signal (SIGINT for Ctrl-C), and the sample report counts the runs and minutes of the stored arcs of every run.
 
-`make check` is the test command, and `.ci/run` calls it. It runs the unit tests (`tests/run.tcl`, ending in a line `N passed, N failed`) beside the sample sessions at the lowest priority, because the aged session leaves its core idle while it waits for the arcs of the fresh one, characterises the sample (whose sessions leave out the arcs that its description withholds, `characterize_cells -withheld skip`, because they are not written), maps a small design (`designs/shift4.v`) onto both written libraries with Yosys, checks every cell of every constraint table and every interval of every pulse-width table of both conditions directly between grid points (`make offgrid`, two runs a cell at the ends of the bound and a full search where they fail), and then runs `signoff run signoff/undac.toml` whole. It then writes the netlists of every cell of the committed typical library afresh, checks that the digest in each library's header still matches them, and runs `signoff run signoff/undac_typ_1p20V_25C.toml` whole on that library. Last, `make stale` compares the digest of the measurement code in each committed library's header with the one that the checkout gives, and fails unless every corner that differs stands in `signoff/pending` as `stale:CORNER`. Sign-off of the sample also runs the Monte Carlo check of the threshold spread (100 fixed-seed decks of every pMOS of sg13g2_dfrbp_1, aged10y) and plants the faults of `tests/faults/` (in the model, the duty walk and the off-grid check). The sign-off report is written to `build/signoff/undac/report.json`, and the short reports to `build/reports/`. In a clean clone, as in CI, the sample is characterised afresh. In an existing build folder the sessions take every stored unit whose inputs are unchanged, and `make clean` beforehand gives a characterisation afresh.
+`make check` is the test command, and `.ci/run` calls it. It runs the unit tests (`tests/run.tcl`, ending in a line `N passed, N failed`) beside the sample sessions at the lowest priority, because the aged session leaves its core idle while it waits for the arcs of the fresh one, characterises the sample (whose sessions leave out the arcs that its description withholds, `characterize_cells -withheld skip`, because they are not written, and the arcs of `SAMPLE_LEAVE`, `-leave`), maps a small design (`designs/shift4.v`) onto both written libraries with Yosys, checks every cell of every constraint table and every interval of every pulse-width table of both conditions directly between grid points (`make offgrid`, two runs a cell at the ends of the bound and a full search where they fail), and then runs `signoff run signoff/undac.toml` whole. It then writes the netlists of every cell of the committed typical library afresh, checks that the digest in each library's header still matches them, and runs `signoff run signoff/undac_typ_1p20V_25C.toml` whole on that library. Last, `make stale` compares the digest of the measurement code in each committed library's header with the one that the checkout gives, and fails unless every corner that differs stands in `signoff/pending` as `stale:CORNER`. Sign-off of the sample also runs the Monte Carlo check of the threshold spread (100 fixed-seed decks of every pMOS of sg13g2_dfrbp_1, aged10y) and plants the faults of `tests/faults/` (in the model, the duty walk, the off-grid check and the step of constraint runs). The sign-off report is written to `build/signoff/undac/report.json`, and the short reports to `build/reports/`. In a clean clone, as in CI, the sample is characterised afresh. In an existing build folder the sessions take every stored unit whose inputs are unchanged, and `make clean` beforehand gives a characterisation afresh.
 
 Both commands install tcllib from Debian when it is missing, and stop with a message when ngspice, `sta`, `yosys` or `signoff` is missing. The kit is read from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT=/opt/pdk` when it is unset. A `PDK` from the environment is replaced by ihp-sg13g2 with a note. Every make target except `make clean` checks the kit settings while make reads the Makefile, before any recipe runs, and stops with exit status 2 and a message when `PDK` is given on the make command line with a value other than ihp-sg13g2, when `PDK_ROOT` is set but empty, or when `$PDK_ROOT/ihp-sg13g2` is no folder. A stopped target writes no file. A target or script that lacks its input (the results of `make report` and `make offgrid`, the libraries of `make map`) names the missing file and the command that makes it, usually `make sample`.
 
