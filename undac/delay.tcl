@@ -203,51 +203,57 @@ proc ::undac::characterise::release_arc {context output type} {
     return [expr {$asserted ne $named}]
 }
 
-# The slower of the two clock levels is kept, because the arc has no when
-# condition and must hold for either. The coarse runs pick the side, and
-# both sides get the fine step when their coarse delays lie within 2%. A
-# release arc has the one side of an open latch.
+# An asynchronous arc has no when condition, so its one table must hold
+# at either clock level. Both levels are run, each with the fine step
+# that its own output edge asks for, and every value is the larger of
+# the two, taken on its own: the delay of one level may go with the slew
+# of the other, because which level is slower flips from point to point
+# at small loads while their slews stay far apart. A release arc has the
+# one side of an open latch.
 proc ::undac::characterise::async_point {context output slew load {type ""}} {
     variable ramp_per_slew
     set ramp [ramp $slew]
     set coarse_step [max_step [list $ramp]]
-    set coarse [dict create]
     set all {0 1}
     if {$type ne "" && [release_arc $context $output $type]} {
         set all {release}
     }
-    foreach side $all {
-        lassign [async_build $context $output $side $slew $load ""] points loads stop measures
-        dict set coarse $side [run $context $points $loads $stop $coarse_step $measures]
-    }
-    set delays [lmap side $all {dict get $coarse $side delay_first}]
-    if {[llength $all] == 1} {
-        set sides $all
-    } else {
-        set sides [expr {[lindex $delays 1] > [lindex $delays 0] ? 1 : 0}]
-        if {abs([lindex $delays 1] - [lindex $delays 0]) <= 0.02 * [tcl::mathfunc::max {*}$delays]} {
-            set sides {0 1}
-        }
-    }
 
-    set kept ""
-    foreach side $sides {
-        set values [dict get $coarse $side]
+    set levels {}
+    foreach side $all {
+        lassign [async_build $context $output $side $slew $load ""] points loads stop measures info
+        set values [run $context $points $loads $stop $coarse_step $measures]
         set edge [expr {[dict get $values slew_first] * $ramp_per_slew}]
-        lassign [async_build $context $output $side $slew $load ""] - - - - info
         if {$edge < $ramp} {
             set step [max_step [list $ramp] $edge]
             lassign [async_build $context $output $side $slew $load $values] points loads stop measures info
             set values [run $context $points $loads $stop $step $measures]
         }
         lassign $info direction - duration
-        set results [edge_results $context $values $load [list $direction ""] [list $duration 0]]
-        set key [expr {$direction eq "rise" ? "cell_rise" : "cell_fall"}]
-        if {$kept eq "" || [dict get $results $key] > [dict get $kept $key]} {
-            set kept $results
+        lappend levels [edge_results $context $values $load [list $direction ""] [list $duration 0]]
+    }
+    return [larger_each $levels]
+}
+
+# Each value of RESULTS, a list of dicts with the same keys, as the
+# largest over the list, key by key. An empty list or dicts whose keys
+# differ are an error.
+proc ::undac::characterise::larger_each {results} {
+    if {[llength $results] == 0} {
+        error "undac: no clock level to merge"
+    }
+    set merged [lindex $results 0]
+    foreach result [lrange $results 1 end] {
+        if {[lsort [dict keys $result]] ne [lsort [dict keys $merged]]} {
+            error "undac: clock levels measured different values: [dict keys $merged] and [dict keys $result]"
+        }
+        dict for {name value} $result {
+            if {$value > [dict get $merged $name]} {
+                dict set merged $name $value
+            }
         }
     }
-    return $kept
+    return $merged
 }
 
 # ------------------------------------------------------------------

@@ -1,6 +1,6 @@
 /* undac_typ_1p20V_25C_aged10y.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y' -withheld skip -leave '{RESET_B CLK removal_rising} {RESET_B RESET_B min_pulse_width}') */
 /* inputs 538b357284df530ee5702ab8c0668f952dae15ebf47f5564fe8322e315535ba2 : netlists, cell descriptions, deck template, kit model files */
-/* sources 40b220f692c8fa117077904f48c9eb80e2fde0682cabdc9f4a28b996b59d1d89 : measurement code undac/cell.tcl, undac/characterise.tcl, undac/constraint.tcl, undac/delay.tcl, undac/duty.tcl, undac/kit.tcl, undac/leakage.tcl, undac/model.tcl, undac/netlist.tcl, undac/passive.tcl, undac/pulse.tcl, undac/search.tcl, undac/session.tcl, undac/spice.tcl */
+/* sources 7584da734921dfa5aeea37427d265977a4497440936b6374246d26f37613f0c3 : measurement code undac/cell.tcl, undac/characterise.tcl, undac/constraint.tcl, undac/delay.tcl, undac/duty.tcl, undac/kit.tcl, undac/leakage.tcl, undac/model.tcl, undac/netlist.tcl, undac/passive.tcl, undac/pulse.tcl, undac/search.tcl, undac/session.tcl, undac/spice.tcl */
 /* ----------------------------------------------------------------------------
    corner               typ_1p20V_25C (mos_tt, 1.20 V, 25 C)
    condition            aged10y
@@ -243,12 +243,12 @@ library (undac_typ_1p20V_25C_aged10y) {
         fall_transition (undac_delay) {
           values ( \
             "0.0176998, 0.0318644, 0.047001, 0.0788295, 0.124346, 0.200411, 0.32833, 0.541902, 0.898036", \
-            "0.0177105, 0.0319797, 0.0471921, 0.0790664, 0.12452, 0.200506, 0.328398, 0.541948, 0.898059", \
-            "0.0177379, 0.0319961, 0.0471836, 0.0790984, 0.124653, 0.200688, 0.328547, 0.542026, 0.898125", \
-            "0.0150502, 0.0301276, 0.045808, 0.0781431, 0.123967, 0.200362, 0.328937, 0.54233, 0.898316", \
-            "0.0151099, 0.03016, 0.0458369, 0.0781072, 0.124002, 0.200431, 0.32895, 0.543325, 0.899266", \
-            "0.0152439, 0.030233, 0.045842, 0.0781282, 0.123944, 0.200413, 0.328922, 0.543062, 0.900413", \
-            "0.0154412, 0.0303765, 0.0459776, 0.0782352, 0.124075, 0.200457, 0.328891, 0.543142, 0.900435" \
+            "0.0177105, 0.0319797, 0.0471921, 0.0790664, 0.12452, 0.200506, 0.328398, 0.541948, 0.89806", \
+            "0.0177379, 0.0319961, 0.0471836, 0.0790984, 0.124653, 0.200688, 0.328547, 0.542035, 0.898125", \
+            "0.0177355, 0.0320002, 0.0472065, 0.0790809, 0.124686, 0.200921, 0.329164, 0.54243, 0.898357", \
+            "0.0177748, 0.0319947, 0.0472059, 0.0790812, 0.124621, 0.200914, 0.32914, 0.543325, 0.899266", \
+            "0.0177921, 0.0320336, 0.047191, 0.0790385, 0.124684, 0.200811, 0.328935, 0.543182, 0.900413", \
+            "0.017883, 0.0320839, 0.0472284, 0.0791474, 0.12466, 0.200834, 0.329238, 0.543327, 0.900435" \
           );
         }
       }
@@ -283,9 +283,9 @@ library (undac_typ_1p20V_25C_aged10y) {
         related_pg_pin : VDD;
         fall_power (undac_power) {
           values ( \
-            "0.0328834, 0.0336454, 0.033756, 0.0338719, 0.033923, 0.0339223, 0.0338636, 0.0336643, 0.0330933", \
-            "0.0325138, 0.0331027, 0.0332968, 0.0334608, 0.0334788, 0.033477, 0.0334186, 0.0332198, 0.0326498", \
-            "0.0324705, 0.0329738, 0.0331645, 0.0332888, 0.0333118, 0.0331757, 0.0331137, 0.0329147, 0.0323459", \
+            "0.0336373, 0.0342087, 0.034329, 0.0344519, 0.0345221, 0.0345703, 0.0346124, 0.0345968, 0.0343451", \
+            "0.0332583, 0.0336842, 0.0338245, 0.0339511, 0.0340584, 0.0341043, 0.0341446, 0.034127, 0.0338721", \
+            "0.0331335, 0.033536, 0.0336872, 0.0338409, 0.0339676, 0.0340003, 0.0340287, 0.034013, 0.0337516", \
             "0.0331782, 0.0335999, 0.033751, 0.0338922, 0.033997, 0.0339517, 0.0339313, 0.0339187, 0.0336469", \
             "0.0340178, 0.0343492, 0.0345106, 0.0346623, 0.0347696, 0.0347778, 0.0347082, 0.0347147, 0.0344806", \
             "0.0364079, 0.036672, 0.0367979, 0.0369251, 0.0370256, 0.0370656, 0.0368913, 0.0367738, 0.0365392", \
@@ -368,11 +368,11 @@ library (undac_typ_1p20V_25C_aged10y) {
           values ( \
             "0.0361129, 0.0629503, 0.0849814, 0.126745, 0.187319, 0.29251, 0.474472, 0.781008, 1.29289", \
             "0.0362336, 0.0631849, 0.0854411, 0.12712, 0.18754, 0.292592, 0.474497, 0.781023, 1.29291", \
-            "0.0253863, 0.0632498, 0.0855093, 0.127403, 0.188134, 0.29275, 0.474543, 0.781043, 1.29295", \
-            "0.0254942, 0.0496337, 0.0719018, 0.115996, 0.179767, 0.287805, 0.471517, 0.778384, 1.29038", \
-            "0.0261429, 0.050075, 0.0720986, 0.116086, 0.179634, 0.287907, 0.47198, 0.779395, 1.29098", \
-            "0.0273926, 0.0509346, 0.0728247, 0.116499, 0.179882, 0.288149, 0.471927, 0.779757, 1.29238", \
-            "0.0294039, 0.0523889, 0.0737862, 0.117158, 0.180297, 0.288215, 0.471757, 0.780025, 1.29249" \
+            "0.0362126, 0.0632498, 0.0855093, 0.127403, 0.188134, 0.29275, 0.474543, 0.781043, 1.29295", \
+            "0.0363464, 0.0633184, 0.0855062, 0.127486, 0.188194, 0.293481, 0.474919, 0.781223, 1.2931", \
+            "0.0364842, 0.0633617, 0.0856059, 0.127538, 0.188163, 0.293408, 0.475212, 0.782379, 1.29366", \
+            "0.036916, 0.0636774, 0.0858413, 0.127711, 0.188343, 0.293474, 0.475073, 0.782471, 1.29595", \
+            "0.0378859, 0.0643088, 0.0862811, 0.127989, 0.188464, 0.293534, 0.475607, 0.781959, 1.29542" \
           );
         }
       }
@@ -407,9 +407,9 @@ library (undac_typ_1p20V_25C_aged10y) {
         related_pg_pin : VDD;
         rise_power (undac_power) {
           values ( \
-            "0.033353, 0.0334276, 0.0335014, 0.0336235, 0.033705, 0.0337371, 0.033702, 0.033553, 0.033225", \
-            "0.0325688, 0.0329789, 0.0330998, 0.0332081, 0.0332879, 0.0333183, 0.0332858, 0.033139, 0.0328167", \
-            "0.0330969, 0.0328157, 0.0329144, 0.0329661, 0.0328854, 0.0329205, 0.0328883, 0.0327497, 0.0324343", \
+            "0.0338728, 0.034026, 0.0341247, 0.034276, 0.0343937, 0.0344866, 0.034561, 0.0345988, 0.0345915", \
+            "0.03316, 0.0335115, 0.0336364, 0.033815, 0.0339315, 0.0340234, 0.034097, 0.0341375, 0.0341329", \
+            "0.0330969, 0.033383, 0.0335017, 0.0336906, 0.0338793, 0.0339806, 0.0340509, 0.0341036, 0.0341029", \
             "0.0331138, 0.0334255, 0.0335423, 0.0336965, 0.0339094, 0.0339208, 0.0341099, 0.0341597, 0.0341619", \
             "0.0339618, 0.0341651, 0.0342862, 0.034432, 0.0345565, 0.0345176, 0.034441, 0.034637, 0.0346894", \
             "0.0363453, 0.0364183, 0.0365094, 0.0365455, 0.0366929, 0.036665, 0.036676, 0.0366399, 0.0367368", \

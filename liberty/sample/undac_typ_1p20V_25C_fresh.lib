@@ -1,6 +1,6 @@
 /* undac_typ_1p20V_25C_fresh.lib : written by the undac Liberty writer from make sample (characterize_cells -cells 'sg13g2_dfrbp_1' -corners typ_1p20V_25C -conditions 'fresh aged10y' -withheld skip -leave '{RESET_B CLK removal_rising} {RESET_B RESET_B min_pulse_width}') */
 /* inputs deb9dc5f7681f42e0e9ecf440582b0434ffdc304d2e5daf35b695a31c1649f85 : netlists, cell descriptions, deck template, kit model files */
-/* sources 40b220f692c8fa117077904f48c9eb80e2fde0682cabdc9f4a28b996b59d1d89 : measurement code undac/cell.tcl, undac/characterise.tcl, undac/constraint.tcl, undac/delay.tcl, undac/duty.tcl, undac/kit.tcl, undac/leakage.tcl, undac/model.tcl, undac/netlist.tcl, undac/passive.tcl, undac/pulse.tcl, undac/search.tcl, undac/session.tcl, undac/spice.tcl */
+/* sources 7584da734921dfa5aeea37427d265977a4497440936b6374246d26f37613f0c3 : measurement code undac/cell.tcl, undac/characterise.tcl, undac/constraint.tcl, undac/delay.tcl, undac/duty.tcl, undac/kit.tcl, undac/leakage.tcl, undac/model.tcl, undac/netlist.tcl, undac/passive.tcl, undac/pulse.tcl, undac/search.tcl, undac/session.tcl, undac/spice.tcl */
 /* ----------------------------------------------------------------------------
    corner               typ_1p20V_25C (mos_tt, 1.20 V, 25 C)
    condition            fresh
@@ -240,10 +240,10 @@ library (undac_typ_1p20V_25C_fresh) {
             "0.0174749, 0.0316859, 0.0468698, 0.0787567, 0.124294, 0.200354, 0.328261, 0.541826, 0.897958", \
             "0.0174931, 0.031801, 0.0470746, 0.0790258, 0.124402, 0.200457, 0.328332, 0.541865, 0.897987", \
             "0.0175146, 0.0317898, 0.047023, 0.0790275, 0.124541, 0.200732, 0.328433, 0.541945, 0.898052", \
-            "0.014832, 0.0299461, 0.0456641, 0.078012, 0.123964, 0.200323, 0.328842, 0.54223, 0.898261", \
-            "0.0148979, 0.0299773, 0.0456715, 0.0780203, 0.123961, 0.200445, 0.328964, 0.543243, 0.899086", \
-            "0.0150282, 0.0300604, 0.0457257, 0.0780277, 0.123945, 0.200373, 0.328871, 0.54287, 0.900213", \
-            "0.0152306, 0.0302115, 0.0458492, 0.0780974, 0.123968, 0.200509, 0.328915, 0.542868, 0.900405" \
+            "0.0175261, 0.0318113, 0.0470721, 0.0790298, 0.124588, 0.200836, 0.329104, 0.54236, 0.898278", \
+            "0.017534, 0.0318207, 0.0470825, 0.0789563, 0.124552, 0.200748, 0.328964, 0.543243, 0.899086", \
+            "0.0175771, 0.0318541, 0.0470874, 0.0790052, 0.124508, 0.200701, 0.328983, 0.543103, 0.900213", \
+            "0.0177044, 0.0318954, 0.0471288, 0.0789908, 0.124668, 0.200857, 0.329138, 0.542995, 0.900416" \
           );
         }
       }
@@ -278,9 +278,9 @@ library (undac_typ_1p20V_25C_fresh) {
         related_pg_pin : VDD;
         fall_power (undac_power) {
           values ( \
-            "0.0330673, 0.0338857, 0.0339991, 0.0341222, 0.0341809, 0.0341888, 0.0341423, 0.0339795, 0.0335397", \
-            "0.0327289, 0.0333366, 0.0335386, 0.0337141, 0.0337485, 0.0337547, 0.0337081, 0.033546, 0.033108", \
-            "0.0326541, 0.0332109, 0.0334103, 0.033543, 0.0335779, 0.0334706, 0.0334181, 0.0332598, 0.0328197", \
+            "0.0337403, 0.0343322, 0.034457, 0.0345871, 0.0346627, 0.0347152, 0.0347626, 0.0347728, 0.0346348", \
+            "0.0333659, 0.0338103, 0.0339577, 0.0340917, 0.034215, 0.0342654, 0.0343114, 0.0343202, 0.0341803", \
+            "0.0332608, 0.0336657, 0.0338228, 0.0339889, 0.0341175, 0.034195, 0.0342294, 0.0342395, 0.0340934", \
             "0.0333041, 0.0337424, 0.0339001, 0.0340509, 0.0341628, 0.0340952, 0.0341166, 0.0341345, 0.0339864", \
             "0.0342111, 0.0345345, 0.0347028, 0.0348665, 0.0349792, 0.0350012, 0.0349237, 0.0349258, 0.0348634", \
             "0.0366886, 0.0369503, 0.0370808, 0.0372127, 0.0373207, 0.0373636, 0.0372135, 0.0370716, 0.0370276", \
@@ -361,13 +361,13 @@ library (undac_typ_1p20V_25C_fresh) {
         }
         rise_transition (undac_delay) {
           values ( \
-            "0.0248179, 0.0610787, 0.0816714, 0.120444, 0.176734, 0.274695, 0.444683, 0.731592, 1.211", \
-            "0.0249001, 0.0613237, 0.0820201, 0.120912, 0.176989, 0.2748, 0.444711, 0.731615, 1.21101", \
-            "0.0249788, 0.0614156, 0.0821907, 0.121173, 0.177571, 0.275095, 0.44478, 0.73167, 1.21104", \
-            "0.0250995, 0.0476526, 0.0683825, 0.109378, 0.168877, 0.270005, 0.441824, 0.729113, 1.2086", \
-            "0.0258068, 0.0481416, 0.0687103, 0.109638, 0.168908, 0.270066, 0.442383, 0.729832, 1.20924", \
-            "0.0270306, 0.0490763, 0.069311, 0.110051, 0.169152, 0.270054, 0.441969, 0.730209, 1.21137", \
-            "0.0290693, 0.0505079, 0.0704528, 0.110465, 0.169296, 0.270281, 0.442102, 0.730383, 1.21043" \
+            "0.0355212, 0.0610787, 0.0816714, 0.120444, 0.176734, 0.274695, 0.444683, 0.731592, 1.211", \
+            "0.0356805, 0.0613237, 0.0820201, 0.120912, 0.176989, 0.2748, 0.444711, 0.731615, 1.21101", \
+            "0.0357051, 0.0614156, 0.0821907, 0.121173, 0.177571, 0.275095, 0.44478, 0.73167, 1.21104", \
+            "0.0357583, 0.0614243, 0.0820984, 0.121246, 0.177613, 0.275641, 0.445053, 0.731862, 1.21121", \
+            "0.0359182, 0.0615158, 0.0822395, 0.121315, 0.17754, 0.275366, 0.445685, 0.732809, 1.21187", \
+            "0.0363216, 0.0618123, 0.082435, 0.121362, 0.177821, 0.275617, 0.44564, 0.73215, 1.21329", \
+            "0.0373908, 0.0625258, 0.0829829, 0.121784, 0.177716, 0.275451, 0.445791, 0.733164, 1.21242" \
           );
         }
       }
@@ -402,9 +402,9 @@ library (undac_typ_1p20V_25C_fresh) {
         related_pg_pin : VDD;
         rise_power (undac_power) {
           values ( \
-            "0.0339901, 0.0336128, 0.0336735, 0.0337862, 0.0338644, 0.0338963, 0.0338688, 0.0337387, 0.0334518", \
-            "0.0332553, 0.0331635, 0.033279, 0.0333537, 0.0334284, 0.0334592, 0.0334317, 0.0333024, 0.0330198", \
-            "0.0332144, 0.0330062, 0.0330963, 0.0331544, 0.0330855, 0.0331199, 0.0330949, 0.0329713, 0.0326899", \
+            "0.0339901, 0.0341183, 0.03421, 0.0343565, 0.0344719, 0.0345644, 0.0346399, 0.0346858, 0.0347035", \
+            "0.0332553, 0.0336164, 0.0337034, 0.0339253, 0.0340397, 0.03413, 0.0342059, 0.0342534, 0.0342713", \
+            "0.0332144, 0.0334836, 0.0335857, 0.0338215, 0.0339372, 0.0341701, 0.0342414, 0.0342989, 0.0343195", \
             "0.0332858, 0.0335357, 0.0336507, 0.0337802, 0.0339483, 0.0340174, 0.0341479, 0.0342299, 0.0342487", \
             "0.0341488, 0.034307, 0.0344215, 0.0345789, 0.0346596, 0.0346835, 0.0346722, 0.0347356, 0.0348094", \
             "0.0366159, 0.036661, 0.0367404, 0.0367841, 0.0368475, 0.0368868, 0.0369013, 0.0368231, 0.0370057", \
