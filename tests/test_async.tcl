@@ -126,13 +126,10 @@ namespace eval ::test_async {
         return [expr {abs($table - $larger) / max(2.0, 0.05 * $larger)}]
     }
 
-    # Share of the bound of the written delay and slew of OUTPUT's TYPE
-    # arc from RESET_B at SLEW and LOAD (ns, pF), against both levels.
-    variable session [::undac::characterise::open_context sg13g2_dfrbp_1 typ_1p20V_25C fresh $spice \
-                          [file join $root typical]]
-    proc shares {output type edge slew load} {
-        variable session
-        variable library
+    # Share of the bound of the delay and slew written in LIBRARY for
+    # OUTPUT's TYPE arc from RESET_B at SLEW and LOAD (ns, pF), against
+    # both levels run in SESSION.
+    proc shares {session library output type edge slew load} {
         set arc [::undac::characterise::arc_entry [dict get $session description] [list $output RESET_B $type]]
         set context [::undac::characterise::with_roles $session $arc]
         set delays {}
@@ -166,12 +163,26 @@ namespace eval ::test_async {
         preset_centre_135p3_17p8 {Q_N preset rise 0.1353 0.0178}
         clear_slow               {Q   clear  fall 2.5074 0.001}
     }
-    dict for {name point} $points {
-        if {[catch {shares {*}$point} found]} {
-            set found [list error $found]
+    proc checked {session library points} {
+        dict for {name point} $points {
+            if {[catch {shares $session $library {*}$point} found]} {
+                set found [list error $found]
+            }
+            test ${name}_delay_both_levels {lindex $found 0} -within {0.5 0.5}
+            test ${name}_slew_both_levels  {lindex $found 1} -within {0.5 0.5}
         }
-        test ${name}_delay_both_levels {lindex $found 0} -within {0.5 0.5}
-        test ${name}_slew_both_levels  {lindex $found 1} -within {0.5 0.5}
+        ::undac::spice::close_session [dict get $session id]
     }
-    ::undac::spice::close_session [dict get $session id]
+    checked [::undac::characterise::open_context sg13g2_dfrbp_1 typ_1p20V_25C fresh $spice \
+                 [file join $root fresh]] $library $points
+
+    # the aged sample on the aged netlist that the flow writes from the
+    # duty walk, where the clock-high level is the slower from 0.3294 ns
+    # and has the faster edge
+    lassign [::undac::flow::write_netlist sg13g2_dfrbp_1 typ_1p20V_25C aged10y $root] aged
+    checked [::undac::characterise::open_context sg13g2_dfrbp_1 typ_1p20V_25C aged10y $aged \
+                 [file join $root aged]] [file join $::undac::root liberty sample undac_typ_1p20V_25C_aged10y.lib] {
+        aged_preset_grid    {Q_N preset rise 0.3294 0.001}
+        aged_preset_between {Q_N preset rise 0.4851 0.0038}
+    }
 }
