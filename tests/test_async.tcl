@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # test_async.tcl : when-less asynchronous arcs at both clock levels
 # ------------------------------------------------------------------
+source [file join [file dirname [info script]] liberty_read.tcl]
+
 namespace eval ::test_async {
     namespace import ::harness::test
     variable spice [file join [::undac::kit_root] libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
@@ -33,72 +35,33 @@ namespace eval ::test_async {
     # Written tables
     # ------------------------------------------------------------------
 
-    # Text of the group that opens at OPEN, the index of its brace.
-    proc group_body {text open} {
-        set depth 0
-        for {set at $open} {$at < [string length $text]} {incr at} {
-            switch -- [string index $text $at] {
-                "\{" { incr depth }
-                "\}" {
-                    incr depth -1
-                    if {$depth == 0} {
-                        return [string range $text $open+1 $at-1]
-                    }
-                }
-            }
-        }
-        error "group at $open is not closed"
-    }
-
-    # {index_1 index_2 values} of table NAME of the timing group of CELL's
-    # pin PIN with RELATED and TYPE, the index taken from its template.
-    proc written_table {path cell pin related type name} {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        if {![regexp -indices "cell \\($cell\\) \\\{" $text place]} {
-            error "no cell $cell in $path"
-        }
-        set cell_text [group_body $text [lindex $place 1]]
-        if {![regexp -indices "pin \\($pin\\) \\\{" $cell_text place]} {
-            error "no pin $pin in cell $cell"
-        }
-        set pin_text [group_body $cell_text [lindex $place 1]]
-        set found ""
-        foreach place [regexp -all -inline -indices {timing \(\) \{} $pin_text] {
-            set timing [group_body $pin_text [lindex $place 1]]
-            if {[string match "*related_pin : \"$related\";*" $timing]
-                && [string match "*timing_type : $type;*" $timing]} {
-                set found $timing
-            }
-        }
-        if {$found eq ""} {
-            error "no $type timing of $pin from $related in cell $cell"
-        }
-        if {![regexp "$name \\((\\w+)\\) \\\{\\s*values \\(((?:\[^)\])*)\\);" $found -> template values]} {
-            error "no $name table in the $type timing of $pin"
-        }
-        if {![regexp "lu_table_template \\($template\\) \\\{(\[^\}\]*)\\\}" $text -> head]
-            || ![regexp {index_1 \("([^"]*)"\)} $head -> index_1]
-            || ![regexp {index_2 \("([^"]*)"\)} $head -> index_2]} {
-            error "no index of template $template in $path"
-        }
-        set rows [lmap row [regexp -all -inline {"[^"]*"} $values] {
-            string map {, ""} [string trim $row \"]
-        }]
-        return [list [string map {, ""} $index_1] [string map {, ""} $index_2] $rows]
-    }
-
     test written_table_preset_slew {
-        lassign [written_table $library sg13g2_dfrbp_1 Q_N RESET_B preset rise_transition] index_1 index_2 rows
+        lassign [::liberty_read::table $library sg13g2_dfrbp_1 Q_N RESET_B preset rise_transition] index_1 index_2 rows
         list [llength $index_1] [llength $index_2] [llength $rows] [llength [lindex $rows end]]
     } {7 9 7 9}
     test written_table_missing_timing {
-        written_table $library sg13g2_dfrbp_1 Q_N RESET_B clear rise_transition
-    } -error {*no clear timing of Q_N from RESET_B*}
+        ::liberty_read::table $library sg13g2_dfrbp_1 Q_N RESET_B clear rise_transition
+    } -error {*sg13g2_dfrbp_1 Q_N has 0 timing groups of RESET_B clear*}
     test written_table_missing_cell {
-        written_table $library nokit_dff Q RESET_B clear fall_transition
-    } -error {*no cell nokit_dff*}
+        ::liberty_read::table $library nokit_dff Q RESET_B clear fall_transition
+    } -error {*holds 0 cells nokit_dff*}
+    test written_table_missing_file {
+        ::liberty_read::table [file join $root nokit.lib] sg13g2_dfrbp_1 Q_N RESET_B preset rise_transition
+    } -error {*couldn't open*}
+    test written_table_garbled_value {
+        file mkdir $root
+        set handle [open $library]
+        set text [read $handle]
+        close $handle
+        lassign [::liberty_read::table $library sg13g2_dfrbp_1 Q_N RESET_B preset rise_transition] - - rows
+        set first [join [lrange [lindex $rows 0] 0 1] ", "]
+        set garbled [file join $root garbled.lib]
+        set handle [open $garbled w]
+        puts -nonewline $handle [string map [list "\"$first, " "\"[lindex $rows 0 0], x, "] $text]
+        close $handle
+        lassign [::liberty_read::table $garbled sg13g2_dfrbp_1 Q_N RESET_B preset rise_transition] index_1 index_2 rows
+        ::undac::characterise::interpolate $index_1 $index_2 $rows 0.0576 0.0038
+    } -error {*non-numeric*}
 
     # ------------------------------------------------------------------
     # Direct runs at both clock levels
@@ -141,7 +104,7 @@ namespace eval ::test_async {
         }
         set found {}
         foreach name [list cell_$edge ${edge}_transition] direct [list $delays $slews] {
-            lassign [written_table $library sg13g2_dfrbp_1 $output RESET_B $type $name] index_1 index_2 rows
+            lassign [::liberty_read::table $library sg13g2_dfrbp_1 $output RESET_B $type $name] index_1 index_2 rows
             set table [expr {1e3 * [::undac::characterise::interpolate $index_1 $index_2 $rows $slew $load]}]
             lappend found [bound_share $table $direct]
         }
