@@ -110,9 +110,15 @@ The table below gives what each kind of point measures.
        measured in one run, with the load on the measured output only.
    * - RESET_B to Q (clear), to Q_N (preset)
      - A 1 is stored, then the clear is asserted with the table slew. The
-       arc has no ``when`` condition, so it is run with the clock low and
-       with the clock high and the slower delay is kept with its slew and
-       energy.
+       arc has no ``when`` condition, so its table must hold at either
+       clock level. It is run with the clock low and with the clock high,
+       each with the fine step of its own output edge, and the delay, the
+       slew and the energy are each the larger of the two levels. Which
+       level is slower changes from point to point at small loads while
+       the slews stay apart (Q_N at 18.6 ps and 1 fF: delays 0.24 ps
+       apart, slews 35.5 ps with the clock low and 24.8 ps with it high,
+       in tests/test_async.tcl), so a slew kept with the slower delay
+       would mix two waveforms in one table.
    * - setup, hold, recovery
      - The smallest separation at which the output reaches the right level
        and its clock-to-output delay is at most 10% above the delay at a
@@ -145,7 +151,9 @@ The table below gives what each kind of point measures.
        after the state is set, in each of the 12 states of clear, clock,
        data and stored value, the other inputs at the levels of the
        clocked arc without ``when``. The two averages must agree within
-       5%.
+       5%. The written value is the later average, and in a state whose
+       stack nodes settle over microseconds it lies above the DC steady
+       state.
 
 Each search narrows a bracket between a failing and a passing separation
 (or pulse width) until it is no wider than 0.05 ps. Wherever the output
@@ -359,7 +367,9 @@ cell.
      - pin capacitance and passive energy
    * - leakage
      - leakage.tcl
-     - leakage in every static state
+     - leakage in every static state as the average from 450 ns to
+       500 ns, above the DC steady state where a stack node settles over
+       microseconds
    * - sequential
      - nonseq.tcl
      - output levels with clear and preset both asserted
@@ -377,8 +387,8 @@ sg13g2_dfrbp_1 session run again.
 ===========================
 
 The figures below come from ``make sample``, ``make offgrid`` and
-``signoff run signoff/undac.toml`` at commit 0349f30 under ``taskset -c
-0,1`` in a clean clone (reports/sample.md). The sessions run
+``signoff run signoff/undac.toml`` of ``.ci/run`` at commit 3c6a3ae under
+``taskset -c 0,1`` in a clean clone (reports/sample.md). The sessions run
 ``characterize_cells -withheld skip -leave``: the D setup and hold of
 sg13g2_dfrbp_1 are withheld by its description, and the RESET_B removal
 and the RESET_B pulse width are left out of the sample, because with the
@@ -396,7 +406,7 @@ earlier method, and stands as stale.
      - Value
      - Bound
    * - kit median error of delays and slews, typ_1p20V_25C (plain netlist)
-     - 1.80%
+     - 1.85%
      - 25%
    * - worst sign-off delay or slew error, typ_1p20V_25C (RESET_B to Q
        fall delay)
@@ -414,12 +424,11 @@ earlier method, and stands as stale.
        rising, at 0.0593 ns), of 77 cells and intervals
      - +5.65 ps
      - 6.03 ps
-   * - sessions, fresh and aged10y (runs, core minutes, beside the
-       sessions of commit 24686eb and the convergence study)
-     - 1222 and 1051 runs, 16.9 and 15.9 min
+   * - sessions, fresh and aged10y (runs, core minutes)
+     - 1292 and 1119 runs, 8.1 and 7.5 min
      - 
    * - ``make sample`` sessions on two cores (wall)
-     - 20.4 min
+     - 9.7 min
      - 
 
 After ten years at 125 C and 1.2 V on the example model parameters, CLK to
@@ -690,9 +699,9 @@ the table slew, timing each output edge from D's 50% point. With the
 latch closed the same run has no output edge, and the measurement fails
 with an error (tests/test_latch.tcl). sg13g2_dllrq_1's RESET_B has two
 arcs on Q: the clear (asserted, Q falls) with the latch closed and open,
-the slower kept, and the ``preset`` that the kit gives the same pin, which
-is the release of the clear with the latch open on D high, so that Q
-rises.
+each value the larger of the two, and the ``preset`` that the kit gives
+the same pin, which is the release of the clear with the latch open on D
+high, so that Q rises.
 
 **Setup and hold** are taken against the closing edge, because a
 transparent latch has no clock-to-output edge to time. Setup is the least

@@ -660,3 +660,42 @@ the project's own search. The faults below were shown.
        that editing one corner's entries changes no other corner's digest,
        and a resume test in which a changed index reruns that arc alone.
 
+
+8. When-less asynchronous arcs at both clock levels
+===================================================
+
+The RESET_B arcs of the committed sample were run directly at both clock
+levels, on the grid and between grid points, and compared with the
+written delay and slew tables. The fault below was shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR27
+     - sg13g2_dfrbp_1 RESET_B to Q_N ``preset`` ``rise_transition`` at
+       typ_1p20V_25C, fresh: the point kept the whole result of the level
+       with the longer delay, so at 18.6 ps and 1 fF the table held the
+       clock-high slew of 24.8 ps where the clock-low level gives 35.5 ps
+       (5.34 times the 2 ps bound), and at 57.6 ps and 3.8 fF it lay
+       6.6 ps below the larger slew (2.67 times the bound). The RESET_B to
+       Q ``clear`` ``fall_transition`` at 2.5074 ns and 1 fF missed by
+       1.17 times.
+     - high
+     - Built. Both clock levels are run at the fine step of their own
+       output edge, and the delay, the slew and the energy of a point are
+       each the larger of the two (``larger_each`` in undac/delay.tcl).
+       Characterisation of sequentials, section 2.
+     - tests/test_async.tcl: ``larger_each_low_first`` and
+       ``larger_each_high_first`` (the delay of one level and the slew of
+       the other, in both orders), a negative energy, one level, none, and
+       levels with different keys; both levels run directly at 18.6 ps and
+       1 fF, at the six centres between the first three slews and four
+       loads, and at the clear's 2.5074 ns and 1 fF, against the committed
+       sample's tables (worst 0.50 of the bound, at 57.6 ps and 3.8 fF);
+       the planted fault ``whole_slower_level`` of signoff/undac.toml.

@@ -1,6 +1,6 @@
 # CI sample report
 
-Written by scripts/report.tcl. Run: `make sample` on 2026-12-21, commit 0349f30.
+Written by scripts/report.tcl. Run: `make check` on 2026-12-21, commit 3c6a3ae.
 Model parameters of aged10y: A 800 um^-2, B 300 um^-2, the example values, which are illustrative and not fitted to SG13G2 silicon.
 
 
@@ -10,8 +10,8 @@ The runs and minutes are sums over the units stored in the session's run folder,
 
 | cell | corner | condition | runs | minutes |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | typ_1p20V_25C | fresh | 1222 | 16.9 |
-| sg13g2_dfrbp_1 | typ_1p20V_25C | aged10y | 1051 | 15.9 |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | fresh | 1292 | 8.1 |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | aged10y | 1119 | 7.5 |
 
 ## 2. Shifts applied (aged10y)
 
@@ -154,10 +154,10 @@ Points where ageing makes the cell faster:
 
 ## 4. Sign-off figures
 
-Sign-off verdict: FAIL.
+Sign-off verdict: PASS.
 
 | figure | value |
 |---|---|
-| kit median error, typ_1p20V_25C (plain netlist) | 1.8 % |
+| kit median error, typ_1p20V_25C (plain netlist) | 1.9 % |
 | worst delay or slew error, typ_1p20V_25C | +8.57 ps (+3.28 %), sg13g2_dfrbp_1/typ_1p20V_25C/delay/RESET_B-Q/fall |
 | worst delay or slew error, typ_1p20V_25C_aged10y | +10.50 ps (+3.73 %), sg13g2_dfrbp_1/typ_1p20V_25C_aged10y/delay/CLK-Q/rise |
