@@ -666,7 +666,8 @@ the project's own search. The faults below were shown.
 
 The RESET_B arcs of the committed sample were run directly at both clock
 levels, on the grid and between grid points, and compared with the
-written delay and slew tables. The fault below was shown.
+written delay and slew tables (tests/test_async.tcl at commit 683da08, on
+the sample written before the repair). The fault below was shown.
 
 .. list-table::
    :header-rows: 1

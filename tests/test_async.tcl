@@ -82,11 +82,13 @@ namespace eval ::test_async {
         return [list [expr {[dict get $values delay_first] * 1e12}] [expr {[dict get $values slew_first] * 1e12}]]
     }
 
-    # Share of the bound (5% of the direct value or 2 ps) by which TABLE
-    # (ps) lies from the larger direct value of the two clock levels.
+    # Share of the bound by which TABLE (ps) lies from the larger direct
+    # value of the two clock levels, by the off-grid report's row.
     proc bound_share {table direct} {
         set larger [tcl::mathfunc::max {*}$direct]
-        return [expr {abs($table - $larger) / max(2.0, 0.05 * $larger)}]
+        lassign [lrange [::undac::characterise::row arc table 0 0 \
+                             [expr {$larger * 1e-3}] [expr {$table * 1e-3}]] 6 7] error_ps bound_ps
+        return [expr {abs($error_ps) / $bound_ps}]
     }
 
     # Share of the bound of the delay and slew written in LIBRARY for
