@@ -128,26 +128,46 @@ namespace eval ::test_async {
         preset_centre_135p3_17p8 {Q_N preset rise 0.1353 0.0178}
         clear_slow               {Q   clear  fall 2.5074 0.001}
     }
-    proc checked {session library points} {
-        dict for {name point} $points {
-            if {[catch {shares $session $library {*}$point} found]} {
-                set found [list error $found]
+    # PAIRS: each library with its points, all run in SESSION, which is
+    # closed afterwards.
+    proc checked {session pairs} {
+        foreach {library points} $pairs {
+            dict for {name point} $points {
+                if {[catch {shares $session $library {*}$point} found]} {
+                    set found [list error $found]
+                }
+                test ${name}_delay_both_levels {lindex $found 0} -within {0.5 0.5}
+                test ${name}_slew_both_levels  {lindex $found 1} -within {0.5 0.5}
             }
-            test ${name}_delay_both_levels {lindex $found 0} -within {0.5 0.5}
-            test ${name}_slew_both_levels  {lindex $found 1} -within {0.5 0.5}
         }
         ::undac::spice::close_session [dict get $session id]
     }
+
+    # The committed typical library at a grid point where the slower level
+    # has the faster edge, between grid points where the clock-high level
+    # is the slower and has the faster edge, and at the slow clear.
+    variable typical [file join $::undac::root liberty typ_1p20V_25C]
+    proc typical_points {prefix} {
+        return [list \
+            ${prefix}_preset_grid    {Q_N preset rise 0.0186 0.001} \
+            ${prefix}_preset_between {Q_N preset rise 0.4851 0.0038} \
+            ${prefix}_clear_slow     {Q   clear  fall 2.5074 0.001}]
+    }
+
     checked [::undac::characterise::open_context sg13g2_dfrbp_1 typ_1p20V_25C fresh $spice \
-                 [file join $root fresh]] $library $points
+                 [file join $root fresh]] [list \
+        $library $points \
+        [file join $typical undac_typ_1p20V_25C_fresh.lib] [typical_points typical]]
 
     # the aged sample on the aged netlist that the flow writes from the
     # duty walk, where the clock-high level is the slower from 0.3294 ns
-    # and has the faster edge
+    # and has the faster edge, and the aged typical library
     lassign [::undac::flow::write_netlist sg13g2_dfrbp_1 typ_1p20V_25C aged10y $root] aged
     checked [::undac::characterise::open_context sg13g2_dfrbp_1 typ_1p20V_25C aged10y $aged \
-                 [file join $root aged]] [file join $::undac::root liberty sample undac_typ_1p20V_25C_aged10y.lib] {
-        aged_preset_grid    {Q_N preset rise 0.3294 0.001}
-        aged_preset_between {Q_N preset rise 0.4851 0.0038}
-    }
+                 [file join $root aged]] [list \
+        [file join $::undac::root liberty sample undac_typ_1p20V_25C_aged10y.lib] {
+            aged_preset_grid    {Q_N preset rise 0.3294 0.001}
+            aged_preset_between {Q_N preset rise 0.4851 0.0038}
+        } \
+        [file join $typical undac_typ_1p20V_25C_aged10y.lib] [typical_points aged_typical]]
 }
