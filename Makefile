@@ -199,6 +199,37 @@ library: deps
 	$(TCLSH) scripts/library_report.tcl -corner $(CORNER) -cells '$(LIBRARY_CELLS)' -root $(BUILD) \
 	    -out reports/library_$(CORNER).md -run "$(LIBRARY_RUN)"
 
+# The when-less clear and preset arcs of the committed library of CORNER
+# written again: the sessions of each cell run those arcs alone (every
+# other arc left out, in a run folder of the cell's own under
+# $(BUILD)/async, JOBS/2 cells at once, fresh and aged10y side by side),
+# the writer writes them, and their timing and internal power groups
+# replace those of the committed library. Every other line stays as it
+# is, and the header names the run. library-check then holds it to the
+# netlists written afresh and signs it off.
+ASYNC_CELLS     = $(shell $(TCLSH) scripts/async_arcs.tcl -cells '$(LIBRARY_CELLS)')
+ASYNC_RUN       = make async-arcs CORNER=$(CORNER)
+ASYNC_JOBS      = $(if $(filter 1,$(JOBS)),1,2)
+ASYNC_PARALLEL  = $(shell echo $$(( $(JOBS) > 1 ? $(JOBS) / 2 : 1 )))
+.PHONY: async-arcs
+async-arcs: deps
+	@test -n "$(ASYNC_CELLS)" || { echo "async arcs FAILED: no cell of $(CORNER) has a when-less clear or preset arc"; exit 1; }
+	@for cell in $(ASYNC_CELLS); do \
+	    leave=$$($(TCLSH) scripts/async_arcs.tcl -others $$cell) || exit 1; \
+	    $(TCLSH) scripts/sta_script.tcl $(BUILD)/async/$$cell/run.tcl \
+	        characterize_cells -cells $$cell -corners $(CORNER) -conditions 'fresh aged10y' \
+	            -withheld skip -leave "$$leave" -jobs $(ASYNC_JOBS) -root $(BUILD)/async/$$cell ';' \
+	        write_aged_liberty -corner $(CORNER) -condition 'fresh aged10y' -cells $$cell \
+	            -root $(BUILD)/async/$$cell -folder $(BUILD)/async/$$cell/liberty -leave "$$leave" \
+	            -run "$(ASYNC_RUN)" || exit 1; \
+	done
+	@printf '%s\n' $(ASYNC_CELLS) | xargs -P $(ASYNC_PARALLEL) -I{} sh -c \
+	    '$(STA) $(BUILD)/async/{}/run.tcl > $(BUILD)/async/{}/run.log 2>&1; status=$$?; \
+	     echo "{}: $$(tail -n 1 $(BUILD)/async/{}/run.log)"; exit $$status'
+	$(TCLSH) scripts/async_arcs.tcl -replace liberty/$(CORNER) -from $(BUILD)/async \
+	    -cells '$(ASYNC_CELLS)' -run "$(ASYNC_RUN)"
+	$(MAKE) library-check CORNER=$(CORNER)
+
 # the committed library against netlists written afresh, then its sign-off
 library-check: deps
 	$(TCLSH) scripts/sta_script.tcl $(BUILD)/netlists.tcl \

@@ -53,5 +53,18 @@ namespace eval ::test_leave {
     test leave_garbled_key {
         ::undac::cell::leave $cell {{RESET_B CLK}} reason
     } -error {*has no arc 'RESET_B CLK' to leave out*}
+    # the resting arc, whose side the passive and leakage runs hold, stays
+    test leave_resting_arc {
+        ::undac::flow::leave $cell {{Q CLK rising_edge} {Q_N CLK rising_edge}} skip
+    } -error {*leaves out {Q CLK rising_edge}, the resting arc of sg13g2_dfrbp_1, whose side*}
+    test leave_resting_arc_cleared {withheld_keys $cell} $described
+    test leave_one_clocked_arc {
+        ::undac::flow::leave $cell {{Q_N CLK rising_edge}} skip
+        lindex [withheld_keys $cell] end
+    } {Q_N CLK rising_edge}
+    test leave_resting_arc_latch {
+        ::undac::flow::leave sg13g2_dllrq_1 {{Q GATE_N falling_edge}} skip
+    } -error {*leaves out {Q GATE_N falling_edge}, the resting arc of sg13g2_dllrq_1*}
     ::undac::flow::leave $cell {} skip
+    ::undac::flow::leave sg13g2_dllrq_1 {} skip
 }

@@ -283,6 +283,22 @@ test script_report_default_root {
 test script_report_garbled_condition {
     script {} report "report FAILED: *unknown condition 'Aged'*" -aged Aged -root $empty -out $empty/sample.md
 } {1 1 {no trace}}
+test script_async_cells {
+    script {} async_arcs "sg13g2_dfrbp_1 sg13g2_sdfbbp_1" -cells "sg13g2_dlhq_1 sg13g2_dfrbp_1 sg13g2_sdfbbp_1"
+} {0 1 {no trace}}
+test script_async_others_none {
+    script {} async_arcs "async arcs FAILED: sg13g2_dlhq_1 has no when-less clear or preset arc" -others sg13g2_dlhq_1
+} {1 1 {no trace}}
+test script_async_no_mode {
+    script {} async_arcs "async arcs FAILED: give -cells, -others or -replace"
+} {1 1 {no trace}}
+test script_async_replace_incomplete {
+    script {} async_arcs "async arcs FAILED: -replace needs -from" -replace $empty -cells sg13g2_dfrbp_1
+} {1 1 {no trace}}
+test script_async_replace_empty {
+    script {} async_arcs "async arcs FAILED: $empty holds no library" \
+        -replace $empty -from $empty -cells sg13g2_dfrbp_1 -run "make async-arcs"
+} {1 1 {no trace}}
 test script_offgrid_empty {
     script {} offgrid "off-grid check FAILED: results file $empty/results/typ_1p20V_25C/aged10y/sg13g2_dfrbp_1.tcl\
                        is missing, made by `make sample BUILD=$empty`" -condition aged10y -root $empty

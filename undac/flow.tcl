@@ -640,7 +640,9 @@ namespace eval ::undac::flow {
 
 # Registers KEYS, arcs of every one of CELLS, as left out of a request's
 # sessions and libraries (undac::cell::leave). Leaving arcs out needs
-# -withheld skip, because a left-out arc is withheld.
+# -withheld skip, because a left-out arc is withheld. A cell must keep
+# its resting arc, whose side its passive and leakage runs hold, so a
+# request that leaves it out is refused before any run.
 proc ::undac::flow::leave {cells keys withheld} {
     variable left_reason
     if {[llength $keys] && $withheld ne "skip"} {
@@ -648,6 +650,13 @@ proc ::undac::flow::leave {cells keys withheld} {
     }
     foreach cell $cells {
         ::undac::cell::leave $cell $keys $left_reason
+        set description [::undac::cell::get $cell]
+        set resting [::undac::characterise::arc_key [::undac::characterise::resting_arc $description]]
+        if {$resting in $keys} {
+            ::undac::cell::leave $cell {} $left_reason
+            error "undac: -leave leaves out {[join $resting]}, the resting arc of $cell, whose side its\
+                   passive and leakage runs hold; keep it in the sessions"
+        }
     }
 }
 

@@ -164,7 +164,7 @@ proc ::undac::need {kind what path command} {
 foreach module {kit model cell duty netlist spice digest bench study
                 characterise session delay latch search constraint nonseq pulse passive leakage gate offgrid
                 convergence
-                flow montecarlo liberty mapping report sta usage} {
+                flow montecarlo liberty replace mapping report sta usage} {
     set path [file join $::undac::root undac $module.tcl]
     if {![file exists $path]} {
         error "undac: module $module is missing ($path)"
