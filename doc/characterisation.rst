@@ -899,6 +899,51 @@ slews and loads, and were equal. ``make sample`` at b655802 wrote the
 committed sample, whose files differ from the ones before the split only
 in the sources line.
 
+The when-less clear and preset arcs of the typical library (RESET_B of
+sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dllrq_1, RESET_B and SET_B of
+sg13g2_sdfbbp_1) were written again with the merge of section 2 by
+``make async-arcs CORNER=typ_1p20V_25C`` at commit 2b80457. The sessions
+of each cell run those arcs and the resting arc alone, the writer writes
+them, and their timing and internal_power groups take the place of the
+committed ones where output pin, kind and head attributes agree in
+order. Every other line is kept, and a header line after the inputs line
+names the run and the digest of the code that measured the new groups.
+A request that leaves out the resting arc is refused before any run,
+because the passive and leakage runs hold its side. The runs and their
+results are given below (stored units of the eight sessions, 5,142 runs
+and 86.9 session minutes, with up to ten sessions on eight cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Cell
+     - Tables that changed
+     - Largest change, fresh and aged10y
+   * - sg13g2_dfrbp_1
+     - RESET_B to Q ``fall_transition``, RESET_B to Q_N
+       ``rise_transition``, both ``internal_power`` groups
+     - Q_N slew +13.77 ps and +13.68 ps, equal line for line to the
+       committed sample's groups, whose sessions ran every arc
+   * - sg13g2_dfrbp_2
+     - the same four
+     - Q_N slew +16.72 ps and +16.62 ps
+   * - sg13g2_dllrq_1
+     - RESET_B to Q ``fall_transition`` of the clear, its
+       ``internal_power`` group, and aged10y the clear's ``cell_fall``
+     - slew +14.65 ps and +14.37 ps, aged ``cell_fall`` +0.76 ps
+   * - sg13g2_sdfbbp_1
+     - none
+     - every group equal to the committed one
+
+No other ``cell_rise`` or ``cell_fall`` entry moved, and the release arc
+of sg13g2_dllrq_1 (its RESET_B ``preset``) kept its one side and its
+tables. The tables of sg13g2_sdfbbp_1 came out equal to the old ones at
+every entry, so at every grid point the level with the longer delay also
+had the larger slew and energy there. Its two levels run alone at 18.6 ps
+and 1 fF and at 0.4851 ns and 3.8 fF lay within 1.1 ps of each other in
+delay and 0.4 ps in slew.
+
 11. Conditions and signal probabilities
 =======================================
 

@@ -700,3 +700,10 @@ the sample written before the repair). The fault below was shown.
        loads, and at the clear's 2.5074 ns and 1 fF, against the committed
        sample's tables (worst 0.50 of the bound, at 57.6 ps and 3.8 fF);
        the planted fault ``whole_slower_level`` of signoff/undac.toml.
+   * - DR28
+     - The committed typical library kept the earlier merge's RESET_B
+       slews after DR27 (sg13g2_dfrbp_1 Q_N, 5.34 times the bound).
+     - high
+     - Built: ``make async-arcs`` wrote its clear and preset groups again.
+     - tests/test_async.tcl typical points, tests/test_replace.tcl, fault
+       ``timing_groups_only``.

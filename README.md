@@ -15,7 +15,7 @@ make check
 
 A session keeps every finished arc in its run folder with the digests of its inputs, so an interrupted `make sample` resumes where it stopped. A rerun takes each stored arc whose inputs are unchanged, says how many it took, and names the inputs that changed for the others. Each progress line gives the elapsed time, the runs done over the runs planned and an estimate of the time left. A session that ends without results is reported as FAILED with its reason, which for an interrupted session names the signal (SIGINT for Ctrl-C), and the sample report counts the runs and minutes of the stored arcs of every run.
 
-`make check` is the test command, and `.ci/run` calls it. It runs the unit tests (`tests/run.tcl`, ending in a line `N passed, N failed`) beside the sample sessions at the lowest priority, because the aged session leaves its core idle while it waits for the arcs of the fresh one, characterises the sample (whose sessions leave out the arcs that its description withholds, `characterize_cells -withheld skip`, because they are not written, and the arcs of `SAMPLE_LEAVE`, `-leave`), maps a small design (`designs/shift4.v`) onto both written libraries with Yosys, checks every cell of every constraint table and every interval of every pulse-width table of both conditions directly between grid points (`make offgrid`, two runs a cell at the ends of the bound and a full search where they fail), and then runs `signoff run signoff/undac.toml` whole. It then writes the netlists of every cell of the committed typical library afresh, checks that the digest in each library's header still matches them, and runs `signoff run signoff/undac_typ_1p20V_25C.toml` whole on that library. Last, `make stale` compares the digest of the measurement code in each committed library's header with the one that the checkout gives, and fails unless every corner that differs stands in `signoff/pending` as `stale:CORNER`. Sign-off of the sample also runs the Monte Carlo check of the threshold spread (100 fixed-seed decks of every pMOS of sg13g2_dfrbp_1, aged10y) and plants the faults of `tests/faults/` (in the model, the duty walk, the off-grid check, the step of constraint runs and the merge of the clock levels of an asynchronous arc). The sign-off report is written to `build/signoff/undac/report.json`, and the short reports to `build/reports/`. In a clean clone, as in CI, the sample is characterised afresh. In an existing build folder the sessions take every stored unit whose inputs are unchanged, and `make clean` beforehand gives a characterisation afresh.
+`make check` is the test command, and `.ci/run` calls it. It runs the unit tests (`tests/run.tcl`, ending in a line `N passed, N failed`) beside the sample sessions at the lowest priority, because the aged session leaves its core idle while it waits for the arcs of the fresh one, characterises the sample (whose sessions leave out the arcs that its description withholds, `characterize_cells -withheld skip`, because they are not written, and the arcs of `SAMPLE_LEAVE`, `-leave`), maps a small design (`designs/shift4.v`) onto both written libraries with Yosys, checks every cell of every constraint table and every interval of every pulse-width table of both conditions directly between grid points (`make offgrid`, two runs a cell at the ends of the bound and a full search where they fail), and then runs `signoff run signoff/undac.toml` whole. It then writes the netlists of every cell of the committed typical library afresh, checks that the digest in each library's header still matches them, and runs `signoff run signoff/undac_typ_1p20V_25C.toml` whole on that library. Last, `make stale` compares the digest of the measurement code in each committed library's header with the one that the checkout gives, and fails unless every corner that differs stands in `signoff/pending` as `stale:CORNER`. Sign-off of the sample also runs the Monte Carlo check of the threshold spread (100 fixed-seed decks of every pMOS of sg13g2_dfrbp_1, aged10y) and plants the faults of `tests/faults/` (in the model, the duty walk, the off-grid check, the step of constraint runs, the merge of the clock levels of an asynchronous arc and the replacement of clear and preset groups). The sign-off report is written to `build/signoff/undac/report.json`, and the short reports to `build/reports/`. In a clean clone, as in CI, the sample is characterised afresh. In an existing build folder the sessions take every stored unit whose inputs are unchanged, and `make clean` beforehand gives a characterisation afresh.
 
 Both commands install tcllib from Debian when it is missing, and stop with a message when ngspice, `sta`, `yosys` or `signoff` is missing. The kit is read from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT=/opt/pdk` when it is unset. A `PDK` from the environment is replaced by ihp-sg13g2 with a note. Every make target except `make clean` checks the kit settings while make reads the Makefile, before any recipe runs, and stops with exit status 2 and a message when `PDK` is given on the make command line with a value other than ihp-sg13g2, when `PDK_ROOT` is set but empty, or when `$PDK_ROOT/ihp-sg13g2` is no folder. A stopped target writes no file. A target or script that lacks its input (the results of `make report` and `make offgrid`, the libraries of `make map`) names the missing file and the command that makes it, usually `make sample`.
 
@@ -39,6 +39,8 @@ A condition is `fresh`, `agedNy` (N years at 125 C at the nominal supply of the 
 The document "Undac libraries in OpenSTA and Yosys" in `doc/` gives the order in which OpenSTA must read the kit's Liberty and an Undac library, the recipe for one corner, for fresh and aged corners with `define_corners`, and for Yosys (`dfflibmap` on the Undac library, `abc` on the kit's, because an Undac library holds no combinational cell). Read before the kit's Liberty, an Undac library names the instances while the kit's tables time them.
 
 `make library CORNER=typ_1p20V_25C` characterises every described cell that has arcs, writes `liberty/typ_1p20V_25C/`, checks every cell of every constraint table between grid points (the check keeps each arc's rows in `build/run/offgrid`, so a repeated run searches only the arcs whose tables or inputs changed), signs it off with `signoff/undac_typ_1p20V_25C.toml` and writes `reports/library_typ_1p20V_25C.md`. A session of more than 3000 planned runs (sg13g2_sdfbbp_1) runs in parts, one ngspice process each on a shared store of finished arcs, and so does its off-grid search; `JOBS` sets how many processes run at once (2 by default), and a value above the number of CPUs that the process may use (2 under `taskset -c 0,1`) is refused before any run. The library is committed, and `make library-check` (part of `make check`) holds it to the netlists written afresh. A session reruns only the units whose inputs changed, and a unit's inputs include just the package files that its kind of run reads, so a change to the Liberty writer or a report reruns nothing. `make release-check` fails on any stale corner and runs the release sign-off of the sample and of every committed corner.
+
+`make async-arcs CORNER=typ_1p20V_25C` writes the when-less clear and preset arcs of the committed library again. The sessions of each cell run those arcs and the resting arc alone (`characterize_cells -leave` of every other arc, in `build/async/CELL`), because the resting arc's side is the one that the passive and leakage runs hold. The writer writes them, `scripts/async_arcs.tcl` puts their timing and internal_power groups in place of the committed ones, and `make library-check` follows. A header line after the inputs line names the run and the digest of the code that measured the new groups.
 
 `make side-states` runs every legal side state of the delay arcs of sg13g2_sdfbbp_1 at one grid point and fails when a description does not hold the slowest; its report is `reports/side_states_typ_1p20V_25C.md`.
 
@@ -81,7 +83,7 @@ The table below gives where each part lives.
 
 The CI sample signs off with `SIGNOFF PASS` on `.ci/run` (a clean clone under `taskset -c 0,1`, 20 min, commit 3c6a3ae; reports/sample.md). Its kit median error is 1.85% at typ_1p20V_25C, its worst sign-off delay or slew error is +3.28% fresh and +3.73% aged, and its worst constraint or pulse-width error between grid points is +5.82 ps against 5.91 ps fresh and +5.65 ps against 6.03 ps aged (the CLK pulse width at 0.0593 ns). The sample's sessions leave out the RESET_B removal and the RESET_B pulse width of sg13g2_dfrbp_1 (`SAMPLE_LEAVE` in the Makefile), and its header says so.
 
-The committed typical library holds all six cells, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1, fresh and aged10y, and signs off with `SIGNOFF PASS` (`make library`, sessions of commit e7cf2b5, written, checked between grid points at every cell and signed off at commit dbeb4f1; reports/library_typ_1p20V_25C.md): kit median error 2.22% over the six cells, every written constraint and pulse-width table within its bound at every cell. It writes 43 of the kit's 64 timing groups of the six cells. 21 arcs are withheld because their tables missed the bound at one or more cells (two of sg13g2_dfrbp_1, one of sg13g2_dfrbp_2, two of sg13g2_dlhq_1, four of sg13g2_dllrq_1, nine of sg13g2_sdfbbp_1, three of sg13g2_slgcp_1); they stand in `signoff/pending` with their errors, and the CI sample leaves the two of sg13g2_dfrbp_1 (its D setup and hold) out too. Its sessions predate the converged constraint searches and the larger-of-both-levels merge of the asynchronous arcs, so it stands in `signoff/pending` as `stale:typ_1p20V_25C`.
+The committed typical library holds all six cells, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1, fresh and aged10y. It was made by `make library` (sessions of commit e7cf2b5, written, checked between grid points at every cell and signed off at commit dbeb4f1; reports/library_typ_1p20V_25C.md is the report of that run). Its when-less clear and preset arcs (RESET_B of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dllrq_1, RESET_B and SET_B of sg13g2_sdfbbp_1) were then written again with the larger-of-both-levels merge by `make async-arcs CORNER=typ_1p20V_25C` at commit 2b80457, which replaced their timing and internal_power groups and left every other line as it was; its header says so. Sign-off of the rewritten files gives `SIGNOFF PASS` and a kit median error of 2.21% over the six cells (2.22% before), and every written constraint and pulse-width table lies within its bound at every cell. It writes 43 of the kit's 64 timing groups of the six cells. 21 arcs are withheld because their tables missed the bound at one or more cells (two of sg13g2_dfrbp_1, one of sg13g2_dfrbp_2, two of sg13g2_dlhq_1, four of sg13g2_dllrq_1, nine of sg13g2_sdfbbp_1, three of sg13g2_slgcp_1); they stand in `signoff/pending` with their errors, and the CI sample leaves the two of sg13g2_dfrbp_1 (its D setup and hold) out too. Its constraint and pulse-width tables predate the converged searches, so it stands in `signoff/pending` as `stale:typ_1p20V_25C`.
 
 The Undac characterisation of sequentials (sections 5 to 9) gives the runs and the session benchmark, the Undac device model gives the model, the drain-current study and the Monte Carlo check, and reports/ holds the short reports of those runs.
 
