@@ -10,17 +10,11 @@ namespace eval ::test_replace {
     file mkdir $root
 
     proc read_text {path} {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        return $text
+        return [::undac::characterise::read_file $path]
     }
     proc write_text {path text} {
         file mkdir [file dirname $path]
-        set handle [open $path w]
-        puts -nonewline $handle $text
-        close $handle
-        return $path
+        ::undac::characterise::write_file $path $text
     }
     # Lines of the groups of CELL in TEXT as {head lines ...}.
     proc groups {text cell} {

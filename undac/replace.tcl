@@ -233,7 +233,7 @@ proc ::undac::liberty::replace_folder {folder from cells run} {
             || [catch {::undac::corner $corner}]} {
             error "undac: library $path is not named undac_CORNER_CONDITION.lib"
         }
-        set text [read_library $path]
+        set text [::undac::kit::read_text $path library]
         set sources [dict create]
         foreach cell $cells {
             set root [file join $from $cell]
@@ -254,19 +254,9 @@ proc ::undac::liberty::replace_folder {folder from cells run} {
             }
             set results [stored_results $root $corner $condition $cell]
             dict set sources $cell [dict get $results meta sources]
-            set text [replace_groups $text [read_library $new_path] $cell $path $new_path]
+            set text [replace_groups $text [::undac::kit::read_text $new_path library] $cell $path $new_path]
         }
         dict set texts $path [with_replaced_line $text [replaced_line $cells $run [merged_sources $sources]] $path]
     }
     return [write_files $texts]
-}
-
-proc ::undac::liberty::read_library {path} {
-    if {![file isfile $path]} {
-        error "undac: library $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
