@@ -200,9 +200,9 @@ library: deps
 	    -out reports/library_$(CORNER).md -run "$(LIBRARY_RUN)"
 
 # The when-less clear and preset arcs of the committed library of CORNER
-# written again: the sessions of each cell run those arcs alone (every
-# other arc left out, in a run folder of the cell's own under
-# $(BUILD)/async, JOBS/2 cells at once, fresh and aged10y side by side),
+# written again: the sessions of each cell run those arcs and the resting
+# arc alone (every other arc left out, in a run folder of the cell's own
+# under $(BUILD)/async, JOBS/2 cells at once, fresh and aged10y side by side),
 # the writer writes them, and their timing and internal power groups
 # replace those of the committed library. Every other line stays as it
 # is, and the header names the run. library-check then holds it to the
