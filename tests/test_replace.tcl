@@ -206,16 +206,20 @@ namespace eval ::test_replace {
     # ------------------------------------------------------------------
     # Committed folder
     # ------------------------------------------------------------------
-    set folder [file join $root committed]
+    set folder [file join $root typ_1p20V_25C]
     write_text [file join $folder undac_typ_1p20V_25C_fresh.lib] $old
     set run "make async-arcs CORNER=typ_1p20V_25C"
     test folder_no_cells {
         ::undac::liberty::replace_folder $folder [file join $root from] {} $run
     } -error {*no cell whose asynchronous groups to write again*}
     test folder_empty {
-        file mkdir [file join $root none]
-        ::undac::liberty::replace_folder [file join $root none] [file join $root from] sg13g2_dfrbp_1 $run
+        file mkdir [file join $root none typ_1p20V_25C]
+        ::undac::liberty::replace_folder [file join $root none typ_1p20V_25C] [file join $root from] sg13g2_dfrbp_1 $run
     } -error {*holds no library*}
+    test folder_not_a_corner {
+        write_text [file join $root nokit_corner undac_typ_1p20V_25C_fresh.lib] $old
+        ::undac::liberty::replace_folder [file join $root nokit_corner] [file join $root from] sg13g2_dfrbp_1 $run
+    } -error {*unknown corner 'nokit_corner'*}
     test folder_bad_run {
         ::undac::liberty::replace_folder $folder [file join $root from] sg13g2_dfrbp_1 "a */ b"
     } -error {*holds '\*/'*}
@@ -233,8 +237,17 @@ namespace eval ::test_replace {
         ::undac::liberty::replace_folder $folder [file join $root from] sg13g2_dfrbp_1 $run
     } -error {*input * of the library digest is missing*}
     test folder_badly_named {
-        write_text [file join $root odd nokit.lib] $old
-        ::undac::liberty::replace_folder [file join $root odd] [file join $root from] sg13g2_dfrbp_1 $run
-    } -error {*nokit.lib is not named undac_CORNER_CONDITION.lib*}
+        write_text [file join $root odd typ_1p20V_25C nokit.lib] $old
+        ::undac::liberty::replace_folder [file join $root odd typ_1p20V_25C] [file join $root from] sg13g2_dfrbp_1 $run
+    } -error {*nokit.lib is not named undac_typ_1p20V_25C_CONDITION.lib*}
+    test folder_other_corner_named {
+        write_text [file join $root other typ_1p20V_25C undac_slow_1p08V_125C_fresh.lib] $old
+        ::undac::liberty::replace_folder [file join $root other typ_1p20V_25C] [file join $root from] sg13g2_dfrbp_1 $run
+    } -error {*undac_slow_1p08V_125C_fresh.lib is not named undac_typ_1p20V_25C_CONDITION.lib*}
+    # a label of the user's own may hold an underscore
+    test folder_own_label {
+        write_text [file join $root own typ_1p20V_25C undac_typ_1p20V_25C_d_high.lib] $old
+        ::undac::liberty::replace_folder [file join $root own typ_1p20V_25C] [file join $root from] sg13g2_dfrbp_1 $run
+    } -error "*library [file join $root from sg13g2_dfrbp_1 liberty undac_typ_1p20V_25C_d_high.lib] is missing*"
     test folder_left_as_it_was {expr {[read_text [file join $folder undac_typ_1p20V_25C_fresh.lib]] eq $old}} 1
 }

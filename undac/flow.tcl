@@ -649,14 +649,12 @@ proc ::undac::flow::leave {cells keys withheld} {
         error "undac: -leave needs -withheld skip, because the arcs left out are withheld"
     }
     foreach cell $cells {
-        ::undac::cell::leave $cell $keys $left_reason
-        set description [::undac::cell::get $cell]
-        set resting [::undac::characterise::arc_key [::undac::characterise::resting_arc $description]]
+        set resting [::undac::characterise::arc_key [::undac::characterise::resting_arc [::undac::cell::described $cell]]]
         if {$resting in $keys} {
-            ::undac::cell::leave $cell {} $left_reason
             error "undac: -leave leaves out {[join $resting]}, the resting arc of $cell, whose side its\
                    passive and leakage runs hold; keep it in the sessions"
         }
+        ::undac::cell::leave $cell $keys $left_reason
     }
 }
 

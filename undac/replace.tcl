@@ -211,7 +211,8 @@ proc ::undac::liberty::with_replaced_line {text line what} {
 # Committed libraries
 # ------------------------------------------------------------------
 
-# Every library of FOLDER with the asynchronous groups of CELLS taken from
+# Every library of FOLDER, which is named after its corner as the
+# committed folders are, with the asynchronous groups of CELLS taken from
 # the library of the same name under FROM/CELL/liberty, written by RUN.
 # The libraries under FROM must match the netlists, descriptions and kit
 # files under FROM/CELL and be measured by the checkout's code; every
@@ -226,12 +227,14 @@ proc ::undac::liberty::replace_folder {folder from cells run} {
     if {![llength $paths]} {
         error "undac: $folder holds no library"
     }
+    set corner [file tail [file normalize $folder]]
+    ::undac::corner $corner
     set texts [dict create]
     foreach path $paths {
         set name [file rootname [file tail $path]]
-        if {![regexp {^undac_(.+)_([a-z0-9_]+?)$} $name -> corner condition]
-            || [catch {::undac::corner $corner}]} {
-            error "undac: library $path is not named undac_CORNER_CONDITION.lib"
+        set condition [string range $name [string length "undac_${corner}_"] end]
+        if {![string match "undac_${corner}_?*" $name] || [catch {::undac::flow::check_label $condition}]} {
+            error "undac: library $path is not named undac_${corner}_CONDITION.lib"
         }
         set text [::undac::kit::read_text $path library]
         set sources [dict create]

@@ -83,7 +83,7 @@ The table below gives where each part lives.
 
 The CI sample signs off with `SIGNOFF PASS` on `.ci/run` (a clean clone under `taskset -c 0,1`, 20 min, commit 3c6a3ae; reports/sample.md). Its kit median error is 1.85% at typ_1p20V_25C, its worst sign-off delay or slew error is +3.28% fresh and +3.73% aged, and its worst constraint or pulse-width error between grid points is +5.82 ps against 5.91 ps fresh and +5.65 ps against 6.03 ps aged (the CLK pulse width at 0.0593 ns). The sample's sessions leave out the RESET_B removal and the RESET_B pulse width of sg13g2_dfrbp_1 (`SAMPLE_LEAVE` in the Makefile), and its header says so.
 
-The committed typical library holds all six cells, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1, fresh and aged10y. It was made by `make library` (sessions of commit e7cf2b5, written, checked between grid points at every cell and signed off at commit dbeb4f1; reports/library_typ_1p20V_25C.md is the report of that run). Its when-less clear and preset arcs (RESET_B of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dllrq_1, RESET_B and SET_B of sg13g2_sdfbbp_1) were then written again with the larger-of-both-levels merge by `make async-arcs CORNER=typ_1p20V_25C` at commit 2b80457, which replaced their timing and internal_power groups and left every other line as it was; its header says so. Sign-off of the rewritten files gives `SIGNOFF PASS` and a kit median error of 2.21% over the six cells (2.22% before), and every written constraint and pulse-width table lies within its bound at every cell. It writes 43 of the kit's 64 timing groups of the six cells. 21 arcs are withheld because their tables missed the bound at one or more cells (two of sg13g2_dfrbp_1, one of sg13g2_dfrbp_2, two of sg13g2_dlhq_1, four of sg13g2_dllrq_1, nine of sg13g2_sdfbbp_1, three of sg13g2_slgcp_1); they stand in `signoff/pending` with their errors, and the CI sample leaves the two of sg13g2_dfrbp_1 (its D setup and hold) out too. Its constraint and pulse-width tables predate the converged searches, so it stands in `signoff/pending` as `stale:typ_1p20V_25C`.
+The committed typical library holds all six cells, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and sg13g2_slgcp_1, fresh and aged10y. It was made by `make library` (sessions of commit e7cf2b5, written, checked between grid points at every cell and signed off at commit dbeb4f1; reports/library_typ_1p20V_25C.md is the report of that run). Its when-less clear and preset arcs (RESET_B of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dllrq_1, RESET_B and SET_B of sg13g2_sdfbbp_1) were then written again with the larger-of-both-levels merge by `make async-arcs CORNER=typ_1p20V_25C` at commit 2b80457, which replaced their timing and internal_power groups and left every other line as it was; its header says so. The sign-off of that run (its `make library-check`) gives `SIGNOFF PASS` and a kit median error of 2.21% over the six cells (2.22% in the sign-off before the rewrite), and every written constraint and pulse-width table lies within its bound at every cell. It writes 43 of the kit's 64 timing groups of the six cells. 21 arcs are withheld because their tables missed the bound at one or more cells (two of sg13g2_dfrbp_1, one of sg13g2_dfrbp_2, two of sg13g2_dlhq_1, four of sg13g2_dllrq_1, nine of sg13g2_sdfbbp_1, three of sg13g2_slgcp_1); they stand in `signoff/pending` with their errors, and the CI sample leaves the two of sg13g2_dfrbp_1 (its D setup and hold) out too. Its constraint and pulse-width tables predate the converged searches, so it stands in `signoff/pending` as `stale:typ_1p20V_25C`.
 
 The Undac characterisation of sequentials (sections 5 to 9) gives the runs and the session benchmark, the Undac device model gives the model, the drain-current study and the Monte Carlo check, and reports/ holds the short reports of those runs.
 
