@@ -702,7 +702,8 @@ the sample written before the repair). The fault below was shown.
        the planted fault ``whole_slower_level`` of signoff/undac.toml.
    * - DR28
      - The committed typical library kept the earlier merge's RESET_B
-       slews after DR27 (sg13g2_dfrbp_1 Q_N, 5.34 times the bound).
+       slews after DR27 (sg13g2_dfrbp_1 Q_N, 5.34 times the bound,
+       tests/test_async.tcl at 5b4abcd).
      - high
      - Built: ``make async-arcs`` wrote its clear and preset groups again.
      - tests/test_async.tcl typical points, tests/test_replace.tcl, fault
