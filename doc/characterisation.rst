@@ -911,7 +911,10 @@ names the run and the digest of the code that measured the new groups.
 A request that leaves out the resting arc is refused before any run,
 because the passive and leakage runs hold its side. The runs and their
 results are given below (stored units of the eight sessions, 5,142 runs
-and 86.9 session minutes, with up to ten sessions on eight cores).
+and 86.9 session minutes, with up to ten sessions on eight cores). The
+table compares the committed files before and after the rewrite (commit
+3c6f474) entry by entry, each group found by its cell, pin, related pin,
+timing type and sense.
 
 .. list-table::
    :header-rows: 1
@@ -933,16 +936,23 @@ and 86.9 session minutes, with up to ten sessions on eight cores).
        ``internal_power`` group, and aged10y the clear's ``cell_fall``
      - slew +14.65 ps and +14.37 ps, aged ``cell_fall`` +0.76 ps
    * - sg13g2_sdfbbp_1
-     - none
-     - every group equal to the committed one
+     - SET_B to Q_N ``clear`` ``fall_transition``, RESET_B to Q_N
+       ``preset`` ``rise_transition``, SET_B to Q ``preset``
+       ``rise_transition``, RESET_B to Q ``clear`` ``fall_transition``,
+       the ``internal_power`` groups of SET_B on Q and Q_N and of RESET_B
+       on Q_N
+     - SET_B to Q_N slew +8.45 ps and +7.06 ps (1.263 ns, 6.6 fF), RESET_B
+       to Q_N +2.79 ps and +2.91 ps, SET_B to Q +0.97 ps and +0.75 ps,
+       RESET_B to Q +0.12 ps and +0.16 ps; energy up to +21.4% and
+       +21.8% (SET_B on Q_N)
 
 No other ``cell_rise`` or ``cell_fall`` entry moved, and the release arc
 of sg13g2_dllrq_1 (its RESET_B ``preset``) kept its one side and its
-tables. The tables of sg13g2_sdfbbp_1 came out equal to the old ones at
-every entry, so at every grid point the level with the longer delay also
-had the larger slew and energy there. Its two levels run alone at 18.6 ps
-and 1 fF and at 0.4851 ns and 3.8 fF lay within 1.1 ps of each other in
-delay and 0.4 ps in slew.
+tables. No delay entry of sg13g2_sdfbbp_1 moved, while its slews rose by
+up to 8.45 ps fresh and 7.06 ps aged10y, so at those grid points the
+level with the longer delay had the faster output edge. Every entry that
+moved in the four cells went up, as the larger-of-both-levels merge
+gives.
 
 11. Conditions and signal probabilities
 =======================================

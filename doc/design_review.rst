@@ -708,3 +708,9 @@ the sample written before the repair). The fault below was shown.
      - Built: ``make async-arcs`` wrote its clear and preset groups again.
      - tests/test_async.tcl typical points, tests/test_replace.tcl, fault
        ``timing_groups_only``.
+   * - DR29
+     - Characterisation of sequentials, section 10, called sg13g2_sdfbbp_1's
+       rewritten groups equal; seven had moved (slew +8.45 ps).
+     - medium
+     - Mended: its row and text give them.
+     - Entry-by-entry comparison of the files at 3c6f474.
