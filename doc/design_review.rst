@@ -713,4 +713,5 @@ the sample written before the repair). The fault below was shown.
        rewritten groups equal; seven had moved (slew +8.45 ps).
      - medium
      - Mended: its row and text give them.
-     - Entry-by-entry comparison of the files at 3c6f474.
+     - Entry-by-entry comparison of the committed files before and after
+       3c6f474.
